@@ -1,0 +1,151 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from sklearn.gaussian_process import GaussianProcessRegressor
+from sklearn.gaussian_process.kernels import RBF, ConstantKernel, Matern, WhiteKernel
+from sklearn.linear_model import LinearRegression
+
+
+class FitError(Exception):
+    pass
+
+
+BASES = {
+    "linear": lambda slew: np.stack([slew], axis=-1),
+    "quadratic": lambda slew: np.stack([slew, slew ** 2], axis=-1),
+    "log": lambda slew: np.stack([np.log(slew)], axis=-1),
+    "linear_log": lambda slew: np.stack([slew, np.log(slew)], axis=-1),
+}
+
+
+def kernel(name):
+    if name == "rbf":
+        core = RBF(length_scale=[1.0, 1.0], length_scale_bounds=(1e-2, 1e3))
+    elif name == "matern52":
+        core = Matern(length_scale=[1.0, 1.0], length_scale_bounds=(1e-2, 1e3), nu=2.5)
+    elif name == "matern32":
+        core = Matern(length_scale=[1.0, 1.0], length_scale_bounds=(1e-2, 1e3), nu=1.5)
+    else:
+        raise FitError(f"unknown kernel {name}")
+    return ConstantKernel(1.0, (1e-4, 1e4)) * core + WhiteKernel(1e-6, (1e-10, 1e-2))
+
+
+def effort_line(h1, q1, h4, q4):
+    if not h4 > h1:
+        raise FitError(f"effort line needs two efforts in order, got h {h1} and {h4}")
+    slope = (q4 - q1) / (h4 - h1)
+    return slope, q1 - slope * h1
+
+
+@dataclass
+class Model:
+    """q = s0(S) h + s1(S) + r(ln S, ln h) for one arc state, output edge and quantity"""
+    c_in: float
+    s_ref: float
+    s0_ref: float
+    s1_ref: float
+    basis: str
+    slope_terms: np.ndarray
+    offset_terms: np.ndarray
+    gp: object
+    scale: float
+    spread: float = 0.0
+
+    def weight(self, h):
+        return 1.0 + np.asarray(h, dtype=float) / self.spread if self.spread else np.ones_like(np.asarray(h, dtype=float))
+
+    def _features(self, slew):
+        phi = BASES[self.basis](np.asarray(slew, dtype=float))
+        return phi - BASES[self.basis](np.asarray([self.s_ref], dtype=float))[0]
+
+    def s0(self, slew):
+        return self.s0_ref + self._features(slew) @ self.slope_terms
+
+    def s1(self, slew):
+        return self.s1_ref + self._features(slew) @ self.offset_terms
+
+    def backbone(self, slew, load):
+        slew, load = np.asarray(slew, dtype=float), np.asarray(load, dtype=float)
+        return self.s0(slew) * load / self.c_in + self.s1(slew)
+
+    def residual(self, slew, load, return_std=False):
+        h = np.asarray(load, dtype=float) / self.c_in
+        inputs = np.column_stack([np.log(np.asarray(slew, dtype=float)), np.log(h)])
+        factor = self.scale * self.weight(h)
+        if return_std:
+            mean, std = self.gp.predict(inputs, return_std=True)
+            return mean * factor, std * factor
+        return self.gp.predict(inputs) * factor
+
+    def predict(self, slew, load):
+        return self.backbone(slew, load) + self.residual(slew, load)
+
+
+def fit(slews, loads, values, c_in, s_ref, basis="linear", kernel_name="matern52", seed=0, restarts=4, spread=0.0):
+    """fit one quantity; the points at S0 with h = 1 and h = 4 must be among the data"""
+    slews, loads, values = (np.asarray(item, dtype=float) for item in (slews, loads, values))
+    if not (len(slews) == len(loads) == len(values)) or len(values) < 4:
+        raise FitError(f"{len(values)} points are too few to fit")
+    if not np.all(np.isfinite(values)):
+        raise FitError("a value to fit is not finite")
+    h = loads / c_in
+
+    # effort line at S0
+    at_ref = np.isclose(slews, s_ref)
+    first = np.flatnonzero(at_ref & np.isclose(h, 1.0))
+    fourth = np.flatnonzero(at_ref & np.isclose(h, 4.0))
+    if len(first) != 1 or len(fourth) != 1:
+        raise FitError(f"the effort line needs one point each at h = 1 and h = 4 at S0 = {s_ref} ps")
+    s0_ref, s1_ref = effort_line(1.0, values[first[0]], 4.0, values[fourth[0]])
+
+    # slew regression anchored at S0
+    phi = BASES[basis](slews) - BASES[basis](np.asarray([s_ref]))[0]
+    features = np.hstack([phi * h[:, None], phi])
+    target = values - (s0_ref * h + s1_ref)
+    regression = LinearRegression(fit_intercept=False).fit(features, target)
+    terms = regression.coef_
+    width = phi.shape[1]
+
+    # residual in ps, scaled to order one for the kernel
+    partial = Model(c_in, s_ref, s0_ref, s1_ref, basis, terms[:width], terms[width:], None, 1.0, spread)
+    residual = (values - partial.backbone(slews, loads)) / partial.weight(h)
+    scale = max(float(np.std(residual)), 1e-3)
+    inputs = np.column_stack([np.log(slews), np.log(h)])
+    gp = GaussianProcessRegressor(kernel=kernel(kernel_name), normalize_y=False, random_state=seed,
+                                  n_restarts_optimizer=restarts)
+    gp.fit(inputs, residual / scale)
+    partial.gp, partial.scale = gp, scale
+    return partial
+
+
+QUANTITIES = ("delay", "transition")
+EDGES = ("rise", "fall")
+
+
+def fit_arc(rows, c_in, s_ref, basis, kernel_name, seed, restarts, spread=0.0):
+    """rows: (point, measured for the rising input, measured for the falling input)"""
+    models = {}
+    for edge in EDGES:
+        slews, loads, series = [], [], {quantity: [] for quantity in QUANTITIES}
+        for point, rising, falling in rows:
+            measured = rising if rising.edge.output_rise == (edge == "rise") else falling
+            if measured.edge.output_rise != (edge == "rise"):
+                raise FitError(f"no {edge} output edge at {point}")
+            slews.append(point.slew)
+            loads.append(point.load)
+            for quantity in QUANTITIES:
+                series[quantity].append(measured.values[quantity])
+        for quantity in QUANTITIES:
+            models[(edge, quantity)] = fit(slews, loads, series[quantity], c_in, s_ref, basis, kernel_name,
+                                           seed, restarts, spread)
+    return models
+
+
+def bound(reference, percent=5.0, floor_ps=2.0):
+    return max(percent / 100.0 * abs(reference), floor_ps)
+
+
+def relative_error(predicted, reference, percent=5.0, floor_ps=2.0):
+    """error as a share of the bound: at most 1 passes"""
+    return abs(predicted - reference) / bound(reference, percent, floor_ps)

@@ -1,0 +1,131 @@
+import os
+from dataclasses import dataclass, field
+
+from . import logic, netlist, plan, spice
+from .spice import Edge
+
+
+class FlowError(Exception):
+    pass
+
+
+@dataclass
+class Setup:
+    view: object
+    circuit: spice.Circuit
+    logic: object = None
+    caps: dict = field(default_factory=dict)
+    estimates: dict = field(default_factory=dict)
+
+
+def prepare(kit, cells, build):
+    folder = os.path.join(build, "netlists")
+    os.makedirs(folder, exist_ok=True)
+    setups = {}
+    for cell in cells:
+        view = kit.cell(cell)
+        text = netlist.extract(kit.netlist(view.flavour), cell)
+        path = os.path.join(folder, f"{cell}.sp")
+        with open(path, "w") as handle:
+            handle.write(text)
+        inputs = [pin for pin, direction in view.pins.items() if direction == "input"]
+        outputs = [pin for pin, direction in view.pins.items() if direction == "output"]
+        if len(outputs) != 1:
+            raise FlowError(f"{cell}: {len(outputs)} outputs; one is supported")
+        circuit = spice.Circuit(cell, path, netlist.ports(text, cell), inputs, outputs[0], kit.model_card(),
+                                view.header.temp, view.header.vdd)
+        setups[cell] = Setup(view, circuit)
+    return setups
+
+
+def characterise_logic(runner, setups):
+    for setup in setups.values():
+        setup.logic = logic.characterise(runner, setup.circuit)
+
+
+def first_states(setup):
+    states = {}
+    for arc in setup.logic.arcs:
+        states.setdefault(arc.pin, arc)
+    return states
+
+
+def _first_failure(failed, what):
+    key, failure = next(iter(failed.items()))
+    return FlowError(f"{what} {key}: {failure.reason} (deck {failure.deck}, log {failure.log})")
+
+
+def pin_capacitance(runner, setups, settings):
+    """charge over swing per input pin; the output transition of the same runs seeds the arc windows"""
+    jobs = []
+    for cell, setup in setups.items():
+        view = setup.view
+        slew, load = settings["pincap"]["slew_ps"], view.index_2[settings["pincap"]["load_position"]]
+        stop, step = plan.window(view.header, slew, settings["pincap"]["first_transition_ps"], settings["spice"])
+        edges = []
+        for pin, arc in first_states(setup).items():
+            for input_rise in (True, False):
+                rise = plan.output_rises(arc.sense, input_rise)
+                key = f"{cell}:{pin}.{'r' if input_rise else 'f'}"
+                edges.append(Edge(key, pin, arc.side_levels(), input_rise, rise, slew, load, stop, step))
+        jobs.append((f"{cell}_pincap", "pincap", setup.circuit, view.header, edges))
+    measured, failed, _ = spice.measure(runner, jobs)
+    if failed:
+        raise _first_failure(failed, "pin capacitance")
+    for cell, setup in setups.items():
+        for pin in first_states(setup):
+            rise, fall = measured[f"{cell}:{pin}.r"], measured[f"{cell}:{pin}.f"]
+            caps = {"rise_capacitance": rise.values["capacitance"], "fall_capacitance": fall.values["capacitance"]}
+            caps["capacitance"] = (caps["rise_capacitance"] + caps["fall_capacitance"]) / 2
+            setup.caps[pin] = caps
+            setup.estimates[pin] = {rise.edge.output_rise: (rise.values["transition"], rise.edge.load),
+                                    fall.edge.output_rise: (fall.values["transition"], fall.edge.load)}
+
+
+def effort_slew(runner, setup, settings):
+    """S0: the index slew nearest the FO4 output transition of the flavour's INVx2"""
+    view = setup.view
+    pin, arc = next(iter(first_states(setup).items()))
+    load = 4 * setup.caps[pin]["capacitance"]
+    slew = settings["pincap"]["slew_ps"]
+    edges = plan.edges_for(arc, [plan.Point(slew, load, "fo4")], view.header, setup.estimates[pin],
+                           settings["spice"], f"{view.name}:fo4")
+    measured, failed, _ = spice.measure(runner, [(f"{view.name}_fo4", "arc", setup.circuit, view.header, edges)])
+    if failed:
+        raise _first_failure(failed, "FO4")
+    fo4 = sum(item.values["transition"] for item in measured.values()) / len(measured)
+    return plan.nearest_index(view.index_1, fo4), fo4
+
+
+def measure_points(runner, setups, points_of, settings):
+    """points_of(cell, arc) gives the points; returns results[cell][arc.name] = list of (point, rise, fall)"""
+    jobs, layout = [], {}
+    for cell, setup in setups.items():
+        edges = []
+        for number, arc in enumerate(setup.logic.arcs):
+            points = points_of(cell, arc)
+            tag = f"{cell}:{number}"
+            edges += plan.edges_for(arc, points, setup.view.header, setup.estimates[arc.pin], settings["spice"], tag)
+            layout[(cell, arc.name)] = (tag, points)
+        jobs.append((f"{cell}_arc", "arc", setup.circuit, setup.view.header, edges))
+    measured, failed, cpu = spice.measure(runner, jobs)
+    results, failures = {}, {}
+    for cell, setup in setups.items():
+        results[cell] = {}
+        for arc in setup.logic.arcs:
+            tag, points = layout[(cell, arc.name)]
+            rows, missing = [], []
+            for number, point in enumerate(points):
+                pair = {}
+                for letter in "rf":
+                    key = f"{tag}.{number}.{letter}"
+                    if key in failed:
+                        missing.append(failed[key])
+                    else:
+                        pair[letter] = measured[key]
+                if len(pair) == 2:
+                    rows.append((point, pair["r"], pair["f"]))
+            results[cell][arc.name] = rows
+            if missing:
+                failures[(cell, arc.name)] = missing
+    return results, failures, {cell: cpu.get(f"{cell}_arc", (0.0, 0)) for cell in setups}

@@ -1,0 +1,199 @@
+import bisect
+from dataclasses import dataclass, field
+
+import numpy as np
+
+MAX_POINTS = 13
+TABLES = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "transition"),
+          ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "transition"))
+
+
+class LibertyError(Exception):
+    pass
+
+
+# lookup
+
+def _interval(axis, value):
+    if len(axis) < 2:
+        raise LibertyError("an index needs at least two points")
+    position = bisect.bisect_right(axis, value) - 1
+    return min(max(position, 0), len(axis) - 2)
+
+
+def bilinear(index_1, index_2, values, x, y):
+    """table lookup as OpenSTA does it: bilinear inside, linear extension outside"""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(index_1), len(index_2)):
+        raise LibertyError(f"table is {values.shape}, index is {len(index_1)} by {len(index_2)}")
+    i, j = _interval(index_1, x), _interval(index_2, y)
+    x0, x1, y0, y1 = index_1[i], index_1[i + 1], index_2[j], index_2[j + 1]
+    u, v = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
+    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+# grid refinement
+
+def _quarter(value, percent, floor_ps):
+    return max(percent / 100.0 * abs(value), floor_ps) / 4.0
+
+
+def refine(index_1, index_2, functions, percent=5.0, floor_ps=2.0, limit=MAX_POINTS):
+    """add interval midpoints where a table's model and its bilinear lookup differ by a quarter of the bound;
+    functions map (slews, loads) arrays to values; returns the grids and notes of axes held at the limit"""
+    grid = [list(index_1), list(index_2)]
+    notes = []
+    for _ in range(2 * limit):
+        wanted = [dict(), dict()]
+        for function in functions:
+            table = function(*np.meshgrid(grid[0], grid[1], indexing="ij"))
+            for axis in (0, 1):
+                for k in range(len(grid[axis]) - 1):
+                    middle = (grid[axis][k] + grid[axis][k + 1]) / 2
+                    if axis == 0:
+                        slews, loads = np.full(len(grid[1]), middle), np.asarray(grid[1])
+                        linear = (table[k, :] + table[k + 1, :]) / 2
+                    else:
+                        slews, loads = np.asarray(grid[0]), np.full(len(grid[0]), middle)
+                        linear = (table[:, k] + table[:, k + 1]) / 2
+                    exact = function(slews, loads)
+                    excess = max(abs(e - l) / _quarter(e, percent, floor_ps) for e, l in zip(exact, linear))
+                    if excess > 1:
+                        wanted[axis][middle] = max(excess, wanted[axis].get(middle, 0))
+            for k in range(len(grid[0]) - 1):
+                for m in range(len(grid[1]) - 1):
+                    slew, load = (grid[0][k] + grid[0][k + 1]) / 2, (grid[1][m] + grid[1][m + 1]) / 2
+                    exact = float(function(np.asarray([slew]), np.asarray([load]))[0])
+                    linear = (table[k, m] + table[k + 1, m] + table[k, m + 1] + table[k + 1, m + 1]) / 4
+                    excess = abs(exact - linear) / _quarter(exact, percent, floor_ps)
+                    if excess > 1:
+                        wanted[0][slew] = max(excess, wanted[0].get(slew, 0))
+                        wanted[1][load] = max(excess, wanted[1].get(load, 0))
+        added = False
+        for axis in (0, 1):
+            room = limit - len(grid[axis])
+            if not wanted[axis]:
+                continue
+            ranked = sorted(wanted[axis], key=lambda middle: -wanted[axis][middle])
+            if len(ranked) > room:
+                name = "index_1" if axis == 0 else "index_2"
+                notes.append(f"{name} held at {limit} points with {len(ranked) - room} midpoints still "
+                             f"over a quarter of the bound")
+            for middle in ranked[:max(room, 0)]:
+                grid[axis].append(round(middle, 6))
+                added = True
+            grid[axis].sort()
+        if not added:
+            break
+    return grid[0], grid[1], sorted(set(notes))
+
+
+# writer
+
+@dataclass
+class Timing:
+    related_pin: str
+    sense: str
+    when: str
+    tables: dict
+
+
+@dataclass
+class CellData:
+    name: str
+    area: float
+    inputs: dict
+    output: str
+    function: str
+    index_1: list
+    index_2: list
+    timings: list = field(default_factory=list)
+
+
+def _value(number):
+    text = f"{number:.4f}"
+    return "0.0000" if text == "-0.0000" else text
+
+
+def _index(values):
+    return ", ".join(f"{value:g}" for value in values)
+
+
+def write_library(name, header, cells):
+    out = []
+    put = out.append
+    put(f"library ({name}) {{")
+    put("  delay_model : table_lookup;")
+    fields = header.fields
+    for unit in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):
+        put(f'  {unit} : "{fields[unit]}";')
+    load_value, load_unit = fields["capacitive_load_unit"].split(",")
+    put(f"  capacitive_load_unit ({load_value},{load_unit});")
+    for rail, volts in header.voltage_map:
+        put(f"  voltage_map ({rail}, {volts:g});")
+    for key in ("nom_process", "nom_temperature", "nom_voltage"):
+        put(f"  {key} : {float(fields[key]):g};")
+    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library"):
+        put(f"  {key} : {float(fields[key]):g};")
+    put(f"  operating_conditions ({header.condition_name}) {{")
+    for key in ("process", "temperature", "voltage"):
+        put(f"    {key} : {header.operating_conditions[key]:g};")
+    put("  }")
+    put(f"  default_operating_conditions : {header.condition_name};")
+    for cell in cells:
+        put(f"  lu_table_template (exgp_{cell.name}) {{")
+        put("    variable_1 : input_net_transition;")
+        put("    variable_2 : total_output_net_capacitance;")
+        put(f'    index_1 ("{_index(cell.index_1)}");')
+        put(f'    index_2 ("{_index(cell.index_2)}");')
+        put("  }")
+    for cell in cells:
+        put(f"  cell ({cell.name}) {{")
+        put(f"    area : {cell.area:g};")
+        put("    pg_pin (VDD) {")
+        put('      voltage_name : "VDD";')
+        put("      pg_type : primary_power;")
+        put("    }")
+        put("    pg_pin (VSS) {")
+        put('      voltage_name : "VSS";')
+        put("      pg_type : primary_ground;")
+        put("    }")
+        for pin, caps in cell.inputs.items():
+            put(f"    pin ({pin}) {{")
+            put("      direction : input;")
+            put("      related_power_pin : VDD;")
+            put("      related_ground_pin : VSS;")
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                put(f"      {key} : {caps[key]:.6f};")
+            put("    }")
+        put(f"    pin ({cell.output}) {{")
+        put("      direction : output;")
+        put(f'      function : "{cell.function}";')
+        put("      related_power_pin : VDD;")
+        put("      related_ground_pin : VSS;")
+        for timing in cell.timings:
+            put("      timing () {")
+            put(f'        related_pin : "{timing.related_pin}";')
+            put(f"        timing_sense : {timing.sense};")
+            put("        timing_type : combinational;")
+            if timing.when:
+                put(f'        when : "{timing.when}";')
+            for table_name, _, _ in TABLES:
+                values = np.asarray(timing.tables[table_name])
+                put(f"        {table_name} (exgp_{cell.name}) {{")
+                put(f'          index_1 ("{_index(cell.index_1)}");')
+                put(f'          index_2 ("{_index(cell.index_2)}");')
+                rows = ['"' + ", ".join(_value(v) for v in row) + '"' for row in values]
+                put("          values ( \\")
+                for number, row in enumerate(rows):
+                    put(f"            {row}{', ' if number < len(rows) - 1 else ' '}\\")
+                put("          );")
+                put("        }")
+            put("      }")
+        put("    }")
+        put("  }")
+    put("}")
+    return "\n".join(out) + "\n"
