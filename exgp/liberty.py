@@ -35,41 +35,51 @@ def bilinear(index_1, index_2, values, x, y):
 
 # grid refinement
 
-def _quarter(value, percent, floor_ps):
-    return max(percent / 100.0 * abs(value), floor_ps) / 4.0
-
-
 def refine(index_1, index_2, functions, percent=5.0, floor_ps=2.0, limit=MAX_POINTS):
     """add interval midpoints where a table's model and its bilinear lookup differ by a quarter of the bound;
     functions map (slews, loads) arrays to values; returns the grids and notes of axes held at the limit"""
     grid = [list(index_1), list(index_2)]
     notes = []
     for _ in range(2 * limit):
+        slews, loads = np.asarray(grid[0]), np.asarray(grid[1])
+        slew_middles, load_middles = (slews[:-1] + slews[1:]) / 2, (loads[:-1] + loads[1:]) / 2
         wanted = [dict(), dict()]
+
+        def want(axis, middle, excess):
+            if excess > 1:
+                wanted[axis][middle] = max(excess, wanted[axis].get(middle, 0))
+
         for function in functions:
-            table = function(*np.meshgrid(grid[0], grid[1], indexing="ij"))
-            for axis in (0, 1):
-                for k in range(len(grid[axis]) - 1):
-                    middle = (grid[axis][k] + grid[axis][k + 1]) / 2
-                    if axis == 0:
-                        slews, loads = np.full(len(grid[1]), middle), np.asarray(grid[1])
-                        linear = (table[k, :] + table[k + 1, :]) / 2
-                    else:
-                        slews, loads = np.asarray(grid[0]), np.full(len(grid[0]), middle)
-                        linear = (table[:, k] + table[:, k + 1]) / 2
-                    exact = function(slews, loads)
-                    excess = max(abs(e - l) / _quarter(e, percent, floor_ps) for e, l in zip(exact, linear))
-                    if excess > 1:
-                        wanted[axis][middle] = max(excess, wanted[axis].get(middle, 0))
-            for k in range(len(grid[0]) - 1):
-                for m in range(len(grid[1]) - 1):
-                    slew, load = (grid[0][k] + grid[0][k + 1]) / 2, (grid[1][m] + grid[1][m + 1]) / 2
-                    exact = float(function(np.asarray([slew]), np.asarray([load]))[0])
-                    linear = (table[k, m] + table[k + 1, m] + table[k, m + 1] + table[k + 1, m + 1]) / 4
-                    excess = abs(exact - linear) / _quarter(exact, percent, floor_ps)
-                    if excess > 1:
-                        wanted[0][slew] = max(excess, wanted[0].get(slew, 0))
-                        wanted[1][load] = max(excess, wanted[1].get(load, 0))
+            def evaluate(first, second):
+                return function(*np.meshgrid(first, second, indexing="ij"))
+
+            def excess(exact, linear):
+                return np.abs(exact - linear) / (np.maximum(percent / 100.0 * np.abs(exact), floor_ps) / 4.0)
+
+            table = evaluate(slews, loads)
+            mid_slew = evaluate(slew_middles, loads)
+            mid_load = evaluate(slews, load_middles)
+            centre = evaluate(slew_middles, load_middles)
+
+            # curvature along each axis, on grid lines and on the lines through the cell centres
+            along_slew = np.hstack([excess(mid_slew, (table[:-1, :] + table[1:, :]) / 2),
+                                    excess(centre, (mid_load[:-1, :] + mid_load[1:, :]) / 2)])
+            along_load = np.vstack([excess(mid_load, (table[:, :-1] + table[:, 1:]) / 2),
+                                    excess(centre, (mid_slew[:, :-1] + mid_slew[:, 1:]) / 2)])
+            for k, middle in enumerate(slew_middles):
+                want(0, float(middle), float(along_slew[k, :].max()))
+            for m, middle in enumerate(load_middles):
+                want(1, float(middle), float(along_load[:, m].max()))
+
+            # a cell centre that misses on the two axes together goes to the axis that misses more
+            both = excess(centre, (table[:-1, :-1] + table[1:, :-1] + table[:-1, 1:] + table[1:, 1:]) / 4)
+            for k, m in zip(*np.nonzero(both > 1)):
+                slew_part = max(along_slew[k, m], along_slew[k, m + 1])
+                load_part = max(along_load[k, m], along_load[k + 1, m])
+                if slew_part >= load_part:
+                    want(0, float(slew_middles[k]), float(both[k, m]))
+                else:
+                    want(1, float(load_middles[m]), float(both[k, m]))
         added = False
         for axis in (0, 1):
             room = limit - len(grid[axis])
@@ -120,10 +130,12 @@ def _index(values):
     return ", ".join(f"{value:g}" for value in values)
 
 
-def write_library(name, header, cells):
+def write_library(name, header, cells, comment=""):
     out = []
     put = out.append
     put(f"library ({name}) {{")
+    if comment:
+        put(f'  comment : "{comment}";')
     put("  delay_model : table_lookup;")
     fields = header.fields
     for unit in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):

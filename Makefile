@@ -1,0 +1,23 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+KIT := asap7
+CORNER := tt
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: lib test
+
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q numpy scipy scikit-learn spicelib liberty-parser matplotlib pytest
+	touch $@
+
+lib: $(VENV)/ready
+	$(PY) -m exgp run --kit $(KIT) --corner $(CORNER)
+
+test: $(VENV)/ready
+	$(PY) -m pytest -q tests
+	$(PY) -m exgp run --kit $(KIT) --corner $(CORNER)
+	@echo "signoff/pending:"; cat signoff/pending
+	signoff run signoff/$(KIT).toml

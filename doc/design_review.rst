@@ -1,0 +1,125 @@
+=============
+Design review
+=============
+
+This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. The code built so far characterises INVx2 and NAND3xp33 of the R flavour at TT. Where a fix belongs to a part that is not built yet, the last column names the later part that will cover it. These parts are the holdout and gate, all six cells in R, L and SL (the all-cells part, which also brings the transfer mode for L and SL), and the effort report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 8 29 30 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - O1 Effort check tolerance
+     - high
+     - On MAJIxp5_R pin B the rise and fall p differ by only 0.5%, so the old rule asked the check to agree within 0.25%. The check took a two-load secant while the report fitted three loads, and the two differed by 1.4 to 3.3% because delay is not quite linear in h. Correct code failed the check.
+     - The effort line is the line through the points at h = 1 and h = 4 at S0 (``effort_line`` and ``fit`` in ``exgp/fit.py``). The effort check will simulate those two efforts from its own deck, its tolerance will be set from the disagreement measured on a clean build, and arcs whose edges are too close to show a swap will be listed.
+     - ``tests/test_fit.py::test_effort_line_through_h1_and_h4`` and ``tests/test_fit.py::test_missing_effort_point_refused`` for the effort line. The check, its tolerance and its sample of arcs come with the effort report part.
+   * - O2 Kappa with VDD / I_dsat
+     - medium
+     - For INVx2_R the nMOS VDD / I_dsat is 3.25 kOhm, about three times the 0.975 kOhm channel resistance of eq. 17. The measured kappa then came out at 0.51 to 0.58, where eq. 19 gives 1.64 to 1.70.
+     - R_inv is taken per device type from a drain-current run at V_GS = VDD and \|V_DS\| = 10 mV.
+     - Not built yet. The effort report part covers it.
+   * - O3 C_p by charge over swing
+     - medium
+     - With the input of INVx2_R held, one network conducts and its current swamps the charge. Charge over swing gave 4.4 to 6.2 fF for the output capacitance, where a small-signal run gives 0.33 to 0.40 fF.
+     - C_p is taken from an ``.ac`` run at the output node with the inputs held, averaged over output bias from 0 to VDD.
+     - Not built yet. The effort report part covers it.
+   * - O4 Budget per cell
+     - medium
+     - The budget counted 0.5 s per point for every cell. With a fixed 3 ns window the cost ran from 0.83 s per point on INVx2 to 3.0 s on NOR2x1, which put fit and holdout near 72 CPU minutes against the 23 budgeted.
+     - The stop time and step of each transient are set from its expected output transition, taken from the pin-capacitance run and scaled up with the load (``window`` and ``transition_estimate`` in ``exgp/plan.py``). ``exgp run`` measures the CPU seconds per point of each cell and writes them to ``build/reports/run.tt.json``.
+     - The per-cell figures of each ``exgp run``. The whole CI run is timed once on two cores for the closing note of this issue.
+   * - O5 Reference bound
+     - medium
+     - The kit's .sp netlists are extractions with R and C in their ``PM_`` subcircuits, so the specification's 10% bound for extracted netlists applies. signoff would have held them to its 25% plain bound for ASAP7.
+     - The locked ``signoff/asap7.limits.toml`` sets ``reference_plain_pct = 10``.
+     - signoff's ``reference`` check, which CI runs with the locked limits.
+   * - L1 Point between grid points
+     - high
+     - signoff placed its point on INVx2_R at 240 ps with loads of 2.16 and 8.64 fF, in the last slew interval where straight-ramp delay bends most. Twenty random holdout points missed that grid cell about half of the time, and an arc that then failed ``arcs`` could not be left out.
+     - The writer adds the midpoint of each interval where the model and its bilinear lookup differ by more than a quarter of the bound, up to 13 points per axis (``refine`` in ``exgp/liberty.py``). A part that a later check measures out of bound is entered in the ``omit`` list of ``configs/asap7.toml`` with its error and the check, and the build leaves it out. ``exgp run`` fails when a part it leaves out does not stand in ``signoff/pending`` with its measured error. The holdout will add the centres of the grid cells in the last slew and last load interval.
+     - ``tests/test_liberty.py::test_refine_adds_midpoint_where_curved`` and ``tests/test_liberty.py::test_refine_stops_at_thirteen_with_note`` for the refinement. ``tests/test_pending.py::test_omit_entry_needs_every_field`` and ``tests/test_pending.py::test_project_pending_and_omit_agree`` for the ``omit`` list. The cell-centre points come with the holdout and gate part.
+   * - L2 Default arc over a dropped side state
+     - high
+     - On AOI22xp5_R pin A1 rise, dropping the slowest side state (A2 !B1 B2) left a default arc of 39.5 ps at 240 ps and 0.54 fF, where that state takes 42.6 ps. The error of 3.15 ps exceeds the 2.13 ps allowed, and signoff holds the default arc to each state its ``when`` allows.
+     - The default arc takes the slowest of its side states point by point, and a cell with an arc state left out by the ``omit`` list or by a failed point is left out whole (``build_cell`` in ``exgp/cli.py``). The default arc will also be gated against the slowest direct run of its side states at the holdout points.
+     - ``tests/test_liberty.py::test_default_arc_takes_slowest_side_state`` and ``tests/test_liberty.py::test_cell_left_out_when_a_side_state_is_dropped``. The gate comes with the holdout and gate part, and cells with several side states of one sense come with the all-cells part.
+   * - L3 s0/s1 swap absorbed by the residual
+     - medium
+     - On INVx2_R the swap was planted where the effort line is fitted. The residual made up the difference, the worst holdout error stayed in the same class as on a clean build, and no check changed.
+     - The planted fault ``tests/faults/s0_s1_swap.patch`` exchanges s0(S) and s1(S) of NAND3xp33 pin A at prediction, after the residual. The effort check, whose sample will hold that arc, is to catch it too.
+     - The ``[[fault]]`` entry of ``signoff/asap7.toml``, which expects signoff's ``arcs`` check to fail. ``tests/test_fit.py::test_exchanged_s0_s1_predicts_differently`` checks on a made-up arc that the exchange moves a prediction past the bound. The effort check comes with the effort report part.
+   * - L4 Garbled model card
+     - medium
+     - With ``u0`` misspelt in nmos_rvt, ngspice exits with status 0 and prints one more unrecognized parameter line. The INVx2_R fall delay at 320 ps and 92 fF moves by 3.6%. The holdout runs the same deck, and a shift of that size does not show in the median against the kit.
+     - Each session log is read in full (``check_log`` in ``exgp/spice.py``). An unrecognized parameter other than ``version``, ``coremod``, ``capmod`` and ``nseg``, or any other warning or error, fails the session. A failed measurement of the deck's own measures is let through, because it is handled as a missing measurement.
+     - ``tests/test_spice.py::test_allowed_log_passes``, ``tests/test_spice.py::test_foreign_warning_fails`` and ``tests/test_spice.py::test_misspelt_model_parameter_fails_session``. The log check also runs on each session of each run, including logs reused from the cache.
+   * - L5 Cache key
+     - medium
+     - The compiled model is loaded by ``.spiceinit`` and not by the deck. A rebuilt ``bsimcmg.osdi`` left the key unchanged, and stale results were reused.
+     - The key is the SHA-256 of the deck with its includes inlined, the ``.spiceinit`` text, the ``.osdi`` bytes and the ngspice version line (``cache_key`` in ``exgp/spice.py``).
+     - ``tests/test_spice.py::test_cache_key_follows_inputs`` and ``tests/test_spice.py::test_session_reused_from_cache``.
+   * - C1 12-point plan
+     - high
+     - At 320 ps the INVx2_R rise delay is 38.0, 52.3 and 73.3 ps at 1.44, 2.88 and 5.76 fF, so it bends strongly with load. No placement or basis of 12 points came closer than 2.6 times the bound at 2.88 fF, and with the kit tables standing in four other cells missed too.
+     - The reference plan holds about 20 points per arc state. These are the effort line at S0 with h = 1, h = 4 and the largest load, and grid points at slews of 5, 80, 160 and 320 ps with at least 4 loads on each of the two highest slews (``[plan]`` in ``configs/asap7.toml``). The placement, slew basis and kernel are chosen by ``exgp study`` against a direct sweep of INVx2 and NAND3xp33 at development points drawn with their own seed, and ``doc/method.rst`` records the choice.
+     - The study's comparison in ``build/reports/study.candidates.csv``. The gate on unseen points comes with the holdout and gate part.
+   * - C2 Headline without the holdout
+     - high
+     - Each written arc passes the gate, so 12 fit points and 20 holdout points cost 32 transients per arc state, which is 65% of a direct sweep and 82% with 20 fit points. The headline counted only the 12.
+     - ``exgp run`` reports the points of each arc state in ``run.tt.json``. The gate will take 6 points per arc state, and the headline will count fit and gate points together against 49.
+     - Fit points are reported now. The gate points and the headline that counts them come with the holdout and gate part.
+   * - C3 Effort check on correct code
+     - medium
+     - On AOI22xp5_SL pin A1 the rise and fall s0 differ by 1.0%. A two-load secant moved s0 of XOR2xp5_SL by 3.7% and s1 of INVx2_SL by 17.8% against a three-load fit, because delay at S0 is not straight across the index range.
+     - As for O1, the effort line and the check share the efforts h = 1 and h = 4 at S0.
+     - ``tests/test_fit.py::test_effort_line_through_h1_and_h4`` for the effort line. The check comes with the effort report part.
+   * - C4 Second edge before settling
+     - medium
+     - On INVx2_R at 320 ps and 92.16 fF the second ramp started at 700 ps while the output was 54.8 mV from its rail. The rise delay moved by 2.2% and the transition by 1.3%, and all measurements were present.
+     - Each edge is its own transient from DC, so no second ramp follows the first. The output is read just before the stop time, and a value more than 1% of VDD from its rail doubles the stop time as a missing measurement does, at most three times (``_derive`` and ``measure`` in ``exgp/spice.py``). A point that still misses is a failed point, and its arc state is left out, which leaves the cell out whole.
+     - ``tests/test_spice.py::test_settle_rule``, ``tests/test_spice.py::test_unsettled_output_extended``, ``tests/test_spice.py::test_missing_measurement_retried_three_times`` and ``tests/test_spice.py::test_short_window_extended_on_ngspice``.
+   * - P1 Stalled points
+     - high
+     - NOR2x1_R pin A with B = 0 and loads near 1 fF ran for more than 100 s per point under the default sparse solver and an ``abstol`` of 1 pA. Which points stalled changed erratically with the maximum step, and one stalled point holds up its whole session.
+     - The decks use KLU with ``abstol`` of 1 nA and ``chgtol`` of 1e-16 (``OPTIONS`` in ``exgp/spice.py``). ``exgp study`` runs four points per cell again at a tenth of the plan's step and twice its window, and writes the differences to ``build/reports/study.fine_step.csv``.
+     - The study's fine-step comparison for INVx2 and NAND3xp33. NOR2x1, where the stall was seen, comes with the all-cells part.
+   * - P2 History of the first edge
+     - high
+     - NOR2x1_R pin A falling with B = 0 at 80 ps and 0.72 fF measured 20.85 ps after a rising edge in the same transient and 21.66 ps from DC, where signoff gives 21.67 ps. The internal node of the series pMOS stack had not recovered, and a check of the output cannot see that.
+     - Each point runs one transient per input edge, and each starts from the DC operating point of its initial input vector (``exgp/decks/arc.sp`` and ``exgp/decks/arc.point``).
+     - The deck structure, used by every arc run. NOR2x1 comes with the all-cells part.
+   * - P3 Negative delay
+     - high
+     - NAND3xp33_SL pin C falling with A = B = 1 has a delay of -3.1 ps at 320 ps and 0.36 fF with a straight ramp. A residual taken as the logarithm of the delay over the backbone has no value there.
+     - The residual is additive in ps (``exgp/fit.py``), so a delay at or below zero can be fitted. An error at such a point falls under the 2 ps branch of the bound.
+     - The fit of each arc state. NAND3xp33_SL comes with the all-cells part. The writer does not yet refuse a written transition of zero or less.
+   * - P4 Transfer mode unproven
+     - medium
+     - Global maps of the R tables of INVx2, NAND3xp33 and NOR2x1 onto L and SL, fitted on 6 to 10 direct points, missed the bound on unseen points by 1.9 to 6 times. The worst were INVx2 fall and NAND3xp33 pin C fall.
+     - No change to the structure, because an arc state whose transfer model misses the gate is characterised again in reference mode. The transfer model must carry local corrections, and its points per arc state are to be reported against those of the reference mode.
+     - Not built yet. The all-cells part covers it with the transfer mode for L and SL.
+   * - 8.1 XOR2 arc dropped alone
+     - not rated
+     - XOR2xp5 has one positive-unate and one negative-unate arc per input and no default arc. If one of them misses the gate and is dropped by itself, the pin keeps only the other, and STA times the cell optimistically.
+     - An arc state that misses leaves the whole cell out, unless another written arc of the same pin and sense covers its side state.
+     - Not built for the gate, which does not exist yet, and XOR2xp5 comes with the all-cells part. The rule belongs to the holdout and gate part, which this row and the pending row ``exgp:holdout`` describe. Until then the writer leaves a cell out whole when any of its arc states has no model, which is stricter than the rule (``tests/test_liberty.py::test_cell_left_out_when_a_side_state_is_dropped``).
+   * - 8.2 Model tuned on its own gate points
+     - not rated
+     - If the placement, basis and kernel are chosen by their error at the holdout points, the same points then judge the chosen model, and the gate no longer measures error on unseen points.
+     - The choice for this issue is made on a development set, the grid points of the direct sweep and 24 random points drawn with the study's seed (``dev_seed`` under ``[study]`` in ``configs/asap7.toml``). Gate points do not exist yet. The gate part must draw its points with another seed, and they must not feed any choice.
+     - Fixed for the choice made here. The gate side waits on the holdout and gate part.
+   * - 8.3 Transfer models skip the acceptance sweep
+     - not rated
+     - The plan runs the acceptance sweep on the R flavour only, so a transfer model for L or SL would be judged on its 6 gate points alone.
+     - The acceptance sweep also runs on L and SL in CI, and a miss there sends the arc state to reference mode.
+     - Not built yet. The all-cells part covers it with the transfer mode for L and SL.
+   * - 8.4 Ranking of gate points
+     - not rated
+     - Ranking candidate gate points by predictive deviation over the prediction favours points with small predictions, where the 2 ps floor makes the bound loose, and passes over the points most likely to miss.
+     - Candidates are ranked by predictive deviation over max(5% of \|prediction\|, 2 ps), taking the worst of both edges and both quantities.
+     - Not built yet. The holdout and gate part covers it.

@@ -1,0 +1,1 @@
+* no device models: the divider has resistors only

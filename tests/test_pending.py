@@ -1,0 +1,57 @@
+import pytest
+
+from exgp import cli
+from exgp.kit import KitError
+
+ROWS = {
+    "asap7:liberty:NAND3xp33_ASAP7_75t_R/tt/present": "cell_fall 2.9 ps against 2.6 ps allowed at 240 ps, 5.04 fF",
+    "asap7:liberty:NOR2x1_ASAP7_75t_R/tt/present": "not characterised yet",
+}
+MISS = ("NAND3xp33_ASAP7_75t_R/A/negative/B1_C1/tt", "cell_fall 2.9 ps against 2.6 ps allowed at 240 ps, 5.04 fF",
+        "signoff arcs")
+
+
+def test_listed_miss_passes():
+    assert cli.listing_problems([MISS], ["INVx2_ASAP7_75t_R"], ROWS, "asap7", "tt") == []
+
+
+def test_unlisted_miss_fails():
+    miss = ("INVx2_ASAP7_75t_R/A/negative/only/tt", "3.1 ps against 2 ps", "signoff arcs")
+    problems = cli.listing_problems([miss], [], ROWS, "asap7", "tt")
+    assert len(problems) == 1 and "INVx2_ASAP7_75t_R/tt/present is not in the pending list" in problems[0]
+
+
+def test_listed_without_its_error_fails():
+    miss = (MISS[0], "cell_fall 3.0 ps against 2.6 ps allowed at 240 ps, 5.04 fF", MISS[2])
+    problems = cli.listing_problems([miss], [], ROWS, "asap7", "tt")
+    assert len(problems) == 1 and "does not give the measured error" in problems[0]
+
+
+def test_written_cell_on_the_list_fails():
+    problems = cli.listing_problems([], ["NOR2x1_ASAP7_75t_R"], ROWS, "asap7", "tt")
+    assert problems == ["asap7:liberty:NOR2x1_ASAP7_75t_R/tt/present is in the pending list, but "
+                        "NOR2x1_ASAP7_75t_R was written"]
+
+
+@pytest.mark.parametrize("text", ["exgp:holdout\n", "no key here at all\n"])
+def test_garbled_pending_fails(text):
+    with pytest.raises(KitError):
+        cli.pending_rows(text)
+
+
+def test_project_pending_and_omit_agree():
+    with open("signoff/pending") as handle:
+        rows = cli.pending_rows(handle.read())
+    config = cli.load_config("configs/asap7.toml")
+    omit = cli.omitted(config)
+    for name, entry in omit.items():
+        key = f"asap7:liberty:{name.split('/')[0]}/tt/present"
+        assert key in rows and entry["error"] in rows[key]
+
+
+@pytest.mark.parametrize("entry", [{"name": "INVx2_ASAP7_75t_R", "error": "3 ps"},
+                                   {"name": "INVx2_ASAP7_75t_R", "check": "signoff arcs"},
+                                   {"error": "3 ps", "check": "signoff arcs"}])
+def test_omit_entry_needs_every_field(entry):
+    with pytest.raises(KitError):
+        cli.omitted({"omit": [entry]})

@@ -1,0 +1,42 @@
+# exgp
+
+exgp characterises standard cells for static timing. It predicts the NLDM delay and transition tables of ASAP7 cells from about twenty BSIM-CMG transients per arc state in ngspice, on the logical-effort model t_d = s0 h + s1 = tau (g h + p) with a slew regression and a Gaussian-process residual, and writes one Liberty library per threshold flavour and corner. Every number in a written library comes from the project's own ngspice runs on the kit's transistor netlists. The kit's shipped Liberty files are read for their header and index grids only.
+
+## Commands
+
+Both commands set up what they need on a fresh machine (a virtual environment in `.venv` with the Python packages below) and run from the repository root.
+
+| Command | What it does |
+|---|---|
+| `make lib` | characterises the configured cells at TT and writes `build/lib/tt/exgp_asap7sc7p5t_<flavour>_tt.lib` |
+| `make test` | runs the unit tests, the characterisation, prints `signoff/pending` and runs `signoff run signoff/asap7.toml` |
+
+`make lib` runs `python -m exgp run --kit asap7 --corner tt` inside the environment. `--cells` takes cell names with or without the flavour suffix, and `--build` another build folder. `python -m exgp study --kit asap7 --corner tt` repeats the direct sweep that chose the sampling plan, basis and kernel (see `doc/method.rst`).
+
+## Sign-off
+
+`signoff` is a tool the project needs. It judges the written libraries by simulating them again in ngspice, and it reads `signoff/asap7.toml`. Only a last line reading `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the verdict is `SIGNOFF OPEN` at best, and no release is made. The list names every cell, corner, fault and use case that is not built yet and every part left out with its measured error.
+
+## Requirements
+
+| Item | Source |
+|---|---|
+| ngspice 45 with OSDI, OpenSTA, Yosys, signoff | the machine |
+| ASAP7 models, netlists and OSDI BSIM-CMG | `$PDK_ROOT/asap7` |
+| ASAP7 Liberty headers, index grids and LEF | `$FLOW_HOME/platforms/asap7` |
+| numpy, scipy, scikit-learn, spicelib, liberty-parser, matplotlib, pytest | PyPI, all served |
+
+spicelib is installed for reading raw files. The characterisation sessions launch ngspice directly, because a `.control` session prints its results to its log and writes no raw file.
+
+## Layout
+
+| Path | Content |
+|---|---|
+| `exgp/` | the package: kit and netlist views, logic, sessions, plan, fit, Liberty writer, command line |
+| `exgp/decks/` | SPICE deck templates and their per-point control blocks |
+| `configs/asap7.toml` | plan, model and study settings, seeds and the omit list |
+| `signoff/` | the signoff configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `liberty/` | the committed sample library, held equal to the rebuilt one by signoff |
+| `doc/` | the reference manual and the design review table |
+| `reports/` | short committed reports with the run that made them |
