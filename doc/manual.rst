@@ -1,0 +1,78 @@
+exgp reference manual
+=====================
+
+exgp writes NLDM Liberty libraries for ASAP7 cells from its own ngspice runs of the kit's extracted netlists. One command characterises a kit at one corner.
+
+.. code-block:: sh
+
+   python -m exgp run --kit asap7 --corner tt [--cells INVx2 NAND3xp33] [--build build]
+
+The cells default to ``[run] cells`` of ``configs/asap7.toml``, each in every flavour of ``[run] flavours``. A name with its flavour suffix (``INVx2_ASAP7_75t_R``) is taken as it is. Any kit name other than ``asap7`` is refused.
+
+Flow
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Input
+     - Output
+   * - Kit view
+     - shipped Liberty of the flavour and corner, LEF
+     - header fields, the cell's index grids, area
+   * - Netlist view
+     - ``asap7sc7p5t_28_<flavour>.sp``
+     - ``build/netlists/<cell>.sp``, the cell and its ``PM_`` subcircuits, devices renamed from M to N without ``W=``
+   * - Logic
+     - DC operating point of every input vector
+     - truth table, function, arc states with sense and side state
+   * - Pin capacitance
+     - one transient per input pin and edge at 20 ps and the smallest index load
+     - ``capacitance``, ``rise_capacitance``, ``fall_capacitance`` by charge over swing
+   * - Effort slew
+     - INVx2 of the flavour at four times its input capacitance
+     - S0, the index slew nearest the FO4 output transition
+   * - Arc runs
+     - the reference plan of every arc state (``doc/method.rst``)
+     - delay and transition of both output edges
+   * - Fit and write
+     - the arc runs
+     - ``build/lib/<corner>/exgp_asap7sc7p5t_<flavour>_<corner>.lib``
+   * - Reports
+     - the whole run
+     - ``build/reports/run.<corner>.json``, ``build/reports/misses.csv``
+
+The header fields taken over are the units, the delay and slew thresholds, ``slew_derate_from_library``, the nominal process, voltage and temperature, ``voltage_map`` and the default operating conditions, whose voltage and temperature set the corner. A missing field or file stops the run with its name, and so does a temperature outside -40 to 125 C. The header must be the same in every shipped file that a library draws cells from.
+
+The truth table takes an output within 10% of a rail as a logic level. A cell whose output lies between for any vector is refused.
+
+Decks and sessions
+------------------
+
+The deck templates in ``exgp/decks/`` are plain SPICE filled by ``string.Template``. ``arc.sp``, ``pincap.sp`` and ``truth.sp`` hold the circuit, and the matching ``.point`` file holds the control lines of one point (``alterparam``, ``reset``, ``tran`` or ``op``, ``meas`` and one ``echo`` result line). All points of one cell and kind run in one ngspice session. Sessions run in a process pool of one worker per core, each worker in its own folder under ``build/run/`` with a ``.spiceinit`` that loads the OSDI BSIM-CMG and sets ``num_threads=1``.
+
+Every input has a PWL source. The switching input ramps at 5 ps over ``slew * derate / ((upper - lower) / 100)``, which is 1.25 times the index slew for ASAP7. The load is an ideal capacitor. Delay is taken between the input and output threshold crossings, and transition between the slew thresholds divided by the derate.
+
+Every log is read in full. A warning or error fails the session, except the kit's four model parameters that the OSDI model ignores (``version``, ``coremod``, ``capmod``, ``nseg``) and a failed measurement of the deck's own names, which marks its point as missing. A missing point, or an output more than 1% of VDD from its final rail at the stop time, doubles its window, at most three times. A point that still fails gets no value, and its arc state is left out.
+
+Results are cached in ``build/cache/`` under the SHA-256 of the deck with every include inlined, the ``.spiceinit`` text, the ``.osdi`` bytes and the ngspice version line.
+
+Liberty writer
+--------------
+
+The model of every table of a cell is evaluated on its shipped index grid. The midpoint of each interval is then compared with the linear interpolation of its neighbours along both axes, on grid lines and on the lines through cell centres, and each cell centre with its bilinear interpolation. A midpoint whose error exceeds a quarter of the bound (5% or 2 ps, whichever is larger) is added to its index, and the check repeats up to 13 points per axis. An axis held at 13 points with a midpoint still over is noted in ``run.<corner>.json``. All tables of a cell share the refined grid through one ``lu_table_template``.
+
+Each cell has its area from the LEF, ``pg_pin`` groups for VDD and VSS, its input pins with capacitance, and the output pin with ``function`` and one ``timing`` group per arc state (``related_pin``, ``timing_sense``, ``timing_type : combinational``, ``cell_rise``, ``rise_transition``, ``cell_fall``, ``fall_transition``). A pin with several side states of one sense gets a ``when`` on each and a default group without ``when`` that holds the slowest side state point by point. A pin with a single side state gets one group without ``when``. Numbers are written with four decimals in a fixed order, so equal runs give equal files.
+
+A cell is written only when every arc state has a model. A missing arc state leaves the whole cell out, because a default arc or the other sense of the pin would otherwise hide it from STA.
+
+Leave-outs and the pending list
+-------------------------------
+
+A part that a later check measured out of bound is entered in ``configs/asap7.toml`` as an ``[[omit]]`` entry with ``name`` (a cell or an arc state), ``error`` (the measured error) and ``check`` (what measured it), and the run leaves it out. Every leave-out is written to ``build/reports/misses.csv``. The run fails when a left-out cell does not stand in ``signoff/pending`` as ``asap7:liberty:<cell>/<corner>/present`` with the measured error in its reason, or when that list names a cell that the run wrote.
+
+Sign-off
+--------
+
+``signoff run signoff/asap7.toml`` judges the written libraries by simulating them again. It includes the locked ``signoff/asap7.limits.toml``, reads ``build/lib/tt/*.lib``, holds ``liberty/exgp_asap7sc7p5t_R_tt.lib`` equal to the rebuilt library, and plants the fault ``tests/faults/s0_s1_swap.patch``, which must fail its ``arcs`` check.
