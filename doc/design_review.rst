@@ -67,7 +67,7 @@ This table links each finding of the design review of the architecture to its fi
      - high
      - At 320 ps the INVx2_R rise delay is 38.0, 52.3 and 73.3 ps at 1.44, 2.88 and 5.76 fF, so it bends strongly with load. No placement or basis of 12 points came closer than 2.6 times the bound at 2.88 fF, and with the kit tables standing in four other cells missed too.
      - The reference plan holds about 20 points per arc state. These are the effort line at S0 with h = 1, h = 4 and the largest load, and grid points at slews of 5, 80, 160 and 320 ps with at least 4 loads on each of the two highest slews (``[plan]`` in ``configs/asap7.toml``). The placement, slew basis and kernel are chosen by ``exgp study`` against a direct sweep of INVx2 and NAND3xp33 at development points drawn with their own seed, and ``doc/method.rst`` records the choice.
-     - The study's comparison in ``build/reports/study.candidates.csv``. The gate on unseen points comes with the holdout and gate part.
+     - The study's comparison, committed as ``reports/study.candidates.csv`` and summarised in ``doc/method.rst``. The gate on unseen points comes with the holdout and gate part.
    * - C2 Headline without the holdout
      - high
      - Each written arc passes the gate, so 12 fit points and 20 holdout points cost 32 transients per arc state, which is 65% of a direct sweep and 82% with 20 fit points. The headline counted only the 12.
@@ -86,8 +86,8 @@ This table links each finding of the design review of the architecture to its fi
    * - P1 Stalled points
      - high
      - NOR2x1_R pin A with B = 0 and loads near 1 fF ran for more than 100 s per point under the default sparse solver and an ``abstol`` of 1 pA. Which points stalled changed erratically with the maximum step, and one stalled point holds up its whole session.
-     - The decks use KLU with ``abstol`` of 1 nA and ``chgtol`` of 1e-16 (``OPTIONS`` in ``exgp/spice.py``). ``exgp study`` runs four points per cell again at a tenth of the plan's step and twice its window, and writes the differences to ``build/reports/study.fine_step.csv``.
-     - The study's fine-step comparison for INVx2 and NAND3xp33. NOR2x1, where the stall was seen, comes with the all-cells part.
+     - The decks use KLU with ``abstol`` of 1 nA and ``chgtol`` of 1e-16 (``OPTIONS`` in ``exgp/spice.py``). ``exgp study`` runs four points per cell again at a tenth of the plan's step and twice its window, and writes the differences to ``study.fine_step.csv`` among its reports.
+     - The study's fine-step comparison for INVx2 and NAND3xp33, committed as ``reports/study.fine_step.csv`` and recorded in ``doc/method.rst``. NOR2x1, where the stall was seen, comes with the all-cells part.
    * - P2 History of the first edge
      - high
      - NOR2x1_R pin A falling with B = 0 at 80 ps and 0.72 fF measured 20.85 ps after a rising edge in the same transient and 21.66 ps from DC, where signoff gives 21.67 ps. The internal node of the series pMOS stack had not recovered, and a check of the output cannot see that.
@@ -112,7 +112,7 @@ This table links each finding of the design review of the architecture to its fi
      - not rated
      - If the placement, basis and kernel are chosen by their error at the holdout points, the same points then judge the chosen model, and the gate no longer measures error on unseen points.
      - The choice for this issue is made on a development set, the grid points of the direct sweep and 24 random points drawn with the study's seed (``dev_seed`` under ``[study]`` in ``configs/asap7.toml``). Gate points do not exist yet. The gate part must draw its points with another seed, and they must not feed any choice.
-     - Fixed for the choice made here. The gate side waits on the holdout and gate part.
+     - Fixed for the choice made here, which ``doc/method.rst`` records with its development set. The gate side waits on the holdout and gate part.
    * - 8.3 Transfer models skip the acceptance sweep
      - not rated
      - The plan runs the acceptance sweep on the R flavour only, so a transfer model for L or SL would be judged on its 6 gate points alone.
