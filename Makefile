@@ -17,7 +17,8 @@ lib: $(VENV)/ready
 	$(PY) -m exgp run --kit $(KIT) --corner $(CORNER)
 
 test: $(VENV)/ready
-	$(PY) -m pytest -q tests
 	$(PY) -m exgp run --kit $(KIT) --corner $(CORNER)
+	$(PY) -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending
 	signoff run signoff/$(KIT).toml
+	$(PY) -m exgp histograms --kit $(KIT) --corner $(CORNER) --reference build/signoff/$(KIT)/models/reference.$(CORNER).csv

@@ -2,7 +2,7 @@
 Design review
 =============
 
-This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. The code built so far characterises INVx2 and NAND3xp33 of the R flavour at TT. Where a fix belongs to a part that is not built yet, the last column names the later part that will cover it. These parts are the holdout and gate, all six cells in R, L and SL (the all-cells part, which also brings the transfer mode for L and SL), and the effort report.
+This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. The code built so far characterises INVx2 and NAND3xp33 of the R flavour at TT and gates every written arc state at unseen points. Where a fix belongs to a part that is not built yet, the last column names the later part that will cover it. These parts are all six cells in R, L and SL (the all-cells part, which also brings the transfer mode for L and SL), and the effort report.
 
 .. list-table::
    :header-rows: 1
@@ -41,18 +41,18 @@ This table links each finding of the design review of the architecture to its fi
    * - L1 Point between grid points
      - high
      - signoff placed its point on INVx2_R at 240 ps with loads of 2.16 and 8.64 fF, in the last slew interval where straight-ramp delay bends most. Twenty random holdout points missed that grid cell about half of the time, and an arc that then failed ``arcs`` could not be left out.
-     - The writer adds the midpoint of each interval where the model and its bilinear lookup differ by more than a quarter of the bound, up to 13 points per axis (``refine`` in ``exgp/liberty.py``). A part that a later check measures out of bound is entered in the ``omit`` list of ``configs/asap7.toml`` with its error and the check, and the build leaves it out. ``exgp run`` fails when a part it leaves out does not stand in ``signoff/pending`` with its measured error. The holdout will add the centres of the grid cells in the last slew and last load interval.
-     - ``tests/test_liberty.py::test_refine_adds_midpoint_where_curved`` and ``tests/test_liberty.py::test_refine_stops_at_thirteen_with_note`` for the refinement. ``tests/test_pending.py::test_omit_entry_needs_every_field`` and ``tests/test_pending.py::test_project_pending_and_omit_agree`` for the ``omit`` list. The cell-centre points come with the holdout and gate part.
+     - The writer adds the midpoint of each interval where the model and its bilinear lookup differ by more than a quarter of the bound, up to 13 points per axis (``refine`` in ``exgp/liberty.py``). A part that a later check measures out of bound is entered in the ``omit`` list of ``configs/asap7.toml`` with its error and the check, and the build leaves it out. ``tests/test_misses.py`` fails when a part that the run leaves out does not stand in ``signoff/pending`` with its measured error. The gate runs the centres of the written grid's cells in the last slew interval at the smallest and largest load, and the acceptance sweep the centre of every cell in the last slew and last load interval (``gate_points`` and ``acceptance_points`` in ``exgp/holdout.py``).
+     - ``tests/test_liberty.py::test_refine_adds_midpoint_where_curved`` and ``tests/test_liberty.py::test_refine_stops_at_thirteen_with_note`` for the refinement. ``tests/test_pending.py::test_omit_entry_needs_every_field``, ``tests/test_pending.py::test_project_pending_and_omit_agree`` and ``tests/test_pending.py::test_unlisted_miss_fails`` for the ``omit`` list and the listing. ``tests/test_holdout.py::test_gate_points_hold_last_slew_centres`` and ``tests/test_holdout.py::test_acceptance_points_hold_last_interval_centres`` for the centres, which every ``exgp run`` simulates.
    * - L2 Default arc over a dropped side state
      - high
      - On AOI22xp5_R pin A1 rise, dropping the slowest side state (A2 !B1 B2) left a default arc of 39.5 ps at 240 ps and 0.54 fF, where that state takes 42.6 ps. The error of 3.15 ps exceeds the 2.13 ps allowed, and signoff holds the default arc to each state its ``when`` allows.
-     - The default arc takes the slowest of its side states point by point, and a cell with an arc state left out by the ``omit`` list or by a failed point is left out whole (``build_cell`` in ``exgp/cli.py``). The default arc will also be gated against the slowest direct run of its side states at the holdout points.
-     - ``tests/test_liberty.py::test_default_arc_takes_slowest_side_state`` and ``tests/test_liberty.py::test_cell_left_out_when_a_side_state_is_dropped``. The gate comes with the holdout and gate part, and cells with several side states of one sense come with the all-cells part.
+     - The default arc takes the slowest of its side states point by point, and a cell with an arc state left out by the ``omit`` list or by a failed point is left out whole (``build_cell`` in ``exgp/cli.py``). The default arc is gated against the largest delay and transition of the direct runs of its side states at shared holdout points, and a miss of a side state or of the default arc leaves the cell out (``slowest`` in ``exgp/holdout.py``, ``run`` in ``exgp/cli.py``).
+     - ``tests/test_liberty.py::test_default_arc_takes_slowest_side_state``, ``tests/test_liberty.py::test_cell_left_out_when_a_side_state_is_dropped``, ``tests/test_holdout.py::test_slowest_takes_largest_per_point_and_edge`` and ``tests/test_holdout.py::test_compare_default_arc_decided_by_table``. Cells with several side states of one sense come with the all-cells part, so no default arc has been gated on the kit yet.
    * - L3 s0/s1 swap absorbed by the residual
      - medium
      - On INVx2_R the swap was planted where the effort line is fitted. The residual made up the difference, the worst holdout error stayed in the same class as on a clean build, and no check changed.
-     - The planted fault ``tests/faults/s0_s1_swap.patch`` exchanges s0(S) and s1(S) of NAND3xp33 pin A at prediction, after the residual. The effort check, whose sample will hold that arc, is to catch it too.
-     - The ``[[fault]]`` entry of ``signoff/asap7.toml``, which expects signoff's ``arcs`` check to fail. ``tests/test_fit.py::test_exchanged_s0_s1_predicts_differently`` checks on a made-up arc that the exchange moves a prediction past the bound. The effort check comes with the effort report part.
+     - The planted fault ``tests/faults/s0_s1_swap.patch`` exchanges s0(S) and s1(S) of NAND3xp33 pin A at prediction, after the residual, in the written tables. The gate compares the written tables with direct runs, leaves the cell out, and the misses test then fails naming the arc and its error. The effort check, whose sample will hold that arc, is to catch it too.
+     - The ``[[fault]]`` entry of ``signoff/asap7.toml``, whose command runs ``tests/test_misses.py`` and must print the arc as left out. ``tests/test_fit.py::test_exchanged_s0_s1_predicts_differently`` checks on a made-up arc that the exchange moves a prediction past the bound. The effort check comes with the effort report part.
    * - L4 Garbled model card
      - medium
      - With ``u0`` misspelt in nmos_rvt, ngspice exits with status 0 and prints one more unrecognized parameter line. The INVx2_R fall delay at 320 ps and 92 fF moves by 3.6%. The holdout runs the same deck, and a shift of that size does not show in the median against the kit.
@@ -71,8 +71,8 @@ This table links each finding of the design review of the architecture to its fi
    * - C2 Headline without the holdout
      - high
      - Each written arc passes the gate, so 12 fit points and 20 holdout points cost 32 transients per arc state, which is 65% of a direct sweep and 82% with 20 fit points. The headline counted only the 12.
-     - ``exgp run`` reports the points of each arc state in ``run.tt.json``. The gate will take 6 points per arc state, and the headline will count fit and gate points together against 49.
-     - Fit points are reported now. The gate points and the headline that counts them come with the holdout and gate part.
+     - ``exgp run`` reports the fit points and the holdout points of each arc state in ``run.tt.json``. The gate takes 6 points per arc state, chosen by predictive deviation over the bound, and the acceptance sweep is counted on its own line.
+     - The figures of each ``exgp run``. The headline against 49 points per arc state is reported with the transfer mode of the all-cells part, where it matters.
    * - C3 Effort check on correct code
      - medium
      - On AOI22xp5_SL pin A1 the rise and fall s0 differ by 1.0%. A two-load secant moved s0 of XOR2xp5_SL by 3.7% and s1 of INVx2_SL by 17.8% against a three-load fit, because delay at S0 is not straight across the index range.
@@ -97,7 +97,7 @@ This table links each finding of the design review of the architecture to its fi
      - high
      - NAND3xp33_SL pin C falling with A = B = 1 has a delay of -3.1 ps at 320 ps and 0.36 fF with a straight ramp. A residual taken as the logarithm of the delay over the backbone has no value there.
      - The residual is additive in ps (``exgp/fit.py``), so a delay at or below zero can be fitted. An error at such a point falls under the 2 ps branch of the bound.
-     - The fit of each arc state. NAND3xp33_SL comes with the all-cells part. The writer does not yet refuse a written transition of zero or less.
+     - The fit of each arc state, and the gate's 2 ps branch (``tests/test_holdout.py::test_bound_on_table_and_model``). A written transition of zero or less leaves its cell out (``transition_defects`` in ``exgp/cli.py``, ``tests/test_writer_checks.py``). NAND3xp33_SL comes with the all-cells part.
    * - P4 Transfer mode unproven
      - medium
      - Global maps of the R tables of INVx2, NAND3xp33 and NOR2x1 onto L and SL, fitted on 6 to 10 direct points, missed the bound on unseen points by 1.9 to 6 times. The worst were INVx2 fall and NAND3xp33 pin C fall.
@@ -107,19 +107,19 @@ This table links each finding of the design review of the architecture to its fi
      - not rated
      - XOR2xp5 has one positive-unate and one negative-unate arc per input and no default arc. If one of them misses the gate and is dropped by itself, the pin keeps only the other, and STA times the cell optimistically.
      - An arc state that misses leaves the whole cell out, unless another written arc of the same pin and sense covers its side state.
-     - Not built for the gate, which does not exist yet, and XOR2xp5 comes with the all-cells part. The rule belongs to the holdout and gate part, which this row and the pending row ``exgp:holdout`` describe. Until then the writer leaves a cell out whole when any of its arc states has no model, which is stricter than the rule (``tests/test_liberty.py::test_cell_left_out_when_a_side_state_is_dropped``).
+     - Fixed more strictly than the rule, since no covering arc is looked for. Any arc state that misses the gate, fails a point or has no model leaves its cell out whole (``run`` and ``build_cell`` in ``exgp/cli.py``, ``tests/test_liberty.py::test_cell_left_out_when_a_side_state_is_dropped``). XOR2xp5 itself comes with the all-cells part.
    * - 8.2 Model tuned on its own gate points
      - not rated
      - If the placement, basis and kernel are chosen by their error at the holdout points, the same points then judge the chosen model, and the gate no longer measures error on unseen points.
-     - The choice for this issue is made on a development set, the grid points of the direct sweep and 24 random points drawn with the study's seed (``dev_seed`` under ``[study]`` in ``configs/asap7.toml``). Gate points do not exist yet. The gate part must draw its points with another seed, and they must not feed any choice.
-     - Fixed for the choice made here, which ``doc/method.rst`` records with its development set. The gate side waits on the holdout and gate part.
+     - The choice is made on a development set, the grid points of the direct sweep and 24 random points drawn with the study's seed (``dev_seed`` under ``[study]`` in ``configs/asap7.toml``). The gate draws its random points with its own seed (``[holdout] seed``), and its other points are cell centres and points of largest predictive deviation, none of which took part in the study. A change of plan, basis or kernel after a gate miss must come with a new gate seed (``doc/manual.rst``).
+     - Fixed. ``doc/method.rst`` records the development set, and ``tests/test_holdout.py::test_acceptance_points_follow_the_seed`` shows that the seed decides the random points.
    * - 8.3 Transfer models skip the acceptance sweep
      - not rated
      - The plan runs the acceptance sweep on the R flavour only, so a transfer model for L or SL would be judged on its 6 gate points alone.
      - The acceptance sweep also runs on L and SL in CI, and a miss there sends the arc state to reference mode.
-     - Not built yet. The all-cells part covers it with the transfer mode for L and SL.
+     - Not built yet, because no L or SL cell is characterised. The acceptance sweep already runs on every cell that a run characterises, whatever its flavour. The L and SL rows of ``signoff/pending`` carry the rule, and the all-cells part covers the fallback to reference mode.
    * - 8.4 Ranking of gate points
      - not rated
      - Ranking candidate gate points by predictive deviation over the prediction favours points with small predictions, where the 2 ps floor makes the bound loose, and passes over the points most likely to miss.
      - Candidates are ranked by predictive deviation over max(5% of \|prediction\|, 2 ps), taking the worst of both edges and both quantities.
-     - Not built yet. The holdout and gate part covers it.
+     - Fixed (``spread_share`` and ``gate_points`` in ``exgp/holdout.py``, ``tests/test_holdout.py::test_gate_points_rank_over_the_bound``).

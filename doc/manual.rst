@@ -36,12 +36,18 @@ Flow
    * - Arc runs
      - the reference plan of every arc state (``doc/method.rst``)
      - delay and transition of both output edges
-   * - Fit and write
+   * - Fit
      - the arc runs
+     - a model per arc state, edge and quantity, and the refined grid
+   * - Holdout and gate
+     - direct runs at unseen points
+     - the arc states that pass, and the leave-outs
+   * - Write
+     - the cells with no leave-out
      - ``build/lib/<corner>/exgp_asap7sc7p5t_<flavour>_<corner>.lib``
    * - Reports
      - the whole run
-     - ``build/reports/run.<corner>.json``, ``build/reports/misses.csv``
+     - ``build/reports/run.<corner>.json``, ``misses.csv``, ``holdout.<corner>.csv`` and the histograms
 
 The header fields taken over are the units, the delay and slew thresholds, ``slew_derate_from_library``, the nominal process, voltage and temperature, ``voltage_map`` and the default operating conditions, whose voltage and temperature set the corner. A missing field or file stops the run with its name, and so does a temperature outside -40 to 125 C. The header must be the same in every shipped file that a library draws cells from.
 
@@ -67,12 +73,35 @@ Each cell has its area from the LEF, ``pg_pin`` groups for VDD and VSS, its inpu
 
 A cell is written only when every arc state has a model. A missing arc state leaves the whole cell out, because a default arc or the other sense of the pin would otherwise hide it from STA.
 
+Holdout and gate
+----------------
+
+Every written arc state is run again directly at points that its plan never used, through the same sessions and cache. The points of one pin and sense are shared by all its side states, so a default arc can be compared with the slowest of them at each point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Points
+   * - Gate
+     - the centres of the written grid's cells in the last slew interval at the smallest and the largest load, and the 4 grid points or cell centres of largest predictive deviation over the bound (the worst of both edges and both quantities at each point)
+   * - Acceptance
+     - 12 points drawn with ``[holdout] seed`` uniformly in (ln S, ln C) off the grid lines in both axes, and the centre of every cell in the last slew interval and in the last load interval
+   * - Dense (``--dense``)
+     - every grid point and cell centre that the plan did not use
+
+The acceptance set runs on every cell of every flavour that the run characterises. At each point the model itself and the written table through bilinear lookup (linear extension outside, as OpenSTA does) are compared with ngspice for the delay and transition of both edges. A default arc is compared with the largest delay and the largest transition of its side states at the same points. The bound is 5% or 2 ps, whichever is larger, on the worst point. A written transition of zero or less is a defect.
+
+An arc state that misses, or a default arc that misses, leaves its cell out whole. The gate's seed is never used for a choice of plan, basis or kernel. A change of plan, basis or kernel made after a gate miss must come with a new gate seed.
+
+Every compared value is written to ``build/reports/holdout.<corner>.csv``. Histograms of the table's error over the bound, one per flavour and output edge, are written as PNG and CSV with a summary of the worst and the median. ``python -m exgp histograms --reference build/signoff/asap7/models/reference.tt.csv`` writes a second set from signoff's comparison with the kit's tables, in percent of the kit's value.
+
 Leave-outs and the pending list
 -------------------------------
 
-A part that a later check measured out of bound is entered in ``configs/asap7.toml`` as an ``[[omit]]`` entry with ``name`` (a cell or an arc state), ``error`` (the measured error) and ``check`` (what measured it), and the run leaves it out. Every leave-out is written to ``build/reports/misses.csv``. The run fails when a left-out cell does not stand in ``signoff/pending`` as ``asap7:liberty:<cell>/<corner>/present`` with the measured error in its reason, or when that list names a cell that the run wrote.
+A part that a later check measured out of bound is entered in ``configs/asap7.toml`` as an ``[[omit]]`` entry with ``name`` (a cell or an arc state), ``error`` (the measured error) and ``check`` (what measured it), and the run leaves it out. Every leave-out, by the gate, a failed point, the writer or the omit list, is written to ``build/reports/misses.csv`` with its measured error. ``tests/test_misses.py`` fails when a left-out cell does not stand in ``signoff/pending`` as ``asap7:liberty:<cell>/<corner>/present`` with the measured error in its reason, or when that list names a cell that the run wrote. ``python -m exgp misses --kit asap7 --corner tt`` makes the same check from the command line.
 
 Sign-off
 --------
 
-``signoff run signoff/asap7.toml`` judges the written libraries by simulating them again. It includes the locked ``signoff/asap7.limits.toml``, reads ``build/lib/tt/*.lib``, holds ``liberty/exgp_asap7sc7p5t_R_tt.lib`` equal to the rebuilt library, and plants the fault ``tests/faults/s0_s1_swap.patch``, which must fail its ``arcs`` check.
+``signoff run signoff/asap7.toml`` judges the written libraries by simulating them again. It includes the locked ``signoff/asap7.limits.toml``, reads ``build/lib/tt/*.lib``, holds ``liberty/exgp_asap7sc7p5t_R_tt.lib`` equal to the rebuilt library, and plants the fault ``tests/faults/s0_s1_swap.patch``. The fault exchanges s0(S) and s1(S) of NAND3xp33 pin A in the written tables. The gate must leave the cell out, and the misses test must then fail naming the arc and its error.

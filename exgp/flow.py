@@ -97,28 +97,29 @@ def effort_slew(runner, setup, settings):
     return plan.nearest_index(view.index_1, fo4), fo4
 
 
-def measure_points(runner, setups, points_of, settings):
+def measure_points(runner, setups, points_of, settings, tag="arc"):
     """points_of(cell, arc) gives the points; returns results[cell][arc.name] = list of (point, rise, fall)"""
     jobs, layout = [], {}
     for cell, setup in setups.items():
         edges = []
         for number, arc in enumerate(setup.logic.arcs):
             points = points_of(cell, arc)
-            tag = f"{cell}:{number}"
-            edges += plan.edges_for(arc, points, setup.view.header, setup.estimates[arc.pin], settings["spice"], tag)
-            layout[(cell, arc.name)] = (tag, points)
-        jobs.append((f"{cell}_arc", "arc", setup.circuit, setup.view.header, edges))
+            prefix = f"{cell}:{tag}{number}"
+            edges += plan.edges_for(arc, points, setup.view.header, setup.estimates[arc.pin], settings["spice"],
+                                    prefix)
+            layout[(cell, arc.name)] = (prefix, points)
+        jobs.append((f"{cell}_{tag}", "arc", setup.circuit, setup.view.header, edges))
     measured, failed, cpu = spice.measure(runner, jobs)
     results, failures = {}, {}
     for cell, setup in setups.items():
         results[cell] = {}
         for arc in setup.logic.arcs:
-            tag, points = layout[(cell, arc.name)]
+            prefix, points = layout[(cell, arc.name)]
             rows, missing = [], []
             for number, point in enumerate(points):
                 pair = {}
                 for letter in "rf":
-                    key = f"{tag}.{number}.{letter}"
+                    key = f"{prefix}.{number}.{letter}"
                     if key in failed:
                         missing.append(failed[key])
                     else:
@@ -128,4 +129,4 @@ def measure_points(runner, setups, points_of, settings):
             results[cell][arc.name] = rows
             if missing:
                 failures[(cell, arc.name)] = missing
-    return results, failures, {cell: cpu.get(f"{cell}_arc", (0.0, 0)) for cell in setups}
+    return results, failures, {cell: cpu.get(f"{cell}_{tag}", (0.0, 0)) for cell in setups}

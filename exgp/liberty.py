@@ -1,5 +1,11 @@
 import bisect
+import os
+import re
+import shutil
+import subprocess
+import tempfile
 from dataclasses import dataclass, field
+from importlib import resources
 
 import numpy as np
 
@@ -31,6 +37,41 @@ def bilinear(index_1, index_2, values, x, y):
     u, v = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
     return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
                  + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def opensta_lookup(library, cell, inputs, pin, output, slew, load):
+    """OpenSTA's own table lookup of one arc; returns values by (output edge, quantity)"""
+    if shutil.which("sta") is None:
+        raise LibertyError("sta (OpenSTA) is not on PATH")
+    ports = ", ".join(list(inputs) + [output])
+    pins = ", ".join(f".{name}({name})" for name in list(inputs) + [output])
+    netlist = (f"module top ({ports});\n" + "".join(f"  input {name};\n" for name in inputs)
+               + f"  output {output};\n  {cell} cell ({pins});\nendmodule\n")
+    script = str(resources.files("exgp.sta").joinpath("lookup.tcl"))
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "top.v")
+        with open(path, "w") as handle:
+            handle.write(netlist)
+        environment = {**os.environ, "EXGP_LIBERTY": os.path.abspath(library), "EXGP_NETLIST": path,
+                       "EXGP_PIN": pin, "EXGP_OUTPUT": output, "EXGP_SLEW": f"{slew:g}", "EXGP_LOAD": f"{load:g}"}
+        done = subprocess.run(["sta", "-no_init", "-no_splash", script], capture_output=True, text=True,
+                              env=environment, stdin=subprocess.DEVNULL, cwd=folder)
+    log = done.stdout + done.stderr
+    if done.returncode != 0 or re.search(r"warning|error", log, re.I):
+        raise LibertyError(f"OpenSTA lookup failed: {log.strip()[:500]}")
+    values = {}
+    for block in re.split(r"\n(?=\S+ [v^] -> \S+ [v^]\s*\n)", log):
+        head = re.match(r"(\S+) ([v^]) -> (\S+) ([v^])", block.strip())
+        found = re.findall(r"Table value = (\S+)", block)
+        if not head:
+            continue
+        if len(found) != 2:
+            raise LibertyError(f"OpenSTA printed {len(found)} table values for {head.group(0)}")
+        edge = "rise" if head.group(4) == "^" else "fall"
+        values[(edge, "delay")], values[(edge, "transition")] = float(found[0]), float(found[1])
+    if len(values) != 4:
+        raise LibertyError(f"OpenSTA gave {len(values)} of 4 table values")
+    return values
 
 
 # grid refinement
@@ -107,6 +148,7 @@ class Timing:
     sense: str
     when: str
     tables: dict
+    name: str = ""
 
 
 @dataclass

@@ -47,13 +47,23 @@ def nearest_index(values, target):
     return min(values, key=lambda value: (abs(math.log(value / target)), value))
 
 
+def at_position(index, position):
+    """an index value, or for a position between two entries the arithmetic midpoint of that interval"""
+    low = int(position)
+    if position == low:
+        return index[low]
+    if position - low != 0.5 or low + 1 >= len(index):
+        raise ValueError(f"position {position} is neither an index entry nor an interval midpoint")
+    return (index[low] + index[low + 1]) / 2
+
+
 def reference_points(index_1, index_2, s0, c_in, settings):
-    """the reference plan: effort line at S0, then the listed slews at listed index loads"""
+    """the reference plan: effort line at S0, then the listed slews at listed loads, by index position"""
     points = [Point(s0, c_in, "h1"), Point(s0, 4 * c_in, "h4"), Point(s0, index_2[-1], "s0max")]
     for slew_position, load_positions in settings["reference"]:
-        slew = index_1[slew_position]
+        slew = at_position(index_1, slew_position)
         for load_position in load_positions:
-            point = Point(slew, index_2[load_position])
+            point = Point(slew, at_position(index_2, load_position))
             if all(abs(point.slew - p.slew) > 1e-9 or abs(point.load - p.load) > 1e-9 for p in points):
                 points.append(point)
     return points
@@ -63,10 +73,10 @@ def grid_points(index_1, index_2, role="grid"):
     return [Point(slew, load, role) for slew in index_1 for load in index_2]
 
 
-def random_points(index_1, index_2, count, seed, role):
+def random_points(index_1, index_2, count, seed, role, lowest_slew=None):
     # drawn uniformly in (ln S, ln C), kept off the grid lines in both axes
     generator = np.random.default_rng(seed)
-    low = np.log([index_1[0], index_2[0]])
+    low = np.log([lowest_slew or index_1[0], index_2[0]])
     high = np.log([index_1[-1], index_2[-1]])
     points = []
     while len(points) < count:

@@ -22,6 +22,8 @@ def sweep(runner, setups, s0, settings):
         points = plan.grid_points(view.index_1, view.index_2)
         points += [plan.Point(slew, h * c_in, f"h{h}") for slew in view.index_1 for h in (1, 4)]
         points += plan.random_points(view.index_1, view.index_2, study["dev_points"], study["dev_seed"], "dev")
+        points += plan.random_points(view.index_1, view.index_2, study["dev_points_last_slew"],
+                                     study["dev_seed"] + 1, "dev", lowest_slew=view.index_1[-2])
         return points
 
     return flow.measure_points(runner, setups, points_of, settings)

@@ -18,7 +18,8 @@ def test_listed_miss_passes():
 def test_unlisted_miss_fails():
     miss = ("INVx2_ASAP7_75t_R/A/negative/only/tt", "3.1 ps against 2 ps", "signoff arcs")
     problems = cli.listing_problems([miss], [], ROWS, "asap7", "tt")
-    assert len(problems) == 1 and "INVx2_ASAP7_75t_R/tt/present is not in the pending list" in problems[0]
+    assert problems == ["INVx2_ASAP7_75t_R/A/negative/only/tt is left out with 3.1 ps against 2 ps (signoff arcs), "
+                        "but asap7:liberty:INVx2_ASAP7_75t_R/tt/present is not in the pending list"]
 
 
 def test_listed_without_its_error_fails():
@@ -55,3 +56,31 @@ def test_project_pending_and_omit_agree():
 def test_omit_entry_needs_every_field(entry):
     with pytest.raises(KitError):
         cli.omitted({"omit": [entry]})
+
+
+def test_misses_file_reads(tmp_path):
+    path = tmp_path / "misses.csv"
+    path.write_text("part,error,check\n" + ",".join(f'"{field}"' for field in MISS) + "\n")
+    assert cli.read_misses(str(path)) == [MISS]
+
+
+@pytest.mark.parametrize("text", ["", "part,error\n", "part,error,check\nINVx2_ASAP7_75t_R/tt,,exgp gate\n",
+                                  "part,error,check\nINVx2_ASAP7_75t_R/tt,3 ps\n"])
+def test_garbled_misses_file_fails(tmp_path, text):
+    path = tmp_path / "misses.csv"
+    path.write_text(text)
+    with pytest.raises(KitError):
+        cli.read_misses(str(path))
+
+
+def test_missing_misses_file_fails(tmp_path):
+    with pytest.raises(KitError):
+        cli.read_misses(str(tmp_path / "misses.csv"))
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"written": "INVx2_ASAP7_75t_R"}'])
+def test_garbled_run_report_fails(tmp_path, text):
+    path = tmp_path / "run.tt.json"
+    path.write_text(text)
+    with pytest.raises(KitError):
+        cli.read_written(str(path))

@@ -9,9 +9,9 @@ Both commands set up what they need on a fresh machine (a virtual environment in
 | Command | What it does |
 |---|---|
 | `make lib` | characterises the configured cells at TT and writes `build/lib/tt/exgp_asap7sc7p5t_<flavour>_tt.lib` |
-| `make test` | runs the unit tests, the characterisation, prints `signoff/pending` and runs `signoff run signoff/asap7.toml` |
+| `make test` | runs the characterisation with its holdout gate, the tests (among them the check of every leave-out against `signoff/pending`), prints `signoff/pending`, runs `signoff run signoff/asap7.toml` and writes the histograms of signoff's comparison with the kit |
 
-`make lib` runs `python -m exgp run --kit asap7 --corner tt` inside the environment. `--cells` takes cell names with or without the flavour suffix, and `--build` another build folder. `python -m exgp study --kit asap7 --corner tt` repeats the direct sweep that chose the sampling plan, basis and kernel (see `doc/method.rst`).
+`make lib` runs `python -m exgp run --kit asap7 --corner tt` inside the environment. `--cells` takes cell names with or without the flavour suffix, `--build` another build folder, and `--dense` adds every grid point and cell centre that the plan did not use to the holdout. `python -m exgp study --kit asap7 --corner tt` repeats the direct sweep that chose the sampling plan, basis and kernel (see `doc/method.rst`).
 
 ## Sign-off
 
