@@ -66,8 +66,8 @@ This table links each finding of the design review of the architecture to its fi
    * - C1 12-point plan
      - high
      - At 320 ps the INVx2_R rise delay is 38.0, 52.3 and 73.3 ps at 1.44, 2.88 and 5.76 fF, so it bends strongly with load. No placement or basis of 12 points came closer than 2.6 times the bound at 2.88 fF, and with the kit tables standing in four other cells missed too.
-     - The reference plan holds about 20 points per arc state. These are the effort line at S0 with h = 1, h = 4 and the largest load, and grid points at slews of 5, 80, 160 and 320 ps with at least 4 loads on each of the two highest slews (``[plan]`` in ``configs/asap7.toml``). The placement, slew basis and kernel are chosen by ``exgp study`` against a direct sweep of INVx2 and NAND3xp33 at development points drawn with their own seed, and ``doc/method.rst`` records the choice.
-     - The study's comparison, committed as ``reports/study.candidates.csv`` and summarised in ``doc/method.rst``. The gate on unseen points comes with the holdout and gate part.
+     - The reference plan holds 23 points per arc state. These are the effort line at S0 with h = 1, h = 4 and the largest load, and points at slews of 5, 80, 160, 240 and 320 ps with 5 and 6 loads on the two highest index slews (``[plan]`` in ``configs/asap7.toml``). The placement, slew basis and kernel are chosen by ``exgp study`` against a direct sweep of INVx2 and NAND3xp33 at development points drawn with their own seed, and ``doc/method.rst`` records the choice.
+     - The two studies, committed as ``reports/study.first.candidates.csv`` and ``reports/study.candidates.csv`` and summarised in ``doc/method.rst``, and the gate of every ``exgp run`` on unseen points.
    * - C2 Headline without the holdout
      - high
      - Each written arc passes the gate, so 12 fit points and 20 holdout points cost 32 transients per arc state, which is 65% of a direct sweep and 82% with 20 fit points. The headline counted only the 12.
@@ -111,7 +111,7 @@ This table links each finding of the design review of the architecture to its fi
    * - 8.2 Model tuned on its own gate points
      - not rated
      - If the placement, basis and kernel are chosen by their error at the holdout points, the same points then judge the chosen model, and the gate no longer measures error on unseen points.
-     - The choice is made on a development set, the grid points of the direct sweep and 24 random points drawn with the study's seed (``dev_seed`` under ``[study]`` in ``configs/asap7.toml``). The gate draws its random points with its own seed (``[holdout] seed``), and its other points are cell centres and points of largest predictive deviation, none of which took part in the study. A change of plan, basis or kernel after a gate miss must come with a new gate seed (``doc/manual.rst``).
+     - The choice is made on a development set, the grid points of the direct sweep and 24 random points drawn with the study's seed (``dev_seed`` under ``[study]`` in ``configs/asap7.toml``). The gate draws its random points with its own seed (``[holdout] seed``), and its other points are cell centres and points of largest predictive deviation, none of which took part in the study. A change of plan, basis or kernel after a gate miss must come with a new gate seed (``doc/manual.rst``). This happened once: the plan was chosen again after a dense sweep with gate seed 9001, and the gate now draws with 9002.
      - Fixed. ``doc/method.rst`` records the development set, and ``tests/test_holdout.py::test_acceptance_points_follow_the_seed`` shows that the seed decides the random points.
    * - 8.3 Transfer models skip the acceptance sweep
      - not rated

@@ -25,7 +25,7 @@ with the following stages.
      - s0(S) and s1(S) anchored at S0, on the basis S and ln S
      - ``LinearRegression`` without intercept over every fit point
    * - Residual
-     - r in ps divided by w(h), h_w = 16, on (ln S, ln h)
+     - r in ps divided by w(h), h_w = 32, on (ln S, ln h)
      - ``GaussianProcessRegressor``, constant times anisotropic Matern 5/2 plus white noise, ``random_state`` 7, 4 restarts
 
 S0 is the index slew nearest the FO4 output transition of the flavour's INVx2. For the R flavour at TT the FO4 transition is 21.14 ps, so S0 is 20 ps.
@@ -37,7 +37,7 @@ The settings live in ``configs/asap7.toml`` under ``[plan]`` and ``[model]``.
 Reference plan
 --------------
 
-An arc state is measured at 21 points, each with a rising and a falling input transient. Index positions refer to the cell's own shipped grid.
+An arc state is measured at 23 points, each with a rising and a falling input transient. Index positions refer to the cell's own shipped grid, and 240 ps is the midpoint of its last slew interval.
 
 .. list-table::
    :header-rows: 1
@@ -52,57 +52,61 @@ An arc state is measured at 21 points, each with a rising and a falling input tr
      - index loads 0, 2, 4, 6
    * - 160 ps (index 5)
      - index loads 0, 1, 2, 4, 6
+   * - 240 ps (position 5.5)
+     - index loads 0, 2
    * - 320 ps (index 6)
      - index loads 0, 1, 2, 3, 4, 6
 
 Choice of plan, basis and kernel
 --------------------------------
 
-The placement, the slew basis, the kernel and the weight were chosen by ``python -m exgp study --kit asap7 --corner tt`` on INVx2_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R (4 arc states). The study measures every point of the 7 by 7 shipped grid, h = 1 and h = 4 at every index slew, and 24 development points drawn uniformly in (ln S, ln C) with the study's own seed (``[study] dev_seed``), off the grid lines in both axes. Each candidate is fitted on its plan's points and scored at every measured grid and development point that its plan did not use. The score is the worst error as a share of the bound, max(5%, 2 ps), over the 4 arc states, both edges and both quantities. No holdout or gate point of the later acceptance sweep takes part, so those points stay unseen by this choice.
+The placement, the slew basis, the kernel and the weight were chosen by ``python -m exgp study --kit asap7 --corner tt`` on INVx2_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R (4 arc states). The study measures every point of the 7 by 7 shipped grid, h = 1 and h = 4 at every index slew, the points of every candidate placement, and development points drawn uniformly in (ln S, ln C) with the study's own seed (``[study] dev_seed``), off the grid lines in both axes. Each candidate is fitted on its plan's points and scored at every grid and development point that its plan did not use. The score is the worst error as a share of the bound, max(5%, 2 ps), over the 4 arc states, both edges and both quantities. No gate or acceptance point takes part.
 
-The study of 2026-12-20 scored 288 candidates: six placements, four bases (S; S and S squared; ln S; S and ln S), three kernels (RBF, Matern 5/2, Matern 3/2) and four weights (none, h_w = 8, 16, 32). Its full output is ``reports/study.candidates.csv``.
+The choice was made twice. The first study had 24 development points over the whole grid and scored 288 candidates (``reports/study.first.candidates.csv``). It chose placement D (21 points, S0 and the slews 5, 80, 160 and 320 ps at 3, 4, 5 and 6 index loads), the basis S and ln S, Matern 5/2 and h_w = 16, at a worst of 0.547 for the model and 0.544 for the written table. Without the weight no candidate met the bound (best 1.446).
 
-.. list-table:: Best score per placement (study of 2026-12-20)
+A dense sweep of that library with the gate seed then in use (9001) passed everywhere, but its worst point was 0.967 of the bound, a grid point of the refined table at 240 ps and 0.36 fF (NAND3xp33 pin A rise transition, 43.36 ps against 45.56 ps). The first development set had no point in that region, where the output transition at the smallest loads follows the input ramp. The second study added 24 development points drawn in the last slew interval (seed ``dev_seed + 1``), and placements with points at 240 ps. The gate seed was then retired and a new one drawn (``[holdout] seed``), because the dense sweep had steered the choice.
+
+.. list-table:: Second study, worst error as a share of the bound on the development set, basis S and ln S, Matern 5/2
    :header-rows: 1
 
    * - Placement
      - Points
-     - Best worst error
-     - With
-   * - A, the plan's first placement (S0; 5, 80 ps at 3 loads; 160 ps at 4; 320 ps at 5)
-     - 18
-     - 0.744
-     - S and ln S, Matern 5/2, h_w = 16
-   * - B, A with 40 ps at 2 loads
-     - 20
-     - 0.720
-     - S, Matern 5/2, h_w = 16
-   * - D, the chosen placement
+     - h_w = 8
+     - h_w = 16
+     - h_w = 32
+   * - D, the first choice
      - 21
-     - 0.524
-     - S and ln S, Matern 3/2, h_w = 16
-   * - E, A with 10 ps at index load 3
-     - 19
-     - 0.691
-     - S and ln S, Matern 5/2, h_w = 16
-   * - F, E with 40 ps at index load 2
-     - 20
-     - 0.587
-     - S, Matern 5/2, h_w = 16
-   * - G, F with 160 and 320 ps spread over other loads
+     - 0.690
+     - 0.675
+     - 0.635
+   * - H, D with 240 ps at index loads 0 and 2 (chosen)
+     - 23
+     - 0.604
+     - 0.555
+     - 0.535
+   * - I, D with 240 ps at index load 0 and 320 ps at one load fewer
      - 21
-     - 1.105
-     - S, Matern 3/2, h_w = 32
+     - 0.830
+     - 0.700
+     - 0.749
+   * - J, D with 240 ps at index loads 0, 1 and 3 and 320 ps at one load fewer
+     - 23
+     - 0.625
+     - 0.571
+     - 0.599
+   * - K, fewer loads at 80 to 240 ps
+     - 20
+     - 1.854
+     - 2.128
+     - 2.456
 
-Without the weight no candidate met the bound (best 1.446). With it the best per weight was 0.547 (h_w = 8), 0.524 (16) and 0.539 (32), so the choice is not on a narrow optimum. Per kernel the best was 0.861 (RBF), 0.539 (Matern 5/2) and 0.524 (Matern 3/2), and per basis 0.587 (S), 0.577 (S and S squared), 0.756 (ln S) and 0.524 (S and ln S).
-
-For the six best candidates the study also refined the grid and scored the written table through bilinear lookup at the same points. D with S and ln S, Matern 5/2 and h_w = 16 scored 0.547 for the model and 0.544 for the table, worst at NAND3xp33 pin A rise transition at 191.0 ps and 0.394 fF, a development point. It was taken over the Matern 3/2 candidate (0.524 model, 0.593 table) because the written table is what signoff and STA read.
+The second study scored 90 candidates: the five placements, the bases S, S and S squared, and S and ln S, Matern 5/2 and 3/2, and h_w = 8, 16 and 32 (``reports/study.candidates.csv``). The best was H with the basis S, Matern 5/2 and h_w = 32 at 0.513, but its neighbours at h_w = 16 and 8 scored 0.592 and 0.630. H with S and ln S, Matern 5/2 and h_w = 32 scored 0.535 for the model and 0.535 for the written table, with neighbours of 0.555 and 0.604, and was taken.
 
 Windows, steps and solver options
 ---------------------------------
 
 Every transient starts from the DC operating point of its start vector, and its input ramps at 5 ps. The stop time is 5 ps plus the ramp plus 2.5 times a transition estimate plus 10 ps, and the step is the smaller of the ramp and the estimate divided by 40, held between 0.1 and 5 ps. The estimate is the output transition of the pin-capacitance run of the same pin and edge, scaled up with the load and never below it. A window whose measurement is missing, or whose output ends more than 1% of VDD from its rail, is doubled, at most three times. The decks use KLU, ``abstol=1e-9`` and ``chgtol=1e-16``.
 
-The study repeated four points per cell (the grid corners at 5 and 320 ps with the smallest load, 320 ps with the largest, and 40 ps at the middle load) at a tenth of the step and twice the window. Over 32 values (delay and transition of both edges) the largest difference was 0.073%, within the 0.1% that the options must hold. The comparison is ``reports/study.fine_step.csv``.
+Both studies repeated four points per cell (the grid corners at 5 and 320 ps with the smallest load, 320 ps with the largest, and 40 ps at the middle load) at a tenth of the step and twice the window. Over 32 values (delay and transition of both edges) the largest difference was 0.073%, within the 0.1% that the options must hold. The comparison is ``reports/study.fine_step.csv``.
 
-The study's direct sweep took 21.7 CPU seconds for 174 transients on INVx2 and 121.7 CPU seconds for 522 transients on NAND3xp33.
+The second study's direct sweep took 24.6 CPU seconds for 230 transients on INVx2 and 99.5 CPU seconds for 690 transients on NAND3xp33.

@@ -24,6 +24,12 @@ def sweep(runner, setups, s0, settings):
         points += plan.random_points(view.index_1, view.index_2, study["dev_points"], study["dev_seed"], "dev")
         points += plan.random_points(view.index_1, view.index_2, study["dev_points_last_slew"],
                                      study["dev_seed"] + 1, "dev", lowest_slew=view.index_1[-2])
+        seen = {_key(point) for point in points}
+        for placement in study["placements"].values():
+            for point in plan.reference_points(view.index_1, view.index_2, s0, c_in, {"reference": placement}):
+                if _key(point) not in seen:
+                    seen.add(_key(point))
+                    points.append(plan.Point(point.slew, point.load, "candidate"))
         return points
 
     return flow.measure_points(runner, setups, points_of, settings)
