@@ -2,7 +2,7 @@
 Design review
 =============
 
-This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. The code built so far characterises INVx2 and NAND3xp33 of the R flavour at TT and gates every written arc state at unseen points. Where a fix belongs to a part that is not built yet, the last column names the later part that will cover it. These parts are all six cells in R, L and SL (the all-cells part, which also brings the transfer mode for L and SL), and the effort report.
+This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. The code built so far characterises the six cells of the R flavour at TT in reference mode and gates every written arc state at unseen points. The transfer mode for L and SL is built and has been run, and CI does not run it yet. Where a fix belongs to a part that is not built yet, the last column names the later part that will cover it. These parts are all six cells in R, L and SL (the all-cells part, which also brings the transfer mode for L and SL), and the effort report.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +47,7 @@ This table links each finding of the design review of the architecture to its fi
      - high
      - On AOI22xp5_R pin A1 rise, dropping the slowest side state (A2 !B1 B2) left a default arc of 39.5 ps at 240 ps and 0.54 fF, where that state takes 42.6 ps. The error of 3.15 ps exceeds the 2.13 ps allowed, and signoff holds the default arc to each state its ``when`` allows.
      - The default arc takes the slowest of its side states point by point, and a cell with an arc state left out by the ``omit`` list or by a failed point is left out whole (``build_cell`` in ``exgp/cli.py``). The default arc is gated against the largest delay and transition of the direct runs of its side states at shared holdout points, and a miss of a side state or of the default arc leaves the cell out (``slowest`` in ``exgp/holdout.py``, ``run`` in ``exgp/cli.py``).
-     - ``tests/test_liberty.py::test_default_arc_takes_slowest_side_state``, ``tests/test_liberty.py::test_cell_left_out_when_a_side_state_is_dropped``, ``tests/test_holdout.py::test_slowest_takes_largest_per_point_and_edge`` and ``tests/test_holdout.py::test_compare_default_arc_decided_by_table``. Cells with several side states of one sense come with the all-cells part, so no default arc has been gated on the kit yet.
+     - ``tests/test_liberty.py::test_default_arc_takes_slowest_side_state``, ``tests/test_liberty.py::test_cell_left_out_when_a_side_state_is_dropped``, ``tests/test_holdout.py::test_slowest_takes_largest_per_point_and_edge`` and ``tests/test_holdout.py::test_compare_default_arc_decided_by_table``. The default arcs of AOI22xp5_R and MAJIxp5_R are gated in every ``exgp run``.
    * - L3 s0/s1 swap absorbed by the residual
      - medium
      - On INVx2_R the swap was planted where the effort line is fitted. The residual made up the difference, the worst holdout error stayed in the same class as on a clean build, and no check changed.
@@ -87,12 +87,12 @@ This table links each finding of the design review of the architecture to its fi
      - high
      - NOR2x1_R pin A with B = 0 and loads near 1 fF ran for more than 100 s per point under the default sparse solver and an ``abstol`` of 1 pA. Which points stalled changed erratically with the maximum step, and one stalled point holds up its whole session.
      - The decks use KLU with ``abstol`` of 1 nA and ``chgtol`` of 1e-16 (``OPTIONS`` in ``exgp/spice.py``). ``exgp study`` runs four points per cell again at a tenth of the plan's step and twice its window, and writes the differences to ``study.fine_step.csv`` among its reports.
-     - The study's fine-step comparison for INVx2 and NAND3xp33, committed as ``reports/study.fine_step.csv`` and recorded in ``doc/method.rst``. NOR2x1, where the stall was seen, comes with the all-cells part.
+     - The fine-step comparison of all six cells in R, L and SL, committed as ``reports/study.fine_step.csv`` and recorded in ``doc/method.rst``. NOR2x1_R runs in every ``exgp run``. XOR2xp5 in L and SL exceeds 0.1% at one point, which the method document lists as a miss.
    * - P2 History of the first edge
      - high
      - NOR2x1_R pin A falling with B = 0 at 80 ps and 0.72 fF measured 20.85 ps after a rising edge in the same transient and 21.66 ps from DC, where signoff gives 21.67 ps. The internal node of the series pMOS stack had not recovered, and a check of the output cannot see that.
      - Each point runs one transient per input edge, and each starts from the DC operating point of its initial input vector (``exgp/decks/arc.sp`` and ``exgp/decks/arc.point``).
-     - The deck structure, used by every arc run. NOR2x1 comes with the all-cells part.
+     - The deck structure, used by every arc run, including NOR2x1_R in CI.
    * - P3 Negative delay
      - high
      - NAND3xp33_SL pin C falling with A = B = 1 has a delay of -3.1 ps at 320 ps and 0.36 fF with a straight ramp. A residual taken as the logarithm of the delay over the backbone has no value there.

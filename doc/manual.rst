@@ -73,6 +73,13 @@ Each cell has its area from the LEF, ``pg_pin`` groups for VDD and VSS, its inpu
 
 A cell is written only when every arc state has a model. A missing arc state leaves the whole cell out, because a default arc or the other sense of the pin would otherwise hide it from STA.
 
+Transfer mode
+-------------
+
+A flavour other than ``[run] reference_flavour`` can be characterised in transfer mode. Its arc state is measured at 6 points (``[transfer]``): h = 1 and h = 4 at the flavour's own S0, and the two highest index slews at the smallest and the largest index load. The prior is the reference flavour's model of the same arc state, with time and slew scaled by the ratio of the flavours' tau, the mean delay slope of INVx2 per unit h at S0 over both edges. A correction a + b S + c h + d S h is fitted to the 6 points by least squares, and a Gaussian process with length scales of at least 1 takes the rest. Only arc states whose reference model passed its gate serve as priors.
+
+An arc state whose transfer model misses its gate is characterised once more in reference mode, and its cell is gated again on the new grid. It is left out only if that misses too. ``run.<corner>.json`` holds the transfer gate of every arc state and the list of fallbacks.
+
 Holdout and gate
 ----------------
 

@@ -107,6 +107,6 @@ Windows, steps and solver options
 
 Every transient starts from the DC operating point of its start vector, and its input ramps at 5 ps. The stop time is 5 ps plus the ramp plus 2.5 times a transition estimate plus 10 ps, and the step is the smaller of the ramp and the estimate divided by 40, held between 0.1 and 5 ps. The estimate is the output transition of the pin-capacitance run of the same pin and edge, scaled up with the load and never below it. A window whose measurement is missing, or whose output ends more than 1% of VDD from its rail, is doubled, at most three times. The decks use KLU, ``abstol=1e-9`` and ``chgtol=1e-16``.
 
-Both studies repeated four points per cell (the grid corners at 5 and 320 ps with the smallest load, 320 ps with the largest, and 40 ps at the middle load) at a tenth of the step and twice the window. Over 32 values (delay and transition of both edges) the largest difference was 0.073%, within the 0.1% that the options must hold. The comparison is ``reports/study.fine_step.csv``.
+The options were compared with a finer run at four points of the first arc state of every cell in R, L and SL (the grid corners at 5 and 320 ps with the smallest load, 320 ps with the largest, and 40 ps at the middle load), by ``python -m exgp study --fine-only`` on 2026-12-20. The finer run takes a fifth of the plan's step and twice its window. A tenth, as in the two studies, stalled AOI22xp5_R with a "Timestep too small" error. Over 288 values the largest difference was 0.222%, on XOR2xp5_SL fall transition at 40 ps and 2.88 fF (20.357 against 20.312 ps), and the same point of XOR2xp5_L differed by 0.141%. Every other value was within 0.094%. With a sixtieth of the edge in place of a fortieth, these two points still differed by 0.108% and 0.104%, so the options were kept and the two points are listed as misses of the 0.1% rule. A shorter window and coarser step (2.0 times the estimate and a 25th of the edge) moved 31 of the 288 values by more than 0.1%, up to 0.646%, and was not taken. The comparison is ``reports/study.fine_step.csv``. The two studies' own comparisons at a tenth of the step on INVx2_R and NAND3xp33_R gave at most 0.073%.
 
 The second study's direct sweep took 24.6 CPU seconds for 230 transients on INVx2 and 99.5 CPU seconds for 690 transients on NAND3xp33.

@@ -3,14 +3,10 @@ import csv
 import json
 import os
 import sys
-import time
 import tomllib
-import warnings
 
-import numpy as np
-
-from . import fit, flow, histograms, holdout, liberty, plan, spice
-from .kit import Kit, KitError, flavour_of
+from . import characterise, fit, flow, histograms, holdout, liberty, spice
+from .kit import Kit, KitError
 from .logic import LogicError
 from .netlist import NetlistError
 
@@ -98,51 +94,6 @@ def read_written(path):
     return written
 
 
-def predict(model, slews, loads):
-    slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
-    return model.predict(slews.ravel(), loads.ravel()).reshape(slews.shape)
-
-
-def build_cell(setup, models_of, index_1, index_2):
-    """timing groups of one cell on its refined grid, with a default arc over several side states of one sense;
-    none when an arc state has no model, because a default arc or the other sense of a pin would then hide it"""
-    if any(arc.name not in models_of for arc in setup.logic.arcs):
-        return []
-    grid = np.meshgrid(index_1, index_2, indexing="ij")
-    timings = []
-    by_pin = {}
-    for arc in setup.logic.arcs:
-        models = models_of[arc.name]
-        tables = {}
-        for table_name, edge, quantity in liberty.TABLES:
-            tables[table_name] = predict(models[(edge, quantity)], *grid)
-        timings.append(liberty.Timing(arc.pin, arc.sense, arc.when, tables, arc.name))
-        by_pin.setdefault((arc.pin, arc.sense), []).append(tables)
-    senses = {}
-    for pin, sense in by_pin:
-        senses.setdefault(pin, set()).add(sense)
-    for (pin, sense), groups in by_pin.items():
-        if len(groups) > 1 and len(senses[pin]) == 1:
-            tables = {name: np.max([group[name] for group in groups], axis=0) for name, _, _ in liberty.TABLES}
-            timings.append(liberty.Timing(pin, sense, "", tables, default_name(setup.logic.arcs[0].cell, pin, sense)))
-    return timings
-
-
-def default_name(cell, pin, sense):
-    return f"{cell}/{pin}/{sense.split('_')[0]}/default"
-
-
-def transition_defects(timing, index_1, index_2):
-    """a written transition of zero or less"""
-    defects = []
-    for name in ("rise_transition", "fall_transition"):
-        table = np.asarray(timing.tables[name])
-        if table.min() <= 0:
-            i, j = np.unravel_index(np.argmin(table), table.shape)
-            defects.append(f"{name} reaches {table[i, j]:.2f} ps at {index_1[i]:g} ps, {index_2[j]:g} fF")
-    return defects
-
-
 def start(args, config, omit):
     kit = Kit(args.kit, args.corner)
     cells = cell_names(args.cells or config["run"]["cells"], config["run"]["flavours"])
@@ -163,176 +114,11 @@ def start(args, config, omit):
 
 
 def run(args):
-    started = time.time()
     config = load_config(args.config)
     omit = omitted(config)
     kit, build, runner, setups, measured_cells, effort_slews = start(args, config, omit)
-    reports = os.path.join(build, "reports")
-    corner = args.corner
-    misses = [(f"{cell}/{corner}", omit[cell]["error"], omit[cell]["check"])
-              for cell in cell_names(args.cells or config["run"]["cells"], config["run"]["flavours"]) if cell in omit]
-
-    # reference plan
-    plans = {}
-    for cell, setup in measured_cells.items():
-        s0 = effort_slews[setup.view.flavour][0]
-        for arc in setup.logic.arcs:
-            plans[arc.name] = plan.reference_points(setup.view.index_1, setup.view.index_2, s0,
-                                                    setup.caps[arc.pin]["capacitance"], config["plan"])
-    results, failures, cpu = flow.measure_points(runner, measured_cells, lambda cell, arc: plans[arc.name], config)
-
-    # fit and write tables
-    fitted = {}
-    for cell, setup in measured_cells.items():
-        s0 = effort_slews[setup.view.flavour][0]
-        models_of = {}
-        for arc in setup.logic.arcs:
-            name = f"{arc.name}/{corner}"
-            if arc.name in omit or name in omit:
-                entry = omit.get(arc.name) or omit[name]
-                misses.append((name, entry["error"], entry["check"]))
-                continue
-            if (cell, arc.name) in failures:
-                failure = failures[(cell, arc.name)][0]
-                misses.append((name, f"point at {failure.edge.slew:g} ps and {failure.edge.load:g} fF failed: "
-                               f"{failure.reason}", "exgp run"))
-                print(f"failed point of {name}: deck {failure.deck}, log {failure.log}")
-                continue
-            with warnings.catch_warnings():
-                warnings.simplefilter("ignore")
-                model = config["model"]
-                models_of[arc.name] = fit.fit_arc(results[cell][arc.name], setup.caps[arc.pin]["capacitance"], s0,
-                                                  model["basis"], model["kernel"], model["seed"], model["restarts"],
-                                                  model["spread"])
-        functions = [lambda s, c, m=m: predict(m, s, c) for models in models_of.values() for m in models.values()]
-        index_1, index_2, notes = liberty.refine(setup.view.index_1, setup.view.index_2, functions)
-        timings = build_cell(setup, models_of, index_1, index_2)
-        if timings:
-            fitted[cell] = (models_of, index_1, index_2, notes, timings)
-
-    # holdout points: gate and acceptance, shared by the side states of one pin and sense
-    holdout_settings = config["holdout"]
-    points_of = {}
-    for cell, (models_of, index_1, index_2, notes, timings) in fitted.items():
-        setup = measured_cells[cell]
-        groups = {}
-        for arc in setup.logic.arcs:
-            groups.setdefault((arc.pin, arc.sense), []).append(arc)
-        for arcs in groups.values():
-            used = {holdout._key(p.slew, p.load) for arc in arcs for p in plans[arc.name]}
-            sets = [holdout.gate_points(models_of[arc.name], index_1, index_2, used, holdout_settings["spread_points"])
-                    for arc in arcs]
-            sets.append(holdout.acceptance_points(index_1, index_2, holdout_settings["random_points"],
-                                                  holdout_settings["seed"]))
-            if args.dense:
-                sets.append(holdout.dense_points(index_1, index_2, used))
-            points = holdout.merge(sets)
-            for arc in arcs:
-                points_of[arc.name] = points
-    direct, direct_failures, direct_cpu = flow.measure_points(
-        runner, {cell: measured_cells[cell] for cell in fitted}, lambda cell, arc: points_of[arc.name], config,
-        "holdout")
-
-    # gate
-    compared, gate = [], {}
-    for cell, (models_of, index_1, index_2, notes, timings) in fitted.items():
-        setup = measured_cells[cell]
-        by_name = {timing.name: timing for timing in timings}
-        for arc in setup.logic.arcs:
-            name = f"{arc.name}/{corner}"
-            if (cell, arc.name) in direct_failures:
-                failure = direct_failures[(cell, arc.name)][0]
-                misses.append((name, f"holdout point at {failure.edge.slew:g} ps and {failure.edge.load:g} fF "
-                               f"failed: {failure.reason}", "exgp gate"))
-                continue
-            items = holdout.compare(arc.name, models_of[arc.name], by_name[arc.name].tables, index_1, index_2,
-                                    direct[cell][arc.name])
-            compared += items
-            gate[name] = holdout.worst(items)
-        for timing in timings:
-            if timing.name in {arc.name for arc in setup.logic.arcs}:
-                continue
-            sides = [arc for arc in setup.logic.arcs if arc.pin == timing.related_pin and arc.sense == timing.sense]
-            if any((cell, arc.name) in direct_failures for arc in sides):
-                continue
-            rows = holdout.slowest([direct[cell][arc.name] for arc in sides])
-            items = holdout.compare(timing.name, None, timing.tables, index_1, index_2, rows)
-            compared += items
-            gate[f"{timing.name}/{corner}"] = holdout.worst(items)
-        for timing in timings:
-            for defect in transition_defects(timing, index_1, index_2):
-                misses.append((f"{timing.name}/{corner}", defect, "exgp writer"))
-    for name, item in gate.items():
-        if item.share > 1:
-            misses.append((name, item.describe(), "exgp gate"))
-
-    # write the cells with no miss
-    summary = {"kit": args.kit, "corner": corner, "cells": {}, "effort_slew": {}, "written": []}
-    for flavour, (s0, fo4) in effort_slews.items():
-        summary["effort_slew"][flavour] = {"s0_ps": s0, "fo4_transition_ps": round(fo4, 3)}
-    libraries = {}
-    for cell, setup in measured_cells.items():
-        left_out = [name for name, _, _ in misses if name.split("/")[0] == cell]
-        seconds, transients = cpu[cell]
-        direct_seconds, direct_transients = direct_cpu.get(cell, (0.0, 0))
-        item = {
-            "function": setup.logic.function, "arc_states": len(setup.logic.arcs),
-            "fit_points": {arc.name: len(plans[arc.name]) for arc in setup.logic.arcs},
-            "holdout_points": {arc.name: len(points_of.get(arc.name, [])) for arc in setup.logic.arcs},
-            "cpu_seconds": round(seconds, 2), "transients": transients,
-            "cpu_seconds_per_point": round(2 * seconds / transients, 3) if transients else None,
-            "holdout_cpu_seconds": round(direct_seconds, 2), "holdout_transients": direct_transients,
-            "pins": {pin: {k: round(v, 5) for k, v in caps.items()} for pin, caps in setup.caps.items()},
-            "gate": {name: {"share": round(g.share, 4), "worst": g.describe()}
-                     for name, g in gate.items() if name.split("/")[0] == cell},
-            "left_out": left_out,
-        }
-        summary["cells"][cell] = item
-        if cell not in fitted or left_out:
-            print(f"{cell}: left out, {len(left_out)} parts missed")
-            continue
-        models_of, index_1, index_2, notes, timings = fitted[cell]
-        item.update({"index_1": index_1, "index_2": index_2, "grid_notes": notes, "written_arcs": len(timings)})
-        data = liberty.CellData(cell, setup.view.area, setup.caps, setup.circuit.output, setup.logic.function,
-                                index_1, index_2, timings)
-        libraries.setdefault(setup.view.flavour, []).append((setup.view.header, data))
-        summary["written"].append(cell)
-
-    folder = os.path.join(build, "lib", corner)
-    os.makedirs(folder, exist_ok=True)
-    for flavour, entries in libraries.items():
-        header = entries[0][0]
-        for other, data in entries[1:]:
-            if not header.same_as(other):
-                raise KitError(f"{data.name}: kit header differs from {header.source}")
-        name = f"exgp_asap7sc7p5t_{flavour}_{corner}"
-        with open(os.path.join(folder, f"{name}.lib"), "w") as handle:
-            handle.write(liberty.write_library(name, header, [data for _, data in entries],
-                                               f"generated by python -m exgp run --kit {args.kit} --corner "
-                                               f"{corner} from ngspice runs of the kit netlists"))
-
-    # reports
-    holdout.write_csv(os.path.join(reports, f"holdout.{corner}.csv"), lambda arc: flavour_of(arc.split("/")[0]),
-                      compared)
-    with open(os.path.join(reports, "misses.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["part", "error", "check"])
-        writer.writerows(misses)
-    summary["simulated_sessions"], summary["cached_sessions"] = runner.simulated, runner.reused
-    summary["wall_seconds"] = round(time.time() - started, 1)
-    with open(os.path.join(reports, f"run.{corner}.json"), "w") as handle:
-        json.dump(summary, handle, indent=1, sort_keys=True)
-    if compared:
-        histograms.holdout_set(os.path.join(reports, f"holdout.{corner}.csv"), reports, corner)
-    for cell, item in summary["cells"].items():
-        fit_points = sum(item["fit_points"].values())
-        print(f"{cell}: {fit_points} fit and {sum(item['holdout_points'].values())} holdout points, "
-              f"{item['cpu_seconds_per_point']} CPU s per point, "
-              f"worst gate share {max([g['share'] for g in item['gate'].values()] or [0]):.3f}")
-    for part, error, check in misses:
-        print(f"left out: {part}: {error} ({check})")
-    print(f"libraries in {folder}, {summary['wall_seconds']} s")
-    return 0
+    listed = cell_names(args.cells or config["run"]["cells"], config["run"]["flavours"])
+    return characterise.run(args, config, omit, listed, build, runner, setups, measured_cells, effort_slews)
 
 
 def misses_command(args):
@@ -351,6 +137,15 @@ def study_command(args):
     from . import study
     config = load_config(args.config)
     kit, build, runner, setups, measured_cells, effort_slews = start(args, config, {})
+    if args.fine_only:
+        fine, seconds = study.fine_step(runner, measured_cells, config)
+        study.write_fine(os.path.join(build, "reports", "study.fine_step.csv"), fine)
+        worst = max(abs(float(row[7])) for row in fine if row[7])
+        failed = sum(1 for row in fine if row[4] == "failed")
+        for cell, (cpu, transients) in seconds.items():
+            print(f"{cell}: {cpu / transients * 2:.3f} CPU s per point at the plan's step")
+        print(f"fine-step comparison: {len(fine)} values, {failed} failed, largest difference {worst:.3f}%")
+        return 1 if failed else 0
     flavours = {setup.view.flavour for setup in measured_cells.values()}
     if len(flavours) != 1:
         raise KitError("the study takes cells of one flavour")
@@ -391,6 +186,7 @@ def main(argv=None):
     command = commands.add_parser("study", help="direct sweep and the choice of plan, basis and kernel")
     common(command)
     command.add_argument("--cells", nargs="*")
+    command.add_argument("--fine-only", action="store_true", help="only the comparison with a fine step")
     args = parser.parse_args(argv)
     handlers = {"run": run, "misses": misses_command, "study": study_command,
                 "histograms": lambda a: histograms.reference_set(a.reference, os.path.join(a.build, "reports"),

@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -19,13 +18,14 @@ BASES = {
 }
 
 
-def kernel(name):
+def kernel(name, shortest=1e-2):
+    start = max(1.0, shortest)
     if name == "rbf":
-        core = RBF(length_scale=[1.0, 1.0], length_scale_bounds=(1e-2, 1e3))
+        core = RBF(length_scale=[start, start], length_scale_bounds=(shortest, 1e3))
     elif name == "matern52":
-        core = Matern(length_scale=[1.0, 1.0], length_scale_bounds=(1e-2, 1e3), nu=2.5)
+        core = Matern(length_scale=[start, start], length_scale_bounds=(shortest, 1e3), nu=2.5)
     elif name == "matern32":
-        core = Matern(length_scale=[1.0, 1.0], length_scale_bounds=(1e-2, 1e3), nu=1.5)
+        core = Matern(length_scale=[start, start], length_scale_bounds=(shortest, 1e3), nu=1.5)
     else:
         raise FitError(f"unknown kernel {name}")
     return ConstantKernel(1.0, (1e-4, 1e4)) * core + WhiteKernel(1e-6, (1e-10, 1e-2))
@@ -119,8 +119,97 @@ def fit(slews, loads, values, c_in, s_ref, basis="linear", kernel_name="matern52
     return partial
 
 
+@dataclass
+class TransferModel:
+    """the reference flavour's model of the same arc state, its time and slew axes scaled by the ratio of
+    the flavours' tau, plus a residual fitted to the new flavour's few points"""
+    prior: Model
+    ratio: float
+    c_in: float
+    gp: object
+    scale: float
+    spread: float = 0.0
+
+    def weight(self, h):
+        return 1.0 + np.asarray(h, dtype=float) / self.spread if self.spread else np.ones_like(np.asarray(h, dtype=float))
+
+    terms: object = None
+
+    def prior_mean(self, slew, load):
+        slew, load = np.asarray(slew, dtype=float), np.asarray(load, dtype=float)
+        mean = self.ratio * self.prior.predict(slew / self.ratio, load / self.c_in * self.prior.c_in)
+        if self.terms is not None:
+            h = load / self.c_in
+            mean = mean + self.terms[0] + self.terms[1] * slew + self.terms[2] * h + self.terms[3] * slew * h
+        return mean
+
+    def s0(self, slew):
+        return self.ratio * self.prior.s0(np.asarray(slew, dtype=float) / self.ratio)
+
+    def s1(self, slew):
+        return self.ratio * self.prior.s1(np.asarray(slew, dtype=float) / self.ratio)
+
+    def residual(self, slew, load, return_std=False):
+        h = np.asarray(load, dtype=float) / self.c_in
+        inputs = np.column_stack([np.log(np.asarray(slew, dtype=float)), np.log(h)])
+        factor = self.scale * self.weight(h)
+        if return_std:
+            mean, std = self.gp.predict(inputs, return_std=True)
+            return mean * factor, std * factor
+        return self.gp.predict(inputs) * factor
+
+    def predict(self, slew, load):
+        return self.prior_mean(slew, load) + self.residual(slew, load)
+
+
+def fit_transfer(slews, loads, values, prior, ratio, c_in, kernel_name="matern52", seed=0, restarts=4, spread=0.0,
+                 shortest=1.0, correction=False):
+    slews, loads, values = (np.asarray(item, dtype=float) for item in (slews, loads, values))
+    if not (len(slews) == len(loads) == len(values)) or len(values) < 3:
+        raise FitError(f"{len(values)} points are too few for a transfer fit")
+    if not np.all(np.isfinite(values)) or not ratio > 0:
+        raise FitError("a value or the tau ratio of a transfer fit is not finite and positive")
+    model = TransferModel(prior, ratio, c_in, None, 1.0, spread)
+    h = loads / c_in
+    if correction:
+        # a threshold shift moves the delay in proportion to the input ramp, and the drive in proportion to h
+        basis = np.column_stack([np.ones_like(slews), slews, h, slews * h])
+        model.terms = np.linalg.lstsq(basis, values - model.prior_mean(slews, loads), rcond=None)[0]
+    residual = (values - model.prior_mean(slews, loads)) / model.weight(h)
+    model.scale = max(float(np.std(residual)), float(np.mean(np.abs(residual))), 1e-3)
+    gp = GaussianProcessRegressor(kernel=kernel(kernel_name, shortest), normalize_y=False, random_state=seed,
+                                  n_restarts_optimizer=restarts)
+    gp.fit(np.column_stack([np.log(slews), np.log(h)]), residual / model.scale)
+    model.gp = gp
+    return model
+
+
 QUANTITIES = ("delay", "transition")
 EDGES = ("rise", "fall")
+
+
+def series_of(rows):
+    """slews, loads and values by (output edge, quantity) of (point, rising input, falling input) rows"""
+    result = {}
+    for edge in EDGES:
+        slews, loads, series = [], [], {quantity: [] for quantity in QUANTITIES}
+        for point, rising, falling in rows:
+            measured = rising if rising.edge.output_rise == (edge == "rise") else falling
+            if measured.edge.output_rise != (edge == "rise"):
+                raise FitError(f"no {edge} output edge at {point}")
+            slews.append(point.slew)
+            loads.append(point.load)
+            for quantity in QUANTITIES:
+                series[quantity].append(measured.values[quantity])
+        for quantity in QUANTITIES:
+            result[(edge, quantity)] = (slews, loads, series[quantity])
+    return result
+
+
+def transfer_arc(rows, priors, ratio, c_in, kernel_name, seed, restarts, spread, shortest, correction=False):
+    return {key: fit_transfer(slews, loads, values, priors[key], ratio, c_in, kernel_name, seed, restarts, spread,
+                              shortest, correction)
+            for key, (slews, loads, values) in series_of(rows).items()}
 
 
 def fit_arc(rows, c_in, s_ref, basis, kernel_name, seed, restarts, spread=0.0):

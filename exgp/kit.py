@@ -98,14 +98,10 @@ def _group_block(text, keyword, name):
     if not match:
         return None
     depth = 0
-    for position in range(match.end() - 1, len(text)):
-        char = text[position]
-        if char == "{":
-            depth += 1
-        elif char == "}":
-            depth -= 1
-            if depth == 0:
-                return text[match.start():position + 1]
+    for brace in re.finditer(r"[{}]", text[match.end() - 1:]):
+        depth += 1 if brace.group() == "{" else -1
+        if depth == 0:
+            return text[match.start():match.end() + brace.start()]
     return None
 
 

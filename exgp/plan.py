@@ -59,7 +59,9 @@ def at_position(index, position):
 
 def reference_points(index_1, index_2, s0, c_in, settings):
     """the reference plan: effort line at S0, then the listed slews at listed loads, by index position"""
-    points = [Point(s0, c_in, "h1"), Point(s0, 4 * c_in, "h4"), Point(s0, index_2[-1], "s0max")]
+    points = [Point(s0, c_in, "h1"), Point(s0, 4 * c_in, "h4")]
+    if settings.get("largest_at_s0", True):
+        points.append(Point(s0, index_2[-1], "s0max"))
     for slew_position, load_positions in settings["reference"]:
         slew = at_position(index_1, slew_position)
         for load_position in load_positions:

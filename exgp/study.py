@@ -35,36 +35,34 @@ def sweep(runner, setups, s0, settings):
     return flow.measure_points(runner, setups, points_of, settings)
 
 
-def fine_step(runner, setups, s0, settings, results):
-    """the same transients at a tenth of the step and twice the window, at a few points per cell"""
+def fine_step(runner, setups, settings):
+    """the same transients at the plan's step and window, and at a finer step and twice the window, at a few
+    points of the first arc state of each cell"""
     study = settings["study"]
-    rows = []
-    jobs, keep = [], {}
+    rows, jobs, keep = [], [], {}
     for cell, setup in setups.items():
         view = setup.view
         arc = setup.logic.arcs[0]
         points = [plan.Point(view.index_1[i], view.index_2[j]) for i, j in study["fine_points"]]
-        edges = plan.edges_for(arc, points, view.header, setup.estimates[arc.pin], settings["spice"], f"{cell}:fine")
-        fine = [spice.Edge(e.key, e.pin, e.sides, e.input_rise, e.output_rise, e.slew, e.load,
-                           2 * e.stop, e.step / 10) for e in edges]
+        edges = plan.edges_for(arc, points, view.header, setup.estimates[arc.pin], settings["spice"], f"{cell}:plan")
+        fine = [spice.Edge(e.key.replace(":plan", ":fine"), e.pin, e.sides, e.input_rise, e.output_rise, e.slew,
+                           e.load, 2 * e.stop, e.step / study["fine_divisor"]) for e in edges]
+        jobs.append((f"{cell}_plan", "arc", setup.circuit, view.header, edges))
         jobs.append((f"{cell}_fine", "arc", setup.circuit, view.header, fine))
-        keep[cell] = (arc, points, edges)
-    measured, failed, _ = spice.measure(runner, jobs)
-    for cell, (arc, points, edges) in keep.items():
-        coarse = {_key(point): (rising, falling) for point, rising, falling in results[cell][arc.name]}
-        for number, point in enumerate(points):
-            for letter, position in (("r", 0), ("f", 1)):
-                key = f"{cell}:fine.{number}.{letter}"
-                if key in failed:
-                    rows.append((cell, point.slew, point.load, letter, "failed", "", ""))
-                    continue
-                normal = coarse[_key(point)][position].values
-                for quantity in fit.QUANTITIES:
-                    reference = measured[key].values[quantity]
-                    rows.append((cell, point.slew, point.load, "rise" if measured[key].edge.output_rise else "fall",
-                                 quantity, f"{normal[quantity]:.4f}", f"{reference:.4f}",
-                                 f"{100 * (normal[quantity] - reference) / reference:.3f}"))
-    return rows
+        keep[cell] = (points, edges)
+    measured, failed, cpu = spice.measure(runner, jobs)
+    for cell, (points, edges) in keep.items():
+        for edge in edges:
+            fine_key = edge.key.replace(":plan", ":fine")
+            if edge.key in failed or fine_key in failed:
+                rows.append((cell, edge.slew, edge.load, "rise" if edge.output_rise else "fall", "failed", "", "", ""))
+                continue
+            for quantity in fit.QUANTITIES:
+                normal, reference = measured[edge.key].values[quantity], measured[fine_key].values[quantity]
+                rows.append((cell, edge.slew, edge.load, "rise" if edge.output_rise else "fall", quantity,
+                             f"{normal:.4f}", f"{reference:.4f}", f"{100 * (normal - reference) / reference:.3f}"))
+    seconds = {cell: cpu[f"{cell}_plan"] for cell in setups}
+    return rows, seconds
 
 
 def _score(task):
@@ -120,18 +118,22 @@ def score(setups, s0, settings, results, workers):
     return ranked, tables
 
 
+def write_fine(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "slew_ps", "load_ff", "output_edge", "quantity", "plan_ps", "fine_ps",
+                         "difference_pct"])
+        writer.writerows(rows)
+
+
 def run(runner, setups, s0, settings, folder, workers):
     results, failures, cpu = sweep(runner, setups, s0, settings)
     if failures:
         raise flow.FlowError(f"study sweep: {len(failures)} arc states with failed points, first {next(iter(failures))}")
-    fine = fine_step(runner, setups, s0, settings, results)
+    fine, _ = fine_step(runner, setups, settings)
     ranked, tables = score(setups, s0, settings, results, workers)
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "study.fine_step.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["cell", "slew_ps", "load_ff", "output_edge", "quantity", "plan_step_ps", "fine_step_ps",
-                         "difference_pct"])
-        writer.writerows(fine)
+    write_fine(os.path.join(folder, "study.fine_step.csv"), fine)
     with open(os.path.join(folder, "study.candidates.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["placement", "basis", "kernel", "spread", "points", "worst_model", "worst_table", "where"])

@@ -6,7 +6,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import CASES
-from exgp import cli, liberty
+from exgp import characterise, liberty
 from exgp.logic import ArcState
 
 INDEX_1 = [10, 20, 40]
@@ -149,7 +149,7 @@ def test_default_arc_takes_slowest_side_state():
     first, second = arc("A", "negative_unate", (("B", 0),)), arc("A", "negative_unate", (("B", 1),))
     setup = SimpleNamespace(logic=SimpleNamespace(arcs=[first, second]))
     models_of = {first.name: models(0, 1, 1), second.name: models(25, 0, 2)}
-    timings = cli.build_cell(setup, models_of, [10, 20, 40], [1, 2])
+    timings = characterise.build_cell(setup, models_of, [10, 20, 40], [1, 2])
     assert [(timing.related_pin, timing.when) for timing in timings] == [("A", "!B"), ("A", "B"), ("A", "")]
     # first is s + c: 11 12 / 21 22 / 41 42; second is 25 + 2c: 27 29 throughout
     for offset, (name, _, _) in enumerate(liberty.TABLES):
@@ -160,7 +160,7 @@ def test_default_arc_takes_slowest_side_state():
 def test_no_default_arc_over_two_senses():
     first, second = arc("A", "positive_unate", (("B", 0),)), arc("A", "negative_unate", (("B", 1),))
     setup = SimpleNamespace(logic=SimpleNamespace(arcs=[first, second]))
-    timings = cli.build_cell(setup, {first.name: models(0, 1, 1), second.name: models(25, 0, 2)}, [10, 20], [1, 2])
+    timings = characterise.build_cell(setup, {first.name: models(0, 1, 1), second.name: models(25, 0, 2)}, [10, 20], [1, 2])
     assert [timing.when for timing in timings] == ["!B", "B"]
 
 
@@ -174,4 +174,4 @@ def test_cell_left_out_when_a_side_state_is_dropped(arcs, dropped):
     states = [arc(pin, "negative_unate", sides) for pin, sides in arcs]
     setup = SimpleNamespace(logic=SimpleNamespace(arcs=states))
     models_of = {state.name: models(10 * number, 1, 1) for number, state in enumerate(states) if number != dropped}
-    assert cli.build_cell(setup, models_of, [10, 20, 40], [1, 2]) == []
+    assert characterise.build_cell(setup, models_of, [10, 20, 40], [1, 2]) == []
