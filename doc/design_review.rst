@@ -2,7 +2,7 @@
 Design review
 =============
 
-This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. The code built so far characterises the six cells of the R flavour at TT in reference mode and gates every written arc state at unseen points. The transfer mode for L and SL is built and has been run, and CI does not run it yet. Where a fix belongs to a part that is not built yet, the last column names the later part that will cover it. These parts are all six cells in R, L and SL (the all-cells part, which also brings the transfer mode for L and SL), and the effort report.
+This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. The code built so far characterises the six cells in R, L and SL at TT and gates every written arc state at unseen points. R runs in reference mode, and L and SL try the transfer mode first. Where a fix belongs to a part that is not built yet, the last column names the later part that will cover it. These parts are all six cells in R, L and SL (the all-cells part, which also brings the transfer mode for L and SL), and the effort report.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ This table links each finding of the design review of the architecture to its fi
      - medium
      - Global maps of the R tables of INVx2, NAND3xp33 and NOR2x1 onto L and SL, fitted on 6 to 10 direct points, missed the bound on unseen points by 1.9 to 6 times. The worst were INVx2 fall and NAND3xp33 pin C fall.
      - No change to the structure, because an arc state whose transfer model misses the gate is characterised again in reference mode. The transfer model must carry local corrections, and its points per arc state are to be reported against those of the reference mode.
-     - Not built yet. The all-cells part covers it with the transfer mode for L and SL.
+     - Built as a fallback. The transfer model is the R model with time and slew scaled by the ratio of the flavours' tau, a least-squares correction in S and h, and a residual Gaussian process on 6 points. In the run of 2026-12-20 with all 18 cells none of the 56 L and SL arc states met its gate in transfer mode (L 1.08 to 2.54 times the bound, median 1.93, SL 1.77 to 4.82, median 3.44, worst at 280 ps and middle loads). All 56 fell back to reference mode and passed, so the transfer mode saves nothing yet and costs its 6 fit and about 35 holdout points per arc state on top.
    * - 8.1 XOR2 arc dropped alone
      - not rated
      - XOR2xp5 has one positive-unate and one negative-unate arc per input and no default arc. If one of them misses the gate and is dropped by itself, the pin keeps only the other, and STA times the cell optimistically.
@@ -117,7 +117,7 @@ This table links each finding of the design review of the architecture to its fi
      - not rated
      - The plan runs the acceptance sweep on the R flavour only, so a transfer model for L or SL would be judged on its 6 gate points alone.
      - The acceptance sweep also runs on L and SL in CI, and a miss there sends the arc state to reference mode.
-     - Not built yet, because no L or SL cell is characterised. The acceptance sweep already runs on every cell that a run characterises, whatever its flavour. The L and SL rows of ``signoff/pending`` carry the rule, and the all-cells part covers the fallback to reference mode.
+     - Fixed. CI characterises L and SL, the acceptance sweep runs on every cell of every flavour, and an arc state whose transfer model misses its gate is characterised again in reference mode (``run`` and ``transfer_misses`` in ``exgp/characterise.py``).
    * - 8.4 Ranking of gate points
      - not rated
      - Ranking candidate gate points by predictive deviation over the prediction favours points with small predictions, where the 2 ps floor makes the bound loose, and passes over the points most likely to miss.

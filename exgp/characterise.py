@@ -3,6 +3,7 @@ import json
 import os
 import time
 import warnings
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -78,6 +79,13 @@ def effort_tau(rows, s0):
     return float(np.mean(slopes))
 
 
+def _fit_task(task):
+    _, _, kind, arguments = task
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        return fit.transfer_arc(*arguments) if kind == "transfer" else fit.fit_arc(*arguments)
+
+
 @dataclass
 class CellResult:
     setup: object
@@ -121,7 +129,8 @@ def process(runner, setups, modes, effort_slews, priors, taus, config, omit, cor
         if flavour in taus and reference_flavour in taus:
             ratios[flavour] = taus[flavour] / taus[reference_flavour]
 
-    # fit
+    # fit, one process per arc state
+    tasks = []
     for cell, result in results.items():
         setup = result.setup
         s0 = effort_slews[setup.view.flavour][0]
@@ -139,20 +148,25 @@ def process(runner, setups, modes, effort_slews, priors, taus, config, omit, cor
                 print(f"failed point of {name}: deck {failure.deck}, log {failure.log}")
                 continue
             c_in = setup.caps[arc.pin]["capacitance"]
-            with warnings.catch_warnings():
-                warnings.simplefilter("ignore")
-                if result.modes[arc.name] == "transfer":
-                    if setup.view.flavour not in ratios:
-                        raise KitError(f"{arc.name}: transfer mode without the tau of INVx2 in both flavours")
-                    transfer = config["transfer"]
-                    result.models_of[arc.name] = fit.transfer_arc(
-                        rows[cell][arc.name], priors[counterpart(arc.name, reference_flavour)],
-                        ratios[setup.view.flavour], c_in, model["kernel"], model["seed"], model["restarts"],
-                        model["spread"], transfer["shortest_length_scale"], transfer["correction"])
-                else:
-                    result.models_of[arc.name] = fit.fit_arc(rows[cell][arc.name], c_in, s0, model["basis"],
-                                                              model["kernel"], model["seed"], model["restarts"],
-                                                              model["spread"])
+            if result.modes[arc.name] == "transfer":
+                if setup.view.flavour not in ratios:
+                    raise KitError(f"{arc.name}: transfer mode without the tau of INVx2 in both flavours")
+                transfer = config["transfer"]
+                tasks.append((cell, arc.name, "transfer", (
+                    rows[cell][arc.name], priors[counterpart(arc.name, reference_flavour)],
+                    ratios[setup.view.flavour], c_in, model["kernel"], model["seed"], model["restarts"],
+                    model["spread"], transfer["shortest_length_scale"], transfer["correction"])))
+            else:
+                tasks.append((cell, arc.name, "reference", (
+                    rows[cell][arc.name], c_in, s0, model["basis"], model["kernel"], model["seed"],
+                    model["restarts"], model["spread"])))
+    with ProcessPoolExecutor(max_workers=max(1, min(runner.workers, len(tasks)))) as pool:
+        for (cell, name, _, _), models in zip(tasks, pool.map(_fit_task, tasks)):
+            results[cell].models_of[name] = models
+
+    # refine and build
+    for cell, result in results.items():
+        setup = result.setup
         functions = [lambda s, c, m=m: predict(m, s, c) for models in result.models_of.values()
                      for m in models.values()]
         result.index_1, result.index_2, result.notes = liberty.refine(setup.view.index_1, setup.view.index_2,

@@ -100,4 +100,7 @@ def reference_set(path, folder, corner):
             writer.writerow([line[0], line[1], line[2], f"{line[3]:.4f}", f"{line[4]:.4f}", line[5]])
     for line in lines:
         print(f"kit comparison {line[0]} {line[1]}: {line[2]} values, worst {line[3]:.2f}%, median {line[4]:.2f}%")
+    for flavour in sorted({flavour for flavour, _ in groups}):
+        values = np.abs(np.concatenate([groups[key] for key in groups if key[0] == flavour]))
+        print(f"kit comparison {flavour} both edges: {len(values)} values, median {float(np.median(values)):.2f}%")
     return 0
