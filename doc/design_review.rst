@@ -72,7 +72,7 @@ This table links each finding of the design review of the architecture to its fi
      - high
      - Each written arc passes the gate, so 12 fit points and 20 holdout points cost 32 transients per arc state, which is 65% of a direct sweep and 82% with 20 fit points. The headline counted only the 12.
      - ``exgp run`` reports the fit points and the holdout points of each arc state in ``run.tt.json``. The gate takes 6 points per arc state, chosen by predictive deviation over the bound, and the acceptance sweep is counted on its own line.
-     - The figures of each ``exgp run``. The headline against 49 points per arc state is reported with the transfer mode of the all-cells part, where it matters.
+     - The figures of each ``exgp run`` and ``doc/cost.rst``, which gives fit and gate points per arc state against 49 for each mode (29 in reference mode, 12 in transfer mode, and 41 for a transfer that misses and falls back) with the acceptance sweep on its own line.
    * - C3 Effort check on correct code
      - medium
      - On AOI22xp5_SL pin A1 the rise and fall s0 differ by 1.0%. A two-load secant moved s0 of XOR2xp5_SL by 3.7% and s1 of INVx2_SL by 17.8% against a three-load fit, because delay at S0 is not straight across the index range.

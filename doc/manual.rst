@@ -7,7 +7,7 @@ exgp writes NLDM Liberty libraries for ASAP7 cells from its own ngspice runs of 
 
    python -m exgp run --kit asap7 --corner tt [--cells INVx2 NAND3xp33] [--build build]
 
-The cells default to ``[run] cells`` of ``configs/asap7.toml``, each in every flavour of ``[run] flavours``. A name with its flavour suffix (``INVx2_ASAP7_75t_R``) is taken as it is. Any kit name other than ``asap7`` is refused.
+The cells default to ``[run] cells`` of ``configs/asap7.toml``, each in every flavour of ``[run] flavours``. These are INVx2, NAND3xp33, NOR2x1, AOI22xp5, XOR2xp5 and MAJIxp5 in R, L and SL, 84 arc states written as one library per flavour. A name with its flavour suffix (``INVx2_ASAP7_75t_R``) is taken as it is. Any kit name other than ``asap7`` is refused.
 
 Flow
 ----
@@ -34,7 +34,7 @@ Flow
      - INVx2 of the flavour at four times its input capacitance
      - S0, the index slew nearest the FO4 output transition
    * - Arc runs
-     - the reference plan of every arc state (``doc/method.rst``)
+     - the reference plan (``doc/method.rst``) or the transfer plan of every arc state
      - delay and transition of both output edges
    * - Fit
      - the arc runs
@@ -78,7 +78,7 @@ Transfer mode
 
 A flavour other than ``[run] reference_flavour`` can be characterised in transfer mode. Its arc state is measured at 6 points (``[transfer]``): h = 1 and h = 4 at the flavour's own S0, and the two highest index slews at the smallest and the largest index load. The prior is the reference flavour's model of the same arc state, with time and slew scaled by the ratio of the flavours' tau, the mean delay slope of INVx2 per unit h at S0 over both edges. A correction a + b S + c h + d S h is fitted to the 6 points by least squares, and a Gaussian process with length scales of at least 1 takes the rest. Only arc states whose reference model passed its gate serve as priors.
 
-An arc state whose transfer model misses its gate is characterised once more in reference mode, and its cell is gated again on the new grid. It is left out only if that misses too. ``run.<corner>.json`` holds the transfer gate of every arc state and the list of fallbacks.
+An arc state whose transfer model misses its gate is characterised once more in reference mode, and its cell is gated again on the new grid. A transfer arc state that misses there goes the same way, until none does. An arc state is left out only if it misses in reference mode. The cost of each mode is in ``doc/cost.rst``. ``run.<corner>.json`` holds the transfer gate of every arc state and the list of fallbacks.
 
 Holdout and gate
 ----------------

@@ -257,7 +257,7 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
             item = result.gate.get(f"{arc.name}/{corner}")
             if item is not None and item.share <= 1:
                 priors[arc.name] = result.models_of[arc.name]
-    fallbacks, transfer_gate = [], {}
+    fallbacks, transfer_gate, transfer_cost = [], {}, {}
     if rest:
         modes = {}
         for setup in rest.values():
@@ -266,26 +266,36 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
                 modes[arc.name] = "transfer" if transfer else "reference"
         second = process(runner, rest, modes, effort_slews, priors, taus, config, omit, corner, args.dense)
 
-        # arc states whose transfer missed are characterised once more in reference mode
-        again = {}
-        for cell, result in second.items():
-            for name, item in result.gate.items():
-                if result.modes.get(name.rsplit("/", 1)[0]) == "transfer":
-                    transfer_gate[name] = {"share": round(item.share, 4), "worst": item.describe()}
-            missed = transfer_misses(result, corner)
-            if missed:
-                fallbacks += missed
-                for name in missed:
-                    modes[name] = "reference"
-                again[cell] = result.setup
-        if again:
-            second.update(process(runner, again, modes, effort_slews, priors, taus, config, omit, corner, args.dense))
+        # arc states whose transfer missed are characterised once more in reference mode; a cell is gated
+        # again on its new grid, where another transfer arc state may miss, until none does
+        latest = second
+        while latest:
+            again = {}
+            for cell, result in latest.items():
+                seconds = result.cpu[0] + result.holdout_cpu[0]
+                transients = result.cpu[1] + result.holdout_cpu[1]
+                if any(mode == "transfer" for mode in result.modes.values()):
+                    spent = transfer_cost.setdefault(cell, [0.0, 0])
+                    spent[0], spent[1] = round(spent[0] + seconds, 2), spent[1] + transients
+                for name, item in result.gate.items():
+                    if result.modes.get(name.rsplit("/", 1)[0]) == "transfer":
+                        transfer_gate[name] = {"share": round(item.share, 4), "worst": item.describe()}
+                missed = transfer_misses(result, corner)
+                if missed:
+                    fallbacks += missed
+                    for name in missed:
+                        modes[name] = "reference"
+                    again[cell] = result.setup
+            latest = process(runner, again, modes, effort_slews, priors, taus, config, omit, corner,
+                             args.dense) if again else {}
+            second.update(latest)
         final.update(second)
 
     # write the cells with no miss
     summary = {"kit": args.kit, "corner": corner, "cells": {}, "effort_slew": {}, "written": [],
                "tau_ps": {flavour: round(tau, 4) for flavour, tau in taus.items()},
-               "transfer_fallbacks": fallbacks, "transfer_gate": transfer_gate}
+               "transfer_fallbacks": fallbacks, "transfer_gate": transfer_gate,
+               "transfer_rounds_cpu_seconds_and_transients": transfer_cost}
     for flavour, (s0, fo4) in effort_slews.items():
         summary["effort_slew"][flavour] = {"s0_ps": s0, "fo4_transition_ps": round(fo4, 3)}
     libraries, compared = {}, []

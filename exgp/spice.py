@@ -174,7 +174,7 @@ class Runner:
     def __init__(self, build, osdi, workers=None):
         self.build = build
         self.osdi = osdi
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or len(os.sched_getaffinity(0)) or 1
         self.spiceinit = spiceinit_text(osdi)
         self.version = ngspice_version()
         self.cache = os.path.join(build, "cache")
