@@ -38,8 +38,24 @@ def effort_line(h1, q1, h4, q4):
     return slope, q1 - slope * h1
 
 
+class WeightedResidual:
+    """the residual Gaussian process on (ln S, ln h), in ps after its scale and the weight 1 + h / spread"""
+
+    def weight(self, h):
+        return 1.0 + np.asarray(h, dtype=float) / self.spread if self.spread else np.ones_like(np.asarray(h, dtype=float))
+
+    def residual(self, slew, load, return_std=False):
+        h = np.asarray(load, dtype=float) / self.c_in
+        inputs = np.column_stack([np.log(np.asarray(slew, dtype=float)), np.log(h)])
+        factor = self.scale * self.weight(h)
+        if return_std:
+            mean, std = self.gp.predict(inputs, return_std=True)
+            return mean * factor, std * factor
+        return self.gp.predict(inputs) * factor
+
+
 @dataclass
-class Model:
+class Model(WeightedResidual):
     """q = s0(S) h + s1(S) + r(ln S, ln h) for one arc state, output edge and quantity"""
     c_in: float
     s_ref: float
@@ -51,9 +67,6 @@ class Model:
     gp: object
     scale: float
     spread: float = 0.0
-
-    def weight(self, h):
-        return 1.0 + np.asarray(h, dtype=float) / self.spread if self.spread else np.ones_like(np.asarray(h, dtype=float))
 
     def _features(self, slew):
         phi = BASES[self.basis](np.asarray(slew, dtype=float))
@@ -68,15 +81,6 @@ class Model:
     def backbone(self, slew, load):
         slew, load = np.asarray(slew, dtype=float), np.asarray(load, dtype=float)
         return self.s0(slew) * load / self.c_in + self.s1(slew)
-
-    def residual(self, slew, load, return_std=False):
-        h = np.asarray(load, dtype=float) / self.c_in
-        inputs = np.column_stack([np.log(np.asarray(slew, dtype=float)), np.log(h)])
-        factor = self.scale * self.weight(h)
-        if return_std:
-            mean, std = self.gp.predict(inputs, return_std=True)
-            return mean * factor, std * factor
-        return self.gp.predict(inputs) * factor
 
     def predict(self, slew, load):
         return self.backbone(slew, load) + self.residual(slew, load)
@@ -120,7 +124,7 @@ def fit(slews, loads, values, c_in, s_ref, basis="linear", kernel_name="matern52
 
 
 @dataclass
-class TransferModel:
+class TransferModel(WeightedResidual):
     """the reference flavour's model of the same arc state, its time and slew axes scaled by the ratio of
     the flavours' tau, plus a residual fitted to the new flavour's few points"""
     prior: Model
@@ -129,10 +133,6 @@ class TransferModel:
     gp: object
     scale: float
     spread: float = 0.0
-
-    def weight(self, h):
-        return 1.0 + np.asarray(h, dtype=float) / self.spread if self.spread else np.ones_like(np.asarray(h, dtype=float))
-
     terms: object = None
 
     def prior_mean(self, slew, load):
@@ -148,15 +148,6 @@ class TransferModel:
 
     def s1(self, slew):
         return self.ratio * self.prior.s1(np.asarray(slew, dtype=float) / self.ratio)
-
-    def residual(self, slew, load, return_std=False):
-        h = np.asarray(load, dtype=float) / self.c_in
-        inputs = np.column_stack([np.log(np.asarray(slew, dtype=float)), np.log(h)])
-        factor = self.scale * self.weight(h)
-        if return_std:
-            mean, std = self.gp.predict(inputs, return_std=True)
-            return mean * factor, std * factor
-        return self.gp.predict(inputs) * factor
 
     def predict(self, slew, load):
         return self.prior_mean(slew, load) + self.residual(slew, load)
@@ -214,21 +205,8 @@ def transfer_arc(rows, priors, ratio, c_in, kernel_name, seed, restarts, spread,
 
 def fit_arc(rows, c_in, s_ref, basis, kernel_name, seed, restarts, spread=0.0):
     """rows: (point, measured for the rising input, measured for the falling input)"""
-    models = {}
-    for edge in EDGES:
-        slews, loads, series = [], [], {quantity: [] for quantity in QUANTITIES}
-        for point, rising, falling in rows:
-            measured = rising if rising.edge.output_rise == (edge == "rise") else falling
-            if measured.edge.output_rise != (edge == "rise"):
-                raise FitError(f"no {edge} output edge at {point}")
-            slews.append(point.slew)
-            loads.append(point.load)
-            for quantity in QUANTITIES:
-                series[quantity].append(measured.values[quantity])
-        for quantity in QUANTITIES:
-            models[(edge, quantity)] = fit(slews, loads, series[quantity], c_in, s_ref, basis, kernel_name,
-                                           seed, restarts, spread)
-    return models
+    return {key: fit(slews, loads, values, c_in, s_ref, basis, kernel_name, seed, restarts, spread)
+            for key, (slews, loads, values) in series_of(rows).items()}
 
 
 def bound(reference, percent=5.0, floor_ps=2.0):

@@ -3,7 +3,7 @@ import os
 
 import numpy as np
 
-from . import holdout
+from . import fit, holdout
 from .kit import KitError, flavour_of
 
 EDGES = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
@@ -53,6 +53,14 @@ def _write(folder, stem, groups, label, unit):
     return lines
 
 
+def _summary(folder, stem, lines):
+    with open(os.path.join(folder, f"{stem}.summary.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["flavour", "edge", "values", "worst", "median", "unit"])
+        for line in lines:
+            writer.writerow([line[0], line[1], line[2], f"{line[3]:.4f}", f"{line[4]:.4f}", line[5]])
+
+
 def holdout_set(path, folder, corner):
     """errors of the written tables against direct runs at the holdout points, as a share of the bound"""
     rows = holdout.read_csv(path)
@@ -60,14 +68,10 @@ def holdout_set(path, folder, corner):
     groups = {}
     for row in rows:
         ngspice, table = float(row["ngspice_ps"]), float(row["table_ps"])
-        signed = (table - ngspice) / max(0.05 * abs(ngspice), 2.0)
+        signed = (table - ngspice) / fit.bound(ngspice)
         groups.setdefault((row["flavour"], row["edge"]), []).append(signed)
     lines = _write(folder, f"holdout.{corner}", groups, "table error / bound (5% or 2 ps)", "share of bound")
-    with open(os.path.join(folder, f"holdout.{corner}.summary.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["flavour", "edge", "values", "worst", "median", "unit"])
-        for line in lines:
-            writer.writerow([line[0], line[1], line[2], f"{line[3]:.4f}", f"{line[4]:.4f}", line[5]])
+    _summary(folder, f"holdout.{corner}", lines)
     return lines
 
 
@@ -93,11 +97,7 @@ def reference_set(path, folder, corner):
         raise HistogramError(f"{path}: no value")
     os.makedirs(folder, exist_ok=True)
     lines = _write(folder, f"reference.{corner}", groups, "own table against the kit's, %", "%")
-    with open(os.path.join(folder, f"reference.{corner}.summary.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["flavour", "edge", "values", "worst", "median", "unit"])
-        for line in lines:
-            writer.writerow([line[0], line[1], line[2], f"{line[3]:.4f}", f"{line[4]:.4f}", line[5]])
+    _summary(folder, f"reference.{corner}", lines)
     for line in lines:
         print(f"kit comparison {line[0]} {line[1]}: {line[2]} values, worst {line[3]:.2f}%, median {line[4]:.2f}%")
     for flavour in sorted({flavour for flavour, _ in groups}):
