@@ -15,9 +15,14 @@ $(VENV)/ready: pyproject.toml
 
 lib: $(VENV)/ready
 	$(PY) -m exgp run --kit $(KIT) --corner $(CORNER)
+	$(PY) -m exgp effort --kit $(KIT) --corner $(CORNER)
 
 test: $(VENV)/ready
 	$(PY) -m exgp run --kit $(KIT) --corner $(CORNER)
+	$(PY) -m exgp effort --kit $(KIT) --corner $(CORNER)
+	$(PY) -m exgp check-effort --kit $(KIT) --corner $(CORNER)
+	$(PY) -m exgp check-pincap --kit $(KIT) --corner $(CORNER)
+	$(PY) -m exgp path --corner $(CORNER)
 	$(PY) -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending
 	signoff run signoff/$(KIT).toml

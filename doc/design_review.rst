@@ -2,7 +2,7 @@
 Design review
 =============
 
-This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. The code built so far characterises the six cells in R, L and SL at TT and gates every written arc state at unseen points. R runs in reference mode, and L and SL try the transfer mode first. Where a fix belongs to a part that is not built yet, the last column names the later part that will cover it. These parts are all six cells in R, L and SL (the all-cells part, which also brings the transfer mode for L and SL), and the effort report.
+This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. The code built so far characterises the six cells in R, L and SL at TT and gates every written arc state at unseen points. R runs in reference mode, and L and SL try the transfer mode first. Where a fix belongs to a part that is not built yet, the last column names the later part that will cover it. The effort report and its check are built.
 
 .. list-table::
    :header-rows: 1
@@ -16,18 +16,18 @@ This table links each finding of the design review of the architecture to its fi
    * - O1 Effort check tolerance
      - high
      - On MAJIxp5_R pin B the rise and fall p differ by only 0.5%, so the old rule asked the check to agree within 0.25%. The check took a two-load secant while the report fitted three loads, and the two differed by 1.4 to 3.3% because delay is not quite linear in h. Correct code failed the check.
-     - The effort line is the line through the points at h = 1 and h = 4 at S0 (``effort_line`` and ``fit`` in ``exgp/fit.py``). The effort check will simulate those two efforts from its own deck, its tolerance will be set from the disagreement measured on a clean build, and arcs whose edges are too close to show a swap will be listed.
-     - ``tests/test_fit.py::test_effort_line_through_h1_and_h4`` and ``tests/test_fit.py::test_missing_effort_point_refused`` for the effort line. The check, its tolerance and its sample of arcs come with the effort report part.
+     - The effort line is the line through the points at h = 1 and h = 4 at S0 (``effort_line`` and ``fit`` in ``exgp/fit.py``), and the report takes it through the written prediction at those two loads (``effort_lines`` in ``exgp/characterise.py``). The effort check simulates the same two efforts from its own deck (``exgp/decks/effort.sp``). Its tolerance, 0.5%, was set from the largest disagreement over all 84 arc states of a clean build (0.224%), and arcs whose edges lie within twice the tolerance are listed by ``exgp effort`` and ``exgp check-effort`` (none on that build).
+     - ``tests/test_fit.py::test_effort_line_through_h1_and_h4`` and ``tests/test_fit.py::test_missing_effort_point_refused`` for the effort line. ``tests/test_effort.py::test_tolerance_just_past_its_limit_in_both_directions`` and ``tests/test_effort.py::test_sample_reveals_a_factor_of_two_and_a_swapped_edge`` for the check, which runs on its sample in every CI run. The measurement is in ``doc/method.rst``.
    * - O2 Kappa with VDD / I_dsat
      - medium
      - For INVx2_R the nMOS VDD / I_dsat is 3.25 kOhm, about three times the 0.975 kOhm channel resistance of eq. 17. The measured kappa then came out at 0.51 to 0.58, where eq. 19 gives 1.64 to 1.70.
-     - R_inv is taken per device type from a drain-current run at V_GS = VDD and \|V_DS\| = 10 mV.
-     - Not built yet. The effort report part covers it.
+     - R_inv is taken per device type from a drain-current run at V_GS = VDD and \|V_DS\| = 10 mV (``exgp/decks/drain.sp``, ``type_figures`` in ``exgp/devices.py``), divided by the INVx2's fin count of that type.
+     - ``tests/test_devices.py`` holds R and Idsat against a hand division and kappa of eq. 19 against a hand calculation. In the report of 2026-12-20 the measured kappa is 2.33 (nMOS) and 1.69 (pMOS) for R against 1.70 and 1.64 from eq. 19 (``reports/effort.md``).
    * - O3 C_p by charge over swing
      - medium
      - With the input of INVx2_R held, one network conducts and its current swamps the charge. Charge over swing gave 4.4 to 6.2 fF for the output capacitance, where a small-signal run gives 0.33 to 0.40 fF.
-     - C_p is taken from an ``.ac`` run at the output node with the inputs held, averaged over output bias from 0 to VDD.
-     - Not built yet. The effort report part covers it.
+     - C_p is taken from an ``.ac`` run at the output node with the inputs held, averaged over output bias from 0 to VDD (``exgp/decks/outcap.sp``, ``output_capacitance`` in ``exgp/devices.py``).
+     - ``tests/test_devices.py::test_added_capacitor_seen_on_ngspice`` adds an ideal 1 fF at the output of INVx2_R and finds it within 1%. C_p of INVx2_R is 0.358 fF.
    * - O4 Budget per cell
      - medium
      - The budget counted 0.5 s per point for every cell. With a fixed 3 ns window the cost ran from 0.83 s per point on INVx2 to 3.0 s on NOR2x1, which put fit and holdout near 72 CPU minutes against the 23 budgeted.
@@ -51,8 +51,8 @@ This table links each finding of the design review of the architecture to its fi
    * - L3 s0/s1 swap absorbed by the residual
      - medium
      - On INVx2_R the swap was planted where the effort line is fitted. The residual made up the difference, the worst holdout error stayed in the same class as on a clean build, and no check changed.
-     - The planted fault ``tests/faults/s0_s1_swap.patch`` exchanges s0(S) and s1(S) of NAND3xp33 pin A at prediction, after the residual, in the written tables. The gate compares the written tables with direct runs, leaves the cell out, and the misses test then fails naming the arc and its error. The effort check, whose sample will hold that arc, is to catch it too.
-     - The ``[[fault]]`` entry of ``signoff/asap7.toml``, whose command runs ``tests/test_misses.py`` and must print the arc as left out. ``tests/test_fit.py::test_exchanged_s0_s1_predicts_differently`` checks on a made-up arc that the exchange moves a prediction past the bound. The effort check comes with the effort report part.
+     - The planted fault ``tests/faults/s0_s1_swap.patch`` exchanges s0(S) and s1(S) of NAND3xp33 pin A at prediction, after the residual, in the written tables. The gate compares the written tables with direct runs, leaves the cell out, and the misses test then fails naming the arc and its error. The effort lines take the same prediction, and the effort check, whose sample holds that arc, fails on it too.
+     - The ``[[fault]]`` entries ``s0_s1_swap`` and ``s0_s1_swap_effort`` of ``signoff/asap7.toml``. The first runs ``tests/test_misses.py``, which must print the arc as left out, and the second runs ``exgp check-effort``, which must print g of that arc out of tolerance. ``tests/test_fit.py::test_exchanged_s0_s1_predicts_differently`` checks on a made-up arc that the exchange moves a prediction past the bound.
    * - L4 Garbled model card
      - medium
      - With ``u0`` misspelt in nmos_rvt, ngspice exits with status 0 and prints one more unrecognized parameter line. The INVx2_R fall delay at 320 ps and 92 fF moves by 3.6%. The holdout runs the same deck, and a shift of that size does not show in the median against the kit.
@@ -77,7 +77,7 @@ This table links each finding of the design review of the architecture to its fi
      - medium
      - On AOI22xp5_SL pin A1 the rise and fall s0 differ by 1.0%. A two-load secant moved s0 of XOR2xp5_SL by 3.7% and s1 of INVx2_SL by 17.8% against a three-load fit, because delay at S0 is not straight across the index range.
      - As for O1, the effort line and the check share the efforts h = 1 and h = 4 at S0.
-     - ``tests/test_fit.py::test_effort_line_through_h1_and_h4`` for the effort line. The check comes with the effort report part.
+     - ``tests/test_fit.py::test_effort_line_through_h1_and_h4`` for the effort line, and the effort check of every CI run, whose largest disagreement on a clean build was 0.224% over all 84 arc states.
    * - C4 Second edge before settling
      - medium
      - On INVx2_R at 320 ps and 92.16 fF the second ramp started at 700 ps while the output was 54.8 mV from its rail. The rise delay moved by 2.2% and the transition by 1.3%, and all measurements were present.

@@ -28,8 +28,8 @@ Flow
      - DC operating point of every input vector
      - truth table, function, arc states with sense and side state
    * - Pin capacitance
-     - one transient per input pin and edge at 20 ps and the smallest index load
-     - ``capacitance``, ``rise_capacitance``, ``fall_capacitance`` by charge over swing
+     - one transient per input pin and edge at 20 ps and the smallest index load, the other inputs at the pin's first side state
+     - ``rise_capacitance`` and ``fall_capacitance`` from the charge drawn up to the input's delay threshold, ``capacitance`` the larger of the two
    * - Effort slew
      - INVx2 of the flavour at four times its input capacitance
      - S0, the index slew nearest the FO4 output transition
@@ -102,6 +102,35 @@ The acceptance set runs on every cell of every flavour that the run characterise
 An arc state that misses, or a default arc that misses, leaves its cell out whole. The gate's seed is never used for a choice of plan, basis or kernel. A change of plan, basis or kernel made after a gate miss must come with a new gate seed.
 
 Every compared value is written to ``build/reports/holdout.<corner>.csv``. Histograms of the table's error over the bound, one per flavour and output edge, are written as PNG and CSV with a summary of the worst and the median. ``python -m exgp histograms --reference build/signoff/asap7/models/reference.tt.csv`` writes a second set from signoff's comparison with the kit's tables, in percent of the kit's value.
+
+Effort report
+-------------
+
+``python -m exgp effort --kit asap7 --corner tt`` reads the effort lines that ``exgp run`` leaves in ``build/reports/effort/<cell>.<corner>.csv``. Each line holds the delay of one arc state and output edge at S0 for the loads C_in and 4 C_in, taken through the same prediction as the written tables, for every arc state that has a model, written or left out. The report gives per arc state and edge
+
+.. math::
+
+   s_0 = \frac{t_4 - t_1}{h_4 - h_1}, \quad s_1 = t_1 - s_0 h_1, \quad g = s_0 / \tau, \quad p = s_1 / \tau, \qquad h = C_\mathrm{load} / C_\mathrm{in}
+
+and the mean of both edges. tau is the mean of the rise and fall s0 of the flavour's INVx2 (eq. 27 of the chapter), and p_inv is the mean of its s1 over tau (eq. 29).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+   * - C_p / C_in
+     - C_p from an ``.ac`` run at the output node with the inputs held (``exgp/devices.py``), C_in the written capacitance of the related pin
+   * - Chapter g and p
+     - Tables 1 and 2 of the chapter for INV, NAND3, NOR2 and XOR2, once with gamma = 2 and once with gamma measured as the ratio of nMOS to pMOS saturation current per fin. AOI22 and MAJI have no estimate in the chapter.
+   * - Vt per flavour and device type
+     - a drain-current sweep of a three-fin device at \|V_DS\| = 50 mV, the tangent at maximum transconductance extrapolated to zero current, less V_DS / 2
+   * - kappa
+     - eq. 19 with that Vt and the corner's VDD, and measured as tau / (R_inv C_inv), with R_inv the eq. 17 channel resistance at V_GS = VDD and \|V_DS\| = 10 mV of the INVx2's fins of that type and C_inv the INVx2 input capacitance
+
+The kappa figures and the chapter's estimates are reported and are not pass marks. The report is written to ``build/reports/effort.<corner>.csv`` (arc states), ``effort_flavours.<corner>.csv`` (tau, p_inv, gamma, Vt, kappa) and ``effort.<corner>.md``. ``reports/effort.md`` is a short copy with the run that made it.
+
+``python -m exgp check-effort --kit asap7 --corner tt`` is the report's own check. A separate deck (``exgp/decks/effort.sp``) drives two copies of the cell from one input ramp at S0, one loaded with C_in and one with 4 C_in, so the check simulates exactly the two efforts of the report's line. It computes g and p afresh, with tau from the same run of the flavour's INVx2, and fails when a reported g or p of a sample arc differs from its own by more than ``[effort] tolerance`` of the fresh value. The sample (``[effort] sample``) holds one arc state of every cell and flavour, chosen where the rise and fall g or p differ by more than twice the tolerance so that a swapped edge shows, and it holds NAND3xp33_R pin A, which the planted s0/s1 fault touches. A missing or garbled report row fails the check. ``--all`` checks every arc state of the report.
 
 Leave-outs and the pending list
 -------------------------------

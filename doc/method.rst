@@ -110,3 +110,17 @@ Every transient starts from the DC operating point of its start vector, and its 
 The options were compared with a finer run at four points of the first arc state of every cell in R, L and SL (the grid corners at 5 and 320 ps with the smallest load, 320 ps with the largest, and 40 ps at the middle load), by ``python -m exgp study --fine-only`` on 2026-12-20. The finer run takes a fifth of the plan's step and twice its window. A tenth, as in the two studies, stalled AOI22xp5_R with a "Timestep too small" error. Over 288 values the largest difference was 0.222%, on XOR2xp5_SL fall transition at 40 ps and 2.88 fF (20.357 against 20.312 ps), and the same point of XOR2xp5_L differed by 0.141%. Every other value was within 0.094%. With a sixtieth of the edge in place of a fortieth, these two points still differed by 0.108% and 0.104%, so the options were kept and the two points are listed as misses of the 0.1% rule. A shorter window and coarser step (2.0 times the estimate and a 25th of the edge) moved 31 of the 288 values by more than 0.1%, up to 0.646%, and was not taken. The comparison is ``reports/study.fine_step.csv``. The two studies' own comparisons at a tenth of the step on INVx2_R and NAND3xp33_R gave at most 0.073%.
 
 The second study's direct sweep took 24.6 CPU seconds for 230 transients on INVx2 and 99.5 CPU seconds for 690 transients on NAND3xp33.
+
+Device figures and output capacitance
+-------------------------------------
+
+The drain-current deck (``exgp/decks/drain.sp``) sweeps V_GS of a three-fin device of each flavour and type in 5 mV steps, with the pMOS source and bulk at VDD. A 1 mV or 0.5 mV step moved the extracted Vt by at most 0.05 mV in any flavour. A step of 0.1 mV makes the transconductance noisy, because ngspice prints six significant digits.
+
+C_p is read as -Im(I)/omega of the source that forces the output, at 8 bias points from 0 to VDD (every 0.1 V at TT) averaged by the trapezoid rule, with the switching pin held at 0 and at VDD and the two averaged. Against 57 bias points the worst arc state of R was off by 0.32% with 8 points, 1.1% with 5 and 3.6% with 3. The frequency is 1 kHz, and each point is also read at 100 Hz and 10 kHz and must agree within 0.1%. Over every point of the 18 cells the three differed by at most 0.0004%. The kit's extracted resistance shows only from 100 GHz. The internal nodes of a series stack, reached through devices that are off or weakly on, drop out between about 100 kHz and 10 GHz, so there is no flat region in the GHz range. The 1 kHz value is the slow limit, an upper bound for switching. On NOR2x1_R pin A with B = 0 it is 0.744 fF, against 0.705 fF at 1 GHz and 0.702 fF from equal 20 ps up and down ramps forced on the output.
+
+The method was compared with a second simulation. An ideal 1 fF capacitor added at the output of INVx2_R and of both NOR2x1_R arc states raised C_p by 1.000000 fF, and ``tests/test_devices.py::test_added_capacitor_seen_on_ngspice`` repeats this on INVx2_R within 1%. A transient estimate of INVx2_R from forced 20 ps ramps, (q_up - q_down) / (2 VDD), gave 0.3573 fF against 0.3579 fF from the ``.ac`` run. That estimate was run once while the method was chosen, and no test repeats it.
+
+Effort check tolerance
+----------------------
+
+The report's effort line and the check's direct run go through the same two efforts, so they differ only by the model's residual at its own fit points and by the step of two different decks. ``python -m exgp check-effort --all`` on the build of 2026-12-20 that made ``reports/effort.md`` compared g and p of both edges of all 84 arc states. The largest difference was 0.224% (AOI22xp5_R pin B1, side state A1 = 0, A2 = 1, B2 = 1), and every other arc state was within 0.21%. The tolerance is 0.5%, about twice that. On the same build the rise and fall g or p of every arc state differ by at least 2.1%, so no arc state is too close to reveal a swapped edge at twice the tolerance, and the sample takes the arc state of each cell and flavour with the largest difference. Both planted faults were run on a copy of that build. The exchange of s0 and s1 moved g of NAND3xp33_R pin A by 212 to 320%, and C_p in place of C_in moved g of that arc by 159% and p of INVx2_R by 142%.

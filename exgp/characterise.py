@@ -26,10 +26,7 @@ def build_cell(setup, models_of, index_1, index_2):
     timings = []
     by_pin = {}
     for arc in setup.logic.arcs:
-        models = models_of[arc.name]
-        tables = {}
-        for table_name, edge, quantity in liberty.TABLES:
-            tables[table_name] = predict(models[(edge, quantity)], *grid)
+        tables = arc_tables(arc, models_of[arc.name], *grid)
         timings.append(liberty.Timing(arc.pin, arc.sense, arc.when, tables, arc.name))
         by_pin.setdefault((arc.pin, arc.sense), []).append(tables)
     senses = {}
@@ -40,6 +37,32 @@ def build_cell(setup, models_of, index_1, index_2):
             tables = {name: np.max([group[name] for group in groups], axis=0) for name, _, _ in liberty.TABLES}
             timings.append(liberty.Timing(pin, sense, "", tables, default_name(setup.logic.arcs[0].cell, pin, sense)))
     return timings
+
+
+def arc_tables(arc, models, slews, loads):
+    """the four tables of one arc state at the given slews and loads, as written"""
+    tables = {}
+    for table_name, edge, quantity in liberty.TABLES:
+        tables[table_name] = predict(models[(edge, quantity)], slews, loads)
+    return tables
+
+
+def effort_lines(result, s0):
+    """delay of both output edges at S0 and h = 1 and h = 4, through the same prediction as the tables"""
+    rows = []
+    for arc in result.setup.logic.arcs:
+        if arc.name not in result.models_of:
+            continue
+        c_in = result.setup.caps[arc.pin]["capacitance"]
+        loads = np.array([c_in, 4 * c_in])
+        tables = arc_tables(arc, result.models_of[arc.name], np.full(2, s0), loads)
+        for table_name, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
+            for load, delay in zip(loads, tables[table_name]):
+                rows.append([arc.name, edge, f"{s0:g}", f"{c_in:.5f}", f"{load:.5f}", f"{float(delay):.4f}"])
+    return rows
+
+
+EFFORT_COLUMNS = ["arc", "edge", "slew_ps", "c_in_ff", "load_ff", "delay_ps"]
 
 
 def default_name(cell, pin, sense):
@@ -345,6 +368,14 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
     # reports
     holdout.write_csv(os.path.join(reports, f"holdout.{corner}.csv"), lambda arc: flavour_of(arc.split("/")[0]),
                       compared)
+    lines = os.path.join(reports, "effort")
+    os.makedirs(lines, exist_ok=True)
+    for cell, result in final.items():
+        written = "yes" if cell in summary["written"] else "no"
+        with open(os.path.join(lines, f"{cell}.{corner}.csv"), "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(EFFORT_COLUMNS + ["written"])
+            writer.writerows(row + [written] for row in effort_lines(result, effort_slews[result.setup.view.flavour][0]))
     with open(os.path.join(reports, "misses.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["part", "error", "check"])

@@ -5,13 +5,14 @@ import os
 import sys
 import tomllib
 
-from . import characterise, fit, flow, histograms, holdout, liberty, spice
-from .kit import Kit, KitError
+from . import characterise, devices, effort, fit, flow, histograms, holdout, liberty, spice
+from .kit import Kit, KitError, flavour_of
 from .logic import LogicError
 from .netlist import NetlistError
 
 ERRORS = (KitError, NetlistError, LogicError, spice.SessionError, flow.FlowError, fit.FitError, liberty.LibertyError,
-          holdout.HoldoutError, histograms.HistogramError)
+          holdout.HoldoutError, histograms.HistogramError, effort.EffortError,
+          devices.DeviceError)
 
 
 def load_config(path):
@@ -133,6 +134,93 @@ def misses_command(args):
     return 1 if problems else 0
 
 
+def effort_command(args):
+    config = load_config(args.config)
+    kit, build, runner, setups, measured_cells, effort_slews = start(args, config, {})
+    reports = os.path.join(build, "reports")
+    lines = effort.read_lines(os.path.join(reports, "effort"), args.corner)
+    missing = sorted({line.cell for line in lines.values()} - set(setups))
+    if missing:
+        raise effort.EffortError(f"effort lines of {missing[0]}, which the configuration does not name")
+    flavours = sorted({line.flavour for line in lines.values()})
+    figures = devices.device_figures(runner, kit, flavours)
+    c_p = devices.output_capacitance(runner, {cell: setups[cell] for cell in sorted({l.cell for l in lines.values()})})
+    fins = {}
+    for flavour in flavours:
+        cell = kit.reference_cell(flavour)
+        with open(setups[cell].circuit.netlist) as handle:
+            fins[flavour] = effort.inverter_fins(handle.read(), cell)
+    rows, flavour_rows = effort.report(lines, c_p, figures, fins)
+    effort.write_csv(os.path.join(reports, f"effort.{args.corner}.csv"), effort.REPORT_FIELDS, rows)
+    effort.write_csv(os.path.join(reports, f"effort_flavours.{args.corner}.csv"), effort.FLAVOUR_FIELDS, flavour_rows)
+    source = (f"Written by `python -m exgp effort --kit {args.kit} --corner {args.corner}` from the effort lines of "
+              f"`exgp run` and its own device and `.ac` runs.")
+    with open(os.path.join(reports, f"effort.{args.corner}.md"), "w") as handle:
+        handle.write(effort.markdown(rows, flavour_rows, source))
+    with open(os.path.join(reports, f"effort_summary.{args.corner}.md"), "w") as handle:
+        handle.write(effort.summary_markdown(rows, flavour_rows, source))
+    tolerance = config["effort"]["tolerance"]
+    close = [row["arc"] for row in rows if row["edges_apart"] <= 2 * tolerance]
+    for row in flavour_rows:
+        print(f"{row['flavour']}: tau {row['tau_ps']:.3f} ps, p_inv {row['p_inv']:.3f}, gamma {row['gamma']:.3f}, "
+              f"kappa eq. 19 n {row['kappa_eq19_n']:.3f} p {row['kappa_eq19_p']:.3f}, measured n "
+              f"{row['kappa_measured_n']:.3f} p {row['kappa_measured_p']:.3f}")
+    print(f"{len(rows)} arc states reported in {reports}; {len(close)} have edges too close to reveal a swap: "
+          f"{', '.join(close) or 'none'}")
+    return 0
+
+
+def check_effort_command(args):
+    config = load_config(args.config)
+    settings = config["effort"]
+    tolerance = settings["tolerance"]
+    build = os.path.abspath(args.build)
+    reported = effort.read_report(os.path.join(build, "reports", f"effort.{args.corner}.csv"))
+    sample = sorted(reported) if args.all else list(settings["sample"])
+    absent = [arc for arc in sample if arc not in reported]
+    if absent:
+        raise effort.EffortError(f"{absent[0]} is not in the effort report")
+    flavours = sorted({flavour_of(arc.split("/")[0]) for arc in sample})
+    args.cells = sorted({arc.split("/")[0] for arc in sample} | {f"INVx2_ASAP7_75t_{flavour}" for flavour in flavours})
+    kit, build, runner, setups, measured_cells, effort_slews = start(args, config, {})
+
+    # one session per cell, the inverter of each flavour always in it for tau
+    wanted, sessions = {}, []
+    for cell, setup in setups.items():
+        names = set(sample) | {arc.name for arc in setup.logic.arcs if cell == kit.reference_cell(setup.view.flavour)}
+        arcs = [arc for arc in setup.logic.arcs if arc.name in names]
+        if arcs:
+            wanted[cell] = arcs
+            sessions.append(effort.check_session(setup, arcs, effort_slews[setup.view.flavour][0], config["spice"],
+                                                 f"{cell}_effort_check"))
+    runner.run(sessions)
+    found = {}
+    for (cell, arcs), session in zip(wanted.items(), sessions):
+        found.update(effort.direct_efforts(session, arcs, setups[cell].circuit.vdd))
+    taus = {flavour: sum(found[setups[kit.reference_cell(flavour)].logic.arcs[0].name][edge][0]
+                         for edge in effort.EDGES) / 2 for flavour in flavours}
+
+    problems, rows = [], []
+    for arc in sample:
+        fresh = effort.fresh_values(found, arc, taus[flavour_of(arc.split("/")[0])])
+        found_problems, worst = effort.compare(reported[arc], fresh, tolerance)
+        problems += found_problems
+        apart = effort.edges_apart({e: fresh[f"g_{e}"] for e in effort.EDGES}, {e: fresh[f"p_{e}"] for e in effort.EDGES})
+        rows.append((arc, worst, apart))
+    with open(os.path.join(build, "reports", f"effort_check.{args.corner}.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["arc", "worst_relative_difference", "edges_apart"])
+        writer.writerows((arc, f"{worst:.5f}", f"{apart:.5f}") for arc, worst, apart in rows)
+    close = [arc for arc, _, apart in rows if apart <= 2 * tolerance]
+    for problem in problems:
+        print(f"exgp: {problem}")
+    largest = max(rows, key=lambda row: row[1])
+    print(f"effort check: {len(sample)} arc states, largest difference {100 * largest[1]:.3f}% on {largest[0]}, "
+          f"tolerance {100 * tolerance:.2f}%, {len(problems)} values out of tolerance")
+    print(f"edges too close to reveal a swap: {', '.join(close) or 'none'}")
+    return 1 if problems else 0
+
+
 def study_command(args):
     from . import study
     config = load_config(args.config)
@@ -163,6 +251,26 @@ def study_command(args):
     return 0
 
 
+def check_pincap_command(args):
+    from . import pincap
+    return pincap.command(args)
+
+
+def study_pincap_command(args):
+    from . import pincap_study
+    return pincap_study.command(args)
+
+
+def path_command(args):
+    from . import path
+    return path.command(args)
+
+
+def yosys_command(args):
+    from . import mapping
+    return mapping.command(args)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="exgp")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -187,8 +295,34 @@ def main(argv=None):
     common(command)
     command.add_argument("--cells", nargs="*")
     command.add_argument("--fine-only", action="store_true", help="only the comparison with a fine step")
+    command = commands.add_parser("effort", help="g, p and tau per arc state, Vt, kappa and the chapter's estimates")
+    common(command)
+    command.add_argument("--cells", nargs="*")
+    command = commands.add_parser("check-effort", help="the effort report against a direct two-load run")
+    common(command)
+    command.add_argument("--all", action="store_true", help="every arc state of the report, not the sample")
+    command = commands.add_parser("check-pincap", help="written pin capacitance against an INVx2 driving the real pins")
+    common(command)
+    command = commands.add_parser("study-pincap", help="pin capacitance candidates against an INVx2 on the real pins")
+    common(command)
+    command = commands.add_parser("path", help="path cases by logical effort, OpenSTA and ngspice")
+    command.add_argument("cases", nargs="*", help="case files or names in tests/cases/paths; all of them if none")
+    command.add_argument("--kit", default="asap7")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--config", default="configs/asap7.toml")
+    command.add_argument("--build", default="build", help="libraries and reports are read from and written here")
+    command.add_argument("--work", help="folder of the ngspice and OpenSTA runs, BUILD/paths if not given")
+    command = commands.add_parser("yosys", help="map a design with each written library and prove it equal")
+    command.add_argument("--design", default="tests/cases/designs/adder4.v")
+    command.add_argument("--top", help="the design's top module, the file name if not given")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--flavours", nargs="+", default=["R", "L", "SL"])
+    command.add_argument("--build", default="build")
     args = parser.parse_args(argv)
-    handlers = {"run": run, "misses": misses_command, "study": study_command,
+    handlers = {"run": run, "misses": misses_command, "study": study_command, "effort": effort_command,
+                "check-effort": check_effort_command, "check-pincap": check_pincap_command,
+                "study-pincap": study_pincap_command,
+                "path": path_command, "yosys": yosys_command,
                 "histograms": lambda a: histograms.reference_set(a.reference, os.path.join(a.build, "reports"),
                                                                  a.corner)}
     try:

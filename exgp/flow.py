@@ -55,8 +55,18 @@ def _first_failure(failed, what):
     return FlowError(f"{what} {key}: {failure.reason} (deck {failure.deck}, log {failure.log})")
 
 
+def pin_caps(rise, fall):
+    """Liberty's capacitances of one pin from the runs of its rising and falling input"""
+    caps = {"rise_capacitance": rise["capacitance"], "fall_capacitance": fall["capacitance"]}
+    caps["capacitance"] = max(caps["rise_capacitance"], caps["fall_capacitance"])
+    caps["rise_charge_over_swing"] = rise["charge_over_swing"]
+    caps["fall_charge_over_swing"] = fall["charge_over_swing"]
+    return caps
+
+
 def pin_capacitance(runner, setups, settings):
-    """charge over swing per input pin; the output transition of the same runs seeds the arc windows"""
+    """the charge drawn up to the input's delay threshold over that part of the swing, per input edge; charge
+    over the whole swing is kept beside it, and the output transition of the same runs seeds the arc windows"""
     jobs = []
     for cell, setup in setups.items():
         view = setup.view
@@ -75,9 +85,7 @@ def pin_capacitance(runner, setups, settings):
     for cell, setup in setups.items():
         for pin in first_states(setup):
             rise, fall = measured[f"{cell}:{pin}.r"], measured[f"{cell}:{pin}.f"]
-            caps = {"rise_capacitance": rise.values["capacitance"], "fall_capacitance": fall.values["capacitance"]}
-            caps["capacitance"] = (caps["rise_capacitance"] + caps["fall_capacitance"]) / 2
-            setup.caps[pin] = caps
+            setup.caps[pin] = pin_caps(rise.values, fall.values)
             setup.estimates[pin] = {rise.edge.output_rise: (rise.values["transition"], rise.edge.load),
                                     fall.edge.output_rise: (fall.values["transition"], fall.edge.load)}
 

@@ -172,6 +172,18 @@ def _index(values):
     return ", ".join(f"{value:g}" for value in values)
 
 
+def sdf_condition(when):
+    """the Verilog form of a product of literals, which OpenSTA writes as the COND of an SDF IOPATH"""
+    terms = []
+    for literal in when.split("*"):
+        literal = literal.strip()
+        pin = literal.lstrip("!").strip()
+        if not re.fullmatch(r"[A-Za-z_]\w*", pin):
+            raise LibertyError(f"when '{when}' is not a product of pin literals")
+        terms.append(f"{pin} == 1'b{0 if literal.startswith('!') else 1}")
+    return " && ".join(terms)
+
+
 def write_library(name, header, cells, comment=""):
     out = []
     put = out.append
@@ -235,6 +247,7 @@ def write_library(name, header, cells, comment=""):
             put("        timing_type : combinational;")
             if timing.when:
                 put(f'        when : "{timing.when}";')
+                put(f'        sdf_cond : "{sdf_condition(timing.when)}";')
             for table_name, _, _ in TABLES:
                 values = np.asarray(timing.tables[table_name])
                 put(f"        {table_name} (exgp_{cell.name}) {{")

@@ -13,6 +13,7 @@ from string import Template
 ALLOWED_PARAMETERS = ("version", "coremod", "capmod", "nseg")
 SENTINEL = -1e29
 OPTIONS = "klu abstol=1e-9 chgtol=1e-16 noinit"
+TSTART_PS = 5.0
 
 
 class SessionError(Exception):
@@ -276,7 +277,7 @@ def _fill_common(circuit, transient):
         "cell": circuit.cell, "models": circuit.models, "netlist": circuit.netlist,
         "temp": _number(circuit.temp), "vdd": _number(circuit.vdd), "options": OPTIONS,
         "params": "\n".join(params), "sources": "\n".join(sources), "ports": " ".join(nodes),
-        "output": circuit.output, "tstart": "5p",
+        "output": circuit.output, "tstart": f"{_number(TSTART_PS)}p",
     }
 
 
@@ -298,6 +299,12 @@ def truth_session(circuit, vectors, name):
     return Session(name, template("truth.sp").substitute(values), keys, 1, ("vout",))
 
 
+def swing_share(header, input_rise):
+    """the share of the input swing covered when the input crosses its delay threshold"""
+    share = header.pct(f"input_threshold_pct_{'rise' if input_rise else 'fall'}") / 100
+    return share if input_rise else 1 - share
+
+
 def _edge_values(circuit, header, edge):
     start = {pin: circuit.vdd * bit for pin, bit in edge.sides.items()}
     end = dict(start)
@@ -305,7 +312,9 @@ def _edge_values(circuit, header, edge):
     end[edge.pin] = circuit.vdd if edge.input_rise else 0.0
     input_edge = "rise" if edge.input_rise else "fall"
     output_edge = "rise" if edge.output_rise else "fall"
+    ramp = header.ramp(edge.slew, input_edge)
     return {
+        "crossing": _number(TSTART_PS + ramp * swing_share(header, edge.input_rise)),
         "slew": _number(edge.slew), "ramp": _number(header.ramp(edge.slew, input_edge)),
         "load": _number(edge.load), "levels": _levels(circuit, start, end),
         "step": _number(edge.step), "stop": _number(edge.stop), "check": _number(edge.stop - 0.01), "pin": edge.pin, "output": circuit.output,
@@ -323,7 +332,7 @@ def transient_session(kind, circuit, header, edges, name):
     values = _fill_common(circuit, transient=True)
     values["points"] = "\n".join(blocks)
     measures = {"arc": ("tin", "tout", "tlow", "thigh", "vstop"),
-                "pincap": ("charge", "tlow", "thigh", "vstop")}[kind]
+                "pincap": ("charge", "early", "tlow", "thigh", "vstop")}[kind]
     return Session(name, template(f"{kind}.sp").substitute(values), [edge.key for edge in edges],
                    len(measures), measures)
 
@@ -353,8 +362,8 @@ def _derive(kind, circuit, header, edge, raw):
         tin, tout, tlow, thigh, vstop = raw
         needed = (tin, tout, tlow, thigh, vstop)
     else:
-        charge, tlow, thigh, vstop = raw
-        needed = (charge, tlow, thigh, vstop)
+        charge, early, tlow, thigh, vstop = raw
+        needed = (charge, early, tlow, thigh, vstop)
     if any(value is None for value in needed):
         return None, "measurement missing"
     rail = circuit.vdd if edge.output_rise else 0.0
@@ -363,7 +372,8 @@ def _derive(kind, circuit, header, edge, raw):
     transition = abs(thigh - tlow) * 1e12 / header.derate
     if kind == "arc":
         return {"delay": (tout - tin) * 1e12, "transition": transition}, ""
-    return {"capacitance": abs(charge) / circuit.vdd * 1e15, "transition": transition}, ""
+    return {"capacitance": abs(early) / (circuit.vdd * swing_share(header, edge.input_rise)) * 1e15,
+            "charge_over_swing": abs(charge) / circuit.vdd * 1e15, "transition": transition}, ""
 
 
 def extended(edge):

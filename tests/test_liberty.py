@@ -175,3 +175,12 @@ def test_cell_left_out_when_a_side_state_is_dropped(arcs, dropped):
     setup = SimpleNamespace(logic=SimpleNamespace(arcs=states))
     models_of = {state.name: models(10 * number, 1, 1) for number, state in enumerate(states) if number != dropped}
     assert characterise.build_cell(setup, models_of, [10, 20, 40], [1, 2]) == []
+
+
+def test_sdf_condition_of_a_when():
+    assert liberty.sdf_condition("A2 * !B1 * B2") == "A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b1"
+    assert liberty.sdf_condition("!A") == "A == 1'b0"
+    with pytest.raises(liberty.LibertyError):
+        liberty.sdf_condition("A + B")
+    with pytest.raises(liberty.LibertyError):
+        liberty.sdf_condition("")

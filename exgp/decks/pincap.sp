@@ -1,5 +1,5 @@
 exgp input charge ${cell}
-* charge drawn from the input source over one edge, with the output loaded
+* charge drawn from the input source up to its delay threshold and over the whole edge, output loaded
 
 .include "${models}"
 .include "${netlist}"

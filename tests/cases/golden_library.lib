@@ -136,6 +136,7 @@ library (exgp_golden) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "!B";
+        sdf_cond : "B == 1'b0";
         cell_rise (exgp_XNOR2xp5_ASAP7_75t_R) {
           index_1 ("5, 10, 20");
           index_2 ("0.36, 1.44");
@@ -178,6 +179,7 @@ library (exgp_golden) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "B";
+        sdf_cond : "B == 1'b1";
         cell_rise (exgp_XNOR2xp5_ASAP7_75t_R) {
           index_1 ("5, 10, 20");
           index_2 ("0.36, 1.44");
@@ -220,6 +222,7 @@ library (exgp_golden) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "!A";
+        sdf_cond : "A == 1'b0";
         cell_rise (exgp_XNOR2xp5_ASAP7_75t_R) {
           index_1 ("5, 10, 20");
           index_2 ("0.36, 1.44");
@@ -262,6 +265,7 @@ library (exgp_golden) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "A";
+        sdf_cond : "A == 1'b1";
         cell_rise (exgp_XNOR2xp5_ASAP7_75t_R) {
           index_1 ("5, 10, 20");
           index_2 ("0.36, 1.44");

@@ -1,0 +1,934 @@
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from importlib import resources
+
+from liberty.parser import parse_liberty
+from scipy.optimize import brentq
+
+from . import effort, logic, netlist, plan, spice
+from .kit import THRESHOLD_FIELDS, Header, KitError, flavour_of
+
+BOUND_PCT = 10.0
+EDGES = ("rise", "fall")
+CASE_FIELDS = {"input": str, "output": str, "slew_ps": (int, float), "load_ff": (int, float), "levels": dict}
+# edges inside a chain are as short as 6 ps whatever its input ramp, so they and not the ramp set the step; a
+# fifth of this step moved no path delay by more than 0.02%
+FASTEST_EDGE_PS = 10.0
+STAGE_WINDOW_PS = 40.0
+SETTLE_PS = 100.0
+SDF_ROUNDING_PS = 1e-3
+
+
+class PathError(Exception):
+    pass
+
+
+# cases
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    pins: dict
+
+
+@dataclass
+class Module:
+    name: str
+    inputs: list
+    outputs: list
+    wires: list
+    instances: list
+
+
+@dataclass
+class Case:
+    name: str
+    toml: str
+    verilog: str
+    input: str
+    output: str
+    slew: float
+    load: float
+    levels: dict
+    module: Module
+
+
+_WORD = r"[A-Za-z_][A-Za-z0-9_]*"
+
+
+def parse_verilog(text, where):
+    """one module of cell instances with named connections and scalar nets"""
+    text = re.sub(r"//[^\n]*", "", re.sub(r"/\*.*?\*/", "", text, flags=re.S))
+    whole = re.fullmatch(r"\s*module\b(.*)\bendmodule\s*", text, flags=re.S)
+    if not whole or re.search(r"\b(end)?module\b", whole.group(1)):
+        raise PathError(f"{where}: not exactly one module")
+    statements = [part.strip() for part in whole.group(1).split(";")]
+    if statements[-1]:
+        raise PathError(f"{where}: statement without a semicolon: {statements[-1]}")
+    header = re.fullmatch(rf"({_WORD})\s*\(([^()]*)\)", statements[0], flags=re.S)
+    if not header:
+        raise PathError(f"{where}: module header does not parse: {statements[0]}")
+    ports = [port.strip() for port in header.group(2).split(",")]
+    module = Module(header.group(1), [], [], [], [])
+    for statement in statements[1:-1]:
+        declaration = re.fullmatch(rf"(input|output|wire)\s+({_WORD}(?:\s*,\s*{_WORD})*)", statement)
+        instance = re.fullmatch(rf"({_WORD})\s+({_WORD})\s*\((.*)\)", statement, flags=re.S)
+        if declaration:
+            names = [name.strip() for name in declaration.group(2).split(",")]
+            {"input": module.inputs, "output": module.outputs, "wire": module.wires}[declaration.group(1)].extend(names)
+        elif instance:
+            pins = {}
+            for connection in instance.group(3).split(","):
+                pin = re.fullmatch(rf"\s*\.({_WORD})\s*\(\s*({_WORD})\s*\)\s*", connection)
+                if not pin:
+                    raise PathError(f"{where}: connection does not parse: {connection.strip()}")
+                if pin.group(1) in pins:
+                    raise PathError(f"{where}: {instance.group(2)} connects {pin.group(1)} twice")
+                pins[pin.group(1)] = pin.group(2)
+            module.instances.append(Instance(instance.group(2), instance.group(1), pins))
+        else:
+            raise PathError(f"{where}: statement does not parse: {statement}")
+    declared = module.inputs + module.outputs + module.wires
+    if sorted(ports) != sorted(module.inputs + module.outputs):
+        raise PathError(f"{where}: the port list and the input and output declarations differ")
+    lowered = [name.lower() for name in declared + [item.name for item in module.instances]]
+    clash = sorted({name for name in lowered if lowered.count(name) > 1} | ({"vdd", "vss", "0"} & set(lowered)))
+    if clash:
+        raise PathError(f"{where}: the name {clash[0]} is declared twice or clashes in SPICE, which ignores case")
+    for item in module.instances:
+        for net in item.pins.values():
+            if net not in declared:
+                raise PathError(f"{where}: {item.name} connects the undeclared net {net}")
+    return module
+
+
+def load_case(path):
+    where = str(path)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PathError(f"{where}: cannot read ({error})") from error
+    for name, kind in CASE_FIELDS.items():
+        if name not in data:
+            raise PathError(f"{where}: field {name} missing")
+        if not isinstance(data[name], kind) or isinstance(data[name], bool):
+            raise PathError(f"{where}: field {name} has the wrong type")
+    unknown = sorted(set(data) - set(CASE_FIELDS))
+    if unknown:
+        raise PathError(f"{where}: unknown field {unknown[0]}")
+    if not data["slew_ps"] > 0 or not data["load_ff"] > 0:
+        raise PathError(f"{where}: slew_ps and load_ff must be positive")
+    for port, level in data["levels"].items():
+        if level not in (0, 1) or isinstance(level, bool):
+            raise PathError(f"{where}: level of {port} is not 0 or 1")
+    verilog = os.path.splitext(str(path))[0] + ".v"
+    try:
+        with open(verilog) as handle:
+            module = parse_verilog(handle.read(), verilog)
+    except OSError as error:
+        raise PathError(f"{verilog}: cannot read ({error})") from error
+    if data["input"] not in module.inputs or data["output"] not in module.outputs:
+        raise PathError(f"{where}: {data['input']} is not an input or {data['output']} is not an output of {verilog}")
+    if module.outputs != [data["output"]]:
+        raise PathError(f"{verilog}: the path output must be the only output")
+    sides = sorted(set(module.inputs) - {data["input"]})
+    if sorted(data["levels"]) != sides:
+        raise PathError(f"{where}: levels must hold exactly the side inputs {', '.join(sides) or '(none)'}")
+    name = os.path.splitext(os.path.basename(str(path)))[0]
+    return Case(name, where, verilog, data["input"], data["output"], float(data["slew_ps"]), float(data["load_ff"]),
+                dict(data["levels"]), module)
+
+
+# written libraries
+
+@dataclass
+class Cell:
+    name: str
+    inputs: dict
+    output: str
+    function: str
+    arcs: list
+
+
+@dataclass
+class Library:
+    path: str
+    header: Header
+    cells: dict = field(default_factory=dict)
+
+
+def _text(value):
+    return str(value).strip().strip('"')
+
+
+def read_library(path):
+    try:
+        with open(path) as handle:
+            group = parse_liberty(handle.read())
+    except OSError as error:
+        raise PathError(f"{path}: cannot read ({error})") from error
+    except Exception as error:
+        raise PathError(f"{path}: does not parse ({error})") from error
+    fields = {}
+    for name in THRESHOLD_FIELDS:
+        if group.get(name) is None:
+            raise PathError(f"{path}: {name} missing")
+        fields[name] = _text(group.get(name))
+    conditions = group.get_groups("operating_conditions")
+    if len(conditions) != 1:
+        raise PathError(f"{path}: {len(conditions)} operating_conditions groups, expected one")
+    operating = {}
+    for key in ("process", "temperature", "voltage"):
+        try:
+            operating[key] = float(_text(conditions[0].get(key)))
+        except ValueError as error:
+            raise PathError(f"{path}: operating_conditions field {key} missing") from error
+    header = Header(path, fields, [], operating, _text(conditions[0].args[0]))
+    library = Library(path, header)
+    for cell_group in group.get_groups("cell"):
+        name = _text(cell_group.args[0])
+        inputs, outputs = {}, []
+        for pin in cell_group.get_groups("pin"):
+            pin_name, direction = _text(pin.args[0]), _text(pin.get("direction"))
+            if direction == "input":
+                try:
+                    inputs[pin_name] = float(_text(pin.get("capacitance")))
+                except ValueError as error:
+                    raise PathError(f"{path}: {name} pin {pin_name} has no capacitance") from error
+            elif direction == "output":
+                arcs = [(_text(t.get("related_pin")), _text(t.get("timing_sense")),
+                         _text(t.get("when")) if t.get("when") is not None else "") for t in pin.get_groups("timing")]
+                outputs.append((pin_name, _text(pin.get("function")), arcs))
+        if len(outputs) != 1 or not inputs:
+            raise PathError(f"{path}: {name} has {len(outputs)} outputs and {len(inputs)} inputs")
+        output, function, arcs = outputs[0]
+        library.cells[name] = Cell(name, inputs, output, function, arcs)
+    return library
+
+
+def library_path(folder, corner, flavour):
+    return os.path.join(folder, f"exgp_asap7sc7p5t_{flavour}_{corner}.lib")
+
+
+# the path through a case
+
+@dataclass
+class Stage:
+    instance: str
+    cell: str
+    flavour: str
+    pin: str
+    output: str
+    net: str
+    sides: dict
+    sense: str
+    when: str
+    c_in: float
+    c_on: float = 0.0
+    c_off: float = 0.0
+
+
+def trace(case, libraries):
+    """the stages from the case input to its output, with each stage's side levels and loads"""
+    cells = {}
+    for library in libraries.values():
+        cells.update(library.cells)
+    module = case.module
+    for item in module.instances:
+        if item.cell not in cells:
+            raise PathError(f"{case.verilog}: {item.name} is a {item.cell}, which no written library holds")
+        cell = cells[item.cell]
+        wanted = sorted(list(cell.inputs) + [cell.output])
+        if sorted(item.pins) != wanted:
+            raise PathError(f"{case.verilog}: {item.name} connects {', '.join(sorted(item.pins))}, "
+                            f"its cell has {', '.join(wanted)}")
+    drivers = {}
+    for item in module.instances:
+        net = item.pins[cells[item.cell].output]
+        if net in drivers or net in module.inputs:
+            raise PathError(f"{case.verilog}: net {net} has more than one driver")
+        drivers[net] = item
+    for item in module.instances:
+        for pin in cells[item.cell].inputs:
+            net = item.pins[pin]
+            if net not in drivers and net not in module.inputs:
+                raise PathError(f"{case.verilog}: {item.name} pin {pin} is on net {net}, which nothing drives")
+    if case.output not in drivers:
+        raise PathError(f"{case.verilog}: nothing drives the output {case.output}")
+
+    # every route from input to output; a case holds exactly one
+    routes = []
+
+    def walk(net, route):
+        if net == case.output:
+            routes.append(route)
+            return
+        for item in module.instances:
+            cell = cells[item.cell]
+            for pin in cell.inputs:
+                if item.pins[pin] == net and item not in [step[0] for step in route]:
+                    walk(item.pins[cell.output], route + [(item, pin)])
+    walk(case.input, [])
+    if len(routes) != 1:
+        raise PathError(f"{case.verilog}: {len(routes)} routes from {case.input} to {case.output}, expected one")
+
+    stages = []
+    for item, pin in routes[0]:
+        cell = cells[item.cell]
+        sides = {}
+        for other in cell.inputs:
+            if other == pin:
+                continue
+            net = item.pins[other]
+            if net not in case.levels:
+                raise PathError(f"{case.verilog}: side pin {item.name}/{other} is on {net}, not a held input")
+            sides[other] = case.levels[net]
+        low = logic.evaluate(cell.function, {**sides, pin: 0})
+        high = logic.evaluate(cell.function, {**sides, pin: 1})
+        if low == high:
+            raise PathError(f"{case.toml}: {item.name} {item.cell} is not sensitised from {pin} by "
+                            f"{', '.join(f'{p}={v}' for p, v in sides.items())}")
+        sense = "positive_unate" if high > low else "negative_unate"
+        stages.append(Stage(item.name, item.cell, flavour_of(item.cell), pin, cell.output, item.pins[cell.output],
+                            sides, sense, expected_when(cell, pin, sense, sides), cell.inputs[pin]))
+
+    # loads: the next stage's path pin or the case load on the path, every other pin on the net off it
+    for number, stage in enumerate(stages):
+        following = stages[number + 1] if number + 1 < len(stages) else None
+        for item in module.instances:
+            for pin, capacitance in cells[item.cell].inputs.items():
+                if item.pins[pin] != stage.net:
+                    continue
+                if following and item.name == following.instance and pin == following.pin:
+                    stage.c_on += capacitance
+                else:
+                    stage.c_off += capacitance
+        if following is None:
+            stage.c_on += case.load
+    return stages
+
+
+def expected_when(cell, pin, sense, sides):
+    """the when of the written arc that times this stage: the conditional arc whose condition holds, else the
+    pin's arc without one"""
+    found = [when for related, arc_sense, when in cell.arcs if related == pin and arc_sense == sense]
+    holding = [when for when in found if when and logic.evaluate(when, sides)]
+    if len(holding) > 1:
+        raise PathError(f"{cell.name}: {len(holding)} arcs of pin {pin} hold under {sides}")
+    if holding:
+        return holding[0]
+    if "" in found:
+        return ""
+    raise PathError(f"{cell.name}: no written {sense} arc of pin {pin} holds under "
+                    f"{', '.join(f'{p}={v}' for p, v in sides.items())}")
+
+
+def output_edges(stages, input_rise):
+    edges, rise = [], input_rise
+    for stage in stages:
+        rise = plan.output_rises(stage.sense, rise)
+        edges.append("rise" if rise else "fall")
+    return edges
+
+
+# logical effort of the path
+
+def read_flavours(path):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise PathError(f"{path}: cannot read ({error})") from error
+    needed = ("flavour", "tau_ps", "p_inv")
+    if not rows or any(name not in rows[0] for name in needed):
+        raise PathError(f"{path}: not a flavour table of the effort report")
+    found = {}
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(rows[0]):
+            raise PathError(f"{path} line {number}: garbled")
+        item = dict(zip(rows[0], row))
+        try:
+            tau, p_inv = float(item["tau_ps"]), float(item["p_inv"])
+        except ValueError as error:
+            raise PathError(f"{path} line {number}: tau_ps or p_inv is not a number") from error
+        if not tau > 0 or not p_inv >= 0 or not math.isfinite(tau + p_inv):
+            raise PathError(f"{path} line {number}: tau_ps {tau} or p_inv {p_inv} is out of range")
+        if item["flavour"] in found:
+            raise PathError(f"{path} line {number}: flavour {item['flavour']} twice")
+        found[item["flavour"]] = {"tau": tau, "p_inv": p_inv}
+    return found
+
+
+def side_state(name):
+    """the side levels of an arc name such as NAND3xp33_ASAP7_75t_R/A/negative/B1_C1"""
+    state = name.split("/")[-1]
+    if state == "only":
+        return {}
+    levels = {}
+    for token in state.split("_"):
+        if len(token) < 2 or token[-1] not in "01":
+            raise PathError(f"{name}: side state does not parse")
+        levels[token[:-1]] = int(token[-1])
+    return levels
+
+
+def stage_efforts(stages, report):
+    """the effort report's row of every stage's arc state"""
+    rows = []
+    for stage in stages:
+        sense = stage.sense.split("_")[0]
+        found = [row for arc, row in report.items() if arc.split("/")[:3] == [stage.cell, stage.pin, sense]
+                 and side_state(arc) == stage.sides]
+        if len(found) != 1:
+            raise PathError(f"{stage.instance}: {len(found)} rows of the effort report for {stage.cell} pin "
+                            f"{stage.pin} {sense} with {stage.sides}, expected one")
+        if found[0]["written"] != "yes":
+            raise PathError(f"{found[0]['arc']}: not written, so the path cannot be timed")
+        rows.append(found[0])
+    return rows
+
+
+def optimal_effort(p_inv):
+    """rho solving p_inv + rho (1 - ln rho) = 0, the stage effort of least delay"""
+    if not p_inv >= 0:
+        raise PathError(f"p_inv {p_inv} is negative")
+
+    def slope(rho):
+        return p_inv + rho * (1 - math.log(rho))
+    high = 2 * math.e
+    while slope(high) > 0:
+        high *= 2
+    return math.e if p_inv == 0 else brentq(slope, math.e, high, xtol=1e-12)
+
+
+@dataclass
+class Figures:
+    reference: str
+    tau: float
+    p_inv: float
+    rows: list
+    G: float
+    B: float
+    H: float
+    F: float
+    D_F: float
+    P: float
+    stage_effort: float
+    rho: float
+    best_count: float
+    estimates: dict
+
+    @property
+    def D(self):
+        return self.D_F + self.P
+
+    @property
+    def estimate(self):
+        return self.tau * self.D
+
+
+def figures(stages, efforts, flavours, c_path_out):
+    """per stage g, h, b, p and the path's G, B, H, F = GBH, D_F, P and optimal stage effort and count; g and p
+    of another flavour are carried over to the first stage's tau"""
+    reference = stages[0].flavour
+    missing = sorted({stage.flavour for stage in stages} - set(flavours))
+    if missing:
+        raise PathError(f"flavour {missing[0]} is not in the effort report's flavour table")
+    tau, p_inv = flavours[reference]["tau"], flavours[reference]["p_inv"]
+    rows = []
+    for stage, row in zip(stages, efforts):
+        scale = flavours[stage.flavour]["tau"] / tau
+        load = stage.c_on + stage.c_off
+        item = {"stage": stage, "arc": row["arc"], "h": load / stage.c_in, "b": load / stage.c_on}
+        for edge in EDGES:
+            item[f"g_{edge}"], item[f"p_{edge}"] = row[f"g_{edge}"] * scale, row[f"p_{edge}"] * scale
+        item["g"] = (item["g_rise"] + item["g_fall"]) / 2
+        item["p"] = (item["p_rise"] + item["p_fall"]) / 2
+        item["f"] = item["g"] * item["h"]
+        rows.append(item)
+    G = math.prod(item["g"] for item in rows)
+    B = math.prod(item["b"] for item in rows)
+    H = c_path_out / stages[0].c_in
+    F = G * B * H
+    rho = optimal_effort(p_inv)
+    estimates = {}
+    for input_edge, input_rise in (("rise", True), ("fall", False)):
+        edges = output_edges(stages, input_rise)
+        estimates[input_edge] = tau * sum(item[f"g_{edge}"] * item["h"] + item[f"p_{edge}"]
+                                          for item, edge in zip(rows, edges))
+    return Figures(reference, tau, p_inv, rows, G, B, H, F, sum(item["f"] for item in rows),
+                   sum(item["p"] for item in rows), F ** (1 / len(rows)), rho, math.log(F) / math.log(rho), estimates)
+
+
+# OpenSTA
+
+@dataclass
+class Report:
+    arrival: float
+    points: dict
+
+
+_POINT = re.compile(r"^\s*(?:(-?\d+\.\d+)\s+)?(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
+_ARRIVAL = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$")
+_SECTION = re.compile(r"^exgp section (.+)$")
+_ARC = re.compile(r"^exgp arc (\S+) (\S+) (\S+) (\S+)(?: (.*))?$")
+SECTIONS = ("rise", "fall", "sdf rise", "sdf fall", "annotation")
+
+
+def same_condition(first, second, pins):
+    """two when strings that hold for exactly the same input vectors, or both empty"""
+    first, second = (re.sub(r"\s+", "", text or "").replace("&", "*").replace("|", "+") for text in (first, second))
+    if not first or not second:
+        return first == second
+    return all(logic.evaluate(first, vector) == logic.evaluate(second, vector) for vector in logic.vectors(pins))
+
+
+def _report(text, name, case, stages, input_rise):
+    if f"Startpoint: {case.input} (input port)" not in text or f"Endpoint: {case.output} (output port)" not in text:
+        raise PathError(f"OpenSTA section {name}: not a path from {case.input} to {case.output}")
+    arrivals = [float(m.group(1)) for m in map(_ARRIVAL.match, text.splitlines()) if m]
+    if len(arrivals) != 1:
+        raise PathError(f"OpenSTA section {name}: {len(arrivals)} data arrival times, expected one")
+    points = {}
+    for line in text.splitlines():
+        match = _POINT.match(line)
+        if match:
+            slew, delay, time, edge, pin = (float(match.group(2)), float(match.group(3)), float(match.group(4)),
+                                            match.group(5), match.group(6))
+            points[pin] = {"slew": slew, "delay": delay, "time": time, "edge": "rise" if edge == "^" else "fall"}
+    edges = output_edges(stages, input_rise)
+    for stage, edge in zip(stages, edges):
+        pin = f"{stage.instance}/{stage.output}"
+        if pin not in points:
+            raise PathError(f"OpenSTA section {name}: no line for {pin}")
+        if points[pin]["edge"] != edge:
+            raise PathError(f"OpenSTA section {name}: {pin} {points[pin]['edge']}s, the path's sense gives {edge}")
+    return Report(arrivals[0], points)
+
+
+def parse_sta(log, case, stages):
+    """reports by section name; a warning, an error, a missing or repeated section or an arc other than the
+    sensitised one fails"""
+    problems = [line for line in log.splitlines() if re.search(r"warning|error", line, re.I)]
+    if problems:
+        raise PathError(f"OpenSTA: {problems[0].strip()}")
+    sections, current, arcs = {}, None, []
+    for line in log.splitlines():
+        section, arc = _SECTION.match(line), _ARC.match(line)
+        if section:
+            current = section.group(1)
+            if current not in SECTIONS or current in sections:
+                raise PathError(f"OpenSTA: unexpected or repeated section {current}")
+            sections[current] = []
+        elif arc:
+            arcs.append(arc.groups())
+        elif current:
+            sections[current].append(line)
+    missing = [name for name in SECTIONS if name not in sections]
+    if missing:
+        raise PathError(f"OpenSTA: section {missing[0]} missing")
+
+    # exactly the sensitised arc left on every stage
+    for stage in stages:
+        left = [arc for arc in arcs if arc[0] == stage.instance]
+        pins = [stage.pin] + list(stage.sides)
+        if len(left) != 1 or left[0][1:4] != (stage.pin, stage.output, stage.sense) or \
+                not same_condition(left[0][4], stage.when, pins):
+            raise PathError(f"OpenSTA: {stage.instance} keeps {[' '.join(filter(None, arc)) for arc in left]}, "
+                            f"expected only {stage.pin} {stage.output} {stage.sense} {stage.when}".rstrip())
+    reports = {}
+    for name in SECTIONS[:4]:
+        reports[name] = _report("\n".join(sections[name]), name, case, stages, name.endswith("rise"))
+    annotation = "\n".join(sections["annotation"])
+    cell_arcs = re.search(r"^\s*cell arcs\s+(\d+)\s+(\d+)\s+(\d+)\s*$", annotation, re.M)
+    if not cell_arcs or cell_arcs.group(1) != cell_arcs.group(2) or cell_arcs.group(3) != "0":
+        raise PathError("OpenSTA: the SDF read back does not annotate every cell arc")
+    return reports
+
+
+def sdf_problems(reports, stages):
+    """where the path read back from its own SDF differs from the path it was written from"""
+    problems = []
+    for edge in EDGES:
+        written, read = reports[edge].arrival, reports[f"sdf {edge}"].arrival
+        if abs(written - read) > SDF_ROUNDING_PS * len(stages):
+            pins = [f"{stage.instance}/{stage.output}" for stage in stages]
+            changed = [pin for pin in pins if abs(reports[edge].points[pin]["delay"]
+                                                   - reports[f"sdf {edge}"].points[pin]["delay"]) > SDF_ROUNDING_PS]
+            problems.append(f"{edge} input: {written:.4f} ps, {read:.4f} ps with its own SDF read back "
+                            f"(stage delays changed at {', '.join(changed)})")
+    return problems
+
+
+def run_sta(case, stages, libraries, folder):
+    if shutil.which("sta") is None:
+        raise PathError("sta (OpenSTA) is not on PATH")
+    os.makedirs(folder, exist_ok=True)
+    script = str(resources.files("exgp.sta").joinpath("path.tcl"))
+    environment = {**os.environ, "EXGP_LIBERTIES": " ".join(os.path.abspath(p) for p in libraries),
+                   "EXGP_NETLIST": os.path.abspath(case.verilog), "EXGP_TOP": case.module.name,
+                   "EXGP_INPUT": case.input, "EXGP_OUTPUT": case.output, "EXGP_SLEW": f"{case.slew:g}",
+                   "EXGP_LOAD": f"{case.load:g}", "EXGP_SDF": os.path.join(folder, f"{case.name}.sdf"),
+                   "EXGP_LEVELS": " ".join(f"{port} {level}" for port, level in sorted(case.levels.items())),
+                   "EXGP_STAGES": " ".join(stage.instance for stage in stages)}
+    before = os.times()
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script], capture_output=True, text=True,
+                              env=environment, stdin=subprocess.DEVNULL, cwd=folder, timeout=300)
+    except subprocess.TimeoutExpired as error:
+        raise PathError(f"{case.name}: OpenSTA ran out of time") from error
+    after = os.times()
+    seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    log = done.stdout + done.stderr
+    path = os.path.join(folder, f"{case.name}.sta.log")
+    with open(path, "w") as handle:
+        handle.write(log)
+    if done.returncode != 0:
+        raise PathError(f"{case.name}: OpenSTA exited {done.returncode} (log {path})")
+    try:
+        return parse_sta(log, case, stages), seconds, path
+    except PathError as error:
+        raise PathError(f"{case.name}: {error} (log {path})") from error
+
+
+# ngspice
+
+def start_levels(case, cells, input_rise):
+    """the logic level of every net before the input edge"""
+    levels = {**case.levels, case.input: 0 if input_rise else 1}
+    pending = list(case.module.instances)
+    while pending:
+        ready = [item for item in pending if all(item.pins[pin] in levels for pin in cells[item.cell].inputs)]
+        if not ready:
+            raise PathError(f"{case.verilog}: {pending[0].name} is on a loop")
+        for item in ready:
+            cell = cells[item.cell]
+            levels[item.pins[cell.output]] = logic.evaluate(cell.function,
+                                                            {pin: levels[item.pins[pin]] for pin in cell.inputs})
+            pending.remove(item)
+    return levels
+
+
+def chain_session(case, stages, cells, header, models, netlists, subcircuit_ports, settings, stop_scale, name):
+    """the case at transistor level, one transient per input edge from the DC point of its start vector"""
+    vdd = header.vdd
+    ramp = max(header.ramp(case.slew, edge) for edge in EDGES)
+    stop = (plan.TSTART + ramp + STAGE_WINDOW_PS * len(stages) + SETTLE_PS) * stop_scale
+    step = min(max(min(ramp, FASTEST_EDGE_PS) / settings["steps_per_edge"], settings["step_min_ps"]),
+               settings["step_max_ps"])
+    sides = [f"vside_{port} {port} 0 {vdd * level:.6g}" for port, level in sorted(case.levels.items())]
+    instances = []
+    for item in case.module.instances:
+        nodes = []
+        for port in subcircuit_ports[item.cell]:
+            nodes.append({"VDD": "vdd", "VSS": "vss"}.get(port.upper()) or item.pins[port])
+        instances.append(f"x{item.name} {' '.join(nodes)} {item.cell}")
+    driven = [item.pins[cells[item.cell].output] for item in case.module.instances]
+    point = spice.template("chain.point")
+    blocks = []
+    for input_edge, input_rise in (("rise", True), ("fall", False)):
+        edges = output_edges(stages, input_rise)
+        levels = start_levels(case, cells, input_rise)
+        if levels[case.output] != (0 if edges[-1] == "rise" else 1):
+            raise PathError(f"{case.name}: {case.output} starts at {levels[case.output]} before a {edges[-1]}")
+        measures = []
+        for number, (stage, edge) in enumerate(zip(stages, edges), 1):
+            level = vdd * header.pct(f"output_threshold_pct_{edge}") / 100
+            measures.append(f"meas tran t{number} when v({stage.net})={level:.6g} {edge}=1")
+        blocks.append(point.substitute(
+            key=input_edge, ramp=f"{header.ramp(case.slew, input_edge):.6g}", input=case.input,
+            start="0" if input_rise else f"{vdd:.6g}", end=f"{vdd:.6g}" if input_rise else "0",
+            nodesets="\n".join(f"alterparam guess_{net}={vdd * levels[net]:.6g}" for net in driven),
+            step=f"{step:.6g}", stop=f"{stop:.6g}", check=f"{stop - 0.01:.6g}", output=case.output,
+            input_level=f"{vdd * header.pct(f'input_threshold_pct_{input_edge}') / 100:.6g}", input_edge=input_edge,
+            resets="\n".join(f"let t{number} = -1e30" for number in range(1, len(stages) + 1)),
+            measures="\n".join(measures),
+            results=" ".join(f"$&t{number}" for number in range(1, len(stages) + 1))))
+    deck = spice.template("chain.sp").substitute(
+        case=case.name, models=models, includes="\n".join(f'.include "{path}"' for path in netlists),
+        temp=f"{header.temp:g}", options=spice.OPTIONS, vdd=f"{vdd:.6g}", tstart=f"{plan.TSTART:g}p",
+        input=case.input, sides="\n".join(sides), instances="\n".join(instances), output=case.output,
+        load=f"{case.load:.6g}", guesses=" ".join(f"guess_{net}=0" for net in driven),
+        nodesets=" ".join(f"v({net})={{guess_{net}}}" for net in driven), points="\n".join(blocks))
+    measures = ("tin", "vstop") + tuple(f"t{number}" for number in range(1, len(stages) + 1))
+    return spice.Session(name, deck, list(EDGES), len(stages) + 2, measures)
+
+
+@dataclass
+class Chain:
+    delays: dict
+    stages: dict
+    cpu_seconds: float
+    sessions: int
+    deck: str
+    log: str
+
+
+def chain_results(session, stages, vdd, input_edges=EDGES):
+    """delays from the results, or the edges whose measurement is missing or whose output has not settled"""
+    delays, stage_delays, retry = {}, {}, []
+    for input_edge in input_edges:
+        tin, vstop, *times = session.results[input_edge]
+        rail = vdd if output_edges(stages, input_edge == "rise")[-1] == "rise" else 0.0
+        if tin is None or vstop is None or any(value is None for value in times) or abs(vstop - rail) > 0.01 * vdd:
+            retry.append(input_edge)
+            continue
+        delays[input_edge] = (times[-1] - tin) * 1e12
+        stage_delays[input_edge] = [(later - earlier) * 1e12 for earlier, later in zip([tin] + times[:-1], times)]
+    return delays, stage_delays, retry
+
+
+def simulate(runner, jobs, settings):
+    """jobs: (case, stages, cells, header, models, netlists, ports); one session per case, a longer one only for a
+    case whose output has not settled"""
+    chains = {case.name: Chain({}, {}, 0.0, 0, "", "") for case, *_ in jobs}
+    todo = list(jobs)
+    for attempt in range(spice.EXTENSIONS + 1):
+        if not todo:
+            break
+        sessions = [chain_session(*job, settings, 2 ** attempt, f"{job[0].name}_chain_{attempt}")
+                    for job in todo]
+        runner.run(sessions)
+        again = []
+        for job, session in zip(todo, sessions):
+            case, stages, cells, header = job[:4]
+            chain = chains[case.name]
+            chain.cpu_seconds += session.cpu_seconds
+            chain.sessions += 1
+            chain.deck, chain.log = session.deck_path, session.log_path
+            delays, stage_delays, retry = chain_results(session, stages, header.vdd)
+            if not retry:
+                chain.delays, chain.stages = delays, stage_delays
+            elif attempt == spice.EXTENSIONS:
+                raise PathError(f"{case.name}: {retry[0]} edge unmeasured or unsettled after {attempt + 1} windows "
+                                f"(deck {session.deck_path}, log {session.log_path})")
+            else:
+                again.append(job)
+        todo = again
+    return chains
+
+
+# the gate
+
+def difference_pct(sta, reference):
+    if not reference > 0:
+        raise PathError(f"ngspice path delay {reference} ps is not positive")
+    return 100.0 * (sta - reference) / reference
+
+
+def within_bound(sta, reference, bound=BOUND_PCT):
+    return abs(difference_pct(sta, reference)) <= bound
+
+
+def worst(rows):
+    """the row of largest absolute difference"""
+    return max(rows, key=lambda row: abs(row["difference_pct"]))
+
+
+ROW_FIELDS = ["case", "input_edge", "output_edge", "stages", "flavours", "slew_ps", "load_ff", "opensta_ps",
+              "opensta_sdf_ps", "ngspice_ps", "difference_pct", "estimate_ps", "G", "B", "H", "F", "D_F", "P",
+              "tau_ps", "stage_effort", "rho", "optimal_stages", "within_bound"]
+
+
+def case_rows(outcome):
+    case, stages, result, reports, chain = (outcome.case, outcome.stages, outcome.figures, outcome.reports,
+                                            outcome.chain)
+    rows = []
+    for input_edge in EDGES:
+        sta = reports[input_edge].arrival
+        reference = chain.delays[input_edge]
+        rows.append({
+            "case": case.name, "input_edge": input_edge,
+            "output_edge": output_edges(stages, input_edge == "rise")[-1], "stages": len(stages),
+            "flavours": "+".join(sorted({stage.flavour for stage in stages})), "slew_ps": case.slew,
+            "load_ff": case.load, "opensta_ps": sta, "opensta_sdf_ps": reports[f"sdf {input_edge}"].arrival,
+            "ngspice_ps": reference, "difference_pct": difference_pct(sta, reference),
+            "estimate_ps": result.estimates[input_edge], "G": result.G, "B": result.B, "H": result.H,
+            "F": result.F, "D_F": result.D_F, "P": result.P, "tau_ps": result.tau,
+            "stage_effort": result.stage_effort, "rho": result.rho, "optimal_stages": result.best_count,
+            "within_bound": "yes" if within_bound(sta, reference) else "no"})
+    return rows
+
+
+def _format(value):
+    return f"{value:.4f}" if isinstance(value, float) else str(value)
+
+
+def write_rows(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(ROW_FIELDS)
+        for row in rows:
+            writer.writerow([_format(row[name]) for name in ROW_FIELDS])
+
+
+def markdown(outcomes, rows, source):
+    out = ["# Paths", "", source, "",
+           f"The whole-path delay of OpenSTA must lie within {BOUND_PCT:g}% of ngspice for every case and edge. "
+           "The estimate is tau (D_F + P) with the g and p of each stage's own output edge, while the tables of "
+           "the cases below give the mean of both edges. Stage delays run from the 50% point of the stage input "
+           "to that of its output.", "",
+           "| case | input | output | OpenSTA ps | ngspice ps | difference % | estimate ps | within |",
+           "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        out.append(f"| {row['case']} | {row['input_edge']} | {row['output_edge']} | {row['opensta_ps']:.2f} | "
+                   f"{row['ngspice_ps']:.2f} | {row['difference_pct']:+.2f} | {row['estimate_ps']:.2f} | "
+                   f"{row['within_bound']} |")
+    for outcome in outcomes:
+        case, stages, result, reports, chain = (outcome.case, outcome.stages, outcome.figures, outcome.reports,
+                                                outcome.chain)
+        out += ["", f"## {case.name}", "",
+                f"Input {case.input} at {case.slew:g} ps, output {case.output} into {case.load:g} fF, "
+                f"side inputs {', '.join(f'{p}={v}' for p, v in sorted(case.levels.items()))}. "
+                f"g and p are in units of the {result.reference} flavour's tau of {result.tau:.3f} ps.", "",
+                f"| stage | cell | pin | g | h | b | p | f | {case.input} rising, OpenSTA ps | ngspice ps | "
+                f"{case.input} falling, OpenSTA ps | ngspice ps |", "|---" * 12 + "|"]
+        for number, (stage, item) in enumerate(zip(stages, result.rows)):
+            pin = f"{stage.instance}/{stage.output}"
+            delays = []
+            for edge in EDGES:
+                delays += [f"{reports[edge].points[pin]['delay']:.2f}", f"{chain.stages[edge][number]:.2f}"]
+            out.append(f"| {stage.instance} | {stage.cell} | {stage.pin} | {item['g']:.3f} | {item['h']:.3f} | "
+                       f"{item['b']:.3f} | {item['p']:.3f} | {item['f']:.3f} | " + " | ".join(delays) + " |")
+        out += ["", "| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |",
+                "|---" * 10 + "|",
+                f"| {result.G:.4f} | {result.B:.4f} | {result.H:.4f} | {result.F:.4f} | {result.D_F:.4f} | "
+                f"{result.P:.4f} | {result.estimate:.2f} | {result.stage_effort:.4f} | {result.rho:.4f} | "
+                f"{result.best_count:.3f} |"]
+    return "\n".join(out) + "\n"
+
+
+# the command
+
+CASES = "tests/cases/paths"
+
+
+def resolve_case(name, folder=CASES):
+    if os.path.isfile(name):
+        return name
+    path = os.path.join(folder, f"{name}.toml")
+    if os.path.isfile(path):
+        return path
+    raise PathError(f"{name}: neither a case file nor a case in {folder}")
+
+
+def libraries_of(case, folder, corner):
+    flavours = set()
+    for item in case.module.instances:
+        try:
+            flavours.add(flavour_of(item.cell))
+        except KitError as error:
+            raise PathError(f"{case.verilog}: {error}") from error
+    paths = {flavour: library_path(folder, corner, flavour) for flavour in sorted(flavours)}
+    for path in paths.values():
+        if not os.path.isfile(path):
+            raise PathError(f"{path}: missing")
+    return paths
+
+
+def one_header(libraries):
+    headers = list(libraries.values())
+    first = headers[0].header
+    for library in headers[1:]:
+        if library.header.fields != first.fields or library.header.operating_conditions != first.operating_conditions:
+            raise PathError(f"{library.path}: thresholds or operating conditions differ from {first.source}")
+    return first
+
+
+@dataclass
+class Outcome:
+    case: Case
+    stages: list
+    figures: Figures
+    reports: dict
+    sta_seconds: float
+    sta_log: str
+    chain: Chain = None
+
+
+def run(names, kit, corner, build, work, settings, runner):
+    reports = os.path.join(build, "reports")
+    report = effort.read_report(os.path.join(reports, f"effort.{corner}.csv"))
+    flavours = read_flavours(os.path.join(reports, f"effort_flavours.{corner}.csv"))
+    read, jobs, outcomes = {}, [], []
+    for name in names:
+        case = load_case(resolve_case(name))
+        paths = libraries_of(case, os.path.join(build, "lib", corner), corner)
+        for path in paths.values():
+            if path not in read:
+                read[path] = read_library(path)
+        libraries = {flavour: read[path] for flavour, path in paths.items()}
+        stages = trace(case, libraries)
+        result = figures(stages, stage_efforts(stages, report), flavours, case.load)
+        sta_reports, seconds, log = run_sta(case, stages, paths.values(), os.path.join(work, "sta"))
+
+        # the kit's subcircuits of the cells the case uses
+        folder = os.path.join(work, "netlists")
+        os.makedirs(folder, exist_ok=True)
+        netlists, ports = [], {}
+        for cell in sorted({item.cell for item in case.module.instances}):
+            text = netlist.extract(kit.netlist(flavour_of(cell)), cell)
+            path = os.path.join(folder, f"{cell}.sp")
+            with open(path, "w") as handle:
+                handle.write(text)
+            netlists.append(path)
+            ports[cell] = netlist.ports(text, cell)
+        cells = {name: cell for library in libraries.values() for name, cell in library.cells.items()}
+        jobs.append((case, stages, cells, one_header(libraries), kit.model_card(), netlists, ports))
+        outcomes.append(Outcome(case, stages, result, sta_reports, seconds, log))
+    chains = simulate(runner, jobs, settings)
+    for outcome in outcomes:
+        outcome.chain = chains[outcome.case.name]
+    return outcomes
+
+
+def command(args):
+    """the path cases by logical effort, OpenSTA and ngspice, gated at the bound"""
+    from .kit import Kit
+    from .netlist import NetlistError
+    try:
+        try:
+            with open(args.config, "rb") as handle:
+                config = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise PathError(f"{args.config}: cannot read configuration ({error})") from error
+        kit = Kit(args.kit, args.corner)
+        build = os.path.abspath(args.build)
+        work = os.path.abspath(args.work or os.path.join(build, "paths"))
+        runner = spice.Runner(work, kit.osdi(), config["run"].get("workers") or None)
+        outcomes = run(args.cases or sorted(name[:-5] for name in os.listdir(CASES) if name.endswith(".toml")),
+                       kit, args.corner, build, work, config["spice"], runner)
+    except (PathError, KitError, NetlistError, spice.SessionError, effort.EffortError) as error:
+        print(f"exgp: {error}")
+        return 1
+    rows, problems = [], []
+    for outcome in outcomes:
+        rows += case_rows(outcome)
+        problems += [f"{outcome.case.name}: SDF {problem}" for problem in sdf_problems(outcome.reports, outcome.stages)]
+    problems += [f"{row['case']} {row['input_edge']} input: OpenSTA {row['opensta_ps']:.2f} ps against ngspice "
+                 f"{row['ngspice_ps']:.2f} ps, {row['difference_pct']:+.2f}%, bound {BOUND_PCT:g}%"
+                 for row in rows if row["within_bound"] != "yes"]
+    reports = os.path.join(args.build, "reports")
+    os.makedirs(reports, exist_ok=True)
+    write_rows(os.path.join(reports, f"paths.{args.corner}.csv"), rows)
+    source = f"Written by `python -m exgp path` for {', '.join(o.case.name for o in outcomes)}."
+    with open(os.path.join(reports, f"paths.{args.corner}.md"), "w") as handle:
+        handle.write(markdown(outcomes, rows, source))
+    for row in rows:
+        print(f"{row['case']} {row['input_edge']}: OpenSTA {row['opensta_ps']:.2f} ps, ngspice {row['ngspice_ps']:.2f} "
+              f"ps, {row['difference_pct']:+.2f}%, estimate {row['estimate_ps']:.2f} ps")
+    largest = worst(rows)
+    print(f"largest difference {largest['difference_pct']:+.2f}% on {largest['case']} {largest['input_edge']}; "
+          f"chain sessions {sum(o.chain.cpu_seconds for o in outcomes):.2f} CPU s, OpenSTA "
+          f"{sum(o.sta_seconds for o in outcomes):.2f} CPU s")
+    for problem in problems:
+        print(f"exgp: {problem}")
+    return 1 if problems else 0

@@ -1,0 +1,185 @@
+import os
+import tomllib
+
+import pytest
+
+from exgp import cli, effort
+from exgp.effort import EffortError
+
+BUILD = os.environ.get("EXGP_BUILD", "build")
+LINES = ",".join(effort.LINE_FIELDS)
+
+
+def write_lines(folder, cell, rows):
+    path = folder / f"{cell}.tt.csv"
+    path.write_text(LINES + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def inverter_rows(arc="INVx2_ASAP7_75t_R/A/negative/only", written="yes"):
+    # rise: 10 ps at h = 1, 16 ps at h = 4; fall: 8 ps and 17 ps
+    return [f"{arc},rise,20,0.5,0.5,10.0,{written}", f"{arc},rise,20,0.5,2.0,16.0,{written}",
+            f"{arc},fall,20,0.5,0.5,8.0,{written}", f"{arc},fall,20,0.5,2.0,17.0,{written}"]
+
+
+DEVICES = {"R": {"gamma": 1.5, "nmos": {"vt": 0.25, "kappa": 1.8, "r_per_fin_kohm": 12.0},
+                 "pmos": {"vt": 0.22, "kappa": 1.7, "r_per_fin_kohm": 18.0}}}
+FINS = {"R": {"nmos": 6, "pmos": 6}}
+
+
+def test_tau_g_and_p_against_a_hand_calculation(tmp_path):
+    write_lines(tmp_path, "INVx2_ASAP7_75t_R", inverter_rows())
+    nand = "NAND3xp33_ASAP7_75t_R/A/negative/B1_C1"
+    write_lines(tmp_path, "NAND3xp33_ASAP7_75t_R", [
+        f"{nand},rise,20,0.4,0.4,12.0,no", f"{nand},rise,20,0.4,1.6,21.0,no",
+        f"{nand},fall,20,0.4,0.4,14.0,no", f"{nand},fall,20,0.4,1.6,26.0,no"])
+    lines = effort.read_lines(tmp_path, "tt")
+    c_p = {"INVx2_ASAP7_75t_R/A/negative/only": 0.3, nand: 0.8}
+    rows, flavours = effort.report(lines, c_p, DEVICES, FINS)
+
+    # inverter: s0 rise 2, fall 3, so tau 2.5; s1 rise 8, fall 5, so p_inv 6.5 / 2.5 = 2.6
+    assert flavours[0]["tau_ps"] == pytest.approx(2.5)
+    assert flavours[0]["p_inv"] == pytest.approx(2.6)
+    # kappa measured: R_inv n = 12 / 6 = 2 kOhm, C_inv 0.5 fF, so 2.5 / (2 * 0.5) = 2.5
+    assert flavours[0]["kappa_measured_n"] == pytest.approx(2.5)
+    assert flavours[0]["kappa_measured_p"] == pytest.approx(2.5 / 1.5)
+    row = next(row for row in rows if row["arc"] == nand)
+    # nand: s0 rise 3, s1 rise 9; s0 fall 4, s1 fall 10
+    assert row["g_rise"] == pytest.approx(1.2) and row["g_fall"] == pytest.approx(1.6)
+    assert row["p_rise"] == pytest.approx(3.6) and row["p_fall"] == pytest.approx(4.0)
+    assert row["c_p_over_c_in"] == pytest.approx(2.0)
+    assert row["written"] == "no"
+    # chapter: (2 + 3) / 3 with gamma 2, (1.5 + 3) / 2.5 measured, 3 p_inv
+    assert row["g_chapter_gamma2"] == pytest.approx(5 / 3)
+    assert row["g_chapter_gamma_measured"] == pytest.approx(1.8)
+    assert row["p_chapter"] == pytest.approx(7.8)
+
+
+def test_chapter_estimates():
+    assert effort.chapter_estimate("NOR2x1_ASAP7_75t_R", 2.0, 1.0) == pytest.approx((5 / 3, 2.0))
+    assert effort.chapter_estimate("XOR2xp5_ASAP7_75t_R", 2.0, 1.5) == pytest.approx((4.0, 6.0))
+    assert effort.chapter_estimate("INVx2_ASAP7_75t_R", 1.3, 2.0) == pytest.approx((1.0, 2.0))
+    assert effort.chapter_estimate("AOI22xp5_ASAP7_75t_R", 2.0, 1.0) is None
+    assert effort.chapter_estimate("MAJIxp5_ASAP7_75t_R", 2.0, 1.0) is None
+
+
+def test_line_through_two_loads():
+    assert effort.line_of([(2.0, 16.0), (0.5, 10.0)], 0.5) == pytest.approx((2.0, 8.0))
+    with pytest.raises(EffortError):
+        effort.line_of([(0.5, 10.0), (0.5, 11.0)], 0.5)
+
+
+def test_edges_apart_takes_the_larger_in_both_orders():
+    close = {"rise": 1.0, "fall": 1.01}
+    far = {"rise": 2.0, "fall": 1.0}
+    assert effort.edges_apart(close, far) == pytest.approx(0.5)
+    assert effort.edges_apart(far, close) == pytest.approx(0.5)
+
+
+def test_garbled_or_incomplete_lines_fail(tmp_path):
+    with pytest.raises(EffortError):
+        effort.read_lines(tmp_path, "tt")
+    rows = inverter_rows()
+    write_lines(tmp_path, "INVx2_ASAP7_75t_R", rows[:3])
+    with pytest.raises(EffortError, match="two loads"):
+        effort.read_lines(tmp_path, "tt")
+    write_lines(tmp_path, "INVx2_ASAP7_75t_R", rows[:3] + [rows[3].replace("17.0", "seventeen")])
+    with pytest.raises(EffortError, match="not a number"):
+        effort.read_lines(tmp_path, "tt")
+    write_lines(tmp_path, "INVx2_ASAP7_75t_R", rows[:3] + [rows[3].replace(",fall,", ",down,")])
+    with pytest.raises(EffortError, match="garbled"):
+        effort.read_lines(tmp_path, "tt")
+
+
+def test_a_flavour_without_its_inverter_fails(tmp_path):
+    nand = "NAND3xp33_ASAP7_75t_R/A/negative/B1_C1"
+    write_lines(tmp_path, "NAND3xp33_ASAP7_75t_R", [row.replace("INVx2_ASAP7_75t_R/A/negative/only", nand)
+                                                    for row in inverter_rows()])
+    with pytest.raises(EffortError, match="INVx2"):
+        effort.report(effort.read_lines(tmp_path, "tt"), {nand: 0.3}, DEVICES, FINS)
+
+
+def fresh(g=1.5, p=3.0):
+    return {"arc": "X", "g_rise": g, "g_fall": g * 1.2, "p_rise": p, "p_fall": p * 0.8}
+
+
+def test_tolerance_just_past_its_limit_in_both_directions():
+    tolerance = 0.01
+    for factor, caught in ((1.0102, True), (1.0098, False), (0.9898, True), (0.9902, False)):
+        reported = dict(fresh())
+        reported["p_fall"] *= factor
+        problems, worst = effort.compare(reported, fresh(), tolerance)
+        assert bool(problems) == caught, factor
+        assert worst == pytest.approx(abs(factor - 1))
+
+
+def test_a_factor_of_two_and_a_swapped_edge_are_caught():
+    doubled = dict(fresh(), g_rise=3.0)
+    assert effort.compare(doubled, fresh(), 0.01)[0]
+    swapped = dict(fresh(), g_rise=fresh()["g_fall"], g_fall=fresh()["g_rise"])
+    assert effort.compare(swapped, fresh(), 0.01)[0]
+
+
+def report_text(rows):
+    return ",".join(effort.REPORT_FIELDS) + "\n" + "\n".join(rows) + "\n"
+
+
+def report_row(arc="INVx2_ASAP7_75t_R/A/negative/only", g_rise="1.0"):
+    values = {name: "1.0" for name in effort.REPORT_FIELDS}
+    values.update(flavour="R", cell=arc.split("/")[0], arc=arc, written="yes", g_rise=g_rise)
+    return ",".join(values[name] for name in effort.REPORT_FIELDS)
+
+
+def test_missing_or_garbled_report_fails(tmp_path):
+    path = tmp_path / "effort.tt.csv"
+    with pytest.raises(EffortError, match="cannot read"):
+        effort.read_report(path)
+    path.write_text(report_text([report_row()]))
+    assert effort.read_report(path)["INVx2_ASAP7_75t_R/A/negative/only"]["g_rise"] == 1.0
+    path.write_text(report_text([report_row(g_rise="")]))
+    with pytest.raises(EffortError, match="g_rise"):
+        effort.read_report(path)
+    path.write_text(report_text([report_row()[:-4]]))
+    with pytest.raises(EffortError, match="garbled"):
+        effort.read_report(path)
+    path.write_text(report_text([report_row(), report_row()]))
+    with pytest.raises(EffortError, match="twice"):
+        effort.read_report(path)
+
+
+def test_check_fails_on_a_sample_arc_missing_from_the_report(tmp_path):
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "effort.tt.csv").write_text(report_text([report_row()]))
+    config = tmp_path / "config.toml"
+    config.write_text('[effort]\ntolerance = 0.01\nsample = ["NOR2x1_ASAP7_75t_R/A/negative/B0"]\n')
+    code = cli.main(["check-effort", "--kit", "asap7", "--corner", "tt", "--config", str(config),
+                     "--build", str(tmp_path)])
+    assert code == 1
+
+
+def test_inverter_fins(real_kit):
+    from exgp import netlist
+    text = netlist.extract(real_kit.netlist("R"), "INVx2_ASAP7_75t_R")
+    assert effort.inverter_fins(text, "INVx2_ASAP7_75t_R") == {"nmos": 6, "pmos": 6}
+
+
+def built_report():
+    path = os.path.join(BUILD, "reports", "effort.tt.csv")
+    return effort.read_report(path)
+
+
+def test_sample_reveals_a_factor_of_two_and_a_swapped_edge():
+    """on the built report, each sample arc's edges lie more than twice the tolerance apart"""
+    with open("configs/asap7.toml", "rb") as handle:
+        settings = tomllib.load(handle)["effort"]
+    reported = built_report()
+    cells = set()
+    for arc in settings["sample"]:
+        row = reported[arc]
+        cells.add(arc.split("/")[0])
+        swapped = dict(row, g_rise=row["g_fall"], g_fall=row["g_rise"], p_rise=row["p_fall"], p_fall=row["p_rise"])
+        assert effort.compare(swapped, row, settings["tolerance"])[0], arc
+        for name in ("g_rise", "g_fall", "p_rise", "p_fall"):
+            assert effort.compare(dict(row, **{name: 2 * row[name]}), row, settings["tolerance"])[0], arc
+    assert cells == {row["cell"] for row in reported.values()}
+    assert "NAND3xp33_ASAP7_75t_R/A/negative/B1_C1" in settings["sample"]

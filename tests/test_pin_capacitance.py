@@ -1,0 +1,72 @@
+import pytest
+
+from exgp import flow, spice
+from exgp.spice import Circuit, Edge
+
+from conftest import CASES, make_header
+
+# 100 uA over a 0.3 ps trapezoid with 0.1 ps edges
+PULSE_CHARGE = 100e-6 * 0.2e-12
+
+
+def pulsed_circuit(tmp_path, start_ps):
+    netlist = tmp_path / "pulses.sp"
+    netlist.write_text((CASES / "charge_pulses.sp").read_text().replace(
+        "{pulse_start}", f"{start_ps}p").replace("{pulse_start+", f"{{{start_ps}p+"))
+    return Circuit("PULSES", str(netlist), ["VSS", "VDD", "A", "Y"], ["A"], "Y", str(CASES / "no_models.sp"),
+                   25.0, 0.7)
+
+
+def run_pulsed(real_kit, tmp_path, start_ps, input_rise=True):
+    runner = spice.Runner(str(tmp_path), real_kit.osdi(), workers=1)
+    header = make_header()
+    edge = Edge("p.r", "A", {}, input_rise, input_rise, 20.0, 1.0, 60.0, 0.05)
+    measured, failed, _ = spice.measure(runner, [("pulses", "pincap", pulsed_circuit(tmp_path, start_ps), header,
+                                                  [edge])])
+    assert not failed
+    return measured["p.r"].values
+
+
+def test_window_ends_at_the_input_threshold(header):
+    # 20 ps index slew, 10-90 thresholds: a 25 ps ramp from 5 ps crosses 50% at 17.5 ps
+    edge = Edge("k", "A", {}, True, False, 20.0, 1.0, 100.0, 0.5)
+    assert spice._edge_values(Circuit("X", "x", [], ["A"], "Y", "m", 25, 0.7), header, edge)["crossing"] == "17.5"
+    assert spice.swing_share(make_header(input_threshold_pct_rise="40", input_threshold_pct_fall="40"), True) == 0.4
+    assert spice.swing_share(make_header(input_threshold_pct_rise="40", input_threshold_pct_fall="40"),
+                             False) == pytest.approx(0.6)
+
+
+def test_charge_of_a_known_capacitor(real_kit, tmp_path):
+    # the pulse lies far after the edge, so only the 0.5 fF counts up to the threshold
+    values = run_pulsed(real_kit, tmp_path, 40.0)
+    assert values["capacitance"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_pulse_just_inside_the_window_counts(real_kit, tmp_path):
+    # the pulse ends 0.1 ps before the 50% crossing at 17.5 ps
+    values = run_pulsed(real_kit, tmp_path, 17.1)
+    assert values["capacitance"] == pytest.approx(0.5 + PULSE_CHARGE / (0.35 * 1e-15), rel=2e-3)
+
+
+def test_pulse_just_outside_the_window_does_not(real_kit, tmp_path):
+    # the pulse starts 0.1 ps after the crossing; the whole-edge charge still holds it
+    values = run_pulsed(real_kit, tmp_path, 17.6)
+    assert values["capacitance"] == pytest.approx(0.5, rel=2e-3)
+    assert values["charge_over_swing"] == pytest.approx(0.5 + PULSE_CHARGE / (0.7 * 1e-15), rel=2e-3)
+
+
+def test_falling_input_counts_its_own_share_of_the_swing(real_kit, tmp_path):
+    values = run_pulsed(real_kit, tmp_path, 40.0, input_rise=False)
+    assert values["capacitance"] == pytest.approx(0.5, rel=1e-3)
+
+
+def measured(capacitance, swing=1.0):
+    return {"capacitance": capacitance, "charge_over_swing": swing}
+
+
+def test_larger_capacitance_in_both_orders():
+    assert flow.pin_caps(measured(0.7), measured(0.6))["capacitance"] == 0.7
+    assert flow.pin_caps(measured(0.6), measured(0.7))["capacitance"] == 0.7
+    caps = flow.pin_caps(measured(0.6, 0.9), measured(0.7, 0.95))
+    assert (caps["rise_capacitance"], caps["fall_capacitance"]) == (0.6, 0.7)
+    assert (caps["rise_charge_over_swing"], caps["fall_charge_over_swing"]) == (0.9, 0.95)
