@@ -2,28 +2,35 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 KIT := asap7
-CORNER := tt
+CORNERS := tt ff ss
+# the effort report, its checks and the paths are made at the typical corner
+REFERENCE := tt
 export PATH := $(abspath $(VENV))/bin:$(PATH)
+# runs a step and prints its wall time, which doc/cost.rst takes from a run under taskset -c 0,1
+STEP := bash -c 'start=$$(date +%s); "$$@"; code=$$?; echo "step $$(( $$(date +%s) - start )) s: $$*"; exit $$code' step
 
 .PHONY: lib test
 
-$(VENV)/ready: pyproject.toml
+$(VENV)/ready: pyproject.toml Makefile
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install -q --upgrade pip
-	$(PY) -m pip install -q numpy scipy scikit-learn spicelib liberty-parser matplotlib pytest
+	$(PY) -m pip install -q -e '.[test]'
 	touch $@
 
 lib: $(VENV)/ready
-	$(PY) -m exgp run --kit $(KIT) --corner $(CORNER)
-	$(PY) -m exgp effort --kit $(KIT) --corner $(CORNER)
+	for corner in $(CORNERS); do $(STEP) $(PY) -m exgp run --kit $(KIT) --corner $$corner || exit 1; done
+	$(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $(REFERENCE)
 
 test: $(VENV)/ready
-	$(PY) -m exgp run --kit $(KIT) --corner $(CORNER)
-	$(PY) -m exgp effort --kit $(KIT) --corner $(CORNER)
-	$(PY) -m exgp check-effort --kit $(KIT) --corner $(CORNER)
-	$(PY) -m exgp check-pincap --kit $(KIT) --corner $(CORNER)
-	$(PY) -m exgp path --corner $(CORNER)
-	$(PY) -m pytest -q tests
+	for corner in $(CORNERS); do \
+	  $(STEP) $(PY) -m exgp run --kit $(KIT) --corner $$corner --allow-missing || exit 1; done
+	$(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $(REFERENCE)
+	$(STEP) $(PY) -m exgp check-effort --kit $(KIT) --corner $(REFERENCE)
+	$(STEP) $(PY) -m exgp check-pincap --kit $(KIT) --corner $(REFERENCE)
+	$(STEP) $(PY) -m exgp path --corner $(REFERENCE)
+	$(STEP) $(PY) -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending
-	signoff run signoff/$(KIT).toml
-	$(PY) -m exgp histograms --kit $(KIT) --corner $(CORNER) --reference build/signoff/$(KIT)/models/reference.$(CORNER).csv
+	$(STEP) signoff run signoff/$(KIT).toml
+	for corner in $(CORNERS); do $(PY) -m exgp histograms --kit $(KIT) --corner $$corner \
+	  --reference build/signoff/$(KIT)/models/reference.$$corner.csv || exit 1; done
+	$(PY) -m exgp corners --kit $(KIT) --corners $(CORNERS)

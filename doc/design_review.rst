@@ -91,7 +91,7 @@ This table links each finding of the design review of the architecture to its fi
    * - P2 History of the first edge
      - high
      - NOR2x1_R pin A falling with B = 0 at 80 ps and 0.72 fF measured 20.85 ps after a rising edge in the same transient and 21.66 ps from DC, where signoff gives 21.67 ps. The internal node of the series pMOS stack had not recovered, and a check of the output cannot see that.
-     - Each point runs one transient per input edge, and each starts from the DC operating point of its initial input vector (``exgp/decks/arc.sp`` and ``exgp/decks/arc.point``).
+     - Each point runs one transient per input edge, and each starts from the DC operating point of its initial input vector (``exgp/decks/cell.sp`` and ``exgp/decks/arc.point``).
      - The deck structure, used by every arc run, including NOR2x1_R in CI.
    * - P3 Negative delay
      - high
@@ -123,3 +123,23 @@ This table links each finding of the design review of the architecture to its fi
      - Ranking candidate gate points by predictive deviation over the prediction favours points with small predictions, where the 2 ps floor makes the bound loose, and passes over the points most likely to miss.
      - Candidates are ranked by predictive deviation over max(5% of \|prediction\|, 2 ps), taking the worst of both edges and both quantities.
      - Fixed (``spread_share`` and ``gate_points`` in ``exgp/holdout.py``, ``tests/test_holdout.py::test_gate_points_rank_over_the_bound``).
+   * - R2.6 Pin capacitance with Miller charge
+     - high
+     - INVx2_R into the real inputs NOR2x1_R B and AOI22xp5_R A1 took 16.44 ps in ngspice and 18.69 ps into the sum of their written capacitances, because charge over the whole transient counts the Miller charge that flows after the receiver has switched. OpenSTA timed chains of four and five cells up to 19% slow against ngspice.
+     - The written capacitance is the charge drawn up to the input's delay threshold over that part of the swing, per input edge, and ``capacitance`` is the larger of rise and fall (``pincap.point``, ``_derive`` in ``exgp/spice.py``, ``pin_caps`` in ``exgp/flow.py``). The choice was made by ``exgp study-pincap`` among four definitions (``doc/method.rst``). ``exgp check-pincap`` drives copies of the real pin from the flavour's INVx2 and compares the driver with the written INVx2 tables, and ``exgp/sta/path.tcl`` times only the sensitised arc of each stage.
+     - ``tests/test_pin_capacitance.py`` (a synthetic current pulse just inside and just outside the window, the larger capacitance in both orders) and ``tests/test_pincap.py`` (the check's tolerance just past its limit, its factor-1.35 catch on the sample). In the run of 2026-12-20 the three path cases of ``tests/cases/paths/`` came within -4.7 to -0.5% of ngspice on both edges, where the first release's libraries gave up to +10.2%.
+   * - R2.4 One session per cell and corner
+     - medium
+     - The build opened a new batch session for the truth table, the pin capacitance, each fit round, each window extension, each transfer and fallback round and the holdout, 3 to 7 per cell and corner, where the specification asks for one. On sky130hd reading the models alone cost 6.8 to 11 CPU s per session.
+     - One ngspice process per cell and corner in pipe mode, fed every round of that cell, with a marker line at the end of each round and a cache entry per point (``CellProcess`` and ``Runner.rounds`` in ``exgp/spice.py``). A process that dies or prints an unparsed line fails its cell only. ``run.<corner>.json`` records the processes per cell and corner.
+     - ``tests/test_processes.py``: a stand-in ngspice that dies in a round, one that garbles a result line and one that leaves out the marker each fail their own cell while INVx2_R of the same run is written; the point key against one-character changes and an added point; cached points against fresh and batch runs of each deck kind; damaged entries run again.
+   * - R2.2 Two-core budget of release 2
+     - medium
+     - At release-1 rates ASAP7 at three corners and sky130hd came to about 55 minutes on two cores before signoff and fallbacks, and sky130hd had no budget line.
+     - ``make test`` prints the wall time of every step, and ``doc/cost.rst`` takes each from a run under ``taskset -c 0,1`` with the ngspice CPU seconds per corner. At FF and SS the acceptance sweep runs on one arc state of each cell in every flavour (``[holdout.acceptance_sample]``), and every arc state runs in reference mode, with no transfer attempt (``[run] transfer_corners``).
+     - The two-core figures in ``doc/cost.rst``. sky130hd is not built and stays in ``signoff/pending`` as ``exgp:kit2``.
+   * - R2.5 One header from three files that disagree
+     - medium
+     - At FF the R library draws on INVBUF (220122), AO (211120) and SIMPLE (the 211120 name links to 250407). SIMPLE names its operating conditions ``FF_0.77_0`` and has no ``input_voltage`` or ``output_voltage``, where the other two use ``PVT_0P77V_0C`` with both. A check between files that describe the same cell saw nothing.
+     - ``[headers]`` names the one file per flavour and corner whose header the library takes (``header_file`` in ``exgp/kit.py``). Links are resolved before files are compared, every file that feeds the library is held to the named one in the units, thresholds, derate, nominal values, ``voltage_map`` and operating process, temperature and voltage before any ngspice run, and differences of names, groups and default limits go to ``kit_header_notes`` of ``run.<corner>.json`` (``check_library`` and ``header_differences``). A cell with two different grids is refused.
+     - ``tests/test_kit.py``: a threshold just past equality in each direction and a derate that differs refused, names, groups and limits only reported, the FF R library on the real kit with the link read once and the SIMPLE file's name noted, a named file of another corner refused, a cell with two grids refused, and a copy of the SS files whose SIMPLE derate differs stopping the run.

@@ -9,6 +9,8 @@ exgp writes NLDM Liberty libraries for ASAP7 cells from its own ngspice runs of 
 
 The cells default to ``[run] cells`` of ``configs/asap7.toml``, each in every flavour of ``[run] flavours``. These are INVx2, NAND3xp33, NOR2x1, AOI22xp5, XOR2xp5 and MAJIxp5 in R, L and SL, 84 arc states written as one library per flavour. A name with its flavour suffix (``INVx2_ASAP7_75t_R``) is taken as it is. Any kit name other than ``asap7`` is refused.
 
+The configuration is checked in full before the first ngspice run, by every command that reads it. Every table and key of ``configs/asap7.toml`` must be present with its type and inside its range, and an unknown table or key is an error. The few keys that may be left out are checked when they are given. The plan, study and pin-capacitance positions are checked against the index grids of the cells as soon as the kit has been read. An error names the file and the key. The schema and its ranges are in ``exgp/config.py``.
+
 Flow
 ----
 
@@ -47,22 +49,28 @@ Flow
      - ``build/lib/<corner>/exgp_asap7sc7p5t_<flavour>_<corner>.lib``
    * - Reports
      - the whole run
-     - ``build/reports/run.<corner>.json``, ``misses.csv``, ``holdout.<corner>.csv`` and the histograms
+     - ``build/reports/run.<corner>.json``, ``misses.<corner>.csv``, ``holdout.<corner>.csv`` and the histograms
 
-The header fields taken over are the units, the delay and slew thresholds, ``slew_derate_from_library``, the nominal process, voltage and temperature, ``voltage_map`` and the default operating conditions, whose voltage and temperature set the corner. A missing field or file stops the run with its name, and so does a temperature outside -40 to 125 C. The header must be the same in every shipped file that a library draws cells from.
+The header of each library comes from the one shipped file that ``[headers]`` names for its flavour and corner (the INVBUF file of that flavour and corner). The fields taken over are the units, the delay and slew thresholds, ``slew_derate_from_library``, the nominal process, voltage and temperature, ``voltage_map``, the operating conditions with their name, whose voltage and temperature set the corner, and the design-rule defaults ``default_max_transition``, ``default_fanout_load`` and ``default_output_pin_cap``. A missing field or file stops the run with its name, and so does a temperature outside -40 to 125 C. A missing file is reported with ``PDK_ROOT`` or ``FLOW_HOME``, the variable it was looked for under.
+
+Every other shipped file that holds a cell of the library must agree with the named file in the units, thresholds, derate, nominal values, ``voltage_map`` and the process, temperature and voltage of its operating conditions, or the run stops naming both files and the field. A difference in names only is written to ``kit_header_notes`` of ``run.<corner>.json`` and is not an error: the name of the operating conditions (``FF_0.77_0`` in the SIMPLE RVT FF file against ``PVT_0P77V_0C``), the ``input_voltage`` and ``output_voltage`` groups, which only the INVBUF and AO files have, and the design-rule defaults (4000 ps of ``default_max_transition`` in the SIMPLE files against 320 ps, the last index slew of every cell). Links are resolved before files are compared, so the SIMPLE RVT FF file of 211120, a link to that of 250407, is read once. A cell whose index grids differ between two files is refused. All of this is decided when the kit is read, before the first ngspice run.
 
 The truth table takes an output within 10% of a rail as a logic level. A cell whose output lies between for any vector is refused.
 
 Decks and sessions
 ------------------
 
-The deck templates in ``exgp/decks/`` are plain SPICE filled by ``string.Template``. ``arc.sp``, ``pincap.sp`` and ``truth.sp`` hold the circuit, and the matching ``.point`` file holds the control lines of one point (``alterparam``, ``reset``, ``tran`` or ``op``, ``meas`` and one ``echo`` result line). All points of one cell and kind run in one ngspice session. Sessions run in a process pool of one worker per core, each worker in its own folder under ``build/run/`` with a ``.spiceinit`` that loads the OSDI BSIM-CMG and sets ``num_threads=1``.
+The deck templates in ``exgp/decks/`` are plain SPICE filled by ``string.Template``. ``cell.sp`` holds the circuit of one cell, with a PWL source on every input and an ideal load, and ``truth.point``, ``pincap.point`` and ``arc.point`` hold the control lines of one point (``alterparam``, ``reset``, ``op`` or ``tran``, ``meas`` and one ``echo`` result line). A point is one operating point or one transient.
+
+``exgp run`` starts one ngspice process per cell and corner in pipe mode (``ngspice -p``), in its own folder ``build/run/<cell>_<corner>/`` with a ``.spiceinit`` that loads the OSDI BSIM-CMG and sets ``num_threads=1``. The process sources the cell's circuit once and is fed every round of that cell: the truth table, the pin capacitance, the FO4 run, the fit points, each window extension, the transfer and fallback rounds and the holdout. The processes of different cells run side by side, at most one busy process per core. Every line that a process prints goes to ``<cell>.log`` in its folder. A round ends with an ``echo`` of a marker line. A process that ends before its marker, a point whose output fails the log check, and a result line that does not parse fail the cell with the log's path. Its later rounds are skipped, the cell is left out with that reason, and the other cells finish. The commands of the checks and studies (``check-effort``, ``check-pincap``, ``study-pincap``, ``path`` and the device and ``.ac`` runs of ``effort``) run their own decks in batch mode, one session per cell or case.
 
 Every input has a PWL source. The switching input ramps at 5 ps over ``slew * derate / ((upper - lower) / 100)``, which is 1.25 times the index slew for ASAP7. The load is an ideal capacitor. Delay is taken between the input and output threshold crossings, and transition between the slew thresholds divided by the derate.
 
-Every log is read in full. A warning or error fails the session, except the kit's four model parameters that the OSDI model ignores (``version``, ``coremod``, ``capmod``, ``nseg``) and a failed measurement of the deck's own names, which marks its point as missing. A missing point, or an output more than 1% of VDD from its final rail at the stop time, doubles its window, at most three times. A point that still fails gets no value, and its arc state is left out.
+Every output is read in full. A warning or error fails the point, except the kit's four model parameters that the OSDI model ignores (``version``, ``coremod``, ``capmod``, ``nseg``) and a failed measurement of the deck's own names, which marks its point as missing. A missing point, or an output more than 1% of VDD from its final rail at the stop time, doubles its window, at most three times. A point that still fails gets no value, and its arc state is left out.
 
-Results are cached in ``build/cache/`` under the SHA-256 of the deck with every include inlined, the ``.spiceinit`` text, the ``.osdi`` bytes and the ngspice version line.
+Each point is cached in ``build/cache/<key>.point`` under the SHA-256 of the cell's circuit with every include inlined, the point's own control lines, the ``.spiceinit`` text, the ngspice version line and the ``.osdi`` bytes. A point that a later round needs again, such as a fit point that a fallback repeats, is read from the cache. An entry holds the point's output, its CPU seconds and an end line, and is written under a temporary name and renamed when complete. An entry without its end line or CPU line, or whose output fails the log check or does not parse, is reported as damaged and run again. A batch session is cached whole in ``<key>.log`` by the same rules.
+
+While a run goes on, each cell prints a line on standard error as each round ends (the round, the points run and reused, and the CPU seconds of the points run), and the run ends with a summary line. ``run.<corner>.json`` records the ngspice processes started per cell and corner. Ctrl-C ends a command with one line naming the rounds that were finished.
 
 Liberty writer
 --------------
@@ -71,7 +79,32 @@ The model of every table of a cell is evaluated on its shipped index grid. The m
 
 Each cell has its area from the LEF, ``pg_pin`` groups for VDD and VSS, its input pins with capacitance, and the output pin with ``function`` and one ``timing`` group per arc state (``related_pin``, ``timing_sense``, ``timing_type : combinational``, ``cell_rise``, ``rise_transition``, ``cell_fall``, ``fall_transition``). A pin with several side states of one sense gets a ``when`` on each and a default group without ``when`` that holds the slowest side state point by point. A pin with a single side state gets one group without ``when``. Numbers are written with four decimals in a fixed order, so equal runs give equal files.
 
+The design-rule limits are the ends of the range that was characterised, not table values. Refinement adds only midpoints, so these ends are those of the cell's shipped grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - Placed on
+     - Value
+   * - ``max_capacitance``
+     - the output pin
+     - the largest load of the cell's written ``index_2``
+   * - ``max_transition``
+     - every input pin and the output pin
+     - the largest slew of the cell's written ``index_1``
+   * - ``default_max_transition``, ``default_fanout_load``, ``default_output_pin_cap``
+     - the library
+     - the kit's header of the flavour and corner
+
+The output's ``max_transition`` bounds the slew that the output drives onto its net, and every input on that net was characterised only up to the last ``index_1`` slew. The largest value of the transition tables is not used, because it would let a driver hand its loads a slew outside their tables.
+
 A cell is written only when every arc state has a model. A missing arc state leaves the whole cell out, because a default arc or the other sense of the pin would otherwise hide it from STA.
+
+Corners
+-------
+
+``make lib`` characterises TT, FF and SS in that order in one build folder, each with ``exgp run --corner``. A corner takes the kit's model card of that corner (``7nm_FF.pm`` at 0.77 V and 0 C, ``7nm_SS.pm`` at 0.63 V and 100 C, the voltage and temperature of its named header), and measures logic, pin capacitance and S0 afresh. The L and SL arc states try the transfer from R only at the corners in ``[run] transfer_corners`` (TT), so every FF and SS arc state runs in reference mode. The gate runs on every arc state at every corner. The acceptance sweep runs on every arc state at TT and, at FF and SS, on the pins and senses of the arc states that ``[holdout.acceptance_sample]`` names without their flavour, one of each cell, in every flavour. The libraries go to ``build/lib/<corner>/``, and the misses test, the histograms and signoff's ``reference`` check run at every corner.
 
 Transfer mode
 -------------
@@ -101,7 +134,7 @@ The acceptance set runs on every cell of every flavour that the run characterise
 
 An arc state that misses, or a default arc that misses, leaves its cell out whole. The gate's seed is never used for a choice of plan, basis or kernel. A change of plan, basis or kernel made after a gate miss must come with a new gate seed.
 
-Every compared value is written to ``build/reports/holdout.<corner>.csv``. Histograms of the table's error over the bound, one per flavour and output edge, are written as PNG and CSV with a summary of the worst and the median. ``python -m exgp histograms --reference build/signoff/asap7/models/reference.tt.csv`` writes a second set from signoff's comparison with the kit's tables, in percent of the kit's value.
+Every compared value is written to ``build/reports/holdout.<corner>.csv``. Histograms of the table's error over the bound, one per flavour and output edge, are written as PNG and CSV with a summary of the worst and the median. ``python -m exgp histograms --reference build/signoff/asap7/models/reference.tt.csv`` writes a second set from signoff's comparison with the kit's tables, in percent of the kit's value (``reference.<corner>.*``) and as a share of the bound at the kit's value (``reference.<corner>.share.*``). Both are printed side by side, because a kit value near zero turns a difference well inside the bound into a percentage of several thousand.
 
 Effort report
 -------------
@@ -132,12 +165,49 @@ The kappa figures and the chapter's estimates are reported and are not pass mark
 
 ``python -m exgp check-effort --kit asap7 --corner tt`` is the report's own check. A separate deck (``exgp/decks/effort.sp``) drives two copies of the cell from one input ramp at S0, one loaded with C_in and one with 4 C_in, so the check simulates exactly the two efforts of the report's line. It computes g and p afresh, with tau from the same run of the flavour's INVx2, and fails when a reported g or p of a sample arc differs from its own by more than ``[effort] tolerance`` of the fresh value. The sample (``[effort] sample``) holds one arc state of every cell and flavour, chosen where the rise and fall g or p differ by more than twice the tolerance so that a swapped edge shows, and it holds NAND3xp33_R pin A, which the planted s0/s1 fault touches. A missing or garbled report row fails the check. ``--all`` checks every arc state of the report.
 
+Pin capacitance check
+---------------------
+
+``python -m exgp check-pincap --kit asap7 --corner tt`` checks the written input capacitance as a driver sees it, on pin A of INVx2, NAND3xp33, NOR2x1, XOR2xp5 and MAJIxp5 and pin A1 of AOI22xp5 in every flavour (``[pincap_check]``). The flavour's INVx2, driven by a straight ramp at S0, drives n copies of the cell on that pin, with the other inputs at the pin's first side state and each copy loaded as in the pin-capacitance run. n is the smallest count of at least 4 that brings n times the pin's capacitance up to the first load of the INVx2 grid. The driver's delay and transition are compared with the written INVx2 tables at S0 and n times the written rise or fall capacitance, picked by the driver's output edge. The tolerances are in ``doc/method.rst``. The check also writes ``build/reports/pincap_signoff.tt.csv``, with the written capacitance of every pin and edge beside charge over the whole swing, which signoff compares within a factor of 1.35.
+
+Paths
+-----
+
+A path case in ``tests/cases/paths/`` is a structural Verilog netlist of written cells and a TOML file with the input port, the output port, ``slew_ps``, ``load_ff`` and the level of every side input under ``[levels]``. Off-path gates hang on the path nets as real loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Content
+   * - ``every_kind``
+     - INVx2, NAND3xp33, NOR2x1, AOI22xp5, XOR2xp5 and MAJIxp5 of R in a chain, with an off-path NAND3xp33
+   * - ``branching``
+     - a chain with branching effort 3.27 at its first stage and 2.15 at its third
+   * - ``two_flavours``
+     - a chain of L and R cells
+
+``python -m exgp path [CASE ...]`` computes per stage g, h, b and p from the effort report and the written pin capacitances, and for the path G, B, H, F = GBH, the effort delay D_F, P, the estimate tau (D_F + P), the optimal stage effort F^(1/N) and the optimal stage count ln F / ln rho, where rho solves p_inv + rho (1 - ln rho) = 0 (lecture "Delay", section Logical Effort of Paths). OpenSTA reads the written libraries and the netlist through ``exgp/sta/path.tcl``, sets the input transition, the load and ``set_case_analysis`` on the side inputs, and reports the path for a rising and a falling input. Max analysis would still merge the slews of arcs that case analysis holds off, from side inputs and from the other ``when`` states of the path pin, so every timing edge of a path instance that OpenSTA marks as disabled by a constant or by the conditional default is disabled outright. The run fails unless each stage keeps exactly its sensitised arc. OpenSTA then writes SDF, reads it back and must report the same path, which needs the ``sdf_cond`` that the writer puts beside each ``when``.
+
+ngspice runs the same chain at transistor level from the kit's cell subcircuits (``exgp/decks/chain.sp``), with ideal wires, the same straight ramp and load, one session per case and each input edge from its DC point. A ``.nodeset`` at each cell output's logic level of the start vector avoids a singular first operating point in the AOI22xp5_L of ``two_flavours``. The gate is the specification's: the path delay from OpenSTA within 10% of ngspice for every case and edge. A miss fails the command, and it never stands in the pending list. The figures go to ``build/reports/paths.tt.csv`` and ``paths.tt.md``.
+
+``python -m exgp yosys`` maps ``tests/cases/designs/adder4.v`` with each written library (``exgp/yosys/map.tcl``) and proves the mapped netlist equal to its RTL with ``equiv_induct`` and with a SAT miter. Every mapped cell must be a written cell, no pin may be tied to a constant, and any warning in the log fails. ABC's default script maps with ``&nf``, which crashes on these libraries, so the script maps with ABC's ``map`` (``+strash;dc2;strash;dch,-f;map;topo``). The crash is reproduced from the repository root after a run with
+
+.. code-block:: sh
+
+   yosys -p "read_liberty -lib build/lib/tt/exgp_asap7sc7p5t_R_tt.lib; read_verilog tests/cases/designs/adder4.v; \
+             synth -flatten -noabc -top adder4; abc -liberty build/lib/tt/exgp_asap7sc7p5t_R_tt.lib"
+
+Yosys 0.69 exits with status 1 and ``ERROR: ABC failed with status B``. The ABC script that ``abc -nocleanup`` leaves behind, run alone in ``yosys-abc``, ends at ``&nf`` with a segmentation fault (exit status 139). ABC also warns that the libraries hold no buffer cell, which fails the command on every flavour. That warning is listed in ``signoff/pending``, and the tests hold the mapping and the proofs separately.
+
 Leave-outs and the pending list
 -------------------------------
 
-A part that a later check measured out of bound is entered in ``configs/asap7.toml`` as an ``[[omit]]`` entry with ``name`` (a cell or an arc state), ``error`` (the measured error) and ``check`` (what measured it), and the run leaves it out. Every leave-out, by the gate, a failed point, the writer or the omit list, is written to ``build/reports/misses.csv`` with its measured error. ``tests/test_misses.py`` fails when a left-out cell does not stand in ``signoff/pending`` as ``asap7:liberty:<cell>/<corner>/present`` with the measured error in its reason, or when that list names a cell that the run wrote. ``python -m exgp misses --kit asap7 --corner tt`` makes the same check from the command line.
+A part that a later check measured out of bound is entered in ``configs/asap7.toml`` as an ``[[omit]]`` entry with ``name`` (a cell or an arc state), ``error`` (the measured error) and ``check`` (what measured it), and the run leaves it out. Every leave-out, by the gate, a failed point, the writer or the omit list, is written to ``build/reports/misses.<corner>.csv`` with its measured error. ``tests/test_misses.py`` fails when a left-out cell does not stand in ``signoff/pending`` as ``asap7:liberty:<cell>/<corner>/present`` with the measured error in its reason, or when that list names a cell that the run wrote. ``python -m exgp misses --kit asap7 --corner tt`` makes the same check from the command line.
+
+``exgp run`` ends with the cells written and left out per library, and every left-out cell with each of its parts, the measured error and the check that measured it. It exits with status 1 when a requested cell is left out. ``--allow-missing`` makes such a run exit 0. ``make test`` and the build of the planted faults pass it, because the misses test holds every leave-out against the pending list and a planted fault is meant to leave its cell out.
 
 Sign-off
 --------
 
-``signoff run signoff/asap7.toml`` judges the written libraries by simulating them again. It includes the locked ``signoff/asap7.limits.toml``, reads ``build/lib/tt/*.lib``, holds ``liberty/exgp_asap7sc7p5t_R_tt.lib`` equal to the rebuilt library, and plants the fault ``tests/faults/s0_s1_swap.patch``. The fault exchanges s0(S) and s1(S) of NAND3xp33 pin A in the written tables. The gate must leave the cell out, and the misses test must then fail naming the arc and its error.
+``signoff run signoff/asap7.toml`` judges the written libraries by simulating them again. It includes the locked ``signoff/asap7.limits.toml``, reads ``build/lib/tt/*.lib``, holds ``liberty/exgp_asap7sc7p5t_R_tt.lib`` equal to the rebuilt library, and plants three faults. ``tests/faults/s0_s1_swap.patch`` exchanges s0(S) and s1(S) of NAND3xp33 pin A in the written tables and the effort lines. The gate must leave the cell out, and the misses test must then fail naming the arc and its error (``s0_s1_swap``), and the effort check must fail on g of that arc (``s0_s1_swap_effort``). ``tests/faults/effort_output_cap.patch`` takes the report's electrical effort over C_p in place of C_in, and the effort check must fail on g of the same arc. signoff holds ``capacitance`` within a factor of 1.35 of charge over the whole swing, and the one pin it refuses stands in ``signoff/pending`` as a ``tool:`` row.

@@ -124,3 +124,42 @@ Effort check tolerance
 ----------------------
 
 The report's effort line and the check's direct run go through the same two efforts, so they differ only by the model's residual at its own fit points and by the step of two different decks. ``python -m exgp check-effort --all`` on the build of 2026-12-20 that made ``reports/effort.md`` compared g and p of both edges of all 84 arc states. The largest difference was 0.224% (AOI22xp5_R pin B1, side state A1 = 0, A2 = 1, B2 = 1), and every other arc state was within 0.21%. The tolerance is 0.5%, about twice that. On the same build the rise and fall g or p of every arc state differ by at least 2.1%, so no arc state is too close to reveal a swapped edge at twice the tolerance, and the sample takes the arc state of each cell and flavour with the largest difference. Both planted faults were run on a copy of that build. The exchange of s0 and s1 moved g of NAND3xp33_R pin A by 212 to 320%, and C_p in place of C_in moved g of that arc by 159% and p of INVx2_R by 142%.
+
+Pin capacitance
+---------------
+
+The written ``rise_capacitance`` and ``fall_capacitance`` are the charge drawn from the input source from the start of the transient up to the input's delay threshold, divided by VDD times the share of the swing covered by then (half, with 50% thresholds), in the pin-capacitance run of each input edge. ``capacitance`` is the larger of the two. Charge over the whole transient, the first release's definition, also counts the Miller charge that flows after the receiver's own output has switched, which the driver no longer sees at its delay threshold. INVx2_R into NOR2x1_R pin B and AOI22xp5_R pin A1 took 16.40 ps in ngspice and 18.70 ps into the sum of the two old capacitances (1.502 fF), and OpenSTA timed whole paths of the first release up to 10.2% slow against ngspice.
+
+The choice was made by ``python -m exgp study-pincap --kit asap7 --corner tt`` (``exgp/pincap_study.py``), run on 2026-12-20 and committed as ``reports/pincap_study.md``. It measures four definitions on INVx2 A, NAND3xp33 A, B and C, NOR2x1 A and B, AOI22xp5 A1, XOR2xp5 A and MAJIxp5 A in R, L and SL: (a) charge over the whole transient, (b) charge over the input ramp alone, (c) charge up to the input's delay threshold, and (d) the ideal capacitance that gives the flavour's INVx2 at S0 the same 50% delay as the real pin. Each is then placed as an ideal capacitor on that INVx2 and its delay is compared with the delay into the real pin.
+
+.. list-table:: Error of the INVx2 delay at S0 with each definition as an ideal load, against the real pin
+   :header-rows: 1
+
+   * - Flavour
+     - a
+     - b
+     - c
+     - d
+   * - R
+     - +4.3 to +16.4%
+     - +1.2 to +11.0%
+     - +0.4 to +1.9%
+     - 0
+   * - L
+     - +4.9 to +20.8%
+     - +2.9 to +15.2%
+     - +0.7 to +2.9%
+     - 0
+   * - SL
+     - +3.2 to +23.1%
+     - +2.3 to +17.5%
+     - +0.5 to +4.7%
+     - 0
+
+Definition (c) was taken. d is exact only for the driver and slew it was found with. A scratch run of the same study at an 80 ps driver slew found d 1.01 to 1.21 times its S0 value, where c stayed within -5.8 to +0.8% of the real delay. The sum of c over two receivers on one net was within +0.7 to +2.2% of their delay in all three flavours, and the sum of a within +8.8 to +18.0%. c costs the one transient per input edge that the run already makes. No single capacitance fits delay and transition together. With c the driver's transition into the real pin is up to 17.5% longer than into the ideal load, because the receivers' Miller charge arrives late in the edge. The ``integ`` measure of c on the deck's own step (a 40th of the ramp) is within 0.2% of a known capacitor, and ``tests/test_pin_capacitance.py`` checks the window on a synthetic current pulse just inside and just outside it.
+
+c depends on the slew of its own run. At a 10 ps ramp it was 0.91 to 0.99 times the 20 ps value, and at 80 ps 1.02 to 1.19 times, where a moved by less than 0.1%. The pin-capacitance run stays at 20 ps, which is S0 in all three flavours. S0 was 20 ps before the change as well, although the FO4 load of INVx2 fell from 4.70 to 3.46 fF.
+
+signoff compares ``capacitance`` within a factor of 1.35 of charge over the whole swing. On the build of 2026-12-20 it refused INVx2_R pin A (0.8662 fF against 1.172 fF, a factor of 1.353), which stands in ``signoff/pending`` as a ``tool:`` row. Per input edge, 28 of the 90 written rise and fall values lie below 1/1.35 of charge over swing, from 0.645 (NOR2x1_R pin A fall) upward. ``exgp check-pincap`` lists them in ``build/reports/pincap_signoff.tt.csv``, and ``build/reports/run.tt.json`` holds both values of every pin.
+
+``exgp check-pincap`` is the own check of the written value (``reports/pincap_check.md``). The INVx2 of the flavour drives 4 or 5 copies of the real pin at S0, and its delay and transition are compared with the written INVx2 tables at that many times the written capacitance. The copies keep the lookup inside the INVx2 grid, whose first load is 1.44 fF. Its delay tolerance, 5%, is 1.5 times the largest difference over the 36 sampled edges (+3.16%, NAND3xp33_SL pin A fall), rounded up to half a percent. A capacitance off by a factor of 1.35 either way moves the table's delay out of that tolerance on all 36 edges, by at least 3.08%. The transition tolerance is 51.5% by the same rule (largest -34.2%, INVx2_R rise), so the transition comparison catches no such factor and only gross faults.

@@ -1,6 +1,8 @@
 import csv
 import json
 import os
+import signal
+import sys
 import time
 import warnings
 from concurrent.futures import ProcessPoolExecutor
@@ -9,7 +11,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import fit, flow, histograms, holdout, liberty, plan
-from .kit import KitError, flavour_of
+from .kit import FLAVOURS, KitError, flavour_of
 
 
 def predict(model, slews, loads):
@@ -102,6 +104,11 @@ def effort_tau(rows, s0):
     return float(np.mean(slopes))
 
 
+def _quiet():
+    # Ctrl-C is handled once by the command, not by every fit worker
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+
 def _fit_task(task):
     _, _, kind, arguments = task
     with warnings.catch_warnings():
@@ -183,7 +190,7 @@ def process(runner, setups, modes, effort_slews, priors, taus, config, omit, cor
                 tasks.append((cell, arc.name, "reference", (
                     rows[cell][arc.name], c_in, s0, model["basis"], model["kernel"], model["seed"],
                     model["restarts"], model["spread"])))
-    with ProcessPoolExecutor(max_workers=max(1, min(runner.workers, len(tasks)))) as pool:
+    with ProcessPoolExecutor(max_workers=max(1, min(runner.workers, len(tasks))), initializer=_quiet) as pool:
         for (cell, name, _, _), models in zip(tasks, pool.map(_fit_task, tasks)):
             results[cell].models_of[name] = models
 
@@ -207,8 +214,9 @@ def process(runner, setups, modes, effort_slews, priors, taus, config, omit, cor
             used = {holdout._key(p.slew, p.load) for arc in arcs for p in result.plans[arc.name]}
             sets = [holdout.gate_points(result.models_of[arc.name], result.index_1, result.index_2, used,
                                         config["holdout"]["spread_points"]) for arc in arcs]
-            sets.append(holdout.acceptance_points(result.index_1, result.index_2, config["holdout"]["random_points"],
-                                                  config["holdout"]["seed"]))
+            if accepted(config, corner, arcs):
+                sets.append(holdout.acceptance_points(result.index_1, result.index_2,
+                                                      config["holdout"]["random_points"], config["holdout"]["seed"]))
             if dense:
                 sets.append(holdout.dense_points(result.index_1, result.index_2, used))
             points = holdout.merge(sets)
@@ -254,6 +262,20 @@ def process(runner, setups, modes, effort_slews, priors, taus, config, omit, cor
     return results
 
 
+def accepted(config, corner, arcs):
+    """whether the acceptance sweep runs on these side states of one pin and sense; a corner with a sample
+    in the configuration runs it only where the sample names one of them, by its name without the flavour"""
+    sample = config["holdout"].get("acceptance_sample", {}).get(corner)
+    if sample is None:
+        return True
+    return any(generic(arc.name) in sample for arc in arcs)
+
+
+def generic(name):
+    cell, rest = name.split("/", 1)
+    return f"{cell.split('_ASAP7_')[0]}/{rest}"
+
+
 def transfer_misses(result, corner):
     """arc states in transfer mode whose own gate missed"""
     return [arc.name for arc in result.setup.logic.arcs
@@ -261,12 +283,35 @@ def transfer_misses(result, corner):
             and result.gate[f"{arc.name}/{corner}"].share > 1]
 
 
-def run(args, config, omit, listed, build, runner, setups, measured_cells, effort_slews):
+def library_summary(listed, written, misses, corner):
+    """lines of cells written and left out per library, each left-out cell with its parts, and the left-out cells"""
+    lines, left_out = [], []
+    for flavour in sorted({flavour_of(cell) for cell in listed}, key=list(FLAVOURS).index):
+        cells = [cell for cell in listed if flavour_of(cell) == flavour]
+        missing = [cell for cell in cells if cell not in written]
+        name = f"exgp_asap7sc7p5t_{flavour}_{corner}.lib"
+        state = "not written" if len(missing) == len(cells) else f"{len(cells) - len(missing)} written"
+        lines.append(f"{name}: {state}, {len(missing)} left out")
+        for cell in missing:
+            for part, error, check in misses:
+                if part.split("/")[0] == cell:
+                    lines.append(f"  {cell} left out: {part}: {error} ({check})")
+        left_out += missing
+    return lines, left_out
+
+
+def exit_status(left_out, allow_missing):
+    """non-zero when a requested cell is left out, unless leave-outs are allowed"""
+    return 1 if left_out and not allow_missing else 0
+
+
+def run(args, config, omit, listed, build, runner, setups, measured_cells, effort_slews, failures=None, notes=()):
     started = time.time()
     reports = os.path.join(build, "reports")
     corner = args.corner
     reference_flavour = config["run"]["reference_flavour"]
     misses = [(f"{cell}/{corner}", omit[cell]["error"], omit[cell]["check"]) for cell in listed if cell in omit]
+    misses += [(f"{cell}/{corner}", reason, "exgp run") for cell, reason in (failures or {}).items()]
 
     # reference flavour first, its passing arc states are the priors of the others
     first = {cell: setup for cell, setup in measured_cells.items() if setup.view.flavour == reference_flavour}
@@ -285,7 +330,8 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
         modes = {}
         for setup in rest.values():
             for arc in setup.logic.arcs:
-                transfer = counterpart(arc.name, reference_flavour) in priors and reference_flavour in taus
+                transfer = (corner in config["run"]["transfer_corners"]
+                            and counterpart(arc.name, reference_flavour) in priors and reference_flavour in taus)
                 modes[arc.name] = "transfer" if transfer else "reference"
         second = process(runner, rest, modes, effort_slews, priors, taus, config, omit, corner, args.dense)
 
@@ -357,8 +403,8 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
     for flavour, entries in libraries.items():
         header = entries[0][0]
         for other, data in entries[1:]:
-            if not header.same_as(other):
-                raise KitError(f"{data.name}: kit header differs from {header.source}")
+            if other is not header:
+                raise KitError(f"{data.name}: its header {other.source} is not that of the library, {header.source}")
         name = f"exgp_asap7sc7p5t_{flavour}_{corner}"
         with open(os.path.join(folder, f"{name}.lib"), "w") as handle:
             handle.write(liberty.write_library(name, header, [data for _, data in entries],
@@ -376,11 +422,18 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
             writer = csv.writer(handle)
             writer.writerow(EFFORT_COLUMNS + ["written"])
             writer.writerows(row + [written] for row in effort_lines(result, effort_slews[result.setup.view.flavour][0]))
-    with open(os.path.join(reports, "misses.csv"), "w", newline="") as handle:
+    with open(os.path.join(reports, f"misses.{corner}.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["part", "error", "check"])
         writer.writerows(misses)
-    summary["simulated_sessions"], summary["cached_sessions"] = runner.simulated, runner.reused
+    runner.close()
+    summary["kit_header_notes"] = list(notes)
+    summary["ngspice_processes"] = {f"{cell}/{corner}": count for cell, count in runner.started.items()}
+    summary["points_run"], summary["points_reused"] = runner.points_run, runner.points_reused
+    # CPU seconds of the points run now, and of every point of the run as first simulated, cached ones included
+    summary["ngspice_cpu_seconds_run"] = round(runner.cpu_seconds, 2)
+    summary["ngspice_cpu_seconds"] = round(runner.cpu_all, 2)
+    summary["damaged_cache_entries"] = runner.damaged
     summary["wall_seconds"] = round(time.time() - started, 1)
     with open(os.path.join(reports, f"run.{corner}.json"), "w") as handle:
         json.dump(summary, handle, indent=1, sort_keys=True)
@@ -393,7 +446,12 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
               f"{item['cpu_seconds_per_point']} CPU s per point, worst gate share {worst:.3f}")
     for name in fallbacks:
         print(f"transfer missed, characterised again in reference mode: {name}")
-    for part, error, check in misses:
-        print(f"left out: {part}: {error} ({check})")
     print(f"libraries in {folder}, {summary['wall_seconds']} s")
-    return 0
+    closing, left_out = library_summary(listed, summary["written"], misses, corner)
+    print("\n".join(closing))
+    status = exit_status(left_out, args.allow_missing)
+    if status:
+        print(f"exgp: {len(left_out)} of {len(listed)} requested cells left out ({', '.join(left_out)}); "
+              f"--allow-missing accepts a run with leave-outs", file=sys.stderr)
+    print(f"exgp: {runner.summary()}", file=sys.stderr)
+    return status

@@ -3,24 +3,21 @@ import csv
 import json
 import os
 import sys
-import tomllib
+import textwrap
 
-from . import characterise, devices, effort, fit, flow, histograms, holdout, liberty, spice
+from . import characterise, corners, devices, effort, fit, flow, histograms, holdout, liberty, spice
+from .config import ConfigError, check_grid, load
 from .kit import Kit, KitError, flavour_of
 from .logic import LogicError
 from .netlist import NetlistError
 
 ERRORS = (KitError, NetlistError, LogicError, spice.SessionError, flow.FlowError, fit.FitError, liberty.LibertyError,
           holdout.HoldoutError, histograms.HistogramError, effort.EffortError,
-          devices.DeviceError)
+          devices.DeviceError, ConfigError, corners.CornersError)
 
 
 def load_config(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise KitError(f"{path}: cannot read configuration ({error})") from error
+    return load(path)
 
 
 def cell_names(names, flavours):
@@ -95,14 +92,23 @@ def read_written(path):
     return written
 
 
-def start(args, config, omit):
-    kit = Kit(args.kit, args.corner)
+def start(args, config, omit, failures=None):
+    """cells, logic, pin capacitance and S0; a cell that fails stops the command, or with failures given
+    is entered there and left out"""
+    kit = Kit(args.kit, args.corner, headers=config["headers"][args.corner])
     cells = cell_names(args.cells or config["run"]["cells"], config["run"]["flavours"])
+
+    # grids, plan positions and the headers of every library, before any ngspice run
+    views = [kit.cell(cell) for cell in cells if cell not in omit]
+    references = [kit.cell(kit.reference_cell(view.flavour)) for view in views]
+    check_grid(config, args.config, views + references)
+    for flavour in sorted({view.flavour for view in views}):
+        kit.check_library(flavour, [view.name for view in views + references if view.flavour == flavour])
+
     build = os.path.abspath(args.build)
     os.makedirs(os.path.join(build, "reports"), exist_ok=True)
-    runner = spice.Runner(build, kit.osdi(), config["run"].get("workers") or None)
+    runner = spice.Runner(build, kit.osdi(), config["run"].get("workers") or None, args.corner)
 
-    # cells, logic, pin capacitance, S0
     wanted = [cell for cell in cells if cell not in omit]
     references = [kit.reference_cell(flavour) for flavour in sorted({kit.cell(c).flavour for c in wanted})]
     setups = flow.prepare(kit, sorted(set(wanted) | set(references), key=(wanted + references).index), build)
@@ -110,22 +116,37 @@ def start(args, config, omit):
     flow.pin_capacitance(runner, setups, config)
     effort_slews = {}
     for reference in references:
-        effort_slews[setups[reference].view.flavour] = flow.effort_slew(runner, setups[reference], config)
-    return kit, build, runner, setups, {cell: setups[cell] for cell in wanted}, effort_slews
+        setup = setups[reference]
+        if not setup.failure:
+            found = flow.effort_slew(runner, setup, config)
+            if found is not None:
+                effort_slews[setup.view.flavour] = found
+    for cell, setup in setups.items():
+        if not setup.failure and setup.view.flavour not in effort_slews:
+            setup.failure = f"{cell}: no S0, because {kit.reference_cell(setup.view.flavour)} failed"
+
+    failed = {cell: setups[cell].failure for cell in wanted if setups[cell].failure}
+    if failed and failures is None:
+        raise flow.FlowError(next(iter(failed.values())))
+    if failures is not None:
+        failures.update(failed)
+    return kit, build, runner, setups, {cell: setups[cell] for cell in wanted if cell not in failed}, effort_slews
 
 
 def run(args):
     config = load_config(args.config)
     omit = omitted(config)
-    kit, build, runner, setups, measured_cells, effort_slews = start(args, config, omit)
+    failures = {}
+    kit, build, runner, setups, measured_cells, effort_slews = start(args, config, omit, failures)
     listed = cell_names(args.cells or config["run"]["cells"], config["run"]["flavours"])
-    return characterise.run(args, config, omit, listed, build, runner, setups, measured_cells, effort_slews)
+    return characterise.run(args, config, omit, listed, build, runner, setups, measured_cells, effort_slews,
+                            failures, kit.notes)
 
 
 def misses_command(args):
     with open(args.pending) as handle:
         rows = pending_rows(handle.read())
-    misses = read_misses(os.path.join(args.build, "reports", "misses.csv"))
+    misses = read_misses(os.path.join(args.build, "reports", f"misses.{args.corner}.csv"))
     written = read_written(os.path.join(args.build, "reports", f"run.{args.corner}.json"))
     problems = listing_problems(misses, written, rows, args.kit, args.corner)
     for problem in problems:
@@ -271,58 +292,121 @@ def yosys_command(args):
     return mapping.command(args)
 
 
+ENVIRONMENT = """environment:
+  PDK_ROOT   ASAP7 device models, the OSDI BSIM-CMG and the cell netlists, read from $PDK_ROOT/asap7
+  FLOW_HOME  ASAP7 Liberty headers, index grids and LEF, read from $FLOW_HOME/platforms/asap7"""
+RELATIVE = ("Relative paths are taken from the current folder, so the defaults of --config, --build, --design "
+            "and the path cases assume the repository root.")
+
+OUTPUTS = {
+    "run": "Outputs: BUILD/lib/CORNER/exgp_asap7sc7p5t_FLAVOUR_CORNER.lib, one library per flavour; "
+           "BUILD/reports/run.CORNER.json, misses.CORNER.csv, holdout.CORNER.csv and its histograms, and the effort "
+           "lines in BUILD/reports/effort/; the cell netlists in BUILD/netlists, the ngspice folders in BUILD/run "
+           "and the result cache in BUILD/cache. The run ends with the cells written and left out per library and "
+           "exits 1 when a requested cell is left out, unless --allow-missing is given.",
+    "misses": "Reads BUILD/reports/misses.CORNER.csv and run.CORNER.json of a run and writes nothing; exits 1 when a "
+              "leave-out is not in the pending list with its measured error, or a written cell is.",
+    "histograms": "Outputs: BUILD/reports/reference.CORNER.FLAVOUR.EDGE.png and .csv in percent of the kit's "
+                  "value, reference.CORNER.share.FLAVOUR.EDGE.png and .csv in shares of the bound (5% of the kit's "
+                  "value or 2 ps, whichever is larger), and a summary.csv for each set.",
+    "study": "Outputs: BUILD/reports/study.fine_step.csv and study.candidates.csv.",
+    "effort": "Reads the effort lines of a run in BUILD/reports/effort/. Outputs: BUILD/reports/effort.CORNER.csv, "
+              "effort_flavours.CORNER.csv, effort.CORNER.md and effort_summary.CORNER.md.",
+    "check-effort": "Reads BUILD/reports/effort.CORNER.csv. Outputs: BUILD/reports/effort_check.CORNER.csv; exits 1 "
+                    "when a g or p is out of [effort] tolerance.",
+    "check-pincap": "Reads the written libraries and run.CORNER.json. Outputs: BUILD/reports/pincap_check.CORNER.csv "
+                    "and pincap_signoff.CORNER.csv.",
+    "study-pincap": "Outputs: BUILD/reports/pincap_study.CORNER.csv and pincap_study.CORNER.md.",
+    "path": "Reads the written libraries and the effort report. Outputs: BUILD/reports/paths.CORNER.csv and "
+            "paths.CORNER.md, the ngspice and OpenSTA runs in WORK; exits 1 when OpenSTA is more than 10% from "
+            "ngspice.",
+    "yosys": "Reads BUILD/lib/CORNER/. Outputs: BUILD/yosys/FLAVOUR_CORNER/ with map.log, mapped.v, mapped.json "
+             "and stat.txt; exits 1 on any warning or unproven equivalence.",
+    "corners": "Reads BUILD/reports/run.CORNER.json and holdout.CORNER.csv of every corner and signoff's "
+               "BUILD/signoff/KIT/report.json. Outputs: BUILD/reports/corners.md.",
+}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="exgp")
-    commands = parser.add_subparsers(dest="command", required=True)
+    parser = argparse.ArgumentParser(
+        prog="exgp", formatter_class=argparse.RawDescriptionHelpFormatter,
+        epilog="\n\n".join([ENVIRONMENT, textwrap.fill(RELATIVE, 100)]),
+        description=textwrap.fill("Characterises ASAP7 standard cells in ngspice and writes NLDM Liberty "
+                                  "libraries. The commands write under the build folder (build by default), and "
+                                  "exgp COMMAND --help names the outputs of each.", 100))
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    def add(name, text):
+        return commands.add_parser(
+            name, help=text, description=text[0].upper() + text[1:] + ".",
+            epilog="\n\n".join([textwrap.fill(OUTPUTS[name], 100), ENVIRONMENT, textwrap.fill(RELATIVE, 100)]),
+            formatter_class=argparse.RawDescriptionHelpFormatter)
 
     def common(command):
-        command.add_argument("--kit", required=True)
-        command.add_argument("--corner", required=True)
-        command.add_argument("--config", default="configs/asap7.toml")
-        command.add_argument("--build", default="build")
+        command.add_argument("--kit", required=True, help="the kit; asap7 is the only one")
+        command.add_argument("--corner", required=True, help="tt, ff or ss")
+        command.add_argument("--config", default="configs/asap7.toml",
+                             help="the configuration, checked in full before any ngspice run (default %(default)s)")
+        command.add_argument("--build", default="build",
+                             help="folder of the libraries, reports, runs and cache (default %(default)s)")
 
-    command = commands.add_parser("run", help="characterise a kit at one corner and write its libraries")
+    def cells(command):
+        command.add_argument("--cells", nargs="*", metavar="CELL",
+                             help="cells with or without the flavour suffix, a name without it in every flavour of "
+                                  "[run] flavours; [run] cells if not given")
+
+    command = add("run", "characterise a kit at one corner and write its libraries")
     common(command)
-    command.add_argument("--cells", nargs="*")
-    command.add_argument("--dense", action="store_true", help="also every unused grid point and cell centre")
-    command = commands.add_parser("misses", help="hold the leave-outs of a run against the pending list")
+    cells(command)
+    command.add_argument("--dense", action="store_true",
+                         help="add every grid point and cell centre that the plan did not use to the holdout")
+    command.add_argument("--allow-missing", action="store_true",
+                         help="exit 0 even when a requested cell is left out")
+    command = add("misses", "hold the leave-outs of a run against the pending list")
     common(command)
-    command.add_argument("--pending", default="signoff/pending")
-    command = commands.add_parser("histograms", help="error histograms from signoff's comparison with the kit")
+    command.add_argument("--pending", default="signoff/pending", help="the pending list (default %(default)s)")
+    command = add("histograms", "error histograms from signoff's comparison with the kit")
     common(command)
     command.add_argument("--reference", required=True, help="signoff's models/reference.CORNER.csv")
-    command = commands.add_parser("study", help="direct sweep and the choice of plan, basis and kernel")
+    command = add("study", "direct sweep and the choice of plan, basis and kernel")
     common(command)
-    command.add_argument("--cells", nargs="*")
+    cells(command)
     command.add_argument("--fine-only", action="store_true", help="only the comparison with a fine step")
-    command = commands.add_parser("effort", help="g, p and tau per arc state, Vt, kappa and the chapter's estimates")
+    command = add("effort", "g, p and tau per arc state, Vt, kappa and the chapter's estimates")
     common(command)
-    command.add_argument("--cells", nargs="*")
-    command = commands.add_parser("check-effort", help="the effort report against a direct two-load run")
+    cells(command)
+    command = add("check-effort", "the effort report against a direct two-load run")
     common(command)
-    command.add_argument("--all", action="store_true", help="every arc state of the report, not the sample")
-    command = commands.add_parser("check-pincap", help="written pin capacitance against an INVx2 driving the real pins")
+    command.add_argument("--all", action="store_true", help="every arc state of the report, not [effort] sample")
+    command = add("check-pincap", "written pin capacitance against an INVx2 driving the real pins")
     common(command)
-    command = commands.add_parser("study-pincap", help="pin capacitance candidates against an INVx2 on the real pins")
+    command = add("study-pincap", "pin capacitance candidates against an INVx2 on the real pins")
     common(command)
-    command = commands.add_parser("path", help="path cases by logical effort, OpenSTA and ngspice")
+    command = add("path", "path cases by logical effort, OpenSTA and ngspice")
     command.add_argument("cases", nargs="*", help="case files or names in tests/cases/paths; all of them if none")
-    command.add_argument("--kit", default="asap7")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--config", default="configs/asap7.toml")
+    command.add_argument("--kit", default="asap7", help="the kit (default %(default)s)")
+    command.add_argument("--corner", default="tt", help="the corner (default %(default)s)")
+    command.add_argument("--config", default="configs/asap7.toml",
+                         help="the configuration, checked in full first (default %(default)s)")
     command.add_argument("--build", default="build", help="libraries and reports are read from and written here")
     command.add_argument("--work", help="folder of the ngspice and OpenSTA runs, BUILD/paths if not given")
-    command = commands.add_parser("yosys", help="map a design with each written library and prove it equal")
-    command.add_argument("--design", default="tests/cases/designs/adder4.v")
+    command = add("yosys", "map a design with each written library and prove it equal")
+    command.add_argument("--design", default="tests/cases/designs/adder4.v",
+                         help="the RTL to map (default %(default)s)")
     command.add_argument("--top", help="the design's top module, the file name if not given")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--flavours", nargs="+", default=["R", "L", "SL"])
-    command.add_argument("--build", default="build")
+    command.add_argument("--corner", default="tt", help="the corner of the libraries (default %(default)s)")
+    command.add_argument("--flavours", nargs="+", default=["R", "L", "SL"],
+                         help="the libraries to map with (default R L SL)")
+    command.add_argument("--build", default="build", help="libraries are read from and results written here")
+    command = add("corners", "holdout, kit median, points and ngspice time per corner")
+    command.add_argument("--kit", default="asap7", help="the kit, naming signoff's report folder (default %(default)s)")
+    command.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"], help="the corners (default tt ff ss)")
+    command.add_argument("--build", default="build", help="reports are read from and written here")
     args = parser.parse_args(argv)
     handlers = {"run": run, "misses": misses_command, "study": study_command, "effort": effort_command,
                 "check-effort": check_effort_command, "check-pincap": check_pincap_command,
                 "study-pincap": study_pincap_command,
-                "path": path_command, "yosys": yosys_command,
+                "path": path_command, "yosys": yosys_command, "corners": corners.command,
                 "histograms": lambda a: histograms.reference_set(a.reference, os.path.join(a.build, "reports"),
                                                                  a.corner)}
     try:
@@ -330,6 +414,11 @@ def main(argv=None):
     except ERRORS as error:
         print(f"exgp: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print(f"exgp: interrupted; {spice.progress()}", file=sys.stderr)
+        return 130
+    finally:
+        spice.close_all()
 
 
 if __name__ == "__main__":

@@ -16,6 +16,7 @@ BASES = {
     "log": lambda slew: np.stack([np.log(slew)], axis=-1),
     "linear_log": lambda slew: np.stack([slew, np.log(slew)], axis=-1),
 }
+KERNELS = ("rbf", "matern52", "matern32")
 
 
 def kernel(name, shortest=1e-2):

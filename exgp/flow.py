@@ -16,6 +16,7 @@ class Setup:
     logic: object = None
     caps: dict = field(default_factory=dict)
     estimates: dict = field(default_factory=dict)
+    failure: str = ""
 
 
 def prepare(kit, cells, build):
@@ -39,8 +40,16 @@ def prepare(kit, cells, build):
 
 
 def characterise_logic(runner, setups):
-    for setup in setups.values():
-        setup.logic = logic.characterise(runner, setup.circuit)
+    found = logic.characterise_all(runner, [setup.circuit for setup in setups.values()])
+    for cell, setup in setups.items():
+        if isinstance(found[cell], str):
+            setup.failure = found[cell]
+        else:
+            setup.logic = found[cell]
+
+
+def working(setups):
+    return {cell: setup for cell, setup in setups.items() if not setup.failure}
 
 
 def first_states(setup):
@@ -50,9 +59,10 @@ def first_states(setup):
     return states
 
 
-def _first_failure(failed, what):
-    key, failure = next(iter(failed.items()))
-    return FlowError(f"{what} {key}: {failure.reason} (deck {failure.deck}, log {failure.log})")
+def describe(failure, what):
+    if failure.reason.startswith(failure.edge.key.split(":")[0]):
+        return failure.reason
+    return f"{what} {failure.edge.key}: {failure.reason} (deck {failure.deck}, log {failure.log})"
 
 
 def pin_caps(rise, fall):
@@ -68,7 +78,7 @@ def pin_capacitance(runner, setups, settings):
     """the charge drawn up to the input's delay threshold over that part of the swing, per input edge; charge
     over the whole swing is kept beside it, and the output transition of the same runs seeds the arc windows"""
     jobs = []
-    for cell, setup in setups.items():
+    for cell, setup in working(setups).items():
         view = setup.view
         slew, load = settings["pincap"]["slew_ps"], view.index_2[settings["pincap"]["load_position"]]
         stop, step = plan.window(view.header, slew, settings["pincap"]["first_transition_ps"], settings["spice"])
@@ -80,9 +90,11 @@ def pin_capacitance(runner, setups, settings):
                 edges.append(Edge(key, pin, arc.side_levels(), input_rise, rise, slew, load, stop, step))
         jobs.append((f"{cell}_pincap", "pincap", setup.circuit, view.header, edges))
     measured, failed, _ = spice.measure(runner, jobs)
-    if failed:
-        raise _first_failure(failed, "pin capacitance")
-    for cell, setup in setups.items():
+    for cell, setup in working(setups).items():
+        missing = [failed[key] for key in sorted(failed) if key.startswith(f"{cell}:")]
+        if missing:
+            setup.failure = describe(missing[0], "pin capacitance")
+            continue
         for pin in first_states(setup):
             rise, fall = measured[f"{cell}:{pin}.r"], measured[f"{cell}:{pin}.f"]
             setup.caps[pin] = pin_caps(rise.values, fall.values)
@@ -100,7 +112,8 @@ def effort_slew(runner, setup, settings):
                            settings["spice"], f"{view.name}:fo4")
     measured, failed, _ = spice.measure(runner, [(f"{view.name}_fo4", "arc", setup.circuit, view.header, edges)])
     if failed:
-        raise _first_failure(failed, "FO4")
+        setup.failure = describe(next(iter(failed.values())), "FO4")
+        return None
     fo4 = sum(item.values["transition"] for item in measured.values()) / len(measured)
     return plan.nearest_index(view.index_1, fo4), fo4
 

@@ -76,8 +76,9 @@ def holdout_set(path, folder, corner):
 
 
 def reference_set(path, folder, corner):
-    """signoff's comparison of the written tables with the kit's, in percent of the kit's value"""
-    groups = {}
+    """signoff's comparison of the written tables with the kit's, in percent of the kit's value and as a share of
+    the bound at the kit's value"""
+    groups, shares = {}, {}
     try:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
@@ -91,6 +92,7 @@ def reference_set(path, folder, corner):
                 if kit == 0:
                     raise HistogramError(f"{path} line {number}: kit value is zero")
                 groups.setdefault((flavour, edge), []).append(100.0 * (own - kit) / abs(kit))
+                shares.setdefault((flavour, edge), []).append((own - kit) / fit.bound(kit))
     except OSError as error:
         raise HistogramError(f"{path}: cannot read ({error})") from error
     if not groups:
@@ -98,9 +100,15 @@ def reference_set(path, folder, corner):
     os.makedirs(folder, exist_ok=True)
     lines = _write(folder, f"reference.{corner}", groups, "own table against the kit's, %", "%")
     _summary(folder, f"reference.{corner}", lines)
-    for line in lines:
-        print(f"kit comparison {line[0]} {line[1]}: {line[2]} values, worst {line[3]:.2f}%, median {line[4]:.2f}%")
+    share_lines = _write(folder, f"reference.{corner}.share", shares, "(own - kit) / bound (5% or 2 ps)",
+                         "share of bound")
+    _summary(folder, f"reference.{corner}.share", share_lines)
+    for line, share in zip(lines, share_lines):
+        print(f"kit comparison {line[0]} {line[1]}: {line[2]} values, worst {line[3]:.2f}% or {share[3]:.3f} of the "
+              f"bound, median {line[4]:.2f}% or {share[4]:.3f} of the bound")
     for flavour in sorted({flavour for flavour, _ in groups}):
         values = np.abs(np.concatenate([groups[key] for key in groups if key[0] == flavour]))
-        print(f"kit comparison {flavour} both edges: {len(values)} values, median {float(np.median(values)):.2f}%")
+        share = np.abs(np.concatenate([shares[key] for key in shares if key[0] == flavour]))
+        print(f"kit comparison {flavour} both edges: {len(values)} values, median {float(np.median(values)):.2f}% "
+              f"or {float(np.median(share)):.3f} of the bound")
     return 0

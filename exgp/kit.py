@@ -26,7 +26,8 @@ THRESHOLD_FIELDS = [
     "slew_derate_from_library",
 ]
 NOMINAL_FIELDS = ["nom_process", "nom_temperature", "nom_voltage"]
-HEADER_FIELDS = UNIT_FIELDS + THRESHOLD_FIELDS + NOMINAL_FIELDS + ["default_operating_conditions"]
+DESIGN_RULE_FIELDS = ["default_max_transition", "default_fanout_load", "default_output_pin_cap"]
+HEADER_FIELDS = UNIT_FIELDS + THRESHOLD_FIELDS + NOMINAL_FIELDS + DESIGN_RULE_FIELDS + ["default_operating_conditions"]
 
 
 @dataclass
@@ -36,6 +37,7 @@ class Header:
     voltage_map: list
     operating_conditions: dict
     condition_name: str
+    groups: tuple = ()
 
     @property
     def vdd(self):
@@ -57,10 +59,43 @@ class Header:
         span = self.pct(f"slew_upper_threshold_pct_{edge}") - self.pct(f"slew_lower_threshold_pct_{edge}")
         return slew * self.derate / (span / 100.0)
 
-    def same_as(self, other):
-        return (self.fields == other.fields and self.voltage_map == other.voltage_map
+    def same_as(self, other, leaving_out=()):
+        fields = {name: value for name, value in self.fields.items() if name not in leaving_out}
+        others = {name: value for name, value in other.fields.items() if name not in leaving_out}
+        return (fields == others and self.voltage_map == other.voltage_map
                 and self.operating_conditions == other.operating_conditions
                 and self.condition_name == other.condition_name)
+
+
+TAKEN_OVER = UNIT_FIELDS + THRESHOLD_FIELDS + NOMINAL_FIELDS
+NAMED_GROUPS = ("input_voltage", "output_voltage")
+
+
+def header_differences(named, other):
+    """values the writer takes over that differ between the named header and another file that feeds the
+    same library, and differences of names, groups and default limits, which are only reported"""
+    refused, reported = [], []
+    for name in TAKEN_OVER:
+        mine, theirs = named.fields[name], other.fields[name]
+        same = mine == theirs
+        if not same and name in THRESHOLD_FIELDS + NOMINAL_FIELDS:
+            same = float(mine) == float(theirs)
+        if not same:
+            refused.append(f"{name} {theirs} against {mine}")
+    for key in ("process", "temperature", "voltage"):
+        if named.operating_conditions[key] != other.operating_conditions[key]:
+            refused.append(f"operating_conditions {key} {other.operating_conditions[key]:g} against "
+                           f"{named.operating_conditions[key]:g}")
+    if dict(named.voltage_map) != dict(other.voltage_map):
+        refused.append(f"voltage_map {other.voltage_map} against {named.voltage_map}")
+    if named.condition_name != other.condition_name:
+        reported.append(f"operating conditions {other.condition_name} against {named.condition_name}")
+    for name in DESIGN_RULE_FIELDS:
+        if float(named.fields[name]) != float(other.fields[name]):
+            reported.append(f"{name} {other.fields[name]} against {named.fields[name]}")
+    if named.groups != other.groups:
+        reported.append(f"groups {', '.join(other.groups) or 'none'} against {', '.join(named.groups) or 'none'}")
+    return refused, reported
 
 
 @dataclass
@@ -120,7 +155,7 @@ def _index(table, key):
 
 
 class Kit:
-    def __init__(self, name, corner, flow_home=None, pdk_root=None):
+    def __init__(self, name, corner, flow_home=None, pdk_root=None, headers=None):
         if name != "asap7":
             raise KitError(f"kit '{name}' is not supported; the only kit is asap7")
         if corner not in CORNERS:
@@ -136,31 +171,39 @@ class Kit:
         self.platform = os.path.join(self.flow_home, "platforms", "asap7")
         self._texts = {}
         self._cells = {}
+        self._headers = {}
+        self.header_files = headers or {}
+        self.notes = []
 
     # files
-    def _need(self, path):
+    def _need(self, path, variable):
         if not os.path.isfile(path):
-            raise KitError(f"{path}: missing")
+            root = self.pdk_root if variable == "PDK_ROOT" else self.flow_home
+            raise KitError(f"{path}: missing, looked for under {variable}={root}")
         return path
 
     def model_card(self):
-        return self._need(os.path.join(self.pdk_root, "asap7", "models", "ngspice", f"7nm_{CORNERS[self.corner]}.pm"))
+        return self._need(os.path.join(self.pdk_root, "asap7", "models", "ngspice", f"7nm_{CORNERS[self.corner]}.pm"),
+                          "PDK_ROOT")
 
     def osdi(self):
-        return self._need(os.path.join(self.pdk_root, "asap7", "models", "osdi", "bsimcmg.osdi"))
+        return self._need(os.path.join(self.pdk_root, "asap7", "models", "osdi", "bsimcmg.osdi"), "PDK_ROOT")
 
     def netlist(self, flavour):
-        return self._need(os.path.join(self.pdk_root, "asap7", "netlist", f"asap7sc7p5t_28_{flavour}.sp"))
+        return self._need(os.path.join(self.pdk_root, "asap7", "netlist", f"asap7sc7p5t_28_{flavour}.sp"),
+                          "PDK_ROOT")
 
     def lef(self, flavour):
-        return self._need(os.path.join(self.platform, "lef", f"asap7sc7p5t_28_{flavour}_1x_220121a.lef"))
+        return self._need(os.path.join(self.platform, "lef", f"asap7sc7p5t_28_{flavour}_1x_220121a.lef"),
+                          "FLOW_HOME")
 
     def liberty_files(self, flavour):
         pattern = os.path.join(self.platform, "lib", "NLDM",
                                f"asap7sc7p5t_*_{FLAVOURS[flavour]}_{CORNERS[self.corner]}_nldm_*.lib*")
-        files = sorted(glob.glob(pattern))
+        # one file under two names (the SIMPLE RVT FF file of 211120 links to that of 250407) is read once
+        files = sorted({os.path.realpath(path) for path in glob.glob(pattern)})
         if not files:
-            raise KitError(f"{pattern}: no Liberty file")
+            raise KitError(f"{pattern}: no Liberty file, looked for under FLOW_HOME={self.flow_home}")
         return files
 
     def _text(self, path):
@@ -185,7 +228,7 @@ class Kit:
             if value is None:
                 raise KitError(f"{path}: header field {name} missing")
             fields[name] = str(value).strip('"') if not isinstance(value, list) else ",".join(str(v) for v in value)
-        for name in THRESHOLD_FIELDS + NOMINAL_FIELDS:
+        for name in THRESHOLD_FIELDS + NOMINAL_FIELDS + DESIGN_RULE_FIELDS:
             try:
                 float(fields[name])
             except ValueError as error:
@@ -207,40 +250,57 @@ class Kit:
             raise KitError(f"{path}: temperature {operating['temperature']} C is outside -40 to 125 C")
         if fields["time_unit"] != "1ps" or fields["capacitive_load_unit"] != "1,ff":
             raise KitError(f"{path}: units {fields['time_unit']} and {fields['capacitive_load_unit']} are not 1ps and 1,ff")
-        return Header(path, fields, voltage_map, operating, condition_name)
+        groups = tuple(name for name in NAMED_GROUPS if library.get_groups(name))
+        return Header(path, fields, voltage_map, operating, condition_name, groups)
+
+    def header_file(self, flavour):
+        """the shipped file whose header the flavour's library takes: the configuration's, else the file of
+        the flavour's INVx2"""
+        name = self.header_files.get(flavour)
+        if name is None:
+            return self._liberty_of(self.reference_cell(flavour), flavour)[0]
+        path = os.path.realpath(self._need(os.path.join(self.platform, "lib", "NLDM", name), "FLOW_HOME"))
+        if path not in self.liberty_files(flavour):
+            raise KitError(f"{name}: not a Liberty file of flavour {flavour} at corner {self.corner}")
+        return path
 
     def header(self, flavour):
-        return self.cell(self.reference_cell(flavour)).header
+        if flavour not in self._headers:
+            path = self.header_file(flavour)
+            self._headers[flavour] = self._header(path, self._text(path))
+        return self._headers[flavour]
+
+    def check_library(self, flavour, cells):
+        """every file that feeds the flavour's library against its named header, before any simulation;
+        a value the writer takes over that differs stops the run, and a difference in names is noted"""
+        named = self.header(flavour)
+        paths = sorted({path for cell in cells for path in self._files_of(cell, flavour)})
+        for path in paths:
+            if path == named.source:
+                continue
+            refused, reported = header_differences(named, self._header(path, self._text(path)))
+            if refused:
+                raise KitError(f"{path}: {refused[0]}, which {named.source} gives for the same library")
+            self.notes += [f"{os.path.basename(path)}: {note} of {os.path.basename(named.source)}"
+                           for note in reported]
+        return self.notes
 
     def reference_cell(self, flavour):
         return f"INVx2_ASAP7_75t_{flavour}"
 
     # cells
+    def _files_of(self, cell, flavour):
+        paths = [path for path in self.liberty_files(flavour) if _group_block(self._text(path), "cell", cell)]
+        if not paths:
+            raise KitError(f"{cell}: not in any Liberty file of flavour {flavour} at corner {self.corner}")
+        return paths
+
     def _liberty_of(self, cell, flavour):
-        for path in self.liberty_files(flavour):
-            text = self._text(path)
-            block = _group_block(text, "cell", cell)
-            if block:
-                return path, text, block
-        raise KitError(f"{cell}: not in any Liberty file of flavour {flavour} at corner {self.corner}")
-
-    def _area(self, cell, flavour):
-        path = self.lef(flavour)
+        path = self._files_of(cell, flavour)[0]
         text = self._text(path)
-        match = re.search(r"^MACRO\s+" + re.escape(cell) + r"\s*$(.*?)^END\s+" + re.escape(cell), text, re.M | re.S)
-        if not match:
-            raise KitError(f"{path}: macro {cell} missing")
-        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(1), re.M)
-        if not size:
-            raise KitError(f"{path}: SIZE of {cell} missing")
-        return round(float(size.group(1)) * float(size.group(2)), 6)
+        return path, text, _group_block(text, "cell", cell)
 
-    def cell(self, cell):
-        if cell in self._cells:
-            return self._cells[cell]
-        flavour = flavour_of(cell)
-        path, text, block = self._liberty_of(cell, flavour)
-        header = self._header(path, text)
+    def _grid(self, cell, path, block):
         try:
             group = parse_liberty("library (cut) {\n" + block + "\n}\n").get_group("cell", cell)
         except Exception as error:
@@ -260,7 +320,33 @@ class Kit:
             raise KitError(f"{path}: {cell} has no timing table")
         if len(grids) > 1:
             raise KitError(f"{path}: {cell} timing tables use {len(grids)} different index grids")
-        index_1, index_2 = grids.pop()
-        view = CellView(cell, flavour, path, self._area(cell, flavour), list(index_1), list(index_2), header, pins)
+        return grids.pop(), pins
+
+    def _area(self, cell, flavour):
+        path = self.lef(flavour)
+        text = self._text(path)
+        match = re.search(r"^MACRO\s+" + re.escape(cell) + r"\s*$(.*?)^END\s+" + re.escape(cell), text, re.M | re.S)
+        if not match:
+            raise KitError(f"{path}: macro {cell} missing")
+        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(1), re.M)
+        if not size:
+            raise KitError(f"{path}: SIZE of {cell} missing")
+        return round(float(size.group(1)) * float(size.group(2)), 6)
+
+    def cell(self, cell):
+        if cell in self._cells:
+            return self._cells[cell]
+        flavour = flavour_of(cell)
+        found = []
+        for path in self._files_of(cell, flavour):
+            grid, pins = self._grid(cell, path, _group_block(self._text(path), "cell", cell))
+            found.append((path, grid, pins))
+        path, grid, pins = found[0]
+        for other, other_grid, _ in found[1:]:
+            if other_grid != grid:
+                raise KitError(f"{cell}: index grids differ between {path} and {other}")
+        index_1, index_2 = grid
+        view = CellView(cell, flavour, path, self._area(cell, flavour), list(index_1), list(index_2),
+                        self.header(flavour), pins)
         self._cells[cell] = view
         return view

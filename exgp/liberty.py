@@ -184,6 +184,11 @@ def sdf_condition(when):
     return " && ".join(terms)
 
 
+def design_rule_limits(cell):
+    """max_transition and max_capacitance of a cell, the ends of its characterised range"""
+    return max(cell.index_1), max(cell.index_2)
+
+
 def write_library(name, header, cells, comment=""):
     out = []
     put = out.append
@@ -204,6 +209,8 @@ def write_library(name, header, cells, comment=""):
                 "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
                 "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library"):
         put(f"  {key} : {float(fields[key]):g};")
+    for key in ("default_max_transition", "default_fanout_load", "default_output_pin_cap"):
+        put(f"  {key} : {float(fields[key]):g};")
     put(f"  operating_conditions ({header.condition_name}) {{")
     for key in ("process", "temperature", "voltage"):
         put(f"    {key} : {header.operating_conditions[key]:g};")
@@ -217,6 +224,7 @@ def write_library(name, header, cells, comment=""):
         put(f'    index_2 ("{_index(cell.index_2)}");')
         put("  }")
     for cell in cells:
+        largest_slew, largest_load = design_rule_limits(cell)
         put(f"  cell ({cell.name}) {{")
         put(f"    area : {cell.area:g};")
         put("    pg_pin (VDD) {")
@@ -234,12 +242,15 @@ def write_library(name, header, cells, comment=""):
             put("      related_ground_pin : VSS;")
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 put(f"      {key} : {caps[key]:.6f};")
+            put(f"      max_transition : {largest_slew:g};")
             put("    }")
         put(f"    pin ({cell.output}) {{")
         put("      direction : output;")
         put(f'      function : "{cell.function}";')
         put("      related_power_pin : VDD;")
         put("      related_ground_pin : VSS;")
+        put(f"      max_capacitance : {largest_load:g};")
+        put(f"      max_transition : {largest_slew:g};")
         for timing in cell.timings:
             put("      timing () {")
             put(f'        related_pin : "{timing.related_pin}";')

@@ -137,16 +137,38 @@ def evaluate(expression, vector):
     return int(bool(eval(text, {"__builtins__": {}}, dict(vector))))
 
 
-def characterise(runner, circuit, name=None):
-    session = spice.truth_session(circuit, vectors(circuit.inputs), name or f"{circuit.cell}_truth")
-    runner.run([session])
-    voltages = [session.results[key][0] for key in session.keys]
+def from_voltages(circuit, voltages, log):
     try:
         table = table_from_voltages(circuit.inputs, voltages, circuit.vdd)
     except LogicError as error:
-        raise LogicError(f"{circuit.cell}: {error} (log {session.log_path})") from error
+        raise LogicError(f"{circuit.cell}: {error} (log {log})") from error
     function = function_string(circuit.inputs, table)
     arcs = arc_states(circuit.cell, circuit.inputs, table)
     if not arcs:
         raise LogicError(f"{circuit.cell}: no input reaches the output")
     return Logic(circuit.cell, list(circuit.inputs), circuit.output, table, function, arcs)
+
+
+def characterise_all(runner, circuits):
+    """logic of every cell from its truth round; a cell whose process fails or whose table is refused
+    gets its reason in place of the logic"""
+    rounds = [spice.truth_round(circuit, vectors(circuit.inputs), "truth") for circuit in circuits]
+    runner.rounds(rounds)
+    found = {}
+    for circuit, item in zip(circuits, rounds):
+        if item.failure:
+            found[circuit.cell] = item.failure
+            continue
+        try:
+            found[circuit.cell] = from_voltages(circuit, [item.results[key][0] for key, _ in item.points],
+                                                item.log_path or "cache")
+        except LogicError as error:
+            found[circuit.cell] = str(error)
+    return found
+
+
+def characterise(runner, circuit):
+    found = characterise_all(runner, [circuit])[circuit.cell]
+    if isinstance(found, str):
+        raise LogicError(found)
+    return found

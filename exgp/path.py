@@ -892,21 +892,18 @@ def run(names, kit, corner, build, work, settings, runner):
 
 def command(args):
     """the path cases by logical effort, OpenSTA and ngspice, gated at the bound"""
+    from .config import ConfigError, load
     from .kit import Kit
     from .netlist import NetlistError
     try:
-        try:
-            with open(args.config, "rb") as handle:
-                config = tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise PathError(f"{args.config}: cannot read configuration ({error})") from error
-        kit = Kit(args.kit, args.corner)
+        config = load(args.config)
+        kit = Kit(args.kit, args.corner, headers=config["headers"][args.corner])
         build = os.path.abspath(args.build)
         work = os.path.abspath(args.work or os.path.join(build, "paths"))
         runner = spice.Runner(work, kit.osdi(), config["run"].get("workers") or None)
         outcomes = run(args.cases or sorted(name[:-5] for name in os.listdir(CASES) if name.endswith(".toml")),
                        kit, args.corner, build, work, config["spice"], runner)
-    except (PathError, KitError, NetlistError, spice.SessionError, effort.EffortError) as error:
+    except (PathError, ConfigError, KitError, NetlistError, spice.SessionError, effort.EffortError) as error:
         print(f"exgp: {error}")
         return 1
     rows, problems = [], []

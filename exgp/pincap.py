@@ -357,7 +357,7 @@ def check(args):
 
     # written libraries and run records first, so a missing or garbled one fails before any run
     signoff = signoff_rows(os.path.join(reports, f"run.{args.corner}.json"), factor)
-    kit = Kit(args.kit, args.corner)
+    kit = Kit(args.kit, args.corner, headers=config["headers"][args.corner])
     drivers = {flavour: kit.reference_cell(flavour) for flavour in settings["flavours"]}
     written = {}
     for flavour, driver in drivers.items():

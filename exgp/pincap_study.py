@@ -125,10 +125,8 @@ def charge_session(setup, edges, name):
         ramp = header.ramp(edge.slew, "rise" if edge.input_rise else "fall")
         values.update(start=spice._number(spice.TSTART_PS), ramp_end=spice._number(spice.TSTART_PS + ramp))
         blocks.append(point.substitute(values))
-    values = spice._fill_common(circuit, transient=True)
-    values["points"] = "\n".join(blocks)
-    return spice.Session(name, spice.template("pincap.sp").substitute(values), [edge.key for edge in edges],
-                         len(CHARGE_MEASURES), CHARGE_MEASURES)
+    deck = spice.cell_circuit(circuit, "input charge", spice._control(blocks))
+    return spice.Session(name, deck, [edge.key for edge in edges], len(CHARGE_MEASURES), CHARGE_MEASURES)
 
 
 def charges(circuit, header, edge, raw):

@@ -4,8 +4,11 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
+import sys
+import threading
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from importlib import resources
 from string import Template
@@ -124,7 +127,37 @@ def parse_results(log, keys, width):
     return found
 
 
-# sessions
+# cache entries
+
+CACHE_END = "EXGP_CACHE_END"
+
+
+def write_entry(path, log, seconds):
+    """one file with the log, its CPU seconds and an end line, renamed into place when complete"""
+    temporary = f"{path}.{os.getpid()}.{threading.get_ident()}.part"
+    with open(temporary, "w") as handle:
+        handle.write(log.rstrip("\n") + f"\nEXGP_CPU {seconds:.3f}\n{CACHE_END}\n")
+    os.replace(temporary, path)
+
+
+def read_entry(path):
+    """the log and CPU seconds of a complete entry, or None where it is missing or damaged"""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError:
+        return None
+    lines = text.rstrip("\n").split("\n")
+    if len(lines) < 2 or lines[-1] != CACHE_END or not lines[-2].startswith("EXGP_CPU "):
+        return None
+    try:
+        seconds = float(lines[-2].split()[1])
+    except (IndexError, ValueError):
+        return None
+    return "\n".join(lines[:-2]) + "\n", seconds
+
+
+# batch sessions, for the decks of the checks and studies
 
 @dataclass
 class Session:
@@ -145,6 +178,7 @@ _worker_folder = None
 
 def _init_worker(root, counter):
     global _worker_folder
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
     with counter.get_lock():
         counter.value += 1
         number = counter.value
@@ -171,10 +205,148 @@ def _simulate(name, deck, spiceinit):
     return done.returncode, log, deck_path, log_path, seconds
 
 
+# pipe-mode processes, one per cell and corner
+
+@dataclass
+class Round:
+    """the points of one cell in one round, each a block of control lines printing one EXGP line"""
+    cell: str
+    name: str
+    circuit: str
+    points: list
+    width: int
+    measures: tuple
+    results: dict = field(default_factory=dict)
+    cpu: dict = field(default_factory=dict)
+    failure: str = ""
+    log_path: str = ""
+    deck_path: str = ""
+    run: int = 0
+    reused: int = 0
+    seconds: float = 0.0
+
+
+def _ticks(pid):
+    """user and system CPU seconds of a running process"""
+    try:
+        with open(f"/proc/{pid}/stat") as handle:
+            fields = handle.read().rsplit(")", 1)[1].split()
+    except OSError:
+        return 0.0
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+class CellProcess:
+    """ngspice -p in the cell's own run folder, fed round after round; every line read goes to its log"""
+
+    def __init__(self, folder, cell, spiceinit):
+        self.folder, self.cell = folder, cell
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(spiceinit)
+        self.log_path = os.path.join(folder, f"{cell}.log")
+        self.log = open(self.log_path, "w")
+        self.circuits = {}
+        self.current = None
+        self.markers = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+            text=True, bufsize=1, env={**os.environ, "HOME": folder}, start_new_session=True)
+
+    def send(self, text):
+        try:
+            self.process.stdin.write(text.rstrip("\n") + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError) as error:
+            raise SessionError(f"the ngspice process of {self.cell} no longer reads its input ({error})") from error
+
+    def read_until(self, done):
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                try:
+                    code = self.process.wait(timeout=10)
+                except subprocess.TimeoutExpired:
+                    code = None
+                raise SessionError(f"the ngspice process of {self.cell} ended" +
+                                   (f" with status {code}" if code is not None else "") + " before its round was done")
+            self.log.write(line)
+            lines.append(line.rstrip("\n"))
+            if done(lines[-1]):
+                self.log.flush()
+                return "\n".join(lines) + "\n"
+
+    def marker(self, measures=()):
+        """ends a round; whatever ngspice printed since the last point must pass the log check"""
+        self.markers += 1
+        tag = f"EXGP_END {self.markers}"
+        self.send(f"echo {tag}")
+        output = self.read_until(lambda line: line == tag)
+        problems = check_log(output, measures)
+        if problems:
+            raise SessionError(f"{problems[0]}")
+
+    def load(self, circuit):
+        if circuit == self.current:
+            return
+        if circuit not in self.circuits:
+            path = os.path.join(self.folder, f"circuit{len(self.circuits) + 1}.sp")
+            with open(path, "w") as handle:
+                handle.write(circuit)
+            self.circuits[circuit] = path
+        self.send(f"source {os.path.basename(self.circuits[circuit])}")
+        self.marker()
+        self.current = circuit
+
+    def point(self, text, measures, width):
+        """runs one point and returns its output, values and CPU seconds"""
+        before = _ticks(self.process.pid)
+        self.send(text)
+        output = self.read_until(lambda line: line.startswith("EXGP ") or line.startswith('"EXGP '))
+        seconds = _ticks(self.process.pid) - before
+        problems = check_log(output, measures)
+        if problems:
+            raise SessionError(f"{len(problems)} foreign warnings or errors, first {problems[0]}")
+        values = parse_results(output, ["point"], width)["point"]
+        return output, values, seconds
+
+    def close(self, kill=False):
+        if self.process.poll() is None:
+            if kill:
+                self.process.kill()
+            else:
+                try:
+                    self.send("quit")
+                    self.process.wait(timeout=60)
+                except (SessionError, subprocess.TimeoutExpired):
+                    self.process.kill()
+        self.process.wait()
+        self.log.close()
+
+
+_runners = []
+
+
+def close_all(kill=False):
+    while _runners:
+        _runners.pop().close(kill)
+
+
+def progress():
+    """what the runners of this command finished: the rounds of every cell"""
+    parts = []
+    for runner in _runners:
+        for cell, names in runner.finished.items():
+            parts.append(f"{cell} {', '.join(names)}")
+    return "finished rounds: " + ("; ".join(parts) if parts else "none")
+
+
 class Runner:
-    def __init__(self, build, osdi, workers=None):
+    def __init__(self, build, osdi, workers=None, corner=""):
         self.build = build
         self.osdi = osdi
+        self.corner = corner
         self.workers = workers or len(os.sched_getaffinity(0)) or 1
         self.spiceinit = spiceinit_text(osdi)
         self.version = ngspice_version()
@@ -183,6 +355,21 @@ class Runner:
         os.makedirs(self.cache, exist_ok=True)
         self.simulated = 0
         self.reused = 0
+        self.damaged = []
+        self.processes = {}
+        self.started = {}
+        self.failed = {}
+        self.finished = {}
+        self.points_run = 0
+        self.points_reused = 0
+        self.cpu_seconds = 0.0
+        self.cpu_all = 0.0
+        self.inlined = {}
+        with open(osdi, "rb") as handle:
+            self.osdi_bytes = handle.read()
+        _runners.append(self)
+
+    # batch sessions
 
     def run(self, sessions):
         pending = []
@@ -190,11 +377,13 @@ class Runner:
             key = cache_key(session.deck, self.spiceinit, self.osdi, self.version)
             cached = os.path.join(self.cache, key + ".log")
             session.cached = cached
-            if os.path.isfile(cached):
-                with open(cached) as handle:
-                    self._accept(session, 0, handle.read(), cached, cached)
-                with open(cached[:-4] + ".cpu") as handle:
-                    session.cpu_seconds = float(handle.read())
+            entry = read_entry(cached)
+            if entry is None and os.path.exists(cached):
+                self._damaged(cached)
+            if entry is not None:
+                log, seconds = entry
+                self._accept(session, 0, log, cached, cached)
+                session.cpu_seconds = seconds
                 self.reused += 1
             else:
                 pending.append(session)
@@ -209,10 +398,7 @@ class Runner:
         for session, (code, log, deck_path, log_path, seconds) in zip(pending, outcomes):
             self._accept(session, code, log, deck_path, log_path)
             session.cpu_seconds = seconds
-            with open(session.cached[:-4] + ".cpu", "w") as handle:
-                handle.write(f"{seconds:.3f}\n")
-            with open(session.cached, "w") as handle:
-                handle.write(log)
+            write_entry(session.cached, log, seconds)
             self.simulated += 1
         return sessions
 
@@ -228,6 +414,108 @@ class Runner:
             session.results = parse_results(log, session.keys, session.width)
         except SessionError as error:
             raise SessionError(f"{session.name}: {error} (deck {deck_path}, log {log_path})") from error
+
+    def _damaged(self, path):
+        self.damaged.append(path)
+        print(f"exgp: damaged cache entry {path} is run again", file=sys.stderr)
+
+    # rounds on the cell processes
+
+    def point_key(self, circuit, text):
+        if circuit not in self.inlined:
+            self.inlined[circuit] = inline_includes(circuit)
+        digest = hashlib.sha256()
+        for part in (self.inlined[circuit], text, self.spiceinit, self.version):
+            digest.update(part.encode() + b"\0")
+        digest.update(self.osdi_bytes)
+        return digest.hexdigest()
+
+    def _process(self, cell):
+        if cell not in self.processes:
+            folder = os.path.join(self.runs, f"{cell}_{self.corner}" if self.corner else cell)
+            self.processes[cell] = CellProcess(folder, cell, self.spiceinit)
+            self.started[cell] = self.started.get(cell, 0) + 1
+        return self.processes[cell]
+
+    def _round(self, item):
+        if item.cell in self.failed:
+            item.failure = self.failed[item.cell]
+            return item
+        seconds = 0.0
+        process = None
+        try:
+            for key, text in item.points:
+                path = os.path.join(self.cache, self.point_key(item.circuit, text) + ".point")
+                entry = read_entry(path)
+                if entry is None and os.path.exists(path):
+                    self._damaged(path)
+                if entry is not None:
+                    try:
+                        if check_log(entry[0], item.measures):
+                            raise SessionError("log check")
+                        item.results[key] = parse_results(entry[0], ["point"], item.width)["point"]
+                        item.cpu[key] = entry[1]
+                        item.reused += 1
+                        continue
+                    except SessionError:
+                        self._damaged(path)
+                if process is None:
+                    process = self._process(item.cell)
+                    item.log_path = process.log_path
+                    process.load(item.circuit)
+                    item.deck_path = process.circuits[item.circuit]
+                output, values, cost = process.point(text, item.measures, item.width)
+                write_entry(path, output, cost)
+                item.results[key], item.cpu[key] = values, cost
+                item.run += 1
+                seconds += cost
+            if process is not None:
+                process.marker(item.measures)
+        except SessionError as error:
+            log = process.log_path if process else "no process"
+            item.failure = f"{item.cell} failed in round {item.name}: {error} (log {log})"
+            self.failed[item.cell] = item.failure
+            if process is not None:
+                process.close(kill=True)
+            return item
+        item.seconds = seconds
+        self.finished.setdefault(item.cell, []).append(item.name)
+        print(f"exgp: {item.cell} {item.name}: {item.run} points run, {item.reused} reused, {seconds:.1f} CPU s",
+              file=sys.stderr)
+        return item
+
+    def rounds(self, items):
+        """runs each cell's rounds in order, cells side by side on the worker threads"""
+        by_cell = {}
+        for item in items:
+            by_cell.setdefault(item.cell, []).append(item)
+        pool = ThreadPoolExecutor(max_workers=max(1, min(self.workers, len(by_cell))))
+        try:
+            futures = [pool.submit(lambda group: [self._round(item) for item in group], group)
+                       for group in by_cell.values()]
+            for future in futures:
+                future.result()
+        except BaseException:
+            self.close(kill=True)
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
+        pool.shutdown()
+        for item in items:
+            self.points_run += item.run
+            self.points_reused += item.reused
+            self.cpu_seconds += item.seconds
+            self.cpu_all += sum(item.cpu.values())
+        return items
+
+    def close(self, kill=False):
+        for process in self.processes.values():
+            process.close(kill)
+
+    def summary(self):
+        finished = [cell for cell in self.started if cell not in self.failed]
+        return (f"{len(self.started)} ngspice processes, {self.points_run} points run, {self.points_reused} reused "
+                f"from the cache, {len(self.damaged)} damaged cache entries run again, {self.cpu_seconds:.1f} CPU s; "
+                f"{len(finished)} cells with every round done, {len(self.failed)} failed")
 
 
 # decks
@@ -282,21 +570,41 @@ def _fill_common(circuit, transient):
 
 
 def _levels(circuit, start, end):
-    return "\n".join(f"alterparam v0_{pin}={_number(start[pin])}\nalterparam v1_{pin}={_number(end[pin])}"
-                     for pin in circuit.inputs)
+    # names in lower case, because ngspice folds the deck's names but not the commands read in pipe mode
+    return "\n".join(f"alterparam v0_{pin.lower()}={_number(start[pin])}\n"
+                     f"alterparam v1_{pin.lower()}={_number(end[pin])}" for pin in circuit.inputs)
+
+
+def cell_circuit(circuit, title, control=""):
+    values = _fill_common(circuit, transient=True)
+    values.update(title=title, control=control)
+    return template("cell.sp").substitute(values)
+
+
+def _control(blocks):
+    return "\n.control\nset noaskquit\n" + "\n".join(blocks) + "\nquit\n.endc\n"
+
+
+def truth_points(circuit, vectors):
+    point = template("truth.point")
+    blocks = []
+    for vector in vectors:
+        levels = {pin: circuit.vdd * bit for pin, bit in vector.items()}
+        blocks.append(point.substitute(levels=_levels(circuit, levels, levels), output=circuit.output.lower(),
+                                       key="point"))
+    return blocks
 
 
 def truth_session(circuit, vectors, name):
-    point = template("truth.point")
-    blocks, keys = [], []
-    for number, vector in enumerate(vectors):
-        levels = {pin: circuit.vdd * bit for pin, bit in vector.items()}
-        key = f"v{number}"
-        keys.append(key)
-        blocks.append(point.substitute(levels=_levels(circuit, levels, levels), output=circuit.output, key=key))
-    values = _fill_common(circuit, transient=False)
-    values["points"] = "\n".join(blocks)
-    return Session(name, template("truth.sp").substitute(values), keys, 1, ("vout",))
+    blocks = [block.replace("EXGP point", f"EXGP v{number}") for number, block in
+              enumerate(truth_points(circuit, vectors))]
+    deck = cell_circuit(circuit, "dc truth table", _control(blocks))
+    return Session(name, deck, [f"v{number}" for number in range(len(vectors))], 1, ("vout",))
+
+
+def truth_round(circuit, vectors, name):
+    points = [(f"v{number}", block) for number, block in enumerate(truth_points(circuit, vectors))]
+    return Round(circuit.cell, name, cell_circuit(circuit, "cell"), points, 1, ("vout",))
 
 
 def swing_share(header, input_rise):
@@ -317,7 +625,8 @@ def _edge_values(circuit, header, edge):
         "crossing": _number(TSTART_PS + ramp * swing_share(header, edge.input_rise)),
         "slew": _number(edge.slew), "ramp": _number(header.ramp(edge.slew, input_edge)),
         "load": _number(edge.load), "levels": _levels(circuit, start, end),
-        "step": _number(edge.step), "stop": _number(edge.stop), "check": _number(edge.stop - 0.01), "pin": edge.pin, "output": circuit.output,
+        "step": _number(edge.step), "stop": _number(edge.stop), "check": _number(edge.stop - 0.01), "pin": edge.pin.lower(),
+        "output": circuit.output.lower(),
         "input_level": _number(circuit.vdd * header.pct(f"input_threshold_pct_{input_edge}") / 100),
         "output_level": _number(circuit.vdd * header.pct(f"output_threshold_pct_{output_edge}") / 100),
         "lower_level": _number(circuit.vdd * header.pct(f"slew_lower_threshold_pct_{output_edge}") / 100),
@@ -326,15 +635,20 @@ def _edge_values(circuit, header, edge):
     }
 
 
+MEASURES = {"arc": ("tin", "tout", "tlow", "thigh", "vstop"), "pincap": ("charge", "early", "tlow", "thigh", "vstop")}
+
+
 def transient_session(kind, circuit, header, edges, name):
     point = template(f"{kind}.point")
     blocks = [point.substitute(_edge_values(circuit, header, edge)) for edge in edges]
-    values = _fill_common(circuit, transient=True)
-    values["points"] = "\n".join(blocks)
-    measures = {"arc": ("tin", "tout", "tlow", "thigh", "vstop"),
-                "pincap": ("charge", "early", "tlow", "thigh", "vstop")}[kind]
-    return Session(name, template(f"{kind}.sp").substitute(values), [edge.key for edge in edges],
-                   len(measures), measures)
+    deck = cell_circuit(circuit, f"{kind} transients", _control(blocks))
+    return Session(name, deck, [edge.key for edge in edges], len(MEASURES[kind]), MEASURES[kind])
+
+
+def transient_round(kind, circuit, header, edges, name):
+    point = template(f"{kind}.point")
+    points = [(edge.key, point.substitute(_edge_values(circuit, header, edge), key="point")) for edge in edges]
+    return Round(circuit.cell, name, cell_circuit(circuit, "cell"), points, len(MEASURES[kind]), MEASURES[kind])
 
 
 # measurement with window extension
@@ -383,26 +697,30 @@ def extended(edge):
 
 def measure(runner, jobs):
     """jobs: (name, kind, circuit, header, edges); returns measured and failed edges by key, and CPU
-    seconds with transient counts by job name"""
+    seconds with transient counts by job name; a cell whose process fails has every edge failed"""
     measured, failed, cpu = {}, {}, {}
     todo = [(name, kind, circuit, header, list(edges)) for name, kind, circuit, header, edges in jobs if edges]
     for attempt in range(EXTENSIONS + 1):
         if not todo:
             break
-        sessions = [transient_session(kind, circuit, header, edges, f"{name}_{attempt}")
-                    for name, kind, circuit, header, edges in todo]
-        runner.run(sessions)
+        rounds = [transient_round(kind, circuit, header, edges, f"{name.removeprefix(circuit.cell + '_')} {attempt}")
+                  for name, kind, circuit, header, edges in todo]
+        runner.rounds(rounds)
         retry = []
-        for (name, kind, circuit, header, edges), session in zip(todo, sessions):
+        for (name, kind, circuit, header, edges), item in zip(todo, rounds):
             seconds, count = cpu.get(name, (0.0, 0))
-            cpu[name] = (seconds + session.cpu_seconds, count + len(edges))
+            cpu[name] = (seconds + sum(item.cpu.values()), count + len(item.cpu))
+            if item.failure:
+                for edge in edges:
+                    failed[edge.key] = Failure(edge, item.failure, item.deck_path, item.log_path)
+                continue
             again = []
             for edge in edges:
-                values, reason = _derive(kind, circuit, header, edge, session.results[edge.key])
+                values, reason = _derive(kind, circuit, header, edge, item.results[edge.key])
                 if values is not None:
                     measured[edge.key] = Measured(edge, values, attempt)
                 elif attempt == EXTENSIONS:
-                    failed[edge.key] = Failure(edge, reason, session.deck_path, session.log_path)
+                    failed[edge.key] = Failure(edge, reason, item.deck_path, item.log_path)
                 else:
                     again.append(extended(edge))
             if again:

@@ -147,14 +147,18 @@ def test_missing_or_garbled_report_fails(tmp_path):
         effort.read_report(path)
 
 
-def test_check_fails_on_a_sample_arc_missing_from_the_report(tmp_path):
+def test_check_fails_on_a_sample_arc_missing_from_the_report(tmp_path, capsys):
     (tmp_path / "reports").mkdir()
     (tmp_path / "reports" / "effort.tt.csv").write_text(report_text([report_row()]))
+    text = open("configs/asap7.toml").read()
+    start = text.index("sample = [", text.index("[effort]"))
     config = tmp_path / "config.toml"
-    config.write_text('[effort]\ntolerance = 0.01\nsample = ["NOR2x1_ASAP7_75t_R/A/negative/B0"]\n')
+    config.write_text(text[:start] + 'sample = ["NOR2x1_ASAP7_75t_R/A/negative/B0"]\n'
+                      + text[text.index("[pincap_check]"):])
     code = cli.main(["check-effort", "--kit", "asap7", "--corner", "tt", "--config", str(config),
                      "--build", str(tmp_path)])
     assert code == 1
+    assert "NOR2x1_ASAP7_75t_R/A/negative/B0 is not in the effort report" in capsys.readouterr().err
 
 
 def test_inverter_fins(real_kit):

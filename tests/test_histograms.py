@@ -20,11 +20,15 @@ def expected_summary(groups):
     return {key: (len(values), max(values), statistics.median(values)) for key, values in magnitudes.items()}
 
 
-def check_outputs(folder, stem, groups):
+def output_names(stem, groups):
     names = {f"{stem}.summary.csv"}
     for flavour, edge in groups:
         names |= {f"{stem}.{flavour}.{edge}.csv", f"{stem}.{flavour}.{edge}.png"}
-    assert {path.name for path in folder.iterdir()} == names
+    return names
+
+
+def check_outputs(folder, stem, groups, others=frozenset()):
+    assert {path.name for path in folder.iterdir()} == output_names(stem, groups) | others
     for (flavour, edge), values in groups.items():
         assert (folder / f"{stem}.{flavour}.{edge}.png").read_bytes().startswith(PNG)
         with open(folder / f"{stem}.{flavour}.{edge}.csv", newline="") as handle:
@@ -53,14 +57,45 @@ REFERENCE = {
 }
 
 
-def test_reference_set(tmp_path):
+# the same as a share of max(5% of the kit's value, 2 ps); every kit value here is at most 40 ps, so the bound is 2 ps
+REFERENCE_SHARE = {
+    ("R", "rise"): [0.5 / 2, -1.6 / 2, 0.6 / 2],
+    ("R", "fall"): [-1 / 2, 0.5 / 2],
+    ("SL", "fall"): [-0.3 / 2],
+    ("L", "rise"): [1.2 / 2],
+}
+
+
+def test_reference_set(tmp_path, capsys):
     folder = tmp_path / "reports"
     histograms.reference_set(CASES / "reference_small.csv", folder, "tt")
-    check_outputs(folder, "reference.tt", REFERENCE)
+    check_outputs(folder, "reference.tt", REFERENCE, output_names("reference.tt.share", REFERENCE_SHARE))
+    check_outputs(folder, "reference.tt.share", REFERENCE_SHARE, output_names("reference.tt", REFERENCE))
     # worst 8 and median 5 for R rise, worst 10 and median 6.25 for R fall
     lines = summary(folder / "reference.tt.summary.csv")
     assert (lines[("R", "rise")]["worst"], lines[("R", "rise")]["median"]) == ("8.0000", "5.0000")
     assert (lines[("R", "fall")]["worst"], lines[("R", "fall")]["median"]) == ("10.0000", "6.2500")
+    shares = summary(folder / "reference.tt.share.summary.csv")
+    assert (shares[("R", "rise")]["worst"], shares[("R", "rise")]["median"]) == ("0.8000", "0.3000")
+    assert shares[("R", "rise")]["unit"] == "share of bound"
+    printed = capsys.readouterr().out
+    assert "kit comparison R rise: 3 values, worst 8.00% or 0.800 of the bound, median 5.00% or 0.300 of the bound" \
+        in printed
+    assert "kit comparison R both edges: 5 values, median 5.00% or 0.300 of the bound" in printed
+
+
+def test_reference_share_takes_five_percent_above_forty_ps(tmp_path, capsys):
+    # a kit value of 0.025 ps reads as 15693.81% but is 1.96 of the 2 ps floor; at 100 ps the bound is 5 ps
+    path = tmp_path / "reference.tt.csv"
+    path.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                    "INVx2_ASAP7_75t_SL,A->Y,combinational,cell_fall,0:0,3.9484525,0.025\n"
+                    "INVx2_ASAP7_75t_SL,A->Y,combinational,cell_fall,6:6,103,100\n"
+                    "INVx2_ASAP7_75t_SL,A->Y,combinational,cell_fall,5:5,40.8,40\n")
+    histograms.reference_set(path, tmp_path / "reports", "tt")
+    assert "worst 15693.81% or 1.962 of the bound" in capsys.readouterr().out
+    with open(tmp_path / "reports" / "reference.tt.share.SL.fall.csv", newline="") as handle:
+        bins = list(csv.DictReader(handle))
+    assert (float(bins[0]["low"]), float(bins[-1]["high"])) == pytest.approx((0.4, 1.96173), abs=1e-4)
 
 
 @pytest.mark.parametrize("old, new", [

@@ -1,9 +1,11 @@
+import gzip
 import os
+from dataclasses import replace
 
 import pytest
 
 from conftest import make_header
-from exgp.kit import Kit, KitError
+from exgp.kit import Kit, KitError, header_differences
 
 CELL = "INVx2_ASAP7_75t_R"
 
@@ -21,6 +23,24 @@ def test_missing_header_field_is_named(fake_kit):
     with pytest.raises(KitError, match="slew_derate_from_library missing") as caught:
         kit.cell(CELL)
     assert "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib" in str(caught.value)
+
+
+@pytest.mark.parametrize("field, line", [
+    ("default_max_transition", "  default_max_transition : 320;\n"),
+    ("default_fanout_load", "  default_fanout_load : 1;\n"),
+    ("default_output_pin_cap", "  default_output_pin_cap : 0;\n"),
+])
+def test_missing_design_rule_field_is_named(fake_kit, field, line):
+    assert fake_kit().cell(CELL).header.fields[field] == line.split(":")[1].strip(" ;\n")
+    kit = fake_kit(lambda text: text.replace(line, ""))
+    with pytest.raises(KitError, match=f"asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib: header field {field} missing"):
+        kit.cell(CELL)
+
+
+def test_garbled_design_rule_field_is_refused(fake_kit):
+    kit = fake_kit(lambda text: text.replace("default_max_transition : 320;", "default_max_transition : fast;"))
+    with pytest.raises(KitError, match="header field default_max_transition is not a number"):
+        kit.cell(CELL)
 
 
 def test_garbled_liberty_fails(fake_kit):
@@ -60,25 +80,32 @@ def test_real_kit_inverter(real_kit):
     assert view.index_2 == [1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16]
     assert view.header.vdd == 0.7
     assert view.header.pct("slew_upper_threshold_pct_rise") == 90
+    fields = view.header.fields
+    assert (fields["default_max_transition"], fields["default_fanout_load"], fields["default_output_pin_cap"]) == \
+        ("320", "1", "0")
 
 
 def test_missing_lef_is_named(fake_kit):
     kit = fake_kit()
     lef = kit.lef("R")
     os.remove(lef)
-    with pytest.raises(KitError, match=f"{lef}: missing"):
+    with pytest.raises(KitError, match=f"{lef}: missing, looked for under FLOW_HOME={kit.flow_home}"):
         kit.cell(CELL)
 
 
 def test_missing_model_card_is_named(fake_kit):
     kit = fake_kit()
-    with pytest.raises(KitError, match="7nm_TT.pm: missing"):
+    with pytest.raises(KitError, match=f"7nm_TT.pm: missing, looked for under PDK_ROOT={kit.pdk_root}"):
         kit.model_card()
+    with pytest.raises(KitError, match="bsimcmg.osdi: missing, looked for under PDK_ROOT"):
+        kit.osdi()
+    with pytest.raises(KitError, match="asap7sc7p5t_28_R.sp: missing, looked for under PDK_ROOT"):
+        kit.netlist("R")
 
 
 def test_missing_liberty_is_named(tmp_path):
     kit = Kit("asap7", "tt", flow_home=str(tmp_path), pdk_root=str(tmp_path))
-    with pytest.raises(KitError, match="RVT_TT_nldm.*no Liberty file"):
+    with pytest.raises(KitError, match=f"RVT_TT_nldm.*no Liberty file, looked for under FLOW_HOME={tmp_path}"):
         kit.cell(CELL)
 
 
@@ -94,3 +121,92 @@ def test_ramp_other_thresholds():
     assert header.ramp(20, "rise") == pytest.approx(25)
     # fall: 20 ps * 0.5 / ((80 - 20) / 100) = 10 / 0.6 = 16.667 ps
     assert header.ramp(20, "fall") == pytest.approx(50 / 3)
+
+
+# the header of a library drawn from several shipped files
+
+@pytest.mark.parametrize("field, value", [("slew_derate_from_library", "0.5"), ("time_unit", "1ns"),
+                                          ("nom_voltage", "0.77"), ("input_threshold_pct_rise", "40")])
+def test_taken_over_value_that_differs_is_refused(field, value):
+    refused, _ = header_differences(make_header(), make_header(**{field: value}))
+    assert refused and refused[0].startswith(field)
+
+
+@pytest.mark.parametrize("key, value", [("voltage", 0.77), ("temperature", 0.0), ("process", 2.0)])
+def test_operating_condition_that_differs_is_refused(key, value):
+    other = make_header()
+    other.operating_conditions = {**other.operating_conditions, key: value}
+    refused, _ = header_differences(make_header(), other)
+    assert refused == [f"operating_conditions {key} {value:g} against {make_header().operating_conditions[key]:g}"]
+
+
+def test_names_groups_and_default_limits_are_only_reported():
+    other = replace(make_header(default_max_transition="4000"), condition_name="FF_0.77_0", groups=())
+    named = replace(make_header(), groups=("input_voltage", "output_voltage"))
+    refused, reported = header_differences(named, other)
+    assert refused == []
+    assert reported == ["operating conditions FF_0.77_0 against PVT_0P7V_25C",
+                        "default_max_transition 4000 against 320", "groups none against input_voltage, output_voltage"]
+    assert header_differences(named, named) == ([], [])
+
+
+def test_ff_library_takes_the_named_file_and_notes_the_others(real_kit):
+    names = {"R": "asap7sc7p5t_INVBUF_RVT_FF_nldm_220122.lib.gz"}
+    kit = Kit("asap7", "ff", flow_home=real_kit.flow_home, pdk_root=real_kit.pdk_root, headers=names)
+    files = kit.liberty_files("R")
+    assert len([path for path in files if "SIMPLE_RVT_FF" in path]) == 1
+    assert kit.cell("NAND3xp33_ASAP7_75t_R").header is kit.header("R")
+    notes = kit.check_library("R", ["INVx2_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R"])
+    assert any("SIMPLE_RVT_FF_nldm_250407" in note and "FF_0.77_0 against PVT_0P77V_0C" in note for note in notes)
+    assert kit.header("R").condition_name == "PVT_0P77V_0C" and kit.header("R").vdd == 0.77
+
+
+def test_named_file_of_another_corner_is_refused(real_kit):
+    kit = Kit("asap7", "ff", flow_home=real_kit.flow_home, pdk_root=real_kit.pdk_root,
+              headers={"R": "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz"})
+    with pytest.raises(KitError, match="not a Liberty file of flavour R at corner ff"):
+        kit.header("R")
+
+
+def test_cell_with_two_grids_is_refused(fake_kit):
+    kit = fake_kit()
+    nldm = os.path.join(kit.platform, "lib", "NLDM")
+    original = os.path.join(nldm, "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib")
+    text = open(original).read()
+    with open(os.path.join(nldm, "asap7sc7p5t_SIMPLE_RVT_TT_nldm_220122.lib"), "w") as handle:
+        handle.write(text.replace('index_1 ("5, 20', 'index_1 ("6, 20'))
+    with pytest.raises(KitError, match="index grids differ between"):
+        kit.cell(kit.reference_cell("R"))
+
+
+@pytest.mark.parametrize("value", ["50.000001", "49.999999"])
+def test_threshold_just_past_equality_is_refused(value):
+    refused, _ = header_differences(make_header(), make_header(input_threshold_pct_fall=value))
+    assert refused == [f"input_threshold_pct_fall {value} against 50"]
+    assert header_differences(make_header(), make_header(input_threshold_pct_fall="50.0")) == ([], [])
+
+
+def test_unknown_corner_refused_before_any_run():
+    with pytest.raises(KitError, match="corner 'fs' is not one of tt, ff, ss"):
+        Kit("asap7", "fs")
+
+
+def test_file_of_a_library_that_differs_stops_the_run(real_kit, tmp_path):
+    # a copy of the shipped SS files in which the SIMPLE file gives another slew derate
+    nldm = tmp_path / "platforms" / "asap7" / "lib" / "NLDM"
+    nldm.mkdir(parents=True)
+    (tmp_path / "platforms" / "asap7" / "lef").mkdir()
+    source = os.path.join(real_kit.platform, "lib", "NLDM")
+    for name in ("asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib.gz", "asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz"):
+        with gzip.open(os.path.join(source, name), "rt") as handle:
+            text = handle.read()
+        if "SIMPLE" in name:
+            text = text.replace("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;", 1)
+        (nldm / name.removesuffix(".gz")).write_text(text)
+    lef = os.path.join(real_kit.platform, "lef", "asap7sc7p5t_28_R_1x_220121a.lef")
+    (tmp_path / "platforms" / "asap7" / "lef" / os.path.basename(lef)).write_text(open(lef).read())
+    kit = Kit("asap7", "ss", flow_home=str(tmp_path), pdk_root=real_kit.pdk_root,
+              headers={"R": "asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib"})
+    with pytest.raises(KitError, match=r"SIMPLE_RVT_SS_nldm_211120.lib: slew_derate_from_library 0.5 against 1, "
+                                       r"which .*INVBUF_RVT_SS_nldm_220122.lib gives"):
+        kit.check_library("R", ["INVx2_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R"])

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import CASES
+from conftest import CASES, make_header
 from exgp import characterise, liberty
 from exgp.logic import ArcState
 
@@ -122,6 +122,49 @@ def test_library_parses_and_writes_when_only_when_given():
         whens[str(cell.args[0])] = [timing.get("when") for timing in output.get_groups("timing")]
     assert whens["INVx2_ASAP7_75t_R"] == [None]
     assert [str(when).strip('"') for when in whens["XNOR2xp5_ASAP7_75t_R"]] == ["!B", "B", "!A", "A"]
+
+
+# design-rule limits
+
+def plane_tables(index_1, index_2):
+    slews, loads = np.meshgrid(index_1, index_2, indexing="ij")
+    return {name: 1 + number + slews / 10 + 2 * loads for number, (name, _, _) in enumerate(liberty.TABLES)}
+
+
+def limit_cells():
+    caps = {"capacitance": 0.5, "rise_capacitance": 0.5, "fall_capacitance": 0.5}
+    narrow = ([5, 10, 20, 40], [0.72, 1.44, 2.88])
+    wide = ([5, 10, 20, 40, 80, 160, 320], [1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16])
+    return [liberty.CellData("NAND2xp5_ASAP7_75t_R", 0.1, {"A": caps, "B": caps}, "Y", "!(A * B)", *narrow,
+                             [liberty.Timing("A", "negative_unate", "", plane_tables(*narrow))]),
+            liberty.CellData("INVx2_ASAP7_75t_R", 0.1, {"A": caps}, "Y", "!A", *wide,
+                             [liberty.Timing("A", "negative_unate", "", plane_tables(*wide))])]
+
+
+def written_index(output, name):
+    table = output.get_groups("timing")[0].get_group("cell_rise")
+    return [float(value) for value in str(table.get(name)[0]).strip('"').split(",")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_limits_are_the_characterised_range_of_each_cell(order):
+    header = make_header(default_max_transition="321", default_fanout_load="2", default_output_pin_cap="0.25")
+    library = parse_liberty(liberty.write_library("exgp_limits", header, limit_cells()[::order]))
+    assert [float(library.get(name)) for name in ("default_max_transition", "default_fanout_load",
+                                                  "default_output_pin_cap")] == [321, 2, 0.25]
+    found = {}
+    for cell in library.get_groups("cell"):
+        pins = {str(pin.get("direction")): pin for pin in cell.get_groups("pin")}
+        output = pins["output"]
+        loads, slews = written_index(output, "index_2"), written_index(output, "index_1")
+        assert float(output.get("max_capacitance")) == max(loads)
+        assert float(output.get("max_transition")) == max(slews)
+        for pin in cell.get_groups("pin"):
+            if str(pin.get("direction")) == "input":
+                assert float(pin.get("max_transition")) == max(slews)
+                assert pin.get("max_capacitance") is None
+        found[str(cell.args[0])] = (float(output.get("max_capacitance")), float(output.get("max_transition")))
+    assert found == {"NAND2xp5_ASAP7_75t_R": (2.88, 40), "INVx2_ASAP7_75t_R": (92.16, 320)}
 
 
 # default arc

@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from exgp import cli
+from exgp import characterise, cli
 from exgp.kit import KitError
 
 ROWS = {
@@ -84,3 +86,50 @@ def test_garbled_run_report_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(KitError):
         cli.read_written(str(path))
+
+
+# summary and exit status of a run
+
+LISTED = ["INVx2_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "INVx2_ASAP7_75t_L", "NAND3xp33_ASAP7_75t_L"]
+LEFT_OUT = ("NAND3xp33_ASAP7_75t_L/B/negative/A1_C1/tt", "cell_fall 2.9 ps against 2.6 ps allowed", "exgp gate")
+
+
+def test_summary_per_library():
+    lines, left_out = characterise.library_summary(LISTED, ["INVx2_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R",
+                                                            "INVx2_ASAP7_75t_L"], [LEFT_OUT], "tt")
+    assert lines == ["exgp_asap7sc7p5t_R_tt.lib: 2 written, 0 left out",
+                     "exgp_asap7sc7p5t_L_tt.lib: 1 written, 1 left out",
+                     "  NAND3xp33_ASAP7_75t_L left out: NAND3xp33_ASAP7_75t_L/B/negative/A1_C1/tt: cell_fall 2.9 ps "
+                     "against 2.6 ps allowed (exgp gate)"]
+    assert left_out == ["NAND3xp33_ASAP7_75t_L"]
+
+
+def test_summary_of_a_library_not_written():
+    lines, left_out = characterise.library_summary(LISTED[2:], [], [LEFT_OUT], "tt")
+    assert lines[0] == "exgp_asap7sc7p5t_L_tt.lib: not written, 2 left out"
+    assert left_out == ["INVx2_ASAP7_75t_L", "NAND3xp33_ASAP7_75t_L"]
+
+
+def test_exit_status():
+    assert characterise.exit_status(["NAND3xp33_ASAP7_75t_L"], False) == 1
+    assert characterise.exit_status(["NAND3xp33_ASAP7_75t_L"], True) == 0
+    assert characterise.exit_status([], False) == 0
+
+
+@pytest.mark.parametrize("allow, status", [([], 1), (["--allow-missing"], 0)])
+def test_run_with_a_cell_left_out(tmp_path, capsys, allow, status):
+    # the omit entry leaves the one cell out before its first ngspice run
+    text = Path("configs/asap7.toml").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("cells = "))
+    path = tmp_path / "config.toml"
+    path.write_text(text.replace(line, 'cells = ["INVx2_ASAP7_75t_R"]') + '\n[[omit]]\nname = "INVx2_ASAP7_75t_R"\n'
+                    'error = "made-up error of 3 ps against 2 ps"\ncheck = "test"\n')
+    build = tmp_path / "build"
+    code = cli.main(["run", "--kit", "asap7", "--corner", "tt", "--config", str(path), "--build", str(build)] + allow)
+    printed = capsys.readouterr()
+    assert code == status
+    assert ("exgp_asap7sc7p5t_R_tt.lib: not written, 1 left out\n  INVx2_ASAP7_75t_R left out: INVx2_ASAP7_75t_R/tt: "
+            "made-up error of 3 ps against 2 ps (test)\n") in printed.out
+    assert ("1 of 1 requested cells left out (INVx2_ASAP7_75t_R)" in printed.err) == (status == 1)
+    assert cli.read_misses(str(build / "reports" / "misses.tt.csv")) == [
+        ("INVx2_ASAP7_75t_R/tt", "made-up error of 3 ps against 2 ps", "test")]

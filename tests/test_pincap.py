@@ -146,7 +146,7 @@ def test_deck_drives_every_copy_on_the_real_pin():
     assert deck.splitlines()[0] == f"exgp pin capacitance check {RECEIVER} B"
     assert deck.count("xload") == 5 and "xload5 vss vdd side_A Y side_C out5 " + RECEIVER in deck
     assert "cload5 out5 0 0.72f" in deck and "vside_A side_A 0 0.7" in deck and "vside_C side_C 0 0" in deck
-    assert f"xdriver vss vdd A Y {DRIVER}" in deck and "meas tran tout when v(Y)=0.35 fall=1" in deck
+    assert f"xdriver vss vdd A Y {DRIVER}" in deck and "meas tran tout when v(y)=0.35 fall=1" in deck
     alone = pincap.check_session(pincap.Job("job", driver, driver, "A", {}, 4, 1.44, make_header(), edges), "j").deck
     assert alone.count('.include "inv.sp"') == 1
 

@@ -165,9 +165,9 @@ def test_charge_deck_integrates_over_the_ramp_and_to_the_crossing():
     deck = pincap_study.charge_session(setup, [rising()], "nand").deck
     assert deck.startswith("exgp input charge NAND3xp33_ASAP7_75t_R\n")
     # 20 ps between 10% and 90% is a 25 ps ramp from 5 ps, crossing 50% at 17.5 ps
-    assert "meas tran onramp integ i(vin_A) from=5p to=30p" in deck
-    assert "meas tran early integ i(vin_A) from=0 to=17.5p" in deck
-    assert "meas tran charge integ i(vin_A) from=0 to=100p" in deck
+    assert "meas tran onramp integ i(vin_a) from=5p to=30p" in deck
+    assert "meas tran early integ i(vin_a) from=0 to=17.5p" in deck
+    assert "meas tran charge integ i(vin_a) from=0 to=100p" in deck
 
 
 def test_drive_deck_ties_both_receivers_to_the_driver():
@@ -181,7 +181,7 @@ def test_drive_deck_ties_both_receivers_to_the_driver():
     assert f"xload1 vss vdd side1_A Y out1 {NOR.cell}" in deck and "vside1_A side1_A 0 0\n" in deck
     assert f"xload2 vss vdd Y side2_B side2_C out2 {NAND.cell}" in deck and "vside2_C side2_C 0 0.7\n" in deck
     assert "cload1 out1 0 0.72f" in deck and "cload2 out2 0 0.72f" in deck
-    assert "vdd vdd 0 0.7\n" in deck and "meas tran tout when v(Y)=0.35 rise=1" in deck
+    assert "vdd vdd 0 0.7\n" in deck and "meas tran tout when v(y)=0.35 rise=1" in deck
     assert [line for line in deck.splitlines() if line.startswith(".include")] == [
         '.include "model.pm"', '.include "inv.sp"', '.include "nor.sp"', '.include "nand.sp"']
 

@@ -94,14 +94,15 @@ class FakeRunner:
         self.answers = answers
         self.stops = []
 
-    def run(self, sessions):
-        for session in sessions:
-            self.stops.append(float(re.search(r"^tran \S+ (\S+)p", session.deck, re.M).group(1)))
-            raw = self.answers[len(self.stops) - 1]
-            session.results = {key: list(raw) for key in session.keys}
-            session.cpu_seconds = 0.5
-            session.deck_path, session.log_path = f"{session.name}.sp", f"{session.name}.log"
-        return sessions
+    def rounds(self, items):
+        for item in items:
+            for key, text in item.points:
+                self.stops.append(float(re.search(r"^tran \S+ (\S+)p", text, re.M).group(1)))
+                item.results[key] = list(self.answers[len(self.stops) - 1])
+                item.cpu[key] = 0.5
+            name = item.name.replace(" ", "_")
+            item.deck_path, item.log_path = f"{name}.sp", f"{name}.log"
+        return items
 
 
 def falling_edge(stop=100.0):
@@ -171,7 +172,7 @@ def test_misspelt_model_parameter_fails_session(real_kit, tmp_path):
         card.write_text(handle.read().replace(".model nmos_rvt bsimcmg_va type = 1 \n",
                                               ".model nmos_rvt bsimcmg_va type = 1 \n+ uoo = 0.03\n", 1))
     runner = spice.Runner(str(tmp_path), real_kit.osdi(), workers=1)
-    with pytest.raises(SessionError, match=r"unrecognized parameter \(uoo\) - ignored"):
+    with pytest.raises(logic.LogicError, match=r"unrecognized parameter \(uoo\) - ignored"):
         logic.characterise(runner, dataclasses.replace(circuit, models=str(card)))
 
 

@@ -20,6 +20,9 @@ library (fake_INVBUF_RVT_TT) {
   slew_lower_threshold_pct_rise : 10;
   slew_upper_threshold_pct_fall : 90;
   slew_upper_threshold_pct_rise : 90;
+  default_fanout_load : 1;
+  default_max_transition : 320;
+  default_output_pin_cap : 0;
   operating_conditions (PVT_0P7V_25C) {
     process : 1;
     temperature : 25;

@@ -20,6 +20,9 @@ library (exgp_golden) {
   slew_upper_threshold_pct_rise : 90;
   slew_upper_threshold_pct_fall : 90;
   slew_derate_from_library : 1;
+  default_max_transition : 320;
+  default_fanout_load : 1;
+  default_output_pin_cap : 0;
   operating_conditions (PVT_0P7V_25C) {
     process : 1;
     temperature : 25;
@@ -55,12 +58,15 @@ library (exgp_golden) {
       capacitance : 0.600000;
       rise_capacitance : 0.590000;
       fall_capacitance : 0.610000;
+      max_transition : 20;
     }
     pin (Y) {
       direction : output;
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      max_capacitance : 2.88;
+      max_transition : 20;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -117,6 +123,7 @@ library (exgp_golden) {
       capacitance : 0.400000;
       rise_capacitance : 0.398765;
       fall_capacitance : 0.401235;
+      max_transition : 20;
     }
     pin (B) {
       direction : input;
@@ -125,12 +132,15 @@ library (exgp_golden) {
       capacitance : 0.400000;
       rise_capacitance : 0.398765;
       fall_capacitance : 0.401235;
+      max_transition : 20;
     }
     pin (Y) {
       direction : output;
       function : "(!A * !B) + (A * B)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      max_capacitance : 1.44;
+      max_transition : 20;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

@@ -18,6 +18,7 @@ def header():
         "slew_upper_threshold_pct_rise": "90", "slew_upper_threshold_pct_fall": "90",
         "slew_derate_from_library": "1",
         "nom_process": "1", "nom_temperature": "25", "nom_voltage": "0.7",
+        "default_max_transition": "320", "default_fanout_load": "1", "default_output_pin_cap": "0",
         "default_operating_conditions": "PVT_0P7V_25C",
     }
     return Header("made-up.lib", fields, [("VDD", 0.7), ("VSS", 0.0)],

@@ -1,5 +1,5 @@
-exgp input charge ${cell}
-* charge drawn from the input source up to its delay threshold and over the whole edge, output loaded
+exgp ${title} ${cell}
+* the cell with a PWL source on every input and an ideal load; every point starts from its own DC point
 
 .include "${models}"
 .include "${netlist}"
@@ -14,11 +14,5 @@ vss vss 0 0
 ${sources}
 xcell ${ports} ${cell}
 cload ${output} 0 {cload}
-
-.control
-set noaskquit
-${points}
-quit
-.endc
-
+${control}
 .end

@@ -1,0 +1,347 @@
+import math
+import re
+import tomllib
+
+from .fit import BASES, KERNELS
+from .kit import CORNERS, FLAVOURS, KitError, flavour_of
+
+KITS = ("asap7",)
+SEED_LIMIT = 2 ** 32 - 1
+
+
+class ConfigError(Exception):
+    pass
+
+
+# value checks, each giving a problem or None
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _kind(value):
+    if isinstance(value, str):
+        return f"the string {value!r}"
+    if isinstance(value, bool):
+        return f"the boolean {str(value).lower()}"
+    if isinstance(value, list):
+        return "a list"
+    if isinstance(value, dict):
+        return "a table"
+    return repr(value)
+
+
+def integer(low, high=None):
+    limits = f"at least {low}" if high is None else f"from {low} to {high}"
+
+    def rule(value):
+        if not isinstance(value, int) or isinstance(value, bool):
+            return f"must be an integer {limits}, not {_kind(value)}"
+        if value < low or (high is not None and value > high):
+            return f"must be an integer {limits}, not {value}"
+    return rule
+
+
+def number(above=None, least=None, below=None):
+    limits = " and ".join(part for part in (f"above {above:g}" if above is not None else "",
+                                            f"at least {least:g}" if least is not None else "",
+                                            f"below {below:g}" if below is not None else "") if part)
+
+    def rule(value):
+        if not _is_number(value):
+            return f"must be a number {limits}, not {_kind(value)}"
+        if ((above is not None and value <= above) or (least is not None and value < least)
+                or (below is not None and value >= below)):
+            return f"must be a number {limits}, not {value:g}"
+    return rule
+
+
+def boolean(value):
+    if not isinstance(value, bool):
+        return f"must be true or false, not {_kind(value)}"
+
+
+def choice(options):
+    def rule(value):
+        if not isinstance(value, str) or value not in options:
+            return f"must be one of {', '.join(options)}, not {_kind(value)}"
+    return rule
+
+
+def listing(item, what):
+    """a non-empty list without repeats, each entry passing item"""
+    def rule(value):
+        if not isinstance(value, list):
+            return f"must be a list of {what}, not {_kind(value)}"
+        if not value:
+            return f"must be a list of {what}, not an empty list"
+        for number, entry in enumerate(value, 1):
+            problem = item(entry)
+            if problem:
+                return f"entry {number} ({entry!r}) {problem}"
+        repeated = [entry for number, entry in enumerate(value) if entry in value[:number]]
+        if repeated:
+            return f"holds {_kind(repeated[0])} twice"
+    return rule
+
+
+def cell_name(value):
+    if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z]\w*", value):
+        return "is not a cell name"
+    if "_ASAP7_75t_" in value:
+        try:
+            flavour_of(value)
+        except KitError:
+            return "is not an ASAP7 7.5-track cell name"
+
+
+def arc_name(value):
+    parts = value.split("/") if isinstance(value, str) else []
+    if len(parts) != 4 or not all(parts):
+        return "is not an arc state of the form cell/pin/sense/sides"
+    if parts[2] not in ("positive", "negative"):
+        return "has a sense other than positive or negative"
+    return cell_name(parts[0]) if "_ASAP7_75t_" in parts[0] else "does not name a cell with its flavour"
+
+
+def generic_arc(value):
+    parts = value.split("/") if isinstance(value, str) else []
+    if len(parts) != 4 or not all(parts) or parts[2] not in ("positive", "negative") or cell_name(parts[0]) \
+            or "_ASAP7_75t_" in parts[0]:
+        return "is not an arc state without its flavour, as cell/pin/sense/sides"
+
+
+def corner_samples(value):
+    if not isinstance(value, dict):
+        return f"must be a table of arc state lists by corner, not {_kind(value)}"
+    for corner, sample in value.items():
+        problem = choice(tuple(CORNERS))(corner) or listing(generic_arc, "arc states")(sample)
+        if problem:
+            return f"{corner} {problem}"
+
+
+def header_files(value):
+    if not isinstance(value, dict):
+        return f"must be a table of Liberty file names by flavour, not {_kind(value)}"
+    for flavour, name in value.items():
+        problem = choice(tuple(FLAVOURS))(flavour)
+        if problem:
+            return f"flavour {problem}"
+        if not isinstance(name, str) or not re.fullmatch(r"asap7sc7p5t_\w+\.lib(\.gz)?", name):
+            return f"{flavour} is not the name of a shipped Liberty file"
+
+
+def cell_pin(value):
+    parts = value.split("/") if isinstance(value, str) else []
+    if len(parts) != 2 or not all(parts) or cell_name(parts[0]) or "_ASAP7_75t_" in parts[0]:
+        return "is not a cell without its flavour and a pin, as cell/pin"
+
+
+def omit_name(value):
+    if not isinstance(value, str) or not value:
+        return "is not a cell or arc state name"
+    cell = value.split("/")[0]
+    if "_ASAP7_75t_" not in cell or cell_name(cell):
+        return "does not begin with a cell name with its flavour"
+
+
+def text(value):
+    if not isinstance(value, str) or not value.strip():
+        return f"must be a text that is not empty, not {_kind(value)}"
+
+
+def position(value):
+    if not _is_number(value) or value < 0 or value * 2 != int(value * 2):
+        return "is not an index position (a whole or half number of at least 0)"
+
+
+def placement(value):
+    """(slew position, load positions) pairs, as the plan gives them"""
+    if not isinstance(value, list) or not value:
+        return f"must be a list of [slew position, [load positions]] pairs, not {_kind(value)}"
+    for entry in value:
+        if not isinstance(entry, list) or len(entry) != 2 or not isinstance(entry[1], list) or not entry[1]:
+            return f"entry {entry!r} is not a [slew position, [load positions]] pair"
+        for item in [entry[0]] + entry[1]:
+            if position(item):
+                return f"entry {entry!r}: {item!r} {position(item)}"
+
+
+def grid_pair(value):
+    if (not isinstance(value, list) or len(value) != 2
+            or any(not isinstance(item, int) or isinstance(item, bool) or item < 0 for item in value)):
+        return "is not a [slew position, load position] pair of whole numbers of at least 0"
+
+
+def placements(value):
+    if not isinstance(value, dict) or not value:
+        return f"must be a table of named placements, not {_kind(value)}"
+    for name, entry in value.items():
+        problem = placement(entry)
+        if problem:
+            return f"{name} {problem}"
+
+
+# schema, every key required but the [[omit]] entries
+
+SCHEMA = {
+    "run": {
+        "kit": choice(KITS),
+        "cells": listing(cell_name, "cell names"),
+        "flavours": listing(choice(tuple(FLAVOURS)), "flavours"),
+        "reference_flavour": choice(tuple(FLAVOURS)),
+        "workers": integer(0),
+        "transfer_corners": listing(choice(tuple(CORNERS)), "corners"),
+    },
+    "headers": {corner: header_files for corner in CORNERS},
+    "spice": {
+        "stop_factor": number(above=0),
+        "stop_margin_ps": number(least=0),
+        "steps_per_edge": integer(1),
+        "step_min_ps": number(above=0),
+        "step_max_ps": number(above=0),
+    },
+    "pincap": {
+        "slew_ps": number(above=0),
+        "load_position": integer(0),
+        "first_transition_ps": number(above=0),
+    },
+    "plan": {
+        "reference": placement,
+    },
+    "transfer": {
+        "reference": placement,
+        "largest_at_s0": boolean,
+        "shortest_length_scale": number(above=0),
+        "correction": boolean,
+    },
+    "model": {
+        "basis": choice(tuple(BASES)),
+        "kernel": choice(KERNELS),
+        "spread": number(least=0),
+        "seed": integer(0, SEED_LIMIT),
+        "restarts": integer(0),
+    },
+    "holdout": {
+        "seed": integer(0, SEED_LIMIT),
+        "random_points": integer(1),
+        "spread_points": integer(1),
+    },
+    "study": {
+        # dev_seed + 1 draws the points of the last slew interval
+        "dev_seed": integer(0, SEED_LIMIT - 1),
+        "dev_points": integer(1),
+        "dev_points_last_slew": integer(0),
+        "fine_points": listing(grid_pair, "[slew position, load position] pairs"),
+        "fine_divisor": number(above=1),
+        "bases": listing(choice(tuple(BASES)), "bases"),
+        "kernels": listing(choice(KERNELS), "kernels"),
+        "spreads": listing(number(least=0), "spreads"),
+        "tables_for_best": integer(1),
+        "placements": placements,
+    },
+    "effort": {
+        "tolerance": number(above=0, below=1),
+        "sample": listing(arc_name, "arc states"),
+    },
+    "pincap_check": {
+        "sample": listing(cell_pin, "cell/pin entries"),
+        "flavours": listing(choice(tuple(FLAVOURS)), "flavours"),
+        "least_copies": integer(1),
+        "factor": number(above=1),
+        "delay_tolerance": number(above=0, below=1),
+        "transition_tolerance": number(above=0, below=1),
+    },
+}
+# keys that may be left out, checked when given
+OPTIONAL = {
+    "holdout": {"acceptance_sample": corner_samples},
+}
+OMIT_FIELDS = {"name": omit_name, "error": text, "check": text}
+
+
+def check(config, path):
+    """presence, type and range of every key, and no key the schema does not know"""
+    for table in config:
+        if table not in SCHEMA and table != "omit":
+            raise ConfigError(f"{path}: [{table}] is not a known table")
+    for table, keys in SCHEMA.items():
+        if table not in config:
+            raise ConfigError(f"{path}: [{table}] missing")
+        settings = config[table]
+        if not isinstance(settings, dict):
+            raise ConfigError(f"{path}: [{table}] must be a table, not {_kind(settings)}")
+        optional = OPTIONAL.get(table, {})
+        for key in settings:
+            if key not in keys and key not in optional:
+                raise ConfigError(f"{path}: [{table}] {key} is not a known key")
+        for key, rule in list(keys.items()) + list(optional.items()):
+            if key not in settings:
+                if key in optional:
+                    continue
+                raise ConfigError(f"{path}: [{table}] {key} missing")
+            problem = rule(settings[key])
+            if problem:
+                raise ConfigError(f"{path}: [{table}] {key} {problem}")
+
+    # keys that bound each other
+    run, spice = config["run"], config["spice"]
+    if run["reference_flavour"] not in run["flavours"]:
+        raise ConfigError(f"{path}: [run] reference_flavour {run['reference_flavour']} is not one of [run] flavours")
+    if spice["step_max_ps"] < spice["step_min_ps"]:
+        raise ConfigError(f"{path}: [spice] step_max_ps {spice['step_max_ps']:g} is below step_min_ps "
+                          f"{spice['step_min_ps']:g}")
+
+    entries = config.get("omit", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise ConfigError(f"{path}: omit must be a list of [[omit]] tables")
+    names = set()
+    for number, entry in enumerate(entries, 1):
+        for key in entry:
+            if key not in OMIT_FIELDS:
+                raise ConfigError(f"{path}: [[omit]] entry {number}: {key} is not a known key")
+        for key, rule in OMIT_FIELDS.items():
+            if key not in entry:
+                raise ConfigError(f"{path}: [[omit]] entry {number}: {key} missing")
+            problem = rule(entry[key])
+            if problem:
+                raise ConfigError(f"{path}: [[omit]] entry {number}: {key} {problem}")
+        if entry["name"] in names:
+            raise ConfigError(f"{path}: [[omit]] {entry['name']} is entered twice")
+        names.add(entry["name"])
+    return config
+
+
+def load(path):
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ConfigError(f"{path}: cannot read configuration ({error})") from error
+    return check(config, path)
+
+
+# positions against the kit's grids, once the cells are read
+
+def _positions(config):
+    """every (slew position, load positions) pair of the configuration with where it stands"""
+    study = config["study"]
+    yield "[plan] reference", config["plan"]["reference"]
+    yield "[transfer] reference", config["transfer"]["reference"]
+    for name, entries in study["placements"].items():
+        yield f"[study.placements] {name}", entries
+    yield "[study] fine_points", [[slew, [load]] for slew, load in study["fine_points"]]
+    yield "[pincap] load_position", [[0, [config["pincap"]["load_position"]]]]
+
+
+def check_grid(config, path, views):
+    """every plan, study and pin-capacitance position on the shipped grid of every cell"""
+    for view in views:
+        for where, entries in _positions(config):
+            for slew, loads in entries:
+                checks = [("slew", slew, view.index_1)] + [("load", load, view.index_2) for load in loads]
+                for axis, value, index in checks:
+                    if value > len(index) - 1:
+                        raise ConfigError(f"{path}: {where} {axis} position {value:g} is off the {axis} index of "
+                                          f"{view.name}, which has {len(index)} entries (positions 0 to "
+                                          f"{len(index) - 1})")

@@ -1,0 +1,314 @@
+import re
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from exgp import cli, config, spice
+from exgp.config import ConfigError
+
+PROJECT = Path("configs/asap7.toml")
+GRID = [5, 10, 20, 40, 80, 160, 320]
+
+
+def project():
+    with open(PROJECT, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def refused(settings, match):
+    with pytest.raises(ConfigError, match=match) as caught:
+        config.check(settings, "made-up.toml")
+    assert str(caught.value).startswith("made-up.toml: ")
+
+
+def changed(table, key, value):
+    settings = project()
+    settings[table][key] = value
+    return settings
+
+
+def no_ngspice(*args, **kwargs):
+    raise AssertionError("an ngspice runner was made before the configuration was checked")
+
+
+def run_with(tmp_path, monkeypatch, capsys, text):
+    path = tmp_path / "config.toml"
+    path.write_text(text)
+    monkeypatch.setattr(spice, "Runner", no_ngspice)
+    code = cli.main(["run", "--kit", "asap7", "--corner", "tt", "--config", str(path), "--build",
+                     str(tmp_path / "build"), "--cells", "INVx2_ASAP7_75t_R"])
+    assert not (tmp_path / "build").exists()
+    return code, capsys.readouterr().err
+
+
+def test_project_configuration_passes():
+    config.load(PROJECT)
+
+
+# the reported cases, through the run command and before any ngspice run
+
+def test_missing_model_table(tmp_path, monkeypatch, capsys):
+    text = PROJECT.read_text()
+    start, end = text.index("[model]"), text.index("[holdout]")
+    code, error = run_with(tmp_path, monkeypatch, capsys, text[:start] + text[end:])
+    assert code == 1
+    assert f"exgp: {tmp_path / 'config.toml'}: [model] missing" in error
+
+
+def test_cells_as_a_string(tmp_path, monkeypatch, capsys):
+    text = PROJECT.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("cells = "))
+    code, error = run_with(tmp_path, monkeypatch, capsys, text.replace(line, 'cells = "INVx2"'))
+    assert code == 1
+    assert "[run] cells must be a list of cell names, not the string 'INVx2'" in error
+
+
+def test_plan_position_off_the_grid(tmp_path, monkeypatch, capsys):
+    text = PROJECT.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("reference = [[0, [0, 3, 6]]"))
+    code, error = run_with(tmp_path, monkeypatch, capsys, text.replace(line, line.replace("[6, [0, 1", "[7, [0, 1")))
+    assert code == 1
+    assert ("[plan] reference slew position 7 is off the slew index of INVx2_ASAP7_75t_R, which has 7 entries "
+            "(positions 0 to 6)") in error
+
+
+def test_unknown_key(tmp_path, monkeypatch, capsys):
+    text = PROJECT.read_text().replace("[model]\n", "[model]\ncolour = \"blue\"\n")
+    code, error = run_with(tmp_path, monkeypatch, capsys, text)
+    assert code == 1
+    assert "[model] colour is not a known key" in error
+
+
+def test_unknown_table():
+    settings = project()
+    settings["paths"] = {"cases": "tests/cases/paths"}
+    refused(settings, r"\[paths\] is not a known table")
+
+
+def test_unreadable_configuration(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text("[run\n")
+    with pytest.raises(ConfigError, match="cannot read configuration"):
+        config.load(path)
+    with pytest.raises(ConfigError, match="cannot read configuration"):
+        config.load(tmp_path / "absent.toml")
+
+
+def test_every_command_checks_the_whole_file(tmp_path, capsys):
+    text = PROJECT.read_text()
+    start, end = text.index("[pincap_check]"), len(text)
+    path = tmp_path / "config.toml"
+    path.write_text(text[:start] + text[end:])
+    for command in (["run"], ["effort"], ["check-effort"], ["study"], ["check-pincap"], ["study-pincap"]):
+        code = cli.main(command + ["--kit", "asap7", "--corner", "tt", "--config", str(path), "--build",
+                                   str(tmp_path / "build")])
+        assert code == 1
+        assert "[pincap_check] missing" in capsys.readouterr().err, command
+    assert cli.main(["path", "--config", str(path), "--build", str(tmp_path / "build")]) == 1
+    assert "[pincap_check] missing" in capsys.readouterr().out
+    assert not (tmp_path / "build").exists()
+
+
+# presence and type of every key
+
+KEYS = [(table, key) for table, keys in config.SCHEMA.items() for key in keys]
+
+
+@pytest.mark.parametrize("table, key", KEYS)
+def test_every_key_is_required(table, key):
+    settings = project()
+    del settings[table][key]
+    refused(settings, rf"\[{table}\] {key} missing")
+
+
+@pytest.mark.parametrize("table", list(config.SCHEMA))
+def test_every_table_is_required(table):
+    settings = project()
+    del settings[table]
+    refused(settings, rf"\[{table}\] missing")
+
+
+@pytest.mark.parametrize("table, key, value, message", [
+    ("run", "workers", True, "must be an integer at least 0, not the boolean true"),
+    ("run", "workers", 1.5, "must be an integer at least 0, not 1.5"),
+    ("run", "flavours", ["R", "XL"], "entry 2 .'XL'. must be one of R, L, SL"),
+    ("run", "flavours", ["R", "R"], "holds the string 'R' twice"),
+    ("run", "flavours", [], "not an empty list"),
+    ("run", "kit", "nokit", "must be one of asap7, not the string 'nokit'"),
+    ("run", "cells", ["INVx2_ASAP7_75t_XL"], "is not an ASAP7 7.5-track cell name"),
+    ("spice", "stop_factor", "2.5", "must be a number above 0, not the string '2.5'"),
+    ("transfer", "correction", 1, "must be true or false, not 1"),
+    ("model", "basis", "cubic", "must be one of linear, quadratic, log, linear_log"),
+    ("model", "kernel", "matern12", "must be one of rbf, matern52, matern32"),
+    ("plan", "reference", [[0, 3]], r"entry \[0, 3\] is not a \[slew position, \[load positions\]\] pair"),
+    ("plan", "reference", [[0.25, [0]]], "0.25 is not an index position"),
+    ("plan", "reference", [[-0.5, [0]]], "-0.5 is not an index position"),
+    ("study", "placements", {"D": [[0, [-1]]]}, "D entry .*-1 is not an index position"),
+    ("study", "fine_points", [[0, 0.5]], "is not a .slew position, load position. pair of whole numbers"),
+    ("effort", "sample", ["NAND3xp33/A/negative/B1_C1"], "does not name a cell with its flavour"),
+    ("effort", "sample", ["NAND3xp33_ASAP7_75t_R/A/negative"], "is not an arc state of the form"),
+    ("effort", "sample", ["NAND3xp33_ASAP7_75t_R/A/unate/B1_C1"], "has a sense other than positive or negative"),
+    ("pincap_check", "sample", ["INVx2_ASAP7_75t_R/A"], "is not a cell without its flavour and a pin"),
+])
+def test_wrong_type_or_form_refused(table, key, value, message):
+    refused(changed(table, key, value), rf"\[{table}\] {key} .*{message}")
+
+
+# a value just inside and just past each limit
+
+LIMITS = [
+    ("run", "workers", 0, -1),
+    ("spice", "stop_factor", 1e-3, 0),
+    ("spice", "stop_margin_ps", 0, -1e-3),
+    ("spice", "steps_per_edge", 1, 0),
+    ("spice", "step_min_ps", 1e-3, 0),
+    ("pincap", "slew_ps", 1e-3, 0),
+    ("pincap", "load_position", 0, -1),
+    ("pincap", "first_transition_ps", 1e-3, 0),
+    ("transfer", "shortest_length_scale", 1e-3, 0),
+    ("model", "spread", 0, -1e-3),
+    ("model", "seed", 0, -1),
+    ("model", "seed", 2 ** 32 - 1, 2 ** 32),
+    ("model", "restarts", 0, -1),
+    ("holdout", "seed", 0, -1),
+    ("holdout", "seed", 2 ** 32 - 1, 2 ** 32),
+    ("holdout", "random_points", 1, 0),
+    ("holdout", "spread_points", 1, 0),
+    ("study", "dev_seed", 0, -1),
+    ("study", "dev_seed", 2 ** 32 - 2, 2 ** 32 - 1),
+    ("study", "dev_points", 1, 0),
+    ("study", "dev_points_last_slew", 0, -1),
+    ("study", "fine_divisor", 1.001, 1),
+    ("study", "spreads", [0], [-1e-3]),
+    ("study", "tables_for_best", 1, 0),
+    ("effort", "tolerance", 1e-6, 0),
+    ("effort", "tolerance", 0.999, 1),
+    ("pincap_check", "least_copies", 1, 0),
+    ("pincap_check", "factor", 1.001, 1),
+    ("pincap_check", "delay_tolerance", 1e-6, 0),
+    ("pincap_check", "delay_tolerance", 0.999, 1),
+    ("pincap_check", "transition_tolerance", 1e-6, 0),
+    ("pincap_check", "transition_tolerance", 0.999, 1),
+]
+
+
+@pytest.mark.parametrize("table, key, inside, past", LIMITS)
+def test_limit(table, key, inside, past):
+    config.check(changed(table, key, inside), "made-up.toml")
+    if isinstance(past, list):
+        refused(changed(table, key, past), rf"\[{table}\] {key} entry 1 .*must be a number at least 0")
+    else:
+        shown = f"{past:g}" if isinstance(past, float) else str(past)
+        refused(changed(table, key, past), rf"\[{table}\] {key} must be .*, not {re.escape(shown)}$")
+
+
+def test_step_max_against_step_min():
+    settings = project()
+    settings["spice"].update(step_min_ps=0.5, step_max_ps=0.5)
+    config.check(settings, "made-up.toml")
+    settings["spice"]["step_max_ps"] = 0.499
+    refused(settings, r"\[spice\] step_max_ps 0.499 is below step_min_ps 0.5")
+
+
+def test_reference_flavour_among_the_flavours():
+    settings = changed("run", "flavours", ["L", "SL"])
+    refused(settings, r"\[run\] reference_flavour R is not one of \[run\] flavours")
+
+
+# omit entries
+
+OMIT = {"name": "INVx2_ASAP7_75t_R", "error": "made-up error of 3 ps against 2 ps", "check": "test"}
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({key: value for key, value in OMIT.items() if key != "error"}, "entry 1: error missing"),
+    ({**OMIT, "check": ""}, "entry 1: check must be a text that is not empty"),
+    ({**OMIT, "name": "INVx2"}, "entry 1: name does not begin with a cell name with its flavour"),
+    ({**OMIT, "reason": "x"}, "entry 1: reason is not a known key"),
+])
+def test_omit_entry_refused(entry, message):
+    settings = project()
+    settings["omit"] = [entry]
+    refused(settings, rf"\[\[omit\]\] {message}")
+
+
+def test_omit_entered_twice():
+    settings = project()
+    settings["omit"] = [OMIT, dict(OMIT, error="another")]
+    refused(settings, r"\[\[omit\]\] INVx2_ASAP7_75t_R is entered twice")
+    settings["omit"] = [OMIT, dict(OMIT, name="INVx2_ASAP7_75t_R/A/negative/only/tt")]
+    config.check(settings, "made-up.toml")
+
+
+def test_omit_as_a_table():
+    settings = project()
+    settings["omit"] = dict(OMIT)
+    refused(settings, "omit must be a list of")
+
+
+# positions against the grid
+
+def view(name, slews=7, loads=7):
+    return SimpleNamespace(name=name, index_1=GRID[:slews], index_2=GRID[:loads])
+
+
+@pytest.mark.parametrize("where, change, message", [
+    ("plan", lambda s: s["plan"]["reference"].append([6.5, [0]]), r"\[plan\] reference slew position 6.5"),
+    ("plan", lambda s: s["plan"]["reference"].append([6, [7]]), r"\[plan\] reference load position 7"),
+    ("transfer", lambda s: s["transfer"]["reference"].append([5.5, [6.5]]), r"\[transfer\] reference load position 6.5"),
+    ("study", lambda s: s["study"]["placements"]["D"].append([7, [0]]), r"\[study.placements\] D slew position 7"),
+    ("fine", lambda s: s["study"]["fine_points"].append([0, 7]), r"\[study\] fine_points load position 7"),
+    ("pincap", lambda s: s["pincap"].update(load_position=7), r"\[pincap\] load_position load position 7"),
+])
+def test_position_just_off_the_grid(where, change, message):
+    settings = project()
+    config.check_grid(settings, "made-up.toml", [view("CELL_ASAP7_75t_R")])
+    change(settings)
+    config.check(settings, "made-up.toml")
+    with pytest.raises(ConfigError, match=message + " is off the .* index of CELL_ASAP7_75t_R, which has 7 entries"):
+        config.check_grid(settings, "made-up.toml", [view("CELL_ASAP7_75t_R")])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_shorter_grid_named_in_either_order(order):
+    settings = project()
+    settings["pincap"]["load_position"] = 5
+    views = [view("LONG_ASAP7_75t_R"), view("SHORT_ASAP7_75t_R", loads=5)]
+    views = views if order == 0 else views[::-1]
+    with pytest.raises(ConfigError, match="is off the load index of SHORT_ASAP7_75t_R"):
+        config.check_grid(settings, "made-up.toml", views)
+
+
+
+# keys that may be left out
+
+@pytest.mark.parametrize("table, key, good, bad, message", [
+    ("holdout", "acceptance_sample", {"ff": ["NAND3xp33/A/negative/B1_C1"]},
+     {"ff": ["NAND3xp33_ASAP7_75t_R/A/negative/B1_C1"]}, "ff entry 1 .* is not an arc state without its flavour"),
+    ("holdout", "acceptance_sample", {"ss": ["INVx2/A/negative/only"]}, {"fs": ["INVx2/A/negative/only"]},
+     "fs must be one of tt, ff, ss"),
+])
+def test_optional_key_checked_when_given(table, key, good, bad, message):
+    settings = project()
+    settings[table].pop(key, None)
+    config.check(settings, "made-up.toml")
+    config.check(changed(table, key, good), "made-up.toml")
+    refused(changed(table, key, bad), rf"\[{table}\] {key} {message}")
+
+
+def test_transfer_corners_name_known_corners():
+    config.check(changed("run", "transfer_corners", ["tt", "ff"]), "made-up.toml")
+    refused(changed("run", "transfer_corners", ["tt", "xx"]),
+            r"\[run\] transfer_corners entry 2 .'xx'. must be one of tt, ff, ss")
+
+
+@pytest.mark.parametrize("bad, message", [
+    ({"R": "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz", "X": "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz"},
+     "flavour must be one of R, L, SL"),
+    ({"R": "../elsewhere.lib"}, "R is not the name of a shipped Liberty file"),
+    ("asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz", "must be a table of Liberty file names by flavour"),
+])
+def test_header_files_are_checked(bad, message):
+    refused(changed("headers", "tt", bad), rf"\[headers\] tt {message}")

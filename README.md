@@ -4,14 +4,16 @@ exgp characterises standard cells for static timing. It predicts the NLDM delay 
 
 ## Commands
 
-Both commands set up what they need on a fresh machine (a virtual environment in `.venv` with the Python packages below) and run from the repository root.
+Both commands set up what they need on a fresh machine and run from the repository root. The environment is a virtual environment in `.venv` with the Python packages below and exgp itself installed in editable mode, so `.venv/bin/exgp` runs the working tree from any folder.
 
 | Command | What it does |
 |---|---|
-| `make lib` | characterises the configured cells at TT, writes `build/lib/tt/exgp_asap7sc7p5t_<flavour>_tt.lib` and the effort report `build/reports/effort.tt.md` |
-| `make test` | runs the characterisation with its holdout gate, the effort report and its own check, the tests (among them the check of every leave-out against `signoff/pending`), prints `signoff/pending`, runs `signoff run signoff/asap7.toml` and writes the histograms of signoff's comparison with the kit |
+| `make lib` | characterises the configured cells at TT, FF and SS, writes `build/lib/<corner>/exgp_asap7sc7p5t_<flavour>_<corner>.lib` and the effort report `build/reports/effort.tt.md`, and fails when a configured cell is left out |
+| `make test` | runs the characterisation at the three corners with its holdout gate (with `--allow-missing`, because the tests hold every leave-out against `signoff/pending`), the effort report and its own check, the pin-capacitance check, the path cases, the tests, prints `signoff/pending`, runs `signoff run signoff/asap7.toml` and writes the histograms of signoff's comparison with the kit; each step prints its wall time |
 
-`make lib` runs `python -m exgp run --kit asap7 --corner tt` and `python -m exgp effort --kit asap7 --corner tt` inside the environment. `--cells` takes cell names with or without the flavour suffix, `--build` another build folder, and `--dense` adds every grid point and cell centre that the plan did not use to the holdout. `python -m exgp study --kit asap7 --corner tt` repeats the direct sweep that chose the sampling plan, basis and kernel (see `doc/method.rst`).
+A full `make test` of the previous release took 21 min 21 s on 8 cores (the clean-clone CI run of commit 3a12723) and 41 min 43 s on 2 cores under `taskset -c 0,1` (commit f493608).
+
+`make lib` runs `python -m exgp run --kit asap7 --corner CORNER` for tt, ff and ss and `python -m exgp effort --kit asap7 --corner tt` inside the environment. `exgp run` ends with the cells written and left out per library, each left-out cell with its measured error and the check that measured it, and exits with status 1 when a requested cell is left out unless `--allow-missing` is given. The configuration is checked in full (every key, its type and range, and the plan positions against the kit's grids) before the first ngspice run. `--cells` takes cell names with or without the flavour suffix, `--build` another build folder, and `--dense` adds every grid point and cell centre that the plan did not use to the holdout. `python -m exgp study --kit asap7 --corner tt` repeats the direct sweep that chose the sampling plan, basis and kernel (see `doc/method.rst`).
 
 `python -m exgp effort` gives g, p and tau per arc state and flavour with Vt, kappa and the estimates of the logical-effort chapter, and `python -m exgp check-effort` compares g and p of a fixed sample with a direct two-load run (`doc/manual.rst`).
 
@@ -25,12 +27,33 @@ Both commands set up what they need on a fresh machine (a virtual environment in
 
 | Item | Source |
 |---|---|
+| Python 3.11 or later (the configuration is read with `tomllib`) | the machine |
 | ngspice 45 with OSDI, OpenSTA, Yosys, signoff | the machine |
 | ASAP7 models, netlists and OSDI BSIM-CMG | `$PDK_ROOT/asap7` |
 | ASAP7 Liberty headers, index grids and LEF | `$FLOW_HOME/platforms/asap7` |
-| numpy, scipy, scikit-learn, spicelib, liberty-parser, matplotlib, pytest | PyPI, all served |
+| numpy, scipy, scikit-learn, liberty-parser, matplotlib, pytest | PyPI, all served |
 
-spicelib is installed for reading raw files. The characterisation sessions launch ngspice directly, because a `.control` session prints its results to its log and writes no raw file.
+Two environment variables locate the kit, and a missing file is reported with the variable it was looked for under.
+
+| Variable | Holds |
+|---|---|
+| `PDK_ROOT` | `asap7/models/ngspice/7nm_<corner>.pm`, `asap7/models/osdi/bsimcmg.osdi`, `asap7/netlist/asap7sc7p5t_28_<flavour>.sp` |
+| `FLOW_HOME` | `platforms/asap7/lib/NLDM/*.lib.gz` (headers and index grids), `platforms/asap7/lef/` (areas) |
+
+The architecture names spicelib for launching ngspice and reading raw files. It is not used and not installed: the sessions drive ngspice directly, in pipe mode for the characterisation, and every result is read from the printed output, so no raw file is written.
+
+## Outputs
+
+Every command writes under `build/` (`--build` names another folder), and `python -m exgp COMMAND --help` lists the files of each command.
+
+| Path | Content |
+|---|---|
+| `build/lib/<corner>/` | the written libraries, one per flavour |
+| `build/reports/` | `run.<corner>.json`, `misses.<corner>.csv`, the holdout values and histograms, the effort, pin-capacitance and path reports, and the histograms of the kit comparison |
+| `build/netlists/` | the cell netlists as simulated |
+| `build/run/`, `build/cache/` | the ngspice run folders and the result cache |
+| `build/paths/`, `build/yosys/` | the OpenSTA, ngspice and Yosys runs of the path cases and the mapping |
+| `build/signoff/` | signoff's own runs and reports |
 
 ## Layout
 
