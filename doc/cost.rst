@@ -1,10 +1,185 @@
 Cost
 ====
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit cfcfbeb with an empty HOME, under ``taskset -c 0,1`` (two cores), on 2026-12-20. ``exgp run`` took 39.6 minutes of that run's 45.7, and its ngspice sessions used 4,332 CPU seconds in all.
+Release 2
+---------
 
-Points per arc state
---------------------
+``make test`` prints the wall time of each step. The figures below come from ``bash .ci/run`` on clean clones of commit 0912930 with an empty HOME, started together on 2026-12-20, one under ``taskset -c 2-7`` (six cores) and one under ``taskset -c 0,1`` (two cores).
+
+.. list-table:: Wall time per step, seconds
+   :header-rows: 1
+
+   * - Step
+     - Six cores
+     - Two cores
+   * - ``exgp run`` at TT
+     - 882
+     - 1,636
+   * - ``exgp run`` at FF
+     - 621
+     - 1,029
+   * - ``exgp run`` at SS
+     - 581
+     - SS2
+   * - ``exgp effort``
+     - 45
+     - EF2
+   * - ``exgp check-effort``
+     - 44
+     - CE2
+   * - ``exgp check-pincap``
+     - 51
+     - CP2
+   * - ``exgp path``
+     - 12
+     - PA2
+   * - pytest
+     - 73
+     - PY2
+   * - ``signoff run``
+     - 344
+     - SO2
+   * - ``bash .ci/run`` in all
+     - 2,736 (45 min 36 s)
+     - ALL2
+
+.. list-table:: ngspice per corner, six-core run
+   :header-rows: 1
+
+   * - Corner
+     - CPU seconds of every point
+     - Points (transients and operating points)
+     - Points read from the cache in the same run
+     - ngspice processes
+   * - TT
+     - 3,687
+     - 14,538
+     - 3,266
+     - 18, one per cell
+   * - FF
+     - 1,991
+     - 6,602
+     - 6
+     - 18, one per cell
+   * - SS
+     - 1,956
+     - 6,712
+     - 6
+     - 18, one per cell
+
+At TT the L and SL arc states still try the transfer from R first, and every one falls back to reference mode. The fallback reads the transfer's direct points from the per-point cache, which is where the 3,266 reused points come from. FF and SS run in reference mode only and sweep for acceptance on one arc state of each cell in every flavour, so their holdout is 6 to 38 points per arc state (mean 15.0 at FF and 15.6 at SS) against 31 to 39 at TT (mean 33.8). Every arc state has 23 fit points at every corner.
+
+CPU seconds per point, batch and pipe mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each figure is the CPU time of a cell's final-round fit and holdout runs over its transients, times two, at TT. Batch is the clean-clone CI run of commit 95880cd (one ngspice session per round, 8 cores), and pipe the ``make lib`` run of the work tree that became 0912930 (one process per cell and corner, 8 cores). Both ran beside other jobs on the same machine, and batch counted each session's start-up, pipe only the points. On these runs pipe mode did not lower the CPU time per point. Its figures run from 7% lower to 19% higher, and the two runs' loads were not the same, so the comparison does not separate the two causes. The saving that release 2 needs is the model reading of one session per round, which ASAP7 pays only in small part and sky130hd pays in full (6.8 CPU s per session, design review R2.4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fit, batch
+     - Fit, pipe
+     - Holdout, batch
+     - Holdout, pipe
+   * - AOI22xp5_ASAP7_75t_L
+     - 0.569
+     - 0.586
+     - 0.526
+     - 0.535
+   * - AOI22xp5_ASAP7_75t_R
+     - 0.481
+     - 0.530
+     - 0.381
+     - 0.443
+   * - AOI22xp5_ASAP7_75t_SL
+     - 0.574
+     - 0.577
+     - 0.563
+     - 0.533
+   * - INVx2_ASAP7_75t_L
+     - 0.290
+     - 0.290
+     - 0.232
+     - 0.218
+   * - INVx2_ASAP7_75t_R
+     - 0.260
+     - 0.303
+     - 0.194
+     - 0.214
+   * - INVx2_ASAP7_75t_SL
+     - 0.278
+     - 0.294
+     - 0.210
+     - 0.222
+   * - MAJIxp5_ASAP7_75t_L
+     - 0.869
+     - 0.869
+     - 0.795
+     - 0.757
+   * - MAJIxp5_ASAP7_75t_R
+     - 0.743
+     - 0.828
+     - 0.634
+     - 0.669
+   * - MAJIxp5_ASAP7_75t_SL
+     - 0.865
+     - 0.852
+     - 0.852
+     - 0.789
+   * - NAND3xp33_ASAP7_75t_L
+     - 0.490
+     - 0.502
+     - 0.403
+     - 0.427
+   * - NAND3xp33_ASAP7_75t_R
+     - 0.434
+     - 0.479
+     - 0.323
+     - 0.352
+   * - NAND3xp33_ASAP7_75t_SL
+     - 0.484
+     - 0.497
+     - 0.441
+     - 0.462
+   * - NOR2x1_ASAP7_75t_L
+     - 0.510
+     - 0.556
+     - 0.407
+     - 0.435
+   * - NOR2x1_ASAP7_75t_R
+     - 0.477
+     - 0.503
+     - 0.359
+     - 0.389
+   * - NOR2x1_ASAP7_75t_SL
+     - 0.518
+     - 0.562
+     - 0.427
+     - 0.455
+   * - XOR2xp5_ASAP7_75t_L
+     - 0.802
+     - 0.826
+     - 0.690
+     - 0.700
+   * - XOR2xp5_ASAP7_75t_R
+     - 0.694
+     - 0.757
+     - 0.508
+     - 0.605
+   * - XOR2xp5_ASAP7_75t_SL
+     - 0.801
+     - 0.793
+     - 0.676
+     - 0.689
+
+Release 1
+---------
+
+The figures below come from ``bash .ci/run`` on a clean clone of commit cfcfbeb with an empty HOME, under ``taskset -c 0,1`` (two cores), on 2026-12-20. ``exgp run`` took 39.6 minutes of that run's 45.7, and its ngspice sessions used 4,332 CPU seconds in all. The pin capacitance was then charge over the whole swing, so the loads of the plan differ from release 2's.
+
+Points per arc state, release 1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A point is two transients, one for each input edge. A direct sweep of the shipped grid takes 49 points per arc state.
 
@@ -32,8 +207,8 @@ The acceptance sweep is counted on its own. It adds 12 random points and the cen
 
 The holdout of a pin and sense is the union of its side states' gate points and one acceptance set, run on every side state. Per arc state it was 34 to 39 points in R (mean 35.9), 31 to 37 in L (mean 33.6) and 31 to 33 in SL (mean 31.8). In this run no L or SL arc state passed its gate in transfer mode, so every one of the 56 took the last row. The sessions outside the final rounds, which are the transfer attempts with the logic, pin-capacitance and FO4 runs, used 1,512 of the 4,332 CPU seconds.
 
-CPU seconds per point
----------------------
+CPU seconds per point, release 1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each figure is the CPU time of the cell's ngspice sessions over its transients, times two, in the final round of the cell (reference mode for all 18 cells).
 
@@ -175,6 +350,6 @@ Each figure is the CPU time of the cell's ngspice sessions over its transients, 
      - 0.667
 
 Windows and steps
------------------
+~~~~~~~~~~~~~~~~~
 
 The windows and steps were not shortened. A comparison with a finer step at four points per cell in all three flavours moved 31 of 288 values by more than 0.1% when the window was cut from 2.5 to 2.0 transition estimates and the step from a 40th to a 25th of the edge (``doc/method.rst``).

@@ -2,7 +2,7 @@
 Design review
 =============
 
-This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. The code built so far characterises the six cells in R, L and SL at TT and gates every written arc state at unseen points. R runs in reference mode, and L and SL try the transfer mode first. Where a fix belongs to a part that is not built yet, the last column names the later part that will cover it. The effort report and its check are built.
+This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. It also holds the release-2 findings built so far (rows R2.2, R2.4, R2.5 and R2.6). The code characterises the six cells in R, L and SL at TT, FF and SS and gates every written arc state at unseen points. R runs in reference mode, L and SL try the transfer mode first at TT, and every arc state at FF and SS runs in reference mode. The effort report, the path cases and the pin-capacitance check are built.
 
 .. list-table::
    :header-rows: 1

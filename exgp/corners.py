@@ -50,7 +50,7 @@ def kit_median(report, corner):
 def markdown(corners, build, signoff_report, source):
     report = _json(signoff_report)
     out = ["# Corners", "", source, ""]
-    out += ["| corner | ngspice CPU s | points run | arc states | fit points per arc state | holdout points per arc "
+    out += ["| corner | ngspice CPU s | ngspice points | arc states | fit points per arc state | holdout points per arc "
             "state | signoff kit median % |", "|---" * 7 + "|"]
     shares = []
     for corner in corners:

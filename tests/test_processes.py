@@ -1,6 +1,7 @@
 import csv
 import os
 import shutil
+import signal
 import subprocess
 import sys
 
@@ -143,3 +144,24 @@ def test_misbehaving_processes_fail_their_cells_only(tmp_path):
         assert "round truth" in error and "/run/" in error and ".log" in error
     library = open(tmp_path / "build" / "lib" / "tt" / "exgp_asap7sc7p5t_R_tt.lib").read()
     assert f"cell ({INVERTER})" in library and "NAND3xp33" not in library
+
+
+def test_ctrl_c_names_what_was_finished(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(open("configs/asap7.toml").read().replace("workers = 0", "workers = 1"))
+    run = subprocess.Popen([sys.executable, "-m", "exgp", "run", "--kit", "asap7", "--corner", "tt", "--config",
+                            str(config), "--build", str(tmp_path / "build"), "--cells", INVERTER],
+                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    lines = []
+    for line in run.stderr:
+        lines.append(line)
+        if " fo4 0: " in line:
+            run.send_signal(signal.SIGINT)
+            break
+    out, rest = run.communicate(timeout=120)
+    printed = "".join(lines) + rest
+    assert run.returncode == 130
+    assert "Traceback" not in printed
+    assert printed.strip().splitlines()[-1].startswith("exgp: interrupted; finished rounds: INVx2_ASAP7_75t_R truth")
+    left = subprocess.run(["pgrep", "-f", str(tmp_path)], capture_output=True, text=True).stdout.split()
+    assert left == []

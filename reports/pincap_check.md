@@ -17,7 +17,7 @@ The table gives a shorter transition than ngspice on every edge (3% to 34%), bec
 
 ## Measurement
 
-The build was `python -m exgp run --kit asap7 --corner tt` on the work tree with the capacitance of issue 10, with all 18 cells written. Delay and transition are ngspice's, and differences are table minus ngspice, relative to ngspice. The last three columns give the table's delay at n times 1.35 C and n times C / 1.35 against the same ngspice delay, and by how much the smaller of the two lies outside the 5% delay tolerance.
+The table comes from `python -m exgp check-pincap --kit asap7 --corner tt` after `python -m exgp run --kit asap7 --corner tt` of all 18 cells in a build folder of its own on 2026-12-20, on the tree that became commit 95880cd. The clean-clone CI runs of 95880cd and of 0912930 printed the same largest differences (+3.16% delay, -34.21% transition) and the same smallest catch margin (3.08%). Delay and transition are ngspice's, and differences are table minus ngspice, relative to ngspice. The last three columns give the table's delay at n times 1.35 C and n times C / 1.35 against the same ngspice delay, and by how much the smaller of the two lies outside the 5% delay tolerance.
 
 | Cell | Pin | Edge | Copies | C (fF) | Delay (ps) | Difference | Transition (ps) | Difference | Delay at 1.35 C | Delay at C / 1.35 | Catch margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
