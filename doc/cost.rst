@@ -4,7 +4,7 @@ Cost
 Release 2
 ---------
 
-``make test`` prints the wall time of each step. The figures below come from ``bash .ci/run`` on clean clones of commit 0912930 with an empty HOME, started together on 2026-12-20, one under ``taskset -c 2-7`` (six cores) and one under ``taskset -c 0,1`` (two cores).
+``make test`` prints the wall time of each step. The figures below come from ``bash .ci/run`` on clean clones of commit 0912930 with an empty HOME, started together on 2026-12-20, one under ``taskset -c 2-7`` (six cores) and one under ``taskset -c 0,1`` (two cores). Both were green. The rows do not add up to the whole, which also holds the set-up of the environment and the histograms.
 
 .. list-table:: Wall time per step, seconds
    :header-rows: 1
@@ -20,28 +20,28 @@ Release 2
      - 1,029
    * - ``exgp run`` at SS
      - 581
-     - SS2
+     - 987
    * - ``exgp effort``
      - 45
-     - EF2
+     - 52
    * - ``exgp check-effort``
      - 44
-     - CE2
+     - 47
    * - ``exgp check-pincap``
      - 51
-     - CP2
+     - 55
    * - ``exgp path``
      - 12
-     - PA2
+     - 16
    * - pytest
      - 73
-     - PY2
+     - 74
    * - ``signoff run``
      - 344
-     - SO2
+     - 324
    * - ``bash .ci/run`` in all
      - 2,736 (45 min 36 s)
-     - ALL2
+     - 4,295 (71 min 35 s)
 
 .. list-table:: ngspice per corner, six-core run
    :header-rows: 1

@@ -130,7 +130,7 @@ Every written arc state is run again directly at points that its plan never used
    * - Dense (``--dense``)
      - every grid point and cell centre that the plan did not use
 
-The acceptance set runs on every cell of every flavour that the run characterises. At each point the model itself and the written table through bilinear lookup (linear extension outside, as OpenSTA does) are compared with ngspice for the delay and transition of both edges. A default arc is compared with the largest delay and the largest transition of its side states at the same points. The bound is 5% or 2 ps, whichever is larger, on the worst point. A written transition of zero or less is a defect.
+The acceptance set runs on every cell of every flavour at TT, and at FF and SS on the sample of ``[holdout.acceptance_sample]`` (see Corners). At each point the model itself and the written table through bilinear lookup (linear extension outside, as OpenSTA does) are compared with ngspice for the delay and transition of both edges. A default arc is compared with the largest delay and the largest transition of its side states at the same points. The bound is 5% or 2 ps, whichever is larger, on the worst point. A written transition of zero or less is a defect.
 
 An arc state that misses, or a default arc that misses, leaves its cell out whole. The gate's seed is never used for a choice of plan, basis or kernel. A change of plan, basis or kernel made after a gate miss must come with a new gate seed.
 
