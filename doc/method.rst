@@ -128,7 +128,7 @@ The report's effort line and the check's direct run go through the same two effo
 Pin capacitance
 ---------------
 
-The written ``rise_capacitance`` and ``fall_capacitance`` are the charge drawn from the input source from the start of the transient up to the input's delay threshold, divided by VDD times the share of the swing covered by then (half, with 50% thresholds), in the pin-capacitance run of each input edge. ``capacitance`` is the larger of the two. Charge over the whole transient, the first release's definition, also counts the Miller charge that flows after the receiver's own output has switched, which the driver no longer sees at its delay threshold. INVx2_R into NOR2x1_R pin B and AOI22xp5_R pin A1 took 16.40 ps in ngspice and 18.70 ps into the sum of the two old capacitances (1.502 fF), and OpenSTA timed whole paths of the first release up to 10.2% slow against ngspice.
+The written ``rise_capacitance`` and ``fall_capacitance`` are the charge drawn from the input source from the start of the transient up to the input's delay threshold, divided by VDD times the share of the swing covered by then (half, with 50% thresholds), in the pin-capacitance run of each input edge. ``capacitance`` is the larger of the two. Charge over the whole transient, the first release's definition, also counts the Miller charge that flows after the receiver's own output has switched, which the driver no longer sees at its delay threshold. In a scratch run of the study below on 2026-12-20, INVx2_R at 80 ps into NOR2x1_R pin B and AOI22xp5_R pin A1 took 16.40 ps in ngspice and 18.70 ps into the sum of the two old capacitances (1.502 fF). The path cases of ``tests/cases/paths/``, timed by ``exgp path`` on the libraries of the work tree before the change (the R library equal to the committed sample of commit 3a12723), came out 5.9 to 10.2% slow against ngspice.
 
 The choice was made by ``python -m exgp study-pincap --kit asap7 --corner tt`` (``exgp/pincap_study.py``), run on 2026-12-20 and committed as ``reports/pincap_study.md``. It measures four definitions on INVx2 A, NAND3xp33 A, B and C, NOR2x1 A and B, AOI22xp5 A1, XOR2xp5 A and MAJIxp5 A in R, L and SL: (a) charge over the whole transient, (b) charge over the input ramp alone, (c) charge up to the input's delay threshold, and (d) the ideal capacitance that gives the flavour's INVx2 at S0 the same 50% delay as the real pin. Each is then placed as an ideal capacitor on that INVx2 and its delay is compared with the delay into the real pin.
 

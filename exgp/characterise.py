@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import fit, flow, histograms, holdout, liberty, plan
+from . import effort, fit, flow, histograms, holdout, liberty, plan
 from .kit import FLAVOURS, KitError, flavour_of
 
 
@@ -62,9 +62,6 @@ def effort_lines(result, s0):
             for load, delay in zip(loads, tables[table_name]):
                 rows.append([arc.name, edge, f"{s0:g}", f"{c_in:.5f}", f"{load:.5f}", f"{float(delay):.4f}"])
     return rows
-
-
-EFFORT_COLUMNS = ["arc", "edge", "slew_ps", "c_in_ff", "load_ff", "delay_ps"]
 
 
 def default_name(cell, pin, sense):
@@ -420,7 +417,7 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
         written = "yes" if cell in summary["written"] else "no"
         with open(os.path.join(lines, f"{cell}.{corner}.csv"), "w", newline="") as handle:
             writer = csv.writer(handle)
-            writer.writerow(EFFORT_COLUMNS + ["written"])
+            writer.writerow(effort.LINE_FIELDS)
             writer.writerows(row + [written] for row in effort_lines(result, effort_slews[result.setup.view.flavour][0]))
     with open(os.path.join(reports, f"misses.{corner}.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
