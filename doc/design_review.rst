@@ -136,10 +136,20 @@ This table links each finding of the design review of the architecture to its fi
    * - R2.2 Two-core budget of release 2
      - medium
      - At release-1 rates ASAP7 at three corners and sky130hd came to about 55 minutes on two cores before signoff and fallbacks, and sky130hd had no budget line.
-     - ``make test`` prints the wall time of every step, and ``doc/cost.rst`` takes each from a run under ``taskset -c 0,1`` with the ngspice CPU seconds per corner. At FF and SS the acceptance sweep runs on one arc state of each cell in every flavour (``[holdout.acceptance_sample]``), and every arc state runs in reference mode, with no transfer attempt (``[run] transfer_corners``).
+     - ``make test`` prints the wall time of every step, and ``doc/cost.rst`` takes each from a run under ``taskset -c 0,1`` with the ngspice CPU seconds per corner. At FF and SS the acceptance sweep runs on one arc state of each cell in every flavour (``[holdout.acceptance_sample]``), and each flavour and corner runs in the mode that the transfer study chose (``[transfer.choice]``, rows R2.3 and R2.7).
      - The two-core figures in ``doc/cost.rst``. sky130hd is not built and stays in ``signoff/pending`` as ``exgp:kit2``.
    * - R2.5 One header from three files that disagree
      - medium
      - At FF the R library draws on INVBUF (220122), AO (211120) and SIMPLE (the 211120 name links to 250407). SIMPLE names its operating conditions ``FF_0.77_0`` and has no ``input_voltage`` or ``output_voltage``, where the other two use ``PVT_0P77V_0C`` with both. A check between files that describe the same cell saw nothing.
      - ``[headers]`` names the one file per flavour and corner whose header the library takes (``header_file`` in ``exgp/kit.py``). Links are resolved before files are compared, every file that feeds the library is held to the named one in the units, thresholds, derate, nominal values, ``voltage_map`` and operating process, temperature and voltage before any ngspice run, and differences of names, groups and default limits go to ``kit_header_notes`` of ``run.<corner>.json`` (``check_library`` and ``header_differences``). A cell with two different grids is refused.
      - ``tests/test_kit.py``: a threshold just past equality in each direction and a derate that differs refused, names, groups and limits only reported, the FF R library on the real kit with the link read once and the SIMPLE file's name noted, a named file of another corner refused, a cell with two grids refused, and a copy of the SS files whose SIMPLE derate differs stopping the run.
+   * - R2.3 Transfer costing more than a direct sweep, and an extrapolated prior
+     - medium
+     - A transfer loop capped at the fixed plan's 23 points, then a fallback of 23 + 6, came to 58 points against 49 for a direct sweep. NOR2x1_R FF/TT delay ratios of 0.72 to 0.80 map FF slews above about 240 ps past the TT fit's last slew of 320 ps.
+     - A transfer plan has at most 12 points (``[transfer] most_points``), and the configuration check refuses a plan with a point outside the reference plan, so a fallback runs the reference plan's 23 points of which the transfer's come from the per-point cache (``fallback_points`` in ``exgp/plan.py``, ``attempt`` in ``exgp/characterise.py``). Every model knows the slew and load range of its own fit points and refuses to be evaluated outside it; the transfer takes the prior on an unscaled or scaled slew axis, moved onto the end of that range (``Ranged`` and ``TransferModel`` in ``exgp/fit.py``). ``exgp study --transfer`` chose the unscaled axis wherever a transfer is taken (``doc/method.rst``).
+     - ``tests/test_transfer_modes.py`` (a fallback with 10 transfer points counted by hand at 23 fit points of which 13 new; a transfer point off the reference plan refused), ``tests/test_transfer.py`` (the prior just inside and just outside its range at both ends of both axes; a scaled slew past the range held at 320 ps), ``tests/test_config.py`` (a plan point off the reference plan, one point over ``most_points``). Per-arc-state counts in ``arc_state_modes`` of ``run.<corner>.json`` and in ``reports/corners.md``.
+   * - R2.7 A corner transfer by a global map is marginal
+     - medium
+     - With direct TT values as the prior, a global map F = a T + b + c S + d C fitted on 6 points per arc state gave a median worst of 0.36 to 1.41 times the bound on 10 unseen points, up to 44 times, and FF to TT delay ratios spread from 0.54 to 0.82 in R.
+     - No fixed structure: ``exgp study --transfer`` scores 30 candidates (5 plans of 6 to 12 points, two slew axes, no correction, an offset plane or a gain with the plane, each with its own residual) per flavour and corner on 88 direct development points per arc state with its own seed, and ``[transfer.choice]`` sends a flavour and corner to reference mode where no candidate holds 80% of its arc states. The study chose transfer for L at TT (plan B, 26 of 28 on the development set) and SL at FF (plan A, 27 of 28), and reference mode for the other seven. A run at FF or SS reads the TT models from ``build/models/tt.pickle`` and fails without them. A transfer arc state whose worst gate point uses more than half of the bound runs the acceptance sweep as well (``transfer_acceptance``).
+     - ``tests/test_transfer_modes.py`` (a choice of reference mode runs no transfer round; an arc state without a prior runs in reference mode; the acceptance sweep just past half the bound and not for reference mode), ``tests/test_transfer_study.py`` (the choice in both orders of unequal candidates, just below the share and just over the count; the development set and its seed). The study tables in ``reports/transfer_study.*.md``; the pass rates and CPU seconds of the runs in ``reports/corners.md``.

@@ -104,14 +104,16 @@ A cell is written only when every arc state has a model. A missing arc state lea
 Corners
 -------
 
-``make lib`` characterises TT, FF and SS in that order in one build folder, each with ``exgp run --corner``. A corner takes the kit's model card of that corner (``7nm_FF.pm`` at 0.77 V and 0 C, ``7nm_SS.pm`` at 0.63 V and 100 C, the voltage and temperature of its named header), and measures logic, pin capacitance and S0 afresh. The L and SL arc states try the transfer from R only at the corners in ``[run] transfer_corners`` (TT), so every FF and SS arc state runs in reference mode. The gate runs on every arc state at every corner. The acceptance sweep runs on every arc state at TT and, at FF and SS, on the pins and senses of the arc states that ``[holdout.acceptance_sample]`` names without their flavour, one of each cell, in every flavour. The libraries go to ``build/lib/<corner>/``, and the misses test, the histograms and signoff's ``reference`` check run at every corner.
+``make lib`` characterises TT, FF and SS in that order in one build folder, each with ``exgp run --corner``. A corner takes the kit's model card of that corner (``7nm_FF.pm`` at 0.77 V and 0 C, ``7nm_SS.pm`` at 0.63 V and 100 C, the voltage and temperature of its named header), and measures logic, pin capacitance and S0 afresh. Which flavours try a transfer at each corner is ``[transfer.choice]`` (below); FF and SS read the TT models that the TT run saved in ``build/models/tt.pickle``, and a run at FF or SS with a transfer in its choice fails when that file is missing or holds another corner. The gate runs on every arc state at every corner. The acceptance sweep runs on every arc state at TT and, at FF and SS, on the pins and senses of the arc states that ``[holdout.acceptance_sample]`` names without their flavour, one of each cell, in every flavour. The libraries go to ``build/lib/<corner>/``, and the misses test, the histograms and signoff's ``reference`` check run at every corner.
 
 Transfer mode
 -------------
 
-A flavour other than ``[run] reference_flavour`` can be characterised in transfer mode. Its arc state is measured at 6 points (``[transfer]``): h = 1 and h = 4 at the flavour's own S0, and the two highest index slews at the smallest and the largest index load. The prior is the reference flavour's model of the same arc state, with time and slew scaled by the ratio of the flavours' tau, the mean delay slope of INVx2 per unit h at S0 over both edges. A correction a + b S + c h + d S h is fitted to the 6 points by least squares, and a Gaussian process with length scales of at least 1 takes the rest. Only arc states whose reference model passed its gate serve as priors.
+A flavour and corner is characterised in transfer mode when ``[transfer.choice]`` names a plan, a slew axis and a correction for it, and in reference mode when it says ``"reference"``. The choice is made by ``exgp study --transfer`` (``doc/method.rst``). The prior of an arc state is the model of the same arc state in the reference flavour at TT for L and SL at TT, and in the same flavour at TT for every flavour at FF and SS. Only arc states whose prior passed its own gate serve as priors; the others run in reference mode.
 
-An arc state whose transfer model misses its gate is characterised once more in reference mode, and its cell is gated again on the new grid. A transfer arc state that misses there goes the same way, until none does. An arc state is left out only if it misses in reference mode. The cost of each mode is in ``doc/cost.rst``. ``run.<corner>.json`` holds the transfer gate of every arc state and the list of fallbacks.
+The transfer plan is h = 1 and h = 4 at the flavour's own S0 and the listed positions of ``[transfer.plans]``, at most ``most_points`` points in all, every one of them a point of the reference plan (the configuration check refuses any other). The prior is scaled in time by the ratio of the two tau, the mean delay slope of INVx2 per unit h at S0 over both edges, here and at the prior. On the ``scaled`` slew axis the prior is taken at the slew divided by that ratio, on the ``unscaled`` axis at the same slew, and the load at the same h. Either way a slew or load past the range of the prior's own fit points is moved onto the end of that range, and the prior refuses to be evaluated outside it. The ``offset`` correction fits a + b S + c h + d S h to the new points by least squares, ``gain`` adds a multiple of the scaled prior to those four terms, and ``none`` fits neither. A Gaussian process with length scales of at least ``shortest_length_scale`` takes the rest.
+
+An arc state whose transfer model misses its gate is characterised once more in reference mode, and its cell is gated again on the new grid. The transfer's points are points of the reference plan and are read from the per-point cache, so a fallback runs the reference plan's 23 fit points in all, of which only those the transfer did not run are new. A transfer arc state that misses on the new grid goes the same way, until none does. An arc state is left out only if it misses in reference mode. ``run.<corner>.json`` holds, per arc state, the first and final mode with its fit points, new fit points and the transfer's holdout points (``arc_state_modes``), the transfer gate of every arc state, the list of fallbacks and the ngspice CPU seconds of the distinct points each flavour used (``ngspice_cpu_seconds_by_flavour``). ``exgp corners`` puts these in ``build/reports/corners.md``, and with ``--reference-runs`` beside those of a reference-mode run.
 
 Holdout and gate
 ----------------

@@ -102,6 +102,68 @@ A dense sweep of that library with the gate seed then in use (9001) passed every
 
 The second study scored 90 candidates: the five placements, the bases S, S and S squared, and S and ln S, Matern 5/2 and 3/2, and h_w = 8, 16 and 32 (``reports/study.candidates.csv``). The best was H with the basis S, Matern 5/2 and h_w = 32 at 0.513, but its neighbours at h_w = 16 and 8 scored 0.592 and 0.630. H with S and ln S, Matern 5/2 and h_w = 32 scored 0.535 for the model and 0.535 for the written table, with neighbours of 0.555 and 0.604, and was taken.
 
+Transfer plan and model
+-----------------------
+
+Which flavour and corner tries a transfer, and with which plan, slew axis and correction, was chosen by ``python -m exgp study --transfer --kit asap7 --corner CORNER`` (``exgp/transfer_study.py``) on 2026-12-20, at TT for L and SL from R, and at FF and SS for each flavour from the same flavour at TT. The tables are ``reports/transfer_study.tt.md``, ``transfer_study.ff.md`` and ``transfer_study.ss.md``, written from the study's CSV of those runs by the study's own ``markdown`` function. The priors are fitted as the run fits them: the reference plan at TT with the ``[model]`` settings. At FF and SS the prior of an L arc state is, as in the run, the TT transfer model from R where that model holds the bound on the TT development set (26 of 28 arc states), and the reference-mode model elsewhere.
+
+The development set is measured directly at the new corner for every arc state of all six cells: the reference plan's 23 points (so every candidate plan, and the fallback, is among them), the 49 grid points, the 11 centres of the last slew and last load interval, and 24 random points off the grid, half of them in the last slew interval, drawn with the study's own seed (``[study.transfer] dev_seed``, 4301 and 4302; the gate's seed is 9002). That is 88 points per arc state. The direct runs took 3,215 ngspice CPU seconds at FF, 4,501 at SS and 2,409 at TT for L and SL, counting each point as first simulated. Every candidate is fitted on its plan's points and scored at every development point its plan did not use, against the model and against the written table after refinement. The score of an arc state is its worst share of the bound (5% or 2 ps) over both edges and quantities. The candidates are the five plans of ``[transfer.plans]`` (6 to 12 points, every one within the reference plan), the two slew axes and the three corrections, 30 in all.
+
+A plan holds for a flavour and corner when at least ``least_pass_share`` (80%, the architecture's budget for transfer mode) of its 28 arc states are within the bound at every development point. The choice is the plan of fewest points that holds, then the larger share, then the smaller median. Where none holds, ``[transfer.choice]`` sends the flavour and corner to reference mode and the run makes no transfer attempt there.
+
+.. list-table:: Best candidates per flavour and corner, arc states within the bound of 28
+   :header-rows: 1
+
+   * - Corner, flavour
+     - Best candidate
+     - Within bound
+     - Median, largest worst
+     - Mode taken
+   * - TT, L from R
+     - B (8 points), unscaled, gain
+     - 26
+     - 0.800, 1.354
+     - transfer, plan B
+   * - TT, SL from R
+     - B (8 points), unscaled, gain
+     - 15
+     - 0.982, 1.611
+     - reference
+   * - FF, R
+     - C (10 points), unscaled, offset
+     - 7
+     - 1.255, 1.753
+     - reference
+   * - FF, L
+     - B (8 points), unscaled, offset
+     - 11
+     - 1.147, 1.357
+     - reference
+   * - FF, SL
+     - A (6 points), unscaled, offset
+     - 27
+     - 0.718, 1.047
+     - transfer, plan A
+   * - SS, R
+     - B (8 points), unscaled, gain
+     - 2
+     - 1.786, 2.481
+     - reference
+   * - SS, L
+     - B (8 points), unscaled, gain
+     - 1
+     - 1.615, 1.963
+     - reference
+   * - SS, SL
+     - every candidate
+     - 0
+     - at best 1.794 (A, unscaled, gain)
+     - reference
+
+The unscaled slew axis held more arc states than the scaled one in 36 of the 45 pairings of plan, flavour and correction at FF and the scaled axis in 3, at TT 11 and 5 of 30, and at SS, where nearly every candidate held none, 4 and 0. At FF on SL, plan A with the offset correction held 27 arc states on the unscaled axis and 1 on the scaled one (median 2.087). Dividing the slew by the tau ratio moves the prior's slew past its fit range at FF (ratio 0.88 to 0.90 here) and below it at SS, where the held prior then stands flat. Without a correction no FF or SS candidate held more than 20 arc states. More points did not always help: at TT on L, plan B held 26 arc states and the 10 and 12-point plans with the same model at most 14, so the choice stands on the study and not on the count of points. SS held nowhere, and the best R candidate at FF held 7. The figures are not comparable with design review R2.7, which scored a global map on 10 unseen points with direct TT values standing in for the prior; here each arc state has its own correction and residual, the prior is a model, and the score covers 76 to 82 unseen points and the written table.
+
+The choice at TT changes what FF can do. In a scratch run of the FF study earlier on 2026-12-20, with every TT prior in reference mode, FF L held all 28 arc states with plan A, unscaled, offset (median 0.745, largest 0.921). With the TT L models from the transfer as priors, the same candidate held 9 and the best 11. Transferring L at TT saves 15 fit points on each of 26 arc states there. Transferring L at FF instead would have saved 17 on each that passes, but every FF transfer arc state whose worst gate point uses more than half of the bound also runs the acceptance sweep (architecture, Budgets), which most of them would (median 0.745), so the configuration takes the transfer at TT.
+
 Windows, steps and solver options
 ---------------------------------
 

@@ -1,6 +1,7 @@
 import csv
 import json
 import os
+import pickle
 import signal
 import sys
 import time
@@ -132,29 +133,27 @@ class CellResult:
 
 
 def process(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, dense):
-    """plan, measure, fit, refine, gate; modes give each arc state 'reference' or 'transfer'"""
+    """plan, measure, fit, refine, gate; modes give each arc state 'reference' or 'transfer'; taus hold the
+    tau of each flavour by (flavour, corner), this corner's filled in from the INVx2 effort lines"""
     model = config["model"]
     results = {}
     for cell, setup in setups.items():
         s0 = effort_slews[setup.view.flavour][0]
-        plans = {}
-        for arc in setup.logic.arcs:
-            c_in = setup.caps[arc.pin]["capacitance"]
-            settings = config["transfer"] if modes[arc.name] == "transfer" else config["plan"]
-            plans[arc.name] = plan.reference_points(setup.view.index_1, setup.view.index_2, s0, c_in, settings)
+        plans = {arc.name: plan_of(setup, arc, modes[arc.name], s0, config, corner) for arc in setup.logic.arcs}
         results[cell] = CellResult(setup, {arc.name: modes[arc.name] for arc in setup.logic.arcs}, plans)
     rows, failures, cpu = flow.measure_points(runner, setups, lambda cell, arc: results[cell].plans[arc.name], config)
 
-    # tau of each flavour from its INVx2 effort line
-    ratios = {}
+    # tau of each flavour from its INVx2 effort line, and its ratio to the tau of the prior's flavour and corner
     for cell, setup in setups.items():
         flavour = setup.view.flavour
-        if cell.startswith("INVx2_") and flavour not in taus and not failures.get((cell, setup.logic.arcs[0].name)):
-            taus[flavour] = effort_tau(rows[cell][setup.logic.arcs[0].name], effort_slews[flavour][0])
-    reference_flavour = config["run"]["reference_flavour"]
+        if (cell.startswith("INVx2_") and (flavour, corner) not in taus
+                and not failures.get((cell, setup.logic.arcs[0].name))):
+            taus[(flavour, corner)] = effort_tau(rows[cell][setup.logic.arcs[0].name], effort_slews[flavour][0])
+    ratios = {}
     for flavour in {setup.view.flavour for setup in setups.values()}:
-        if flavour in taus and reference_flavour in taus:
-            ratios[flavour] = taus[flavour] / taus[reference_flavour]
+        source = prior_source(config, corner, flavour)
+        if source and (flavour, corner) in taus and source in taus:
+            ratios[flavour] = taus[(flavour, corner)] / taus[source]
 
     # fit, one process per arc state
     tasks = []
@@ -176,13 +175,14 @@ def process(runner, setups, modes, effort_slews, priors, taus, config, omit, cor
                 continue
             c_in = setup.caps[arc.pin]["capacitance"]
             if result.modes[arc.name] == "transfer":
-                if setup.view.flavour not in ratios:
-                    raise KitError(f"{arc.name}: transfer mode without the tau of INVx2 in both flavours")
-                transfer = config["transfer"]
+                flavour = setup.view.flavour
+                if flavour not in ratios:
+                    raise KitError(f"{arc.name}: transfer mode without the tau of INVx2 here and at its prior")
+                _, entry = transfer_settings(config, corner, flavour)
                 tasks.append((cell, arc.name, "transfer", (
-                    rows[cell][arc.name], priors[counterpart(arc.name, reference_flavour)],
-                    ratios[setup.view.flavour], c_in, model["kernel"], model["seed"], model["restarts"],
-                    model["spread"], transfer["shortest_length_scale"], transfer["correction"])))
+                    rows[cell][arc.name], priors[counterpart(arc.name, prior_source(config, corner, flavour)[0])],
+                    ratios[flavour], c_in, model["kernel"], model["seed"], model["restarts"], model["spread"],
+                    config["transfer"]["shortest_length_scale"], entry["slew_axis"], entry["correction"])))
             else:
                 tasks.append((cell, arc.name, "reference", (
                     rows[cell][arc.name], c_in, s0, model["basis"], model["kernel"], model["seed"],
@@ -204,10 +204,7 @@ def process(runner, setups, modes, effort_slews, priors, taus, config, omit, cor
     gated = {cell: result for cell, result in results.items() if result.timings}
     points_of = {}
     for cell, result in gated.items():
-        groups = {}
-        for arc in result.setup.logic.arcs:
-            groups.setdefault((arc.pin, arc.sense), []).append(arc)
-        for arcs in groups.values():
+        for arcs in pin_groups(result.setup).values():
             used = {holdout._key(p.slew, p.load) for arc in arcs for p in result.plans[arc.name]}
             sets = [holdout.gate_points(result.models_of[arc.name], result.index_1, result.index_2, used,
                                         config["holdout"]["spread_points"]) for arc in arcs]
@@ -225,31 +222,32 @@ def process(runner, setups, modes, effort_slews, priors, taus, config, omit, cor
         config, "holdout")
 
     # gate
+    holdout_misses = {}
     for cell, result in gated.items():
-        setup = result.setup
         result.holdout_cpu = direct_cpu[cell]
-        by_name = {timing.name: timing for timing in result.timings}
-        for arc in setup.logic.arcs:
-            name = f"{arc.name}/{corner}"
-            if (cell, arc.name) in direct_failures:
-                failure = direct_failures[(cell, arc.name)][0]
-                result.misses.append((name, f"holdout point at {failure.edge.slew:g} ps and {failure.edge.load:g} "
-                                      f"fF failed: {failure.reason}", "exgp gate"))
-                continue
-            items = holdout.compare(arc.name, result.models_of[arc.name], by_name[arc.name].tables, result.index_1,
-                                    result.index_2, direct[cell][arc.name])
-            result.compared += items
-            result.gate[name] = holdout.worst(items)
-        for timing in result.timings:
-            if timing.name in {arc.name for arc in setup.logic.arcs}:
-                continue
-            sides = [arc for arc in setup.logic.arcs if arc.pin == timing.related_pin and arc.sense == timing.sense]
-            if any((cell, arc.name) in direct_failures for arc in sides):
-                continue
-            merged = holdout.slowest([direct[cell][arc.name] for arc in sides])
-            items = holdout.compare(timing.name, None, timing.tables, result.index_1, result.index_2, merged)
-            result.compared += items
-            result.gate[f"{timing.name}/{corner}"] = holdout.worst(items)
+        holdout_misses[cell] = gate_cell(cell, result, direct[cell], direct_failures, corner)
+
+    # the acceptance sweep also on every transfer arc state whose worst gate point used more than half of the
+    # bound, with the other side states of its pin and sense, and the cell gated again with those points
+    extra = {}
+    for result in gated.values():
+        extra.update(transfer_acceptance(result, config, corner, points_of, dense))
+    if extra:
+        again = {cell: result for cell, result in gated.items()
+                 if any(arc.name in extra for arc in result.setup.logic.arcs)}
+        more, more_failures, more_cpu = flow.measure_points(
+            runner, {cell: result.setup for cell, result in again.items()},
+            lambda cell, arc: extra.get(arc.name, []), config, "acceptance")
+        for cell, result in again.items():
+            rows = {name: direct[cell][name] + more[cell][name] for name in direct[cell]}
+            failures = dict(direct_failures)
+            failures.update(more_failures)
+            seconds, count = result.holdout_cpu
+            result.holdout_cpu = (seconds + more_cpu[cell][0], count + more_cpu[cell][1])
+            holdout_misses[cell] = gate_cell(cell, result, rows, failures, corner)
+
+    for cell, result in gated.items():
+        result.misses += holdout_misses[cell]
         for timing in result.timings:
             for defect in transition_defects(timing, result.index_1, result.index_2):
                 result.misses.append((f"{timing.name}/{corner}", defect, "exgp writer"))
@@ -257,6 +255,203 @@ def process(runner, setups, modes, effort_slews, priors, taus, config, omit, cor
             if item.share > 1:
                 result.misses.append((name, item.describe(), "exgp gate"))
     return results
+
+
+def transfer_acceptance(result, config, corner, points_of, dense):
+    """acceptance points, less those already run, for the side states of each pin and sense outside the
+    acceptance sample where a transfer arc state's worst gate point used more than half of the bound; the
+    holdout point counts grow by them"""
+    extra = {}
+    for arcs in pin_groups(result.setup).values():
+        if dense or accepted(config, corner, arcs):
+            continue
+        near = [arc for arc in arcs if result.modes[arc.name] == "transfer"
+                and result.gate.get(f"{arc.name}/{corner}") is not None
+                and result.gate[f"{arc.name}/{corner}"].share > 0.5]
+        if not near:
+            continue
+        have = {holdout._key(p.slew, p.load) for arc in arcs for p in result.plans[arc.name] + points_of[arc.name]}
+        points = [p for p in holdout.acceptance_points(result.index_1, result.index_2,
+                                                       config["holdout"]["random_points"], config["holdout"]["seed"])
+                  if holdout._key(p.slew, p.load) not in have]
+        for arc in arcs:
+            extra[arc.name] = points
+            result.holdout_points[arc.name] += len(points)
+    return extra
+
+
+def pin_groups(setup):
+    """the side states of each pin and sense"""
+    groups = {}
+    for arc in setup.logic.arcs:
+        groups.setdefault((arc.pin, arc.sense), []).append(arc)
+    return groups
+
+
+def gate_cell(cell, result, rows, failures, corner):
+    """every arc state and default arc of a cell against its direct holdout rows; the misses of failed
+    holdout points are returned"""
+    setup = result.setup
+    result.compared, result.gate, misses = [], {}, []
+    by_name = {timing.name: timing for timing in result.timings}
+    for arc in setup.logic.arcs:
+        name = f"{arc.name}/{corner}"
+        if (cell, arc.name) in failures:
+            failure = failures[(cell, arc.name)][0]
+            misses.append((name, f"holdout point at {failure.edge.slew:g} ps and {failure.edge.load:g} "
+                                 f"fF failed: {failure.reason}", "exgp gate"))
+            continue
+        items = holdout.compare(arc.name, result.models_of[arc.name], by_name[arc.name].tables, result.index_1,
+                                result.index_2, rows[arc.name])
+        result.compared += items
+        result.gate[name] = holdout.worst(items)
+    for timing in result.timings:
+        if timing.name in {arc.name for arc in setup.logic.arcs}:
+            continue
+        sides = [arc for arc in setup.logic.arcs if arc.pin == timing.related_pin and arc.sense == timing.sense]
+        if any((cell, arc.name) in failures for arc in sides):
+            continue
+        merged = holdout.slowest([rows[arc.name] for arc in sides])
+        items = holdout.compare(timing.name, None, timing.tables, result.index_1, result.index_2, merged)
+        result.compared += items
+        result.gate[f"{timing.name}/{corner}"] = holdout.worst(items)
+    return misses
+
+
+REFERENCE_CORNER = "tt"
+
+
+def prior_source(config, corner, flavour):
+    """the (flavour, corner) whose model is the prior of a flavour at a corner, or None in reference mode: the
+    reference flavour for another flavour at the reference corner, the same flavour at the reference corner
+    elsewhere"""
+    entry = config["transfer"]["choice"][corner][flavour]
+    if entry == "reference":
+        return None
+    if corner == REFERENCE_CORNER:
+        return config["run"]["reference_flavour"], corner
+    return flavour, REFERENCE_CORNER
+
+
+def transfer_settings(config, corner, flavour):
+    """the transfer plan of a flavour at a corner, as plan settings, and the configuration's entry"""
+    entry = config["transfer"]["choice"][corner][flavour]
+    return {"reference": config["transfer"]["plans"][entry["plan"]], "largest_at_s0": False}, entry
+
+
+def plan_of(setup, arc, mode, s0, config, corner):
+    """the fit points of an arc state in its mode"""
+    if mode == "transfer":
+        settings, _ = transfer_settings(config, corner, setup.view.flavour)
+    else:
+        settings = config["plan"]
+    return plan.reference_points(setup.view.index_1, setup.view.index_2, s0, setup.caps[arc.pin]["capacitance"],
+                                 settings)
+
+
+def first_modes(config, corner, setups, priors):
+    """'transfer' for an arc state whose flavour the configuration sends to transfer and whose prior passed
+    its gate, 'reference' for every other"""
+    modes = {}
+    for setup in setups.values():
+        source = prior_source(config, corner, setup.view.flavour)
+        for arc in setup.logic.arcs:
+            transfer = source is not None and counterpart(arc.name, source[0]) in priors
+            modes[arc.name] = "transfer" if transfer else "reference"
+    return modes
+
+
+def passing_models(results, corner):
+    """the models of the arc states that passed their gate"""
+    models = {}
+    for result in results.values():
+        for arc in result.setup.logic.arcs:
+            item = result.gate.get(f"{arc.name}/{corner}")
+            if item is not None and item.share <= 1 and arc.name in result.models_of:
+                models[arc.name] = result.models_of[arc.name]
+    return models
+
+
+def models_path(build, corner):
+    return os.path.join(build, "models", f"{corner}.pickle")
+
+
+def save_models(build, corner, results, taus):
+    """the passing models and the tau of each flavour, which runs at other corners take as priors"""
+    os.makedirs(os.path.dirname(models_path(build, corner)), exist_ok=True)
+    with open(models_path(build, corner), "wb") as handle:
+        pickle.dump({"corner": corner, "taus": taus, "models": passing_models(results, corner)}, handle)
+
+
+def load_models(build, corner):
+    path = models_path(build, corner)
+    try:
+        with open(path, "rb") as handle:
+            saved = pickle.load(handle)
+    except (OSError, pickle.UnpicklingError, EOFError) as error:
+        raise flow.FlowError(f"the priors of a transfer need the models of the run at {corner} in {path}; run "
+                             f"`exgp run --corner {corner}` into the same build folder first ({error})") from error
+    if not isinstance(saved, dict) or saved.get("corner") != corner or not {"taus", "models"} <= set(saved):
+        raise flow.FlowError(f"{path} does not hold the models of a run at {corner}")
+    return saved
+
+
+@dataclass
+class Attempts:
+    """what the transfer attempts of a run did: the mode of each arc state first and last with its point
+    counts, the gate of each transfer, the arc states that fell back and the CPU of the rounds with a transfer"""
+    modes: dict = field(default_factory=dict)
+    gate: dict = field(default_factory=dict)
+    fallbacks: list = field(default_factory=list)
+    cost: dict = field(default_factory=dict)
+
+
+def attempt(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, dense, record):
+    """process the cells; arc states whose transfer missed are characterised once more in reference mode, with
+    the transfer's points among the reference plan's; a cell is gated again on its new grid, where another
+    transfer arc state may miss, until none does"""
+    modes = dict(modes)
+    done = process(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, dense)
+    transfer_plans = {}
+    for result in done.values():
+        for name, points in result.plans.items():
+            if result.modes[name] == "transfer":
+                transfer_plans[name] = points
+            record.modes[name] = {"first": result.modes[name], "final": result.modes[name],
+                                  "transfer_fit_points": len(points) if result.modes[name] == "transfer" else 0,
+                                  "fit_points": len(points), "new_fit_points": len(points),
+                                  "transfer_holdout_points": 0}
+    latest = done
+    while latest:
+        again = {}
+        for cell, result in latest.items():
+            if any(mode == "transfer" for mode in result.modes.values()):
+                spent = record.cost.setdefault(cell, [0.0, 0])
+                spent[0] = round(spent[0] + result.cpu[0] + result.holdout_cpu[0], 2)
+                spent[1] += result.cpu[1] + result.holdout_cpu[1]
+            for name, item in result.gate.items():
+                if result.modes.get(name.rsplit("/", 1)[0]) == "transfer":
+                    record.gate[name] = {"share": round(item.share, 4), "worst": item.describe()}
+            missed = transfer_misses(result, corner)
+            for name in missed:
+                modes[name] = "reference"
+                entry = record.modes[name]
+                entry["transfer_holdout_points"] = result.holdout_points.get(name, 0)
+                entry["final"] = "reference"
+            if missed:
+                record.fallbacks += missed
+                again[cell] = result.setup
+        latest = process(runner, again, modes, effort_slews, priors, taus, config, omit, corner,
+                         dense) if again else {}
+        for cell, result in latest.items():
+            for name, points in result.plans.items():
+                entry = record.modes[name]
+                if entry["first"] == "transfer" and result.modes[name] == "reference":
+                    _, reused = plan.fallback_points(points, transfer_plans[name])
+                    entry["fit_points"] = len(points)
+                    entry["new_fit_points"] = len(points) - reused
+        done.update(latest)
+    return done
 
 
 def accepted(config, corner, arcs):
@@ -310,58 +505,31 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
     misses = [(f"{cell}/{corner}", omit[cell]["error"], omit[cell]["check"]) for cell in listed if cell in omit]
     misses += [(f"{cell}/{corner}", reason, "exgp run") for cell, reason in (failures or {}).items()]
 
-    # reference flavour first, its passing arc states are the priors of the others
-    first = {cell: setup for cell, setup in measured_cells.items() if setup.view.flavour == reference_flavour}
-    rest = {cell: setup for cell, setup in measured_cells.items() if setup.view.flavour != reference_flavour}
-    modes = {arc.name: "reference" for setup in first.values() for arc in setup.logic.arcs}
-    taus = {}
-    final = process(runner, first, modes, effort_slews, {}, taus, config, omit, corner, args.dense)
-    priors = {}
-    for result in final.values():
-        for arc in result.setup.logic.arcs:
-            item = result.gate.get(f"{arc.name}/{corner}")
-            if item is not None and item.share <= 1:
-                priors[arc.name] = result.models_of[arc.name]
-    fallbacks, transfer_gate, transfer_cost = [], {}, {}
+    # the cells whose prior is at another corner or who have none first, then those whose prior is the
+    # reference flavour at this corner, from its arc states that passed
+    taus, priors = {}, {}
+    sources = {flavour: prior_source(config, corner, flavour) for flavour in config["run"]["flavours"]}
+    if any(source and source[1] != corner for source in sources.values()):
+        saved = load_models(build, REFERENCE_CORNER)
+        priors.update(saved["models"])
+        taus.update({(flavour, REFERENCE_CORNER): tau for flavour, tau in saved["taus"].items()})
+    later = {flavour for flavour, source in sources.items() if source and source[1] == corner}
+    first = {cell: setup for cell, setup in measured_cells.items() if setup.view.flavour not in later}
+    rest = {cell: setup for cell, setup in measured_cells.items() if setup.view.flavour in later}
+    record = Attempts()
+    final = attempt(runner, first, first_modes(config, corner, first, priors), effort_slews, priors, taus, config,
+                    omit, corner, args.dense, record)
     if rest:
-        modes = {}
-        for setup in rest.values():
-            for arc in setup.logic.arcs:
-                transfer = (corner in config["run"]["transfer_corners"]
-                            and counterpart(arc.name, reference_flavour) in priors and reference_flavour in taus)
-                modes[arc.name] = "transfer" if transfer else "reference"
-        second = process(runner, rest, modes, effort_slews, priors, taus, config, omit, corner, args.dense)
-
-        # arc states whose transfer missed are characterised once more in reference mode; a cell is gated
-        # again on its new grid, where another transfer arc state may miss, until none does
-        latest = second
-        while latest:
-            again = {}
-            for cell, result in latest.items():
-                seconds = result.cpu[0] + result.holdout_cpu[0]
-                transients = result.cpu[1] + result.holdout_cpu[1]
-                if any(mode == "transfer" for mode in result.modes.values()):
-                    spent = transfer_cost.setdefault(cell, [0.0, 0])
-                    spent[0], spent[1] = round(spent[0] + seconds, 2), spent[1] + transients
-                for name, item in result.gate.items():
-                    if result.modes.get(name.rsplit("/", 1)[0]) == "transfer":
-                        transfer_gate[name] = {"share": round(item.share, 4), "worst": item.describe()}
-                missed = transfer_misses(result, corner)
-                if missed:
-                    fallbacks += missed
-                    for name in missed:
-                        modes[name] = "reference"
-                    again[cell] = result.setup
-            latest = process(runner, again, modes, effort_slews, priors, taus, config, omit, corner,
-                             args.dense) if again else {}
-            second.update(latest)
-        final.update(second)
+        priors = passing_models(final, corner)
+        final.update(attempt(runner, rest, first_modes(config, corner, rest, priors), effort_slews, priors, taus,
+                             config, omit, corner, args.dense, record))
+    fallbacks = record.fallbacks
 
     # write the cells with no miss
     summary = {"kit": args.kit, "corner": corner, "cells": {}, "effort_slew": {}, "written": [],
-               "tau_ps": {flavour: round(tau, 4) for flavour, tau in taus.items()},
-               "transfer_fallbacks": fallbacks, "transfer_gate": transfer_gate,
-               "transfer_rounds_cpu_seconds_and_transients": transfer_cost}
+               "tau_ps": {flavour: round(tau, 4) for (flavour, at), tau in taus.items() if at == corner},
+               "transfer_fallbacks": fallbacks, "transfer_gate": record.gate,
+               "transfer_rounds_cpu_seconds_and_transients": record.cost, "arc_state_modes": record.modes}
     for flavour, (s0, fo4) in effort_slews.items():
         summary["effort_slew"][flavour] = {"s0_ps": s0, "fo4_transition_ps": round(fo4, 3)}
     libraries, compared = {}, []
@@ -424,6 +592,12 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
         writer.writerow(["part", "error", "check"])
         writer.writerows(misses)
     runner.close()
+    save_models(build, corner, final, {flavour: tau for (flavour, at), tau in taus.items() if at == corner})
+    by_flavour = {}
+    for cell in runner.distinct:
+        flavour = flavour_of(cell)
+        by_flavour[flavour] = round(by_flavour.get(flavour, 0.0) + runner.distinct_cpu(cell), 2)
+    summary["ngspice_cpu_seconds_by_flavour"] = by_flavour
     summary["kit_header_notes"] = list(notes)
     summary["ngspice_processes"] = {f"{cell}/{corner}": count for cell, count in runner.started.items()}
     summary["points_run"], summary["points_reused"] = runner.points_run, runner.points_reused

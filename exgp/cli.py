@@ -242,9 +242,27 @@ def check_effort_command(args):
     return 1 if problems else 0
 
 
+def transfer_study_command(args, config):
+    from . import transfer_study
+    table, choices, taus, cpu = transfer_study.run(args, config)
+    print(f"development set at {args.corner}: {cpu:.1f} ngspice CPU s; tau "
+          f"{', '.join(f'{flavour} {tau:.4f} ps' for flavour, tau in taus.items())}")
+    print("flavour plan slew_axis correction points within_bound_share median_worst largest_worst arc_states")
+    for row in sorted(table, key=lambda row: (row[0], row[4], -row[5])):
+        print(f"{row[0]} {row[1]} {row[2]} {row[3]} {row[4]} {row[5]:.3f} {row[6]:.3f} {row[7]:.3f} {row[8]}")
+    entries = []
+    for flavour, row in choices.items():
+        entries.append(f'{flavour} = "reference"' if row is None else
+                       f'{flavour} = {{plan = "{row[1]}", slew_axis = "{row[2]}", correction = "{row[3]}"}}')
+    print(f"[transfer.choice] {args.corner} = {{{', '.join(entries)}}}")
+    return 0
+
+
 def study_command(args):
     from . import study
     config = load_config(args.config)
+    if args.transfer:
+        return transfer_study_command(args, config)
     kit, build, runner, setups, measured_cells, effort_slews = start(args, config, {})
     if args.fine_only:
         fine, seconds = study.fine_step(runner, measured_cells, config)
@@ -301,15 +319,17 @@ RELATIVE = ("Relative paths are taken from the current folder, so the defaults o
 OUTPUTS = {
     "run": "Outputs: BUILD/lib/CORNER/exgp_asap7sc7p5t_FLAVOUR_CORNER.lib, one library per flavour; "
            "BUILD/reports/run.CORNER.json, misses.CORNER.csv, holdout.CORNER.csv and its histograms, and the effort "
-           "lines in BUILD/reports/effort/; the cell netlists in BUILD/netlists, the ngspice folders in BUILD/run "
-           "and the result cache in BUILD/cache. The run ends with the cells written and left out per library and "
+           "lines in BUILD/reports/effort/; the passing models in BUILD/models/CORNER.pickle, which a run at FF or "
+           "SS with a transfer in [transfer.choice] reads from TT; the cell netlists in BUILD/netlists, the ngspice "
+           "folders in BUILD/run and the result cache in BUILD/cache. The run ends with the cells written and left out per library and "
            "exits 1 when a requested cell is left out, unless --allow-missing is given.",
     "misses": "Reads BUILD/reports/misses.CORNER.csv and run.CORNER.json of a run and writes nothing; exits 1 when a "
               "leave-out is not in the pending list with its measured error, or a written cell is.",
     "histograms": "Outputs: BUILD/reports/reference.CORNER.FLAVOUR.EDGE.png and .csv in percent of the kit's "
                   "value, reference.CORNER.share.FLAVOUR.EDGE.png and .csv in shares of the bound (5% of the kit's "
                   "value or 2 ps, whichever is larger), and a summary.csv for each set.",
-    "study": "Outputs: BUILD/reports/study.fine_step.csv and study.candidates.csv.",
+    "study": "Outputs: BUILD/reports/study.fine_step.csv and study.candidates.csv; with --transfer "
+             "BUILD/reports/transfer_study.CORNER.csv, transfer_study.CORNER.arcs.csv and transfer_study.CORNER.md.",
     "effort": "Reads the effort lines of a run in BUILD/reports/effort/. Outputs: BUILD/reports/effort.CORNER.csv, "
               "effort_flavours.CORNER.csv, effort.CORNER.md and effort_summary.CORNER.md.",
     "check-effort": "Reads BUILD/reports/effort.CORNER.csv. Outputs: BUILD/reports/effort_check.CORNER.csv; exits 1 "
@@ -372,6 +392,9 @@ def main(argv=None):
     common(command)
     cells(command)
     command.add_argument("--fine-only", action="store_true", help="only the comparison with a fine step")
+    command.add_argument("--transfer", action="store_true",
+                         help="choose the transfer plan, slew axis and correction of every flavour at --corner, "
+                              "from TT of the same flavour, or at TT from the reference flavour")
     command = add("effort", "g, p and tau per arc state, Vt, kappa and the chapter's estimates")
     common(command)
     cells(command)
@@ -401,6 +424,8 @@ def main(argv=None):
     command = add("corners", "holdout, kit median, points and ngspice time per corner")
     command.add_argument("--kit", default="asap7", help="the kit, naming signoff's report folder (default %(default)s)")
     command.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"], help="the corners (default tt ff ss)")
+    command.add_argument("--reference-runs", help="a folder with run.CORNER.json of a reference-mode run of the same "
+                                                  "arc states, whose CPU seconds stand beside those of the transfer")
     command.add_argument("--build", default="build", help="reports are read from and written here")
     args = parser.parse_args(argv)
     handlers = {"run": run, "misses": misses_command, "study": study_command, "effort": effort_command,

@@ -2,7 +2,7 @@ import math
 import re
 import tomllib
 
-from .fit import BASES, KERNELS
+from .fit import BASES, CORRECTIONS, KERNELS, SLEW_AXES
 from .kit import CORNERS, FLAVOURS, KitError, flavour_of
 
 KITS = ("asap7",)
@@ -182,6 +182,53 @@ def placements(value):
             return f"{name} {problem}"
 
 
+def transfer_choice(value):
+    """'reference', or the plan, slew axis and correction of a transfer"""
+    if value == "reference":
+        return None
+    if not isinstance(value, dict) or set(value) != {"plan", "slew_axis", "correction"}:
+        return f"must be \"reference\" or a table of plan, slew_axis and correction, not {_kind(value)}"
+    return (text(value["plan"]) or choice(SLEW_AXES)(value["slew_axis"])
+            or choice(CORRECTIONS)(value["correction"]))
+
+
+def transfer_choices(value):
+    if not isinstance(value, dict) or set(value) != set(CORNERS):
+        return f"must be a table with one entry for each of {', '.join(CORNERS)}"
+    for corner, by_flavour in value.items():
+        if not isinstance(by_flavour, dict):
+            return f"{corner} must be a table by flavour, not {_kind(by_flavour)}"
+        for flavour, entry in by_flavour.items():
+            problem = choice(tuple(FLAVOURS))(flavour) or transfer_choice(entry)
+            if problem:
+                return f"{corner} {flavour} {problem}"
+
+
+def table_of(value, keys):
+    """a table holding exactly the given keys, each passing its rule"""
+    if not isinstance(value, dict):
+        return f"must be a table, not {_kind(value)}"
+    for key in value:
+        if key not in keys:
+            return f"{key} is not a known key"
+    for key, rule in keys.items():
+        if key not in value:
+            return f"{key} missing"
+        problem = rule(value[key])
+        if problem:
+            return f"{key} {problem}"
+
+
+STUDY_TRANSFER = {
+    # dev_seed + 1 draws the points of the last slew interval
+    "dev_seed": integer(0, SEED_LIMIT - 1),
+    "random_points": integer(1),
+    "random_points_last_slew": integer(0),
+    "slew_axes": listing(choice(SLEW_AXES), "slew axes"),
+    "corrections": listing(choice(CORRECTIONS), "corrections"),
+}
+
+
 # schema, every key required but the [[omit]] entries
 
 SCHEMA = {
@@ -191,7 +238,6 @@ SCHEMA = {
         "flavours": listing(choice(tuple(FLAVOURS)), "flavours"),
         "reference_flavour": choice(tuple(FLAVOURS)),
         "workers": integer(0),
-        "transfer_corners": listing(choice(tuple(CORNERS)), "corners"),
     },
     "headers": {corner: header_files for corner in CORNERS},
     "spice": {
@@ -210,10 +256,11 @@ SCHEMA = {
         "reference": placement,
     },
     "transfer": {
-        "reference": placement,
-        "largest_at_s0": boolean,
         "shortest_length_scale": number(above=0),
-        "correction": boolean,
+        "least_pass_share": number(above=0, below=1.0000001),
+        "most_points": integer(3),
+        "plans": placements,
+        "choice": transfer_choices,
     },
     "model": {
         "basis": choice(tuple(BASES)),
@@ -239,6 +286,7 @@ SCHEMA = {
         "spreads": listing(number(least=0), "spreads"),
         "tables_for_best": integer(1),
         "placements": placements,
+        "transfer": lambda value: table_of(value, STUDY_TRANSFER),
     },
     "effort": {
         "tolerance": number(above=0, below=1),
@@ -288,6 +336,7 @@ def check(config, path):
     run, spice = config["run"], config["spice"]
     if run["reference_flavour"] not in run["flavours"]:
         raise ConfigError(f"{path}: [run] reference_flavour {run['reference_flavour']} is not one of [run] flavours")
+    transfer_plans(config, path)
     if spice["step_max_ps"] < spice["step_min_ps"]:
         raise ConfigError(f"{path}: [spice] step_max_ps {spice['step_max_ps']:g} is below step_min_ps "
                           f"{spice['step_min_ps']:g}")
@@ -312,6 +361,41 @@ def check(config, path):
     return config
 
 
+def plan_pairs(placement, largest_at_s0):
+    """(slew position, load position) pairs of a plan after the effort line at S0"""
+    pairs = [(slew, load) for slew, loads in placement for load in loads]
+    return pairs + ([("S0", "largest")] if largest_at_s0 else [])
+
+
+def transfer_plans(config, path):
+    """each transfer plan within the reference plan, so that a fallback reuses every transfer point, and of at
+    most most_points points with the effort line; each choice names a known plan; the reference flavour at the
+    reference corner is learned from scratch"""
+    transfer = config["transfer"]
+    reference = set(plan_pairs(config["plan"]["reference"], True))
+    for name, placement in transfer["plans"].items():
+        pairs = plan_pairs(placement, False)
+        outside = [pair for pair in pairs if pair not in reference]
+        if outside:
+            raise ConfigError(f"{path}: [transfer.plans] {name} holds slew and load position {outside[0]}, which "
+                              f"the reference plan has not, so a fallback could not reuse it")
+        if 2 + len(set(pairs)) > transfer["most_points"]:
+            raise ConfigError(f"{path}: [transfer.plans] {name} has {2 + len(set(pairs))} points with the effort "
+                              f"line, more than most_points {transfer['most_points']}")
+    for corner, by_flavour in transfer["choice"].items():
+        unnamed = [flavour for flavour in config["run"]["flavours"] if flavour not in by_flavour]
+        if unnamed:
+            raise ConfigError(f"{path}: [transfer.choice] {corner} names no mode for flavour {unnamed[0]}")
+        for flavour, entry in by_flavour.items():
+            if entry != "reference" and entry["plan"] not in transfer["plans"]:
+                raise ConfigError(f"{path}: [transfer.choice] {corner} {flavour} names plan {entry['plan']}, "
+                                  f"which [transfer.plans] has not")
+    entry = transfer["choice"].get("tt", {}).get(config["run"]["reference_flavour"], "reference")
+    if entry != "reference":
+        raise ConfigError(f"{path}: [transfer.choice] tt {config['run']['reference_flavour']} must be "
+                          f"\"reference\": the reference flavour at the reference corner has no prior")
+
+
 def load(path):
     try:
         with open(path, "rb") as handle:
@@ -327,7 +411,8 @@ def _positions(config):
     """every (slew position, load positions) pair of the configuration with where it stands"""
     study = config["study"]
     yield "[plan] reference", config["plan"]["reference"]
-    yield "[transfer] reference", config["transfer"]["reference"]
+    for name, entries in config["transfer"]["plans"].items():
+        yield f"[transfer.plans] {name}", entries
     for name, entries in study["placements"].items():
         yield f"[study.placements] {name}", entries
     yield "[study] fine_points", [[slew, [load]] for slew, load in study["fine_points"]]

@@ -40,6 +40,68 @@ def points(run):
     return [(min(values), sum(values) / len(values), max(values)) for values in (fit, gate)]
 
 
+def _mean(values):
+    return f"{sum(values) / len(values):.1f}" if values else "none"
+
+
+def modes(run, corner):
+    """per flavour: arc states first in transfer, those that passed, and fit and holdout points per arc state
+    of the ones that stayed in transfer, fell back (all fit points, the new ones, and both holdouts) and were in
+    reference mode from the start"""
+    try:
+        states = run["arc_state_modes"]
+        holdout_points = {name: count for item in run["cells"].values()
+                          for name, count in item["holdout_points"].items()}
+    except (KeyError, AttributeError, TypeError) as error:
+        raise CornersError(f"run.{corner}.json has no modes per arc state ({error})") from error
+    flavours = {}
+    for name, entry in states.items():
+        try:
+            flavour = name.split("/")[0].rsplit("_", 1)[1]
+            kind = ("transfer" if entry["final"] == "transfer" else "fallback") if entry["first"] == "transfer" \
+                else "reference"
+            row = flavours.setdefault(flavour, {"transfer": [], "fallback": [], "reference": []})
+            held = holdout_points.get(name, 0) + entry["transfer_holdout_points"]
+            row[kind].append((entry["fit_points"], entry["new_fit_points"], held))
+        except (KeyError, IndexError, TypeError) as error:
+            raise CornersError(f"run.{corner}.json: arc state {name} has no complete mode entry ({error})") from error
+    return flavours
+
+
+def transfer_rows(corner, run, reference_run):
+    """one row per flavour: the transfer pass rate, points per arc state in each mode, and the ngspice CPU
+    seconds of the distinct points the flavour used, beside those of a reference-mode run of the same arc states"""
+    rows = []
+    cpu = run.get("ngspice_cpu_seconds_by_flavour")
+    if not isinstance(cpu, dict):
+        raise CornersError(f"run.{corner}.json has no ngspice CPU seconds by flavour")
+    for flavour, kinds in sorted(modes(run, corner).items()):
+        tried = len(kinds["transfer"]) + len(kinds["fallback"])
+        rate = f"{len(kinds['transfer'])} of {tried}" if tried else "not tried"
+
+        def points(kind, new=False):
+            entries = kinds[kind]
+            if not entries:
+                return "none"
+            fit = _mean([entry[1 if new else 0] for entry in entries])
+            return f"{fit} + {_mean([entry[2] for entry in entries])}"
+        fallback = "none" if not kinds["fallback"] else (
+            f"{_mean([e[0] for e in kinds['fallback']])} ({_mean([e[1] for e in kinds['fallback']])} new) + "
+            f"{_mean([e[2] for e in kinds['fallback']])}")
+        if flavour not in cpu:
+            raise CornersError(f"run.{corner}.json has no ngspice CPU seconds of flavour {flavour}")
+        if reference_run is None:
+            against = "no reference-mode run given"
+        else:
+            other = reference_run.get("ngspice_cpu_seconds_by_flavour", {})
+            if flavour not in other:
+                raise CornersError(f"the reference-mode run at {corner} has no ngspice CPU seconds of {flavour}")
+            against = f"{other[flavour]:.0f}"
+        rows.append(f"| {corner} | {flavour} | {rate} | {points('transfer')} | {fallback} | {points('reference')} | "
+                    f"{cpu[flavour]:.0f} | {against} |")
+    return rows
+
+
 def kit_median(report, corner):
     try:
         return float(report["figures"][f"kit_median_error_{corner}_plain_pct"])
@@ -47,8 +109,9 @@ def kit_median(report, corner):
         raise CornersError(f"signoff's report has no kit median at {corner} ({error})") from error
 
 
-def markdown(corners, build, signoff_report, source):
+def markdown(corners, build, signoff_report, source, reference_runs=None):
     report = _json(signoff_report)
+    transfers = []
     out = ["# Corners", "", source, ""]
     out += ["| corner | ngspice CPU s | ngspice points | arc states | fit points per arc state | holdout points per arc "
             "state | signoff kit median % |", "|---" * 7 + "|"]
@@ -62,9 +125,18 @@ def markdown(corners, build, signoff_report, source):
         out.append(f"| {corner} | {run['ngspice_cpu_seconds']:.0f} | {run['points_run'] + run['points_reused']} | "
                    f"{states} | {fit_mean:.1f} ({fit_low} to {fit_high}) | {gate_mean:.1f} ({gate_low} to {gate_high}) | "
                    f"{kit_median(report, corner):.2f} |")
+        reference_run = (_json(os.path.join(reference_runs, f"run.{corner}.json")) if reference_runs else None)
+        transfers += transfer_rows(corner, run, reference_run)
         for (flavour, edge), (worst, median, count) in holdout_rows(
                 os.path.join(build, "reports", f"holdout.{corner}.csv")).items():
             shares.append(f"| {corner} | {flavour} | {edge} | {count} | {worst:.3f} | {median:.3f} |")
+    out += ["", "Transfer per flavour and corner: arc states that passed in transfer mode of those that tried it, "
+            "then fit + holdout points per arc state that stayed in transfer, fell back to reference mode (with "
+            "the fit points run anew) and were in reference mode from the start, and the ngspice CPU seconds of "
+            "the distinct points that the flavour's cells used, as first simulated, beside a reference-mode run "
+            "of the same arc states:", "",
+            "| corner | flavour | transfer passed | transfer points | fallback points | reference points | "
+            "ngspice CPU s | reference-mode run CPU s |", "|---" * 8 + "|"] + transfers
     out += ["", "Holdout of the written tables against ngspice, as a share of the bound (5% or 2 ps):", "",
             "| corner | flavour | output edge | values | worst | median |", "|---" * 6 + "|"] + shares
     return "\n".join(out) + "\n"
@@ -74,8 +146,11 @@ def command(args):
     source = (f"Written by `python -m exgp corners` from `run.<corner>.json` and `holdout.<corner>.csv` of "
               f"`exgp run` at each corner and from signoff's `report.json`. A point is one transient or "
               f"operating point, counted once for each arc state that uses it.")
+    if args.reference_runs:
+        source += (f" The reference-mode CPU seconds are those of `run.<corner>.json` in "
+                   f"{args.reference_runs}.")
     text = markdown(args.corners, os.path.abspath(args.build),
-                    os.path.join(args.build, "signoff", args.kit, "report.json"), source)
+                    os.path.join(args.build, "signoff", args.kit, "report.json"), source, args.reference_runs)
     path = os.path.join(args.build, "reports", "corners.md")
     with open(path, "w") as handle:
         handle.write(text)

@@ -39,7 +39,34 @@ def effort_line(h1, q1, h4, q4):
     return slope, q1 - slope * h1
 
 
-class WeightedResidual:
+class Ranged:
+    """a model that knows the slew and load range of its own fit points, and is evaluated as a prior only
+    inside it"""
+    # relative slack on the range ends, for values that went through a unit change and back
+    SLACK = 1e-9
+
+    def inside(self, slew, load):
+        slew, load = np.asarray(slew, dtype=float), np.asarray(load, dtype=float)
+        for name, values, (low, high) in (("slew", slew, self.slew_range), ("load", load, self.load_range)):
+            if values.size and (values.min() < low * (1 - self.SLACK) or values.max() > high * (1 + self.SLACK)):
+                raise FitError(f"a prior is evaluated at {name} {values.min():g} to {values.max():g}, outside the "
+                               f"{low:g} to {high:g} of its own fit points")
+
+    def held(self, slew, load):
+        """slews and loads moved onto the nearest end of the fit range"""
+        return (np.clip(np.asarray(slew, dtype=float), *self.slew_range),
+                np.clip(np.asarray(load, dtype=float), *self.load_range))
+
+    def predict_inside(self, slew, load):
+        self.inside(slew, load)
+        return self.predict(slew, load)
+
+
+def fit_range(slews, loads):
+    return (float(np.min(slews)), float(np.max(slews))), (float(np.min(loads)), float(np.max(loads)))
+
+
+class WeightedResidual(Ranged):
     """the residual Gaussian process on (ln S, ln h), in ps after its scale and the weight 1 + h / spread"""
 
     def weight(self, h):
@@ -68,6 +95,8 @@ class Model(WeightedResidual):
     gp: object
     scale: float
     spread: float = 0.0
+    slew_range: tuple = (0.0, np.inf)
+    load_range: tuple = (0.0, np.inf)
 
     def _features(self, slew):
         phi = BASES[self.basis](np.asarray(slew, dtype=float))
@@ -113,7 +142,8 @@ def fit(slews, loads, values, c_in, s_ref, basis="linear", kernel_name="matern52
     width = phi.shape[1]
 
     # residual in ps, scaled to order one for the kernel
-    partial = Model(c_in, s_ref, s0_ref, s1_ref, basis, terms[:width], terms[width:], None, 1.0, spread)
+    partial = Model(c_in, s_ref, s0_ref, s1_ref, basis, terms[:width], terms[width:], None, 1.0, spread,
+                    *fit_range(slews, loads))
     residual = (values - partial.backbone(slews, loads)) / partial.weight(h)
     scale = max(float(np.std(residual)), 1e-3)
     inputs = np.column_stack([np.log(slews), np.log(h)])
@@ -124,49 +154,71 @@ def fit(slews, loads, values, c_in, s_ref, basis="linear", kernel_name="matern52
     return partial
 
 
+SLEW_AXES = ("unscaled", "scaled")
+CORRECTIONS = ("none", "offset", "gain")
+
+
 @dataclass
 class TransferModel(WeightedResidual):
-    """the reference flavour's model of the same arc state, its time and slew axes scaled by the ratio of
-    the flavours' tau, plus a residual fitted to the new flavour's few points"""
+    """the prior model of the same arc state, at another corner or in another flavour, with its time axis
+    scaled by the ratio of the two tau and its slew axis scaled by that ratio or not, held inside the prior's
+    own fit range; a least-squares correction and a residual fitted to the new points go on top"""
     prior: Model
     ratio: float
     c_in: float
     gp: object
     scale: float
     spread: float = 0.0
+    slew_axis: str = "scaled"
+    correction: str = "none"
     terms: object = None
+    slew_range: tuple = (0.0, np.inf)
+    load_range: tuple = (0.0, np.inf)
+
+    def scaled_prior(self, slew, load):
+        slew, load = np.asarray(slew, dtype=float), np.asarray(load, dtype=float)
+        axis = slew / self.ratio if self.slew_axis == "scaled" else slew
+        held_slew, held_load = self.prior.held(axis, load / self.c_in * self.prior.c_in)
+        return self.ratio * self.prior.predict_inside(held_slew, held_load)
+
+    def correction_basis(self, slew, load, base):
+        # a threshold shift moves the delay in proportion to the input ramp, and the drive in proportion to h;
+        # the gain takes a change of the time scale that tau does not give
+        slew, h = np.asarray(slew, dtype=float), np.asarray(load, dtype=float) / self.c_in
+        columns = [np.ones_like(slew), slew, h, slew * h]
+        if self.correction == "gain":
+            columns.insert(0, base)
+        return np.column_stack(columns)
 
     def prior_mean(self, slew, load):
-        slew, load = np.asarray(slew, dtype=float), np.asarray(load, dtype=float)
-        mean = self.ratio * self.prior.predict(slew / self.ratio, load / self.c_in * self.prior.c_in)
-        if self.terms is not None:
-            h = load / self.c_in
-            mean = mean + self.terms[0] + self.terms[1] * slew + self.terms[2] * h + self.terms[3] * slew * h
-        return mean
-
-    def s0(self, slew):
-        return self.ratio * self.prior.s0(np.asarray(slew, dtype=float) / self.ratio)
-
-    def s1(self, slew):
-        return self.ratio * self.prior.s1(np.asarray(slew, dtype=float) / self.ratio)
+        base = self.scaled_prior(slew, load)
+        if self.correction == "none":
+            return base
+        basis = self.correction_basis(np.ravel(slew), np.ravel(load), base.ravel())
+        return base + (basis @ self.terms).reshape(base.shape)
 
     def predict(self, slew, load):
         return self.prior_mean(slew, load) + self.residual(slew, load)
 
 
 def fit_transfer(slews, loads, values, prior, ratio, c_in, kernel_name="matern52", seed=0, restarts=4, spread=0.0,
-                 shortest=1.0, correction=False):
+                 shortest=1.0, slew_axis="scaled", correction="none"):
     slews, loads, values = (np.asarray(item, dtype=float) for item in (slews, loads, values))
     if not (len(slews) == len(loads) == len(values)) or len(values) < 3:
         raise FitError(f"{len(values)} points are too few for a transfer fit")
     if not np.all(np.isfinite(values)) or not ratio > 0:
         raise FitError("a value or the tau ratio of a transfer fit is not finite and positive")
-    model = TransferModel(prior, ratio, c_in, None, 1.0, spread)
+    if slew_axis not in SLEW_AXES or correction not in CORRECTIONS:
+        raise FitError(f"unknown slew axis {slew_axis!r} or correction {correction!r}")
+    model = TransferModel(prior, ratio, c_in, None, 1.0, spread, slew_axis, correction, None,
+                          *fit_range(slews, loads))
     h = loads / c_in
-    if correction:
-        # a threshold shift moves the delay in proportion to the input ramp, and the drive in proportion to h
-        basis = np.column_stack([np.ones_like(slews), slews, h, slews * h])
-        model.terms = np.linalg.lstsq(basis, values - model.prior_mean(slews, loads), rcond=None)[0]
+    if correction != "none":
+        base = model.scaled_prior(slews, loads)
+        basis = model.correction_basis(slews, loads, base)
+        if basis.shape[1] >= len(values):
+            raise FitError(f"{len(values)} points are too few for the {correction} correction")
+        model.terms = np.linalg.lstsq(basis, values - base, rcond=None)[0]
     residual = (values - model.prior_mean(slews, loads)) / model.weight(h)
     model.scale = max(float(np.std(residual)), float(np.mean(np.abs(residual))), 1e-3)
     gp = GaussianProcessRegressor(kernel=kernel(kernel_name, shortest), normalize_y=False, random_state=seed,
@@ -198,9 +250,10 @@ def series_of(rows):
     return result
 
 
-def transfer_arc(rows, priors, ratio, c_in, kernel_name, seed, restarts, spread, shortest, correction=False):
+def transfer_arc(rows, priors, ratio, c_in, kernel_name, seed, restarts, spread, shortest, slew_axis="scaled",
+                 correction="none"):
     return {key: fit_transfer(slews, loads, values, priors[key], ratio, c_in, kernel_name, seed, restarts, spread,
-                              shortest, correction)
+                              shortest, slew_axis, correction)
             for key, (slews, loads, values) in series_of(rows).items()}
 
 

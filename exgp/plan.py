@@ -88,3 +88,14 @@ def random_points(index_1, index_2, count, seed, role, lowest_slew=None):
         if off:
             points.append(Point(round(float(slew), 4), round(float(load), 5), role))
     return points
+
+
+def fallback_points(reference, transfer):
+    """the reference plan of an arc state whose transfer missed, and how many of its points the transfer
+    already ran; a transfer point outside the reference plan is refused, since the fallback would not reuse it"""
+    keys = {(round(point.slew, 6), round(point.load, 6)) for point in reference}
+    for point in transfer:
+        if (round(point.slew, 6), round(point.load, 6)) not in keys:
+            raise ValueError(f"transfer point at {point.slew:g} ps, {point.load:g} fF is not in the reference plan")
+    reused = len({(round(point.slew, 6), round(point.load, 6)) for point in transfer})
+    return reference, reused

@@ -218,6 +218,7 @@ class Round:
     measures: tuple
     results: dict = field(default_factory=dict)
     cpu: dict = field(default_factory=dict)
+    distinct: dict = field(default_factory=dict)
     failure: str = ""
     log_path: str = ""
     deck_path: str = ""
@@ -364,6 +365,7 @@ class Runner:
         self.points_reused = 0
         self.cpu_seconds = 0.0
         self.cpu_all = 0.0
+        self.distinct = {}
         self.inlined = {}
         with open(osdi, "rb") as handle:
             self.osdi_bytes = handle.read()
@@ -455,6 +457,7 @@ class Runner:
                             raise SessionError("log check")
                         item.results[key] = parse_results(entry[0], ["point"], item.width)["point"]
                         item.cpu[key] = entry[1]
+                        item.distinct[path] = entry[1]
                         item.reused += 1
                         continue
                     except SessionError:
@@ -467,6 +470,7 @@ class Runner:
                 output, values, cost = process.point(text, item.measures, item.width)
                 write_entry(path, output, cost)
                 item.results[key], item.cpu[key] = values, cost
+                item.distinct[path] = cost
                 item.run += 1
                 seconds += cost
             if process is not None:
@@ -505,7 +509,12 @@ class Runner:
             self.points_reused += item.reused
             self.cpu_seconds += item.seconds
             self.cpu_all += sum(item.cpu.values())
+            self.distinct.setdefault(item.cell, {}).update(item.distinct)
         return items
+
+    def distinct_cpu(self, cell):
+        """CPU seconds of every distinct point that the cell's rounds used, as first simulated, cached or not"""
+        return sum(self.distinct.get(cell, {}).values())
 
     def close(self, kill=False):
         for process in self.processes.values():

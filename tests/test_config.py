@@ -67,8 +67,8 @@ def test_cells_as_a_string(tmp_path, monkeypatch, capsys):
 
 def test_plan_position_off_the_grid(tmp_path, monkeypatch, capsys):
     text = PROJECT.read_text()
-    line = next(line for line in text.splitlines() if line.startswith("reference = [[0, [0, 3, 6]]"))
-    code, error = run_with(tmp_path, monkeypatch, capsys, text.replace(line, line.replace("[6, [0, 1", "[7, [0, 1")))
+    # the last slew of every plan moves off the grid, so that the transfer plans stay within the reference plan
+    code, error = run_with(tmp_path, monkeypatch, capsys, text.replace("[6, [0", "[7, [0"))
     assert code == 1
     assert ("[plan] reference slew position 7 is off the slew index of INVx2_ASAP7_75t_R, which has 7 entries "
             "(positions 0 to 6)") in error
@@ -139,7 +139,16 @@ def test_every_table_is_required(table):
     ("run", "kit", "nokit", "must be one of asap7, not the string 'nokit'"),
     ("run", "cells", ["INVx2_ASAP7_75t_XL"], "is not an ASAP7 7.5-track cell name"),
     ("spice", "stop_factor", "2.5", "must be a number above 0, not the string '2.5'"),
-    ("transfer", "correction", 1, "must be true or false, not 1"),
+    ("transfer", "most_points", 12.0, "must be an integer at least 3, not 12.0"),
+    ("transfer", "plans", {"A": [[5, 0]]}, r"A entry \[5, 0\] is not a \[slew position, \[load positions\]\] pair"),
+    ("transfer", "choice", {"tt": {"R": "reference"}, "ff": {}}, "must be a table with one entry for each of tt, ff, ss"),
+    ("transfer", "choice", {"tt": {"L": "transfer"}, "ff": {}, "ss": {}},
+     'tt L must be "reference" or a table of plan, slew_axis and correction'),
+    ("transfer", "choice", {"tt": {"L": {"plan": "A", "slew_axis": "stretched", "correction": "none"}}, "ff": {},
+                            "ss": {}}, "tt L must be one of unscaled, scaled"),
+    ("transfer", "choice", {"tt": {"L": {"plan": "A", "slew_axis": "scaled", "correction": "plane"}}, "ff": {},
+                            "ss": {}}, "tt L must be one of none, offset, gain"),
+    ("transfer", "choice", {"tt": {"XL": "reference"}, "ff": {}, "ss": {}}, "tt flavour|tt XL must be one of R, L, SL"),
     ("model", "basis", "cubic", "must be one of linear, quadratic, log, linear_log"),
     ("model", "kernel", "matern12", "must be one of rbf, matern52, matern32"),
     ("plan", "reference", [[0, 3]], r"entry \[0, 3\] is not a \[slew position, \[load positions\]\] pair"),
@@ -168,6 +177,8 @@ LIMITS = [
     ("pincap", "load_position", 0, -1),
     ("pincap", "first_transition_ps", 1e-3, 0),
     ("transfer", "shortest_length_scale", 1e-3, 0),
+    ("transfer", "least_pass_share", 1.0, 1.001),
+    ("transfer", "least_pass_share", 1e-3, 0),
     ("model", "spread", 0, -1e-3),
     ("model", "seed", 0, -1),
     ("model", "seed", 2 ** 32 - 1, 2 ** 32),
@@ -257,7 +268,6 @@ def view(name, slews=7, loads=7):
 @pytest.mark.parametrize("where, change, message", [
     ("plan", lambda s: s["plan"]["reference"].append([6.5, [0]]), r"\[plan\] reference slew position 6.5"),
     ("plan", lambda s: s["plan"]["reference"].append([6, [7]]), r"\[plan\] reference load position 7"),
-    ("transfer", lambda s: s["transfer"]["reference"].append([5.5, [6.5]]), r"\[transfer\] reference load position 6.5"),
     ("study", lambda s: s["study"]["placements"]["D"].append([7, [0]]), r"\[study.placements\] D slew position 7"),
     ("fine", lambda s: s["study"]["fine_points"].append([0, 7]), r"\[study\] fine_points load position 7"),
     ("pincap", lambda s: s["pincap"].update(load_position=7), r"\[pincap\] load_position load position 7"),
@@ -298,10 +308,70 @@ def test_optional_key_checked_when_given(table, key, good, bad, message):
     refused(changed(table, key, bad), rf"\[{table}\] {key} {message}")
 
 
-def test_transfer_corners_name_known_corners():
-    config.check(changed("run", "transfer_corners", ["tt", "ff"]), "made-up.toml")
-    refused(changed("run", "transfer_corners", ["tt", "xx"]),
-            r"\[run\] transfer_corners entry 2 .'xx'. must be one of tt, ff, ss")
+# transfer plans and choices against the reference plan
+
+def test_transfer_plan_outside_the_reference_plan_refused():
+    settings = project()
+    # slew position 5.5 carries loads 0 and 2 in the reference plan; load 1 there is not run by a fallback
+    settings["transfer"]["plans"]["A"] = [[5.5, [1]]]
+    refused(settings, r"\[transfer.plans\] A holds slew and load position \(5.5, 1\), which the reference plan has not")
+    settings["transfer"]["plans"]["A"] = [[5.5, [2]]]
+    config.check(settings, "made-up.toml")
+
+
+def test_transfer_plan_of_one_point_too_many_refused():
+    settings = project()
+    # the effort line and ten listed points make 12, the most; one more makes 13
+    settings["transfer"]["plans"]["A"] = [[0, [0, 6]], [4, [0, 6]], [5, [0, 6]], [5.5, [0, 2]], [6, [0, 6]]]
+    config.check(settings, "made-up.toml")
+    settings["transfer"]["plans"]["A"][-1] = [6, [0, 1, 6]]
+    refused(settings, r"\[transfer.plans\] A has 13 points with the effort line, more than most_points 12")
+
+
+def test_most_points_limit():
+    settings = project()
+    settings["transfer"]["plans"] = {"A": [[6, [6]]]}
+    settings["transfer"]["choice"] = {corner: {flavour: "reference" for flavour in ("R", "L", "SL")}
+                                      for corner in ("tt", "ff", "ss")}
+    settings["transfer"]["most_points"] = 3
+    config.check(settings, "made-up.toml")
+    settings["transfer"]["most_points"] = 2
+    refused(settings, r"\[transfer\] most_points must be an integer at least 3, not 2")
+
+
+def test_choice_names_a_known_plan():
+    settings = project()
+    settings["transfer"]["choice"]["ff"]["L"] = {"plan": "Z", "slew_axis": "unscaled", "correction": "none"}
+    refused(settings, r"\[transfer.choice\] ff L names plan Z, which \[transfer.plans\] has not")
+
+
+def test_choice_names_every_flavour():
+    settings = project()
+    del settings["transfer"]["choice"]["ss"]["SL"]
+    refused(settings, r"\[transfer.choice\] ss names no mode for flavour SL")
+
+
+def test_reference_flavour_at_tt_has_no_prior():
+    settings = project()
+    settings["transfer"]["choice"]["tt"]["R"] = {"plan": "A", "slew_axis": "scaled", "correction": "none"}
+    refused(settings, r'\[transfer.choice\] tt R must be "reference"')
+    settings["transfer"]["choice"]["ff"]["R"] = {"plan": "A", "slew_axis": "scaled", "correction": "none"}
+    settings["transfer"]["choice"]["tt"]["R"] = "reference"
+    config.check(settings, "made-up.toml")
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("dev_seed", -1, "dev_seed must be an integer"),
+    ("slew_axes", ["scaled", "stretched"], "slew_axes entry 2"),
+    ("corrections", [], "corrections must be a list of corrections, not an empty list"),
+    ("random_points", 0, "random_points must be an integer at least 1"),
+])
+def test_study_transfer_checked(key, value, message):
+    settings = project()
+    settings["study"]["transfer"][key] = value
+    refused(settings, rf"\[study\] transfer {message}")
+    del settings["study"]["transfer"][key]
+    refused(settings, rf"\[study\] transfer {key} missing")
 
 
 @pytest.mark.parametrize("bad, message", [

@@ -15,7 +15,8 @@ C_IN = 0.6
 NEW_C_IN = 0.55
 S0 = 20.0
 RATIO = 0.9
-UNSEEN = [(7.0, 0.5), (50.0, 3.3), (120.0, 9.0), (240.0, 17.0), (300.0, 1.0)]
+# unseen points whose slew over the ratio stays inside the prior's fit range of 5 to 320 ps
+UNSEEN = [(7.0, 0.5), (50.0, 3.3), (120.0, 9.0), (240.0, 17.0), (280.0, 1.0)]
 OPTIONS = {"basis": "linear", "kernel_name": "matern52", "seed": 7, "restarts": 2}
 TRANSFER_OPTIONS = {"kernel_name": "matern52", "seed": 7, "restarts": 2, "spread": 32, "shortest": 1.0}
 
@@ -30,6 +31,10 @@ def line(slope, slope_per_ps, offset, offset_per_ps):
 DELAY = line(4.0, 0.02, 3.0, 0.05)
 REFERENCE_POINTS = plan.reference_points(SLEWS, LOADS, S0, C_IN, REFERENCE)
 NEW_POINTS = plan.reference_points(SLEWS, LOADS, S0, NEW_C_IN, TRANSFER)
+# a plan whose slews over the ratio and loads in h stay inside the prior's fit range, where a scaled flavour is
+# recovered exactly; NEW_POINTS reach past it at 320 ps and 23.04 fF
+INSIDE_POINTS = plan.reference_points(SLEWS, LOADS, S0, NEW_C_IN, {"reference": [[4, [0, 5]], [5, [0, 5]]],
+                                                                    "largest_at_s0": False})
 
 
 def scaled(quantity):
@@ -54,10 +59,10 @@ def prior():
     return reference_model()
 
 
-def transferred(prior, new, correction, points=NEW_POINTS):
+def transferred(prior, new, correction, points=INSIDE_POINTS, slew_axis="scaled"):
     slews, loads = [p.slew for p in points], [p.load for p in points]
-    return fit.fit_transfer(slews, loads, new(slews, loads), prior, RATIO, NEW_C_IN, correction=correction,
-                            **TRANSFER_OPTIONS)
+    return fit.fit_transfer(slews, loads, new(slews, loads), prior, RATIO, NEW_C_IN, slew_axis=slew_axis,
+                            correction=correction, **TRANSFER_OPTIONS)
 
 
 def worst_error(model, new):
@@ -69,7 +74,7 @@ def test_transfer_points():
         (S0, NEW_C_IN), (S0, 4 * NEW_C_IN), (160, 0.36), (160, 23.04), (320, 0.36), (320, 23.04)]
 
 
-@pytest.mark.parametrize("correction", [False, True])
+@pytest.mark.parametrize("correction", ["none", "offset"])
 def test_scaled_flavour_recovered(prior, correction):
     new = scaled(DELAY)
     model = transferred(prior, new, correction)
@@ -78,10 +83,10 @@ def test_scaled_flavour_recovered(prior, correction):
 
 
 def test_correction_recovers_added_plane(prior):
-    with_correction = transferred(prior, corrected, True)
+    with_correction = transferred(prior, corrected, "offset")
     for slew, load in UNSEEN:
         assert with_correction.predict([slew], [load])[0] == pytest.approx(corrected(slew, load), rel=0.01)
-    without = transferred(prior, corrected, False)
+    without = transferred(prior, corrected, "none")
     assert worst_error(without, corrected) > 0.01
     assert worst_error(without, corrected) > worst_error(with_correction, corrected)
 
@@ -91,14 +96,14 @@ def test_transfer_arc_keeps_edges_apart():
     priors = {(edge, name): reference_model(lambda s, h, q=q, k=k: k * q(s, h))
               for edge, q in (("rise", rise), ("fall", fall)) for name, k in (("delay", 1), ("transition", 2))}
     rows = []
-    for number, point in enumerate(NEW_POINTS):
+    for number, point in enumerate(INSIDE_POINTS):
         measured = []
         for input_rise, quantity in ((True, fall), (False, rise)):
             edge = Edge(f"p.{number}", "A", {}, input_rise, not input_rise, point.slew, point.load, 100.0, 0.5)
             value = float(scaled(quantity)(point.slew, point.load))
             measured.append(Measured(edge, {"delay": value, "transition": 2 * value}, 0))
         rows.append((point, *measured))
-    models = fit.transfer_arc(rows, priors, RATIO, NEW_C_IN, correction=True, **TRANSFER_OPTIONS)
+    models = fit.transfer_arc(rows, priors, RATIO, NEW_C_IN, correction="offset", **TRANSFER_OPTIONS)
     assert set(models) == set(priors)
     slew, load = UNSEEN[1]
     for (edge, name), model in models.items():
@@ -108,7 +113,7 @@ def test_transfer_arc_keeps_edges_apart():
 
 def test_too_few_points_refused(prior):
     with pytest.raises(FitError, match="too few"):
-        transferred(prior, scaled(DELAY), False, NEW_POINTS[:2])
+        transferred(prior, scaled(DELAY), "none", NEW_POINTS[:2])
 
 
 def test_non_finite_value_refused(prior):
@@ -126,11 +131,78 @@ def test_ratio_not_positive_refused(prior, ratio):
         fit.fit_transfer(slews, loads, scaled(DELAY)(slews, loads), prior, ratio, NEW_C_IN, **TRANSFER_OPTIONS)
 
 
-def test_scaled_slope_and_offset(prior):
-    model = transferred(prior, scaled(DELAY), False)
-    # prior s0 = 4 + 0.02 S and s1 = 3 + 0.05 S, taken at 100 / 0.9 ps and times 0.9
-    assert model.s0(100.0) == pytest.approx(0.9 * 4 + 0.02 * 100)
-    assert model.s1(100.0) == pytest.approx(0.9 * 3 + 0.05 * 100)
+def curved(slew, h):
+    # bent in both axes, so that no plane in S and h stands in for a gain on it
+    slew, h = np.asarray(slew, dtype=float), np.asarray(h, dtype=float)
+    return DELAY(slew, h) + 3.0 * np.sqrt(slew * h)
+
+
+def test_gain_correction_recovers_a_time_scale_that_tau_does_not_give():
+    # the new corner is 0.8 of the prior on the prior's own slew axis, where tau gave 0.9
+    prior = reference_model(curved)
+
+    def slower(slew, load):
+        return 0.8 * prior.predict(np.asarray(slew, dtype=float), np.asarray(load, dtype=float) / NEW_C_IN * C_IN) + 1.0
+    points = plan.reference_points(SLEWS, LOADS, S0, NEW_C_IN, {"reference": [[0, [0, 5]], [4, [0, 5]], [5, [0, 3, 5]]],
+                                                                "largest_at_s0": False})
+    gain = transferred(prior, slower, "gain", points, "unscaled")
+    for slew, load in UNSEEN:
+        assert gain.predict([slew], [load])[0] == pytest.approx(slower(slew, load), rel=0.01)
+    assert gain.terms[0] == pytest.approx(0.8 / RATIO - 1, abs=0.02)
+    assert gain.terms[1] == pytest.approx(1.0, abs=0.05)
+
+
+def test_gain_correction_with_too_few_points_refused(prior):
+    with pytest.raises(FitError, match="too few for the gain correction"):
+        transferred(prior, scaled(DELAY), "gain", NEW_POINTS[:5])
+
+
+@pytest.mark.parametrize("slew_axis, correction", [("stretched", "none"), ("scaled", "plane")])
+def test_unknown_axis_or_correction_refused(prior, slew_axis, correction):
+    with pytest.raises(FitError, match="unknown slew axis"):
+        transferred(prior, scaled(DELAY), correction, slew_axis=slew_axis)
+
+
+# the prior inside its own fit range
+
+def test_prior_range_is_that_of_its_fit_points(prior):
+    assert prior.slew_range == (5.0, 320.0)
+    assert prior.load_range == (0.36, 23.04)
+
+
+@pytest.mark.parametrize("slew, load", [(5.0, 0.36), (320.0, 23.04), (5.0 * (1 + 1e-12), 23.04 * (1 - 1e-12)),
+                                        (320.0, 0.36)])
+def test_prior_evaluated_just_inside(prior, slew, load):
+    assert prior.predict_inside([slew], [load])[0] == pytest.approx(prior.predict([slew], [load])[0])
+
+
+@pytest.mark.parametrize("slew, load, axis", [(4.99, 1.0, "slew"), (320.01, 1.0, "slew"), (100.0, 0.3599, "load"),
+                                              (100.0, 23.05, "load")])
+def test_prior_refused_just_outside(prior, slew, load, axis):
+    with pytest.raises(FitError, match=f"at {axis} .* outside"):
+        prior.predict_inside([slew], [load])
+
+
+def test_scaled_slew_held_at_the_end_of_the_prior_range(prior):
+    model = transferred(prior, scaled(DELAY), "none")
+    # 300 / 0.9 = 333 ps is past the prior's 320 ps; the prior is taken at 320 ps, not beyond
+    load = 2.0
+    expected = RATIO * prior.predict([320.0], [load / NEW_C_IN * C_IN])[0]
+    assert model.scaled_prior([300.0], [load])[0] == pytest.approx(expected)
+    assert model.scaled_prior([300.0], [load])[0] != pytest.approx(RATIO * DELAY(300.0 / RATIO, load / NEW_C_IN))
+
+
+def test_unscaled_slew_axis_takes_the_prior_at_the_same_slew(prior):
+    model = transferred(prior, scaled(DELAY), "none", slew_axis="unscaled")
+    load = 2.0
+    assert model.scaled_prior([100.0], [load])[0] == pytest.approx(
+        RATIO * prior.predict([100.0], [load / NEW_C_IN * C_IN])[0])
+
+
+def test_load_held_inside_the_prior_range(prior):
+    # the largest new load in h lies past the prior's largest load, 23.04 / 0.55 * 0.6 = 25.1 fF
+    model = transferred(prior, scaled(DELAY), "none", slew_axis="unscaled")
+    assert model.scaled_prior([100.0], [23.04])[0] == pytest.approx(RATIO * prior.predict([100.0], [23.04])[0])
 
 
 # flavours and tau

@@ -1,0 +1,330 @@
+"""the choice of transfer plan, slew axis and correction per flavour and corner, on a development set measured
+directly at the new corner with its own seed"""
+import csv
+import itertools
+import os
+import warnings
+from dataclasses import dataclass
+from concurrent.futures import ProcessPoolExecutor
+
+import numpy as np
+
+from . import characterise, fit, flow, liberty, plan, spice
+
+ROLES_UNSEEN = ("grid", "centre", "dev")
+
+
+def _key(point):
+    return round(point.slew, 6), round(point.load, 6)
+
+
+def dev_points(index_1, index_2, s0, c_in, config):
+    """the reference plan, every grid point, the centres of the last slew and last load interval, and random
+    points off the grid drawn with the study's own seed, half of them in the last slew interval"""
+    settings = config["study"]["transfer"]
+    points = plan.reference_points(index_1, index_2, s0, c_in, config["plan"])
+    points += plan.grid_points(index_1, index_2)
+    last_slew, last_load = (index_1[-2] + index_1[-1]) / 2, (index_2[-2] + index_2[-1]) / 2
+    for i in range(len(index_1) - 1):
+        for j in range(len(index_2) - 1):
+            slew, load = (index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2
+            if np.isclose(slew, last_slew) or np.isclose(load, last_load):
+                points.append(plan.Point(slew, load, "centre"))
+    points += plan.random_points(index_1, index_2, settings["random_points"], settings["dev_seed"], "dev")
+    points += plan.random_points(index_1, index_2, settings["random_points_last_slew"], settings["dev_seed"] + 1,
+                                 "dev", lowest_slew=index_1[-2])
+    kept, seen = [], set()
+    for point in points:
+        if _key(point) not in seen:
+            seen.add(_key(point))
+            kept.append(point)
+    return kept
+
+
+def sweep(runner, setups, s0_of, config):
+    """direct runs of the development set of every arc state"""
+    def points_of(cell, arc):
+        view = setups[cell].view
+        return dev_points(view.index_1, view.index_2, s0_of[view.flavour], setups[cell].caps[arc.pin]["capacitance"],
+                          config)
+    return flow.measure_points(runner, setups, points_of, config, "dev")
+
+
+def reference_rows(runner, setups, s0_of, config):
+    """the reference plan's direct runs, from which the priors are fitted as the run fits them"""
+    def points_of(cell, arc):
+        view = setups[cell].view
+        return plan.reference_points(view.index_1, view.index_2, s0_of[view.flavour],
+                                     setups[cell].caps[arc.pin]["capacitance"], config["plan"])
+    return flow.measure_points(runner, setups, points_of, config)
+
+
+def transfer_points(index_1, index_2, s0, c_in, placement):
+    """a transfer plan: the effort line at S0 and the placement's points"""
+    return plan.reference_points(index_1, index_2, s0, c_in, {"reference": placement, "largest_at_s0": False})
+
+
+def candidates(config):
+    settings = config["study"]["transfer"]
+    return list(itertools.product(config["transfer"]["plans"], settings["slew_axes"], settings["corrections"]))
+
+
+@dataclass
+class Case:
+    """one arc state at the new corner with its prior and its development rows"""
+    name: str
+    flavour: str
+    index_1: list
+    index_2: list
+    c_in: float
+    s0: float
+    rows: list
+    prior: dict
+    ratio: float
+
+
+def arc_worst(case, placement, slew_axis, correction, model, with_table=True, keep=False):
+    """the worst share of the bound, model or table, over the development rows that the plan did not use"""
+    chosen = transfer_points(case.index_1, case.index_2, case.s0, case.c_in, placement)
+    table = {_key(point): (point, rising, falling) for point, rising, falling in case.rows}
+    missing = [point for point in chosen if _key(point) not in table]
+    if missing:
+        raise flow.FlowError(f"{case.name}: the development set lacks the plan point at {missing[0].slew:g} ps, "
+                             f"{missing[0].load:g} fF")
+    models = fit.transfer_arc([table[_key(point)] for point in chosen], case.prior, case.ratio, case.c_in,
+                              model["kernel"], model["seed"], model["restarts"], model["spread"],
+                              model["shortest_length_scale"], slew_axis, correction)
+    used = {_key(point) for point in chosen}
+    unseen = [row for row in case.rows if _key(row[0]) not in used]
+    index_1, index_2 = case.index_1, case.index_2
+    if with_table:
+        functions = [lambda s, c, m=m: m.predict(s.ravel(), c.ravel()).reshape(np.shape(s)) for m in models.values()]
+        index_1, index_2, _ = liberty.refine(index_1, index_2, functions)
+    worst, where = 0.0, ""
+    for (edge, quantity), item in models.items():
+        grid = np.meshgrid(index_1, index_2, indexing="ij")
+        written = item.predict(grid[0].ravel(), grid[1].ravel()).reshape(len(index_1), len(index_2))
+        slews = np.array([row[0].slew for row in unseen])
+        loads = np.array([row[0].load for row in unseen])
+        predicted = item.predict(slews, loads)
+        for (point, rising, falling), value in zip(unseen, predicted):
+            measured = rising if rising.edge.output_rise == (edge == "rise") else falling
+            reference = measured.values[quantity]
+            share = fit.relative_error(float(value), reference)
+            if with_table:
+                share = max(share, fit.relative_error(
+                    liberty.bilinear(index_1, index_2, written, point.slew, point.load), reference))
+            if share > worst:
+                worst = share
+                where = f"{edge} {quantity} at {point.slew:g} ps, {point.load:g} fF ({point.role})"
+    if keep:
+        return worst, where, len(chosen), models
+    return worst, where, len(chosen)
+
+
+_CASES = []
+
+
+def _init(cases):
+    global _CASES
+    _CASES = cases
+    characterise._quiet()
+
+
+def _score(task):
+    number, placement, slew_axis, correction, model, keep = task
+    warnings.simplefilter("ignore")
+    case = _CASES[number]
+    return arc_worst(case, placement, slew_axis, correction, model, keep=keep)
+
+
+def score(cases, config, workers):
+    """worst share per candidate and arc state"""
+    model = dict(config["model"], shortest_length_scale=config["transfer"]["shortest_length_scale"])
+    tasks, keys = [], []
+    for plan_name, slew_axis, correction in candidates(config):
+        for number, case in enumerate(cases):
+            tasks.append((number, config["transfer"]["plans"][plan_name], slew_axis, correction, model, False))
+            keys.append(((plan_name, slew_axis, correction), case))
+    results = {}
+    with ProcessPoolExecutor(max_workers=workers, initializer=_init, initargs=(cases,)) as pool:
+        for (candidate, case), (worst, where, points) in zip(keys, pool.map(_score, tasks, chunksize=4)):
+            results.setdefault(candidate, []).append((case.name, case.flavour, worst, where, points))
+    return results
+
+
+def summary(results, flavours):
+    """per candidate and flavour: points, share of arc states within the bound, median and largest worst"""
+    rows = []
+    for candidate, items in results.items():
+        for flavour in flavours:
+            worst = [item[2] for item in items if item[1] == flavour]
+            if not worst:
+                continue
+            points = max(item[4] for item in items if item[1] == flavour)
+            rows.append((flavour, *candidate, points, sum(1 for w in worst if w <= 1) / len(worst),
+                         float(np.median(worst)), max(worst), len(worst)))
+    return rows
+
+
+def markdown(corner, table, choices, settings):
+    """the study's table per flavour, fewest points first, and the choice"""
+    prior = "R at TT" if corner == characterise.REFERENCE_CORNER else "the same flavour at TT"
+    out = [f"# Transfer study at {corner}", "",
+           f"Written by `python -m exgp study --transfer --kit asap7 --corner {corner}`. The prior is {prior}. "
+           f"Each candidate is fitted on its plan's points and scored at every point of the development set that "
+           f"its plan did not use, model and written table; the worst is a share of the bound (5% or 2 ps). A "
+           f"plan holds when at least {settings['least_pass_share']:.0%} of the arc states are within the bound; "
+           f"the choice is the plan of fewest points that holds, then the larger share and the smaller median.", "",
+           "| flavour | plan | slew axis | correction | points | within bound | median worst | largest worst |",
+           "|---" * 8 + "|"]
+    for row in sorted(table, key=lambda row: (row[0], row[4], -row[5], row[6], row[1:4])):
+        out.append(f"| {row[0]} | {row[1]} | {row[2]} | {row[3]} | {row[4]} | {round(row[5] * row[8])} of {row[8]} | "
+                   f"{row[6]:.3f} | {row[7]:.3f} |")
+    out += [""]
+    for flavour, row in choices.items():
+        out.append(f"- {flavour}: " + ("reference mode, no plan holds" if row is None else
+                                       f"plan {row[1]}, {row[2]} slew axis, {row[3]} correction"))
+    return "\n".join(out) + "\n"
+
+
+def choose(rows, flavour, least_share, most_points):
+    """the plan of fewest points whose share of arc states within the bound reaches least_share, then the
+    larger share and the smaller median; none when no candidate of at most most_points reaches it"""
+    fitting = [row for row in rows if row[0] == flavour and row[4] <= most_points and row[5] >= least_share]
+    if not fitting:
+        return None
+    return min(fitting, key=lambda row: (row[4], -row[5], row[6], row[1:4]))
+
+
+def _fit_priors(cells, rows, s0_of, config, workers):
+    model = config["model"]
+    tasks = []
+    for cell, setup in cells.items():
+        for arc in setup.logic.arcs:
+            tasks.append((cell, arc.name, "reference", (
+                rows[cell][arc.name], setup.caps[arc.pin]["capacitance"], s0_of[setup.view.flavour], model["basis"],
+                model["kernel"], model["seed"], model["restarts"], model["spread"])))
+    with ProcessPoolExecutor(max_workers=workers, initializer=characterise._quiet) as pool:
+        return {name: models for (_, name, _, _), models in zip(tasks, pool.map(characterise._fit_task, tasks))}
+
+
+def _transferred_priors(runner, cells, rows, s0_of, priors, taus, config, flavours):
+    """the TT models of the flavours that the configuration transfers at TT, as the TT run makes them: the
+    chosen transfer from the reference flavour, kept where it holds the bound on the TT development set; the
+    others keep their reference-mode model, as after a fallback"""
+    reference_flavour = config["run"]["reference_flavour"]
+    choice = config["transfer"]["choice"][characterise.REFERENCE_CORNER]
+    model = dict(config["model"], shortest_length_scale=config["transfer"]["shortest_length_scale"])
+    moved = {cell: setup for cell, setup in cells.items()
+             if setup.view.flavour in flavours and choice.get(setup.view.flavour, "reference") != "reference"}
+    if not moved:
+        return {}
+    dev, failures, _ = sweep(runner, moved, s0_of, config)
+    if failures:
+        raise flow.FlowError(f"TT development set: {len(failures)} arc states with failed points, first "
+                             f"{next(iter(failures))}")
+    cases, tasks = [], []
+    for cell, setup in moved.items():
+        flavour = setup.view.flavour
+        entry = choice[flavour]
+        for arc in setup.logic.arcs:
+            cases.append(Case(arc.name, flavour, setup.view.index_1, setup.view.index_2,
+                              setup.caps[arc.pin]["capacitance"], s0_of[flavour], dev[cell][arc.name],
+                              priors[characterise.counterpart(arc.name, reference_flavour)],
+                              taus[flavour] / taus[reference_flavour]))
+            tasks.append((len(cases) - 1, config["transfer"]["plans"][entry["plan"]], entry["slew_axis"],
+                          entry["correction"], model, True))
+    kept = {}
+    with ProcessPoolExecutor(max_workers=runner.workers, initializer=_init, initargs=(cases,)) as pool:
+        for case, (worst, _, _, models) in zip(cases, pool.map(_score, tasks)):
+            if worst <= 1:
+                kept[case.name] = models
+    print(f"TT priors in transfer mode: {len(kept)} of {len(cases)} arc states hold the bound on the TT "
+          f"development set; the others keep their reference-mode model")
+    return kept
+
+
+def _taus(cells, rows, s0_of):
+    taus = {}
+    for cell, setup in cells.items():
+        if cell.startswith("INVx2_"):
+            taus[setup.view.flavour] = characterise.effort_tau(rows[cell][setup.logic.arcs[0].name],
+                                                               s0_of[setup.view.flavour])
+    return taus
+
+
+def _measured(args, config, corner, flavours):
+    from . import cli
+    settings = dict(config, run=dict(config["run"], flavours=flavours))
+    where = type(args)(**dict(vars(args), corner=corner))
+    _, _, runner, _, cells, slews = cli.start(where, settings, {})
+    return runner, cells, {flavour: value[0] for flavour, value in slews.items()}
+
+
+def run(args, config):
+    """priors from the reference plan at TT, the development set at the new corner, and every candidate
+    scored on every arc state"""
+    corner, reference_flavour = args.corner, config["run"]["reference_flavour"]
+    flavours = config["run"]["flavours"]
+    if corner == characterise.REFERENCE_CORNER:
+        targets = [flavour for flavour in flavours if flavour != reference_flavour]
+        prior_flavours = [reference_flavour]
+    else:
+        targets = list(flavours)
+        prior_flavours = sorted(set(flavours) | {reference_flavour}, key=list(flavours).index)
+    if not targets:
+        raise flow.FlowError(f"no flavour to transfer at {corner}")
+
+    runner, prior_cells, prior_s0 = _measured(args, config, characterise.REFERENCE_CORNER, prior_flavours)
+    prior_rows, failures, prior_cpu = reference_rows(runner, prior_cells, prior_s0, config)
+    if failures:
+        raise flow.FlowError(f"prior reference plan: {len(failures)} arc states with failed points, first "
+                             f"{next(iter(failures))}")
+    priors = _fit_priors(prior_cells, prior_rows, prior_s0, config, runner.workers)
+    prior_taus = _taus(prior_cells, prior_rows, prior_s0)
+    if corner != characterise.REFERENCE_CORNER:
+        priors.update(_transferred_priors(runner, prior_cells, prior_rows, prior_s0, priors, prior_taus, config,
+                                          targets))
+
+    runner, cells, s0_of = _measured(args, config, corner, targets)
+    rows, failures, cpu = sweep(runner, cells, s0_of, config)
+    if failures:
+        raise flow.FlowError(f"development set: {len(failures)} arc states with failed points, first "
+                             f"{next(iter(failures))}")
+    taus = _taus(cells, rows, s0_of)
+    cases = []
+    for cell, setup in cells.items():
+        flavour = setup.view.flavour
+        prior_flavour = reference_flavour if corner == characterise.REFERENCE_CORNER else flavour
+        if flavour not in taus or prior_flavour not in prior_taus:
+            raise flow.FlowError(f"{cell}: no tau of INVx2 in {flavour} at {corner} or in {prior_flavour} at "
+                                 f"{characterise.REFERENCE_CORNER}")
+        for arc in setup.logic.arcs:
+            cases.append(Case(arc.name, flavour, setup.view.index_1, setup.view.index_2,
+                              setup.caps[arc.pin]["capacitance"], s0_of[flavour], rows[cell][arc.name],
+                              priors[characterise.counterpart(arc.name, prior_flavour)],
+                              taus[flavour] / prior_taus[prior_flavour]))
+    results = score(cases, config, runner.workers)
+    table = summary(results, targets)
+    spice.close_all()
+    folder = os.path.join(os.path.abspath(args.build), "reports")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, f"transfer_study.{corner}.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["flavour", "plan", "slew_axis", "correction", "points", "within_bound_share",
+                         "median_worst", "largest_worst", "arc_states"])
+        for row in table:
+            writer.writerow([*row[:5], f"{row[5]:.3f}", f"{row[6]:.3f}", f"{row[7]:.3f}", row[8]])
+    with open(os.path.join(folder, f"transfer_study.{corner}.arcs.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["plan", "slew_axis", "correction", "arc", "worst", "where"])
+        for candidate, items in results.items():
+            for name, _, worst, where, _ in items:
+                writer.writerow([*candidate, name, f"{worst:.3f}", where])
+    settings = config["transfer"]
+    choices = {flavour: choose(table, flavour, settings["least_pass_share"], settings["most_points"])
+               for flavour in targets}
+    with open(os.path.join(folder, f"transfer_study.{corner}.md"), "w") as handle:
+        handle.write(markdown(corner, table, choices, settings))
+    return table, choices, {flavour: taus[flavour] for flavour in targets}, sum(value[0] for value in cpu.values())

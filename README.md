@@ -13,7 +13,7 @@ Both commands set up what they need on a fresh machine and run from the reposito
 
 On a clean clone of commit 0912930 with an empty HOME, `bash .ci/run` (which runs `make test`) took 45 min 36 s under `taskset -c 2-7` (six of this machine's eight cores), and 71 min 35 s under `taskset -c 0,1`. The steps that `make lib` runs took 35 min 29 s of the six-core run (`doc/cost.rst`); `make lib` was not timed on a fresh clone by itself. The previous release, TT only, took 21 min 21 s on 8 cores (commit 3a12723) and 41 min 43 s on 2 cores (commit f493608).
 
-`make lib` runs `python -m exgp run --kit asap7 --corner CORNER` for tt, ff and ss and `python -m exgp effort --kit asap7 --corner tt` inside the environment. `exgp run` ends with the cells written and left out per library, each left-out cell with its measured error and the check that measured it, and exits with status 1 when a requested cell is left out unless `--allow-missing` is given. The configuration is checked in full (every key, its type and range, and the plan positions against the kit's grids) before the first ngspice run. `--cells` takes cell names with or without the flavour suffix, `--build` another build folder, and `--dense` adds every grid point and cell centre that the plan did not use to the holdout. `python -m exgp study --kit asap7 --corner tt` repeats the direct sweep that chose the sampling plan, basis and kernel (see `doc/method.rst`).
+`make lib` runs `python -m exgp run --kit asap7 --corner CORNER` for tt, ff and ss and `python -m exgp effort --kit asap7 --corner tt` inside the environment. `exgp run` ends with the cells written and left out per library, each left-out cell with its measured error and the check that measured it, and exits with status 1 when a requested cell is left out unless `--allow-missing` is given. The configuration is checked in full (every key, its type and range, and the plan positions against the kit's grids) before the first ngspice run. `--cells` takes cell names with or without the flavour suffix, `--build` another build folder, and `--dense` adds every grid point and cell centre that the plan did not use to the holdout. `python -m exgp study --kit asap7 --corner tt` repeats the direct sweep that chose the sampling plan, basis and kernel, and `python -m exgp study --transfer --kit asap7 --corner CORNER` the one that chose which flavours try a transfer at each corner and with which plan (see `doc/method.rst`). FF and SS read the TT models that the TT run saves in `build/models/tt.pickle`, so `make lib` runs TT first.
 
 `python -m exgp effort` gives g, p and tau per arc state and flavour with Vt, kappa and the estimates of the logical-effort chapter, and `python -m exgp check-effort` compares g and p of a fixed sample with a direct two-load run (`doc/manual.rst`).
 
@@ -50,6 +50,7 @@ Every command writes under `build/` (`--build` names another folder), and `pytho
 |---|---|
 | `build/lib/<corner>/` | the written libraries, one per flavour |
 | `build/reports/` | `run.<corner>.json`, `misses.<corner>.csv`, the holdout values and histograms, the effort, pin-capacitance and path reports, and the histograms of the kit comparison |
+| `build/models/` | the passing models of each corner's run, the priors of the transfer at FF and SS |
 | `build/netlists/` | the cell netlists as simulated |
 | `build/run/`, `build/cache/` | the ngspice run folders and the result cache |
 | `build/paths/`, `build/yosys/` | the OpenSTA, ngspice and Yosys runs of the path cases and the mapping |
