@@ -4,70 +4,124 @@ Cost
 Release 2
 ---------
 
-``make test`` prints the wall time of each step. The figures below come from ``bash .ci/run`` on clean clones of commit 0912930 with an empty HOME, started together on 2026-12-20, one under ``taskset -c 2-7`` (six cores) and one under ``taskset -c 0,1`` (two cores). Both were green. The rows do not add up to the whole, which also holds the set-up of the environment and the histograms.
+``make test`` prints the wall time of each step. The figures below come from ``bash .ci/run`` on clean clones with an empty HOME, two clones started together each time, one under ``taskset -c 2-7`` (six cores) and one under ``taskset -c 0,1`` (two cores). All four runs were green. The rows do not add up to the whole, which also holds the set-up of the environment and the histograms. Commit 8794fc1 takes the transfer per flavour and corner that ``exgp study --transfer`` chose (L at TT from R, SL at FF from TT, every other flavour and corner in reference mode, ``doc/method.rst``); commit 0912930, before it, ran FF and SS in reference mode and tried the release-1 transfer on every L and SL arc state at TT, where all 56 fell back.
 
 .. list-table:: Wall time per step, seconds
    :header-rows: 1
 
    * - Step
-     - Six cores
-     - Two cores
+     - 8794fc1, six cores
+     - 8794fc1, two cores
+     - 0912930, six cores
+     - 0912930, two cores
    * - ``exgp run`` at TT
+     - 647
+     - 1,277
      - 882
      - 1,636
    * - ``exgp run`` at FF
+     - 406
+     - 712
      - 621
      - 1,029
    * - ``exgp run`` at SS
+     - 464
+     - 996
      - 581
      - 987
    * - ``exgp effort``
+     - 42
+     - 46
      - 45
      - 52
    * - ``exgp check-effort``
+     - 41
+     - 45
      - 44
      - 47
    * - ``exgp check-pincap``
+     - 45
+     - 50
      - 51
      - 55
    * - ``exgp path``
+     - 14
+     - 14
      - 12
      - 16
    * - pytest
+     - 65
+     - 73
      - 73
      - 74
    * - ``signoff run``
+     - 219
+     - 279
      - 344
      - 324
    * - ``bash .ci/run`` in all
+     - 2,014 (33 min 34 s)
+     - 3,566 (59 min 26 s)
      - 2,736 (45 min 36 s)
      - 4,295 (71 min 35 s)
 
-.. list-table:: ngspice per corner, six-core run
+The two-core run of 8794fc1 is 34 s inside the hour that the budget sets for the CI machine. The FF and SS steps of the two-core run ran beside the six-core run, which was then in its own SS, signoff and pytest steps.
+
+.. list-table:: ngspice per corner, six-core runs
    :header-rows: 1
 
    * - Corner
-     - CPU seconds of every point
-     - Points (transients and operating points)
-     - Points read from the cache in the same run
-     - ngspice processes
+     - CPU seconds, 8794fc1
+     - Points, 8794fc1
+     - Points read from the cache in the same run, 8794fc1
+     - CPU seconds, 0912930
+     - Points, 0912930
    * - TT
+     - 2,370
+     - 10,860
+     - 1,478
      - 3,687
      - 14,538
-     - 3,266
-     - 18, one per cell
    * - FF
+     - 1,552
+     - 5,816
+     - 6
      - 1,991
      - 6,602
-     - 6
-     - 18, one per cell
    * - SS
-     - 1,956
+     - 2,000
      - 6,712
      - 6
-     - 18, one per cell
+     - 1,956
+     - 6,712
 
-At TT the L and SL arc states still try the transfer from R first, and every one falls back to reference mode. The fallback reads the transfer's direct points from the per-point cache, which is where the 3,266 reused points come from. FF and SS run in reference mode only and sweep for acceptance on one arc state of each cell in every flavour, so their holdout is 6 to 38 points per arc state (mean 15.0 at FF and 15.6 at SS) against 31 to 39 at TT (mean 33.8). Every arc state has 23 fit points at every corner.
+CPU seconds count every point as first simulated, a point read from the cache in the same run again. One ngspice process ran per cell and corner (18 per corner). At TT the L arc states try plan B (8 fit points) and 23 of 28 pass; the five that fell back read the transfer's 8 points from the cache and run 15 new ones. SL at TT runs in reference mode, so no transfer attempt that the study showed to miss is paid for. At FF all 28 SL arc states pass with plan A (6 fit points). FF and SS sweep for acceptance on one arc state of each cell in every flavour and on every transfer arc state whose worst gate point used more than half of the bound; at TT on every arc state.
+
+.. list-table:: ngspice CPU seconds of the distinct points of each flavour, transfer against reference mode
+   :header-rows: 1
+
+   * - Corner and flavour
+     - Mode in 8794fc1
+     - Six-core CI run of 8794fc1
+     - Reference-mode run
+   * - TT, L
+     - transfer, 23 of 28 passed
+     - 616
+     - 752
+   * - TT, R
+     - reference
+     - 696
+     - 766
+   * - FF, SL
+     - transfer, 28 of 28 passed
+     - 301
+     - 553
+   * - FF, R and L
+     - reference
+     - 1,250
+     - 1,028
+
+The reference-mode run is ``exgp run`` of the same commit at TT, FF and SS with every ``[transfer.choice]`` entry set to ``"reference"``, from an empty cache into its own build folder, under ``taskset -c 2-7`` while the two-core CI run went on (483, 363 and 395 s). The flavours that run in reference mode in both runs show how far the same work differs between two runs on this machine: R at TT by 9%, R and L at FF by 22%, and every flavour at SS by 20 to 24%. Against those yardsticks, the transfer took 10% less than reference mode for L at TT (616/752 over 696/766) and 56% less for SL at FF (301/553 over 1,250/1,028). The per-flavour table of every corner is ``reports/corners.md``.
 
 CPU seconds per point, batch and pipe mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -152,4 +152,4 @@ This table links each finding of the design review of the architecture to its fi
      - medium
      - With direct TT values as the prior, a global map F = a T + b + c S + d C fitted on 6 points per arc state gave a median worst of 0.36 to 1.41 times the bound on 10 unseen points, up to 44 times, and FF to TT delay ratios spread from 0.54 to 0.82 in R.
      - No fixed structure: ``exgp study --transfer`` scores 30 candidates (5 plans of 6 to 12 points, two slew axes, no correction, an offset plane or a gain with the plane, each with its own residual) per flavour and corner on 88 direct development points per arc state with its own seed, and ``[transfer.choice]`` sends a flavour and corner to reference mode where no candidate holds 80% of its arc states. The study chose transfer for L at TT (plan B, 26 of 28 on the development set) and SL at FF (plan A, 27 of 28), and reference mode for the other seven. A run at FF or SS reads the TT models from ``build/models/tt.pickle`` and fails without them. A transfer arc state whose worst gate point uses more than half of the bound runs the acceptance sweep as well (``transfer_acceptance``).
-     - ``tests/test_transfer_modes.py`` (a choice of reference mode runs no transfer round; an arc state without a prior runs in reference mode; the acceptance sweep just past half the bound and not for reference mode), ``tests/test_transfer_study.py`` (the choice in both orders of unequal candidates, just below the share and just over the count; the development set and its seed). The study tables in ``reports/transfer_study.*.md``; the pass rates and CPU seconds of the runs in ``reports/corners.md``.
+     - ``tests/test_transfer_modes.py`` (a choice of reference mode runs no transfer round; an arc state without a prior runs in reference mode; the acceptance sweep just past half the bound and not for reference mode), ``tests/test_transfer_study.py`` (the choice in both orders of unequal candidates, just below the share and just over the count; the development set and its seed). The study tables in ``reports/transfer_study.*.md``. In the six-core CI run of commit 8794fc1, 23 of 28 L arc states passed in transfer mode at TT and 28 of 28 SL arc states at FF; ngspice took 2,370, 1,552 and 2,000 CPU seconds at TT, FF and SS against 3,687, 1,991 and 1,956 in the run of 0912930 (``doc/cost.rst``, ``reports/corners.md``).

@@ -104,7 +104,7 @@ A cell is written only when every arc state has a model. A missing arc state lea
 Corners
 -------
 
-``make lib`` characterises TT, FF and SS in that order in one build folder, each with ``exgp run --corner``. A corner takes the kit's model card of that corner (``7nm_FF.pm`` at 0.77 V and 0 C, ``7nm_SS.pm`` at 0.63 V and 100 C, the voltage and temperature of its named header), and measures logic, pin capacitance and S0 afresh. Which flavours try a transfer at each corner is ``[transfer.choice]`` (below); FF and SS read the TT models that the TT run saved in ``build/models/tt.pickle``, and a run at FF or SS with a transfer in its choice fails when that file is missing or holds another corner. The gate runs on every arc state at every corner. The acceptance sweep runs on every arc state at TT and, at FF and SS, on the pins and senses of the arc states that ``[holdout.acceptance_sample]`` names without their flavour, one of each cell, in every flavour. The libraries go to ``build/lib/<corner>/``, and the misses test, the histograms and signoff's ``reference`` check run at every corner.
+``make lib`` characterises TT, FF and SS in that order in one build folder, each with ``exgp run --corner``. A corner takes the kit's model card of that corner (``7nm_FF.pm`` at 0.77 V and 0 C, ``7nm_SS.pm`` at 0.63 V and 100 C, the voltage and temperature of its named header), and measures logic, pin capacitance and S0 afresh. Which flavours try a transfer at each corner is ``[transfer.choice]`` (below); FF and SS read the TT models that the TT run saved in ``build/models/tt.pickle``, and a run at FF or SS with a transfer in its choice fails when that file is missing or holds another corner. The gate runs on every arc state at every corner. The acceptance sweep runs on every arc state at TT and, at FF and SS, on the pins and senses of the arc states that ``[holdout.acceptance_sample]`` names without their flavour, one of each cell, in every flavour, and on the pin and sense of every transfer arc state whose worst gate point used more than half of the bound, after which the cell is gated again with those points. The libraries go to ``build/lib/<corner>/``, and the misses test, the histograms and signoff's ``reference`` check run at every corner.
 
 Transfer mode
 -------------
@@ -132,7 +132,7 @@ Every written arc state is run again directly at points that its plan never used
    * - Dense (``--dense``)
      - every grid point and cell centre that the plan did not use
 
-The acceptance set runs on every cell of every flavour at TT, and at FF and SS on the sample of ``[holdout.acceptance_sample]`` (see Corners). At each point the model itself and the written table through bilinear lookup (linear extension outside, as OpenSTA does) are compared with ngspice for the delay and transition of both edges. A default arc is compared with the largest delay and the largest transition of its side states at the same points. The bound is 5% or 2 ps, whichever is larger, on the worst point. A written transition of zero or less is a defect.
+The acceptance set runs on every cell of every flavour at TT, and at FF and SS on the sample of ``[holdout.acceptance_sample]`` and on transfer arc states near the bound (see Corners). At each point the model itself and the written table through bilinear lookup (linear extension outside, as OpenSTA does) are compared with ngspice for the delay and transition of both edges. A default arc is compared with the largest delay and the largest transition of its side states at the same points. The bound is 5% or 2 ps, whichever is larger, on the worst point. A written transition of zero or less is a defect.
 
 An arc state that misses, or a default arc that misses, leaves its cell out whole. The gate's seed is never used for a choice of plan, basis or kernel. A change of plan, basis or kernel made after a gate miss must come with a new gate seed.
 

@@ -170,6 +170,12 @@ def test_prior_range_is_that_of_its_fit_points(prior):
     assert prior.load_range == (0.36, 23.04)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_range_in_either_order(order):
+    slews, loads = [40.0, 5.0, 320.0, 80.0][::order], [2.0, 23.04, 0.36, 1.0][::order]
+    assert fit.fit_range(slews, loads) == ((5.0, 320.0), (0.36, 23.04))
+
+
 @pytest.mark.parametrize("slew, load", [(5.0, 0.36), (320.0, 23.04), (5.0 * (1 + 1e-12), 23.04 * (1 - 1e-12)),
                                         (320.0, 0.36)])
 def test_prior_evaluated_just_inside(prior, slew, load):

@@ -42,9 +42,10 @@ def test_no_choice_below_the_share_or_over_the_count():
     assert transfer_study.choose(rows, "L", 0.8, 13)[1] == "F"
 
 
-def test_summary_counts_within_the_bound_per_flavour():
-    results = {("A", "unscaled", "offset"): [("x", "L", 0.5, "", 6), ("y", "L", 1.0, "", 6), ("z", "L", 1.01, "", 6),
-                                             ("w", "SL", 3.0, "", 6)]}
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_counts_within_the_bound_per_flavour(order):
+    items = [("x", "L", 0.5, "", 6), ("y", "L", 1.0, "", 6), ("z", "L", 1.01, "", 6), ("w", "SL", 3.0, "", 6)]
+    results = {("A", "unscaled", "offset"): items[::order]}
     rows = transfer_study.summary(results, ["L", "SL"])
     assert rows[0] == ("L", "A", "unscaled", "offset", 6, 2 / 3, 1.0, 1.01, 3)
     assert rows[1] == ("SL", "A", "unscaled", "offset", 6, 0.0, 3.0, 3.0, 1)
