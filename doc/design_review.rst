@@ -146,7 +146,7 @@ This table links each finding of the design review of the architecture to its fi
    * - R2.3 Transfer costing more than a direct sweep, and an extrapolated prior
      - medium
      - A transfer loop capped at the fixed plan's 23 points, then a fallback of 23 + 6, came to 58 points against 49 for a direct sweep. NOR2x1_R FF/TT delay ratios of 0.72 to 0.80 map FF slews above about 240 ps past the TT fit's last slew of 320 ps.
-     - A transfer plan has at most 12 points (``[transfer] most_points``), and the configuration check refuses a plan with a point outside the reference plan, so a fallback runs the reference plan's 23 points of which the transfer's come from the per-point cache (``fallback_points`` in ``exgp/plan.py``, ``attempt`` in ``exgp/characterise.py``). Every model knows the slew and load range of its own fit points and refuses to be evaluated outside it; the transfer takes the prior on an unscaled or scaled slew axis, moved onto the end of that range (``Ranged`` and ``TransferModel`` in ``exgp/fit.py``). ``exgp study --transfer`` chose the unscaled axis wherever a transfer is taken (``doc/method.rst``).
+     - A transfer plan has at most 12 points (``[transfer] most_points``), and the configuration check refuses a plan with a point outside the reference plan, so a fallback runs the reference plan's 23 points of which the transfer's come from the per-point cache (``reused_by_fallback`` in ``exgp/plan.py``, ``attempt`` in ``exgp/characterise.py``). Every model knows the slew and load range of its own fit points and refuses to be evaluated outside it; the transfer takes the prior on an unscaled or scaled slew axis, moved onto the end of that range (``Ranged`` and ``TransferModel`` in ``exgp/fit.py``). ``exgp study --transfer`` chose the unscaled axis wherever a transfer is taken (``doc/method.rst``).
      - ``tests/test_transfer_modes.py`` (a fallback with 10 transfer points counted by hand at 23 fit points of which 13 new; a transfer point off the reference plan refused), ``tests/test_transfer.py`` (the prior just inside and just outside its range at both ends of both axes; a scaled slew past the range held at 320 ps), ``tests/test_config.py`` (a plan point off the reference plan, one point over ``most_points``). Per-arc-state counts in ``arc_state_modes`` of ``run.<corner>.json`` and in ``reports/corners.md``.
    * - R2.7 A corner transfer by a global map is marginal
      - medium

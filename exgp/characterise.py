@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import effort, fit, flow, histograms, holdout, liberty, plan
-from .kit import FLAVOURS, KitError, flavour_of
+from .kit import FLAVOURS, REFERENCE_CORNER, KitError, flavour_of
 
 
 def predict(model, slews, loads):
@@ -102,6 +102,22 @@ def effort_tau(rows, s0):
     return float(np.mean(slopes))
 
 
+def flavour_taus(setups, rows, s0_of, failures=()):
+    """tau of each flavour from the effort line of its INVx2, where that arc state has no failed point"""
+    taus = {}
+    for cell, setup in setups.items():
+        name = setup.logic.arcs[0].name
+        if cell.startswith("INVx2_") and (cell, name) not in failures:
+            taus[setup.view.flavour] = effort_tau(rows[cell][name], s0_of[setup.view.flavour])
+    return taus
+
+
+def reference_task(cell, name, rows, c_in, s0, model):
+    """a fit task of an arc state in reference mode with the [model] settings"""
+    return (cell, name, "reference", (rows, c_in, s0, model["basis"], model["kernel"], model["seed"],
+                                      model["restarts"], model["spread"]))
+
+
 def _quiet():
     # Ctrl-C is handled once by the command, not by every fit worker
     signal.signal(signal.SIGINT, signal.SIG_IGN)
@@ -144,11 +160,9 @@ def process(runner, setups, modes, effort_slews, priors, taus, config, omit, cor
     rows, failures, cpu = flow.measure_points(runner, setups, lambda cell, arc: results[cell].plans[arc.name], config)
 
     # tau of each flavour from its INVx2 effort line, and its ratio to the tau of the prior's flavour and corner
-    for cell, setup in setups.items():
-        flavour = setup.view.flavour
-        if (cell.startswith("INVx2_") and (flavour, corner) not in taus
-                and not failures.get((cell, setup.logic.arcs[0].name))):
-            taus[(flavour, corner)] = effort_tau(rows[cell][setup.logic.arcs[0].name], effort_slews[flavour][0])
+    s0_of = {flavour: value[0] for flavour, value in effort_slews.items()}
+    for flavour, tau in flavour_taus(setups, rows, s0_of, failures).items():
+        taus.setdefault((flavour, corner), tau)
     ratios = {}
     for flavour in {setup.view.flavour for setup in setups.values()}:
         source = prior_source(config, corner, flavour)
@@ -178,15 +192,13 @@ def process(runner, setups, modes, effort_slews, priors, taus, config, omit, cor
                 flavour = setup.view.flavour
                 if flavour not in ratios:
                     raise KitError(f"{arc.name}: transfer mode without the tau of INVx2 here and at its prior")
-                _, entry = transfer_settings(config, corner, flavour)
+                entry = config["transfer"]["choice"][corner][flavour]
                 tasks.append((cell, arc.name, "transfer", (
                     rows[cell][arc.name], priors[counterpart(arc.name, prior_source(config, corner, flavour)[0])],
                     ratios[flavour], c_in, model["kernel"], model["seed"], model["restarts"], model["spread"],
                     config["transfer"]["shortest_length_scale"], entry["slew_axis"], entry["correction"])))
             else:
-                tasks.append((cell, arc.name, "reference", (
-                    rows[cell][arc.name], c_in, s0, model["basis"], model["kernel"], model["seed"],
-                    model["restarts"], model["spread"])))
+                tasks.append(reference_task(cell, arc.name, rows[cell][arc.name], c_in, s0, model))
     with ProcessPoolExecutor(max_workers=max(1, min(runner.workers, len(tasks))), initializer=_quiet) as pool:
         for (cell, name, _, _), models in zip(tasks, pool.map(_fit_task, tasks)):
             results[cell].models_of[name] = models
@@ -318,9 +330,6 @@ def gate_cell(cell, result, rows, failures, corner):
     return misses
 
 
-REFERENCE_CORNER = "tt"
-
-
 def prior_source(config, corner, flavour):
     """the (flavour, corner) whose model is the prior of a flavour at a corner, or None in reference mode: the
     reference flavour for another flavour at the reference corner, the same flavour at the reference corner
@@ -333,20 +342,13 @@ def prior_source(config, corner, flavour):
     return flavour, REFERENCE_CORNER
 
 
-def transfer_settings(config, corner, flavour):
-    """the transfer plan of a flavour at a corner, as plan settings, and the configuration's entry"""
-    entry = config["transfer"]["choice"][corner][flavour]
-    return {"reference": config["transfer"]["plans"][entry["plan"]], "largest_at_s0": False}, entry
-
-
 def plan_of(setup, arc, mode, s0, config, corner):
     """the fit points of an arc state in its mode"""
+    view, c_in = setup.view, setup.caps[arc.pin]["capacitance"]
     if mode == "transfer":
-        settings, _ = transfer_settings(config, corner, setup.view.flavour)
-    else:
-        settings = config["plan"]
-    return plan.reference_points(setup.view.index_1, setup.view.index_2, s0, setup.caps[arc.pin]["capacitance"],
-                                 settings)
+        entry = config["transfer"]["choice"][corner][view.flavour]
+        return plan.transfer_points(view.index_1, view.index_2, s0, c_in, config["transfer"]["plans"][entry["plan"]])
+    return plan.reference_points(view.index_1, view.index_2, s0, c_in, config["plan"])
 
 
 def first_modes(config, corner, setups, priors):
@@ -447,7 +449,7 @@ def attempt(runner, setups, modes, effort_slews, priors, taus, config, omit, cor
             for name, points in result.plans.items():
                 entry = record.modes[name]
                 if entry["first"] == "transfer" and result.modes[name] == "reference":
-                    _, reused = plan.fallback_points(points, transfer_plans[name])
+                    reused = plan.reused_by_fallback(points, transfer_plans[name])
                     entry["fit_points"] = len(points)
                     entry["new_fit_points"] = len(points) - reused
         done.update(latest)
@@ -508,7 +510,8 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
     # the cells whose prior is at another corner or who have none first, then those whose prior is the
     # reference flavour at this corner, from its arc states that passed
     taus, priors = {}, {}
-    sources = {flavour: prior_source(config, corner, flavour) for flavour in config["run"]["flavours"]}
+    sources = {flavour: prior_source(config, corner, flavour)
+               for flavour in {setup.view.flavour for setup in measured_cells.values()}}
     if any(source and source[1] != corner for source in sources.values()):
         saved = load_models(build, REFERENCE_CORNER)
         priors.update(saved["models"])

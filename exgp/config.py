@@ -3,7 +3,7 @@ import re
 import tomllib
 
 from .fit import BASES, CORRECTIONS, KERNELS, SLEW_AXES
-from .kit import CORNERS, FLAVOURS, KitError, flavour_of
+from .kit import CORNERS, FLAVOURS, REFERENCE_CORNER, KitError, flavour_of
 
 KITS = ("asap7",)
 SEED_LIMIT = 2 ** 32 - 1
@@ -42,16 +42,17 @@ def integer(low, high=None):
     return rule
 
 
-def number(above=None, least=None, below=None):
+def number(above=None, least=None, below=None, most=None):
     limits = " and ".join(part for part in (f"above {above:g}" if above is not None else "",
                                             f"at least {least:g}" if least is not None else "",
-                                            f"below {below:g}" if below is not None else "") if part)
+                                            f"below {below:g}" if below is not None else "",
+                                            f"at most {most:g}" if most is not None else "") if part)
 
     def rule(value):
         if not _is_number(value):
             return f"must be a number {limits}, not {_kind(value)}"
         if ((above is not None and value <= above) or (least is not None and value < least)
-                or (below is not None and value >= below)):
+                or (below is not None and value >= below) or (most is not None and value > most)):
             return f"must be a number {limits}, not {value:g}"
     return rule
 
@@ -257,7 +258,7 @@ SCHEMA = {
     },
     "transfer": {
         "shortest_length_scale": number(above=0),
-        "least_pass_share": number(above=0, below=1.0000001),
+        "least_pass_share": number(above=0, most=1),
         "most_points": integer(3),
         "plans": placements,
         "choice": transfer_choices,
@@ -390,9 +391,8 @@ def transfer_plans(config, path):
             if entry != "reference" and entry["plan"] not in transfer["plans"]:
                 raise ConfigError(f"{path}: [transfer.choice] {corner} {flavour} names plan {entry['plan']}, "
                                   f"which [transfer.plans] has not")
-    entry = transfer["choice"].get("tt", {}).get(config["run"]["reference_flavour"], "reference")
-    if entry != "reference":
-        raise ConfigError(f"{path}: [transfer.choice] tt {config['run']['reference_flavour']} must be "
+    if transfer["choice"][REFERENCE_CORNER][config["run"]["reference_flavour"]] != "reference":
+        raise ConfigError(f"{path}: [transfer.choice] {REFERENCE_CORNER} {config['run']['reference_flavour']} must be "
                           f"\"reference\": the reference flavour at the reference corner has no prior")
 
 

@@ -4,6 +4,7 @@ import os
 import numpy as np
 
 from . import holdout
+from .kit import KitError, flavour_of
 
 
 class CornersError(Exception):
@@ -57,13 +58,13 @@ def modes(run, corner):
     flavours = {}
     for name, entry in states.items():
         try:
-            flavour = name.split("/")[0].rsplit("_", 1)[1]
+            flavour = flavour_of(name.split("/")[0])
             kind = ("transfer" if entry["final"] == "transfer" else "fallback") if entry["first"] == "transfer" \
                 else "reference"
             row = flavours.setdefault(flavour, {"transfer": [], "fallback": [], "reference": []})
             held = holdout_points.get(name, 0) + entry["transfer_holdout_points"]
             row[kind].append((entry["fit_points"], entry["new_fit_points"], held))
-        except (KeyError, IndexError, TypeError) as error:
+        except (KeyError, TypeError, KitError) as error:
             raise CornersError(f"run.{corner}.json: arc state {name} has no complete mode entry ({error})") from error
     return flavours
 
@@ -83,11 +84,8 @@ def transfer_rows(corner, run, reference_run):
             entries = kinds[kind]
             if not entries:
                 return "none"
-            fit = _mean([entry[1 if new else 0] for entry in entries])
-            return f"{fit} + {_mean([entry[2] for entry in entries])}"
-        fallback = "none" if not kinds["fallback"] else (
-            f"{_mean([e[0] for e in kinds['fallback']])} ({_mean([e[1] for e in kinds['fallback']])} new) + "
-            f"{_mean([e[2] for e in kinds['fallback']])}")
+            fresh = f" ({_mean([entry[1] for entry in entries])} new)" if new else ""
+            return f"{_mean([entry[0] for entry in entries])}{fresh} + {_mean([entry[2] for entry in entries])}"
         if flavour not in cpu:
             raise CornersError(f"run.{corner}.json has no ngspice CPU seconds of flavour {flavour}")
         if reference_run is None:
@@ -97,7 +95,7 @@ def transfer_rows(corner, run, reference_run):
             if flavour not in other:
                 raise CornersError(f"the reference-mode run at {corner} has no ngspice CPU seconds of {flavour}")
             against = f"{other[flavour]:.0f}"
-        rows.append(f"| {corner} | {flavour} | {rate} | {points('transfer')} | {fallback} | {points('reference')} | "
+        rows.append(f"| {corner} | {flavour} | {rate} | {points('transfer')} | {points('fallback', True)} | {points('reference')} | "
                     f"{cpu[flavour]:.0f} | {against} |")
     return rows
 

@@ -13,6 +13,8 @@ class KitError(Exception):
 
 FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 CORNERS = {"tt": "TT", "ff": "FF", "ss": "SS"}
+# the corner whose models are the priors of a transfer at the others
+REFERENCE_CORNER = "tt"
 
 UNIT_FIELDS = [
     "time_unit", "voltage_unit", "current_unit", "capacitive_load_unit",

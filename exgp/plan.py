@@ -90,12 +90,17 @@ def random_points(index_1, index_2, count, seed, role, lowest_slew=None):
     return points
 
 
-def fallback_points(reference, transfer):
-    """the reference plan of an arc state whose transfer missed, and how many of its points the transfer
-    already ran; a transfer point outside the reference plan is refused, since the fallback would not reuse it"""
+def transfer_points(index_1, index_2, s0, c_in, placement):
+    """a transfer plan: the effort line at S0 and the placement's points, without the largest load at S0"""
+    return reference_points(index_1, index_2, s0, c_in, {"reference": placement, "largest_at_s0": False})
+
+
+def reused_by_fallback(reference, transfer):
+    """how many points of an arc state's reference plan its transfer already ran; a transfer point outside the
+    reference plan is refused, since the fallback would not reuse it"""
     keys = {(round(point.slew, 6), round(point.load, 6)) for point in reference}
-    for point in transfer:
-        if (round(point.slew, 6), round(point.load, 6)) not in keys:
-            raise ValueError(f"transfer point at {point.slew:g} ps, {point.load:g} fF is not in the reference plan")
-    reused = len({(round(point.slew, 6), round(point.load, 6)) for point in transfer})
-    return reference, reused
+    ran = {(round(point.slew, 6), round(point.load, 6)) for point in transfer}
+    outside = sorted(ran - keys)
+    if outside:
+        raise ValueError(f"transfer point at {outside[0][0]:g} ps, {outside[0][1]:g} fF is not in the reference plan")
+    return len(ran)

@@ -9,36 +9,22 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from . import characterise, fit, flow, liberty, plan, spice
-
-ROLES_UNSEEN = ("grid", "centre", "dev")
-
-
-def _key(point):
-    return round(point.slew, 6), round(point.load, 6)
+from . import characterise, fit, flow, holdout, liberty, plan, spice
+from .kit import REFERENCE_CORNER
+from .study import _key
 
 
 def dev_points(index_1, index_2, s0, c_in, config):
-    """the reference plan, every grid point, the centres of the last slew and last load interval, and random
-    points off the grid drawn with the study's own seed, half of them in the last slew interval"""
+    """the reference plan, every grid point, the acceptance set drawn with the study's own seed (random points
+    off the grid and the centres of the last slew and last load interval), and as many random points again in
+    the last slew interval"""
     settings = config["study"]["transfer"]
-    points = plan.reference_points(index_1, index_2, s0, c_in, config["plan"])
-    points += plan.grid_points(index_1, index_2)
-    last_slew, last_load = (index_1[-2] + index_1[-1]) / 2, (index_2[-2] + index_2[-1]) / 2
-    for i in range(len(index_1) - 1):
-        for j in range(len(index_2) - 1):
-            slew, load = (index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2
-            if np.isclose(slew, last_slew) or np.isclose(load, last_load):
-                points.append(plan.Point(slew, load, "centre"))
-    points += plan.random_points(index_1, index_2, settings["random_points"], settings["dev_seed"], "dev")
-    points += plan.random_points(index_1, index_2, settings["random_points_last_slew"], settings["dev_seed"] + 1,
-                                 "dev", lowest_slew=index_1[-2])
-    kept, seen = [], set()
-    for point in points:
-        if _key(point) not in seen:
-            seen.add(_key(point))
-            kept.append(point)
-    return kept
+    return holdout.merge([
+        plan.reference_points(index_1, index_2, s0, c_in, config["plan"]),
+        plan.grid_points(index_1, index_2),
+        holdout.acceptance_points(index_1, index_2, settings["random_points"], settings["dev_seed"]),
+        plan.random_points(index_1, index_2, settings["random_points_last_slew"], settings["dev_seed"] + 1,
+                           "dev", lowest_slew=index_1[-2])])
 
 
 def sweep(runner, setups, s0_of, config):
@@ -57,11 +43,6 @@ def reference_rows(runner, setups, s0_of, config):
         return plan.reference_points(view.index_1, view.index_2, s0_of[view.flavour],
                                      setups[cell].caps[arc.pin]["capacitance"], config["plan"])
     return flow.measure_points(runner, setups, points_of, config)
-
-
-def transfer_points(index_1, index_2, s0, c_in, placement):
-    """a transfer plan: the effort line at S0 and the placement's points"""
-    return plan.reference_points(index_1, index_2, s0, c_in, {"reference": placement, "largest_at_s0": False})
 
 
 def candidates(config):
@@ -83,9 +64,10 @@ class Case:
     ratio: float
 
 
-def arc_worst(case, placement, slew_axis, correction, model, with_table=True, keep=False):
-    """the worst share of the bound, model or table, over the development rows that the plan did not use"""
-    chosen = transfer_points(case.index_1, case.index_2, case.s0, case.c_in, placement)
+def arc_worst(case, placement, slew_axis, correction, model, keep=False):
+    """the worst share of the bound over the development rows that the plan did not use, model or written table
+    on its refined grid, compared as the gate compares them"""
+    chosen = plan.transfer_points(case.index_1, case.index_2, case.s0, case.c_in, placement)
     table = {_key(point): (point, rising, falling) for point, rising, falling in case.rows}
     missing = [point for point in chosen if _key(point) not in table]
     if missing:
@@ -96,30 +78,13 @@ def arc_worst(case, placement, slew_axis, correction, model, with_table=True, ke
                               model["shortest_length_scale"], slew_axis, correction)
     used = {_key(point) for point in chosen}
     unseen = [row for row in case.rows if _key(row[0]) not in used]
-    index_1, index_2 = case.index_1, case.index_2
-    if with_table:
-        functions = [lambda s, c, m=m: m.predict(s.ravel(), c.ravel()).reshape(np.shape(s)) for m in models.values()]
-        index_1, index_2, _ = liberty.refine(index_1, index_2, functions)
-    worst, where = 0.0, ""
-    for (edge, quantity), item in models.items():
-        grid = np.meshgrid(index_1, index_2, indexing="ij")
-        written = item.predict(grid[0].ravel(), grid[1].ravel()).reshape(len(index_1), len(index_2))
-        slews = np.array([row[0].slew for row in unseen])
-        loads = np.array([row[0].load for row in unseen])
-        predicted = item.predict(slews, loads)
-        for (point, rising, falling), value in zip(unseen, predicted):
-            measured = rising if rising.edge.output_rise == (edge == "rise") else falling
-            reference = measured.values[quantity]
-            share = fit.relative_error(float(value), reference)
-            if with_table:
-                share = max(share, fit.relative_error(
-                    liberty.bilinear(index_1, index_2, written, point.slew, point.load), reference))
-            if share > worst:
-                worst = share
-                where = f"{edge} {quantity} at {point.slew:g} ps, {point.load:g} fF ({point.role})"
+    functions = [lambda s, c, m=m: characterise.predict(m, s, c) for m in models.values()]
+    index_1, index_2, _ = liberty.refine(case.index_1, case.index_2, functions)
+    tables = characterise.arc_tables(None, models, *np.meshgrid(index_1, index_2, indexing="ij"))
+    item = holdout.worst(holdout.compare(case.name, models, tables, index_1, index_2, unseen))
     if keep:
-        return worst, where, len(chosen), models
-    return worst, where, len(chosen)
+        return item.share, item.describe(), len(chosen), models
+    return item.share, item.describe(), len(chosen)
 
 
 _CASES = []
@@ -169,7 +134,7 @@ def summary(results, flavours):
 
 def markdown(corner, table, choices, settings):
     """the study's table per flavour, fewest points first, and the choice"""
-    prior = "R at TT" if corner == characterise.REFERENCE_CORNER else "the same flavour at TT"
+    prior = "R at TT" if corner == REFERENCE_CORNER else "the same flavour at TT"
     out = [f"# Transfer study at {corner}", "",
            f"Written by `python -m exgp study --transfer --kit asap7 --corner {corner}`. The prior is {prior}. "
            f"Each candidate is fitted on its plan's points and scored at every point of the development set that "
@@ -198,13 +163,9 @@ def choose(rows, flavour, least_share, most_points):
 
 
 def _fit_priors(cells, rows, s0_of, config, workers):
-    model = config["model"]
-    tasks = []
-    for cell, setup in cells.items():
-        for arc in setup.logic.arcs:
-            tasks.append((cell, arc.name, "reference", (
-                rows[cell][arc.name], setup.caps[arc.pin]["capacitance"], s0_of[setup.view.flavour], model["basis"],
-                model["kernel"], model["seed"], model["restarts"], model["spread"])))
+    tasks = [characterise.reference_task(cell, arc.name, rows[cell][arc.name], setup.caps[arc.pin]["capacitance"],
+                                         s0_of[setup.view.flavour], config["model"])
+             for cell, setup in cells.items() for arc in setup.logic.arcs]
     with ProcessPoolExecutor(max_workers=workers, initializer=characterise._quiet) as pool:
         return {name: models for (_, name, _, _), models in zip(tasks, pool.map(characterise._fit_task, tasks))}
 
@@ -214,7 +175,7 @@ def _transferred_priors(runner, cells, rows, s0_of, priors, taus, config, flavou
     chosen transfer from the reference flavour, kept where it holds the bound on the TT development set; the
     others keep their reference-mode model, as after a fallback"""
     reference_flavour = config["run"]["reference_flavour"]
-    choice = config["transfer"]["choice"][characterise.REFERENCE_CORNER]
+    choice = config["transfer"]["choice"][REFERENCE_CORNER]
     model = dict(config["model"], shortest_length_scale=config["transfer"]["shortest_length_scale"])
     moved = {cell: setup for cell, setup in cells.items()
              if setup.view.flavour in flavours and choice.get(setup.view.flavour, "reference") != "reference"}
@@ -245,15 +206,6 @@ def _transferred_priors(runner, cells, rows, s0_of, priors, taus, config, flavou
     return kept
 
 
-def _taus(cells, rows, s0_of):
-    taus = {}
-    for cell, setup in cells.items():
-        if cell.startswith("INVx2_"):
-            taus[setup.view.flavour] = characterise.effort_tau(rows[cell][setup.logic.arcs[0].name],
-                                                               s0_of[setup.view.flavour])
-    return taus
-
-
 def _measured(args, config, corner, flavours):
     from . import cli
     settings = dict(config, run=dict(config["run"], flavours=flavours))
@@ -267,7 +219,7 @@ def run(args, config):
     scored on every arc state"""
     corner, reference_flavour = args.corner, config["run"]["reference_flavour"]
     flavours = config["run"]["flavours"]
-    if corner == characterise.REFERENCE_CORNER:
+    if corner == REFERENCE_CORNER:
         targets = [flavour for flavour in flavours if flavour != reference_flavour]
         prior_flavours = [reference_flavour]
     else:
@@ -276,14 +228,14 @@ def run(args, config):
     if not targets:
         raise flow.FlowError(f"no flavour to transfer at {corner}")
 
-    runner, prior_cells, prior_s0 = _measured(args, config, characterise.REFERENCE_CORNER, prior_flavours)
+    runner, prior_cells, prior_s0 = _measured(args, config, REFERENCE_CORNER, prior_flavours)
     prior_rows, failures, prior_cpu = reference_rows(runner, prior_cells, prior_s0, config)
     if failures:
         raise flow.FlowError(f"prior reference plan: {len(failures)} arc states with failed points, first "
                              f"{next(iter(failures))}")
     priors = _fit_priors(prior_cells, prior_rows, prior_s0, config, runner.workers)
-    prior_taus = _taus(prior_cells, prior_rows, prior_s0)
-    if corner != characterise.REFERENCE_CORNER:
+    prior_taus = characterise.flavour_taus(prior_cells, prior_rows, prior_s0)
+    if corner != REFERENCE_CORNER:
         priors.update(_transferred_priors(runner, prior_cells, prior_rows, prior_s0, priors, prior_taus, config,
                                           targets))
 
@@ -292,14 +244,14 @@ def run(args, config):
     if failures:
         raise flow.FlowError(f"development set: {len(failures)} arc states with failed points, first "
                              f"{next(iter(failures))}")
-    taus = _taus(cells, rows, s0_of)
+    taus = characterise.flavour_taus(cells, rows, s0_of)
     cases = []
     for cell, setup in cells.items():
         flavour = setup.view.flavour
-        prior_flavour = reference_flavour if corner == characterise.REFERENCE_CORNER else flavour
+        prior_flavour = reference_flavour if corner == REFERENCE_CORNER else flavour
         if flavour not in taus or prior_flavour not in prior_taus:
             raise flow.FlowError(f"{cell}: no tau of INVx2 in {flavour} at {corner} or in {prior_flavour} at "
-                                 f"{characterise.REFERENCE_CORNER}")
+                                 f"{REFERENCE_CORNER}")
         for arc in setup.logic.arcs:
             cases.append(Case(arc.name, flavour, setup.view.index_1, setup.view.index_2,
                               setup.caps[arc.pin]["capacitance"], s0_of[flavour], rows[cell][arc.name],

@@ -96,3 +96,11 @@ def test_transfer_rows_refuse_a_garbled_mode_entry():
 def test_reference_run_without_the_flavour_fails():
     with pytest.raises(CornersError, match="reference-mode run at ff has no ngspice CPU seconds of L"):
         corners.transfer_rows("ff", run_with_modes(), {"ngspice_cpu_seconds_by_flavour": {"R": 300.0}})
+
+
+def test_transfer_rows_refuse_an_arc_state_of_no_known_flavour():
+    run = run_with_modes()
+    run["arc_state_modes"]["INVx2_ASAP7_75t_XL/A/negative/only"] = dict(
+        run["arc_state_modes"]["INVx2_ASAP7_75t_R/A/negative/only"])
+    with pytest.raises(CornersError, match="arc state INVx2_ASAP7_75t_XL/A/negative/only has no complete mode entry"):
+        corners.transfer_rows("ff", run, None)

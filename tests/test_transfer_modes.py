@@ -109,8 +109,8 @@ def test_fallback_plan_holds_every_transfer_point():
     arc = item.logic.arcs[0]
     transfer = characterise.plan_of(item, arc, "transfer", S0, config, "ff")
     reference = characterise.plan_of(item, arc, "reference", S0, config, "ff")
-    points, reused = plan.fallback_points(reference, transfer)
-    assert (len(transfer), len(points), reused) == (10, 23, 10)
+    reused = plan.reused_by_fallback(reference, transfer)
+    assert (len(transfer), len(reference), reused) == (10, 23, 10)
     key = {(p.slew, p.load) for p in reference}
     assert all((p.slew, p.load) in key for p in transfer)
 
@@ -118,7 +118,7 @@ def test_fallback_plan_holds_every_transfer_point():
 def test_fallback_refuses_a_transfer_point_off_the_reference_plan():
     reference = [plan.Point(20, 0.6, "h1"), plan.Point(20, 2.4, "h4")]
     with pytest.raises(ValueError, match="240 ps, 0.36 fF is not in the reference plan"):
-        plan.fallback_points(reference, [plan.Point(20, 0.6, "h1"), plan.Point(240, 0.36)])
+        plan.reused_by_fallback(reference, [plan.Point(20, 0.6, "h1"), plan.Point(240, 0.36)])
 
 
 def test_prior_sources():
@@ -207,3 +207,27 @@ def test_transfer_acceptance_not_for_reference_mode_or_the_sample():
     names = ["AOI_ASAP7_75t_L/A/negative/B0", "AOI_ASAP7_75t_L/B/negative/A0"]
     result, points_of = gated_result({names[0]: 0.9, names[1]: 0.9}, {names[0]: "reference"})
     assert characterise.transfer_acceptance(result, sample_config(), "ff", points_of, False) == {}
+
+
+def invx2_rows(fall_slope, rise_slope):
+    """h = 1 and h = 4 at S0 with the given delay slopes per unit h"""
+    from exgp.spice import Edge, Measured
+    rows = []
+    for role, h in (("h1", 1.0), ("h4", 4.0)):
+        point = plan.Point(S0, h * C_IN, role)
+        pair = []
+        for input_rise, slope in ((True, fall_slope), (False, rise_slope)):
+            edge = Edge(f"{role}.{input_rise}", "A", {}, input_rise, not input_rise, S0, h * C_IN, 100.0, 0.5)
+            pair.append(Measured(edge, {"delay": 5.0 + slope * h, "transition": 10.0}, 0))
+        rows.append((point, *pair))
+    return rows
+
+
+def test_flavour_taus_skip_an_inverter_with_failed_points():
+    setups = dict(setup(f"INVx2_ASAP7_75t_{flavour}/A/negative/only", flavour) for flavour in ("R", "L"))
+    rows = {"INVx2_ASAP7_75t_R": {"INVx2_ASAP7_75t_R/A/negative/only": invx2_rows(2.0, 4.0)},
+            "INVx2_ASAP7_75t_L": {"INVx2_ASAP7_75t_L/A/negative/only": invx2_rows(1.0, 3.0)}}
+    s0_of = {"R": S0, "L": S0}
+    assert characterise.flavour_taus(setups, rows, s0_of) == {"R": 3.0, "L": 2.0}
+    failed = {("INVx2_ASAP7_75t_L", "INVx2_ASAP7_75t_L/A/negative/only"): ["a failure"]}
+    assert characterise.flavour_taus(setups, rows, s0_of, failed) == {"R": 3.0}

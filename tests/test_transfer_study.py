@@ -59,7 +59,7 @@ def test_development_set_holds_the_reference_plan_and_every_transfer_plan():
     keys = {(round(p.slew, 6), round(p.load, 6)) for p in points}
     assert len(keys) == len(points)
     for placement in config["transfer"]["plans"].values():
-        for point in transfer_study.transfer_points(SLEWS, LOADS, 20, 0.6, placement):
+        for point in plan.transfer_points(SLEWS, LOADS, 20, 0.6, placement):
             assert (round(point.slew, 6), round(point.load, 6)) in keys
     # 23 plan points, of which 19 lie on the grid (the effort line and the two points at the midpoint of the last
     # slew interval are off it), 49 grid points, 6 + 6 - 1 centres of the last slew and last load interval, 24
@@ -73,8 +73,9 @@ def test_development_set_draws_with_its_own_seed():
     first = transfer_study.dev_points(SLEWS, LOADS, 20, 0.6, config)
     config["study"]["transfer"]["dev_seed"] += 2
     second = transfer_study.dev_points(SLEWS, LOADS, 20, 0.6, config)
-    assert [p for p in first if p.role != "dev"] == [p for p in second if p.role != "dev"]
-    assert [p for p in first if p.role == "dev"] != [p for p in second if p.role == "dev"]
+    drawn = ("random", "dev")
+    assert [p for p in first if p.role not in drawn] == [p for p in second if p.role not in drawn]
+    assert [p for p in first if p.role in drawn] != [p for p in second if p.role in drawn]
 
 
 def test_missing_plan_point_in_the_development_set_fails():
