@@ -17,8 +17,11 @@ $(VENV)/ready: pyproject.toml Makefile
 	$(PY) -m pip install -q -e '.[test]'
 	touch $@
 
+# a leave-out that signoff/pending lists with its measured error is known and does not fail the build
 lib: $(VENV)/ready
-	for corner in $(CORNERS); do $(STEP) $(PY) -m exgp run --kit $(KIT) --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do \
+	  $(STEP) $(PY) -m exgp run --kit $(KIT) --corner $$corner --allow-missing || exit 1; \
+	  $(PY) -m exgp misses --kit $(KIT) --corner $$corner || exit 1; done
 	$(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $(REFERENCE)
 
 test: $(VENV)/ready
@@ -26,7 +29,7 @@ test: $(VENV)/ready
 	  $(STEP) $(PY) -m exgp run --kit $(KIT) --corner $$corner --allow-missing || exit 1; done
 	$(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $(REFERENCE)
 	$(STEP) $(PY) -m exgp check-effort --kit $(KIT) --corner $(REFERENCE)
-	$(STEP) $(PY) -m exgp check-pincap --kit $(KIT) --corner $(REFERENCE)
+	for corner in $(CORNERS); do $(STEP) $(PY) -m exgp check-pincap --kit $(KIT) --corner $$corner || exit 1; done
 	$(STEP) $(PY) -m exgp path --corner $(REFERENCE)
 	$(STEP) $(PY) -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending

@@ -2,7 +2,7 @@
 Design review
 =============
 
-This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. It also holds the release-2 findings built so far (rows R2.2, R2.4, R2.5 and R2.6). The code characterises the six cells in R, L and SL at TT, FF and SS and gates every written arc state at unseen points. R runs in reference mode, L and SL try the transfer mode first at TT, and every arc state at FF and SS runs in reference mode. The effort report, the path cases and the pin-capacitance check are built.
+This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. It also holds the findings of the release-2 reviews (rows R2.2 to R2.7, and R3.1 to R3.7 with what is not built yet; R2.1 concerns the surrogate-chosen plan, which is not built). The code characterises the six cells in R, L and SL at TT, FF and SS and gates every written arc state at unseen points. Each flavour and corner runs in the mode that the transfer study chose (L at TT and SL at FF by transfer, the rest in reference mode). The effort report, the path cases and the pin-capacitance check at every corner are built. sky130hd and the surrogate-chosen plan are not.
 
 .. list-table::
    :header-rows: 1
@@ -126,8 +126,8 @@ This table links each finding of the design review of the architecture to its fi
    * - R2.6 Pin capacitance with Miller charge
      - high
      - INVx2_R into the real inputs NOR2x1_R B and AOI22xp5_R A1 took 16.44 ps in ngspice and 18.69 ps into the sum of their written capacitances, because charge over the whole transient counts the Miller charge that flows after the receiver has switched. OpenSTA timed chains of four and five cells up to 19% slow against ngspice.
-     - The written capacitance is the charge drawn up to the input's delay threshold over that part of the swing, per input edge, and ``capacitance`` is the larger of rise and fall (``pincap.point``, ``_derive`` in ``exgp/spice.py``, ``pin_caps`` in ``exgp/flow.py``). The choice was made by ``exgp study-pincap`` among four definitions (``doc/method.rst``). ``exgp check-pincap`` drives copies of the real pin from the flavour's INVx2 and compares the driver with the written INVx2 tables, and ``exgp/sta/path.tcl`` times only the sensitised arc of each stage.
-     - ``tests/test_pin_capacitance.py`` (a synthetic current pulse just inside and just outside the window, the larger capacitance in both orders) and ``tests/test_pincap.py`` (the check's tolerance just past its limit, its factor-1.35 catch on the sample). In the run of 2026-12-20 the three path cases of ``tests/cases/paths/`` came within -4.7 to -0.5% of ngspice on both edges, where the first release's libraries gave up to +10.2%.
+     - The written capacitance is the charge drawn up to the input's delay threshold over that part of the swing, per input edge, and ``capacitance`` is the larger of rise and fall (``pincap.point``, ``_derive`` in ``exgp/spice.py``, ``pin_caps`` in ``exgp/flow.py``). The choice was made by ``exgp study-pincap`` among four definitions (``doc/method.rst``). ``exgp check-pincap`` drives copies of every real input from the flavour's INVx2 at TT, FF and SS and holds the driver to the written INVx2 tables within the arc bound, and signoff takes the definition through ``[models] differs`` in ``signoff/asap7.toml``. A pin whose driver transition misses stands in ``signoff/pending`` with its measured error.
+     - ``tests/test_pin_capacitance.py`` (a synthetic current pulse just inside and just outside the window, the larger capacitance in both orders) and ``tests/test_pincap.py`` (the arc bound just past its 5% and 2 ps branches for delay and transition, the worst edge and catch margin in both orders, the pending listing both ways, a missing or garbled library, report, run record and pending list, and every miss of the build listed at TT, FF and SS). At the arc bound a capacitance off by 1.35 is caught by the delay on 0 of 90 edges at TT and FF and 22 of 84 at SS, which ``test_factor_caught_by_delay`` holds as a listed miss (``reports/pincap_check.md``). In the check-pincap runs of 2026-12-20 the driver's transition into the real pins ran from 43% short to 2% long, a limit of one capacitance per edge, and missed on 29 pins at TT, 25 at FF and 34 at SS. The max analysis of the path cases came within -7.2 to +0.4% of ngspice (``reports/paths.md``), where the first release's libraries gave up to +10.2%.
    * - R2.4 One session per cell and corner
      - medium
      - The build opened a new batch session for the truth table, the pin capacitance, each fit round, each window extension, each transfer and fallback round and the holdout, 3 to 7 per cell and corner, where the specification asks for one. On sky130hd reading the models alone cost 6.8 to 11 CPU s per session.
@@ -153,3 +153,38 @@ This table links each finding of the design review of the architecture to its fi
      - With direct TT values as the prior, a global map F = a T + b + c S + d C fitted on 6 points per arc state gave a median worst of 0.36 to 1.41 times the bound on 10 unseen points, up to 44 times, and FF to TT delay ratios spread from 0.54 to 0.82 in R.
      - No fixed structure: ``exgp study --transfer`` scores 30 candidates (5 plans of 6 to 12 points, two slew axes, no correction, an offset plane or a gain with the plane, each with its own residual) per flavour and corner on 88 direct development points per arc state with its own seed, and ``[transfer.choice]`` sends a flavour and corner to reference mode where no candidate holds 80% of its arc states. The study chose transfer for L at TT (plan B, 26 of 28 on the development set) and SL at FF (plan A, 27 of 28), and reference mode for the other seven. A run at FF or SS reads the TT models from ``build/models/tt.pickle`` and fails without them. A transfer arc state whose worst gate point uses more than half of the bound runs the acceptance sweep as well (``transfer_acceptance``).
      - ``tests/test_transfer_modes.py`` (a choice of reference mode runs no transfer round; an arc state without a prior runs in reference mode; the acceptance sweep just past half the bound and not for reference mode), ``tests/test_transfer_study.py`` (the choice in both orders of unequal candidates, just below the share and just over the count; the development set and its seed). The study tables in ``reports/transfer_study.*.md``. In the six-core CI run of commit 8794fc1, 23 of 28 L arc states passed in transfer mode at TT and 28 of 28 SL arc states at FF; ngspice took 2,370, 1,552 and 2,000 CPU seconds at TT, FF and SS against 3,687, 1,991 and 1,956 in the run of 0912930 (``doc/cost.rst``, ``reports/corners.md``).
+   * - R3.1 Two-core CI for both kits at three corners
+     - high
+     - From 59.4 minutes for ASAP7 alone, four more gate points per arc state, sky130hd at TT and its FF and SS in reference mode came to about 65 and 74 minutes on two cores, against 60.
+     - The gate stays at 6 points per arc state, 2 of them bias-ranked in place of 2 spread-ranked ones (``gate_points`` in ``exgp/holdout.py``). The steps land in the architecture's cost order with a two-core line each in ``doc/cost.rst``. sky130hd and the surrogate-chosen plan are not built.
+     - The two-core CI time of this release in ``doc/cost.rst``. sky130hd stays in ``signoff/pending`` as ``exgp:kit2`` and the sky130hd corner rows, the surrogate as ``exgp:sampling``.
+   * - R3.2 Surrogate floor of 12 points
+     - medium
+     - A seed of 8, no stop at the seed and rounds of 4 give every arc state at least 12 points, and transfer mode, which holds today with 6 and 8, would cost 12.
+     - Rounds of 2, at least 10 points in reference mode, and the transfer plan as the seed in transfer mode, in the architecture.
+     - Not built. The surrogate-chosen plan stands in ``signoff/pending`` as ``exgp:sampling``.
+   * - R3.3 sky130hd grids past the TT prior
+     - medium
+     - The load axis of ``inv_2`` ends at 0.331 pF at TT, 0.434 pF at FF and 0.705 pF at SS, and only 42 of 49 grid points at FF and 30 of 49 at SS lie inside the TT range.
+     - sky130hd runs FF and SS in reference mode, in the architecture.
+     - Not built. sky130hd stands in ``signoff/pending`` as ``exgp:kit2`` and its corner rows.
+   * - R3.4 A min-analysis path gate fails on the plan's own figure
+     - high
+     - On an outside 4-bit adder carry path (R, TT, falling input, 20 ps) ngspice gave 100.3 ps, OpenSTA's max analysis 92.2 ps (-8.1%) and its min analysis 89.8 ps (-10.5%). OpenSTA takes the slew at a cell output from every arc into it, held arcs included, and the min analysis keeps the least.
+     - ``exgp path`` gates the max analysis of a plain OpenSTA run that holds the side inputs by ``set_case_analysis`` alone, and writes and reads back the SDF on that run (``exgp/sta/path.tcl``, ``gate_problems`` in ``exgp/path.py``). The min analysis of the same run and a max analysis with the held arcs disabled are reported beside it, not gated, with the arcs and input slews that set every stage output slew (``slew_sources``). The carry path is kept as ``carry_20ps`` and ``carry_80ps`` (``carry_chain.v``: four MAJIxp5 on pin A, the operands of bits 1 and 3 inverted by INVx2 side gates, a sum XOR2xp5 on every inner carry).
+     - ``tests/test_paths.py``: the gate just inside and just past 10% in both signs with the min and disabled figures across the bound, misses in both orders, the slew source in both orders and just past the print rounding, a missing section of either run and an unparsed or garbled line, the carry netlist proved a 4-bit adder over 512 vectors with its levels sensitising the chain, and the held arc's slew against a hand interpolation of the written table. In the path run of 2026-12-20 (``reports/paths.md``) the max analysis came within -7.23 to +0.44% of ngspice on all five cases, and the min analysis of ``carry_80ps`` was -10.14% on a rising input, set at every carry output by the held arc of MAJIxp5 pin C at 0, 3.09 or 4.22 ps.
+   * - R3.5 Spread-ranked gate points chase near-zero delays
+     - medium
+     - On NAND3xp33_SL pin C fall the four top-ranked candidates of a 20-point fit lay at loads of 0.72 fF or less, the first on a fixed centre with a prediction of -0.30 ps, and the worst candidate at 320 ps and 11.52 fF was passed over.
+     - Spread is ranked over the bound at the predicted value, max(5%, 2 ps), as since row 8.4, and the spread-ranked points keep one grid interval from the two last-slew centres (``ranked`` and ``apart`` in ``exgp/holdout.py``).
+     - ``tests/test_holdout.py::test_gate_points_rank_over_the_bound`` in both orders and ``tests/test_holdout.py::test_spread_points_keep_a_grid_interval_from_the_centres``, where three candidates of larger spread lie half an interval from a centre.
+   * - R3.6 A fixed acceptance sample let a miss through at SS
+     - high
+     - The SS R library's MAJIxp5 pin B with A = 0 and C = 1 missed in ``rise_transition`` at 106.5 ps and 0.51 fF, 41.22 ps in the table against 43.85 ps at a 0.02 ps step, 1.20 times the bound. Its worst gate point used 0.48 of the bound, and the SS acceptance sample held another arc state of the cell.
+     - The arc state is on the ``omit`` list at SS with exgp's own measurement (41.24 against 43.88 ps), MAJIxp5_R is left out at SS and listed in ``signoff/pending``. The cause is the residual: its length scale in ln h fell to 0.059, so between the fit loads the model is the mean model, 2 to 3 ps low (``doc/method.rst``). The gate takes two points ranked by the disagreement of the two best models of the plan study, chosen by ``exgp study --bias`` over the leave-one-out residual, with a new gate seed (9003).
+     - ``tests/test_ss_point.py`` runs the point directly against the table the run writes or would write, and holds the omit entry while it misses. ``exgp run --dense`` of the R flavour at SS found this arc state over the bound at 5 of its 217 points and no other. ``tests/test_bias.py`` (the scores by hand in both orders, the refit without a point, and a made-up arc state biased in one quadrant found by the bias-ranked points and missed by the spread-ranked ones), ``tests/test_bias_study.py``, ``tests/test_holdout.py`` (bias points by score in both orders, a grid interval from the centres and from each other). The study tables are ``reports/bias_study.tt.md`` and ``bias_study.ss.md``.
+   * - R3.7 The plain sky130hd netlist is far from the kit's tables
+     - medium
+     - On ``inv_2`` at TT ``cell_fall`` came out -9.8%, -1.7% and -22% from the kit's table at three grid points on the plain netlist, and -2.2%, -0.3% and -5.0% on the C-extracted one.
+     - sky130hd is to be characterised on ``signoff extract``'s netlist under the 10% bound for extracted netlists, in the architecture.
+     - Not built. The locked ``signoff/sky130hd.limits.toml`` sets ``parasitics = "c"``, and sky130hd stands in ``signoff/pending``.

@@ -126,7 +126,7 @@ Every written arc state is run again directly at points that its plan never used
    * - Set
      - Points
    * - Gate
-     - the centres of the written grid's cells in the last slew interval at the smallest and the largest load, and the 4 grid points or cell centres of largest predictive deviation over the bound (the worst of both edges and both quantities at each point)
+     - the centres of the written grid's cells in the last slew interval at the smallest and the largest load; the 2 grid points or cell centres of largest predictive deviation over the bound (the worst of both edges and both quantities at each point), each at least one grid interval from those centres; and the 2 of largest bias score (``[holdout] bias_score``), at least one grid interval from the centres and from each other
    * - Acceptance
      - 12 points drawn with ``[holdout] seed`` uniformly in (ln S, ln C) off the grid lines in both axes, and the centre of every cell in the last slew interval and in the last load interval
    * - Dense (``--dense``)
@@ -134,7 +134,9 @@ Every written arc state is run again directly at points that its plan never used
 
 The acceptance set runs on every cell of every flavour at TT, and at FF and SS on the sample of ``[holdout.acceptance_sample]`` and on transfer arc states near the bound (see Corners). At each point the model itself and the written table through bilinear lookup (linear extension outside, as OpenSTA does) are compared with ngspice for the delay and transition of both edges. A default arc is compared with the largest delay and the largest transition of its side states at the same points. The bound is 5% or 2 ps, whichever is larger, on the worst point. A written transition of zero or less is a defect.
 
-An arc state that misses, or a default arc that misses, leaves its cell out whole. The gate's seed is never used for a choice of plan, basis or kernel. A change of plan, basis or kernel made after a gate miss must come with a new gate seed.
+Positions on the written grid count a cell centre half way between two entries, and two points are one grid interval apart when they differ by at least one entry in slew or in load. The predictive deviation looks where the residual's Gaussian process is unsure, which is not where the mean model is biased, so two of the six points follow a bias score instead. The ``disagreement`` score is the difference, over the bound, between the arc state's model and a second model fitted to the same points with ``[holdout] alternative`` (the other of the two models that the plan study ranked best), the worst of both edges and quantities. The ``leave_one_out`` score weights the leave-one-out shares of the ``bias_neighbours`` nearest fit points by inverse square distance on ln axes scaled to the grid's span. Each fit point is left out by refitting with the residual's fitted kernel held, and the two points of the effort line are never left out. ``exgp study --bias`` chose the score (``doc/method.rst``).
+
+An arc state that misses, or a default arc that misses, leaves its cell out whole. The gate's seed is never used for a choice of plan, basis, kernel or bias score. A change of plan, basis, kernel or gate made after a gate miss must come with a new gate seed.
 
 Every compared value is written to ``build/reports/holdout.<corner>.csv``. Histograms of the table's error over the bound, one per flavour and output edge, are written as PNG and CSV with a summary of the worst and the median. ``python -m exgp histograms --reference build/signoff/asap7/models/reference.tt.csv`` writes a second set from signoff's comparison with the kit's tables, in percent of the kit's value (``reference.<corner>.*``) and as a share of the bound at the kit's value (``reference.<corner>.share.*``). Both are printed side by side, because a kit value near zero turns a difference well inside the bound into a percentage of several thousand.
 
@@ -170,12 +172,12 @@ The kappa figures and the chapter's estimates are reported and are not pass mark
 Pin capacitance check
 ---------------------
 
-``python -m exgp check-pincap --kit asap7 --corner tt`` checks the written input capacitance as a driver sees it, on pin A of INVx2, NAND3xp33, NOR2x1, XOR2xp5 and MAJIxp5 and pin A1 of AOI22xp5 in every flavour (``[pincap_check]``). The flavour's INVx2, driven by a straight ramp at S0, drives n copies of the cell on that pin, with the other inputs at the pin's first side state and each copy loaded as in the pin-capacitance run. n is the smallest count of at least 4 that brings n times the pin's capacitance up to the first load of the INVx2 grid. The driver's delay and transition are compared with the written INVx2 tables at S0 and n times the written rise or fall capacitance, picked by the driver's output edge. The tolerances are in ``doc/method.rst``. The check also writes ``build/reports/pincap_signoff.tt.csv``, with the written capacitance of every pin and edge beside charge over the whole swing, which signoff compares within a factor of 1.35.
+``python -m exgp check-pincap --kit asap7 --corner CORNER`` checks the written input capacitance as a driver sees it, on every input of every written cell of ``[run] cells`` in every flavour, and CI runs it at TT, FF and SS. The flavour's INVx2, driven by a straight ramp at S0, drives n copies of the cell on that pin, with the other inputs at the pin's first side state and each copy loaded as in the pin-capacitance run. n is the smallest count of at least ``[pincap_check] least_copies`` that brings n times the pin's capacitance up to the first load of the INVx2 grid. The driver's delay and transition are compared with the written INVx2 tables at S0 and n times the written rise or fall capacitance, picked by the driver's output edge, and both are held to the arc bound, max(5% of ngspice, 2 ps). A pin that misses must stand in the pending list (``--pending``) as ``exgp:arc:CELL/PIN/capacitance/CORNER`` with the reason that the check prints. The check exits 1 on an unlisted miss, a listed error that differs, a listed pin that passes or was not checked, and on a missing or garbled input. It writes ``build/reports/pincap_check.CORNER.csv``, and the results are in ``doc/method.rst`` and ``reports/pincap_check.md``.
 
 Paths
 -----
 
-A path case in ``tests/cases/paths/`` is a structural Verilog netlist of written cells and a TOML file with the input port, the output port, ``slew_ps``, ``load_ff`` and the level of every side input under ``[levels]``. Off-path gates hang on the path nets as real loads.
+A path case in ``tests/cases/paths/`` is a structural Verilog netlist of written cells and a TOML file with the input port, the output port, ``slew_ps``, ``load_ff`` and the level of every side input under ``[levels]``. Off-path gates hang on the path nets as real loads. A side pin is held by a side input directly or through side gates whose inputs are all held, such as the inverted operands of the carry chain. A case can name the Verilog file of another with ``netlist``, so that one netlist is timed at several input slews.
 
 .. list-table::
    :header-rows: 1
@@ -188,10 +190,14 @@ A path case in ``tests/cases/paths/`` is a structural Verilog netlist of written
      - a chain with branching effort 3.27 at its first stage and 2.15 at its third
    * - ``two_flavours``
      - a chain of L and R cells
+   * - ``carry_20ps``, ``carry_80ps``
+     - the carry path of a 4-bit ripple-carry adder (``carry_chain.v``), carry in to carry out through four MAJIxp5 of R on pin A, with the operands of bits 1 and 3 inverted by INVx2 side gates and the sum XOR2xp5 on every inner carry net, at 20 and 80 ps
 
-``python -m exgp path [CASE ...]`` computes per stage g, h, b and p from the effort report and the written pin capacitances, and for the path G, B, H, F = GBH, the effort delay D_F, P, the estimate tau (D_F + P), the optimal stage effort F^(1/N) and the optimal stage count ln F / ln rho, where rho solves p_inv + rho (1 - ln rho) = 0 (lecture "Delay", section Logical Effort of Paths). OpenSTA reads the written libraries and the netlist through ``exgp/sta/path.tcl``, sets the input transition, the load and ``set_case_analysis`` on the side inputs, and reports the path for a rising and a falling input. Max analysis would still merge the slews of arcs that case analysis holds off, from side inputs and from the other ``when`` states of the path pin, so every timing edge of a path instance that OpenSTA marks as disabled by a constant or by the conditional default is disabled outright. The run fails unless each stage keeps exactly its sensitised arc. OpenSTA then writes SDF, reads it back and must report the same path, which needs the ``sdf_cond`` that the writer puts beside each ``when``.
+``python -m exgp path [CASE ...]`` computes per stage g, h, b and p from the effort report and the written pin capacitances, and for the path G, B, H, F = GBH, the effort delay D_F, P, the estimate tau (D_F + P), the optimal stage effort F^(1/N) and the optimal stage count ln F / ln rho, where rho solves p_inv + rho (1 - ln rho) = 0 (lecture "Delay", section Logical Effort of Paths). OpenSTA reads the written libraries and the netlist through ``exgp/sta/path.tcl`` in two runs. The plain run sets the input transition, the load and ``set_case_analysis`` on the side inputs and nothing else, as a user runs it. It reports the max and the min analysis of the path for a rising and a falling input, and the delay calculation of every arc into each stage output. It then writes SDF, reads it back and must report the same max path, which needs the ``sdf_cond`` that the writer puts beside each ``when``. The second run also disables every timing edge of a path instance that OpenSTA marks as disabled by a constant or by the conditional default, and reports the max analysis. Both runs fail unless case analysis leaves each stage exactly its sensitised arc. The plain run also fails unless every stage delay is that of the sensitised arc and every stage output slew is the largest (max) or least (min) output slew of the arcs into that pin.
 
-ngspice runs the same chain at transistor level from the kit's cell subcircuits (``exgp/decks/chain.sp``), with ideal wires, the same straight ramp and load, one session per case and each input edge from its DC point. A ``.nodeset`` at each cell output's logic level of the start vector avoids a singular first operating point in the AOI22xp5_L of ``two_flavours``. The gate is the specification's: the path delay from OpenSTA within 10% of ngspice for every case and edge. A miss fails the command, and it never stands in the pending list. The figures go to ``build/reports/paths.tt.csv`` and ``paths.tt.md``.
+OpenSTA takes the slew at a cell output from every arc into it, including the arcs that case analysis holds, and evaluates a held arc of a side pin at that pin's own slew. That slew is 0 ps on a held port and a few ps behind a side gate. The max analysis keeps the largest of these slews and the min analysis the least, while ngspice sees only the edge of the sensitised arc. On the carry chain the least slew at every carry output comes from a held arc of MAJIxp5 pin C, evaluated at 0 ps (a held port) or at 3.09 and 4.22 ps (behind a side INVx2), where the sensitised arc of pin A sees the carry's own edge of 20 to 80 ps. Every later stage is then timed with a sharper input than ngspice sees, so the min analysis comes out fast, most with a slow input ramp. In the run of ``reports/paths.md`` (2026-12-20) ``carry_80ps`` came out 10.14% fast in the min analysis on a rising input and 4.21% fast in the max analysis.
+
+ngspice runs the same chain at transistor level from the kit's cell subcircuits (``exgp/decks/chain.sp``), with ideal wires, the same straight ramp and load, one session per case and each input edge from its DC point. A ``.nodeset`` at each cell output's logic level of the start vector avoids a singular first operating point in the AOI22xp5_L of ``two_flavours``. The gate is the specification's: the path delay of the plain run's max analysis within 10% of ngspice for every case and input edge. The min analysis and the run with the held arcs disabled are reported beside it and are not gated (design review R3.4). A miss fails the command, and it never stands in the pending list. The figures go to ``build/reports/paths.tt.csv`` and ``paths.tt.md``, with the arcs and input slews that set every stage output slew in both analyses.
 
 ``python -m exgp yosys`` maps ``tests/cases/designs/adder4.v`` with each written library (``exgp/yosys/map.tcl``) and proves the mapped netlist equal to its RTL with ``equiv_induct`` and with a SAT miter. Every mapped cell must be a written cell, no pin may be tied to a constant, and any warning in the log fails. ABC's default script maps with ``&nf``, which crashes on these libraries, so the script maps with ABC's ``map`` (``+strash;dc2;strash;dch,-f;map;topo``). The crash is reproduced from the repository root after a run with
 
@@ -212,4 +218,4 @@ A part that a later check measured out of bound is entered in ``configs/asap7.to
 Sign-off
 --------
 
-``signoff run signoff/asap7.toml`` judges the written libraries by simulating them again. It includes the locked ``signoff/asap7.limits.toml``, reads ``build/lib/tt/*.lib``, holds ``liberty/exgp_asap7sc7p5t_R_tt.lib`` equal to the rebuilt library, and plants three faults. ``tests/faults/s0_s1_swap.patch`` exchanges s0(S) and s1(S) of NAND3xp33 pin A in the written tables and the effort lines. The gate must leave the cell out, and the misses test must then fail naming the arc and its error (``s0_s1_swap``), and the effort check must fail on g of that arc (``s0_s1_swap_effort``). ``tests/faults/effort_output_cap.patch`` takes the report's electrical effort over C_p in place of C_in, and the effort check must fail on g of the same arc. signoff holds ``capacitance`` within a factor of 1.35 of charge over the whole swing, and the one pin it refuses stands in ``signoff/pending`` as a ``tool:`` row.
+``signoff run signoff/asap7.toml`` judges the written libraries by simulating them again. It includes the locked ``signoff/asap7.limits.toml``, reads ``build/lib/<corner>/*.lib`` of TT, FF and SS, holds ``liberty/exgp_asap7sc7p5t_R_tt.lib`` equal to the rebuilt library, and plants three faults. ``tests/faults/s0_s1_swap.patch`` exchanges s0(S) and s1(S) of NAND3xp33 pin A in the written tables and the effort lines. The gate must leave the cell out, and the misses test must then fail naming the arc and its error (``s0_s1_swap``), and the effort check must fail on g of that arc (``s0_s1_swap_effort``). ``tests/faults/effort_output_cap.patch`` takes the report's electrical effort over C_p in place of C_in, and the effort check must fail on g of the same arc. signoff would hold ``capacitance`` within a factor of 1.35 of charge over the whole swing. The written value is the charge up to the input's delay threshold, so ``signoff/asap7.toml`` declares that definition with its reason under ``[models] differs``, signoff prints capacitance as not compared, and ``exgp check-pincap`` stands in on every pin and corner.

@@ -164,6 +164,58 @@ The unscaled slew axis held more arc states than the scaled one in 36 of the 45 
 
 The choice at TT changes what FF can do. In a scratch run of the FF study earlier on 2026-12-20, with every TT prior in reference mode, FF L held all 28 arc states with plan A, unscaled, offset (median 0.745, largest 0.921). With the TT L models from the transfer as priors, the same candidate held 9 and the best 11. Transferring L at TT saves 15 fit points on each of 26 arc states there. Transferring L at FF instead would have saved 17 on each that passes, but every FF transfer arc state whose worst gate point uses more than half of the bound also runs the acceptance sweep (architecture, Budgets), which most of them would (median 0.745), so the configuration takes the transfer at TT.
 
+Gate points that see bias
+-------------------------
+
+Two of the gate's six points of each arc state are ranked by a bias score, because the Gaussian process's predictive spread looks where the residual is unsure and not where the mean model is biased. The two candidate scores are the disagreement of the two models that the plan study ranked best and the leave-one-out residual of the nearest fit points (``doc/manual.rst``, Holdout and gate). For an arc state in reference mode the second model is the study's runner-up, the basis S with Matern 5/2 and h_w = 32 (``[holdout] alternative``), on the same fit points. For a transfer the second model is the same transfer on the other slew axis, which the transfer study ranked second for L at TT. The first pass of the study below took the reference runner-up for transfer arc states as well. Fitted to the 8 points of plan B, it found none of the 8 misses at TT.
+
+``python -m exgp study --bias --kit asap7 --corner CORNER`` (``exgp/bias_study.py``) chose between them on 2026-12-20 at TT and SS. It fits the models of the run's first round as the run fits them, from the cached plan points, with the transfer where ``[transfer.choice]`` sends a flavour to it and its priors from the run at TT. The development set of each arc state is every grid point and cell centre of its written grid that the plan did not use, so that every candidate of the gate is measured, with the acceptance set and 12 more random points in the last slew interval drawn with the study's own seed (``[study.bias] dev_seed``, 4501 and 4502; the gate draws with 9003). That came to 16,132 points at TT and 16,099 at SS over the 84 arc states, 5,047 and 5,909 ngspice CPU seconds counting each point as first simulated. A method finds an arc state's miss when one of its points is over the bound, and the score that finds more misses per point run is taken, then the larger mean capture (the largest share at the method's points over the arc state's worst share).
+
+.. list-table:: Arc states whose development set misses, and those found, ``reports/bias_study.tt.md`` and ``bias_study.ss.md``
+   :header-rows: 1
+
+   * - Points of each arc state
+     - TT, found of 8
+     - TT, mean capture
+     - SS, found of 1
+     - SS, mean capture
+   * - the two last-slew centres
+     - 0
+     - 0.601
+     - 0
+     - 0.589
+   * - two ranked by spread
+     - 0
+     - 0.572
+     - 0
+     - 0.602
+   * - two ranked by leave-one-out residual
+     - 0
+     - 0.405
+     - 0
+     - 0.406
+   * - two ranked by disagreement (taken)
+     - 1
+     - 0.534
+     - 1
+     - 0.668
+   * - the acceptance set (12 random points and the last-interval centres, not a candidate)
+     - 0
+     - 0.810
+     - 0
+     - 0.832
+
+The eight arc states that miss at TT are L transfers, worst 1.009 to 1.542 of the bound, and the disagreement found MAJIxp5_L pin B with A = 1 and C = 0 at 1.117. At SS the one arc state that misses is MAJIxp5_R pin B with A = 0 and C = 1 (below), and with this release's model of that cell the two disagreement-ranked points land at 120 ps and 0.45 and 0.54 fF, at 1.148 and 1.096 of the bound. The spread-ranked points there reach 0.476 and the leave-one-out-ranked 0.299. The leave-one-out shares are largest at the fit points of the grid's edges (5 and 320 ps), so the points beside those take its rank. The disagreement was taken, and ``[holdout] seed`` went from 9002 to 9003 with the new gate. The acceptance set of the study's seed found no miss at either corner that the gate with the disagreement missed, but a TT run of commit 7bd1fc8 on 2026-12-20 sent INVx2_L to reference mode, whose worst point was an acceptance point of the gate's seed (150.9 ps, 19.2 fF), so the acceptance sweep at TT is not sampled. FF was not studied.
+
+``tests/test_bias.py`` holds a made-up arc state whose mean model is raised over the quadrant of slews above about 56 ps and loads below about 1.6 fF. The two disagreement-ranked points find it over the bound and the two spread-ranked points stay inside it.
+
+A miss at SS
+------------
+
+An outside holdout at the release-2 review found the SS R library's MAJIxp5 pin B with A = 0 and C = 1 over the bound in ``rise_transition`` at 106.5 ps and 0.51 fF. ``tests/test_ss_point.py`` runs that point directly and fits the arc state as the run does. On 2026-12-20 it gave 43.88 ps in ngspice against 41.24 ps in the table (-2.64 ps against 2.19 ps allowed, 1.20 times the bound), the same as the review's 43.85 ps at a 0.02 ps step.
+
+The error is the model's and not the grid's. At 55 direct points between 80 and 160 ps and between 0.36 and 1.08 fF, run by a scratch script on 2026-12-20 that is not committed, the model itself missed by up to 1.35 times the bound at loads of 0.45 to 0.6 fF and slews of 100 to 130 ps, and the written table by up to 1.32 times. Both fit loads on either side, 0.36 and 0.72 fF, came within 0.8 of the bound. The residual's Gaussian process of that quantity fitted a length scale of 0.059 in ln h (about a sixth of the octave between the two fit loads) with its white noise at the upper bound of 0.01. Between the fit loads it therefore falls back to zero, and the prediction is the mean model, which lies 2 to 3 ps low there. The other three quantities of the arc state fitted length scales of 0.44 to 1.83. With the length scale held at 0.69 or more, the same points came within 0.51 of the bound, but that is a change of the model and has not been through the plan study or the gate at every corner. ``python -m exgp run --kit asap7 --corner ss --dense`` on the six R cells, run on 2026-12-20 with a copy of the configuration without the omit entry, compared the 28 R arc states and their 7 default arcs with ngspice at 6,663 points (a point counted once per arc). It found that arc state over the bound at 5 of its 217 points, all in ``rise_transition`` (100 ps at 0.405 and 0.495 fF, 120 ps at 0.45, 0.54 and 2.88 fF, worst 1.28 of the bound at 100 ps and 0.405 fF), and no other. The next worst was MAJIxp5_R pin C with A = 0 and B = 1, at 0.861. The arc state therefore stands in the ``omit`` list with its measured error, MAJIxp5_R is left out at SS, and ``signoff/pending`` lists it.
+
 Windows, steps and solver options
 ---------------------------------
 
@@ -222,6 +274,8 @@ Definition (c) was taken. d is exact only for the driver and slew it was found w
 
 c depends on the slew of its own run. At a 10 ps ramp it was 0.91 to 0.99 times the 20 ps value, and at 80 ps 1.02 to 1.19 times, where a moved by less than 0.1%. The pin-capacitance run stays at 20 ps, which is S0 in all three flavours. S0 was 20 ps before the change as well, although the FO4 load of INVx2 fell from 4.70 to 3.46 fF.
 
-signoff compares ``capacitance`` within a factor of 1.35 of charge over the whole swing. On the build of 2026-12-20 it refused INVx2_R pin A (0.8662 fF against 1.172 fF, a factor of 1.353), which stands in ``signoff/pending`` as a ``tool:`` row. Per input edge, 28 of the 90 written rise and fall values lie below 1/1.35 of charge over swing, from 0.645 (NOR2x1_R pin A fall) upward. ``exgp check-pincap`` lists them in ``build/reports/pincap_signoff.tt.csv``, and ``build/reports/run.tt.json`` holds both values of every pin.
+signoff holds pin capacitance within a factor of 1.35 of charge over the whole swing. The written value follows another definition, so ``signoff/asap7.toml`` declares it under ``[models] differs`` with its reason, and signoff prints capacitance as not compared. On the build of 2026-12-20, 28 of the 90 written rise and fall values at TT lie below 1/1.35 of charge over swing, down to 0.645 (NOR2x1_R pin A fall), as do 15 of 90 at FF and 33 of 84 at SS. ``build/reports/run.CORNER.json`` keeps both values of every pin as data, and ``exgp check-pincap`` holds the written value in signoff's place.
 
-``exgp check-pincap`` is the own check of the written value (``reports/pincap_check.md``). The INVx2 of the flavour drives 4 or 5 copies of the real pin at S0, and its delay and transition are compared with the written INVx2 tables at that many times the written capacitance. The copies keep the lookup inside the INVx2 grid, whose first load is 1.44 fF. Its delay tolerance, 5%, is 1.5 times the largest difference over the 36 sampled edges (+3.16%, NAND3xp33_SL pin A fall), rounded up to half a percent. A capacitance off by a factor of 1.35 either way moves the table's delay out of that tolerance on all 36 edges, by at least 3.08%. The transition tolerance is 51.5% by the same rule (largest -34.2%, INVx2_R rise), so the transition comparison catches no such factor and only gross faults.
+``exgp check-pincap`` checks every input of every written cell in every flavour at the corner it is given, and CI runs it at TT, FF and SS (``reports/pincap_check.md``). The INVx2 of the flavour drives 4 or 5 copies of the real pin at S0, and its delay and transition are compared with the written INVx2 tables at that many times the written capacitance of the edge. The copies keep the lookup inside the INVx2 grid, whose first load is 1.44 fF. Delay and transition are both held to the arc bound, max(5% of ngspice, 2 ps). A pin that misses stands in ``signoff/pending`` as ``exgp:arc:CELL/PIN/capacitance/CORNER`` with its measured errors, and the check fails when a miss is not listed with exactly those errors or a listed pin passes. On the build of 2026-12-20 the delay came within 0.28 ps of ngspice on every edge of the three corners. The transition was short by up to 41% and 9.87 ps at TT and 43% and 16.80 ps at SS, both on NOR2x1_R pin B, because the receivers' Miller charge arrives late in the driver's edge, after the delay threshold at which the written value stops. One capacitance per edge cannot hold delay and transition together, so 29 of 45 pins at TT, 25 of 45 at FF and 34 of 42 at SS miss on transition and are listed.
+
+The 2 ps floor of the bound is loose for an INVx2 delay of 5 to 20 ps. A capacitance off by a factor of 1.35 either way moves the table's delay by 0.65 to 3.8 ps, so the delay comparison catches such a factor in both directions on none of the 90 edges at TT and FF and on 22 of 84 at SS. The transition comparison catches it on 20, 14 and 38 edges, nearly all of which already miss. In libraries with every capacitance times 1.35, 27 of the 90 delays at TT left the bound, and with every capacitance divided by 1.35 none did. The check failed both, because the listed errors changed, but that catch rests on the listing and not on the bound. ``tests/test_pincap.py`` holds the delay catch as a listed miss.

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import effort, fit, flow, histograms, holdout, liberty, plan
+from . import bias, effort, fit, flow, histograms, holdout, liberty, plan
 from .kit import FLAVOURS, REFERENCE_CORNER, KitError, flavour_of
 
 
@@ -130,6 +130,33 @@ def _fit_task(task):
         return fit.transfer_arc(*arguments) if kind == "transfer" else fit.fit_arc(*arguments)
 
 
+def _bias_task(task):
+    """what a bias score of one arc state needs: the leave-one-out share of each fit point, or the second
+    model on the same points; for a transfer that is the same transfer on the other slew axis"""
+    score, models, fit_task, settings = task
+    _, _, kind, arguments = fit_task
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        if score == "leave_one_out":
+            return bias.leave_one_out_shares(models, arguments[0])
+        if kind == "transfer":
+            other = list(arguments)
+            other[9] = next(axis for axis in fit.SLEW_AXES if axis != other[9])
+            return fit.transfer_arc(*other)
+        rows, c_in, s0, _, _, seed, restarts, _ = arguments
+        other = settings["alternative"]
+        return fit.fit_arc(rows, c_in, s0, other["basis"], other["kernel"], seed, restarts, other["spread"])
+
+
+def bias_scorer(models, rows, data, index_1, index_2, settings, score):
+    """the bias score of one arc state at any slews and loads"""
+    if score == "leave_one_out":
+        points = [row[0] for row in rows]
+        return lambda slews, loads: bias.leave_one_out_score(points, data, slews, loads, index_1, index_2,
+                                                             settings["bias_neighbours"])
+    return lambda slews, loads: bias.disagreement_score(models, data, slews, loads)
+
+
 @dataclass
 class CellResult:
     setup: object
@@ -141,6 +168,8 @@ class CellResult:
     notes: list = field(default_factory=list)
     timings: list = field(default_factory=list)
     holdout_points: dict = field(default_factory=dict)
+    rows: dict = field(default_factory=dict)
+    bias_data: dict = field(default_factory=dict)
     gate: dict = field(default_factory=dict)
     compared: list = field(default_factory=list)
     misses: list = field(default_factory=list)
@@ -148,9 +177,10 @@ class CellResult:
     holdout_cpu: tuple = (0.0, 0)
 
 
-def process(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, dense):
-    """plan, measure, fit, refine, gate; modes give each arc state 'reference' or 'transfer'; taus hold the
-    tau of each flavour by (flavour, corner), this corner's filled in from the INVx2 effort lines"""
+def fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, scores):
+    """plan, measure, fit, the data of the bias scores named, refine and build; modes give each arc state
+    'reference' or 'transfer'; taus hold the tau of each flavour by (flavour, corner), this corner's filled in
+    from the INVx2 effort lines"""
     model = config["model"]
     results = {}
     for cell, setup in setups.items():
@@ -203,6 +233,17 @@ def process(runner, setups, modes, effort_slews, priors, taus, config, omit, cor
         for (cell, name, _, _), models in zip(tasks, pool.map(_fit_task, tasks)):
             results[cell].models_of[name] = models
 
+        # what the gate's bias-ranked points need, per arc state
+        jobs, keys = [], []
+        for task in tasks:
+            cell, name = task[:2]
+            results[cell].rows[name] = rows[cell][name]
+            for score in scores:
+                keys.append((cell, name, score))
+                jobs.append((score, results[cell].models_of[name], task, config["holdout"]))
+        for (cell, name, score), data in zip(keys, pool.map(_bias_task, jobs)):
+            results[cell].bias_data.setdefault(name, {})[score] = data
+
     # refine and build
     for cell, result in results.items():
         setup = result.setup
@@ -211,6 +252,13 @@ def process(runner, setups, modes, effort_slews, priors, taus, config, omit, cor
         result.index_1, result.index_2, result.notes = liberty.refine(setup.view.index_1, setup.view.index_2,
                                                                       functions)
         result.timings = build_cell(setup, result.models_of, result.index_1, result.index_2)
+    return results
+
+
+def process(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, dense):
+    """fit_cells, then the holdout and the gate"""
+    score = config["holdout"]["bias_score"]
+    results = fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, (score,))
 
     # holdout points, shared by the side states of one pin and sense
     gated = {cell: result for cell, result in results.items() if result.timings}
@@ -219,7 +267,11 @@ def process(runner, setups, modes, effort_slews, priors, taus, config, omit, cor
         for arcs in pin_groups(result.setup).values():
             used = {holdout._key(p.slew, p.load) for arc in arcs for p in result.plans[arc.name]}
             sets = [holdout.gate_points(result.models_of[arc.name], result.index_1, result.index_2, used,
-                                        config["holdout"]["spread_points"]) for arc in arcs]
+                                        config["holdout"]["spread_points"], config["holdout"]["bias_points"],
+                                        bias_scorer(result.models_of[arc.name], result.rows[arc.name],
+                                                    result.bias_data[arc.name][score], result.index_1,
+                                                    result.index_2, config["holdout"], score))
+                    for arc in arcs]
             if accepted(config, corner, arcs):
                 sets.append(holdout.acceptance_points(result.index_1, result.index_2,
                                                       config["holdout"]["random_points"], config["holdout"]["seed"]))
@@ -340,6 +392,14 @@ def prior_source(config, corner, flavour):
     if corner == REFERENCE_CORNER:
         return config["run"]["reference_flavour"], corner
     return flavour, REFERENCE_CORNER
+
+
+def prior_order(config, corner, flavours):
+    """whether any of the flavours takes its prior from the reference corner's saved models, and the flavours
+    whose prior is another flavour at this corner, which run after it"""
+    sources = {flavour: prior_source(config, corner, flavour) for flavour in flavours}
+    from_reference = any(source and source[1] != corner for source in sources.values())
+    return from_reference, {flavour for flavour, source in sources.items() if source and source[1] == corner}
 
 
 def plan_of(setup, arc, mode, s0, config, corner):
@@ -503,20 +563,17 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
     started = time.time()
     reports = os.path.join(build, "reports")
     corner = args.corner
-    reference_flavour = config["run"]["reference_flavour"]
     misses = [(f"{cell}/{corner}", omit[cell]["error"], omit[cell]["check"]) for cell in listed if cell in omit]
     misses += [(f"{cell}/{corner}", reason, "exgp run") for cell, reason in (failures or {}).items()]
 
     # the cells whose prior is at another corner or who have none first, then those whose prior is the
     # reference flavour at this corner, from its arc states that passed
     taus, priors = {}, {}
-    sources = {flavour: prior_source(config, corner, flavour)
-               for flavour in {setup.view.flavour for setup in measured_cells.values()}}
-    if any(source and source[1] != corner for source in sources.values()):
+    from_reference, later = prior_order(config, corner, {setup.view.flavour for setup in measured_cells.values()})
+    if from_reference:
         saved = load_models(build, REFERENCE_CORNER)
         priors.update(saved["models"])
         taus.update({(flavour, REFERENCE_CORNER): tau for flavour, tau in saved["taus"].items()})
-    later = {flavour for flavour, source in sources.items() if source and source[1] == corner}
     first = {cell: setup for cell, setup in measured_cells.items() if setup.view.flavour not in later}
     rest = {cell: setup for cell, setup in measured_cells.items() if setup.view.flavour in later}
     record = Attempts()

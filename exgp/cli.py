@@ -258,11 +258,33 @@ def transfer_study_command(args, config):
     return 0
 
 
+def bias_study_command(args, config):
+    from . import bias_study
+    table, choice, watched, missed_by_gate, cpu = bias_study.run(args, config)
+    print(f"development set at {args.corner}: {cpu:.1f} ngspice CPU s")
+    print("method points_run arc_states_missing found found_per_point mean_capture")
+    for row in table:
+        print(f"{row['method']} {row['points']} {row['missed']} {row['found']} {row['per_point']:.4f} "
+              f"{row['capture']:.3f}")
+    for item in watched:
+        print(f"missed on the development set: {item['arc']} worst {item['worst']:.3f} at {item['worst_at'][0]:g} ps, "
+              f"{item['worst_at'][1]:g} fF; " + ", ".join(f"{method} {item[method]['largest']:.3f}"
+                                                          for method in bias_study.METHODS))
+    print(f"misses that the acceptance points find and the gate with {choice} does not: "
+          f"{', '.join(missed_by_gate) or 'none'}")
+    print(f"[holdout] bias_score = \"{choice}\"")
+    return 0
+
+
 def study_command(args):
     from . import study
     config = load_config(args.config)
+    if args.transfer and args.bias:
+        raise KitError("--transfer and --bias are two studies; give one")
     if args.transfer:
         return transfer_study_command(args, config)
+    if args.bias:
+        return bias_study_command(args, config)
     kit, build, runner, setups, measured_cells, effort_slews = start(args, config, {})
     if args.fine_only:
         fine, seconds = study.fine_step(runner, measured_cells, config)
@@ -329,17 +351,19 @@ OUTPUTS = {
                   "value, reference.CORNER.share.FLAVOUR.EDGE.png and .csv in shares of the bound (5% of the kit's "
                   "value or 2 ps, whichever is larger), and a summary.csv for each set.",
     "study": "Outputs: BUILD/reports/study.fine_step.csv and study.candidates.csv; with --transfer "
-             "BUILD/reports/transfer_study.CORNER.csv, transfer_study.CORNER.arcs.csv and transfer_study.CORNER.md.",
+             "BUILD/reports/transfer_study.CORNER.csv, transfer_study.CORNER.arcs.csv and transfer_study.CORNER.md; "
+             "with --bias BUILD/reports/bias_study.CORNER.csv and bias_study.CORNER.md.",
     "effort": "Reads the effort lines of a run in BUILD/reports/effort/. Outputs: BUILD/reports/effort.CORNER.csv, "
               "effort_flavours.CORNER.csv, effort.CORNER.md and effort_summary.CORNER.md.",
     "check-effort": "Reads BUILD/reports/effort.CORNER.csv. Outputs: BUILD/reports/effort_check.CORNER.csv; exits 1 "
                     "when a g or p is out of [effort] tolerance.",
-    "check-pincap": "Reads the written libraries and run.CORNER.json. Outputs: BUILD/reports/pincap_check.CORNER.csv "
-                    "and pincap_signoff.CORNER.csv.",
+    "check-pincap": "Reads the written libraries, run.CORNER.json and the pending list. Outputs: "
+                    "BUILD/reports/pincap_check.CORNER.csv; exits 1 when a pin out of the arc bound is not in the "
+                    "pending list with its measured errors, or a pin that passes is.",
     "study-pincap": "Outputs: BUILD/reports/pincap_study.CORNER.csv and pincap_study.CORNER.md.",
     "path": "Reads the written libraries and the effort report. Outputs: BUILD/reports/paths.CORNER.csv and "
-            "paths.CORNER.md, the ngspice and OpenSTA runs in WORK; exits 1 when OpenSTA is more than 10% from "
-            "ngspice.",
+            "paths.CORNER.md, the ngspice and OpenSTA runs in WORK; exits 1 when the max analysis of OpenSTA under "
+            "set_case_analysis alone is more than 10% from ngspice.",
     "yosys": "Reads BUILD/lib/CORNER/. Outputs: BUILD/yosys/FLAVOUR_CORNER/ with map.log, mapped.v, mapped.json "
              "and stat.txt; exits 1 on any warning or unproven equivalence.",
     "corners": "Reads BUILD/reports/run.CORNER.json and holdout.CORNER.csv of every corner and signoff's "
@@ -395,6 +419,9 @@ def main(argv=None):
     command.add_argument("--transfer", action="store_true",
                          help="choose the transfer plan, slew axis and correction of every flavour at --corner, "
                               "from TT of the same flavour, or at TT from the reference flavour")
+    command.add_argument("--bias", action="store_true",
+                         help="choose the gate's bias score on the models that the run at --corner saved in "
+                              "BUILD/models")
     command = add("effort", "g, p and tau per arc state, Vt, kappa and the chapter's estimates")
     common(command)
     cells(command)
@@ -403,6 +430,7 @@ def main(argv=None):
     command.add_argument("--all", action="store_true", help="every arc state of the report, not [effort] sample")
     command = add("check-pincap", "written pin capacitance against an INVx2 driving the real pins")
     common(command)
+    command.add_argument("--pending", default="signoff/pending", help="the pending list (default %(default)s)")
     command = add("study-pincap", "pin capacitance candidates against an INVx2 on the real pins")
     common(command)
     command = add("path", "path cases by logical effort, OpenSTA and ngspice")

@@ -2,6 +2,7 @@ import math
 import re
 import tomllib
 
+from .bias import SCORES
 from .fit import BASES, CORRECTIONS, KERNELS, SLEW_AXES
 from .kit import CORNERS, FLAVOURS, REFERENCE_CORNER, KitError, flavour_of
 
@@ -132,12 +133,6 @@ def header_files(value):
             return f"{flavour} is not the name of a shipped Liberty file"
 
 
-def cell_pin(value):
-    parts = value.split("/") if isinstance(value, str) else []
-    if len(parts) != 2 or not all(parts) or cell_name(parts[0]) or "_ASAP7_75t_" in parts[0]:
-        return "is not a cell without its flavour and a pin, as cell/pin"
-
-
 def omit_name(value):
     if not isinstance(value, str) or not value:
         return "is not a cell or arc state name"
@@ -220,6 +215,19 @@ def table_of(value, keys):
             return f"{key} {problem}"
 
 
+ALTERNATIVE = {
+    "basis": choice(tuple(BASES)),
+    "kernel": choice(KERNELS),
+    "spread": number(least=0),
+}
+STUDY_BIAS = {
+    # dev_seed + 1 draws the points of the last slew interval
+    "dev_seed": integer(0, SEED_LIMIT - 1),
+    "random_points": integer(1),
+    "random_points_last_slew": integer(0),
+}
+
+
 STUDY_TRANSFER = {
     # dev_seed + 1 draws the points of the last slew interval
     "dev_seed": integer(0, SEED_LIMIT - 1),
@@ -274,6 +282,10 @@ SCHEMA = {
         "seed": integer(0, SEED_LIMIT),
         "random_points": integer(1),
         "spread_points": integer(1),
+        "bias_points": integer(1),
+        "bias_score": choice(SCORES),
+        "bias_neighbours": integer(1),
+        "alternative": lambda value: table_of(value, ALTERNATIVE),
     },
     "study": {
         # dev_seed + 1 draws the points of the last slew interval
@@ -288,18 +300,15 @@ SCHEMA = {
         "tables_for_best": integer(1),
         "placements": placements,
         "transfer": lambda value: table_of(value, STUDY_TRANSFER),
+        "bias": lambda value: table_of(value, STUDY_BIAS),
     },
     "effort": {
         "tolerance": number(above=0, below=1),
         "sample": listing(arc_name, "arc states"),
     },
     "pincap_check": {
-        "sample": listing(cell_pin, "cell/pin entries"),
-        "flavours": listing(choice(tuple(FLAVOURS)), "flavours"),
         "least_copies": integer(1),
         "factor": number(above=1),
-        "delay_tolerance": number(above=0, below=1),
-        "transition_tolerance": number(above=0, below=1),
     },
 }
 # keys that may be left out, checked when given

@@ -116,7 +116,16 @@ class Model(WeightedResidual):
         return self.backbone(slew, load) + self.residual(slew, load)
 
 
-def fit(slews, loads, values, c_in, s_ref, basis="linear", kernel_name="matern52", seed=0, restarts=4, spread=0.0):
+def regressor(kernel_name, seed, restarts, shortest=1e-2, fixed=None):
+    """the residual process, or with a fitted kernel given, that kernel as it stands"""
+    if fixed is not None:
+        return GaussianProcessRegressor(kernel=fixed, optimizer=None, normalize_y=False, random_state=seed)
+    return GaussianProcessRegressor(kernel=kernel(kernel_name, shortest), normalize_y=False, random_state=seed,
+                                    n_restarts_optimizer=restarts)
+
+
+def fit(slews, loads, values, c_in, s_ref, basis="linear", kernel_name="matern52", seed=0, restarts=4, spread=0.0,
+        fixed=None):
     """fit one quantity; the points at S0 with h = 1 and h = 4 must be among the data"""
     slews, loads, values = (np.asarray(item, dtype=float) for item in (slews, loads, values))
     if not (len(slews) == len(loads) == len(values)) or len(values) < 4:
@@ -147,8 +156,7 @@ def fit(slews, loads, values, c_in, s_ref, basis="linear", kernel_name="matern52
     residual = (values - partial.backbone(slews, loads)) / partial.weight(h)
     scale = max(float(np.std(residual)), 1e-3)
     inputs = np.column_stack([np.log(slews), np.log(h)])
-    gp = GaussianProcessRegressor(kernel=kernel(kernel_name), normalize_y=False, random_state=seed,
-                                  n_restarts_optimizer=restarts)
+    gp = regressor(kernel_name, seed, restarts, fixed=fixed)
     gp.fit(inputs, residual / scale)
     partial.gp, partial.scale = gp, scale
     return partial
@@ -202,7 +210,7 @@ class TransferModel(WeightedResidual):
 
 
 def fit_transfer(slews, loads, values, prior, ratio, c_in, kernel_name="matern52", seed=0, restarts=4, spread=0.0,
-                 shortest=1.0, slew_axis="scaled", correction="none"):
+                 shortest=1.0, slew_axis="scaled", correction="none", fixed=None):
     slews, loads, values = (np.asarray(item, dtype=float) for item in (slews, loads, values))
     if not (len(slews) == len(loads) == len(values)) or len(values) < 3:
         raise FitError(f"{len(values)} points are too few for a transfer fit")
@@ -221,11 +229,32 @@ def fit_transfer(slews, loads, values, prior, ratio, c_in, kernel_name="matern52
         model.terms = np.linalg.lstsq(basis, values - base, rcond=None)[0]
     residual = (values - model.prior_mean(slews, loads)) / model.weight(h)
     model.scale = max(float(np.std(residual)), float(np.mean(np.abs(residual))), 1e-3)
-    gp = GaussianProcessRegressor(kernel=kernel(kernel_name, shortest), normalize_y=False, random_state=seed,
-                                  n_restarts_optimizer=restarts)
+    gp = regressor(kernel_name, seed, restarts, shortest, fixed)
     gp.fit(np.column_stack([np.log(slews), np.log(h)]), residual / model.scale)
     model.gp = gp
     return model
+
+
+def leave_one_out(model, slews, loads, values):
+    """per fit point, the error of the model refitted without it, with its own fitted kernel held, at that point;
+    nan at the two points of the effort line, which a reference model cannot leave out"""
+    slews, loads, values = (np.asarray(item, dtype=float) for item in (slews, loads, values))
+    errors = np.full(len(values), np.nan)
+    kernel_ = model.gp.kernel_
+    for number in range(len(values)):
+        keep = np.arange(len(values)) != number
+        if isinstance(model, TransferModel):
+            refitted = fit_transfer(slews[keep], loads[keep], values[keep], model.prior, model.ratio, model.c_in,
+                                    spread=model.spread, slew_axis=model.slew_axis, correction=model.correction,
+                                    fixed=kernel_)
+        else:
+            h = loads[number] / model.c_in
+            if np.isclose(slews[number], model.s_ref) and (np.isclose(h, 1.0) or np.isclose(h, 4.0)):
+                continue
+            refitted = fit(slews[keep], loads[keep], values[keep], model.c_in, model.s_ref, model.basis,
+                           spread=model.spread, fixed=kernel_)
+        errors[number] = float(refitted.predict([slews[number]], [loads[number]])[0]) - values[number]
+    return errors
 
 
 QUANTITIES = ("delay", "transition")

@@ -33,20 +33,65 @@ def spread_share(models, slews, loads):
     return share
 
 
-def gate_points(models, index_1, index_2, used, count):
-    """the written grid's last-slew cells at the smallest and largest load, and the points of largest
-    predictive deviation over the bound among the other grid points and cell centres"""
+def candidate_points(index_1, index_2):
+    """every grid point and cell centre with its position on the grid, a centre half way between entries"""
+    grid = [((s, c), (i, j)) for i, s in enumerate(index_1) for j, c in enumerate(index_2)]
+    middle = [(((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2), (i + 0.5, j + 0.5))
+              for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
+    return grid + middle
+
+
+def apart(first, second):
+    """at least one grid interval apart in slew or in load"""
+    return max(abs(first[0] - second[0]), abs(first[1] - second[1])) >= 1
+
+
+def ranked(scores, positions, count, away):
+    """the highest scores, each at least one grid interval from the positions in away, and from each other when
+    away grows with them"""
+    chosen = []
+    for k in sorted(range(len(scores)), key=lambda k: (-scores[k], k)):
+        if len(chosen) == count:
+            break
+        if all(apart(positions[k], other) for other in away):
+            chosen.append(k)
+    return chosen
+
+
+def gate_points(models, index_1, index_2, used, spread_count, bias_count=0, bias=None):
+    """the written grid's last-slew cells at the smallest and largest load; the points of largest predictive
+    deviation over the bound, a grid interval from those centres; and the points of largest bias score, a grid
+    interval from the centres and from each other"""
+    n, m = len(index_1), len(index_2)
     last = (index_1[-2] + index_1[-1]) / 2
     fixed = [plan.Point(last, (index_2[0] + index_2[1]) / 2, "gate centre"),
              plan.Point(last, (index_2[-2] + index_2[-1]) / 2, "gate centre")]
+    centres_at = [(n - 1.5, 0.5), (n - 1.5, m - 1.5)]
     taken = set(used) | {_key(p.slew, p.load) for p in fixed}
-    candidates = [(s, c) for s in index_1 for c in index_2] + centres(index_1, index_2)
-    candidates = [(s, c) for s, c in candidates if _key(s, c) not in taken]
+    candidates = [(point, position) for point, position in candidate_points(index_1, index_2)
+                  if _key(*point) not in taken]
     if not candidates:
         return fixed
-    share = spread_share(models, [s for s, _ in candidates], [c for _, c in candidates])
-    order = sorted(range(len(candidates)), key=lambda k: (-share[k], k))[:count]
-    return fixed + [plan.Point(candidates[k][0], candidates[k][1], "gate spread") for k in order]
+    slews = [point[0] for point, _ in candidates]
+    loads = [point[1] for point, _ in candidates]
+    positions = [position for _, position in candidates]
+
+    spread = ranked(spread_share(models, slews, loads), positions, spread_count, centres_at)
+    points = fixed + [plan.Point(slews[k], loads[k], "gate spread") for k in spread]
+    if bias_count:
+        scores = np.asarray(bias(slews, loads), dtype=float)
+        if scores.shape != (len(slews),) or not np.all(np.isfinite(scores)):
+            raise HoldoutError("the bias score is not a finite value at every candidate")
+        away = list(centres_at)
+        chosen = []
+        for k in sorted(range(len(scores)), key=lambda k: (-scores[k], k)):
+            if len(chosen) == bias_count:
+                break
+            if k not in spread and all(apart(positions[k], other) for other in away):
+                chosen.append(k)
+                away.append(positions[k])
+        points += [plan.Point(slews[k], loads[k], "gate bias") for k in chosen]
+    return points
 
 
 def acceptance_points(index_1, index_2, count, seed):

@@ -173,6 +173,7 @@ class Kit:
         self.platform = os.path.join(self.flow_home, "platforms", "asap7")
         self._texts = {}
         self._cells = {}
+        self._files = {}
         self._headers = {}
         self.header_files = headers or {}
         self.notes = []
@@ -292,10 +293,12 @@ class Kit:
 
     # cells
     def _files_of(self, cell, flavour):
-        paths = [path for path in self.liberty_files(flavour) if _group_block(self._text(path), "cell", cell)]
-        if not paths:
-            raise KitError(f"{cell}: not in any Liberty file of flavour {flavour} at corner {self.corner}")
-        return paths
+        if (cell, flavour) not in self._files:
+            paths = [path for path in self.liberty_files(flavour) if _group_block(self._text(path), "cell", cell)]
+            if not paths:
+                raise KitError(f"{cell}: not in any Liberty file of flavour {flavour} at corner {self.corner}")
+            self._files[(cell, flavour)] = paths
+        return self._files[(cell, flavour)]
 
     def _liberty_of(self, cell, flavour):
         path = self._files_of(cell, flavour)[0]

@@ -17,12 +17,16 @@ from .kit import THRESHOLD_FIELDS, Header, KitError, flavour_of
 BOUND_PCT = 10.0
 EDGES = ("rise", "fall")
 CASE_FIELDS = {"input": str, "output": str, "slew_ps": (int, float), "load_ff": (int, float), "levels": dict}
+# cases that share a netlist name it, the others read the Verilog file of their own name
+OPTIONAL_FIELDS = {"netlist": str}
 # edges inside a chain are as short as 6 ps whatever its input ramp, so they and not the ramp set the step; a
 # fifth of this step moved no path delay by more than 0.02%
 FASTEST_EDGE_PS = 10.0
 STAGE_WINDOW_PS = 40.0
 SETTLE_PS = 100.0
 SDF_ROUNDING_PS = 1e-3
+# OpenSTA prints delays and slews to 4 digits
+REPORT_ROUNDING_PS = 1e-3
 
 
 class PathError(Exception):
@@ -121,7 +125,10 @@ def load_case(path):
             raise PathError(f"{where}: field {name} missing")
         if not isinstance(data[name], kind) or isinstance(data[name], bool):
             raise PathError(f"{where}: field {name} has the wrong type")
-    unknown = sorted(set(data) - set(CASE_FIELDS))
+    for name, kind in OPTIONAL_FIELDS.items():
+        if name in data and not isinstance(data[name], kind):
+            raise PathError(f"{where}: field {name} has the wrong type")
+    unknown = sorted(set(data) - set(CASE_FIELDS) - set(OPTIONAL_FIELDS))
     if unknown:
         raise PathError(f"{where}: unknown field {unknown[0]}")
     if not data["slew_ps"] > 0 or not data["load_ff"] > 0:
@@ -129,7 +136,12 @@ def load_case(path):
     for port, level in data["levels"].items():
         if level not in (0, 1) or isinstance(level, bool):
             raise PathError(f"{where}: level of {port} is not 0 or 1")
-    verilog = os.path.splitext(str(path))[0] + ".v"
+    if "netlist" in data:
+        if os.path.basename(data["netlist"]) != data["netlist"] or not data["netlist"].endswith(".v"):
+            raise PathError(f"{where}: netlist must name a .v file beside the case")
+        verilog = os.path.join(os.path.dirname(str(path)), data["netlist"])
+    else:
+        verilog = os.path.splitext(str(path))[0] + ".v"
     try:
         with open(verilog) as handle:
             module = parse_verilog(handle.read(), verilog)
@@ -280,6 +292,7 @@ def trace(case, libraries):
     if len(routes) != 1:
         raise PathError(f"{case.verilog}: {len(routes)} routes from {case.input} to {case.output}, expected one")
 
+    held = held_levels(case, cells)
     stages = []
     for item, pin in routes[0]:
         cell = cells[item.cell]
@@ -288,9 +301,10 @@ def trace(case, libraries):
             if other == pin:
                 continue
             net = item.pins[other]
-            if net not in case.levels:
-                raise PathError(f"{case.verilog}: side pin {item.name}/{other} is on {net}, not a held input")
-            sides[other] = case.levels[net]
+            if net not in held:
+                raise PathError(f"{case.verilog}: side pin {item.name}/{other} is on {net}, which the side inputs "
+                                f"do not hold")
+            sides[other] = held[net]
         low = logic.evaluate(cell.function, {**sides, pin: 0})
         high = logic.evaluate(cell.function, {**sides, pin: 1})
         if low == high:
@@ -314,6 +328,21 @@ def trace(case, libraries):
         if following is None:
             stage.c_on += case.load
     return stages
+
+
+def held_levels(case, cells):
+    """the level of every net that the side inputs decide alone, through side gates such as inverted operands"""
+    levels = dict(case.levels)
+    pending = list(case.module.instances)
+    while True:
+        ready = [item for item in pending if all(item.pins[pin] in levels for pin in cells[item.cell].inputs)]
+        if not ready:
+            return levels
+        for item in ready:
+            cell = cells[item.cell]
+            levels[item.pins[cell.output]] = logic.evaluate(cell.function,
+                                                            {pin: levels[item.pins[pin]] for pin in cell.inputs})
+            pending.remove(item)
 
 
 def expected_when(cell, pin, sense, sides):
@@ -476,11 +505,40 @@ class Report:
     points: dict
 
 
+@dataclass
+class Arc:
+    analysis: str
+    instance: str
+    pin: str
+    input_edge: str
+    output_edge: str
+    held: bool
+    when: str
+    input_slew: float
+    delay: float
+    slew: float
+
+    def label(self):
+        return f"{self.pin} when {self.when}" if self.when else self.pin
+
+
+@dataclass
+class SlewSource:
+    slew: float
+    sensitised: Arc
+    arcs: list
+
+
 _POINT = re.compile(r"^\s*(?:(-?\d+\.\d+)\s+)?(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
 _ARRIVAL = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$")
 _SECTION = re.compile(r"^exgp section (.+)$")
 _ARC = re.compile(r"^exgp arc (\S+) (\S+) (\S+) (\S+)(?: (.*))?$")
-SECTIONS = ("rise", "fall", "sdf rise", "sdf fall", "annotation")
+_DCALC = re.compile(r"^exgp dcalc (max|min) (\S+) (\S+) ([\^v]) ([\^v]) (held|left)(?: (.*))?$")
+_NUMBER = r"(-?\d+(?:\.\d+)?)"
+RUNS = ("plain", "disabled")
+SECTIONS = {"plain": ("max rise", "max fall", "min rise", "min fall", "sdf rise", "sdf fall", "annotation"),
+            "disabled": ("disabled rise", "disabled fall")}
+ANALYSES = ("max", "min")
 
 
 def same_condition(first, second, pins):
@@ -514,29 +572,52 @@ def _report(text, name, case, stages, input_rise):
     return Report(arrivals[0], points)
 
 
-def parse_sta(log, case, stages):
-    """reports by section name; a warning, an error, a missing or repeated section or an arc other than the
-    sensitised one fails"""
+def _dcalc(header, lines):
+    """one arc's delay calculation: the input slew, delay and output slew"""
+    analysis, instance, pin, input_edge, output_edge, state, when = header.groups()
+    where = f"OpenSTA delay calculation {analysis} {instance} {pin} {input_edge} {output_edge}"
+    text = "\n".join(lines)
+    slews = {float(value) for value in re.findall(rf"input_net_transition = {_NUMBER}\s*$", text, re.M)}
+    delays = re.findall(rf"^Delay = {_NUMBER}\s*$", text, re.M)
+    output_slews = re.findall(rf"^Slew = {_NUMBER}\s*$", text, re.M)
+    if len(slews) != 1 or len(delays) != 1 or len(output_slews) != 1:
+        raise PathError(f"{where}: {len(slews)} input slews, {len(delays)} delays and {len(output_slews)} slews, "
+                        f"expected one each")
+    edge = {"^": "rise", "v": "fall"}
+    return Arc(analysis, instance, pin, edge[input_edge], edge[output_edge], state == "held", (when or "").strip(),
+               slews.pop(), float(delays[0]), float(output_slews[0]))
+
+
+def parse_sta(log, case, stages, run="plain"):
+    """reports by section name and, for the plain run, the arcs that set each stage's output slew; a warning, an
+    error, a missing or repeated section, a garbled delay calculation or an arc other than the sensitised one left
+    by case analysis fails"""
     problems = [line for line in log.splitlines() if re.search(r"warning|error", line, re.I)]
     if problems:
         raise PathError(f"OpenSTA: {problems[0].strip()}")
-    sections, current, arcs = {}, None, []
+    names = SECTIONS[run]
+    sections, blocks, arcs, current = {}, [], [], None
     for line in log.splitlines():
-        section, arc = _SECTION.match(line), _ARC.match(line)
+        section, arc, dcalc = _SECTION.match(line), _ARC.match(line), _DCALC.match(line)
         if section:
-            current = section.group(1)
-            if current not in SECTIONS or current in sections:
-                raise PathError(f"OpenSTA: unexpected or repeated section {current}")
-            sections[current] = []
+            if section.group(1) not in names or section.group(1) in sections:
+                raise PathError(f"OpenSTA: unexpected or repeated section {section.group(1)}")
+            current = sections[section.group(1)] = []
+        elif dcalc:
+            blocks.append((dcalc, []))
+            current = blocks[-1][1]
         elif arc:
             arcs.append(arc.groups())
-        elif current:
-            sections[current].append(line)
-    missing = [name for name in SECTIONS if name not in sections]
+            current = None
+        elif line.startswith("exgp "):
+            raise PathError(f"OpenSTA: line does not parse: {line}")
+        elif current is not None:
+            current.append(line)
+    missing = [name for name in names if name not in sections]
     if missing:
         raise PathError(f"OpenSTA: section {missing[0]} missing")
 
-    # exactly the sensitised arc left on every stage
+    # case analysis leaves exactly the sensitised arc on every stage
     for stage in stages:
         left = [arc for arc in arcs if arc[0] == stage.instance]
         pins = [stage.pin] + list(stage.sides)
@@ -544,31 +625,66 @@ def parse_sta(log, case, stages):
                 not same_condition(left[0][4], stage.when, pins):
             raise PathError(f"OpenSTA: {stage.instance} keeps {[' '.join(filter(None, arc)) for arc in left]}, "
                             f"expected only {stage.pin} {stage.output} {stage.sense} {stage.when}".rstrip())
-    reports = {}
-    for name in SECTIONS[:4]:
-        reports[name] = _report("\n".join(sections[name]), name, case, stages, name.endswith("rise"))
+    reports = {name: _report("\n".join(sections[name]), name, case, stages, name.endswith("rise"))
+               for name in names if name != "annotation"}
+    if run == "disabled":
+        if blocks:
+            raise PathError("OpenSTA: delay calculations in the disabled run")
+        return reports, {}
     annotation = "\n".join(sections["annotation"])
     cell_arcs = re.search(r"^\s*cell arcs\s+(\d+)\s+(\d+)\s+(\d+)\s*$", annotation, re.M)
     if not cell_arcs or cell_arcs.group(1) != cell_arcs.group(2) or cell_arcs.group(3) != "0":
         raise PathError("OpenSTA: the SDF read back does not annotate every cell arc")
-    return reports
+    return reports, slew_sources(reports, [_dcalc(header, lines) for header, lines in blocks], stages)
+
+
+def slew_sources(reports, dcalc, stages):
+    """for each analysis, input edge and stage, the arcs whose output slew OpenSTA took at the stage output; the
+    stage delay must be its sensitised arc's, and the slew the largest (max) or least (min) of every arc's"""
+    found = {}
+    for analysis in ANALYSES:
+        for input_edge in EDGES:
+            name = f"{analysis} {input_edge}"
+            edges = output_edges(stages, input_edge == "rise")
+            found[name] = []
+            for number, (stage, edge) in enumerate(zip(stages, edges)):
+                point = reports[name].points[f"{stage.instance}/{stage.output}"]
+                arriving = input_edge if number == 0 else edges[number - 1]
+                candidates = [arc for arc in dcalc if (arc.analysis, arc.instance, arc.output_edge)
+                              == (analysis, stage.instance, edge)]
+                sensitised = [arc for arc in candidates if arc.pin == stage.pin and arc.input_edge == arriving
+                              and not arc.held]
+                if len(sensitised) != 1:
+                    raise PathError(f"OpenSTA {name}: {len(sensitised)} delay calculations of the sensitised arc of "
+                                    f"{stage.instance}, expected one")
+                if abs(point["delay"] - sensitised[0].delay) > REPORT_ROUNDING_PS:
+                    raise PathError(f"OpenSTA {name}: {stage.instance} takes {point['delay']:.4f} ps, its "
+                                    f"sensitised arc gives {sensitised[0].delay:.4f} ps")
+                extreme = (max if analysis == "max" else min)(arc.slew for arc in candidates)
+                if abs(point["slew"] - extreme) > REPORT_ROUNDING_PS:
+                    raise PathError(f"OpenSTA {name}: slew {point['slew']:.4f} ps at {stage.instance}/{stage.output} "
+                                    f"is not the {analysis} of its {len(candidates)} arcs ({extreme:.4f} ps)")
+                setting = [arc for arc in candidates if abs(arc.slew - extreme) <= REPORT_ROUNDING_PS]
+                found[name].append(SlewSource(point["slew"], sensitised[0], setting))
+    return found
 
 
 def sdf_problems(reports, stages):
     """where the path read back from its own SDF differs from the path it was written from"""
     problems = []
     for edge in EDGES:
-        written, read = reports[edge].arrival, reports[f"sdf {edge}"].arrival
-        if abs(written - read) > SDF_ROUNDING_PS * len(stages):
+        written, read = reports[f"max {edge}"], reports[f"sdf {edge}"]
+        if abs(written.arrival - read.arrival) > SDF_ROUNDING_PS * len(stages):
             pins = [f"{stage.instance}/{stage.output}" for stage in stages]
-            changed = [pin for pin in pins if abs(reports[edge].points[pin]["delay"]
-                                                   - reports[f"sdf {edge}"].points[pin]["delay"]) > SDF_ROUNDING_PS]
-            problems.append(f"{edge} input: {written:.4f} ps, {read:.4f} ps with its own SDF read back "
-                            f"(stage delays changed at {', '.join(changed)})")
+            changed = [pin for pin in pins
+                       if abs(written.points[pin]["delay"] - read.points[pin]["delay"]) > SDF_ROUNDING_PS]
+            problems.append(f"{edge} input: {written.arrival:.4f} ps, {read.arrival:.4f} ps with its own SDF read "
+                            f"back (stage delays changed at {', '.join(changed)})")
     return problems
 
 
 def run_sta(case, stages, libraries, folder):
+    """the plain run (case analysis alone, with its SDF) and the run with the held arcs disabled"""
     if shutil.which("sta") is None:
         raise PathError("sta (OpenSTA) is not on PATH")
     os.makedirs(folder, exist_ok=True)
@@ -579,24 +695,31 @@ def run_sta(case, stages, libraries, folder):
                    "EXGP_LOAD": f"{case.load:g}", "EXGP_SDF": os.path.join(folder, f"{case.name}.sdf"),
                    "EXGP_LEVELS": " ".join(f"{port} {level}" for port, level in sorted(case.levels.items())),
                    "EXGP_STAGES": " ".join(stage.instance for stage in stages)}
-    before = os.times()
-    try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script], capture_output=True, text=True,
-                              env=environment, stdin=subprocess.DEVNULL, cwd=folder, timeout=300)
-    except subprocess.TimeoutExpired as error:
-        raise PathError(f"{case.name}: OpenSTA ran out of time") from error
-    after = os.times()
-    seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    log = done.stdout + done.stderr
-    path = os.path.join(folder, f"{case.name}.sta.log")
-    with open(path, "w") as handle:
-        handle.write(log)
-    if done.returncode != 0:
-        raise PathError(f"{case.name}: OpenSTA exited {done.returncode} (log {path})")
-    try:
-        return parse_sta(log, case, stages), seconds, path
-    except PathError as error:
-        raise PathError(f"{case.name}: {error} (log {path})") from error
+    reports, slews, seconds, logs = {}, {}, 0.0, []
+    for run in RUNS:
+        before = os.times()
+        try:
+            done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script], capture_output=True, text=True,
+                                  env={**environment, "EXGP_RUN": run}, stdin=subprocess.DEVNULL, cwd=folder,
+                                  timeout=300)
+        except subprocess.TimeoutExpired as error:
+            raise PathError(f"{case.name}: OpenSTA {run} run ran out of time") from error
+        after = os.times()
+        seconds += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        log = done.stdout + done.stderr
+        path = os.path.join(folder, f"{case.name}.{run}.sta.log")
+        with open(path, "w") as handle:
+            handle.write(log)
+        logs.append(path)
+        if done.returncode != 0:
+            raise PathError(f"{case.name}: OpenSTA exited {done.returncode} (log {path})")
+        try:
+            found, sources = parse_sta(log, case, stages, run)
+        except PathError as error:
+            raise PathError(f"{case.name}: {error} (log {path})") from error
+        reports.update(found)
+        slews.update(sources)
+    return reports, slews, seconds, logs
 
 
 # ngspice
@@ -728,14 +851,28 @@ def within_bound(sta, reference, bound=BOUND_PCT):
     return abs(difference_pct(sta, reference)) <= bound
 
 
-def worst(rows):
+def worst(rows, key="max_difference_pct"):
     """the row of largest absolute difference"""
-    return max(rows, key=lambda row: abs(row["difference_pct"]))
+    return max(rows, key=lambda row: abs(row[key]))
 
 
-ROW_FIELDS = ["case", "input_edge", "output_edge", "stages", "flavours", "slew_ps", "load_ff", "opensta_ps",
-              "opensta_sdf_ps", "ngspice_ps", "difference_pct", "estimate_ps", "G", "B", "H", "F", "D_F", "P",
-              "tau_ps", "stage_effort", "rho", "optimal_stages", "within_bound"]
+def gate_problems(rows):
+    """the gate judges the max analysis of the plain run alone"""
+    return [f"{row['case']} {row['input_edge']} input: OpenSTA max {row['opensta_max_ps']:.2f} ps against ngspice "
+            f"{row['ngspice_ps']:.2f} ps, {difference_pct(row['opensta_max_ps'], row['ngspice_ps']):+.2f}%, "
+            f"bound {BOUND_PCT:g}%" for row in rows if not within_bound(row["opensta_max_ps"], row["ngspice_ps"])]
+
+
+def setters(source):
+    """the arcs that set a stage output slew, by pin and when, with their input slew"""
+    return " or ".join(f"{arc.label()}{', held' if arc.held else ''} at {arc.input_slew:.2f} ps"
+                       for arc in source.arcs)
+
+
+ROW_FIELDS = ["case", "input_edge", "output_edge", "stages", "flavours", "slew_ps", "load_ff", "ngspice_ps",
+              "opensta_max_ps", "max_difference_pct", "within_bound", "opensta_max_sdf_ps", "opensta_min_ps",
+              "min_difference_pct", "opensta_disabled_ps", "disabled_difference_pct", "estimate_ps", "G", "B", "H",
+              "F", "D_F", "P", "tau_ps", "stage_effort", "rho", "optimal_stages", "max_slew_arcs", "min_slew_arcs"]
 
 
 def case_rows(outcome):
@@ -743,18 +880,25 @@ def case_rows(outcome):
                                             outcome.chain)
     rows = []
     for input_edge in EDGES:
-        sta = reports[input_edge].arrival
         reference = chain.delays[input_edge]
-        rows.append({
-            "case": case.name, "input_edge": input_edge,
-            "output_edge": output_edges(stages, input_edge == "rise")[-1], "stages": len(stages),
-            "flavours": "+".join(sorted({stage.flavour for stage in stages})), "slew_ps": case.slew,
-            "load_ff": case.load, "opensta_ps": sta, "opensta_sdf_ps": reports[f"sdf {input_edge}"].arrival,
-            "ngspice_ps": reference, "difference_pct": difference_pct(sta, reference),
-            "estimate_ps": result.estimates[input_edge], "G": result.G, "B": result.B, "H": result.H,
-            "F": result.F, "D_F": result.D_F, "P": result.P, "tau_ps": result.tau,
-            "stage_effort": result.stage_effort, "rho": result.rho, "optimal_stages": result.best_count,
-            "within_bound": "yes" if within_bound(sta, reference) else "no"})
+        row = {"case": case.name, "input_edge": input_edge,
+               "output_edge": output_edges(stages, input_edge == "rise")[-1], "stages": len(stages),
+               "flavours": "+".join(sorted({stage.flavour for stage in stages})), "slew_ps": case.slew,
+               "load_ff": case.load, "ngspice_ps": reference,
+               "opensta_max_sdf_ps": reports[f"sdf {input_edge}"].arrival, "estimate_ps": result.estimates[input_edge],
+               "G": result.G, "B": result.B, "H": result.H, "F": result.F, "D_F": result.D_F, "P": result.P,
+               "tau_ps": result.tau, "stage_effort": result.stage_effort, "rho": result.rho,
+               "optimal_stages": result.best_count}
+        for analysis in ("max", "min", "disabled"):
+            delay = reports[f"{analysis} {input_edge}"].arrival
+            row[f"opensta_{analysis}_ps"] = delay
+            row[f"{analysis}_difference_pct"] = difference_pct(delay, reference)
+        row["within_bound"] = "yes" if within_bound(row["opensta_max_ps"], reference) else "no"
+        for analysis in ANALYSES:
+            row[f"{analysis}_slew_arcs"] = " | ".join(
+                f"{stage.instance}: {setters(source)}"
+                for stage, source in zip(stages, outcome.slews[f"{analysis} {input_edge}"]))
+        rows.append(row)
     return rows
 
 
@@ -772,16 +916,21 @@ def write_rows(path, rows):
 
 def markdown(outcomes, rows, source):
     out = ["# Paths", "", source, "",
-           f"The whole-path delay of OpenSTA must lie within {BOUND_PCT:g}% of ngspice for every case and edge. "
-           "The estimate is tau (D_F + P) with the g and p of each stage's own output edge, while the tables of "
-           "the cases below give the mean of both edges. Stage delays run from the 50% point of the stage input "
-           "to that of its output.", "",
-           "| case | input | output | OpenSTA ps | ngspice ps | difference % | estimate ps | within |",
-           "|---|---|---|---|---|---|---|---|"]
+           f"The gated figure is the whole-path delay of OpenSTA's max analysis with the side inputs held by "
+           f"`set_case_analysis` alone, as a user runs it, and it must lie within {BOUND_PCT:g}% of ngspice for "
+           "every case and input edge. The min analysis of the same run and the max analysis of a run with every "
+           "arc held by case analysis disabled are given beside it and are not gated. The estimate is "
+           "tau (D_F + P) with the g and p of each stage's own output edge, while the tables of the cases below "
+           "give the mean of both edges. Stage delays run from the 50% point of the stage input to that of its "
+           "output.", "",
+           "| case | input | output | ngspice ps | max ps | max % | within | min ps | min % | disabled ps | "
+           "disabled % | estimate ps |", "|---" * 12 + "|"]
     for row in rows:
-        out.append(f"| {row['case']} | {row['input_edge']} | {row['output_edge']} | {row['opensta_ps']:.2f} | "
-                   f"{row['ngspice_ps']:.2f} | {row['difference_pct']:+.2f} | {row['estimate_ps']:.2f} | "
-                   f"{row['within_bound']} |")
+        out.append(f"| {row['case']} | {row['input_edge']} | {row['output_edge']} | {row['ngspice_ps']:.2f} | "
+                   f"{row['opensta_max_ps']:.2f} | {row['max_difference_pct']:+.2f} | {row['within_bound']} | "
+                   f"{row['opensta_min_ps']:.2f} | {row['min_difference_pct']:+.2f} | "
+                   f"{row['opensta_disabled_ps']:.2f} | {row['disabled_difference_pct']:+.2f} | "
+                   f"{row['estimate_ps']:.2f} |")
     for outcome in outcomes:
         case, stages, result, reports, chain = (outcome.case, outcome.stages, outcome.figures, outcome.reports,
                                                 outcome.chain)
@@ -789,20 +938,30 @@ def markdown(outcomes, rows, source):
                 f"Input {case.input} at {case.slew:g} ps, output {case.output} into {case.load:g} fF, "
                 f"side inputs {', '.join(f'{p}={v}' for p, v in sorted(case.levels.items()))}. "
                 f"g and p are in units of the {result.reference} flavour's tau of {result.tau:.3f} ps.", "",
-                f"| stage | cell | pin | g | h | b | p | f | {case.input} rising, OpenSTA ps | ngspice ps | "
-                f"{case.input} falling, OpenSTA ps | ngspice ps |", "|---" * 12 + "|"]
+                f"| stage | cell | pin | g | h | b | p | f | {case.input} rising, max ps | ngspice ps | "
+                f"{case.input} falling, max ps | ngspice ps |", "|---" * 12 + "|"]
         for number, (stage, item) in enumerate(zip(stages, result.rows)):
             pin = f"{stage.instance}/{stage.output}"
             delays = []
             for edge in EDGES:
-                delays += [f"{reports[edge].points[pin]['delay']:.2f}", f"{chain.stages[edge][number]:.2f}"]
+                delays += [f"{reports[f'max {edge}'].points[pin]['delay']:.2f}", f"{chain.stages[edge][number]:.2f}"]
             out.append(f"| {stage.instance} | {stage.cell} | {stage.pin} | {item['g']:.3f} | {item['h']:.3f} | "
                        f"{item['b']:.3f} | {item['p']:.3f} | {item['f']:.3f} | " + " | ".join(delays) + " |")
         out += ["", "| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |",
                 "|---" * 10 + "|",
                 f"| {result.G:.4f} | {result.B:.4f} | {result.H:.4f} | {result.F:.4f} | {result.D_F:.4f} | "
                 f"{result.P:.4f} | {result.estimate:.2f} | {result.stage_effort:.4f} | {result.rho:.4f} | "
-                f"{result.best_count:.3f} |"]
+                f"{result.best_count:.3f} |", "",
+                "Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc "
+                "into it, held ones included. The sensitised arc's own slew is given beside them.", "",
+                "| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |",
+                "|---" * 8 + "|"]
+        for input_edge in EDGES:
+            edges = output_edges(stages, input_edge == "rise")
+            for number, (stage, edge) in enumerate(zip(stages, edges)):
+                high, low = (outcome.slews[f"{analysis} {input_edge}"][number] for analysis in ANALYSES)
+                out.append(f"| {stage.instance} | {input_edge} | {edge} | {high.sensitised.slew:.2f} | "
+                           f"{high.slew:.2f} | {setters(high)} | {low.slew:.2f} | {setters(low)} |")
     return "\n".join(out) + "\n"
 
 
@@ -849,8 +1008,9 @@ class Outcome:
     stages: list
     figures: Figures
     reports: dict
+    slews: dict
     sta_seconds: float
-    sta_log: str
+    sta_logs: list
     chain: Chain = None
 
 
@@ -868,7 +1028,7 @@ def run(names, kit, corner, build, work, settings, runner):
         libraries = {flavour: read[path] for flavour, path in paths.items()}
         stages = trace(case, libraries)
         result = figures(stages, stage_efforts(stages, report), flavours, case.load)
-        sta_reports, seconds, log = run_sta(case, stages, paths.values(), os.path.join(work, "sta"))
+        sta_reports, slews, seconds, logs = run_sta(case, stages, paths.values(), os.path.join(work, "sta"))
 
         # the kit's subcircuits of the cells the case uses
         folder = os.path.join(work, "netlists")
@@ -883,7 +1043,7 @@ def run(names, kit, corner, build, work, settings, runner):
             ports[cell] = netlist.ports(text, cell)
         cells = {name: cell for library in libraries.values() for name, cell in library.cells.items()}
         jobs.append((case, stages, cells, one_header(libraries), kit.model_card(), netlists, ports))
-        outcomes.append(Outcome(case, stages, result, sta_reports, seconds, log))
+        outcomes.append(Outcome(case, stages, result, sta_reports, slews, seconds, logs))
     chains = simulate(runner, jobs, settings)
     for outcome in outcomes:
         outcome.chain = chains[outcome.case.name]
@@ -910,9 +1070,7 @@ def command(args):
     for outcome in outcomes:
         rows += case_rows(outcome)
         problems += [f"{outcome.case.name}: SDF {problem}" for problem in sdf_problems(outcome.reports, outcome.stages)]
-    problems += [f"{row['case']} {row['input_edge']} input: OpenSTA {row['opensta_ps']:.2f} ps against ngspice "
-                 f"{row['ngspice_ps']:.2f} ps, {row['difference_pct']:+.2f}%, bound {BOUND_PCT:g}%"
-                 for row in rows if row["within_bound"] != "yes"]
+    problems += gate_problems(rows)
     reports = os.path.join(args.build, "reports")
     os.makedirs(reports, exist_ok=True)
     write_rows(os.path.join(reports, f"paths.{args.corner}.csv"), rows)
@@ -920,10 +1078,12 @@ def command(args):
     with open(os.path.join(reports, f"paths.{args.corner}.md"), "w") as handle:
         handle.write(markdown(outcomes, rows, source))
     for row in rows:
-        print(f"{row['case']} {row['input_edge']}: OpenSTA {row['opensta_ps']:.2f} ps, ngspice {row['ngspice_ps']:.2f} "
-              f"ps, {row['difference_pct']:+.2f}%, estimate {row['estimate_ps']:.2f} ps")
+        print(f"{row['case']} {row['input_edge']}: ngspice {row['ngspice_ps']:.2f} ps, OpenSTA max "
+              f"{row['opensta_max_ps']:.2f} ps ({row['max_difference_pct']:+.2f}%), min {row['opensta_min_ps']:.2f} ps "
+              f"({row['min_difference_pct']:+.2f}%), disabled {row['opensta_disabled_ps']:.2f} ps "
+              f"({row['disabled_difference_pct']:+.2f}%), estimate {row['estimate_ps']:.2f} ps")
     largest = worst(rows)
-    print(f"largest difference {largest['difference_pct']:+.2f}% on {largest['case']} {largest['input_edge']}; "
+    print(f"largest max difference {largest['max_difference_pct']:+.2f}% on {largest['case']} {largest['input_edge']}; "
           f"chain sessions {sum(o.chain.cpu_seconds for o in outcomes):.2f} CPU s, OpenSTA "
           f"{sum(o.sta_seconds for o in outcomes):.2f} CPU s")
     for problem in problems:

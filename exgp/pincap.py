@@ -1,22 +1,22 @@
 import csv
-import json
 import math
 import os
 import sys
+import time
 from dataclasses import dataclass, replace
 
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import cli, flow, liberty, plan, spice
-from .kit import THRESHOLD_FIELDS, Kit, flavour_of
+from . import cli, fit, flow, liberty, plan, spice
+from .kit import THRESHOLD_FIELDS, Kit, KitError, flavour_of
 
+CHECK = "exgp check-pincap"
 EDGES = ("rise", "fall")
-REPORT_FIELDS = ["cell", "pin", "edge", "copies", "capacitance_ff", "load_ff", "slew_ps", "ngspice_delay_ps",
-                 "table_delay_ps", "delay_difference", "ngspice_transition_ps", "table_transition_ps",
-                 "transition_difference", "delay_difference_up", "delay_difference_down",
-                 "transition_difference_up", "transition_difference_down"]
-SIGNOFF_FIELDS = ["cell", "pin", "edge", "written_ff", "charge_over_swing_ff", "ratio", "outside"]
+QUANTITIES = ("delay", "transition")
+REPORT_FIELDS = ["cell", "pin", "edge", "copies", "capacitance_ff", "load_ff", "slew_ps",
+                 "ngspice_delay_ps", "table_delay_ps", "table_delay_up_ps", "table_delay_down_ps",
+                 "ngspice_transition_ps", "table_transition_ps", "table_transition_up_ps", "table_transition_down_ps"]
 
 
 class PincapError(Exception):
@@ -27,6 +27,7 @@ class PincapError(Exception):
 class Written:
     tables: dict
     caps: dict
+    driver_pin: str
 
 
 @dataclass
@@ -55,39 +56,102 @@ def copies(caps, smallest_load, least):
     return count
 
 
-def relative(value, reference):
-    return (value - reference) / reference
-
-
-def within(difference, tolerance):
-    return abs(difference) <= tolerance
-
-
 def lookup(written, edge, quantity, slew, load):
     index_1, index_2, values = written.tables[(edge, quantity)]
     return liberty.bilinear(index_1, index_2, values, slew, load)
 
 
-def sample_cells(settings):
-    return [(f"{kind}_ASAP7_75t_{flavour}", pin) for flavour in settings["flavours"]
-            for kind, pin in (entry.split("/") for entry in settings["sample"])]
+def error(row, quantity, shift=""):
+    return row[f"table_{quantity}{shift}_ps"] - row[f"ngspice_{quantity}_ps"]
+
+
+def share(row, quantity, shift=""):
+    """the table's error as a share of the arc bound, max(5% of ngspice, 2 ps): above 1 misses"""
+    return fit.relative_error(row[f"table_{quantity}{shift}_ps"], row[f"ngspice_{quantity}_ps"])
+
+
+def caught(row, quantity):
+    """a capacitance off by the factor either way would put the table outside the bound"""
+    return share(row, quantity, "_up") > 1 and share(row, quantity, "_down") > 1
+
+
+def margin(row, quantity):
+    """how far the nearer of the two faulty lookups lies outside the bound, in ps"""
+    allowed = fit.bound(row[f"ngspice_{quantity}_ps"])
+    return min(abs(error(row, quantity, "_up")), abs(error(row, quantity, "_down"))) - allowed
+
+
+def miss_text(rows):
+    """every edge and quantity of one pin out of bound, with its error in ps and percent"""
+    parts = []
+    for row in sorted(rows, key=lambda row: EDGES.index(row["edge"])):
+        for quantity in QUANTITIES:
+            if share(row, quantity) > 1:
+                ngspice = row[f"ngspice_{quantity}_ps"]
+                parts.append(f"{row['edge']} {quantity} {error(row, quantity):+.2f} ps "
+                             f"({100 * error(row, quantity) / ngspice:+.1f}%) against {fit.bound(ngspice):.2f} ps "
+                             f"allowed")
+    return ", ".join(parts)
+
+
+def pending_key(cell, pin, corner):
+    return f"exgp:arc:{cell}/{pin}/capacitance/{corner}"
+
+
+def expected_reason(text):
+    return f"{CHECK}: {text}"
+
+
+def listed(reason, text):
+    """the pending reason gives exactly the measured misses, with an explanation after them allowed"""
+    expected = expected_reason(text)
+    return reason == expected or reason.startswith(expected + ". ")
+
+
+def listing_problems(rows, pending, corner):
+    """every pin that misses stands in the pending list with its measured errors, and no pin that passes does"""
+    pins = {}
+    for row in rows:
+        pins.setdefault((row["cell"], row["pin"]), []).append(row)
+    problems = []
+    for (cell, pin), found in pins.items():
+        key, text = pending_key(cell, pin, corner), miss_text(found)
+        if text and key not in pending:
+            problems.append(f"{cell} {pin} misses ({text}), but {key} is not in the pending list; "
+                            f"row: {key}  {expected_reason(text)}")
+        elif text and not listed(pending[key], text):
+            problems.append(f"{key} does not give the measured errors of {cell} {pin}; "
+                            f"row: {key}  {expected_reason(text)}")
+        elif not text and key in pending:
+            problems.append(f"{key} is in the pending list, but {cell} {pin} passes")
+    checked = {pending_key(cell, pin, corner) for cell, pin in pins}
+    for key in sorted(pending):
+        if key.startswith("exgp:arc:") and key.endswith(f"/capacitance/{corner}") and key not in checked:
+            problems.append(f"{key} is in the pending list, but that pin was not checked at {corner}")
+    return problems
+
+
+def worst(rows, quantity):
+    return max(rows, key=lambda row: share(row, quantity))
+
+
+def margins(rows, quantity):
+    """the edges of least and greatest catch margin"""
+    return (min(rows, key=lambda row: margin(row, quantity)), max(rows, key=lambda row: margin(row, quantity)))
 
 
 def read_settings(config):
     settings = config.get("pincap_check")
     if not isinstance(settings, dict):
         raise PincapError("the configuration has no [pincap_check] table")
-    for key in ("sample", "flavours", "least_copies", "factor", "delay_tolerance", "transition_tolerance"):
+    for key in ("least_copies", "factor"):
         if key not in settings:
             raise PincapError(f"[pincap_check] {key} missing")
-    if not settings["sample"] or any(not isinstance(entry, str) or entry.count("/") != 1
-                                     for entry in settings["sample"]):
-        raise PincapError(f"[pincap_check] sample is not a list of cell/pin entries: {settings['sample']}")
-    if not settings["flavours"] or not isinstance(settings["least_copies"], int) or settings["least_copies"] < 1:
-        raise PincapError("[pincap_check] needs flavours and a least_copies of at least 1")
-    for key in ("factor", "delay_tolerance", "transition_tolerance"):
-        if not isinstance(settings[key], (int, float)) or settings[key] <= 0:
-            raise PincapError(f"[pincap_check] {key} is not a positive number: {settings[key]}")
+    if not isinstance(settings["least_copies"], int) or settings["least_copies"] < 1:
+        raise PincapError(f"[pincap_check] least_copies is not a whole number of at least 1: "
+                          f"{settings['least_copies']}")
+    if not isinstance(settings["factor"], (int, float)) or not settings["factor"] > 1:
+        raise PincapError(f"[pincap_check] factor is not a number above 1: {settings['factor']}")
     return settings
 
 
@@ -132,8 +196,8 @@ def _capacitance(pin, name, where):
     return number
 
 
-def read_library(path, header, driver, driver_pin, pins):
-    """the driver's four tables and the written rise and fall capacitance of each (cell, pin)"""
+def read_library(path, header, driver, cells):
+    """the driver's four tables, its input, and the written rise and fall capacitance of every input of each cell"""
     try:
         with open(path) as handle:
             text = handle.read()
@@ -154,23 +218,25 @@ def read_library(path, header, driver, driver_pin, pins):
         if not same:
             raise PincapError(f"{path}: {name} is {value}, the kit's is {header.pct(name):g}")
 
-    cells = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
+    groups = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
 
-    def pin_group(cell, pin):
-        if cell not in cells:
+    def inputs(cell):
+        if cell not in groups:
             raise PincapError(f"{path}: cell {cell} missing")
-        found = [group for group in cells[cell].get_groups("pin") if str(group.args[0]).strip('"') == pin]
-        if len(found) != 1:
-            raise PincapError(f"{path}: {cell} has {len(found)} pins named {pin}")
-        return found[0]
+        found = {str(pin.args[0]).strip('"'): pin for pin in groups[cell].get_groups("pin")
+                 if str(pin.get("direction")).strip('"') == "input"}
+        if not found:
+            raise PincapError(f"{path}: {cell} has no input pin")
+        return found
 
     # driver tables
-    if driver not in cells:
-        raise PincapError(f"{path}: cell {driver} missing")
-    timings = [timing for group in cells[driver].get_groups("pin") for timing in group.get_groups("timing")
-               if str(timing.get("related_pin")).strip('"') == driver_pin]
+    driver_inputs = list(inputs(driver))
+    if len(driver_inputs) != 1:
+        raise PincapError(f"{path}: {driver} has {len(driver_inputs)} inputs, the driver needs one")
+    timings = [timing for group in groups[driver].get_groups("pin") for timing in group.get_groups("timing")
+               if str(timing.get("related_pin")).strip('"') == driver_inputs[0]]
     if len(timings) != 1:
-        raise PincapError(f"{path}: {driver} has {len(timings)} timing groups related to {driver_pin}")
+        raise PincapError(f"{path}: {driver} has {len(timings)} timing groups related to {driver_inputs[0]}")
     tables = {}
     for name, edge, quantity in liberty.TABLES:
         tables[(edge, quantity)] = _table(timings[0], name, f"{path}: {driver}")
@@ -178,15 +244,30 @@ def read_library(path, header, driver, driver_pin, pins):
         raise PincapError(f"{path}: the tables of {driver} use different grids")
 
     caps = {}
-    for cell, pin in pins:
-        group = pin_group(cell, pin)
-        caps[(cell, pin)] = {edge: _capacitance(group, f"{edge}_capacitance", f"{path}: {cell} {pin}")
-                             for edge in EDGES}
-    return Written(tables, caps)
+    for cell in cells:
+        for pin, group in inputs(cell).items():
+            caps[(cell, pin)] = {edge: _capacitance(group, f"{edge}_capacitance", f"{path}: {cell} {pin}")
+                                 for edge in EDGES}
+    return Written(tables, caps, driver_inputs[0])
 
 
 def library_path(build, flavour, corner):
     return os.path.join(build, "lib", corner, f"exgp_asap7sc7p5t_{flavour}_{corner}.lib")
+
+
+def read_written(path):
+    try:
+        return cli.read_written(path)
+    except KitError as error:
+        raise PincapError(str(error)) from error
+
+
+def read_pending(path):
+    try:
+        with open(path) as handle:
+            return cli.pending_rows(handle.read())
+    except (OSError, KitError) as error:
+        raise PincapError(f"{path}: {error}") from error
 
 
 # deck
@@ -250,26 +331,11 @@ def compare_row(written, cell, pin, edge, count, slew, measured, factor):
     load = count * capacitance
     row = {"cell": cell, "pin": pin, "edge": edge, "copies": count, "capacitance_ff": capacitance, "load_ff": load,
            "slew_ps": slew}
-    for quantity in ("delay", "transition"):
-        table = lookup(written, edge, quantity, slew, load)
+    for quantity in QUANTITIES:
         row[f"ngspice_{quantity}_ps"] = measured[quantity]
-        row[f"table_{quantity}_ps"] = table
-        row[f"{quantity}_difference"] = relative(table, measured[quantity])
-        row[f"{quantity}_difference_up"] = relative(lookup(written, edge, quantity, slew, load * factor),
-                                                    measured[quantity])
-        row[f"{quantity}_difference_down"] = relative(lookup(written, edge, quantity, slew, load / factor),
-                                                      measured[quantity])
+        for shift, scale in (("", 1.0), ("_up", factor), ("_down", 1 / factor)):
+            row[f"table_{quantity}{shift}_ps"] = lookup(written, edge, quantity, slew, load * scale)
     return row
-
-
-def caught(row, quantity, tolerance):
-    """a capacitance off by the factor either way would put the table outside the tolerance"""
-    return (not within(row[f"{quantity}_difference_up"], tolerance)
-            and not within(row[f"{quantity}_difference_down"], tolerance))
-
-
-def margin(row, quantity, tolerance):
-    return min(abs(row[f"{quantity}_difference_up"]), abs(row[f"{quantity}_difference_down"])) - tolerance
 
 
 def write_csv(path, fields, rows):
@@ -277,11 +343,12 @@ def write_csv(path, fields, rows):
         writer = csv.DictWriter(handle, fields)
         writer.writeheader()
         for row in rows:
-            writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value for key, value in row.items()})
+            # floats round-trip exactly, so the listing reads back the errors that the check printed
+            writer.writerow({key: repr(value) if isinstance(value, float) else value for key, value in row.items()})
 
 
-def read_report(path, sample):
-    """the report's rows by (cell, pin, edge); every sampled pin must have both edges"""
+def read_report(path, pins):
+    """the report's rows by (cell, pin, edge); every pin must have both edges"""
     try:
         with open(path, newline="") as handle:
             lines = list(csv.reader(handle))
@@ -295,93 +362,80 @@ def read_report(path, sample):
             raise PincapError(f"{path} line {number}: {len(line)} fields")
         row = dict(zip(REPORT_FIELDS, line))
         try:
-            for key in REPORT_FIELDS[3:]:
+            row["copies"] = int(row["copies"])
+            for key in REPORT_FIELDS[4:]:
                 row[key] = float(row[key])
         except ValueError as error:
             raise PincapError(f"{path} line {number}: garbled ({error})") from error
-        if row["edge"] not in EDGES or not all(math.isfinite(row[key]) for key in REPORT_FIELDS[3:]):
+        if row["edge"] not in EDGES or not all(math.isfinite(row[key]) for key in REPORT_FIELDS[4:]):
             raise PincapError(f"{path} line {number}: garbled")
-        rows[(row["cell"], row["pin"], row["edge"])] = row
-    missing = [f"{cell} {pin} {edge}" for cell, pin in sample for edge in EDGES if (cell, pin, edge) not in rows]
+        key = (row["cell"], row["pin"], row["edge"])
+        if key in rows:
+            raise PincapError(f"{path} line {number}: {' '.join(key)} twice")
+        rows[key] = row
+    missing = [f"{cell} {pin} {edge}" for cell, pin in pins for edge in EDGES if (cell, pin, edge) not in rows]
     if missing:
-        raise PincapError(f"{path}: {len(missing)} sampled edges missing, first {missing[0]}")
-    return rows
-
-
-# signoff's comparison
-
-def signoff_rows(path, factor):
-    """written rise and fall capacitance of every written pin against charge over the whole swing"""
-    try:
-        with open(path) as handle:
-            summary = json.load(handle)
-        written, cells = summary["written"], summary["cells"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise PincapError(f"{path}: cannot read the pin records ({error})") from error
-    if not isinstance(written, list) or not written:
-        raise PincapError(f"{path}: no list of written cells")
-    rows = []
-    for cell in written:
-        try:
-            pins = cells[cell]["pins"]
-        except (KeyError, TypeError) as error:
-            raise PincapError(f"{path}: {cell} has no pin records") from error
-        if not pins:
-            raise PincapError(f"{path}: {cell} has no pin records")
-        for pin, values in sorted(pins.items()):
-            for edge in EDGES:
-                try:
-                    capacitance = float(values[f"{edge}_capacitance"])
-                    charge = float(values[f"{edge}_charge_over_swing"])
-                except (KeyError, TypeError, ValueError) as error:
-                    raise PincapError(f"{path}: {cell} {pin} {edge}: record missing or garbled ({error})") from error
-                if not (capacitance > 0 and charge > 0 and math.isfinite(capacitance) and math.isfinite(charge)):
-                    raise PincapError(f"{path}: {cell} {pin} {edge}: capacitances must be positive")
-                ratio = capacitance / charge
-                rows.append({"cell": cell, "pin": pin, "edge": edge, "written_ff": capacitance,
-                             "charge_over_swing_ff": charge, "ratio": ratio,
-                             "outside": "yes" if ratio > factor or ratio < 1 / factor else "no"})
+        raise PincapError(f"{path}: {len(missing)} pin edges missing, first {missing[0]}")
     return rows
 
 
 # command
 
+def checked_cells(config, written_cells, drivers):
+    """every written cell of [run] cells in every flavour, and the cells not written"""
+    cells = cli.cell_names(config["run"]["cells"], config["run"]["flavours"])
+    for driver in drivers:
+        if driver not in written_cells:
+            raise PincapError(f"{driver} is not written, so it cannot drive the pins")
+    return [cell for cell in cells if cell in written_cells], [cell for cell in cells if cell not in written_cells]
+
+
+def same_inputs(written, setups, drivers, cells):
+    """the written library holds exactly the inputs of the kit's cell, and the driver's one input"""
+    for flavour, driver in drivers.items():
+        if [written[flavour].driver_pin] != setups[driver].circuit.inputs:
+            raise PincapError(f"{driver}: the written input is {written[flavour].driver_pin}, the kit's "
+                              f"{' '.join(setups[driver].circuit.inputs)}")
+    for cell in cells:
+        found = sorted(pin for other, pin in written[flavour_of(cell)].caps if other == cell)
+        if found != sorted(setups[cell].circuit.inputs):
+            raise PincapError(f"{cell}: the written inputs are {' '.join(found)}, the kit's "
+                              f"{' '.join(sorted(setups[cell].circuit.inputs))}")
+    return [(cell, pin) for cell in cells for pin in setups[cell].circuit.inputs]
+
+
 def check(args):
     config = cli.load_config(args.config)
     settings = read_settings(config)
-    tolerances = {"delay": settings["delay_tolerance"], "transition": settings["transition_tolerance"]}
     factor = settings["factor"]
     build = os.path.abspath(args.build)
     reports = os.path.join(build, "reports")
-    sample = sample_cells(settings)
+    pending = read_pending(args.pending)
 
-    # written libraries and run records first, so a missing or garbled one fails before any run
-    signoff = signoff_rows(os.path.join(reports, f"run.{args.corner}.json"), factor)
+    # written cells and libraries first, so a missing or garbled one fails before any run
     kit = Kit(args.kit, args.corner, headers=config["headers"][args.corner])
-    drivers = {flavour: kit.reference_cell(flavour) for flavour in settings["flavours"]}
-    written = {}
-    for flavour, driver in drivers.items():
-        view = kit.cell(driver)
-        inputs = [pin for pin, direction in view.pins.items() if direction == "input"]
-        if len(inputs) != 1:
-            raise PincapError(f"{driver}: {len(inputs)} inputs, the driver needs one")
-        written[flavour] = read_library(library_path(build, flavour, args.corner), view.header, driver, inputs[0],
-                                        [item for item in sample if flavour_of(item[0]) == flavour])
+    drivers = {flavour: kit.reference_cell(flavour) for flavour in config["run"]["flavours"]}
+    cells, absent = checked_cells(config, read_written(os.path.join(reports, f"run.{args.corner}.json")),
+                                  drivers.values())
+    written = {flavour: read_library(library_path(build, flavour, args.corner), kit.header(flavour), driver,
+                                     [cell for cell in cells if flavour_of(cell) == flavour])
+               for flavour, driver in drivers.items()}
 
     # cells, logic, pin capacitance runs and S0 as in the run
-    args.cells = sorted({cell for cell, _ in sample} | set(drivers.values()))
-    kit, build, runner, setups, _, effort_slews = cli.start(args, config, {})
+    args.cells = sorted(set(cells) | set(drivers.values()))
+    _, build, runner, setups, _, effort_slews = cli.start(args, config, {})
+    pins = same_inputs(written, setups, drivers, cells)
 
-    # one deck per sampled pin, both driver edges in it
+    # one deck per pin, both driver edges in it
     jobs, plans = [], {}
-    for cell, pin in sample:
+    for cell, pin in pins:
         flavour = flavour_of(cell)
         driver = setups[drivers[flavour]]
         driver_pin = driver.circuit.inputs[0]
         driver_arc = flow.first_states(driver)[driver_pin]
         states = flow.first_states(setups[cell])
         if pin not in states:
-            raise PincapError(f"{cell} has no input {pin}")
+            raise PincapError(f"{cell} has no arc state on input {pin}")
         caps = written[flavour].caps[(cell, pin)]
         smallest = written[flavour].tables[("rise", "delay")][1][0]
         count = copies(caps, smallest, settings["least_copies"])
@@ -400,49 +454,39 @@ def check(args):
                         states[pin].side_levels(), count,
                         receiver.view.index_2[config["pincap"]["load_position"]], driver.view.header, edges))
         plans[(cell, pin)] = (count, slew)
+    started = time.monotonic()
     measured, seconds = measure(runner, jobs)
+    wall = time.monotonic() - started
 
     # comparison with the written tables
-    rows, problems = [], []
-    for cell, pin in sample:
-        count, slew = plans[(cell, pin)]
-        for edge in EDGES:
-            row = compare_row(written[flavour_of(cell)], cell, pin, edge, count, slew,
-                              measured[f"{cell}:{pin}.{edge}"], factor)
-            rows.append(row)
-            for quantity, tolerance in tolerances.items():
-                if not within(row[f"{quantity}_difference"], tolerance):
-                    problems.append(f"{cell} {pin} {edge}: table {quantity} {row[f'table_{quantity}_ps']:.3f} ps "
-                                    f"against ngspice {row[f'ngspice_{quantity}_ps']:.3f} ps, "
-                                    f"{100 * row[f'{quantity}_difference']:+.2f}%, tolerance "
-                                    f"{100 * tolerance:.2f}%")
+    rows = [compare_row(written[flavour_of(cell)], cell, pin, edge, *plans[(cell, pin)],
+                        measured[f"{cell}:{pin}.{edge}"], factor)
+            for cell, pin in pins for edge in EDGES]
     write_csv(os.path.join(reports, f"pincap_check.{args.corner}.csv"), REPORT_FIELDS, rows)
-    write_csv(os.path.join(reports, f"pincap_signoff.{args.corner}.csv"), SIGNOFF_FIELDS, signoff)
+    problems = listing_problems(rows, pending, args.corner)
 
     # summary
     for row in rows:
         print(f"{row['cell']} {row['pin']} {row['edge']}: {row['copies']} x {row['capacitance_ff']:.4f} fF, "
-              f"delay {row['ngspice_delay_ps']:.3f} ps, table {row['table_delay_ps']:.3f} ps "
-              f"{100 * row['delay_difference']:+.2f}%; transition {row['ngspice_transition_ps']:.3f} ps, "
-              f"table {row['table_transition_ps']:.3f} ps {100 * row['transition_difference']:+.2f}%; "
-              f"delay at C x {factor:g} {100 * row['delay_difference_up']:+.2f}%, "
-              f"C / {factor:g} {100 * row['delay_difference_down']:+.2f}%")
-    for quantity, tolerance in tolerances.items():
-        largest = max(rows, key=lambda row: abs(row[f"{quantity}_difference"]))
-        catches = [row for row in rows if caught(row, quantity, tolerance)]
-        least = min(rows, key=lambda row: margin(row, quantity, tolerance))
-        print(f"{quantity}: largest difference {100 * largest[f'{quantity}_difference']:+.2f}% on {largest['cell']} "
-              f"{largest['pin']} {largest['edge']}, tolerance {100 * tolerance:.2f}%; a capacitance off by "
-              f"{factor:g} either way is caught on {len(catches)} of {len(rows)} edges, smallest margin "
-              f"{100 * margin(least, quantity, tolerance):+.2f}% on {least['cell']} {least['pin']} {least['edge']}")
-    missed = [f"{row['cell']} {row['pin']} {row['edge']}" for row in rows
-              if not caught(row, "delay", tolerances["delay"])]
-    print(f"not caught by delay: {', '.join(missed) or 'none'}")
-    outside = [f"{row['cell']} {row['pin']} {row['edge']} ({row['ratio']:.3f})" for row in signoff
-               if row["outside"] == "yes"]
-    print(f"written capacitance outside a factor {factor:g} of charge over swing on {len(outside)} of "
-          f"{len(signoff)} pin edges: {', '.join(outside) or 'none'}")
-    print(f"{len(jobs)} decks, {seconds:.2f} ngspice CPU s; {len(problems)} values out of tolerance")
+              + ", ".join(f"{quantity} {row[f'ngspice_{quantity}_ps']:.2f} ps, table {error(row, quantity):+.2f} ps "
+                          f"({share(row, quantity):.2f} of the bound)" for quantity in QUANTITIES))
+    for cell in absent:
+        print(f"{cell} is not written at {args.corner}, and its leave-out is held by exgp misses")
+    for quantity in QUANTITIES:
+        largest = worst(rows, quantity)
+        missing = sum(share(row, quantity) > 1 for row in rows)
+        catches = sum(caught(row, quantity) for row in rows)
+        least, greatest = margins(rows, quantity)
+        print(f"{quantity}: {missing} of {len(rows)} edges out of bound, largest {error(largest, quantity):+.2f} ps "
+              f"({share(largest, quantity):.2f} of the bound) on {largest['cell']} {largest['pin']} "
+              f"{largest['edge']}; a capacitance off by {factor:g} either way is caught on {catches} of {len(rows)} "
+              f"edges, margin {margin(least, quantity):+.2f} ps on {least['cell']} {least['pin']} {least['edge']} "
+              f"to {margin(greatest, quantity):+.2f} ps on {greatest['cell']} {greatest['pin']} {greatest['edge']}")
+    either = sum(caught(row, "delay") or caught(row, "transition") for row in rows)
+    print(f"either comparison catches a capacitance off by {factor:g} on {either} of {len(rows)} edges")
+    misses = sum(bool(miss_text([row for row in rows if (row["cell"], row["pin"]) == item])) for item in pins)
+    print(f"{len(jobs)} decks, {seconds:.2f} ngspice CPU s, {wall:.1f} s wall; {misses} of {len(pins)} pins miss "
+          f"the bound; {len(problems)} listing problems")
     for problem in problems:
         print(f"exgp: {problem}")
     return 1 if problems else 0

@@ -159,7 +159,6 @@ def test_every_table_is_required(table):
     ("effort", "sample", ["NAND3xp33/A/negative/B1_C1"], "does not name a cell with its flavour"),
     ("effort", "sample", ["NAND3xp33_ASAP7_75t_R/A/negative"], "is not an arc state of the form"),
     ("effort", "sample", ["NAND3xp33_ASAP7_75t_R/A/unate/B1_C1"], "has a sense other than positive or negative"),
-    ("pincap_check", "sample", ["INVx2_ASAP7_75t_R/A"], "is not a cell without its flavour and a pin"),
 ])
 def test_wrong_type_or_form_refused(table, key, value, message):
     refused(changed(table, key, value), rf"\[{table}\] {key} .*{message}")
@@ -198,10 +197,6 @@ LIMITS = [
     ("effort", "tolerance", 0.999, 1),
     ("pincap_check", "least_copies", 1, 0),
     ("pincap_check", "factor", 1.001, 1),
-    ("pincap_check", "delay_tolerance", 1e-6, 0),
-    ("pincap_check", "delay_tolerance", 0.999, 1),
-    ("pincap_check", "transition_tolerance", 1e-6, 0),
-    ("pincap_check", "transition_tolerance", 0.999, 1),
 ]
 
 

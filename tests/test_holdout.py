@@ -278,7 +278,9 @@ def test_gate_points_hold_last_slew_centres():
     assert all(point.role == "gate spread" for point in points[2:])
 
 
-LOCATIONS = [(20.0, 1.0), (40.0, 2.0), (15.0, 3.0), (80.0, 4.0)]
+# on the 4 by 4 grid the last-slew centres sit at positions (2.5, 0.5) and (2.5, 2.5); these points keep a grid
+# interval from both
+LOCATIONS = [(20.0, 1.0), (10.0, 2.0), (15.0, 3.0), (30.0, 3.0)]
 
 
 @pytest.mark.parametrize("deviations", [[9.0, 7.0, 5.0, 3.0], [3.0, 5.0, 7.0, 9.0]])
@@ -303,13 +305,65 @@ def test_gate_points_never_a_plan_point():
     assert len(keys) == len(set(keys)) and not used & set(keys)
 
 
-@pytest.mark.parametrize("small, large", [((20.0, 1.0), (40.0, 2.0)), ((40.0, 2.0), (20.0, 1.0))])
+@pytest.mark.parametrize("small, large", [((20.0, 1.0), (10.0, 2.0)), ((10.0, 2.0), (20.0, 1.0))])
 def test_gate_points_rank_over_the_bound(small, large):
     # 0.4 ps at 0.2 ps is 0.2 of its 2 ps bound and 6 ps at 60 ps is 2 of its 3 ps bound;
     # over the prediction alone they would rank the other way, 2 against 0.1
     spread = {small: (0.2, 0.4), large: (60.0, 6.0)}
     points = holdout.gate_points(spread_models(spread), GATE_SLEWS, GATE_LOADS, set(), 2)
     assert spread_of(points) == [large, small]
+
+
+def test_spread_points_keep_a_grid_interval_from_the_centres():
+    # (40, 2), (80, 4) and (80, 0.5) lie half an interval from a last-slew centre
+    spread = {(40.0, 2.0): (100.0, 50.0), (80.0, 4.0): (100.0, 40.0), (80.0, 0.5): (100.0, 30.0),
+              (20.0, 1.0): (100.0, 9.0), (10.0, 4.0): (100.0, 8.0)}
+    points = holdout.gate_points(spread_models(spread), GATE_SLEWS, GATE_LOADS, set(), 2)
+    assert spread_of(points) == [(20.0, 1.0), (10.0, 4.0)]
+
+
+def bias_table(scores):
+    """a bias score set per point, zero elsewhere"""
+    return lambda slews, loads: np.array([scores.get((float(s), float(c)), 0.0) for s, c in zip(slews, loads)])
+
+
+def bias_of(points):
+    return [(point.slew, point.load) for point in points if point.role == "gate bias"]
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 2.0), (2.0, 3.0)])
+def test_bias_points_ranked_by_score(first, second):
+    scores = {(20.0, 1.0): first, (10.0, 2.0): second, (15.0, 3.0): 1.0}
+    points = holdout.gate_points(spread_models({}), GATE_SLEWS, GATE_LOADS, set(), 2, 2, bias_table(scores))
+    expected = [(20.0, 1.0), (10.0, 2.0)] if first > second else [(10.0, 2.0), (20.0, 1.0)]
+    assert bias_of(points) == expected
+    assert len(points) == 6 and points[:2] == LAST_SLEW_CENTRES
+
+
+def test_bias_points_keep_a_grid_interval_from_centres_and_each_other():
+    # (40, 2) is half an interval from a centre, (20, 1.5) half an interval from (20, 1)
+    scores = {(40.0, 2.0): 9.0, (20.0, 1.0): 8.0, (15.0, 1.5): 7.0, (10.0, 4.0): 6.0}
+    points = holdout.gate_points(spread_models({}), GATE_SLEWS, GATE_LOADS, set(), 2, 2, bias_table(scores))
+    assert bias_of(points) == [(20.0, 1.0), (10.0, 4.0)]
+
+
+def test_bias_point_never_repeats_a_spread_point():
+    spread = {(20.0, 1.0): (100.0, 50.0)}
+    scores = {(20.0, 1.0): 9.0, (10.0, 4.0): 1.0}
+    points = holdout.gate_points(spread_models(spread), GATE_SLEWS, GATE_LOADS, set(), 1, 1, bias_table(scores))
+    assert spread_of(points)[0] == (20.0, 1.0) and bias_of(points) == [(10.0, 4.0)]
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_bias_score_not_finite_fails(bad):
+    scores = {(20.0, 1.0): bad}
+    with pytest.raises(holdout.HoldoutError, match="bias score"):
+        holdout.gate_points(spread_models({}), GATE_SLEWS, GATE_LOADS, set(), 2, 2, bias_table(scores))
+
+
+def test_bias_score_of_wrong_length_fails():
+    with pytest.raises(holdout.HoldoutError, match="bias score"):
+        holdout.gate_points(spread_models({}), GATE_SLEWS, GATE_LOADS, set(), 2, 2, lambda slews, loads: np.ones(3))
 
 
 # acceptance points

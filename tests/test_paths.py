@@ -1,7 +1,13 @@
+import bisect
+import dataclasses
+import itertools
 import math
+import re
 import shutil
+from types import SimpleNamespace
 
 import pytest
+from liberty.parser import parse_liberty
 
 from conftest import CASES
 from exgp import effort, mapping, path
@@ -96,6 +102,10 @@ def test_case_missing_field_fails(tmp_path, field):
 
 @pytest.mark.parametrize("change, message", [
     (("slew_ps = 20", "slew_ps = 20\nsize = 2"), "unknown field size"),
+    (("slew_ps = 20", 'slew_ps = 20\nnetlist = "other.v"'), "other.v: cannot read"),
+    (("slew_ps = 20", 'slew_ps = 20\nnetlist = "../paths/every_kind.v"'), "a .v file beside the case"),
+    (("slew_ps = 20", 'slew_ps = 20\nnetlist = "chain.toml"'), "a .v file beside the case"),
+    (("slew_ps = 20", "slew_ps = 20\nnetlist = 3"), "field netlist has the wrong type"),
     (("one = 1", "one = 2"), "not 0 or 1"),
     (("one = 1", ""), "exactly the side inputs"),
     (("load_ff = 4", "load_ff = -4"), "must be positive"),
@@ -110,7 +120,9 @@ def test_garbled_case_fails(tmp_path, change, message):
     (("INVx2_ASAP7_75t_R u3", "INVx4_ASAP7_75t_R u3"), "which no written library holds"),
     (("INVx2_ASAP7_75t_R u3", "INVx2_ASAP7_75t_L u3"), "which no written library holds"),
     ((".C(one), .Y(n2)", ".C(held), .Y(n2));\n  wire held;\n  INVx2_ASAP7_75t_R b2 (.A(one), .Y(held)"),
-     "side pin u2/C is on held"),
+     "u2 NAND3xp33_ASAP7_75t_R is not sensitised from B by A=1, C=0"),
+    ((".C(one), .Y(n2)", ".C(held), .Y(n2));\n  wire held;\n  INVx2_ASAP7_75t_R b2 (.A(n1), .Y(held)"),
+     "2 routes from a to y"),
     (("(.A(n2), .Y(y))", "(.A(n2))"), "its cell has A, Y"),
     (("u3 (.A(n2)", "u3 (.A(n9)"), "undeclared net n9"),
     (("endmodule", ""), "not exactly one module"),
@@ -159,6 +171,62 @@ def test_every_case_traces_on_the_written_cells():
     assert max((stage.c_on + stage.c_off) / stage.c_on for stage in branching) > 2
 
 
+@pytest.fixture(scope="module")
+def carry():
+    library = path.read_library(LIBRARY)
+    cells = library.cells
+    cases = [path.load_case(path.resolve_case(name)) for name in ("carry_20ps", "carry_80ps")]
+    return cases, cells, [path.trace(case, {"R": library}) for case in cases]
+
+
+def test_carry_cases_share_one_netlist(carry):
+    cases, cells, traced = carry
+    assert [case.slew for case in cases] == [20.0, 80.0]
+    assert cases[0].verilog == cases[1].verilog and cases[0].verilog.endswith("carry_chain.v")
+    assert cases[0].module == cases[1].module and cases[0].levels == cases[1].levels
+
+
+def test_carry_chain_is_a_ripple_carry_adder(carry):
+    cases, cells, traced = carry
+    case = cases[0]
+    operands = [f"{name}{bit}" for bit in range(4) for name in ("a", "b")]
+    for vector in itertools.product((0, 1), repeat=9):
+        levels = dict(zip(operands + ["carry_in"], vector))
+        nets = path.held_levels(dataclasses.replace(case, levels=levels), cells)
+        a = sum(levels[f"a{bit}"] << bit for bit in range(4))
+        b = sum(levels[f"b{bit}"] << bit for bit in range(4))
+        total = a + b + levels["carry_in"]
+        assert nets["carry_out"] == total >> 4
+        assert [nets["sum0"], 1 - nets["sum1_n"], nets["sum2"], 1 - nets["sum3_n"]] == \
+            [(total >> bit) & 1 for bit in range(4)]
+
+
+def test_carry_chain_sensitises_carry_in_to_carry_out(carry):
+    cases, cells, traced = carry
+    stages = traced[0]
+    assert [(stage.instance, stage.cell, stage.pin) for stage in stages] == \
+        [(f"majority{bit}", "MAJIxp5_ASAP7_75t_R", "A") for bit in range(4)]
+
+    # the odd bits see their operands through the side inverters, and every bit propagates
+    assert [stage.sides for stage in stages] == [{"B": 1, "C": 0}, {"B": 1, "C": 0}, {"B": 0, "C": 1},
+                                                 {"B": 0, "C": 1}]
+    assert [stage.when for stage in stages] == ["B * !C", "B * !C", "!B * C", "!B * C"]
+    assert {item.pins["B"] for item in cases[0].module.instances if item.name in ("majority1", "majority3")} == \
+        {"a1_n", "a3_n"}
+    assert path.output_edges(stages, True) == ["fall", "rise", "fall", "rise"]
+
+    # the sum gates load every inner carry net off the path
+    sum_pin = cells["XOR2xp5_ASAP7_75t_R"].inputs["B"]
+    assert [stage.c_off for stage in stages] == [sum_pin, sum_pin, sum_pin, 0.0]
+
+    # a bit that generates or kills stops the carry
+    for operand in ("a0", "b2", "a3"):
+        levels = dict(cases[0].levels)
+        levels[operand] = 1 - levels[operand]
+        with pytest.raises(PathError, match="is not sensitised from A"):
+            path.trace(dataclasses.replace(cases[0], levels=levels), {"R": path.read_library(LIBRARY)})
+
+
 # the gate
 
 @pytest.mark.parametrize("sta, passes", [(110.01, False), (109.99, True), (89.99, False), (90.01, True)])
@@ -167,9 +235,32 @@ def test_bound_both_directions(sta, passes):
 
 
 def test_worst_in_both_orders():
-    rows = [{"case": "a", "difference_pct": 4.0}, {"case": "b", "difference_pct": -7.0}]
+    rows = [{"case": "a", "max_difference_pct": 4.0}, {"case": "b", "max_difference_pct": -7.0}]
     assert path.worst(rows)["case"] == "b"
     assert path.worst(rows[::-1])["case"] == "b"
+
+
+def gate_row(case, max_ps, min_ps, disabled_ps):
+    return {"case": case, "input_edge": "rise", "ngspice_ps": 100.0, "opensta_max_ps": max_ps,
+            "opensta_min_ps": min_ps, "opensta_disabled_ps": disabled_ps}
+
+
+@pytest.mark.parametrize("max_ps, fails", [(110.01, True), (109.99, False), (89.99, True), (90.01, False)])
+def test_gate_judges_the_max_analysis_alone(max_ps, fails):
+    # min and disabled figures on the other side of the bound change nothing
+    low, high = (100.0, 100.0) if fails else (80.0, 125.0)
+    problems = path.gate_problems([gate_row("chain", max_ps, low, high)])
+    assert len(problems) == fails
+    if fails:
+        assert f"OpenSTA max {max_ps:.2f} ps" in problems[0]
+
+
+def test_gate_reports_every_miss_in_both_orders():
+    rows = [gate_row("inside", 95.0, 70.0, 130.0), gate_row("outside", 111.0, 100.0, 100.0),
+            gate_row("low", 88.0, 100.0, 100.0)]
+    for order in (rows, rows[::-1]):
+        problems = path.gate_problems(order)
+        assert sorted(problem.split()[0] for problem in problems) == ["low", "outside"]
 
 
 def test_unsettled_or_missing_chain_edge_is_retried(chain):
@@ -206,47 +297,232 @@ def test_chain_deck(chain):
 
 # OpenSTA
 
+def sta_case(name, folder):
+    case = path.load_case(path.resolve_case(name))
+    stages = path.trace(case, {"R": path.read_library(LIBRARY)})
+    reports, slews, seconds, logs = path.run_sta(case, stages, [LIBRARY], str(folder))
+    texts = []
+    for log in logs:
+        with open(log) as handle:
+            texts.append(handle.read())
+    return case, stages, reports, slews, texts
+
+
 @pytest.fixture(scope="module")
 def sta_run(tmp_path_factory):
-    case = path.load_case(path.resolve_case("every_kind"))
-    stages = path.trace(case, {"R": path.read_library(LIBRARY)})
-    reports, seconds, log = path.run_sta(case, stages, [LIBRARY], str(tmp_path_factory.mktemp("sta")))
-    with open(log) as handle:
-        return case, stages, reports, handle.read()
+    return sta_case("every_kind", tmp_path_factory.mktemp("sta"))
+
+
+@pytest.fixture(scope="module")
+def carry_sta(tmp_path_factory):
+    return sta_case("carry_80ps", tmp_path_factory.mktemp("sta"))
 
 
 def test_sta_times_the_sensitised_arcs(sta_run):
-    case, stages, reports, log = sta_run
-    assert reports["rise"].arrival > 0 and reports["fall"].arrival > 0
-    assert log.count("exgp arc ") == len(stages)
-    assert "exgp arc u4 A1 Y negative_unate" in log
+    case, stages, reports, slews, (plain, disabled) = sta_run
+    for name in ("max", "min", "disabled", "sdf"):
+        assert reports[f"{name} rise"].arrival > 0 and reports[f"{name} fall"].arrival > 0
+    assert plain.count("exgp arc ") == disabled.count("exgp arc ") == len(stages)
+    assert "exgp arc u4 A1 Y negative_unate" in plain
+    assert "exgp dcalc" not in disabled and plain.count("exgp dcalc max u4 ") == plain.count("exgp dcalc min u4 ") > 0
+
+
+def test_sta_analyses_in_order(sta_run, carry_sta):
+    # min takes the least slew at every stage output and max the largest, so min <= disabled <= max
+    for case, stages, reports, slews, logs in (sta_run, carry_sta):
+        for edge in path.EDGES:
+            assert reports[f"min {edge}"].arrival <= reports[f"disabled {edge}"].arrival <= \
+                reports[f"max {edge}"].arrival
+            assert reports[f"sdf {edge}"].arrival == pytest.approx(reports[f"max {edge}"].arrival, abs=1e-3)
+
+
+def test_min_analysis_slews_of_the_carry_chain(carry_sta):
+    """the least slew at each carry output comes from a held arc of the side pin C, driven from a port at 0 ps or
+    from a side inverter at a few ps, while the sensitised arc of pin A sees the carry's own slew"""
+    case, stages, reports, slews, logs = carry_sta
+    for edge in path.EDGES:
+        for number, source in enumerate(slews[f"min {edge}"]):
+            assert [(arc.pin, arc.held) for arc in source.arcs] == [("C", True)]
+            assert (source.arcs[0].input_slew == 0.0) is (number % 2 == 0)
+            assert source.arcs[0].input_slew < 5.0 < source.sensitised.input_slew
+            assert source.slew < source.sensitised.slew
+        for number, source in enumerate(slews[f"max {edge}"]):
+            assert source.sensitised.pin == "A" and not source.sensitised.held
+            assert source.slew >= source.sensitised.slew
+    first = slews["min rise"][0]
+    assert first.sensitised.input_slew == 80.0 and first.arcs[0].input_slew == 0.0
+
+
+def table_value(table, slew, load):
+    """linear in each axis between the two nearest indices, and past the ends along the end intervals"""
+    axes = [[float(value) for value in str(table.get(name)).strip('[]"').split(",")] for name in ("index_1", "index_2")]
+    values = table.get_array("values")
+
+    def weights(axis, value):
+        i = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+        share = (value - axis[i]) / (axis[i + 1] - axis[i])
+        return [(i, 1 - share), (i + 1, share)]
+    return sum(a * b * values[i][j] for i, a in weights(axes[0], slew) for j, b in weights(axes[1], load))
+
+
+def test_min_slew_against_the_library_table(carry_sta):
+    """the least slew at the first carry output, worked out by hand from the written table of the held arc"""
+    case, stages, reports, slews, logs = carry_sta
+    source = slews["min rise"][0]
+    held = source.arcs[0]
+    assert (held.pin, held.when, held.input_edge, held.output_edge, held.input_slew) == ("C", "A*!B", "rise", "fall",
+                                                                                           0.0)
+    with open(LIBRARY) as handle:
+        cells = {_name(cell): cell for cell in parse_liberty(handle.read()).get_groups("cell")}
+
+    def pin(cell, name):
+        return next(group for group in cells[cell].get_groups("pin") if _name(group) == name)
+    load = float(pin("MAJIxp5_ASAP7_75t_R", "A").get("fall_capacitance")) + \
+        float(pin("XOR2xp5_ASAP7_75t_R", "B").get("fall_capacitance"))
+    timing = next(group for group in pin("MAJIxp5_ASAP7_75t_R", "Y").get_groups("timing")
+                  if _name(group, "related_pin") == "C" and _name(group, "when") == "A * !B")
+    assert held.slew == pytest.approx(table_value(timing.get_groups("fall_transition")[0], 0.0, load), abs=1e-3)
+    assert source.slew == pytest.approx(20.226, abs=1e-3)
+
+    # the rise table or the sensitised arc's own input slew would be far off
+    assert abs(table_value(timing.get_groups("rise_transition")[0], 0.0, load) - held.slew) > 2.0
+    assert abs(table_value(timing.get_groups("fall_transition")[0], 80.0, load) - held.slew) > 2.0
+
+
+def _name(group, attribute=None):
+    value = group.args[0] if attribute is None else group.get(attribute)
+    return "" if value is None else str(value).strip().strip('"')
+
+
+def synthetic(slews):
+    """one inverter whose output has two arcs in every analysis, its sensitised pin A and a held pin B"""
+    stage = path.Stage("u1", "INVx2_ASAP7_75t_R", "R", "A", "Y", "y", {}, "negative_unate", "", 1.0)
+    dcalc, reports = [], {}
+    for analysis in path.ANALYSES:
+        extreme = (max if analysis == "max" else min)(slews)
+        for input_edge, output_edge in (("rise", "fall"), ("fall", "rise")):
+            dcalc += [path.Arc(analysis, "u1", "A", input_edge, output_edge, False, "", 20.0, 10.0, slews[0]),
+                      path.Arc(analysis, "u1", "B", input_edge, output_edge, True, "", 0.0, 8.0, slews[1])]
+            reports[f"{analysis} {input_edge}"] = path.Report(10.0, {"u1/Y": {
+                "slew": extreme, "delay": 10.0, "time": 10.0, "edge": output_edge}})
+    return stage, dcalc, reports
+
+
+@pytest.mark.parametrize("slews, largest, least", [((30.0, 31.0), "B", "A"), ((31.0, 30.0), "A", "B")])
+def test_slew_source_in_both_orders(slews, largest, least):
+    stage, dcalc, reports = synthetic(slews)
+    for order in (dcalc, dcalc[::-1]):
+        found = path.slew_sources(reports, order, [stage])
+        for edge in path.EDGES:
+            assert [arc.pin for arc in found[f"max {edge}"][0].arcs] == [largest]
+            assert [arc.pin for arc in found[f"min {edge}"][0].arcs] == [least]
+            assert found[f"min {edge}"][0].sensitised.pin == "A"
+
+
+@pytest.mark.parametrize("field, change, message", [
+    ("slew", 2e-3, "is not the max of its 2 arcs"), ("slew", -2e-3, "is not the max of its 2 arcs"),
+    ("delay", 2e-3, "its sensitised arc gives 10.0000 ps"), ("delay", -2e-3, "its sensitised arc gives 10.0000 ps"),
+    ("slew", 5e-4, None), ("delay", -5e-4, None)])
+def test_slew_source_just_past_rounding_fails(field, change, message):
+    stage, dcalc, reports = synthetic((30.0, 31.0))
+    reports["max fall"].points["u1/Y"][field] += change
+    if message is None:
+        assert path.slew_sources(reports, dcalc, [stage])["max fall"][0].arcs[0].pin == "B"
+    else:
+        with pytest.raises(PathError, match=message):
+            path.slew_sources(reports, dcalc, [stage])
+
+
+def test_slew_source_without_its_sensitised_arc_fails():
+    stage, dcalc, reports = synthetic((30.0, 31.0))
+    with pytest.raises(PathError, match="0 delay calculations of the sensitised arc of u1"):
+        path.slew_sources(reports, [arc for arc in dcalc if arc.pin != "A" or arc.analysis != "min"], [stage])
+
+
+def test_sta_missing_fails(monkeypatch, tmp_path):
+    case = path.load_case(path.resolve_case("carry_20ps"))
+    stages = path.trace(case, {"R": path.read_library(LIBRARY)})
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(PathError, match="not on PATH"):
+        path.run_sta(case, stages, [LIBRARY], str(tmp_path))
+
+
+def cut_section(log, name):
+    start = log.index(f"exgp section {name}\n")
+    end = log.find("exgp ", start + 1)
+    if end < 0:
+        return log[:start]
+    return log[:start] + log[end:]
 
 
 def test_sta_log_problems_fail(sta_run):
-    case, stages, reports, log = sta_run
-    cut = log.split("exgp section fall\n")
-    trimmed = cut[0] + cut[1][cut[1].index("exgp section sdf rise"):]
-    with pytest.raises(PathError, match="section fall missing"):
-        path.parse_sta(trimmed, case, stages)
+    case, stages, reports, slews, (plain, disabled) = sta_run
+    for name in ("max fall", "min rise", "sdf rise", "annotation"):
+        with pytest.raises(PathError, match=f"section {name} missing"):
+            path.parse_sta(cut_section(plain, name), case, stages)
+    with pytest.raises(PathError, match="section disabled fall missing"):
+        path.parse_sta(cut_section(disabled, "disabled fall"), case, stages, "disabled")
+    with pytest.raises(PathError, match="unexpected or repeated section max rise"):
+        path.parse_sta(plain + "exgp section max rise\n", case, stages)
+    with pytest.raises(PathError, match="unexpected or repeated section max rise"):
+        path.parse_sta(disabled + "exgp section max rise\n", case, stages, "disabled")
     with pytest.raises(PathError, match="Warning: 1234"):
-        path.parse_sta(log + "Warning: 1234 something about the library\n", case, stages)
+        path.parse_sta(plain + "Warning: 1234 something about the library\n", case, stages)
     with pytest.raises(PathError, match="0 data arrival times"):
-        path.parse_sta(log.replace("data arrival time", "arrival", 1), case, stages)
+        path.parse_sta(plain.replace("data arrival time", "arrival", 1), case, stages)
+    with pytest.raises(PathError, match="no line for u3/Y"):
+        path.parse_sta(plain.replace(" u3/Y (", " u3/Y(", 1), case, stages)
     with pytest.raises(PathError, match="u5 keeps"):
-        path.parse_sta("exgp arc u5 B Y negative_unate A\n" + log, case, stages)
+        path.parse_sta("exgp arc u5 B Y negative_unate A\n" + plain, case, stages)
+    with pytest.raises(PathError, match="u5 keeps"):
+        path.parse_sta("exgp arc u5 B Y negative_unate A\n" + disabled, case, stages, "disabled")
+    with pytest.raises(PathError, match="line does not parse: exgp dcalc max u1"):
+        path.parse_sta(plain.replace("exgp dcalc max u1 A ^ v", "exgp dcalc max u1 A up v", 1), case, stages)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("Slew = ", "1 delays and 0 slews"), ("Delay = ", "0 delays and 1 slews"),
+    ("------- input_net_transition = ", "0 input slews")])
+def test_garbled_delay_calculation_fails(sta_run, line, message):
+    case, stages, reports, slews, (plain, disabled) = sta_run
+    header = plain.index("exgp dcalc min u3 ")
+    block = plain[header:plain.index("exgp ", header + 1)]
+    garbled = re.sub(rf"^{re.escape(line)}\S+$", line + "nan", block, flags=re.M)
+    assert garbled != block
+    with pytest.raises(PathError, match=message):
+        path.parse_sta(plain.replace(block, garbled), case, stages)
 
 
 def test_sdf_change_is_a_problem(sta_run):
-    case, stages, reports, log = sta_run
+    case, stages, reports, slews, logs = sta_run
     assert path.same_condition("(A2*!B1)*!B2", "A2 * !B1 * !B2", ["A1", "A2", "B1", "B2"])
     assert not path.same_condition("A2 * B1 * !B2", "A2 * !B1 * !B2", ["A1", "A2", "B1", "B2"])
     changed = dict(reports)
-    changed["sdf rise"] = path.Report(reports["rise"].arrival - 1.0, {
+    changed["sdf rise"] = path.Report(reports["max rise"].arrival - 1.0, {
         pin: dict(point, delay=point["delay"] - (1.0 if pin == "u3/Y" else 0.0))
-        for pin, point in reports["rise"].points.items()})
-    changed["sdf fall"] = reports["fall"]
+        for pin, point in reports["max rise"].points.items()})
     problems = path.sdf_problems(changed, stages)
     assert len(problems) == 1 and "stage delays changed at u3/Y" in problems[0]
+
+
+def test_rows_and_report_of_the_carry_chain(carry_sta):
+    case, stages, reports, slews, logs = carry_sta
+    ngspice = {"rise": reports["max rise"].arrival / 1.09, "fall": reports["max fall"].arrival / 0.899}
+    result = SimpleNamespace(estimates={"rise": 1.0, "fall": 1.0}, G=1.0, B=1.0, H=1.0, F=1.0, D_F=1.0, P=1.0,
+                             tau=1.0, stage_effort=1.0, rho=1.0, best_count=1.0, reference="R",
+                             rows=[{"g": 1.0, "h": 1.0, "b": 1.0, "p": 1.0, "f": 1.0} for stage in stages],
+                             estimate=1.0)
+    chain = path.Chain(ngspice, {edge: [1.0] * len(stages) for edge in path.EDGES}, 0.0, 1, "", "")
+    outcome = path.Outcome(case, stages, result, reports, slews, 0.0, [], chain)
+    rows = path.case_rows(outcome)
+    assert [row["within_bound"] for row in rows] == ["yes", "no"]
+    assert rows[0]["max_difference_pct"] == pytest.approx(9.0)
+    assert rows[1]["max_difference_pct"] == pytest.approx(-10.1)
+    assert rows[0]["min_difference_pct"] < rows[0]["disabled_difference_pct"] < rows[0]["max_difference_pct"]
+    assert rows[0]["min_slew_arcs"].startswith("majority0: C when A*!B, held at 0.00 ps | majority1: C when")
+    assert [problem.split()[:2] for problem in path.gate_problems(rows)] == [["carry_80ps", "fall"]]
+    text = path.markdown([outcome], rows, "made here")
+    assert "| majority0 | rise | fall |" in text and "C when A*!B, held at 0.00 ps" in text
 
 
 # Yosys

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from exgp import characterise, cli
-from exgp.kit import KitError
+from exgp.kit import CORNERS, KitError
 
 ROWS = {
     "asap7:liberty:NAND3xp33_ASAP7_75t_R/tt/present": "cell_fall 2.9 ps against 2.6 ps allowed at 240 ps, 5.04 fF",
@@ -48,8 +48,10 @@ def test_project_pending_and_omit_agree():
     config = cli.load_config("configs/asap7.toml")
     omit = cli.omitted(config)
     for name, entry in omit.items():
-        key = f"asap7:liberty:{name.split('/')[0]}/tt/present"
-        assert key in rows and entry["error"] in rows[key]
+        corners = [name.rsplit("/", 1)[1]] if name.rsplit("/", 1)[-1] in CORNERS else list(CORNERS)
+        for corner in corners:
+            key = f"asap7:liberty:{name.split('/')[0]}/{corner}/present"
+            assert key in rows and entry["error"] in rows[key]
 
 
 @pytest.mark.parametrize("entry", [{"name": "INVx2_ASAP7_75t_R", "error": "3 ps"},

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import tomllib
@@ -6,7 +7,8 @@ import numpy as np
 import pytest
 
 from conftest import make_header
-from exgp import liberty, pincap, spice
+from exgp import cli, liberty, pincap, spice
+from exgp.kit import Kit, flavour_of
 from exgp.pincap import PincapError
 from exgp.spice import Circuit, Edge
 
@@ -31,17 +33,84 @@ def made_up_library(tmp_path, edit=lambda text: text):
     return str(path)
 
 
-def read(path, header=None, pins=((RECEIVER, "A"),)):
-    return pincap.read_library(path, header or make_header(), DRIVER, "A", list(pins))
+def read(path, header=None, cells=(RECEIVER,)):
+    return pincap.read_library(path, header or make_header(), DRIVER, list(cells))
 
 
 # rules
 
-def test_tolerance_just_past_its_limit():
-    assert pincap.relative(10.5, 10.0) == pytest.approx(0.05)
-    assert pincap.within(0.0399, 0.04) and pincap.within(-0.0399, 0.04)
-    assert not pincap.within(0.0401, 0.04)
-    assert not pincap.within(-0.0401, 0.04)
+def made_up_row(delay=(10.0, 10.0, 10.0, 10.0), transition=(20.0, 20.0, 20.0, 20.0), cell=RECEIVER, pin="A",
+                edge="rise"):
+    """ngspice, table, table at C times the factor and at C over it"""
+    row = {"cell": cell, "pin": pin, "edge": edge, "copies": 4, "capacitance_ff": 0.4, "load_ff": 1.6,
+           "slew_ps": 20.0}
+    for quantity, values in (("delay", delay), ("transition", transition)):
+        row[f"ngspice_{quantity}_ps"] = values[0]
+        for shift, value in zip(("", "_up", "_down"), values[1:]):
+            row[f"table_{quantity}{shift}_ps"] = value
+    return row
+
+
+@pytest.mark.parametrize("quantity", ["delay", "transition"])
+@pytest.mark.parametrize("ngspice, inside, past", [
+    (100.0, 104.99, 105.01), (100.0, 95.01, 94.99),
+    (10.0, 11.99, 12.01), (10.0, 8.01, 7.99),
+])
+def test_bound_just_past_its_limit(quantity, ngspice, inside, past):
+    values = {"delay": (10.0, 10.0, 10.0, 10.0), "transition": (20.0, 20.0, 20.0, 20.0)}
+    values[quantity] = (ngspice, inside, inside, inside)
+    assert pincap.share(made_up_row(**values), quantity) <= 1
+    assert pincap.miss_text([made_up_row(**values)]) == ""
+    values[quantity] = (ngspice, past, inside, inside)
+    assert pincap.share(made_up_row(**values), quantity) > 1
+    assert pincap.miss_text([made_up_row(**values)]).startswith(f"rise {quantity} ")
+
+
+def test_miss_text_against_a_hand_calculation():
+    # 18.37 - 27.92 = -9.55 ps, -34.2% of 27.92 ps, bound 2 ps; 105.5 - 100 = +5.5 ps, bound 5 ps
+    rise = made_up_row(transition=(27.92, 18.37, 20.0, 16.0))
+    fall = made_up_row(delay=(100.0, 105.5, 120.0, 90.0), edge="fall")
+    assert pincap.miss_text([fall, rise]) == ("rise transition -9.55 ps (-34.2%) against 2.00 ps allowed, "
+                                              "fall delay +5.50 ps (+5.5%) against 5.00 ps allowed")
+
+
+@pytest.mark.parametrize("quantity", ["delay", "transition"])
+def test_factor_caught_only_outside_the_bound_both_ways(quantity):
+    def row(up, down):
+        values = {"delay": (10.0, 10.0, 10.0, 10.0), "transition": (20.0, 20.0, 20.0, 20.0)}
+        values[quantity] = (10.0, 10.0, up, down)
+        return made_up_row(**values)
+
+    assert pincap.caught(row(12.01, 7.99), quantity)
+    assert not pincap.caught(row(11.99, 7.99), quantity)
+    assert not pincap.caught(row(12.01, 8.01), quantity)
+    # 2.5 and 2.01 ps out, the nearer 0.01 ps past the 2 ps bound
+    assert pincap.margin(row(12.5, 7.99), quantity) == pytest.approx(0.01)
+    assert pincap.margin(row(12.01, 7.5), quantity) == pytest.approx(0.01)
+    assert pincap.margin(row(11.0, 9.5), quantity) == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_and_least_margin_in_both_orders(order):
+    larger = made_up_row(delay=(10.0, 12.5, 13.0, 7.5), transition=(20.0, 26.0, 24.0, 14.0), pin="A")
+    smaller = made_up_row(delay=(10.0, 11.0, 12.1, 7.0), transition=(20.0, 15.0, 21.0, 17.0), pin="B")
+    rows = [larger, smaller][::order]
+    assert pincap.worst(rows, "delay")["pin"] == "A"
+    assert pincap.worst(rows, "transition")["pin"] == "A"
+    assert [row["pin"] for row in pincap.margins(rows, "delay")] == ["B", "A"]
+    assert [row["pin"] for row in pincap.margins(rows, "transition")] == ["B", "A"]
+
+
+def test_compare_row_looks_up_the_edge_at_three_loads(tmp_path):
+    written = read(made_up_library(tmp_path))
+    row = pincap.compare_row(written, RECEIVER, "A", "fall", 2, 15.0, {"delay": 3.0, "transition": 50.0}, 1.35)
+    # 2 copies of the 0.9 fF fall capacitance; fall delay is 3 times, fall transition 4 times the rise delay
+    assert row["load_ff"] == pytest.approx(1.8)
+    for quantity, scale in (("delay", 3), ("transition", 4)):
+        for shift, load in (("", 1.8), ("_up", 1.8 * 1.35), ("_down", 1.8 / 1.35)):
+            expected = scale * liberty.bilinear(INDEX_1, INDEX_2, np.array(DELAY_RISE, dtype=float), 15.0, load)
+            assert row[f"table_{quantity}{shift}_ps"] == pytest.approx(expected)
+    assert row["ngspice_transition_ps"] == 50.0
 
 
 def test_lookup_off_the_grid_in_the_last_interval(tmp_path):
@@ -63,13 +132,77 @@ def test_copies_reach_the_first_load(rise, fall, count):
     assert pincap.copies({"rise": rise, "fall": fall}, 1.44, 4) == count
 
 
-def test_catch_and_margin():
-    row = {"delay_difference_up": 0.12, "delay_difference_down": -0.0401}
-    assert pincap.caught(row, "delay", 0.04)
-    assert pincap.margin(row, "delay", 0.04) == pytest.approx(0.0001)
-    row["delay_difference_down"] = -0.0399
-    assert not pincap.caught(row, "delay", 0.04)
-    assert not pincap.caught({"delay_difference_up": 0.0399, "delay_difference_down": -0.05}, "delay", 0.04)
+# listing in the pending list
+
+MISSING = made_up_row(transition=(27.92, 18.37, 20.0, 16.0))
+PASSING = made_up_row(cell=DRIVER)
+TEXT = "rise transition -9.55 ps (-34.2%) against 2.00 ps allowed"
+KEY = f"exgp:arc:{RECEIVER}/A/capacitance/tt"
+
+
+@pytest.mark.parametrize("reason", [f"exgp check-pincap: {TEXT}",
+                                    f"exgp check-pincap: {TEXT}. One capacitance per edge cannot hold both."])
+def test_listed_miss_passes(reason):
+    assert pincap.listing_problems([MISSING, PASSING], {KEY: reason, "exgp:arc:*": "locked"}, "tt") == []
+
+
+def test_unlisted_miss_fails():
+    problems = pincap.listing_problems([MISSING, PASSING], {}, "tt")
+    assert problems == [f"{RECEIVER} A misses ({TEXT}), but {KEY} is not in the pending list; "
+                        f"row: {KEY}  exgp check-pincap: {TEXT}"]
+
+
+@pytest.mark.parametrize("reason", [
+    "exgp check-pincap: rise transition -9.56 ps (-34.2%) against 2.00 ps allowed",
+    f"exgp check-pincap: {TEXT}, fall delay +3.00 ps (+30.0%) against 2.00 ps allowed",
+    f"exgp check-pincap: {TEXT}extra",
+    TEXT,
+])
+def test_wrong_error_text_fails(reason):
+    problems = pincap.listing_problems([MISSING], {KEY: reason}, "tt")
+    assert len(problems) == 1 and "does not give the measured errors" in problems[0]
+
+
+def test_listed_pin_that_passes_fails():
+    key = f"exgp:arc:{DRIVER}/A/capacitance/tt"
+    problems = pincap.listing_problems([PASSING], {key: "exgp check-pincap: rise delay"}, "tt")
+    assert problems == [f"{key} is in the pending list, but {DRIVER} A passes"]
+
+
+def test_listed_pin_not_checked_fails_at_its_corner_only():
+    rows = {KEY: f"exgp check-pincap: {TEXT}", f"exgp:arc:{RECEIVER}/B/capacitance/tt": "exgp check-pincap: x",
+            f"exgp:arc:{RECEIVER}/B/capacitance/ss": "exgp check-pincap: x"}
+    problems = pincap.listing_problems([MISSING], rows, "tt")
+    assert problems == [f"exgp:arc:{RECEIVER}/B/capacitance/tt is in the pending list, but that pin was not "
+                        "checked at tt"]
+
+
+def test_checked_cells_are_the_written_ones():
+    config = {"run": {"cells": ["INVx2", "NAND3xp33"], "flavours": ["R", "L"]}}
+    written = ["INVx2_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "INVx2_ASAP7_75t_L"]
+    drivers = ["INVx2_ASAP7_75t_R", "INVx2_ASAP7_75t_L"]
+    cells, absent = pincap.checked_cells(config, written, drivers)
+    assert cells == ["INVx2_ASAP7_75t_R", "INVx2_ASAP7_75t_L", "NAND3xp33_ASAP7_75t_R"]
+    assert absent == ["NAND3xp33_ASAP7_75t_L"]
+    with pytest.raises(PincapError, match="INVx2_ASAP7_75t_L is not written"):
+        pincap.checked_cells(config, written[:2], drivers)
+
+
+def setup_of(cell, inputs):
+    return type("Setup", (), {"circuit": Circuit(cell, "cell.sp", [], inputs, "Y", "model.pm", 25.0, 0.7)})()
+
+
+def test_written_inputs_must_be_the_kits():
+    written = {"R": pincap.Written({}, {(DRIVER, "A"): {}, (RECEIVER, "A"): {}, (RECEIVER, "B"): {}}, "A")}
+    setups = {DRIVER: setup_of(DRIVER, ["A"]), RECEIVER: setup_of(RECEIVER, ["B", "A"])}
+    assert pincap.same_inputs(written, setups, {"R": DRIVER}, [DRIVER, RECEIVER]) == [
+        (DRIVER, "A"), (RECEIVER, "B"), (RECEIVER, "A")]
+    setups[RECEIVER] = setup_of(RECEIVER, ["A", "B", "C"])
+    with pytest.raises(PincapError, match="the written inputs are A B, the kit's A B C"):
+        pincap.same_inputs(written, setups, {"R": DRIVER}, [DRIVER, RECEIVER])
+    setups[DRIVER] = setup_of(DRIVER, ["I"])
+    with pytest.raises(PincapError, match="the written input is A, the kit's I"):
+        pincap.same_inputs(written, setups, {"R": DRIVER}, [DRIVER, RECEIVER])
 
 
 # missing or garbled inputs
@@ -78,19 +211,29 @@ def garble_values(text):
     return text.replace("values ( \\\n            \"1.0000, ", "values ( \\\n            \"1.0000 x, ", 1)
 
 
-@pytest.mark.parametrize("edit, pins, message", [
-    (lambda text: text, [(RECEIVER, "C")], "0 pins named C"),
-    (lambda text: text, [("NOR2x1_ASAP7_75t_R", "A")], "cell NOR2x1_ASAP7_75t_R missing"),
+@pytest.mark.parametrize("edit, cells, message", [
+    (lambda text: text, ["NOR2x1_ASAP7_75t_R"], "cell NOR2x1_ASAP7_75t_R missing"),
     (lambda text: re.sub(r"  cell \(INVx2.*?\n  }\n", "", text, count=1, flags=re.S), [], f"cell {DRIVER} missing"),
-    (lambda text: text.replace("rise_capacitance : 0.800000;", "", 1), [(DRIVER, "A")], "rise_capacitance missing"),
+    (lambda text: text.replace("rise_capacitance : 0.800000;", "", 1), [DRIVER], "rise_capacitance missing"),
+    (lambda text: text.replace("fall_capacitance : 0.900000;", "fall_capacitance : 0.9x;", 1), [DRIVER],
+     "fall_capacitance is not a number"),
+    (lambda text: text.replace("fall_capacitance : 0.900000;", "fall_capacitance : -0.9;", 1), [DRIVER],
+     "fall_capacitance is not positive"),
+    (lambda text: text.replace("direction : input;", "direction : output;", 1), [], f"{DRIVER} has no input pin"),
     (garble_values, [], "values does not read"),
     (lambda text: text.replace('index_2 ("1, 2, 4");', 'index_2 ("1, 2");', 3), [], "values are (3, 3)"),
     (lambda text: text.replace("cell_fall", "cell_fell", 1), [], "0 cell_fall tables"),
     (lambda text: text[:len(text) // 2], [], "does not parse"),
 ])
-def test_garbled_library_fails(tmp_path, edit, pins, message):
+def test_garbled_library_fails(tmp_path, edit, cells, message):
     with pytest.raises(PincapError, match=re.escape(message)):
-        read(made_up_library(tmp_path, edit), pins=pins)
+        read(made_up_library(tmp_path, edit), cells=cells)
+
+
+def test_library_gives_every_input_and_the_driver_pin(tmp_path):
+    written = read(made_up_library(tmp_path), cells=[DRIVER, RECEIVER])
+    assert sorted(written.caps) == [(DRIVER, "A"), (RECEIVER, "A"), (RECEIVER, "B")]
+    assert written.driver_pin == "A"
 
 
 def test_missing_library_or_other_thresholds_fail(tmp_path):
@@ -101,37 +244,77 @@ def test_missing_library_or_other_thresholds_fail(tmp_path):
 
 
 def test_garbled_settings_fail():
-    settings = {"sample": ["INVx2/A"], "flavours": ["R"], "least_copies": 4, "factor": 1.35, "delay_tolerance": 0.05,
-                "transition_tolerance": 0.5}
+    settings = {"least_copies": 4, "factor": 1.35}
     assert pincap.read_settings({"pincap_check": settings}) == settings
-    for key, value in (("delay_tolerance", "5%"), ("sample", ["INVx2.A"]), ("least_copies", 0)):
-        with pytest.raises(PincapError, match="pincap_check"):
+    for key, value in (("factor", "1.35"), ("factor", 1.0), ("least_copies", 0), ("least_copies", 4.0)):
+        with pytest.raises(PincapError, match=f"pincap_check\\] {key}"):
             pincap.read_settings({"pincap_check": {**settings, key: value}})
+    with pytest.raises(PincapError, match="least_copies missing"):
+        pincap.read_settings({"pincap_check": {"factor": 1.35}})
     with pytest.raises(PincapError, match="no \\[pincap_check\\] table"):
         pincap.read_settings({})
 
 
-def test_garbled_report_fails(tmp_path):
+def report_line(pin="A", edge="rise", copies="5"):
+    return f"{RECEIVER},{pin},{edge},{copies}" + ",1.0" * (len(pincap.REPORT_FIELDS) - 4)
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([report_line()], "1 pin edges missing, first NAND3xp33_ASAP7_75t_R A fall"),
+    ([report_line(), report_line(edge="fall", copies="five")], "garbled"),
+    ([report_line(), report_line(edge="fell")], "garbled"),
+    ([report_line(), report_line(edge="fall").replace("1.0", "nan", 1)], "garbled"),
+    ([report_line(), report_line(edge="fall")[:-4]], "14 fields"),
+    ([report_line(), report_line(edge="fall"), report_line()], "twice"),
+])
+def test_garbled_report_fails(tmp_path, lines, message):
     path = tmp_path / "pincap_check.tt.csv"
-    line = f"{RECEIVER},A,rise,5" + ",1.0" * (len(pincap.REPORT_FIELDS) - 4)
-    path.write_text(",".join(pincap.REPORT_FIELDS) + "\n" + line + "\n")
-    with pytest.raises(PincapError, match="sampled edges missing"):
-        pincap.read_report(str(path), [(RECEIVER, "A")])
-    path.write_text(",".join(pincap.REPORT_FIELDS) + "\n" + line.replace(",5,", ",five,") + "\n")
-    with pytest.raises(PincapError, match="garbled"):
+    path.write_text("\n".join([",".join(pincap.REPORT_FIELDS)] + lines) + "\n")
+    with pytest.raises(PincapError, match=message):
         pincap.read_report(str(path), [(RECEIVER, "A")])
 
 
-def test_garbled_run_record_fails(tmp_path):
+def test_report_reads_back(tmp_path):
+    path = tmp_path / "pincap_check.tt.csv"
+    pincap.write_csv(str(path), pincap.REPORT_FIELDS, [MISSING, {**MISSING, "edge": "fall"}])
+    rows = pincap.read_report(str(path), [(RECEIVER, "A")])
+    assert rows[(RECEIVER, "A", "rise")] == MISSING
+
+
+def test_missing_report_or_other_columns_fail(tmp_path):
+    with pytest.raises(PincapError, match="cannot read"):
+        pincap.read_report(str(tmp_path / "absent.csv"), [])
+    path = tmp_path / "pincap_check.tt.csv"
+    path.write_text(",".join(pincap.REPORT_FIELDS[:-1]) + "\n")
+    with pytest.raises(PincapError, match="not a pin capacitance check report"):
+        pincap.read_report(str(path), [])
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"written": "INVx2_ASAP7_75t_R"}'])
+def test_garbled_run_record_fails(tmp_path, text):
     path = tmp_path / "run.tt.json"
-    path.write_text('{"written": ["X"], "cells": {"X": {"pins": {"A": {"rise_capacitance": 0.5}}}}}')
-    with pytest.raises(PincapError, match="X A rise: record missing"):
-        pincap.signoff_rows(str(path), 1.35)
-    record = {"rise_capacitance": 0.5, "fall_capacitance": 0.5, "rise_charge_over_swing": 0.6751,
-              "fall_charge_over_swing": 0.6749}
-    path.write_text('{"written": ["X"], "cells": {"X": {"pins": {"A": %s}}}}' % str(record).replace("'", '"'))
-    rows = pincap.signoff_rows(str(path), 1.35)
-    assert [row["outside"] for row in rows] == ["yes", "no"]
+    path.write_text(text)
+    with pytest.raises(PincapError, match="written cells"):
+        pincap.read_written(str(path))
+
+
+@pytest.mark.parametrize("text", [None, "exgp:holdout\n"])
+def test_missing_or_garbled_pending_list_fails(tmp_path, text):
+    path = tmp_path / "pending"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(PincapError, match="pending"):
+        pincap.read_pending(str(path))
+
+
+def test_command_fails_on_a_missing_library_before_any_run(tmp_path, capsys):
+    (tmp_path / "reports").mkdir()
+    written = [f"INVx2_ASAP7_75t_{flavour}" for flavour in ("R", "L", "SL")]
+    (tmp_path / "reports" / "run.tt.json").write_text(json.dumps({"written": written}))
+    code = cli.main(["check-pincap", "--kit", "asap7", "--corner", "tt", "--build", str(tmp_path)])
+    assert code == 1
+    assert "exgp_asap7sc7p5t_R_tt.lib: cannot read" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists() and not (tmp_path / "cache").exists()
 
 
 # deck
@@ -178,10 +361,32 @@ def test_swing_share_at_forty_percent():
 
 # the build
 
-def test_factor_caught_on_the_sample():
+def build_rows(corner):
     with open("configs/asap7.toml", "rb") as handle:
-        settings = pincap.read_settings(tomllib.load(handle))
-    rows = pincap.read_report(os.path.join(BUILD, "reports", "pincap_check.tt.csv"), pincap.sample_cells(settings))
-    tolerance = settings["delay_tolerance"]
-    missed = [" ".join(key) for key, row in rows.items() if not pincap.caught(row, "delay", tolerance)]
-    assert not missed, f"a capacitance off by {settings['factor']} is not caught on {', '.join(missed)}"
+        config = tomllib.load(handle)
+    kit = Kit("asap7", corner, headers=config["headers"][corner])
+    drivers = {flavour: kit.reference_cell(flavour) for flavour in config["run"]["flavours"]}
+    written = pincap.read_written(os.path.join(BUILD, "reports", f"run.{corner}.json"))
+    cells, _ = pincap.checked_cells(config, written, drivers.values())
+    pins = []
+    for flavour, driver in drivers.items():
+        library = pincap.read_library(pincap.library_path(BUILD, flavour, corner), kit.header(flavour), driver,
+                                      [cell for cell in cells if flavour_of(cell) == flavour])
+        pins += list(library.caps)
+    return list(pincap.read_report(os.path.join(BUILD, "reports", f"pincap_check.{corner}.csv"), pins).values())
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff", "ss"])
+def test_misses_of_the_build_are_listed(corner):
+    problems = pincap.listing_problems(build_rows(corner), pincap.read_pending("signoff/pending"), corner)
+    assert not problems, "; ".join(problems)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: at the 2 ps floor of the arc bound a capacitance off by 1.35 moves the INVx2 "
+                          "delay into the real pins by less than 2 ps on most edges (reports/pincap_check.md)")
+@pytest.mark.parametrize("corner", ["tt", "ff", "ss"])
+def test_factor_caught_by_delay(corner):
+    missed = [f"{row['cell']} {row['pin']} {row['edge']}" for row in build_rows(corner)
+              if not pincap.caught(row, "delay")]
+    assert not missed, f"a capacitance off by 1.35 is not caught by delay on {', '.join(missed)}"

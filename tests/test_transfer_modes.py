@@ -231,3 +231,64 @@ def test_flavour_taus_skip_an_inverter_with_failed_points():
     assert characterise.flavour_taus(setups, rows, s0_of) == {"R": 3.0, "L": 2.0}
     failed = {("INVx2_ASAP7_75t_L", "INVx2_ASAP7_75t_L/A/negative/only"): ["a failure"]}
     assert characterise.flavour_taus(setups, rows, s0_of, failed) == {"R": 3.0}
+
+
+# the switch between corners and the acceptance sample
+
+@pytest.mark.parametrize("corner, flavours, expected", [
+    ("tt", {"R"}, (False, set())),
+    ("tt", {"R", "L"}, (False, {"L"})),
+    ("ff", {"R", "L"}, (False, set())),
+    ("ff", {"SL"}, (True, set())),
+    ("ff", {"R", "SL"}, (True, set())),
+    ("ss", {"R", "L", "SL"}, (False, set())),
+])
+def test_prior_order(corner, flavours, expected):
+    config = project()
+    config["transfer"]["choice"]["tt"]["L"] = PLAN_C
+    config["transfer"]["choice"]["ff"]["SL"] = PLAN_C
+    for flavour in ("R", "L"):
+        config["transfer"]["choice"]["ff"][flavour] = "reference"
+    config["transfer"]["choice"]["ss"] = {"R": "reference", "L": "reference", "SL": "reference"}
+    assert characterise.prior_order(config, corner, flavours) == expected
+
+
+def test_prior_order_of_a_reference_corner_choice():
+    config = project()
+    config["transfer"]["choice"]["tt"] = {"R": "reference", "L": "reference", "SL": "reference"}
+    assert characterise.prior_order(config, "tt", {"R", "L", "SL"}) == (False, set())
+
+
+def arcs_named(*names):
+    return [SimpleNamespace(name=name) for name in names]
+
+
+def test_accepted_everywhere_without_a_sample():
+    config = project()
+    config["holdout"].pop("acceptance_sample", None)
+    assert characterise.accepted(config, "ss", arcs_named("INVx2_ASAP7_75t_R/A/negative/only"))
+
+
+def test_accepted_at_a_corner_with_no_sample_of_its_own():
+    config = project()
+    config["holdout"]["acceptance_sample"] = {"ff": ["INVx2/A/negative/only"]}
+    assert characterise.accepted(config, "tt", arcs_named("NOR2x1_ASAP7_75t_SL/A/negative/B0"))
+
+
+@pytest.mark.parametrize("flavour", ["R", "L", "SL"])
+def test_accepted_by_name_without_the_flavour(flavour):
+    config = project()
+    config["holdout"]["acceptance_sample"] = {"ff": ["NOR2x1/B/negative/A0"]}
+    sampled = arcs_named(f"NOR2x1_ASAP7_75t_{flavour}/B/negative/A0")
+    other_pin = arcs_named(f"NOR2x1_ASAP7_75t_{flavour}/A/negative/B0")
+    assert characterise.accepted(config, "ff", sampled)
+    assert not characterise.accepted(config, "ff", other_pin)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_accepted_when_one_side_state_of_the_pin_is_named(order):
+    config = project()
+    config["holdout"]["acceptance_sample"] = {"ss": ["AOI22xp5/A1/negative/A20_B10_B21"]}
+    names = ["AOI22xp5_ASAP7_75t_R/A1/negative/A20_B10_B21", "AOI22xp5_ASAP7_75t_R/A1/negative/A20_B11_B20"]
+    assert characterise.accepted(config, "ss", arcs_named(*(names if order == 0 else names[::-1])))
+    assert not characterise.accepted(config, "ss", arcs_named(names[1]))

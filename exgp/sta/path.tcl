@@ -12,43 +12,68 @@ foreach {port level} $::env(EXGP_LEVELS) {
   set_case_analysis $level [get_ports $port]
 }
 
-# max analysis still merges the slews of arcs that case analysis holds off, from side inputs and from the
-# other when states of the path pin, so every such arc into a stage is disabled outright; the arcs left are
-# printed, and exgp fails the run unless each stage keeps exactly its sensitised arc
+proc report_path {delay edge} {
+  global input output
+  report_checks -path_delay $delay -${edge}_from $input -to $output -unconstrained -format full -digits 4 \
+    -fields {slew cap}
+}
+
+# arcs left by case analysis on each stage
+set held {}
 foreach instance $::env(EXGP_STAGES) {
-  set held {}
-  set left {}
   foreach edge [join [get_timing_edges -of_objects [get_cells $instance]]] {
     if {[$edge is_disabled_constant] || [$edge is_disabled_cond_default]} {
       lappend held $edge
     } else {
-      lappend left $edge
+      puts "exgp arc $instance [get_name [$edge from_pin]] [get_name [$edge to_pin]] [$edge sense] [$edge cond]"
     }
   }
+}
+
+if {$::env(EXGP_RUN) eq "disabled"} {
+  # case analysis alone still merges the slews of the held arcs into each stage output, so this run
+  # disables them outright to time the sensitised arcs only
   foreach edge $held {
     set_disable_timing $edge
   }
-  foreach edge $left {
-    puts "exgp arc $instance [get_name [$edge from_pin]] [get_name [$edge to_pin]] [$edge sense] [$edge cond]"
+  foreach edge {rise fall} {
+    puts "exgp section disabled $edge"
+    report_path max $edge
   }
-}
+} elseif {$::env(EXGP_RUN) eq "plain"} {
+  foreach delay {max min} {
+    foreach edge {rise fall} {
+      puts "exgp section $delay $edge"
+      report_path $delay $edge
+    }
+  }
 
-proc report_path {edge} {
-  global input output
-  report_checks -${edge}_from $input -to $output -unconstrained -format full -digits 4 -fields {slew cap}
-}
+  # every arc into a stage output, held or not, with the input slew, delay and output slew it gives;
+  # report_dcalc prints these without the arc's when, so each arc is asked for on its own
+  set scene [sta::cmd_scene]
+  foreach delay {max min} {
+    foreach instance $::env(EXGP_STAGES) {
+      foreach edge [join [get_timing_edges -of_objects [get_cells $instance]]] {
+        set state [expr {$edge in $held ? "held" : "left"}]
+        foreach arc [$edge timing_arcs] {
+          puts "exgp dcalc $delay $instance [get_name [$edge from_pin]] [$arc from_edge] [$arc to_edge] $state\
+[$edge cond]"
+          puts [sta::report_delay_calc_cmd $edge $arc $scene $delay 4]
+        }
+      }
+    }
+  }
 
-foreach edge {rise fall} {
-  puts "exgp section $edge"
-  report_path $edge
+  # the SDF written from these delays must give the same path when read back
+  write_sdf -digits 4 $::env(EXGP_SDF)
+  read_sdf $::env(EXGP_SDF)
+  foreach edge {rise fall} {
+    puts "exgp section sdf $edge"
+    report_path max $edge
+  }
+  puts "exgp section annotation"
+  report_annotated_delay
+} else {
+  puts "exgp error: EXGP_RUN is $::env(EXGP_RUN), not plain or disabled"
+  exit 1
 }
-
-# the SDF written from these delays must give the same path when read back
-write_sdf -digits 4 $::env(EXGP_SDF)
-read_sdf $::env(EXGP_SDF)
-foreach edge {rise fall} {
-  puts "exgp section sdf $edge"
-  report_path $edge
-}
-puts "exgp section annotation"
-report_annotated_delay
