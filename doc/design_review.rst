@@ -181,8 +181,8 @@ This table links each finding of the design review of the architecture to its fi
    * - R3.6 A fixed acceptance sample let a miss through at SS
      - high
      - The SS R library's MAJIxp5 pin B with A = 0 and C = 1 missed in ``rise_transition`` at 106.5 ps and 0.51 fF, 41.22 ps in the table against 43.85 ps at a 0.02 ps step, 1.20 times the bound. Its worst gate point used 0.48 of the bound, and the SS acceptance sample held another arc state of the cell.
-     - The arc state is on the ``omit`` list at SS with exgp's own measurement (41.24 against 43.88 ps), MAJIxp5_R is left out at SS and listed in ``signoff/pending``. The cause is the residual: its length scale in ln h fell to 0.059, so between the fit loads the model is the mean model, 2 to 3 ps low (``doc/method.rst``). The gate takes two points ranked by the disagreement of the two best models of the plan study, chosen by ``exgp study --bias`` over the leave-one-out residual, with a new gate seed (9003).
-     - ``tests/test_ss_point.py`` runs the point directly against the table the run writes or would write, and holds the omit entry while it misses. ``exgp run --dense`` of the R flavour at SS found this arc state over the bound at 5 of its 217 points and no other. ``tests/test_bias.py`` (the scores by hand in both orders, the refit without a point, and a made-up arc state biased in one quadrant found by the bias-ranked points and missed by the spread-ranked ones), ``tests/test_bias_study.py``, ``tests/test_holdout.py`` (bias points by score in both orders, a grid interval from the centres and from each other). The study tables are ``reports/bias_study.tt.md`` and ``bias_study.ss.md``.
+     - The arc state is on the ``omit`` list at SS with exgp's own measurement (41.24 against 43.88 ps), MAJIxp5_R is left out at SS and listed in ``signoff/pending``. The cause is the residual: its length scale in ln h fell to 0.059, so between the fit loads the model is the mean model, 2 to 3 ps low (``doc/method.rst``). The gate takes two points ranked by the disagreement of the two best models of the plan study, chosen by ``exgp study --bias`` at TT, FF and SS over the leave-one-out residual, with a new gate seed (9003). The same development sets found 8 L transfer arc states at TT and 1 SL transfer arc state at FF out of bound, of which the new gate finds 3. They are ``[[fallback]]`` entries with their measured errors and run in reference mode from the start.
+     - ``tests/test_ss_point.py`` runs the point directly against the table the run writes or would write, and holds the omit entry while it misses. ``exgp run --dense`` of the R flavour at SS found this arc state over the bound at 5 of its 217 points and no other. ``tests/test_bias.py`` (the scores by hand in both orders, the refit without a point, and a made-up arc state biased in one quadrant found by the bias-ranked points and missed by the spread-ranked ones), ``tests/test_bias_study.py``, ``tests/test_holdout.py`` (bias points by score in both orders, a grid interval from the centres and from each other). ``tests/test_config.py`` and ``tests/test_transfer_modes.py`` for the ``[[fallback]]`` entries (a name without its corner, an entry where no transfer runs, and the entry's arc state in reference mode at its own corner only). The study tables are ``reports/bias_study.tt.md``, ``bias_study.ff.md`` and ``bias_study.ss.md``.
    * - R3.7 The plain sky130hd netlist is far from the kit's tables
      - medium
      - On ``inv_2`` at TT ``cell_fall`` came out -9.8%, -1.7% and -22% from the kit's table at three grid points on the plain netlist, and -2.2%, -0.3% and -5.0% on the C-extracted one.

@@ -113,7 +113,7 @@ A flavour and corner is characterised in transfer mode when ``[transfer.choice]`
 
 The transfer plan is h = 1 and h = 4 at the flavour's own S0 and the listed positions of ``[transfer.plans]``, at most ``most_points`` points in all, every one of them a point of the reference plan (the configuration check refuses any other). The prior is scaled in time by the ratio of the two tau, the mean delay slope of INVx2 per unit h at S0 over both edges, here and at the prior. On the ``scaled`` slew axis the prior is taken at the slew divided by that ratio, on the ``unscaled`` axis at the same slew, and the load at the same h. Either way a slew or load past the range of the prior's own fit points is moved onto the end of that range, and the prior refuses to be evaluated outside it. The ``offset`` correction fits a + b S + c h + d S h to the new points by least squares, ``gain`` adds a multiple of the scaled prior to those four terms, and ``none`` fits neither. A Gaussian process with length scales of at least ``shortest_length_scale`` takes the rest.
 
-An arc state whose transfer model misses its gate is characterised once more in reference mode, and its cell is gated again on the new grid. The transfer's points are points of the reference plan and are read from the per-point cache, so a fallback runs the reference plan's 23 fit points in all, of which only those the transfer did not run are new. A transfer arc state that misses on the new grid goes the same way, until none does. An arc state is left out only if it misses in reference mode. ``run.<corner>.json`` holds, per arc state, the first and final mode with its fit points, new fit points and the transfer's holdout points (``arc_state_modes``), the transfer gate of every arc state, the list of fallbacks and the ngspice CPU seconds of the distinct points each flavour used (``ngspice_cpu_seconds_by_flavour``). ``exgp corners`` puts these in ``build/reports/corners.md``, and with ``--reference-runs`` beside those of a reference-mode run.
+An arc state that a ``[[fallback]]`` entry of ``configs/asap7.toml`` names with its corner runs in reference mode from the start. An entry holds the error and the check that found the transfer model out of bound (today the development sets of ``exgp study --bias``), and the configuration check refuses an entry for a flavour and corner that ``[transfer.choice]`` already runs in reference mode. ``run.<corner>.json`` lists the entries of its corner under ``fallback_entries``. An arc state whose transfer model misses its gate is characterised once more in reference mode, and its cell is gated again on the new grid. The transfer's points are points of the reference plan and are read from the per-point cache, so a fallback runs the reference plan's 23 fit points in all, of which only those the transfer did not run are new. A transfer arc state that misses on the new grid goes the same way, until none does. An arc state is left out only if it misses in reference mode. ``run.<corner>.json`` holds, per arc state, the first and final mode with its fit points, new fit points and the transfer's holdout points (``arc_state_modes``), the transfer gate of every arc state, the list of fallbacks and the ngspice CPU seconds of the distinct points each flavour used (``ngspice_cpu_seconds_by_flavour``). ``exgp corners`` puts these in ``build/reports/corners.md``, and with ``--reference-runs`` beside those of a reference-mode run.
 
 Holdout and gate
 ----------------

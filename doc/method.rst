@@ -169,43 +169,55 @@ Gate points that see bias
 
 Two of the gate's six points of each arc state are ranked by a bias score, because the Gaussian process's predictive spread looks where the residual is unsure and not where the mean model is biased. The two candidate scores are the disagreement of the two models that the plan study ranked best and the leave-one-out residual of the nearest fit points (``doc/manual.rst``, Holdout and gate). For an arc state in reference mode the second model is the study's runner-up, the basis S with Matern 5/2 and h_w = 32 (``[holdout] alternative``), on the same fit points. For a transfer the second model is the same transfer on the other slew axis, which the transfer study ranked second for L at TT. The first pass of the study below took the reference runner-up for transfer arc states as well. Fitted to the 8 points of plan B, it found none of the 8 misses at TT.
 
-``python -m exgp study --bias --kit asap7 --corner CORNER`` (``exgp/bias_study.py``) chose between them on 2026-12-20 at TT and SS. It fits the models of the run's first round as the run fits them, from the cached plan points, with the transfer where ``[transfer.choice]`` sends a flavour to it and its priors from the run at TT. The development set of each arc state is every grid point and cell centre of its written grid that the plan did not use, so that every candidate of the gate is measured, with the acceptance set and 12 more random points in the last slew interval drawn with the study's own seed (``[study.bias] dev_seed``, 4501 and 4502; the gate draws with 9003). That came to 16,132 points at TT and 16,099 at SS over the 84 arc states, 5,047 and 5,909 ngspice CPU seconds counting each point as first simulated. A method finds an arc state's miss when one of its points is over the bound, and the score that finds more misses per point run is taken, then the larger mean capture (the largest share at the method's points over the arc state's worst share).
+``python -m exgp study --bias --kit asap7 --corner CORNER`` (``exgp/bias_study.py``) chose between them on 2026-12-20 at TT, FF and SS. It fits the models of the run's first round as the run fits them, from the cached plan points, with the transfer where ``[transfer.choice]`` sends a flavour to it and its priors from the run at TT. The development set of each arc state is every grid point and cell centre of its written grid that the plan did not use, so that every candidate of the gate is measured, with the acceptance set and 12 more random points in the last slew interval drawn with the study's own seed (``[study.bias] dev_seed``, 4501 and 4502; the gate draws with 9003). That came to 16,132 points at TT, 14,876 at FF and 16,099 at SS over the 84 arc states, 5,047, 5,086 and 5,909 ngspice CPU seconds counting each point as first simulated. As in the run, every side state of a pin and sense is given the points that any of them chose. A method finds an arc state's miss when one of its points is over the bound, and the score that finds more misses per point run over the three corners is taken, then the larger mean capture (the largest share at the method's points over the arc state's worst share).
 
-.. list-table:: Arc states whose development set misses, and those found, ``reports/bias_study.tt.md`` and ``bias_study.ss.md``
+.. list-table:: Arc states whose development set misses, and those found, ``reports/bias_study.tt.md``, ``bias_study.ff.md`` and ``bias_study.ss.md``
    :header-rows: 1
 
    * - Points of each arc state
      - TT, found of 8
-     - TT, mean capture
+     - FF, found of 1
      - SS, found of 1
-     - SS, mean capture
+     - Points run, three corners
    * - the two last-slew centres
      - 0
-     - 0.601
      - 0
-     - 0.589
+     - 0
+     - 504
    * - two ranked by spread
+     - 2
      - 0
-     - 0.572
      - 0
-     - 0.602
+     - 622
    * - two ranked by leave-one-out residual
      - 0
-     - 0.405
+     - 1
      - 0
-     - 0.406
+     - 637
    * - two ranked by disagreement (taken)
      - 1
-     - 0.534
+     - 0
      - 1
-     - 0.668
+     - 686
+   * - the gate before this change: centres and four ranked by spread
+     - 4
+     - 0
+     - 0
+     - 1,721
+   * - the gate now: centres, two by spread, two by disagreement
+     - 3
+     - 0
+     - 1
+     - 1,812
    * - the acceptance set (12 random points and the last-interval centres, not a candidate)
      - 0
-     - 0.810
      - 0
-     - 0.832
+     - 0
+     - 7,295
 
-The eight arc states that miss at TT are L transfers, worst 1.009 to 1.542 of the bound, and the disagreement found MAJIxp5_L pin B with A = 1 and C = 0 at 1.117. At SS the one arc state that misses is MAJIxp5_R pin B with A = 0 and C = 1 (below), and with this release's model of that cell the two disagreement-ranked points land at 120 ps and 0.45 and 0.54 fF, at 1.148 and 1.096 of the bound. The spread-ranked points there reach 0.476 and the leave-one-out-ranked 0.299. The leave-one-out shares are largest at the fit points of the grid's edges (5 and 320 ps), so the points beside those take its rank. The disagreement was taken, and ``[holdout] seed`` went from 9002 to 9003 with the new gate. The acceptance set of the study's seed found no miss at either corner that the gate with the disagreement missed, but a TT run of commit 7bd1fc8 on 2026-12-20 sent INVx2_L to reference mode, whose worst point was an acceptance point of the gate's seed (150.9 ps, 19.2 fF), so the acceptance sweep at TT is not sampled. FF was not studied.
+The disagreement found 2 misses in 686 points run and the leave-one-out residual 1 in 637, so the disagreement was taken, although at FF on its own the leave-one-out residual would have been chosen. The eight arc states that miss at TT are L transfers, worst 1.009 to 1.542 of the bound, and the one at FF is an SL transfer (AOI22xp5_SL pin B1, 1.047 at 320 ps and 2.88 fF). At SS the one arc state that misses is MAJIxp5_R pin B with A = 0 and C = 1 (below), and with this release's model of that cell the two disagreement-ranked points land at 120 ps and 0.45 and 0.54 fF, at 1.148 and 1.096 of the bound. The spread-ranked points there reach 0.476 and the leave-one-out-ranked 0.299, because the leave-one-out shares are largest at the fit points of the grid's edges (5 and 320 ps). ``[holdout] seed`` went from 9002 to 9003 with the new gate.
+
+The new gate is not stronger than the old one everywhere. At TT it found 3 of the 8 transfer misses where four spread-ranked points found 4, and neither found more than half. The eight TT and one FF transfer arc states that miss on the development set are therefore ``[[fallback]]`` entries with their measured errors, so the run characterises them in reference mode from the start (``doc/manual.rst``, Transfer mode). The study reports were written before those entries, which change the run's first round. The acceptance set of the study's seed found no miss that the new gate missed, but a TT run of commit 7bd1fc8 on 2026-12-20 sent INVx2_L to reference mode, whose worst point was an acceptance point of the gate's seed (150.9 ps, 19.2 fF), so the acceptance sweep at TT is not sampled.
 
 ``tests/test_bias.py`` holds a made-up arc state whose mean model is raised over the quadrant of slews above about 56 ps and loads below about 1.6 fF. The two disagreement-ranked points find it over the bound and the two spread-ranked points stay inside it.
 

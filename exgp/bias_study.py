@@ -8,7 +8,10 @@ import numpy as np
 from . import bias, characterise, flow, holdout, plan, spice
 from .kit import REFERENCE_CORNER
 
-METHODS = ("centres", "spread") + bias.SCORES + ("acceptance",)
+METHODS = ("centres", "spread") + bias.SCORES + ("acceptance", "spread_four")
+# whole gates: the one before the bias-ranked points, and the one with each score
+GATES = {"gate with four spread points": ("centres", "spread_four"),
+         **{f"gate with {score}": ("centres", "spread", score) for score in bias.SCORES}}
 
 
 def dev_points(index_1, index_2, used, settings):
@@ -27,7 +30,8 @@ def chosen_points(models, rows, data, index_1, index_2, settings):
     the bias-ranked points of each score"""
     used = {holdout._key(row[0].slew, row[0].load) for row in rows}
     points = holdout.gate_points(models, index_1, index_2, used, settings["spread_points"])
-    chosen = {"centres": points[:2], "spread": points[2:]}
+    chosen = {"centres": points[:2], "spread": points[2:],
+              "spread_four": holdout.gate_points(models, index_1, index_2, used, 2 * settings["spread_points"])[2:]}
     for score in bias.SCORES:
         scorer = characterise.bias_scorer(models, rows, data[score], index_1, index_2, settings, score)
         with_bias = holdout.gate_points(models, index_1, index_2, used, settings["spread_points"],
@@ -39,14 +43,14 @@ def chosen_points(models, rows, data, index_1, index_2, settings):
     return chosen
 
 
-def arc_figures(name, chosen, shares, mode):
+def arc_figures(name, chosen, shares, mode, worst_text=""):
     """per method: points run, the largest share among them, whether one of them misses; with the worst share
     of the whole development set"""
     if not shares:
         raise flow.FlowError(f"{name}: no development point")
     worst_key = max(shares, key=lambda key: (shares[key], key))
     figures = {"arc": name, "mode": mode, "dev_points": len(shares), "worst": shares[worst_key],
-               "worst_at": worst_key}
+               "worst_at": worst_key, "worst_text": worst_text}
     for method, points in chosen.items():
         keys = [holdout._key(point.slew, point.load) for point in points]
         missing = [key for key in keys if key not in shares]
@@ -59,8 +63,8 @@ def arc_figures(name, chosen, shares, mode):
 
 
 def summary(figures):
-    """per method over every arc state: points run, arc states whose development set misses, those found, and
-    found per point run"""
+    """per method, and per whole gate, over every arc state: points run, arc states whose development set misses,
+    those found, and found per point run"""
     missed = [item for item in figures if item["worst"] > 1]
     rows = []
     for method in METHODS:
@@ -68,6 +72,13 @@ def summary(figures):
         found = sum(1 for item in missed if item[method]["found"])
         capture = float(np.mean([item[method]["largest"] / item["worst"] for item in figures])) if figures else 0.0
         rows.append({"method": method, "points": points, "missed": len(missed), "found": found,
+                     "per_point": found / points if points else 0.0, "capture": capture})
+    for gate, methods in GATES.items():
+        points = sum(item[method]["points"] for item in figures for method in methods)
+        found = sum(1 for item in missed if any(item[method]["found"] for method in methods))
+        capture = float(np.mean([max(item[method]["largest"] for method in methods) / item["worst"]
+                                 for item in figures])) if figures else 0.0
+        rows.append({"method": gate, "points": points, "missed": len(missed), "found": found,
                      "per_point": found / points if points else 0.0, "capture": capture})
     return rows
 
@@ -106,8 +117,8 @@ def markdown(corner, rows, choice, watched, missed_by_gate, command):
                f"{', '.join(missed_by_gate) or 'none'}.")
     out.append("")
     for item in watched:
-        out.append(f"- {item['arc']}: worst {item['worst']:.3f} at {item['worst_at'][0]:g} ps, "
-                   f"{item['worst_at'][1]:g} fF; " + ", ".join(
+        out.append(f"- {item['arc']} ({item['mode']}): {item['worst_text']}, {item['worst']:.3f} of the bound; " +
+                   ", ".join(
                        f"{method} {item[method]['largest']:.3f}" for method in METHODS))
     return "\n".join(out) + "\n"
 
@@ -139,22 +150,27 @@ def run(args, config):
         raise flow.FlowError(f"development set: {len(failures)} arc states with failed points, first "
                              f"{next(iter(failures))}")
 
+    # the run gives every side state of a pin and sense the points that any of them chose
     figures = []
     for cell, result in results.items():
-        for arc in result.setup.logic.arcs:
-            if arc.name not in result.models_of:
-                continue
-            models = result.models_of[arc.name]
-            tables = characterise.arc_tables(arc, models, *np.meshgrid(result.index_1, result.index_2,
-                                                                         indexing="ij"))
-            shares = {}
-            for item in holdout.compare(arc.name, models, tables, result.index_1, result.index_2,
-                                        dev[cell][arc.name]):
-                key = holdout._key(item.slew, item.load)
-                shares[key] = max(shares.get(key, 0.0), item.share)
-            chosen = chosen_points(models, result.rows[arc.name], result.bias_data[arc.name], result.index_1,
-                                   result.index_2, settings)
-            figures.append(arc_figures(f"{arc.name}/{corner}", chosen, shares, modes[arc.name]))
+        for arcs in characterise.pin_groups(result.setup).values():
+            arcs = [arc for arc in arcs if arc.name in result.models_of]
+            chosen = {arc.name: chosen_points(result.models_of[arc.name], result.rows[arc.name],
+                                              result.bias_data[arc.name], result.index_1, result.index_2, settings)
+                      for arc in arcs}
+            shared = {method: holdout.merge([chosen[arc.name][method] for arc in arcs]) for method in METHODS}
+            for arc in arcs:
+                models = result.models_of[arc.name]
+                tables = characterise.arc_tables(arc, models, *np.meshgrid(result.index_1, result.index_2,
+                                                                             indexing="ij"))
+                compared = holdout.compare(arc.name, models, tables, result.index_1, result.index_2,
+                                           dev[cell][arc.name])
+                shares = {}
+                for item in compared:
+                    key = holdout._key(item.slew, item.load)
+                    shares[key] = max(shares.get(key, 0.0), item.share)
+                figures.append(arc_figures(f"{arc.name}/{corner}", shared, shares, modes[arc.name],
+                                           holdout.worst(compared).describe()))
     spice.close_all()
 
     table = summary(figures)
@@ -164,11 +180,11 @@ def run(args, config):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, f"bias_study.{corner}.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["arc", "mode", "dev_points", "worst", "worst_slew_ps", "worst_load_ff"]
+        writer.writerow(["arc", "mode", "dev_points", "worst", "worst_slew_ps", "worst_load_ff", "worst_value"]
                         + [f"{method}_{field}" for method in METHODS for field in ("points", "largest", "found")])
         for item in figures:
             writer.writerow([item["arc"], item["mode"], item["dev_points"], f"{item['worst']:.4f}",
-                             f"{item['worst_at'][0]:g}", f"{item['worst_at'][1]:g}"]
+                             f"{item['worst_at'][0]:g}", f"{item['worst_at'][1]:g}", item["worst_text"]]
                             + [value for method in METHODS for value in (
                                 item[method]["points"], f"{item[method]['largest']:.4f}", int(item[method]["found"]))])
     command = f"python -m exgp study --bias --kit {args.kit} --corner {corner}"

@@ -413,12 +413,14 @@ def plan_of(setup, arc, mode, s0, config, corner):
 
 def first_modes(config, corner, setups, priors):
     """'transfer' for an arc state whose flavour the configuration sends to transfer and whose prior passed
-    its gate, 'reference' for every other"""
+    its gate, unless a [[fallback]] entry names it at this corner; 'reference' for every other"""
+    known = {entry["name"] for entry in config.get("fallback", [])}
     modes = {}
     for setup in setups.values():
         source = prior_source(config, corner, setup.view.flavour)
         for arc in setup.logic.arcs:
-            transfer = source is not None and counterpart(arc.name, source[0]) in priors
+            transfer = (source is not None and counterpart(arc.name, source[0]) in priors
+                        and f"{arc.name}/{corner}" not in known)
             modes[arc.name] = "transfer" if transfer else "reference"
     return modes
 
@@ -589,6 +591,8 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
     summary = {"kit": args.kit, "corner": corner, "cells": {}, "effort_slew": {}, "written": [],
                "tau_ps": {flavour: round(tau, 4) for (flavour, at), tau in taus.items() if at == corner},
                "transfer_fallbacks": fallbacks, "transfer_gate": record.gate,
+               "fallback_entries": [entry["name"] for entry in config.get("fallback", [])
+                                    if entry["name"].endswith(f"/{corner}")],
                "transfer_rounds_cpu_seconds_and_transients": record.cost, "arc_state_modes": record.modes}
     for flavour, (s0, fo4) in effort_slews.items():
         summary["effort_slew"][flavour] = {"s0_ps": s0, "fo4_transition_ps": round(fo4, 3)}

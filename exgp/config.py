@@ -318,10 +318,23 @@ OPTIONAL = {
 OMIT_FIELDS = {"name": omit_name, "error": text, "check": text}
 
 
+def fallback_name(value):
+    """an arc state with the corner it falls back at"""
+    problem = omit_name(value)
+    if problem:
+        return problem
+    parts = value.split("/")
+    if len(parts) != 5 or parts[-1] not in CORNERS:
+        return "is not an arc state with a corner suffix (CELL/PIN/SENSE/SIDES/CORNER)"
+
+
+FALLBACK_FIELDS = {"name": fallback_name, "error": text, "check": text}
+
+
 def check(config, path):
     """presence, type and range of every key, and no key the schema does not know"""
     for table in config:
-        if table not in SCHEMA and table != "omit":
+        if table not in SCHEMA and table not in ("omit", "fallback"):
             raise ConfigError(f"{path}: [{table}] is not a known table")
     for table, keys in SCHEMA.items():
         if table not in config:
@@ -351,24 +364,35 @@ def check(config, path):
         raise ConfigError(f"{path}: [spice] step_max_ps {spice['step_max_ps']:g} is below step_min_ps "
                           f"{spice['step_min_ps']:g}")
 
-    entries = config.get("omit", [])
+    for table, fields in (("omit", OMIT_FIELDS), ("fallback", FALLBACK_FIELDS)):
+        entries_checked(config, path, table, fields)
+    for entry in config.get("fallback", []):
+        corner, flavour = entry["name"].split("/")[-1], flavour_of(entry["name"].split("/")[0])
+        if config["transfer"]["choice"].get(corner, {}).get(flavour, "reference") == "reference":
+            raise ConfigError(f"{path}: [[fallback]] {entry['name']}: [transfer.choice] runs {flavour} at {corner} "
+                              f"in reference mode already")
+    return config
+
+
+def entries_checked(config, path, table, fields):
+    """a list of [[table]] entries, each with exactly the fields and no name twice"""
+    entries = config.get(table, [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        raise ConfigError(f"{path}: omit must be a list of [[omit]] tables")
+        raise ConfigError(f"{path}: {table} must be a list of [[{table}]] tables")
     names = set()
     for number, entry in enumerate(entries, 1):
         for key in entry:
-            if key not in OMIT_FIELDS:
-                raise ConfigError(f"{path}: [[omit]] entry {number}: {key} is not a known key")
-        for key, rule in OMIT_FIELDS.items():
+            if key not in fields:
+                raise ConfigError(f"{path}: [[{table}]] entry {number}: {key} is not a known key")
+        for key, rule in fields.items():
             if key not in entry:
-                raise ConfigError(f"{path}: [[omit]] entry {number}: {key} missing")
+                raise ConfigError(f"{path}: [[{table}]] entry {number}: {key} missing")
             problem = rule(entry[key])
             if problem:
-                raise ConfigError(f"{path}: [[omit]] entry {number}: {key} {problem}")
+                raise ConfigError(f"{path}: [[{table}]] entry {number}: {key} {problem}")
         if entry["name"] in names:
-            raise ConfigError(f"{path}: [[omit]] {entry['name']} is entered twice")
+            raise ConfigError(f"{path}: [[{table}]] {entry['name']} is entered twice")
         names.add(entry["name"])
-    return config
 
 
 def plan_pairs(placement, largest_at_s0):

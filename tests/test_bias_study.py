@@ -90,3 +90,14 @@ def test_development_set_holds_every_gate_candidate():
     keys = {holdout._key(point.slew, point.load) for point in bias_study.dev_points(slews, loads, used, settings)}
     candidates = {holdout._key(*point) for point, _ in holdout.candidate_points(slews, loads)}
     assert candidates - used <= keys and not used & keys
+
+
+def test_a_whole_gate_finds_what_any_of_its_points_find():
+    figures = [figure(1.3, {"spread_four": 1.2}, "A/by_the_third_spread_point"),
+               figure(1.3, {"disagreement": 1.2}, "A/by_the_score"),
+               figure(1.3, {"centres": 1.1}, "A/by_a_centre")]
+    rows = {row["method"]: row for row in bias_study.summary(figures)}
+    assert rows["gate with four spread points"]["found"] == 2
+    assert rows["gate with disagreement"]["found"] == 2
+    assert rows["gate with leave_one_out"]["found"] == 1
+    assert rows["gate with disagreement"]["points"] == 18

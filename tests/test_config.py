@@ -254,6 +254,44 @@ def test_omit_as_a_table():
     refused(settings, "omit must be a list of")
 
 
+# fallback entries
+
+FALLBACK = {"name": "NOR2x1_ASAP7_75t_L/B/negative/A0/tt", "error": "made-up error of 3 ps against 2 ps",
+            "check": "test"}
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({key: value for key, value in FALLBACK.items() if key != "check"}, "entry 1: check missing"),
+    ({**FALLBACK, "name": "NOR2x1_ASAP7_75t_L/B/negative/A0"}, "entry 1: name is not an arc state with a corner"),
+    ({**FALLBACK, "name": "NOR2x1_ASAP7_75t_L/tt"}, "entry 1: name is not an arc state with a corner"),
+    ({**FALLBACK, "name": "NOR2x1_ASAP7_75t_L/B/negative/A0/fs"}, "entry 1: name is not an arc state with a corner"),
+    ({**FALLBACK, "error": ""}, "entry 1: error must be a text that is not empty"),
+])
+def test_fallback_entry_refused(entry, message):
+    settings = project()
+    settings["fallback"] = [entry]
+    refused(settings, rf"\[\[fallback\]\] {message}")
+
+
+def test_fallback_entered_twice():
+    settings = project()
+    settings["fallback"] = [FALLBACK, dict(FALLBACK, error="another")]
+    refused(settings, r"\[\[fallback\]\] NOR2x1_ASAP7_75t_L/B/negative/A0/tt is entered twice")
+
+
+@pytest.mark.parametrize("name", ["NOR2x1_ASAP7_75t_R/B/negative/A0/tt", "NOR2x1_ASAP7_75t_L/B/negative/A0/ss"])
+def test_fallback_where_no_transfer_runs_refused(name):
+    settings = project()
+    settings["fallback"] = [dict(FALLBACK, name=name)]
+    refused(settings, "runs .* in reference mode already")
+
+
+def test_fallback_where_a_transfer_runs_taken():
+    settings = project()
+    settings["fallback"] = [FALLBACK, dict(FALLBACK, name="NOR2x1_ASAP7_75t_SL/B/negative/A0/ff")]
+    config.check(settings, "made-up.toml")
+
+
 # positions against the grid
 
 def view(name, slews=7, loads=7):
@@ -328,6 +366,7 @@ def test_most_points_limit():
     settings["transfer"]["plans"] = {"A": [[6, [6]]]}
     settings["transfer"]["choice"] = {corner: {flavour: "reference" for flavour in ("R", "L", "SL")}
                                       for corner in ("tt", "ff", "ss")}
+    settings["fallback"] = []
     settings["transfer"]["most_points"] = 3
     config.check(settings, "made-up.toml")
     settings["transfer"]["most_points"] = 2

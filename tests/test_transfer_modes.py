@@ -292,3 +292,16 @@ def test_accepted_when_one_side_state_of_the_pin_is_named(order):
     names = ["AOI22xp5_ASAP7_75t_R/A1/negative/A20_B10_B21", "AOI22xp5_ASAP7_75t_R/A1/negative/A20_B11_B20"]
     assert characterise.accepted(config, "ss", arcs_named(*(names if order == 0 else names[::-1])))
     assert not characterise.accepted(config, "ss", arcs_named(names[1]))
+
+
+def test_a_fallback_entry_runs_its_arc_state_in_reference_mode():
+    config = project()
+    config["transfer"]["choice"]["tt"]["L"] = PLAN_C
+    config["fallback"] = [{"name": f"{NAND}/tt", "error": "made-up", "check": "test"}]
+    setups = dict(setup(name) for name in (NAND, NOR))
+    priors = {characterise.counterpart(name, "R"): "model" for name in (NAND, NOR)}
+    assert characterise.first_modes(config, "tt", setups, priors) == {NAND: "reference", NOR: "transfer"}
+    # the entry holds only at its own corner
+    config["transfer"]["choice"]["ff"]["L"] = PLAN_C
+    priors = {name: "model" for name in (NAND, NOR)}
+    assert characterise.first_modes(config, "ff", setups, priors) == {NAND: "transfer", NOR: "transfer"}
