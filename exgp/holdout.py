@@ -46,15 +46,18 @@ def apart(first, second):
     return max(abs(first[0] - second[0]), abs(first[1] - second[1])) >= 1
 
 
-def ranked(scores, positions, count, away):
-    """the highest scores, each at least one grid interval from the positions in away, and from each other when
-    away grows with them"""
-    chosen = []
+def ranked(scores, positions, count, away, spaced=False, skip=()):
+    """the highest scores outside skip, each at least one grid interval from the positions in away, and with
+    spaced from each other as well"""
+    chosen, away = [], list(away)
     for k in sorted(range(len(scores)), key=lambda k: (-scores[k], k)):
         if len(chosen) == count:
             break
-        if all(apart(positions[k], other) for other in away):
-            chosen.append(k)
+        if k in skip or not all(apart(positions[k], other) for other in away):
+            continue
+        chosen.append(k)
+        if spaced:
+            away.append(positions[k])
     return chosen
 
 
@@ -82,14 +85,7 @@ def gate_points(models, index_1, index_2, used, spread_count, bias_count=0, bias
         scores = np.asarray(bias(slews, loads), dtype=float)
         if scores.shape != (len(slews),) or not np.all(np.isfinite(scores)):
             raise HoldoutError("the bias score is not a finite value at every candidate")
-        away = list(centres_at)
-        chosen = []
-        for k in sorted(range(len(scores)), key=lambda k: (-scores[k], k)):
-            if len(chosen) == bias_count:
-                break
-            if k not in spread and all(apart(positions[k], other) for other in away):
-                chosen.append(k)
-                away.append(positions[k])
+        chosen = ranked(scores, positions, bias_count, centres_at, spaced=True, skip=set(spread))
         points += [plan.Point(slews[k], loads[k], "gate bias") for k in chosen]
     return points
 
