@@ -4,6 +4,81 @@ Cost
 Release 2
 ---------
 
+Gate with bias-ranked points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit abeb114 gates every arc state with two points ranked by the disagreement of the two best models in place of two spread-ranked ones, fits the second model for that, runs nine known transfer misses in reference mode from the start (``[[fallback]]``), checks the pin capacitance of every pin at TT, FF and SS, and times five path cases in two OpenSTA runs each. Its clean-clone CI run under ``taskset -c 0,1``, alone on the machine on 2026-12-20 with an empty HOME, took the step times below. Its pytest step failed on the Ctrl-C test, because the run was started from a shell that ignored SIGINT for background commands and the test's child inherited that (the test now resets it), so make stopped before signoff. signoff was then run in the same build folder under ``taskset -c 0,1``.
+
+.. list-table:: Wall time per step on two cores, seconds
+   :header-rows: 1
+
+   * - Step
+     - abeb114, two cores alone
+     - 8794fc1, two cores beside a six-core run
+   * - ``exgp run`` at TT
+     - 1,693
+     - 1,277
+   * - ``exgp run`` at FF
+     - 1,173
+     - 712
+   * - ``exgp run`` at SS
+     - 1,522
+     - 996
+   * - ``exgp effort``
+     - 42
+     - 46
+   * - ``exgp check-effort``
+     - 37
+     - 45
+   * - ``exgp check-pincap``
+     - 148 (53, 51 and 44 at TT, FF and SS)
+     - 50 (TT only)
+   * - ``exgp path``
+     - 41
+     - 14
+   * - pytest
+     - 146
+     - 73
+   * - ``signoff run``
+     - 214
+     - 279
+   * - in all
+     - 5,076 (84 min 36 s), of which 4,862 up to pytest in one run and signoff's 214 afterwards
+     - 3,566 (59 min 26 s)
+
+The two-core time is over the 60 minutes that the budget sets, by about 25 minutes, and the histograms and the corners table at the end were not timed. The ngspice CPU seconds were 2,860 at TT, 1,908 at FF and 2,471 at SS, against 2,370, 1,552 and 2,000 in the six-core run of 8794fc1. Part of that is the machine. SS runs the same reference plan as then with one cell fewer, and its CPU seconds rose by 24%. INVx2_R took 0.309 CPU s per point in this run, 0.304 in a run of that cell alone on one core the same evening, and 0.270 in a six-core run of commit 3d91ad1 three hours earlier. The rest is new work. At TT the eight ``[[fallback]]`` arc states of L add 15 fit points each and the acceptance points of reference mode. At FF the SL transfer arc states whose worst gate point used more than half of the bound ran the acceptance sweep more often than before (628 CPU s of distinct points for SL, against 301 in 8794fc1), because the bias-ranked points find larger errors. The second model adds about 0.75 CPU s of fitting per arc state, and the pin-capacitance check at three corners about 100 s. The architecture's next step, the surrogate-chosen plan, is where the time must come back inside the hour; this release does not meet the two-core budget.
+
+.. list-table:: Per corner, two-core run of abeb114 (``exgp corners``)
+   :header-rows: 1
+
+   * - Corner
+     - ngspice CPU s
+     - Fit points per arc state
+     - Holdout points per arc state
+     - signoff kit median
+   * - TT
+     - 2,860
+     - 19.4 (8 to 23)
+     - 34.5 (30 to 40)
+     - 2.32%
+   * - FF
+     - 1,908
+     - 17.5 (6 to 23)
+     - 20.0 (6 to 36)
+     - 2.01%
+   * - SS
+     - 2,471
+     - 23.0
+     - 16.0 (6 to 39)
+     - 2.79%
+
+L at TT passed 20 of its 20 transfer arc states and SL at FF 27 of 27, the others of those flavours being ``[[fallback]]`` entries. ``reports/corners.md`` is still the table of 8794fc1 with its reference-mode run beside it.
+
+The bias study is a development step and not part of CI. Its development sets took 5,047, 5,086 and 5,909 ngspice CPU seconds at TT, FF and SS (``doc/method.rst``), and ``exgp run --dense`` of the R flavour at SS 1,686.
+
+Earlier commits
+~~~~~~~~~~~~~~~
+
 ``make test`` prints the wall time of each step. The figures below come from ``bash .ci/run`` on clean clones with an empty HOME, two clones started together each time, one under ``taskset -c 2-7`` (six cores) and one under ``taskset -c 0,1`` (two cores). All four runs were green. The rows do not add up to the whole, which also holds the set-up of the environment and the histograms. Commit 8794fc1 takes the transfer per flavour and corner that ``exgp study --transfer`` chose (L at TT from R, SL at FF from TT, every other flavour and corner in reference mode, ``doc/method.rst``); commit 0912930, before it, ran FF and SS in reference mode and tried the release-1 transfer on every L and SL arc state at TT, where all 56 fell back.
 
 .. list-table:: Wall time per step, seconds

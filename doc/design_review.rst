@@ -157,7 +157,7 @@ This table links each finding of the design review of the architecture to its fi
      - high
      - From 59.4 minutes for ASAP7 alone, four more gate points per arc state, sky130hd at TT and its FF and SS in reference mode came to about 65 and 74 minutes on two cores, against 60.
      - The gate stays at 6 points per arc state, 2 of them bias-ranked in place of 2 spread-ranked ones (``gate_points`` in ``exgp/holdout.py``). The steps land in the architecture's cost order with a two-core line each in ``doc/cost.rst``. sky130hd and the surrogate-chosen plan are not built.
-     - The two-core CI time of this release in ``doc/cost.rst``. sky130hd stays in ``signoff/pending`` as ``exgp:kit2`` and the sky130hd corner rows, the surrogate as ``exgp:sampling``.
+     - Not met. The clean-clone CI run of commit abeb114 took 84 min 36 s under ``taskset -c 0,1`` with ASAP7 alone, over the 60 minutes (``doc/cost.rst`` gives the steps and the causes). sky130hd stays in ``signoff/pending`` as ``exgp:kit2`` and the sky130hd corner rows, the surrogate as ``exgp:sampling``.
    * - R3.2 Surrogate floor of 12 points
      - medium
      - A seed of 8, no stop at the seed and rounds of 4 give every arc state at least 12 points, and transfer mode, which holds today with 6 and 8, would cost 12.

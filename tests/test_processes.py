@@ -149,9 +149,12 @@ def test_misbehaving_processes_fail_their_cells_only(tmp_path):
 def test_ctrl_c_names_what_was_finished(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text(open("configs/asap7.toml").read().replace("workers = 0", "workers = 1"))
+    # a shell without job control starts background commands with SIGINT ignored, and the child would inherit
+    # that, so the run gets the default disposition as from a terminal
     run = subprocess.Popen([sys.executable, "-m", "exgp", "run", "--kit", "asap7", "--corner", "tt", "--config",
                             str(config), "--build", str(tmp_path / "build"), "--cells", INVERTER],
-                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True,
+                           preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     lines = []
     for line in run.stderr:
         lines.append(line)

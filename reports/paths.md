@@ -1,6 +1,6 @@
 # Paths, TT
 
-Copied from `reports/paths.tt.md` of a build folder of its own, made on 2026-12-20 from the working tree of commit 7bd1fc8 with uncommitted changes. Its TT libraries came from `python -m exgp run --kit asap7 --corner tt --allow-missing`, then `taskset -c 5,6,7 python -m exgp effort --kit asap7 --corner tt --build BUILD` and `taskset -c 5,6,7 python -m exgp path --build BUILD` ran on it. OpenSTA gave the same max, min and disabled figures for the R cases (branching, carry_20ps, carry_80ps, every_kind) on the committed `liberty/exgp_asap7sc7p5t_R_tt.lib`.
+Copied from `build/reports/paths.tt.md` of the clean-clone CI run of commit abeb114 under `taskset -c 0,1` on 2026-12-20, which ran `python -m exgp path --corner tt` after the runs at TT, FF and SS and `python -m exgp effort`. The paragraphs on the min analysis of the carry chain were written from the `exgp dcalc` lines of an earlier path run of the same day, whose R libraries gave the same figures.
 
 Written by `python -m exgp path` for branching, carry_20ps, carry_80ps, every_kind, two_flavours.
 
@@ -169,7 +169,7 @@ Each analysis takes at a stage output the largest (max) or least (min) output sl
 | u2 | fall | fall | 35.97 | 36.18 | B, held at 0.00 ps | 35.97 | C at 10.33 ps |
 | u3 | fall | rise | 21.04 | 21.04 | B when A at 36.18 ps | 17.68 | A when !B, held at 0.00 ps |
 | u4 | fall | fall | 8.56 | 8.56 | B at 21.04 ps | 8.00 | B at 17.68 ps |
-| u5 | fall | rise | 21.69 | 22.56 | A1, held at 0.00 ps or A1 when (A2*!B1)*B2, held at 0.00 ps | 14.96 | B1 when (!A1*!A2)*B2, held at 0.00 ps |
+| u5 | fall | rise | 21.69 | 22.56 | A1, held at 0.00 ps or A1 when (A2*!B1)*B2, held at 0.00 ps | 15.07 | B2 when (!A1*!A2)*B1, held at 8.00 ps |
 
 ## The min analysis of the carry chain
 

@@ -6,7 +6,7 @@ Delay and transition are both held to the arc bound of the specification, max(5%
 
 ## Results
 
-The figures come from `python -m exgp check-pincap --kit asap7 --corner tt`, `--corner ff` and `--corner ss` with `--build /work/runs/cbuild` under `taskset -c 2,3,4` on 2026-12-20. That folder holds a copy of the libraries, run records, models and cache of `python -m exgp run` at TT, FF and SS made the same day in `build/`, from the working tree on commit 7bd1fc8 with other changes in progress. Differences are table minus ngspice. MAJIxp5_ASAP7_75t_R is not written at SS, so that corner has 42 pins.
+The figures come from `python -m exgp check-pincap --kit asap7 --corner tt`, `--corner ff` and `--corner ss` with `--build /work/runs/cbuild` under `taskset -c 2,3,4` on 2026-12-20. That folder holds a copy of the libraries, run records, models and cache of `python -m exgp run` at TT, FF and SS made the same day in `build/`, from the working tree on commit 7bd1fc8 with other changes in progress. Differences are table minus ngspice. MAJIxp5_ASAP7_75t_R is not written at SS, so that corner has 42 pins. The clean-clone CI run of commit abeb114 under `taskset -c 0,1` gave the same 88 listed pins with the same errors at the three corners.
 
 | Corner | Pins | Delay error | Delay edges out | Transition error | Transition edges out | Pins listed |
 |---|---|---|---|---|---|---|
