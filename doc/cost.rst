@@ -46,6 +46,8 @@ Commit abeb114 gates every arc state with two points ranked by the disagreement 
      - 5,076 (84 min 36 s), of which 4,862 up to pytest in one run and signoff's 214 afterwards
      - 3,566 (59 min 26 s)
 
+Commit cb5efee, which changes the Ctrl-C test and the documents of abeb114, took 2,747 s (45 min 47 s) on all 8 cores alone on the machine, green: TT 923 s, FF 601, SS 511, effort 29, check-effort 32, check-pincap 32, 39 and 39, path 36, pytest 132 (718 passed, 6 xfailed), signoff 266 (SIGNOFF OPEN, faults 3 of 3), with 2,927, 2,244 and 2,363 ngspice CPU s.
+
 The two-core time is over the 60 minutes that the budget sets, by about 25 minutes, and the histograms and the corners table at the end were not timed. The ngspice CPU seconds were 2,860 at TT, 1,908 at FF and 2,471 at SS, against 2,370, 1,552 and 2,000 in the six-core run of 8794fc1. Part of that is the machine. SS runs the same reference plan as then with one cell fewer, and its CPU seconds rose by 24%. INVx2_R took 0.309 CPU s per point in this run, 0.304 in a run of that cell alone on one core the same evening, and 0.270 in a six-core run of commit 3d91ad1 three hours earlier. The rest is new work. At TT the eight ``[[fallback]]`` arc states of L add 15 fit points each and the acceptance points of reference mode. At FF the SL transfer arc states whose worst gate point used more than half of the bound ran the acceptance sweep more often than before (628 CPU s of distinct points for SL, against 301 in 8794fc1), because the bias-ranked points find larger errors. The second model adds about 0.75 CPU s of fitting per arc state, and the pin-capacitance check at three corners about 100 s. The architecture's next step, the surrogate-chosen plan, is where the time must come back inside the hour; this release does not meet the two-core budget.
 
 .. list-table:: Per corner, two-core run of abeb114 (``exgp corners``)

@@ -134,7 +134,7 @@ Every written arc state is run again directly at points that its plan never used
 
 The acceptance set runs on every cell of every flavour at TT, and at FF and SS on the sample of ``[holdout.acceptance_sample]`` and on transfer arc states near the bound (see Corners). At each point the model itself and the written table through bilinear lookup (linear extension outside, as OpenSTA does) are compared with ngspice for the delay and transition of both edges. A default arc is compared with the largest delay and the largest transition of its side states at the same points. The bound is 5% or 2 ps, whichever is larger, on the worst point. A written transition of zero or less is a defect.
 
-Positions on the written grid count a cell centre half way between two entries, and two points are one grid interval apart when they differ by at least one entry in slew or in load. The predictive deviation looks where the residual's Gaussian process is unsure, which is not where the mean model is biased, so two of the six points follow a bias score instead. The ``disagreement`` score is the difference, over the bound, between the arc state's model and a second model fitted to the same points with ``[holdout] alternative`` (the other of the two models that the plan study ranked best), the worst of both edges and quantities. The ``leave_one_out`` score weights the leave-one-out shares of the ``bias_neighbours`` nearest fit points by inverse square distance on ln axes scaled to the grid's span. Each fit point is left out by refitting with the residual's fitted kernel held, and the two points of the effort line are never left out. ``exgp study --bias`` chose the score (``doc/method.rst``).
+Positions on the written grid count a cell centre half way between two entries, and two points are one grid interval apart when they differ by at least one entry in slew or in load. The predictive deviation looks where the residual's Gaussian process is unsure, which is not where the mean model is biased, so two of the six points follow a bias score instead. The ``disagreement`` score is the difference, over the bound, between the arc state's model and a second model fitted to the same points, the worst of both edges and quantities. In reference mode the second model takes ``[holdout] alternative`` (the other of the two models that the plan study ranked best), and in transfer mode it is the same transfer on the other slew axis. The ``leave_one_out`` score weights the leave-one-out shares of the ``bias_neighbours`` nearest fit points by inverse square distance on ln axes scaled to the grid's span. Each fit point is left out by refitting with the residual's fitted kernel held, and the two points of the effort line are never left out. ``exgp study --bias`` chose the score (``doc/method.rst``).
 
 An arc state that misses, or a default arc that misses, leaves its cell out whole. The gate's seed is never used for a choice of plan, basis, kernel or bias score. A change of plan, basis, kernel or gate made after a gate miss must come with a new gate seed.
 

@@ -11,7 +11,7 @@ Both commands set up what they need on a fresh machine and run from the reposito
 | `make lib` | characterises the configured cells at TT, FF and SS, writes `build/lib/<corner>/exgp_asap7sc7p5t_<flavour>_<corner>.lib` and the effort report `build/reports/effort.tt.md`, and fails when a configured cell is left out that `signoff/pending` does not list with its measured error |
 | `make test` | runs the characterisation at the three corners with its holdout gate (with `--allow-missing`, because the tests hold every leave-out against `signoff/pending`), the effort report and its own check, the pin-capacitance check at the three corners, the path cases, the tests, prints `signoff/pending`, runs `signoff run signoff/asap7.toml` and writes the histograms of signoff's comparison with the kit; each step prints its wall time |
 
-On a clean clone of commit abeb114 with an empty HOME, the steps of `make test` took 84 min 36 s under `taskset -c 0,1` alone on this machine, over the hour that the budget sets for two cores (`doc/cost.rst` gives each step and the reasons). Commit 8794fc1, before the bias-ranked gate, the pin-capacitance check at every corner and the known transfer misses in reference mode, took 59 min 26 s on two cores and 33 min 34 s on six. The steps that `make lib` runs are the three `exgp run` steps and `exgp effort`; `make lib` was not timed on a fresh clone by itself.
+On a clean clone of commit abeb114 with an empty HOME, the steps of `make test` took 84 min 36 s under `taskset -c 0,1` alone on this machine, over the hour that the budget sets for two cores (`doc/cost.rst` gives each step and the reasons). Commit cb5efee took 45 min 47 s on all 8 cores. Commit 8794fc1, before the bias-ranked gate, the pin-capacitance check at every corner and the known transfer misses in reference mode, took 59 min 26 s on two cores and 33 min 34 s on six. The steps that `make lib` runs are the three `exgp run` steps and `exgp effort`; `make lib` was not timed on a fresh clone by itself.
 
 `make lib` runs `python -m exgp run --kit asap7 --corner CORNER --allow-missing` and `python -m exgp misses --kit asap7 --corner CORNER` for tt, ff and ss, and `python -m exgp effort --kit asap7 --corner tt` inside the environment. `exgp run` ends with the cells written and left out per library, each left-out cell with its measured error and the check that measured it, and exits with status 1 when a requested cell is left out unless `--allow-missing` is given. The configuration is checked in full (every key, its type and range, and the plan positions against the kit's grids) before the first ngspice run. `--cells` takes cell names with or without the flavour suffix, `--build` another build folder, and `--dense` adds every grid point and cell centre that the plan did not use to the holdout. `python -m exgp study --kit asap7 --corner tt` repeats the direct sweep that chose the sampling plan, basis and kernel, `python -m exgp study --transfer --kit asap7 --corner CORNER` the one that chose which flavours try a transfer at each corner and with which plan, and `python -m exgp study --bias --kit asap7 --corner CORNER` the one that chose the score of the gate's bias-ranked points (see `doc/method.rst`). FF and SS read the TT models that the TT run saves in `build/models/tt.pickle`, so `make lib` runs TT first.
 
