@@ -57,6 +57,30 @@ Every other shipped file that holds a cell of the library must agree with the na
 
 The truth table takes an output within 10% of a rail as a logic level. A cell whose output lies between for any vector is refused.
 
+Build folder
+------------
+
+Every command works in one build folder (``build`` unless ``--build`` names another). A command first checks its configuration, the kit and the corner, then makes the folder, writes a probe file into it and takes the lock ``BUILD/.exgp.lock``. A folder that cannot be written and a folder that another exgp command holds are refused in one line, before any ngspice run. The refusal of a held folder names the process, its command and its start time. The lock is released when its process ends, however it ends.
+
+A run records each cell it characterised, written or left out, in ``BUILD/cells/<corner>/<cell>.pickle`` with its tables, header, misses, holdout values and report entry. The libraries, ``misses.<corner>.csv``, ``holdout.<corner>.csv``, ``run.<corner>.json`` and the models of the corner are written from these records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Libraries and reports of the corner
+     - Models of the corner
+   * - the configured cells (no ``--cells``)
+     - replaced whole; a library of which no cell is written is removed, and the records of other cells are deleted
+     - replaced
+   * - some cells (``--cells``)
+     - the libraries of their flavours are written again with these cells replaced and every other cell of an earlier run kept; a cell now left out leaves its library, and a library left with no cell is removed
+     - the models of these cells replaced, those of the other cells kept
+
+A run of some cells is refused before any ngspice run when a library it would write again holds a cell of which the folder has no record, which an older exgp leaves behind, or when a kept cell was written under another header. Its summary ends with the number of cells replaced and kept, and ``run.<corner>.json`` lists them under ``run_cells`` and ``kept_cells``. Where a transfer at this corner needs a prior of a cell that the run does not hold, the prior is taken from the models that an earlier run saved at this corner. The tau of every flavour and of its prior's flavour comes from the effort-line points of that flavour's INVx2, which the run measures whether or not INVx2 is among its cells.
+
+A cache entry ends with its CPU seconds, the SHA-256 of the log and that line, and an end line. An entry that is cut short or whose digest does not match its content is run again, and the run reports it among ``damaged_cache_entries``.
+
 Decks and sessions
 ------------------
 

@@ -5,7 +5,7 @@ import os
 
 import numpy as np
 
-from . import bias, characterise, flow, holdout, plan, spice
+from . import bias, characterise, flow, holdout, plan, spice, startup
 from .kit import REFERENCE_CORNER
 
 METHODS = ("centres", "spread") + bias.SCORES + ("acceptance", "spread_four")
@@ -126,11 +126,10 @@ def markdown(corner, rows, choice, watched, missed_by_gate, command):
 def run(args, config):
     """the models of the run's first round at the corner, refitted as the run fits them (the transfer where the
     configuration sends a flavour to it, its priors from the run at TT), scored on the development set"""
-    from . import cli
     corner = args.corner
     build = os.path.abspath(args.build)
     settings = dict(config["holdout"], **config["study"]["bias"])
-    _, _, runner, _, cells, effort_slews = cli.start(args, config, {})
+    _, _, runner, _, cells, effort_slews = startup.start(args, config, {})
     priors, taus = {}, {}
     if any(characterise.prior_source(config, corner, setup.view.flavour) for setup in cells.values()):
         saved = characterise.load_models(build, REFERENCE_CORNER)

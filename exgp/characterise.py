@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import bias, effort, fit, flow, histograms, holdout, liberty, plan
+from . import bias, effort, fit, flow, histograms, holdout, liberty, plan, records
 from .kit import FLAVOURS, REFERENCE_CORNER, KitError, flavour_of
 
 
@@ -221,7 +221,9 @@ def fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, c
             if result.modes[arc.name] == "transfer":
                 flavour = setup.view.flavour
                 if flavour not in ratios:
-                    raise KitError(f"{arc.name}: transfer mode without the tau of INVx2 here and at its prior")
+                    result.misses.append((name, "transfer mode without the tau of the INVx2 of this flavour or of "
+                                                "its prior, whose effort line failed", "exgp run"))
+                    continue
                 entry = config["transfer"]["choice"][corner][flavour]
                 tasks.append((cell, arc.name, "transfer", (
                     rows[cell][arc.name], priors[counterpart(arc.name, prior_source(config, corner, flavour)[0])],
@@ -440,11 +442,19 @@ def models_path(build, corner):
     return os.path.join(build, "models", f"{corner}.pickle")
 
 
-def save_models(build, corner, results, taus):
-    """the passing models and the tau of each flavour, which runs at other corners take as priors"""
+def save_models(build, corner, results, taus, earlier=None, listed=()):
+    """the passing models and the tau of each flavour, which runs at other corners take as priors; with the
+    models of an earlier run given, those of cells not listed now are kept"""
+    models, every = {}, dict(taus)
+    if earlier is not None:
+        models = {name: model for name, model in earlier["models"].items() if name.split("/")[0] not in listed}
+        every = dict(earlier["taus"], **taus)
+    models.update(passing_models(results, corner))
     os.makedirs(os.path.dirname(models_path(build, corner)), exist_ok=True)
-    with open(models_path(build, corner), "wb") as handle:
-        pickle.dump({"corner": corner, "taus": taus, "models": passing_models(results, corner)}, handle)
+    temporary = f"{models_path(build, corner)}.{os.getpid()}.part"
+    with open(temporary, "wb") as handle:
+        pickle.dump({"corner": corner, "taus": every, "models": models}, handle)
+    os.replace(temporary, models_path(build, corner))
 
 
 def load_models(build, corner):
@@ -539,20 +549,30 @@ def transfer_misses(result, corner):
             and result.gate[f"{arc.name}/{corner}"].share > 1]
 
 
-def library_summary(listed, written, misses, corner):
-    """lines of cells written and left out per library, each left-out cell with its parts, and the left-out cells"""
+def library_summary(listed, written, misses, corner, kept=(), removed=()):
+    """lines of cells written and left out per library that the run wrote, each left-out cell with its parts,
+    the libraries removed, and the left-out cells"""
     lines, left_out = [], []
     for flavour in sorted({flavour_of(cell) for cell in listed}, key=list(FLAVOURS).index):
         cells = [cell for cell in listed if flavour_of(cell) == flavour]
         missing = [cell for cell in cells if cell not in written]
-        name = f"exgp_asap7sc7p5t_{flavour}_{corner}.lib"
-        state = "not written" if len(missing) == len(cells) else f"{len(cells) - len(missing)} written"
+        others = [cell for cell in kept if flavour_of(cell) == flavour and cell in written]
+        name = f"{records.library_name(flavour, corner)}.lib"
+        if len(missing) == len(cells) and not others:
+            state = "removed" if name in removed else "not written"
+        else:
+            state = f"{len(cells) - len(missing)} written"
+        if others:
+            state += f", {len(others)} kept from earlier runs"
         lines.append(f"{name}: {state}, {len(missing)} left out")
         for cell in missing:
             for part, error, check in misses:
                 if part.split("/")[0] == cell:
                     lines.append(f"  {cell} left out: {part}: {error} ({check})")
         left_out += missing
+    for name in removed:
+        if not any(line.startswith(f"{name}:") for line in lines):
+            lines.append(f"{name}: removed, no cell of it is written")
     return lines, left_out
 
 
@@ -561,46 +581,86 @@ def exit_status(left_out, allow_missing):
     return 1 if left_out and not allow_missing else 0
 
 
-def run(args, config, omit, listed, build, runner, setups, measured_cells, effort_slews, failures=None, notes=()):
+def inverter_taus(runner, setups, effort_slews, config):
+    """tau of each flavour from the effort line of its INVx2 at S0, the points h = 1 and h = 4 that every fit
+    plan starts with, so a run of other cells has the tau of a transfer too; an inverter whose points failed
+    gives none"""
+    inverters = {cell: setup for cell, setup in setups.items()
+                 if cell.startswith("INVx2_") and not setup.failure and setup.view.flavour in effort_slews}
+
+    def points_of(cell, arc):
+        s0, c_in = effort_slews[setups[cell].view.flavour][0], setups[cell].caps[arc.pin]["capacitance"]
+        return [plan.Point(s0, c_in, "h1"), plan.Point(s0, 4 * c_in, "h4")]
+    rows, failures, _ = flow.measure_points(runner, inverters, points_of, config, "tau")
+    s0_of = {flavour: value[0] for flavour, value in effort_slews.items()}
+    return flavour_taus(inverters, rows, s0_of, failures)
+
+
+def earlier_models(build, corner):
+    """the models that an earlier run saved at the corner, none where it saved none"""
+    if not os.path.exists(models_path(build, corner)):
+        return {"corner": corner, "taus": {}, "models": {}}
+    return load_models(build, corner)
+
+
+def same_header(setups, kept):
+    """the cells kept from earlier runs were written under the header that this run's cells of their flavour take"""
+    headers = {setup.view.flavour: setup.view.header for setup in setups.values()}
+    for cell, record in kept.items():
+        header = headers.get(flavour_of(cell))
+        if record["written"] and header is not None and not header.same_as(record["header"]):
+            raise KitError(f"{cell} was written by an earlier run under the header of {record['header'].source}, "
+                           f"this run takes {header.source}; run every cell of flavour {flavour_of(cell)}, or give "
+                           f"another --build")
+
+
+def run(args, config, omit, listed, build, runner, setups, measured_cells, effort_slews, failures=None, notes=(),
+        kept=None, earlier=None, configured=()):
+    """characterise the listed cells and write the libraries of their flavours; kept holds the records of cells
+    of earlier runs that stay in those libraries, and earlier the models that such a run saved at this corner"""
     started = time.time()
     reports = os.path.join(build, "reports")
     corner = args.corner
-    misses = [(f"{cell}/{corner}", omit[cell]["error"], omit[cell]["check"]) for cell in listed if cell in omit]
-    misses += [(f"{cell}/{corner}", reason, "exgp run") for cell, reason in (failures or {}).items()]
+    kept = kept or {}
+    earlier = earlier or {"taus": {}, "models": {}}
+    same_header(setups, kept)
+    early = {}
+    for cell in listed:
+        if cell in omit:
+            early.setdefault(cell, []).append((f"{cell}/{corner}", omit[cell]["error"], omit[cell]["check"]))
+    for cell, reason in (failures or {}).items():
+        early.setdefault(cell, []).append((f"{cell}/{corner}", reason, "exgp run"))
 
-    # the cells whose prior is at another corner or who have none first, then those whose prior is the
-    # reference flavour at this corner, from its arc states that passed
-    taus, priors = {}, {}
+    # tau of every flavour from its inverter, then the cells whose prior is at another corner or who have none,
+    # then those whose prior is the reference flavour at this corner, from its arc states that passed here or,
+    # for a cell not in this run, in the earlier run that saved models at this corner
+    taus = {(flavour, corner): tau for flavour, tau in inverter_taus(runner, setups, effort_slews, config).items()}
+    priors = {}
     from_reference, later = prior_order(config, corner, {setup.view.flavour for setup in measured_cells.values()})
     if from_reference:
         saved = load_models(build, REFERENCE_CORNER)
         priors.update(saved["models"])
-        taus.update({(flavour, REFERENCE_CORNER): tau for flavour, tau in saved["taus"].items()})
+        for flavour, tau in saved["taus"].items():
+            taus.setdefault((flavour, REFERENCE_CORNER), tau)
     first = {cell: setup for cell, setup in measured_cells.items() if setup.view.flavour not in later}
     rest = {cell: setup for cell, setup in measured_cells.items() if setup.view.flavour in later}
     record = Attempts()
     final = attempt(runner, first, first_modes(config, corner, first, priors), effort_slews, priors, taus, config,
                     omit, corner, args.dense, record)
     if rest:
-        priors = passing_models(final, corner)
+        priors = {name: models for name, models in earlier["models"].items() if name.split("/")[0] not in listed}
+        priors.update(passing_models(final, corner))
         final.update(attempt(runner, rest, first_modes(config, corner, rest, priors), effort_slews, priors, taus,
                              config, omit, corner, args.dense, record))
     fallbacks = record.fallbacks
 
-    # write the cells with no miss
-    summary = {"kit": args.kit, "corner": corner, "cells": {}, "effort_slew": {}, "written": [],
-               "tau_ps": {flavour: round(tau, 4) for (flavour, at), tau in taus.items() if at == corner},
-               "transfer_fallbacks": fallbacks, "transfer_gate": record.gate,
-               "fallback_entries": [entry["name"] for entry in config.get("fallback", [])
-                                    if entry["name"].endswith(f"/{corner}")],
-               "transfer_rounds_cpu_seconds_and_transients": record.cost, "arc_state_modes": record.modes}
-    for flavour, (s0, fo4) in effort_slews.items():
-        summary["effort_slew"][flavour] = {"s0_ps": s0, "fo4_transition_ps": round(fo4, 3)}
-    libraries, compared = {}, []
+    # one record per cell of this run
+    run_at = time.strftime("%Y-%m-%d %H:%M:%S")
+    made = {cell: {"kit": args.kit, "corner": corner, "cell": cell, "run_at": run_at, "written": False,
+                   "header": None, "data": None, "item": None, "misses": parts, "compared": []}
+            for cell, parts in early.items()}
     for cell, result in final.items():
         setup = result.setup
-        misses += result.misses
-        compared += result.compared
         left_out = [name for name, _, _ in result.misses]
         seconds, transients = result.cpu
         direct_seconds, direct_transients = result.holdout_cpu
@@ -614,49 +674,89 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
             "holdout_cpu_seconds": round(direct_seconds, 2), "holdout_transients": direct_transients,
             "pins": {pin: {k: round(v, 5) for k, v in caps.items()} for pin, caps in setup.caps.items()},
             "gate": {name: {"share": round(g.share, 4), "worst": g.describe()} for name, g in result.gate.items()},
-            "left_out": left_out,
+            "left_out": left_out, "run_at": run_at,
         }
-        summary["cells"][cell] = item
+        entry = {"kit": args.kit, "corner": corner, "cell": cell, "run_at": run_at, "written": False,
+                 "header": None, "data": None, "item": item, "misses": list(result.misses),
+                 "compared": list(result.compared)}
         if not result.timings or left_out:
             print(f"{cell}: left out, {len(left_out)} parts missed")
-            continue
-        item.update({"index_1": result.index_1, "index_2": result.index_2, "grid_notes": result.notes,
-                     "written_arcs": len(result.timings)})
-        data = liberty.CellData(cell, setup.view.area, setup.caps, setup.circuit.output, setup.logic.function,
-                                result.index_1, result.index_2, result.timings)
-        libraries.setdefault(setup.view.flavour, []).append((setup.view.header, data))
-        summary["written"].append(cell)
+        else:
+            item.update({"index_1": result.index_1, "index_2": result.index_2, "grid_notes": result.notes,
+                         "written_arcs": len(result.timings)})
+            entry.update(written=True, header=setup.view.header, data=liberty.CellData(
+                cell, setup.view.area, setup.caps, setup.circuit.output, setup.logic.function, result.index_1,
+                result.index_2, result.timings))
+        made[cell] = entry
+    for entry in made.values():
+        records.save(build, corner, entry)
+    partial = bool(args.cells)
+    if not partial:
+        records.remove_others(build, corner, args.kit, set(made))
+    everything = dict(kept)
+    everything.update(made)
+    order = [cell for cell in list(configured) + listed + sorted(everything) if cell in everything]
+    order = list(dict.fromkeys(order))
 
+    # the libraries of the flavours of this run, from the records of every cell in them; a library that no
+    # cell is left in is removed, so the folder never shows a library that this run did not write
     folder = os.path.join(build, "lib", corner)
     os.makedirs(folder, exist_ok=True)
-    for flavour, entries in libraries.items():
-        header = entries[0][0]
-        for other, data in entries[1:]:
-            if other is not header:
-                raise KitError(f"{data.name}: its header {other.source} is not that of the library, {header.source}")
-        name = f"exgp_asap7sc7p5t_{flavour}_{corner}"
-        with open(os.path.join(folder, f"{name}.lib"), "w") as handle:
-            handle.write(liberty.write_library(name, header, [data for _, data in entries],
+    touched = {flavour_of(cell) for cell in listed}
+    if not partial:
+        touched |= {flavour for flavour in FLAVOURS if os.path.exists(records.library_path(build, flavour, corner))}
+    removed = []
+    for flavour in sorted(touched, key=list(FLAVOURS).index):
+        entries = [everything[cell] for cell in order if everything[cell]["written"] and flavour_of(cell) == flavour]
+        path = records.library_path(build, flavour, corner)
+        if not entries:
+            if os.path.exists(path):
+                os.remove(path)
+                removed.append(os.path.basename(path))
+            continue
+        header = entries[0]["header"]
+        for entry in entries[1:]:
+            if not entry["header"].same_as(header):
+                raise KitError(f"{entry['cell']}: its header {entry['header'].source} is not that of the library, "
+                               f"{header.source}")
+        name = records.library_name(flavour, corner)
+        with open(path, "w") as handle:
+            handle.write(liberty.write_library(name, header, [entry["data"] for entry in entries],
                                                f"generated by python -m exgp run --kit {args.kit} --corner "
                                                f"{corner} from ngspice runs of the kit netlists"))
 
-    # reports
+    # reports of every cell in the libraries and of every cell left out
+    misses = [part for cell in order for part in everything[cell]["misses"]]
+    compared = [item for cell in order for item in everything[cell]["compared"]]
+    written = [cell for cell in order if everything[cell]["written"]]
+    summary = {"kit": args.kit, "corner": corner, "written": written,
+               "cells": {cell: everything[cell]["item"] for cell in order if everything[cell]["item"] is not None},
+               "run_cells": listed, "kept_cells": {cell: kept[cell]["run_at"] for cell in order if cell in kept},
+               "removed_libraries": removed, "effort_slew": {},
+               "tau_ps": {flavour: round(tau, 4) for (flavour, at), tau in taus.items() if at == corner},
+               "transfer_fallbacks": fallbacks, "transfer_gate": record.gate,
+               "fallback_entries": [entry["name"] for entry in config.get("fallback", [])
+                                    if entry["name"].endswith(f"/{corner}")],
+               "transfer_rounds_cpu_seconds_and_transients": record.cost, "arc_state_modes": record.modes}
+    for flavour, (s0, fo4) in effort_slews.items():
+        summary["effort_slew"][flavour] = {"s0_ps": s0, "fo4_transition_ps": round(fo4, 3)}
     holdout.write_csv(os.path.join(reports, f"holdout.{corner}.csv"), lambda arc: flavour_of(arc.split("/")[0]),
                       compared)
     lines = os.path.join(reports, "effort")
     os.makedirs(lines, exist_ok=True)
     for cell, result in final.items():
-        written = "yes" if cell in summary["written"] else "no"
         with open(os.path.join(lines, f"{cell}.{corner}.csv"), "w", newline="") as handle:
             writer = csv.writer(handle)
             writer.writerow(effort.LINE_FIELDS)
-            writer.writerows(row + [written] for row in effort_lines(result, effort_slews[result.setup.view.flavour][0]))
+            writer.writerows(row + ["yes" if made[cell]["written"] else "no"]
+                             for row in effort_lines(result, effort_slews[result.setup.view.flavour][0]))
     with open(os.path.join(reports, f"misses.{corner}.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["part", "error", "check"])
         writer.writerows(misses)
     runner.close()
-    save_models(build, corner, final, {flavour: tau for (flavour, at), tau in taus.items() if at == corner})
+    save_models(build, corner, final, {flavour: tau for (flavour, at), tau in taus.items() if at == corner},
+                earlier if partial else None, listed)
     by_flavour = {}
     for cell in runner.distinct:
         flavour = flavour_of(cell)
@@ -674,7 +774,8 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
         json.dump(summary, handle, indent=1, sort_keys=True)
     if compared:
         histograms.holdout_set(os.path.join(reports, f"holdout.{corner}.csv"), reports, corner)
-    for cell, item in summary["cells"].items():
+    for cell, result in final.items():
+        item = made[cell]["item"]
         fit_points = sum(item["fit_points"].values())
         worst = max([g["share"] for g in item["gate"].values()] or [0])
         print(f"{cell}: {fit_points} fit and {sum(item['holdout_points'].values())} holdout points, "
@@ -682,8 +783,11 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
     for name in fallbacks:
         print(f"transfer missed, characterised again in reference mode: {name}")
     print(f"libraries in {folder}, {summary['wall_seconds']} s")
-    closing, left_out = library_summary(listed, summary["written"], misses, corner)
+    closing, left_out = library_summary(listed, written, misses, corner, summary["kept_cells"], removed)
     print("\n".join(closing))
+    if partial:
+        print(f"a run of some cells: {len(listed)} replaced in the libraries and models of {build}, "
+              f"{len(summary['kept_cells'])} kept from earlier runs")
     status = exit_status(left_out, args.allow_missing)
     if status:
         print(f"exgp: {len(left_out)} of {len(listed)} requested cells left out ({', '.join(left_out)}); "

@@ -5,142 +5,36 @@ import os
 import sys
 import textwrap
 
-from . import characterise, corners, devices, effort, fit, flow, histograms, holdout, liberty, spice
-from .config import ConfigError, check_grid, load
-from .kit import Kit, KitError, flavour_of
+from . import characterise, corners, devices, effort, fit, flow, histograms, holdout, liberty, records, spice
+from .config import ConfigError
+from .kit import KitError, check_names, flavour_of
+from .startup import (BuildError, cell_names, claim, listing_problems, load_config, omitted, pending_rows,
+                      read_misses, read_written, release, start)
 from .logic import LogicError
 from .netlist import NetlistError
 
 ERRORS = (KitError, NetlistError, LogicError, spice.SessionError, flow.FlowError, fit.FitError, liberty.LibertyError,
           holdout.HoldoutError, histograms.HistogramError, effort.EffortError,
-          devices.DeviceError, ConfigError, corners.CornersError)
-
-
-def load_config(path):
-    return load(path)
-
-
-def cell_names(names, flavours):
-    full = []
-    for name in names:
-        if "_ASAP7_75t_" in name:
-            full.append(name)
-        else:
-            full += [f"{name}_ASAP7_75t_{flavour}" for flavour in flavours]
-    return full
-
-
-def omitted(config):
-    entries = config.get("omit", [])
-    for entry in entries:
-        for key in ("name", "error", "check"):
-            if not entry.get(key):
-                raise KitError(f"omit entry {entry}: {key} missing")
-    return {entry["name"]: entry for entry in entries}
-
-
-def pending_rows(text):
-    rows = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        parts = line.split(None, 1)
-        if len(parts) != 2 or ":" not in parts[0]:
-            raise KitError(f"pending line {number} does not read as a key and a reason: {line}")
-        rows[parts[0]] = parts[1].strip()
-    return rows
-
-
-def listing_problems(misses, written, rows, kit, corner):
-    """every part left out stands in the pending list with its measured error, and no written cell does"""
-    problems = []
-    for part, error, check in misses:
-        key = f"{kit}:liberty:{part.split('/')[0]}/{corner}/present"
-        if key not in rows:
-            problems.append(f"{part} is left out with {error} ({check}), but {key} is not in the pending list")
-        elif error not in rows[key]:
-            problems.append(f"{key} does not give the measured error of {part}: {error}")
-    for cell in written:
-        key = f"{kit}:liberty:{cell}/{corner}/present"
-        if key in rows:
-            problems.append(f"{key} is in the pending list, but {cell} was written")
-    return problems
-
-
-def read_misses(path):
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise KitError(f"{path}: cannot read ({error})") from error
-    if not rows or rows[0] != ["part", "error", "check"]:
-        raise KitError(f"{path}: not a list of leave-outs")
-    for number, row in enumerate(rows[1:], 2):
-        if len(row) != 3 or not all(row):
-            raise KitError(f"{path} line {number}: garbled")
-    return [tuple(row) for row in rows[1:]]
-
-
-def read_written(path):
-    try:
-        with open(path) as handle:
-            written = json.load(handle)["written"]
-    except (OSError, ValueError, KeyError) as error:
-        raise KitError(f"{path}: cannot read the written cells ({error})") from error
-    if not isinstance(written, list):
-        raise KitError(f"{path}: the written cells are not a list")
-    return written
-
-
-def start(args, config, omit, failures=None):
-    """cells, logic, pin capacitance and S0; a cell that fails stops the command, or with failures given
-    is entered there and left out"""
-    kit = Kit(args.kit, args.corner, headers=config["headers"][args.corner])
-    cells = cell_names(args.cells or config["run"]["cells"], config["run"]["flavours"])
-
-    # grids, plan positions and the headers of every library, before any ngspice run
-    views = [kit.cell(cell) for cell in cells if cell not in omit]
-    references = [kit.cell(kit.reference_cell(view.flavour)) for view in views]
-    check_grid(config, args.config, views + references)
-    for flavour in sorted({view.flavour for view in views}):
-        kit.check_library(flavour, [view.name for view in views + references if view.flavour == flavour])
-
-    build = os.path.abspath(args.build)
-    os.makedirs(os.path.join(build, "reports"), exist_ok=True)
-    runner = spice.Runner(build, kit.osdi(), config["run"].get("workers") or None, args.corner)
-
-    wanted = [cell for cell in cells if cell not in omit]
-    references = [kit.reference_cell(flavour) for flavour in sorted({kit.cell(c).flavour for c in wanted})]
-    setups = flow.prepare(kit, sorted(set(wanted) | set(references), key=(wanted + references).index), build)
-    flow.characterise_logic(runner, setups)
-    flow.pin_capacitance(runner, setups, config)
-    effort_slews = {}
-    for reference in references:
-        setup = setups[reference]
-        if not setup.failure:
-            found = flow.effort_slew(runner, setup, config)
-            if found is not None:
-                effort_slews[setup.view.flavour] = found
-    for cell, setup in setups.items():
-        if not setup.failure and setup.view.flavour not in effort_slews:
-            setup.failure = f"{cell}: no S0, because {kit.reference_cell(setup.view.flavour)} failed"
-
-    failed = {cell: setups[cell].failure for cell in wanted if setups[cell].failure}
-    if failed and failures is None:
-        raise flow.FlowError(next(iter(failed.values())))
-    if failures is not None:
-        failures.update(failed)
-    return kit, build, runner, setups, {cell: setups[cell] for cell in wanted if cell not in failed}, effort_slews
+          devices.DeviceError, ConfigError, corners.CornersError, BuildError)
 
 
 def run(args):
     config = load_config(args.config)
+    check_names(args.kit, args.corner)
     omit = omitted(config)
+    configured = cell_names(config["run"]["cells"], config["run"]["flavours"])
+    listed = cell_names(args.cells or config["run"]["cells"], config["run"]["flavours"])
+    build = os.path.abspath(args.build)
+
+    # what a run of some cells keeps of earlier runs, read before any ngspice run
+    kept, earlier = {}, None
+    if args.cells:
+        kept = records.kept(build, args.kit, args.corner, set(listed), sorted({flavour_of(cell) for cell in listed}))
+        earlier = characterise.earlier_models(build, args.corner)
     failures = {}
     kit, build, runner, setups, measured_cells, effort_slews = start(args, config, omit, failures)
-    listed = cell_names(args.cells or config["run"]["cells"], config["run"]["flavours"])
     return characterise.run(args, config, omit, listed, build, runner, setups, measured_cells, effort_slews,
-                            failures, kit.notes)
+                            failures, kit.notes, kept, earlier, configured)
 
 
 def misses_command(args):
@@ -342,9 +236,13 @@ OUTPUTS = {
     "run": "Outputs: BUILD/lib/CORNER/exgp_asap7sc7p5t_FLAVOUR_CORNER.lib, one library per flavour; "
            "BUILD/reports/run.CORNER.json, misses.CORNER.csv, holdout.CORNER.csv and its histograms, and the effort "
            "lines in BUILD/reports/effort/; the passing models in BUILD/models/CORNER.pickle, which a run at FF or "
-           "SS with a transfer in [transfer.choice] reads from TT; the cell netlists in BUILD/netlists, the ngspice "
-           "folders in BUILD/run and the result cache in BUILD/cache. The run ends with the cells written and left out per library and "
-           "exits 1 when a requested cell is left out, unless --allow-missing is given.",
+           "SS with a transfer in [transfer.choice] reads from TT; one record per cell in BUILD/cells/CORNER, the "
+           "cell netlists in BUILD/netlists, the ngspice folders in BUILD/run and the result cache in BUILD/cache. "
+           "A run of the configured cells replaces the libraries, reports and models of the corner in BUILD, and "
+           "removes a library of which no cell is written. A run with --cells replaces those cells in the "
+           "libraries, reports and models of their flavours and keeps the other cells of earlier runs, and says "
+           "so at its end. The run ends with the cells written and left out per library and exits 1 when a "
+           "requested cell is left out, unless --allow-missing is given. BUILD is locked while a command uses it.",
     "misses": "Reads BUILD/reports/misses.CORNER.csv and run.CORNER.json of a run and writes nothing; exits 1 when a "
               "leave-out is not in the pending list with its measured error, or a written cell is.",
     "histograms": "Outputs: BUILD/reports/reference.CORNER.FLAVOUR.EDGE.png and .csv in percent of the kit's "
@@ -380,17 +278,20 @@ def main(argv=None):
                                   "exgp COMMAND --help names the outputs of each.", 100))
     commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
 
-    def add(name, text):
+    def add(name, text, kit=True):
         return commands.add_parser(
             name, help=text, description=text[0].upper() + text[1:] + ".",
-            epilog="\n\n".join([textwrap.fill(OUTPUTS[name], 100), ENVIRONMENT, textwrap.fill(RELATIVE, 100)]),
+            epilog="\n\n".join([textwrap.fill(OUTPUTS[name], 100)] + ([ENVIRONMENT] if kit else []) +
+                                [textwrap.fill(RELATIVE, 100)]),
             formatter_class=argparse.RawDescriptionHelpFormatter)
 
-    def common(command):
+    def common(command, config=True):
         command.add_argument("--kit", required=True, help="the kit; asap7 is the only one")
         command.add_argument("--corner", required=True, help="tt, ff or ss")
-        command.add_argument("--config", default="configs/asap7.toml",
-                             help="the configuration, checked in full before any ngspice run (default %(default)s)")
+        if config:
+            command.add_argument("--config", default="configs/asap7.toml",
+                                 help="the configuration, checked in full before any ngspice run (default "
+                                      "%(default)s)")
         command.add_argument("--build", default="build",
                              help="folder of the libraries, reports, runs and cache (default %(default)s)")
 
@@ -406,11 +307,11 @@ def main(argv=None):
                          help="add every grid point and cell centre that the plan did not use to the holdout")
     command.add_argument("--allow-missing", action="store_true",
                          help="exit 0 even when a requested cell is left out")
-    command = add("misses", "hold the leave-outs of a run against the pending list")
-    common(command)
+    command = add("misses", "hold the leave-outs of a run against the pending list", kit=False)
+    common(command, config=False)
     command.add_argument("--pending", default="signoff/pending", help="the pending list (default %(default)s)")
-    command = add("histograms", "error histograms from signoff's comparison with the kit")
-    common(command)
+    command = add("histograms", "error histograms from signoff's comparison with the kit", kit=False)
+    common(command, config=False)
     command.add_argument("--reference", required=True, help="signoff's models/reference.CORNER.csv")
     command = add("study", "direct sweep and the choice of plan, basis and kernel")
     common(command)
@@ -422,7 +323,8 @@ def main(argv=None):
     command.add_argument("--bias", action="store_true",
                          help="choose the gate's bias score on the models that the run at --corner saved in "
                               "BUILD/models")
-    command = add("effort", "g, p and tau per arc state, Vt, kappa and the chapter's estimates")
+    command = add("effort", "logical effort g, parasitic delay p and tau per arc state, Vt, kappa and the chapter's "
+                           "estimates")
     common(command)
     cells(command)
     command = add("check-effort", "the effort report against a direct two-load run")
@@ -441,7 +343,7 @@ def main(argv=None):
                          help="the configuration, checked in full first (default %(default)s)")
     command.add_argument("--build", default="build", help="libraries and reports are read from and written here")
     command.add_argument("--work", help="folder of the ngspice and OpenSTA runs, BUILD/paths if not given")
-    command = add("yosys", "map a design with each written library and prove it equal")
+    command = add("yosys", "map a design with each written library and prove it equal", kit=False)
     command.add_argument("--design", default="tests/cases/designs/adder4.v",
                          help="the RTL to map (default %(default)s)")
     command.add_argument("--top", help="the design's top module, the file name if not given")
@@ -449,7 +351,7 @@ def main(argv=None):
     command.add_argument("--flavours", nargs="+", default=["R", "L", "SL"],
                          help="the libraries to map with (default R L SL)")
     command.add_argument("--build", default="build", help="libraries are read from and results written here")
-    command = add("corners", "holdout, kit median, points and ngspice time per corner")
+    command = add("corners", "holdout, points, ngspice time and, after signoff, kit median per corner", kit=False)
     command.add_argument("--kit", default="asap7", help="the kit, naming signoff's report folder (default %(default)s)")
     command.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"], help="the corners (default tt ff ss)")
     command.add_argument("--reference-runs", help="a folder with run.CORNER.json of a reference-mode run of the same "
@@ -463,6 +365,15 @@ def main(argv=None):
                 "histograms": lambda a: histograms.reference_set(a.reference, os.path.join(a.build, "reports"),
                                                                  a.corner)}
     try:
+        # the configuration and the names first, so a mistake in them leaves no build folder behind
+        if getattr(args, "config", None):
+            load_config(args.config)
+        for corner in getattr(args, "corners", None) or [getattr(args, "corner", None)]:
+            if corner is not None:
+                check_names(getattr(args, "kit", "asap7"), corner)
+        # the commands that start no cells hold the build folder from here, the others once their checks pass
+        if args.command in ("misses", "histograms", "path", "yosys", "corners"):
+            claim(os.path.abspath(args.build), args.command)
         return handlers[args.command](args)
     except ERRORS as error:
         print(f"exgp: {error}", file=sys.stderr)
@@ -472,6 +383,7 @@ def main(argv=None):
         return 130
     finally:
         spice.close_all()
+        release()
 
 
 if __name__ == "__main__":

@@ -4,9 +4,8 @@ import tomllib
 
 from .bias import SCORES
 from .fit import BASES, CORRECTIONS, KERNELS, SLEW_AXES
-from .kit import CORNERS, FLAVOURS, REFERENCE_CORNER, KitError, flavour_of
+from .kit import CORNERS, FLAVOURS, KITS, REFERENCE_CORNER, KitError, flavour_of
 
-KITS = ("asap7",)
 SEED_LIMIT = 2 ** 32 - 1
 
 

@@ -108,11 +108,15 @@ def kit_median(report, corner):
 
 
 def markdown(corners, build, signoff_report, source, reference_runs=None):
-    report = _json(signoff_report)
+    """the table across corners from the run reports, with signoff's kit median where its report is there"""
+    report = _json(signoff_report) if os.path.exists(signoff_report) else None
     transfers = []
     out = ["# Corners", "", source, ""]
+    if report is None:
+        out += [f"signoff's report {signoff_report} is not there, so the kit median is not given.", ""]
+    columns = 7 if report is not None else 6
     out += ["| corner | ngspice CPU s | ngspice points | arc states | fit points per arc state | holdout points per arc "
-            "state | signoff kit median % |", "|---" * 7 + "|"]
+            "state |" + (" signoff kit median % |" if report is not None else ""), "|---" * columns + "|"]
     shares = []
     for corner in corners:
         run = _json(os.path.join(build, "reports", f"run.{corner}.json"))
@@ -121,8 +125,8 @@ def markdown(corners, build, signoff_report, source, reference_runs=None):
         (fit_low, fit_mean, fit_high), (gate_low, gate_mean, gate_high) = points(run)
         states = sum(item["arc_states"] for item in run["cells"].values())
         out.append(f"| {corner} | {run['ngspice_cpu_seconds']:.0f} | {run['points_run'] + run['points_reused']} | "
-                   f"{states} | {fit_mean:.1f} ({fit_low} to {fit_high}) | {gate_mean:.1f} ({gate_low} to {gate_high}) | "
-                   f"{kit_median(report, corner):.2f} |")
+                   f"{states} | {fit_mean:.1f} ({fit_low} to {fit_high}) | {gate_mean:.1f} ({gate_low} to {gate_high}) |"
+                   + (f" {kit_median(report, corner):.2f} |" if report is not None else ""))
         reference_run = (_json(os.path.join(reference_runs, f"run.{corner}.json")) if reference_runs else None)
         transfers += transfer_rows(corner, run, reference_run)
         for (flavour, edge), (worst, median, count) in holdout_rows(
@@ -142,7 +146,7 @@ def markdown(corners, build, signoff_report, source, reference_runs=None):
 
 def command(args):
     source = (f"Written by `python -m exgp corners` from `run.<corner>.json` and `holdout.<corner>.csv` of "
-              f"`exgp run` at each corner and from signoff's `report.json`. A point is one transient or "
+              f"`exgp run` at each corner and, where signoff has run, from its `report.json`. A point is one transient or "
               f"operating point, counted once for each arc state that uses it.")
     if args.reference_runs:
         source += (f" The reference-mode CPU seconds are those of `run.<corner>.json` in "

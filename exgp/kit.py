@@ -156,12 +156,20 @@ def _index(table, key):
     return [float(item) for item in text.replace(",", " ").split()]
 
 
+KITS = ("asap7",)
+
+
+def check_names(kit, corner):
+    """a kit and a corner of it, as the command line names them"""
+    if kit not in KITS:
+        raise KitError(f"kit '{kit}' is not supported; the kits are {', '.join(KITS)}")
+    if corner not in CORNERS:
+        raise KitError(f"corner '{corner}' is not a corner of kit {kit}; its corners are {', '.join(CORNERS)}")
+
+
 class Kit:
     def __init__(self, name, corner, flow_home=None, pdk_root=None, headers=None):
-        if name != "asap7":
-            raise KitError(f"kit '{name}' is not supported; the only kit is asap7")
-        if corner not in CORNERS:
-            raise KitError(f"corner '{corner}' is not one of {', '.join(CORNERS)}")
+        check_names(name, corner)
         self.name = name
         self.corner = corner
         self.flow_home = flow_home or os.environ.get("FLOW_HOME")

@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass
 from importlib import resources
 
+from . import records
+
 
 class MappingError(Exception):
     pass
@@ -101,7 +103,7 @@ def command(args):
     top = args.top or os.path.splitext(os.path.basename(args.design))[0]
     failed = 0
     for flavour in args.flavours:
-        library = os.path.join(args.build, "lib", args.corner, f"exgp_asap7sc7p5t_{flavour}_{args.corner}.lib")
+        library = records.library_path(args.build, flavour, args.corner)
         try:
             if not os.path.isfile(library):
                 raise MappingError(f"{library}: missing")

@@ -11,7 +11,7 @@ from importlib import resources
 from liberty.parser import parse_liberty
 from scipy.optimize import brentq
 
-from . import effort, logic, netlist, plan, spice
+from . import effort, logic, netlist, plan, records, spice
 from .kit import THRESHOLD_FIELDS, Header, KitError, flavour_of
 
 BOUND_PCT = 10.0
@@ -227,7 +227,7 @@ def read_library(path):
 
 
 def library_path(folder, corner, flavour):
-    return os.path.join(folder, f"exgp_asap7sc7p5t_{flavour}_{corner}.lib")
+    return os.path.join(folder, f"{records.library_name(flavour, corner)}.lib")
 
 
 # the path through a case

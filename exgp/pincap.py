@@ -8,7 +8,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import cli, fit, flow, liberty, plan, spice
+from . import fit, flow, liberty, plan, records, spice, startup
 from .kit import THRESHOLD_FIELDS, Kit, KitError, flavour_of
 
 CHECK = "exgp check-pincap"
@@ -251,13 +251,9 @@ def read_library(path, header, driver, cells):
     return Written(tables, caps, driver_inputs[0])
 
 
-def library_path(build, flavour, corner):
-    return os.path.join(build, "lib", corner, f"exgp_asap7sc7p5t_{flavour}_{corner}.lib")
-
-
 def read_written(path):
     try:
-        return cli.read_written(path)
+        return startup.read_written(path)
     except KitError as error:
         raise PincapError(str(error)) from error
 
@@ -265,7 +261,7 @@ def read_written(path):
 def read_pending(path):
     try:
         with open(path) as handle:
-            return cli.pending_rows(handle.read())
+            return startup.pending_rows(handle.read())
     except (OSError, KitError) as error:
         raise PincapError(f"{path}: {error}") from error
 
@@ -383,7 +379,7 @@ def read_report(path, pins):
 
 def checked_cells(config, written_cells, drivers):
     """every written cell of [run] cells in every flavour, and the cells not written"""
-    cells = cli.cell_names(config["run"]["cells"], config["run"]["flavours"])
+    cells = startup.cell_names(config["run"]["cells"], config["run"]["flavours"])
     for driver in drivers:
         if driver not in written_cells:
             raise PincapError(f"{driver} is not written, so it cannot drive the pins")
@@ -405,7 +401,7 @@ def same_inputs(written, setups, drivers, cells):
 
 
 def check(args):
-    config = cli.load_config(args.config)
+    config = startup.load_config(args.config)
     settings = read_settings(config)
     factor = settings["factor"]
     build = os.path.abspath(args.build)
@@ -417,13 +413,13 @@ def check(args):
     drivers = {flavour: kit.reference_cell(flavour) for flavour in config["run"]["flavours"]}
     cells, absent = checked_cells(config, read_written(os.path.join(reports, f"run.{args.corner}.json")),
                                   drivers.values())
-    written = {flavour: read_library(library_path(build, flavour, args.corner), kit.header(flavour), driver,
+    written = {flavour: read_library(records.library_path(build, flavour, args.corner), kit.header(flavour), driver,
                                      [cell for cell in cells if flavour_of(cell) == flavour])
                for flavour, driver in drivers.items()}
 
     # cells, logic, pin capacitance runs and S0 as in the run
     args.cells = sorted(set(cells) | set(drivers.values()))
-    _, build, runner, setups, _, effort_slews = cli.start(args, config, {})
+    _, build, runner, setups, _, effort_slews = startup.start(args, config, {})
     pins = same_inputs(written, setups, drivers, cells)
 
     # one deck per pin, both driver edges in it

@@ -4,7 +4,7 @@ import sys
 import time
 from dataclasses import dataclass
 
-from . import cli, flow, plan, spice
+from . import flow, plan, spice, startup
 
 FLAVOURS = ("R", "L", "SL")
 PINS = [("INVx2", "A"), ("NAND3xp33", "A"), ("NAND3xp33", "B"), ("NAND3xp33", "C"), ("NOR2x1", "A"),
@@ -468,9 +468,9 @@ def summary(rows):
 
 def study(args):
     started = time.monotonic()
-    config = cli.load_config(args.config)
+    config = startup.load_config(args.config)
     args.cells = study_cells()
-    kit, build, runner, setups, _, effort_slews = cli.start(args, config, {})
+    kit, build, runner, setups, _, effort_slews = startup.start(args, config, {})
     work = Study(runner, kit, setups, effort_slews, config)
     rows = work.run()
     reports = os.path.join(build, "reports")

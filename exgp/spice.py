@@ -132,29 +132,48 @@ def parse_results(log, keys, width):
 CACHE_END = "EXGP_CACHE_END"
 
 
+def _digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
 def write_entry(path, log, seconds):
-    """one file with the log, its CPU seconds and an end line, renamed into place when complete"""
+    """one file with the log, its CPU seconds, a digest of both and an end line, renamed into place when
+    complete"""
+    body = log.rstrip("\n") + f"\nEXGP_CPU {seconds:.3f}\n"
     temporary = f"{path}.{os.getpid()}.{threading.get_ident()}.part"
     with open(temporary, "w") as handle:
-        handle.write(log.rstrip("\n") + f"\nEXGP_CPU {seconds:.3f}\n{CACHE_END}\n")
+        handle.write(body + f"EXGP_DIGEST {_digest(body)}\n{CACHE_END}\n")
     os.replace(temporary, path)
 
 
 def read_entry(path):
-    """the log and CPU seconds of a complete entry, or None where it is missing or damaged"""
+    """the log and CPU seconds of a complete entry, or None where it is missing, cut or edited"""
     try:
         with open(path) as handle:
             text = handle.read()
-    except OSError:
+    except (OSError, UnicodeDecodeError):
         return None
     lines = text.rstrip("\n").split("\n")
-    if len(lines) < 2 or lines[-1] != CACHE_END or not lines[-2].startswith("EXGP_CPU "):
+    if len(lines) < 3 or lines[-1] != CACHE_END or not lines[-2].startswith("EXGP_DIGEST "):
+        return None
+    body = "\n".join(lines[:-2]) + "\n"
+    if lines[-2].split(" ", 1)[1] != _digest(body) or not lines[-3].startswith("EXGP_CPU "):
         return None
     try:
-        seconds = float(lines[-2].split()[1])
+        seconds = float(lines[-3].split()[1])
     except (IndexError, ValueError):
         return None
-    return "\n".join(lines[:-2]) + "\n", seconds
+    return "\n".join(lines[:-3]) + "\n", seconds
+
+
+def older_entry(path):
+    """an entry as exgp wrote it before entries carried a digest, complete but not checkable"""
+    try:
+        with open(path) as handle:
+            lines = handle.read().rstrip("\n").split("\n")
+    except (OSError, UnicodeDecodeError):
+        return False
+    return len(lines) >= 2 and lines[-1] == CACHE_END and lines[-2].startswith("EXGP_CPU ")
 
 
 # batch sessions, for the decks of the checks and studies
@@ -357,6 +376,7 @@ class Runner:
         self.simulated = 0
         self.reused = 0
         self.damaged = []
+        self.older = 0
         self.processes = {}
         self.started = {}
         self.failed = {}
@@ -418,6 +438,9 @@ class Runner:
             raise SessionError(f"{session.name}: {error} (deck {deck_path}, log {log_path})") from error
 
     def _damaged(self, path):
+        if older_entry(path):
+            self.older += 1
+            return
         self.damaged.append(path)
         print(f"exgp: damaged cache entry {path} is run again", file=sys.stderr)
 
@@ -521,10 +544,15 @@ class Runner:
             process.close(kill)
 
     def summary(self):
-        finished = [cell for cell in self.started if cell not in self.failed]
-        return (f"{len(self.started)} ngspice processes, {self.points_run} points run, {self.points_reused} reused "
-                f"from the cache, {len(self.damaged)} damaged cache entries run again, {self.cpu_seconds:.1f} CPU s; "
-                f"{len(finished)} cells with every round done, {len(self.failed)} failed")
+        cells = dict.fromkeys(list(self.started) + list(self.finished) + list(self.failed))
+        finished = [cell for cell in cells if cell not in self.failed]
+        cached = [cell for cell in finished if cell not in self.started]
+        return (f"{sum(self.started.values())} ngspice processes, {self.points_run} points run, {self.points_reused} "
+                f"reused from the cache, {len(self.damaged)} damaged cache entries run again"
+                + (f", {self.older} entries of an older exgp without a digest run again" if self.older else "")
+                + f", {self.cpu_seconds:.1f} "
+                f"CPU s; {len(finished)} cells with every round done ({len(cached)} from the cache alone), "
+                f"{len(self.failed)} failed")
 
 
 # decks

@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from . import characterise, fit, flow, holdout, liberty, plan, spice
+from . import characterise, fit, flow, holdout, liberty, plan, spice, startup
 from .kit import REFERENCE_CORNER
 from .study import _key
 
@@ -207,10 +207,9 @@ def _transferred_priors(runner, cells, rows, s0_of, priors, taus, config, flavou
 
 
 def _measured(args, config, corner, flavours):
-    from . import cli
     settings = dict(config, run=dict(config["run"], flavours=flavours))
     where = type(args)(**dict(vars(args), corner=corner))
-    _, _, runner, _, cells, slews = cli.start(where, settings, {})
+    _, _, runner, _, cells, slews = startup.start(where, settings, {})
     return runner, cells, {flavour: value[0] for flavour, value in slews.items()}
 
 

@@ -107,7 +107,7 @@ def test_every_command_checks_the_whole_file(tmp_path, capsys):
         assert code == 1
         assert "[pincap_check] missing" in capsys.readouterr().err, command
     assert cli.main(["path", "--config", str(path), "--build", str(tmp_path / "build")]) == 1
-    assert "[pincap_check] missing" in capsys.readouterr().out
+    assert "[pincap_check] missing" in capsys.readouterr().err
     assert not (tmp_path / "build").exists()
 
 

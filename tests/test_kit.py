@@ -187,7 +187,7 @@ def test_threshold_just_past_equality_is_refused(value):
 
 
 def test_unknown_corner_refused_before_any_run():
-    with pytest.raises(KitError, match="corner 'fs' is not one of tt, ff, ss"):
+    with pytest.raises(KitError, match="corner 'fs' is not a corner of kit asap7; its corners are tt, ff, ss"):
         Kit("asap7", "fs")
 
 

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from exgp import cli
+from exgp import startup
 
 BUILD = os.environ.get("EXGP_BUILD", "build")
 
@@ -10,8 +10,8 @@ BUILD = os.environ.get("EXGP_BUILD", "build")
 @pytest.mark.parametrize("corner", ["tt", "ff", "ss"])
 def test_leave_outs_are_listed(corner):
     with open("signoff/pending") as handle:
-        rows = cli.pending_rows(handle.read())
-    misses = cli.read_misses(os.path.join(BUILD, "reports", f"misses.{corner}.csv"))
-    written = cli.read_written(os.path.join(BUILD, "reports", f"run.{corner}.json"))
-    problems = cli.listing_problems(misses, written, rows, "asap7", corner)
+        rows = startup.pending_rows(handle.read())
+    misses = startup.read_misses(os.path.join(BUILD, "reports", f"misses.{corner}.csv"))
+    written = startup.read_written(os.path.join(BUILD, "reports", f"run.{corner}.json"))
+    problems = startup.listing_problems(misses, written, rows, "asap7", corner)
     assert not problems, "; ".join(problems)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from exgp import characterise, cli
+from exgp import characterise, cli, startup
 from exgp.kit import CORNERS, KitError
 
 ROWS = {
@@ -14,24 +14,24 @@ MISS = ("NAND3xp33_ASAP7_75t_R/A/negative/B1_C1/tt", "cell_fall 2.9 ps against 2
 
 
 def test_listed_miss_passes():
-    assert cli.listing_problems([MISS], ["INVx2_ASAP7_75t_R"], ROWS, "asap7", "tt") == []
+    assert startup.listing_problems([MISS], ["INVx2_ASAP7_75t_R"], ROWS, "asap7", "tt") == []
 
 
 def test_unlisted_miss_fails():
     miss = ("INVx2_ASAP7_75t_R/A/negative/only/tt", "3.1 ps against 2 ps", "signoff arcs")
-    problems = cli.listing_problems([miss], [], ROWS, "asap7", "tt")
+    problems = startup.listing_problems([miss], [], ROWS, "asap7", "tt")
     assert problems == ["INVx2_ASAP7_75t_R/A/negative/only/tt is left out with 3.1 ps against 2 ps (signoff arcs), "
                         "but asap7:liberty:INVx2_ASAP7_75t_R/tt/present is not in the pending list"]
 
 
 def test_listed_without_its_error_fails():
     miss = (MISS[0], "cell_fall 3.0 ps against 2.6 ps allowed at 240 ps, 5.04 fF", MISS[2])
-    problems = cli.listing_problems([miss], [], ROWS, "asap7", "tt")
+    problems = startup.listing_problems([miss], [], ROWS, "asap7", "tt")
     assert len(problems) == 1 and "does not give the measured error" in problems[0]
 
 
 def test_written_cell_on_the_list_fails():
-    problems = cli.listing_problems([], ["NOR2x1_ASAP7_75t_R"], ROWS, "asap7", "tt")
+    problems = startup.listing_problems([], ["NOR2x1_ASAP7_75t_R"], ROWS, "asap7", "tt")
     assert problems == ["asap7:liberty:NOR2x1_ASAP7_75t_R/tt/present is in the pending list, but "
                         "NOR2x1_ASAP7_75t_R was written"]
 
@@ -39,14 +39,14 @@ def test_written_cell_on_the_list_fails():
 @pytest.mark.parametrize("text", ["exgp:holdout\n", "no key here at all\n"])
 def test_garbled_pending_fails(text):
     with pytest.raises(KitError):
-        cli.pending_rows(text)
+        startup.pending_rows(text)
 
 
 def test_project_pending_and_omit_agree():
     with open("signoff/pending") as handle:
-        rows = cli.pending_rows(handle.read())
-    config = cli.load_config("configs/asap7.toml")
-    omit = cli.omitted(config)
+        rows = startup.pending_rows(handle.read())
+    config = startup.load_config("configs/asap7.toml")
+    omit = startup.omitted(config)
     for name, entry in omit.items():
         corners = [name.rsplit("/", 1)[1]] if name.rsplit("/", 1)[-1] in CORNERS else list(CORNERS)
         for corner in corners:
@@ -59,13 +59,13 @@ def test_project_pending_and_omit_agree():
                                    {"error": "3 ps", "check": "signoff arcs"}])
 def test_omit_entry_needs_every_field(entry):
     with pytest.raises(KitError):
-        cli.omitted({"omit": [entry]})
+        startup.omitted({"omit": [entry]})
 
 
 def test_misses_file_reads(tmp_path):
     path = tmp_path / "misses.csv"
     path.write_text("part,error,check\n" + ",".join(f'"{field}"' for field in MISS) + "\n")
-    assert cli.read_misses(str(path)) == [MISS]
+    assert startup.read_misses(str(path)) == [MISS]
 
 
 @pytest.mark.parametrize("text", ["", "part,error\n", "part,error,check\nINVx2_ASAP7_75t_R/tt,,exgp gate\n",
@@ -74,12 +74,12 @@ def test_garbled_misses_file_fails(tmp_path, text):
     path = tmp_path / "misses.csv"
     path.write_text(text)
     with pytest.raises(KitError):
-        cli.read_misses(str(path))
+        startup.read_misses(str(path))
 
 
 def test_missing_misses_file_fails(tmp_path):
     with pytest.raises(KitError):
-        cli.read_misses(str(tmp_path / "misses.csv"))
+        startup.read_misses(str(tmp_path / "misses.csv"))
 
 
 @pytest.mark.parametrize("text", ["", "{}", '{"written": "INVx2_ASAP7_75t_R"}'])
@@ -87,7 +87,7 @@ def test_garbled_run_report_fails(tmp_path, text):
     path = tmp_path / "run.tt.json"
     path.write_text(text)
     with pytest.raises(KitError):
-        cli.read_written(str(path))
+        startup.read_written(str(path))
 
 
 # summary and exit status of a run
@@ -133,5 +133,5 @@ def test_run_with_a_cell_left_out(tmp_path, capsys, allow, status):
     assert ("exgp_asap7sc7p5t_R_tt.lib: not written, 1 left out\n  INVx2_ASAP7_75t_R left out: INVx2_ASAP7_75t_R/tt: "
             "made-up error of 3 ps against 2 ps (test)\n") in printed.out
     assert ("1 of 1 requested cells left out (INVx2_ASAP7_75t_R)" in printed.err) == (status == 1)
-    assert cli.read_misses(str(build / "reports" / "misses.tt.csv")) == [
+    assert startup.read_misses(str(build / "reports" / "misses.tt.csv")) == [
         ("INVx2_ASAP7_75t_R/tt", "made-up error of 3 ps against 2 ps", "test")]

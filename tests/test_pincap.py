@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import make_header
-from exgp import cli, liberty, pincap, spice
+from exgp import cli, liberty, pincap, records, spice
 from exgp.kit import Kit, flavour_of
 from exgp.pincap import PincapError
 from exgp.spice import Circuit, Edge
@@ -370,7 +370,7 @@ def build_rows(corner):
     cells, _ = pincap.checked_cells(config, written, drivers.values())
     pins = []
     for flavour, driver in drivers.items():
-        library = pincap.read_library(pincap.library_path(BUILD, flavour, corner), kit.header(flavour), driver,
+        library = pincap.read_library(records.library_path(BUILD, flavour, corner), kit.header(flavour), driver,
                                       [cell for cell in cells if flavour_of(cell) == flavour])
         pins += list(library.caps)
     return list(pincap.read_report(os.path.join(BUILD, "reports", f"pincap_check.{corner}.csv"), pins).values())

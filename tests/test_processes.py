@@ -83,6 +83,8 @@ def test_cached_point_equals_a_fresh_run(real_kit, inverter, tmp_path):
     second = again.rounds(kinds(setup))
     assert again.points_run == 0 and again.points_reused == sum(len(item.points) for item in second)
     assert not again.started
+    assert again.summary().startswith("0 ngspice processes, 0 points run, 4 reused from the cache")
+    assert "1 cells with every round done (1 from the cache alone), 0 failed" in again.summary()
     for one, two in zip(first, second):
         assert not one.failure and one.results == two.results
 
@@ -104,7 +106,14 @@ def test_damaged_entries_run_again(real_kit, inverter, tmp_path):
     path = os.path.join(str(tmp_path), "cache", runner.point_key(item.circuit, item.points[0][1]) + ".point")
     text = open(path).read()
 
-    for damaged in (text[:len(text) // 2], text.replace("EXGP_CPU", "EXGP_CPUX"), text.replace("EXGP_CACHE_END", "")):
+    # cut, a garbled CPU line, no end line, and one value of the result line edited in a well-formed entry
+    result = next(line for line in text.splitlines() if line.startswith("EXGP point "))
+    values = result.split()
+    values[2] = f"{float(values[2]) * 1.01:.6e}"
+    edited = text.replace(result, " ".join(values))
+    assert spice.read_entry(path) is not None and edited != text
+    for damaged in (text[:len(text) // 2], text.replace("EXGP_CPU", "EXGP_CPUX"), text.replace("EXGP_CACHE_END", ""),
+                    edited):
         with open(path, "w") as handle:
             handle.write(damaged)
         again = spice.Runner(str(tmp_path), real_kit.osdi(), workers=1, corner="tt")
@@ -115,10 +124,35 @@ def test_damaged_entries_run_again(real_kit, inverter, tmp_path):
         assert open(path).read().endswith("EXGP_CACHE_END\n")
 
 
+def test_entry_of_an_older_exgp_runs_again_without_a_line_each(real_kit, inverter, tmp_path, capsys):
+    setup, _ = inverter
+    runner = spice.Runner(str(tmp_path), real_kit.osdi(), workers=1, corner="tt")
+    item = runner.rounds([spice.transient_round("arc", setup.circuit, setup.view.header, [edge()], "arc")])[0]
+    runner.close()
+    path = os.path.join(str(tmp_path), "cache", runner.point_key(item.circuit, item.points[0][1]) + ".point")
+    lines = open(path).read().splitlines()
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines[:-2] + lines[-1:]) + "\n")
+    capsys.readouterr()
+    again = spice.Runner(str(tmp_path), real_kit.osdi(), workers=1, corner="tt")
+    rerun = again.rounds([spice.transient_round("arc", setup.circuit, setup.view.header, [edge()], "arc")])[0]
+    again.close()
+    assert (again.points_run, again.older, again.damaged) == (1, 1, [])
+    assert "damaged" not in capsys.readouterr().err
+    assert "1 entries of an older exgp without a digest run again" in again.summary()
+    assert rerun.results == item.results and spice.read_entry(path) is not None
+
+
 def test_entry_is_complete_or_absent(tmp_path):
     path = str(tmp_path / "entry.point")
     spice.write_entry(path, "EXGP point 1\n", 0.25)
     assert spice.read_entry(path) == ("EXGP point 1\n", 0.25)
+    text = open(path).read()
+    for changed in (text.replace("point 1", "point 2"), text.replace("0.250", "0.350"),
+                    text.replace("EXGP_DIGEST ", "EXGP_DIGEST 0")):
+        with open(path, "w") as handle:
+            handle.write(changed)
+        assert spice.read_entry(path) is None
     assert not [name for name in os.listdir(tmp_path) if name.endswith(".part")]
     assert spice.read_entry(str(tmp_path / "missing.point")) is None
 

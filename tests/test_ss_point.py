@@ -7,7 +7,7 @@ from argparse import Namespace
 
 import pytest
 
-from exgp import characterise, cli, fit, flow, liberty, plan
+from exgp import characterise, fit, flow, liberty, plan, startup
 
 BUILD = os.environ.get("EXGP_BUILD", "build")
 CELL = "MAJIxp5_ASAP7_75t_R"
@@ -23,9 +23,9 @@ def measured(tmp_path_factory):
     cache = os.path.join(BUILD, "cache")
     if os.path.isdir(cache):
         shutil.copytree(cache, folder / "cache")
-    config = cli.load_config("configs/asap7.toml")
+    config = startup.load_config("configs/asap7.toml")
     args = Namespace(kit="asap7", corner="ss", cells=[CELL], build=str(folder), config="configs/asap7.toml")
-    _, _, runner, _, cells, slews = cli.start(args, config, {})
+    _, _, runner, _, cells, slews = startup.start(args, config, {})
     modes = {arc.name: "reference" for arc in cells[CELL].logic.arcs}
     with warnings.catch_warnings():
         warnings.simplefilter("ignore")
@@ -43,7 +43,7 @@ def measured(tmp_path_factory):
 
 def test_point_against_the_written_table(measured):
     config, value, table = measured
-    omitted = f"{ARC}/ss" in cli.omitted(config)
+    omitted = f"{ARC}/ss" in startup.omitted(config)
     share = fit.relative_error(table, value)
     # the review's second simulation at a 0.02 ps step gave 43.85 ps
     assert value == pytest.approx(43.85, rel=0.005)
@@ -60,4 +60,4 @@ def test_library_follows_the_omit_list(measured):
     with open(path) as handle:
         text = handle.read()
     present = f"cell ({CELL})" in text
-    assert present != (f"{ARC}/ss" in cli.omitted(config))
+    assert present != (f"{ARC}/ss" in startup.omitted(config))

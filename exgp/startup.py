@@ -1,0 +1,189 @@
+import csv
+import errno
+import fcntl
+import json
+import os
+import time
+
+from . import flow, spice
+from .config import check_grid, load
+from .kit import REFERENCE_CORNER, Kit, KitError, check_names
+
+
+class BuildError(Exception):
+    pass
+
+
+def load_config(path):
+    return load(path)
+
+
+def cell_names(names, flavours):
+    full = []
+    for name in names:
+        if "_ASAP7_75t_" in name:
+            full.append(name)
+        else:
+            full += [f"{name}_ASAP7_75t_{flavour}" for flavour in flavours]
+    return full
+
+
+def omitted(config):
+    entries = config.get("omit", [])
+    for entry in entries:
+        for key in ("name", "error", "check"):
+            if not entry.get(key):
+                raise KitError(f"omit entry {entry}: {key} missing")
+    return {entry["name"]: entry for entry in entries}
+
+
+def pending_rows(text):
+    rows = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2 or ":" not in parts[0]:
+            raise KitError(f"pending line {number} does not read as a key and a reason: {line}")
+        rows[parts[0]] = parts[1].strip()
+    return rows
+
+
+def listing_problems(misses, written, rows, kit, corner):
+    """every part left out stands in the pending list with its measured error, and no written cell does"""
+    problems = []
+    for part, error, check in misses:
+        key = f"{kit}:liberty:{part.split('/')[0]}/{corner}/present"
+        if key not in rows:
+            problems.append(f"{part} is left out with {error} ({check}), but {key} is not in the pending list")
+        elif error not in rows[key]:
+            problems.append(f"{key} does not give the measured error of {part}: {error}")
+    for cell in written:
+        key = f"{kit}:liberty:{cell}/{corner}/present"
+        if key in rows:
+            problems.append(f"{key} is in the pending list, but {cell} was written")
+    return problems
+
+
+def read_misses(path):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise KitError(f"{path}: cannot read ({error})") from error
+    if not rows or rows[0] != ["part", "error", "check"]:
+        raise KitError(f"{path}: not a list of leave-outs")
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != 3 or not all(row):
+            raise KitError(f"{path} line {number}: garbled")
+    return [tuple(row) for row in rows[1:]]
+
+
+def read_written(path):
+    try:
+        with open(path) as handle:
+            written = json.load(handle)["written"]
+    except (OSError, ValueError, KeyError) as error:
+        raise KitError(f"{path}: cannot read the written cells ({error})") from error
+    if not isinstance(written, list):
+        raise KitError(f"{path}: the written cells are not a list")
+    return written
+
+
+# the build folder
+
+LOCK = ".exgp.lock"
+_held = []
+
+
+def claim(build, command):
+    """the build folder, made and written to once, and held for this command alone; the lock goes with the
+    process, so a run that died leaves none behind"""
+    if any(path == build for path, _ in _held):
+        return build
+    try:
+        os.makedirs(build, exist_ok=True)
+        probe = os.path.join(build, f".exgp.probe.{os.getpid()}")
+        with open(probe, "w"):
+            pass
+        os.remove(probe)
+        handle = open(os.path.join(build, LOCK), "a+")
+    except OSError as error:
+        reason = error.strerror or str(error)
+        raise BuildError(f"the build folder {build} cannot be written ({reason}); give a writable one with --build")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except OSError as error:
+        if error.errno not in (errno.EAGAIN, errno.EACCES):
+            raise BuildError(f"the build folder {build} cannot be locked ({error.strerror})") from error
+        handle.seek(0)
+        holder = handle.read().strip() or "another exgp command"
+        handle.close()
+        raise BuildError(f"the build folder {build} is held by {holder}; wait for it to end or give another --build")
+    handle.seek(0)
+    handle.truncate()
+    handle.write(f"process {os.getpid()} running exgp {command} since {time.strftime('%Y-%m-%d %H:%M:%S')}\n")
+    handle.flush()
+    _held.append((build, handle))
+    return build
+
+
+def release():
+    while _held:
+        _, handle = _held.pop()
+        handle.truncate(0)
+        handle.close()
+
+
+def start(args, config, omit, failures=None):
+    """cells, logic, pin capacitance and S0; a cell that fails stops the command, or with failures given
+    is entered there and left out"""
+    check_names(args.kit, args.corner)
+    kit = Kit(args.kit, args.corner, headers=config["headers"][args.corner])
+    cells = cell_names(args.cells or config["run"]["cells"], config["run"]["flavours"])
+
+    # grids, plan positions and the headers of every library, before any ngspice run
+    views = [kit.cell(cell) for cell in cells if cell not in omit]
+    flavours = sorted({view.flavour for view in views} | prior_flavours(config, args.corner, views))
+    references = [kit.cell(kit.reference_cell(flavour)) for flavour in flavours]
+    check_grid(config, args.config, views + references)
+    for flavour in sorted({view.flavour for view in views}):
+        kit.check_library(flavour, [view.name for view in views + references if view.flavour == flavour])
+
+    build = claim(os.path.abspath(args.build), getattr(args, "command", "run"))
+    os.makedirs(os.path.join(build, "reports"), exist_ok=True)
+    runner = spice.Runner(build, kit.osdi(), config["run"].get("workers") or None, args.corner)
+
+    wanted = [cell for cell in cells if cell not in omit]
+    references = [view.name for view in references]
+    setups = flow.prepare(kit, sorted(set(wanted) | set(references), key=(wanted + references).index), build)
+    flow.characterise_logic(runner, setups)
+    flow.pin_capacitance(runner, setups, config)
+    effort_slews = {}
+    for reference in references:
+        setup = setups[reference]
+        if not setup.failure:
+            found = flow.effort_slew(runner, setup, config)
+            if found is not None:
+                effort_slews[setup.view.flavour] = found
+    for cell, setup in setups.items():
+        if not setup.failure and setup.view.flavour not in effort_slews:
+            setup.failure = f"{cell}: no S0, because {kit.reference_cell(setup.view.flavour)} failed"
+
+    failed = {cell: setups[cell].failure for cell in wanted if setups[cell].failure}
+    if failed and failures is None:
+        raise flow.FlowError(next(iter(failed.values())))
+    if failures is not None:
+        failures.update(failed)
+    return kit, build, runner, setups, {cell: setups[cell] for cell in wanted if cell not in failed}, effort_slews
+
+
+def prior_flavours(config, corner, views):
+    """the flavours at this corner whose models are the priors of a transfer of the given cells; their
+    inverters give the tau of the transfer's slew ratio"""
+    if corner != REFERENCE_CORNER:
+        return set()
+    choices = config["transfer"]["choice"][corner]
+    if any(choices[view.flavour] != "reference" for view in views):
+        return {config["run"]["reference_flavour"]}
+    return set()

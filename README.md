@@ -13,7 +13,7 @@ Both commands set up what they need on a fresh machine and run from the reposito
 
 On a clean clone of commit abeb114 with an empty HOME, the steps of `make test` took 84 min 36 s under `taskset -c 0,1` alone on this machine, over the hour that the budget sets for two cores (`doc/cost.rst` gives each step and the reasons). Commit cb5efee took 45 min 47 s on all 8 cores. Commit 8794fc1, before the bias-ranked gate, the pin-capacitance check at every corner and the known transfer misses in reference mode, took 59 min 26 s on two cores and 33 min 34 s on six. The steps that `make lib` runs are the three `exgp run` steps and `exgp effort`; `make lib` was not timed on a fresh clone by itself.
 
-`make lib` runs `python -m exgp run --kit asap7 --corner CORNER --allow-missing` and `python -m exgp misses --kit asap7 --corner CORNER` for tt, ff and ss, and `python -m exgp effort --kit asap7 --corner tt` inside the environment. `exgp run` ends with the cells written and left out per library, each left-out cell with its measured error and the check that measured it, and exits with status 1 when a requested cell is left out unless `--allow-missing` is given. The configuration is checked in full (every key, its type and range, and the plan positions against the kit's grids) before the first ngspice run. `--cells` takes cell names with or without the flavour suffix, `--build` another build folder, and `--dense` adds every grid point and cell centre that the plan did not use to the holdout. `python -m exgp study --kit asap7 --corner tt` repeats the direct sweep that chose the sampling plan, basis and kernel, `python -m exgp study --transfer --kit asap7 --corner CORNER` the one that chose which flavours try a transfer at each corner and with which plan, and `python -m exgp study --bias --kit asap7 --corner CORNER` the one that chose the score of the gate's bias-ranked points (see `doc/method.rst`). FF and SS read the TT models that the TT run saves in `build/models/tt.pickle`, so `make lib` runs TT first.
+`make lib` runs `python -m exgp run --kit asap7 --corner CORNER --allow-missing` and `python -m exgp misses --kit asap7 --corner CORNER` for tt, ff and ss, and `python -m exgp effort --kit asap7 --corner tt` inside the environment. `exgp run` ends with the cells written and left out per library, each left-out cell with its measured error and the check that measured it, and exits with status 1 when a requested cell is left out unless `--allow-missing` is given. The configuration is checked in full (every key, its type and range, and the plan positions against the kit's grids) before the first ngspice run. `--cells` takes cell names with or without the flavour suffix. A run of the configured cells replaces the corner's libraries, reports and models in the build folder. A run with `--cells` replaces those cells in the libraries, reports and models of their flavours at that corner and keeps every other cell of earlier runs, and its summary says how many it replaced and kept (`doc/manual.rst`, section Build folder). `--build` names another build folder, which a command holds alone while it runs, and `--dense` adds every grid point and cell centre that the plan did not use to the holdout. `python -m exgp study --kit asap7 --corner tt` repeats the direct sweep that chose the sampling plan, basis and kernel, `python -m exgp study --transfer --kit asap7 --corner CORNER` the one that chose which flavours try a transfer at each corner and with which plan, and `python -m exgp study --bias --kit asap7 --corner CORNER` the one that chose the score of the gate's bias-ranked points (see `doc/method.rst`). FF and SS read the TT models that the TT run saves in `build/models/tt.pickle`, so `make lib` runs TT first.
 
 `python -m exgp effort` gives g, p and tau per arc state and flavour with Vt, kappa and the estimates of the logical-effort chapter, and `python -m exgp check-effort` compares g and p of a fixed sample with a direct two-load run (`doc/manual.rst`).
 
