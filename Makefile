@@ -5,6 +5,10 @@ KIT := asap7
 CORNERS := tt ff ss
 # the effort report, its checks and the paths are made at the typical corner
 REFERENCE := tt
+# the second kit, at TT only so far, in a build folder of its own on the netlists that signoff extracts
+KIT2 := sky130hd
+CORNERS2 := tt
+BUILD2 := build/$(KIT2)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 # runs a step and prints its wall time, which doc/cost.rst takes from a run under taskset -c 0,1
 STEP := bash -c 'start=$$(date +%s); "$$@"; code=$$?; echo "step $$(( $$(date +%s) - start )) s: $$*"; exit $$code' step
@@ -23,17 +27,29 @@ lib: $(VENV)/ready
 	  $(STEP) $(PY) -m exgp run --kit $(KIT) --corner $$corner --allow-missing || exit 1; \
 	  $(PY) -m exgp misses --kit $(KIT) --corner $$corner || exit 1; done
 	$(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $(REFERENCE)
+	$(STEP) signoff extract signoff/$(KIT2).toml
+	for corner in $(CORNERS2); do \
+	  $(STEP) $(PY) -m exgp run --kit $(KIT2) --corner $$corner --build $(BUILD2) --allow-missing || exit 1; \
+	  $(PY) -m exgp misses --kit $(KIT2) --corner $$corner --build $(BUILD2) || exit 1; done
 
 test: $(VENV)/ready
 	for corner in $(CORNERS); do \
 	  $(STEP) $(PY) -m exgp run --kit $(KIT) --corner $$corner --allow-missing || exit 1; done
+	$(STEP) signoff extract signoff/$(KIT2).toml
+	for corner in $(CORNERS2); do \
+	  $(STEP) $(PY) -m exgp run --kit $(KIT2) --corner $$corner --build $(BUILD2) --allow-missing || exit 1; done
 	$(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $(REFERENCE)
 	$(STEP) $(PY) -m exgp check-effort --kit $(KIT) --corner $(REFERENCE)
 	for corner in $(CORNERS); do $(STEP) $(PY) -m exgp check-pincap --kit $(KIT) --corner $$corner || exit 1; done
-	$(STEP) $(PY) -m exgp path --corner $(REFERENCE)
+	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner $(REFERENCE)
 	$(STEP) $(PY) -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending
 	$(STEP) signoff run signoff/$(KIT).toml
+	$(STEP) signoff run signoff/$(KIT2).toml
 	for corner in $(CORNERS); do $(PY) -m exgp histograms --kit $(KIT) --corner $$corner \
 	  --reference build/signoff/$(KIT)/models/reference.$$corner.csv || exit 1; done
+	for corner in $(CORNERS2); do $(PY) -m exgp histograms --kit $(KIT2) --corner $$corner --build $(BUILD2) \
+	  --reference build/signoff/$(KIT2)/models/reference.$$corner.csv || exit 1; done
 	$(PY) -m exgp corners --kit $(KIT) --corners $(CORNERS)
+	$(PY) -m exgp corners --kit $(KIT2) --corners $(CORNERS2) --build $(BUILD2) \
+	  --report build/signoff/$(KIT2)/report.json

@@ -2,7 +2,7 @@
 Design review
 =============
 
-This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. It also holds the findings of the release-2 reviews (rows R2.2 to R2.7, and R3.1 to R3.7 with what is not built yet; R2.1 concerns the surrogate-chosen plan, which is not built). The code characterises the six cells in R, L and SL at TT, FF and SS and gates every written arc state at unseen points. Each flavour and corner runs in the mode that the transfer study chose (L at TT and SL at FF by transfer, the rest in reference mode). The effort report, the path cases and the pin-capacitance check at every corner are built. sky130hd and the surrogate-chosen plan are not.
+This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. It also holds the findings of the release-2 reviews (rows R2.2 to R2.7, and R3.1 to R3.7 with what is not built yet; R2.1 concerns the surrogate-chosen plan, which is not built). The code characterises the six ASAP7 cells in R, L and SL at TT, FF and SS and the six sky130hd cells at TT, and gates every written arc state at unseen points. Each ASAP7 flavour and corner runs in the mode that the transfer study chose (L at TT and SL at FF by transfer, the rest in reference mode). The effort report, the path cases and the pin-capacitance check at every corner are built for ASAP7. sky130hd at FF and SS and the surrogate-chosen plan are not.
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +166,8 @@ This table links each finding of the design review of the architecture to its fi
    * - R3.3 sky130hd grids past the TT prior
      - medium
      - The load axis of ``inv_2`` ends at 0.331 pF at TT, 0.434 pF at FF and 0.705 pF at SS, and only 42 of 49 grid points at FF and 30 of 49 at SS lie inside the TT range.
-     - sky130hd runs FF and SS in reference mode, in the architecture.
-     - Not built. sky130hd stands in ``signoff/pending`` as ``exgp:kit2`` and its corner rows.
+     - sky130hd runs FF and SS in reference mode: ``[transfer.choice]`` of ``configs/sky130hd.toml`` sends every corner there, and the kit has one flavour, so it makes no transfer attempt.
+     - TT is built. FF and SS are not, and stand in ``signoff/pending`` as ``sky130hd:liberty:ff/present``, ``sky130hd:liberty:ss/present`` and ``exgp:kit2``.
    * - R3.4 A min-analysis path gate fails on the plan's own figure
      - high
      - On an outside 4-bit adder carry path (R, TT, falling input, 20 ps) ngspice gave 100.3 ps, OpenSTA's max analysis 92.2 ps (-8.1%) and its min analysis 89.8 ps (-10.5%). OpenSTA takes the slew at a cell output from every arc into it, held arcs included, and the min analysis keeps the least.
@@ -186,5 +186,5 @@ This table links each finding of the design review of the architecture to its fi
    * - R3.7 The plain sky130hd netlist is far from the kit's tables
      - medium
      - On ``inv_2`` at TT ``cell_fall`` came out -9.8%, -1.7% and -22% from the kit's table at three grid points on the plain netlist, and -2.2%, -0.3% and -5.0% on the C-extracted one.
-     - sky130hd is to be characterised on ``signoff extract``'s netlist under the 10% bound for extracted netlists, in the architecture.
-     - Not built. The locked ``signoff/sky130hd.limits.toml`` sets ``parasitics = "c"``, and sky130hd stands in ``signoff/pending``.
+     - sky130hd is characterised on the netlists that ``signoff extract signoff/sky130hd.toml`` writes to ``build/extracted`` (``[netlist]`` of ``configs/kits/sky130hd.toml``), with the combined models of the corner's section, under the 10% bound for extracted netlists. ``make lib`` and ``make test`` run the extraction first, and a missing netlist stops the run before any ngspice run, naming the command. Every kit fact is in ``configs/kits/<kit>.toml``, which only ``exgp/kit.py`` and ``exgp/netlist.py`` read.
+     - ``tests/test_netlist.py`` (an extracted netlist taken as it is, a missing one naming the command), ``tests/test_build_folder.py`` (a missing extraction stops the run before any ngspice run), ``tests/test_kit.py`` (a description with a missing key, the unknown kit ``nokit``, the kit's grid in ps and fF), ``tests/test_liberty.py`` (a delay in ns and a capacitance in pF against the ps and fF of the model, by hand), ``tests/test_sta_lookup.py`` (the committed sky130hd sample against OpenSTA off the grid in both axes and in the last interval). signoff's kit median at TT was 6.11% on 2026-12-21 (``reports/sky130hd.md``).

@@ -1,15 +1,59 @@
 exgp reference manual
 =====================
 
-exgp writes NLDM Liberty libraries for ASAP7 cells from its own ngspice runs of the kit's extracted netlists. One command characterises a kit at one corner.
+exgp writes NLDM Liberty libraries for the standard cells of a kit from its own ngspice runs of the kit's netlists. One command characterises a kit at one corner.
 
 .. code-block:: sh
 
    python -m exgp run --kit asap7 --corner tt [--cells INVx2 NAND3xp33] [--build build]
+   python -m exgp run --kit sky130hd --corner tt --build build/sky130hd
 
-The cells default to ``[run] cells`` of ``configs/asap7.toml``, each in every flavour of ``[run] flavours``. These are INVx2, NAND3xp33, NOR2x1, AOI22xp5, XOR2xp5 and MAJIxp5 in R, L and SL, 84 arc states written as one library per flavour. A name with its flavour suffix (``INVx2_ASAP7_75t_R``) is taken as it is. Any kit name other than ``asap7`` is refused.
+The cells default to ``[run] cells`` of ``configs/<kit>.toml``, each in every flavour of ``[run] flavours``. For ASAP7 these are INVx2, NAND3xp33, NOR2x1, AOI22xp5, XOR2xp5 and MAJIxp5 in R, L and SL, 84 arc states written as one library per flavour. For sky130hd they are ``inv_2``, ``nand3_1``, ``nor2_1``, ``a22oi_1``, ``xor2_1`` and ``maj3_1`` in the kit's one flavour. A name with its flavour suffix (``INVx2_ASAP7_75t_R``) or the kit's full name (``sky130_fd_sc_hd__inv_2``) is taken as it is. ``--kit`` must name the kit of the configuration.
 
-The configuration is checked in full before the first ngspice run, by every command that reads it. Every table and key of ``configs/asap7.toml`` must be present with its type and inside its range, and an unknown table or key is an error. The few keys that may be left out are checked when they are given. The plan, study and pin-capacitance positions are checked against the index grids of the cells as soon as the kit has been read. An error names the file and the key. The schema and its ranges are in ``exgp/config.py``.
+The configuration is checked in full before the first ngspice run, by every command that reads it. Every table and key of the configuration must be present with its type and inside its range, and an unknown table or key is an error. The few keys that may be left out are checked when they are given. The plan, study and pin-capacitance positions are checked against the index grids of the cells as soon as the kit has been read. An error names the file and the key. The schema and its ranges are in ``exgp/config.py``.
+
+Kits
+----
+
+Every fact of a kit is in its description, ``configs/kits/<kit>.toml``, which only ``exgp/kit.py`` and ``exgp/netlist.py`` read. A kit that has no description, and a description with a key missing or of the wrong type, is refused before any ngspice run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - ASAP7
+     - sky130hd
+   * - ``corners``
+     - tt, ff, ss, named TT, FF and SS in the kit's files
+     - tt, ff, ss, named ``tt_025C_1v80``, ``ff_n40C_1v95`` and ``ss_100C_1v60``
+   * - ``flavours``, ``cell``
+     - R, L, SL; ``{kind}_ASAP7_75t_{flavour}``
+     - one flavour ``hd``; ``sky130_fd_sc_hd__{kind}``
+   * - ``reference_inverter``
+     - INVx2, whose FO4 transition sets S0 and whose effort line gives tau
+     - ``inv_2``
+   * - ``library``
+     - ``exgp_asap7sc7p5t_{flavour}_{corner}``
+     - ``exgp_sky130_fd_sc_hd_{corner}``
+   * - ``units``
+     - 1ps and 1,ff
+     - 1ns and 1,pf
+   * - ``supplies``
+     - VDD and VSS
+     - VPWR and VGND, with the body pins VPB and VNB tied to them
+   * - ``models``
+     - the card ``7nm_<CORNER>.pm`` and the compiled BSIM-CMG, which ``.spiceinit`` loads with ``osdi``
+     - the section of the corner in ``libs.tech/combined/sky130.lib.spice``, and ``ngbehavior=hsa`` and ``ng_nomodcheck`` in ``.spiceinit``
+   * - ``netlist``
+     - the kit's ``asap7sc7p5t_28_<flavour>.sp``, the cell with its ``PM_`` subcircuits, devices renamed from M to N without ``W=``
+     - ``build/extracted/<cell>.spice``, written from the kit's layout with capacitances by ``signoff extract signoff/sky130hd.toml``
+   * - ``liberty``, ``lef``
+     - ``$FLOW_HOME/platforms/asap7``
+     - ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd``
+
+The models of a sky130 corner are written out as the ``.param`` and ``.include`` lines of its section, with absolute paths, into ``build/.../netlists/models.sky130hd.<corner>.spice``, which the decks include. ngspice reads that file in under a second, where a ``.lib`` card of the whole library takes 6 to 11 CPU seconds per process. An extracted netlist that is missing stops the run before any ngspice run, naming the command that writes it. ``make lib`` and ``make test`` run the extraction first.
+
+The model, the plan and every internal figure are in ps and fF. The kit's index grids are read in the header's units and converted, and the writer divides by the same factors, so a library keeps its header's units. A header whose units differ from the description's is refused.
 
 Flow
 ----
@@ -24,8 +68,8 @@ Flow
      - shipped Liberty of the flavour and corner, LEF
      - header fields, the cell's index grids, area
    * - Netlist view
-     - ``asap7sc7p5t_28_<flavour>.sp``
-     - ``build/netlists/<cell>.sp``, the cell and its ``PM_`` subcircuits, devices renamed from M to N without ``W=``
+     - the kit's netlist (see Kits)
+     - ``build/netlists/<cell>.sp``, the cell as simulated
    * - Logic
      - DC operating point of every input vector
      - truth table, function, arc states with sense and side state
@@ -33,7 +77,7 @@ Flow
      - one transient per input pin and edge at 20 ps and the smallest index load, the other inputs at the pin's first side state
      - ``rise_capacitance`` and ``fall_capacitance`` from the charge drawn up to the input's delay threshold, ``capacitance`` the larger of the two
    * - Effort slew
-     - INVx2 of the flavour at four times its input capacitance
+     - the reference inverter of the flavour at four times its input capacitance
      - S0, the index slew nearest the FO4 output transition
    * - Arc runs
      - the reference plan (``doc/method.rst``) or the transfer plan of every arc state
@@ -46,7 +90,7 @@ Flow
      - the arc states that pass, and the leave-outs
    * - Write
      - the cells with no leave-out
-     - ``build/lib/<corner>/exgp_asap7sc7p5t_<flavour>_<corner>.lib``
+     - ``build/lib/<corner>/<library>.lib``, named by the kit description
    * - Reports
      - the whole run
      - ``build/reports/run.<corner>.json``, ``misses.<corner>.csv``, ``holdout.<corner>.csv`` and the histograms
@@ -243,3 +287,5 @@ Sign-off
 --------
 
 ``signoff run signoff/asap7.toml`` judges the written libraries by simulating them again. It includes the locked ``signoff/asap7.limits.toml``, reads ``build/lib/<corner>/*.lib`` of TT, FF and SS, holds ``liberty/exgp_asap7sc7p5t_R_tt.lib`` equal to the rebuilt library, and plants three faults. ``tests/faults/s0_s1_swap.patch`` exchanges s0(S) and s1(S) of NAND3xp33 pin A in the written tables and the effort lines. The gate must leave the cell out, and the misses test must then fail naming the arc and its error (``s0_s1_swap``), and the effort check must fail on g of that arc (``s0_s1_swap_effort``). ``tests/faults/effort_output_cap.patch`` takes the report's electrical effort over C_p in place of C_in, and the effort check must fail on g of the same arc. signoff would hold ``capacitance`` within a factor of 1.35 of charge over the whole swing. The written value is the charge up to the input's delay threshold, so ``signoff/asap7.toml`` declares that definition with its reason under ``[models] differs``, signoff prints capacitance as not compared, and ``exgp check-pincap`` stands in on every pin and corner.
+
+``signoff run signoff/sky130hd.toml`` does the same for the second kit. It includes the locked ``signoff/sky130hd.limits.toml``, whose ``parasitics = "c"`` makes signoff simulate the kit's layout extracted with capacitances, the netlist that the run characterises. It reads ``build/sky130hd/lib/tt/*.lib`` and holds ``liberty/exgp_sky130_fd_sc_hd_tt.lib`` equal to the rebuilt library. FF and SS have no library yet and stand in ``signoff/pending``. On sky130hd the written capacitance lies within signoff's factor of 1.35 of charge over the whole swing, so it is compared and no definition is declared; ``exgp check-pincap`` is not run on this kit yet.

@@ -102,6 +102,64 @@ A dense sweep of that library with the gate seed then in use (9001) passed every
 
 The second study scored 90 candidates: the five placements, the bases S, S and S squared, and S and ln S, Matern 5/2 and 3/2, and h_w = 8, 16 and 32 (``reports/study.candidates.csv``). The best was H with the basis S, Matern 5/2 and h_w = 32 at 0.513, but its neighbours at h_w = 16 and 8 scored 0.592 and 0.630. H with S and ln S, Matern 5/2 and h_w = 32 scored 0.535 for the model and 0.535 for the written table, with neighbours of 0.555 and 0.604, and was taken.
 
+Plan of the second kit
+----------------------
+
+sky130hd runs its own plan, basis and kernel, chosen by ``python -m exgp study --kit sky130hd --corner tt --build build/sky130hd --cells inv_2 nand3_1 nor2_1`` on 2026-12-21 with the study's own seed (``[study] dev_seed`` 4701 and 4702 in ``configs/sky130hd.toml``), on the netlists of ``signoff extract``. The development set of those 6 arc states is built as for ASAP7. The direct sweep took 29.5 CPU seconds for 231 transients on ``inv_2``, 153.1 for 701 on ``nand3_1`` and 50.2 for 467 on ``nor2_1``. S0 is 53.1 ps, the index slew nearest the 64.3 ps FO4 transition of ``inv_2``.
+
+The choice took three rounds. The first scored the ASAP7 candidates and four more of 24 points. The ASAP7 plan H missed by 2.25 times the bound at best (basis S, Matern 5/2, h_w = 16), and no candidate came below 2.23. The worst points lay between the index loads of 38 and 331 fF at slews above 650 ps, and at 122 ps, which the plan never visits. The load axis spans 660 times its smallest value here, against 64 times in ASAP7, so the second round added placements with the load between those two (index 5) and the middle slew (index 3). It chose R, the only one that met the bound. A TT run with R then left ``inv_2`` out, its gate point at 316.6 ps and 14.35 fF at 1.042 of the bound in ``rise_transition``, where R has no point at the index load of 12.9 fF above 122 ps. The third round added T and U, which fill that load at 282 and 651 ps, and because the gate had steered it, the gate seed 9101 was retired for 9102. The third round scored 96 candidates: eight placements of 23 to 37 points, the bases S and S with ln S, Matern 5/2 and 3/2, and h_w = 8, 16 and 32 (``reports/sky130hd/study.candidates.csv``).
+
+.. list-table:: Third round, worst error as a share of the bound on the development set, basis S and ln S, Matern 5/2
+   :header-rows: 1
+
+   * - Placement
+     - Points
+     - h_w = 8
+     - h_w = 16
+     - h_w = 32
+   * - H, the ASAP7 plan
+     - 23
+     - 2.741
+     - 3.101
+     - 3.323
+   * - L, H with S0 at the smallest load
+     - 24
+     - 2.317
+     - 2.317
+     - 2.509
+   * - S, 122 and 282 ps at loads 0, 2 and 5, load 5 at 651 and 1,500 ps
+     - 26
+     - 2.068
+     - 2.428
+     - 2.893
+   * - Q, 122 ps at loads 0, 2 and 5, load 5 at every slew from 282 ps
+     - 30
+     - 1.402
+     - 1.457
+     - 2.349
+   * - P, Q with load 5 at 10 ps and at the last-interval centre
+     - 31
+     - 1.586
+     - 1.969
+     - 2.437
+   * - R, 10 ps at loads 0, 2, 4 and 6, 23 ps at load 0, 122 ps at loads 0, 1, 3 and 5, load 5 from 282 ps
+     - 34
+     - 1.238
+     - 1.076
+     - 0.927
+   * - T, R with load 3 at 282 and 651 ps (chosen)
+     - 36
+     - 1.094
+     - 1.037
+     - 0.918
+   * - U, T with the centre of 282 to 651 ps at load 3
+     - 37
+     - 1.096
+     - 0.982
+     - 0.959
+
+T with S and ln S, Matern 5/2 and h_w = 32 scored 0.918 for the model and 0.946 for the written table, and was taken. The runner-up on the same placement, Matern 3/2, scored 0.933 and 0.956 and is the gate's second model. The worst development point of both is ``inv_2`` fall transition at 131 ps and 30.3 fF. The margin is small and the neighbours at h_w = 16 and 8 miss, so the choice rests on this one development set, and the gate and the full acceptance sweep on all six cells judge it. The fine-step comparison at four points of each cell's first arc state, at a fifth of the plan's step and twice its window, differed by at most 0.206%. The bias score of the gate's bias-ranked points is the one that the ASAP7 bias study chose, and was not studied on sky130hd.
+
 Transfer plan and model
 -----------------------
 

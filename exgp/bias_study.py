@@ -6,7 +6,7 @@ import os
 import numpy as np
 
 from . import bias, characterise, flow, holdout, plan, spice, startup
-from .kit import REFERENCE_CORNER
+from .kit import reference_corner
 
 METHODS = ("centres", "spread") + bias.SCORES + ("acceptance", "spread_four")
 # whole gates: the one before the bias-ranked points, and the one with each score
@@ -132,9 +132,10 @@ def run(args, config):
     _, _, runner, _, cells, effort_slews = startup.start(args, config, {})
     priors, taus = {}, {}
     if any(characterise.prior_source(config, corner, setup.view.flavour) for setup in cells.values()):
-        saved = characterise.load_models(build, REFERENCE_CORNER)
+        reference = reference_corner(config["run"]["kit"])
+        saved = characterise.load_models(build, reference)
         priors = saved["models"]
-        taus = {(flavour, REFERENCE_CORNER): tau for flavour, tau in saved["taus"].items()}
+        taus = {(flavour, reference): tau for flavour, tau in saved["taus"].items()}
     modes = characterise.first_modes(config, corner, cells, priors)
     results = characterise.fit_cells(runner, cells, modes, effort_slews, priors, taus, config, {}, corner,
                                      bias.SCORES)

@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import bias, effort, fit, flow, histograms, holdout, liberty, plan, records
-from .kit import FLAVOURS, REFERENCE_CORNER, KitError, flavour_of
+from .kit import KitError, description, flavour_of, flavour_rank, flavours, is_reference, kind_of, reference_corner
 
 
 def predict(model, slews, loads):
@@ -103,11 +103,11 @@ def effort_tau(rows, s0):
 
 
 def flavour_taus(setups, rows, s0_of, failures=()):
-    """tau of each flavour from the effort line of its INVx2, where that arc state has no failed point"""
+    """tau of each flavour from the effort line of its reference inverter, where that arc state has no failed point"""
     taus = {}
     for cell, setup in setups.items():
         name = setup.logic.arcs[0].name
-        if cell.startswith("INVx2_") and (cell, name) not in failures:
+        if is_reference(cell) and (cell, name) not in failures:
             taus[setup.view.flavour] = effort_tau(rows[cell][name], s0_of[setup.view.flavour])
     return taus
 
@@ -180,7 +180,7 @@ class CellResult:
 def fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, scores):
     """plan, measure, fit, the data of the bias scores named, refine and build; modes give each arc state
     'reference' or 'transfer'; taus hold the tau of each flavour by (flavour, corner), this corner's filled in
-    from the INVx2 effort lines"""
+    from the reference inverters' effort lines"""
     model = config["model"]
     results = {}
     for cell, setup in setups.items():
@@ -189,7 +189,7 @@ def fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, c
         results[cell] = CellResult(setup, {arc.name: modes[arc.name] for arc in setup.logic.arcs}, plans)
     rows, failures, cpu = flow.measure_points(runner, setups, lambda cell, arc: results[cell].plans[arc.name], config)
 
-    # tau of each flavour from its INVx2 effort line, and its ratio to the tau of the prior's flavour and corner
+    # tau of each flavour from its reference inverter's effort line, and its ratio to the tau of the prior's flavour and corner
     s0_of = {flavour: value[0] for flavour, value in effort_slews.items()}
     for flavour, tau in flavour_taus(setups, rows, s0_of, failures).items():
         taus.setdefault((flavour, corner), tau)
@@ -221,7 +221,7 @@ def fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, c
             if result.modes[arc.name] == "transfer":
                 flavour = setup.view.flavour
                 if flavour not in ratios:
-                    result.misses.append((name, "transfer mode without the tau of the INVx2 of this flavour or of "
+                    result.misses.append((name, "transfer mode without the tau of the reference inverter of this flavour or of "
                                                 "its prior, whose effort line failed", "exgp run"))
                     continue
                 entry = config["transfer"]["choice"][corner][flavour]
@@ -391,9 +391,10 @@ def prior_source(config, corner, flavour):
     entry = config["transfer"]["choice"][corner][flavour]
     if entry == "reference":
         return None
-    if corner == REFERENCE_CORNER:
+    reference = reference_corner(config["run"]["kit"])
+    if corner == reference:
         return config["run"]["reference_flavour"], corner
-    return flavour, REFERENCE_CORNER
+    return flavour, reference
 
 
 def prior_order(config, corner, flavours):
@@ -539,7 +540,7 @@ def accepted(config, corner, arcs):
 
 def generic(name):
     cell, rest = name.split("/", 1)
-    return f"{cell.split('_ASAP7_')[0]}/{rest}"
+    return f"{kind_of(cell)}/{rest}"
 
 
 def transfer_misses(result, corner):
@@ -553,7 +554,7 @@ def library_summary(listed, written, misses, corner, kept=(), removed=()):
     """lines of cells written and left out per library that the run wrote, each left-out cell with its parts,
     the libraries removed, and the left-out cells"""
     lines, left_out = [], []
-    for flavour in sorted({flavour_of(cell) for cell in listed}, key=list(FLAVOURS).index):
+    for flavour in sorted({flavour_of(cell) for cell in listed}, key=flavour_rank):
         cells = [cell for cell in listed if flavour_of(cell) == flavour]
         missing = [cell for cell in cells if cell not in written]
         others = [cell for cell in kept if flavour_of(cell) == flavour and cell in written]
@@ -582,11 +583,11 @@ def exit_status(left_out, allow_missing):
 
 
 def inverter_taus(runner, setups, effort_slews, config):
-    """tau of each flavour from the effort line of its INVx2 at S0, the points h = 1 and h = 4 that every fit
+    """tau of each flavour from the effort line of its reference inverter at S0, the points h = 1 and h = 4 that every fit
     plan starts with, so a run of other cells has the tau of a transfer too; an inverter whose points failed
     gives none"""
     inverters = {cell: setup for cell, setup in setups.items()
-                 if cell.startswith("INVx2_") and not setup.failure and setup.view.flavour in effort_slews}
+                 if is_reference(cell) and not setup.failure and setup.view.flavour in effort_slews}
 
     def points_of(cell, arc):
         s0, c_in = effort_slews[setups[cell].view.flavour][0], setups[cell].caps[arc.pin]["capacitance"]
@@ -638,10 +639,11 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
     priors = {}
     from_reference, later = prior_order(config, corner, {setup.view.flavour for setup in measured_cells.values()})
     if from_reference:
-        saved = load_models(build, REFERENCE_CORNER)
+        reference = reference_corner(args.kit)
+        saved = load_models(build, reference)
         priors.update(saved["models"])
         for flavour, tau in saved["taus"].items():
-            taus.setdefault((flavour, REFERENCE_CORNER), tau)
+            taus.setdefault((flavour, reference), tau)
     first = {cell: setup for cell, setup in measured_cells.items() if setup.view.flavour not in later}
     rest = {cell: setup for cell, setup in measured_cells.items() if setup.view.flavour in later}
     record = Attempts()
@@ -686,7 +688,7 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
                          "written_arcs": len(result.timings)})
             entry.update(written=True, header=setup.view.header, data=liberty.CellData(
                 cell, setup.view.area, setup.caps, setup.circuit.output, setup.logic.function, result.index_1,
-                result.index_2, result.timings))
+                result.index_2, result.timings, description(args.kit)["supplies"]))
         made[cell] = entry
     for entry in made.values():
         records.save(build, corner, entry)
@@ -704,9 +706,10 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
     os.makedirs(folder, exist_ok=True)
     touched = {flavour_of(cell) for cell in listed}
     if not partial:
-        touched |= {flavour for flavour in FLAVOURS if os.path.exists(records.library_path(build, flavour, corner))}
+        touched |= {flavour for flavour in flavours(args.kit)
+                    if os.path.exists(records.library_path(build, flavour, corner))}
     removed = []
-    for flavour in sorted(touched, key=list(FLAVOURS).index):
+    for flavour in sorted(touched, key=flavour_rank):
         entries = [everything[cell] for cell in order if everything[cell]["written"] and flavour_of(cell) == flavour]
         path = records.library_path(build, flavour, corner)
         if not entries:

@@ -1,13 +1,15 @@
 import argparse
 import csv
-import json
 import os
 import sys
 import textwrap
 
 from . import characterise, corners, devices, effort, fit, flow, histograms, holdout, liberty, records, spice
 from .config import ConfigError
-from .kit import KitError, check_names, flavour_of
+from .kit import KitError, check_names, flavour_of, reference_cell
+from .kit import corners as kit_corners
+from .kit import description as kit_description
+from .kit import flavours as kit_flavours
 from .startup import (BuildError, cell_names, claim, listing_problems, load_config, omitted, pending_rows,
                       read_misses, read_written, release, start)
 from .logic import LogicError
@@ -22,8 +24,8 @@ def run(args):
     config = load_config(args.config)
     check_names(args.kit, args.corner)
     omit = omitted(config)
-    configured = cell_names(config["run"]["cells"], config["run"]["flavours"])
-    listed = cell_names(args.cells or config["run"]["cells"], config["run"]["flavours"])
+    configured = cell_names(config)
+    listed = cell_names(config, args.cells)
     build = os.path.abspath(args.build)
 
     # what a run of some cells keeps of earlier runs, read before any ngspice run
@@ -96,7 +98,8 @@ def check_effort_command(args):
     if absent:
         raise effort.EffortError(f"{absent[0]} is not in the effort report")
     flavours = sorted({flavour_of(arc.split("/")[0]) for arc in sample})
-    args.cells = sorted({arc.split("/")[0] for arc in sample} | {f"INVx2_ASAP7_75t_{flavour}" for flavour in flavours})
+    inverters = {reference_cell(config["run"]["kit"], flavour) for flavour in flavours}
+    args.cells = sorted({arc.split("/")[0] for arc in sample} | inverters)
     kit, build, runner, setups, measured_cells, effort_slews = start(args, config, {})
 
     # one session per cell, the inverter of each flavour always in it for tau
@@ -227,13 +230,13 @@ def yosys_command(args):
 
 
 ENVIRONMENT = """environment:
-  PDK_ROOT   ASAP7 device models, the OSDI BSIM-CMG and the cell netlists, read from $PDK_ROOT/asap7
-  FLOW_HOME  ASAP7 Liberty headers, index grids and LEF, read from $FLOW_HOME/platforms/asap7"""
+  PDK_ROOT   the kit's device models, netlists and files, where configs/kits/KIT.toml names them under it
+  FLOW_HOME  the kit's Liberty files, index grids and LEF, where configs/kits/KIT.toml names them under it"""
 RELATIVE = ("Relative paths are taken from the current folder, so the defaults of --config, --build, --design "
             "and the path cases assume the repository root.")
 
 OUTPUTS = {
-    "run": "Outputs: BUILD/lib/CORNER/exgp_asap7sc7p5t_FLAVOUR_CORNER.lib, one library per flavour; "
+    "run": "Outputs: BUILD/lib/CORNER/LIBRARY.lib, one library per flavour, named as configs/kits/KIT.toml says; "
            "BUILD/reports/run.CORNER.json, misses.CORNER.csv, holdout.CORNER.csv and its histograms, and the effort "
            "lines in BUILD/reports/effort/; the passing models in BUILD/models/CORNER.pickle, which a run at FF or "
            "SS with a transfer in [transfer.choice] reads from TT; one record per cell in BUILD/cells/CORNER, the "
@@ -273,8 +276,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="exgp", formatter_class=argparse.RawDescriptionHelpFormatter,
         epilog="\n\n".join([ENVIRONMENT, textwrap.fill(RELATIVE, 100)]),
-        description=textwrap.fill("Characterises ASAP7 standard cells in ngspice and writes NLDM Liberty "
-                                  "libraries. The commands write under the build folder (build by default), and "
+        description=textwrap.fill("Characterises standard cells of the kits that configs/kits describes in "
+                                  "ngspice and writes NLDM Liberty libraries. The commands write under the build folder (build by default), and "
                                   "exgp COMMAND --help names the outputs of each.", 100))
     commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
 
@@ -285,13 +288,18 @@ def main(argv=None):
                                 [textwrap.fill(RELATIVE, 100)]),
             formatter_class=argparse.RawDescriptionHelpFormatter)
 
+    def kit_argument(command):
+        command.add_argument("--kit", required=True, help="the kit, one of configs/kits/KIT.toml")
+
+    def config_argument(command):
+        command.add_argument("--config", help="the configuration, checked in full before any ngspice run "
+                                              "(default configs/KIT.toml)")
+
     def common(command, config=True):
-        command.add_argument("--kit", required=True, help="the kit; asap7 is the only one")
-        command.add_argument("--corner", required=True, help="tt, ff or ss")
+        kit_argument(command)
+        command.add_argument("--corner", required=True, help="a corner of the kit")
         if config:
-            command.add_argument("--config", default="configs/asap7.toml",
-                                 help="the configuration, checked in full before any ngspice run (default "
-                                      "%(default)s)")
+            config_argument(command)
         command.add_argument("--build", default="build",
                              help="folder of the libraries, reports, runs and cache (default %(default)s)")
 
@@ -330,33 +338,33 @@ def main(argv=None):
     command = add("check-effort", "the effort report against a direct two-load run")
     common(command)
     command.add_argument("--all", action="store_true", help="every arc state of the report, not [effort] sample")
-    command = add("check-pincap", "written pin capacitance against an INVx2 driving the real pins")
+    command = add("check-pincap", "written pin capacitance against the reference inverter driving the real pins")
     common(command)
     command.add_argument("--pending", default="signoff/pending", help="the pending list (default %(default)s)")
-    command = add("study-pincap", "pin capacitance candidates against an INVx2 on the real pins")
+    command = add("study-pincap", "pin capacitance candidates against the reference inverter on the real pins")
     common(command)
     command = add("path", "path cases by logical effort, OpenSTA and ngspice")
     command.add_argument("cases", nargs="*", help="case files or names in tests/cases/paths; all of them if none")
-    command.add_argument("--kit", default="asap7", help="the kit (default %(default)s)")
+    kit_argument(command)
     command.add_argument("--corner", default="tt", help="the corner (default %(default)s)")
-    command.add_argument("--config", default="configs/asap7.toml",
-                         help="the configuration, checked in full first (default %(default)s)")
+    config_argument(command)
     command.add_argument("--build", default="build", help="libraries and reports are read from and written here")
     command.add_argument("--work", help="folder of the ngspice and OpenSTA runs, BUILD/paths if not given")
     command = add("yosys", "map a design with each written library and prove it equal", kit=False)
     command.add_argument("--design", default="tests/cases/designs/adder4.v",
                          help="the RTL to map (default %(default)s)")
     command.add_argument("--top", help="the design's top module, the file name if not given")
+    kit_argument(command)
     command.add_argument("--corner", default="tt", help="the corner of the libraries (default %(default)s)")
-    command.add_argument("--flavours", nargs="+", default=["R", "L", "SL"],
-                         help="the libraries to map with (default R L SL)")
+    command.add_argument("--flavours", nargs="+", help="the libraries to map with (default every flavour of the kit)")
     command.add_argument("--build", default="build", help="libraries are read from and results written here")
     command = add("corners", "holdout, points, ngspice time and, after signoff, kit median per corner", kit=False)
-    command.add_argument("--kit", default="asap7", help="the kit, naming signoff's report folder (default %(default)s)")
-    command.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"], help="the corners (default tt ff ss)")
+    kit_argument(command)
+    command.add_argument("--corners", nargs="+", help="the corners (default every corner of the kit)")
     command.add_argument("--reference-runs", help="a folder with run.CORNER.json of a reference-mode run of the same "
                                                   "arc states, whose CPU seconds stand beside those of the transfer")
     command.add_argument("--build", default="build", help="reports are read from and written here")
+    command.add_argument("--report", help="signoff's report.json (default BUILD/signoff/KIT/report.json)")
     args = parser.parse_args(argv)
     handlers = {"run": run, "misses": misses_command, "study": study_command, "effort": effort_command,
                 "check-effort": check_effort_command, "check-pincap": check_pincap_command,
@@ -365,12 +373,17 @@ def main(argv=None):
                 "histograms": lambda a: histograms.reference_set(a.reference, os.path.join(a.build, "reports"),
                                                                  a.corner)}
     try:
-        # the configuration and the names first, so a mistake in them leaves no build folder behind
-        if getattr(args, "config", None):
-            load_config(args.config)
+        # the names and the configuration first, so a mistake in them leaves no build folder behind
+        kit_description(args.kit)
+        if args.command == "corners" and not args.corners:
+            args.corners = kit_corners(args.kit)
+        if args.command == "yosys" and not args.flavours:
+            args.flavours = kit_flavours(args.kit)
         for corner in getattr(args, "corners", None) or [getattr(args, "corner", None)]:
-            if corner is not None:
-                check_names(getattr(args, "kit", "asap7"), corner)
+            check_names(args.kit, corner)
+        if hasattr(args, "config"):
+            args.config = args.config or os.path.join("configs", f"{args.kit}.toml")
+            load_config(args.config)
         # the commands that start no cells hold the build folder from here, the others once their checks pass
         if args.command in ("misses", "histograms", "path", "yosys", "corners"):
             claim(os.path.abspath(args.build), args.command)

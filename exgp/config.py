@@ -4,7 +4,8 @@ import tomllib
 
 from .bias import SCORES
 from .fit import BASES, CORRECTIONS, KERNELS, SLEW_AXES
-from .kit import CORNERS, FLAVOURS, KITS, REFERENCE_CORNER, KitError, flavour_of
+from . import kit
+from .kit import KitError, flavour_of
 
 SEED_LIMIT = 2 ** 32 - 1
 
@@ -86,58 +87,76 @@ def listing(item, what):
     return rule
 
 
-def cell_name(value):
-    if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z]\w*", value):
-        return "is not a cell name"
-    if "_ASAP7_75t_" in value:
-        try:
-            flavour_of(value)
-        except KitError:
-            return "is not an ASAP7 7.5-track cell name"
+def cell_name(kit_name):
+    """a cell of the kit with its flavour, or a name without it"""
+    def rule(value):
+        if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z]\w*", value):
+            return "is not a cell name"
+        return kit.check_cell(kit_name, value)
+    return rule
 
 
-def arc_name(value):
-    parts = value.split("/") if isinstance(value, str) else []
-    if len(parts) != 4 or not all(parts):
-        return "is not an arc state of the form cell/pin/sense/sides"
-    if parts[2] not in ("positive", "negative"):
-        return "has a sense other than positive or negative"
-    return cell_name(parts[0]) if "_ASAP7_75t_" in parts[0] else "does not name a cell with its flavour"
+def full_cell(kit_name, value):
+    """a problem unless the value is a cell of the kit with its flavour"""
+    problem = cell_name(kit_name)(value)
+    if problem:
+        return problem
+    if not kit.is_cell(value) or kit.kit_of(value) != kit_name:
+        return "does not name a cell with its flavour"
 
 
-def generic_arc(value):
-    parts = value.split("/") if isinstance(value, str) else []
-    if len(parts) != 4 or not all(parts) or parts[2] not in ("positive", "negative") or cell_name(parts[0]) \
-            or "_ASAP7_75t_" in parts[0]:
-        return "is not an arc state without its flavour, as cell/pin/sense/sides"
+def arc_name(kit_name):
+    def rule(value):
+        parts = value.split("/") if isinstance(value, str) else []
+        if len(parts) != 4 or not all(parts):
+            return "is not an arc state of the form cell/pin/sense/sides"
+        if parts[2] not in ("positive", "negative"):
+            return "has a sense other than positive or negative"
+        return full_cell(kit_name, parts[0])
+    return rule
 
 
-def corner_samples(value):
-    if not isinstance(value, dict):
-        return f"must be a table of arc state lists by corner, not {_kind(value)}"
-    for corner, sample in value.items():
-        problem = choice(tuple(CORNERS))(corner) or listing(generic_arc, "arc states")(sample)
-        if problem:
-            return f"{corner} {problem}"
+def generic_arc(kit_name):
+    def rule(value):
+        parts = value.split("/") if isinstance(value, str) else []
+        if len(parts) != 4 or not all(parts) or parts[2] not in ("positive", "negative") \
+                or cell_name(kit_name)(parts[0]) or kit.is_cell(parts[0]):
+            return "is not an arc state without its flavour, as cell/pin/sense/sides"
+    return rule
 
 
-def header_files(value):
-    if not isinstance(value, dict):
-        return f"must be a table of Liberty file names by flavour, not {_kind(value)}"
-    for flavour, name in value.items():
-        problem = choice(tuple(FLAVOURS))(flavour)
-        if problem:
-            return f"flavour {problem}"
-        if not isinstance(name, str) or not re.fullmatch(r"asap7sc7p5t_\w+\.lib(\.gz)?", name):
-            return f"{flavour} is not the name of a shipped Liberty file"
+def corner_samples(kit_name):
+    def rule(value):
+        if not isinstance(value, dict):
+            return f"must be a table of arc state lists by corner, not {_kind(value)}"
+        for corner, sample in value.items():
+            problem = choice(kit.corners(kit_name))(corner) or listing(generic_arc(kit_name), "arc states")(sample)
+            if problem:
+                return f"{corner} {problem}"
+    return rule
 
 
-def omit_name(value):
-    if not isinstance(value, str) or not value:
-        return "is not a cell or arc state name"
-    cell = value.split("/")[0]
-    if "_ASAP7_75t_" not in cell or cell_name(cell):
-        return "does not begin with a cell name with its flavour"
+def header_files(kit_name):
+    def rule(value):
+        if not isinstance(value, dict):
+            return f"must be a table of Liberty file names by flavour, not {_kind(value)}"
+        for flavour, name in value.items():
+            problem = choice(kit.flavours(kit_name))(flavour)
+            if problem:
+                return f"flavour {problem}"
+            if not isinstance(name, str) or not re.fullmatch(kit.description(kit_name)["liberty"]["header_pattern"],
+                                                             name):
+                return f"{flavour} is not the name of a shipped Liberty file"
+    return rule
+
+
+def omit_name(kit_name):
+    def rule(value):
+        if not isinstance(value, str) or not value:
+            return "is not a cell or arc state name"
+        if full_cell(kit_name, value.split("/")[0]):
+            return "does not begin with a cell name with its flavour"
+    return rule
 
 
 def text(value):
@@ -177,6 +196,22 @@ def placements(value):
             return f"{name} {problem}"
 
 
+def pin_of_kind(value):
+    if (not isinstance(value, list) or len(value) != 2 or not all(isinstance(item, str) and item for item in value)):
+        return f"entry {value!r} is not a [cell kind, pin] pair"
+
+
+def studied_pins(value):
+    """the pins and pairs of pins of the pin capacitance study, by cell kind"""
+    if not isinstance(value, dict) or set(value) != {"pins", "pairs"}:
+        return f"must be a table of pins and pairs, not {_kind(value)}"
+    if not isinstance(value["pins"], list) or not value["pins"] or any(pin_of_kind(pin) for pin in value["pins"]):
+        return "pins must be a list of [cell kind, pin] pairs"
+    if not isinstance(value["pairs"], list) or any(not isinstance(pair, list) or len(pair) != 2
+                                                   or any(pin_of_kind(pin) for pin in pair) for pair in value["pairs"]):
+        return "pairs must be a list of two [cell kind, pin] pairs each"
+
+
 def transfer_choice(value):
     """'reference', or the plan, slew axis and correction of a transfer"""
     if value == "reference":
@@ -187,16 +222,19 @@ def transfer_choice(value):
             or choice(CORRECTIONS)(value["correction"]))
 
 
-def transfer_choices(value):
-    if not isinstance(value, dict) or set(value) != set(CORNERS):
-        return f"must be a table with one entry for each of {', '.join(CORNERS)}"
-    for corner, by_flavour in value.items():
-        if not isinstance(by_flavour, dict):
-            return f"{corner} must be a table by flavour, not {_kind(by_flavour)}"
-        for flavour, entry in by_flavour.items():
-            problem = choice(tuple(FLAVOURS))(flavour) or transfer_choice(entry)
-            if problem:
-                return f"{corner} {flavour} {problem}"
+def transfer_choices(kit_name):
+    def rule(value):
+        corners = kit.corners(kit_name)
+        if not isinstance(value, dict) or set(value) != set(corners):
+            return f"must be a table with one entry for each of {', '.join(corners)}"
+        for corner, by_flavour in value.items():
+            if not isinstance(by_flavour, dict):
+                return f"{corner} must be a table by flavour, not {_kind(by_flavour)}"
+            for flavour, entry in by_flavour.items():
+                problem = choice(kit.flavours(kit_name))(flavour) or transfer_choice(entry)
+                if problem:
+                    return f"{corner} {flavour} {problem}"
+    return rule
 
 
 def table_of(value, keys):
@@ -237,111 +275,130 @@ STUDY_TRANSFER = {
 }
 
 
-# schema, every key required but the [[omit]] entries
+# schema of a kit's configuration, every key required but the [[omit]] and [[fallback]] entries
 
-SCHEMA = {
-    "run": {
-        "kit": choice(KITS),
-        "cells": listing(cell_name, "cell names"),
-        "flavours": listing(choice(tuple(FLAVOURS)), "flavours"),
-        "reference_flavour": choice(tuple(FLAVOURS)),
-        "workers": integer(0),
-    },
-    "headers": {corner: header_files for corner in CORNERS},
-    "spice": {
-        "stop_factor": number(above=0),
-        "stop_margin_ps": number(least=0),
-        "steps_per_edge": integer(1),
-        "step_min_ps": number(above=0),
-        "step_max_ps": number(above=0),
-    },
-    "pincap": {
-        "slew_ps": number(above=0),
-        "load_position": integer(0),
-        "first_transition_ps": number(above=0),
-    },
-    "plan": {
-        "reference": placement,
-    },
-    "transfer": {
-        "shortest_length_scale": number(above=0),
-        "least_pass_share": number(above=0, most=1),
-        "most_points": integer(3),
-        "plans": placements,
-        "choice": transfer_choices,
-    },
-    "model": {
-        "basis": choice(tuple(BASES)),
-        "kernel": choice(KERNELS),
-        "spread": number(least=0),
-        "seed": integer(0, SEED_LIMIT),
-        "restarts": integer(0),
-    },
-    "holdout": {
-        "seed": integer(0, SEED_LIMIT),
-        "random_points": integer(1),
-        "spread_points": integer(1),
-        "bias_points": integer(1),
-        "bias_score": choice(SCORES),
-        "bias_neighbours": integer(1),
-        "alternative": lambda value: table_of(value, ALTERNATIVE),
-    },
-    "study": {
-        # dev_seed + 1 draws the points of the last slew interval
-        "dev_seed": integer(0, SEED_LIMIT - 1),
-        "dev_points": integer(1),
-        "dev_points_last_slew": integer(0),
-        "fine_points": listing(grid_pair, "[slew position, load position] pairs"),
-        "fine_divisor": number(above=1),
-        "bases": listing(choice(tuple(BASES)), "bases"),
-        "kernels": listing(choice(KERNELS), "kernels"),
-        "spreads": listing(number(least=0), "spreads"),
-        "tables_for_best": integer(1),
-        "placements": placements,
-        "transfer": lambda value: table_of(value, STUDY_TRANSFER),
-        "bias": lambda value: table_of(value, STUDY_BIAS),
-    },
-    "effort": {
-        "tolerance": number(above=0, below=1),
-        "sample": listing(arc_name, "arc states"),
-    },
-    "pincap_check": {
-        "least_copies": integer(1),
-        "factor": number(above=1),
-    },
-}
-# keys that may be left out, checked when given
-OPTIONAL = {
-    "holdout": {"acceptance_sample": corner_samples},
-}
-OMIT_FIELDS = {"name": omit_name, "error": text, "check": text}
+def schema(kit_name):
+    flavours, corners = kit.flavours(kit_name), kit.corners(kit_name)
+    return {
+        "run": {
+            "kit": choice(kit.kits()),
+            "cells": listing(cell_name(kit_name), "cell names"),
+            "flavours": listing(choice(flavours), "flavours"),
+            "reference_flavour": choice(flavours),
+            "workers": integer(0),
+        },
+        "headers": {corner: header_files(kit_name) for corner in corners},
+        "spice": {
+            "stop_factor": number(above=0),
+            "stop_margin_ps": number(least=0),
+            "steps_per_edge": integer(1),
+            "step_min_ps": number(above=0),
+            "step_max_ps": number(above=0),
+        },
+        "pincap": {
+            "slew_ps": number(above=0),
+            "load_position": integer(0),
+            "first_transition_ps": number(above=0),
+        },
+        "plan": {
+            "reference": placement,
+        },
+        "transfer": {
+            "shortest_length_scale": number(above=0),
+            "least_pass_share": number(above=0, most=1),
+            "most_points": integer(3),
+            "plans": placements,
+            "choice": transfer_choices(kit_name),
+        },
+        "model": {
+            "basis": choice(tuple(BASES)),
+            "kernel": choice(KERNELS),
+            "spread": number(least=0),
+            "seed": integer(0, SEED_LIMIT),
+            "restarts": integer(0),
+        },
+        "holdout": {
+            "seed": integer(0, SEED_LIMIT),
+            "random_points": integer(1),
+            "spread_points": integer(1),
+            "bias_points": integer(1),
+            "bias_score": choice(SCORES),
+            "bias_neighbours": integer(1),
+            "alternative": lambda value: table_of(value, ALTERNATIVE),
+        },
+        "study": {
+            # dev_seed + 1 draws the points of the last slew interval
+            "dev_seed": integer(0, SEED_LIMIT - 1),
+            "dev_points": integer(1),
+            "dev_points_last_slew": integer(0),
+            "fine_points": listing(grid_pair, "[slew position, load position] pairs"),
+            "fine_divisor": number(above=1),
+            "bases": listing(choice(tuple(BASES)), "bases"),
+            "kernels": listing(choice(KERNELS), "kernels"),
+            "spreads": listing(number(least=0), "spreads"),
+            "tables_for_best": integer(1),
+            "placements": placements,
+            "transfer": lambda value: table_of(value, STUDY_TRANSFER),
+            "bias": lambda value: table_of(value, STUDY_BIAS),
+        },
+        "effort": {
+            "tolerance": number(above=0, below=1),
+            "sample": listing(arc_name(kit_name), "arc states"),
+        },
+        "pincap_check": {
+            "least_copies": integer(1),
+            "factor": number(above=1),
+        },
+    }
 
 
-def fallback_name(value):
+def optional_schema(kit_name):
+    """keys that may be left out, checked when given"""
+    return {"holdout": {"acceptance_sample": corner_samples(kit_name)}, "study": {"pincap": studied_pins}}
+
+
+def fallback_name(kit_name):
     """an arc state with the corner it falls back at"""
-    problem = omit_name(value)
-    if problem:
-        return problem
-    parts = value.split("/")
-    if len(parts) != 5 or parts[-1] not in CORNERS:
-        return "is not an arc state with a corner suffix (CELL/PIN/SENSE/SIDES/CORNER)"
+    def rule(value):
+        problem = omit_name(kit_name)(value)
+        if problem:
+            return problem
+        parts = value.split("/")
+        if len(parts) != 5 or parts[-1] not in kit.corners(kit_name):
+            return "is not an arc state with a corner suffix (CELL/PIN/SENSE/SIDES/CORNER)"
+    return rule
 
 
-FALLBACK_FIELDS = {"name": fallback_name, "error": text, "check": text}
+def entry_fields(kit_name):
+    return {"omit": {"name": omit_name(kit_name), "error": text, "check": text},
+            "fallback": {"name": fallback_name(kit_name), "error": text, "check": text}}
 
 
 def check(config, path):
     """presence, type and range of every key, and no key the schema does not know"""
+    run = config.get("run")
+    if not isinstance(run, dict):
+        raise ConfigError(f"{path}: [run] missing" if run is None else f"{path}: [run] must be a table, not {_kind(run)}")
+    if "kit" not in run:
+        raise ConfigError(f"{path}: [run] kit missing")
+    kit_name = run["kit"]
+    if kit_name not in kit.kits():
+        raise ConfigError(f"{path}: [run] kit must be one of {', '.join(kit.kits())}, not {_kind(kit_name)}")
+    try:
+        kit.description(kit_name)
+    except KitError as error:
+        raise ConfigError(f"{path}: [run] kit {kit_name}: {error}") from error
+    keys_of, optional_keys = schema(kit_name), optional_schema(kit_name)
     for table in config:
-        if table not in SCHEMA and table not in ("omit", "fallback"):
+        if table not in keys_of and table not in ("omit", "fallback"):
             raise ConfigError(f"{path}: [{table}] is not a known table")
-    for table, keys in SCHEMA.items():
+    for table, keys in keys_of.items():
         if table not in config:
             raise ConfigError(f"{path}: [{table}] missing")
         settings = config[table]
         if not isinstance(settings, dict):
             raise ConfigError(f"{path}: [{table}] must be a table, not {_kind(settings)}")
-        optional = OPTIONAL.get(table, {})
+        optional = optional_keys.get(table, {})
         for key in settings:
             if key not in keys and key not in optional:
                 raise ConfigError(f"{path}: [{table}] {key} is not a known key")
@@ -363,7 +420,7 @@ def check(config, path):
         raise ConfigError(f"{path}: [spice] step_max_ps {spice['step_max_ps']:g} is below step_min_ps "
                           f"{spice['step_min_ps']:g}")
 
-    for table, fields in (("omit", OMIT_FIELDS), ("fallback", FALLBACK_FIELDS)):
+    for table, fields in entry_fields(kit_name).items():
         entries_checked(config, path, table, fields)
     for entry in config.get("fallback", []):
         corner, flavour = entry["name"].split("/")[-1], flavour_of(entry["name"].split("/")[0])
@@ -423,8 +480,9 @@ def transfer_plans(config, path):
             if entry != "reference" and entry["plan"] not in transfer["plans"]:
                 raise ConfigError(f"{path}: [transfer.choice] {corner} {flavour} names plan {entry['plan']}, "
                                   f"which [transfer.plans] has not")
-    if transfer["choice"][REFERENCE_CORNER][config["run"]["reference_flavour"]] != "reference":
-        raise ConfigError(f"{path}: [transfer.choice] {REFERENCE_CORNER} {config['run']['reference_flavour']} must be "
+    reference = kit.reference_corner(config["run"]["kit"])
+    if transfer["choice"][reference][config["run"]["reference_flavour"]] != "reference":
+        raise ConfigError(f"{path}: [transfer.choice] {reference} {config['run']['reference_flavour']} must be "
                           f"\"reference\": the reference flavour at the reference corner has no prior")
 
 

@@ -101,10 +101,16 @@ def transfer_rows(corner, run, reference_run):
 
 
 def kit_median(report, corner):
+    """signoff's median error against the kit's tables at the corner, of plain or of extracted netlists"""
     try:
-        return float(report["figures"][f"kit_median_error_{corner}_plain_pct"])
+        figures = report["figures"]
+        found = [float(figures[name]) for name in (f"kit_median_error_{corner}_plain_pct",
+                                                   f"kit_median_error_{corner}_extracted_pct") if name in figures]
     except (KeyError, TypeError, ValueError) as error:
         raise CornersError(f"signoff's report has no kit median at {corner} ({error})") from error
+    if len(found) != 1:
+        raise CornersError(f"signoff's report has {len(found)} kit medians at {corner}, not one")
+    return found[0]
 
 
 def markdown(corners, build, signoff_report, source, reference_runs=None):
@@ -145,14 +151,14 @@ def markdown(corners, build, signoff_report, source, reference_runs=None):
 
 
 def command(args):
-    source = (f"Written by `python -m exgp corners` from `run.<corner>.json` and `holdout.<corner>.csv` of "
-              f"`exgp run` at each corner and, where signoff has run, from its `report.json`. A point is one transient or "
-              f"operating point, counted once for each arc state that uses it.")
+    source = ("Written by `python -m exgp corners` from `run.<corner>.json` and `holdout.<corner>.csv` of `exgp run` "
+              "at each corner and, where signoff has run, from its `report.json`. A point is one transient or "
+              "operating point, counted once for each arc state that uses it.")
     if args.reference_runs:
         source += (f" The reference-mode CPU seconds are those of `run.<corner>.json` in "
                    f"{args.reference_runs}.")
-    text = markdown(args.corners, os.path.abspath(args.build),
-                    os.path.join(args.build, "signoff", args.kit, "report.json"), source, args.reference_runs)
+    report = args.report or os.path.join(args.build, "signoff", args.kit, "report.json")
+    text = markdown(args.corners, os.path.abspath(args.build), report, source, args.reference_runs)
     path = os.path.join(args.build, "reports", "corners.md")
     with open(path, "w") as handle:
         handle.write(text)

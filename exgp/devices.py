@@ -10,7 +10,6 @@ class DeviceError(Exception):
     pass
 
 
-MODELS = {"R": "rvt", "L": "lvt", "SL": "slvt"}
 TYPES = {"nmos": "n", "pmos": "p"}
 CURVES = ("vgs", "lin", "ohm", "sat")
 FINS = 3
@@ -137,16 +136,15 @@ def sweep_count(vdd, step):
     return round(intervals) + 1
 
 
-def drain_session(flavour, models, temp, vdd, step=STEP):
-    if flavour not in MODELS:
-        raise DeviceError(f"flavour {flavour} is not one of {', '.join(MODELS)}")
+def drain_session(flavour, devices, models, temp, vdd, step=STEP):
+    """devices: the model names of the flavour's n and p devices"""
     point = spice.template("drain.point")
     blocks = [point.substitute(type=kind, vdd=spice._number(vdd), step=spice._number(step), vgs=vgs)
               for kind, vgs in (("n", "v(gate_n)"), ("p", "v(vdd) - v(gate_p)"))]
     deck = spice.template("drain.sp").substitute(
         flavour=flavour, models=models, temp=spice._number(temp), options=spice.OPTIONS, vdd=spice._number(vdd),
         linear=spice._number(LINEAR_VDS), ohmic=spice._number(OHMIC_VDS), fins=FINS,
-        nmos=f"nmos_{MODELS[flavour]}", pmos=f"pmos_{MODELS[flavour]}", points="\n".join(blocks))
+        nmos=devices[0], pmos=devices[1], points="\n".join(blocks))
     keys = [f"{kind}.{curve}" for kind in TYPES.values() for curve in CURVES]
     return Session(f"{flavour}_drain", deck, keys, sweep_count(vdd, step), ())
 
@@ -172,11 +170,10 @@ def device_figures(runner, kit, flavours, step=STEP):
     """figures[flavour] = {nmos: {...}, pmos: {...}, gamma, vdd_v, temp_c, cpu_seconds} at the kit's corner"""
     sessions, conditions = [], []
     for flavour in flavours:
-        if flavour not in MODELS:
-            raise DeviceError(f"flavour {flavour} is not one of {', '.join(MODELS)}")
         header = kit.header(flavour)
         conditions.append((header.vdd, header.temp))
-        sessions.append(drain_session(flavour, kit.model_card(), header.temp, header.vdd, step))
+        sessions.append(drain_session(flavour, kit.device_models(flavour), kit.model_card(), header.temp, header.vdd,
+                                      step))
     runner.run(sessions)
 
     figures = {}

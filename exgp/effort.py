@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import plan, spice
-from .kit import flavour_of
+from .kit import flavour_of, is_reference
 
 
 class EffortError(Exception):
@@ -112,10 +112,10 @@ def chapter_estimate(cell, gamma, p_inv):
 # report
 
 def inverter(lines, flavour):
-    name = f"INVx2_ASAP7_75t_{flavour}"
-    found = [line for line in lines.values() if line.cell == name]
+    found = [line for line in lines.values() if is_reference(line.cell) and flavour_of(line.cell) == flavour]
     if len(found) != 1:
-        raise EffortError(f"{name}: {len(found)} effort lines; tau needs exactly one")
+        raise EffortError(f"the reference inverter of flavour {flavour}: {len(found)} effort lines; tau needs "
+                          f"exactly one")
     return found[0]
 
 

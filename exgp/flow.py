@@ -22,10 +22,17 @@ class Setup:
 def prepare(kit, cells, build):
     folder = os.path.join(build, "netlists")
     os.makedirs(folder, exist_ok=True)
+
+    # a kit whose corners are sections of one model library gets the section of this corner in a file of its own
+    models, section = kit.model_card(), kit.model_section()
+    if section is not None:
+        models = os.path.join(folder, f"models.{kit.name}.{kit.corner}.spice")
+        with open(models, "w") as handle:
+            handle.write(f"* {kit.name} device models at {kit.corner}, from {kit.model_card()}\n" + section)
     setups = {}
     for cell in cells:
         view = kit.cell(cell)
-        text = netlist.extract(kit.netlist(view.flavour), cell)
+        text = netlist.extract(kit, cell)
         path = os.path.join(folder, f"{cell}.sp")
         with open(path, "w") as handle:
             handle.write(text)
@@ -33,8 +40,8 @@ def prepare(kit, cells, build):
         outputs = [pin for pin, direction in view.pins.items() if direction == "output"]
         if len(outputs) != 1:
             raise FlowError(f"{cell}: {len(outputs)} outputs; one is supported")
-        circuit = spice.Circuit(cell, path, netlist.ports(text, cell), inputs, outputs[0], kit.model_card(),
-                                view.header.temp, view.header.vdd)
+        circuit = spice.Circuit(cell, path, netlist.ports(text, cell), inputs, outputs[0], models, view.header.temp,
+                                view.header.vdd, kit.supplies())
         setups[cell] = Setup(view, circuit)
     return setups
 
@@ -103,7 +110,7 @@ def pin_capacitance(runner, setups, settings):
 
 
 def effort_slew(runner, setup, settings):
-    """S0: the index slew nearest the FO4 output transition of the flavour's INVx2"""
+    """S0: the index slew nearest the FO4 output transition of the flavour's reference inverter"""
     view = setup.view
     pin, arc = next(iter(first_states(setup).items()))
     load = 4 * setup.caps[pin]["capacitance"]

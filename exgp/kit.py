@@ -2,7 +2,9 @@ import glob
 import gzip
 import os
 import re
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from liberty.parser import parse_liberty
 
@@ -11,10 +13,186 @@ class KitError(Exception):
     pass
 
 
-FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
-CORNERS = {"tt": "TT", "ff": "FF", "ss": "SS"}
-# the corner whose models are the priors of a transfer at the others
-REFERENCE_CORNER = "tt"
+KITS_FOLDER = Path(__file__).resolve().parent.parent / "configs" / "kits"
+# every key of a kit description, by table; models and netlist take one of two forms
+DESCRIPTION = {
+    "": {"name": str, "corners": dict, "reference_corner": str, "flavours": dict, "cell": str,
+         "reference_inverter": str, "library": str, "units": dict, "supplies": dict, "models": dict, "netlist": dict,
+         "liberty": dict, "lef": dict},
+    "units": {"time": str, "capacitance": str},
+    "supplies": {"power": str, "ground": str, "bodies": dict},
+    "liberty": {"files": str, "header_pattern": str},
+    "lef": {"file": str},
+}
+MODEL_FORMS = ({"card": str, "osdi": str, "spiceinit": list, "ignored_parameters": list},
+               {"library": str, "sections": dict, "spiceinit": list, "ignored_parameters": list})
+NETLIST_FORMS = ({"file": str, "subcircuit_prefix": str, "device_rename": dict, "drop_parameters": list},
+                 {"extracted": str, "extraction": str})
+TIME_UNITS = {"ps": 1.0, "ns": 1000.0}
+CAPACITANCE_UNITS = {"ff": 1.0, "pf": 1000.0}
+_descriptions = {}
+
+
+def kits():
+    return sorted(path.stem for path in KITS_FOLDER.glob("*.toml"))
+
+
+def _checked(path, text):
+    try:
+        found = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path}: cannot read the kit description ({error})") from error
+    for table, keys in DESCRIPTION.items():
+        where = found if not table else found.get(table, {})
+        for key, kind in keys.items():
+            if key not in where:
+                raise KitError(f"{path}: {'[' + table + '] ' if table else ''}{key} missing")
+            if not isinstance(where[key], kind):
+                raise KitError(f"{path}: {'[' + table + '] ' if table else ''}{key} is not a {kind.__name__}")
+    for table, forms in (("models", MODEL_FORMS), ("netlist", NETLIST_FORMS)):
+        if not any(set(found[table]) == set(form) and all(isinstance(found[table][key], kind)
+                                                          for key, kind in form.items()) for form in forms):
+            raise KitError(f"{path}: [{table}] must hold exactly one of "
+                           + " or ".join(", ".join(sorted(form)) for form in forms))
+    devices = found.get("devices", {})
+    if not isinstance(devices, dict) or any(
+            not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(name, str) for name in pair)
+            for pair in devices.values()):
+        raise KitError(f"{path}: [devices] must give each flavour its n and p model names")
+    if found["reference_corner"] not in found["corners"]:
+        raise KitError(f"{path}: reference_corner {found['reference_corner']} is not one of its corners")
+    if "{kind}" not in found["cell"] or ("{flavour}" not in found["cell"] and len(found["flavours"]) != 1):
+        raise KitError(f"{path}: cell must hold {{kind}}, and {{flavour}} where the kit has several flavours")
+    for name, units in (("time", TIME_UNITS), ("capacitance", CAPACITANCE_UNITS)):
+        unit_scale(found["units"][name], units, path)
+    return found
+
+
+def description(name):
+    """the kit description configs/kits/NAME.toml, checked for every key"""
+    if name not in _descriptions:
+        path = KITS_FOLDER / f"{name}.toml"
+        if not re.fullmatch(r"\w+", str(name)) or not path.is_file():
+            raise KitError(f"kit '{name}' is not supported; the kits are {', '.join(kits())}")
+        found = _checked(path, path.read_text())
+        if found["name"] != name:
+            raise KitError(f"{path}: name {found['name']} is not that of the file")
+        _descriptions[name] = found
+    return _descriptions[name]
+
+
+def unit_scale(text, units, where=""):
+    """ps or fF in one unit of a header, such as 1ns or 1,pf"""
+    match = re.fullmatch(r"\s*([\d.]+)\s*,?\s*(\w+)\s*", str(text).replace('"', ""))
+    if not match or match.group(2).lower() not in units:
+        raise KitError(f"{where}: unit {text} is not one of {', '.join(units)}")
+    return float(match.group(1)) * units[match.group(2).lower()]
+
+
+def corners(kit):
+    return list(description(kit)["corners"])
+
+
+def flavours(kit):
+    return list(description(kit)["flavours"])
+
+
+def reference_corner(kit):
+    """the corner whose models are the priors of a transfer at the others"""
+    return description(kit)["reference_corner"]
+
+
+def _pattern(found):
+    flavours = "|".join(re.escape(flavour) for flavour in sorted(found["flavours"], key=len, reverse=True))
+    text = re.escape(found["cell"]).replace(re.escape("{kind}"), r"(?P<kind>\w+?)")
+    return re.compile(text.replace(re.escape("{flavour}"), f"(?P<flavour>{flavours})"))
+
+
+def _identify(cell):
+    for name in kits():
+        found = description(name)
+        match = _pattern(found).fullmatch(str(cell))
+        if match:
+            flavour = match.groupdict().get("flavour") or next(iter(found["flavours"]))
+            return name, match.group("kind"), flavour
+    return None
+
+
+def identify(cell):
+    """the kit, kind and flavour of a full cell name"""
+    found = _identify(cell)
+    if found is None:
+        raise KitError(f"{cell}: not a cell name of any kit ({', '.join(kits())})")
+    return found
+
+
+def kit_of(cell):
+    return identify(cell)[0]
+
+
+def flavour_of(cell):
+    return identify(cell)[2]
+
+
+def kind_of(cell):
+    """the cell's name without its flavour, as the configuration lists cells"""
+    return identify(cell)[1]
+
+
+def is_cell(name):
+    return _identify(name) is not None
+
+
+def cell_name(kit, kind, flavour):
+    return description(kit)["cell"].format(kind=kind, flavour=flavour)
+
+
+def reference_cell(kit, flavour):
+    """the flavour's inverter, whose FO4 transition sets S0 and whose effort line gives tau"""
+    return cell_name(kit, description(kit)["reference_inverter"], flavour)
+
+
+def check_cell(kit, value):
+    """a problem unless the value is a cell of the kit with its flavour or a name without it, which holds no
+    fixed part of the kit's cell names"""
+    if is_cell(value) and kit_of(value) == kit:
+        return None
+    fixed = [part for part in re.split(r"\{kind\}|\{flavour\}", description(kit)["cell"]) if part]
+    if any(part in value for part in fixed):
+        return f"is not a cell name of kit {kit}"
+    return None
+
+
+def is_reference(cell):
+    """whether the cell is the reference inverter of its kit and flavour"""
+    found = _identify(cell)
+    return found is not None and found[1] == description(found[0])["reference_inverter"]
+
+
+def cell_names(kit, names, flavours):
+    """full names: a name of a kit's cell as it is, any other in every flavour given"""
+    full = []
+    for name in names:
+        if is_cell(name) and kit_of(name) == kit:
+            full.append(name)
+        else:
+            full += [cell_name(kit, name, flavour) for flavour in flavours]
+    return full
+
+
+def flavour_rank(flavour):
+    """a flavour's place in the order that its kit lists them"""
+    for name in kits():
+        order = list(description(name)["flavours"])
+        if flavour in order:
+            return order.index(flavour)
+    raise KitError(f"flavour {flavour} is not one of any kit")
+
+
+def library_name(flavour, corner, kit=None):
+    kit = kit or next(name for name in kits() if flavour in description(name)["flavours"])
+    return description(kit)["library"].format(flavour=flavour, corner=corner)
+
 
 UNIT_FIELDS = [
     "time_unit", "voltage_unit", "current_unit", "capacitive_load_unit",
@@ -60,6 +238,16 @@ class Header:
         # full swing of a straight ramp whose slew-threshold span, derated, equals the index slew
         span = self.pct(f"slew_upper_threshold_pct_{edge}") - self.pct(f"slew_lower_threshold_pct_{edge}")
         return slew * self.derate / (span / 100.0)
+
+    @property
+    def time_scale(self):
+        """ps in the header's unit of time"""
+        return unit_scale(self.fields["time_unit"], TIME_UNITS, self.source)
+
+    @property
+    def capacitance_scale(self):
+        """fF in the header's unit of capacitance"""
+        return unit_scale(self.fields["capacitive_load_unit"], CAPACITANCE_UNITS, self.source)
 
     def same_as(self, other, leaving_out=()):
         fields = {name: value for name, value in self.fields.items() if name not in leaving_out}
@@ -112,13 +300,6 @@ class CellView:
     pins: dict = field(default_factory=dict)
 
 
-def flavour_of(cell):
-    match = re.fullmatch(r"\w+_ASAP7_75t_(R|L|SL)", cell)
-    if not match:
-        raise KitError(f"{cell}: not an ASAP7 7.5-track cell name")
-    return match.group(1)
-
-
 def _read_text(path):
     try:
         if path.endswith(".gz"):
@@ -131,7 +312,7 @@ def _read_text(path):
 
 
 def _group_block(text, keyword, name):
-    match = re.search(r"^\s*" + keyword + r"\s*\(\s*" + re.escape(name) + r"\s*\)\s*\{", text, re.M)
+    match = re.search(r"^\s*" + keyword + r'\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{', text, re.M)
     if not match:
         return None
     depth = 0
@@ -156,15 +337,15 @@ def _index(table, key):
     return [float(item) for item in text.replace(",", " ").split()]
 
 
-KITS = ("asap7",)
-
-
 def check_names(kit, corner):
     """a kit and a corner of it, as the command line names them"""
-    if kit not in KITS:
-        raise KitError(f"kit '{kit}' is not supported; the kits are {', '.join(KITS)}")
-    if corner not in CORNERS:
-        raise KitError(f"corner '{corner}' is not a corner of kit {kit}; its corners are {', '.join(CORNERS)}")
+    found = description(kit)
+    if corner not in found["corners"]:
+        raise KitError(f"corner '{corner}' is not a corner of kit {kit}; its corners are "
+                       f"{', '.join(found['corners'])}")
+
+
+VARIABLES = ("PDK_ROOT", "FLOW_HOME")
 
 
 class Kit:
@@ -172,13 +353,9 @@ class Kit:
         check_names(name, corner)
         self.name = name
         self.corner = corner
-        self.flow_home = flow_home or os.environ.get("FLOW_HOME")
-        self.pdk_root = pdk_root or os.environ.get("PDK_ROOT")
-        if not self.flow_home:
-            raise KitError("FLOW_HOME is not set")
-        if not self.pdk_root:
-            raise KitError("PDK_ROOT is not set")
-        self.platform = os.path.join(self.flow_home, "platforms", "asap7")
+        self.description = description(name)
+        self.roots = {"PDK_ROOT": pdk_root or os.environ.get("PDK_ROOT"),
+                      "FLOW_HOME": flow_home or os.environ.get("FLOW_HOME")}
         self._texts = {}
         self._cells = {}
         self._files = {}
@@ -186,35 +363,113 @@ class Kit:
         self.header_files = headers or {}
         self.notes = []
 
+    @property
+    def pdk_root(self):
+        return self.roots["PDK_ROOT"]
+
+    @property
+    def flow_home(self):
+        return self.roots["FLOW_HOME"]
+
     # files
-    def _need(self, path, variable):
+    def _path(self, template, flavour=None, **more):
+        """a path of the description with its variables, flavour and corner filled in"""
+        values = dict(corner=self.corner, CORNER=self.description["corners"][self.corner], **more)
+        if flavour is not None:
+            values.update(flavour=flavour, FLAVOUR=self.description["flavours"][flavour])
+        used = [name for name in VARIABLES if f"${name}" in template]
+        for name in used:
+            if not self.roots[name]:
+                raise KitError(f"{name} is not set")
+            template = template.replace(f"${name}", self.roots[name])
+        return template.format(**values), used
+
+    def _need(self, template, flavour=None, **more):
+        path, used = self._path(template, flavour, **more)
         if not os.path.isfile(path):
-            root = self.pdk_root if variable == "PDK_ROOT" else self.flow_home
-            raise KitError(f"{path}: missing, looked for under {variable}={root}")
+            where = ", ".join(f"{name}={self.roots[name]}" for name in used) or "the current folder"
+            raise KitError(f"{path}: missing, looked for under {where}")
         return path
 
     def model_card(self):
-        return self._need(os.path.join(self.pdk_root, "asap7", "models", "ngspice", f"7nm_{CORNERS[self.corner]}.pm"),
-                          "PDK_ROOT")
+        """the card of the corner for ASAP7; for a kit whose models are sections of one library, the file
+        that holds the section of the corner, see model_section"""
+        models = self.description["models"]
+        return self._need(models["card"] if "card" in models else models["library"])
+
+    def model_section(self):
+        """the .param and .include lines of the corner's section of the kit's model library, with the
+        included paths made absolute, or None for a kit with one card per corner"""
+        models = self.description["models"]
+        if "library" not in models:
+            return None
+        path = self.model_card()
+        name = models["sections"].get(self.corner)
+        if name is None:
+            raise KitError(f"{path}: the kit description names no section for corner {self.corner}")
+        match = re.search(r"^\.lib\s+" + re.escape(name) + r"\s*$(.*?)^\.endl\b", self._text(path), re.M | re.S | re.I)
+        if not match:
+            raise KitError(f"{path}: section {name} missing")
+        lines = []
+        for line in match.group(1).splitlines():
+            include = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
+            if include:
+                target = include.group(1).strip("\"'")
+                line = f'.include "{os.path.normpath(os.path.join(os.path.dirname(path), target))}"'
+            if line.strip() and not line.startswith("*"):
+                lines.append(line)
+        return "\n".join(lines) + "\n"
 
     def osdi(self):
-        return self._need(os.path.join(self.pdk_root, "asap7", "models", "osdi", "bsimcmg.osdi"), "PDK_ROOT")
+        models = self.description["models"]
+        return self._need(models["osdi"]) if "osdi" in models else None
 
-    def netlist(self, flavour):
-        return self._need(os.path.join(self.pdk_root, "asap7", "netlist", f"asap7sc7p5t_28_{flavour}.sp"),
-                          "PDK_ROOT")
+    def spiceinit(self):
+        lines = [line.format(osdi=self.osdi()) for line in self.description["models"]["spiceinit"]]
+        return "\n".join(lines + ["set num_threads=1"]) + "\n"
+
+    def runner(self, build, workers=None, corner=""):
+        from . import spice
+        return spice.Runner(build, self.osdi(), workers, corner, self.spiceinit(),
+                            self.description["models"]["ignored_parameters"])
+
+    def device_models(self, flavour):
+        """the model names of the flavour's n and p devices, for the drain-current sweep of the effort report"""
+        devices = self.description.get("devices")
+        if not isinstance(devices, dict) or flavour not in devices:
+            raise KitError(f"kit {self.name} describes no devices of flavour {flavour} ([devices]), which the "
+                           f"effort report needs")
+        return devices[flavour]
+
+    def supplies(self):
+        """the node of every supply and body pin: vdd or vss"""
+        found = self.description["supplies"]
+        nodes = {found["power"]: "vdd", found["ground"]: "vss"}
+        for body, rail in found["bodies"].items():
+            if rail not in nodes:
+                raise KitError(f"body pin {body} ties to {rail}, which is neither {found['power']} nor {found['ground']}")
+            nodes[body] = nodes[rail]
+        return nodes
+
+    def netlist(self, flavour, cell=None):
+        netlist = self.description["netlist"]
+        if "file" in netlist:
+            return self._need(netlist["file"], flavour)
+        path, _ = self._path(netlist["extracted"], flavour, cell=cell)
+        if not os.path.isfile(path):
+            raise KitError(f"{path}: missing; write it with `{netlist['extraction']}` from the repository root")
+        return path
 
     def lef(self, flavour):
-        return self._need(os.path.join(self.platform, "lef", f"asap7sc7p5t_28_{flavour}_1x_220121a.lef"),
-                          "FLOW_HOME")
+        return self._need(self.description["lef"]["file"], flavour)
 
     def liberty_files(self, flavour):
-        pattern = os.path.join(self.platform, "lib", "NLDM",
-                               f"asap7sc7p5t_*_{FLAVOURS[flavour]}_{CORNERS[self.corner]}_nldm_*.lib*")
+        pattern, used = self._path(self.description["liberty"]["files"], flavour)
         # one file under two names (the SIMPLE RVT FF file of 211120 links to that of 250407) is read once
         files = sorted({os.path.realpath(path) for path in glob.glob(pattern)})
         if not files:
-            raise KitError(f"{pattern}: no Liberty file, looked for under FLOW_HOME={self.flow_home}")
+            where = ", ".join(f"{name}={self.roots[name]}" for name in used)
+            raise KitError(f"{pattern}: no Liberty file, looked for under {where}")
         return files
 
     def _text(self, path):
@@ -259,8 +514,11 @@ class Kit:
             operating[key] = _number(value)
         if not -40 <= operating["temperature"] <= 125:
             raise KitError(f"{path}: temperature {operating['temperature']} C is outside -40 to 125 C")
-        if fields["time_unit"] != "1ps" or fields["capacitive_load_unit"] != "1,ff":
-            raise KitError(f"{path}: units {fields['time_unit']} and {fields['capacitive_load_unit']} are not 1ps and 1,ff")
+        units = self.description["units"]
+        for field_name, unit, scales in (("time_unit", units["time"], TIME_UNITS),
+                                         ("capacitive_load_unit", units["capacitance"], CAPACITANCE_UNITS)):
+            if unit_scale(fields[field_name], scales, path) != unit_scale(unit, scales, path):
+                raise KitError(f"{path}: {field_name} {fields[field_name]} is not the kit's {unit}")
         groups = tuple(name for name in NAMED_GROUPS if library.get_groups(name))
         return Header(path, fields, voltage_map, operating, condition_name, groups)
 
@@ -270,7 +528,10 @@ class Kit:
         name = self.header_files.get(flavour)
         if name is None:
             return self._liberty_of(self.reference_cell(flavour), flavour)[0]
-        path = os.path.realpath(self._need(os.path.join(self.platform, "lib", "NLDM", name), "FLOW_HOME"))
+        if not re.fullmatch(self.description["liberty"]["header_pattern"], name):
+            raise KitError(f"{name}: not a Liberty file name of kit {self.name}")
+        folder = os.path.dirname(self.description["liberty"]["files"])
+        path = os.path.realpath(self._need(os.path.join(folder, name), flavour))
         if path not in self.liberty_files(flavour):
             raise KitError(f"{name}: not a Liberty file of flavour {flavour} at corner {self.corner}")
         return path
@@ -297,7 +558,7 @@ class Kit:
         return self.notes
 
     def reference_cell(self, flavour):
-        return f"INVx2_ASAP7_75t_{flavour}"
+        return reference_cell(self.name, flavour)
 
     # cells
     def _files_of(self, cell, flavour):
@@ -315,13 +576,13 @@ class Kit:
 
     def _grid(self, cell, path, block):
         try:
-            group = parse_liberty("library (cut) {\n" + block + "\n}\n").get_group("cell", cell)
+            group = parse_liberty("library (cut) {\n" + block + "\n}\n").get_groups("cell")[0]
         except Exception as error:
             raise KitError(f"{path}: cell {cell} does not parse ({error})") from error
         grids = set()
         pins = {}
         for pin in group.get_groups("pin"):
-            pins[str(pin.args[0]).strip('"')] = str(pin.get("direction"))
+            pins[str(pin.args[0]).strip('"')] = str(pin.get("direction")).strip('"')
             for timing in pin.get_groups("timing"):
                 for table in timing.groups:
                     if table.group_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
@@ -358,8 +619,10 @@ class Kit:
         for other, other_grid, _ in found[1:]:
             if other_grid != grid:
                 raise KitError(f"{cell}: index grids differ between {path} and {other}")
-        index_1, index_2 = grid
-        view = CellView(cell, flavour, path, self._area(cell, flavour), list(index_1), list(index_2),
-                        self.header(flavour), pins)
+        # the index in ps and fF, whatever the header's units
+        header = self.header(flavour)
+        index_1 = [round(value * header.time_scale, 9) for value in grid[0]]
+        index_2 = [round(value * header.capacitance_scale, 9) for value in grid[1]]
+        view = CellView(cell, flavour, path, self._area(cell, flavour), index_1, index_2, header, pins)
         self._cells[cell] = view
         return view

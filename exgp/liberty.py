@@ -1,4 +1,5 @@
 import bisect
+import math
 import os
 import re
 import shutil
@@ -161,15 +162,22 @@ class CellData:
     index_1: list
     index_2: list
     timings: list = field(default_factory=list)
+    # the kit's supply pins: power, ground, and each body pin with the rail it ties to
+    supplies: dict = field(default_factory=dict)
 
 
-def _value(number):
-    text = f"{number:.4f}"
-    return "0.0000" if text == "-0.0000" else text
+def _value(number, decimals=4):
+    text = f"{number:.{decimals}f}"
+    return text[1:] if text.startswith("-") and not text.strip("-0.") else text
 
 
-def _index(values):
-    return ", ".join(f"{value:g}" for value in values)
+def _index(values, scale=1.0):
+    return ", ".join(f"{value / scale:g}" for value in values)
+
+
+def _decimals(scale, least):
+    """decimals that keep the resolution of least decimals in ps or fF, in a unit scale times larger"""
+    return least + round(math.log10(scale))
 
 
 def sdf_condition(when):
@@ -216,39 +224,53 @@ def write_library(name, header, cells, comment=""):
         put(f"    {key} : {header.operating_conditions[key]:g};")
     put("  }")
     put(f"  default_operating_conditions : {header.condition_name};")
+    # the model and the index are in ps and fF, the library in the header's units
+    time_scale, capacitance_scale = header.time_scale, header.capacitance_scale
+    time_decimals, capacitance_decimals = _decimals(time_scale, 4), _decimals(capacitance_scale, 6)
     for cell in cells:
         put(f"  lu_table_template (exgp_{cell.name}) {{")
         put("    variable_1 : input_net_transition;")
         put("    variable_2 : total_output_net_capacitance;")
-        put(f'    index_1 ("{_index(cell.index_1)}");')
-        put(f'    index_2 ("{_index(cell.index_2)}");')
+        put(f'    index_1 ("{_index(cell.index_1, time_scale)}");')
+        put(f'    index_2 ("{_index(cell.index_2, capacitance_scale)}");')
         put("  }")
     for cell in cells:
         largest_slew, largest_load = design_rule_limits(cell)
+        largest_slew, largest_load = largest_slew / time_scale, largest_load / capacitance_scale
+        supplies = cell.supplies
+        if not supplies:
+            raise LibertyError(f"{cell.name}: no supply pins")
+        power, ground, bodies = supplies["power"], supplies["ground"], supplies["bodies"]
+        bias = {rail: body for body, rail in bodies.items()}
         put(f"  cell ({cell.name}) {{")
         put(f"    area : {cell.area:g};")
-        put("    pg_pin (VDD) {")
-        put('      voltage_name : "VDD";')
-        put("      pg_type : primary_power;")
-        put("    }")
-        put("    pg_pin (VSS) {")
-        put('      voltage_name : "VSS";')
-        put("      pg_type : primary_ground;")
-        put("    }")
+        for pin, kind in ((power, "primary_power"), (ground, "primary_ground")):
+            put(f"    pg_pin ({pin}) {{")
+            put(f'      voltage_name : "{pin}";')
+            put(f"      pg_type : {kind};")
+            if pin in bias:
+                put(f"      related_bias_pin : {bias[pin]};")
+            put("    }")
+        for body, rail in bodies.items():
+            put(f"    pg_pin ({body}) {{")
+            put(f'      voltage_name : "{body}";')
+            put(f"      pg_type : {'nwell' if rail == power else 'pwell'};")
+            put("      physical_connection : device_layer;")
+            put("    }")
         for pin, caps in cell.inputs.items():
             put(f"    pin ({pin}) {{")
             put("      direction : input;")
-            put("      related_power_pin : VDD;")
-            put("      related_ground_pin : VSS;")
+            put(f"      related_power_pin : {power};")
+            put(f"      related_ground_pin : {ground};")
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                put(f"      {key} : {caps[key]:.6f};")
+                put(f"      {key} : {caps[key] / capacitance_scale:.{capacitance_decimals}f};")
             put(f"      max_transition : {largest_slew:g};")
             put("    }")
         put(f"    pin ({cell.output}) {{")
         put("      direction : output;")
         put(f'      function : "{cell.function}";')
-        put("      related_power_pin : VDD;")
-        put("      related_ground_pin : VSS;")
+        put(f"      related_power_pin : {power};")
+        put(f"      related_ground_pin : {ground};")
         put(f"      max_capacitance : {largest_load:g};")
         put(f"      max_transition : {largest_slew:g};")
         for timing in cell.timings:
@@ -260,11 +282,11 @@ def write_library(name, header, cells, comment=""):
                 put(f'        when : "{timing.when}";')
                 put(f'        sdf_cond : "{sdf_condition(timing.when)}";')
             for table_name, _, _ in TABLES:
-                values = np.asarray(timing.tables[table_name])
+                values = np.asarray(timing.tables[table_name]) / time_scale
                 put(f"        {table_name} (exgp_{cell.name}) {{")
-                put(f'          index_1 ("{_index(cell.index_1)}");')
-                put(f'          index_2 ("{_index(cell.index_2)}");')
-                rows = ['"' + ", ".join(_value(v) for v in row) + '"' for row in values]
+                put(f'          index_1 ("{_index(cell.index_1, time_scale)}");')
+                put(f'          index_2 ("{_index(cell.index_2, capacitance_scale)}");')
+                rows = ['"' + ", ".join(_value(v, time_decimals) for v in row) + '"' for row in values]
                 put("          values ( \\")
                 for number, row in enumerate(rows):
                     put(f"            {row}{', ' if number < len(rows) - 1 else ' '}\\")

@@ -1,5 +1,7 @@
 import re
 
+from .kit import flavour_of
+
 
 class NetlistError(Exception):
     pass
@@ -17,15 +19,25 @@ def ports(text, name):
     return body.splitlines()[0].split()[2:]
 
 
-def extract(path, cell):
+def _read(path):
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise NetlistError(f"{path}: cannot read ({error})") from error
+
+
+def extract(kit, cell):
+    """the cell's subcircuit as the kit description says: from the kit's netlist of its flavour with the
+    parasitic subcircuits it uses and the device changes its models need, or the extracted netlist as it is"""
+    settings = kit.description["netlist"]
+    path = kit.netlist(flavour_of(cell), cell)
+    text = _read(path)
     body = _subckt(text, cell)
     if body is None:
         raise NetlistError(f"{path}: subcircuit {cell} not found")
+    if "extracted" in settings:
+        return body + "\n"
 
     # the parasitic subcircuits it instantiates, in order of first use
     names = []
@@ -33,7 +45,7 @@ def extract(path, cell):
     for line in joined.splitlines():
         if line[:1].lower() == "x":
             model = line.split()[-1]
-            if model.startswith("PM_") and model not in names:
+            if model.startswith(settings["subcircuit_prefix"]) and model not in names:
                 names.append(model)
     parts = []
     for name in names:
@@ -44,7 +56,8 @@ def extract(path, cell):
     parts.append(body)
     result = "\n\n".join(parts) + "\n"
 
-    # the OSDI BSIM-CMG takes nfin, rejects w, and its instances start with N
-    result = re.sub(r"^M", "N", result, flags=re.M)
-    result = re.sub(r"[ \t]+W=\S+", "", result, flags=re.I)
+    rename = settings["device_rename"]
+    result = re.sub("^" + re.escape(rename["from"]), rename["to"], result, flags=re.M)
+    for parameter in settings["drop_parameters"]:
+        result = re.sub(r"[ \t]+" + re.escape(parameter) + r"=\S+", "", result, flags=re.I)
     return result

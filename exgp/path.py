@@ -397,7 +397,7 @@ def read_flavours(path):
 
 
 def side_state(name):
-    """the side levels of an arc name such as NAND3xp33_ASAP7_75t_R/A/negative/B1_C1"""
+    """the side levels of an arc name such as CELL/A/negative/B1_C1"""
     state = name.split("/")[-1]
     if state == "only":
         return {}
@@ -740,7 +740,8 @@ def start_levels(case, cells, input_rise):
     return levels
 
 
-def chain_session(case, stages, cells, header, models, netlists, subcircuit_ports, settings, stop_scale, name):
+def chain_session(case, stages, cells, header, models, netlists, subcircuit_ports, supplies, settings, stop_scale,
+                  name):
     """the case at transistor level, one transient per input edge from the DC point of its start vector"""
     vdd = header.vdd
     ramp = max(header.ramp(case.slew, edge) for edge in EDGES)
@@ -752,7 +753,7 @@ def chain_session(case, stages, cells, header, models, netlists, subcircuit_port
     for item in case.module.instances:
         nodes = []
         for port in subcircuit_ports[item.cell]:
-            nodes.append({"VDD": "vdd", "VSS": "vss"}.get(port.upper()) or item.pins[port])
+            nodes.append(supplies.get(port) or item.pins[port])
         instances.append(f"x{item.name} {' '.join(nodes)} {item.cell}")
     driven = [item.pins[cells[item.cell].output] for item in case.module.instances]
     point = spice.template("chain.point")
@@ -1035,14 +1036,14 @@ def run(names, kit, corner, build, work, settings, runner):
         os.makedirs(folder, exist_ok=True)
         netlists, ports = [], {}
         for cell in sorted({item.cell for item in case.module.instances}):
-            text = netlist.extract(kit.netlist(flavour_of(cell)), cell)
+            text = netlist.extract(kit, cell)
             path = os.path.join(folder, f"{cell}.sp")
             with open(path, "w") as handle:
                 handle.write(text)
             netlists.append(path)
             ports[cell] = netlist.ports(text, cell)
         cells = {name: cell for library in libraries.values() for name, cell in library.cells.items()}
-        jobs.append((case, stages, cells, one_header(libraries), kit.model_card(), netlists, ports))
+        jobs.append((case, stages, cells, one_header(libraries), kit.model_card(), netlists, ports, kit.supplies()))
         outcomes.append(Outcome(case, stages, result, sta_reports, slews, seconds, logs))
     chains = simulate(runner, jobs, settings)
     for outcome in outcomes:
@@ -1060,7 +1061,7 @@ def command(args):
         kit = Kit(args.kit, args.corner, headers=config["headers"][args.corner])
         build = os.path.abspath(args.build)
         work = os.path.abspath(args.work or os.path.join(build, "paths"))
-        runner = spice.Runner(work, kit.osdi(), config["run"].get("workers") or None)
+        runner = kit.runner(work, config["run"].get("workers") or None)
         outcomes = run(args.cases or sorted(name[:-5] for name in os.listdir(CASES) if name.endswith(".toml")),
                        kit, args.corner, build, work, config["spice"], runner)
     except (PathError, ConfigError, KitError, NetlistError, spice.SessionError, effort.EffortError) as error:

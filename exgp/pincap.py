@@ -268,10 +268,6 @@ def read_pending(path):
 
 # deck
 
-def _node(port, mapping):
-    return {"VDD": "vdd", "VSS": "vss"}.get(port.upper(), mapping.get(port, port))
-
-
 def check_session(job, name):
     point = spice.template("pincap_check.point")
     values = spice._fill_common(job.driver, transient=True)
@@ -281,7 +277,7 @@ def check_session(job, name):
     for number in range(1, job.copies + 1):
         mapping = {job.pin: job.driver.output, job.receiver.output: f"out{number}"}
         mapping.update({other: f"side_{other}" for other in job.sides})
-        nodes = " ".join(_node(port, mapping) for port in job.receiver.ports)
+        nodes = " ".join(spice.node(job.receiver, port, mapping) for port in job.receiver.ports)
         receivers.append(f"xload{number} {nodes} {job.receiver.cell}")
         receivers.append(f"cload{number} out{number} 0 {job.load:.6g}f")
     values.update({
@@ -379,7 +375,7 @@ def read_report(path, pins):
 
 def checked_cells(config, written_cells, drivers):
     """every written cell of [run] cells in every flavour, and the cells not written"""
-    cells = startup.cell_names(config["run"]["cells"], config["run"]["flavours"])
+    cells = startup.cell_names(config)
     for driver in drivers:
         if driver not in written_cells:
             raise PincapError(f"{driver} is not written, so it cannot drive the pins")

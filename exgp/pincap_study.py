@@ -4,13 +4,8 @@ import sys
 import time
 from dataclasses import dataclass
 
-from . import flow, plan, spice, startup
+from . import flow, kit, plan, spice, startup
 
-FLAVOURS = ("R", "L", "SL")
-PINS = [("INVx2", "A"), ("NAND3xp33", "A"), ("NAND3xp33", "B"), ("NAND3xp33", "C"), ("NOR2x1", "A"),
-        ("NOR2x1", "B"), ("AOI22xp5", "A1"), ("XOR2xp5", "A"), ("MAJIxp5", "A")]
-PAIRS = [(("NOR2x1", "B"), ("AOI22xp5", "A1")), (("NAND3xp33", "A"), ("XOR2xp5", "A")),
-         (("MAJIxp5", "A"), ("INVx2", "A"))]
 CANDIDATES = ("a", "b", "c", "d")
 EDGES = ("rise", "fall")
 TOLERANCE_PS = 0.002
@@ -46,19 +41,36 @@ class Load:
         return len(self.receivers) > 1
 
 
-def cell_name(kind, flavour):
-    return f"{kind}_ASAP7_75t_{flavour}"
+@dataclass
+class Selection:
+    """the studied pins and pairs of pins, by cell kind, in every flavour of the kit"""
+    kit: str
+    flavours: list
+    pins: list
+    pairs: list
+
+    def cell(self, kind, flavour):
+        return kit.cell_name(self.kit, kind, flavour)
 
 
-def study_cells():
-    kinds = list(dict.fromkeys(kind for kind, _ in PINS))
-    return [cell_name(kind, flavour) for flavour in FLAVOURS for kind in kinds]
+def selection(config):
+    settings = config["study"].get("pincap")
+    if settings is None:
+        raise StudyError("the configuration names no pins to study ([study.pincap])")
+    return Selection(config["run"]["kit"], list(config["run"]["flavours"]),
+                     [tuple(pin) for pin in settings["pins"]], [tuple(map(tuple, pair)) for pair in settings["pairs"]])
 
 
-def study_loads():
-    loads = [Load(flavour, [(cell_name(kind, flavour), pin)]) for flavour in FLAVOURS for kind, pin in PINS]
-    loads += [Load(flavour, [(cell_name(kind, flavour), pin) for kind, pin in pair])
-              for flavour in FLAVOURS for pair in PAIRS]
+def study_cells(chosen):
+    kinds = list(dict.fromkeys(kind for kind, _ in chosen.pins))
+    return [chosen.cell(kind, flavour) for flavour in chosen.flavours for kind in kinds]
+
+
+def study_loads(chosen):
+    loads = [Load(flavour, [(chosen.cell(kind, flavour), pin)]) for flavour in chosen.flavours
+             for kind, pin in chosen.pins]
+    loads += [Load(flavour, [(chosen.cell(kind, flavour), pin) for kind, pin in pair])
+              for flavour in chosen.flavours for pair in chosen.pairs]
     return loads
 
 
@@ -149,7 +161,7 @@ def drive_session(driver, receivers, load_position, edges, name):
         for other, bit in flow.first_states(setup)[pin].side_levels().items():
             mapping[other] = f"side{number}_{other}"
             lines.append(f"vside{number}_{other} side{number}_{other} 0 {spice._number(receiver.vdd * bit)}")
-        nodes = [{"VDD": "vdd", "VSS": "vss"}.get(port.upper()) or mapping.get(port) for port in receiver.ports]
+        nodes = [receiver.supplies.get(port) or mapping.get(port) for port in receiver.ports]
         if None in nodes:
             port = receiver.ports[nodes.index(None)]
             raise StudyError(f"{receiver.cell}: port {port} is neither the pin, a side input nor the output")
@@ -214,11 +226,12 @@ def ideal_job(driver, edges, name):
 # the study
 
 class Study:
-    def __init__(self, runner, kit, setups, effort_slews, config):
+    def __init__(self, runner, view, setups, effort_slews, config):
         self.runner, self.setups, self.config = runner, setups, config
-        self.drivers = {flavour: setups[kit.reference_cell(flavour)] for flavour in FLAVOURS}
-        self.slews = {flavour: effort_slews[flavour][0] for flavour in FLAVOURS}
-        self.loads = study_loads()
+        self.chosen = selection(config)
+        self.drivers = {flavour: setups[view.reference_cell(flavour)] for flavour in self.chosen.flavours}
+        self.slews = {flavour: effort_slews[flavour][0] for flavour in self.chosen.flavours}
+        self.loads = study_loads(self.chosen)
         self.by_key = {load.key: load for load in self.loads}
         self.windows = {}
         self.seconds = 0.0
@@ -242,13 +255,13 @@ class Study:
         """a, b and c of every studied pin edge, checked against the flow's own pin capacitance"""
         settings = self.config["pincap"]
         jobs = []
-        for cell in study_cells():
+        for cell in study_cells(self.chosen):
             setup, states = self.setups[cell], flow.first_states(self.setups[cell])
             view = setup.view
             slew, load = settings["slew_ps"], view.index_2[settings["load_position"]]
             stop, step = plan.window(view.header, slew, settings["first_transition_ps"], self.config["spice"])
             edges = []
-            for pin in [pin for kind, pin in PINS if cell_name(kind, view.flavour) == cell]:
+            for pin in [pin for kind, pin in self.chosen.pins if self.chosen.cell(kind, view.flavour) == cell]:
                 arc = states[pin]
                 for edge in EDGES:
                     input_rise = edge == "rise"
@@ -285,7 +298,7 @@ class Study:
 
     def ideal(self, capacitances, tag):
         """capacitances: {(load key, edge, label): fF}; one session of each flavour's driver"""
-        edges = {flavour: [] for flavour in FLAVOURS}
+        edges = {flavour: [] for flavour in self.chosen.flavours}
         for (key, edge, label), capacitance in capacitances.items():
             load = self.by_key[key]
             edges[load.flavour].append(self._driver_edge(load, edge, label, capacitance))
@@ -361,7 +374,7 @@ def write_csv(path, rows):
             writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value for key, value in row.items()})
 
 
-def read_report(path):
+def read_report(path, chosen):
     """the report's rows; a missing, short or garbled report fails"""
     try:
         with open(path, newline="") as handle:
@@ -380,10 +393,10 @@ def read_report(path):
                 row[key] = float(row[key])
         except ValueError as error:
             raise StudyError(f"{path} line {number}: garbled ({error})") from error
-        if row["flavour"] not in FLAVOURS or row["edge"] not in EDGES:
+        if row["flavour"] not in chosen.flavours or row["edge"] not in EDGES:
             raise StudyError(f"{path} line {number}: garbled")
         rows.append(row)
-    expected = len(study_loads()) * len(EDGES)
+    expected = len(study_loads(chosen)) * len(EDGES)
     if len(rows) != expected:
         raise StudyError(f"{path}: {len(rows)} rows, the study has {expected}")
     return rows
@@ -406,29 +419,29 @@ def pair_rows(rows, flavour):
     return [row for row in rows if row["flavour"] == flavour and "+" in row["load"]]
 
 
-def markdown(rows, corner, settings, source):
+def markdown(rows, corner, settings, source, flavours):
     slews = {row["flavour"]: row["slew_ps"] for row in rows}
     out = ["# Pin capacitance study", "",
            f"The pin capacitance written to the libraries is the charge drawn from the input source up to the "
            f"input's delay threshold, divided by that part of the swing (candidate c). The study measures it beside "
-           f"three other definitions on one or more inputs of every cell kind in the R, L and SL flavours at corner "
+           f"three other definitions on one or more inputs of every cell kind in the {', '.join(flavours)} flavours at corner "
            f"{corner}. Candidates a, b and c come from one transient per input edge at {settings['slew_ps']:g} ps "
            f"input slew with the output on the first index load. Candidate d is the ideal capacitance that gives the "
-           f"flavour's INVx2, driven at S0, the same 50% delay as the real pin, found by secant to within "
+           f"flavour's reference inverter, driven at S0, the same 50% delay as the real pin, found by secant to within "
            f"{TOLERANCE_PS:g} ps.", "",
            "| candidate | definition |", "|---|---|",
            "| a | charge over the whole transient over the full swing |",
            "| b | charge over the input ramp over the full swing |",
            "| c | charge up to the input's 50% crossing over half the swing |",
-           "| d | ideal load with the real pin's INVx2 delay at S0 |", "",
-           "Each candidate is placed as an ideal capacitor on the INVx2 of its flavour, and the driver's delay and "
+           "| d | ideal load with the real pin's inverter delay at S0 |", "",
+           "Each candidate is placed as an ideal capacitor on the reference inverter of its flavour, and the driver's delay and "
            "transition are compared with those into the real pin. An error is 100 (ideal / real - 1) in percent. "
            "Pairs of receivers on one net are compared with the sum of the candidates of their pins. The d of a pair "
            "is therefore the sum of the d of its pins, and the equivalent of the pair is d found for the pair itself.",
            "",
            "## Single pins", "",
            "| flavour | S0 ps | quantity | a % | b % | c % | d % |", "|---|---|---|---|---|---|---|"]
-    for flavour in FLAVOURS:
+    for flavour in flavours:
         chosen = single_rows(rows, flavour)
         for quantity in ("delay", "transition"):
             out.append(f"| {flavour} | {slews[flavour]:g} | {quantity} | "
@@ -436,7 +449,7 @@ def markdown(rows, corner, settings, source):
     out += ["", "## Pairs", "",
             "| flavour | pair | edge | sum c fF | sum d fF | equivalent of the pair fF | delay a % | b % | c % | d % |",
             "|---|---|---|---|---|---|---|---|---|---|"]
-    for flavour in FLAVOURS:
+    for flavour in flavours:
         for row in pair_rows(rows, flavour):
             out.append(f"| {flavour} | {row['load']} | {row['edge']} | {row['c_ff']:.3f} | {row['d_ff']:.3f} | "
                        f"{row['equivalent_ff']:.3f} | "
@@ -445,18 +458,18 @@ def markdown(rows, corner, settings, source):
     return "\n".join(out)
 
 
-def summary(rows):
+def summary(rows, flavours):
     lines = ["driver delay error %, single pins", f"{'':4}" + "".join(f"{name:>18}" for name in CANDIDATES)]
-    for flavour in FLAVOURS:
+    for flavour in flavours:
         chosen = single_rows(rows, flavour)
         lines.append(f"{flavour:4}" + "".join(f"{span(spread(chosen, 'delay', name)):>18}" for name in CANDIDATES))
     lines += ["driver transition error %, single pins"]
-    for flavour in FLAVOURS:
+    for flavour in flavours:
         chosen = single_rows(rows, flavour)
         lines.append(f"{flavour:4}" + "".join(f"{span(spread(chosen, 'transition', name)):>18}"
                                               for name in CANDIDATES))
     lines += ["driver delay error % against the sum of the pins, pairs"]
-    for flavour in FLAVOURS:
+    for flavour in flavours:
         chosen = pair_rows(rows, flavour)
         ratios = [row["d_ff"] / row["equivalent_ff"] for row in chosen]
         lines.append(f"{flavour:4}" + "".join(f"{span(spread(chosen, 'delay', name)):>18}" for name in CANDIDATES)
@@ -469,18 +482,19 @@ def summary(rows):
 def study(args):
     started = time.monotonic()
     config = startup.load_config(args.config)
-    args.cells = study_cells()
-    kit, build, runner, setups, _, effort_slews = startup.start(args, config, {})
-    work = Study(runner, kit, setups, effort_slews, config)
+    chosen = selection(config)
+    args.cells = study_cells(chosen)
+    view, build, runner, setups, _, effort_slews = startup.start(args, config, {})
+    work = Study(runner, view, setups, effort_slews, config)
     rows = work.run()
     reports = os.path.join(build, "reports")
     write_csv(os.path.join(reports, f"pincap_study.{args.corner}.csv"), rows)
     source = (f"Written by `python -m exgp study-pincap --kit {args.kit} --corner {args.corner}` from its own "
               f"ngspice runs; the values of every pin edge are in `pincap_study.{args.corner}.csv`.")
     with open(os.path.join(reports, f"pincap_study.{args.corner}.md"), "w") as handle:
-        handle.write(markdown(rows, args.corner, config["pincap"], source))
+        handle.write(markdown(rows, args.corner, config["pincap"], source, chosen.flavours))
     print("S0 " + ", ".join(f"{flavour} {slew:g} ps" for flavour, slew in work.slews.items()))
-    print(summary(rows))
+    print(summary(rows, chosen.flavours))
     print(f"{len(rows)} load edges reported in {reports}; {work.seconds:.1f} ngspice CPU s in the study's sessions, "
           f"{time.monotonic() - started:.1f} s wall")
     return 0

@@ -3,6 +3,7 @@ import os
 import pickle
 import re
 
+from . import kit
 from .kit import KitError
 
 VERSION = 1
@@ -13,7 +14,7 @@ def folder(build, corner):
 
 
 def library_name(flavour, corner):
-    return f"exgp_asap7sc7p5t_{flavour}_{corner}"
+    return kit.library_name(flavour, corner)
 
 
 def library_path(build, flavour, corner):

@@ -13,7 +13,6 @@ from dataclasses import dataclass, field
 from importlib import resources
 from string import Template
 
-ALLOWED_PARAMETERS = ("version", "coremod", "capmod", "nseg")
 SENTINEL = -1e29
 OPTIONS = "klu abstol=1e-9 chgtol=1e-16 noinit"
 TSTART_PS = 5.0
@@ -47,9 +46,12 @@ def ngspice_version():
     return _version
 
 
-def inline_includes(text, seen=()):
+def inline_includes(text, seen=(), folder=None):
+    """the text with every .include replaced by the file, a relative path taken from the including file's folder"""
     def replace(match):
         path = match.group(1).strip('"\'')
+        if folder and not os.path.isabs(path):
+            path = os.path.normpath(os.path.join(folder, path))
         if path in seen:
             raise SessionError(f"{path}: included recursively")
         try:
@@ -57,7 +59,7 @@ def inline_includes(text, seen=()):
                 body = handle.read()
         except OSError as error:
             raise SessionError(f"{path}: cannot read include ({error})") from error
-        return inline_includes(body, seen + (path,))
+        return inline_includes(body, seen + (path,), os.path.dirname(path))
     return re.sub(r"^\.include\s+(\S+)\s*$", replace, text, flags=re.M | re.I)
 
 
@@ -65,11 +67,12 @@ def cache_key(deck, spiceinit, osdi, version):
     digest = hashlib.sha256()
     digest.update(inline_includes(deck).encode())
     digest.update(b"\0" + spiceinit.encode() + b"\0")
-    try:
-        with open(osdi, "rb") as handle:
-            digest.update(handle.read())
-    except OSError as error:
-        raise SessionError(f"{osdi}: cannot read ({error})") from error
+    if osdi:
+        try:
+            with open(osdi, "rb") as handle:
+                digest.update(handle.read())
+        except OSError as error:
+            raise SessionError(f"{osdi}: cannot read ({error})") from error
     digest.update(b"\0" + version.encode())
     return digest.hexdigest()
 
@@ -83,13 +86,15 @@ _UNRECOGNIZED = re.compile(r"^\s*unrecognized parameter \((\w+)\) - ignored\s*$"
 _SUSPECT = re.compile(r"warning|error|unrecognized|abort|too small|singular|fatal|not found|failed|cannot|can't", re.I)
 
 
-def check_log(log, measures):
+def check_log(log, measures, ignored=()):
+    """the lines of a log outside the allow-list: measurements that may fail, and model parameters that the
+    kit's cards carry and its model ignores"""
     problems = []
     lines = log.splitlines()
     for number, line in enumerate(lines):
         unrecognized = _UNRECOGNIZED.match(line)
         if unrecognized:
-            if unrecognized.group(1).lower() not in ALLOWED_PARAMETERS:
+            if unrecognized.group(1).lower() not in ignored:
                 problems.append(f"line {number + 1}: {line.strip()}")
             continue
         if _MODEL_ISSUE.match(line):
@@ -259,8 +264,8 @@ def _ticks(pid):
 class CellProcess:
     """ngspice -p in the cell's own run folder, fed round after round; every line read goes to its log"""
 
-    def __init__(self, folder, cell, spiceinit):
-        self.folder, self.cell = folder, cell
+    def __init__(self, folder, cell, spiceinit, ignored=()):
+        self.folder, self.cell, self.ignored = folder, cell, tuple(ignored)
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(spiceinit)
@@ -303,7 +308,7 @@ class CellProcess:
         tag = f"EXGP_END {self.markers}"
         self.send(f"echo {tag}")
         output = self.read_until(lambda line: line == tag)
-        problems = check_log(output, measures)
+        problems = check_log(output, measures, self.ignored)
         if problems:
             raise SessionError(f"{problems[0]}")
 
@@ -325,7 +330,7 @@ class CellProcess:
         self.send(text)
         output = self.read_until(lambda line: line.startswith("EXGP ") or line.startswith('"EXGP '))
         seconds = _ticks(self.process.pid) - before
-        problems = check_log(output, measures)
+        problems = check_log(output, measures, self.ignored)
         if problems:
             raise SessionError(f"{len(problems)} foreign warnings or errors, first {problems[0]}")
         values = parse_results(output, ["point"], width)["point"]
@@ -363,12 +368,14 @@ def progress():
 
 
 class Runner:
-    def __init__(self, build, osdi, workers=None, corner=""):
+    def __init__(self, build, osdi, workers=None, corner="", spiceinit=None, ignored=()):
+        """osdi: the compiled model that .spiceinit loads, or None; its bytes are part of every cache key"""
         self.build = build
         self.osdi = osdi
         self.corner = corner
         self.workers = workers or len(os.sched_getaffinity(0)) or 1
-        self.spiceinit = spiceinit_text(osdi)
+        self.spiceinit = spiceinit or spiceinit_text(osdi)
+        self.ignored = tuple(ignored)
         self.version = ngspice_version()
         self.cache = os.path.join(build, "cache")
         self.runs = os.path.join(build, "run")
@@ -387,8 +394,10 @@ class Runner:
         self.cpu_all = 0.0
         self.distinct = {}
         self.inlined = {}
-        with open(osdi, "rb") as handle:
-            self.osdi_bytes = handle.read()
+        self.osdi_bytes = b""
+        if osdi:
+            with open(osdi, "rb") as handle:
+                self.osdi_bytes = handle.read()
         _runners.append(self)
 
     # batch sessions
@@ -428,7 +437,7 @@ class Runner:
         session.deck_path, session.log_path = deck_path, log_path
         if code != 0:
             raise SessionError(f"{session.name}: ngspice exited {code} (deck {deck_path}, log {log_path})")
-        problems = check_log(log, session.measures)
+        problems = check_log(log, session.measures, self.ignored)
         if problems:
             raise SessionError(f"{session.name}: {len(problems)} foreign warnings or errors, first {problems[0]} "
                                f"(deck {deck_path}, log {log_path})")
@@ -447,10 +456,13 @@ class Runner:
     # rounds on the cell processes
 
     def point_key(self, circuit, text):
+        # the circuit with its includes inlined is hashed once, since a kit's models can run to megabytes
         if circuit not in self.inlined:
-            self.inlined[circuit] = inline_includes(circuit)
-        digest = hashlib.sha256()
-        for part in (self.inlined[circuit], text, self.spiceinit, self.version):
+            start = hashlib.sha256()
+            start.update(inline_includes(circuit).encode() + b"\0")
+            self.inlined[circuit] = start
+        digest = self.inlined[circuit].copy()
+        for part in (text, self.spiceinit, self.version):
             digest.update(part.encode() + b"\0")
         digest.update(self.osdi_bytes)
         return digest.hexdigest()
@@ -458,7 +470,7 @@ class Runner:
     def _process(self, cell):
         if cell not in self.processes:
             folder = os.path.join(self.runs, f"{cell}_{self.corner}" if self.corner else cell)
-            self.processes[cell] = CellProcess(folder, cell, self.spiceinit)
+            self.processes[cell] = CellProcess(folder, cell, self.spiceinit, self.ignored)
             self.started[cell] = self.started.get(cell, 0) + 1
         return self.processes[cell]
 
@@ -476,7 +488,7 @@ class Runner:
                     self._damaged(path)
                 if entry is not None:
                     try:
-                        if check_log(entry[0], item.measures):
+                        if check_log(entry[0], item.measures, self.ignored):
                             raise SessionError("log check")
                         item.results[key] = parse_results(entry[0], ["point"], item.width)["point"]
                         item.cpu[key] = entry[1]
@@ -580,6 +592,13 @@ class Circuit:
     models: str
     temp: float
     vdd: float
+    # the node of each supply and body port, vdd or vss
+    supplies: dict = field(default_factory=dict)
+
+
+def node(circuit, port, mapping=None):
+    """the deck's node of a port of the cell: its supply, else its net in the mapping, else its own name"""
+    return circuit.supplies.get(port) or (mapping or {}).get(port) or port
 
 
 def _number(value):
@@ -595,9 +614,7 @@ def _fill_common(circuit, transient):
                            f"{{tstart+ramp}} {{v1_{pin}}})")
         else:
             sources.append(f"vin_{pin} {pin} 0 {{v0_{pin}}}")
-    nodes = []
-    for port in circuit.ports:
-        nodes.append({"VDD": "vdd", "VSS": "vss"}.get(port.upper(), port))
+    nodes = [node(circuit, port) for port in circuit.ports]
     return {
         "cell": circuit.cell, "models": circuit.models, "netlist": circuit.netlist,
         "temp": _number(circuit.temp), "vdd": _number(circuit.vdd), "options": OPTIONS,

@@ -5,9 +5,10 @@ import json
 import os
 import time
 
-from . import flow, spice
+from . import flow
 from .config import check_grid, load
-from .kit import REFERENCE_CORNER, Kit, KitError, check_names
+from . import kit
+from .kit import Kit, KitError, check_names
 
 
 class BuildError(Exception):
@@ -18,14 +19,11 @@ def load_config(path):
     return load(path)
 
 
-def cell_names(names, flavours):
-    full = []
-    for name in names:
-        if "_ASAP7_75t_" in name:
-            full.append(name)
-        else:
-            full += [f"{name}_ASAP7_75t_{flavour}" for flavour in flavours]
-    return full
+def cell_names(config, names=None):
+    """the full names of the cells given, or of [run] cells, each name without its flavour in every flavour of
+    [run] flavours"""
+    run = config["run"]
+    return kit.cell_names(run["kit"], names or run["cells"], run["flavours"])
 
 
 def omitted(config):
@@ -139,24 +137,26 @@ def start(args, config, omit, failures=None):
     """cells, logic, pin capacitance and S0; a cell that fails stops the command, or with failures given
     is entered there and left out"""
     check_names(args.kit, args.corner)
-    kit = Kit(args.kit, args.corner, headers=config["headers"][args.corner])
-    cells = cell_names(args.cells or config["run"]["cells"], config["run"]["flavours"])
+    if args.kit != config["run"]["kit"]:
+        raise KitError(f"--kit {args.kit} is not the kit of {args.config}, {config['run']['kit']}")
+    view = Kit(args.kit, args.corner, headers=config["headers"][args.corner])
+    cells = cell_names(config, args.cells)
 
     # grids, plan positions and the headers of every library, before any ngspice run
-    views = [kit.cell(cell) for cell in cells if cell not in omit]
-    flavours = sorted({view.flavour for view in views} | prior_flavours(config, args.corner, views))
-    references = [kit.cell(kit.reference_cell(flavour)) for flavour in flavours]
+    views = [view.cell(cell) for cell in cells if cell not in omit]
+    flavours = sorted({item.flavour for item in views} | prior_flavours(config, args.corner, views))
+    references = [view.cell(view.reference_cell(flavour)) for flavour in flavours]
     check_grid(config, args.config, views + references)
-    for flavour in sorted({view.flavour for view in views}):
-        kit.check_library(flavour, [view.name for view in views + references if view.flavour == flavour])
+    for flavour in sorted({item.flavour for item in views}):
+        view.check_library(flavour, [item.name for item in views + references if item.flavour == flavour])
 
     build = claim(os.path.abspath(args.build), getattr(args, "command", "run"))
     os.makedirs(os.path.join(build, "reports"), exist_ok=True)
-    runner = spice.Runner(build, kit.osdi(), config["run"].get("workers") or None, args.corner)
+    runner = view.runner(build, config["run"].get("workers") or None, args.corner)
 
     wanted = [cell for cell in cells if cell not in omit]
-    references = [view.name for view in references]
-    setups = flow.prepare(kit, sorted(set(wanted) | set(references), key=(wanted + references).index), build)
+    references = [item.name for item in references]
+    setups = flow.prepare(view, sorted(set(wanted) | set(references), key=(wanted + references).index), build)
     flow.characterise_logic(runner, setups)
     flow.pin_capacitance(runner, setups, config)
     effort_slews = {}
@@ -168,20 +168,20 @@ def start(args, config, omit, failures=None):
                 effort_slews[setup.view.flavour] = found
     for cell, setup in setups.items():
         if not setup.failure and setup.view.flavour not in effort_slews:
-            setup.failure = f"{cell}: no S0, because {kit.reference_cell(setup.view.flavour)} failed"
+            setup.failure = f"{cell}: no S0, because {view.reference_cell(setup.view.flavour)} failed"
 
     failed = {cell: setups[cell].failure for cell in wanted if setups[cell].failure}
     if failed and failures is None:
         raise flow.FlowError(next(iter(failed.values())))
     if failures is not None:
         failures.update(failed)
-    return kit, build, runner, setups, {cell: setups[cell] for cell in wanted if cell not in failed}, effort_slews
+    return view, build, runner, setups, {cell: setups[cell] for cell in wanted if cell not in failed}, effort_slews
 
 
 def prior_flavours(config, corner, views):
     """the flavours at this corner whose models are the priors of a transfer of the given cells; their
     inverters give the tau of the transfer's slew ratio"""
-    if corner != REFERENCE_CORNER:
+    if corner != kit.reference_corner(config["run"]["kit"]):
         return set()
     choices = config["transfer"]["choice"][corner]
     if any(choices[view.flavour] != "reference" for view in views):

@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from . import characterise, fit, flow, holdout, liberty, plan, spice, startup
-from .kit import REFERENCE_CORNER
+from .kit import reference_corner
 from .study import _key
 
 
@@ -132,11 +132,12 @@ def summary(results, flavours):
     return rows
 
 
-def markdown(corner, table, choices, settings):
+def markdown(corner, table, choices, settings, kit, reference, reference_flavour):
     """the study's table per flavour, fewest points first, and the choice"""
-    prior = "R at TT" if corner == REFERENCE_CORNER else "the same flavour at TT"
+    prior = (f"{reference_flavour} at {reference.upper()}" if corner == reference
+             else f"the same flavour at {reference.upper()}")
     out = [f"# Transfer study at {corner}", "",
-           f"Written by `python -m exgp study --transfer --kit asap7 --corner {corner}`. The prior is {prior}. "
+           f"Written by `python -m exgp study --transfer --kit {kit} --corner {corner}`. The prior is {prior}. "
            f"Each candidate is fitted on its plan's points and scored at every point of the development set that "
            f"its plan did not use, model and written table; the worst is a share of the bound (5% or 2 ps). A "
            f"plan holds when at least {settings['least_pass_share']:.0%} of the arc states are within the bound; "
@@ -175,7 +176,7 @@ def _transferred_priors(runner, cells, rows, s0_of, priors, taus, config, flavou
     chosen transfer from the reference flavour, kept where it holds the bound on the TT development set; the
     others keep their reference-mode model, as after a fallback"""
     reference_flavour = config["run"]["reference_flavour"]
-    choice = config["transfer"]["choice"][REFERENCE_CORNER]
+    choice = config["transfer"]["choice"][reference_corner(config["run"]["kit"])]
     model = dict(config["model"], shortest_length_scale=config["transfer"]["shortest_length_scale"])
     moved = {cell: setup for cell, setup in cells.items()
              if setup.view.flavour in flavours and choice.get(setup.view.flavour, "reference") != "reference"}
@@ -218,7 +219,8 @@ def run(args, config):
     scored on every arc state"""
     corner, reference_flavour = args.corner, config["run"]["reference_flavour"]
     flavours = config["run"]["flavours"]
-    if corner == REFERENCE_CORNER:
+    reference = reference_corner(config["run"]["kit"])
+    if corner == reference:
         targets = [flavour for flavour in flavours if flavour != reference_flavour]
         prior_flavours = [reference_flavour]
     else:
@@ -227,14 +229,14 @@ def run(args, config):
     if not targets:
         raise flow.FlowError(f"no flavour to transfer at {corner}")
 
-    runner, prior_cells, prior_s0 = _measured(args, config, REFERENCE_CORNER, prior_flavours)
+    runner, prior_cells, prior_s0 = _measured(args, config, reference, prior_flavours)
     prior_rows, failures, prior_cpu = reference_rows(runner, prior_cells, prior_s0, config)
     if failures:
         raise flow.FlowError(f"prior reference plan: {len(failures)} arc states with failed points, first "
                              f"{next(iter(failures))}")
     priors = _fit_priors(prior_cells, prior_rows, prior_s0, config, runner.workers)
     prior_taus = characterise.flavour_taus(prior_cells, prior_rows, prior_s0)
-    if corner != REFERENCE_CORNER:
+    if corner != reference:
         priors.update(_transferred_priors(runner, prior_cells, prior_rows, prior_s0, priors, prior_taus, config,
                                           targets))
 
@@ -247,10 +249,10 @@ def run(args, config):
     cases = []
     for cell, setup in cells.items():
         flavour = setup.view.flavour
-        prior_flavour = reference_flavour if corner == REFERENCE_CORNER else flavour
+        prior_flavour = reference_flavour if corner == reference else flavour
         if flavour not in taus or prior_flavour not in prior_taus:
-            raise flow.FlowError(f"{cell}: no tau of INVx2 in {flavour} at {corner} or in {prior_flavour} at "
-                                 f"{REFERENCE_CORNER}")
+            raise flow.FlowError(f"{cell}: no tau of the reference inverter in {flavour} at {corner} or in "
+                                 f"{prior_flavour} at {reference}")
         for arc in setup.logic.arcs:
             cases.append(Case(arc.name, flavour, setup.view.index_1, setup.view.index_2,
                               setup.caps[arc.pin]["capacitance"], s0_of[flavour], rows[cell][arc.name],
@@ -277,5 +279,6 @@ def run(args, config):
     choices = {flavour: choose(table, flavour, settings["least_pass_share"], settings["most_points"])
                for flavour in targets}
     with open(os.path.join(folder, f"transfer_study.{corner}.md"), "w") as handle:
-        handle.write(markdown(corner, table, choices, settings))
+        handle.write(markdown(corner, table, choices, settings, config["run"]["kit"],
+                              reference_corner(config["run"]["kit"]), config["run"]["reference_flavour"]))
     return table, choices, {flavour: taus[flavour] for flavour in targets}, sum(value[0] for value in cpu.values())

@@ -24,7 +24,7 @@ def test_unknown_corner_is_one_line_before_any_run(tmp_path, capsys, command, co
 
 def test_unknown_kit_is_one_line(tmp_path, capsys):
     assert cli.main(["run", "--kit", "nokit", "--corner", "tt", "--build", str(tmp_path / "build")]) == 1
-    assert capsys.readouterr().err == "exgp: kit 'nokit' is not supported; the kits are asap7\n"
+    assert capsys.readouterr().err == "exgp: kit 'nokit' is not supported; the kits are asap7, sky130hd\n"
 
 
 def test_build_folder_under_a_file(tmp_path, capsys):
@@ -115,3 +115,24 @@ def test_corners_without_signoff_report(tmp_path):
     garbled.write_text("{")
     with pytest.raises(corners.CornersError, match="cannot read"):
         corners.markdown(["tt"], str(tmp_path), str(garbled), "made-up")
+
+
+def test_missing_extraction_stops_before_any_ngspice_run(tmp_path, monkeypatch, capsys):
+    config = str(ROOT / "configs" / "sky130hd.toml")
+    monkeypatch.chdir(tmp_path)
+    code = cli.main(["run", "--kit", "sky130hd", "--corner", "tt", "--config", config, "--build", "build/sky130hd",
+                     "--cells", "inv_2"])
+    printed = capsys.readouterr().err.strip().splitlines()
+    assert code == 1
+    assert printed[-1] == ("exgp: build/extracted/sky130_fd_sc_hd__inv_2.spice: missing; write it with "
+                           "`signoff extract signoff/sky130hd.toml` from the repository root")
+    assert not (tmp_path / "build" / "sky130hd" / "run").exists()
+    assert not (tmp_path / "build" / "sky130hd" / "cache").exists() or not os.listdir(
+        tmp_path / "build" / "sky130hd" / "cache")
+
+
+def test_kit_of_the_configuration_must_be_the_kit_asked_for(tmp_path, capsys):
+    code = cli.main(["run", "--kit", "sky130hd", "--corner", "tt", "--config", str(ROOT / "configs" / "asap7.toml"),
+                     "--build", str(tmp_path / "build")])
+    assert code == 1
+    assert "--kit sky130hd is not the kit of" in capsys.readouterr().err

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from exgp import characterise, flow, liberty, logic, spice
+from exgp import characterise, flow, liberty, logic
 
 CELLS = ["INVx2", "NAND3xp33", "NOR2x1", "AOI22xp5", "XOR2xp5", "MAJIxp5"]
 SINGLE_SIDE_STATE = ["INVx2", "NAND3xp33", "NOR2x1"]
@@ -42,7 +42,7 @@ def name(cell, flavour="R"):
 @pytest.fixture(scope="module")
 def setups(real_kit, tmp_path_factory):
     build = tmp_path_factory.mktemp("cells")
-    runner = spice.Runner(str(build), real_kit.osdi())
+    runner = real_kit.runner(str(build))
     found = flow.prepare(real_kit, [name(cell, flavour) for flavour in "RL" for cell in CELLS], str(build))
     flow.characterise_logic(runner, found)
     return found

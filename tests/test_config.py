@@ -106,14 +106,14 @@ def test_every_command_checks_the_whole_file(tmp_path, capsys):
                                    str(tmp_path / "build")])
         assert code == 1
         assert "[pincap_check] missing" in capsys.readouterr().err, command
-    assert cli.main(["path", "--config", str(path), "--build", str(tmp_path / "build")]) == 1
+    assert cli.main(["path", "--kit", "asap7", "--config", str(path), "--build", str(tmp_path / "build")]) == 1
     assert "[pincap_check] missing" in capsys.readouterr().err
     assert not (tmp_path / "build").exists()
 
 
 # presence and type of every key
 
-KEYS = [(table, key) for table, keys in config.SCHEMA.items() for key in keys]
+KEYS = [(table, key) for table, keys in config.schema("asap7").items() for key in keys]
 
 
 @pytest.mark.parametrize("table, key", KEYS)
@@ -123,7 +123,7 @@ def test_every_key_is_required(table, key):
     refused(settings, rf"\[{table}\] {key} missing")
 
 
-@pytest.mark.parametrize("table", list(config.SCHEMA))
+@pytest.mark.parametrize("table", list(config.schema("asap7")))
 def test_every_table_is_required(table):
     settings = project()
     del settings[table]
@@ -136,8 +136,8 @@ def test_every_table_is_required(table):
     ("run", "flavours", ["R", "XL"], "entry 2 .'XL'. must be one of R, L, SL"),
     ("run", "flavours", ["R", "R"], "holds the string 'R' twice"),
     ("run", "flavours", [], "not an empty list"),
-    ("run", "kit", "nokit", "must be one of asap7, not the string 'nokit'"),
-    ("run", "cells", ["INVx2_ASAP7_75t_XL"], "is not an ASAP7 7.5-track cell name"),
+    ("run", "kit", "nokit", "must be one of asap7, sky130hd, not the string 'nokit'"),
+    ("run", "cells", ["INVx2_ASAP7_75t_XL"], "is not a cell name of kit asap7"),
     ("spice", "stop_factor", "2.5", "must be a number above 0, not the string '2.5'"),
     ("transfer", "most_points", 12.0, "must be an integer at least 3, not 12.0"),
     ("transfer", "plans", {"A": [[5, 0]]}, r"A entry \[5, 0\] is not a \[slew position, \[load positions\]\] pair"),

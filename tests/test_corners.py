@@ -35,8 +35,14 @@ def test_points_per_arc_state():
 
 def test_kit_median_must_be_in_the_report():
     assert corners.kit_median({"figures": {"kit_median_error_ff_plain_pct": 2.5}}, "ff") == 2.5
-    with pytest.raises(CornersError, match="no kit median at ss"):
+    assert corners.kit_median({"figures": {"kit_median_error_tt_extracted_pct": 6.1}}, "tt") == 6.1
+    with pytest.raises(CornersError, match="0 kit medians at ss"):
         corners.kit_median({"figures": {"kit_median_error_ff_plain_pct": 2.5}}, "ss")
+    with pytest.raises(CornersError, match="2 kit medians at tt"):
+        corners.kit_median({"figures": {"kit_median_error_tt_plain_pct": 2.5, "kit_median_error_tt_extracted_pct": 6.1}},
+                           "tt")
+    with pytest.raises(CornersError, match="no kit median"):
+        corners.kit_median({"figures": {"kit_median_error_tt_plain_pct": "n/a"}}, "tt")
 
 
 def test_missing_run_report_fails(tmp_path):

@@ -5,6 +5,10 @@ import pytest
 
 from exgp import devices, flow, logic, netlist, spice
 from exgp.devices import DeviceError
+from exgp.kit import Kit, KitError
+
+# the supply pins of the ASAP7 cells and their nodes in a deck
+ASAP7_SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 INVERTER = "INVx2_ASAP7_75t_R"
 
@@ -150,13 +154,16 @@ def test_bad_sweep_step_fails(vdd, step):
         devices.sweep_count(vdd, step)
 
 
-def test_unknown_flavour_fails():
-    with pytest.raises(DeviceError, match="flavour XL"):
-        devices.drain_session("XL", "model.pm", 25.0, 0.7)
+def test_unknown_flavour_fails(real_kit):
+    with pytest.raises(KitError, match="describes no devices of flavour XL"):
+        real_kit.device_models("XL")
+    with pytest.raises(KitError, match="describes no devices of flavour hd"):
+        Kit("sky130hd", "tt").device_models("hd")
+    assert real_kit.device_models("SL") == ["nmos_slvt", "pmos_slvt"]
 
 
 def test_drain_figures_on_ngspice(real_kit, tmp_path):
-    runner = spice.Runner(str(tmp_path), real_kit.osdi(), workers=2)
+    runner = real_kit.runner(str(tmp_path), workers=2)
     figures = devices.device_figures(runner, real_kit, ["R", "SL"])
     for kind in ("nmos", "pmos"):
         assert figures["R"][kind]["vt"] > figures["SL"][kind]["vt"] > 0
@@ -193,20 +200,20 @@ def test_bias_average():
 
 
 def test_state_must_name_every_input():
-    circuit = spice.Circuit("NAND2", "cell.sp", ["VSS", "VDD", "A", "B", "Y"], ["A", "B"], "Y", "model.pm", 25.0, 0.7)
+    circuit = spice.Circuit("NAND2", "cell.sp", ["VSS", "VDD", "A", "B", "Y"], ["A", "B"], "Y", "model.pm", 25.0, 0.7, supplies=ASAP7_SUPPLIES)
     state = logic.ArcState("NAND2", "A", "negative_unate", (), "")
     with pytest.raises(DeviceError, match="do not match the inputs"):
         devices.outcap_session(circuit, [state], "nand2")
 
 
 def test_added_capacitor_seen_on_ngspice(real_kit, tmp_path):
-    runner = spice.Runner(str(tmp_path), real_kit.osdi(), workers=2)
+    runner = real_kit.runner(str(tmp_path), workers=2)
     setups = flow.prepare(real_kit, [INVERTER], str(tmp_path))
     flow.characterise_logic(runner, setups)
     plain = setups[INVERTER]
 
     # the same cell inside a wrapper with an ideal 1 fF from its output to ground
-    text = netlist.extract(real_kit.netlist("R"), INVERTER)
+    text = netlist.extract(real_kit, INVERTER)
     ports = " ".join(plain.circuit.ports)
     wrapper = tmp_path / "loaded.sp"
     wrapper.write_text(f"{text}\n.subckt LOADED {ports}\nxinner {ports} {INVERTER}\n"

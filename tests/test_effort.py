@@ -95,7 +95,7 @@ def test_a_flavour_without_its_inverter_fails(tmp_path):
     nand = "NAND3xp33_ASAP7_75t_R/A/negative/B1_C1"
     write_lines(tmp_path, "NAND3xp33_ASAP7_75t_R", [row.replace("INVx2_ASAP7_75t_R/A/negative/only", nand)
                                                     for row in inverter_rows()])
-    with pytest.raises(EffortError, match="INVx2"):
+    with pytest.raises(EffortError, match="the reference inverter of flavour R: 0 effort lines"):
         effort.report(effort.read_lines(tmp_path, "tt"), {nand: 0.3}, DEVICES, FINS)
 
 
@@ -163,7 +163,7 @@ def test_check_fails_on_a_sample_arc_missing_from_the_report(tmp_path, capsys):
 
 def test_inverter_fins(real_kit):
     from exgp import netlist
-    text = netlist.extract(real_kit.netlist("R"), "INVx2_ASAP7_75t_R")
+    text = netlist.extract(real_kit, "INVx2_ASAP7_75t_R")
     assert effort.inverter_fins(text, "INVx2_ASAP7_75t_R") == {"nmos": 6, "pmos": 6}
 
 

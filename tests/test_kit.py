@@ -1,5 +1,6 @@
 import gzip
 import os
+import re
 from dataclasses import replace
 
 import pytest
@@ -170,7 +171,7 @@ def test_named_file_of_another_corner_is_refused(real_kit):
 
 def test_cell_with_two_grids_is_refused(fake_kit):
     kit = fake_kit()
-    nldm = os.path.join(kit.platform, "lib", "NLDM")
+    nldm = os.path.join(os.path.join(kit.flow_home, "platforms", "asap7"), "lib", "NLDM")
     original = os.path.join(nldm, "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib")
     text = open(original).read()
     with open(os.path.join(nldm, "asap7sc7p5t_SIMPLE_RVT_TT_nldm_220122.lib"), "w") as handle:
@@ -196,17 +197,77 @@ def test_file_of_a_library_that_differs_stops_the_run(real_kit, tmp_path):
     nldm = tmp_path / "platforms" / "asap7" / "lib" / "NLDM"
     nldm.mkdir(parents=True)
     (tmp_path / "platforms" / "asap7" / "lef").mkdir()
-    source = os.path.join(real_kit.platform, "lib", "NLDM")
+    source = os.path.join(os.path.join(real_kit.flow_home, "platforms", "asap7"), "lib", "NLDM")
     for name in ("asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib.gz", "asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz"):
         with gzip.open(os.path.join(source, name), "rt") as handle:
             text = handle.read()
         if "SIMPLE" in name:
             text = text.replace("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;", 1)
         (nldm / name.removesuffix(".gz")).write_text(text)
-    lef = os.path.join(real_kit.platform, "lef", "asap7sc7p5t_28_R_1x_220121a.lef")
+    lef = os.path.join(os.path.join(real_kit.flow_home, "platforms", "asap7"), "lef", "asap7sc7p5t_28_R_1x_220121a.lef")
     (tmp_path / "platforms" / "asap7" / "lef" / os.path.basename(lef)).write_text(open(lef).read())
     kit = Kit("asap7", "ss", flow_home=str(tmp_path), pdk_root=real_kit.pdk_root,
               headers={"R": "asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib"})
     with pytest.raises(KitError, match=r"SIMPLE_RVT_SS_nldm_211120.lib: slew_derate_from_library 0.5 against 1, "
                                        r"which .*INVBUF_RVT_SS_nldm_220122.lib gives"):
         kit.check_library("R", ["INVx2_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R"])
+
+
+# kit descriptions
+
+@pytest.mark.parametrize("table, key", [("", "reference_inverter"), ("", "units"), ("supplies", "bodies"),
+                                        ("liberty", "files"), ("models", "spiceinit"), ("netlist", "extraction")])
+def test_description_with_a_missing_key_is_refused(tmp_path, monkeypatch, capsys, table, key):
+    from exgp import cli, kit as kits
+    text = (kits.KITS_FOLDER / "sky130hd.toml").read_text()
+    line = next(line for line in text.splitlines() if line.startswith(f"{key} = "))
+    (tmp_path / "sky130hd.toml").write_text(text.replace(line + "\n", ""))
+    monkeypatch.setattr(kits, "KITS_FOLDER", tmp_path)
+    monkeypatch.setattr(kits, "_descriptions", {})
+    # the two tables of two forms name both forms
+    expected = (f"\\[{table}\\] must hold exactly one of" if table in ("models", "netlist")
+                else re.escape(f"[{table}] {key} missing" if table else f"{key} missing"))
+    with pytest.raises(KitError, match=expected):
+        kits.description("sky130hd")
+    monkeypatch.setattr(kits, "_descriptions", {})
+    assert cli.main(["run", "--kit", "sky130hd", "--corner", "tt", "--build", str(tmp_path / "build")]) == 1
+    assert "sky130hd.toml" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_unknown_kit_names_the_kits():
+    with pytest.raises(KitError, match="kit 'nokit' is not supported; the kits are asap7, sky130hd"):
+        Kit("nokit", "tt")
+
+
+def test_cell_names_of_both_kits():
+    from exgp import kit as kits
+    assert kits.flavour_of("NAND3xp33_ASAP7_75t_SL") == "SL" and kits.kind_of("NAND3xp33_ASAP7_75t_SL") == "NAND3xp33"
+    assert kits.flavour_of("sky130_fd_sc_hd__maj3_1") == "hd" and kits.kind_of("sky130_fd_sc_hd__maj3_1") == "maj3_1"
+    assert kits.kit_of("sky130_fd_sc_hd__inv_2") == "sky130hd" and kits.is_reference("sky130_fd_sc_hd__inv_2")
+    assert not kits.is_reference("NAND3xp33_ASAP7_75t_R") and kits.is_reference("INVx2_ASAP7_75t_L")
+    assert kits.cell_names("sky130hd", ["inv_2", "sky130_fd_sc_hd__nor2_1"], ["hd"]) == [
+        "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nor2_1"]
+    assert kits.check_cell("asap7", "INVx2_ASAP7_75t_XL") == "is not a cell name of kit asap7"
+    with pytest.raises(KitError, match="not a cell name of any kit"):
+        kits.flavour_of("INVx2")
+
+
+def test_sky130hd_grid_in_ps_and_ff():
+    # the kit's index is in ns and pF: 0.0230506 ns is 23.0506 ps and 0.00147641 pF is 1.47641 fF
+    kit = Kit("sky130hd", "tt", headers={"hd": "sky130_fd_sc_hd__tt_025C_1v80.lib"})
+    view = kit.cell("sky130_fd_sc_hd__inv_2")
+    assert view.index_1[:2] == [10.0, 23.0506] and view.index_1[-1] == 1500.0
+    assert view.index_2[:2] == [0.5, 1.47641] and view.index_2[-1] == 331.431
+    assert view.pins == {"A": "input", "Y": "output"}
+    assert (view.header.time_scale, view.header.capacitance_scale, view.header.vdd) == (1000.0, 1000.0, 1.8)
+    assert kit.supplies() == {"VPWR": "vdd", "VGND": "vss", "VPB": "vdd", "VNB": "vss"}
+    section = kit.model_section()
+    assert ".lib" not in section and all(line.startswith((".param", ".include")) for line in section.splitlines())
+    assert all(os.path.isfile(path.strip('"')) for path in re.findall(r'^\.include (\S+)$', section, re.M))
+
+
+def test_header_in_other_units_is_refused(fake_kit):
+    kit = fake_kit(lambda text: text.replace('time_unit : "1ps"', 'time_unit : "1ns"'))
+    with pytest.raises(KitError, match="time_unit 1ns is not the kit's 1ps"):
+        kit.header("R")

@@ -9,6 +9,8 @@ from conftest import CASES, make_header
 from exgp import characterise, liberty
 from exgp.logic import ArcState
 
+SUPPLIES = {"power": "VDD", "ground": "VSS", "bodies": {}}
+
 INDEX_1 = [10, 20, 40]
 INDEX_2 = [1, 2, 4]
 VALUES = [[1, 2, 4],
@@ -136,9 +138,9 @@ def limit_cells():
     narrow = ([5, 10, 20, 40], [0.72, 1.44, 2.88])
     wide = ([5, 10, 20, 40, 80, 160, 320], [1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16])
     return [liberty.CellData("NAND2xp5_ASAP7_75t_R", 0.1, {"A": caps, "B": caps}, "Y", "!(A * B)", *narrow,
-                             [liberty.Timing("A", "negative_unate", "", plane_tables(*narrow))]),
+                             [liberty.Timing("A", "negative_unate", "", plane_tables(*narrow))], SUPPLIES),
             liberty.CellData("INVx2_ASAP7_75t_R", 0.1, {"A": caps}, "Y", "!A", *wide,
-                             [liberty.Timing("A", "negative_unate", "", plane_tables(*wide))])]
+                             [liberty.Timing("A", "negative_unate", "", plane_tables(*wide))], SUPPLIES)]
 
 
 def written_index(output, name):
@@ -227,3 +229,22 @@ def test_sdf_condition_of_a_when():
         liberty.sdf_condition("A + B")
     with pytest.raises(liberty.LibertyError):
         liberty.sdf_condition("")
+
+
+def test_written_in_the_headers_units():
+    # the model gives ps and fF, a header of ns and pF takes them divided by 1000, worked by hand
+    header = make_header(time_unit="1ns", capacitive_load_unit="1,pf")
+    caps = {"capacitance": 3.86789, "rise_capacitance": 3.86789, "fall_capacitance": 3.63364}
+    tables = {name: np.array([[12.3456, 20.0], [31.25, 107.55]]) + number
+              for number, (name, _, _) in enumerate(liberty.TABLES)}
+    supplies = {"power": "VPWR", "ground": "VGND", "bodies": {"VPB": "VPWR", "VNB": "VGND"}}
+    cell = liberty.CellData("sky130_fd_sc_hd__inv_2", 3.7536, {"A": caps}, "Y", "!A", [10.0, 23.0506], [0.5, 1.47641],
+                            [liberty.Timing("A", "negative_unate", "", tables)], supplies)
+    text = liberty.write_library("exgp_units", header, [cell])
+    assert 'index_1 ("0.01, 0.0230506");' in text and 'index_2 ("0.0005, 0.00147641");' in text
+    assert "      capacitance : 0.003867890;" in text and "      fall_capacitance : 0.003633640;" in text
+    assert '"0.0123456, 0.0200000", \\' in text and '"0.0322500, 0.1085500" \\' in text
+    assert "max_transition : 0.0230506;" in text and "max_capacitance : 0.00147641;" in text
+    library = parse_liberty(text).get_group("cell", "sky130_fd_sc_hd__inv_2")
+    kinds = {str(group.args[0]): str(group.get("pg_type")) for group in library.get_groups("pg_pin")}
+    assert kinds == {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}

@@ -6,6 +6,9 @@ from conftest import CASES
 from exgp import flow, logic, spice
 from exgp.logic import LogicError
 
+# the supply pins of the ASAP7 cells and their nodes in a deck
+ASAP7_SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
+
 INVERTER = "INVx2_ASAP7_75t_R"
 NAND3 = "NAND3xp33_ASAP7_75t_R"
 
@@ -18,7 +21,7 @@ XOR2 = {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0}
 
 @pytest.fixture(scope="module")
 def runner(real_kit, tmp_path_factory):
-    return spice.Runner(str(tmp_path_factory.mktemp("build")), real_kit.osdi(), workers=2)
+    return real_kit.runner(str(tmp_path_factory.mktemp("build")), workers=2)
 
 
 @pytest.fixture(scope="module")
@@ -51,7 +54,7 @@ def test_nand3_from_ngspice(real_logic):
 
 def test_mid_rail_output_refused(runner):
     circuit = spice.Circuit("DIVIDER", str(CASES / "divider.sp"), ["VSS", "VDD", "A", "Y"], ["A"], "Y",
-                            str(CASES / "no_models.sp"), 25.0, 0.7)
+                            str(CASES / "no_models.sp"), 25.0, 0.7, supplies=ASAP7_SUPPLIES)
     with pytest.raises(LogicError, match=r"DIVIDER: vector \{'A': 0\}: output 0.35 V is not within 10% of a rail"):
         logic.characterise(runner, circuit)
 

@@ -2,6 +2,7 @@ import bisect
 import dataclasses
 import itertools
 import math
+import os
 import re
 import shutil
 from types import SimpleNamespace
@@ -10,7 +11,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import CASES
-from exgp import effort, mapping, path
+from exgp import effort, mapping, path, records
 from exgp.path import PathError
 
 CHECKS = CASES / "path_checks"
@@ -280,7 +281,7 @@ def test_chain_deck(chain):
     ports = {"INVx2_ASAP7_75t_R": ["VSS", "VDD", "A", "Y"], "NAND3xp33_ASAP7_75t_R": ["VSS", "VDD", "A", "B", "C", "Y"]}
     settings = {"steps_per_edge": 40, "step_min_ps": 0.1, "step_max_ps": 5}
     session = path.chain_session(case, stages, library.cells, library.header, "models.pm", ["inv.sp", "nand3.sp"],
-                                 ports, settings, 1, "chain")
+                                 ports, {"VDD": "vdd", "VSS": "vss"}, settings, 1, "chain")
     lines = session.deck.splitlines()
     assert lines[0] == "exgp chain chain"
     assert "xu2 vss vdd one n1 one n2 NAND3xp33_ASAP7_75t_R" in lines
@@ -557,7 +558,10 @@ def test_yosys_maps_and_proves(tmp_path):
     assert all(proof in log for proof in mapping.PROOFS)
 
 
-BUILT = [f"build/lib/tt/exgp_asap7sc7p5t_{flavour}_tt.lib" for flavour in ("R", "L", "SL")]
+BUILD = os.environ.get("EXGP_BUILD", "build")
+# the libraries of both kits at TT, each kit in the build folder that the Makefile gives it
+BUILT = ([records.library_path(BUILD, flavour, "tt") for flavour in ("R", "L", "SL")]
+         + [records.library_path(os.path.join(BUILD, "sky130hd"), "hd", "tt")])
 
 
 @pytest.mark.parametrize("library", BUILT)
@@ -569,7 +573,8 @@ def test_built_library_maps_and_proves(library, tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: ABC warns 'genlib library reader cannot detect the buffer gate', "
-                                       "because the six cells hold no buffer (signoff/pending, exgp:yosys)")
+                                       "because the six cells of each kit hold no buffer (signoff/pending, "
+                                       "exgp:yosys)")
 @pytest.mark.parametrize("library", BUILT)
 def test_built_library_maps_without_warning(library, tmp_path):
     mapped = mapping.run("tests/cases/designs/adder4.v", "adder4", library, str(tmp_path))

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from exgp import characterise, cli, startup
-from exgp.kit import CORNERS, KitError
+from exgp.kit import KitError, corners
 
 ROWS = {
     "asap7:liberty:NAND3xp33_ASAP7_75t_R/tt/present": "cell_fall 2.9 ps against 2.6 ps allowed at 240 ps, 5.04 fF",
@@ -48,8 +48,8 @@ def test_project_pending_and_omit_agree():
     config = startup.load_config("configs/asap7.toml")
     omit = startup.omitted(config)
     for name, entry in omit.items():
-        corners = [name.rsplit("/", 1)[1]] if name.rsplit("/", 1)[-1] in CORNERS else list(CORNERS)
-        for corner in corners:
+        every = corners("asap7")
+        for corner in [name.rsplit("/", 1)[1]] if name.rsplit("/", 1)[-1] in every else every:
             key = f"asap7:liberty:{name.split('/')[0]}/{corner}/present"
             assert key in rows and entry["error"] in rows[key]
 

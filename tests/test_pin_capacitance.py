@@ -5,6 +5,9 @@ from exgp.spice import Circuit, Edge
 
 from conftest import CASES, make_header
 
+# the supply pins of the ASAP7 cells and their nodes in a deck
+ASAP7_SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
+
 # 100 uA over a 0.3 ps trapezoid with 0.1 ps edges
 PULSE_CHARGE = 100e-6 * 0.2e-12
 
@@ -14,11 +17,11 @@ def pulsed_circuit(tmp_path, start_ps):
     netlist.write_text((CASES / "charge_pulses.sp").read_text().replace(
         "{pulse_start}", f"{start_ps}p").replace("{pulse_start+", f"{{{start_ps}p+"))
     return Circuit("PULSES", str(netlist), ["VSS", "VDD", "A", "Y"], ["A"], "Y", str(CASES / "no_models.sp"),
-                   25.0, 0.7)
+                   25.0, 0.7, supplies=ASAP7_SUPPLIES)
 
 
 def run_pulsed(real_kit, tmp_path, start_ps, input_rise=True):
-    runner = spice.Runner(str(tmp_path), real_kit.osdi(), workers=1)
+    runner = real_kit.runner(str(tmp_path), workers=1)
     header = make_header()
     edge = Edge("p.r", "A", {}, input_rise, input_rise, 20.0, 1.0, 60.0, 0.05)
     measured, failed, _ = spice.measure(runner, [("pulses", "pincap", pulsed_circuit(tmp_path, start_ps), header,

@@ -12,6 +12,11 @@ from exgp.kit import Kit, flavour_of
 from exgp.pincap import PincapError
 from exgp.spice import Circuit, Edge
 
+# the supply pins of the ASAP7 cells and their nodes in a deck
+ASAP7_SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
+
+SUPPLIES = {"power": "VDD", "ground": "VSS", "bodies": {}}
+
 BUILD = os.environ.get("EXGP_BUILD", "build")
 DRIVER = "INVx2_ASAP7_75t_R"
 RECEIVER = "NAND3xp33_ASAP7_75t_R"
@@ -25,9 +30,9 @@ def made_up_library(tmp_path, edit=lambda text: text):
               "cell_fall": np.multiply(DELAY_RISE, 3), "fall_transition": np.multiply(DELAY_RISE, 4)}
     caps = {"capacitance": 0.9, "rise_capacitance": 0.8, "fall_capacitance": 0.9}
     cells = [liberty.CellData(DRIVER, 0.1, {"A": caps}, "Y", "!A", INDEX_1, INDEX_2,
-                              [liberty.Timing("A", "negative_unate", "", tables)]),
+                              [liberty.Timing("A", "negative_unate", "", tables)], SUPPLIES),
              liberty.CellData(RECEIVER, 0.1, {pin: caps for pin in "AB"}, "Y", "!(A*B)", INDEX_1, INDEX_2,
-                              [liberty.Timing("A", "negative_unate", "", tables)])]
+                              [liberty.Timing("A", "negative_unate", "", tables)], SUPPLIES)]
     path = tmp_path / "made_up.lib"
     path.write_text(edit(liberty.write_library("made_up", make_header(), cells)))
     return str(path)
@@ -178,7 +183,7 @@ def test_listed_pin_not_checked_fails_at_its_corner_only():
 
 
 def test_checked_cells_are_the_written_ones():
-    config = {"run": {"cells": ["INVx2", "NAND3xp33"], "flavours": ["R", "L"]}}
+    config = {"run": {"kit": "asap7", "cells": ["INVx2", "NAND3xp33"], "flavours": ["R", "L"]}}
     written = ["INVx2_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "INVx2_ASAP7_75t_L"]
     drivers = ["INVx2_ASAP7_75t_R", "INVx2_ASAP7_75t_L"]
     cells, absent = pincap.checked_cells(config, written, drivers)
@@ -320,9 +325,9 @@ def test_command_fails_on_a_missing_library_before_any_run(tmp_path, capsys):
 # deck
 
 def test_deck_drives_every_copy_on_the_real_pin():
-    driver = Circuit(DRIVER, "inv.sp", ["VSS", "VDD", "A", "Y"], ["A"], "Y", "model.pm", 25.0, 0.7)
+    driver = Circuit(DRIVER, "inv.sp", ["VSS", "VDD", "A", "Y"], ["A"], "Y", "model.pm", 25.0, 0.7, supplies=ASAP7_SUPPLIES)
     receiver = Circuit(RECEIVER, "nand.sp", ["VSS", "VDD", "A", "B", "C", "Y"], ["A", "B", "C"], "Y", "model.pm",
-                       25.0, 0.7)
+                       25.0, 0.7, supplies=ASAP7_SUPPLIES)
     edges = [Edge("k.fall", "A", {}, True, False, 20.0, 2.0, 100.0, 0.5)]
     deck = pincap.check_session(pincap.Job("job", driver, receiver, "B", {"A": 1, "C": 0}, 5, 0.72, make_header(),
                                            edges), "job_0").deck
@@ -336,7 +341,7 @@ def test_deck_drives_every_copy_on_the_real_pin():
 
 # written capacitance
 
-NAND = Circuit(RECEIVER, "cell.sp", ["VSS", "VDD", "A", "B", "C", "Y"], ["A", "B", "C"], "Y", "model.pm", 25.0, 0.7)
+NAND = Circuit(RECEIVER, "cell.sp", ["VSS", "VDD", "A", "B", "C", "Y"], ["A", "B", "C"], "Y", "model.pm", 25.0, 0.7, supplies=ASAP7_SUPPLIES)
 
 
 def test_capacitance_against_a_hand_calculation():

@@ -5,10 +5,13 @@ from types import SimpleNamespace
 import pytest
 
 from conftest import make_header
-from exgp import cli, flow, pincap_study, spice
+from exgp import cli, flow, pincap_study, spice, startup
 from exgp.logic import ArcState
 from exgp.pincap_study import StudyError
 from exgp.spice import Circuit, Edge, SessionError
+
+# the supply pins of the ASAP7 cells and their nodes in a deck
+ASAP7_SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 CONFIG = "configs/asap7.toml"
 
@@ -68,7 +71,7 @@ def test_error_against_a_hand_calculation():
 # missing or garbled results
 
 NAND = Circuit("NAND3xp33_ASAP7_75t_R", "nand.sp", ["VSS", "VDD", "A", "B", "C", "Y"], ["A", "B", "C"], "Y",
-               "model.pm", 25.0, 0.7)
+               "model.pm", 25.0, 0.7, supplies=ASAP7_SUPPLIES)
 GOOD = (-5.6e-16, -4.9e-16, -1.75e-16, 20e-12, 32e-12, 0.0)
 
 
@@ -134,19 +137,28 @@ def test_settled_result_measured_once():
 
 
 def test_missing_or_garbled_report_fails(tmp_path):
+    chosen = pincap_study.selection(startup.load_config("configs/asap7.toml"))
     with pytest.raises(StudyError, match="cannot read"):
-        pincap_study.read_report(str(tmp_path / "absent.csv"))
+        pincap_study.read_report(str(tmp_path / "absent.csv"), chosen)
     path = tmp_path / "pincap_study.tt.csv"
     row = "R,INVx2 A,rise,20" + ",1.0" * (len(pincap_study.REPORT_FIELDS) - 4)
     path.write_text(",".join(pincap_study.REPORT_FIELDS) + "\n" + row + "\n")
     with pytest.raises(StudyError, match="1 rows, the study has 72"):
-        pincap_study.read_report(str(path))
+        pincap_study.read_report(str(path), chosen)
     path.write_text(",".join(pincap_study.REPORT_FIELDS) + "\n" + row.replace(",20,", ",twenty,") + "\n")
     with pytest.raises(StudyError, match="garbled"):
-        pincap_study.read_report(str(path))
+        pincap_study.read_report(str(path), chosen)
     path.write_text(",".join(pincap_study.REPORT_FIELDS[:-1]) + "\n")
     with pytest.raises(StudyError, match="not a pin capacitance study report"):
-        pincap_study.read_report(str(path))
+        pincap_study.read_report(str(path), chosen)
+
+
+def test_selection_by_kind_in_every_flavour():
+    chosen = pincap_study.selection(startup.load_config("configs/asap7.toml"))
+    assert pincap_study.study_cells(chosen)[:2] == ["INVx2_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R"]
+    assert len(pincap_study.study_loads(chosen)) == 36
+    with pytest.raises(StudyError, match=r"names no pins to study \(\[study.pincap\]\)"):
+        pincap_study.selection(startup.load_config("configs/sky130hd.toml"))
 
 
 # decks
@@ -156,8 +168,8 @@ def made_up_setup(circuit, arcs):
     return flow.Setup(view, circuit, SimpleNamespace(arcs=arcs))
 
 
-INVERTER = Circuit("INVx2_ASAP7_75t_R", "inv.sp", ["VSS", "VDD", "A", "Y"], ["A"], "Y", "model.pm", 25.0, 0.7)
-NOR = Circuit("NOR2x1_ASAP7_75t_R", "nor.sp", ["VSS", "VDD", "A", "B", "Y"], ["A", "B"], "Y", "model.pm", 25.0, 0.7)
+INVERTER = Circuit("INVx2_ASAP7_75t_R", "inv.sp", ["VSS", "VDD", "A", "Y"], ["A"], "Y", "model.pm", 25.0, 0.7, supplies=ASAP7_SUPPLIES)
+NOR = Circuit("NOR2x1_ASAP7_75t_R", "nor.sp", ["VSS", "VDD", "A", "B", "Y"], ["A", "B"], "Y", "model.pm", 25.0, 0.7, supplies=ASAP7_SUPPLIES)
 
 
 def test_charge_deck_integrates_over_the_ramp_and_to_the_crossing():
@@ -190,7 +202,7 @@ def test_drive_deck_runs_clean_on_ngspice(real_kit, tmp_path):
     # the receiver whose first operating point reported a singular matrix with the supply written as {vdd}
     with open(CONFIG, "rb") as handle:
         config = tomllib.load(handle)
-    runner = spice.Runner(str(tmp_path), real_kit.osdi(), workers=1)
+    runner = real_kit.runner(str(tmp_path), workers=1)
     setups = flow.prepare(real_kit, ["INVx2_ASAP7_75t_SL", "NOR2x1_ASAP7_75t_SL"], str(tmp_path))
     flow.characterise_logic(runner, setups)
     flow.pin_capacitance(runner, setups, config)

@@ -27,7 +27,7 @@ def edge(key="p.0.r", slew=20.0, load=1.44):
 
 def test_point_key_follows_every_input(real_kit, inverter, tmp_path):
     setup, _ = inverter
-    runner = spice.Runner(str(tmp_path), real_kit.osdi(), workers=1)
+    runner = real_kit.runner(str(tmp_path), workers=1)
     item = spice.transient_round("arc", setup.circuit, setup.view.header, [edge()], "arc")
     (_, text), circuit = item.points[0], item.circuit
     key = runner.point_key(circuit, text)
@@ -51,7 +51,7 @@ def test_point_key_follows_the_model_card(real_kit, inverter, tmp_path):
     original = open(real_kit.model_card()).read()
     card.write_text(original)
     changed = setup.circuit.__class__(**{**setup.circuit.__dict__, "models": str(card)})
-    runner = spice.Runner(str(tmp_path), real_kit.osdi(), workers=1)
+    runner = real_kit.runner(str(tmp_path), workers=1)
     item = spice.transient_round("arc", changed, setup.view.header, [edge()], "arc")
     key = runner.point_key(item.circuit, item.points[0][1])
     card.write_text(original.replace("u0      = 0.0283", "u0      = 0.0284", 1))
@@ -61,7 +61,7 @@ def test_point_key_follows_the_model_card(real_kit, inverter, tmp_path):
 
 def test_point_key_stays_when_a_point_is_added(real_kit, inverter, tmp_path):
     setup, _ = inverter
-    runner = spice.Runner(str(tmp_path), real_kit.osdi(), workers=1)
+    runner = real_kit.runner(str(tmp_path), workers=1)
     alone = spice.transient_round("arc", setup.circuit, setup.view.header, [edge()], "arc")
     more = spice.transient_round("arc", setup.circuit, setup.view.header, [edge("p.9.r", 80, 2.88), edge()], "arc")
     assert runner.point_key(alone.circuit, alone.points[0][1]) == runner.point_key(more.circuit, more.points[1][1])
@@ -76,10 +76,10 @@ def kinds(setup):
 
 def test_cached_point_equals_a_fresh_run(real_kit, inverter, tmp_path):
     setup, _ = inverter
-    fresh = spice.Runner(str(tmp_path), real_kit.osdi(), workers=2, corner="tt")
+    fresh = real_kit.runner(str(tmp_path), workers=2, corner="tt")
     first = fresh.rounds(kinds(setup))
     fresh.close()
-    again = spice.Runner(str(tmp_path), real_kit.osdi(), workers=2, corner="tt")
+    again = real_kit.runner(str(tmp_path), workers=2, corner="tt")
     second = again.rounds(kinds(setup))
     assert again.points_run == 0 and again.points_reused == sum(len(item.points) for item in second)
     assert not again.started
@@ -100,7 +100,7 @@ def test_cached_point_equals_a_fresh_run(real_kit, inverter, tmp_path):
 
 def test_damaged_entries_run_again(real_kit, inverter, tmp_path):
     setup, _ = inverter
-    runner = spice.Runner(str(tmp_path), real_kit.osdi(), workers=1, corner="tt")
+    runner = real_kit.runner(str(tmp_path), workers=1, corner="tt")
     item = runner.rounds([spice.transient_round("arc", setup.circuit, setup.view.header, [edge()], "arc")])[0]
     runner.close()
     path = os.path.join(str(tmp_path), "cache", runner.point_key(item.circuit, item.points[0][1]) + ".point")
@@ -116,7 +116,7 @@ def test_damaged_entries_run_again(real_kit, inverter, tmp_path):
                     edited):
         with open(path, "w") as handle:
             handle.write(damaged)
-        again = spice.Runner(str(tmp_path), real_kit.osdi(), workers=1, corner="tt")
+        again = real_kit.runner(str(tmp_path), workers=1, corner="tt")
         rerun = again.rounds([spice.transient_round("arc", setup.circuit, setup.view.header, [edge()], "arc")])[0]
         again.close()
         assert (again.points_run, again.points_reused, again.damaged) == (1, 0, [path])
@@ -126,7 +126,7 @@ def test_damaged_entries_run_again(real_kit, inverter, tmp_path):
 
 def test_entry_of_an_older_exgp_runs_again_without_a_line_each(real_kit, inverter, tmp_path, capsys):
     setup, _ = inverter
-    runner = spice.Runner(str(tmp_path), real_kit.osdi(), workers=1, corner="tt")
+    runner = real_kit.runner(str(tmp_path), workers=1, corner="tt")
     item = runner.rounds([spice.transient_round("arc", setup.circuit, setup.view.header, [edge()], "arc")])[0]
     runner.close()
     path = os.path.join(str(tmp_path), "cache", runner.point_key(item.circuit, item.points[0][1]) + ".point")
@@ -134,7 +134,7 @@ def test_entry_of_an_older_exgp_runs_again_without_a_line_each(real_kit, inverte
     with open(path, "w") as handle:
         handle.write("\n".join(lines[:-2] + lines[-1:]) + "\n")
     capsys.readouterr()
-    again = spice.Runner(str(tmp_path), real_kit.osdi(), workers=1, corner="tt")
+    again = real_kit.runner(str(tmp_path), workers=1, corner="tt")
     rerun = again.rounds([spice.transient_round("arc", setup.circuit, setup.view.header, [edge()], "arc")])[0]
     again.close()
     assert (again.points_run, again.older, again.damaged) == (1, 1, [])

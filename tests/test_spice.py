@@ -5,7 +5,13 @@ import pytest
 
 from conftest import CASES
 from exgp import flow, logic, spice
+from exgp.kit import description
 from exgp.spice import Circuit, Edge, SessionError
+
+# the supply pins of the ASAP7 cells and their nodes in a deck
+ASAP7_SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
+
+IGNORED = description("asap7")["models"]["ignored_parameters"]
 
 ALLOWED_LOG = """\
 Note: No compatibility mode selected!
@@ -27,7 +33,7 @@ Error: measure  tout  when(WHEN) : out of interval
 # log checks
 
 def test_allowed_log_passes():
-    assert spice.check_log(ALLOWED_LOG, ("tin", "tout")) == []
+    assert spice.check_log(ALLOWED_LOG, ("tin", "tout"), IGNORED) == []
 
 
 @pytest.mark.parametrize("line", [
@@ -36,7 +42,7 @@ def test_allowed_log_passes():
     "Error: measure  charge  when(WHEN) : out of interval",
 ])
 def test_foreign_warning_fails(line):
-    problems = spice.check_log(ALLOWED_LOG + line + "\n", ("tin", "tout"))
+    problems = spice.check_log(ALLOWED_LOG + line + "\n", ("tin", "tout"), IGNORED)
     assert len(problems) == 1 and problems[0].endswith(line)
 
 
@@ -84,7 +90,7 @@ def test_cache_key_follows_inputs(tmp_path):
 
 # measurement with window extension
 
-CIRCUIT = Circuit("INVx2_ASAP7_75t_R", "cell.sp", ["VSS", "VDD", "A", "Y"], ["A"], "Y", "model.pm", 25.0, 0.7)
+CIRCUIT = Circuit("INVx2_ASAP7_75t_R", "cell.sp", ["VSS", "VDD", "A", "Y"], ["A"], "Y", "model.pm", 25.0, 0.7, supplies=ASAP7_SUPPLIES)
 GOOD = (10e-12, 30e-12, 20e-12, 40e-12, 0.0)
 MISSING = (10e-12, None, 20e-12, 40e-12, 0.0)
 
@@ -155,9 +161,9 @@ def test_unsettled_output_extended(header):
 # real sessions
 
 def test_session_reused_from_cache(real_kit, tmp_path):
-    runner = spice.Runner(str(tmp_path), real_kit.osdi(), workers=1)
+    runner = real_kit.runner(str(tmp_path), workers=1)
     circuit = Circuit("DIVIDER", str(CASES / "divider.sp"), ["VSS", "VDD", "A", "Y"], ["A"], "Y",
-                      str(CASES / "no_models.sp"), 25.0, 0.7)
+                      str(CASES / "no_models.sp"), 25.0, 0.7, supplies=ASAP7_SUPPLIES)
     first, second = (spice.truth_session(circuit, logic.vectors(["A"]), "divider") for _ in range(2))
     runner.run([first])
     runner.run([second])
@@ -171,7 +177,7 @@ def test_misspelt_model_parameter_fails_session(real_kit, tmp_path):
     with open(real_kit.model_card()) as handle:
         card.write_text(handle.read().replace(".model nmos_rvt bsimcmg_va type = 1 \n",
                                               ".model nmos_rvt bsimcmg_va type = 1 \n+ uoo = 0.03\n", 1))
-    runner = spice.Runner(str(tmp_path), real_kit.osdi(), workers=1)
+    runner = real_kit.runner(str(tmp_path), workers=1)
     with pytest.raises(logic.LogicError, match=r"unrecognized parameter \(uoo\) - ignored"):
         logic.characterise(runner, dataclasses.replace(circuit, models=str(card)))
 
@@ -180,7 +186,7 @@ def test_short_window_extended_on_ngspice(real_kit, tmp_path):
     setup = flow.prepare(real_kit, ["INVx2_ASAP7_75t_R"], str(tmp_path))["INVx2_ASAP7_75t_R"]
     edges = [Edge(f"p.0.{letter}", "A", {}, rise, not rise, 20.0, 1.44, 12.0, 0.5)
              for letter, rise in (("r", True), ("f", False))]
-    runner = spice.Runner(str(tmp_path), real_kit.osdi(), workers=2)
+    runner = real_kit.runner(str(tmp_path), workers=2)
     measured, failed, _ = spice.measure(runner, [("inv", "arc", setup.circuit, setup.view.header, edges)])
     assert failed == {}
     for found in measured.values():

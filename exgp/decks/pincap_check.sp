@@ -1,5 +1,5 @@
 exgp pin capacitance check ${cell} ${receiving_pin}
-* the flavour's INVx2 drives ${copies} copies of the cell on their real pin, with the side inputs at their
+* the flavour's reference inverter drives ${copies} copies of the cell on their real pin, with the side inputs at their
 * first state and every copy's output loaded as in the pin-capacitance run
 
 .include "${models}"

@@ -1,5 +1,5 @@
 exgp pin capacitance study ${driver} into ${load}
-* the flavour's INVx2 drives the real pins of one or two receivers, side inputs held at their first state and
+* the flavour's reference inverter drives the real pins of one or two receivers, side inputs held at their first state and
 * every receiver's output loaded as in the pin-capacitance run
 
 .include "${models}"

@@ -32,15 +32,19 @@ def tables(rows, offset):
     return {name: [[value + number for value in row] for row in base] for number, (name, _, _) in enumerate(TABLES)}
 
 
+SUPPLIES = {"power": "VDD", "ground": "VSS", "bodies": {}}
+
+
 def cells():
     inverter = CellData("INVx2_ASAP7_75t_R", 0.05832,
                         {"A": {"capacitance": 0.6, "rise_capacitance": 0.59, "fall_capacitance": 0.61}},
-                        "Y", "!A", [5, 20], [0.72, 2.88], [Timing("A", "negative_unate", "", tables(2, 0))])
+                        "Y", "!A", [5, 20], [0.72, 2.88], [Timing("A", "negative_unate", "", tables(2, 0))], SUPPLIES)
     caps = {"capacitance": 0.4, "rise_capacitance": 0.3987654, "fall_capacitance": 0.4012346}
     xnor = CellData("XNOR2xp5_ASAP7_75t_R", 0.08748, {"A": caps, "B": caps}, "Y", "(!A * !B) + (A * B)",
                     [5, 10, 20], [0.36, 1.44],
                     [Timing("A", "negative_unate", "!B", tables(3, 100)), Timing("A", "positive_unate", "B", tables(3, 200)),
-                     Timing("B", "negative_unate", "!A", tables(3, 300)), Timing("B", "positive_unate", "A", tables(3, 400))])
+                     Timing("B", "negative_unate", "!A", tables(3, 300)), Timing("B", "positive_unate", "A", tables(3, 400))],
+                    SUPPLIES)
     return [inverter, xnor]
 
 

@@ -1,6 +1,6 @@
 # exgp
 
-exgp characterises standard cells for static timing. It predicts the NLDM delay and transition tables of ASAP7 cells from about twenty BSIM-CMG transients per arc state in ngspice, on the logical-effort model t_d = s0 h + s1 = tau (g h + p) with a slew regression and a Gaussian-process residual, and writes one Liberty library per threshold flavour and corner. Every number in a written library comes from the project's own ngspice runs on the kit's transistor netlists. The kit's shipped Liberty files are read for their header and index grids only.
+exgp characterises standard cells for static timing. It predicts the NLDM delay and transition tables of ASAP7 and sky130hd cells from a few tens of transients per arc state in ngspice, on the logical-effort model t_d = s0 h + s1 = tau (g h + p) with a slew regression and a Gaussian-process residual, and writes one Liberty library per threshold flavour and corner. Every number in a written library comes from the project's own ngspice runs on the kit's transistor netlists. The kit's shipped Liberty files are read for their header and index grids only.
 
 ## Commands
 
@@ -8,8 +8,8 @@ Both commands set up what they need on a fresh machine and run from the reposito
 
 | Command | What it does |
 |---|---|
-| `make lib` | characterises the configured cells at TT, FF and SS, writes `build/lib/<corner>/exgp_asap7sc7p5t_<flavour>_<corner>.lib` and the effort report `build/reports/effort.tt.md`, and fails when a configured cell is left out that `signoff/pending` does not list with its measured error |
-| `make test` | runs the characterisation at the three corners with its holdout gate (with `--allow-missing`, because the tests hold every leave-out against `signoff/pending`), the effort report and its own check, the pin-capacitance check at the three corners, the path cases, the tests, prints `signoff/pending`, runs `signoff run signoff/asap7.toml` and writes the histograms of signoff's comparison with the kit; each step prints its wall time |
+| `make lib` | characterises the configured ASAP7 cells at TT, FF and SS and writes `build/lib/<corner>/exgp_asap7sc7p5t_<flavour>_<corner>.lib` and the effort report `build/reports/effort.tt.md`, extracts the sky130hd cells with `signoff extract` and characterises them at TT into `build/sky130hd/lib/tt/exgp_sky130_fd_sc_hd_tt.lib`, and fails when a configured cell is left out that `signoff/pending` does not list with its measured error |
+| `make test` | runs the same characterisation with its holdout gate (with `--allow-missing`, because the tests hold every leave-out against `signoff/pending`), the effort report and its own check, the pin-capacitance check at the three ASAP7 corners, the path cases, the tests, prints `signoff/pending`, runs `signoff run signoff/asap7.toml` and `signoff run signoff/sky130hd.toml` and writes the histograms of signoff's comparison with each kit; each step prints its wall time |
 
 On a clean clone of commit abeb114 with an empty HOME, the steps of `make test` took 84 min 36 s under `taskset -c 0,1` alone on this machine, over the hour that the budget sets for two cores (`doc/cost.rst` gives each step and the reasons). Commit cb5efee took 45 min 47 s on all 8 cores. Commit 8794fc1, before the bias-ranked gate, the pin-capacitance check at every corner and the known transfer misses in reference mode, took 59 min 26 s on two cores and 33 min 34 s on six. The steps that `make lib` runs are the three `exgp run` steps and `exgp effort`; `make lib` was not timed on a fresh clone by itself.
 
@@ -21,7 +21,7 @@ On a clean clone of commit abeb114 with an empty HOME, the steps of `make test` 
 
 ## Sign-off
 
-`signoff` is a tool the project needs. It judges the written libraries by simulating them again in ngspice, and it reads `signoff/asap7.toml`. Only a last line reading `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the verdict is `SIGNOFF OPEN` at best, and no release is made. The list names every cell, corner, fault and use case that is not built yet and every part left out with its measured error.
+`signoff` is a tool the project needs. It judges the written libraries by simulating them again in ngspice, and it reads `signoff/asap7.toml` and `signoff/sky130hd.toml`. Only a last line reading `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the verdict is `SIGNOFF OPEN` at best, and no release is made. The list names every cell, corner, fault and use case that is not built yet and every part left out with its measured error.
 
 ## Requirements
 
@@ -31,13 +31,14 @@ On a clean clone of commit abeb114 with an empty HOME, the steps of `make test` 
 | ngspice 45 with OSDI, OpenSTA, Yosys, signoff | the machine |
 | ASAP7 models, netlists and OSDI BSIM-CMG | `$PDK_ROOT/asap7` |
 | ASAP7 Liberty headers, index grids and LEF | `$FLOW_HOME/platforms/asap7` |
+| sky130 combined device models, sky130hd Liberty, LEF and layout | `$PDK_ROOT/sky130A` |
 | numpy, scipy, scikit-learn, liberty-parser, matplotlib, pytest | PyPI, all served |
 
-Two environment variables locate the kit, and a missing file is reported with the variable it was looked for under.
+Two environment variables locate the kits, and a missing file is reported with the variable it was looked for under. Each kit's files are named in its description, `configs/kits/<kit>.toml` (`doc/manual.rst`, section Kits).
 
 | Variable | Holds |
 |---|---|
-| `PDK_ROOT` | `asap7/models/ngspice/7nm_<corner>.pm`, `asap7/models/osdi/bsimcmg.osdi`, `asap7/netlist/asap7sc7p5t_28_<flavour>.sp` |
+| `PDK_ROOT` | `asap7/models/ngspice/7nm_<corner>.pm`, `asap7/models/osdi/bsimcmg.osdi`, `asap7/netlist/asap7sc7p5t_28_<flavour>.sp`; `sky130A/libs.tech/combined/sky130.lib.spice`, `sky130A/libs.ref/sky130_fd_sc_hd/lib/` and `lef/` |
 | `FLOW_HOME` | `platforms/asap7/lib/NLDM/*.lib.gz` (headers and index grids), `platforms/asap7/lef/` (areas) |
 
 The architecture names spicelib for launching ngspice and reading raw files. It is not used and not installed: the sessions drive ngspice directly, in pipe mode for the characterisation, and every result is read from the printed output, so no raw file is written.
@@ -63,7 +64,8 @@ Every command writes under `build/` (`--build` names another folder), and `pytho
 | `exgp/` | the package: kit and netlist views, logic, sessions, plan, fit, Liberty writer, command line |
 | `exgp/decks/` | SPICE deck templates and their per-point control blocks |
 | `exgp/sta/`, `exgp/yosys/` | OpenSTA and Yosys scripts |
-| `configs/asap7.toml` | plan, model and study settings, seeds and the omit list |
+| `configs/asap7.toml`, `configs/sky130hd.toml` | plan, model and study settings, seeds and the omit list of each kit |
+| `configs/kits/` | the kit descriptions, every kit fact that the code uses |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `liberty/` | the committed sample library, held equal to the rebuilt one by signoff |
