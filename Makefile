@@ -22,22 +22,30 @@ $(VENV)/ready: pyproject.toml Makefile
 	touch $@
 
 # a leave-out that signoff/pending lists with its measured error is known and does not fail the build
-lib: $(VENV)/ready
-	for corner in $(CORNERS); do \
-	  $(STEP) $(PY) -m exgp run --kit $(KIT) --corner $$corner --allow-missing || exit 1; \
-	  $(PY) -m exgp misses --kit $(KIT) --corner $$corner || exit 1; done
-	$(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $(REFERENCE)
-	$(STEP) signoff extract signoff/$(KIT2).toml
+# the second kit runs beside the first kit's corners after its reference corner, because its largest cells are
+# each one ngspice process that leaves cores free; its output goes to a log of its own, printed when it ends
+KIT2_RUN := mkdir -p $(BUILD2) && ( $(STEP) signoff extract signoff/$(KIT2).toml && \
 	for corner in $(CORNERS2); do \
-	  $(STEP) $(PY) -m exgp run --kit $(KIT2) --corner $$corner --build $(BUILD2) --allow-missing || exit 1; \
-	  $(PY) -m exgp misses --kit $(KIT2) --corner $$corner --build $(BUILD2) || exit 1; done
+	  $(STEP) $(PY) -m exgp run --kit $(KIT2) --corner $$corner --build $(BUILD2) --allow-missing || exit 1; done ) \
+	  > $(BUILD2)/make.log 2>&1
+
+lib: $(VENV)/ready
+	$(STEP) $(PY) -m exgp run --kit $(KIT) --corner $(REFERENCE) --allow-missing
+	$(PY) -m exgp misses --kit $(KIT) --corner $(REFERENCE)
+	$(KIT2_RUN) & second=$$!; \
+	for corner in $(filter-out $(REFERENCE),$(CORNERS)); do \
+	  $(STEP) $(PY) -m exgp run --kit $(KIT) --corner $$corner --allow-missing || { kill $$second; exit 1; }; \
+	  $(PY) -m exgp misses --kit $(KIT) --corner $$corner || { kill $$second; exit 1; }; done; \
+	wait $$second; code=$$?; cat $(BUILD2)/make.log; exit $$code
+	for corner in $(CORNERS2); do $(PY) -m exgp misses --kit $(KIT2) --corner $$corner --build $(BUILD2) || exit 1; done
+	$(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $(REFERENCE)
 
 test: $(VENV)/ready
-	for corner in $(CORNERS); do \
-	  $(STEP) $(PY) -m exgp run --kit $(KIT) --corner $$corner --allow-missing || exit 1; done
-	$(STEP) signoff extract signoff/$(KIT2).toml
-	for corner in $(CORNERS2); do \
-	  $(STEP) $(PY) -m exgp run --kit $(KIT2) --corner $$corner --build $(BUILD2) --allow-missing || exit 1; done
+	$(STEP) $(PY) -m exgp run --kit $(KIT) --corner $(REFERENCE) --allow-missing
+	$(KIT2_RUN) & second=$$!; \
+	for corner in $(filter-out $(REFERENCE),$(CORNERS)); do \
+	  $(STEP) $(PY) -m exgp run --kit $(KIT) --corner $$corner --allow-missing || { kill $$second; exit 1; }; done; \
+	wait $$second; code=$$?; cat $(BUILD2)/make.log; exit $$code
 	$(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $(REFERENCE)
 	$(STEP) $(PY) -m exgp check-effort --kit $(KIT) --corner $(REFERENCE)
 	for corner in $(CORNERS); do $(STEP) $(PY) -m exgp check-pincap --kit $(KIT) --corner $$corner || exit 1; done

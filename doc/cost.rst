@@ -4,6 +4,61 @@ Cost
 Release 2
 ---------
 
+Second kit at TT
+~~~~~~~~~~~~~~~~
+
+Commit f7db28b adds sky130hd at TT, characterised after the three ASAP7 corners. Its clean-clone CI runs under ``taskset -c 2-7`` and under ``taskset -c 0,1``, started together on 2026-12-21 with an empty HOME, were both green, in 3,878 s (64 min 38 s) and 6,868 s (114 min 28 s), with the step times below. Both passed 769 tests with 7 expected failures, and signoff was OPEN for both kits with faults 3 of 3 on ASAP7. The extraction took 3 s and sky130hd at TT 840 s, for 1,867 ngspice CPU seconds. ``a22oi_1`` (12 arc states, 736 CPU s) and ``maj3_1`` (732 CPU s) are each one ngspice process, so they set the step's wall time on any number of cores. The pytest step grew from 152 s to 226 s with the tests of partial runs, the build folder and the second kit.
+
+.. list-table:: Wall time per step, seconds, commit f7db28b
+   :header-rows: 1
+
+   * - Step
+     - six cores, beside the two-core run
+     - two cores, beside the six-core run
+   * - ``exgp run`` at TT
+     - 963
+     - 1,654
+   * - ``exgp run`` at FF
+     - 581
+     - 1,399
+   * - ``exgp run`` at SS
+     - 607
+     - 1,726
+   * - ``signoff extract``, sky130hd
+     - 3
+     - 4
+   * - ``exgp run``, sky130hd at TT
+     - 840
+     - 1,211
+   * - ``exgp effort``
+     - 43
+     - 32
+   * - ``exgp check-effort``
+     - 36
+     - 29
+   * - ``exgp check-pincap``
+     - 87 (30, 28 and 29 at TT, FF and SS)
+     - 114 (33, 35 and 46 at TT, FF and SS)
+   * - ``exgp path``
+     - 32
+     - 44
+   * - pytest
+     - 226
+     - 241
+   * - ``signoff run``, ASAP7
+     - 319
+     - 274
+   * - ``signoff run``, sky130hd
+     - 12
+     - 17
+   * - in all
+     - 3,878 (64 min 38 s)
+     - 6,868 (114 min 28 s)
+
+The next commit runs sky130hd beside ASAP7's FF and SS, once ASAP7's TT has written the priors those corners read, so that the two long single-process cells of sky130hd take cores that ASAP7 leaves free. The steps are the same, and its two-core time was not measured again. On two cores the ngspice work is what it was, so the reordering cannot bring the step below the sum above. The two-core time of 114 minutes is over the hour of the budget, as the architecture allows for this step as a listed budget miss until the sampling step brings it back: ASAP7 at three corners took 80 minutes of it (against 84 min 36 s for the whole run of abeb114), sky130hd at TT 20 minutes, the effort report, the checks, the paths, the tests and signoff 13, and the set-up of the environment the other 2.
+
+The commit before it, 8db8079 (a run of some cells into a full build folder, the lock and the cache digests), took 2,484 s (41 min 24 s) on all 8 cores, with a plan study of sky130hd on two of them: TT 870 s, FF 480, SS 528, effort 24, check-effort 23, check-pincap 28, 30 and 30, path 26, pytest 152 (741 passed, 6 xfailed), signoff 210 (SIGNOFF OPEN, faults 3 of 3).
+
 Gate with bias-ranked points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -2,7 +2,7 @@
 Design review
 =============
 
-This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. It also holds the findings of the release-2 reviews (rows R2.2 to R2.7, and R3.1 to R3.7 with what is not built yet; R2.1 concerns the surrogate-chosen plan, which is not built). The code characterises the six ASAP7 cells in R, L and SL at TT, FF and SS and the six sky130hd cells at TT, and gates every written arc state at unseen points. Each ASAP7 flavour and corner runs in the mode that the transfer study chose (L at TT and SL at FF by transfer, the rest in reference mode). The effort report, the path cases and the pin-capacitance check at every corner are built for ASAP7. sky130hd at FF and SS and the surrogate-chosen plan are not.
+This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. It also holds the findings of the release-2 reviews (rows R2.2 to R2.7, R3.1 to R3.7 and R4.1 to R4.7 with what is not built yet; R2.1 concerns the surrogate-chosen plan, which is not built). The code characterises the six ASAP7 cells in R, L and SL at TT, FF and SS and the six sky130hd cells at TT, and gates every written arc state at unseen points. Each ASAP7 flavour and corner runs in the mode that the transfer study chose (L at TT and SL at FF by transfer, the rest in reference mode). The effort report, the path cases and the pin-capacitance check at every corner are built for ASAP7. sky130hd at FF and SS and the surrogate-chosen plan are not.
 
 .. list-table::
    :header-rows: 1
@@ -156,8 +156,8 @@ This table links each finding of the design review of the architecture to its fi
    * - R3.1 Two-core CI for both kits at three corners
      - high
      - From 59.4 minutes for ASAP7 alone, four more gate points per arc state, sky130hd at TT and its FF and SS in reference mode came to about 65 and 74 minutes on two cores, against 60.
-     - The gate stays at 6 points per arc state, 2 of them bias-ranked in place of 2 spread-ranked ones (``gate_points`` in ``exgp/holdout.py``). The steps land in the architecture's cost order with a two-core line each in ``doc/cost.rst``. sky130hd and the surrogate-chosen plan are not built.
-     - Not met. The clean-clone CI run of commit abeb114 took 84 min 36 s under ``taskset -c 0,1`` with ASAP7 alone, over the 60 minutes (``doc/cost.rst`` gives the steps and the causes). sky130hd stays in ``signoff/pending`` as ``exgp:kit2`` and the sky130hd corner rows, the surrogate as ``exgp:sampling``.
+     - The gate stays at 6 points per arc state, 2 of them bias-ranked in place of 2 spread-ranked ones (``gate_points`` in ``exgp/holdout.py``). The steps land in the architecture's cost order with a two-core line each in ``doc/cost.rst``. sky130hd at TT is built, and runs beside ASAP7's FF and SS. sky130hd at FF and SS and the surrogate-chosen plan are not built.
+     - Not met. The clean-clone CI run of commit f7db28b took 114 min 28 s under ``taskset -c 0,1`` with ASAP7 at three corners and sky130hd at TT, of which sky130hd took 20 minutes, over the 60 minutes; the architecture allows this step past the hour as a listed budget miss (``doc/cost.rst``). sky130hd FF and SS stay in ``signoff/pending`` as their corner rows and ``exgp:kit2``, the surrogate as ``exgp:sampling``.
    * - R3.2 Surrogate floor of 12 points
      - medium
      - A seed of 8, no stop at the seed and rounds of 4 give every arc state at least 12 points, and transfer mode, which holds today with 6 and 8, would cost 12.
@@ -188,3 +188,38 @@ This table links each finding of the design review of the architecture to its fi
      - On ``inv_2`` at TT ``cell_fall`` came out -9.8%, -1.7% and -22% from the kit's table at three grid points on the plain netlist, and -2.2%, -0.3% and -5.0% on the C-extracted one.
      - sky130hd is characterised on the netlists that ``signoff extract signoff/sky130hd.toml`` writes to ``build/extracted`` (``[netlist]`` of ``configs/kits/sky130hd.toml``), with the combined models of the corner's section, under the 10% bound for extracted netlists. ``make lib`` and ``make test`` run the extraction first, and a missing netlist stops the run before any ngspice run, naming the command. Every kit fact is in ``configs/kits/<kit>.toml``, which only ``exgp/kit.py`` and ``exgp/netlist.py`` read.
      - ``tests/test_netlist.py`` (an extracted netlist taken as it is, a missing one naming the command), ``tests/test_build_folder.py`` (a missing extraction stops the run before any ngspice run), ``tests/test_kit.py`` (a description with a missing key, the unknown kit ``nokit``, the kit's grid in ps and fF), ``tests/test_liberty.py`` (a delay in ns and a capacitance in pF against the ps and fF of the model, by hand), ``tests/test_sta_lookup.py`` (the committed sky130hd sample against OpenSTA off the grid in both axes and in the last interval). signoff's kit median at TT was 6.11% on 2026-12-21 (``reports/sky130hd.md``).
+   * - R4.1 The gate sees few of the misses that a transfer model makes
+     - high
+     - The bias study's development sets (about 190 points per arc state) found 8 L transfer arc states over the bound at TT and 1 SL transfer arc state at FF, of which the gate of six points flagged 3 and the acceptance set none.
+     - The nine are ``[[fallback]]`` entries run in reference mode from the start. The split of the development set by cell, the choices on its choosing half and the recall on the held-out half and on planted biases are the next step in the architecture.
+     - Not built beyond the entries (``tests/test_transfer_modes.py``, ``tests/test_config.py``).
+   * - R4.2 One capacitance per edge cannot hold delay and transition together
+     - medium
+     - With the written capacitance set for delay, ``exgp check-pincap`` finds the transition into real receivers 10 to 43% short on 88 of 132 pin-corners.
+     - The pins that miss stand in ``signoff/pending`` with their measured errors until release 3 writes both halves of the receiver capacitance.
+     - Not built. ``exgp check-pincap`` at the three ASAP7 corners lists them.
+   * - R4.3 The held-out half is empty of misses
+     - high
+     - The ``[[fallback]]`` and ``omit`` entries were made on the whole development set, so no split leaves a miss in the held-out half.
+     - Every choice is to be made on the choosing half, and recall printed as k of n, or as not measured below 20 cases.
+     - Not built.
+   * - R4.4 A changed model card inherits the old card's verdict
+     - high
+     - A user who edits ``7nm_TT.pm`` keeps the transfer of L at TT, the threshold and the recall of the old card.
+     - ``[study] cards`` records the SHA-256 of each corner's card as the decks read it (``Kit.card_digest``). A run on another card, or at a corner with no digest, takes reference mode for every flavour and the acceptance sweep on every arc state, and says why on stderr and under ``model_card`` in ``run.<corner>.json``. A corner that transfers from TT needs the studied TT card too (``model_card`` and ``unstudied`` in ``exgp/characterise.py``).
+     - ``tests/test_model_card.py``: a run of INVx2 R and L on a copy of the TT card with ``u0`` changed takes reference mode and the acceptance sweep and says so, the studied card keeps the studies' choices, FF goes to reference mode when the TT card changed, and a garbled or missing digest fails or counts as unstudied.
+   * - R4.5 The rule removes the time saving that the budget counts on
+     - high
+     - With recall near 0.4, early stopping would be refused wherever a held-out miss exists, and the two-core time stays near 85 minutes before sky130hd.
+     - The verdict on a mode or threshold compares held-out misses with those of the fixed plan, in the architecture.
+     - Not built; the two-core time is in ``doc/cost.rst``.
+   * - R4.6 Too few misses to decide, so the split seed picks the mode
+     - high
+     - The development sets hold 8, 1 and 1 misses at TT, FF and SS, so a half holds about 4, 0 or 1.
+     - Planted local biases raise the count of cases, and the mode verdict compares held-out misses with the fixed plan's.
+     - Not built.
+   * - R4.7 The halves leak through sibling side states and earlier choices
+     - medium
+     - The side states of one pin and sense share their points, and two AOI22xp5_L B2 side states miss at the same point.
+     - The split is to be by cell, and the earlier choices made again on the choosing half.
+     - Not built.

@@ -121,7 +121,7 @@ A run records each cell it characterised, written or left out, in ``BUILD/cells/
      - the libraries of their flavours are written again with these cells replaced and every other cell of an earlier run kept; a cell now left out leaves its library, and a library left with no cell is removed
      - the models of these cells replaced, those of the other cells kept
 
-A run of some cells is refused before any ngspice run when a library it would write again holds a cell of which the folder has no record, which an older exgp leaves behind, or when a kept cell was written under another header. Its summary ends with the number of cells replaced and kept, and ``run.<corner>.json`` lists them under ``run_cells`` and ``kept_cells``. Where a transfer at this corner needs a prior of a cell that the run does not hold, the prior is taken from the models that an earlier run saved at this corner. The tau of every flavour and of its prior's flavour comes from the effort-line points of that flavour's INVx2, which the run measures whether or not INVx2 is among its cells.
+A run of some cells is refused before any ngspice run when a library it would write again holds a cell of which the folder has no record, which an older exgp leaves behind, or when a kept cell was written under another header or characterised on another model card. A build folder serves one kit, which the first command that writes for a kit records in ``BUILD/.exgp.kit``, because its reports and models are named by corner alone. A command of another kit in that folder is refused, so ``make`` gives sky130hd ``build/sky130hd``. Its summary ends with the number of cells replaced and kept, and ``run.<corner>.json`` lists them under ``run_cells`` and ``kept_cells``. Where a transfer at this corner needs a prior of a cell that the run does not hold, the prior is taken from the models that an earlier run saved at this corner. The tau of every flavour and of its prior's flavour comes from the effort-line points of that flavour's reference inverter, which the run measures whether or not the inverter is among its cells. A run at FF or SS that takes priors from TT refuses them when they were made on another TT model card than today's.
 
 A cache entry ends with its CPU seconds, the SHA-256 of the log and that line, and an end line. An entry that is cut short or whose digest does not match its content is run again, and the run reports it among ``damaged_cache_entries``.
 
@@ -179,9 +179,11 @@ Transfer mode
 
 A flavour and corner is characterised in transfer mode when ``[transfer.choice]`` names a plan, a slew axis and a correction for it, and in reference mode when it says ``"reference"``. The choice is made by ``exgp study --transfer`` (``doc/method.rst``). The prior of an arc state is the model of the same arc state in the reference flavour at TT for L and SL at TT, and in the same flavour at TT for every flavour at FF and SS. Only arc states whose prior passed its own gate serve as priors; the others run in reference mode.
 
-The transfer plan is h = 1 and h = 4 at the flavour's own S0 and the listed positions of ``[transfer.plans]``, at most ``most_points`` points in all, every one of them a point of the reference plan (the configuration check refuses any other). The prior is scaled in time by the ratio of the two tau, the mean delay slope of INVx2 per unit h at S0 over both edges, here and at the prior. On the ``scaled`` slew axis the prior is taken at the slew divided by that ratio, on the ``unscaled`` axis at the same slew, and the load at the same h. Either way a slew or load past the range of the prior's own fit points is moved onto the end of that range, and the prior refuses to be evaluated outside it. The ``offset`` correction fits a + b S + c h + d S h to the new points by least squares, ``gain`` adds a multiple of the scaled prior to those four terms, and ``none`` fits neither. A Gaussian process with length scales of at least ``shortest_length_scale`` takes the rest.
+The transfer plan is h = 1 and h = 4 at the flavour's own S0 and the listed positions of ``[transfer.plans]``, at most ``most_points`` points in all, every one of them a point of the reference plan (the configuration check refuses any other). The prior is scaled in time by the ratio of the two tau, the mean delay slope of the reference inverter per unit h at S0 over both edges, here and at the prior. On the ``scaled`` slew axis the prior is taken at the slew divided by that ratio, on the ``unscaled`` axis at the same slew, and the load at the same h. Either way a slew or load past the range of the prior's own fit points is moved onto the end of that range, and the prior refuses to be evaluated outside it. The ``offset`` correction fits a + b S + c h + d S h to the new points by least squares, ``gain`` adds a multiple of the scaled prior to those four terms, and ``none`` fits neither. A Gaussian process with length scales of at least ``shortest_length_scale`` takes the rest.
 
 An arc state that a ``[[fallback]]`` entry of ``configs/asap7.toml`` names with its corner runs in reference mode from the start. An entry holds the error and the check that found the transfer model out of bound (today the development sets of ``exgp study --bias``), and the configuration check refuses an entry for a flavour and corner that ``[transfer.choice]`` already runs in reference mode. ``run.<corner>.json`` lists the entries of its corner under ``fallback_entries``. An arc state whose transfer model misses its gate is characterised once more in reference mode, and its cell is gated again on the new grid. The transfer's points are points of the reference plan and are read from the per-point cache, so a fallback runs the reference plan's 23 fit points in all, of which only those the transfer did not run are new. A transfer arc state that misses on the new grid goes the same way, until none does. An arc state is left out only if it misses in reference mode. ``run.<corner>.json`` holds, per arc state, the first and final mode with its fit points, new fit points and the transfer's holdout points (``arc_state_modes``), the transfer gate of every arc state, the list of fallbacks and the ngspice CPU seconds of the distinct points each flavour used (``ngspice_cpu_seconds_by_flavour``). ``exgp corners`` puts these in ``build/reports/corners.md``, and with ``--reference-runs`` beside those of a reference-mode run.
+
+The studies hold only for the model card they ran on. ``[study] cards`` records, per corner, the SHA-256 of the card as the decks read it: the card, or the section of the model library with every file it includes, and the compiled model that ``.spiceinit`` loads. A run whose card differs, or whose corner has no digest, takes reference mode for every flavour and runs the acceptance sweep on every arc state, and says so in one line on stderr and under ``model_card`` in ``run.<corner>.json``. A corner that transfers from the reference corner needs the studied card there as well. This holds until the studies have run on the new card and its digest is recorded.
 
 Holdout and gate
 ----------------

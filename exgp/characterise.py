@@ -1,3 +1,4 @@
+import copy
 import csv
 import json
 import os
@@ -12,7 +13,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import bias, effort, fit, flow, histograms, holdout, liberty, plan, records
-from .kit import KitError, description, flavour_of, flavour_rank, flavours, is_reference, kind_of, reference_corner
+from .kit import Kit, KitError, description, flavour_of, flavour_rank, flavours, is_reference, kind_of, reference_corner
 
 
 def predict(model, slews, loads):
@@ -443,9 +444,10 @@ def models_path(build, corner):
     return os.path.join(build, "models", f"{corner}.pickle")
 
 
-def save_models(build, corner, results, taus, earlier=None, listed=()):
-    """the passing models and the tau of each flavour, which runs at other corners take as priors; with the
-    models of an earlier run given, those of cells not listed now are kept"""
+def save_models(build, corner, results, taus, earlier=None, listed=(), card=None):
+    """the passing models and the tau of each flavour, which runs at other corners take as priors, with the digest
+    of the model card they were made on; with the models of an earlier run given, those of cells not listed now
+    are kept"""
     models, every = {}, dict(taus)
     if earlier is not None:
         models = {name: model for name, model in earlier["models"].items() if name.split("/")[0] not in listed}
@@ -454,7 +456,7 @@ def save_models(build, corner, results, taus, earlier=None, listed=()):
     os.makedirs(os.path.dirname(models_path(build, corner)), exist_ok=True)
     temporary = f"{models_path(build, corner)}.{os.getpid()}.part"
     with open(temporary, "wb") as handle:
-        pickle.dump({"corner": corner, "taus": every, "models": models}, handle)
+        pickle.dump({"corner": corner, "taus": every, "models": models, "card": card}, handle)
     os.replace(temporary, models_path(build, corner))
 
 
@@ -599,24 +601,74 @@ def inverter_taus(runner, setups, effort_slews, config):
 
 def earlier_models(build, corner):
     """the models that an earlier run saved at the corner, none where it saved none"""
-    if not os.path.exists(models_path(build, corner)):
+    path = models_path(build, corner)
+    if not os.path.exists(path):
         return {"corner": corner, "taus": {}, "models": {}}
-    return load_models(build, corner)
+    try:
+        return load_models(build, corner)
+    except flow.FlowError as error:
+        raise flow.FlowError(f"{path}: the models of an earlier run at {corner} do not read; remove the file and run "
+                             f"every cell, or give another --build") from error
 
 
-def same_header(setups, kept):
+def same_header(view, kept):
     """the cells kept from earlier runs were written under the header that this run's cells of their flavour take"""
-    headers = {setup.view.flavour: setup.view.header for setup in setups.values()}
     for cell, record in kept.items():
-        header = headers.get(flavour_of(cell))
-        if record["written"] and header is not None and not header.same_as(record["header"]):
+        header = view.header(flavour_of(cell))
+        if record["written"] and not header.same_as(record["header"]):
             raise KitError(f"{cell} was written by an earlier run under the header of {record['header'].source}, "
                            f"this run takes {header.source}; run every cell of flavour {flavour_of(cell)}, or give "
                            f"another --build")
 
 
+def same_card(card, kept):
+    """the cells kept from earlier runs were characterised on this run's model card"""
+    for cell, record in kept.items():
+        if record.get("card") != card["digest"]:
+            raise KitError(f"{cell} was characterised by an earlier run on another model card "
+                           f"({str(record.get('card'))[:12]}, this run's {card['digest'][:12]}); run every cell, or "
+                           f"give another --build")
+
+
+def prior_card(saved, current, path, reference):
+    """the priors of a transfer were made on today's model card of their corner"""
+    if saved.get("card") != current:
+        raise flow.FlowError(f"{path} holds models made on another model card at {reference} "
+                             f"({str(saved.get('card'))[:12]}) than today's ({current[:12]}); run `exgp run --corner "
+                             f"{reference}` into the same build folder first")
+
+
+def model_card(config, kit_name, corner):
+    """whether the model card of the corner, and of the reference corner where a transfer takes its prior there, is
+    the one that the studies ran on, by the digests in [study] cards"""
+    recorded = config["study"].get("cards", {})
+    reference = reference_corner(kit_name)
+    corners = [corner]
+    if corner != reference and any(choice != "reference" for choice in config["transfer"]["choice"][corner].values()):
+        corners.append(reference)
+    digests = {name: Kit(kit_name, name, headers=config["headers"][name]).card_digest() for name in corners}
+    changed = [name for name in corners if recorded.get(name) != digests[name]]
+    card = {"digest": digests[corner], "studied": not changed, "why": ""}
+    if changed:
+        name = changed[0]
+        card["why"] = (f"the model card at {name} ({digests[name][:12]}) is not the one that the studies ran on "
+                       f"({recorded[name][:12] if name in recorded else 'none recorded'}), so every flavour runs in "
+                       f"reference mode with the acceptance sweep on every arc state until `exgp study` has run on it "
+                       f"and [study] cards records it")
+    return card
+
+
+def unstudied(config, corner):
+    """the configuration as a run on an unstudied model card takes it: no transfer and no acceptance sample at the
+    corner"""
+    changed = copy.deepcopy(config)
+    changed["transfer"]["choice"][corner] = {flavour: "reference" for flavour in changed["transfer"]["choice"][corner]}
+    changed["holdout"].get("acceptance_sample", {}).pop(corner, None)
+    return changed
+
+
 def run(args, config, omit, listed, build, runner, setups, measured_cells, effort_slews, failures=None, notes=(),
-        kept=None, earlier=None, configured=()):
+        kept=None, earlier=None, configured=(), card=None):
     """characterise the listed cells and write the libraries of their flavours; kept holds the records of cells
     of earlier runs that stay in those libraries, and earlier the models that such a run saved at this corner"""
     started = time.time()
@@ -624,7 +676,7 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
     corner = args.corner
     kept = kept or {}
     earlier = earlier or {"taus": {}, "models": {}}
-    same_header(setups, kept)
+    card = card or {"digest": None, "studied": True, "why": ""}
     early = {}
     for cell in listed:
         if cell in omit:
@@ -641,6 +693,8 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
     if from_reference:
         reference = reference_corner(args.kit)
         saved = load_models(build, reference)
+        prior_card(saved, Kit(args.kit, reference, headers=config["headers"][reference]).card_digest(),
+                   models_path(build, reference), reference)
         priors.update(saved["models"])
         for flavour, tau in saved["taus"].items():
             taus.setdefault((flavour, reference), tau)
@@ -659,7 +713,8 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
     # one record per cell of this run
     run_at = time.strftime("%Y-%m-%d %H:%M:%S")
     made = {cell: {"kit": args.kit, "corner": corner, "cell": cell, "run_at": run_at, "written": False,
-                   "header": None, "data": None, "item": None, "misses": parts, "compared": []}
+                   "header": None, "data": None, "item": None, "misses": parts, "compared": [],
+                   "card": card["digest"]}
             for cell, parts in early.items()}
     for cell, result in final.items():
         setup = result.setup
@@ -680,7 +735,7 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
         }
         entry = {"kit": args.kit, "corner": corner, "cell": cell, "run_at": run_at, "written": False,
                  "header": None, "data": None, "item": item, "misses": list(result.misses),
-                 "compared": list(result.compared)}
+                 "compared": list(result.compared), "card": card["digest"]}
         if not result.timings or left_out:
             print(f"{cell}: left out, {len(left_out)} parts missed")
         else:
@@ -723,10 +778,11 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
                 raise KitError(f"{entry['cell']}: its header {entry['header'].source} is not that of the library, "
                                f"{header.source}")
         name = records.library_name(flavour, corner)
+        text = liberty.write_library(name, header, [entry["data"] for entry in entries],
+                                     f"generated by python -m exgp run --kit {args.kit} --corner {corner} from "
+                                     f"ngspice runs of the kit netlists")
         with open(path, "w") as handle:
-            handle.write(liberty.write_library(name, header, [entry["data"] for entry in entries],
-                                               f"generated by python -m exgp run --kit {args.kit} --corner "
-                                               f"{corner} from ngspice runs of the kit netlists"))
+            handle.write(text)
 
     # reports of every cell in the libraries and of every cell left out
     misses = [part for cell in order for part in everything[cell]["misses"]]
@@ -740,7 +796,8 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
                "transfer_fallbacks": fallbacks, "transfer_gate": record.gate,
                "fallback_entries": [entry["name"] for entry in config.get("fallback", [])
                                     if entry["name"].endswith(f"/{corner}")],
-               "transfer_rounds_cpu_seconds_and_transients": record.cost, "arc_state_modes": record.modes}
+               "transfer_rounds_cpu_seconds_and_transients": record.cost, "arc_state_modes": record.modes,
+               "model_card": card}
     for flavour, (s0, fo4) in effort_slews.items():
         summary["effort_slew"][flavour] = {"s0_ps": s0, "fo4_transition_ps": round(fo4, 3)}
     holdout.write_csv(os.path.join(reports, f"holdout.{corner}.csv"), lambda arc: flavour_of(arc.split("/")[0]),
@@ -759,7 +816,7 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
         writer.writerows(misses)
     runner.close()
     save_models(build, corner, final, {flavour: tau for (flavour, at), tau in taus.items() if at == corner},
-                earlier if partial else None, listed)
+                earlier if partial else None, listed, card["digest"])
     by_flavour = {}
     for cell in runner.distinct:
         flavour = flavour_of(cell)

@@ -6,7 +6,7 @@ import textwrap
 
 from . import characterise, corners, devices, effort, fit, flow, histograms, holdout, liberty, records, spice
 from .config import ConfigError
-from .kit import KitError, check_names, flavour_of, reference_cell
+from .kit import Kit, KitError, check_names, flavour_of, reference_cell
 from .kit import corners as kit_corners
 from .kit import description as kit_description
 from .kit import flavours as kit_flavours
@@ -28,15 +28,22 @@ def run(args):
     listed = cell_names(config, args.cells)
     build = os.path.abspath(args.build)
 
-    # what a run of some cells keeps of earlier runs, read before any ngspice run
+    # what a run of some cells keeps of earlier runs, read under the lock and before any ngspice run
+    card = characterise.model_card(config, args.kit, args.corner)
     kept, earlier = {}, None
-    if args.cells:
+    if args.cells and os.path.isdir(build):
+        claim(build, "run", args.kit)
         kept = records.kept(build, args.kit, args.corner, set(listed), sorted({flavour_of(cell) for cell in listed}))
+        characterise.same_header(Kit(args.kit, args.corner, headers=config["headers"][args.corner]), kept)
+        characterise.same_card(card, kept)
         earlier = characterise.earlier_models(build, args.corner)
+    if not card["studied"]:
+        print(f"exgp: {card['why']}", file=sys.stderr)
+        config = characterise.unstudied(config, args.corner)
     failures = {}
     kit, build, runner, setups, measured_cells, effort_slews = start(args, config, omit, failures)
     return characterise.run(args, config, omit, listed, build, runner, setups, measured_cells, effort_slews,
-                            failures, kit.notes, kept, earlier, configured)
+                            failures, kit.notes, kept, earlier, configured, card)
 
 
 def misses_command(args):
@@ -53,6 +60,8 @@ def misses_command(args):
 
 def effort_command(args):
     config = load_config(args.config)
+    # the swept devices are a kit fact that a kit may lack, refused before any ngspice run
+    Kit(args.kit, args.corner, headers=config["headers"][args.corner]).device_size()
     kit, build, runner, setups, measured_cells, effort_slews = start(args, config, {})
     reports = os.path.join(build, "reports")
     lines = effort.read_lines(os.path.join(reports, "effort"), args.corner)
@@ -383,10 +392,12 @@ def main(argv=None):
             check_names(args.kit, corner)
         if hasattr(args, "config"):
             args.config = args.config or os.path.join("configs", f"{args.kit}.toml")
-            load_config(args.config)
+            config = load_config(args.config)
+            if config["run"]["kit"] != args.kit:
+                raise KitError(f"--kit {args.kit} is not the kit of {args.config}, {config['run']['kit']}")
         # the commands that start no cells hold the build folder from here, the others once their checks pass
         if args.command in ("misses", "histograms", "path", "yosys", "corners"):
-            claim(os.path.abspath(args.build), args.command)
+            claim(os.path.abspath(args.build), args.command, args.kit)
         return handlers[args.command](args)
     except ERRORS as error:
         print(f"exgp: {error}", file=sys.stderr)

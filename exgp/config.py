@@ -354,7 +354,22 @@ def schema(kit_name):
 
 def optional_schema(kit_name):
     """keys that may be left out, checked when given"""
-    return {"holdout": {"acceptance_sample": corner_samples(kit_name)}, "study": {"pincap": studied_pins}}
+    return {"holdout": {"acceptance_sample": corner_samples(kit_name)},
+            "study": {"pincap": studied_pins, "cards": card_digests(kit_name)}}
+
+
+def card_digests(kit_name):
+    """the SHA-256 of the model card that the studies ran on, by corner"""
+    def rule(value):
+        if not isinstance(value, dict):
+            return f"must be a table of digests by corner, not {_kind(value)}"
+        for corner, digest in value.items():
+            problem = choice(kit.corners(kit_name))(corner)
+            if problem:
+                return f"corner {problem}"
+            if not isinstance(digest, str) or not re.fullmatch(r"[0-9a-f]{64}", digest):
+                return f"{corner} is not a SHA-256 digest in hexadecimal"
+    return rule
 
 
 def fallback_name(kit_name):

@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 
@@ -12,7 +13,6 @@ class DeviceError(Exception):
 
 TYPES = {"nmos": "n", "pmos": "p"}
 CURVES = ("vgs", "lin", "ohm", "sat")
-FINS = 3
 LINEAR_VDS = 0.05
 OHMIC_VDS = 0.01
 BIASES = 8
@@ -107,8 +107,9 @@ def current_at_vdd(vgs, ids, vdd):
     return float(ids[-1])
 
 
-def type_figures(curves, vdd):
-    """curves: the vgs sweep and the currents at |Vds| of 50 mV, 10 mV and VDD (lin, ohm, sat), in V and A"""
+def type_figures(curves, vdd, fins):
+    """curves: the vgs sweep and the currents at |Vds| of 50 mV, 10 mV and VDD (lin, ohm, sat), in V and A, of a
+    device of the given fins"""
     missing = [curve for curve in CURVES if curve not in curves]
     if missing:
         raise DeviceError(f"curve {missing[0]} missing")
@@ -120,9 +121,9 @@ def type_figures(curves, vdd):
         "vt": vt,
         "kappa": kappa_eq19(vt, vdd),
         "idsat_ua": saturated * 1e6,
-        "idsat_per_fin_ua": saturated / FINS * 1e6,
+        "idsat_per_fin_ua": saturated / fins * 1e6,
         "r_kohm": resistance / 1e3,
-        "r_per_fin_kohm": resistance * FINS / 1e3,
+        "r_per_fin_kohm": resistance * fins / 1e3,
     }
 
 
@@ -136,20 +137,20 @@ def sweep_count(vdd, step):
     return round(intervals) + 1
 
 
-def drain_session(flavour, devices, models, temp, vdd, step=STEP):
-    """devices: the model names of the flavour's n and p devices"""
+def drain_session(flavour, devices, size, models, temp, vdd, step=STEP):
+    """devices: the model names of the flavour's n and p devices; size: their instance parameters"""
     point = spice.template("drain.point")
     blocks = [point.substitute(type=kind, vdd=spice._number(vdd), step=spice._number(step), vgs=vgs)
               for kind, vgs in (("n", "v(gate_n)"), ("p", "v(vdd) - v(gate_p)"))]
     deck = spice.template("drain.sp").substitute(
         flavour=flavour, models=models, temp=spice._number(temp), options=spice.OPTIONS, vdd=spice._number(vdd),
-        linear=spice._number(LINEAR_VDS), ohmic=spice._number(OHMIC_VDS), fins=FINS,
+        linear=spice._number(LINEAR_VDS), ohmic=spice._number(OHMIC_VDS), size=size,
         nmos=devices[0], pmos=devices[1], points="\n".join(blocks))
     keys = [f"{kind}.{curve}" for kind in TYPES.values() for curve in CURVES]
     return Session(f"{flavour}_drain", deck, keys, sweep_count(vdd, step), ())
 
 
-def flavour_figures(results, vdd):
+def flavour_figures(results, vdd, fins):
     """results: the drain session's curves by key (n.vgs, n.lin, ..., p.sat)"""
     found = {}
     for kind, prefix in TYPES.items():
@@ -159,7 +160,7 @@ def flavour_figures(results, vdd):
                 raise DeviceError(f"curve {prefix}.{curve} missing")
             curves[curve] = results[f"{prefix}.{curve}"]
         try:
-            found[kind] = type_figures(curves, vdd)
+            found[kind] = type_figures(curves, vdd, fins)
         except DeviceError as error:
             raise DeviceError(f"{kind}: {error}") from error
     found["gamma"] = found["nmos"]["idsat_per_fin_ua"] / found["pmos"]["idsat_per_fin_ua"]
@@ -172,14 +173,16 @@ def device_figures(runner, kit, flavours, step=STEP):
     for flavour in flavours:
         header = kit.header(flavour)
         conditions.append((header.vdd, header.temp))
-        sessions.append(drain_session(flavour, kit.device_models(flavour), kit.model_card(), header.temp, header.vdd,
-                                      step))
+        size, fins = kit.device_size()
+        sessions.append(drain_session(flavour, kit.device_models(flavour), size,
+                                      kit.deck_models(os.path.join(runner.build, "netlists")), header.temp,
+                                      header.vdd, step))
     runner.run(sessions)
 
     figures = {}
     for flavour, session, (vdd, temp) in zip(flavours, sessions, conditions):
         try:
-            found = flavour_figures(session.results, vdd)
+            found = flavour_figures(session.results, vdd, kit.device_size()[1])
         except DeviceError as error:
             raise DeviceError(f"{flavour} {error} (log {session.log_path})") from error
         figures[flavour] = {"vdd_v": vdd, "temp_c": temp, **found, "cpu_seconds": session.cpu_seconds}

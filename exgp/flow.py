@@ -23,12 +23,7 @@ def prepare(kit, cells, build):
     folder = os.path.join(build, "netlists")
     os.makedirs(folder, exist_ok=True)
 
-    # a kit whose corners are sections of one model library gets the section of this corner in a file of its own
-    models, section = kit.model_card(), kit.model_section()
-    if section is not None:
-        models = os.path.join(folder, f"models.{kit.name}.{kit.corner}.spice")
-        with open(models, "w") as handle:
-            handle.write(f"* {kit.name} device models at {kit.corner}, from {kit.model_card()}\n" + section)
+    models = kit.deck_models(folder)
     setups = {}
     for cell in cells:
         view = kit.cell(cell)

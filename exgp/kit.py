@@ -54,11 +54,14 @@ def _checked(path, text):
                                                           for key, kind in form.items()) for form in forms):
             raise KitError(f"{path}: [{table}] must hold exactly one of "
                            + " or ".join(", ".join(sorted(form)) for form in forms))
-    devices = found.get("devices", {})
-    if not isinstance(devices, dict) or any(
-            not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(name, str) for name in pair)
-            for pair in devices.values()):
-        raise KitError(f"{path}: [devices] must give each flavour its n and p model names")
+    devices = found.get("devices")
+    if devices is not None and (
+            not isinstance(devices, dict) or set(devices) != {"models", "size", "fins"}
+            or not isinstance(devices["models"], dict) or not isinstance(devices["size"], str)
+            or not isinstance(devices["fins"], int) or devices["fins"] < 1
+            or any(not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(name, str) for name in pair)
+                   for pair in devices["models"].values())):
+        raise KitError(f"{path}: [devices] must give models (each flavour's n and p model names), size and fins")
     if found["reference_corner"] not in found["corners"]:
         raise KitError(f"{path}: reference_corner {found['reference_corner']} is not one of its corners")
     if "{kind}" not in found["cell"] or ("{flavour}" not in found["cell"] and len(found["flavours"]) != 1):
@@ -420,6 +423,34 @@ class Kit:
                 lines.append(line)
         return "\n".join(lines) + "\n"
 
+    def deck_models(self, folder):
+        """the file that a deck includes for the models of the corner: the card, or the section of the model library
+        written out into the folder"""
+        section = self.model_section()
+        if section is None:
+            return self.model_card()
+        os.makedirs(folder, exist_ok=True)
+        path = os.path.join(folder, f"models.{self.name}.{self.corner}.spice")
+        with open(path, "w") as handle:
+            handle.write(f"* {self.name} device models at {self.corner}, from {self.model_card()}\n" + section)
+        return path
+
+    def card_digest(self):
+        """SHA-256 of the model files of the corner as the decks read them: the card, or the section of the model
+        library with every file it includes, and the compiled model that .spiceinit loads"""
+        import hashlib
+        from . import spice
+        section = self.model_section()
+        text = section if section is not None else f'.include "{self.model_card()}"\n'
+        try:
+            digest = hashlib.sha256(spice.inline_includes(text).encode())
+        except spice.SessionError as error:
+            raise KitError(str(error)) from error
+        if self.osdi():
+            with open(self.osdi(), "rb") as handle:
+                digest.update(b"\0" + handle.read())
+        return digest.hexdigest()
+
     def osdi(self):
         models = self.description["models"]
         return self._need(models["osdi"]) if "osdi" in models else None
@@ -435,11 +466,18 @@ class Kit:
 
     def device_models(self, flavour):
         """the model names of the flavour's n and p devices, for the drain-current sweep of the effort report"""
-        devices = self.description.get("devices")
-        if not isinstance(devices, dict) or flavour not in devices:
+        models = self.description.get("devices", {}).get("models", {})
+        if flavour not in models:
             raise KitError(f"kit {self.name} describes no devices of flavour {flavour} ([devices]), which the "
                            f"effort report needs")
-        return devices[flavour]
+        return models[flavour]
+
+    def device_size(self):
+        """the instance parameters of the swept devices, and their fins, which the figures per fin divide by"""
+        devices = self.description.get("devices")
+        if not devices:
+            raise KitError(f"kit {self.name} describes no devices ([devices]), which the effort report needs")
+        return devices["size"], devices["fins"]
 
     def supplies(self):
         """the node of every supply and body pin: vdd or vss"""

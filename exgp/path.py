@@ -1043,7 +1043,8 @@ def run(names, kit, corner, build, work, settings, runner):
             netlists.append(path)
             ports[cell] = netlist.ports(text, cell)
         cells = {name: cell for library in libraries.values() for name, cell in library.cells.items()}
-        jobs.append((case, stages, cells, one_header(libraries), kit.model_card(), netlists, ports, kit.supplies()))
+        jobs.append((case, stages, cells, one_header(libraries), kit.deck_models(folder), netlists, ports,
+                     kit.supplies()))
         outcomes.append(Outcome(case, stages, result, sta_reports, slews, seconds, logs))
     chains = simulate(runner, jobs, settings)
     for outcome in outcomes:

@@ -237,17 +237,21 @@ def read_library(path, header, driver, cells):
                if str(timing.get("related_pin")).strip('"') == driver_inputs[0]]
     if len(timings) != 1:
         raise PincapError(f"{path}: {driver} has {len(timings)} timing groups related to {driver_inputs[0]}")
+    # in ps and fF, whatever the header's units
+    time_scale, capacitance_scale = header.time_scale, header.capacitance_scale
     tables = {}
     for name, edge, quantity in liberty.TABLES:
-        tables[(edge, quantity)] = _table(timings[0], name, f"{path}: {driver}")
+        index_1, index_2, values = _table(timings[0], name, f"{path}: {driver}")
+        tables[(edge, quantity)] = ([value * time_scale for value in index_1],
+                                    [value * capacitance_scale for value in index_2], values * time_scale)
     if len({(tuple(first), tuple(second)) for first, second, _ in tables.values()}) != 1:
         raise PincapError(f"{path}: the tables of {driver} use different grids")
 
     caps = {}
     for cell in cells:
         for pin, group in inputs(cell).items():
-            caps[(cell, pin)] = {edge: _capacitance(group, f"{edge}_capacitance", f"{path}: {cell} {pin}")
-                                 for edge in EDGES}
+            caps[(cell, pin)] = {edge: capacitance_scale * _capacitance(group, f"{edge}_capacitance",
+                                                                        f"{path}: {cell} {pin}") for edge in EDGES}
     return Written(tables, caps, driver_inputs[0])
 
 

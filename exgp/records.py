@@ -6,7 +6,8 @@ import re
 from . import kit
 from .kit import KitError
 
-VERSION = 1
+# 2: the written data holds the kit's supply pins, and the record the digest of its model card
+VERSION = 2
 
 
 def folder(build, corner):
@@ -32,7 +33,7 @@ def save(build, corner, record):
     os.replace(temporary, path)
 
 
-def load_all(build, kit, corner):
+def load_all(build, kit_name, corner):
     """the records of every cell of the kit at the corner that the folder holds"""
     found = {}
     for path in sorted(glob.glob(os.path.join(folder(build, corner), "*.pickle"))):
@@ -46,7 +47,7 @@ def load_all(build, kit, corner):
                 or not {"cell", "kit", "written", "misses", "compared", "item", "run_at"} <= set(record):
             raise KitError(f"{path}: not a cell record of this exgp at {corner}; remove it and run the cell again, "
                            f"or give another --build")
-        if record["kit"] == kit:
+        if record["kit"] == kit_name:
             found[record["cell"]] = record
     return found
 
@@ -60,10 +61,10 @@ def library_cells(path):
         raise KitError(f"{path}: cannot read ({error})") from error
 
 
-def kept(build, kit, corner, listed, flavours):
+def kept(build, kit_name, corner, listed, flavours):
     """the records of earlier runs that a run of some cells keeps, those of every other cell; refused where a
     library of their flavours holds a cell with no record, since writing it again would shrink it"""
-    records = load_all(build, kit, corner)
+    records = load_all(build, kit_name, corner)
     for flavour in flavours:
         path = library_path(build, flavour, corner)
         if not os.path.exists(path):
@@ -75,8 +76,10 @@ def kept(build, kit, corner, listed, flavours):
     return {cell: record for cell, record in records.items() if cell not in listed}
 
 
-def remove_others(build, corner, kit, listed):
-    """the records of the kit's cells that a run of the configured cells no longer holds"""
-    for cell, record in load_all(build, kit, corner).items():
-        if cell not in listed:
-            os.remove(os.path.join(folder(build, corner), f"{cell}.pickle"))
+def remove_others(build, corner, kit_name, listed):
+    """the records of the kit's cells that a run of the configured cells no longer holds, read or not, since a run
+    of the configured cells replaces them whatever an earlier exgp wrote"""
+    for path in glob.glob(os.path.join(folder(build, corner), "*.pickle")):
+        cell = os.path.basename(path)[:-len(".pickle")]
+        if cell not in listed and kit.is_cell(cell) and kit.kit_of(cell) == kit_name:
+            os.remove(path)

@@ -5,9 +5,8 @@ import json
 import os
 import time
 
-from . import flow
+from . import flow, kit
 from .config import check_grid, load
-from . import kit
 from .kit import Kit, KitError, check_names
 
 
@@ -47,17 +46,17 @@ def pending_rows(text):
     return rows
 
 
-def listing_problems(misses, written, rows, kit, corner):
+def listing_problems(misses, written, rows, kit_name, corner):
     """every part left out stands in the pending list with its measured error, and no written cell does"""
     problems = []
     for part, error, check in misses:
-        key = f"{kit}:liberty:{part.split('/')[0]}/{corner}/present"
+        key = f"{kit_name}:liberty:{part.split('/')[0]}/{corner}/present"
         if key not in rows:
             problems.append(f"{part} is left out with {error} ({check}), but {key} is not in the pending list")
         elif error not in rows[key]:
             problems.append(f"{key} does not give the measured error of {part}: {error}")
     for cell in written:
-        key = f"{kit}:liberty:{cell}/{corner}/present"
+        key = f"{kit_name}:liberty:{cell}/{corner}/present"
         if key in rows:
             problems.append(f"{key} is in the pending list, but {cell} was written")
     return problems
@@ -91,13 +90,36 @@ def read_written(path):
 # the build folder
 
 LOCK = ".exgp.lock"
+# the kit whose runs a build folder holds, since its reports and models are named by corner alone
+KIT_MARK = ".exgp.kit"
 _held = []
 
 
-def claim(build, command):
+def bind(build, kit_name):
+    """a build folder serves one kit: the first command that writes for a kit marks it, and a command of another
+    kit is refused"""
+    path = os.path.join(build, KIT_MARK)
+    try:
+        with open(path) as handle:
+            found = handle.read().strip()
+    except FileNotFoundError:
+        found = None
+    except OSError as error:
+        raise BuildError(f"{path}: cannot read ({error.strerror})") from error
+    if found is None:
+        with open(path, "w") as handle:
+            handle.write(kit_name + "\n")
+    elif found != kit_name:
+        raise BuildError(f"the build folder {build} holds the runs of kit {found}; give kit {kit_name} a build folder "
+                         f"of its own with --build")
+
+
+def claim(build, command, kit_name=None):
     """the build folder, made and written to once, and held for this command alone; the lock goes with the
     process, so a run that died leaves none behind"""
     if any(path == build for path, _ in _held):
+        if kit_name:
+            bind(build, kit_name)
         return build
     try:
         os.makedirs(build, exist_ok=True)
@@ -123,6 +145,8 @@ def claim(build, command):
     handle.write(f"process {os.getpid()} running exgp {command} since {time.strftime('%Y-%m-%d %H:%M:%S')}\n")
     handle.flush()
     _held.append((build, handle))
+    if kit_name:
+        bind(build, kit_name)
     return build
 
 
@@ -150,7 +174,7 @@ def start(args, config, omit, failures=None):
     for flavour in sorted({item.flavour for item in views}):
         view.check_library(flavour, [item.name for item in views + references if item.flavour == flavour])
 
-    build = claim(os.path.abspath(args.build), getattr(args, "command", "run"))
+    build = claim(os.path.abspath(args.build), getattr(args, "command", "run"), args.kit)
     os.makedirs(os.path.join(build, "reports"), exist_ok=True)
     runner = view.runner(build, config["run"].get("workers") or None, args.corner)
 

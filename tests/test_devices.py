@@ -112,7 +112,7 @@ def curves(ohmic_end, saturated_end):
 
 
 def test_resistance_and_current_by_hand():
-    found = devices.type_figures(curves(5e-6, 1.2e-4), 0.7)
+    found = devices.type_figures(curves(5e-6, 1.2e-4), 0.7, 3)
     # 10 mV / 5 uA = 2 kohm for three fins, 6 kohm a fin; 120 uA / 3 = 40 uA a fin
     assert found["r_kohm"] == pytest.approx(2.0)
     assert found["r_per_fin_kohm"] == pytest.approx(6.0)
@@ -124,7 +124,7 @@ def test_gamma_by_hand():
     results = {f"{kind}.{curve}": values for kind, saturated in (("n", 1.2e-4), ("p", 1.0e-4))
                for curve, values in curves(5e-6, saturated).items()}
     # 40 uA / 33.33 uA a fin
-    assert devices.flavour_figures(results, 0.7)["gamma"] == pytest.approx(1.2)
+    assert devices.flavour_figures(results, 0.7, 3)["gamma"] == pytest.approx(1.2)
 
 
 def test_sweep_must_end_at_vdd():
@@ -140,7 +140,7 @@ def test_missing_curve_fails():
     results = {f"{kind}.{curve}": values for kind in "np" for curve, values in curves(5e-6, 1e-4).items()}
     del results["p.ohm"]
     with pytest.raises(DeviceError, match="curve p.ohm missing"):
-        devices.flavour_figures(results, 0.7)
+        devices.flavour_figures(results, 0.7, 3)
 
 
 @pytest.mark.parametrize("vdd, step, count", [(0.7, 0.005, 141), (0.77, 0.005, 155), (0.7, 0.35, 3)])

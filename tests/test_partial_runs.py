@@ -72,13 +72,14 @@ def test_run_of_one_cell_keeps_the_others(tmp_path, capsys):
     assert sorted(os.listdir(build / "cells" / "tt")) == ["INVx2_ASAP7_75t_R.pickle"]
 
 
-def test_a_library_of_an_older_exgp_is_not_shrunk(tmp_path):
+def test_a_library_of_an_older_exgp_is_not_shrunk(tmp_path, capsys):
     build = tmp_path / "build"
     folder = build / "lib" / "tt"
     folder.mkdir(parents=True)
     (folder / "exgp_asap7sc7p5t_R_tt.lib").write_text("library (x) {\n  cell (INVx2_ASAP7_75t_R) {\n  }\n}\n")
     config = configuration(tmp_path, ["INVx2", "NOR2x1"], ["R"])
     assert run(config, build, "--cells", "NOR2x1_ASAP7_75t_R") == 1
+    assert "holds INVx2_ASAP7_75t_R, of which" in capsys.readouterr().err
     assert library(build, "R") == ["INVx2_ASAP7_75t_R"]
 
 
@@ -95,8 +96,9 @@ def test_transfer_of_cells_without_their_inverter(tmp_path, capsys):
     # pin B of the L cell is a [[fallback]] entry, so pin A alone tries the transfer
     assert report["arc_state_modes"]["NOR2x1_ASAP7_75t_L/A/negative/B0"]["first"] == "transfer"
     assert library(build, "R") == ["NOR2x1_ASAP7_75t_R"]
-    assert "NOR2x1_ASAP7_75t_L" in library(build, "L") or "NOR2x1_ASAP7_75t_L/tt" in {
-        part.split("/")[0] + "/tt" for part in report["cells"]["NOR2x1_ASAP7_75t_L"]["left_out"]}
+    # every arc state of the L cell was fitted and gated, whatever its gate found
+    assert set(report["cells"]["NOR2x1_ASAP7_75t_L"]["gate"]) == {
+        "NOR2x1_ASAP7_75t_L/A/negative/B0/tt", "NOR2x1_ASAP7_75t_L/B/negative/A0/tt"}
 
 
 def test_library_of_which_every_cell_is_left_out_is_removed(tmp_path, capsys):
@@ -123,3 +125,55 @@ def test_garbled_record_fails_before_any_run(tmp_path, capsys, text):
     assert run(config, build, "--cells", "NOR2x1_ASAP7_75t_R") == 1
     assert "INVx2_ASAP7_75t_R.pickle" in capsys.readouterr().err
     assert not (build / "run").exists()
+
+
+def test_a_build_folder_serves_one_kit(tmp_path, capsys):
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / ".exgp.kit").write_text("sky130hd\n")
+    config = configuration(tmp_path, ["INVx2"], ["R"])
+    assert run(config, build) == 1
+    assert capsys.readouterr().err.strip().endswith(
+        f"the build folder {build} holds the runs of kit sky130hd; give kit asap7 a build folder of its own with --build")
+    assert not (build / "run").exists()
+
+
+def test_cells_kept_from_another_model_card_are_refused(tmp_path, capsys):
+    build = tmp_path / "build"
+    shared_cache(build)
+    config = configuration(tmp_path, ["INVx2", "NOR2x1"], ["R"])
+    assert run(config, build, "--cells", "INVx2_ASAP7_75t_R") == 0
+    path = build / "cells" / "tt" / "INVx2_ASAP7_75t_R.pickle"
+    record = pickle.loads(path.read_bytes())
+    path.write_bytes(pickle.dumps(dict(record, card="0" * 64)))
+    capsys.readouterr()
+    assert run(config, build, "--cells", "NOR2x1_ASAP7_75t_R") == 1
+    assert "INVx2_ASAP7_75t_R was characterised by an earlier run on another model card (000000000000" in \
+        capsys.readouterr().err
+    assert not (build / "cells" / "tt" / "NOR2x1_ASAP7_75t_R.pickle").exists()
+
+
+def test_cells_kept_under_another_header_are_refused(tmp_path, capsys):
+    from dataclasses import replace
+    build = tmp_path / "build"
+    shared_cache(build)
+    config = configuration(tmp_path, ["INVx2", "NOR2x1"], ["R"])
+    assert run(config, build, "--cells", "INVx2_ASAP7_75t_R") == 0
+    path = build / "cells" / "tt" / "INVx2_ASAP7_75t_R.pickle"
+    record = pickle.loads(path.read_bytes())
+    header = replace(record["header"], fields=dict(record["header"].fields, nom_voltage="0.75"))
+    path.write_bytes(pickle.dumps(dict(record, header=header)))
+    capsys.readouterr()
+    assert run(config, build, "--cells", "NOR2x1_ASAP7_75t_R") == 1
+    assert "INVx2_ASAP7_75t_R was written by an earlier run under the header of" in capsys.readouterr().err
+    assert not (build / "cells" / "tt" / "NOR2x1_ASAP7_75t_R.pickle").exists()
+
+
+def test_a_run_of_the_configured_cells_replaces_records_of_an_older_exgp(tmp_path):
+    build = tmp_path / "build"
+    folder = build / "cells" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "NOR2x1_ASAP7_75t_R.pickle").write_bytes(pickle.dumps({"cell": "NOR2x1_ASAP7_75t_R", "version": 1}))
+    (folder / "sky130_fd_sc_hd__inv_2.pickle").write_bytes(b"another kit's")
+    records.remove_others(str(build), "tt", "asap7", {"INVx2_ASAP7_75t_R"})
+    assert sorted(os.listdir(folder)) == ["sky130_fd_sc_hd__inv_2.pickle"]
