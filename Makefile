@@ -50,9 +50,11 @@ test: $(VENV)/ready
 	$(STEP) $(PY) -m exgp check-effort --kit $(KIT) --corner $(REFERENCE)
 	for corner in $(CORNERS); do $(STEP) $(PY) -m exgp check-pincap --kit $(KIT) --corner $$corner || exit 1; done
 	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner $(REFERENCE)
-	$(STEP) $(PY) -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending
-	$(STEP) signoff run signoff/$(KIT).toml
+	# the tests beside signoff, which plants its faults in a copy of the project and its build; both must pass
+	$(STEP) $(PY) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(STEP) signoff run signoff/$(KIT).toml; signed=$$?; \
+	wait $$tests; tested=$$?; cat build/pytest.log; test $$signed -eq 0 && test $$tested -eq 0
 	$(STEP) signoff run signoff/$(KIT2).toml
 	for corner in $(CORNERS); do $(PY) -m exgp histograms --kit $(KIT) --corner $$corner \
 	  --reference build/signoff/$(KIT)/models/reference.$$corner.csv || exit 1; done

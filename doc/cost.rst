@@ -55,7 +55,7 @@ Commit f7db28b adds sky130hd at TT, characterised after the three ASAP7 corners.
      - 3,878 (64 min 38 s)
      - 6,868 (114 min 28 s)
 
-The next commit runs sky130hd beside ASAP7's FF and SS, once ASAP7's TT has written the priors those corners read, so that the two long single-process cells of sky130hd take cores that ASAP7 leaves free. The steps are the same, and its two-core time was not measured again. On two cores the ngspice work is what it was, so the reordering cannot bring the step below the sum above. The two-core time of 114 minutes is over the hour of the budget, as the architecture allows for this step as a listed budget miss until the sampling step brings it back: ASAP7 at three corners took 80 minutes of it (against 84 min 36 s for the whole run of abeb114), sky130hd at TT 20 minutes, the effort report, the checks, the paths, the tests and signoff 13, and the set-up of the environment the other 2.
+Commit d97017f runs sky130hd beside ASAP7's FF and SS, once ASAP7's TT has written the priors those corners read, so that the two long single-process cells of sky130hd take cores that ASAP7 leaves free. Its clean-clone CI run on all 8 cores alone on 2026-12-21 was green in 3,026 s (50 min 26 s): TT 1,034 s, FF 579, SS 576, and beside them the extraction 3 and sky130hd at TT 890, which ended before SS; then effort 36, check-effort 37, check-pincap 43, 37 and 27, path 26, pytest 204 (782 passed, 7 xfailed), signoff 287 for ASAP7 (SIGNOFF OPEN, faults 3 of 3) and 13 for sky130hd (SIGNOFF OPEN). The commit after it runs the tests beside ASAP7's signoff, which plants its faults in a copy of the project and its build. The steps are the same in both, and their two-core times were not measured again. On two cores the ngspice work is what it was, so the reordering cannot bring the step below the sum above. The two-core time of 114 minutes is over the hour of the budget, as the architecture allows for this step as a listed budget miss until the sampling step brings it back: ASAP7 at three corners took 80 minutes of it (against 84 min 36 s for the whole run of abeb114), sky130hd at TT 20 minutes, the effort report, the checks, the paths, the tests and signoff 13, and the set-up of the environment the other 2.
 
 The commit before it, 8db8079 (a run of some cells into a full build folder, the lock and the cache digests), took 2,484 s (41 min 24 s) on all 8 cores, with a plan study of sky130hd on two of them: TT 870 s, FF 480, SS 528, effort 24, check-effort 23, check-pincap 28, 30 and 30, path 26, pytest 152 (741 passed, 6 xfailed), signoff 210 (SIGNOFF OPEN, faults 3 of 3).
 

@@ -9,9 +9,9 @@ Both commands set up what they need on a fresh machine and run from the reposito
 | Command | What it does |
 |---|---|
 | `make lib` | characterises the configured ASAP7 cells at TT, FF and SS and writes `build/lib/<corner>/exgp_asap7sc7p5t_<flavour>_<corner>.lib` and the effort report `build/reports/effort.tt.md`, extracts the sky130hd cells with `signoff extract` and characterises them at TT into `build/sky130hd/lib/tt/exgp_sky130_fd_sc_hd_tt.lib`, and fails when a configured cell is left out that `signoff/pending` does not list with its measured error |
-| `make test` | runs the same characterisation with its holdout gate (with `--allow-missing`, because the tests hold every leave-out against `signoff/pending`), the effort report and its own check, the pin-capacitance check at the three ASAP7 corners, the path cases, the tests, prints `signoff/pending`, runs `signoff run signoff/asap7.toml` and `signoff run signoff/sky130hd.toml` and writes the histograms of signoff's comparison with each kit; each step prints its wall time |
+| `make test` | runs the same characterisation with its holdout gate (with `--allow-missing`, because the tests hold every leave-out against `signoff/pending`), the effort report and its own check, the pin-capacitance check at the three ASAP7 corners, the path cases, prints `signoff/pending`, runs the tests beside `signoff run signoff/asap7.toml`, then `signoff run signoff/sky130hd.toml`, and writes the histograms of signoff's comparison with each kit; each step prints its wall time |
 
-On clean clones of commit f7db28b with an empty HOME, started together on this machine, the steps of `make test` took 114 min 28 s under `taskset -c 0,1` and 64 min 38 s under `taskset -c 2-7`, over the hour that the budget sets for two cores (`doc/cost.rst` gives each step and the reasons). Commit abeb114, with ASAP7 alone, took 84 min 36 s on two cores alone, and cb5efee 45 min 47 s on all 8 cores. The later commit that runs sky130hd beside ASAP7's FF and SS was timed on 8 cores only (`doc/cost.rst`). The steps that `make lib` runs are the four `exgp run` steps, the extraction and `exgp effort`; `make lib` was not timed on a fresh clone by itself.
+On clean clones of commit f7db28b with an empty HOME, started together on this machine, the steps of `make test` took 114 min 28 s under `taskset -c 0,1` and 64 min 38 s under `taskset -c 2-7`, over the hour that the budget sets for two cores (`doc/cost.rst` gives each step and the reasons). Commit abeb114, with ASAP7 alone, took 84 min 36 s on two cores alone, and cb5efee 45 min 47 s on all 8 cores. Commit d97017f, which runs sky130hd beside ASAP7's FF and SS, took 50 min 26 s on all 8 cores; it and the commit after it, which runs the tests beside signoff, were not timed on two cores (`doc/cost.rst`). The steps that `make lib` runs are the four `exgp run` steps, the extraction and `exgp effort`; `make lib` was not timed on a fresh clone by itself.
 
 `make lib` runs `python -m exgp run --kit asap7 --corner CORNER --allow-missing` and `python -m exgp misses --kit asap7 --corner CORNER` for tt, ff and ss, beside FF and SS `signoff extract signoff/sky130hd.toml` and `python -m exgp run --kit sky130hd --corner tt --build build/sky130hd --allow-missing` with its misses check, and then `python -m exgp effort --kit asap7 --corner tt`, inside the environment. `exgp run` ends with the cells written and left out per library, each left-out cell with its measured error and the check that measured it, and exits with status 1 when a requested cell is left out unless `--allow-missing` is given. The configuration is checked in full (every key, its type and range, and the plan positions against the kit's grids) before the first ngspice run. `--cells` takes cell names with or without the flavour suffix. A run of the configured cells replaces the corner's libraries, reports and models in the build folder. A run with `--cells` replaces those cells in the libraries, reports and models of their flavours at that corner and keeps every other cell of earlier runs, and its summary says how many it replaced and kept (`doc/manual.rst`, section Build folder). `--build` names another build folder, which a command holds alone while it runs, and `--dense` adds every grid point and cell centre that the plan did not use to the holdout. `python -m exgp study --kit asap7 --corner tt` repeats the direct sweep that chose the sampling plan, basis and kernel, `python -m exgp study --transfer --kit asap7 --corner CORNER` the one that chose which flavours try a transfer at each corner and with which plan, and `python -m exgp study --bias --kit asap7 --corner CORNER` the one that chose the score of the gate's bias-ranked points; `python -m exgp study --kit sky130hd --corner tt --build build/sky130hd --cells inv_2 nand3_1 nor2_1` chose the plan, basis and kernel of sky130hd (see `doc/method.rst`). A run records the digest of its model card, and on a card that the studies did not run on it takes reference mode and the acceptance sweep on every arc state (`doc/manual.rst`, Transfer mode). FF and SS read the TT models that the TT run saves in `build/models/tt.pickle`, so `make lib` runs TT first.
 
