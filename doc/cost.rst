@@ -4,6 +4,46 @@ Cost
 Release 2
 ---------
 
+Choices on half the cells
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The studies are development steps and not part of CI. On 2026-12-21 they ran again with their development sets split by cell (``doc/method.rst``), several at once on the 8 cores, so their CPU seconds per point are higher than those of a run alone. They count each point as first simulated, a point read from the cache at its first cost.
+
+.. list-table:: ngspice CPU seconds of the studies' development sets against a direct 7 by 7 sweep of the same arc states at the same mean cost per point
+   :header-rows: 1
+
+   * - Study, kit and corner
+     - Development set
+     - Direct 7 by 7 sweep
+   * - ``study --transfer``, ASAP7 TT (L and SL, 56 arc states, 88 points each)
+     - 2,861
+     - 1,593
+   * - ``study --transfer``, ASAP7 FF (84)
+     - 4,004
+     - 2,230
+   * - ``study --transfer``, ASAP7 SS (84)
+     - 5,386
+     - 2,999
+   * - ``study --bias``, ASAP7 TT (84)
+     - 7,461
+     - 1,904
+   * - ``study --transfer``, ASAP7 FF again, with reference-mode TT priors of L (84)
+     - 4,004, all read from the cache
+     - 2,230
+   * - ``study --bias``, ASAP7 FF (84)
+     - 6,596
+     - 1,825
+   * - ``study --bias``, ASAP7 SS (84)
+     - 8,950
+     - 2,288
+   * - ``study --bias``, sky130hd TT (28)
+     - 5,588
+     - 973
+
+The bias study's planted biases add no ngspice run: they refit the cached values, two fits for each of 36 bumps per sampled arc state.
+
+L at TT now runs in reference mode, as before the transfer study, which adds 15 fit points and the fallback's acceptance points to each of its 20 arc states that passed in transfer mode. The CI times of this change were measured on its clean clone after it was committed, and are in the commit after it.
+
 Second kit at TT
 ~~~~~~~~~~~~~~~~
 

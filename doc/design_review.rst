@@ -2,7 +2,7 @@
 Design review
 =============
 
-This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. It also holds the findings of the release-2 reviews (rows R2.2 to R2.7, R3.1 to R3.7 and R4.1 to R4.7 with what is not built yet; R2.1 concerns the surrogate-chosen plan, which is not built). The code characterises the six ASAP7 cells in R, L and SL at TT, FF and SS and the six sky130hd cells at TT, and gates every written arc state at unseen points. Each ASAP7 flavour and corner runs in the mode that the transfer study chose (L at TT and SL at FF by transfer, the rest in reference mode). The effort report, the path cases and the pin-capacitance check at every corner are built for ASAP7. sky130hd at FF and SS and the surrogate-chosen plan are not.
+This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. It also holds the findings of the release-2 reviews (rows R2.2 to R2.7, R3.1 to R3.7 and R4.1 to R4.7, with what is not built yet; R2.1 concerns the surrogate-chosen plan, which is not built). The code characterises the six ASAP7 cells in R, L and SL at TT, FF and SS and the six sky130hd cells at TT, and gates every written arc state at unseen points. Each ASAP7 flavour and corner runs in the mode that the transfer study chose on the choosing half of its cells where the held-out verdict kept it (SL at FF by transfer, the rest in reference mode). The effort report, the path cases and the pin-capacitance check at every corner are built for ASAP7. sky130hd at FF and SS and the surrogate-chosen plan are not.
 
 .. list-table::
    :header-rows: 1
@@ -191,8 +191,8 @@ This table links each finding of the design review of the architecture to its fi
    * - R4.1 The gate sees few of the misses that a transfer model makes
      - high
      - The bias study's development sets (about 190 points per arc state) found 8 L transfer arc states over the bound at TT and 1 SL transfer arc state at FF, of which the gate of six points flagged 3 and the acceptance set none.
-     - The nine are ``[[fallback]]`` entries run in reference mode from the start. The split of the development set by cell, the choices on its choosing half and the recall on the held-out half and on planted biases are the next step in the architecture.
-     - Not built beyond the entries (``tests/test_transfer_modes.py``, ``tests/test_config.py``).
+     - Every development set is split by cell (``exgp/split.py``, ``[study.recall] split_seed``). ``exgp study --transfer`` and ``exgp study --bias`` choose on the choosing half, and the bias study writes the verdict per transfer flavour, the gate's recall per mode on the held-out half and its recall on planted biases to ``reports/recall.<kit>.<corner>.md`` (``doc/method.rst``, Choices on half the cells).
+     - ``tests/test_recall.py``, ``tests/test_transfer_study.py`` (a summary of one half), ``tests/test_study_choices.py`` (the configuration against the committed reports). The studies of 2026-12-21: L at TT left 2 of 9 held-out arc states over the bound against 0 in reference mode and runs in reference mode, SL at FF 0 against 0 and keeps its transfer; the run's gate flagged 1 of the 3 held-out transfer misses at TT.
    * - R4.2 One capacitance per edge cannot hold delay and transition together
      - medium
      - With the written capacitance set for delay, ``exgp check-pincap`` finds the transition into real receivers 10 to 43% short on 88 of 132 pin-corners.
@@ -201,8 +201,8 @@ This table links each finding of the design review of the architecture to its fi
    * - R4.3 The held-out half is empty of misses
      - high
      - The ``[[fallback]]`` and ``omit`` entries were made on the whole development set, so no split leaves a miss in the held-out half.
-     - Every choice is to be made on the choosing half, and recall printed as k of n, or as not measured below 20 cases.
-     - Not built.
+     - The bias study fits the run's first round with no ``[[fallback]]`` entry and makes the entries on the choosing half. A held-out arc state over the bound is entered as a miss like any other, and the entry's check names its half. Recall is printed as k of n, and as not measured below 20 cases (``recall.recall_text``). The ``omit`` entry of MAJIxp5_R at SS came from an outside holdout and a dense run, not from a study, and stays.
+     - ``tests/test_recall.py`` (19 and 20 cases), ``tests/test_study_choices.py`` (every entry a transfer miss of a recall report, with its half). At TT the choosing half held 5 of the 8 transfer misses and the held-out half 3; the held-out recall is printed as not measured at every corner, since no corner has 20 held-out misses.
    * - R4.4 A changed model card inherits the old card's verdict
      - high
      - A user who edits ``7nm_TT.pm`` keeps the transfer of L at TT, the threshold and the recall of the old card.
@@ -211,15 +211,15 @@ This table links each finding of the design review of the architecture to its fi
    * - R4.5 The rule removes the time saving that the budget counts on
      - high
      - With recall near 0.4, early stopping would be refused wherever a held-out miss exists, and the two-core time stays near 85 minutes before sky130hd.
-     - The verdict on a mode or threshold compares held-out misses with those of the fixed plan, in the architecture.
-     - Not built; the two-core time is in ``doc/cost.rst``.
+     - The verdict on a transfer flavour compares its held-out arc states over the bound in transfer mode, after the gate's fallback, with those of reference mode with the fixed plan on the same arc states, and transfer stands where it leaves no more (``recall.verdict``). The loop's threshold is to be judged the same way when the loop is built.
+     - ``tests/test_recall.py`` (transfer one over, level with and one under reference mode, in both orders). The two-core time is in ``doc/cost.rst``. The loop is not built.
    * - R4.6 Too few misses to decide, so the split seed picks the mode
      - high
      - The development sets hold 8, 1 and 1 misses at TT, FF and SS, so a half holds about 4, 0 or 1.
-     - Planted local biases raise the count of cases, and the mode verdict compares held-out misses with the fixed plan's.
-     - Not built.
+     - A bump of 1.2 times the bound, Gaussian in ln S and ln C with half a cell's width, is planted at every cell of the written grid on the held-out arc states of ``[study.recall] sample``. The arc state is refitted on its plan's raised points and gated on them, and a bump that the refit absorbs is not counted. Today's gate is compared with four bias-ranked points and with the acceptance points added. The split seed was fixed before the first split study ran and chose nothing.
+     - ``tests/test_recall.py`` (a bump on fit points absorbed and one between them counted, the bump's shape by hand, a gate point outside the development set refused). Planted recall of today's gate, 2026-12-21: ASAP7 TT 0.21 (reference, 56 counted) and 0.11 (transfer, 95), FF 0.27 and 0.07, SS 0.19, sky130hd TT 0.30 (20); four bias-ranked points 0.10 to 0.31, and the acceptance set added 0.27 to 0.41 at about 33 points (``doc/method.rst``).
    * - R4.7 The halves leak through sibling side states and earlier choices
      - medium
      - The side states of one pin and sense share their points, and two AOI22xp5_L B2 side states miss at the same point.
-     - The split is to be by cell, and the earlier choices made again on the choosing half.
-     - Not built.
+     - The split is by cell, so every side state of a cell is on its side, and the same at every corner, so that a held-out cell's prior at TT is held out too. The transfer choices, the bias score and the ``[[fallback]]`` entries were made again on the choosing half. At FF and SS the transfer study keeps a TT transfer prior where it holds on the whole TT development set, as a stand-in for the TT gate, which would let the held-out half of TT reach a choice at another corner; since the verdict no flavour transfers at TT, so no prior is kept that way.
+     - ``tests/test_recall.py`` (the side states of one cell on one side, every kind on both sides over the flavours, the split fixed by its seed and by the configuration whatever cells a command runs). The FF study of L was run again with the reference-mode TT priors after the TT verdict (``doc/method.rst``).

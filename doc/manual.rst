@@ -181,7 +181,7 @@ A flavour and corner is characterised in transfer mode when ``[transfer.choice]`
 
 The transfer plan is h = 1 and h = 4 at the flavour's own S0 and the listed positions of ``[transfer.plans]``, at most ``most_points`` points in all, every one of them a point of the reference plan (the configuration check refuses any other). The prior is scaled in time by the ratio of the two tau, the mean delay slope of the reference inverter per unit h at S0 over both edges, here and at the prior. On the ``scaled`` slew axis the prior is taken at the slew divided by that ratio, on the ``unscaled`` axis at the same slew, and the load at the same h. Either way a slew or load past the range of the prior's own fit points is moved onto the end of that range, and the prior refuses to be evaluated outside it. The ``offset`` correction fits a + b S + c h + d S h to the new points by least squares, ``gain`` adds a multiple of the scaled prior to those four terms, and ``none`` fits neither. A Gaussian process with length scales of at least ``shortest_length_scale`` takes the rest.
 
-An arc state that a ``[[fallback]]`` entry of ``configs/asap7.toml`` names with its corner runs in reference mode from the start. An entry holds the error and the check that found the transfer model out of bound (today the development sets of ``exgp study --bias``), and the configuration check refuses an entry for a flavour and corner that ``[transfer.choice]`` already runs in reference mode. ``run.<corner>.json`` lists the entries of its corner under ``fallback_entries``. An arc state whose transfer model misses its gate is characterised once more in reference mode, and its cell is gated again on the new grid. The transfer's points are points of the reference plan and are read from the per-point cache, so a fallback runs the reference plan's 23 fit points in all, of which only those the transfer did not run are new. A transfer arc state that misses on the new grid goes the same way, until none does. An arc state is left out only if it misses in reference mode. ``run.<corner>.json`` holds, per arc state, the first and final mode with its fit points, new fit points and the transfer's holdout points (``arc_state_modes``), the transfer gate of every arc state, the list of fallbacks and the ngspice CPU seconds of the distinct points each flavour used (``ngspice_cpu_seconds_by_flavour``). ``exgp corners`` puts these in ``build/reports/corners.md``, and with ``--reference-runs`` beside those of a reference-mode run.
+An arc state that a ``[[fallback]]`` entry of ``configs/asap7.toml`` names with its corner runs in reference mode from the start. An entry holds the error and the check that found the transfer model out of bound (today the development sets of ``exgp study --bias``), with the half of the split that the arc state's cell lies in: the study makes its entries on the choosing half, and an arc state of the held-out half that misses is entered the same way, as a miss like any other. The configuration check refuses an entry for a flavour and corner that ``[transfer.choice]`` already runs in reference mode. ``run.<corner>.json`` lists the entries of its corner under ``fallback_entries``. An arc state whose transfer model misses its gate is characterised once more in reference mode, and its cell is gated again on the new grid. The transfer's points are points of the reference plan and are read from the per-point cache, so a fallback runs the reference plan's 23 fit points in all, of which only those the transfer did not run are new. A transfer arc state that misses on the new grid goes the same way, until none does. An arc state is left out only if it misses in reference mode. ``run.<corner>.json`` holds, per arc state, the first and final mode with its fit points, new fit points and the transfer's holdout points (``arc_state_modes``), the transfer gate of every arc state, the list of fallbacks and the ngspice CPU seconds of the distinct points each flavour used (``ngspice_cpu_seconds_by_flavour``). ``exgp corners`` puts these in ``build/reports/corners.md``, and with ``--reference-runs`` beside those of a reference-mode run.
 
 The studies hold only for the model card they ran on. ``[study] cards`` records, per corner, the SHA-256 of the card as the decks read it: the card, or the section of the model library with every file it includes, and the compiled model that ``.spiceinit`` loads. A run whose card differs, or whose corner has no digest, takes reference mode for every flavour and runs the acceptance sweep on every arc state, and says so in one line on stderr and under ``model_card`` in ``run.<corner>.json``. A corner that transfers from the reference corner needs the studied card there as well. This holds until the studies have run on the new card and its digest is recorded.
 
@@ -207,6 +207,8 @@ The acceptance set runs on every cell of every flavour at TT, and at FF and SS o
 Positions on the written grid count a cell centre half way between two entries, and two points are one grid interval apart when they differ by at least one entry in slew or in load. The predictive deviation looks where the residual's Gaussian process is unsure, which is not where the mean model is biased, so two of the six points follow a bias score instead. The ``disagreement`` score is the difference, over the bound, between the arc state's model and a second model fitted to the same points, the worst of both edges and quantities. In reference mode the second model takes ``[holdout] alternative`` (the other of the two models that the plan study ranked best), and in transfer mode it is the same transfer on the other slew axis. The ``leave_one_out`` score weights the leave-one-out shares of the ``bias_neighbours`` nearest fit points by inverse square distance on ln axes scaled to the grid's span. Each fit point is left out by refitting with the residual's fitted kernel held, and the two points of the effort line are never left out. ``exgp study --bias`` chose the score (``doc/method.rst``).
 
 An arc state that misses, or a default arc that misses, leaves its cell out whole. The gate's seed is never used for a choice of plan, basis, kernel or bias score. A change of plan, basis, kernel or gate made after a gate miss must come with a new gate seed.
+
+The studies split every development set by cell into a choosing half and a held-out half, with ``[study.recall] split_seed``. The split is the same at every corner and whatever cells a command runs: within each flavour half of the cell kinds choose, and with two flavours or more every kind has cells on both sides (``exgp/split.py``). The side states of a pin and sense, which share their points, and a cell's priors at the other corners stay on one side. ``exgp study --transfer`` chooses on the choosing half and shows the held-out half beside it. ``exgp study --bias`` chooses the bias score and the ``[[fallback]]`` entries on the choosing half, and writes ``build/reports/recall.<kit>.<corner>.md`` from the held-out half. That report gives the verdict per transfer flavour, the gate's recall per mode, and its recall on planted biases. The verdict counts the held-out arc states over the bound in transfer mode after the gate's fallback and in reference mode with the fixed plan, and transfer stands only where it leaves no more. The recall per mode counts the held-out arc states that miss on the development set and how many the run's gate flags. The planted recall covers today's gate and two larger ones, with their points and CPU seconds. A recall over fewer than 20 cases is printed as not measured.
 
 Every compared value is written to ``build/reports/holdout.<corner>.csv``. Histograms of the table's error over the bound, one per flavour and output edge, are written as PNG and CSV with a summary of the worst and the median. ``python -m exgp histograms --reference build/signoff/asap7/models/reference.tt.csv`` writes a second set from signoff's comparison with the kit's tables, in percent of the kit's value (``reference.<corner>.*``) and as a share of the bound at the kit's value (``reference.<corner>.share.*``). Both are printed side by side, because a kit value near zero turns a difference well inside the bound into a percentage of several thousand.
 

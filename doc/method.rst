@@ -163,60 +163,64 @@ T with S and ln S, Matern 5/2 and h_w = 32 scored 0.918 for the model and 0.946 
 Transfer plan and model
 -----------------------
 
-Which flavour and corner tries a transfer, and with which plan, slew axis and correction, was chosen by ``python -m exgp study --transfer --kit asap7 --corner CORNER`` (``exgp/transfer_study.py``) on 2026-12-20, at TT for L and SL from R, and at FF and SS for each flavour from the same flavour at TT. The tables are ``reports/transfer_study.tt.md``, ``transfer_study.ff.md`` and ``transfer_study.ss.md``, written from the study's CSV of those runs by the study's own ``markdown`` function. The priors are fitted as the run fits them: the reference plan at TT with the ``[model]`` settings. At FF and SS the prior of an L arc state is, as in the run, the TT transfer model from R where that model holds the bound on the TT development set (26 of 28 arc states), and the reference-mode model elsewhere.
+Which flavour and corner tries a transfer, and with which plan, slew axis and correction, was chosen by ``python -m exgp study --transfer --kit asap7 --corner CORNER`` (``exgp/transfer_study.py``) on 2026-12-20 and again on 2026-12-21 on the choosing half of the split, at TT for L and SL from R, and at FF and SS for each flavour from the same flavour at TT. The tables are ``reports/transfer_study.tt.md``, ``transfer_study.ff.md`` and ``transfer_study.ss.md``, as the runs of 2026-12-21 wrote them. The priors are fitted as the run fits them: the reference plan at TT with the ``[model]`` settings. At FF and SS the prior of an L arc state is, as in the run, the TT transfer model from R where that model holds the bound on the TT development set (26 of 28 arc states), and the reference-mode model elsewhere.
 
 The development set is measured directly at the new corner for every arc state of all six cells: the reference plan's 23 points (so every candidate plan, and the fallback, is among them), the 49 grid points, the 11 centres of the last slew and last load interval, and 24 random points off the grid, half of them in the last slew interval, drawn with the study's own seed (``[study.transfer] dev_seed``, 4301 and 4302; the gate's seed is 9002). That is 88 points per arc state. The direct runs took 3,215 ngspice CPU seconds at FF, 4,501 at SS and 2,409 at TT for L and SL, counting each point as first simulated. Every candidate is fitted on its plan's points and scored at every development point its plan did not use, against the model and against the written table after refinement. The score of an arc state is its worst share of the bound (5% or 2 ps) over both edges and quantities. The candidates are the five plans of ``[transfer.plans]`` (6 to 12 points, every one within the reference plan), the two slew axes and the three corrections, 30 in all.
 
-A plan holds for a flavour and corner when at least ``least_pass_share`` (80%, the architecture's budget for transfer mode) of its 28 arc states are within the bound at every development point. The choice is the plan of fewest points that holds, then the larger share, then the smaller median. Where none holds, ``[transfer.choice]`` sends the flavour and corner to reference mode and the run makes no transfer attempt there.
+A plan holds for a flavour and corner when at least ``least_pass_share`` (80%, the architecture's budget for transfer mode) of the arc states of the choosing half are within the bound at every development point. The choice is the plan of fewest points that holds, then the larger share, then the smaller median. Where none holds, ``[transfer.choice]`` sends the flavour and corner to reference mode and the run makes no transfer attempt there.
 
-.. list-table:: Best candidates per flavour and corner, arc states within the bound of 28
+The study was run again on 2026-12-21 with every development set split by cell (Choices on half the cells, below): the choice is now made on the choosing half alone, and the held-out half is shown beside it in the same reports. The choices came out as before. The direct runs of that pass took 2,861 ngspice CPU seconds at TT for L and SL, 4,004 at FF and 5,386 at SS, counting each point as first simulated. The table gives the chosen candidate of each flavour and corner, and where none holds the one that held the largest share of the choosing half.
+
+.. list-table:: Best candidates per flavour and corner on the choosing half, with the held-out half beside them (``reports/transfer_study.tt.md``, ``transfer_study.ff.md``, ``transfer_study.ss.md``)
    :header-rows: 1
 
    * - Corner, flavour
      - Best candidate
-     - Within bound
-     - Median, largest worst
+     - Choosing half within bound, median and largest worst
+     - Held-out half within bound, median worst
      - Mode taken
    * - TT, L from R
      - B (8 points), unscaled, gain
-     - 26
-     - 0.800, 1.354
+     - 19 of 19, 0.788, 0.904
+     - 7 of 9, 0.871
      - transfer, plan B
    * - TT, SL from R
      - B (8 points), unscaled, gain
-     - 15
-     - 0.982, 1.611
+     - 9 of 15, 0.980, 1.601
+     - 6 of 13, 1.001
      - reference
    * - FF, R
-     - C (10 points), unscaled, offset
-     - 7
-     - 1.255, 1.753
+     - B (8 points), unscaled, offset
+     - 2 of 9, 1.130, 1.415
+     - 4 of 19, 1.175
      - reference
    * - FF, L
      - B (8 points), unscaled, offset
-     - 11
-     - 1.147, 1.357
+     - 7 of 19, 1.175, 1.357
+     - 4 of 9, 1.094
      - reference
    * - FF, SL
      - A (6 points), unscaled, offset
-     - 27
-     - 0.718, 1.047
+     - 14 of 15, 0.719, 1.047
+     - 13 of 13, 0.668
      - transfer, plan A
    * - SS, R
-     - B (8 points), unscaled, gain
-     - 2
-     - 1.786, 2.481
+     - A (6 points), scaled, gain
+     - 0 of 9, 1.952, 2.295
+     - 0 of 19, 1.844
      - reference
    * - SS, L
      - B (8 points), unscaled, gain
-     - 1
-     - 1.615, 1.963
+     - 1 of 19, 1.605, 1.717
+     - 0 of 9, 1.663
      - reference
    * - SS, SL
-     - every candidate
-     - 0
-     - at best 1.794 (A, unscaled, gain)
+     - A (6 points), unscaled, gain
+     - 0 of 15, 1.763, 2.572
+     - 0 of 13, 1.824
      - reference
+
+On the whole development set of 2026-12-20 the same candidates held 26 of 28 (TT L), 15 (TT SL), 7 (FF R), 11 (FF L), 27 (FF SL) and at most 2 at SS. At FF plan B held all 15 SL arc states of the choosing half, but plan A, with fewer points, held 14 of 15, over the 80% that the rule asks, and was taken.
 
 The unscaled slew axis held more arc states than the scaled one in 36 of the 45 pairings of plan, flavour and correction at FF and the scaled axis in 3, at TT 11 and 5 of 30, and at SS, where nearly every candidate held none, 4 and 0. At FF on SL, plan A with the offset correction held 27 arc states on the unscaled axis and 1 on the scaled one (median 2.087). Dividing the slew by the tau ratio moves the prior's slew past its fit range at FF (ratio 0.88 to 0.90 here) and below it at SS, where the held prior then stands flat. Without a correction no FF or SS candidate held more than 20 arc states. More points did not always help: at TT on L, plan B held 26 arc states and the 10 and 12-point plans with the same model at most 14, so the choice stands on the study and not on the count of points. SS held nowhere, and the best R candidate at FF held 7. The figures are not comparable with design review R2.7, which scored a global map on 10 unseen points with direct TT values standing in for the prior; here each arc state has its own correction and residual, the prior is a model, and the score covers 76 to 82 unseen points and the written table.
 
@@ -229,7 +233,7 @@ Two of the gate's six points of each arc state are ranked by a bias score, becau
 
 ``python -m exgp study --bias --kit asap7 --corner CORNER`` (``exgp/bias_study.py``) chose between them on 2026-12-20 at TT, FF and SS. It fits the models of the run's first round as the run fits them, from the cached plan points, with the transfer where ``[transfer.choice]`` sends a flavour to it and its priors from the run at TT. The development set of each arc state is every grid point and cell centre of its written grid that the plan did not use, so that every candidate of the gate is measured, with the acceptance set and 12 more random points in the last slew interval drawn with the study's own seed (``[study.bias] dev_seed``, 4501 and 4502; the gate draws with 9003). That came to 16,132 points at TT, 14,876 at FF and 16,099 at SS over the 84 arc states, 5,047, 5,086 and 5,909 ngspice CPU seconds counting each point as first simulated. As in the run, every side state of a pin and sense is given the points that any of them chose. A method finds an arc state's miss when one of its points is over the bound, and the score that finds more misses per point run over the three corners is taken, then the larger mean capture (the largest share at the method's points over the arc state's worst share).
 
-.. list-table:: Arc states whose development set misses, and those found, ``reports/bias_study.tt.md``, ``bias_study.ff.md`` and ``bias_study.ss.md``
+.. list-table:: Arc states whose development set misses, and those found, on the whole development sets of 2026-12-20 (the reports of that run are replaced by those of the choosing halves, below)
    :header-rows: 1
 
    * - Points of each arc state
@@ -275,9 +279,111 @@ Two of the gate's six points of each arc state are ranked by a bias score, becau
 
 The disagreement found 2 misses in 686 points run and the leave-one-out residual 1 in 637, so the disagreement was taken, although at FF on its own the leave-one-out residual would have been chosen. The eight arc states that miss at TT are L transfers, worst 1.009 to 1.542 of the bound, and the one at FF is an SL transfer (AOI22xp5_SL pin B1, 1.047 at 320 ps and 2.88 fF). At SS the one arc state that misses is MAJIxp5_R pin B with A = 0 and C = 1 (below), and with this release's model of that cell the two disagreement-ranked points land at 120 ps and 0.45 and 0.54 fF, at 1.148 and 1.096 of the bound. The spread-ranked points there reach 0.476 and the leave-one-out-ranked 0.299, because the leave-one-out shares are largest at the fit points of the grid's edges (5 and 320 ps). ``[holdout] seed`` went from 9002 to 9003 with the new gate.
 
-The new gate is not stronger than the old one everywhere. At TT it found 3 of the 8 transfer misses where four spread-ranked points found 4, and neither found more than half. The eight TT and one FF transfer arc states that miss on the development set are therefore ``[[fallback]]`` entries with their measured errors, so the run characterises them in reference mode from the start (``doc/manual.rst``, Transfer mode). The study reports were written before those entries, which change the run's first round. The acceptance set of the study's seed found no miss that the new gate missed, but a TT run of commit 7bd1fc8 on 2026-12-20 sent INVx2_L to reference mode, whose worst point was an acceptance point of the gate's seed (150.9 ps, 19.2 fF), so the acceptance sweep at TT is not sampled.
+The new gate is not stronger than the old one everywhere. At TT it found 3 of the 8 transfer misses where four spread-ranked points found 4, and neither found more than half. The eight TT and one FF transfer arc states that missed on the development set were therefore made ``[[fallback]]`` entries with their measured errors, so that the run characterises them in reference mode from the start (``doc/manual.rst``, Transfer mode). Those entries were made on the same points that measured them; the next section makes them again on the choosing half, and sends L at TT to reference mode. The acceptance set of the study's seed found no miss that the new gate missed, but a TT run of commit 7bd1fc8 on 2026-12-20 sent INVx2_L to reference mode, whose worst point was an acceptance point of the gate's seed (150.9 ps, 19.2 fF), so the acceptance sweep at TT is not sampled.
+
+On 2026-12-21 the study ran again on the choosing halves of the split (next section), with the first round fitted without ``[[fallback]]`` entries: ``reports/bias_study.tt.md``, ``bias_study.ff.md`` and ``bias_study.ss.md``. Over the three corners together the choosing halves hold 7 arc states that miss (5 L transfers at TT, the SL transfer at FF and MAJIxp5_R at SS). The leave-one-out residual found 1 of them in 304 points run (AOI22xp5_SL pin B1 at FF, at 320 ps and 2.88 fF, where the leave-one-out shares of the grid's edge are largest) and the disagreement 1 in 355 (MAJIxp5_R at SS), so by the count per point the leave-one-out residual would be taken. The score must also find the arc states that a later check measured out of bound and that the ``omit`` list holds, where the choosing half holds them: MAJIxp5_R pin B at SS is one, and the leave-one-out residual reaches 0.299 of the bound there against 1.148 for the disagreement. ``bias_study.pooled_choice`` takes the scores that find every such arc state first, so the disagreement stays, and ``[holdout] seed`` stays 9003 with the unchanged gate. ``exgp study --bias`` prints that choice once the three corners' CSVs are in its build folder.
 
 ``tests/test_bias.py`` holds a made-up arc state whose mean model is raised over the quadrant of slews above about 56 ps and loads below about 1.6 fF. The two disagreement-ranked points find it over the bound and the two spread-ranked points stay inside it.
+
+Choices on half the cells
+-------------------------
+
+The studies above chose on the same development points that measured their misses, so their figures say nothing about a cell or a model card that they did not see (design review R4.1, R4.3 and R4.7). Every development set is therefore split by cell into a choosing half and a held-out half (``exgp/split.py``). The kinds of cell are put in an order drawn with ``[study.recall] split_seed``. The first flavour of the kit chooses on the first half of that order and the second flavour on the other half, so that with two flavours or more every kind has cells on both sides, and a further flavour draws its half afresh. The split is the same at every corner and whatever cells a command runs, so that the side states of one pin and sense, which share their points, and a cell's prior at TT stay on one side. The seeds, 5101 for ASAP7 and 5201 for sky130hd, were fixed before the first split study ran and chose nothing. For ASAP7 the choosing half is INVx2, MAJIxp5 and NOR2x1 in R, AOI22xp5, NAND3xp33 and XOR2xp5 in L, and AOI22xp5, INVx2 and NOR2x1 in SL: 9, 19 and 15 of the 28 arc states of each flavour. For sky130hd it is ``a22oi_1``, ``inv_2`` and ``nor2_1``, 15 of its 28 arc states.
+
+``python -m exgp study --transfer`` chooses on the choosing half (Transfer plan and model, above). ``python -m exgp study --bias`` (``exgp/bias_study.py``) fits the models of the run's first round as the run fits them, with no ``[[fallback]]`` entry since it makes them, and the reference-mode model of every arc state that runs in transfer mode. It scores both on the development set of the section above, each at the points its own plan did not use. On the choosing half it chooses the bias score and makes the ``[[fallback]]`` entries. On the held-out half it gives the verdict on each transfer flavour and the gate's recall, in ``reports/recall.asap7.tt.md``, ``recall.asap7.ff.md``, ``recall.asap7.ss.md`` and ``recall.sky130hd.tt.md`` (runs of 2026-12-21 on this commit's code).
+
+The verdict counts the held-out arc states over the bound in transfer mode after the gate's fallback, and those over the bound in reference mode with the fixed plan on the same arc states. A transfer stands only where it leaves no more. The run's gate is taken as it runs: the shared points of each pin and sense with the configured bias score, and the acceptance set where the run adds it, on the acceptance sample and beside a transfer arc state whose worst gate point used more than half of the bound. The study stands in for the run's acceptance points with random points of its own seed.
+
+.. list-table:: Mode verdicts on the held-out half
+   :header-rows: 1
+
+   * - Corner, flavour
+     - Choosing half
+     - Held-out arc states over the bound, transfer after the gate
+     - The same, reference mode
+     - Verdict
+   * - TT, L (plan B)
+     - 19 of 19 within the bound
+     - 2 of 9 (INVx2_L 1.542, NOR2x1_L pin B 1.094 of the bound, neither flagged)
+     - 0 of 9
+     - reference
+   * - FF, SL (plan A)
+     - 14 of 15 within the bound
+     - 0 of 13
+     - 0 of 13
+     - transfer
+
+L at TT therefore runs in reference mode: it held every arc state of the choosing half and still left two held-out misses that its gate did not see. Its eight ``[[fallback]]`` entries are gone with it. SL at FF keeps its transfer: no held-out arc state missed in either mode, and its one miss, AOI22xp5_SL pin B1 (1.047 of the bound at 320 ps and 2.88 fF, not flagged), lies in the choosing half and stays a ``[[fallback]]`` entry. With L at TT in reference mode, the FF transfer study was run once more with the reference-mode TT models as the priors of L. Plan A, unscaled, offset then held all 19 choosing arc states of L at FF (median 0.716, largest 0.921) and the 9 held-out ones of its own development set (``reports/transfer_study.ff.md``). That transfer has no held-out verdict yet: the bias study at FF reads the TT models of a TT run made with the new configuration, and that run was not made, so L at FF stays in reference mode.
+
+.. list-table:: The gate's recall on the held-out half, arc states over the bound on the development set and those that the run's gate flags
+   :header-rows: 1
+
+   * - Kit, corner, mode
+     - Over the bound
+     - Flagged
+   * - ASAP7 TT, reference
+     - 0 of 32
+     - not measured (0 cases)
+   * - ASAP7 TT, transfer
+     - 3 of 9
+     - not measured (1 of 3 cases)
+   * - ASAP7 FF, reference
+     - 0 of 28
+     - not measured (0 cases)
+   * - ASAP7 FF, transfer
+     - 0 of 13
+     - not measured (0 cases)
+   * - ASAP7 SS, reference
+     - 0 of 41
+     - not measured (0 cases)
+   * - sky130hd TT, reference
+     - 0 of 13
+     - not measured (0 cases)
+
+Real misses are too few to measure a recall, so the gate is also judged on planted biases. For each held-out arc state of ``[study.recall] sample`` (one per cell kind, the acceptance sample of FF and SS), a bump of 1.2 times the bound, Gaussian in ln S and ln C with a standard deviation of half the cell's width on each axis, is added to the cached direct values at the centre of every cell of the written grid, 36 per arc state. The arc state is refitted on its plan's raised points, with its second model for the bias score, its gate points are chosen on the refit, and it is compared at every raised development point. A bump that the refit holds within the bound everywhere is not counted. Today's gate is compared with two larger ones at the same points: four bias-ranked points in place of two, and today's gate with the acceptance set of the study's seed. The CPU seconds are the points times the corner's mean CPU seconds per development point.
+
+.. list-table:: Recall on planted biases, counted bumps flagged, and points per arc state
+   :header-rows: 1
+
+   * - Kit, corner, mode
+     - Counted of planted
+     - Today's gate (6 points)
+     - Four bias-ranked points (8)
+     - With the acceptance set (about 33)
+   * - ASAP7 TT, reference
+     - 56 of 216
+     - 0.21 (12)
+     - 0.23 (13)
+     - 0.27 (15)
+   * - ASAP7 TT, transfer
+     - 95 of 108
+     - 0.11 (10)
+     - 0.20 (19)
+     - 0.40 (38)
+   * - ASAP7 FF, reference
+     - 78 of 216
+     - 0.27 (21)
+     - 0.31 (24)
+     - 0.32 (25)
+   * - ASAP7 FF, transfer
+     - 92 of 108
+     - 0.07 (6)
+     - 0.10 (9)
+     - 0.41 (38)
+   * - ASAP7 SS, reference
+     - 83 of 324
+     - 0.19 (16)
+     - 0.25 (21)
+     - 0.33 (27)
+   * - sky130hd TT, reference
+     - 20 of 108
+     - 0.30 (6)
+     - 0.30 (6)
+     - 0.30 (6)
+
+What the gate can see. Its six points find a local bias of 1.2 times the bound at the centre of one grid cell in about one case of five, and the acceptance set, at five times the points, adds little in reference mode. A bump is counted only where the refit misses, so most counted bumps lie between fit points, where a point of the gate lands in the same cell only by chance: the two last-slew centres cover 2 of the 36 cells, and the spread- and bias-ranked points follow the model, not the bump. The gate sees what is large across a cell row or column (a biased mean model in a quadrant, ``tests/test_bias.py``), the last slew interval, and the region where the two models disagree. It does not see a bias confined to one cell of the grid away from those, and such a bias of up to about 1.2 times the bound can pass into a written library. That is why a transfer stands only on the held-out verdict, and why the acceptance sweep at TT runs on every arc state. No gate is made smaller by these figures.
+
+What a user gets after changing a model card. The studies' choices hold for the cards whose digests ``[study] cards`` records. On another card the run takes reference mode for every flavour and the acceptance sweep on every arc state, and says why (``doc/manual.rst``, Transfer mode), until the studies have run on the new card. The cost of the studies is in ``doc/cost.rst``.
 
 A miss at SS
 ------------

@@ -171,6 +171,7 @@ class CellResult:
     holdout_points: dict = field(default_factory=dict)
     rows: dict = field(default_factory=dict)
     bias_data: dict = field(default_factory=dict)
+    tasks: dict = field(default_factory=dict)
     gate: dict = field(default_factory=dict)
     compared: list = field(default_factory=list)
     misses: list = field(default_factory=list)
@@ -241,6 +242,7 @@ def fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, c
         for task in tasks:
             cell, name = task[:2]
             results[cell].rows[name] = rows[cell][name]
+            results[cell].tasks[name] = task
             for score in scores:
                 keys.append((cell, name, score))
                 jobs.append((score, results[cell].models_of[name], task, config["holdout"]))

@@ -165,20 +165,41 @@ def transfer_study_command(args, config):
 
 
 def bias_study_command(args, config):
-    from . import bias_study
-    table, choice, watched, missed_by_gate, cpu = bias_study.run(args, config)
-    print(f"development set at {args.corner}: {cpu:.1f} ngspice CPU s")
-    print("method points_run arc_states_missing found found_per_point mean_capture")
-    for row in table:
+    from . import bias_study, recall
+    found = bias_study.run(args, config)
+    print(f"development set at {args.corner}: {found['cpu']:.1f} ngspice CPU s")
+    print("choosing half: method points_run arc_states_missing found found_per_point mean_capture")
+    for row in found["table"]:
         print(f"{row['method']} {row['points']} {row['missed']} {row['found']} {row['per_point']:.4f} "
               f"{row['capture']:.3f}")
-    for item in watched:
-        print(f"missed on the development set: {item['arc']} worst {item['worst']:.3f} at {item['worst_at'][0]:g} ps, "
+    for item in found["watched"]:
+        print(f"missed on the choosing half: {item['arc']} worst {item['worst']:.3f} at {item['worst_at'][0]:g} ps, "
               f"{item['worst_at'][1]:g} fF; " + ", ".join(f"{method} {item[method]['largest']:.3f}"
                                                           for method in bias_study.METHODS))
-    print(f"misses that the acceptance points find and the gate with {choice} does not: "
-          f"{', '.join(missed_by_gate) or 'none'}")
-    print(f"[holdout] bias_score = \"{choice}\"")
+    print(f"misses that the acceptance points find and the gate with {found['choice']} does not: "
+          f"{', '.join(found['missed_by_gate']) or 'none'}")
+    print(f"[holdout] bias_score = \"{found['choice']}\" (chosen on the choosing half at {args.corner})")
+    kit = config["run"]["kit"]
+    paths = [os.path.join(args.build, "reports", f"bias_study.{corner}.csv") for corner in kit_corners(kit)]
+    if all(os.path.exists(path) for path in paths):
+        required = [entry["name"] for entry in config.get("omit", []) if entry["name"].count("/") == 4]
+        _, pooled, present, finding = bias_study.pooled_choice(paths, required)
+        print(f"[holdout] bias_score = \"{pooled}\" (chosen on the choosing halves of {', '.join(kit_corners(kit))} "
+              f"together, from {', '.join(paths)}; the [[omit]] arc states there, {', '.join(present) or 'none'}, "
+              f"are found by {', '.join(finding) or 'no score'})")
+    for flavour, row in sorted(found["verdicts"].items()):
+        print(f"held-out verdict {flavour} at {args.corner}: {row['transfer']} of {row['judged']} arc states over the "
+              f"bound in transfer mode after the gate, {row['reference']} in reference mode: {row['verdict']}")
+    for mode, row in found["recalls"].items():
+        print(f"held-out recall, {mode} mode: {row['missed']} of {row['judged']} arc states over the bound, "
+              f"flagged {recall.recall_text(row['flagged'], row['missed'])}")
+    for (mode, gate), row in found["planted"].items():
+        print(f"planted recall, {mode} mode, {gate}: {recall.recall_text(row['found'], row['cases'])} of "
+              f"{row['planted']} bumps planted, {row['points']:.1f} points per arc state")
+    for item in found["fallback"]:
+        print(f"[[fallback]]\nname = \"{item['arc']}\"\nerror = \"{item['worst_text']}\"\n"
+              f"check = \"exgp study --bias at {args.corner.upper()}, {item['half']} half "
+              f"(reports/recall.{config['run']['kit']}.{args.corner}.md)\"")
     return 0
 
 

@@ -340,6 +340,10 @@ def schema(kit_name):
             "placements": placements,
             "transfer": lambda value: table_of(value, STUDY_TRANSFER),
             "bias": lambda value: table_of(value, STUDY_BIAS),
+            # the seed of the split by cell into a choosing and a held-out half, and the arc states, by name
+            # without the flavour, on which the bias study plants biases
+            "recall": lambda value: table_of(value, {"split_seed": integer(0, SEED_LIMIT),
+                                                     "sample": listing(generic_arc(kit_name), "arc states")}),
         },
         "effort": {
             "tolerance": number(above=0, below=1),

@@ -297,7 +297,7 @@ def check_session(setup, arcs, s0, settings, name):
             blocks.append(point.substitute(
                 slew=f"{s0:g}", ramp=f"{header.ramp(s0, input_edge):.6g}", light=f"{c_in:.6g}",
                 heavy=f"{4 * c_in:.6g}", levels=spice._levels(circuit, start, end), step=f"{step:.6g}",
-                stop=f"{stop:.6g}", check=f"{stop - 0.01:.6g}", pin=arc.pin, input_edge=input_edge,
+                stop=f"{stop:.6g}", check=spice.settled_check(stop), pin=arc.pin, input_edge=input_edge,
                 output_edge=output_edge, key=key,
                 input_level=f"{circuit.vdd * header.pct(f'input_threshold_pct_{input_edge}') / 100:.6g}",
                 output_level=f"{circuit.vdd * header.pct(f'output_threshold_pct_{output_edge}') / 100:.6g}"))

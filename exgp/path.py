@@ -771,7 +771,7 @@ def chain_session(case, stages, cells, header, models, netlists, subcircuit_port
             key=input_edge, ramp=f"{header.ramp(case.slew, input_edge):.6g}", input=case.input,
             start="0" if input_rise else f"{vdd:.6g}", end=f"{vdd:.6g}" if input_rise else "0",
             nodesets="\n".join(f"alterparam guess_{net}={vdd * levels[net]:.6g}" for net in driven),
-            step=f"{step:.6g}", stop=f"{stop:.6g}", check=f"{stop - 0.01:.6g}", output=case.output,
+            step=f"{step:.6g}", stop=f"{stop:.6g}", check=spice.settled_check(stop), output=case.output,
             input_level=f"{vdd * header.pct(f'input_threshold_pct_{input_edge}') / 100:.6g}", input_edge=input_edge,
             resets="\n".join(f"let t{number} = -1e30" for number in range(1, len(stages) + 1)),
             measures="\n".join(measures),

@@ -83,6 +83,12 @@ _MEAS_ERROR = re.compile(r"^\s*Error: measure\s+(\w+)\s")
 _MEAS_FAILED = re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!\s*$")
 _MODEL_ISSUE = re.compile(r"^\s*Warning: Model issue on line \d+\s*:\s*$")
 _UNRECOGNIZED = re.compile(r"^\s*unrecognized parameter \((\w+)\) - ignored\s*$")
+# a transient that ngspice gives up on keeps its vectors up to the time it reached; the point's own measures then
+# decide, and the settled-output measure just before the stop fails unless the transient reached it, so the point
+# is extended and run again like any point whose measure failed (a22oi_1 at 863 ps and 23.9 fF stopped this way at
+# its stop time, 6145.93 ps, and not at 6145.9 or 6150 ps)
+_TRAN_GAVE_UP = re.compile(r"^\s*(doAnalyses: TRAN:\s+Timestep too small; time = \S+, timestep = \S+: trouble with "
+                           r"node \"[^\"]+\"|tran simulation\(s\) aborted)\s*$")
 _SUSPECT = re.compile(r"warning|error|unrecognized|abort|too small|singular|fatal|not found|failed|cannot|can't", re.I)
 
 
@@ -97,7 +103,7 @@ def check_log(log, measures, ignored=()):
             if unrecognized.group(1).lower() not in ignored:
                 problems.append(f"line {number + 1}: {line.strip()}")
             continue
-        if _MODEL_ISSUE.match(line):
+        if _MODEL_ISSUE.match(line) or _TRAN_GAVE_UP.match(line):
             continue
         measure = _MEAS_ERROR.match(line) or _MEAS_FAILED.match(line)
         if measure and measure.group(1).lower() in measures:
@@ -605,6 +611,16 @@ def _number(value):
     return f"{value:.6g}"
 
 
+def settled_check(stop):
+    """the time of the settled-output measure, 0.01 ps before the stop as printed; a stop of 10 ns or more prints
+    to 0.1 ps or coarser, where 0.01 ps vanishes and ngspice's last time point can fall just short of the measure,
+    so there it is 0.001% of the stop before it"""
+    check = _number(stop - 0.01)
+    if float(check) < float(_number(stop)):
+        return check
+    return _number(float(_number(stop)) * (1 - 1e-5))
+
+
 def _fill_common(circuit, transient):
     params, sources = [], []
     for pin in circuit.inputs:
@@ -679,7 +695,7 @@ def _edge_values(circuit, header, edge):
         "crossing": _number(TSTART_PS + ramp * swing_share(header, edge.input_rise)),
         "slew": _number(edge.slew), "ramp": _number(header.ramp(edge.slew, input_edge)),
         "load": _number(edge.load), "levels": _levels(circuit, start, end),
-        "step": _number(edge.step), "stop": _number(edge.stop), "check": _number(edge.stop - 0.01), "pin": edge.pin.lower(),
+        "step": _number(edge.step), "stop": _number(edge.stop), "check": settled_check(edge.stop), "pin": edge.pin.lower(),
         "output": circuit.output.lower(),
         "input_level": _number(circuit.vdd * header.pct(f"input_threshold_pct_{input_edge}") / 100),
         "output_level": _number(circuit.vdd * header.pct(f"output_threshold_pct_{output_edge}") / 100),

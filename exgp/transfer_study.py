@@ -1,5 +1,6 @@
-"""the choice of transfer plan, slew axis and correction per flavour and corner, on a development set measured
-directly at the new corner with its own seed"""
+"""the choice of transfer plan, slew axis and correction per flavour and corner, on the choosing half of a
+development set measured directly at the new corner with its own seed; the held-out half is scored beside it and
+chooses nothing"""
 import csv
 import itertools
 import os
@@ -9,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from . import characterise, fit, flow, holdout, liberty, plan, spice, startup
+from . import characterise, fit, flow, holdout, liberty, plan, spice, split, startup
 from .kit import reference_corner
 from .study import _key
 
@@ -55,6 +56,7 @@ class Case:
     """one arc state at the new corner with its prior and its development rows"""
     name: str
     flavour: str
+    half: str
     index_1: list
     index_2: list
     c_in: float
@@ -114,16 +116,17 @@ def score(cases, config, workers):
     results = {}
     with ProcessPoolExecutor(max_workers=workers, initializer=_init, initargs=(cases,)) as pool:
         for (candidate, case), (worst, where, points) in zip(keys, pool.map(_score, tasks, chunksize=4)):
-            results.setdefault(candidate, []).append((case.name, case.flavour, worst, where, points))
+            results.setdefault(candidate, []).append((case.name, case.flavour, worst, where, points, case.half))
     return results
 
 
-def summary(results, flavours):
-    """per candidate and flavour: points, share of arc states within the bound, median and largest worst"""
+def summary(results, flavours, half=None):
+    """per candidate and flavour: points, share of arc states within the bound, median and largest worst; over
+    the arc states of one half of the split where half is given"""
     rows = []
     for candidate, items in results.items():
         for flavour in flavours:
-            worst = [item[2] for item in items if item[1] == flavour]
+            worst = [item[2] for item in items if item[1] == flavour and half in (None, item[5])]
             if not worst:
                 continue
             points = max(item[4] for item in items if item[1] == flavour)
@@ -132,24 +135,32 @@ def summary(results, flavours):
     return rows
 
 
-def markdown(corner, table, choices, settings, kit, reference, reference_flavour):
-    """the study's table per flavour, fewest points first, and the choice"""
+def markdown(corner, table, choices, settings, kit, reference, reference_flavour, held_table=()):
+    """the study's table per flavour on the choosing half, fewest points first, the held-out half beside it, and
+    the choice"""
     prior = (f"{reference_flavour} at {reference.upper()}" if corner == reference
              else f"the same flavour at {reference.upper()}")
+    held = {row[:4]: row for row in held_table}
     out = [f"# Transfer study at {corner}", "",
            f"Written by `python -m exgp study --transfer --kit {kit} --corner {corner}`. The prior is {prior}. "
            f"Each candidate is fitted on its plan's points and scored at every point of the development set that "
-           f"its plan did not use, model and written table; the worst is a share of the bound (5% or 2 ps). A "
-           f"plan holds when at least {settings['least_pass_share']:.0%} of the arc states are within the bound; "
-           f"the choice is the plan of fewest points that holds, then the larger share and the smaller median.", "",
-           "| flavour | plan | slew axis | correction | points | within bound | median worst | largest worst |",
-           "|---" * 8 + "|"]
+           f"its plan did not use, model and written table; the worst is a share of the bound (5% or 2 ps). The "
+           f"development set is split by cell (`[study.recall] split_seed`); the choice is made on the choosing "
+           f"half alone, and the held-out half is shown beside it. A plan holds when at least "
+           f"{settings['least_pass_share']:.0%} of the arc states of the choosing half are within the bound; the "
+           f"choice is the plan of fewest points that holds, then the larger share and the smaller median. Whether "
+           f"the chosen transfer stands is the bias study's verdict on the held-out half (recall report).", "",
+           "| flavour | plan | slew axis | correction | points | within bound | median worst | largest worst | "
+           "held-out: within bound | median worst |",
+           "|---" * 10 + "|"]
     for row in sorted(table, key=lambda row: (row[0], row[4], -row[5], row[6], row[1:4])):
+        other = held.get(row[:4])
+        beside = (f"{round(other[5] * other[8])} of {other[8]} | {other[6]:.3f}" if other else "none | none")
         out.append(f"| {row[0]} | {row[1]} | {row[2]} | {row[3]} | {row[4]} | {round(row[5] * row[8])} of {row[8]} | "
-                   f"{row[6]:.3f} | {row[7]:.3f} |")
+                   f"{row[6]:.3f} | {row[7]:.3f} | {beside} |")
     out += [""]
     for flavour, row in choices.items():
-        out.append(f"- {flavour}: " + ("reference mode, no plan holds" if row is None else
+        out.append(f"- {flavour}: " + ("reference mode, no plan holds on the choosing half" if row is None else
                                        f"plan {row[1]}, {row[2]} slew axis, {row[3]} correction"))
     return "\n".join(out) + "\n"
 
@@ -191,7 +202,7 @@ def _transferred_priors(runner, cells, rows, s0_of, priors, taus, config, flavou
         flavour = setup.view.flavour
         entry = choice[flavour]
         for arc in setup.logic.arcs:
-            cases.append(Case(arc.name, flavour, setup.view.index_1, setup.view.index_2,
+            cases.append(Case(arc.name, flavour, "", setup.view.index_1, setup.view.index_2,
                               setup.caps[arc.pin]["capacitance"], s0_of[flavour], dev[cell][arc.name],
                               priors[characterise.counterpart(arc.name, reference_flavour)],
                               taus[flavour] / taus[reference_flavour]))
@@ -241,6 +252,9 @@ def run(args, config):
                                           targets))
 
     runner, cells, s0_of = _measured(args, config, corner, targets)
+    halves_of = split.of_config(config)
+    for cell in cells:
+        split.half_of(halves_of, cell)
     rows, failures, cpu = sweep(runner, cells, s0_of, config)
     if failures:
         raise flow.FlowError(f"development set: {len(failures)} arc states with failed points, first "
@@ -254,31 +268,33 @@ def run(args, config):
             raise flow.FlowError(f"{cell}: no tau of the reference inverter in {flavour} at {corner} or in "
                                  f"{prior_flavour} at {reference}")
         for arc in setup.logic.arcs:
-            cases.append(Case(arc.name, flavour, setup.view.index_1, setup.view.index_2,
+            cases.append(Case(arc.name, flavour, halves_of[cell], setup.view.index_1, setup.view.index_2,
                               setup.caps[arc.pin]["capacitance"], s0_of[flavour], rows[cell][arc.name],
                               priors[characterise.counterpart(arc.name, prior_flavour)],
                               taus[flavour] / prior_taus[prior_flavour]))
     results = score(cases, config, runner.workers)
-    table = summary(results, targets)
+    table = summary(results, targets, split.CHOOSING)
+    held_table = summary(results, targets, split.HELD_OUT)
     spice.close_all()
     folder = os.path.join(os.path.abspath(args.build), "reports")
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, f"transfer_study.{corner}.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["flavour", "plan", "slew_axis", "correction", "points", "within_bound_share",
+        writer.writerow(["half", "flavour", "plan", "slew_axis", "correction", "points", "within_bound_share",
                          "median_worst", "largest_worst", "arc_states"])
-        for row in table:
-            writer.writerow([*row[:5], f"{row[5]:.3f}", f"{row[6]:.3f}", f"{row[7]:.3f}", row[8]])
+        for half, rows in ((split.CHOOSING, table), (split.HELD_OUT, held_table)):
+            for row in rows:
+                writer.writerow([half, *row[:5], f"{row[5]:.3f}", f"{row[6]:.3f}", f"{row[7]:.3f}", row[8]])
     with open(os.path.join(folder, f"transfer_study.{corner}.arcs.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["plan", "slew_axis", "correction", "arc", "worst", "where"])
+        writer.writerow(["plan", "slew_axis", "correction", "arc", "half", "worst", "where"])
         for candidate, items in results.items():
-            for name, _, worst, where, _ in items:
-                writer.writerow([*candidate, name, f"{worst:.3f}", where])
+            for name, _, worst, where, _, half in items:
+                writer.writerow([*candidate, name, half, f"{worst:.3f}", where])
     settings = config["transfer"]
     choices = {flavour: choose(table, flavour, settings["least_pass_share"], settings["most_points"])
                for flavour in targets}
     with open(os.path.join(folder, f"transfer_study.{corner}.md"), "w") as handle:
         handle.write(markdown(corner, table, choices, settings, config["run"]["kit"],
-                              reference_corner(config["run"]["kit"]), config["run"]["reference_flavour"]))
+                              reference_corner(config["run"]["kit"]), config["run"]["reference_flavour"], held_table))
     return table, choices, {flavour: taus[flavour] for flavour in targets}, sum(value[0] for value in cpu.values())

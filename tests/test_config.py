@@ -256,7 +256,7 @@ def test_omit_as_a_table():
 
 # fallback entries
 
-FALLBACK = {"name": "NOR2x1_ASAP7_75t_L/B/negative/A0/tt", "error": "made-up error of 3 ps against 2 ps",
+FALLBACK = {"name": "NOR2x1_ASAP7_75t_SL/B/negative/A0/ff", "error": "made-up error of 3 ps against 2 ps",
             "check": "test"}
 
 
@@ -276,10 +276,11 @@ def test_fallback_entry_refused(entry, message):
 def test_fallback_entered_twice():
     settings = project()
     settings["fallback"] = [FALLBACK, dict(FALLBACK, error="another")]
-    refused(settings, r"\[\[fallback\]\] NOR2x1_ASAP7_75t_L/B/negative/A0/tt is entered twice")
+    refused(settings, r"\[\[fallback\]\] NOR2x1_ASAP7_75t_SL/B/negative/A0/ff is entered twice")
 
 
-@pytest.mark.parametrize("name", ["NOR2x1_ASAP7_75t_R/B/negative/A0/tt", "NOR2x1_ASAP7_75t_L/B/negative/A0/ss"])
+@pytest.mark.parametrize("name", ["NOR2x1_ASAP7_75t_R/B/negative/A0/tt", "NOR2x1_ASAP7_75t_L/B/negative/A0/ss",
+                                  "NOR2x1_ASAP7_75t_L/B/negative/A0/tt"])
 def test_fallback_where_no_transfer_runs_refused(name):
     settings = project()
     settings["fallback"] = [dict(FALLBACK, name=name)]
@@ -288,7 +289,7 @@ def test_fallback_where_no_transfer_runs_refused(name):
 
 def test_fallback_where_a_transfer_runs_taken():
     settings = project()
-    settings["fallback"] = [FALLBACK, dict(FALLBACK, name="NOR2x1_ASAP7_75t_SL/B/negative/A0/ff")]
+    settings["fallback"] = [FALLBACK, dict(FALLBACK, name="NAND3xp33_ASAP7_75t_SL/A/negative/B1_C1/ff")]
     config.check(settings, "made-up.toml")
 
 

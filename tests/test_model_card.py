@@ -35,6 +35,9 @@ def test_changed_card_takes_reference_mode_and_the_whole_acceptance_sweep(tmp_pa
     assert not card["studied"]
     assert card["why"].startswith("the model card at tt (")
     assert "every flavour runs in reference mode with the acceptance sweep on every arc state" in card["why"]
+    # the configuration runs every flavour at TT in reference mode since the held-out verdict; a transfer of L is
+    # put back here so that the change has a choice to undo
+    settings["transfer"]["choice"]["tt"]["L"] = {"plan": "B", "slew_axis": "unscaled", "correction": "gain"}
     changed = characterise.unstudied(settings, "tt")
     assert set(changed["transfer"]["choice"]["tt"].values()) == {"reference"}
     assert settings["transfer"]["choice"]["tt"]["L"] != "reference"
@@ -83,11 +86,12 @@ def test_run_on_a_changed_card(tmp_path, monkeypatch, capsys):
     for key, value in (("cells", ["INVx2"]), ("flavours", ["R", "L"])):
         line = next(line for line in text.splitlines() if line.startswith(f"{key} = "))
         text = text.replace(line, f"{key} = {json.dumps(value)}")
-    # without the fallback entry, INVx2_L would try the transfer from R on the studied card, and with an acceptance
+    # with L at TT sent to the transfer, INVx2_L would try it from R on the studied card, and with an acceptance
     # sample at TT that names no INVx2 arc state, the studied card would run no acceptance sweep on INVx2
-    start = text.index('[[fallback]]\nname = "INVx2_ASAP7_75t_L/A/negative/only/tt"')
-    end = text.index("[[fallback]]", start + 1)
-    text = text[:start] + text[end:]
+    line = 'tt = {R = "reference", L = "reference", SL = "reference"}\n'
+    assert line in text
+    text = text.replace(line, 'tt = {R = "reference", L = {plan = "B", slew_axis = "unscaled", correction = "gain"}, '
+                              'SL = "reference"}\n')
     text = text.replace('[holdout.acceptance_sample]\n', '[holdout.acceptance_sample]\ntt = ["NOR2x1/A/negative/B0"]\n')
     path = tmp_path / "config.toml"
     path.write_text(text)

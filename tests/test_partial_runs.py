@@ -87,7 +87,14 @@ def test_transfer_of_cells_without_their_inverter(tmp_path, capsys):
     # L at TT transfers from R; the inverters of both flavours give the tau of the slew ratio
     build = tmp_path / "build"
     shared_cache(build)
-    config = configuration(tmp_path, ["INVx2", "NOR2x1"], ["R", "L"])
+    config = configuration(tmp_path, ["INVx2", "NOR2x1"], ["R", "L"],
+                           '\n[[fallback]]\nname = "NOR2x1_ASAP7_75t_L/B/negative/A0/tt"\nerror = "made-up"\ncheck = "test"\n')
+    # the configuration runs L at TT in reference mode since the held-out verdict; the transfer is put back here
+    line = 'tt = {R = "reference", L = "reference", SL = "reference"}\n'
+    text = config.read_text()
+    assert line in text
+    config.write_text(text.replace(line, 'tt = {R = "reference", L = {plan = "B", slew_axis = "unscaled", '
+                                         'correction = "gain"}, SL = "reference"}\n'))
     assert run(config, build, "--cells", "NOR2x1") == 0
     printed = capsys.readouterr()
     assert "without the tau" not in printed.out + printed.err

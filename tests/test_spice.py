@@ -46,6 +46,19 @@ def test_foreign_warning_fails(line):
     assert len(problems) == 1 and problems[0].endswith(line)
 
 
+def test_transient_given_up_leaves_the_point_to_its_measures():
+    # the two lines of a22oi_1 at 863 ps and 23.9 fF, whose transient stopped at its stop time; the point's
+    # measures decide, and a settled-output measure the transient did not reach fails the point
+    given_up = ('doAnalyses: TRAN:  Timestep too small; time = 6.14593e-09, timestep = 6.25e-24: trouble with node '
+                '"vin_b2#branch"\n\ntran simulation(s) aborted\n')
+    assert spice.check_log(ALLOWED_LOG + given_up, ("tin", "tout"), IGNORED) == []
+    reached = "EXGP p.1.r 1e-11 3e-11 2e-11 4e-11 -1e+30\n"
+    assert spice.parse_results(given_up + reached, ["p.1.r"], 5)["p.1.r"][4] is None
+    for line in ("tran simulation(s) aborted early", "doAnalyses: TRAN:  Timestep too small; time = 6e-09",
+                 "doAnalyses: DC:  Timestep too small; time = 6e-09, timestep = 6e-24: trouble with node \"y\""):
+        assert len(spice.check_log(ALLOWED_LOG + line + "\n", ("tin", "tout"), IGNORED)) == 1, line
+
+
 def test_results_parse():
     log = "EXGP v0 0.7\nnoise\nEXGP v1 -1e+30\n"
     assert spice.parse_results(log, ["v0", "v1"], 1) == {"v0": [0.7], "v1": [None]}
@@ -192,3 +205,12 @@ def test_short_window_extended_on_ngspice(real_kit, tmp_path):
     for found in measured.values():
         assert found.extensions == 2 and found.edge.stop == 48.0
         assert 5 < found.values["delay"] < 20 and 5 < found.values["transition"] < 20
+
+
+def test_settled_check_lies_before_the_printed_stop():
+    # below 10 ns the measure stays 0.01 ps before the stop; from 10 ns on, where the stop prints to 0.1 ps, a
+    # stop of 21964.44 ps printed the measure at the stop itself and ngspice refused it as out of interval
+    assert spice.settled_check(6145.93) == "6145.92"
+    for stop in (1.5, 999.999, 6145.93, 9999.995, 10000.0, 21964.35, 21964.44, 99999.96, 123456.0):
+        assert float(spice.settled_check(stop)) < float(f"{stop:.6g}")
+        assert float(f"{stop:.6g}") - float(spice.settled_check(stop)) <= 1.5

@@ -44,11 +44,26 @@ def test_no_choice_below_the_share_or_over_the_count():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_summary_counts_within_the_bound_per_flavour(order):
-    items = [("x", "L", 0.5, "", 6), ("y", "L", 1.0, "", 6), ("z", "L", 1.01, "", 6), ("w", "SL", 3.0, "", 6)]
+    items = [("x", "L", 0.5, "", 6, "choosing"), ("y", "L", 1.0, "", 6, "choosing"), ("z", "L", 1.01, "", 6, "held-out"),
+             ("w", "SL", 3.0, "", 6, "held-out")]
     results = {("A", "unscaled", "offset"): items[::order]}
     rows = transfer_study.summary(results, ["L", "SL"])
     assert rows[0] == ("L", "A", "unscaled", "offset", 6, 2 / 3, 1.0, 1.01, 3)
     assert rows[1] == ("SL", "A", "unscaled", "offset", 6, 0.0, 3.0, 3.0, 1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_of_one_half_counts_its_arc_states_alone(order):
+    items = [("x", "L", 0.5, "", 6, "choosing"), ("y", "L", 1.0, "", 6, "choosing"), ("z", "L", 1.01, "", 6, "held-out"),
+             ("w", "SL", 3.0, "", 6, "held-out")]
+    results = {("A", "unscaled", "offset"): items[::order]}
+    choosing = transfer_study.summary(results, ["L", "SL"], "choosing")
+    assert choosing == [("L", "A", "unscaled", "offset", 6, 1.0, 0.75, 1.0, 2)]
+    held = transfer_study.summary(results, ["L", "SL"], "held-out")
+    assert held[0] == ("L", "A", "unscaled", "offset", 6, 0.0, 1.01, 1.01, 1)
+    # a plan that holds on the choosing half is chosen whatever the held-out half does
+    assert transfer_study.choose(choosing, "L", 0.8, 12)[1] == "A"
+    assert transfer_study.choose(held, "L", 0.8, 12) is None
 
 
 def test_development_set_holds_the_reference_plan_and_every_transfer_plan():
@@ -79,7 +94,7 @@ def test_development_set_draws_with_its_own_seed():
 
 
 def test_missing_plan_point_in_the_development_set_fails():
-    case = transfer_study.Case("X_ASAP7_75t_L/A/negative/only", "L", SLEWS, LOADS, 0.6, 20,
+    case = transfer_study.Case("X_ASAP7_75t_L/A/negative/only", "L", "choosing", SLEWS, LOADS, 0.6, 20,
                                [(plan.Point(20, 0.6, "h1"), None, None)], {}, 1.0)
     with pytest.raises(flow.FlowError, match="lacks the plan point at 20 ps, 2.4 fF"):
         transfer_study.arc_worst(case, [[6, [0]]], "unscaled", "none", {})

@@ -1,18 +1,18 @@
-# Bias study at ss
+# Bias study at ss, choosing half
 
-Written by `python -m exgp study --bias --kit asap7 --corner ss`. Each arc state's model of the run's first round, fitted as the run fits it, is compared with direct runs at every grid point and cell centre of its written grid that the plan did not use, and at random points off the grid drawn with the study's own seed. A method finds an arc state's miss when one of its points is over the bound. Capture is the largest share at the method's points over the arc state's worst share, averaged over the arc states. The acceptance points are drawn with the study's seed and are not a candidate.
+Written by `python -m exgp study --bias --kit asap7 --corner ss`. The arc states are those of the choosing half of the split by cell (`[study.recall] split_seed`); the held-out half is in the recall report of the same corner. Each arc state's model of the run's first round, fitted as the run fits it with no [[fallback]] entry, is compared with direct runs at every grid point and cell centre of its written grid that the plan did not use, and at random points off the grid drawn with the study's own seed. A method finds an arc state's miss when one of its points is over the bound. Capture is the largest share at the method's points over the arc state's worst share, averaged over the arc states. The acceptance points are drawn with the study's seed and are not a candidate.
 
 | method | points run | arc states that miss | found | found per point run | mean capture |
 |---|---|---|---|---|---|
-| centres | 168 | 1 | 0 | 0.0000 | 0.589 |
-| spread | 214 | 1 | 0 | 0.0000 | 0.614 |
-| leave_one_out | 233 | 1 | 0 | 0.0000 | 0.443 |
-| disagreement | 244 | 1 | 1 | 0.0041 | 0.716 |
-| acceptance | 2471 | 1 | 0 | 0.0000 | 0.832 |
-| spread_four | 404 | 1 | 0 | 0.0000 | 0.669 |
-| gate with four spread points | 572 | 1 | 0 | 0.0000 | 0.773 |
-| gate with leave_one_out | 615 | 1 | 0 | 0.0000 | 0.757 |
-| gate with disagreement | 626 | 1 | 1 | 0.0016 | 0.820 |
+| centres | 86 | 1 | 0 | 0.0000 | 0.557 |
+| spread | 101 | 1 | 0 | 0.0000 | 0.651 |
+| leave_one_out | 108 | 1 | 0 | 0.0000 | 0.393 |
+| disagreement | 124 | 1 | 1 | 0.0081 | 0.724 |
+| acceptance | 1279 | 1 | 0 | 0.0000 | 0.821 |
+| spread_four | 197 | 1 | 0 | 0.0000 | 0.718 |
+| gate with four spread points | 283 | 1 | 0 | 0.0000 | 0.776 |
+| gate with leave_one_out | 295 | 1 | 0 | 0.0000 | 0.754 |
+| gate with disagreement | 311 | 1 | 1 | 0.0032 | 0.806 |
 
 Choice: disagreement.
 
