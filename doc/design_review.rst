@@ -212,7 +212,7 @@ This table links each finding of the design review of the architecture to its fi
      - high
      - With recall near 0.4, early stopping would be refused wherever a held-out miss exists, and the two-core time stays near 85 minutes before sky130hd.
      - The verdict on a transfer flavour compares its held-out arc states over the bound in transfer mode, after the gate's fallback, with those of reference mode with the fixed plan on the same arc states, and transfer stands where it leaves no more (``recall.verdict``). The loop's threshold is to be judged the same way when the loop is built.
-     - ``tests/test_recall.py`` (transfer one over, level with and one under reference mode, in both orders). The two-core time is in ``doc/cost.rst``. The loop is not built.
+     - ``tests/test_recall.py`` (transfer one over, level with and one under reference mode, in both orders). ``doc/cost.rst`` holds the six-core time of commit e596702 and its two-core TT step; the last whole two-core time there is that of f7db28b (114 min 28 s). The loop is not built.
    * - R4.6 Too few misses to decide, so the split seed picks the mode
      - high
      - The development sets hold 8, 1 and 1 misses at TT, FF and SS, so a half holds about 4, 0 or 1.

@@ -283,7 +283,8 @@ OUTPUTS = {
                   "value or 2 ps, whichever is larger), and a summary.csv for each set.",
     "study": "Outputs: BUILD/reports/study.fine_step.csv and study.candidates.csv; with --transfer "
              "BUILD/reports/transfer_study.CORNER.csv, transfer_study.CORNER.arcs.csv and transfer_study.CORNER.md; "
-             "with --bias BUILD/reports/bias_study.CORNER.csv and bias_study.CORNER.md.",
+             "with --bias BUILD/reports/bias_study.CORNER.csv, bias_study.CORNER.md and recall.KIT.CORNER.md. Both "
+             "studies choose on the choosing half of [study.recall] split_seed's split by cell.",
     "effort": "Reads the effort lines of a run in BUILD/reports/effort/. Outputs: BUILD/reports/effort.CORNER.csv, "
               "effort_flavours.CORNER.csv, effort.CORNER.md and effort_summary.CORNER.md.",
     "check-effort": "Reads BUILD/reports/effort.CORNER.csv. Outputs: BUILD/reports/effort_check.CORNER.csv; exits 1 "
@@ -359,8 +360,9 @@ def main(argv=None):
                          help="choose the transfer plan, slew axis and correction of every flavour at --corner, "
                               "from TT of the same flavour, or at TT from the reference flavour")
     command.add_argument("--bias", action="store_true",
-                         help="choose the gate's bias score on the models that the run at --corner saved in "
-                              "BUILD/models")
+                         help="choose the gate's bias score and the [[fallback]] entries on the choosing half, "
+                              "and judge each transfer and the gate's recall on the held-out half and on planted "
+                              "biases; a corner that transfers reads the TT models that the run saved in BUILD/models")
     command = add("effort", "logical effort g, parasitic delay p and tau per arc state, Vt, kappa and the chapter's "
                            "estimates")
     common(command)
