@@ -42,7 +42,7 @@ The studies are development steps and not part of CI. On 2026-12-21 they ran aga
 
 The bias study's planted biases add no ngspice run: they refit the cached values, two fits for each of 36 bumps per sampled arc state.
 
-L at TT now runs in reference mode, as before the transfer study, which adds 15 fit points and the fallback's acceptance points to each of its 20 arc states that passed in transfer mode. Commit e596702 makes that change. Its clean-clone CI runs under ``taskset -c 2-7`` and under ``taskset -c 0,1`` were started together on 2026-12-21 with an empty HOME. The six-core run was green in 2,905 s (48 min 25 s): ASAP7 at TT 727 s, FF 791 and SS 663, beside them the extraction 4 s and sky130hd at TT 1,114, then effort 34, check-effort 30, check-pincap 37, 41 and 38, path 37, pytest 328 (826 passed, 7 xfailed) beside signoff 362 for ASAP7 (SIGNOFF OPEN, faults 3 of 3), and signoff 13 for sky130hd (SIGNOFF OPEN). The ngspice CPU seconds were 3,347 at TT (L 1,126, in reference mode now), 2,366 at FF and 2,518 at SS, and 1,969 for sky130hd at TT. In the two-core run ASAP7's TT step took 2,039 s against 1,654 s for commit f7db28b. The two-core run had not ended when this was written, so its whole time is not in this file.
+L at TT now runs in reference mode, as before the transfer study, which adds 15 fit points to each of its 20 arc states that passed in transfer mode; the acceptance sweep runs on every arc state at TT in both modes, so it adds no holdout point. Commit e596702 makes that change. Its clean-clone CI runs under ``taskset -c 2-7`` and under ``taskset -c 0,1`` were started together on 2026-12-21 with an empty HOME. The six-core run was green in 2,905 s (48 min 25 s): ASAP7 at TT 727 s, FF 791 and SS 663, beside them the extraction 4 s and sky130hd at TT 1,114, then effort 34, check-effort 30, check-pincap 37, 41 and 38, path 37, pytest 328 (826 passed, 7 xfailed) beside signoff 362 for ASAP7 (SIGNOFF OPEN, faults 3 of 3), and signoff 13 for sky130hd (SIGNOFF OPEN). The ngspice CPU seconds were 3,347 at TT (L 1,126, in reference mode now), 2,366 at FF and 2,518 at SS, and 1,969 for sky130hd at TT. The two-core run was green in 6,585 s (109 min 45 s): ASAP7 at TT 2,039 s (1,654 s for commit f7db28b), FF 2,591 and SS 1,150, the extraction 6 and sky130hd at TT 2,235 beside FF and SS, effort 37, check-effort 41, check-pincap 57, 58 and 65, path 39, signoff 344 for ASAP7 (SIGNOFF OPEN, faults 3 of 3) beside pytest 358 (826 passed, 7 xfailed), and signoff 23 for sky130hd (SIGNOFF OPEN). That is over the hour of the budget, as the architecture allows for this step as a listed budget miss until the sampling step.
 
 Second kit at TT
 ~~~~~~~~~~~~~~~~

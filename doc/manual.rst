@@ -185,6 +185,35 @@ An arc state that a ``[[fallback]]`` entry of ``configs/asap7.toml`` names with 
 
 The studies hold only for the model card they ran on. ``[study] cards`` records, per corner, the SHA-256 of the card as the decks read it: the card, or the section of the model library with every file it includes, and the compiled model that ``.spiceinit`` loads. A run whose card differs, or whose corner has no digest, takes reference mode for every flavour and runs the acceptance sweep on every arc state, and says so in one line on stderr and under ``model_card`` in ``run.<corner>.json``. A corner that transfers from the reference corner needs the studied card there as well. This holds until the studies have run on the new card and its digest is recorded.
 
+Sampling plan
+-------------
+
+``[sampling]`` of the configuration sets the plan of fit points per corner. ``score`` names, per corner, either ``fixed`` (the points of ``[plan] reference`` in reference mode and the chosen transfer plan in transfer mode, as ``exgp study --sampling`` left every corner today) or one of the loop's four scores, with that corner's ``threshold``. The loop (``exgp/sampling.py``, ``sample`` in ``exgp/characterise.py``) starts each arc state from its seed: in reference mode h = 1 and h = 4 at S0 and the positions of ``seed`` (the four corners of the index box and the midpoint of the last slew interval at two middle loads, 8 points), with the points of a transfer that fell back; in transfer mode the chosen transfer plan. Each round fits every arc state that has not stopped, the first round as ``[model]`` fits it and each later one with the optimiser started once from the kernels of the round before, scores the candidates and runs the ``per_round`` highest of every arc state of a cell in the cell's one ngspice process. The scores are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - ``score``
+     - Candidates
+     - Value held against the threshold
+   * - ``spread_and_bias``
+     - every grid point and cell centre of the grid refined on the arc state's own models, not yet run; the two of a round a grid interval apart
+     - the highest over the candidates of the larger of the predictive deviation times w(h) over the bound (the worst of both edges and quantities) and the gate's bias score (``[holdout] bias_score``)
+   * - ``bias``
+     - every grid point and cell centre of the kit's grid a grid interval from every point run and from each other
+     - the highest bias score over the candidates
+   * - ``plan``
+     - the points of ``[plan] reference`` not yet run, ranked by the bias score
+     - the highest bias score over the candidates
+   * - ``checked``
+     - as ``plan``
+     - the share of the bound by which the model of the round before missed the points of the last round, the worst of both edges and quantities; none before the first round
+
+An arc state stops when that value falls below the threshold, except at its seed in reference mode; at ``reference_limit`` points in reference mode (the fixed plan's count, 23 for ASAP7 and 36 for sky130hd); at ``transfer_limit`` points in transfer mode, where a transfer that has not stopped falls back to reference mode with its points carried over; or when no candidate is left, which the run prints. A point that fails leaves its arc state out with its error, and a cell process that dies in a round fails its cell only. ``run.<corner>.json`` holds per cell under ``loop`` each arc state's seed count, rounds, stop, last value, CPU seconds of its round fits and history (points run, value, CPU seconds, stop per decision). The configuration check refuses a seed that leaves no round under ``reference_limit``, a transfer plan over ``transfer_limit``, an unknown score and a threshold that is not above 0.
+
+``python -m exgp study --sampling --kit KIT --corner CORNER`` (``exgp/sampling_study.py``) compares the fixed plan with each score at every threshold of ``[study.sampling] thresholds`` on the development set of ``exgp study --bias`` with the fixed plan's own points. It runs the loop once per score at the least threshold and stops each arc state at the first decision below each larger one, fits each arc state as the run fits it on the points it keeps, and counts the arc states over the bound on each half of the split. It takes the candidate of least CPU seconds (the points at the cell's mean ngspice CPU per point, and the round fits) among those that leave no more arc states of the choosing half over the bound than the fixed plan at less CPU, and says whether it leaves no more of the held-out half over the bound. It writes ``build/reports/sampling.<kit>.<corner>.md`` and ``.csv`` and prints the ``[sampling]`` entries; ``make sampling-report`` puts the four reports into ``reports/sampling.md``. The side state's sibling model as its prior, which the architecture names as a further choice of this study, is not built (``signoff/pending``).
+
 Holdout and gate
 ----------------
 

@@ -421,8 +421,11 @@ def read_figures(path, half=split.CHOOSING):
                 continue
             item = {"arc": row["arc"], "mode": row["mode"], "worst": float(row["worst"])}
             for method in METHODS:
+                found = row[f"{method}_found"]
+                if found not in ("0", "1"):
+                    raise ValueError(f"{method}_found {found!r}")
                 item[method] = {"points": int(row[f"{method}_points"]), "largest": float(row[f"{method}_largest"]),
-                                "found": row[f"{method}_found"] == "1"}
+                                "found": found == "1"}
         except (KeyError, TypeError, ValueError) as error:
             raise flow.FlowError(f"{path}: line {number} is not a row of the bias study ({error})") from error
         figures.append(item)

@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import bias, effort, fit, flow, histograms, holdout, liberty, plan, records
+from . import bias, effort, fit, flow, histograms, holdout, liberty, plan, records, sampling
 from .kit import Kit, KitError, description, flavour_of, flavour_rank, flavours, is_reference, kind_of, reference_corner
 
 
@@ -134,19 +134,24 @@ def _fit_task(task):
 def _bias_task(task):
     """what a bias score of one arc state needs: the leave-one-out share of each fit point, or the second
     model on the same points; for a transfer that is the same transfer on the other slew axis"""
-    score, models, fit_task, settings = task
-    _, _, kind, arguments = fit_task
+    score, models, fit_task, settings = task[:4]
     with warnings.catch_warnings():
         warnings.simplefilter("ignore")
-        if score == "leave_one_out":
-            return bias.leave_one_out_shares(models, arguments[0])
-        if kind == "transfer":
-            other = list(arguments)
-            other[9] = next(axis for axis in fit.SLEW_AXES if axis != other[9])
-            return fit.transfer_arc(*other)
-        rows, c_in, s0, _, _, seed, restarts, _ = arguments
-        other = settings["alternative"]
-        return fit.fit_arc(rows, c_in, s0, other["basis"], other["kernel"], seed, restarts, other["spread"])
+        return bias_data(score, models, fit_task, settings)
+
+
+def bias_data(score, models, fit_task, settings, starts=None):
+    """the data of a bias score; with starts given, the second model's optimiser starts once from them"""
+    _, _, kind, arguments = fit_task
+    if score == "leave_one_out":
+        return bias.leave_one_out_shares(models, arguments[0])
+    if kind == "transfer":
+        other = list(arguments)
+        other[9] = next(axis for axis in fit.SLEW_AXES if axis != other[9])
+        return fit.transfer_arc(*other, starts=starts)
+    rows, c_in, s0, _, _, seed, restarts, _ = arguments
+    other = settings["alternative"]
+    return fit.fit_arc(rows, c_in, s0, other["basis"], other["kernel"], seed, restarts, other["spread"], starts=starts)
 
 
 def bias_scorer(models, rows, data, index_1, index_2, settings, score):
@@ -172,6 +177,7 @@ class CellResult:
     rows: dict = field(default_factory=dict)
     bias_data: dict = field(default_factory=dict)
     tasks: dict = field(default_factory=dict)
+    loop: dict = field(default_factory=dict)
     gate: dict = field(default_factory=dict)
     compared: list = field(default_factory=list)
     misses: list = field(default_factory=list)
@@ -179,15 +185,21 @@ class CellResult:
     holdout_cpu: tuple = (0.0, 0)
 
 
-def fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, scores):
+def fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, scores, sampling=None,
+              carried=None, points=None):
     """plan, measure, fit, the data of the bias scores named, refine and build; modes give each arc state
     'reference' or 'transfer'; taus hold the tau of each flavour by (flavour, corner), this corner's filled in
-    from the reference inverters' effort lines"""
+    from the reference inverters' effort lines. With the loop's settings given, each arc state starts from its
+    seed, with the points of its transfer where carried gives them, and takes rounds of points chosen by the
+    surrogate; without them it runs the fixed plan, or the points that points gives an arc state"""
     model = config["model"]
+    carried, points = carried or {}, points or {}
     results = {}
     for cell, setup in setups.items():
         s0 = effort_slews[setup.view.flavour][0]
-        plans = {arc.name: plan_of(setup, arc, modes[arc.name], s0, config, corner) for arc in setup.logic.arcs}
+        plans = {arc.name: list(points[arc.name]) if arc.name in points else
+                 plan_of(setup, arc, modes[arc.name], s0, config, corner, sampling, carried.get(arc.name, []))
+                 for arc in setup.logic.arcs}
         results[cell] = CellResult(setup, {arc.name: modes[arc.name] for arc in setup.logic.arcs}, plans)
     rows, failures, cpu = flow.measure_points(runner, setups, lambda cell, arc: results[cell].plans[arc.name], config)
 
@@ -201,11 +213,10 @@ def fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, c
         if source and (flavour, corner) in taus and source in taus:
             ratios[flavour] = taus[(flavour, corner)] / taus[source]
 
-    # fit, one process per arc state
-    tasks = []
+    # the arc states to fit, each with what its fit task needs
+    fitted = []
     for cell, result in results.items():
         setup = result.setup
-        s0 = effort_slews[setup.view.flavour][0]
         result.cpu = cpu[cell]
         for arc in setup.logic.arcs:
             name = f"{arc.name}/{corner}"
@@ -213,27 +224,38 @@ def fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, c
                 entry = omit.get(arc.name) or omit[name]
                 result.misses.append((name, entry["error"], entry["check"]))
                 continue
-            if (cell, arc.name) in failures:
-                failure = failures[(cell, arc.name)][0]
-                result.misses.append((name, f"point at {failure.edge.slew:g} ps and {failure.edge.load:g} fF "
-                                      f"failed: {failure.reason}", "exgp run"))
-                print(f"failed point of {name}: deck {failure.deck}, log {failure.log}")
+            if failed_point(result, cell, arc.name, failures, corner):
                 continue
-            c_in = setup.caps[arc.pin]["capacitance"]
-            if result.modes[arc.name] == "transfer":
-                flavour = setup.view.flavour
-                if flavour not in ratios:
-                    result.misses.append((name, "transfer mode without the tau of the reference inverter of this flavour or of "
-                                                "its prior, whose effort line failed", "exgp run"))
-                    continue
-                entry = config["transfer"]["choice"][corner][flavour]
-                tasks.append((cell, arc.name, "transfer", (
-                    rows[cell][arc.name], priors[counterpart(arc.name, prior_source(config, corner, flavour)[0])],
-                    ratios[flavour], c_in, model["kernel"], model["seed"], model["restarts"], model["spread"],
-                    config["transfer"]["shortest_length_scale"], entry["slew_axis"], entry["correction"])))
-            else:
-                tasks.append(reference_task(cell, arc.name, rows[cell][arc.name], c_in, s0, model))
-    with ProcessPoolExecutor(max_workers=max(1, min(runner.workers, len(tasks))), initializer=_quiet) as pool:
+            if result.modes[arc.name] == "transfer" and setup.view.flavour not in ratios:
+                result.misses.append((name, "transfer mode without the tau of the reference inverter of this flavour or of "
+                                            "its prior, whose effort line failed", "exgp run"))
+                continue
+            fitted.append((cell, arc))
+
+    def task_of(cell, arc, restarts):
+        setup = results[cell].setup
+        c_in = setup.caps[arc.pin]["capacitance"]
+        if results[cell].modes[arc.name] == "transfer":
+            flavour = setup.view.flavour
+            entry = config["transfer"]["choice"][corner][flavour]
+            return (cell, arc.name, "transfer", (
+                rows[cell][arc.name], priors[counterpart(arc.name, prior_source(config, corner, flavour)[0])],
+                ratios[flavour], c_in, model["kernel"], model["seed"], restarts, model["spread"],
+                config["transfer"]["shortest_length_scale"], entry["slew_axis"], entry["correction"]))
+        return reference_task(cell, arc.name, rows[cell][arc.name], c_in, effort_slews[setup.view.flavour][0],
+                              dict(model, restarts=restarts))
+
+    with ProcessPoolExecutor(max_workers=max(1, min(runner.workers, len(fitted) or 1)), initializer=_quiet) as pool:
+        if sampling is not None:
+            def fixed_of(cell, arc):
+                setup = results[cell].setup
+                return [(point.slew, point.load) for point in plan_of(setup, arc, "reference",
+                                                                      effort_slews[setup.view.flavour][0], config,
+                                                                      corner)]
+            fitted = sample(runner, pool, results, rows, fitted, task_of, config, corner, sampling, fixed_of)
+
+        # fit, one process per arc state
+        tasks = [task_of(cell, arc, model["restarts"]) for cell, arc in fitted]
         for (cell, name, _, _), models in zip(tasks, pool.map(_fit_task, tasks)):
             results[cell].models_of[name] = models
 
@@ -260,10 +282,114 @@ def fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, c
     return results
 
 
-def process(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, dense):
-    """fit_cells, then the holdout and the gate"""
+def failed_point(result, cell, name, failures, corner):
+    """enter a miss for an arc state with a failed point"""
+    if (cell, name) not in failures:
+        return False
+    failure = failures[(cell, name)][0]
+    result.misses.append((f"{name}/{corner}", f"point at {failure.edge.slew:g} ps and {failure.edge.load:g} fF "
+                          f"failed: {failure.reason}", "exgp run"))
+    print(f"failed point of {name}/{corner}: deck {failure.deck}, log {failure.log}")
+    return True
+
+
+def kernels_of(models):
+    return {key: model.gp.kernel_ for key, model in models.items()}
+
+
+def _round_job(job):
+    """one arc state's round: the model and its bias score fitted, the optimiser started once from the kernels
+    of the round before where there was one, and the decision; with the kernels for the next round"""
+    task, score, settings, index_1, index_2, rounds, sampling_settings, starts, fixed, arrival = job
+    started = time.process_time()
+    _, _, mode, arguments = task
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        if mode == "transfer":
+            models = fit.transfer_arc(*arguments, starts=starts.get("model"))
+        else:
+            models = fit.fit_arc(*arguments, starts=starts.get("model"))
+        data = bias_data(score, models, task, settings, starts.get("other"))
+        scorer = bias_scorer(models, arguments[0], data, index_1, index_2, settings, score)
+        run = {holdout._key(row[0].slew, row[0].load) for row in arguments[0]}
+        decision = sampling.decide(models, scorer, index_1, index_2, run, mode, rounds, sampling_settings, fixed,
+                                   arrival)
+    kernels = {"model": kernels_of(models), "other": kernels_of(data) if score == "disagreement" else None}
+    return decision, time.process_time() - started, kernels
+
+
+def sample(runner, pool, results, rows, fitted, task_of, config, corner, settings, fixed_of=lambda cell, arc: ()):
+    """rounds of the surrogate-chosen plan over every arc state to fit: each round fits the arc states that have
+    not stopped (the first with [model] restarts, each later one starting once from the kernels of the round
+    before), scores their candidates, and runs the chosen points of every cell in its one ngspice process;
+    an arc state whose point fails leaves the fit as a miss, and a process that dies fails its cell only.
+    Returns the arc states still to fit, and records each arc state's rounds, stop and last score in the
+    cell's result"""
     score = config["holdout"]["bias_score"]
-    results = fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, (score,))
+    active = list(fitted)
+    for cell, arc in active:
+        results[cell].loop[arc.name] = {"seed": len(results[cell].plans[arc.name]), "rounds": 0, "stop": "",
+                                        "best": None}
+    rounds, starts = 0, {}
+    while active:
+        jobs = []
+        for cell, arc in active:
+            view = results[cell].setup.view
+            jobs.append((task_of(cell, arc, config["model"]["restarts"]), score, config["holdout"], view.index_1,
+                         view.index_2, results[cell].loop[arc.name]["rounds"], settings,
+                         starts.get((cell, arc.name), {}), fixed_of(cell, arc),
+                         results[cell].loop[arc.name].get("arrival")))
+        chosen, predicted = {}, {}
+        for (cell, arc), (decision, seconds, kernels) in zip(active, pool.map(_round_job, jobs)):
+            starts[(cell, arc.name)] = kernels
+            entry = results[cell].loop[arc.name]
+            entry["best"] = None if decision.best is None else round(decision.best, 4)
+            entry.setdefault("history", []).append([len(results[cell].plans[arc.name]), entry["best"],
+                                                    round(seconds, 3), decision.stop])
+            entry["fit_cpu_seconds"] = round(entry.get("fit_cpu_seconds", 0.0) + seconds, 2)
+            if decision.stop:
+                entry["stop"] = decision.stop
+                if decision.stop == sampling.EMPTY:
+                    print(f"{arc.name}/{corner}: no candidate left after {entry['rounds']} rounds, "
+                          f"{len(results[cell].plans[arc.name])} points")
+            else:
+                chosen[(cell, arc.name)] = decision.points
+                predicted[(cell, arc.name)] = decision.predicted
+        if not chosen:
+            break
+        rounds += 1
+        cells = {cell: results[cell].setup for cell, _ in chosen}
+        more, failures, cpu = flow.measure_points(runner, cells, lambda cell, arc: chosen.get((cell, arc.name), []),
+                                                  config, f"round{rounds}")
+        for cell in cells:
+            seconds, count = results[cell].cpu
+            results[cell].cpu = (seconds + cpu[cell][0], count + cpu[cell][1])
+        kept = []
+        for cell, arc in active:
+            if (cell, arc.name) not in chosen:
+                continue
+            if failed_point(results[cell], cell, arc.name, failures, corner):
+                fitted = [item for item in fitted if item != (cell, arc)]
+                continue
+            results[cell].plans[arc.name] = results[cell].plans[arc.name] + chosen[(cell, arc.name)]
+            rows[cell][arc.name] = rows[cell][arc.name] + more[cell][arc.name]
+            results[cell].loop[arc.name]["arrival"] = round(sampling.arrival_share(
+                predicted[(cell, arc.name)], chosen[(cell, arc.name)], more[cell][arc.name], fit.series_of,
+                fit.bound), 4)
+            results[cell].loop[arc.name]["rounds"] += 1
+            kept.append((cell, arc))
+        active = kept
+    return fitted
+
+
+def process(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, dense, carried=None,
+            loop="configured"):
+    """fit_cells with the surrogate-chosen plan at the configured threshold, or with loop None the fixed plan that
+    the studies compare it with, then the holdout and the gate"""
+    score = config["holdout"]["bias_score"]
+    settings = sampling.settings_of(config, corner) if loop == "configured" else None
+    results = fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, (score,), settings,
+                        carried)
 
     # holdout points, shared by the side states of one pin and sense
     gated = {cell: result for cell, result in results.items() if result.timings}
@@ -408,9 +534,12 @@ def prior_order(config, corner, flavours):
     return from_reference, {flavour for flavour, source in sources.items() if source and source[1] == corner}
 
 
-def plan_of(setup, arc, mode, s0, config, corner):
-    """the fit points of an arc state in its mode"""
+def plan_of(setup, arc, mode, s0, config, corner, sampling_settings=None, carried=()):
+    """the fit points of an arc state in its mode, or with the loop's settings given the points it starts from:
+    the transfer plan in transfer mode, the seed in reference mode with the points of a transfer carried over"""
     view, c_in = setup.view, setup.caps[arc.pin]["capacitance"]
+    if sampling_settings is not None and mode != "transfer":
+        return sampling.start(sampling.seed_points(view.index_1, view.index_2, s0, c_in, sampling_settings), carried)
     if mode == "transfer":
         entry = config["transfer"]["choice"][corner][view.flavour]
         return plan.transfer_points(view.index_1, view.index_2, s0, c_in, config["transfer"]["plans"][entry["plan"]])
@@ -521,7 +650,7 @@ def attempt(runner, setups, modes, effort_slews, priors, taus, config, omit, cor
                 record.fallbacks += missed
                 again[cell] = result.setup
         latest = process(runner, again, modes, effort_slews, priors, taus, config, omit, corner,
-                         dense) if again else {}
+                         dense, carried=transfer_plans) if again else {}
         for cell, result in latest.items():
             for name, points in result.plans.items():
                 entry = record.modes[name]
@@ -548,10 +677,12 @@ def generic(name):
 
 
 def transfer_misses(result, corner):
-    """arc states in transfer mode whose own gate missed"""
+    """arc states in transfer mode whose own gate missed, or whose loop reached the transfer's count limit with its
+    score still at the threshold or above"""
     return [arc.name for arc in result.setup.logic.arcs
-            if result.modes[arc.name] == "transfer" and f"{arc.name}/{corner}" in result.gate
-            and result.gate[f"{arc.name}/{corner}"].share > 1]
+            if result.modes[arc.name] == "transfer" and (
+                (f"{arc.name}/{corner}" in result.gate and result.gate[f"{arc.name}/{corner}"].share > 1)
+                or result.loop.get(arc.name, {}).get("stop") == sampling.LIMIT)]
 
 
 def library_summary(listed, written, misses, corner, kept=(), removed=()):
@@ -727,6 +858,7 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
             "function": setup.logic.function, "arc_states": len(setup.logic.arcs),
             "modes": result.modes,
             "fit_points": {name: len(points) for name, points in result.plans.items()},
+            "loop": result.loop,
             "holdout_points": result.holdout_points,
             "cpu_seconds": round(seconds, 2), "transients": transients,
             "cpu_seconds_per_point": round(2 * seconds / transients, 3) if transients else None,

@@ -203,11 +203,33 @@ def bias_study_command(args, config):
     return 0
 
 
+def sampling_study_command(args, config):
+    from . import sampling_study
+    found = sampling_study.run(args, config)
+    chosen = found["chosen"]
+    if chosen is None:
+        print(f'[sampling] score {args.corner} = "fixed": no score and threshold leaves as few arc states of the '
+              f'choosing half over the bound as the fixed plan at less CPU')
+    else:
+        print(f'[sampling] score {args.corner} = "{chosen[0]}", threshold {args.corner} = {chosen[1]:g} (chosen on the '
+              f'choosing half); on the held-out half it {"stands" if found["stands"] else "does not stand"}')
+    for row in found["rows"]:
+        for key in (sampling_study.FIXED, chosen):
+            if key is not None:
+                entry = row[key]
+                print(f"{row['flavour']} {sampling_study.label(key)}: fit points per arc state {entry['mean']:.1f} "
+                      f"(largest {entry['largest']}), {entry['cpu']:.0f} CPU s per cell, held-out over the bound "
+                      f"{entry['held_misses']} of {row['held']} ({entry['flagged']} flagged)")
+    return 0
+
+
 def study_command(args):
     from . import study
     config = load_config(args.config)
-    if args.transfer and args.bias:
-        raise KitError("--transfer and --bias are two studies; give one")
+    if sum(bool(flag) for flag in (args.transfer, args.bias, args.sampling)) > 1:
+        raise KitError("--transfer, --bias and --sampling are three studies; give one")
+    if args.sampling:
+        return sampling_study_command(args, config)
     if args.transfer:
         return transfer_study_command(args, config)
     if args.bias:
@@ -283,8 +305,9 @@ OUTPUTS = {
                   "value or 2 ps, whichever is larger), and a summary.csv for each set.",
     "study": "Outputs: BUILD/reports/study.fine_step.csv and study.candidates.csv; with --transfer "
              "BUILD/reports/transfer_study.CORNER.csv, transfer_study.CORNER.arcs.csv and transfer_study.CORNER.md; "
-             "with --bias BUILD/reports/bias_study.CORNER.csv, bias_study.CORNER.md and recall.KIT.CORNER.md. Both "
-             "studies choose on the choosing half of [study.recall] split_seed's split by cell.",
+             "with --bias BUILD/reports/bias_study.CORNER.csv, bias_study.CORNER.md and recall.KIT.CORNER.md; with "
+             "--sampling BUILD/reports/sampling.KIT.CORNER.csv and sampling.KIT.CORNER.md. The three studies choose "
+             "on the choosing half of [study.recall] split_seed's split by cell.",
     "effort": "Reads the effort lines of a run in BUILD/reports/effort/. Outputs: BUILD/reports/effort.CORNER.csv, "
               "effort_flavours.CORNER.csv, effort.CORNER.md and effort_summary.CORNER.md.",
     "check-effort": "Reads BUILD/reports/effort.CORNER.csv. Outputs: BUILD/reports/effort_check.CORNER.csv; exits 1 "
@@ -363,6 +386,9 @@ def main(argv=None):
                          help="choose the gate's bias score and the [[fallback]] entries on the choosing half, "
                               "and judge each transfer and the gate's recall on the held-out half and on planted "
                               "biases; a corner that transfers reads the TT models that the run saved in BUILD/models")
+    command.add_argument("--sampling", action="store_true",
+                         help="choose the loop's threshold at --corner on the choosing half of the bias study's "
+                              "development set and judge it on the held-out half against the fixed plan")
     command = add("effort", "logical effort g, parasitic delay p and tau per arc state, Vt, kappa and the chapter's "
                            "estimates")
     common(command)

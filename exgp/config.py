@@ -4,6 +4,7 @@ import tomllib
 
 from .bias import SCORES
 from .fit import BASES, CORRECTIONS, KERNELS, SLEW_AXES
+from .sampling import FIXED as LOOP_FIXED, SCORES as LOOP_SCORES
 from . import kit
 from .kit import KitError, flavour_of
 
@@ -131,6 +132,21 @@ def corner_samples(kit_name):
             return f"must be a table of arc state lists by corner, not {_kind(value)}"
         for corner, sample in value.items():
             problem = choice(kit.corners(kit_name))(corner) or listing(generic_arc(kit_name), "arc states")(sample)
+            if problem:
+                return f"{corner} {problem}"
+    return rule
+
+
+def by_corner(kit_name, rule_of_value):
+    """a table of values by corner of the kit"""
+    def rule(value):
+        if not isinstance(value, dict) or not value:
+            return f"must be a table of values by corner, not {_kind(value)}"
+        for corner, item in value.items():
+            problem = choice(kit.corners(kit_name))(corner)
+            if problem:
+                return f"corner {problem}"
+            problem = rule_of_value(item)
             if problem:
                 return f"{corner} {problem}"
     return rule
@@ -310,6 +326,16 @@ def schema(kit_name):
             "plans": placements,
             "choice": transfer_choices(kit_name),
         },
+        # the surrogate-chosen plan: the seed after h = 1 and h = 4 at S0 by position, the points per round, the
+        # count limits of both modes, and the score and threshold of each corner
+        "sampling": {
+            "seed": placement,
+            "per_round": integer(1),
+            "reference_limit": integer(3),
+            "transfer_limit": integer(3),
+            "score": by_corner(kit_name, choice(LOOP_SCORES + (LOOP_FIXED,))),
+            "threshold": lambda value: None if value == {} else by_corner(kit_name, number(above=0))(value),
+        },
         "model": {
             "basis": choice(tuple(BASES)),
             "kernel": choice(KERNELS),
@@ -340,6 +366,8 @@ def schema(kit_name):
             "placements": placements,
             "transfer": lambda value: table_of(value, STUDY_TRANSFER),
             "bias": lambda value: table_of(value, STUDY_BIAS),
+            # the thresholds that `exgp study --sampling` compares on the choosing half
+            "sampling": lambda value: table_of(value, {"thresholds": listing(number(above=0), "thresholds")}),
             # the seed of the split by cell into a choosing and a held-out half, and the arc states, by name
             # without the flavour, on which the bias study plants biases
             "recall": lambda value: table_of(value, {"split_seed": integer(0, SEED_LIMIT),
@@ -435,6 +463,7 @@ def check(config, path):
     if run["reference_flavour"] not in run["flavours"]:
         raise ConfigError(f"{path}: [run] reference_flavour {run['reference_flavour']} is not one of [run] flavours")
     transfer_plans(config, path)
+    loop_counts(config, path)
     if spice["step_max_ps"] < spice["step_min_ps"]:
         raise ConfigError(f"{path}: [spice] step_max_ps {spice['step_max_ps']:g} is below step_min_ps "
                           f"{spice['step_min_ps']:g}")
@@ -505,6 +534,21 @@ def transfer_plans(config, path):
                           f"\"reference\": the reference flavour at the reference corner has no prior")
 
 
+def loop_counts(config, path):
+    """the seed leaves room for a round under the reference count limit, and every transfer plan fits under the
+    transfer's"""
+    sampling = config["sampling"]
+    seed = 2 + len(set(plan_pairs(sampling["seed"], False)))
+    if seed >= sampling["reference_limit"]:
+        raise ConfigError(f"{path}: [sampling] seed has {seed} points with the effort line, which leaves no round "
+                          f"under reference_limit {sampling['reference_limit']}")
+    for name, placement in config["transfer"]["plans"].items():
+        points = 2 + len(set(plan_pairs(placement, False)))
+        if points > sampling["transfer_limit"]:
+            raise ConfigError(f"{path}: [transfer.plans] {name} has {points} points with the effort line, more than "
+                              f"[sampling] transfer_limit {sampling['transfer_limit']}")
+
+
 def load(path):
     try:
         with open(path, "rb") as handle:
@@ -520,6 +564,7 @@ def _positions(config):
     """every (slew position, load positions) pair of the configuration with where it stands"""
     study = config["study"]
     yield "[plan] reference", config["plan"]["reference"]
+    yield "[sampling] seed", config["sampling"]["seed"]
     for name, entries in config["transfer"]["plans"].items():
         yield f"[transfer.plans] {name}", entries
     for name, entries in study["placements"].items():

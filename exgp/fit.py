@@ -116,16 +116,19 @@ class Model(WeightedResidual):
         return self.backbone(slew, load) + self.residual(slew, load)
 
 
-def regressor(kernel_name, seed, restarts, shortest=1e-2, fixed=None):
-    """the residual process, or with a fitted kernel given, that kernel as it stands"""
+def regressor(kernel_name, seed, restarts, shortest=1e-2, fixed=None, start=None):
+    """the residual process, or with a fitted kernel given, that kernel as it stands; with a start given, one run
+    of the optimiser from that kernel's values within its bounds"""
     if fixed is not None:
         return GaussianProcessRegressor(kernel=fixed, optimizer=None, normalize_y=False, random_state=seed)
+    if start is not None:
+        return GaussianProcessRegressor(kernel=start, normalize_y=False, random_state=seed, n_restarts_optimizer=0)
     return GaussianProcessRegressor(kernel=kernel(kernel_name, shortest), normalize_y=False, random_state=seed,
                                     n_restarts_optimizer=restarts)
 
 
 def fit(slews, loads, values, c_in, s_ref, basis="linear", kernel_name="matern52", seed=0, restarts=4, spread=0.0,
-        fixed=None):
+        fixed=None, start=None):
     """fit one quantity; the points at S0 with h = 1 and h = 4 must be among the data"""
     slews, loads, values = (np.asarray(item, dtype=float) for item in (slews, loads, values))
     if not (len(slews) == len(loads) == len(values)) or len(values) < 4:
@@ -156,7 +159,7 @@ def fit(slews, loads, values, c_in, s_ref, basis="linear", kernel_name="matern52
     residual = (values - partial.backbone(slews, loads)) / partial.weight(h)
     scale = max(float(np.std(residual)), 1e-3)
     inputs = np.column_stack([np.log(slews), np.log(h)])
-    gp = regressor(kernel_name, seed, restarts, fixed=fixed)
+    gp = regressor(kernel_name, seed, restarts, fixed=fixed, start=start)
     gp.fit(inputs, residual / scale)
     partial.gp, partial.scale = gp, scale
     return partial
@@ -210,7 +213,7 @@ class TransferModel(WeightedResidual):
 
 
 def fit_transfer(slews, loads, values, prior, ratio, c_in, kernel_name="matern52", seed=0, restarts=4, spread=0.0,
-                 shortest=1.0, slew_axis="scaled", correction="none", fixed=None):
+                 shortest=1.0, slew_axis="scaled", correction="none", fixed=None, start=None):
     slews, loads, values = (np.asarray(item, dtype=float) for item in (slews, loads, values))
     if not (len(slews) == len(loads) == len(values)) or len(values) < 3:
         raise FitError(f"{len(values)} points are too few for a transfer fit")
@@ -229,7 +232,7 @@ def fit_transfer(slews, loads, values, prior, ratio, c_in, kernel_name="matern52
         model.terms = np.linalg.lstsq(basis, values - base, rcond=None)[0]
     residual = (values - model.prior_mean(slews, loads)) / model.weight(h)
     model.scale = max(float(np.std(residual)), float(np.mean(np.abs(residual))), 1e-3)
-    gp = regressor(kernel_name, seed, restarts, shortest, fixed)
+    gp = regressor(kernel_name, seed, restarts, shortest, fixed, start)
     gp.fit(np.column_stack([np.log(slews), np.log(h)]), residual / model.scale)
     model.gp = gp
     return model
@@ -280,15 +283,20 @@ def series_of(rows):
 
 
 def transfer_arc(rows, priors, ratio, c_in, kernel_name, seed, restarts, spread, shortest, slew_axis="scaled",
-                 correction="none"):
+                 correction="none", starts=None):
+    """with starts given, each quantity's optimiser starts once from the kernel that starts holds for it"""
+    starts = starts or {}
     return {key: fit_transfer(slews, loads, values, priors[key], ratio, c_in, kernel_name, seed, restarts, spread,
-                              shortest, slew_axis, correction)
+                              shortest, slew_axis, correction, start=starts.get(key))
             for key, (slews, loads, values) in series_of(rows).items()}
 
 
-def fit_arc(rows, c_in, s_ref, basis, kernel_name, seed, restarts, spread=0.0):
-    """rows: (point, measured for the rising input, measured for the falling input)"""
-    return {key: fit(slews, loads, values, c_in, s_ref, basis, kernel_name, seed, restarts, spread)
+def fit_arc(rows, c_in, s_ref, basis, kernel_name, seed, restarts, spread=0.0, starts=None):
+    """rows: (point, measured for the rising input, measured for the falling input); with starts given, each
+    quantity's optimiser starts once from the kernel that starts holds for it"""
+    starts = starts or {}
+    return {key: fit(slews, loads, values, c_in, s_ref, basis, kernel_name, seed, restarts, spread,
+                     start=starts.get(key))
             for key, (slews, loads, values) in series_of(rows).items()}
 
 

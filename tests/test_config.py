@@ -51,7 +51,7 @@ def test_project_configuration_passes():
 
 def test_missing_model_table(tmp_path, monkeypatch, capsys):
     text = PROJECT.read_text()
-    start, end = text.index("[model]"), text.index("[holdout]")
+    start, end = text.index("\n[model]\n") + 1, text.index("\n[holdout]\n") + 1
     code, error = run_with(tmp_path, monkeypatch, capsys, text[:start] + text[end:])
     assert code == 1
     assert f"exgp: {tmp_path / 'config.toml'}: [model] missing" in error

@@ -249,6 +249,11 @@ def test_bias_csv_missing_garbled_or_without_the_half_fails(tmp_path):
     garbled.write_text(garbled.read_text().replace("1.2,", "high,", 1))
     with pytest.raises(bias_study.flow.FlowError, match="line 2 is not a row"):
         bias_study.read_figures(garbled)
+    unsure = bias_csv(tmp_path / "u.csv", [("a", split.CHOOSING, 1.2, {"disagreement"})])
+    text = unsure.read_text().splitlines()
+    unsure.write_text("\n".join([text[0], text[1].rsplit(",", 1)[0] + ",yes"]) + "\n")
+    with pytest.raises(bias_study.flow.FlowError, match="_found 'yes'"):
+        bias_study.read_figures(unsure)
     other = bias_csv(tmp_path / "h.csv", [("a", split.HELD_OUT, 1.2, set())])
     with pytest.raises(bias_study.flow.FlowError, match="no arc state of the choosing half"):
         bias_study.read_figures(other)

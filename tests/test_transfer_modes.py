@@ -39,7 +39,7 @@ class Gate:
 
 def stand_in(misses, calls):
     """plans as the run makes them; a transfer arc state named in misses misses its gate"""
-    def process(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, dense):
+    def process(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, dense, carried=None):
         calls.append({name: mode for name, mode in modes.items()
                       if any(arc.name == name for s in setups.values() for arc in s.logic.arcs)})
         results = {}
