@@ -205,6 +205,10 @@ def bias_study_command(args, config):
 
 def sampling_study_command(args, config):
     from . import sampling_study
+    if args.report:
+        sampling_study.write_report(os.path.abspath(args.build), config["run"]["kit"], args.corner, config)
+        print(f"{args.build}/reports/sampling.{config['run']['kit']}.{args.corner}.md written from the study's CSV")
+        return 0
     found = sampling_study.run(args, config)
     chosen = found["chosen"]
     if chosen is None:
@@ -219,7 +223,7 @@ def sampling_study_command(args, config):
                 entry = row[key]
                 print(f"{row['flavour']} {sampling_study.label(key)}: fit points per arc state {entry['mean']:.1f} "
                       f"(largest {entry['largest']}), {entry['cpu']:.0f} CPU s per cell, held-out over the bound "
-                      f"{entry['held_misses']} of {row['held']} ({entry['flagged']} flagged)")
+                      f"{entry['held_misses']} of {row['held']}")
     return 0
 
 
@@ -228,6 +232,8 @@ def study_command(args):
     config = load_config(args.config)
     if sum(bool(flag) for flag in (args.transfer, args.bias, args.sampling)) > 1:
         raise KitError("--transfer, --bias and --sampling are three studies; give one")
+    if args.report and not args.sampling:
+        raise KitError("--report writes the report of --sampling again; give both")
     if args.sampling:
         return sampling_study_command(args, config)
     if args.transfer:
@@ -387,8 +393,11 @@ def main(argv=None):
                               "and judge each transfer and the gate's recall on the held-out half and on planted "
                               "biases; a corner that transfers reads the TT models that the run saved in BUILD/models")
     command.add_argument("--sampling", action="store_true",
-                         help="choose the loop's threshold at --corner on the choosing half of the bias study's "
+                         help="choose the loop's score and threshold at --corner on the choosing half of the bias study's "
                               "development set and judge it on the held-out half against the fixed plan")
+    command.add_argument("--report", action="store_true",
+                         help="with --sampling, write BUILD/reports/sampling.KIT.CORNER.md again from the study's CSV "
+                              "there, running nothing")
     command = add("effort", "logical effort g, parasitic delay p and tau per arc state, Vt, kappa and the chapter's "
                            "estimates")
     common(command)

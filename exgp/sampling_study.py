@@ -95,43 +95,53 @@ def label(key):
     return FIXED if key == FIXED else f"{key[0]} {key[1]:g}"
 
 
-def flavour_rows(figures, chosen):
-    """per flavour: fit points per arc state, mean and largest, and CPU seconds per cell for the fixed plan and
-    the loop, with a direct 7 by 7 sweep, and the held-out arc states that miss with those the gate flagged"""
+def nearest(figures, candidates, form, half=split.CHOOSING):
+    """the candidate of one score nearest the fixed plan on a half: the fewest arc states over the bound, then the
+    least CPU"""
+    mine = [key for key in candidates if key[0] == form]
+    return min(mine, key=lambda key: (misses(figures, key, half), cpu(figures, key, half), key)) if mine else None
+
+
+def flavour_rows(figures, keys):
+    """per flavour and plan: fit points per arc state, mean and largest, CPU seconds per cell with those of the
+    round fits, a direct 7 by 7 sweep of the same arc states, and the held-out arc states that miss with those
+    the gate flagged, None where the gate was not run with that plan"""
     rows = []
     for flavour in sorted({item["flavour"] for item in figures}):
         mine = [item for item in figures if item["flavour"] == flavour]
         cells = len({item["cell"] for item in mine})
-        row = {"flavour": flavour, "arc_states": len(mine), "held": sum(item["half"] == split.HELD_OUT
-                                                                        for item in mine)}
-        for key in (FIXED, chosen):
-            if key is None:
-                continue
+        row = {"flavour": flavour, "arc_states": len(mine),
+               "held": sum(item["half"] == split.HELD_OUT for item in mine),
+               "direct_cpu": sum(49 * item["per_point"] for item in mine) / cells}
+        for key in keys:
             counts = [item[key]["points"] for item in mine]
             over = [item for item in mine if item["half"] == split.HELD_OUT and item[key]["worst"] > 1]
+            gated = all("flagged" in item[key] for item in mine)
             row[key] = {"mean": float(np.mean(counts)), "largest": max(counts),
                         "cpu": sum(item[key]["cpu"] for item in mine) / cells,
                         "fit_cpu": sum(item[key].get("fit_cpu", 0.0) for item in mine) / cells,
-                        "held_misses": len(over), "flagged": sum(1 for item in over if item[key].get("flagged"))}
-        row["direct_cpu"] = sum(49 * item["per_point"] for item in mine) / cells
+                        "held_misses": len(over),
+                        "flagged": sum(1 for item in over if item[key]["flagged"]) if gated else None}
         rows.append(row)
     return rows
 
 
-def markdown(kit, corner, candidates, figures, chosen, verdict, rows, configured, command):
+def markdown(kit, corner, candidates, figures, configured, command):
+    chosen = choose(figures, candidates)
+    verdict = stands(figures, chosen)
     out = [f"# Sampling chosen by the surrogate, {kit} at {corner}", "",
            f"Written by `{command}`. The development set is that of the bias study (every grid point and cell "
            f"centre of each arc state's written grid of the fixed plan that the plan did not use, the acceptance "
            f"points and more random points in the last slew interval, drawn with `[study.bias] dev_seed`) with the "
            f"fixed plan's own points, split by cell with `[study.recall] split_seed`. The loop was run once per "
            f"score with the least threshold; a larger threshold stops each arc state at the first decision whose "
-           f"highest score falls below it, since the points that the loop picks do not depend on the threshold. "
-           f"Each arc state is fitted as the run fits it on the points it keeps, and its written tables are "
-           f"compared with the development set; it is over the bound where any development point is. CPU seconds "
-           f"are the points at the cell's mean ngspice CPU seconds per point of the development set (both edges, "
-           f"as first simulated) and, for the loop, the CPU seconds of its round fits. A candidate is taken only "
-           f"where it leaves no more arc states of the choosing half over the bound than the fixed plan and costs "
-           f"less CPU; it stands only where it leaves no more of the held-out half over the bound.", "",
+           f"value falls below it, since the points that the loop picks do not depend on the threshold. Each arc "
+           f"state is fitted as the run fits it on the points it keeps, and its written tables are compared with "
+           f"the development set; it is over the bound where any development point is. CPU seconds are the points "
+           f"at the cell's mean ngspice CPU seconds per point of the development set (both edges, as first "
+           f"simulated) and, for the loop, the CPU seconds of its round fits. A candidate is taken only where it "
+           f"leaves no more arc states of the choosing half over the bound than the fixed plan and costs less CPU; "
+           f"it stands only where it leaves no more of the held-out half over the bound.", "",
            "| plan | mean fit points, choosing half | over the bound | CPU s | mean fit points, held-out half | "
            "over the bound | CPU s |", "|---" * 7 + "|"]
     for key in [FIXED] + list(candidates):
@@ -141,34 +151,104 @@ def markdown(kit, corner, candidates, figures, chosen, verdict, rows, configured
             cells += [f"{np.mean([item[key]['points'] for item in mine]):.1f}",
                       f"{misses(figures, key, half)} of {len(mine)}", f"{cpu(figures, key, half):.0f}"]
         out.append(f"| {label(key)} | " + " | ".join(cells) + " |")
-    taken = "none" if chosen is None else label(chosen)
-    out += ["", f"Chosen on the choosing half: {taken}. " + (
-        f"On the held-out half it {'stands' if verdict else 'does not stand'}." if chosen is not None else
-        "The corner keeps the fixed plan.") + f" The configuration's `[sampling]` at {corner}: {configured}.", ""]
+    out += ["", (f"Chosen on the choosing half: {label(chosen)}. On the held-out half it "
+                 f"{'stands' if verdict else 'does not stand'}." if chosen is not None else
+                 "Chosen on the choosing half: none, so the corner keeps the fixed plan.")
+            + f" The configuration's `[sampling]` at {corner}: {configured}.", ""]
+    keys = [FIXED] + ([chosen] if chosen is not None else
+                      [key for key in (nearest(figures, candidates, form) for form in sampling.SCORES) if key])
+    rows = flavour_rows(figures, keys)
     out += ["## Per flavour", "",
-            "Fit points per arc state and CPU seconds per cell, with a direct 7 by 7 sweep of the same arc states at "
-            "the same CPU per point; the gate's flags come from the run's process with each plan.", "",
+            "Fit points per arc state and CPU seconds per cell of the fixed plan and of "
+            + ("the chosen loop" if chosen is not None else
+               "each score's candidate nearest the fixed plan on the choosing half (the fewest arc states over the "
+               "bound, then the least CPU)")
+            + ", with a direct 7 by 7 sweep of the same arc states at the same CPU per point, and the held-out arc "
+              "states over the bound with those that the gate of the run's process flagged; 'not run' where the "
+              "gate did not run with that plan.", "",
             "| flavour | arc states | plan | fit points, mean / largest | CPU s per cell | of which round fits | "
             "direct 7 by 7, CPU s per cell | held-out arc states | over the bound (flagged) |", "|---" * 9 + "|"]
     for row in rows:
-        for key in (FIXED, chosen):
-            if key is None:
-                continue
+        for key in keys:
             entry = row[key]
+            flags = "not run" if entry["flagged"] is None else entry["flagged"]
             out.append(f"| {row['flavour']} | {row['arc_states']} | {label(key)} | {entry['mean']:.1f} / "
                        f"{entry['largest']} | {entry['cpu']:.0f} | {entry['fit_cpu']:.0f} | {row['direct_cpu']:.0f} | "
-                       f"{row['held']} | {entry['held_misses']} ({entry['flagged']}) |")
-    keys = [FIXED] + list(candidates)
+                       f"{row['held']} | {entry['held_misses']} ({flags}) |")
     over = [item for item in figures if item[FIXED]["worst"] > 1 or (chosen is not None and item[chosen]["worst"] > 1)]
-    out += ["", "## Arc states over the bound with the fixed plan or the chosen loop", ""]
+    out += ["", "## Arc states over the bound with the fixed plan" + (" or the chosen loop" if chosen else ""), ""]
     if not over:
         out.append("None.")
     for item in over:
-        parts = [f"{label(key)} {item[key]['worst']:.3f} ({item[key]['points']})" for key in keys
-                 if key in (FIXED, chosen)]
+        parts = [f"{label(key)} {item[key]['worst']:.3f} ({item[key]['points']})" for key in (FIXED, chosen) if key]
         out.append(f"- {item['arc']} ({item['mode']}, {item['half']} half): share of the bound (fit points) "
                    + ", ".join(parts) + f"; {item[FIXED]['text']}")
     return "\n".join(out) + "\n"
+
+
+FIELDS = ["arc", "half", "plan", "mode", "fit_points", "worst", "worst_value", "stop", "cpu_seconds",
+          "round_fit_cpu_seconds", "flagged"]
+
+
+def write_csv(path, figures, candidates):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(FIELDS)
+        for item in figures:
+            for key in [FIXED] + list(candidates):
+                entry = item[key]
+                writer.writerow([item["arc"], item["half"], label(key), entry.get("mode", item["mode"]),
+                                 entry["points"], f"{entry['worst']:.4f}", entry["text"], entry.get("stop", ""),
+                                 f"{entry['cpu']:.2f}", f"{entry.get('fit_cpu', 0.0):.2f}",
+                                 "" if "flagged" not in entry else int(entry["flagged"])])
+
+
+def key_of(text):
+    """a plan's key from its label"""
+    if text == FIXED:
+        return FIXED
+    form, _, threshold = text.partition(" ")
+    if form not in sampling.SCORES:
+        raise ValueError(f"plan {text!r}")
+    return form, float(threshold)
+
+
+def read_csv(path):
+    """the figures and candidates of a sampling.KIT.CORNER.csv, as the report takes them"""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise StudyError(f"{path}: {error.strerror}") from error
+    figures, candidates = {}, []
+    for number, row in enumerate(rows, 2):
+        try:
+            if set(row) != set(FIELDS) or row["half"] not in (split.CHOOSING, split.HELD_OUT):
+                raise ValueError("fields or half")
+            key = key_of(row["plan"])
+            if row["flagged"] not in ("", "0", "1"):
+                raise ValueError(f"flagged {row['flagged']!r}")
+            entry = {"points": int(row["fit_points"]), "worst": float(row["worst"]), "text": row["worst_value"],
+                     "stop": row["stop"], "mode": row["mode"], "cpu": float(row["cpu_seconds"]),
+                     "fit_cpu": float(row["round_fit_cpu_seconds"])}
+            if row["flagged"]:
+                entry["flagged"] = row["flagged"] == "1"
+        except (KeyError, TypeError, ValueError) as error:
+            raise StudyError(f"{path}: line {number} is not a row of the sampling study ({error})") from error
+        cell = row["arc"].split("/")[0]
+        item = figures.setdefault(row["arc"], {"arc": row["arc"], "cell": cell, "flavour": flavour_of(cell),
+                                               "half": row["half"], "mode": row["mode"]})
+        item[key] = entry
+        if key != FIXED and key not in candidates:
+            candidates.append(key)
+    if not figures:
+        raise StudyError(f"{path}: no arc state")
+    for item in figures.values():
+        missing = [label(key) for key in [FIXED] + candidates if key not in item]
+        if missing:
+            raise StudyError(f"{path}: {item['arc']} has no row of {missing[0]}")
+        item["per_point"] = item[FIXED]["cpu"] / item[FIXED]["points"]
+    return list(figures.values()), candidates
 
 
 def run(args, config):
@@ -272,24 +352,21 @@ def run(args, config):
             item[key]["flagged"] = item["arc"].rsplit("/", 1)[0] in flags
     runner.close()
 
-    rows = flavour_rows(figures, chosen)
     folder = os.path.join(build, "reports")
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, f"sampling.{kit}.{corner}.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["arc", "half", "plan", "mode", "fit_points", "worst", "worst_value", "stop", "cpu_seconds",
-                         "round_fit_cpu_seconds", "flagged"])
-        for item in figures:
-            for key in [FIXED] + candidates:
-                entry = item[key]
-                writer.writerow([item["arc"], item["half"], label(key), entry.get("mode", item["mode"]),
-                                 entry["points"], f"{entry['worst']:.4f}", entry["text"], entry.get("stop", ""),
-                                 f"{entry['cpu']:.2f}", f"{entry.get('fit_cpu', 0.0):.2f}",
-                                 "" if "flagged" not in entry else int(entry["flagged"])])
+    write_csv(os.path.join(folder, f"sampling.{kit}.{corner}.csv"), figures, candidates)
+    write_report(build, kit, corner, config)
+    return {"chosen": chosen, "stands": verdict, "rows": flavour_rows(figures, [FIXED] + ([chosen] if chosen else [])),
+            "figures": figures}
+
+
+def write_report(build, kit, corner, config):
+    """sampling.KIT.CORNER.md from the study's CSV in the build folder"""
+    folder = os.path.join(build, "reports")
+    figures, candidates = read_csv(os.path.join(folder, f"sampling.{kit}.{corner}.csv"))
     command = f"python -m exgp study --sampling --kit {kit} --corner {corner}"
     configured = config["sampling"]["score"].get(corner, "none")
     if configured not in (sampling.FIXED, "none"):
         configured = f"{configured} {config['sampling']['threshold'][corner]:g}"
     with open(os.path.join(folder, f"sampling.{kit}.{corner}.md"), "w") as handle:
-        handle.write(markdown(kit, corner, candidates, figures, chosen, verdict, rows, configured, command))
-    return {"chosen": chosen, "stands": verdict, "rows": rows, "figures": figures}
+        handle.write(markdown(kit, corner, candidates, figures, configured, command))

@@ -389,3 +389,64 @@ def test_plan_form_takes_only_the_fixed_plan_s_points_not_run():
 def test_an_unknown_score_fails():
     with pytest.raises(sampling.SamplingError):
         sampling.scores(flat(1.0), no_bias, np.array([5.0]), np.array([0.36]), "spread")
+
+
+def study_figures():
+    """two arc states, one on each half, with the fixed plan and two candidates"""
+    from exgp import sampling_study as study
+    figures = []
+    for arc, half in (("INVx2_ASAP7_75t_R/A/negative/only/tt", "choosing"),
+                      ("NOR2x1_ASAP7_75t_R/A/negative/B0/tt", "held-out")):
+        item = {"arc": arc, "cell": arc.split("/")[0], "flavour": "R", "half": half, "mode": "reference",
+                "per_point": 0.5,
+                study.FIXED: {"points": 23, "worst": 0.8, "text": "t", "cpu": 11.5, "flagged": False},
+                ("bias", 0.5): {"points": 12, "worst": 0.9, "text": "t", "cpu": 8.0, "fit_cpu": 2.0, "stop": "s",
+                                "mode": "reference"},
+                ("plan", 0.5): {"points": 14, "worst": 1.2, "text": "t", "cpu": 9.0, "fit_cpu": 2.0, "stop": "s",
+                                "mode": "reference"}}
+        figures.append(item)
+    return figures
+
+
+def test_study_csv_reads_back_as_written(tmp_path):
+    from exgp import sampling_study as study
+    figures = study_figures()
+    path = tmp_path / "sampling.asap7.tt.csv"
+    study.write_csv(path, figures, [("bias", 0.5), ("plan", 0.5)])
+    again, candidates = study.read_csv(path)
+    assert candidates == [("bias", 0.5), ("plan", 0.5)]
+    assert [item["arc"] for item in again] == [item["arc"] for item in figures]
+    assert again[0][("bias", 0.5)]["points"] == 12 and again[0][study.FIXED]["flagged"] is False
+    assert again[0]["per_point"] == pytest.approx(0.5)
+    text = study.markdown("asap7", "tt", candidates, again, "fixed", "command")
+    assert "Chosen on the choosing half: bias 0.5. On the held-out half it stands." in text
+
+
+def test_study_csv_missing_garbled_or_short_fails(tmp_path):
+    from exgp import sampling_study as study
+    with pytest.raises(study.StudyError, match="No such file"):
+        study.read_csv(tmp_path / "none.csv")
+    path = tmp_path / "s.csv"
+    study.write_csv(path, study_figures(), [("bias", 0.5), ("plan", 0.5)])
+    lines = path.read_text().splitlines()
+    for bad in (lines[1].replace(",23,", ",twenty,"), lines[1].replace("fixed plan", "spread 0.5"),
+                lines[1].replace(",choosing,", ",both,"), lines[1][:-1] + "yes"):
+        path.write_text("\n".join([lines[0], bad] + lines[2:]) + "\n")
+        with pytest.raises(study.StudyError, match="line 2 is not a row"):
+            study.read_csv(path)
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(study.StudyError, match="has no row of plan 0.5"):
+        study.read_csv(path)
+    path.write_text(lines[0] + "\n")
+    with pytest.raises(study.StudyError, match="no arc state"):
+        study.read_csv(path)
+
+
+def test_nearest_candidate_of_a_score_in_both_orders():
+    from exgp import sampling_study as study
+    figures = [figure("choosing", 0.8, {("plan", 0.5): (1.1, 5.0), ("plan", 1.0): (0.9, 6.0),
+                                        ("bias", 0.5): (0.9, 7.0)})]
+    for order in (1, -1):
+        candidates = [("plan", 0.5), ("plan", 1.0), ("bias", 0.5)][::order]
+        assert study.nearest(figures, candidates, "plan") == ("plan", 1.0)
+        assert study.nearest(figures, candidates, "checked") is None
