@@ -2,7 +2,7 @@
 Design review
 =============
 
-This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. It also holds the findings of the release-2 reviews (rows R2.2 to R2.7, R3.1 to R3.7 and R4.1 to R4.7, with what is not built yet; R2.1 concerns the surrogate-chosen plan, which is not built). The code characterises the six ASAP7 cells in R, L and SL at TT, FF and SS and the six sky130hd cells at TT, and gates every written arc state at unseen points. Each ASAP7 flavour and corner runs in the mode that the transfer study chose on the choosing half of its cells where the held-out verdict kept it (SL at FF by transfer, the rest in reference mode). The effort report, the path cases and the pin-capacitance check at every corner are built for ASAP7. sky130hd at FF and SS and the surrogate-chosen plan are not.
+This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. It also holds the findings of the release-2 reviews (rows R2.1 to R2.7, R3.1 to R3.7 and R4.1 to R4.7, with what is not built yet). The code characterises the six ASAP7 cells in R, L and SL at TT, FF and SS and the six sky130hd cells at TT, and gates every written arc state at unseen points. Each ASAP7 flavour and corner runs in the mode that the transfer study chose on the choosing half of its cells where the held-out verdict kept it (SL at FF by transfer, the rest in reference mode). The effort report, the path cases and the pin-capacitance check at every corner are built for ASAP7. The surrogate-chosen plan is built and studied, and every corner keeps the fixed plan because no score and threshold of the loop stood in the study. sky130hd at FF and SS is not built.
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +133,11 @@ This table links each finding of the design review of the architecture to its fi
      - The build opened a new batch session for the truth table, the pin capacitance, each fit round, each window extension, each transfer and fallback round and the holdout, 3 to 7 per cell and corner, where the specification asks for one. On sky130hd reading the models alone cost 6.8 to 11 CPU s per session.
      - One ngspice process per cell and corner in pipe mode, fed every round of that cell, with a marker line at the end of each round and a cache entry per point (``CellProcess`` and ``Runner.rounds`` in ``exgp/spice.py``). A process that dies or prints an unparsed line fails its cell only. ``run.<corner>.json`` records the processes per cell and corner.
      - ``tests/test_processes.py``: a stand-in ngspice that dies in a round, one that garbles a result line and one that leaves out the marker each fail their own cell while INVx2_R of the same run is written; the point key against one-character changes and an added point; cached points against fresh and batch runs of each deck kind; damaged entries run again.
+   * - R2.1 A 6-point surrogate seed fits the mean model exactly
+     - high
+     - The effort line and the slew regression have 6 parameters, and a seed of h = 1 and h = 4 at S0 and the four corners of the index box has 6 points. Fitted to the shipped TT tables of NAND3xp33_R, INVx2_R and AOI22xp5_R, the residuals were below 1.5e-12 ps, so every arc state would stop at its seed, missing by 4.2 to 7.5 times the bound.
+     - A seed of 8 points, with the midpoint of the last slew interval at two middle loads (``[sampling] seed``, ``seed_points`` in ``exgp/sampling.py``), and no stop before the first round in reference mode (``may_stop``). The configuration check refuses a seed that leaves no round under the count limit (``loop_counts`` in ``exgp/config.py``).
+     - ``tests/test_sampling.py``: the seed's 8 points by hand; a reference arc state whose every score is far below the threshold not stopping at its seed and stopping after a round, and a transfer stopping at its seed; the seed refused at 8 points of limit and taken at 9. ``tests/test_sampling_run.py`` runs the loop on INVx2_R at TT with ngspice and finds the seed first and at least one round. In the studies of 2026-12-21 every reference-mode arc state kept at least 10 points under every score and threshold (``reports/sampling.md``).
    * - R2.2 Two-core budget of release 2
      - medium
      - At release-1 rates ASAP7 at three corners and sky130hd came to about 55 minutes on two cores before signoff and fallbacks, and sky130hd had no budget line.
@@ -156,13 +161,13 @@ This table links each finding of the design review of the architecture to its fi
    * - R3.1 Two-core CI for both kits at three corners
      - high
      - From 59.4 minutes for ASAP7 alone, four more gate points per arc state, sky130hd at TT and its FF and SS in reference mode came to about 65 and 74 minutes on two cores, against 60.
-     - The gate stays at 6 points per arc state, 2 of them bias-ranked in place of 2 spread-ranked ones (``gate_points`` in ``exgp/holdout.py``). The steps land in the architecture's cost order with a two-core line each in ``doc/cost.rst``. sky130hd at TT is built, and runs beside ASAP7's FF and SS. sky130hd at FF and SS and the surrogate-chosen plan are not built.
-     - Not met. The clean-clone CI run of commit f7db28b took 114 min 28 s under ``taskset -c 0,1`` with ASAP7 at three corners and sky130hd at TT, of which sky130hd took 20 minutes, over the 60 minutes; the architecture allows this step past the hour as a listed budget miss (``doc/cost.rst``). sky130hd FF and SS stay in ``signoff/pending`` as their corner rows and ``exgp:kit2``, the surrogate as ``exgp:sampling``.
+     - The gate stays at 6 points per arc state, 2 of them bias-ranked in place of 2 spread-ranked ones (``gate_points`` in ``exgp/holdout.py``). The steps land in the architecture's cost order with a two-core line each in ``doc/cost.rst``. sky130hd at TT is built, and runs beside ASAP7's FF and SS. The surrogate-chosen plan is built, but ``exgp study --sampling`` found no score and threshold that saves CPU at the fixed plan's misses, so it saves nothing and every corner keeps the fixed plan. sky130hd at FF and SS is not built.
+     - Not met. The clean-clone CI run of commit 73a3bb3 took 100 min 7 s under ``taskset -c 0,1`` with ASAP7 at three corners and sky130hd at TT (``doc/cost.rst``), over the 60 minutes; the loop saves nothing, so it cannot bring the time down. sky130hd FF and SS stay in ``signoff/pending`` as their corner rows and ``exgp:kit2``, and the loop's result as ``exgp:sampling``. The architecture's next step for this case, CI on the specification's fixed sample of cells, needs a locked signoff configuration of its own per kit, which this project cannot write, so the budget miss stands.
    * - R3.2 Surrogate floor of 12 points
      - medium
      - A seed of 8, no stop at the seed and rounds of 4 give every arc state at least 12 points, and transfer mode, which holds today with 6 and 8, would cost 12.
-     - Rounds of 2, at least 10 points in reference mode, and the transfer plan as the seed in transfer mode, in the architecture.
-     - Not built. The surrogate-chosen plan stands in ``signoff/pending`` as ``exgp:sampling``.
+     - Rounds of 2 (``[sampling] per_round``), so at least 10 points in reference mode; in transfer mode the seed is the chosen transfer plan, the arc state may stop there, and at ``transfer_limit`` (12) points without a stop it falls back to reference mode with its points carried over (``decide`` and ``stop_at`` in ``exgp/sampling.py``, ``sample`` and ``transfer_misses`` in ``exgp/characterise.py``).
+     - ``tests/test_sampling.py``: a score just past the threshold in each direction, the count limit in both modes with one point of room left, a score below the threshold at the limit taken as a stop, two unequal scores in both orders, a second point a grid interval from the first, a repeated decision, a process that dies in a round failing its cell only, and a truncated history at several thresholds; ``tests/test_sampling_run.py`` a repeated run on ngspice picking the same points. In the studies of 2026-12-21 (``reports/sampling.md``) reference-mode arc states kept 10 to 23 points and SL's transfer arc states at FF 6 to 12, but no score came level with the fixed plan's misses on ASAP7 below 22 points per reference-mode arc state on average, so the floor of 10 was not what kept the loop from saving points.
    * - R3.3 sky130hd grids past the TT prior
      - medium
      - The load axis of ``inv_2`` ends at 0.331 pF at TT, 0.434 pF at FF and 0.705 pF at SS, and only 42 of 49 grid points at FF and 30 of 49 at SS lie inside the TT range.

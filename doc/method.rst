@@ -385,6 +385,147 @@ What the gate can see. Its six points find a local bias of 1.2 times the bound a
 
 What a user gets after changing a model card. The studies' choices hold for the cards whose digests ``[study] cards`` records. On another card the run takes reference mode for every flavour and the acceptance sweep on every arc state, and says why (``doc/manual.rst``, Transfer mode), until the studies have run on the new card. The cost of the studies is in ``doc/cost.rst``.
 
+Sampling chosen by the surrogate
+--------------------------------
+
+The fixed plan gives every arc state the points that the hardest arc state needs. The architecture's loop lets each arc state ask for its own: a seed of 8 points in reference mode (h = 1 and h = 4 at S0, the four corners of the index box and the midpoint of the last slew interval at two middle loads, ``seed_points`` in ``exgp/sampling.py``), never a stop at the seed, so that a 6-parameter mean fitted to 8 points is not taken for converged (design review R2.1), rounds of 2 points in the cell's one ngspice process, and count limits of the fixed plan's 23 points (36 for sky130hd) in reference mode and 12 in transfer mode, where the seed is the chosen transfer plan and a transfer that reaches 12 points without stopping falls back to reference mode with its points (R3.2). The first round fits the model as ``[model]`` does; each later round starts the optimiser once from the kernels of the round before, which costs about a quarter of a fit with 4 restarts. The manual lists the four scores (Sampling plan): ``spread_and_bias`` is the architecture's, the predictive deviation times w(h) over the bound together with the gate's bias score on the written grid; ``bias`` takes the bias score alone on the kit's grid, a grid interval from every point run; ``plan`` takes the bias score alone over the fixed plan's own points; ``checked`` ranks the fixed plan's points the same way but stops on the error of the model of the round before at the points that the last round ran, a direct measure of the model's error at points it had not seen.
+
+``python -m exgp study --sampling`` (``exgp/sampling_study.py``) judges them on the development set of the bias study at each corner with the fixed plan's own points added, split by cell as in Choices on half the cells. The loop's points do not depend on the threshold, only where it stops, so the loop runs once per score at the least threshold of ``[study.sampling] thresholds`` (0.2 to 3.0 of the bound), and each larger threshold stops each arc state at the first decision whose value falls below it. Each arc state is fitted as the run fits it on the points it keeps, and its written tables are compared with the development set. A candidate is taken only where it leaves no more arc states of the choosing half over the bound than the fixed plan and costs less CPU (the points at the cell's mean ngspice CPU per point, and the round fits), and it stands only where it leaves no more of the held-out half over the bound. The studies ran on 2026-12-21 on the code of commit 73a3bb3, the four of them at once on 8 cores and on 6 once the two-core CI run took two, and their reports are in ``reports/sampling.md``.
+
+.. list-table:: The fixed plan and each score's candidate nearest it on the choosing half (runs of 2026-12-21, ``reports/sampling.md``)
+   :header-rows: 1
+
+   * - Kit, corner
+     - Plan
+     - Mean fit points
+     - Over the bound, choosing half
+     - Over the bound, held-out half
+     - CPU s, choosing half
+   * - ASAP7 TT
+     - fixed plan
+     - 23.0
+     - 0 of 43
+     - 0 of 41
+     - 462
+   * - ASAP7 TT
+     - spread_and_bias 0.7
+     - 23.0
+     - 26 of 43
+     - 24 of 41
+     - 645
+   * - ASAP7 TT
+     - bias 0.2
+     - 23.0
+     - 18 of 43
+     - 15 of 41
+     - 628
+   * - ASAP7 TT
+     - plan 0.2
+     - 22.3
+     - 1 of 43
+     - 3 of 41
+     - 598
+   * - ASAP7 TT
+     - checked 0.3
+     - 22.9
+     - 0 of 43
+     - 1 of 41
+     - 623
+   * - ASAP7 FF
+     - fixed plan
+     - 17.5
+     - 0 of 43
+     - 0 of 41
+     - 341
+   * - ASAP7 FF
+     - spread_and_bias 0.5
+     - 22.5
+     - 17 of 43
+     - 17 of 41
+     - 669
+   * - ASAP7 FF
+     - bias 0.2
+     - 23.0
+     - 5 of 43
+     - 7 of 41
+     - 615
+   * - ASAP7 FF
+     - plan 0.2
+     - 21.1
+     - 1 of 43
+     - 2 of 41
+     - 619
+   * - ASAP7 FF
+     - checked 0.5
+     - 18.4
+     - 0 of 43
+     - 0 of 41
+     - 512
+   * - ASAP7 SS
+     - fixed plan
+     - 23.0
+     - 1 of 43
+     - 0 of 41
+     - 540
+   * - ASAP7 SS
+     - spread_and_bias 0.7
+     - 22.9
+     - 28 of 43
+     - 30 of 41
+     - 733
+   * - ASAP7 SS
+     - bias 0.3
+     - 23.0
+     - 7 of 43
+     - 10 of 41
+     - 681
+   * - ASAP7 SS
+     - plan 0.2
+     - 22.0
+     - 0 of 43
+     - 2 of 41
+     - 663
+   * - ASAP7 SS
+     - checked 0.5
+     - 22.8
+     - 0 of 43
+     - 1 of 41
+     - 715
+   * - sky130hd TT
+     - fixed plan
+     - 36.0
+     - 0 of 15
+     - 0 of 13
+     - 353
+   * - sky130hd TT
+     - spread_and_bias 3
+     - 28.4
+     - 15 of 15
+     - 13 of 13
+     - 446
+   * - sky130hd TT
+     - bias 3
+     - 10.1
+     - 15 of 15
+     - 13 of 13
+     - 125
+   * - sky130hd TT
+     - plan 3
+     - 10.2
+     - 15 of 15
+     - 13 of 13
+     - 122
+   * - sky130hd TT
+     - checked 0.2
+     - 36.0
+     - 3 of 15
+     - 1 of 13
+     - 410
+
+What the loop can see. Neither the predictive deviation nor the bias score says where a sparse model is wrong, and the models' own error at points they have not seen stays above the bound until the plan is nearly complete. With ``spread_and_bias`` the deviation times w(h) stays near the bound or above it at the largest loads, so at every threshold up to 0.7 the loop ran each ASAP7 arc state at TT to its 23 points, and with the points it chose there its tables left 26 of 43 choosing and 24 of 41 held-out arc states over the bound, where the fixed plan's 23 points left none; on sky130hd at 36 points it left 15 of 15 and 12 of 13. The bias score falls below a threshold where the two models agree, and two models fitted to the same sparse points agree where both are wrong: with ``bias`` and ``plan`` at thresholds of 2 and 3 the loop stopped at 9 to 13 points on average and left 40 to 43 of each half's arc states over the bound at TT and SS and 15 of 15 and 13 of 13 on sky130hd; at FF 28 or 29 were over, the SL arc states stopping within the bound at their transfer seed. On ASAP7, ``plan`` at 0.2 and ``checked`` at 0.2 to 0.5 came level with the fixed plan's misses on the choosing half or within 1 of them, but only at 22 to 23 points per reference-mode arc state, because the error of the round before at the new points fell below those thresholds only near the count limit, and their round fits (2.5 to 8.6 CPU s per arc state for ``checked`` at 0.2) cost more than the points they saved. On sky130hd ``checked`` at 0.2 ran every arc state to its 36 points and still left 3 of 15 over the bound. At FF, ``checked`` at 0.5 left no arc state over the bound on either half, at 18.4 points on average, but its SL arc states, which the fixed plan runs in transfer mode with 6 points and which the loop took from that seed, took 9.6 on average, so it cost 512 CPU s on the choosing half against 341 for the fixed plan. No candidate saved CPU at the fixed plan's misses at any corner, so no threshold was taken and none was judged on the held-out half: every corner keeps the fixed plan (``[sampling] score``), and the goal of at most 12 fit points per arc state in reference mode is not met.
+
+Before these scores were fixed, the gate shares of INVx2, NAND3xp33 and NOR2x1 in R at TT were looked at, in runs on 2026-12-21 with scratch scripts that are not committed, for ``spread_and_bias``, ``bias`` and ``plan`` with and without four restarts in every round and on the written or the kit's grid, and for ``checked`` at two thresholds. Those cells lie on both halves of the split, so those looks were not held out; they chose the four scores and the kernels carried from round to round, not a threshold. The side state's sibling model as its prior, which the architecture names as a further choice of this study, is not built.
+
 A miss at SS
 ------------
 

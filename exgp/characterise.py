@@ -382,14 +382,12 @@ def sample(runner, pool, results, rows, fitted, task_of, config, corner, setting
     return fitted
 
 
-def process(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, dense, carried=None,
-            loop="configured"):
-    """fit_cells with the surrogate-chosen plan at the configured threshold, or with loop None the fixed plan that
-    the studies compare it with, then the holdout and the gate"""
+def process(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, dense, carried=None):
+    """fit_cells with the plan that [sampling] sets at the corner, the fixed plan or the loop, then the holdout and
+    the gate"""
     score = config["holdout"]["bias_score"]
-    settings = sampling.settings_of(config, corner) if loop == "configured" else None
-    results = fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, (score,), settings,
-                        carried)
+    results = fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, corner, (score,),
+                        sampling.settings_of(config, corner), carried)
 
     # holdout points, shared by the side states of one pin and sense
     gated = {cell: result for cell, result in results.items() if result.timings}

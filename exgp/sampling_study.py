@@ -130,9 +130,9 @@ def markdown(kit, corner, candidates, figures, configured, command):
     chosen = choose(figures, candidates)
     verdict = stands(figures, chosen)
     out = [f"# Sampling chosen by the surrogate, {kit} at {corner}", "",
-           f"Written by `{command}`. The development set is that of the bias study (every grid point and cell "
-           f"centre of each arc state's written grid of the fixed plan that the plan did not use, the acceptance "
-           f"points and more random points in the last slew interval, drawn with `[study.bias] dev_seed`) with the "
+           f"Figures of `{command}`, written from its CSV. The development set is that of the bias study (every "
+           f"grid point and cell centre of each arc state's written grid of the fixed plan that the plan did not "
+           f"use, the acceptance points and more random points in the last slew interval, drawn with `[study.bias] dev_seed`) with the "
            f"fixed plan's own points, split by cell with `[study.recall] split_seed`. The loop was run once per "
            f"score with the least threshold; a larger threshold stops each arc state at the first decision whose "
            f"value falls below it, since the points that the loop picks do not depend on the threshold. Each arc "

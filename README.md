@@ -13,7 +13,7 @@ Both commands set up what they need on a fresh machine and run from the reposito
 
 On clean clones of commit f7db28b with an empty HOME, started together on this machine, the steps of `make test` took 114 min 28 s under `taskset -c 0,1` and 64 min 38 s under `taskset -c 2-7`, over the hour that the budget sets for two cores (`doc/cost.rst` gives each step and the reasons). Commit abeb114, with ASAP7 alone, took 84 min 36 s on two cores alone, and cb5efee 45 min 47 s on all 8 cores. Commit d97017f, which runs sky130hd beside ASAP7's FF and SS, took 50 min 26 s on all 8 cores; it and the commit after it, which runs the tests beside signoff, were not timed on two cores (`doc/cost.rst`). The steps that `make lib` runs are the four `exgp run` steps, the extraction and `exgp effort`; `make lib` was not timed on a fresh clone by itself.
 
-`make lib` runs `python -m exgp run --kit asap7 --corner CORNER --allow-missing` and `python -m exgp misses --kit asap7 --corner CORNER` for tt, ff and ss, beside FF and SS `signoff extract signoff/sky130hd.toml` and `python -m exgp run --kit sky130hd --corner tt --build build/sky130hd --allow-missing` with its misses check, and then `python -m exgp effort --kit asap7 --corner tt`, inside the environment. `exgp run` ends with the cells written and left out per library, each left-out cell with its measured error and the check that measured it, and exits with status 1 when a requested cell is left out unless `--allow-missing` is given. The configuration is checked in full (every key, its type and range, and the plan positions against the kit's grids) before the first ngspice run. `--cells` takes cell names with or without the flavour suffix. A run of the configured cells replaces the corner's libraries, reports and models in the build folder. A run with `--cells` replaces those cells in the libraries, reports and models of their flavours at that corner and keeps every other cell of earlier runs, and its summary says how many it replaced and kept (`doc/manual.rst`, section Build folder). `--build` names another build folder, which a command holds alone while it runs, and `--dense` adds every grid point and cell centre that the plan did not use to the holdout. `python -m exgp study --kit asap7 --corner tt` repeats the direct sweep that chose the sampling plan, basis and kernel, `python -m exgp study --transfer --kit asap7 --corner CORNER` the one that chose which flavours try a transfer at each corner and with which plan, and `python -m exgp study --bias --kit asap7 --corner CORNER` the one that chose the score of the gate's bias-ranked points and the `[[fallback]]` entries and that judges each transfer and the gate's recall on held-out cells (`reports/recall.<kit>.<corner>.md`); each study chooses on one half of the cells and is judged on the other; `python -m exgp study --kit sky130hd --corner tt --build build/sky130hd --cells inv_2 nand3_1 nor2_1` chose the plan, basis and kernel of sky130hd (see `doc/method.rst`). A run records the digest of its model card, and on a card that the studies did not run on it takes reference mode and the acceptance sweep on every arc state (`doc/manual.rst`, Transfer mode). FF and SS read the TT models that the TT run saves in `build/models/tt.pickle`, so `make lib` runs TT first.
+`make lib` runs `python -m exgp run --kit asap7 --corner CORNER --allow-missing` and `python -m exgp misses --kit asap7 --corner CORNER` for tt, ff and ss, beside FF and SS `signoff extract signoff/sky130hd.toml` and `python -m exgp run --kit sky130hd --corner tt --build build/sky130hd --allow-missing` with its misses check, and then `python -m exgp effort --kit asap7 --corner tt`, inside the environment. `exgp run` ends with the cells written and left out per library, each left-out cell with its measured error and the check that measured it, and exits with status 1 when a requested cell is left out unless `--allow-missing` is given. The configuration is checked in full (every key, its type and range, and the plan positions against the kit's grids) before the first ngspice run. `--cells` takes cell names with or without the flavour suffix. A run of the configured cells replaces the corner's libraries, reports and models in the build folder. A run with `--cells` replaces those cells in the libraries, reports and models of their flavours at that corner and keeps every other cell of earlier runs, and its summary says how many it replaced and kept (`doc/manual.rst`, section Build folder). `--build` names another build folder, which a command holds alone while it runs, and `--dense` adds every grid point and cell centre that the plan did not use to the holdout. `python -m exgp study --kit asap7 --corner tt` repeats the direct sweep that chose the sampling plan, basis and kernel, `python -m exgp study --transfer --kit asap7 --corner CORNER` the one that chose which flavours try a transfer at each corner and with which plan, and `python -m exgp study --bias --kit asap7 --corner CORNER` the one that chose the score of the gate's bias-ranked points and the `[[fallback]]` entries and that judges each transfer and the gate's recall on held-out cells (`reports/recall.<kit>.<corner>.md`), and `python -m exgp study --sampling --kit asap7 --corner CORNER` the one that compared the surrogate-chosen plan's scores and thresholds with the fixed plan and left every corner on the fixed plan (`make sampling-report` gathers its reports into `reports/sampling.md`); each study chooses on one half of the cells and is judged on the other; `python -m exgp study --kit sky130hd --corner tt --build build/sky130hd --cells inv_2 nand3_1 nor2_1` chose the plan, basis and kernel of sky130hd (see `doc/method.rst`). A run records the digest of its model card, and on a card that the studies did not run on it takes reference mode and the acceptance sweep on every arc state (`doc/manual.rst`, Transfer mode). FF and SS read the TT models that the TT run saves in `build/models/tt.pickle`, so `make lib` runs TT first.
 
 `python -m exgp effort` gives g, p and tau per arc state and flavour with Vt, kappa and the estimates of the logical-effort chapter, and `python -m exgp check-effort` compares g and p of a fixed sample with a direct two-load run (`doc/manual.rst`).
 
