@@ -9,7 +9,6 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from . import bias, characterise, flow, holdout, plan, recall, spice, split, startup
-from .kit import reference_corner
 
 METHODS = ("centres", "spread") + bias.SCORES + ("acceptance", "spread_four")
 # whole gates: the one before the bias-ranked points, and the one with each score
@@ -204,8 +203,6 @@ def planted_tasks(results, dev, halves_of, settings, score, sample, corner):
 
 
 def _planted(task):
-    import warnings
-    warnings.simplefilter("ignore")
     return recall.planted_case(task)
 
 
@@ -284,12 +281,7 @@ def run(args, config):
     _, _, runner, _, cells, effort_slews = startup.start(args, config, {})
     halves_of = split.of_config(config)
     unlisted = dict(config, fallback=[])
-    priors, taus = {}, {}
-    if any(characterise.prior_source(config, corner, setup.view.flavour) for setup in cells.values()):
-        reference = reference_corner(kit)
-        saved = characterise.load_models(build, reference)
-        priors = saved["models"]
-        taus = {(flavour, reference): tau for flavour, tau in saved["taus"].items()}
+    priors, taus = characterise.study_priors(config, corner, cells, build)
     modes = characterise.first_modes(unlisted, corner, cells, priors)
     results = characterise.fit_cells(runner, cells, modes, effort_slews, priors, taus, unlisted, {}, corner,
                                      bias.SCORES)

@@ -544,6 +544,16 @@ def plan_of(setup, arc, mode, s0, config, corner, sampling_settings=None, carrie
     return plan.reference_points(view.index_1, view.index_2, s0, c_in, config["plan"])
 
 
+def study_priors(config, corner, setups, build):
+    """the priors and the taus of the reference corner's run that a study at this corner needs where a flavour
+    transfers, none where none does"""
+    if not any(prior_source(config, corner, setup.view.flavour) for setup in setups.values()):
+        return {}, {}
+    reference = reference_corner(config["run"]["kit"])
+    saved = load_models(build, reference)
+    return saved["models"], {(flavour, reference): tau for flavour, tau in saved["taus"].items()}
+
+
 def first_modes(config, corner, setups, priors):
     """'transfer' for an arc state whose flavour the configuration sends to transfer and whose prior passed
     its gate, unless a [[fallback]] entry names it at this corner; 'reference' for every other"""

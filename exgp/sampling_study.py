@@ -8,7 +8,7 @@ import os
 import numpy as np
 
 from . import bias_study, characterise, flow, holdout, sampling, split, startup
-from .kit import flavour_of, reference_corner
+from .kit import flavour_of
 
 FIXED = "fixed plan"
 
@@ -261,12 +261,7 @@ def run(args, config):
     score = config["holdout"]["bias_score"]
     _, _, runner, _, cells, effort_slews = startup.start(args, config, {})
     halves_of = split.of_config(config)
-    priors, taus = {}, {}
-    if any(characterise.prior_source(config, corner, setup.view.flavour) for setup in cells.values()):
-        reference = reference_corner(kit)
-        saved = characterise.load_models(build, reference)
-        priors = saved["models"]
-        taus = {(flavour, reference): tau for flavour, tau in saved["taus"].items()}
+    priors, taus = characterise.study_priors(config, corner, cells, build)
     modes = characterise.first_modes(config, corner, cells, priors)
 
     # the fixed plan, and the bias study's development set on its written grid with its own points

@@ -450,3 +450,15 @@ def test_nearest_candidate_of_a_score_in_both_orders():
         candidates = [("plan", 0.5), ("plan", 1.0), ("bias", 0.5)][::order]
         assert study.nearest(figures, candidates, "plan") == ("plan", 1.0)
         assert study.nearest(figures, candidates, "checked") is None
+
+
+def test_study_priors_read_only_where_a_flavour_transfers(tmp_path):
+    config = project()
+    setups = {name: SimpleNamespace(view=SimpleNamespace(flavour=flavour))
+              for name, flavour in (("INVx2_ASAP7_75t_R", "R"), ("INVx2_ASAP7_75t_SL", "SL"))}
+    assert characterise.study_priors(config, "ss", setups, str(tmp_path)) == ({}, {})
+    with pytest.raises(flow.FlowError, match="tt.pickle"):
+        characterise.study_priors(config, "ff", setups, str(tmp_path))
+    characterise.save_models(str(tmp_path), "tt", {}, {"SL": 3.5})
+    priors, taus = characterise.study_priors(config, "ff", setups, str(tmp_path))
+    assert priors == {} and taus == {("SL", "tt"): 3.5}
