@@ -11,7 +11,7 @@ Sampling chosen by the surrogate
 
 The loop's cost against the fixed plan is in ``reports/sampling.md`` per kit, corner and flavour: the ngspice CPU of the points each candidate keeps and the CPU of its round fits. The round fits of one arc state with ``checked`` at 0.2, which runs nearly to the count limit, took 2.5 to 8.6 CPU seconds at ASAP7's corners and 2.9 to 5.2 on sky130hd, against 0.20 to 0.78 CPU seconds for the two transients of one point on the ASAP7 cells and 0.25 to 1.09 on sky130hd, so the loop saves CPU only where it stops several rounds before the count limit. No candidate saved CPU at the fixed plan's misses, so every corner keeps the fixed plan, and CI runs the same points as before this step.
 
-The clean-clone CI run of commit 73a3bb3, which holds the loop and the configuration that keeps the fixed plan at every corner, ran under ``taskset -c 0,1`` with an empty HOME on 2026-12-21, beside the four studies above on the other six cores (and for about 25 minutes a second CI run there, stopped before it ended). It was green in 6,007 s (100 min 7 s): ASAP7 at TT 1,609 s, FF 2,341 and SS 1,335, the extraction 7 s and sky130hd at TT 1,727 beside FF and SS, effort 45, check-effort 39, check-pincap 52, 50 and 35, path 29, signoff 272 for ASAP7 (SIGNOFF OPEN, faults 3 of 3) beside pytest 337 (871 passed, 7 xfailed), and signoff 15 for sky130hd (SIGNOFF OPEN). That is over the hour of the budget: the architecture asked this step to bring the two-core time within 60 minutes with ASAP7 at three corners and sky130hd at TT, and the loop saves nothing, so the budget is missed by 40 minutes, most of it ASAP7's three corners (88 minutes) with sky130hd at TT beside them. It runs the same points as the run of e596702 (109 min 45 s); the difference of about 10 minutes comes from how the machine was shared in the two runs, not from the code. The commits after 73a3bb3 change the documents, the reports, the study's report and an unused parameter of ``process``; their two-core time was not measured again. The clean-clone run of the final commit on all 8 cores came after this file was written, so its figures are in the closing note of the issue and not here.
+The clean-clone CI run of commit 73a3bb3, which holds the loop and the configuration that keeps the fixed plan at every corner, ran under ``taskset -c 0,1`` with an empty HOME on 2026-12-21, beside the four studies above on the other six cores (and for about 25 minutes a second CI run there, stopped before it ended). It was green in 6,007 s (100 min 7 s): ASAP7 at TT 1,609 s, FF 2,341 and SS 1,335, the extraction 7 s and sky130hd at TT 1,727 beside FF and SS, effort 45, check-effort 39, check-pincap 52, 50 and 35, path 29, signoff 272 for ASAP7 (SIGNOFF OPEN, faults 3 of 3) beside pytest 337 (871 passed, 7 xfailed), and signoff 15 for sky130hd (SIGNOFF OPEN). That is over the hour of the budget: the architecture asked this step to bring the two-core time within 60 minutes with ASAP7 at three corners and sky130hd at TT, and the loop saves nothing, so the budget is missed by 40 minutes, most of it ASAP7's three corners (88 minutes) with sky130hd at TT beside them. It runs the same points as the run of e596702 (109 min 45 s); the difference of about 10 minutes comes from how the machine was shared in the two runs, not from the code. The commits after 73a3bb3 change the documents, the reports and the studies' code (the study's report, the reading of a study's priors), add tests of a few seconds, and drop an unused parameter of ``process``; the run's points and models are those of 73a3bb3, and the two-core time of those commits was not measured again. The clean-clone run of the final commit on all 8 cores came after this file was written, so its figures are in the closing note of the issue and not here.
 
 Choices on half the cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~
