@@ -535,9 +535,15 @@ def transfer_plans(config, path):
 
 
 def loop_counts(config, path):
-    """the seed leaves room for a round under the reference count limit, and every transfer plan fits under the
-    transfer's"""
+    """a plan at every corner, a threshold wherever the plan is a loop, a seed that leaves room for a round under
+    the reference count limit, and every transfer plan under the transfer's"""
     sampling = config["sampling"]
+    unnamed = [corner for corner in config["transfer"]["choice"] if corner not in sampling["score"]]
+    if unnamed:
+        raise ConfigError(f"{path}: [sampling] score names no plan for {unnamed[0]}")
+    for corner, score in sampling["score"].items():
+        if score != LOOP_FIXED and corner not in sampling["threshold"]:
+            raise ConfigError(f"{path}: [sampling] threshold names no value for {corner}, whose score is {score}")
     seed = 2 + len(set(plan_pairs(sampling["seed"], False)))
     if seed >= sampling["reference_limit"]:
         raise ConfigError(f"{path}: [sampling] seed has {seed} points with the effort line, which leaves no round "

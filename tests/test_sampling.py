@@ -230,6 +230,19 @@ def test_configuration_refuses_a_seed_that_leaves_no_round():
     config_module.check(config, "asap7.toml")
 
 
+def test_configuration_refuses_a_corner_without_a_plan_or_a_loop_without_a_threshold():
+    config = project()
+    config["sampling"]["score"].pop("ss")
+    with pytest.raises(config_module.ConfigError, match="names no plan for ss"):
+        config_module.check(config, "asap7.toml")
+    config = project()
+    config["sampling"]["score"]["ff"] = "checked"
+    with pytest.raises(config_module.ConfigError, match="no value for ff"):
+        config_module.check(config, "asap7.toml")
+    config["sampling"]["threshold"] = {"ff": 0.5}
+    config_module.check(config, "asap7.toml")
+
+
 def test_configuration_refuses_a_transfer_plan_over_the_transfer_limit():
     config = project()
     config["sampling"]["transfer_limit"] = 5
