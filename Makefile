@@ -9,11 +9,16 @@ REFERENCE := tt
 KIT2 := sky130hd
 CORNERS2 := tt
 BUILD2 := build/$(KIT2)
+# the CI sample of each kit, in build folders laid out as the release build's
+SAMPLE := build/sample
+SAMPLE2 := $(SAMPLE)/$(KIT2)
+# the path cases whose cells the sample holds; the release check runs every case
+SAMPLE_PATHS := carry_20ps carry_80ps
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 # runs a step and prints its wall time, which doc/cost.rst takes from a run under taskset -c 0,1
 STEP := bash -c 'start=$$(date +%s); "$$@"; code=$$?; echo "step $$(( $$(date +%s) - start )) s: $$*"; exit $$code' step
 
-.PHONY: lib test sampling-report
+.PHONY: lib test release-check sampling-report
 
 $(VENV)/ready: pyproject.toml Makefile
 	$(PYTHON) -m venv $(VENV)
@@ -21,18 +26,22 @@ $(VENV)/ready: pyproject.toml Makefile
 	$(PY) -m pip install -q -e '.[test]'
 	touch $@
 
-# a leave-out that signoff/pending lists with its measured error is known and does not fail the build
-# the second kit runs beside the first kit's corners after its reference corner, because its largest cells are
-# each one ngspice process that leaves cores free; its output goes to a log of its own, printed when it ends
-KIT2_RUN := mkdir -p $(BUILD2) && ( $(STEP) signoff extract signoff/$(KIT2).toml && \
+# the second kit's extraction and runs, into a build folder given with the options of its runs; they go beside the
+# first kit's corners after its reference corner, because its largest cells are each one ngspice process that leaves
+# cores free, and their output goes to a log of its own, printed when they end
+second_kit = mkdir -p $(1) && ( $(STEP) signoff extract signoff/$(2).toml && \
 	for corner in $(CORNERS2); do \
-	  $(STEP) $(PY) -m exgp run --kit $(KIT2) --corner $$corner --build $(BUILD2) --allow-missing || exit 1; done ) \
-	  > $(BUILD2)/make.log 2>&1
+	  $(STEP) $(PY) -m exgp run --kit $(KIT2) --corner $$corner --build $(1) $(3) --allow-missing || exit 1; done ) \
+	  > $(1)/make.log 2>&1
 
+# every cell of the configuration at every corner: the release build; a leave-out that signoff/pending lists with its
+# measured error is known and does not fail the build. Its start and the digest of what it depends on go to the
+# build folder for the release report
 lib: $(VENV)/ready
+	mkdir -p build && date +%s > build/release.started && $(PY) -m exgp digest --write build/release.digest
 	$(STEP) $(PY) -m exgp run --kit $(KIT) --corner $(REFERENCE) --allow-missing
 	$(PY) -m exgp misses --kit $(KIT) --corner $(REFERENCE)
-	$(KIT2_RUN) & second=$$!; \
+	$(call second_kit,$(BUILD2),$(KIT2),) & second=$$!; \
 	for corner in $(filter-out $(REFERENCE),$(CORNERS)); do \
 	  $(STEP) $(PY) -m exgp run --kit $(KIT) --corner $$corner --allow-missing || { kill $$second; exit 1; }; \
 	  $(PY) -m exgp misses --kit $(KIT) --corner $$corner || { kill $$second; exit 1; }; done; \
@@ -40,29 +49,53 @@ lib: $(VENV)/ready
 	for corner in $(CORNERS2); do $(PY) -m exgp misses --kit $(KIT2) --corner $$corner --build $(BUILD2) || exit 1; done
 	$(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $(REFERENCE)
 
+# signoff and the own checks on the release build, then reports/release.md; the tree must be the one that make lib
+# ran on, and the report is written whatever the checks found, before any failure is passed on
+release-check: $(VENV)/ready
+	$(PY) -m exgp digest --check build/release.digest
+	status=0; \
+	$(STEP) $(PY) -m exgp check-effort --kit $(KIT) --corner $(REFERENCE) || status=1; \
+	for corner in $(CORNERS); do $(STEP) $(PY) -m exgp check-pincap --kit $(KIT) --corner $$corner || status=1; done; \
+	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner $(REFERENCE) || status=1; \
+	$(STEP) signoff run signoff/$(KIT).toml || status=1; \
+	$(STEP) signoff run signoff/$(KIT2).toml || status=1; \
+	for corner in $(CORNERS); do $(PY) -m exgp histograms --kit $(KIT) --corner $$corner \
+	  --reference build/signoff/$(KIT)/models/reference.$$corner.csv || status=1; done; \
+	for corner in $(CORNERS2); do $(PY) -m exgp histograms --kit $(KIT2) --corner $$corner --build $(BUILD2) \
+	  --reference build/signoff/$(KIT2)/models/reference.$$corner.csv || status=1; done; \
+	$(PY) -m exgp corners --kit $(KIT) --corners $(CORNERS) || status=1; \
+	$(PY) -m exgp corners --kit $(KIT2) --corners $(CORNERS2) --build $(BUILD2) \
+	  --report build/signoff/$(KIT2)/report.json || status=1; \
+	$(PY) -m exgp release-report --builds $(KIT)=build $(KIT2)=$(BUILD2) --digest build/release.digest \
+	  --started build/release.started || status=1; \
+	exit $$status
+
+# the CI sample of each kit at every corner that is built, its own checks, pytest and both CI signoff configurations
 test: $(VENV)/ready
-	$(STEP) $(PY) -m exgp run --kit $(KIT) --corner $(REFERENCE) --allow-missing
-	$(KIT2_RUN) & second=$$!; \
+	$(STEP) $(PY) -m exgp run --kit $(KIT) --corner $(REFERENCE) --sample --build $(SAMPLE) --allow-missing
+	$(call second_kit,$(SAMPLE2),$(KIT2)-ci,--sample) & second=$$!; \
 	for corner in $(filter-out $(REFERENCE),$(CORNERS)); do \
-	  $(STEP) $(PY) -m exgp run --kit $(KIT) --corner $$corner --allow-missing || { kill $$second; exit 1; }; done; \
-	wait $$second; code=$$?; cat $(BUILD2)/make.log; exit $$code
-	$(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $(REFERENCE)
-	$(STEP) $(PY) -m exgp check-effort --kit $(KIT) --corner $(REFERENCE)
-	for corner in $(CORNERS); do $(STEP) $(PY) -m exgp check-pincap --kit $(KIT) --corner $$corner || exit 1; done
-	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner $(REFERENCE)
+	  $(STEP) $(PY) -m exgp run --kit $(KIT) --corner $$corner --sample --build $(SAMPLE) --allow-missing \
+	    || { kill $$second; exit 1; }; done; \
+	wait $$second; code=$$?; cat $(SAMPLE2)/make.log; exit $$code
+	$(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $(REFERENCE) --sample --build $(SAMPLE)
+	$(STEP) $(PY) -m exgp check-effort --kit $(KIT) --corner $(REFERENCE) --sample --build $(SAMPLE)
+	for corner in $(CORNERS); do \
+	  $(STEP) $(PY) -m exgp check-pincap --kit $(KIT) --corner $$corner --sample --build $(SAMPLE) || exit 1; done
+	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner $(REFERENCE) --build $(SAMPLE) $(SAMPLE_PATHS)
 	@echo "signoff/pending:"; cat signoff/pending
 	# the tests beside signoff, which plants its faults in a copy of the project and its build; both must pass
-	$(STEP) $(PY) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
-	$(STEP) signoff run signoff/$(KIT).toml; signed=$$?; \
+	$(STEP) env EXGP_BUILD=$(SAMPLE) $(PY) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(STEP) signoff run signoff/$(KIT)-ci.toml; signed=$$?; \
 	wait $$tests; tested=$$?; cat build/pytest.log; test $$signed -eq 0 && test $$tested -eq 0
-	$(STEP) signoff run signoff/$(KIT2).toml
-	for corner in $(CORNERS); do $(PY) -m exgp histograms --kit $(KIT) --corner $$corner \
-	  --reference build/signoff/$(KIT)/models/reference.$$corner.csv || exit 1; done
-	for corner in $(CORNERS2); do $(PY) -m exgp histograms --kit $(KIT2) --corner $$corner --build $(BUILD2) \
-	  --reference build/signoff/$(KIT2)/models/reference.$$corner.csv || exit 1; done
-	$(PY) -m exgp corners --kit $(KIT) --corners $(CORNERS)
-	$(PY) -m exgp corners --kit $(KIT2) --corners $(CORNERS2) --build $(BUILD2) \
-	  --report build/signoff/$(KIT2)/report.json
+	$(STEP) signoff run signoff/$(KIT2)-ci.toml
+	for corner in $(CORNERS); do $(PY) -m exgp histograms --kit $(KIT) --corner $$corner --build $(SAMPLE) \
+	  --reference build/signoff/$(KIT)-ci/models/reference.$$corner.csv || exit 1; done
+	for corner in $(CORNERS2); do $(PY) -m exgp histograms --kit $(KIT2) --corner $$corner --build $(SAMPLE2) \
+	  --reference build/signoff/$(KIT2)-ci/models/reference.$$corner.csv || exit 1; done
+	$(PY) -m exgp corners --kit $(KIT) --corners $(CORNERS) --build $(SAMPLE) --report build/signoff/$(KIT)-ci/report.json
+	$(PY) -m exgp corners --kit $(KIT2) --corners $(CORNERS2) --build $(SAMPLE2) \
+	  --report build/signoff/$(KIT2)-ci/report.json
 
 # reports/sampling.md: the reports that `exgp study --sampling` wrote at each corner studied, in one file; each study
 # writes its report into the reports folder of the build folder that it ran in

@@ -309,15 +309,23 @@ ngspice runs the same chain at transistor level from the kit's cell subcircuits 
 
 Yosys 0.69 exits with status 1 and ``ERROR: ABC failed with status B``. The ABC script that ``abc -nocleanup`` leaves behind, run alone in ``yosys-abc``, ends at ``&nf`` with a segmentation fault (exit status 139). ABC also warns that the libraries hold no buffer cell, which fails the command on every flavour. That warning is listed in ``signoff/pending``, and the tests hold the mapping and the proofs separately.
 
+ABC derives no genlib from a library without a two-input AND, NAND, OR or NOR gate, and its ``map`` then stops with "The current library is not available", as on the L and SL libraries of the CI sample, which hold INVx2 and XOR2xp5 only. For such a library ``exgp/mapping.py`` finds the cell of each of Yosys's simple gates by evaluating the Liberty function over its inputs, writes a techmap file that puts the cell in the gate's place (``gates.v`` beside the log), and the script runs ``techmap`` with it in place of ``abc``. A gate that the library lacks stays in the netlist and fails the cell check. Such a library maps the parity tree ``tests/cases/designs/parity8.v`` (seven XOR2xp5 and one INVx2) and cannot map the adder. ``tests/test_paths.py`` maps every library of the build: the adder and the parity tree with R and sky130hd, the parity tree with L and SL, at every corner that is built.
+
 Leave-outs and the pending list
 -------------------------------
 
 A part that a later check measured out of bound is entered in ``configs/asap7.toml`` as an ``[[omit]]`` entry with ``name`` (a cell or an arc state), ``error`` (the measured error) and ``check`` (what measured it), and the run leaves it out. Every leave-out, by the gate, a failed point, the writer or the omit list, is written to ``build/reports/misses.<corner>.csv`` with its measured error. ``tests/test_misses.py`` fails when a left-out cell does not stand in ``signoff/pending`` as ``asap7:liberty:<cell>/<corner>/present`` with the measured error in its reason, or when that list names a cell that the run wrote. ``python -m exgp misses --kit asap7 --corner tt`` makes the same check from the command line.
 
+A run of the CI sample (``--sample``) records in ``run.<corner>.json`` that its leave-outs stand under the CI configuration's name, ``asap7-ci`` or ``sky130hd-ci`` (``pending_name``), and the misses test and ``exgp misses`` read the key from there. A sample cell whose kind ``[run] cells`` does not name yet is left out with ``not characterised yet`` and no ngspice run.
+
 ``exgp run`` ends with the cells written and left out per library, and every left-out cell with each of its parts, the measured error and the check that measured it. It exits with status 1 when a requested cell is left out. ``--allow-missing`` makes such a run exit 0. ``make test`` and the build of the planted faults pass it, because the misses test holds every leave-out against the pending list and a planted fault is meant to leave its cell out.
 
 Sign-off
 --------
+
+CI characterises a fixed sample of cells, and the whole configuration is the release build. The sample is ``[sample] cells`` of each kit's configuration, which must equal the ``[library] cells`` of the locked ``signoff/<kit>-ci.limits.toml`` named by ``[sample] limits``. A configuration whose sample differs is refused, naming the cells it lacks or adds, before any ngspice run. ``make test`` runs the sample at every built corner into ``build/sample`` (ASAP7) and ``build/sample/sky130hd``, and ``signoff run signoff/asap7-ci.toml`` and ``signoff run signoff/sky130hd-ci.toml`` judge it. These configurations include the locked CI limits, read the sample's libraries, hold each equal to its committed copy under ``liberty/sample/`` and, for ASAP7, plant the three faults below in the sample's build. SL at FF runs in transfer mode from the sample's own TT models of INVx2_SL and XOR2xp5_SL.
+
+``make lib`` and ``make release-check`` are the release build. ``make lib`` writes its start time and the digest of what the libraries depend on to ``build/release.started`` and ``build/release.digest``. ``make release-check`` refuses a tree whose digest differs from that one, runs the own checks and both release signoff configurations whole, and writes ``reports/release.md`` (``exgp/release_report.py``). The digest (``exgp/digest.py``) is a SHA-256 of every file of the package with the suffixes ``.py``, ``.sp``, ``.point`` and ``.tcl``, of ``pyproject.toml`` and ``configs/``, of the model files of each corner as the decks read them (``Kit.card_digest``), of each flavour's netlist, LEF and Liberty files, and of the ngspice version line. The sky130hd netlists that ``signoff extract`` writes are the extraction's output and are not in it, nor are the versions of the Python packages. ``tests/test_digest.py`` computes the tree's digest and fails, naming each file that differs, when it is not the one in ``reports/release.md``.
 
 ``signoff run signoff/asap7.toml`` judges the written libraries by simulating them again. It includes the locked ``signoff/asap7.limits.toml``, reads ``build/lib/<corner>/*.lib`` of TT, FF and SS, holds ``liberty/exgp_asap7sc7p5t_R_tt.lib`` equal to the rebuilt library, and plants three faults. ``tests/faults/s0_s1_swap.patch`` exchanges s0(S) and s1(S) of NAND3xp33 pin A in the written tables and the effort lines. The gate must leave the cell out, and the misses test must then fail naming the arc and its error (``s0_s1_swap``), and the effort check must fail on g of that arc (``s0_s1_swap_effort``). ``tests/faults/effort_output_cap.patch`` takes the report's electrical effort over C_p in place of C_in, and the effort check must fail on g of the same arc. signoff would hold ``capacitance`` within a factor of 1.35 of charge over the whole swing. The written value is the charge up to the input's delay threshold, so ``signoff/asap7.toml`` declares that definition with its reason under ``[models] differs``, signoff prints capacitance as not compared, and ``exgp check-pincap`` stands in on every pin and corner.
 

@@ -809,9 +809,11 @@ def unstudied(config, corner):
 
 
 def run(args, config, omit, listed, build, runner, setups, measured_cells, effort_slews, failures=None, notes=(),
-        kept=None, earlier=None, configured=(), card=None):
+        kept=None, earlier=None, configured=(), card=None, unbuilt=None, pending_name=None):
     """characterise the listed cells and write the libraries of their flavours; kept holds the records of cells
-    of earlier runs that stay in those libraries, and earlier the models that such a run saved at this corner"""
+    of earlier runs that stay in those libraries, earlier the models that such a run saved at this corner, unbuilt
+    the listed cells that are left out unrun with their reason and check, and pending_name the name under which
+    the pending list holds the leave-outs"""
     started = time.time()
     reports = os.path.join(build, "reports")
     corner = args.corner
@@ -824,6 +826,8 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
             early.setdefault(cell, []).append((f"{cell}/{corner}", omit[cell]["error"], omit[cell]["check"]))
     for cell, reason in (failures or {}).items():
         early.setdefault(cell, []).append((f"{cell}/{corner}", reason, "exgp run"))
+    for cell, (reason, check) in (unbuilt or {}).items():
+        early.setdefault(cell, []).append((f"{cell}/{corner}", reason, check))
 
     # tau of every flavour from its inverter, then the cells whose prior is at another corner or who have none,
     # then those whose prior is the reference flavour at this corner, from its arc states that passed here or,
@@ -930,7 +934,7 @@ def run(args, config, omit, listed, build, runner, setups, measured_cells, effor
     misses = [part for cell in order for part in everything[cell]["misses"]]
     compared = [item for cell in order for item in everything[cell]["compared"]]
     written = [cell for cell in order if everything[cell]["written"]]
-    summary = {"kit": args.kit, "corner": corner, "written": written,
+    summary = {"kit": args.kit, "corner": corner, "written": written, "pending_name": pending_name or args.kit,
                "cells": {cell: everything[cell]["item"] for cell in order if everything[cell]["item"] is not None},
                "run_cells": listed, "kept_cells": {cell: kept[cell]["run_at"] for cell in order if cell in kept},
                "removed_libraries": removed, "effort_slew": {},

@@ -4,28 +4,35 @@ import os
 import sys
 import textwrap
 
-from . import characterise, corners, devices, effort, fit, flow, histograms, holdout, liberty, records, spice
-from .config import ConfigError
+from . import (characterise, corners, devices, digest, effort, fit, flow, histograms, holdout, liberty, records,
+               release_report, spice)
+from .config import ConfigError, sample_name
 from .kit import Kit, KitError, check_names, flavour_of, reference_cell
 from .kit import corners as kit_corners
 from .kit import description as kit_description
 from .kit import flavours as kit_flavours
+from .kit import kits as kit_names
 from .startup import (BuildError, cell_names, claim, listing_problems, load_config, omitted, pending_rows,
-                      read_misses, read_written, release, start)
+                      read_misses, read_pending_name, read_written, release, sample_cells, start)
 from .logic import LogicError
 from .netlist import NetlistError
 
 ERRORS = (KitError, NetlistError, LogicError, spice.SessionError, flow.FlowError, fit.FitError, liberty.LibertyError,
           holdout.HoldoutError, histograms.HistogramError, effort.EffortError,
-          devices.DeviceError, ConfigError, corners.CornersError, BuildError)
+          devices.DeviceError, ConfigError, corners.CornersError, BuildError, digest.DigestError,
+          release_report.ReportError)
 
 
 def run(args):
     config = load_config(args.config)
     check_names(args.kit, args.corner)
     omit = omitted(config)
-    configured = cell_names(config)
-    listed = cell_names(config, args.cells)
+    unbuilt, name = {}, args.kit
+    if args.sample:
+        listed, unbuilt = sample_cells(config, args.cells)
+        configured, name = config["sample"]["cells"], sample_name(config)
+    else:
+        configured, listed = cell_names(config), cell_names(config, args.cells)
     build = os.path.abspath(args.build)
 
     # what a run of some cells keeps of earlier runs, read under the lock and before any ngspice run
@@ -41,17 +48,19 @@ def run(args):
         print(f"exgp: {card['why']}", file=sys.stderr)
         config = characterise.unstudied(config, args.corner)
     failures = {}
-    kit, build, runner, setups, measured_cells, effort_slews = start(args, config, omit, failures)
+    kit, build, runner, setups, measured_cells, effort_slews = start(
+        args, config, omit, failures, [cell for cell in listed if cell not in unbuilt])
     return characterise.run(args, config, omit, listed, build, runner, setups, measured_cells, effort_slews,
-                            failures, kit.notes, kept, earlier, configured, card)
+                            failures, kit.notes, kept, earlier, configured, card, unbuilt, name)
 
 
 def misses_command(args):
     with open(args.pending) as handle:
         rows = pending_rows(handle.read())
     misses = read_misses(os.path.join(args.build, "reports", f"misses.{args.corner}.csv"))
-    written = read_written(os.path.join(args.build, "reports", f"run.{args.corner}.json"))
-    problems = listing_problems(misses, written, rows, args.kit, args.corner)
+    summary = os.path.join(args.build, "reports", f"run.{args.corner}.json")
+    written = read_written(summary)
+    problems = listing_problems(misses, written, rows, read_pending_name(summary), args.corner)
     for problem in problems:
         print(f"exgp: {problem}")
     print(f"{len(misses)} parts left out, {len(written)} cells written, {len(problems)} listing problems")
@@ -62,12 +71,15 @@ def effort_command(args):
     config = load_config(args.config)
     # the swept devices are a kit fact that a kit may lack, refused before any ngspice run
     Kit(args.kit, args.corner, headers=config["headers"][args.corner]).device_size()
-    kit, build, runner, setups, measured_cells, effort_slews = start(args, config, {})
-    reports = os.path.join(build, "reports")
-    lines = effort.read_lines(os.path.join(reports, "effort"), args.corner)
-    missing = sorted({line.cell for line in lines.values()} - set(setups))
+    lines = effort.read_lines(os.path.join(os.path.abspath(args.build), "reports", "effort"), args.corner)
+    named = sample_cells(config, args.cells)[0] if args.sample else cell_names(config, args.cells)
+    missing = sorted({line.cell for line in lines.values()} - set(named))
     if missing:
-        raise effort.EffortError(f"effort lines of {missing[0]}, which the configuration does not name")
+        where = "[sample] cells" if args.sample else "the configuration" if not args.cells else "--cells"
+        raise effort.EffortError(f"effort lines of {missing[0]}, which {where} does not name")
+    kit, build, runner, setups, measured_cells, effort_slews = start(
+        args, config, {}, cells=sorted({line.cell for line in lines.values()}, key=named.index))
+    reports = os.path.join(build, "reports")
     flavours = sorted({line.flavour for line in lines.values()})
     figures = devices.device_figures(runner, kit, flavours)
     c_p = devices.output_capacitance(runner, {cell: setups[cell] for cell in sorted({l.cell for l in lines.values()})})
@@ -103,6 +115,12 @@ def check_effort_command(args):
     build = os.path.abspath(args.build)
     reported = effort.read_report(os.path.join(build, "reports", f"effort.{args.corner}.csv"))
     sample = sorted(reported) if args.all else list(settings["sample"])
+    if args.sample and not args.all:
+        cells = set(sample_cells(config)[0]) - set(sample_cells(config)[1])
+        sample = [arc for arc in sample if arc.split("/")[0] in cells]
+        if not sample:
+            raise effort.EffortError("no arc state of [effort] sample is of a cell of [sample] cells")
+        print(f"effort check on the {len(sample)} arc states of [effort] sample whose cells [sample] cells holds")
     absent = [arc for arc in sample if arc not in reported]
     if absent:
         raise effort.EffortError(f"{absent[0]} is not in the effort report")
@@ -277,6 +295,26 @@ def study_pincap_command(args):
     return pincap_study.command(args)
 
 
+def digest_command(args):
+    configurations = {name: load_config(os.path.join("configs", f"{name}.toml")) for name in kit_names()}
+    found = digest.dependencies(".", configurations)
+    if args.write:
+        with open(args.write, "w") as handle:
+            handle.write(digest.block(found))
+        print(f"digest of {len(found)} dependencies written to {args.write}: {digest.total(found)}")
+        return 0
+    try:
+        with open(args.check) as handle:
+            recorded = digest.read_block(handle.read(), args.check)
+    except OSError as error:
+        raise digest.DigestError(f"{args.check}: cannot read ({error.strerror})") from error
+    problems = digest.differences(recorded, found)
+    for problem in problems:
+        print(f"exgp: {problem} since {args.check} was written")
+    print(f"{len(found)} dependencies, {len(problems)} differ from {args.check}")
+    return 1 if problems else 0
+
+
 def path_command(args):
     from . import path
     return path.command(args)
@@ -327,6 +365,11 @@ OUTPUTS = {
             "set_case_analysis alone is more than 10% from ngspice.",
     "yosys": "Reads BUILD/lib/CORNER/. Outputs: BUILD/yosys/FLAVOUR_CORNER/ with map.log, mapped.v, mapped.json "
              "and stat.txt; exits 1 on any warning or unproven equivalence.",
+    "digest": "Reads the package's files, pyproject.toml, configs/, the kit files that each kit's configuration reads "
+              "and the ngspice version line. Outputs: with --write the digest section of the release report; with "
+              "--check nothing, and exits 1 naming each file whose digest differs from the one recorded.",
+    "release-report": "Reads each kit's BUILD/reports/run.CORNER.json, signoff's build/signoff/KIT/report.json, the "
+                      "digest and the start time. Outputs: the release report, reports/release.md by default.",
     "corners": "Reads BUILD/reports/run.CORNER.json and holdout.CORNER.csv of every corner and signoff's "
                "BUILD/signoff/KIT/report.json. Outputs: BUILD/reports/corners.md.",
 }
@@ -368,9 +411,15 @@ def main(argv=None):
                              help="cells with or without the flavour suffix, a name without it in every flavour of "
                                   "[run] flavours; [run] cells if not given")
 
+    def sample(command):
+        command.add_argument("--sample", action="store_true",
+                             help="the cells of [sample] cells, the fixed sample that CI characterises, in place of "
+                                  "[run] cells")
+
     command = add("run", "characterise a kit at one corner and write its libraries")
     common(command)
     cells(command)
+    sample(command)
     command.add_argument("--dense", action="store_true",
                          help="add every grid point and cell centre that the plan did not use to the holdout")
     command.add_argument("--allow-missing", action="store_true",
@@ -402,11 +451,14 @@ def main(argv=None):
                            "estimates")
     common(command)
     cells(command)
+    sample(command)
     command = add("check-effort", "the effort report against a direct two-load run")
     common(command)
+    sample(command)
     command.add_argument("--all", action="store_true", help="every arc state of the report, not [effort] sample")
     command = add("check-pincap", "written pin capacitance against the reference inverter driving the real pins")
     common(command)
+    sample(command)
     command.add_argument("--pending", default="signoff/pending", help="the pending list (default %(default)s)")
     command = add("study-pincap", "pin capacitance candidates against the reference inverter on the real pins")
     common(command)
@@ -425,6 +477,18 @@ def main(argv=None):
     command.add_argument("--corner", default="tt", help="the corner of the libraries (default %(default)s)")
     command.add_argument("--flavours", nargs="+", help="the libraries to map with (default every flavour of the kit)")
     command.add_argument("--build", default="build", help="libraries are read from and results written here")
+    command = add("digest", "the digest of what the written libraries depend on")
+    which = command.add_mutually_exclusive_group(required=True)
+    which.add_argument("--write", metavar="FILE", help="write the digest section to FILE")
+    which.add_argument("--check", metavar="FILE", help="compare the tree with the digest section of FILE, a release "
+                                                       "report or a file that --write wrote")
+    command = add("release-report", "the release build's report from its signoff runs, run summaries and digest",
+                  kit=False)
+    command.add_argument("--builds", nargs="+", required=True, metavar="KIT=BUILD",
+                         help="each kit's build folder; signoff's report is build/signoff/KIT/report.json")
+    command.add_argument("--digest", required=True, help="the digest that make lib wrote when it started")
+    command.add_argument("--started", required=True, help="a file holding the release build's start in seconds")
+    command.add_argument("--out", default="reports/release.md", help="the report (default %(default)s)")
     command = add("corners", "holdout, points, ngspice time and, after signoff, kit median per corner", kit=False)
     kit_argument(command)
     command.add_argument("--corners", nargs="+", help="the corners (default every corner of the kit)")
@@ -435,18 +499,20 @@ def main(argv=None):
     args = parser.parse_args(argv)
     handlers = {"run": run, "misses": misses_command, "study": study_command, "effort": effort_command,
                 "check-effort": check_effort_command, "check-pincap": check_pincap_command,
-                "study-pincap": study_pincap_command,
+                "study-pincap": study_pincap_command, "digest": digest_command,
+                "release-report": release_report.command,
                 "path": path_command, "yosys": yosys_command, "corners": corners.command,
                 "histograms": lambda a: histograms.reference_set(a.reference, os.path.join(a.build, "reports"),
                                                                  a.corner)}
     try:
         # the names and the configuration first, so a mistake in them leaves no build folder behind
-        kit_description(args.kit)
+        if hasattr(args, "kit"):
+            kit_description(args.kit)
         if args.command == "corners" and not args.corners:
             args.corners = kit_corners(args.kit)
         if args.command == "yosys" and not args.flavours:
             args.flavours = kit_flavours(args.kit)
-        for corner in getattr(args, "corners", None) or [getattr(args, "corner", None)]:
+        for corner in (getattr(args, "corners", None) or [getattr(args, "corner", None)]) if hasattr(args, "kit") else []:
             check_names(args.kit, corner)
         if hasattr(args, "config"):
             args.config = args.config or os.path.join("configs", f"{args.kit}.toml")

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import tomllib
 
@@ -9,6 +10,8 @@ from . import kit
 from .kit import KitError, flavour_of
 
 SEED_LIMIT = 2 ** 32 - 1
+# the locked limits of a signoff configuration NAME.toml
+LIMITS_SUFFIX = ".limits.toml"
 
 
 class ConfigError(Exception):
@@ -381,6 +384,11 @@ def schema(kit_name):
             "least_copies": integer(1),
             "factor": number(above=1),
         },
+        # the fixed sample that CI characterises at every corner, and the locked limits that list it
+        "sample": {
+            "limits": text,
+            "cells": listing(lambda value: full_cell(kit_name, value), "cell names with their flavour"),
+        },
     }
 
 
@@ -464,6 +472,7 @@ def check(config, path):
         raise ConfigError(f"{path}: [run] reference_flavour {run['reference_flavour']} is not one of [run] flavours")
     transfer_plans(config, path)
     loop_counts(config, path)
+    locked_sample(config, path)
     if spice["step_max_ps"] < spice["step_min_ps"]:
         raise ConfigError(f"{path}: [spice] step_max_ps {spice['step_max_ps']:g} is below step_min_ps "
                           f"{spice['step_min_ps']:g}")
@@ -553,6 +562,36 @@ def loop_counts(config, path):
         if points > sampling["transfer_limit"]:
             raise ConfigError(f"{path}: [transfer.plans] {name} has {points} points with the effort line, more than "
                               f"[sampling] transfer_limit {sampling['transfer_limit']}")
+
+
+def locked_sample(config, path):
+    """[sample] cells are exactly the cells of the locked CI limits, which are of the same kit"""
+    sample = config["sample"]
+    limits = sample["limits"]
+    if not os.path.basename(limits).endswith(LIMITS_SUFFIX) or os.path.basename(limits) == LIMITS_SUFFIX:
+        raise ConfigError(f"{path}: [sample] limits {limits} is not a file NAME{LIMITS_SUFFIX}")
+    try:
+        with open(limits, "rb") as handle:
+            locked = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ConfigError(f"{path}: [sample] limits {limits} cannot be read ({error})") from error
+    if locked.get("kit") != config["run"]["kit"]:
+        raise ConfigError(f"{path}: [sample] limits {limits} are of kit {locked.get('kit')!r}, not "
+                          f"{config['run']['kit']}")
+    cells = locked.get("library", {}).get("cells") if isinstance(locked.get("library"), dict) else None
+    if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
+        raise ConfigError(f"{path}: [sample] limits {limits} hold no [library] cells list")
+    missing = [cell for cell in cells if cell not in sample["cells"]]
+    extra = [cell for cell in sample["cells"] if cell not in cells]
+    if missing or extra:
+        found = ([f"lacks {', '.join(missing)}"] if missing else []) + ([f"adds {', '.join(extra)}"] if extra else [])
+        raise ConfigError(f"{path}: [sample] cells differ from the locked list of {limits}: the sample "
+                          f"{' and '.join(found)}")
+
+
+def sample_name(config):
+    """the name of the CI configuration, under which the sample's leave-outs stand in the pending list"""
+    return os.path.basename(config["sample"]["limits"])[:-len(LIMITS_SUFFIX)]
 
 
 def load(path):

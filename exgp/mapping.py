@@ -1,3 +1,4 @@
+import itertools
 import json
 import os
 import re
@@ -6,7 +7,7 @@ import subprocess
 from dataclasses import dataclass
 from importlib import resources
 
-from . import records
+from . import logic, records
 
 
 class MappingError(Exception):
@@ -60,6 +61,68 @@ def cell_problems(netlist, top, written):
     return cells, problems
 
 
+# Yosys's one- and two-input gates by the truth table of their inputs in order
+GATES = {"$_NOT_": (1, (1, 0)), "$_BUF_": (1, (0, 1)), "$_AND_": (2, (0, 0, 0, 1)), "$_NAND_": (2, (1, 1, 1, 0)),
+         "$_OR_": (2, (0, 1, 1, 1)), "$_NOR_": (2, (1, 0, 0, 0)), "$_XOR_": (2, (0, 1, 1, 0)),
+         "$_XNOR_": (2, (1, 0, 0, 1))}
+# ABC derives no genlib from a library without one of these, so its mapper cannot run on it
+TWO_INPUT = ("$_AND_", "$_NAND_", "$_OR_", "$_NOR_")
+
+
+def cell_functions(library):
+    """each single-output cell's inputs, output and function, as the library gives them"""
+    from liberty.parser import parse_liberty
+    try:
+        with open(library) as handle:
+            group = parse_liberty(handle.read())
+    except OSError as error:
+        raise MappingError(f"{library}: cannot read ({error})") from error
+    except Exception as error:
+        raise MappingError(f"{library}: not a Liberty file ({error})") from error
+    found = {}
+    for cell in group.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        inputs, outputs = [], []
+        for pin in cell.get_groups("pin"):
+            direction = str(pin.get("direction")).strip('"')
+            if direction == "input":
+                inputs.append(str(pin.args[0]).strip('"'))
+            elif direction == "output":
+                outputs.append((str(pin.args[0]).strip('"'), str(pin.get("function")).strip('"')))
+        if len(outputs) == 1 and outputs[0][1] != "None":
+            found[name] = (inputs, *outputs[0])
+    return found
+
+
+def gate_cells(functions):
+    """for each of Yosys's simple gates, the first cell in name order whose function it is, with its pins"""
+    found = {}
+    for gate, (count, table) in GATES.items():
+        for name, (inputs, output, function) in sorted(functions.items()):
+            if len(inputs) != count or not re.fullmatch(r"[\w\s()!*+]+", function):
+                continue
+            values = tuple(logic.evaluate(function, dict(zip(inputs, bits)))
+                           for bits in itertools.product((0, 1), repeat=count))
+            if values == table:
+                found[gate] = (name, inputs, output)
+                break
+    return found
+
+
+def gate_map(gates):
+    """a techmap file that puts each simple gate's cell in its place"""
+    lines = []
+    for gate, (cell, inputs, output) in gates.items():
+        ports = ["A", "B"][:len(inputs)]
+        connections = ", ".join(f".{pin}({port})" for pin, port in zip(inputs, ports))
+        lines += [f"module \\{gate} ({', '.join(ports)}, Y);",
+                  f"  input {', '.join(ports)};",
+                  "  output Y;",
+                  f"  {cell} _TECHMAP_REPLACE_ ({connections}, .{output}(Y));",
+                  "endmodule", ""]
+    return "\n".join(lines)
+
+
 def written_cells(library):
     with open(library) as handle:
         return set(re.findall(r"^\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)", handle.read(), re.M))
@@ -72,8 +135,16 @@ def run(design, top, library, folder):
     os.makedirs(folder, exist_ok=True)
     script = str(resources.files("exgp.yosys").joinpath("map.tcl"))
     log_path = os.path.join(folder, "map.log")
+    # ABC maps a library that holds a two-input AND, NAND, OR or NOR gate; any other, such as an inverter and an
+    # XOR, has its simple gates put in place one to one
+    gates = gate_cells(cell_functions(library))
+    gate_file = ""
+    if not any(gate in gates for gate in TWO_INPUT):
+        gate_file = os.path.join(folder, "gates.v")
+        with open(gate_file, "w") as handle:
+            handle.write(gate_map(gates))
     environment = {**os.environ, "EXGP_DESIGN": os.path.abspath(design), "EXGP_TOP": top,
-                   "EXGP_LIBERTY": os.path.abspath(library), "EXGP_FOLDER": folder}
+                   "EXGP_LIBERTY": os.path.abspath(library), "EXGP_FOLDER": folder, "EXGP_GATES": gate_file}
     before = os.times()
     try:
         done = subprocess.run(["yosys", "-q", "-l", log_path, "-c", script], capture_output=True, text=True,

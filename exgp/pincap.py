@@ -108,8 +108,9 @@ def listed(reason, text):
     return reason == expected or reason.startswith(expected + ". ")
 
 
-def listing_problems(rows, pending, corner):
-    """every pin that misses stands in the pending list with its measured errors, and no pin that passes does"""
+def listing_problems(rows, pending, corner, scope=None):
+    """every pin that misses stands in the pending list with its measured errors, and no pin that passes does; with
+    a scope of cells given, a row of a cell outside it is not this check's"""
     pins = {}
     for row in rows:
         pins.setdefault((row["cell"], row["pin"]), []).append(row)
@@ -126,6 +127,8 @@ def listing_problems(rows, pending, corner):
             problems.append(f"{key} is in the pending list, but {cell} {pin} passes")
     checked = {pending_key(cell, pin, corner) for cell, pin in pins}
     for key in sorted(pending):
+        if scope is not None and key.startswith("exgp:arc:") and key[len("exgp:arc:"):].split("/")[0] not in scope:
+            continue
         if key.startswith("exgp:arc:") and key.endswith(f"/capacitance/{corner}") and key not in checked:
             problems.append(f"{key} is in the pending list, but that pin was not checked at {corner}")
     return problems
@@ -377,9 +380,9 @@ def read_report(path, pins):
 
 # command
 
-def checked_cells(config, written_cells, drivers):
-    """every written cell of [run] cells in every flavour, and the cells not written"""
-    cells = startup.cell_names(config)
+def checked_cells(config, written_cells, drivers, sample=False):
+    """every written cell of [run] cells in every flavour, or of [sample] cells, and the cells not written"""
+    cells = startup.sample_cells(config)[0] if sample else startup.cell_names(config)
     for driver in drivers:
         if driver not in written_cells:
             raise PincapError(f"{driver} is not written, so it cannot drive the pins")
@@ -412,7 +415,7 @@ def check(args):
     kit = Kit(args.kit, args.corner, headers=config["headers"][args.corner])
     drivers = {flavour: kit.reference_cell(flavour) for flavour in config["run"]["flavours"]}
     cells, absent = checked_cells(config, read_written(os.path.join(reports, f"run.{args.corner}.json")),
-                                  drivers.values())
+                                  drivers.values(), args.sample)
     written = {flavour: read_library(records.library_path(build, flavour, args.corner), kit.header(flavour), driver,
                                      [cell for cell in cells if flavour_of(cell) == flavour])
                for flavour, driver in drivers.items()}
@@ -459,7 +462,7 @@ def check(args):
                         measured[f"{cell}:{pin}.{edge}"], factor)
             for cell, pin in pins for edge in EDGES]
     write_csv(os.path.join(reports, f"pincap_check.{args.corner}.csv"), REPORT_FIELDS, rows)
-    problems = listing_problems(rows, pending, args.corner)
+    problems = listing_problems(rows, pending, args.corner, set(cells) | set(absent) if args.sample else None)
 
     # summary
     for row in rows:

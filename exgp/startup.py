@@ -3,6 +3,7 @@ import errno
 import fcntl
 import json
 import os
+import re
 import time
 
 from . import flow, kit
@@ -23,6 +24,20 @@ def cell_names(config, names=None):
     [run] flavours"""
     run = config["run"]
     return kit.cell_names(run["kit"], names or run["cells"], run["flavours"])
+
+
+def sample_cells(config, names=None):
+    """the sample's cells, or those of them given, and of these the ones whose kind [run] cells does not name yet,
+    each with the reason and check of its leave-out"""
+    sample = config["sample"]["cells"]
+    listed = cell_names(config, names) if names else list(sample)
+    outside = [cell for cell in listed if cell not in sample]
+    if outside:
+        raise KitError(f"{outside[0]} is not a cell of [sample] cells")
+    built = set(cell_names(config))
+    unbuilt = {cell: ("not characterised yet", f"exgp run --sample: [run] cells does not name {kit.kind_of(cell)}")
+               for cell in listed if cell not in built}
+    return listed, unbuilt
 
 
 def omitted(config):
@@ -74,6 +89,19 @@ def read_misses(path):
         if len(row) != 3 or not all(row):
             raise KitError(f"{path} line {number}: garbled")
     return [tuple(row) for row in rows[1:]]
+
+
+def read_pending_name(path):
+    """the name under which the pending list holds a run's leave-outs: its kit, or the CI configuration's for a run
+    of the sample"""
+    try:
+        with open(path) as handle:
+            name = json.load(handle)["pending_name"]
+    except (OSError, ValueError, KeyError) as error:
+        raise KitError(f"{path}: cannot read the name of the run's pending rows ({error})") from error
+    if not isinstance(name, str) or not re.fullmatch(r"[\w-]+", name):
+        raise KitError(f"{path}: the name of the run's pending rows is not a name: {name!r}")
+    return name
 
 
 def read_written(path):
@@ -157,14 +185,14 @@ def release():
         handle.close()
 
 
-def start(args, config, omit, failures=None):
-    """cells, logic, pin capacitance and S0; a cell that fails stops the command, or with failures given
-    is entered there and left out"""
+def start(args, config, omit, failures=None, cells=None):
+    """cells, logic, pin capacitance and S0 of the cells given, or else of --cells or [run] cells; a cell that fails
+    stops the command, or with failures given is entered there and left out"""
     check_names(args.kit, args.corner)
     if args.kit != config["run"]["kit"]:
         raise KitError(f"--kit {args.kit} is not the kit of {args.config}, {config['run']['kit']}")
     view = Kit(args.kit, args.corner, headers=config["headers"][args.corner])
-    cells = cell_names(config, args.cells)
+    cells = (cell_names(config, cells) if cells else []) if cells is not None else cell_names(config, args.cells)
 
     # grids, plan positions and the headers of every library, before any ngspice run
     views = [view.cell(cell) for cell in cells if cell not in omit]

@@ -1,4 +1,5 @@
 import os
+import shutil
 import stat
 import subprocess
 import sys
@@ -119,6 +120,9 @@ def test_corners_without_signoff_report(tmp_path):
 
 def test_missing_extraction_stops_before_any_ngspice_run(tmp_path, monkeypatch, capsys):
     config = str(ROOT / "configs" / "sky130hd.toml")
+    # the configuration's [sample] limits are read from the current folder, as every relative path is
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "sky130hd-ci.limits.toml", tmp_path / "signoff")
     monkeypatch.chdir(tmp_path)
     code = cli.main(["run", "--kit", "sky130hd", "--corner", "tt", "--config", config, "--build", "build/sky130hd",
                      "--cells", "inv_2"])

@@ -417,3 +417,60 @@ def test_study_transfer_checked(key, value, message):
 ])
 def test_header_files_are_checked(bad, message):
     refused(changed("headers", "tt", bad), rf"\[headers\] tt {message}")
+
+
+# the CI sample against the locked lists
+
+@pytest.mark.parametrize("kit", ["asap7", "sky130hd"])
+def test_sample_equals_the_locked_list(kit):
+    settings = config.load(f"configs/{kit}.toml")
+    with open(f"signoff/{kit}-ci.limits.toml", "rb") as handle:
+        locked = tomllib.load(handle)["library"]["cells"]
+    assert settings["sample"]["cells"] == locked
+    assert settings["sample"]["limits"] == f"signoff/{kit}-ci.limits.toml"
+    assert config.sample_name(settings) == f"{kit}-ci"
+
+
+def test_sample_without_one_cell_is_refused_before_any_ngspice_run(tmp_path, monkeypatch, capsys):
+    text = PROJECT.read_text()
+    changed_text = text.replace('"NOR2x1_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R",\n         "MAJIxp5_ASAP7_75t_R"',
+                                '"XOR2xp5_ASAP7_75t_R",\n         "MAJIxp5_ASAP7_75t_R"')
+    assert changed_text != text
+    code, error = run_with(tmp_path, monkeypatch, capsys, changed_text)
+    assert code == 1
+    assert "[sample] cells differ from the locked list of signoff/asap7-ci.limits.toml: the sample lacks " \
+           "NOR2x1_ASAP7_75t_R" in error
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda sample: dict(sample, cells=sample["cells"] + ["AOI22xp5_ASAP7_75t_R"]),
+     "the sample adds AOI22xp5_ASAP7_75t_R"),
+    (lambda sample: dict(sample, cells=sample["cells"][1:] + ["AOI22xp5_ASAP7_75t_R"]),
+     "the sample lacks INVx2_ASAP7_75t_R and adds AOI22xp5_ASAP7_75t_R"),
+    (lambda sample: dict(sample, limits="signoff/sky130hd-ci.limits.toml"), "are of kit 'sky130hd', not asap7"),
+    (lambda sample: dict(sample, limits="signoff/missing-ci.limits.toml"), "cannot be read"),
+    (lambda sample: dict(sample, limits="signoff/asap7-ci.toml"), "is not a file NAME.limits.toml"),
+    (lambda sample: dict(sample, limits="configs/asap7.limits.toml"), "cannot be read"),
+    (lambda sample: dict(sample, cells=["nokit_inv"]), "is not a cell name of kit asap7|does not name a cell"),
+    (lambda sample: {"cells": sample["cells"]}, r"\[sample\] limits missing"),
+])
+def test_sample_refusals(edit, match):
+    settings = project()
+    settings["sample"] = edit(settings["sample"])
+    refused(settings, match)
+
+
+def test_sample_limits_of_another_kit_are_refused(tmp_path):
+    limits = tmp_path / "nokit-ci.limits.toml"
+    limits.write_text('kind = "models"\nkit = "nokit"\n[library]\ncells = ["INVx2_ASAP7_75t_R"]\n')
+    settings = project()
+    settings["sample"]["limits"] = str(limits)
+    refused(settings, "are of kit 'nokit', not asap7")
+
+
+def test_sample_limits_without_a_cell_list_are_refused(tmp_path):
+    limits = tmp_path / "asap7-ci.limits.toml"
+    limits.write_text('kind = "models"\nkit = "asap7"\n[library]\ncells = "INVx2_ASAP7_75t_R"\n')
+    settings = project()
+    settings["sample"]["limits"] = str(limits)
+    refused(settings, "hold no \\[library\\] cells list")

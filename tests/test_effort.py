@@ -177,13 +177,16 @@ def test_sample_reveals_a_factor_of_two_and_a_swapped_edge():
     with open("configs/asap7.toml", "rb") as handle:
         settings = tomllib.load(handle)["effort"]
     reported = built_report()
+    built = {row["cell"] for row in reported.values()}
+    # the CI sample's report holds some cells of the configuration, the release build's every one
+    arcs = [arc for arc in settings["sample"] if arc.split("/")[0] in built]
     cells = set()
-    for arc in settings["sample"]:
+    for arc in arcs:
         row = reported[arc]
         cells.add(arc.split("/")[0])
         swapped = dict(row, g_rise=row["g_fall"], g_fall=row["g_rise"], p_rise=row["p_fall"], p_fall=row["p_rise"])
         assert effort.compare(swapped, row, settings["tolerance"])[0], arc
         for name in ("g_rise", "g_fall", "p_rise", "p_fall"):
             assert effort.compare(dict(row, **{name: 2 * row[name]}), row, settings["tolerance"])[0], arc
-    assert cells == {row["cell"] for row in reported.values()}
-    assert "NAND3xp33_ASAP7_75t_R/A/negative/B1_C1" in settings["sample"]
+    assert built and cells == built
+    assert "NAND3xp33_ASAP7_75t_R/A/negative/B1_C1" in arcs

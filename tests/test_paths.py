@@ -5,6 +5,7 @@ import math
 import os
 import re
 import shutil
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -558,24 +559,68 @@ def test_yosys_maps_and_proves(tmp_path):
     assert all(proof in log for proof in mapping.PROOFS)
 
 
+def test_gate_cells_by_truth_table():
+    functions = {"INV": (["A"], "Y", "!A"), "XOR": (["A", "B"], "Y", "(!A * B) + (A * !B)"),
+                 "XNOR": (["B", "A"], "Z", "(A * B) + (!A * !B)"), "NAND3": (["A", "B", "C"], "Y", "!A + !B + !C"),
+                 "AINV": (["A"], "Y", "!A"), "BAD": (["A", "B"], "Y", "A ^ B")}
+    gates = mapping.gate_cells(functions)
+    assert gates == {"$_NOT_": ("AINV", ["A"], "Y"), "$_XOR_": ("XOR", ["A", "B"], "Y"),
+                     "$_XNOR_": ("XNOR", ["B", "A"], "Z")}
+    text = mapping.gate_map(gates)
+    assert "module \\$_XNOR_ (A, B, Y);\n  input A, B;\n  output Y;\n  XNOR _TECHMAP_REPLACE_ (.B(A), .A(B), .Z(Y));" \
+        in text
+
+
+def inverter_and_xor(tmp_path):
+    """the committed R library cut to its inverter and XOR"""
+    text = Path(LIBRARY).read_text()
+    parts = re.split(r"(?m)^(?=  cell \()", text)
+    kept = [part for part in parts[1:] if part.startswith(("  cell (INVx2", "  cell (XOR2"))]
+    body = parts[0] + "".join(kept)
+    path = tmp_path / "inverter_xor.lib"
+    path.write_text(body + "}\n" * (body.count("{") - body.count("}")))
+    return str(path)
+
+
+def test_inverter_and_xor_library_maps_the_parity_tree(tmp_path):
+    library = inverter_and_xor(tmp_path)
+    assert mapping.written_cells(library) == {"INVx2_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R"}
+    mapped = mapping.run("tests/cases/designs/parity8.v", "parity8", library, str(tmp_path / "parity"))
+    assert mapped.cells == {"XOR2xp5_ASAP7_75t_R": 7, "INVx2_ASAP7_75t_R": 1}
+    assert mapped.problems == []
+
+
+def test_inverter_and_xor_library_cannot_map_the_adder(tmp_path):
+    library = inverter_and_xor(tmp_path)
+    mapped = mapping.run("tests/cases/designs/adder4.v", "adder4", library, str(tmp_path / "adder"))
+    assert any("is a $_AND_, which is not a written cell" in problem for problem in mapped.problems)
+
+
 BUILD = os.environ.get("EXGP_BUILD", "build")
-# the libraries of both kits at TT, each kit in the build folder that the Makefile gives it
-BUILT = ([records.library_path(BUILD, flavour, "tt") for flavour in ("R", "L", "SL")]
-         + [records.library_path(os.path.join(BUILD, "sky130hd"), "hd", "tt")])
+# every library of both kits that the build writes, each kit in the build folder that the Makefile gives it; a library
+# of an inverter and an XOR, as L and SL hold in the CI sample, maps the parity tree alone
+ADDER = ("tests/cases/designs/adder4.v", "adder4")
+PARITY = ("tests/cases/designs/parity8.v", "parity8")
+BUILT = ([(records.library_path(BUILD, flavour, corner), design) for corner in ("tt", "ff", "ss")
+          for flavour, designs in (("R", (ADDER, PARITY)), ("L", (PARITY,)), ("SL", (PARITY,))) for design in designs]
+         + [(records.library_path(os.path.join(BUILD, "sky130hd"), "hd", "tt"), design) for design in (ADDER, PARITY)])
 
 
-@pytest.mark.parametrize("library", BUILT)
-def test_built_library_maps_and_proves(library, tmp_path):
+@pytest.mark.parametrize("library, design", BUILT)
+def test_built_library_maps_and_proves(library, design, tmp_path):
     """every mapped cell is a written cell, and both proofs finish; the warnings are held by the next test"""
-    mapped = mapping.run("tests/cases/designs/adder4.v", "adder4", library, str(tmp_path))
+    mapped = mapping.run(*design, library, str(tmp_path))
     assert mapped.cells and set(mapped.cells) <= mapping.written_cells(library)
     assert [problem for problem in mapped.problems if "warning" not in problem.lower()] == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: ABC warns 'genlib library reader cannot detect the buffer gate', "
-                                       "because the six cells of each kit hold no buffer (signoff/pending, "
-                                       "exgp:yosys)")
-@pytest.mark.parametrize("library", BUILT)
-def test_built_library_maps_without_warning(library, tmp_path):
-    mapped = mapping.run("tests/cases/designs/adder4.v", "adder4", library, str(tmp_path))
+@pytest.mark.parametrize("library, design", BUILT)
+def test_built_library_maps_without_warning(library, design, tmp_path, request):
+    # ABC maps a library with a two-input AND, NAND, OR or NOR gate, and warns when it holds no buffer; the gate map
+    # of an inverter and an XOR does not go through ABC's genlib reader
+    if any(gate in mapping.gate_cells(mapping.cell_functions(library)) for gate in mapping.TWO_INPUT):
+        request.applymarker(pytest.mark.xfail(
+            strict=True, reason="listed miss: ABC warns 'genlib library reader cannot detect the buffer gate', because "
+                                "no written library holds a buffer yet (signoff/pending, exgp:yosys)"))
+    mapped = mapping.run(*design, library, str(tmp_path))
     assert mapped.problems == []

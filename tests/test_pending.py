@@ -54,6 +54,45 @@ def test_project_pending_and_omit_agree():
             assert key in rows and entry["error"] in rows[key]
 
 
+def test_omitted_sample_cells_stand_under_the_ci_name():
+    with open("signoff/pending") as handle:
+        rows = startup.pending_rows(handle.read())
+    config = startup.load_config("configs/asap7.toml")
+    for name, entry in startup.omitted(config).items():
+        if name.split("/")[0] not in config["sample"]["cells"]:
+            continue
+        every = corners("asap7")
+        for corner in [name.rsplit("/", 1)[1]] if name.rsplit("/", 1)[-1] in every else every:
+            key = f"asap7-ci:liberty:{name.split('/')[0]}/{corner}/present"
+            assert key in rows and entry["error"] in rows[key]
+
+
+def test_sample_cells_and_those_not_built_yet():
+    config = {"run": {"kit": "asap7", "cells": ["INVx2", "XOR2xp5"], "flavours": ["R", "L"]},
+              "sample": {"cells": ["INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_L"]}}
+    listed, unbuilt = startup.sample_cells(config)
+    assert listed == ["INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_L"]
+    assert unbuilt == {"BUFx2_ASAP7_75t_R": ("not characterised yet",
+                                             "exgp run --sample: [run] cells does not name BUFx2")}
+    assert startup.sample_cells(config, ["XOR2xp5_ASAP7_75t_L"]) == (["XOR2xp5_ASAP7_75t_L"], {})
+    with pytest.raises(KitError, match="XOR2xp5_ASAP7_75t_R is not a cell of \\[sample\\] cells"):
+        startup.sample_cells(config, ["XOR2xp5"])
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"pending_name": 7}', '{"pending_name": "asap7 ci"}'])
+def test_garbled_pending_name_fails(tmp_path, text):
+    path = tmp_path / "run.tt.json"
+    path.write_text(text)
+    with pytest.raises(KitError):
+        startup.read_pending_name(str(path))
+
+
+def test_pending_name_reads(tmp_path):
+    path = tmp_path / "run.tt.json"
+    path.write_text('{"pending_name": "asap7-ci", "written": []}')
+    assert startup.read_pending_name(str(path)) == "asap7-ci"
+
+
 @pytest.mark.parametrize("entry", [{"name": "INVx2_ASAP7_75t_R", "error": "3 ps"},
                                    {"name": "INVx2_ASAP7_75t_R", "check": "signoff arcs"},
                                    {"error": "3 ps", "check": "signoff arcs"}])
@@ -135,3 +174,33 @@ def test_run_with_a_cell_left_out(tmp_path, capsys, allow, status):
     assert ("1 of 1 requested cells left out (INVx2_ASAP7_75t_R)" in printed.err) == (status == 1)
     assert startup.read_misses(str(build / "reports" / "misses.tt.csv")) == [
         ("INVx2_ASAP7_75t_R/tt", "made-up error of 3 ps against 2 ps", "test")]
+
+
+def test_sample_cell_not_built_yet_is_left_out_under_the_ci_name(tmp_path, capsys, monkeypatch):
+    from exgp import spice
+
+    def no_session(*args, **kwargs):
+        raise AssertionError("an ngspice session was started for a cell that is not characterised yet")
+    monkeypatch.setattr(spice.Runner, "run", no_session)
+    build = tmp_path / "build"
+    code = cli.main(["run", "--kit", "asap7", "--corner", "tt", "--sample", "--cells", "BUFx2_ASAP7_75t_R",
+                     "--build", str(build), "--allow-missing"])
+    assert code == 0
+    assert "BUFx2_ASAP7_75t_R left out: BUFx2_ASAP7_75t_R/tt: not characterised yet" in capsys.readouterr().out
+    summary = str(build / "reports" / "run.tt.json")
+    assert startup.read_pending_name(summary) == "asap7-ci"
+    misses = startup.read_misses(str(build / "reports" / "misses.tt.csv"))
+    assert misses == [("BUFx2_ASAP7_75t_R/tt", "not characterised yet",
+                       "exgp run --sample: [run] cells does not name BUFx2")]
+    rows = {"asap7-ci:liberty:BUFx2_ASAP7_75t_R/tt/present": "not characterised yet"}
+    assert startup.listing_problems(misses, [], rows, "asap7-ci", "tt") == []
+    assert startup.listing_problems(misses, [], {"asap7:liberty:BUFx2_ASAP7_75t_R/tt/present": "not characterised yet"},
+                                    "asap7-ci", "tt")
+    assert cli.main(["misses", "--kit", "asap7", "--corner", "tt", "--build", str(build)]) == 0
+
+
+def test_sample_and_a_cell_outside_it_are_refused(tmp_path, capsys):
+    assert cli.main(["run", "--kit", "asap7", "--corner", "tt", "--sample", "--cells", "AOI22xp5_ASAP7_75t_R",
+                     "--build", str(tmp_path / "build")]) == 1
+    assert "AOI22xp5_ASAP7_75t_R is not a cell of [sample] cells" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import make_header
-from exgp import cli, liberty, pincap, records, spice
+from exgp import cli, liberty, pincap, records, spice, startup
 from exgp.kit import Kit, flavour_of
 from exgp.pincap import PincapError
 from exgp.spice import Circuit, Edge
@@ -180,6 +180,24 @@ def test_listed_pin_not_checked_fails_at_its_corner_only():
     problems = pincap.listing_problems([MISSING], rows, "tt")
     assert problems == [f"exgp:arc:{RECEIVER}/B/capacitance/tt is in the pending list, but that pin was not "
                         "checked at tt"]
+
+
+def test_scope_of_a_sample_leaves_other_cells_rows_alone():
+    rows = {KEY: f"exgp check-pincap: {TEXT}", f"exgp:arc:{RECEIVER}/B/capacitance/tt": "exgp check-pincap: x",
+            "exgp:arc:AOI22xp5_ASAP7_75t_R/B1/capacitance/tt": "exgp check-pincap: x"}
+    problems = pincap.listing_problems([MISSING], rows, "tt", {RECEIVER})
+    assert problems == [f"exgp:arc:{RECEIVER}/B/capacitance/tt is in the pending list, but that pin was not "
+                        "checked at tt"]
+    assert len(pincap.listing_problems([MISSING], rows, "tt")) == 2
+
+
+def test_checked_cells_of_the_sample():
+    config = {"run": {"kit": "asap7", "cells": ["INVx2", "NAND3xp33"], "flavours": ["R", "L"]},
+              "sample": {"cells": ["INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "INVx2_ASAP7_75t_L"]}}
+    written = ["INVx2_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "INVx2_ASAP7_75t_L"]
+    cells, absent = pincap.checked_cells(config, written, ["INVx2_ASAP7_75t_R", "INVx2_ASAP7_75t_L"], sample=True)
+    assert cells == ["INVx2_ASAP7_75t_R", "INVx2_ASAP7_75t_L"]
+    assert absent == ["BUFx2_ASAP7_75t_R"]
 
 
 def test_checked_cells_are_the_written_ones():
@@ -371,19 +389,24 @@ def build_rows(corner):
         config = tomllib.load(handle)
     kit = Kit("asap7", corner, headers=config["headers"][corner])
     drivers = {flavour: kit.reference_cell(flavour) for flavour in config["run"]["flavours"]}
-    written = pincap.read_written(os.path.join(BUILD, "reports", f"run.{corner}.json"))
-    cells, _ = pincap.checked_cells(config, written, drivers.values())
+    summary = os.path.join(BUILD, "reports", f"run.{corner}.json")
+    written = pincap.read_written(summary)
+    # a build of the CI sample checks the sample's cells, and its rows stand under the CI configuration's name
+    sample = startup.read_pending_name(summary) != "asap7"
+    cells, absent = pincap.checked_cells(config, written, drivers.values(), sample)
     pins = []
     for flavour, driver in drivers.items():
         library = pincap.read_library(records.library_path(BUILD, flavour, corner), kit.header(flavour), driver,
                                       [cell for cell in cells if flavour_of(cell) == flavour])
         pins += list(library.caps)
-    return list(pincap.read_report(os.path.join(BUILD, "reports", f"pincap_check.{corner}.csv"), pins).values())
+    rows = list(pincap.read_report(os.path.join(BUILD, "reports", f"pincap_check.{corner}.csv"), pins).values())
+    return rows, set(cells) | set(absent) if sample else None
 
 
 @pytest.mark.parametrize("corner", ["tt", "ff", "ss"])
 def test_misses_of_the_build_are_listed(corner):
-    problems = pincap.listing_problems(build_rows(corner), pincap.read_pending("signoff/pending"), corner)
+    rows, scope = build_rows(corner)
+    problems = pincap.listing_problems(rows, pincap.read_pending("signoff/pending"), corner, scope)
     assert not problems, "; ".join(problems)
 
 
@@ -392,6 +415,6 @@ def test_misses_of_the_build_are_listed(corner):
                           "delay into the real pins by less than 2 ps on most edges (reports/pincap_check.md)")
 @pytest.mark.parametrize("corner", ["tt", "ff", "ss"])
 def test_factor_caught_by_delay(corner):
-    missed = [f"{row['cell']} {row['pin']} {row['edge']}" for row in build_rows(corner)
+    missed = [f"{row['cell']} {row['pin']} {row['edge']}" for row in build_rows(corner)[0]
               if not pincap.caught(row, "delay")]
     assert not missed, f"a capacitance off by 1.35 is not caught by delay on {', '.join(missed)}"

@@ -9,8 +9,14 @@ yosys read_verilog $design
 yosys hierarchy -check -top $top
 yosys synth -flatten -noabc -top $top
 
-# the default script's &nf mapper crashes on a library without a buffer cell, so the older map is used
-yosys abc -liberty $library -script "+strash;dc2;strash;dch,-f;map;topo"
+if {$::env(EXGP_GATES) ne ""} {
+    # ABC derives no genlib from a library without a two-input AND, NAND, OR or NOR gate, so the simple gates
+    # are put in place one to one; a gate that the library lacks stays and fails the cell check
+    yosys techmap -map $::env(EXGP_GATES)
+} else {
+    # the default script's &nf mapper crashes on a library without a buffer cell, so the older map is used
+    yosys abc -liberty $library -script "+strash;dc2;strash;dch,-f;map;topo"
+}
 yosys opt_clean -purge
 yosys check -assert
 yosys tee -o $folder/stat.txt stat -liberty $library
