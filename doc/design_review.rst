@@ -228,3 +228,28 @@ This table links each finding of the design review of the architecture to its fi
      - The side states of one pin and sense share their points, and two AOI22xp5_L B2 side states miss at the same point.
      - The split is by cell, so every side state of a cell is on its side, and the same at every corner, so that a held-out cell's prior at TT is held out too. The transfer choices, the bias score and the ``[[fallback]]`` entries were made again on the choosing half. At FF and SS the transfer study keeps a TT transfer prior where it holds on the whole TT development set, as a stand-in for the TT gate, which would let the held-out half of TT reach a choice at another corner; since the verdict no flavour transfers at TT, so no prior is kept that way.
      - ``tests/test_recall.py`` (the side states of one cell on one side, every kind on both sides over the flavours, the split fixed by its seed and by the configuration whatever cells a command runs). The FF study of L was run again with the reference-mode TT priors after the TT verdict (``doc/method.rst``).
+   * - R5.1 A CI configuration cannot include the release limits and list other cells
+     - high
+     - ``signoff validate`` refuses a configuration that includes ``signoff/asap7.limits.toml`` and sets its own ``[library] cells``, and an unlocked copy without ``reference_plain_pct = 10`` would hold the ASAP7 kit median to 25%.
+     - The locked ``signoff/asap7-ci.limits.toml`` and ``signoff/sky130hd-ci.limits.toml`` carry the release files' kind, kit, corners and limits with the sample's cells. ``signoff/asap7-ci.toml`` and ``signoff/sky130hd-ci.toml`` include them and add only the libraries, ``[models] differs``, ``[[rebuilt]]`` and the faults. Each kit's configuration names the sample in ``[sample]`` with the locked file, and a sample that differs from the locked list is refused before any ngspice run (``locked_sample`` in ``exgp/config.py``).
+     - ``tests/test_config.py``: each kit's sample equals its locked list, a copy without NOR2x1_R is refused through ``exgp run`` before a runner is made, one cell added, one swapped, limits of another kit (the made-up ``nokit`` too), a missing or misnamed limits file and a limits file without a cell list are refused. ``signoff lock`` and the lock check of both CI signoff runs (LOCK PASS, ``doc/cost.rst``).
+   * - R5.2 One configuration cannot hold a sample whose cells differ by corner
+     - blocking
+     - signoff judges every listed cell at every corner, so a TT-only list would fail ``present`` at FF and SS.
+     - One cell set per kit, run at every corner that is built (``make test``). A sample cell that is left out at a corner stands in ``signoff/pending`` under the CI configuration's name with its measured error (MAJIxp5_R at SS), and a sample cell whose kind is not built yet is left out as not characterised yet (``sample_cells`` in ``exgp/startup.py``). The sample keeps the release's modes: SL at FF runs in transfer mode from the sample's own TT models.
+     - ``tests/test_pending.py`` (the sample cells and those not built yet, a cell outside the sample refused, BUFx2_R left out under ``asap7-ci`` with no ngspice run, the omit entries of sample cells listed under ``asap7-ci``), ``tests/test_misses.py`` on the sample build (every leave-out listed under the name that the run records, and every arc state starting in the mode that the configuration gives it). The CI runs of ``doc/cost.rst``.
+   * - R5.3 The committed release libraries can go stale while CI is green
+     - high
+     - A change that moves only NOR2x1_R or AOI22xp5_R is not seen by the sample, and after ``liberty/sample/`` is rebuilt nothing holds the release library to the code.
+     - ``make lib`` records the digest of what the libraries depend on (``exgp/digest.py``: the package, ``pyproject.toml``, ``configs/``, the model files of each corner as the decks read them, each flavour's netlist, LEF and Liberty files, the ngspice version line), ``make release-check`` refuses a tree that differs from it and writes it into ``reports/release.md``, and the release configurations hold the committed release libraries by ``[[rebuilt]]``. The sky130hd extracted netlists and the Python package versions are not in the digest.
+     - ``tests/test_digest.py``: the tree against ``reports/release.md``, one changed byte in ``exgp/decks/cell.sp`` and in ``configs/asap7.toml`` named, new and gone names in both orders, a missing section, an unread line, a repeated name and a wrong total refused, a missing ngspice and a missing package file failing. ``tests/test_release_report.py`` for the report.
+   * - R5.4 The buffer and the flip-flop would never be built in CI
+     - high
+     - A sample without them lets a wrong ``next_state`` or a broken bisection land green, and the constraint tables alone cost about 17 minutes on two cores at every corner.
+     - The locked sample holds BUFx2_R, DFFHQNx1_R and NOR2x1_R, and ``buf_2`` and ``dfxtp_1``, so they will run in CI once built. The buffer and the flip-flop are not built in this step: they are left out of every sample run as not characterised yet and stand in ``signoff/pending``, with ``exgp:sequential:*``. The bisection with its first bracket from the model and a resolution of 0.1 ps, and its budget line, are not built.
+     - Not built. ``tests/test_pending.py`` holds the leave-out of a sample cell that is not built yet, and signoff's ``liberty`` check lists the six rows of ``asap7-ci`` and two of ``sky130hd-ci`` as open in the CI runs.
+   * - R5.5 A DC start does not fix a flip-flop's stored state
+     - high
+     - With CLK = 0 and D = 1 the slave latch of DFFHQNx1 has two DC solutions, so a point can start at the level it is meant to capture.
+     - Not built in this step: the preparatory clock cycle, the transient truth table from both stored states and the DC truth table from two opposite starting guesses come with the flip-flop.
+     - Not built. ``exgp:sequential:*`` in ``signoff/pending``.

@@ -116,8 +116,8 @@ def check_effort_command(args):
     reported = effort.read_report(os.path.join(build, "reports", f"effort.{args.corner}.csv"))
     sample = sorted(reported) if args.all else list(settings["sample"])
     if args.sample and not args.all:
-        cells = set(sample_cells(config)[0]) - set(sample_cells(config)[1])
-        sample = [arc for arc in sample if arc.split("/")[0] in cells]
+        listed, unbuilt = sample_cells(config)
+        sample = [arc for arc in sample if arc.split("/")[0] in listed and arc.split("/")[0] not in unbuilt]
         if not sample:
             raise effort.EffortError("no arc state of [effort] sample is of a cell of [sample] cells")
         print(f"effort check on the {len(sample)} arc states of [effort] sample whose cells [sample] cells holds")
@@ -512,8 +512,9 @@ def main(argv=None):
             args.corners = kit_corners(args.kit)
         if args.command == "yosys" and not args.flavours:
             args.flavours = kit_flavours(args.kit)
-        for corner in (getattr(args, "corners", None) or [getattr(args, "corner", None)]) if hasattr(args, "kit") else []:
-            check_names(args.kit, corner)
+        if hasattr(args, "kit"):
+            for corner in getattr(args, "corners", None) or [getattr(args, "corner", None)]:
+                check_names(args.kit, corner)
         if hasattr(args, "config"):
             args.config = args.config or os.path.join("configs", f"{args.kit}.toml")
             config = load_config(args.config)

@@ -70,28 +70,13 @@ TWO_INPUT = ("$_AND_", "$_NAND_", "$_OR_", "$_NOR_")
 
 
 def cell_functions(library):
-    """each single-output cell's inputs, output and function, as the library gives them"""
-    from liberty.parser import parse_liberty
+    """each cell's inputs, output and function, as the library gives them"""
+    from .path import PathError, read_library
     try:
-        with open(library) as handle:
-            group = parse_liberty(handle.read())
-    except OSError as error:
-        raise MappingError(f"{library}: cannot read ({error})") from error
-    except Exception as error:
-        raise MappingError(f"{library}: not a Liberty file ({error})") from error
-    found = {}
-    for cell in group.get_groups("cell"):
-        name = str(cell.args[0]).strip('"')
-        inputs, outputs = [], []
-        for pin in cell.get_groups("pin"):
-            direction = str(pin.get("direction")).strip('"')
-            if direction == "input":
-                inputs.append(str(pin.args[0]).strip('"'))
-            elif direction == "output":
-                outputs.append((str(pin.args[0]).strip('"'), str(pin.get("function")).strip('"')))
-        if len(outputs) == 1 and outputs[0][1] != "None":
-            found[name] = (inputs, *outputs[0])
-    return found
+        cells = read_library(library).cells
+    except PathError as error:
+        raise MappingError(str(error)) from error
+    return {name: (list(cell.inputs), cell.output, cell.function) for name, cell in cells.items()}
 
 
 def gate_cells(functions):

@@ -192,7 +192,7 @@ def start(args, config, omit, failures=None, cells=None):
     if args.kit != config["run"]["kit"]:
         raise KitError(f"--kit {args.kit} is not the kit of {args.config}, {config['run']['kit']}")
     view = Kit(args.kit, args.corner, headers=config["headers"][args.corner])
-    cells = (cell_names(config, cells) if cells else []) if cells is not None else cell_names(config, args.cells)
+    cells = cell_names(config, args.cells) if cells is None else cell_names(config, cells) if cells else []
 
     # grids, plan positions and the headers of every library, before any ngspice run
     views = [view.cell(cell) for cell in cells if cell not in omit]
