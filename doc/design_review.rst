@@ -177,7 +177,7 @@ This table links each finding of the design review of the architecture to its fi
      - high
      - On an outside 4-bit adder carry path (R, TT, falling input, 20 ps) ngspice gave 100.3 ps, OpenSTA's max analysis 92.2 ps (-8.1%) and its min analysis 89.8 ps (-10.5%). OpenSTA takes the slew at a cell output from every arc into it, held arcs included, and the min analysis keeps the least.
      - ``exgp path`` gates the max analysis of a plain OpenSTA run that holds the side inputs by ``set_case_analysis`` alone, and writes and reads back the SDF on that run (``exgp/sta/path.tcl``, ``gate_problems`` in ``exgp/path.py``). The min analysis of the same run and a max analysis with the held arcs disabled are reported beside it, not gated, with the arcs and input slews that set every stage output slew (``slew_sources``). The carry path is kept as ``carry_20ps`` and ``carry_80ps`` (``carry_chain.v``: four MAJIxp5 on pin A, the operands of bits 1 and 3 inverted by INVx2 side gates, a sum XOR2xp5 on every inner carry).
-     - ``tests/test_paths.py``: the gate just inside and just past 10% in both signs with the min and disabled figures across the bound, misses in both orders, the slew source in both orders and just past the print rounding, a missing section of either run and an unparsed or garbled line, the carry netlist proved a 4-bit adder over 512 vectors with its levels sensitising the chain, and the held arc's slew against a hand interpolation of the written table. In the path run of 2026-12-20 (``reports/paths.md``) the max analysis came within -7.23 to +0.44% of ngspice on all five cases, and the min analysis of ``carry_80ps`` was -10.14% on a rising input, set at every carry output by the held arc of MAJIxp5 pin C at 0, 3.09 or 4.22 ps.
+     - ``tests/test_paths.py``: the gate just inside and just past 10% in both signs with the min and disabled figures across the bound, misses in both orders, the slew source in both orders and just past the print rounding, a missing section of either run and an unparsed or garbled line, the carry netlist proved a 4-bit adder over 512 vectors with its levels sensitising the chain, and the held arc's slew against a hand interpolation of the written table. In the release build of commit 29970dd on 2026-12-22 (``reports/paths.md``) the max analysis came within -7.23 to +0.44% of ngspice on all five cases, and the min analysis of ``carry_80ps`` was -10.14% on a rising input, set at every carry output by the held arc of MAJIxp5 pin C at 0, 3.09 or 4.22 ps.
    * - R3.5 Spread-ranked gate points chase near-zero delays
      - medium
      - On NAND3xp33_SL pin C fall the four top-ranked candidates of a 20-point fit lay at loads of 0.72 fF or less, the first on a fixed centre with a prediction of -0.30 ps, and the worst candidate at 320 ps and 11.52 fF was passed over.

@@ -296,7 +296,7 @@ A path case in ``tests/cases/paths/`` is a structural Verilog netlist of written
 
 ``python -m exgp path [CASE ...]`` computes per stage g, h, b and p from the effort report and the written pin capacitances, and for the path G, B, H, F = GBH, the effort delay D_F, P, the estimate tau (D_F + P), the optimal stage effort F^(1/N) and the optimal stage count ln F / ln rho, where rho solves p_inv + rho (1 - ln rho) = 0 (lecture "Delay", section Logical Effort of Paths). OpenSTA reads the written libraries and the netlist through ``exgp/sta/path.tcl`` in two runs. The plain run sets the input transition, the load and ``set_case_analysis`` on the side inputs and nothing else, as a user runs it. It reports the max and the min analysis of the path for a rising and a falling input, and the delay calculation of every arc into each stage output. It then writes SDF, reads it back and must report the same max path, which needs the ``sdf_cond`` that the writer puts beside each ``when``. The second run also disables every timing edge of a path instance that OpenSTA marks as disabled by a constant or by the conditional default, and reports the max analysis. Both runs fail unless case analysis leaves each stage exactly its sensitised arc. The plain run also fails unless every stage delay is that of the sensitised arc and every stage output slew is the largest (max) or least (min) output slew of the arcs into that pin.
 
-OpenSTA takes the slew at a cell output from every arc into it, including the arcs that case analysis holds, and evaluates a held arc of a side pin at that pin's own slew. That slew is 0 ps on a held port and a few ps behind a side gate. The max analysis keeps the largest of these slews and the min analysis the least, while ngspice sees only the edge of the sensitised arc. On the carry chain the least slew at every carry output comes from a held arc of MAJIxp5 pin C, evaluated at 0 ps (a held port) or at 3.09 and 4.22 ps (behind a side INVx2), where the sensitised arc of pin A sees the carry's own edge of 20 to 80 ps. Every later stage is then timed with a sharper input than ngspice sees, so the min analysis comes out fast, most with a slow input ramp. In the run of ``reports/paths.md`` (2026-12-20) ``carry_80ps`` came out 10.14% fast in the min analysis on a rising input and 4.21% fast in the max analysis.
+OpenSTA takes the slew at a cell output from every arc into it, including the arcs that case analysis holds, and evaluates a held arc of a side pin at that pin's own slew. That slew is 0 ps on a held port and a few ps behind a side gate. The max analysis keeps the largest of these slews and the min analysis the least, while ngspice sees only the edge of the sensitised arc. On the carry chain the least slew at every carry output comes from a held arc of MAJIxp5 pin C, evaluated at 0 ps (a held port) or at 3.09 and 4.22 ps (behind a side INVx2), where the sensitised arc of pin A sees the carry's own edge of 20 to 80 ps. Every later stage is then timed with a sharper input than ngspice sees, so the min analysis comes out fast, most with a slow input ramp. In the release build of ``reports/paths.md`` (commit 29970dd, 2026-12-22) ``carry_80ps`` came out 10.14% fast in the min analysis on a rising input and 4.21% fast in the max analysis.
 
 ngspice runs the same chain at transistor level from the kit's cell subcircuits (``exgp/decks/chain.sp``), with ideal wires, the same straight ramp and load, one session per case and each input edge from its DC point. A ``.nodeset`` at each cell output's logic level of the start vector avoids a singular first operating point in the AOI22xp5_L of ``two_flavours``. The gate is the specification's: the path delay of the plain run's max analysis within 10% of ngspice for every case and input edge. The min analysis and the run with the held arcs disabled are reported beside it and are not gated (design review R3.4). A miss fails the command, and it never stands in the pending list. The figures go to ``build/reports/paths.tt.csv`` and ``paths.tt.md``, with the arcs and input slews that set every stage output slew in both analyses.
 

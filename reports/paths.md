@@ -1,6 +1,6 @@
 # Paths, TT
 
-Copied from `build/reports/paths.tt.md` of the clean-clone CI run of commit abeb114 under `taskset -c 0,1` on 2026-12-20, which ran `python -m exgp path --corner tt` after the runs at TT, FF and SS and `python -m exgp effort`. The paragraphs on the min analysis of the carry chain were written from the `exgp dcalc` lines of an earlier path run of the same day, whose R libraries gave the same figures.
+Copied from `build/reports/paths.tt.md` of the release build of commit 29970dd on 2026-12-22 (`make lib`, then `make release-check`, which ran `python -m exgp path --kit asap7 --corner tt` on every case with the libraries of the whole configuration; `reports/release.md`). CI runs only carry_20ps and carry_80ps, whose cells the sample holds, on the sample's libraries (`make test`). The section on the min analysis of the carry chain was written from the `exgp dcalc` lines of a path run of 2026-12-20, whose R libraries gave the same figures.
 
 Written by `python -m exgp path` for branching, carry_20ps, carry_80ps, every_kind, two_flavours.
 
@@ -16,8 +16,8 @@ The gated figure is the whole-path delay of OpenSTA's max analysis with the side
 | carry_80ps | fall | fall | 109.63 | 106.27 | -3.07 | yes | 100.23 | -8.58 | 105.58 | -3.69 | 80.01 |
 | every_kind | rise | fall | 88.45 | 88.84 | +0.44 | yes | 84.17 | -4.84 | 86.04 | -2.72 | 94.84 |
 | every_kind | fall | rise | 93.78 | 93.12 | -0.70 | yes | 90.52 | -3.47 | 91.50 | -2.43 | 101.24 |
-| two_flavours | rise | fall | 61.27 | 60.99 | -0.46 | yes | 57.94 | -5.44 | 60.99 | -0.46 | 63.64 |
-| two_flavours | fall | rise | 75.12 | 71.60 | -4.68 | yes | 70.70 | -5.87 | 71.56 | -4.73 | 72.63 |
+| two_flavours | rise | fall | 61.27 | 60.99 | -0.47 | yes | 57.97 | -5.40 | 60.99 | -0.47 | 63.64 |
+| two_flavours | fall | rise | 75.12 | 71.65 | -4.62 | yes | 70.69 | -5.89 | 71.61 | -4.67 | 72.63 |
 
 ## branching
 
@@ -148,13 +148,13 @@ Input a at 40 ps, output y into 1 fF, side inputs one=1, zero=0. g and p are in 
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | u1 | INVx2_ASAP7_75t_L | A | 1.000 | 0.418 | 1.000 | 2.445 | 0.418 | 6.53 | 5.26 | 8.08 | 7.01 |
 | u2 | NAND3xp33_ASAP7_75t_R | C | 1.521 | 4.424 | 2.030 | 5.883 | 6.731 | 19.27 | 17.88 | 23.06 | 23.71 |
-| u3 | XOR2xp5_ASAP7_75t_L | B | 2.486 | 0.865 | 1.000 | 4.587 | 2.151 | 13.58 | 16.28 | 15.78 | 18.43 |
-| u4 | NOR2x1_ASAP7_75t_R | B | 1.483 | 0.600 | 1.000 | 4.721 | 0.889 | 10.28 | 10.06 | 10.74 | 11.40 |
-| u5 | AOI22xp5_ASAP7_75t_L | B2 | 1.344 | 2.293 | 1.000 | 4.521 | 3.081 | 11.33 | 11.80 | 13.94 | 14.56 |
+| u3 | XOR2xp5_ASAP7_75t_L | B | 2.485 | 0.865 | 1.000 | 4.590 | 2.150 | 13.43 | 16.28 | 15.49 | 18.43 |
+| u4 | NOR2x1_ASAP7_75t_R | B | 1.483 | 0.600 | 1.000 | 4.721 | 0.889 | 10.32 | 10.06 | 10.85 | 11.40 |
+| u5 | AOI22xp5_ASAP7_75t_L | B2 | 1.346 | 2.293 | 1.000 | 4.518 | 3.086 | 11.44 | 11.80 | 14.16 | 14.56 |
 
 | G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
 |---|---|---|---|---|---|---|---|---|---|
-| 7.5364 | 2.0303 | 1.0827 | 16.5662 | 13.2698 | 22.1574 | 68.13 | 1.7533 | 4.6167 | 1.835 |
+| 7.5446 | 2.0303 | 1.0827 | 16.5843 | 13.2735 | 22.1562 | 68.14 | 1.7536 | 4.6167 | 1.836 |
 
 Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
 
@@ -162,14 +162,14 @@ Each analysis takes at a stage output the largest (max) or least (min) output sl
 |---|---|---|---|---|---|---|---|
 | u1 | rise | fall | 9.30 | 9.30 | A at 40.00 ps | 9.30 | A at 40.00 ps |
 | u2 | rise | rise | 30.19 | 30.19 | C at 9.30 ps | 27.10 | A, held at 0.00 ps |
-| u3 | rise | fall | 17.65 | 17.65 | B when A at 30.19 ps | 8.61 | A when !B, held at 0.00 ps |
-| u4 | rise | rise | 10.61 | 10.61 | B at 17.65 ps | 8.60 | A, held at 0.00 ps |
-| u5 | rise | fall | 16.79 | 17.47 | A1, held at 0.00 ps or A1 when (A2*!B1)*B2, held at 0.00 ps | 13.79 | B1 when (A1*!A2)*B2, held at 0.00 ps |
+| u3 | rise | fall | 17.82 | 17.82 | B when A at 30.19 ps | 8.69 | A when !B, held at 0.00 ps |
+| u4 | rise | rise | 10.64 | 10.64 | B at 17.82 ps | 8.60 | A, held at 0.00 ps |
+| u5 | rise | fall | 16.93 | 17.73 | A1, held at 0.00 ps or A1 when (A2*!B1)*B2, held at 0.00 ps | 14.17 | B1 when (!A1*!A2)*B2, held at 0.00 ps |
 | u1 | fall | rise | 10.33 | 10.33 | A at 40.00 ps | 10.33 | A at 40.00 ps |
 | u2 | fall | fall | 35.97 | 36.18 | B, held at 0.00 ps | 35.97 | C at 10.33 ps |
-| u3 | fall | rise | 21.04 | 21.04 | B when A at 36.18 ps | 17.68 | A when !B, held at 0.00 ps |
-| u4 | fall | fall | 8.56 | 8.56 | B at 21.04 ps | 8.00 | B at 17.68 ps |
-| u5 | fall | rise | 21.69 | 22.56 | A1, held at 0.00 ps or A1 when (A2*!B1)*B2, held at 0.00 ps | 15.07 | B2 when (!A1*!A2)*B1, held at 8.00 ps |
+| u3 | fall | rise | 21.66 | 21.66 | B when A at 36.18 ps | 17.93 | A when !B, held at 0.00 ps |
+| u4 | fall | fall | 8.68 | 8.68 | B at 21.66 ps | 8.04 | B at 17.93 ps |
+| u5 | fall | rise | 21.55 | 22.94 | A1, held at 0.00 ps or A1 when (A2*!B1)*B2, held at 0.00 ps | 15.08 | B2 when (!A1*!A2)*B1, held at 8.04 ps |
 
 ## The min analysis of the carry chain
 
