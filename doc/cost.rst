@@ -1,6 +1,57 @@
 Cost
 ====
 
+Release 3
+---------
+
+CI on a fixed sample
+~~~~~~~~~~~~~~~~~~~~
+
+``make test`` characterises the CI sample of each kit (``[sample]`` of ``configs/<kit>.toml``) at every built corner: ASAP7 INVx2, NAND3xp33, NOR2x1, XOR2xp5 and MAJIxp5 of R and INVx2 and XOR2xp5 of L and SL at TT, FF and SS (BUFx2_R and DFFHQNx1_R are not built yet), and sky130hd ``inv_2``, ``nand3_1``, ``nor2_1`` and ``xor2_1`` at TT (``buf_2`` and ``dfxtp_1`` are not built yet). Every gate, acceptance sweep and check of a sample cell is the release build's.
+
+The clean-clone ``.ci/run`` of commit 21a61fb (a clone beside a copy of ``shared/``, empty HOME) was green in 745 s (12 min 25 s) on all 8 cores of this machine on 2026-12-22, with nothing else running, and in 1,106 s (18 min 26 s) under ``taskset -c 0,1`` right after it, while the two-core release build below ran on cores 2 and 3. The two-core time is within the 60 minutes of the budget, and the steps that cost most are the sample's runs at ASAP7's TT and FF (5 minutes each) and pytest beside signoff (3 min 18 s):
+
+.. list-table:: Steps of ``make test``, wall seconds
+   :header-rows: 1
+
+   * - Step
+     - 8 cores
+     - 2 cores (``taskset -c 0,1``)
+   * - ``exgp run --sample`` ASAP7 TT
+     - 183
+     - 298
+   * - ASAP7 FF, beside the extraction (2 s) and sky130hd TT (131 s)
+     - 169
+     - 297
+   * - ASAP7 SS
+     - 105
+     - 198
+   * - sky130hd TT (beside FF and SS)
+     - 131
+     - 249
+   * - ``exgp effort`` and ``exgp check-effort``
+     - 9 and 9
+     - 11 and 9
+   * - ``exgp check-pincap`` at TT, FF and SS
+     - 9, 10 and 8
+     - 10, 11 and 9
+   * - ``exgp path`` (carry_20ps, carry_80ps)
+     - 10
+     - 10
+   * - ``signoff run signoff/asap7-ci.toml`` beside pytest
+     - 60 beside 173
+     - 76 beside 198
+   * - ``signoff run signoff/sky130hd-ci.toml``
+     - 5
+     - 4
+   * - whole ``.ci/run``, with the virtual environment and the reports
+     - 745
+     - 1,106
+
+In the eight-core run ngspice took 559 CPU seconds for the sample at ASAP7's TT, 375 at FF, 312 at SS and 238 for sky130hd at TT, 1,484 in all, and in the two-core run 483, 296, 305 and 203, 1,287 in all. The release build of commit 29970dd, whose package and configuration are those of 21a61fb, took 1,342, 993, 1,008 and 828 CPU seconds for the whole configuration at the same corners, 4,171 in all, so the sample costs 36% of the whole configuration's ngspice time. Each figure is the CPU time that its run measured, and the two runs shared the machine differently.
+
+The release build (``make lib``, then ``make release-check``) of commit 29970dd ran on all 8 cores from an empty build folder on 2026-12-22 in 16.8 minutes (``reports/release.md``): ASAP7 TT 265 s, FF 265 and SS 221 beside the extraction (2 s) and sky130hd TT (398 s), effort 17, then check-effort 14, check-pincap 17, 15 and 15, path 14 (five cases), signoff 117 for ASAP7 (faults 3 of 3) and 6 for sky130hd. The same build of commit 701a894, started 19 minutes before it on the same machine, took 15.7 minutes.
+
 Release 2
 ---------
 

@@ -2,7 +2,7 @@
 Design review
 =============
 
-This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. It also holds the findings of the release-2 reviews (rows R2.1 to R2.7, R3.1 to R3.7 and R4.1 to R4.7, with what is not built yet). The code characterises the six ASAP7 cells in R, L and SL at TT, FF and SS and the six sky130hd cells at TT, and gates every written arc state at unseen points. Each ASAP7 flavour and corner runs in the mode that the transfer study chose on the choosing half of its cells where the held-out verdict kept it (SL at FF by transfer, the rest in reference mode). The effort report, the path cases and the pin-capacitance check at every corner are built for ASAP7. The surrogate-chosen plan is built and studied, and every corner keeps the fixed plan because no score and threshold of the loop stood in the study. sky130hd at FF and SS is not built.
+This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. It also holds the findings of the release-2 reviews (rows R2.1 to R2.7, R3.1 to R3.7 and R4.1 to R4.7) and of the review of the CI sample and release 3 (rows R5.1 to R5.5), with what is not built yet. The code characterises the six ASAP7 cells in R, L and SL at TT, FF and SS and the six sky130hd cells at TT, and gates every written arc state at unseen points. Each ASAP7 flavour and corner runs in the mode that the transfer study chose on the choosing half of its cells where the held-out verdict kept it (SL at FF by transfer, the rest in reference mode). The effort report, the path cases and the pin-capacitance check at every corner are built for ASAP7. The surrogate-chosen plan is built and studied, and every corner keeps the fixed plan because no score and threshold of the loop stood in the study. CI characterises the locked sample of each kit, and the whole configuration is the release build, whose report and digest ``reports/release.md`` holds. sky130hd at FF and SS, the buffer and the flip-flop are not built.
 
 .. list-table::
    :header-rows: 1
@@ -161,8 +161,8 @@ This table links each finding of the design review of the architecture to its fi
    * - R3.1 Two-core CI for both kits at three corners
      - high
      - From 59.4 minutes for ASAP7 alone, four more gate points per arc state, sky130hd at TT and its FF and SS in reference mode came to about 65 and 74 minutes on two cores, against 60.
-     - The gate stays at 6 points per arc state, 2 of them bias-ranked in place of 2 spread-ranked ones (``gate_points`` in ``exgp/holdout.py``). The steps land in the architecture's cost order with a two-core line each in ``doc/cost.rst``. sky130hd at TT is built, and runs beside ASAP7's FF and SS. The surrogate-chosen plan is built, but ``exgp study --sampling`` found no score and threshold that saves CPU at the fixed plan's misses, so it saves nothing and every corner keeps the fixed plan. sky130hd at FF and SS is not built.
-     - Not met. The clean-clone CI run of commit 73a3bb3 took 100 min 7 s under ``taskset -c 0,1`` with ASAP7 at three corners and sky130hd at TT (``doc/cost.rst``), over the 60 minutes; the loop saves nothing, so it cannot bring the time down. sky130hd FF and SS stay in ``signoff/pending`` as their corner rows and ``exgp:kit2``, and the loop's result as ``exgp:sampling``. The architecture's next step for this case, CI on the specification's fixed sample of cells, needs a locked signoff configuration of its own per kit, which this project cannot write, so the budget miss stands.
+     - The gate stays at 6 points per arc state, 2 of them bias-ranked in place of 2 spread-ranked ones (``gate_points`` in ``exgp/holdout.py``). The steps land in the architecture's cost order with a two-core line each in ``doc/cost.rst``. sky130hd at TT is built, and runs beside ASAP7's FF and SS. The surrogate-chosen plan is built, but ``exgp study --sampling`` found no score and threshold that saves CPU at the fixed plan's misses, so it saves nothing and every corner keeps the fixed plan. CI therefore characterises the specification's fixed sample of cells under the locked CI configurations, and the whole configuration is the release build. sky130hd at FF and SS is not built.
+     - Met by CI on the fixed sample (rows R5.1 to R5.5). With every cell in CI the clean-clone run of commit 73a3bb3 took 100 min 7 s under ``taskset -c 0,1``, and the loop saves nothing. With the locked sample at every built corner the clean-clone run of commit 21a61fb took 18 min 26 s under ``taskset -c 0,1`` and 12 min 25 s on 8 cores (``doc/cost.rst``). sky130hd FF and SS stay in ``signoff/pending`` as their corner rows and ``exgp:kit2``, and the loop's result as ``exgp:sampling``; the buffer, the flip-flop and sky130hd's FF and SS will add to the sample's time when they are built.
    * - R3.2 Surrogate floor of 12 points
      - medium
      - A seed of 8, no stop at the seed and rounds of 4 give every arc state at least 12 points, and transfer mode, which holds today with 6 and 8, would cost 12.

@@ -571,6 +571,12 @@ def test_gate_cells_by_truth_table():
         in text
 
 
+def test_gate_cell_is_the_first_by_name_in_both_orders():
+    one = {"INV": (["A"], "Y", "!A"), "AINV": (["A"], "Y", "!A")}
+    two = dict(reversed(list(one.items())))
+    assert mapping.gate_cells(one)["$_NOT_"][0] == mapping.gate_cells(two)["$_NOT_"][0] == "AINV"
+
+
 def inverter_and_xor(tmp_path):
     """the committed R library cut to its inverter and XOR"""
     text = Path(LIBRARY).read_text()
