@@ -1,3 +1,4 @@
+import json
 import os
 import tomllib
 
@@ -190,3 +191,46 @@ def test_sample_reveals_a_factor_of_two_and_a_swapped_edge():
             assert effort.compare(dict(row, **{name: 2 * row[name]}), row, settings["tolerance"])[0], arc
     assert built and cells == built
     assert "NAND3xp33_ASAP7_75t_R/A/negative/B1_C1" in arcs
+
+
+def effort_sample_config(tmp_path, arcs):
+    text = open("configs/asap7.toml").read()
+    start = text.index("sample = [", text.index("[effort]"))
+    config = tmp_path / "config.toml"
+    config.write_text(text[:start] + f"sample = {json.dumps(arcs)}\n" + text[text.index("[pincap_check]"):])
+    return str(config)
+
+
+def test_check_of_the_sample_takes_the_arcs_of_its_cells(tmp_path, capsys):
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "effort.tt.csv").write_text(report_text([report_row()]))
+    config = effort_sample_config(tmp_path, ["AOI22xp5_ASAP7_75t_R/B1/negative/A10_A21_B21",
+                                             "NOR2x1_ASAP7_75t_R/A/negative/B0"])
+    code = cli.main(["check-effort", "--kit", "asap7", "--corner", "tt", "--config", config, "--sample",
+                     "--build", str(tmp_path)])
+    printed = capsys.readouterr()
+    assert code == 1
+    assert "effort check on the 1 arc states of [effort] sample whose cells [sample] cells holds" in printed.out
+    assert "NOR2x1_ASAP7_75t_R/A/negative/B0 is not in the effort report" in printed.err
+
+
+def test_check_of_the_sample_without_an_arc_of_its_cells_fails(tmp_path, capsys):
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "effort.tt.csv").write_text(report_text([report_row()]))
+    config = effort_sample_config(tmp_path, ["AOI22xp5_ASAP7_75t_R/B1/negative/A10_A21_B21"])
+    code = cli.main(["check-effort", "--kit", "asap7", "--corner", "tt", "--config", config, "--sample",
+                     "--build", str(tmp_path)])
+    assert code == 1
+    assert "no arc state of [effort] sample is of a cell of [sample] cells" in capsys.readouterr().err
+
+
+def test_effort_of_the_sample_refuses_lines_of_other_cells(tmp_path, capsys):
+    lines = tmp_path / "reports" / "effort"
+    lines.mkdir(parents=True)
+    arc = "AOI22xp5_ASAP7_75t_R/B1/negative/A10_A21_B21"
+    rows = [f"{arc},{edge},10,0.5,{load},{delay},yes" for edge in effort.EDGES
+            for load, delay in ((0.5, 8.0), (2.0, 14.0))]
+    (lines / "AOI22xp5_ASAP7_75t_R.tt.csv").write_text("\n".join([",".join(effort.LINE_FIELDS)] + rows) + "\n")
+    code = cli.main(["effort", "--kit", "asap7", "--corner", "tt", "--sample", "--build", str(tmp_path)])
+    assert code == 1
+    assert "effort lines of AOI22xp5_ASAP7_75t_R, which [sample] cells does not name" in capsys.readouterr().err

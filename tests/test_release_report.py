@@ -80,7 +80,7 @@ def test_report_without_a_kit_median_fails(tmp_path):
     write(tmp_path / "reports" / "run.tt.json", run_summary(0.4, 0.7))
     report = write(tmp_path / "report.json", dict(SIGNOFF, figures={}))
     with pytest.raises(ReportError, match="no kit median"):
-        release_report.markdown({"asap7": str(tmp_path)}, {"asap7": report}, {"a": "0" * 64}, 0.0, 60.0, 2, "abc",
+        release_report.markdown({"asap7": str(tmp_path)}, {"asap7": report}, {"a": "0" * 64}, 0.0, 60.0, (2, 8), "abc",
                                 "test")
 
 
@@ -89,8 +89,8 @@ def test_report_holds_each_section(tmp_path):
     write(tmp_path / "reports" / "run.tt.json", run_summary(0.4, 0.7))
     report = write(tmp_path / "report.json", SIGNOFF)
     text = release_report.markdown({"asap7": str(tmp_path)}, {"asap7": report}, {"exgp/kit.py": "0" * 64}, 0.0,
-                                   5400.0, 2, "abc1234", "test")
-    assert "commit abc1234" in text and "a machine of 2 cores" in text and "90.0 minutes" in text
+                                   5400.0, (2, 8), "abc1234", "test")
+    assert "commit abc1234" in text and "on 2 of the 8 cores of the machine" in text and "90.0 minutes" in text
     assert "| asap7 | verdict | SIGNOFF OPEN | not run: none |" in text
     assert "| asap7 | kit_median_error_tt_plain_pct | 2.26 |" in text
     assert "| asap7 | arcs | NOR2x1_ASAP7_75t_R/A | fail | cell_rise / 3 ps |" in text
