@@ -58,7 +58,9 @@ def holdout_shares(build):
                     flavour = flavour_of(cell)
                     if flavour not in worst or gate["share"] > worst[flavour][0]:
                         worst[flavour] = (gate["share"], name)
-            left_out = sorted(set(cells) - set(summary["written"]))
+            # a cell left out before any run (omitted whole, failed, not built yet) has no entry under cells
+            held = set(summary["run_cells"]) | set(summary["kept_cells"]) | set(cells)
+            left_out = sorted(held - set(summary["written"]))
         except (KeyError, TypeError, AttributeError) as error:
             raise ReportError(f"{path}: not a run summary ({error!r} missing or garbled)") from error
         for flavour in sorted(worst, key=flavour_rank):

@@ -46,6 +46,8 @@ def test_missing_signoff_report_fails(tmp_path):
 
 def run_summary(first, second):
     return {"corner": "tt", "written": ["INVx2_ASAP7_75t_R", "NOR2x1_ASAP7_75t_R"],
+            "run_cells": ["INVx2_ASAP7_75t_R", "NOR2x1_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_L", "BUFx2_ASAP7_75t_R"],
+            "kept_cells": {},
             "cells": {"INVx2_ASAP7_75t_R": {"gate": {"INVx2_ASAP7_75t_R/A/negative/only/tt": {"share": first}}},
                       "NOR2x1_ASAP7_75t_R": {"gate": {"NOR2x1_ASAP7_75t_R/A/negative/B0/tt": {"share": second},
                                                       "NOR2x1_ASAP7_75t_R/B/negative/A0/tt": {"share": 0.1}}},
@@ -60,7 +62,7 @@ def test_worst_holdout_share_in_both_orders(tmp_path, first, second, worst):
     write(tmp_path / "reports" / "run.tt.json", run_summary(first, second))
     rows = release_report.holdout_shares(str(tmp_path))
     assert rows == [("tt", "R", 0.7, worst), ("tt", "L", 0.2, "NAND3xp33_ASAP7_75t_L/A/negative/B1_C1/tt"),
-                    ("tt", "left out", None, "NAND3xp33_ASAP7_75t_L")]
+                    ("tt", "left out", None, "BUFx2_ASAP7_75t_R, NAND3xp33_ASAP7_75t_L")]
 
 
 def test_build_without_a_run_fails(tmp_path):
