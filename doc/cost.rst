@@ -50,7 +50,7 @@ The clean-clone ``.ci/run`` of commit 21a61fb (a clone beside a copy of ``shared
 
 In the eight-core run ngspice took 559 CPU seconds for the sample at ASAP7's TT, 375 at FF, 312 at SS and 238 for sky130hd at TT, 1,484 in all, and in the two-core run 483, 296, 305 and 203, 1,287 in all. The release build of commit 29970dd, whose package and configuration are those of 21a61fb, took 1,342, 993, 1,008 and 828 CPU seconds for the whole configuration at the same corners, 4,171 in all, so the sample costs 36% of the whole configuration's ngspice time. Each figure is the CPU time that its run measured, and the two runs shared the machine differently.
 
-The release build (``make lib``, then ``make release-check``) of commit 29970dd ran on all 8 cores from an empty build folder on 2026-12-22 in 16.8 minutes: ASAP7 TT 265 s, FF 265 and SS 221 beside the extraction (2 s) and sky130hd TT (398 s), effort 17, then check-effort 14, check-pincap 17, 15 and 15, path 14 (five cases), signoff 117 for ASAP7 (faults 3 of 3) and 6 for sky130hd. The same build of commit 701a894, started 19 minutes before it on the same machine, took 15.7 minutes. On two cores (``taskset -c 2,3``, beside the two CI runs of 21a61fb on the other cores) the release build of commit 21a61fb took 46 min 2 s from an empty build folder: ``make lib`` 2,493 s (ASAP7 TT 831 s, FF 982 and SS 618 beside the extraction, 5 s, and sky130hd TT, 848 s, then effort 18 s) and ``make release-check`` 269 s (check-effort 16 s, check-pincap 23, 22 and 21, path 18, signoff 132 for ASAP7 and 8 for sky130hd). Its two release libraries were byte-equal to those of the eight-core build of 29970dd. Its report named the machine's 8 cores in place of the 2 it ran on, which commit a52174f mends. The release build of a52174f, whose report is ``reports/release.md``, took 17.4 minutes on all 8 cores from an empty build folder (ASAP7 TT 290 s, FF 275, SS 223, sky130hd TT 408, signoff 122 for ASAP7), and its two release libraries were byte-equal to those of 29970dd and 21a61fb.
+The release build (``make lib``, then ``make release-check``) of commit 29970dd ran on all 8 cores from an empty build folder on 2026-12-22 in 16.8 minutes: ASAP7 TT 265 s, FF 265 and SS 221 beside the extraction (2 s) and sky130hd TT (398 s), effort 17, then check-effort 14, check-pincap 17, 15 and 15, path 14 (five cases), signoff 117 for ASAP7 (faults 3 of 3) and 6 for sky130hd. The same build of commit 701a894, started 19 minutes before it on the same machine, took 15.7 minutes. On two cores (``taskset -c 2,3``, beside the two CI runs of 21a61fb on the other cores) the release build of commit 21a61fb took 46 min 2 s from an empty build folder: ``make lib`` 2,493 s (ASAP7 TT 831 s, FF 982 and SS 618 beside the extraction, 5 s, and sky130hd TT, 848 s, then effort 18 s) and ``make release-check`` 269 s (check-effort 16 s, check-pincap 23, 22 and 21, path 18, signoff 132 for ASAP7 and 8 for sky130hd). Its two release libraries were byte-equal to those of the eight-core build of 29970dd. Its report named the machine's 8 cores in place of the 2 it ran on, which commit a52174f mends. The release build of a52174f took 17.4 minutes on all 8 cores from an empty build folder (ASAP7 TT 290 s, FF 275, SS 223, sky130hd TT 408, signoff 122 for ASAP7). That of 3664dd0, whose report is ``reports/release.md``, took 16.2 minutes (ASAP7 TT 256 s, FF 252, SS 222, sky130hd TT 380, signoff 109 for ASAP7). The release libraries of 29970dd, 21a61fb, a52174f and 3664dd0 are byte-equal.
 
 Release 2
 ---------

@@ -323,7 +323,7 @@ A run of the CI sample (``--sample``) records in ``run.<corner>.json`` that its 
 Sign-off
 --------
 
-CI characterises a fixed sample of cells, and the whole configuration is the release build. The sample is ``[sample] cells`` of each kit's configuration, which must equal the ``[library] cells`` of the locked ``signoff/<kit>-ci.limits.toml`` named by ``[sample] limits``. A configuration whose sample differs is refused, naming the cells it lacks or adds, before any ngspice run. ``make test`` runs the sample at every built corner into ``build/sample`` (ASAP7) and ``build/sample/sky130hd``, and ``signoff run signoff/asap7-ci.toml`` and ``signoff run signoff/sky130hd-ci.toml`` judge it. These configurations include the locked CI limits, read the sample's libraries, hold each equal to its committed copy under ``liberty/sample/`` and, for ASAP7, plant the three faults below in the sample's build. SL at FF runs in transfer mode from the sample's own TT models of INVx2_SL and XOR2xp5_SL. signoff's kit median is taken over the cells of the configuration it runs, so the sample's differs from the release's. In the two-core CI run of commit 21a61fb the ASAP7 sample gave 2.39%, 1.93% and 3.31% at TT, FF and SS, and the sky130hd sample 9.59% at TT, against 2.26%, 2.01%, 2.79% and 6.11% for the whole configuration in the release build of commit a52174f (``reports/release.md``). The sky130hd sample lies close to the 10% bound for extracted netlists.
+CI characterises a fixed sample of cells, and the whole configuration is the release build. The sample is ``[sample] cells`` of each kit's configuration, which must equal the ``[library] cells`` of the locked ``signoff/<kit>-ci.limits.toml`` named by ``[sample] limits``. A configuration whose sample differs is refused, naming the cells it lacks or adds, before any ngspice run. ``make test`` runs the sample at every built corner into ``build/sample`` (ASAP7) and ``build/sample/sky130hd``, and ``signoff run signoff/asap7-ci.toml`` and ``signoff run signoff/sky130hd-ci.toml`` judge it. These configurations include the locked CI limits, read the sample's libraries, hold each equal to its committed copy under ``liberty/sample/`` and, for ASAP7, plant the three faults below in the sample's build. SL at FF runs in transfer mode from the sample's own TT models of INVx2_SL and XOR2xp5_SL. signoff's kit median is taken over the cells of the configuration it runs, so the sample's differs from the release's. In the two-core CI run of commit 21a61fb the ASAP7 sample gave 2.39%, 1.93% and 3.31% at TT, FF and SS, and the sky130hd sample 9.59% at TT, against 2.26%, 2.01%, 2.79% and 6.11% for the whole configuration in the release build of commit 3664dd0 (``reports/release.md``). The sky130hd sample lies close to the 10% bound for extracted netlists.
 
 ``make lib`` and ``make release-check`` are the release build. ``make lib`` writes its start time and the digest of what the libraries depend on to ``build/release.started`` and ``build/release.digest``. ``make release-check`` refuses a tree whose digest differs from that one, runs the own checks and both release signoff configurations whole, and writes ``reports/release.md`` (``exgp/release_report.py``). The digest (``exgp/digest.py``) is a SHA-256 of every file of the package with the suffixes ``.py``, ``.sp``, ``.point`` and ``.tcl``, of ``pyproject.toml`` and ``configs/``, of the model files of each corner as the decks read them (``Kit.card_digest``), of each flavour's netlist, LEF and Liberty files, and of the ngspice version line. The sky130hd netlists that ``signoff extract`` writes are the extraction's output and are not in it, nor are the versions of the Python packages. ``tests/test_digest.py`` computes the tree's digest and fails, naming each file that differs, when it is not the one in ``reports/release.md``.
 

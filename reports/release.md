@@ -2,7 +2,7 @@
 
 # Release build
 
-The release build of commit a52174f: `make lib` on every cell, flavour and corner of the configuration, then `make release-check`, on 8 of the 8 cores of the machine. It started at 2026-12-22 03:44:12 UTC and ended at 2026-12-22 04:01:34 UTC, 17.4 minutes of wall time.
+The release build of commit 3664dd0: `make lib` on every cell, flavour and corner of the configuration, then `make release-check`, on 8 of the 8 cores of the machine. It started at 2026-12-22 04:29:43 UTC and ended at 2026-12-22 04:45:56 UTC, 16.2 minutes of wall time.
 
 ## Signoff
 
@@ -94,7 +94,7 @@ Every item of the release runs that did not pass, with signoff's text, and wheth
 SHA-256 of each file that the written libraries depend on, and the ngspice version line; `python -m exgp digest --check reports/release.md` compares the tree with it.
 
 ```text
-576556703fa9ff60e9b9672b71d0181d780b50cf9e6c99dcec8d33952275e415  total
+fe74115acf1776623fd0d28193aba20728df9ac2e732c7203d1bae14d1c9b137  total
 e67875d5e9962de35080924af6601d7efda8f4f87008cb5f4e656b774c87d62d  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_L_1x_220121a.lef
 4eb73f825720d95eba4da455c7b2e7a28e444e88e9d8595d13492cf5eecfc0d1  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef
 ffbbaf0fb519f8e01f7c79c2786b803bc1a3d206ee1cac12991095a705b392ad  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_SL_1x_220121a.lef
@@ -224,7 +224,7 @@ e27626dc4ff983ce8c6dae040633a1de86ea304ee2f742b31bb5e202cf7236f2  exgp/logic.py
 81f5aef3aa5eb36513d2829c4c01d7e0e530f56e5ce6f48aad4ea8b84c682a2f  exgp/plan.py
 2132c719d213d5454f4f47e3865daef5f91a67bed0f3309e9f967c54f71e26f2  exgp/recall.py
 ef54fe8689b62cf6286e6f86188de980f45423f9c8ab4527e410a20129f1d5a2  exgp/records.py
-3fa50232a9fb68785ac5bea019a70f03604e1ca7636d7e29b139b85fea99abaa  exgp/release_report.py
+04d83d10a78e9aaefaacb9a727c625d982431633412d00eb5bc2cc9a5c0f3d6d  exgp/release_report.py
 9cd9f2b2dca18f86fd24972a4666e47a0faa356d6db3bb51b809038d1771ed28  exgp/sampling.py
 b2970c8880e5e7300c5f4556f1daacd7bf6038cdecd512c464a222e50a27b684  exgp/sampling_study.py
 91c4fde424846216b59bd1647d0659d5bf73aa94b581a99278b0c45418e2c74a  exgp/spice.py
