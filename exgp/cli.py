@@ -315,6 +315,11 @@ def digest_command(args):
     return 1 if problems else 0
 
 
+def study_models_command(args):
+    from . import models_study
+    return models_study.command(args)
+
+
 def path_command(args):
     from . import path
     return path.command(args)
@@ -360,6 +365,8 @@ OUTPUTS = {
                     "BUILD/reports/pincap_check.CORNER.csv; exits 1 when a pin out of the arc bound is not in the "
                     "pending list with its measured errors, or a pin that passes is.",
     "study-pincap": "Outputs: BUILD/reports/pincap_study.CORNER.csv and pincap_study.CORNER.md.",
+    "study-models": "Reads signoff's models/reference.CORNER.csv. Outputs: BUILD/reports/models_study.CORNER.csv and "
+                    "models_study.CORNER.md, the other model set's runs in BUILD/models_study/OTHER.",
     "path": "Reads the written libraries and the effort report. Outputs: BUILD/reports/paths.CORNER.csv and "
             "paths.CORNER.md, the ngspice and OpenSTA runs in WORK; exits 1 when the max analysis of OpenSTA under "
             "set_case_analysis alone is more than 10% from ngspice.",
@@ -462,6 +469,9 @@ def main(argv=None):
     command.add_argument("--pending", default="signoff/pending", help="the pending list (default %(default)s)")
     command = add("study-pincap", "pin capacitance candidates against the reference inverter on the real pins")
     common(command)
+    command = add("study-models", "the kit's tables against direct runs on the kit's model set and on another")
+    common(command)
+    command.add_argument("--reference", required=True, help="signoff's models/reference.CORNER.csv")
     command = add("path", "path cases by logical effort, OpenSTA and ngspice")
     command.add_argument("cases", nargs="*", help="case files or names in tests/cases/paths; all of them if none")
     kit_argument(command)
@@ -499,7 +509,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     handlers = {"run": run, "misses": misses_command, "study": study_command, "effort": effort_command,
                 "check-effort": check_effort_command, "check-pincap": check_pincap_command,
-                "study-pincap": study_pincap_command, "digest": digest_command,
+                "study-pincap": study_pincap_command, "study-models": study_models_command,
+                "digest": digest_command,
                 "release-report": release_report.command,
                 "path": path_command, "yosys": yosys_command, "corners": corners.command,
                 "histograms": lambda a: histograms.reference_set(a.reference, os.path.join(a.build, "reports"),

@@ -294,6 +294,14 @@ STUDY_TRANSFER = {
 }
 
 
+# grid positions drawn from signoff's comparison with the kit, and the other model library of the kit description
+STUDY_MODELS = {
+    "seed": integer(0, SEED_LIMIT - 1),
+    "positions": integer(1),
+    "other": text,
+}
+
+
 # schema of a kit's configuration, every key required but the [[omit]] and [[fallback]] entries
 
 def schema(kit_name):
@@ -395,7 +403,8 @@ def schema(kit_name):
 def optional_schema(kit_name):
     """keys that may be left out, checked when given"""
     return {"holdout": {"acceptance_sample": corner_samples(kit_name)},
-            "study": {"pincap": studied_pins, "cards": card_digests(kit_name)}}
+            "study": {"pincap": studied_pins, "cards": card_digests(kit_name),
+                      "models": lambda value: table_of(value, STUDY_MODELS)}}
 
 
 def card_digests(kit_name):

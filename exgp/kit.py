@@ -25,7 +25,8 @@ DESCRIPTION = {
     "lef": {"file": str},
 }
 MODEL_FORMS = ({"card": str, "osdi": str, "spiceinit": list, "ignored_parameters": list},
-               {"library": str, "sections": dict, "spiceinit": list, "ignored_parameters": list})
+               {"library": str, "sections": dict, "spiceinit": list, "ignored_parameters": list},
+               {"library": str, "sections": dict, "spiceinit": list, "ignored_parameters": list, "others": dict})
 NETLIST_FORMS = ({"file": str, "subcircuit_prefix": str, "device_rename": dict, "drop_parameters": list},
                  {"extracted": str, "extraction": str})
 TIME_UNITS = {"ps": 1.0, "ns": 1000.0}
@@ -54,6 +55,10 @@ def _checked(path, text):
                                                           for key, kind in form.items()) for form in forms):
             raise KitError(f"{path}: [{table}] must hold exactly one of "
                            + " or ".join(", ".join(sorted(form)) for form in forms))
+    for other, entry in found["models"].get("others", {}).items():
+        if not isinstance(entry, dict) or set(entry) != {"library", "accepted"} or not isinstance(entry["library"], str) \
+                or not isinstance(entry["accepted"], list) or not all(isinstance(line, str) for line in entry["accepted"]):
+            raise KitError(f"{path}: [models] others {other} must give library and accepted, the log lines it prints")
     devices = found.get("devices")
     if devices is not None and (
             not isinstance(devices, dict) or set(devices) != {"models", "size", "fins"}
@@ -394,19 +399,29 @@ class Kit:
             raise KitError(f"{path}: missing, looked for under {where}")
         return path
 
-    def model_card(self):
+    def model_card(self, other=None):
         """the card of the corner for ASAP7; for a kit whose models are sections of one library, the file
-        that holds the section of the corner, see model_section"""
+        that holds the section of the corner, see model_section; other names a library of [models] others"""
         models = self.description["models"]
+        if other is not None:
+            if other not in models.get("others", {}):
+                raise KitError(f"kit {self.name} describes no model library {other} ([models] others)")
+            return self._need(models["others"][other]["library"])
         return self._need(models["card"] if "card" in models else models["library"])
 
-    def model_section(self):
+    def model_set_name(self, other=None):
+        """the folder of the model library, which names the model set (combined, ngspice)"""
+        return os.path.basename(os.path.dirname(self.model_card(other)))
+
+    def model_section(self, other=None):
         """the .param and .include lines of the corner's section of the kit's model library, with the
         included paths made absolute, or None for a kit with one card per corner"""
         models = self.description["models"]
         if "library" not in models:
+            if other is not None:
+                raise KitError(f"kit {self.name} has one card per corner and no other model library")
             return None
-        path = self.model_card()
+        path = self.model_card(other)
         name = models["sections"].get(self.corner)
         if name is None:
             raise KitError(f"{path}: the kit description names no section for corner {self.corner}")
@@ -423,16 +438,16 @@ class Kit:
                 lines.append(line)
         return "\n".join(lines) + "\n"
 
-    def deck_models(self, folder):
+    def deck_models(self, folder, other=None):
         """the file that a deck includes for the models of the corner: the card, or the section of the model library
         written out into the folder"""
-        section = self.model_section()
+        section = self.model_section(other)
         if section is None:
             return self.model_card()
         os.makedirs(folder, exist_ok=True)
         path = os.path.join(folder, f"models.{self.name}.{self.corner}.spice")
         with open(path, "w") as handle:
-            handle.write(f"* {self.name} device models at {self.corner}, from {self.model_card()}\n" + section)
+            handle.write(f"* {self.name} device models at {self.corner}, from {self.model_card(other)}\n" + section)
         return path
 
     def card_digest(self):
@@ -459,10 +474,16 @@ class Kit:
         lines = [line.format(osdi=self.osdi()) for line in self.description["models"]["spiceinit"]]
         return "\n".join(lines + ["set num_threads=1"]) + "\n"
 
-    def runner(self, build, workers=None, corner=""):
+    def runner(self, build, workers=None, corner="", other=None):
+        """the runner of the kit's model set, or of the other model library named, with the log lines that
+        library is known to print"""
         from . import spice
+        accepted = ()
+        if other is not None:
+            self.model_card(other)
+            accepted = tuple(self.description["models"]["others"][other]["accepted"])
         return spice.Runner(build, self.osdi(), workers, corner, self.spiceinit(),
-                            self.description["models"]["ignored_parameters"])
+                            self.description["models"]["ignored_parameters"], accepted)
 
     def device_models(self, flavour):
         """the model names of the flavour's n and p devices, for the drain-current sweep of the effort report"""

@@ -462,7 +462,8 @@ def check(args):
                         measured[f"{cell}:{pin}.{edge}"], factor)
             for cell, pin in pins for edge in EDGES]
     write_csv(os.path.join(reports, f"pincap_check.{args.corner}.csv"), REPORT_FIELDS, rows)
-    problems = listing_problems(rows, pending, args.corner, set(cells) | set(absent) if args.sample else None)
+    # rows of cells outside the configuration, or of another kit, are not this check's
+    problems = listing_problems(rows, pending, args.corner, set(cells) | set(absent))
 
     # summary
     for row in rows:

@@ -92,12 +92,14 @@ _TRAN_GAVE_UP = re.compile(r"^\s*(doAnalyses: TRAN:\s+Timestep too small; time =
 _SUSPECT = re.compile(r"warning|error|unrecognized|abort|too small|singular|fatal|not found|failed|cannot|can't", re.I)
 
 
-def check_log(log, measures, ignored=()):
-    """the lines of a log outside the allow-list: measurements that may fail, and model parameters that the
-    kit's cards carry and its model ignores"""
+def check_log(log, measures, ignored=(), accepted=()):
+    """the lines of a log outside the allow-list: measurements that may fail, model parameters that the
+    kit's cards carry and its model ignores, and whole lines that a model set is known to print"""
     problems = []
     lines = log.splitlines()
     for number, line in enumerate(lines):
+        if line.strip() in accepted:
+            continue
         unrecognized = _UNRECOGNIZED.match(line)
         if unrecognized:
             if unrecognized.group(1).lower() not in ignored:
@@ -270,8 +272,8 @@ def _ticks(pid):
 class CellProcess:
     """ngspice -p in the cell's own run folder, fed round after round; every line read goes to its log"""
 
-    def __init__(self, folder, cell, spiceinit, ignored=()):
-        self.folder, self.cell, self.ignored = folder, cell, tuple(ignored)
+    def __init__(self, folder, cell, spiceinit, ignored=(), accepted=()):
+        self.folder, self.cell, self.ignored, self.accepted = folder, cell, tuple(ignored), tuple(accepted)
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(spiceinit)
@@ -314,7 +316,7 @@ class CellProcess:
         tag = f"EXGP_END {self.markers}"
         self.send(f"echo {tag}")
         output = self.read_until(lambda line: line == tag)
-        problems = check_log(output, measures, self.ignored)
+        problems = check_log(output, measures, self.ignored, self.accepted)
         if problems:
             raise SessionError(f"{problems[0]}")
 
@@ -336,7 +338,7 @@ class CellProcess:
         self.send(text)
         output = self.read_until(lambda line: line.startswith("EXGP ") or line.startswith('"EXGP '))
         seconds = _ticks(self.process.pid) - before
-        problems = check_log(output, measures, self.ignored)
+        problems = check_log(output, measures, self.ignored, self.accepted)
         if problems:
             raise SessionError(f"{len(problems)} foreign warnings or errors, first {problems[0]}")
         values = parse_results(output, ["point"], width)["point"]
@@ -374,7 +376,7 @@ def progress():
 
 
 class Runner:
-    def __init__(self, build, osdi, workers=None, corner="", spiceinit=None, ignored=()):
+    def __init__(self, build, osdi, workers=None, corner="", spiceinit=None, ignored=(), accepted=()):
         """osdi: the compiled model that .spiceinit loads, or None; its bytes are part of every cache key"""
         self.build = build
         self.osdi = osdi
@@ -382,6 +384,7 @@ class Runner:
         self.workers = workers or len(os.sched_getaffinity(0)) or 1
         self.spiceinit = spiceinit or spiceinit_text(osdi)
         self.ignored = tuple(ignored)
+        self.accepted = tuple(accepted)
         self.version = ngspice_version()
         self.cache = os.path.join(build, "cache")
         self.runs = os.path.join(build, "run")
@@ -443,7 +446,7 @@ class Runner:
         session.deck_path, session.log_path = deck_path, log_path
         if code != 0:
             raise SessionError(f"{session.name}: ngspice exited {code} (deck {deck_path}, log {log_path})")
-        problems = check_log(log, session.measures, self.ignored)
+        problems = check_log(log, session.measures, self.ignored, self.accepted)
         if problems:
             raise SessionError(f"{session.name}: {len(problems)} foreign warnings or errors, first {problems[0]} "
                                f"(deck {deck_path}, log {log_path})")
@@ -476,7 +479,7 @@ class Runner:
     def _process(self, cell):
         if cell not in self.processes:
             folder = os.path.join(self.runs, f"{cell}_{self.corner}" if self.corner else cell)
-            self.processes[cell] = CellProcess(folder, cell, self.spiceinit, self.ignored)
+            self.processes[cell] = CellProcess(folder, cell, self.spiceinit, self.ignored, self.accepted)
             self.started[cell] = self.started.get(cell, 0) + 1
         return self.processes[cell]
 
@@ -494,7 +497,7 @@ class Runner:
                     self._damaged(path)
                 if entry is not None:
                     try:
-                        if check_log(entry[0], item.measures, self.ignored):
+                        if check_log(entry[0], item.measures, self.ignored, self.accepted):
                             raise SessionError("log check")
                         item.results[key] = parse_results(entry[0], ["point"], item.width)["point"]
                         item.cpu[key] = entry[1]

@@ -400,7 +400,7 @@ def build_rows(corner):
                                       [cell for cell in cells if flavour_of(cell) == flavour])
         pins += list(library.caps)
     rows = list(pincap.read_report(os.path.join(BUILD, "reports", f"pincap_check.{corner}.csv"), pins).values())
-    return rows, set(cells) | set(absent) if sample else None
+    return rows, set(cells) | set(absent)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ff", "ss"])
