@@ -82,17 +82,19 @@ def effort_command(args):
     reports = os.path.join(build, "reports")
     flavours = sorted({line.flavour for line in lines.values()})
     figures = devices.device_figures(runner, kit, flavours)
-    c_p = devices.output_capacitance(runner, {cell: setups[cell] for cell in sorted({l.cell for l in lines.values()})})
-    fins = {}
+    c_p = devices.output_capacitance(runner, {cell: setups[cell] for cell in sorted({l.cell for l in lines.values()})},
+                                     frequency=config["effort"]["output_capacitance_hz"])
+    sizes = {}
     for flavour in flavours:
         cell = kit.reference_cell(flavour)
         with open(setups[cell].circuit.netlist) as handle:
-            fins[flavour] = effort.inverter_fins(handle.read(), cell)
-    rows, flavour_rows = effort.report(lines, c_p, figures, fins)
+            sizes[flavour] = effort.inverter_sizes(handle.read(), cell, kit.device_size(), kit.device_models(flavour))
+    rows, flavour_rows = effort.report(lines, c_p, figures, sizes)
     effort.write_csv(os.path.join(reports, f"effort.{args.corner}.csv"), effort.REPORT_FIELDS, rows)
     effort.write_csv(os.path.join(reports, f"effort_flavours.{args.corner}.csv"), effort.FLAVOUR_FIELDS, flavour_rows)
-    source = (f"Written by `python -m exgp effort --kit {args.kit} --corner {args.corner}` from the effort lines of "
-              f"`exgp run` and its own device and `.ac` runs.")
+    build_option = f" --build {args.build}" if args.build != "build" else ""
+    source = (f"Written by `python -m exgp effort --kit {args.kit} --corner {args.corner}{build_option}` from the "
+              f"effort lines of `exgp run` and its own device and `.ac` runs.")
     with open(os.path.join(reports, f"effort.{args.corner}.md"), "w") as handle:
         handle.write(effort.markdown(rows, flavour_rows, source))
     with open(os.path.join(reports, f"effort_summary.{args.corner}.md"), "w") as handle:

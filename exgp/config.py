@@ -378,6 +378,7 @@ def schema(kit_name):
         },
         "effort": {
             "tolerance": number(above=0, below=1),
+            "output_capacitance_hz": number(above=0),
             "sample": listing(arc_name(kit_name), "arc states"),
         },
         "pincap_check": {

@@ -20,9 +20,8 @@ BIASES = 8
 # gate step of the drain sweeps; at 2.5, 1 and 0.5 mV steps Vt moved by less than 0.05 mV
 STEP = 0.005
 
-# C_p is read at 1 kHz and must agree within 0.1% a decade either side. Internal nodes that are reached only
-# through off or weakly on devices have corners from about 100 kHz up to 10 GHz, so at any higher frequency
-# Im(Y) / omega still changes with frequency.
+# C_p is read below the corner of every internal node that is reached only through off or weakly on devices,
+# where it must agree within 0.1% a decade either side; each configuration gives its frequency
 FREQUENCY = 1e3
 SPREAD = 0.001
 
@@ -107,12 +106,15 @@ def current_at_vdd(vgs, ids, vdd):
     return float(ids[-1])
 
 
-def type_figures(curves, vdd, fins):
+def type_figures(curves, vdd, amount):
     """curves: the vgs sweep and the currents at |Vds| of 50 mV, 10 mV and VDD (lin, ohm, sat), in V and A, of a
-    device of the given fins"""
+    device of the given amount of the kit's size measure (fins or microns of width)"""
     missing = [curve for curve in CURVES if curve not in curves]
     if missing:
         raise DeviceError(f"curve {missing[0]} missing")
+    amount = _scalar(amount, "device size")
+    if amount <= 0:
+        raise DeviceError(f"device size {amount} is not positive")
     vgs = curves["vgs"]
     vt = vt_max_gm(vgs, curves["lin"], LINEAR_VDS)
     saturated = current_at_vdd(vgs, curves["sat"], vdd)
@@ -121,9 +123,9 @@ def type_figures(curves, vdd, fins):
         "vt": vt,
         "kappa": kappa_eq19(vt, vdd),
         "idsat_ua": saturated * 1e6,
-        "idsat_per_fin_ua": saturated / fins * 1e6,
+        "idsat_per_unit_ua": saturated / amount * 1e6,
         "r_kohm": resistance / 1e3,
-        "r_per_fin_kohm": resistance * fins / 1e3,
+        "r_per_unit_kohm": resistance * amount / 1e3,
     }
 
 
@@ -138,20 +140,22 @@ def sweep_count(vdd, step):
 
 
 def drain_session(flavour, devices, size, models, temp, vdd, step=STEP):
-    """devices: the model names of the flavour's n and p devices; size: their instance parameters"""
+    """devices: the model names of the flavour's n and p devices; size: the kit's DeviceSize"""
     point = spice.template("drain.point")
     blocks = [point.substitute(type=kind, vdd=spice._number(vdd), step=spice._number(step), vgs=vgs)
               for kind, vgs in (("n", "v(gate_n)"), ("p", "v(vdd) - v(gate_p)"))]
     deck = spice.template("drain.sp").substitute(
         flavour=flavour, models=models, temp=spice._number(temp), options=spice.OPTIONS, vdd=spice._number(vdd),
-        linear=spice._number(LINEAR_VDS), ohmic=spice._number(OHMIC_VDS), size=size,
-        nmos=devices[0], pmos=devices[1], points="\n".join(blocks))
+        linear=spice._number(LINEAR_VDS), ohmic=spice._number(OHMIC_VDS), prefix=size.prefix.lower(),
+        nmos=devices[0], pmos=devices[1], nmos_size=size.sizes["nmos"], pmos_size=size.sizes["pmos"],
+        points="\n".join(blocks))
     keys = [f"{kind}.{curve}" for kind in TYPES.values() for curve in CURVES]
     return Session(f"{flavour}_drain", deck, keys, sweep_count(vdd, step), ())
 
 
-def flavour_figures(results, vdd, fins):
-    """results: the drain session's curves by key (n.vgs, n.lin, ..., p.sat)"""
+def flavour_figures(results, vdd, amounts):
+    """results: the drain session's curves by key (n.vgs, n.lin, ..., p.sat); amounts: the size of the swept
+    device of each type"""
     found = {}
     for kind, prefix in TYPES.items():
         curves = {}
@@ -160,20 +164,20 @@ def flavour_figures(results, vdd, fins):
                 raise DeviceError(f"curve {prefix}.{curve} missing")
             curves[curve] = results[f"{prefix}.{curve}"]
         try:
-            found[kind] = type_figures(curves, vdd, fins)
+            found[kind] = type_figures(curves, vdd, amounts[kind])
         except DeviceError as error:
             raise DeviceError(f"{kind}: {error}") from error
-    found["gamma"] = found["nmos"]["idsat_per_fin_ua"] / found["pmos"]["idsat_per_fin_ua"]
+    found["gamma"] = found["nmos"]["idsat_per_unit_ua"] / found["pmos"]["idsat_per_unit_ua"]
     return found
 
 
 def device_figures(runner, kit, flavours, step=STEP):
     """figures[flavour] = {nmos: {...}, pmos: {...}, gamma, vdd_v, temp_c, cpu_seconds} at the kit's corner"""
+    size = kit.device_size()
     sessions, conditions = [], []
     for flavour in flavours:
         header = kit.header(flavour)
         conditions.append((header.vdd, header.temp))
-        size, fins = kit.device_size()
         sessions.append(drain_session(flavour, kit.device_models(flavour), size,
                                       kit.deck_models(os.path.join(runner.build, "netlists")), header.temp,
                                       header.vdd, step))
@@ -182,7 +186,7 @@ def device_figures(runner, kit, flavours, step=STEP):
     figures = {}
     for flavour, session, (vdd, temp) in zip(flavours, sessions, conditions):
         try:
-            found = flavour_figures(session.results, vdd, kit.device_size()[1])
+            found = flavour_figures(session.results, vdd, size.amounts)
         except DeviceError as error:
             raise DeviceError(f"{flavour} {error} (log {session.log_path})") from error
         figures[flavour] = {"vdd_v": vdd, "temp_c": temp, **found, "cpu_seconds": session.cpu_seconds}

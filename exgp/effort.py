@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import plan, spice
-from .kit import flavour_of, is_reference
+from .kit import KitError, chapter_kind, flavour_of, is_reference, size_amount, stage_count
 
 
 class EffortError(Exception):
@@ -94,15 +94,15 @@ def line_of(points, c_in):
 
 def chapter_estimate(cell, gamma, p_inv):
     """g and p of the chapter for a cell kind, or None where it gives none"""
-    match = re.match(r"(INV|NAND|NOR|XOR)(\d*)x", cell)
-    if not match:
+    found = chapter_kind(cell)
+    if found is None or stage_count(cell) > 1:
         return None
-    kind, inputs = match.group(1), int(match.group(2) or 1)
-    if kind == "INV":
+    kind, inputs = found
+    if kind == "inv":
         return 1.0, p_inv
-    if kind == "NAND":
+    if kind == "nand":
         return (gamma + inputs) / (gamma + 1), inputs * p_inv
-    if kind == "NOR":
+    if kind == "nor":
         return (inputs * gamma + 1) / (gamma + 1), inputs * p_inv
     if inputs != 2:
         return None
@@ -124,9 +124,9 @@ def efforts(lines, c_in_of):
     return {arc: {edge: line_of(line.delays[edge], c_in_of(line)) for edge in EDGES} for arc, line in lines.items()}
 
 
-def report(lines, c_p, devices, fins, gamma_default=2.0):
+def report(lines, c_p, devices, sizes, gamma_default=2.0):
     """rows per arc state and per flavour; c_p by arc name in fF, devices per flavour from devices.py,
-    fins per flavour the inverter's fin count per device type"""
+    sizes per flavour the inverter's size per device type in the unit of the figures per unit"""
     s_of = efforts(lines, lambda line: line.c_in)
     flavours = sorted({line.flavour for line in lines.values()})
     rows, flavour_rows = [], []
@@ -139,7 +139,7 @@ def report(lines, c_p, devices, fins, gamma_default=2.0):
         figures = devices[flavour]
         gamma = figures["gamma"]
         c_inv = reference.c_in
-        r_inv = {kind: figures[kind]["r_per_fin_kohm"] / fins[flavour][kind] for kind in ("nmos", "pmos")}
+        r_inv = {kind: figures[kind]["r_per_unit_kohm"] / sizes[flavour][kind] for kind in ("nmos", "pmos")}
         flavour_rows.append({
             "flavour": flavour, "s0_slew_ps": reference.slew, "tau_ps": tau, "p_inv": p_inv, "c_inv_ff": c_inv,
             "gamma": gamma, "vt_n_v": figures["nmos"]["vt"], "vt_p_v": figures["pmos"]["vt"],
@@ -154,13 +154,15 @@ def report(lines, c_p, devices, fins, gamma_default=2.0):
             p = {edge: s[edge][1] / tau for edge in EDGES}
             if arc not in c_p:
                 raise EffortError(f"{arc}: no output capacitance")
+            stages = stage_count(line.cell)
+            check_stages(arc, stages)
             row = {
                 "flavour": flavour, "cell": line.cell, "arc": arc, "written": "yes" if line.written else "no",
                 "s0_rise_ps": s["rise"][0], "s0_fall_ps": s["fall"][0], "s1_rise_ps": s["rise"][1],
                 "s1_fall_ps": s["fall"][1], "g_rise": g["rise"], "g_fall": g["fall"], "g": (g["rise"] + g["fall"]) / 2,
                 "p_rise": p["rise"], "p_fall": p["fall"], "p": (p["rise"] + p["fall"]) / 2, "c_p_ff": c_p[arc],
                 "c_in_ff": line.c_in, "c_p_over_c_in": c_p[arc] / line.c_in,
-                "edges_apart": edges_apart(g, p),
+                "edges_apart": edges_apart(g, p), "stages": stages,
             }
             for column, value in (("gamma2", gamma_default), ("gamma_measured", gamma)):
                 estimate = chapter_estimate(line.cell, value, p_inv)
@@ -168,6 +170,18 @@ def report(lines, c_p, devices, fins, gamma_default=2.0):
                 row["p_chapter"] = estimate[1] if estimate else None
             rows.append(row)
     return rows, flavour_rows
+
+
+def check_stages(arc, stages):
+    """inverting stages give a positive arc through an even count and a negative one through an odd count"""
+    parts = arc.split("/")
+    expected = "positive" if stages % 2 == 0 else "negative"
+    if stages > 1 and (len(parts) != 4 or parts[2] != expected):
+        raise EffortError(f"{arc}: not a {expected} arc, which {stages} inverting stages give")
+
+
+def no_estimate(stages):
+    return "no estimate" if stages == 1 else f"no estimate, whole cell of {stages} stages"
 
 
 def edges_apart(g, p):
@@ -225,7 +239,7 @@ def markdown(rows, flavour_rows, source):
     out += ["", "| arc | written | g rise | g fall | g | p rise | p fall | p | C_p / C_in | "
                 "chapter g (gamma 2) | chapter g (gamma measured) | chapter p |", "|---" * 12 + "|"]
     for row in rows:
-        chapter = [_format(row[name]) if row[name] is not None else "no estimate"
+        chapter = [_format(row[name]) if row[name] is not None else no_estimate(row["stages"])
                    for name in ("g_chapter_gamma2", "g_chapter_gamma_measured", "p_chapter")]
         out.append("| " + " | ".join([row["arc"], row["written"]] + [_format(row[name]) for name in (
             "g_rise", "g_fall", "g", "p_rise", "p_fall", "p", "c_p_over_c_in")] + chapter) + " |")
@@ -253,7 +267,7 @@ def summary_markdown(rows, flavour_rows, source):
             return f"{mean:.2f}" if len(values) == 1 else f"{mean:.2f} ({low:.2f} to {high:.2f})"
         first = group[0]
         if first["g_chapter_gamma2"] is None:
-            chapter = ["no estimate", "no estimate"]
+            chapter = [no_estimate(first["stages"])] * 2
         else:
             chapter = [f"{first['g_chapter_gamma2']:.2f} / {first['g_chapter_gamma_measured']:.2f}",
                        f"{first['p_chapter']:.2f}"]
@@ -262,16 +276,24 @@ def summary_markdown(rows, flavour_rows, source):
     return "\n".join(out) + "\n"
 
 
-def inverter_fins(netlist_text, cell):
-    """fins of each device type in a cell netlist, from the nfin of every n and p device"""
-    fins = {"nmos": 0, "pmos": 0}
-    for line in netlist_text.splitlines():
-        match = re.match(r"^N\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+([np])mos_\w+\s.*\bnfin=(\d+)", line, re.I)
-        if match:
-            fins[f"{match.group(1).lower()}mos"] += int(match.group(2))
-    if not fins["nmos"] or not fins["pmos"]:
-        raise EffortError(f"{cell}: no fins of both device types in its netlist")
-    return fins
+def inverter_sizes(netlist_text, cell, size, models):
+    """the size of each device type in a cell netlist, the sum of the kit's size measure over the devices of the
+    flavour's n and p models; size is the kit's DeviceSize"""
+    types = {model.lower(): kind for model, kind in zip(models, ("nmos", "pmos"))}
+    sizes = {"nmos": 0.0, "pmos": 0.0}
+    for line in re.sub(r"\n\+", " ", netlist_text).splitlines():
+        fields = line.split()
+        if not fields or fields[0][0].lower() != size.prefix.lower():
+            continue
+        if len(fields) < 6 or fields[5].lower() not in types:
+            raise EffortError(f"{cell}: device {fields[0]} is not of the flavour's models {', '.join(models)}")
+        try:
+            sizes[types[fields[5].lower()]] += size_amount(" ".join(fields[6:]), size.measure, f"{cell} {fields[0]}")
+        except KitError as error:
+            raise EffortError(str(error)) from error
+    if not sizes["nmos"] or not sizes["pmos"]:
+        raise EffortError(f"{cell}: no devices of both types in its netlist")
+    return sizes
 
 
 # the own check: a direct two-load run from its own deck

@@ -1,5 +1,6 @@
 import glob
 import gzip
+import math
 import os
 import re
 import tomllib
@@ -17,8 +18,8 @@ KITS_FOLDER = Path(__file__).resolve().parent.parent / "configs" / "kits"
 # every key of a kit description, by table; models and netlist take one of two forms
 DESCRIPTION = {
     "": {"name": str, "corners": dict, "reference_corner": str, "flavours": dict, "cell": str,
-         "reference_inverter": str, "library": str, "units": dict, "supplies": dict, "models": dict, "netlist": dict,
-         "liberty": dict, "lef": dict},
+         "reference_inverter": str, "chapter_kinds": str, "stages": dict, "library": str, "units": dict,
+         "supplies": dict, "models": dict, "netlist": dict, "liberty": dict, "lef": dict},
     "units": {"time": str, "capacitance": str},
     "supplies": {"power": str, "ground": str, "bodies": dict},
     "liberty": {"files": str, "header_pattern": str},
@@ -28,6 +29,8 @@ MODEL_FORMS = ({"card": str, "osdi": str, "spiceinit": list, "ignored_parameters
                {"library": str, "sections": dict, "spiceinit": list, "ignored_parameters": list})
 NETLIST_FORMS = ({"file": str, "subcircuit_prefix": str, "device_rename": dict, "drop_parameters": list},
                  {"extracted": str, "extraction": str})
+DEVICE_KEYS = {"models", "size", "measure", "prefix"}
+DEVICE_TYPES = ("nmos", "pmos")
 TIME_UNITS = {"ps": 1.0, "ns": 1000.0}
 CAPACITANCE_UNITS = {"ff": 1.0, "pf": 1000.0}
 _descriptions = {}
@@ -55,13 +58,17 @@ def _checked(path, text):
             raise KitError(f"{path}: [{table}] must hold exactly one of "
                            + " or ".join(", ".join(sorted(form)) for form in forms))
     devices = found.get("devices")
-    if devices is not None and (
-            not isinstance(devices, dict) or set(devices) != {"models", "size", "fins"}
-            or not isinstance(devices["models"], dict) or not isinstance(devices["size"], str)
-            or not isinstance(devices["fins"], int) or devices["fins"] < 1
-            or any(not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(name, str) for name in pair)
-                   for pair in devices["models"].values())):
-        raise KitError(f"{path}: [devices] must give models (each flavour's n and p model names), size and fins")
+    if devices is not None:
+        _check_devices(path, devices)
+    try:
+        kinds = re.compile(found["chapter_kinds"])
+    except re.error as error:
+        raise KitError(f"{path}: chapter_kinds does not compile ({error})") from error
+    if set(kinds.groupindex) != {"gate", "inputs"}:
+        raise KitError(f"{path}: chapter_kinds must name the groups gate and inputs")
+    for kind, count in found["stages"].items():
+        if not isinstance(count, int) or isinstance(count, bool) or count < 2:
+            raise KitError(f"{path}: stages of {kind} must be a whole number of two or more")
     if found["reference_corner"] not in found["corners"]:
         raise KitError(f"{path}: reference_corner {found['reference_corner']} is not one of its corners")
     if "{kind}" not in found["cell"] or ("{flavour}" not in found["cell"] and len(found["flavours"]) != 1):
@@ -69,6 +76,37 @@ def _checked(path, text):
     for name, units in (("time", TIME_UNITS), ("capacitance", CAPACITANCE_UNITS)):
         unit_scale(found["units"][name], units, path)
     return found
+
+
+def _check_devices(path, devices):
+    refusal = f"{path}: [devices] must give models and size (each a pair of n and p), measure and prefix"
+    if not isinstance(devices, dict) or set(devices) != DEVICE_KEYS:
+        raise KitError(refusal)
+    pairs = [devices["size"], *devices["models"].values()] if isinstance(devices["models"], dict) else []
+    if not pairs or any(not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(name, str) for name in pair)
+                        for pair in pairs):
+        raise KitError(refusal)
+    if not isinstance(devices["measure"], str) or not re.fullmatch(r"[A-Za-z]\w*", devices["measure"]):
+        raise KitError(f"{path}: [devices] measure must name an instance parameter")
+    if not isinstance(devices["prefix"], str) or not re.fullmatch(r"[A-Za-z]", devices["prefix"]):
+        raise KitError(f"{path}: [devices] prefix must be one letter")
+    for kind, text in zip(DEVICE_TYPES, devices["size"]):
+        size_amount(text, devices["measure"], f"{path}: [devices] size of {kind}")
+
+
+def size_amount(text, measure, where):
+    """the value of the measure among the instance parameters of a device, such as nfin=3 or w=0.65"""
+    found = [value for name, _, value in (item.partition("=") for item in text.split())
+             if name.lower() == measure.lower()]
+    if len(found) != 1:
+        raise KitError(f"{where}: {len(found)} values of {measure}, expected one")
+    try:
+        amount = float(found[0])
+    except ValueError as error:
+        raise KitError(f"{where}: {measure} {found[0]} is not a number") from error
+    if not math.isfinite(amount) or amount <= 0:
+        raise KitError(f"{where}: {measure} {found[0]} is not a positive number")
+    return amount
 
 
 def description(name):
@@ -164,6 +202,22 @@ def check_cell(kit, value):
     if any(part in value for part in fixed):
         return f"is not a cell name of kit {kit}"
     return None
+
+
+def chapter_kind(cell):
+    """the gate (inv, nand, nor or xor) and input count of a cell whose kind the chapter's Tables 1 and 2 estimate,
+    or None"""
+    name, kind, _ = identify(cell)
+    match = re.fullmatch(description(name)["chapter_kinds"], kind)
+    if not match:
+        return None
+    return match.group("gate").lower(), int(match.group("inputs") or 1)
+
+
+def stage_count(cell):
+    """the stages of a cell from its inputs to its output, one unless the kit description says more"""
+    name, kind, _ = identify(cell)
+    return description(name)["stages"].get(kind, 1)
 
 
 def is_reference(cell):
@@ -289,6 +343,14 @@ def header_differences(named, other):
     if named.groups != other.groups:
         reported.append(f"groups {', '.join(other.groups) or 'none'} against {', '.join(named.groups) or 'none'}")
     return refused, reported
+
+
+@dataclass
+class DeviceSize:
+    prefix: str
+    measure: str
+    sizes: dict
+    amounts: dict
 
 
 @dataclass
@@ -473,11 +535,15 @@ class Kit:
         return models[flavour]
 
     def device_size(self):
-        """the instance parameters of the swept devices, and their fins, which the figures per fin divide by"""
+        """the instance prefix and size measure of the kit's devices, and the instance parameters of the swept n
+        and p devices with their amount of that measure, which the figures per unit divide by"""
         devices = self.description.get("devices")
         if not devices:
             raise KitError(f"kit {self.name} describes no devices ([devices]), which the effort report needs")
-        return devices["size"], devices["fins"]
+        path = KITS_FOLDER / f"{self.name}.toml"
+        amounts = {kind: size_amount(text, devices["measure"], f"{path}: [devices] size of {kind}")
+                   for kind, text in zip(DEVICE_TYPES, devices["size"])}
+        return DeviceSize(devices["prefix"], devices["measure"], dict(zip(DEVICE_TYPES, devices["size"])), amounts)
 
     def supplies(self):
         """the node of every supply and body pin: vdd or vss"""

@@ -195,6 +195,7 @@ LIMITS = [
     ("study", "tables_for_best", 1, 0),
     ("effort", "tolerance", 1e-6, 0),
     ("effort", "tolerance", 0.999, 1),
+    ("effort", "output_capacitance_hz", 1e-3, 0),
     ("pincap_check", "least_copies", 1, 0),
     ("pincap_check", "factor", 1.001, 1),
 ]

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,6 +12,7 @@ from exgp.kit import Kit, KitError
 ASAP7_SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 INVERTER = "INVx2_ASAP7_75t_R"
+FIXTURES = Path(__file__).parent / "fixtures"
 
 
 def cubic_curve(step=0.005):
@@ -115,16 +117,27 @@ def test_resistance_and_current_by_hand():
     found = devices.type_figures(curves(5e-6, 1.2e-4), 0.7, 3)
     # 10 mV / 5 uA = 2 kohm for three fins, 6 kohm a fin; 120 uA / 3 = 40 uA a fin
     assert found["r_kohm"] == pytest.approx(2.0)
-    assert found["r_per_fin_kohm"] == pytest.approx(6.0)
+    assert found["r_per_unit_kohm"] == pytest.approx(6.0)
     assert found["idsat_ua"] == pytest.approx(120.0)
-    assert found["idsat_per_fin_ua"] == pytest.approx(40.0)
+    assert found["idsat_per_unit_ua"] == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("amount, message", [(0.0, "device size 0.0 is not positive"),
+                                             (-0.65, "not positive"), (math.nan, "not finite"),
+                                             (None, "not a number")])
+def test_device_size_past_its_limit_fails(amount, message):
+    assert devices.type_figures(curves(5e-6, 1.2e-4), 0.7, 1e-9)["r_per_unit_kohm"] == pytest.approx(2e-9)
+    with pytest.raises(DeviceError, match=message):
+        devices.type_figures(curves(5e-6, 1.2e-4), 0.7, amount)
 
 
 def test_gamma_by_hand():
     results = {f"{kind}.{curve}": values for kind, saturated in (("n", 1.2e-4), ("p", 1.0e-4))
                for curve, values in curves(5e-6, saturated).items()}
     # 40 uA / 33.33 uA a fin
-    assert devices.flavour_figures(results, 0.7, 3)["gamma"] == pytest.approx(1.2)
+    assert devices.flavour_figures(results, 0.7, {"nmos": 3, "pmos": 3})["gamma"] == pytest.approx(1.2)
+    # per micron of unequal widths: 120 / 0.65 = 184.6 uA against 100 / 1 uA
+    assert devices.flavour_figures(results, 0.7, {"nmos": 0.65, "pmos": 1.0})["gamma"] == pytest.approx(1.2 / 0.65)
 
 
 def test_sweep_must_end_at_vdd():
@@ -140,7 +153,7 @@ def test_missing_curve_fails():
     results = {f"{kind}.{curve}": values for kind in "np" for curve, values in curves(5e-6, 1e-4).items()}
     del results["p.ohm"]
     with pytest.raises(DeviceError, match="curve p.ohm missing"):
-        devices.flavour_figures(results, 0.7, 3)
+        devices.flavour_figures(results, 0.7, {"nmos": 3, "pmos": 3})
 
 
 @pytest.mark.parametrize("vdd, step, count", [(0.7, 0.005, 141), (0.77, 0.005, 155), (0.7, 0.35, 3)])
@@ -157,9 +170,27 @@ def test_bad_sweep_step_fails(vdd, step):
 def test_unknown_flavour_fails(real_kit):
     with pytest.raises(KitError, match="describes no devices of flavour XL"):
         real_kit.device_models("XL")
-    with pytest.raises(KitError, match="describes no devices of flavour hd"):
-        Kit("sky130hd", "tt").device_models("hd")
+    with pytest.raises(KitError, match="kit sky130hd describes no devices of flavour R"):
+        Kit("sky130hd", "tt").device_models("R")
     assert real_kit.device_models("SL") == ["nmos_slvt", "pmos_slvt"]
+    assert Kit("sky130hd", "tt").device_models("hd") == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
+
+
+def test_asap7_drain_deck_is_unchanged(real_kit):
+    fixture = (FIXTURES / "drain_asap7_R.sp").read_text()
+    session = devices.drain_session("R", real_kit.device_models("R"), real_kit.device_size(), "7nm_TT.pm", 25.0, 0.7)
+    assert session.deck == fixture.split("\n", 1)[1]
+    assert session.width == 141
+
+
+def test_sky130hd_drain_deck_runs_subcircuits_in_microns():
+    kit = Kit("sky130hd", "tt")
+    session = devices.drain_session("hd", kit.device_models("hd"), kit.device_size(), "models.spice", 25.0, 1.8)
+    lines = session.deck.splitlines()
+    assert "xn_sat drain_n_sat gate_n 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in lines
+    assert "xp_lin drain_p_lin gate_p vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15" in lines
+    assert not [line for line in lines if line.startswith(("nn_", "np_"))]
+    assert session.width == 361
 
 
 def test_drain_figures_on_ngspice(real_kit, tmp_path):
@@ -168,6 +199,15 @@ def test_drain_figures_on_ngspice(real_kit, tmp_path):
     for kind in ("nmos", "pmos"):
         assert figures["R"][kind]["vt"] > figures["SL"][kind]["vt"] > 0
         assert figures["R"][kind]["idsat_ua"] < figures["SL"][kind]["idsat_ua"]
+
+
+def test_sky130hd_drain_figures_per_micron_on_ngspice(tmp_path):
+    kit = Kit("sky130hd", "tt", headers={"hd": "sky130_fd_sc_hd__tt_025C_1v80.lib"})
+    figures = devices.device_figures(kit.runner(str(tmp_path), workers=1), kit, ["hd"])["hd"]
+    for kind, width in (("nmos", 0.65), ("pmos", 1.0)):
+        assert 0 < figures[kind]["vt"] < 0.75 * 1.8
+        assert figures[kind]["idsat_per_unit_ua"] * width == pytest.approx(figures[kind]["idsat_ua"])
+        assert figures[kind]["r_per_unit_kohm"] == pytest.approx(figures[kind]["r_kohm"] * width)
 
 
 # output capacitance

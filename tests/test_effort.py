@@ -1,11 +1,13 @@
 import json
 import os
 import tomllib
+from pathlib import Path
 
 import pytest
 
 from exgp import cli, effort
 from exgp.effort import EffortError
+from exgp.kit import Kit
 
 BUILD = os.environ.get("EXGP_BUILD", "build")
 LINES = ",".join(effort.LINE_FIELDS)
@@ -23,9 +25,10 @@ def inverter_rows(arc="INVx2_ASAP7_75t_R/A/negative/only", written="yes"):
             f"{arc},fall,20,0.5,0.5,8.0,{written}", f"{arc},fall,20,0.5,2.0,17.0,{written}"]
 
 
-DEVICES = {"R": {"gamma": 1.5, "nmos": {"vt": 0.25, "kappa": 1.8, "r_per_fin_kohm": 12.0},
-                 "pmos": {"vt": 0.22, "kappa": 1.7, "r_per_fin_kohm": 18.0}}}
+DEVICES = {"R": {"gamma": 1.5, "nmos": {"vt": 0.25, "kappa": 1.8, "r_per_unit_kohm": 12.0},
+                 "pmos": {"vt": 0.22, "kappa": 1.7, "r_per_unit_kohm": 18.0}}}
 FINS = {"R": {"nmos": 6, "pmos": 6}}
+FIXTURES = Path(__file__).parent / "fixtures"
 
 
 def test_tau_g_and_p_against_a_hand_calculation(tmp_path):
@@ -60,8 +63,21 @@ def test_chapter_estimates():
     assert effort.chapter_estimate("NOR2x1_ASAP7_75t_R", 2.0, 1.0) == pytest.approx((5 / 3, 2.0))
     assert effort.chapter_estimate("XOR2xp5_ASAP7_75t_R", 2.0, 1.5) == pytest.approx((4.0, 6.0))
     assert effort.chapter_estimate("INVx2_ASAP7_75t_R", 1.3, 2.0) == pytest.approx((1.0, 2.0))
+    assert effort.chapter_estimate("NAND3xp33_ASAP7_75t_SL", 2.0, 1.0) == pytest.approx((5 / 3, 3.0))
     assert effort.chapter_estimate("AOI22xp5_ASAP7_75t_R", 2.0, 1.0) is None
     assert effort.chapter_estimate("MAJIxp5_ASAP7_75t_R", 2.0, 1.0) is None
+
+
+def test_chapter_estimates_of_sky130_names():
+    def estimate(kind, gamma=2.0, p_inv=1.0):
+        return effort.chapter_estimate(f"sky130_fd_sc_hd__{kind}", gamma, p_inv)
+    assert estimate("inv_2", 3.4, 2.8) == pytest.approx((1.0, 2.8))
+    assert estimate("nand3_1") == pytest.approx((5 / 3, 3.0))
+    assert estimate("nor2_1", 3.0) == pytest.approx((7 / 4, 2.0))
+    assert estimate("xor2_1", 2.0, 1.5) == pytest.approx((4.0, 6.0))
+    # an inverted input, the complement and a clock inverter are other kinds; the majority cell has two stages
+    for kind in ("nand3b_1", "nor2b_1", "xnor2_1", "clkinv_1", "a22oi_1", "maj3_1", "xor3_1"):
+        assert estimate(kind) is None, kind
 
 
 def test_line_through_two_loads():
@@ -165,19 +181,91 @@ def test_check_fails_on_a_sample_arc_missing_from_the_report(tmp_path, capsys):
 def test_inverter_fins(real_kit):
     from exgp import netlist
     text = netlist.extract(real_kit, "INVx2_ASAP7_75t_R")
-    assert effort.inverter_fins(text, "INVx2_ASAP7_75t_R") == {"nmos": 6, "pmos": 6}
+    assert effort.inverter_sizes(text, "INVx2_ASAP7_75t_R", real_kit.device_size(),
+                                 real_kit.device_models("R")) == {"nmos": 6, "pmos": 6}
 
 
-def built_report():
-    path = os.path.join(BUILD, "reports", "effort.tt.csv")
-    return effort.read_report(path)
+SKY130_INVERTER = "sky130_fd_sc_hd__inv_2"
 
 
-def test_sample_reveals_a_factor_of_two_and_a_swapped_edge():
+def sky130_widths(text):
+    kit = Kit("sky130hd", "tt")
+    return effort.inverter_sizes(text, SKY130_INVERTER, kit.device_size(), kit.device_models("hd"))
+
+
+def test_inverter_widths_against_a_hand_count():
+    # X1 and X2 are nfet_01v8 of w=0.65, X0 and X3 pfet_01v8_hvt of w=1
+    text = (FIXTURES / "sky130_fd_sc_hd__inv_2.spice").read_text()
+    assert sky130_widths(text) == pytest.approx({"nmos": 1.3, "pmos": 2.0})
+    continued = text.replace(" w=0.65 l=0.15", "\n+ w=0.65 l=0.15", 1)
+    assert sky130_widths(continued) == pytest.approx({"nmos": 1.3, "pmos": 2.0})
+
+
+@pytest.mark.parametrize("change, message", [
+    ((" w=1 l=0.15", " l=0.15"), "0 values of w, expected one"),
+    ((" w=1 l=0.15", " w=1 w=1 l=0.15"), "2 values of w, expected one"),
+    (("w=0.65 l", "w=0.65u l"), "w 0.65u is not a number"),
+    (("w=0.65 l", "w=0 l"), "w 0 is not a positive number"),
+    (("sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8"), "X0 is not of the flavour's models"),
+    (("X1 VGND A Y VNB", "X1 VGND A"), "X1 is not of the flavour's models"),
+])
+def test_garbled_inverter_netlist_fails(change, message):
+    text = (FIXTURES / "sky130_fd_sc_hd__inv_2.spice").read_text()
+    assert change[0] in text
+    with pytest.raises(EffortError, match=message):
+        sky130_widths(text.replace(*change))
+
+
+def test_inverter_without_a_device_type_fails():
+    text = (FIXTURES / "sky130_fd_sc_hd__inv_2.spice").read_text()
+    kept = "\n".join(line for line in text.splitlines() if "pfet" not in line)
+    with pytest.raises(EffortError, match="no devices of both types"):
+        sky130_widths(kept)
+
+
+def sky130_lines(folder):
+    inverter = f"{SKY130_INVERTER}/A/negative/only"
+    write_lines(folder, SKY130_INVERTER, [row.replace("INVx2_ASAP7_75t_R/A/negative/only", inverter)
+                                           for row in inverter_rows()])
+    majority = "sky130_fd_sc_hd__maj3_1/A/positive/B0_C1"
+    write_lines(folder, "sky130_fd_sc_hd__maj3_1", [
+        f"{majority},rise,20,0.4,0.4,40.0,yes", f"{majority},rise,20,0.4,1.6,46.0,yes",
+        f"{majority},fall,20,0.4,0.4,50.0,yes", f"{majority},fall,20,0.4,1.6,56.0,yes"])
+    return inverter, majority
+
+
+def test_majority_cell_is_reported_whole(tmp_path):
+    inverter, majority = sky130_lines(tmp_path)
+    devices = {"hd": DEVICES["R"]}
+    rows, flavours = effort.report(effort.read_lines(tmp_path, "tt"), {inverter: 0.3, majority: 0.5}, devices,
+                                   {"hd": {"nmos": 1.3, "pmos": 2.0}})
+    row = next(row for row in rows if row["arc"] == majority)
+    # s0 2 ps on both edges and s1 38 and 48 ps against tau 2.5 ps: the whole cell's g and p
+    assert (row["g_rise"], row["g_fall"]) == pytest.approx((0.8, 0.8))
+    assert (row["p_rise"], row["p_fall"]) == pytest.approx((15.2, 19.2))
+    assert row["stages"] == 2 and row["g_chapter_gamma2"] is None and row["p_chapter"] is None
+    # R_inv n = 12 kOhm um / 1.3 um
+    assert flavours[0]["r_inv_n_kohm"] == pytest.approx(12.0 / 1.3)
+    summary = effort.summary_markdown(rows, flavours, "made here")
+    assert "| sky130_fd_sc_hd__maj3_1 | 1 |" in summary and "no estimate, whole cell of 2 stages" in summary
+
+
+def test_negative_arc_of_a_two_stage_cell_fails(tmp_path):
+    inverter, majority = sky130_lines(tmp_path)
+    negative = majority.replace("positive", "negative")
+    path = tmp_path / "sky130_fd_sc_hd__maj3_1.tt.csv"
+    path.write_text(path.read_text().replace(majority, negative))
+    with pytest.raises(EffortError, match="not a positive arc, which 2 inverting stages give"):
+        effort.report(effort.read_lines(tmp_path, "tt"), {inverter: 0.3, negative: 0.5}, {"hd": DEVICES["R"]},
+                      {"hd": {"nmos": 1.3, "pmos": 2.0}})
+
+
+@pytest.mark.parametrize("kit, build", [("asap7", BUILD), ("sky130hd", os.path.join(BUILD, "sky130hd"))])
+def test_sample_reveals_a_factor_of_two_and_a_swapped_edge(kit, build):
     """on the built report, each sample arc's edges lie more than twice the tolerance apart"""
-    with open("configs/asap7.toml", "rb") as handle:
+    with open(f"configs/{kit}.toml", "rb") as handle:
         settings = tomllib.load(handle)["effort"]
-    reported = built_report()
+    reported = effort.read_report(os.path.join(build, "reports", "effort.tt.csv"))
     built = {row["cell"] for row in reported.values()}
     # the CI sample's report holds some cells of the configuration, the release build's every one
     arcs = [arc for arc in settings["sample"] if arc.split("/")[0] in built]
@@ -190,7 +278,22 @@ def test_sample_reveals_a_factor_of_two_and_a_swapped_edge():
         for name in ("g_rise", "g_fall", "p_rise", "p_fall"):
             assert effort.compare(dict(row, **{name: 2 * row[name]}), row, settings["tolerance"])[0], arc
     assert built and cells == built
-    assert "NAND3xp33_ASAP7_75t_R/A/negative/B1_C1" in arcs
+    if kit == "asap7":
+        assert "NAND3xp33_ASAP7_75t_R/A/negative/B1_C1" in arcs
+
+
+def test_sky130hd_sample_takes_the_edges_furthest_apart():
+    """each cell's arc state in [effort] sample is the one of the built report whose rise and fall g or p differ most"""
+    with open("configs/sky130hd.toml", "rb") as handle:
+        sample = tomllib.load(handle)["effort"]["sample"]
+    reported = effort.read_report(os.path.join(BUILD, "sky130hd", "reports", "effort.tt.csv"))
+    furthest = {}
+    for arc, row in reported.items():
+        apart = effort.edges_apart({edge: row[f"g_{edge}"] for edge in effort.EDGES},
+                                   {edge: row[f"p_{edge}"] for edge in effort.EDGES})
+        if apart > furthest.get(row["cell"], ("", -1.0))[1]:
+            furthest[row["cell"]] = (arc, apart)
+    assert sorted(arc for arc, _ in furthest.values()) == sorted(arc for arc in sample if arc.split("/")[0] in furthest)
 
 
 def effort_sample_config(tmp_path, arcs):

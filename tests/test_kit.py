@@ -271,3 +271,76 @@ def test_header_in_other_units_is_refused(fake_kit):
     kit = fake_kit(lambda text: text.replace('time_unit : "1ps"', 'time_unit : "1ns"'))
     with pytest.raises(KitError, match="time_unit 1ns is not the kit's 1ps"):
         kit.header("R")
+
+
+# the devices of the effort report
+
+def described(tmp_path, monkeypatch, change):
+    from exgp import kit as kits
+    text = (kits.KITS_FOLDER / "sky130hd.toml").read_text()
+    assert change[0] in text
+    (tmp_path / "sky130hd.toml").write_text(text.replace(*change))
+    monkeypatch.setattr(kits, "KITS_FOLDER", tmp_path)
+    monkeypatch.setattr(kits, "_descriptions", {})
+    return kits.description("sky130hd")
+
+
+DEVICES_REFUSAL = r"\[devices\] must give models and size \(each a pair of n and p\), measure and prefix"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('prefix = "X"\n', "", DEVICES_REFUSAL),
+    ('prefix = "X"', 'prefix = "X"\nfins = 3', DEVICES_REFUSAL),
+    ('size = ["w=0.65 l=0.15", "w=1 l=0.15"]', 'size = "w=0.65 l=0.15"', DEVICES_REFUSAL),
+    ('size = ["w=0.65 l=0.15", "w=1 l=0.15"]', 'size = ["w=0.65 l=0.15"]', DEVICES_REFUSAL),
+    ('_hvt"]}', '_hvt", "sky130_fd_pr__pfet_01v8"]}', DEVICES_REFUSAL),
+    ('"w=1 l=0.15"]', '"l=0.15"]', "size of pmos: 0 values of w, expected one"),
+    ('"w=1 l=0.15"]', '"w=1 w=2 l=0.15"]', "size of pmos: 2 values of w, expected one"),
+    ('"w=1 l=0.15"]', '"w=0 l=0.15"]', "size of pmos: w 0 is not a positive number"),
+    ('"w=1 l=0.15"]', '"w=wide l=0.15"]', "size of pmos: w wide is not a number"),
+    ('measure = "w"', 'measure = "nfin"', "size of nmos: 0 values of nfin"),
+    ('measure = "w"', 'measure = "w="', "measure must name an instance parameter"),
+    ('prefix = "X"', 'prefix = "XM"', "prefix must be one letter"),
+    ("(?P<inputs>", "(?P<count>", "chapter_kinds must name the groups gate and inputs"),
+    ("(?P<gate>inv", "(?P<gate>(inv", "chapter_kinds does not compile"),
+    ("stages = {maj3_1 = 2}", "stages = {maj3_1 = 1}", "stages of maj3_1 must be a whole number of two or more"),
+    ("stages = {maj3_1 = 2}", 'stages = {maj3_1 = "two"}', "stages of maj3_1 must be a whole number"),
+])
+def test_garbled_devices_and_kinds_are_refused(tmp_path, monkeypatch, old, new, message):
+    with pytest.raises(KitError, match=message):
+        described(tmp_path, monkeypatch, (old, new))
+
+
+def test_width_just_above_zero_is_taken(tmp_path, monkeypatch):
+    described(tmp_path, monkeypatch, ('"w=1 l=0.15"]', '"w=1e-9 l=0.15"]'))
+    assert Kit("sky130hd", "tt").device_size().amounts == {"nmos": 0.65, "pmos": 1e-9}
+
+
+def test_device_size_of_both_kits(real_kit):
+    size = real_kit.device_size()
+    assert (size.prefix, size.measure, size.amounts) == ("N", "nfin", {"nmos": 3.0, "pmos": 3.0})
+    assert size.sizes == {"nmos": "L=2e-08 nfin=3", "pmos": "L=2e-08 nfin=3"}
+    size = Kit("sky130hd", "tt").device_size()
+    assert (size.prefix, size.measure, size.amounts) == ("X", "w", {"nmos": 0.65, "pmos": 1.0})
+
+
+def test_chapter_kinds_and_stages_of_both_kits():
+    from exgp import kit as kits
+    assert kits.chapter_kind("NAND3xp33_ASAP7_75t_L") == ("nand", 3)
+    assert kits.chapter_kind("INVx2_ASAP7_75t_R") == ("inv", 1)
+    assert kits.chapter_kind("sky130_fd_sc_hd__nor2_1") == ("nor", 2)
+    assert kits.chapter_kind("sky130_fd_sc_hd__inv_2") == ("inv", 1)
+    for cell in ("sky130_fd_sc_hd__nand3b_1", "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__clkinv_1",
+                 "sky130_fd_sc_hd__nor2", "AOI22xp5_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R"):
+        assert kits.chapter_kind(cell) is None, cell
+    assert kits.stage_count("sky130_fd_sc_hd__maj3_1") == 2
+    assert kits.stage_count("MAJIxp5_ASAP7_75t_R") == kits.stage_count("sky130_fd_sc_hd__xor2_1") == 1
+
+
+def test_kit_without_devices_has_no_effort_report(tmp_path, monkeypatch):
+    from exgp import kit as kits
+    text = (kits.KITS_FOLDER / "sky130hd.toml").read_text()
+    start = text.index("[devices]")
+    described(tmp_path, monkeypatch, (text[start:text.index("[netlist]")], ""))
+    with pytest.raises(KitError, match=r"kit sky130hd describes no devices \(\[devices\]\)"):
+        Kit("sky130hd", "tt").device_size()
