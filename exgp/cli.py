@@ -465,7 +465,8 @@ def main(argv=None):
     command = add("study-pincap", "pin capacitance candidates against the reference inverter on the real pins")
     common(command)
     command = add("path", "path cases by logical effort, OpenSTA and ngspice")
-    command.add_argument("cases", nargs="*", help="case files or names in tests/cases/paths; all of them if none")
+    command.add_argument("cases", nargs="*", help="case files or names in tests/cases/paths, each of the kit; every "
+                                                  "case whose cells are of the kit if none")
     kit_argument(command)
     command.add_argument("--corner", default="tt", help="the corner (default %(default)s)")
     config_argument(command)

@@ -12,7 +12,7 @@ from liberty.parser import parse_liberty
 from scipy.optimize import brentq
 
 from . import effort, logic, netlist, plan, records, spice
-from .kit import THRESHOLD_FIELDS, Header, KitError, flavour_of
+from .kit import THRESHOLD_FIELDS, Header, KitError, flavour_of, kit_of
 
 BOUND_PCT = 10.0
 EDGES = ("rise", "fall")
@@ -25,6 +25,9 @@ FASTEST_EDGE_PS = 10.0
 STAGE_WINDOW_PS = 40.0
 SETTLE_PS = 100.0
 SDF_ROUNDING_PS = 1e-3
+# digits of a time in ps in the SDF and the delay calculations, which keep the libraries' unit; a library in ns
+# takes three more
+DIGITS = 4
 # OpenSTA prints delays and slews to 4 digits
 REPORT_ROUNDING_PS = 1e-3
 
@@ -190,10 +193,11 @@ def read_library(path):
     except Exception as error:
         raise PathError(f"{path}: does not parse ({error})") from error
     fields = {}
-    for name in THRESHOLD_FIELDS:
-        if group.get(name) is None:
+    for name in THRESHOLD_FIELDS + ["time_unit", "capacitive_load_unit"]:
+        value = group.get(name)
+        if value is None:
             raise PathError(f"{path}: {name} missing")
-        fields[name] = _text(group.get(name))
+        fields[name] = ",".join(_text(item) for item in value) if isinstance(value, list) else _text(value)
     conditions = group.get_groups("operating_conditions")
     if len(conditions) != 1:
         raise PathError(f"{path}: {len(conditions)} operating_conditions groups, expected one")
@@ -204,6 +208,10 @@ def read_library(path):
         except ValueError as error:
             raise PathError(f"{path}: operating_conditions field {key} missing") from error
     header = Header(path, fields, [], operating, _text(conditions[0].args[0]))
+    try:
+        scale = header.capacitance_scale
+    except KitError as error:
+        raise PathError(str(error)) from error
     library = Library(path, header)
     for cell_group in group.get_groups("cell"):
         name = _text(cell_group.args[0])
@@ -212,7 +220,7 @@ def read_library(path):
             pin_name, direction = _text(pin.args[0]), _text(pin.get("direction"))
             if direction == "input":
                 try:
-                    inputs[pin_name] = float(_text(pin.get("capacitance")))
+                    inputs[pin_name] = float(_text(pin.get("capacitance"))) * scale
                 except ValueError as error:
                     raise PathError(f"{path}: {name} pin {pin_name} has no capacitance") from error
             elif direction == "output":
@@ -572,8 +580,8 @@ def _report(text, name, case, stages, input_rise):
     return Report(arrivals[0], points)
 
 
-def _dcalc(header, lines):
-    """one arc's delay calculation: the input slew, delay and output slew"""
+def _dcalc(header, lines, time_scale=1.0):
+    """one arc's delay calculation: the input slew, delay and output slew in ps from the libraries' unit"""
     analysis, instance, pin, input_edge, output_edge, state, when = header.groups()
     where = f"OpenSTA delay calculation {analysis} {instance} {pin} {input_edge} {output_edge}"
     text = "\n".join(lines)
@@ -585,10 +593,10 @@ def _dcalc(header, lines):
                         f"expected one each")
     edge = {"^": "rise", "v": "fall"}
     return Arc(analysis, instance, pin, edge[input_edge], edge[output_edge], state == "held", (when or "").strip(),
-               slews.pop(), float(delays[0]), float(output_slews[0]))
+               slews.pop() * time_scale, float(delays[0]) * time_scale, float(output_slews[0]) * time_scale)
 
 
-def parse_sta(log, case, stages, run="plain"):
+def parse_sta(log, case, stages, run="plain", time_scale=1.0):
     """reports by section name and, for the plain run, the arcs that set each stage's output slew; a warning, an
     error, a missing or repeated section, a garbled delay calculation or an arc other than the sensitised one left
     by case analysis fails"""
@@ -635,7 +643,7 @@ def parse_sta(log, case, stages, run="plain"):
     cell_arcs = re.search(r"^\s*cell arcs\s+(\d+)\s+(\d+)\s+(\d+)\s*$", annotation, re.M)
     if not cell_arcs or cell_arcs.group(1) != cell_arcs.group(2) or cell_arcs.group(3) != "0":
         raise PathError("OpenSTA: the SDF read back does not annotate every cell arc")
-    return reports, slew_sources(reports, [_dcalc(header, lines) for header, lines in blocks], stages)
+    return reports, slew_sources(reports, [_dcalc(header, lines, time_scale) for header, lines in blocks], stages)
 
 
 def slew_sources(reports, dcalc, stages):
@@ -683,8 +691,9 @@ def sdf_problems(reports, stages):
     return problems
 
 
-def run_sta(case, stages, libraries, folder):
-    """the plain run (case analysis alone, with its SDF) and the run with the held arcs disabled"""
+def run_sta(case, stages, libraries, folder, time_scale=1.0):
+    """the plain run (case analysis alone, with its SDF) and the run with the held arcs disabled; time_scale is
+    the ps in the libraries' unit of time, which the SDF keeps"""
     if shutil.which("sta") is None:
         raise PathError("sta (OpenSTA) is not on PATH")
     os.makedirs(folder, exist_ok=True)
@@ -693,6 +702,7 @@ def run_sta(case, stages, libraries, folder):
                    "EXGP_NETLIST": os.path.abspath(case.verilog), "EXGP_TOP": case.module.name,
                    "EXGP_INPUT": case.input, "EXGP_OUTPUT": case.output, "EXGP_SLEW": f"{case.slew:g}",
                    "EXGP_LOAD": f"{case.load:g}", "EXGP_SDF": os.path.join(folder, f"{case.name}.sdf"),
+                   "EXGP_DIGITS": str(DIGITS + round(math.log10(time_scale))),
                    "EXGP_LEVELS": " ".join(f"{port} {level}" for port, level in sorted(case.levels.items())),
                    "EXGP_STAGES": " ".join(stage.instance for stage in stages)}
     reports, slews, seconds, logs = {}, {}, 0.0, []
@@ -714,7 +724,7 @@ def run_sta(case, stages, libraries, folder):
         if done.returncode != 0:
             raise PathError(f"{case.name}: OpenSTA exited {done.returncode} (log {path})")
         try:
-            found, sources = parse_sta(log, case, stages, run)
+            found, sources = parse_sta(log, case, stages, run, time_scale)
         except PathError as error:
             raise PathError(f"{case.name}: {error} (log {path})") from error
         reports.update(found)
@@ -980,6 +990,35 @@ def resolve_case(name, folder=CASES):
     raise PathError(f"{name}: neither a case file nor a case in {folder}")
 
 
+def case_kit(case):
+    """the kit of every cell of a case"""
+    kits = set()
+    for item in case.module.instances:
+        try:
+            kits.add(kit_of(item.cell))
+        except KitError as error:
+            raise PathError(f"{case.verilog}: {error}") from error
+    if len(kits) != 1:
+        raise PathError(f"{case.verilog}: cells of {len(kits)} kits ({', '.join(sorted(kits))}), where a case "
+                        f"takes one")
+    return kits.pop()
+
+
+def cases_of(kit, names=(), folder=CASES):
+    """the cases named, each of the kit, or else every case in the folder whose cells are of the kit"""
+    if names:
+        for name in names:
+            found = case_kit(load_case(resolve_case(name, folder)))
+            if found != kit:
+                raise PathError(f"{name}: a case of kit {found}, not of {kit}")
+        return list(names)
+    every = sorted(name[:-5] for name in os.listdir(folder) if name.endswith(".toml"))
+    names = [name for name in every if case_kit(load_case(os.path.join(folder, f"{name}.toml"))) == kit]
+    if not names:
+        raise PathError(f"{folder}: no case of kit {kit}")
+    return names
+
+
 def libraries_of(case, folder, corner):
     flavours = set()
     for item in case.module.instances:
@@ -1027,9 +1066,15 @@ def run(names, kit, corner, build, work, settings, runner):
             if path not in read:
                 read[path] = read_library(path)
         libraries = {flavour: read[path] for flavour, path in paths.items()}
+        header = one_header(libraries)
+        try:
+            time_scale = header.time_scale
+        except KitError as error:
+            raise PathError(str(error)) from error
         stages = trace(case, libraries)
         result = figures(stages, stage_efforts(stages, report), flavours, case.load)
-        sta_reports, slews, seconds, logs = run_sta(case, stages, paths.values(), os.path.join(work, "sta"))
+        sta_reports, slews, seconds, logs = run_sta(case, stages, paths.values(), os.path.join(work, "sta"),
+                                                    time_scale)
 
         # the kit's subcircuits of the cells the case uses
         folder = os.path.join(work, "netlists")
@@ -1043,8 +1088,7 @@ def run(names, kit, corner, build, work, settings, runner):
             netlists.append(path)
             ports[cell] = netlist.ports(text, cell)
         cells = {name: cell for library in libraries.values() for name, cell in library.cells.items()}
-        jobs.append((case, stages, cells, one_header(libraries), kit.deck_models(folder), netlists, ports,
-                     kit.supplies()))
+        jobs.append((case, stages, cells, header, kit.deck_models(folder), netlists, ports, kit.supplies()))
         outcomes.append(Outcome(case, stages, result, sta_reports, slews, seconds, logs))
     chains = simulate(runner, jobs, settings)
     for outcome in outcomes:
@@ -1063,8 +1107,7 @@ def command(args):
         build = os.path.abspath(args.build)
         work = os.path.abspath(args.work or os.path.join(build, "paths"))
         runner = kit.runner(work, config["run"].get("workers") or None)
-        outcomes = run(args.cases or sorted(name[:-5] for name in os.listdir(CASES) if name.endswith(".toml")),
-                       kit, args.corner, build, work, config["spice"], runner)
+        outcomes = run(cases_of(args.kit, args.cases), kit, args.corner, build, work, config["spice"], runner)
     except (PathError, ConfigError, KitError, NetlistError, spice.SessionError, effort.EffortError) as error:
         print(f"exgp: {error}")
         return 1
@@ -1076,7 +1119,9 @@ def command(args):
     reports = os.path.join(args.build, "reports")
     os.makedirs(reports, exist_ok=True)
     write_rows(os.path.join(reports, f"paths.{args.corner}.csv"), rows)
-    source = f"Written by `python -m exgp path` for {', '.join(o.case.name for o in outcomes)}."
+    build_option = f" --build {args.build}" if args.build != "build" else ""
+    source = (f"Written by `python -m exgp path --kit {args.kit} --corner {args.corner}{build_option}` for "
+              f"{', '.join(o.case.name for o in outcomes)}.")
     with open(os.path.join(reports, f"paths.{args.corner}.md"), "w") as handle:
         handle.write(markdown(outcomes, rows, source))
     for row in rows:

@@ -12,11 +12,12 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import CASES
-from exgp import effort, mapping, path, records
+from exgp import cli, effort, mapping, path, records
 from exgp.path import PathError
 
 CHECKS = CASES / "path_checks"
 LIBRARY = "liberty/exgp_asap7sc7p5t_R_tt.lib"
+SKY130_LIBRARY = "liberty/exgp_sky130_fd_sc_hd_tt.lib"
 
 
 @pytest.fixture(scope="module")
@@ -227,6 +228,89 @@ def test_carry_chain_sensitises_carry_in_to_carry_out(carry):
         levels[operand] = 1 - levels[operand]
         with pytest.raises(PathError, match="is not sensitised from A"):
             path.trace(dataclasses.replace(cases[0], levels=levels), {"R": path.read_library(LIBRARY)})
+
+
+# cases of each kit
+
+def test_cases_of_each_kit():
+    assert path.cases_of("asap7") == ["branching", "carry_20ps", "carry_80ps", "every_kind", "two_flavours"]
+    assert path.cases_of("sky130hd") == ["sky130hd_branching", "sky130hd_chain"]
+    assert path.cases_of("sky130hd", ["sky130hd_chain"]) == ["sky130hd_chain"]
+    with pytest.raises(PathError, match="every_kind: a case of kit asap7, not of sky130hd"):
+        path.cases_of("sky130hd", ["sky130hd_chain", "every_kind"])
+    with pytest.raises(PathError, match="no case of kit nokit"):
+        path.cases_of("nokit")
+
+
+def test_case_of_two_kits_or_no_kit_fails(tmp_path):
+    text = (CHECKS / "chain.toml").read_text()
+    mixed = (CHECKS / "chain.v").read_text().replace("INVx2_ASAP7_75t_R u3", "sky130_fd_sc_hd__inv_2 u3")
+    with pytest.raises(PathError, match=r"cells of 2 kits \(asap7, sky130hd\)"):
+        path.case_kit(path.load_case(write_case(tmp_path, text, mixed)))
+    unknown = (CHECKS / "chain.v").read_text().replace("INVx2_ASAP7_75t_R u3", "INVx2 u3")
+    with pytest.raises(PathError, match="INVx2: not a cell name of any kit"):
+        path.cases_of("asap7", folder=write_case(tmp_path, text, unknown).parent)
+
+
+def test_path_of_no_kit_fails(capsys):
+    assert cli.main(["path", "--kit", "nokit"]) == 1
+    assert "kit 'nokit' is not supported" in capsys.readouterr().err
+
+
+def test_sky130hd_cases_trace_on_their_cells():
+    library = path.read_library(SKY130_LIBRARY)
+    chain = path.trace(path.load_case(path.resolve_case("sky130hd_chain")), {"hd": library})
+    assert [stage.cell.split("__")[1] for stage in chain] == ["inv_2", "nand3_1", "nor2_1", "xor2_1", "inv_2"]
+    branching = path.trace(path.load_case(path.resolve_case("sky130hd_branching")), {"hd": library})
+    assert {stage.cell.split("__")[1] for stage in branching} >= {"a22oi_1", "maj3_1"}
+    assert [stage.c_off > 0 for stage in branching] == [True, False, True, False, False]
+
+
+# library units
+
+def library_in(tmp_path, unit, factor):
+    """the made-up check library with its capacitances in another unit"""
+    text = (CHECKS / "exgp_asap7sc7p5t_R_tt.lib").read_text().replace("  capacitive_load_unit (1,ff);\n", unit)
+    text = re.sub(r"capacitance : ([\d.]+);", lambda match: f"capacitance : {float(match.group(1)) * factor:g};", text)
+    library = tmp_path / "units.lib"
+    library.write_text(text)
+    return library
+
+
+def test_capacitance_in_pf_is_read_in_ff(tmp_path):
+    plain = path.read_library(CHECKS / "exgp_asap7sc7p5t_R_tt.lib")
+    scaled = path.read_library(library_in(tmp_path, "  capacitive_load_unit (1,pf);\n", 1e-3))
+    for name, cell in plain.cells.items():
+        assert scaled.cells[name].inputs == pytest.approx(cell.inputs)
+
+
+@pytest.mark.parametrize("unit, message", [("  capacitive_load_unit (1,zf);\n", "unit 1,zf is not one of ff, pf"),
+                                           ("", "capacitive_load_unit missing")])
+def test_garbled_or_missing_unit_fails(tmp_path, unit, message):
+    with pytest.raises(PathError, match=message):
+        path.read_library(library_in(tmp_path, unit, 1.0))
+
+
+def test_delay_calculation_in_ns_is_read_in_ps():
+    header = path._DCALC.match("exgp dcalc max u1 A ^ v left ")
+    lines = ["------- input_net_transition = 0.1500000", "Delay = 0.0699340", "",
+             "------- input_net_transition = 0.1500000", "Slew = 0.0522657"]
+    arc = path._dcalc(header, lines, 1000.0)
+    assert (arc.input_slew, arc.delay, arc.slew) == pytest.approx((150.0, 69.934, 52.2657))
+
+
+def test_sta_of_a_library_in_ns(tmp_path):
+    case = path.load_case(path.resolve_case("sky130hd_chain"))
+    stages = path.trace(case, {"hd": path.read_library(SKY130_LIBRARY)})
+    reports, slews, seconds, logs = path.run_sta(case, stages, [SKY130_LIBRARY], str(tmp_path), 1000.0)
+    assert path.sdf_problems(reports, stages) == []
+    assert 300 < reports["max rise"].arrival < 500
+    assert slews["max rise"][0].sensitised.input_slew == pytest.approx(40.0)
+    with open(tmp_path / "sky130hd_chain.sdf") as handle:
+        assert "(TIMESCALE 1ns)" in handle.read()
+    # delay calculations in ns taken for ps
+    with pytest.raises(PathError, match="its sensitised arc gives"):
+        path.run_sta(case, stages, [SKY130_LIBRARY], str(tmp_path), 1.0)
 
 
 # the gate

@@ -1,6 +1,8 @@
 foreach library $::env(EXGP_LIBERTIES) {
   read_liberty $library
 }
+# the commands and reports in ps and fF whatever the units of the libraries
+set_cmd_units -time ps -capacitance fF
 read_verilog $::env(EXGP_NETLIST)
 link_design $::env(EXGP_TOP)
 
@@ -49,7 +51,8 @@ if {$::env(EXGP_RUN) eq "disabled"} {
   }
 
   # every arc into a stage output, held or not, with the input slew, delay and output slew it gives;
-  # report_dcalc prints these without the arc's when, so each arc is asked for on its own
+  # report_dcalc prints these without the arc's when, so each arc is asked for on its own. These tables
+  # stay in the libraries' unit of time whatever set_cmd_units says, as does the SDF
   set scene [sta::cmd_scene]
   foreach delay {max min} {
     foreach instance $::env(EXGP_STAGES) {
@@ -58,14 +61,14 @@ if {$::env(EXGP_RUN) eq "disabled"} {
         foreach arc [$edge timing_arcs] {
           puts "exgp dcalc $delay $instance [get_name [$edge from_pin]] [$arc from_edge] [$arc to_edge] $state\
 [$edge cond]"
-          puts [sta::report_delay_calc_cmd $edge $arc $scene $delay 4]
+          puts [sta::report_delay_calc_cmd $edge $arc $scene $delay $::env(EXGP_DIGITS)]
         }
       }
     }
   }
 
   # the SDF written from these delays must give the same path when read back
-  write_sdf -digits 4 $::env(EXGP_SDF)
+  write_sdf -digits $::env(EXGP_DIGITS) $::env(EXGP_SDF)
   read_sdf $::env(EXGP_SDF)
   foreach edge {rise fall} {
     puts "exgp section sdf $edge"

@@ -1,4 +1,6 @@
 library (made_up) {
+  time_unit : "1ps";
+  capacitive_load_unit (1,ff);
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
