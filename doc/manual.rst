@@ -32,6 +32,12 @@ Every fact of a kit is in its description, ``configs/kits/<kit>.toml``, which on
    * - ``reference_inverter``
      - INVx2, whose FO4 transition sets S0 and whose effort line gives tau
      - ``inv_2``
+   * - ``chapter_kinds``, ``stages``
+     - INV, NAND, NOR and XOR kinds such as NAND3xp33; every cell one stage
+     - ``inv``, ``nand``, ``nor`` and ``xor`` kinds such as ``nand3_1``; ``maj3_1`` two stages
+   * - ``[devices]``
+     - ``nmos_<vt>`` and ``pmos_<vt>`` of each flavour, instances with prefix N, sized by ``nfin``
+     - ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt``, subcircuits with prefix X, sized by ``w`` in microns
    * - ``library``
      - ``exgp_asap7sc7p5t_{flavour}_{corner}``
      - ``exgp_sky130_fd_sc_hd_{corner}``
@@ -244,13 +250,13 @@ Every compared value is written to ``build/reports/holdout.<corner>.csv``. Histo
 Effort report
 -------------
 
-``python -m exgp effort --kit asap7 --corner tt`` reads the effort lines that ``exgp run`` leaves in ``build/reports/effort/<cell>.<corner>.csv``. Each line holds the delay of one arc state and output edge at S0 for the loads C_in and 4 C_in, taken through the same prediction as the written tables, for every arc state that has a model, written or left out. The report gives per arc state and edge
+``python -m exgp effort --kit asap7 --corner tt`` reads the effort lines that ``exgp run`` leaves in ``build/reports/effort/<cell>.<corner>.csv``, and ``python -m exgp effort --kit sky130hd --corner tt --build build/sky130hd`` those of the sky130hd build. Each line holds the delay of one arc state and output edge at S0 for the loads C_in and 4 C_in, taken through the same prediction as the written tables, for every arc state that has a model, written or left out. The report gives per arc state and edge
 
 .. math::
 
    s_0 = \frac{t_4 - t_1}{h_4 - h_1}, \quad s_1 = t_1 - s_0 h_1, \quad g = s_0 / \tau, \quad p = s_1 / \tau, \qquad h = C_\mathrm{load} / C_\mathrm{in}
 
-and the mean of both edges. tau is the mean of the rise and fall s0 of the flavour's INVx2 (eq. 27 of the chapter), and p_inv is the mean of its s1 over tau (eq. 29).
+and the mean of both edges. tau is the mean of the rise and fall s0 of the flavour's reference inverter (eq. 27 of the chapter), INVx2 or ``inv_2``, and p_inv is the mean of its s1 over tau (eq. 29).
 
 .. list-table::
    :header-rows: 1
@@ -258,17 +264,37 @@ and the mean of both edges. tau is the mean of the rise and fall s0 of the flavo
    * - Figure
      - Source
    * - C_p / C_in
-     - C_p from an ``.ac`` run at the output node with the inputs held (``exgp/devices.py``), C_in the written capacitance of the related pin
+     - C_p from an ``.ac`` run at the output node with the inputs held (``exgp/devices.py``), at ``[effort] output_capacitance_hz``, C_in the written capacitance of the related pin
    * - Chapter g and p
-     - Tables 1 and 2 of the chapter for INV, NAND3, NOR2 and XOR2, once with gamma = 2 and once with gamma measured as the ratio of nMOS to pMOS saturation current per fin. AOI22 and MAJI have no estimate in the chapter.
+     - Tables 1 and 2 of the chapter for the inverter, NAND, NOR and two-input XOR kinds that ``chapter_kinds`` matches, once with gamma = 2 and once with gamma measured as the ratio of nMOS to pMOS saturation current per unit of size. AOI22xp5, MAJIxp5, ``a22oi_1`` and ``maj3_1`` have no estimate in the chapter.
    * - Vt per flavour and device type
-     - a drain-current sweep of a three-fin device at \|V_DS\| = 50 mV, the tangent at maximum transconductance extrapolated to zero current, less V_DS / 2
+     - a drain-current sweep of the kit's device (``[devices]``) at \|V_DS\| = 50 mV, the tangent at maximum transconductance extrapolated to zero current, less V_DS / 2
    * - kappa
-     - eq. 19 with that Vt and the corner's VDD, and measured as tau / (R_inv C_inv), with R_inv the eq. 17 channel resistance at V_GS = VDD and \|V_DS\| = 10 mV of the INVx2's fins of that type and C_inv the INVx2 input capacitance
+     - eq. 19 with that Vt and the corner's VDD, and measured as tau / (R_inv C_inv), with R_inv the eq. 17 channel resistance at V_GS = VDD and \|V_DS\| = 10 mV of the reference inverter's devices of that type and C_inv its input capacitance
+
+The drain-current figures are given per unit of the kit's size measure, and R_inv divides the resistance per unit by the sum of the measure over the inverter's devices of that type, which the reference inverter's netlist gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Size measure
+     - Swept n and p devices
+     - Reference inverter, n and p
+   * - ASAP7
+     - ``nfin``, fins
+     - 3 fins each, L = 20 nm
+     - 6 and 6 fins
+   * - sky130hd
+     - ``w``, microns under the models' ``.option scale=1e-6``
+     - w = 0.65 and 1, l = 0.15
+     - 1.3 and 2 microns
+
+``maj3_1`` is a majority stage followed by an output inverter, so its arcs are positive and its g and p are those of the whole cell, reported beside "whole cell of 2 stages" in place of an estimate. A cell of several stages must have arcs of the sense that its count of inverting stages gives, and the report fails otherwise. ASAP7 reads C_p at 1 kHz. The internal nodes of ``a22oi_1`` have corners down to a few hundred Hz, and its C_p at 100 Hz differs from that at 1 kHz by up to 0.23%, so sky130hd reads C_p at 1 Hz, where ``a22oi_1`` holds within 0.001% a decade either side.
 
 The kappa figures and the chapter's estimates are reported and are not pass marks. The report is written to ``build/reports/effort.<corner>.csv`` (arc states), ``effort_flavours.<corner>.csv`` (tau, p_inv, gamma, Vt, kappa) and ``effort.<corner>.md``. ``reports/effort.md`` is a short copy with the run that made it.
 
-``python -m exgp check-effort --kit asap7 --corner tt`` is the report's own check. A separate deck (``exgp/decks/effort.sp``) drives two copies of the cell from one input ramp at S0, one loaded with C_in and one with 4 C_in, so the check simulates exactly the two efforts of the report's line. It computes g and p afresh, with tau from the same run of the flavour's INVx2, and fails when a reported g or p of a sample arc differs from its own by more than ``[effort] tolerance`` of the fresh value. The sample (``[effort] sample``) holds one arc state of every cell and flavour, chosen where the rise and fall g or p differ by more than twice the tolerance so that a swapped edge shows, and it holds NAND3xp33_R pin A, which the planted s0/s1 fault touches. A missing or garbled report row fails the check. ``--all`` checks every arc state of the report.
+``python -m exgp check-effort --kit asap7 --corner tt`` (with ``--kit sky130hd --build build/sky130hd`` for the second kit) is the report's own check. A separate deck (``exgp/decks/effort.sp``) drives two copies of the cell from one input ramp at S0, one loaded with C_in and one with 4 C_in, so the check simulates exactly the two efforts of the report's line. It computes g and p afresh, with tau from the same run of the flavour's reference inverter, and fails when a reported g or p of a sample arc differs from its own by more than ``[effort] tolerance`` of the fresh value. The sample (``[effort] sample``) holds one arc state of every cell and flavour, chosen where the rise and fall g or p differ by more than twice the tolerance so that a swapped edge shows, and for ASAP7 it holds NAND3xp33_R pin A, which the planted s0/s1 fault touches. A missing or garbled report row fails the check. ``--all`` checks every arc state of the report.
 
 Pin capacitance check
 ---------------------
@@ -293,8 +319,12 @@ A path case in ``tests/cases/paths/`` is a structural Verilog netlist of written
      - a chain of L and R cells
    * - ``carry_20ps``, ``carry_80ps``
      - the carry path of a 4-bit ripple-carry adder (``carry_chain.v``), carry in to carry out through four MAJIxp5 of R on pin A, with the operands of bits 1 and 3 inverted by INVx2 side gates and the sum XOR2xp5 on every inner carry net, at 20 and 80 ps
+   * - ``sky130hd_chain``
+     - ``inv_2``, ``nand3_1``, ``nor2_1``, ``xor2_1`` and ``inv_2`` in a chain, all of them cells of the sky130hd CI sample, at 40 ps into 10 fF
+   * - ``sky130hd_branching``
+     - ``inv_2``, ``a22oi_1``, ``maj3_1``, ``nor2_1`` and ``nand3_1`` with three off-path pins on the first stage's output and two on the third's, branching effort 5.63 and 2.92, at 150 ps into 20 fF
 
-``python -m exgp path [CASE ...]`` computes per stage g, h, b and p from the effort report and the written pin capacitances, and for the path G, B, H, F = GBH, the effort delay D_F, P, the estimate tau (D_F + P), the optimal stage effort F^(1/N) and the optimal stage count ln F / ln rho, where rho solves p_inv + rho (1 - ln rho) = 0 (lecture "Delay", section Logical Effort of Paths). OpenSTA reads the written libraries and the netlist through ``exgp/sta/path.tcl`` in two runs. The plain run sets the input transition, the load and ``set_case_analysis`` on the side inputs and nothing else, as a user runs it. It reports the max and the min analysis of the path for a rising and a falling input, and the delay calculation of every arc into each stage output. It then writes SDF, reads it back and must report the same max path, which needs the ``sdf_cond`` that the writer puts beside each ``when``. The second run also disables every timing edge of a path instance that OpenSTA marks as disabled by a constant or by the conditional default, and reports the max analysis. Both runs fail unless case analysis leaves each stage exactly its sensitised arc. The plain run also fails unless every stage delay is that of the sensitised arc and every stage output slew is the largest (max) or least (min) output slew of the arcs into that pin.
+``python -m exgp path --kit KIT [CASE ...]`` runs the cases named, each of whose cells must be of the kit, or else every case whose cells are all of the kit. A case that mixes kits is refused. It computes per stage g, h, b and p from the effort report and the written pin capacitances, and for the path G, B, H, F = GBH, the effort delay D_F, P, the estimate tau (D_F + P), the optimal stage effort F^(1/N) and the optimal stage count ln F / ln rho, where rho solves p_inv + rho (1 - ln rho) = 0 (lecture "Delay", section Logical Effort of Paths). OpenSTA reads the written libraries and the netlist through ``exgp/sta/path.tcl`` in two runs. The plain run sets the input transition, the load and ``set_case_analysis`` on the side inputs and nothing else, as a user runs it. It reports the max and the min analysis of the path for a rising and a falling input, and the delay calculation of every arc into each stage output. It then writes SDF, reads it back and must report the same max path, which needs the ``sdf_cond`` that the writer puts beside each ``when``. The commands and reports are in ps and fF (``set_cmd_units``), while the delay calculations and the SDF keep the libraries' unit of time, so a library in ns prints them with three more digits. The second run also disables every timing edge of a path instance that OpenSTA marks as disabled by a constant or by the conditional default, and reports the max analysis. Both runs fail unless case analysis leaves each stage exactly its sensitised arc. The plain run also fails unless every stage delay is that of the sensitised arc and every stage output slew is the largest (max) or least (min) output slew of the arcs into that pin.
 
 OpenSTA takes the slew at a cell output from every arc into it, including the arcs that case analysis holds, and evaluates a held arc of a side pin at that pin's own slew. That slew is 0 ps on a held port and a few ps behind a side gate. The max analysis keeps the largest of these slews and the min analysis the least, while ngspice sees only the edge of the sensitised arc. On the carry chain the least slew at every carry output comes from a held arc of MAJIxp5 pin C, evaluated at 0 ps (a held port) or at 3.09 and 4.22 ps (behind a side INVx2), where the sensitised arc of pin A sees the carry's own edge of 20 to 80 ps. Every later stage is then timed with a sharper input than ngspice sees, so the min analysis comes out fast, most with a slow input ramp. In the release build of ``reports/paths.md`` (commit 29970dd, 2026-12-22) ``carry_80ps`` came out 10.14% fast in the min analysis on a rising input and 4.21% fast in the max analysis.
 
