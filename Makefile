@@ -5,15 +5,18 @@ KIT := asap7
 CORNERS := tt ff ss
 # the effort report, its checks and the paths are made at the typical corner
 REFERENCE := tt
-# the second kit, at TT only so far, in a build folder of its own on the netlists that signoff extracts
+# the second kit, in a build folder of its own on the netlists that signoff extracts; FF and SS are left out whole
+# (signoff/pending), so signoff, the pin check and the histograms take its TT library only
 KIT2 := sky130hd
-CORNERS2 := tt
+CORNERS2 := tt ff ss
+WRITTEN2 := tt
 BUILD2 := build/$(KIT2)
 # the CI sample of each kit, in build folders laid out as the release build's
 SAMPLE := build/sample
 SAMPLE2 := $(SAMPLE)/$(KIT2)
 # the path cases whose cells the sample holds; the release check runs every case
 SAMPLE_PATHS := carry_20ps carry_80ps
+SAMPLE_PATHS2 := sky130hd_chain
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 # runs a step and prints its wall time, which doc/cost.rst takes from a run under taskset -c 0,1
 STEP := bash -c 'start=$$(date +%s); "$$@"; code=$$?; echo "step $$(( $$(date +%s) - start )) s: $$*"; exit $$code' step
@@ -48,6 +51,7 @@ lib: $(VENV)/ready
 	wait $$second; code=$$?; cat $(BUILD2)/make.log; exit $$code
 	for corner in $(CORNERS2); do $(PY) -m exgp misses --kit $(KIT2) --corner $$corner --build $(BUILD2) || exit 1; done
 	$(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $(REFERENCE)
+	$(STEP) $(PY) -m exgp effort --kit $(KIT2) --corner $(REFERENCE) --build $(BUILD2)
 
 # signoff and the own checks on the release build, then reports/release.md; the tree must be the one that make lib
 # ran on, and the report is written whatever the checks found, before any failure is passed on
@@ -55,13 +59,17 @@ release-check: $(VENV)/ready
 	$(PY) -m exgp digest --check build/release.digest
 	status=0; \
 	$(STEP) $(PY) -m exgp check-effort --kit $(KIT) --corner $(REFERENCE) || status=1; \
+	$(STEP) $(PY) -m exgp check-effort --kit $(KIT2) --corner $(REFERENCE) --build $(BUILD2) || status=1; \
 	for corner in $(CORNERS); do $(STEP) $(PY) -m exgp check-pincap --kit $(KIT) --corner $$corner || status=1; done; \
+	for corner in $(WRITTEN2); do \
+	  $(STEP) $(PY) -m exgp check-pincap --kit $(KIT2) --corner $$corner --build $(BUILD2) || status=1; done; \
 	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner $(REFERENCE) || status=1; \
+	$(STEP) $(PY) -m exgp path --kit $(KIT2) --corner $(REFERENCE) --build $(BUILD2) || status=1; \
 	$(STEP) signoff run signoff/$(KIT).toml || status=1; \
 	$(STEP) signoff run signoff/$(KIT2).toml || status=1; \
 	for corner in $(CORNERS); do $(PY) -m exgp histograms --kit $(KIT) --corner $$corner \
 	  --reference build/signoff/$(KIT)/models/reference.$$corner.csv || status=1; done; \
-	for corner in $(CORNERS2); do $(PY) -m exgp histograms --kit $(KIT2) --corner $$corner --build $(BUILD2) \
+	for corner in $(WRITTEN2); do $(PY) -m exgp histograms --kit $(KIT2) --corner $$corner --build $(BUILD2) \
 	  --reference build/signoff/$(KIT2)/models/reference.$$corner.csv || status=1; done; \
 	$(PY) -m exgp corners --kit $(KIT) --corners $(CORNERS) || status=1; \
 	$(PY) -m exgp corners --kit $(KIT2) --corners $(CORNERS2) --build $(BUILD2) \
@@ -80,9 +88,14 @@ test: $(VENV)/ready
 	wait $$second; code=$$?; cat $(SAMPLE2)/make.log; exit $$code
 	$(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $(REFERENCE) --sample --build $(SAMPLE)
 	$(STEP) $(PY) -m exgp check-effort --kit $(KIT) --corner $(REFERENCE) --sample --build $(SAMPLE)
+	$(STEP) $(PY) -m exgp effort --kit $(KIT2) --corner $(REFERENCE) --sample --build $(SAMPLE2)
+	$(STEP) $(PY) -m exgp check-effort --kit $(KIT2) --corner $(REFERENCE) --sample --build $(SAMPLE2)
 	for corner in $(CORNERS); do \
 	  $(STEP) $(PY) -m exgp check-pincap --kit $(KIT) --corner $$corner --sample --build $(SAMPLE) || exit 1; done
+	for corner in $(WRITTEN2); do \
+	  $(STEP) $(PY) -m exgp check-pincap --kit $(KIT2) --corner $$corner --sample --build $(SAMPLE2) || exit 1; done
 	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner $(REFERENCE) --build $(SAMPLE) $(SAMPLE_PATHS)
+	$(STEP) $(PY) -m exgp path --kit $(KIT2) --corner $(REFERENCE) --build $(SAMPLE2) $(SAMPLE_PATHS2)
 	@echo "signoff/pending:"; cat signoff/pending
 	# the tests beside signoff, which plants its faults in a copy of the project and its build; both must pass
 	$(STEP) env EXGP_BUILD=$(SAMPLE) $(PY) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
@@ -91,7 +104,7 @@ test: $(VENV)/ready
 	$(STEP) signoff run signoff/$(KIT2)-ci.toml
 	for corner in $(CORNERS); do $(PY) -m exgp histograms --kit $(KIT) --corner $$corner --build $(SAMPLE) \
 	  --reference build/signoff/$(KIT)-ci/models/reference.$$corner.csv || exit 1; done
-	for corner in $(CORNERS2); do $(PY) -m exgp histograms --kit $(KIT2) --corner $$corner --build $(SAMPLE2) \
+	for corner in $(WRITTEN2); do $(PY) -m exgp histograms --kit $(KIT2) --corner $$corner --build $(SAMPLE2) \
 	  --reference build/signoff/$(KIT2)-ci/models/reference.$$corner.csv || exit 1; done
 	$(PY) -m exgp corners --kit $(KIT) --corners $(CORNERS) --build $(SAMPLE) --report build/signoff/$(KIT)-ci/report.json
 	$(PY) -m exgp corners --kit $(KIT2) --corners $(CORNERS2) --build $(SAMPLE2) \

@@ -4,8 +4,8 @@ import os
 import sys
 import textwrap
 
-from . import (characterise, corners, devices, digest, effort, fit, flow, histograms, holdout, liberty, records,
-               release_report, spice)
+from . import (characterise, corners, devices, digest, effort, fit, flow, histograms, holdout, kit_median, liberty,
+               records, release_report, spice)
 from .config import ConfigError, sample_name
 from .kit import Kit, KitError, check_names, flavour_of, reference_cell
 from .kit import corners as kit_corners
@@ -367,6 +367,9 @@ OUTPUTS = {
                     "BUILD/reports/pincap_check.CORNER.csv; exits 1 when a pin out of the arc bound is not in the "
                     "pending list with its measured errors, or a pin that passes is.",
     "study-pincap": "Outputs: BUILD/reports/pincap_study.CORNER.csv and pincap_study.CORNER.md.",
+    "kit-median": "Reads signoff's models/reference.CORNER.csv and writes nothing; exits 1 when the median error "
+                  "against the kit is over [kit_comparison] bound_pct, or the corner is not in [kit_comparison] "
+                  "unlike_kit.",
     "study-models": "Reads signoff's models/reference.CORNER.csv. Outputs: BUILD/reports/models_study.CORNER.csv and "
                     "models_study.CORNER.md, the other model set's runs in BUILD/models_study/OTHER.",
     "path": "Reads the written libraries and the effort report. Outputs: BUILD/reports/paths.CORNER.csv and "
@@ -474,6 +477,9 @@ def main(argv=None):
     command = add("study-models", "the kit's tables against direct runs on the kit's model set and on another")
     common(command)
     command.add_argument("--reference", required=True, help="signoff's models/reference.CORNER.csv")
+    command = add("kit-median", "the own kit comparison of a corner whose model set is not the kit's")
+    common(command)
+    command.add_argument("--reference", required=True, help="signoff's models/reference.CORNER.csv")
     command = add("path", "path cases by logical effort, OpenSTA and ngspice")
     command.add_argument("cases", nargs="*", help="case files or names in tests/cases/paths, each of the kit; every "
                                                   "case whose cells are of the kit if none")
@@ -513,6 +519,7 @@ def main(argv=None):
     handlers = {"run": run, "misses": misses_command, "study": study_command, "effort": effort_command,
                 "check-effort": check_effort_command, "check-pincap": check_pincap_command,
                 "study-pincap": study_pincap_command, "study-models": study_models_command,
+                "kit-median": kit_median.command,
                 "digest": digest_command,
                 "release-report": release_report.command,
                 "path": path_command, "yosys": yosys_command, "corners": corners.command,

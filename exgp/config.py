@@ -455,7 +455,7 @@ def check(config, path):
         raise ConfigError(f"{path}: [run] kit {kit_name}: {error}") from error
     keys_of, optional_keys = schema(kit_name), optional_schema(kit_name)
     for table in config:
-        if table not in keys_of and table not in ("omit", "fallback"):
+        if table not in keys_of and table not in ("omit", "fallback", "kit_comparison"):
             raise ConfigError(f"{path}: [{table}] is not a known table")
     for table, keys in keys_of.items():
         if table not in config:
@@ -481,6 +481,7 @@ def check(config, path):
     if run["reference_flavour"] not in run["flavours"]:
         raise ConfigError(f"{path}: [run] reference_flavour {run['reference_flavour']} is not one of [run] flavours")
     transfer_plans(config, path)
+    kit_comparison(config, path, kit_name)
     loop_counts(config, path)
     locked_sample(config, path)
     if spice["step_max_ps"] < spice["step_min_ps"]:
@@ -602,6 +603,20 @@ def locked_sample(config, path):
 def sample_name(config):
     """the name of the CI configuration, under which the sample's leave-outs stand in the pending list"""
     return os.path.basename(config["sample"]["limits"])[:-len(LIMITS_SUFFIX)]
+
+
+def kit_comparison(config, path, kit_name):
+    """the corners whose model set is not the one the kit's tables were made with, each with its measured reason,
+    and the bound of the project's own kit comparison there"""
+    if "kit_comparison" not in config:
+        return
+    problem = table_of(config["kit_comparison"], {
+        "unlike_kit": lambda value: None if isinstance(value, dict) and value and all(
+            corner in kit.corners(kit_name) and isinstance(reason, str) and reason.strip()
+            for corner, reason in value.items()) else "must name corners of the kit, each with its reason",
+        "bound_pct": number(above=0)})
+    if problem:
+        raise ConfigError(f"{path}: [kit_comparison] {problem}")
 
 
 def load(path):

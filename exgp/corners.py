@@ -100,17 +100,33 @@ def transfer_rows(corner, run, reference_run):
     return rows
 
 
+def left_out(report, corner):
+    """the corner has no library in signoff's run: its liberty item CORNER/present is open or failed"""
+    try:
+        items = report["checks"]["liberty"]["items"]
+        return any(item["name"] == f"{corner}/present" and item["status"] != "pass" for item in items)
+    except (KeyError, TypeError) as error:
+        raise CornersError(f"signoff's report has no liberty items ({error})") from error
+
+
 def kit_median(report, corner):
-    """signoff's median error against the kit's tables at the corner, of plain or of extracted netlists"""
+    """signoff's median error against the kit's tables at the corner, of plain or of extracted netlists, or None
+    at a corner left out whole"""
     try:
         figures = report["figures"]
         found = [float(figures[name]) for name in (f"kit_median_error_{corner}_plain_pct",
                                                    f"kit_median_error_{corner}_extracted_pct") if name in figures]
     except (KeyError, TypeError, ValueError) as error:
         raise CornersError(f"signoff's report has no kit median at {corner} ({error})") from error
+    if not found and left_out(report, corner):
+        return None
     if len(found) != 1:
         raise CornersError(f"signoff's report has {len(found)} kit medians at {corner}, not one")
     return found[0]
+
+
+def median_text(median):
+    return "left out (signoff/pending)" if median is None else f"{median:.2f}"
 
 
 def markdown(corners, build, signoff_report, source, reference_runs=None):
@@ -132,7 +148,7 @@ def markdown(corners, build, signoff_report, source, reference_runs=None):
         states = sum(item["arc_states"] for item in run["cells"].values())
         out.append(f"| {corner} | {run['ngspice_cpu_seconds']:.0f} | {run['points_run'] + run['points_reused']} | "
                    f"{states} | {fit_mean:.1f} ({fit_low} to {fit_high}) | {gate_mean:.1f} ({gate_low} to {gate_high}) |"
-                   + (f" {kit_median(report, corner):.2f} |" if report is not None else ""))
+                   + (f" {median_text(kit_median(report, corner))} |" if report is not None else ""))
         reference_run = (_json(os.path.join(reference_runs, f"run.{corner}.json")) if reference_runs else None)
         transfers += transfer_rows(corner, run, reference_run)
         for (flavour, edge), (worst, median, count) in holdout_rows(

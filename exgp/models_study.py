@@ -9,8 +9,8 @@ import numpy as np
 
 from . import flow, plan, records, startup
 from .kit import KitError
+from .kit_median import MedianError, read_reference
 
-REFERENCE_FIELDS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 TABLES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
           "rise_transition": ("rise", "transition"), "fall_transition": ("fall", "transition")}
 SOURCES = ("written", "kit_models", "other_models")
@@ -20,56 +20,6 @@ ROW_FIELDS = ["cell", "arc", "table", "index", "slew_ps", "load_ff", "kit_ps", "
 
 class StudyError(Exception):
     pass
-
-
-@dataclasses.dataclass(frozen=True, order=True)
-class Position:
-    cell: str
-    arc: str
-    index: tuple
-
-
-def _number(text, where):
-    try:
-        value = float(text)
-    except (TypeError, ValueError) as error:
-        raise StudyError(f"{where}: '{text}' is not a number") from error
-    if not np.isfinite(value):
-        raise StudyError(f"{where}: '{text}' is not finite")
-    return value
-
-
-def read_reference(path):
-    """signoff's comparison with the kit: own and kit values by position and table"""
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise StudyError(f"{path}: cannot read ({error.strerror})") from error
-    if not rows or rows[0] != REFERENCE_FIELDS:
-        raise StudyError(f"{path}: not signoff's reference comparison")
-    found = {}
-    for number, row in enumerate(rows[1:], 2):
-        where = f"{path} line {number}"
-        if len(row) != len(REFERENCE_FIELDS):
-            raise StudyError(f"{where}: garbled")
-        cell, arc, _, table, index, own, kit = row
-        if table not in TABLES:
-            raise StudyError(f"{where}: table {table} is not a delay or transition table")
-        match = re.fullmatch(r"(\d+) (\d+)", index)
-        if not match:
-            raise StudyError(f"{where}: index '{index}' is not two grid positions")
-        position = Position(cell, arc, (int(match.group(1)), int(match.group(2))))
-        values = found.setdefault(position, {})
-        if table in values:
-            raise StudyError(f"{where}: {cell} {arc} {table} at {index} is given twice")
-        kit_value = _number(kit, where)
-        if kit_value == 0:
-            raise StudyError(f"{where}: the kit's value is zero")
-        values[table] = (_number(own, where), kit_value)
-    if not found:
-        raise StudyError(f"{path}: no entries")
-    return found
 
 
 def draw(reference, count, seed, usable=lambda position: True):
@@ -259,6 +209,6 @@ def run(args):
 def command(args):
     try:
         return run(args)
-    except (StudyError, KitError, flow.FlowError) as error:
+    except (StudyError, MedianError, KitError, flow.FlowError) as error:
         print(f"exgp: {error}", file=sys.stderr)
         return 1

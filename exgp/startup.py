@@ -64,8 +64,13 @@ def pending_rows(text):
 def listing_problems(misses, written, rows, kit_name, corner):
     """every part left out stands in the pending list with its measured error, and no written cell does"""
     problems = []
+    whole = f"{kit_name}:liberty:{corner}/present"
     for part, error, check in misses:
         key = f"{kit_name}:liberty:{part.split('/')[0]}/{corner}/present"
+        # a corner left out whole carries the errors of its parts in its own row, and signoff refuses a cell's
+        # row at a corner that has no library
+        if key not in rows and whole in rows:
+            key = whole
         if key not in rows:
             problems.append(f"{part} is left out with {error} ({check}), but {key} is not in the pending list")
         elif error not in rows[key]:

@@ -36,13 +36,25 @@ def test_points_per_arc_state():
 def test_kit_median_must_be_in_the_report():
     assert corners.kit_median({"figures": {"kit_median_error_ff_plain_pct": 2.5}}, "ff") == 2.5
     assert corners.kit_median({"figures": {"kit_median_error_tt_extracted_pct": 6.1}}, "tt") == 6.1
+    written = {"checks": {"liberty": {"items": [{"name": "ss/present", "status": "pass"}]}}}
     with pytest.raises(CornersError, match="0 kit medians at ss"):
+        corners.kit_median({"figures": {"kit_median_error_ff_plain_pct": 2.5}, **written}, "ss")
+    with pytest.raises(CornersError, match="no liberty items"):
         corners.kit_median({"figures": {"kit_median_error_ff_plain_pct": 2.5}}, "ss")
     with pytest.raises(CornersError, match="2 kit medians at tt"):
         corners.kit_median({"figures": {"kit_median_error_tt_plain_pct": 2.5, "kit_median_error_tt_extracted_pct": 6.1}},
                            "tt")
     with pytest.raises(CornersError, match="no kit median"):
         corners.kit_median({"figures": {"kit_median_error_tt_plain_pct": "n/a"}}, "tt")
+
+
+def test_corner_left_out_whole_has_no_kit_median():
+    report = {"figures": {"kit_median_error_tt_extracted_pct": 6.1},
+              "checks": {"liberty": {"items": [{"name": "ff/present", "status": "open"},
+                                               {"name": "ss/present", "status": "fail"}]}}}
+    assert corners.kit_median(report, "ff") is None and corners.kit_median(report, "ss") is None
+    assert corners.median_text(None) == "left out (signoff/pending)" and corners.median_text(6.111) == "6.11"
+    assert corners.kit_median(report, "tt") == 6.1
 
 
 def test_missing_run_report_fails(tmp_path):

@@ -10,7 +10,8 @@ BUILD = os.environ.get("EXGP_BUILD", "build")
 # each kit's build folder as the Makefile sets it, for the release build and the CI sample alike, with the corners
 # that it characterises; each run names the configuration under whose name its leave-outs stand
 RUNS = [("asap7", BUILD, "tt"), ("asap7", BUILD, "ff"), ("asap7", BUILD, "ss"),
-        ("sky130hd", os.path.join(BUILD, "sky130hd"), "tt")]
+        ("sky130hd", os.path.join(BUILD, "sky130hd"), "tt"), ("sky130hd", os.path.join(BUILD, "sky130hd"), "ff"),
+        ("sky130hd", os.path.join(BUILD, "sky130hd"), "ss")]
 
 
 @pytest.mark.parametrize("kit, build, corner", RUNS)

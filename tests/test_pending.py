@@ -36,6 +36,19 @@ def test_written_cell_on_the_list_fails():
                         "NOR2x1_ASAP7_75t_R was written"]
 
 
+def test_corner_left_out_whole_carries_the_errors_of_its_parts():
+    miss = ("INVx2_ASAP7_75t_R/A/negative/only/ff", "3.1 ps against 2 ps", "exgp gate")
+    rows = {"asap7:liberty:ff/present": "left out at FF: kit median over its bound; INVx2_ASAP7_75t_R 3.1 ps against 2 ps"}
+    assert startup.listing_problems([miss], [], rows, "asap7", "ff") == []
+    problems = startup.listing_problems([miss], [], {"asap7:liberty:ff/present": "left out at FF"}, "asap7", "ff")
+    assert problems == ["asap7:liberty:ff/present does not give the measured error of "
+                        "INVx2_ASAP7_75t_R/A/negative/only/ff: 3.1 ps against 2 ps"]
+    # the row of another corner does not cover it
+    problems = startup.listing_problems([miss], [], {"asap7:liberty:ss/present": rows["asap7:liberty:ff/present"]},
+                                        "asap7", "ff")
+    assert len(problems) == 1 and "asap7:liberty:INVx2_ASAP7_75t_R/ff/present is not in the pending list" in problems[0]
+
+
 @pytest.mark.parametrize("text", ["exgp:holdout\n", "no key here at all\n"])
 def test_garbled_pending_fails(text):
     with pytest.raises(KitError):

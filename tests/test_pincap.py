@@ -384,28 +384,33 @@ def test_swing_share_at_forty_percent():
 
 # the build
 
-def build_rows(corner):
-    with open("configs/asap7.toml", "rb") as handle:
+def build_rows(kit_name, build, corner):
+    with open(f"configs/{kit_name}.toml", "rb") as handle:
         config = tomllib.load(handle)
-    kit = Kit("asap7", corner, headers=config["headers"][corner])
+    kit = Kit(kit_name, corner, headers=config["headers"][corner])
     drivers = {flavour: kit.reference_cell(flavour) for flavour in config["run"]["flavours"]}
-    summary = os.path.join(BUILD, "reports", f"run.{corner}.json")
+    summary = os.path.join(build, "reports", f"run.{corner}.json")
     written = pincap.read_written(summary)
     # a build of the CI sample checks the sample's cells, and its rows stand under the CI configuration's name
-    sample = startup.read_pending_name(summary) != "asap7"
+    sample = startup.read_pending_name(summary) != kit_name
     cells, absent = pincap.checked_cells(config, written, drivers.values(), sample)
     pins = []
     for flavour, driver in drivers.items():
-        library = pincap.read_library(records.library_path(BUILD, flavour, corner), kit.header(flavour), driver,
+        library = pincap.read_library(records.library_path(build, flavour, corner), kit.header(flavour), driver,
                                       [cell for cell in cells if flavour_of(cell) == flavour])
         pins += list(library.caps)
-    rows = list(pincap.read_report(os.path.join(BUILD, "reports", f"pincap_check.{corner}.csv"), pins).values())
+    rows = list(pincap.read_report(os.path.join(build, "reports", f"pincap_check.{corner}.csv"), pins).values())
     return rows, set(cells) | set(absent)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ff", "ss"])
-def test_misses_of_the_build_are_listed(corner):
-    rows, scope = build_rows(corner)
+# the kits' pin checks as the Makefile runs them: sky130hd at TT only, where its reference inverter is written
+CHECKED = [("asap7", BUILD, "tt"), ("asap7", BUILD, "ff"), ("asap7", BUILD, "ss"),
+           ("sky130hd", os.path.join(BUILD, "sky130hd"), "tt")]
+
+
+@pytest.mark.parametrize("kit_name, build, corner", CHECKED)
+def test_misses_of_the_build_are_listed(kit_name, build, corner):
+    rows, scope = build_rows(kit_name, build, corner)
     problems = pincap.listing_problems(rows, pincap.read_pending("signoff/pending"), corner, scope)
     assert not problems, "; ".join(problems)
 
@@ -415,6 +420,12 @@ def test_misses_of_the_build_are_listed(corner):
                           "delay into the real pins by less than 2 ps on most edges (reports/pincap_check.md)")
 @pytest.mark.parametrize("corner", ["tt", "ff", "ss"])
 def test_factor_caught_by_delay(corner):
-    missed = [f"{row['cell']} {row['pin']} {row['edge']}" for row in build_rows(corner)[0]
+    missed = [f"{row['cell']} {row['pin']} {row['edge']}" for row in build_rows("asap7", BUILD, corner)[0]
               if not pincap.caught(row, "delay")]
+    assert not missed, f"a capacitance off by 1.35 is not caught by delay on {', '.join(missed)}"
+
+
+def test_factor_caught_by_delay_on_sky130hd():
+    rows = build_rows("sky130hd", os.path.join(BUILD, "sky130hd"), "tt")[0]
+    missed = [f"{row['cell']} {row['pin']} {row['edge']}" for row in rows if not pincap.caught(row, "delay")]
     assert not missed, f"a capacitance off by 1.35 is not caught by delay on {', '.join(missed)}"
