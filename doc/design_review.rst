@@ -172,7 +172,7 @@ This table links each finding of the design review of the architecture to its fi
      - medium
      - The load axis of ``inv_2`` ends at 0.331 pF at TT, 0.434 pF at FF and 0.705 pF at SS, and only 42 of 49 grid points at FF and 30 of 49 at SS lie inside the TT range.
      - sky130hd runs FF and SS in reference mode: ``[transfer.choice]`` of ``configs/sky130hd.toml`` sends every corner there, and the kit has one flavour, so it makes no transfer attempt.
-     - TT is built. FF and SS are not, and stand in ``signoff/pending`` as ``sky130hd:liberty:ff/present``, ``sky130hd:liberty:ss/present`` and ``exgp:kit2``.
+     - Every corner is run in reference mode by ``make lib`` and ``make test``, and the misses test holds their leave-outs at FF and SS (``tests/test_misses.py``). In the release build of issue 31 FF wrote 4 of 6 cells and was 20.07% from the kit's tables, over the 20% of ``exgp kit-median`` (``tests/test_kit_median.py``, a bound just past the median in both directions); SS wrote none. Both stand in ``signoff/pending`` as ``sky130hd:liberty:ff/present`` and ``sky130hd:liberty:ss/present`` with their measured errors, and ``exgp study-models`` puts the cause of the kit distance in the model set (``reports/sky130hd.md``).
    * - R3.4 A min-analysis path gate fails on the plan's own figure
      - high
      - On an outside 4-bit adder carry path (R, TT, falling input, 20 ps) ngspice gave 100.3 ps, OpenSTA's max analysis 92.2 ps (-8.1%) and its min analysis 89.8 ps (-10.5%). OpenSTA takes the slew at a cell output from every arc into it, held arcs included, and the min analysis keeps the least.

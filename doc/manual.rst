@@ -49,7 +49,7 @@ Every fact of a kit is in its description, ``configs/kits/<kit>.toml``, which on
      - VPWR and VGND, with the body pins VPB and VNB tied to them
    * - ``models``
      - the card ``7nm_<CORNER>.pm`` and the compiled BSIM-CMG, which ``.spiceinit`` loads with ``osdi``
-     - the section of the corner in ``libs.tech/combined/sky130.lib.spice``, and ``ngbehavior=hsa`` and ``ng_nomodcheck`` in ``.spiceinit``
+     - the section of the corner in ``libs.tech/combined/sky130.lib.spice``, and ``ngbehavior=hsa`` and ``ng_nomodcheck`` in ``.spiceinit``; ``others`` names ``libs.tech/ngspice/sky130.lib.spice``, which only the model-set study runs, with the one warning line that its device subcircuits print
    * - ``netlist``
      - the kit's ``asap7sc7p5t_28_<flavour>.sp``, the cell with its ``PM_`` subcircuits, devices renamed from M to N without ``W=``
      - ``build/extracted/<cell>.spice``, written from the kit's layout with capacitances by ``signoff extract signoff/sky130hd.toml``
@@ -180,6 +180,10 @@ Corners
 
 ``make lib`` characterises TT, FF and SS in that order in one build folder, each with ``exgp run --corner``. A corner takes the kit's model card of that corner (``7nm_FF.pm`` at 0.77 V and 0 C, ``7nm_SS.pm`` at 0.63 V and 100 C, the voltage and temperature of its named header), and measures logic, pin capacitance and S0 afresh. Which flavours try a transfer at each corner is ``[transfer.choice]`` (below); FF and SS read the TT models that the TT run saved in ``build/models/tt.pickle``, and a run at FF or SS with a transfer in its choice fails when that file is missing or holds another corner. The gate runs on every arc state at every corner. The acceptance sweep runs on every arc state at TT and, at FF and SS, on the pins and senses of the arc states that ``[holdout.acceptance_sample]`` names without their flavour, one of each cell, in every flavour, and on the pin and sense of every transfer arc state whose worst gate point used more than half of the bound, after which the cell is gated again with those points. The libraries go to ``build/lib/<corner>/``, and the misses test, the histograms and signoff's ``reference`` check run at every corner.
 
+sky130hd runs TT, FF and SS in that order into ``build/sky130hd``, every corner in reference mode on the cell's own grid of that corner (the slew axis ends at 1.5 ns at TT and FF and at 5.0 ns at SS). Its kit's FF and SS tables were not made with ``libs.tech/combined``, the model set that signoff fixes for sky130. ``python -m exgp study-models --kit sky130hd --corner CORNER --reference build/signoff/sky130hd/models/reference.CORNER.csv`` measures that. It draws ``[study.models] positions`` grid positions of the written cells from signoff's comparison with the kit, with ``[study.models] seed`` and without default arcs over several side states, runs each position's four tables directly on the kit's model set and on the other one of ``[models] others``, and writes the medians against the kit's tables overall and per table to ``build/sky130hd/reports/models_study.CORNER.md``. A corner whose cause is the model set is named in ``[kit_comparison] unlike_kit`` with its measured reason, and ``python -m exgp kit-median`` then holds the median of signoff's ``models/reference.CORNER.csv`` to ``[kit_comparison] bound_pct``, 20%, twice the specification's 10% for extracted netlists. signoff itself refuses ``unlike_kit`` on a corner that the locked limits define, so its ``reference`` check at such a corner would need a pending row starting with ``tool:``.
+
+In the release build of issue 31 (``reports/sky130hd.md``) FF was 20.07% from the kit over its written cells, over that bound, and SS wrote no cell, so both corners are left out whole and stand in ``signoff/pending``. The runs still write their libraries and reports into the build folder, and the misses test holds their leave-outs.
+
 Transfer mode
 -------------
 
@@ -299,7 +303,7 @@ The kappa figures and the chapter's estimates are reported and are not pass mark
 Pin capacitance check
 ---------------------
 
-``python -m exgp check-pincap --kit asap7 --corner CORNER`` checks the written input capacitance as a driver sees it, on every input of every written cell of ``[run] cells`` in every flavour, and CI runs it at TT, FF and SS. The flavour's INVx2, driven by a straight ramp at S0, drives n copies of the cell on that pin, with the other inputs at the pin's first side state and each copy loaded as in the pin-capacitance run. n is the smallest count of at least ``[pincap_check] least_copies`` that brings n times the pin's capacitance up to the first load of the INVx2 grid. The driver's delay and transition are compared with the written INVx2 tables at S0 and n times the written rise or fall capacitance, picked by the driver's output edge, and both are held to the arc bound, max(5% of ngspice, 2 ps). A pin that misses must stand in the pending list (``--pending``) as ``exgp:arc:CELL/PIN/capacitance/CORNER`` with the reason that the check prints. The check exits 1 on an unlisted miss, a listed error that differs, a listed pin that passes or was not checked, and on a missing or garbled input. It writes ``build/reports/pincap_check.CORNER.csv``, and the results are in ``doc/method.rst`` and ``reports/pincap_check.md``.
+``python -m exgp check-pincap --kit KIT --corner CORNER`` checks the written input capacitance as a driver sees it, on every input of every written cell of ``[run] cells`` in every flavour. CI and the release build run it on ASAP7 at TT, FF and SS and on sky130hd at TT, because ``inv_2`` is left out at FF and SS and its written tables are the reference. The flavour's reference inverter, driven by a straight ramp at S0, drives n copies of the cell on that pin, with the other inputs at the pin's first side state and each copy loaded as in the pin-capacitance run. n is the smallest count of at least ``[pincap_check] least_copies`` that brings n times the pin's capacitance up to the first load of the INVx2 grid. The driver's delay and transition are compared with the written INVx2 tables at S0 and n times the written rise or fall capacitance, picked by the driver's output edge, and both are held to the arc bound, max(5% of ngspice, 2 ps). A pin that misses must stand in the pending list (``--pending``) as ``exgp:arc:CELL/PIN/capacitance/CORNER`` with the reason that the check prints. The check exits 1 on an unlisted miss, a listed error that differs, a listed pin that passes or was not checked, and on a missing or garbled input. It writes ``build/reports/pincap_check.CORNER.csv``, and the results are in ``doc/method.rst`` and ``reports/pincap_check.md``.
 
 Paths
 -----
@@ -344,9 +348,11 @@ ABC derives no genlib from a library without a two-input AND, NAND, OR or NOR ga
 Leave-outs and the pending list
 -------------------------------
 
-A part that a later check measured out of bound is entered in ``configs/asap7.toml`` as an ``[[omit]]`` entry with ``name`` (a cell or an arc state), ``error`` (the measured error) and ``check`` (what measured it), and the run leaves it out. Every leave-out, by the gate, a failed point, the writer or the omit list, is written to ``build/reports/misses.<corner>.csv`` with its measured error. ``tests/test_misses.py`` fails when a left-out cell does not stand in ``signoff/pending`` as ``asap7:liberty:<cell>/<corner>/present`` with the measured error in its reason, or when that list names a cell that the run wrote. ``python -m exgp misses --kit asap7 --corner tt`` makes the same check from the command line.
+A part that a later check measured out of bound is entered in ``configs/<kit>.toml`` as an ``[[omit]]`` entry with ``name`` (a cell or an arc state), ``error`` (the measured error) and ``check`` (what measured it), and the run leaves it out. Every leave-out, by the gate, a failed point, the writer or the omit list, is written to ``build/reports/misses.<corner>.csv`` with its measured error. ``tests/test_misses.py`` fails when a left-out cell does not stand in ``signoff/pending`` as ``asap7:liberty:<cell>/<corner>/present`` with the measured error in its reason, or when that list names a cell that the run wrote. ``python -m exgp misses --kit asap7 --corner tt`` makes the same check from the command line.
 
 A run of the CI sample (``--sample``) records in ``run.<corner>.json`` that its leave-outs stand under the CI configuration's name, ``asap7-ci`` or ``sky130hd-ci`` (``pending_name``), and the misses test and ``exgp misses`` read the key from there. A sample cell whose kind ``[run] cells`` does not name yet is left out with ``not characterised yet`` and no ngspice run.
+
+A corner left out whole stands as ``<kit>:liberty:<corner>/present``, and its row then carries the measured error of every part that the run left out at that corner, because signoff refuses a cell's row at a corner that has no library.
 
 ``exgp run`` ends with the cells written and left out per library, and every left-out cell with each of its parts, the measured error and the check that measured it. It exits with status 1 when a requested cell is left out. ``--allow-missing`` makes such a run exit 0. ``make test`` and the build of the planted faults pass it, because the misses test holds every leave-out against the pending list and a planted fault is meant to leave its cell out.
 
@@ -359,4 +365,4 @@ CI characterises a fixed sample of cells, and the whole configuration is the rel
 
 ``signoff run signoff/asap7.toml`` judges the written libraries by simulating them again. It includes the locked ``signoff/asap7.limits.toml``, reads ``build/lib/<corner>/*.lib`` of TT, FF and SS, holds ``liberty/exgp_asap7sc7p5t_R_tt.lib`` equal to the rebuilt library, and plants three faults. ``tests/faults/s0_s1_swap.patch`` exchanges s0(S) and s1(S) of NAND3xp33 pin A in the written tables and the effort lines. The gate must leave the cell out, and the misses test must then fail naming the arc and its error (``s0_s1_swap``), and the effort check must fail on g of that arc (``s0_s1_swap_effort``). ``tests/faults/effort_output_cap.patch`` takes the report's electrical effort over C_p in place of C_in, and the effort check must fail on g of the same arc. signoff would hold ``capacitance`` within a factor of 1.35 of charge over the whole swing. The written value is the charge up to the input's delay threshold, so ``signoff/asap7.toml`` declares that definition with its reason under ``[models] differs``, signoff prints capacitance as not compared, and ``exgp check-pincap`` stands in on every pin and corner.
 
-``signoff run signoff/sky130hd.toml`` does the same for the second kit. It includes the locked ``signoff/sky130hd.limits.toml``, whose ``parasitics = "c"`` makes signoff simulate the kit's layout extracted with capacitances, the netlist that the run characterises. It reads ``build/sky130hd/lib/tt/*.lib`` and holds ``liberty/exgp_sky130_fd_sc_hd_tt.lib`` equal to the rebuilt library. FF and SS have no library yet and stand in ``signoff/pending``. On sky130hd the written capacitance lies within signoff's factor of 1.35 of charge over the whole swing, so it is compared and no definition is declared; ``exgp check-pincap`` is not run on this kit yet.
+``signoff run signoff/sky130hd.toml`` does the same for the second kit. It includes the locked ``signoff/sky130hd.limits.toml``, whose ``parasitics = "c"`` makes signoff simulate the kit's layout extracted with capacitances, the netlist that the run characterises. It reads ``build/sky130hd/lib/tt/*.lib`` and holds ``liberty/exgp_sky130_fd_sc_hd_tt.lib`` equal to the rebuilt library. FF and SS are left out whole (Corners, above) and stand in ``signoff/pending`` with their measured errors, in the release as in the sample. On sky130hd the written capacitance lies within signoff's factor of 1.35 of charge over the whole swing, so it is compared and no definition is declared, and ``exgp check-pincap`` runs at TT.

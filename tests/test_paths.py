@@ -687,8 +687,9 @@ def test_inverter_and_xor_library_cannot_map_the_adder(tmp_path):
 
 
 BUILD = os.environ.get("EXGP_BUILD", "build")
-# every library of both kits that the build writes, each kit in the build folder that the Makefile gives it; a library
-# of an inverter and an XOR, as L and SL hold in the CI sample, maps the parity tree alone
+# every library of both kits that the build releases, each kit in the build folder that the Makefile gives it, and
+# sky130hd at TT alone, because its FF and SS are left out whole; a library of an inverter and an XOR, as L and SL
+# hold in the CI sample, maps the parity tree alone
 ADDER = ("tests/cases/designs/adder4.v", "adder4")
 PARITY = ("tests/cases/designs/parity8.v", "parity8")
 BUILT = ([(records.library_path(BUILD, flavour, corner), design) for corner in ("tt", "ff", "ss")
