@@ -1,8 +1,8 @@
 # Paths, TT
 
-Copied from `build/reports/paths.tt.md` of the release build of commit 29970dd on 2026-12-22 (`make lib`, then `make release-check`, which ran `python -m exgp path --kit asap7 --corner tt` on every case with the libraries of the whole configuration; `reports/release.md`). CI runs only carry_20ps and carry_80ps, whose cells the sample holds, on the sample's libraries (`make test`). The section on the min analysis of the carry chain was written from the `exgp dcalc` lines of a path run of 2026-12-20, whose R libraries gave the same figures.
+Copied from `build/reports/paths.tt.md` of the release build of commit 86c44c3 on 2026-12-22 (`make lib`, then `make release-check`, which ran `python -m exgp path --kit asap7 --corner tt` on every ASAP7 case with the libraries of the whole configuration; `reports/release.md`), whose figures are those of the release build of commit 29970dd. The sky130hd cases are in `reports/sky130hd.md`. CI runs only carry_20ps and carry_80ps, whose cells the sample holds, on the sample's libraries (`make test`). The section on the min analysis of the carry chain was written from the `exgp dcalc` lines of a path run of 2026-12-20, whose R libraries gave the same figures.
 
-Written by `python -m exgp path` for branching, carry_20ps, carry_80ps, every_kind, two_flavours.
+Written by `python -m exgp path --kit asap7 --corner tt` for branching, carry_20ps, carry_80ps, every_kind, two_flavours.
 
 The gated figure is the whole-path delay of OpenSTA's max analysis with the side inputs held by `set_case_analysis` alone, as a user runs it, and it must lie within 10% of ngspice for every case and input edge. The min analysis of the same run and the max analysis of a run with every arc held by case analysis disabled are given beside it and are not gated. The estimate is tau (D_F + P) with the g and p of each stage's own output edge, while the tables of the cases below give the mean of both edges. Stage delays run from the 50% point of the stage input to that of its output.
 
