@@ -4,10 +4,55 @@ Cost
 Release 3
 ---------
 
+Second kit at FF and SS
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit 86c44c3 runs sky130hd at TT, FF and SS, one corner after another in its own build folder, beside ASAP7's FF and SS once ASAP7's TT has ended. The sky130hd corners now set the length of both builds: each of ``a22oi_1`` and ``maj3_1`` is one ngspice process, and SS has the longest transients of any corner.
+
+The clean-clone ``.ci/run`` of commit a7b3d81, whose package and configuration are those of 86c44c3, was green in 1,411 s (23 min 31 s) under ``taskset -c 0,1`` and in 899 s (14 min 59 s) under ``taskset -c 2-7``, the two started together on 2026-12-22 with an empty HOME beside a copy of ``shared/``. Both passed 1,039 tests with 11 expected failures, and both signoff runs were OPEN on pending rows only, with faults 3 of 3 on ASAP7. The two-core time is within the 60 minutes of the budget.
+
+.. list-table:: Steps of ``make test`` of commit a7b3d81, wall seconds
+   :header-rows: 1
+
+   * - Step
+     - 6 cores (``taskset -c 2-7``)
+     - 2 cores (``taskset -c 0,1``)
+   * - ``exgp run --sample`` ASAP7 TT
+     - 143
+     - 263
+   * - ASAP7 FF and SS, beside the extraction (2 s) and sky130hd TT, FF and SS
+     - 133 and 134
+     - 301 and 326
+   * - sky130hd TT, FF and SS
+     - 107, 142 and 243
+     - 248, 238 and 361
+   * - ``exgp effort`` and ``exgp check-effort``, ASAP7 and sky130hd
+     - 8 and 8, 4 and 4
+     - 9 and 9, 5 and 3
+   * - ``exgp check-pincap``, ASAP7 TT, FF and SS, sky130hd TT
+     - 8, 11, 10 and 4
+     - 10, 10, 9 and 4
+   * - ``exgp path``, ASAP7 (carry_20ps, carry_80ps) and sky130hd (``sky130hd_chain``)
+     - 10 and 4
+     - 9 and 4
+   * - ``signoff run signoff/asap7-ci.toml`` beside pytest
+     - 55 beside 139
+     - 67 beside 170
+   * - ``signoff run signoff/sky130hd-ci.toml``
+     - 4
+     - 4
+   * - whole ``.ci/run``, with the virtual environment and the reports
+     - 899
+     - 1,411
+
+On two cores ngspice took 414, 294 and 300 CPU seconds for the ASAP7 sample at TT, FF and SS and 193, 200 and 402 for the sky130hd sample, 1,803 in all; on six cores 430, 274, 380, 178, 237 and 430. The sky130hd sample at FF and SS adds 602 CPU seconds on two cores, and its three corners (847 s) run past ASAP7's SS by 222 s. ``exgp study-models`` is a development step and not part of CI; on 2026-12-22 it took 158 and 193 ngspice CPU seconds at FF, on the kit's and on the other model set, and 717 and 719 at SS, where ``maj3_1`` is one process.
+
+The release build of commit 86c44c3 (``make lib``, then ``make release-check``) ran on all 8 cores from an empty build folder on 2026-12-22 in 35.8 minutes, against 16.2 minutes for 3664dd0 with sky130hd at TT alone: ASAP7 TT 312 s, FF 311 and SS 279 beside the extraction (2 s) and sky130hd TT 452, FF 342 and SS 752, effort 14 and 7, then check-effort 13 and 4, check-pincap 14, 16, 15 and 6, path 14 and 15, signoff 124 for ASAP7 (faults 3 of 3) and 7 for sky130hd. ngspice took 947, 821 and 1,510 CPU seconds for sky130hd at TT, FF and SS. Its two release libraries were byte-equal to the committed ones. On two cores (``taskset -c 2,3``, alone on the machine after the two CI runs above) the release build of commit a7b3d81, whose package and configuration are those of 86c44c3, took 70.0 minutes from an empty build folder: ``make lib`` 3,934 s (ASAP7 TT 807 s, FF 1,130 and SS 1,098 beside the extraction, 4 s, and sky130hd TT 945, FF 903 and SS 1,214, then effort 17 and 8) and ``make release-check`` 288 s (check-effort 15 and 5, check-pincap 20, 20, 19 and 7, path 15 and 16, signoff 138 for ASAP7 and 7 for sky130hd). Its two release libraries and its sky130hd FF library were byte-equal to those of the eight-core build. The release build has no time budget of its own; on two cores the sky130hd corners, 3,066 s one after another, now set its length.
+
 CI on a fixed sample
 ~~~~~~~~~~~~~~~~~~~~
 
-``make test`` characterises the CI sample of each kit (``[sample]`` of ``configs/<kit>.toml``) at every built corner: ASAP7 INVx2, NAND3xp33, NOR2x1, XOR2xp5 and MAJIxp5 of R and INVx2 and XOR2xp5 of L and SL at TT, FF and SS (BUFx2_R and DFFHQNx1_R are not built yet), and sky130hd ``inv_2``, ``nand3_1``, ``nor2_1`` and ``xor2_1`` at TT (``buf_2`` and ``dfxtp_1`` are not built yet). Every gate, acceptance sweep and check of a sample cell is the release build's.
+Commit 21a61fb, before sky130hd's FF and SS. ``make test`` characterises the CI sample of each kit (``[sample]`` of ``configs/<kit>.toml``) at every built corner: ASAP7 INVx2, NAND3xp33, NOR2x1, XOR2xp5 and MAJIxp5 of R and INVx2 and XOR2xp5 of L and SL at TT, FF and SS (BUFx2_R and DFFHQNx1_R are not built yet), and sky130hd ``inv_2``, ``nand3_1``, ``nor2_1`` and ``xor2_1`` at TT (``buf_2`` and ``dfxtp_1`` are not built yet). Every gate, acceptance sweep and check of a sample cell is the release build's.
 
 The clean-clone ``.ci/run`` of commit 21a61fb (a clone beside a copy of ``shared/``, empty HOME) was green in 745 s (12 min 25 s) on all 8 cores of this machine on 2026-12-22, with nothing else running, and in 1,106 s (18 min 26 s) under ``taskset -c 0,1`` right after it, while the two-core release build below ran on cores 2 and 3. The two-core time is within the 60 minutes of the budget, and the steps that cost most are the sample's runs at ASAP7's TT and FF (5 minutes each) and pytest beside signoff (3 min 18 s):
 
