@@ -344,3 +344,18 @@ def test_kit_without_devices_has_no_effort_report(tmp_path, monkeypatch):
     described(tmp_path, monkeypatch, (text[start:text.index("[netlist]")], ""))
     with pytest.raises(KitError, match=r"kit sky130hd describes no devices \(\[devices\]\)"):
         Kit("sky130hd", "tt").device_size()
+
+
+ACCEPTED = 'accepted = ["Warning: m=xx on .subckt line will override multiplier m hierarchy!"]'
+
+
+@pytest.mark.parametrize("replacement", ['accepted = "one line"', "accepted = [1]", "", ACCEPTED + "\nextra = 1"])
+def test_other_model_library_with_a_garbled_entry_is_refused(tmp_path, monkeypatch, replacement):
+    from exgp import kit as kits
+    text = (kits.KITS_FOLDER / "sky130hd.toml").read_text()
+    assert ACCEPTED in text
+    (tmp_path / "sky130hd.toml").write_text(text.replace(ACCEPTED, replacement))
+    monkeypatch.setattr(kits, "KITS_FOLDER", tmp_path)
+    monkeypatch.setattr(kits, "_descriptions", {})
+    with pytest.raises(KitError, match=r"\[models\] others ngspice must give library and accepted"):
+        kits.description("sky130hd")

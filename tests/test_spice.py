@@ -46,6 +46,15 @@ def test_foreign_warning_fails(line):
     assert len(problems) == 1 and problems[0].endswith(line)
 
 
+def test_accepted_line_is_taken_whole_and_only_where_given():
+    line = "Warning: m=xx on .subckt line will override multiplier m hierarchy!"
+    accepted = (line,)
+    assert spice.check_log(ALLOWED_LOG + "  " + line + "\n", ("tin", "tout"), IGNORED, accepted) == []
+    assert len(spice.check_log(ALLOWED_LOG + line + "\n", ("tin", "tout"), IGNORED)) == 1
+    for other in (line + " twice", "Warning: m=xx on .subckt line", line.replace("m=xx", "m=yy")):
+        assert len(spice.check_log(ALLOWED_LOG + other + "\n", ("tin", "tout"), IGNORED, accepted)) == 1, other
+
+
 def test_transient_given_up_leaves_the_point_to_its_measures():
     # the two lines of a22oi_1 at 863 ps and 23.9 fF, whose transient stopped at its stop time; the point's
     # measures decide, and a settled-output measure the transient did not reach fails the point
