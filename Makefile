@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 KIT := asap7
 CORNERS := tt ff ss
-# the effort report, its checks and the paths are made at the typical corner
+# the effort report's checks are made at the typical corner; the effort report and the paths at every corner
 REFERENCE := tt
 # the second kit, in a build folder of its own on the netlists that signoff extracts; FF and SS are left out whole
 # (signoff/pending), so signoff, the pin check and the histograms take its TT library only
@@ -14,8 +14,13 @@ BUILD2 := build/$(KIT2)
 # the CI sample of each kit, in build folders laid out as the release build's
 SAMPLE := build/sample
 SAMPLE2 := $(SAMPLE)/$(KIT2)
-# the path cases whose cells the sample holds; the release check runs every case
-SAMPLE_PATHS := carry_20ps carry_80ps
+# the path cases of each corner whose cells are written; the release check runs every case at TT and FF, and at SS
+# those without MAJIxp5_R, which SS leaves out (signoff/pending)
+FO4_PATHS := fo4_chain_R fo4_chain_L fo4_chain_SL
+PATHS_SS := branching two_flavours fanout_branching_ss $(FO4_PATHS)
+SAMPLE_PATHS_TT := carry_20ps carry_80ps fanout_branching $(FO4_PATHS)
+SAMPLE_PATHS_FF := fanout_branching $(FO4_PATHS)
+SAMPLE_PATHS_SS := fanout_branching_ss $(FO4_PATHS)
 SAMPLE_PATHS2 := sky130hd_chain
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 # runs a step and prints its wall time, which doc/cost.rst takes from a run under taskset -c 0,1
@@ -50,7 +55,7 @@ lib: $(VENV)/ready
 	  $(PY) -m exgp misses --kit $(KIT) --corner $$corner || { kill $$second; exit 1; }; done; \
 	wait $$second; code=$$?; cat $(BUILD2)/make.log; exit $$code
 	for corner in $(CORNERS2); do $(PY) -m exgp misses --kit $(KIT2) --corner $$corner --build $(BUILD2) || exit 1; done
-	$(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $(REFERENCE)
+	for corner in $(CORNERS); do $(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $$corner || exit 1; done
 	$(STEP) $(PY) -m exgp effort --kit $(KIT2) --corner $(REFERENCE) --build $(BUILD2)
 
 # signoff and the own checks on the release build, then reports/release.md; the tree must be the one that make lib
@@ -64,6 +69,8 @@ release-check: $(VENV)/ready
 	for corner in $(WRITTEN2); do \
 	  $(STEP) $(PY) -m exgp check-pincap --kit $(KIT2) --corner $$corner --build $(BUILD2) || status=1; done; \
 	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner $(REFERENCE) || status=1; \
+	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner ff || status=1; \
+	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner ss $(PATHS_SS) || status=1; \
 	$(STEP) $(PY) -m exgp path --kit $(KIT2) --corner $(REFERENCE) --build $(BUILD2) || status=1; \
 	$(STEP) signoff run signoff/$(KIT).toml || status=1; \
 	$(STEP) signoff run signoff/$(KIT2).toml || status=1; \
@@ -86,7 +93,8 @@ test: $(VENV)/ready
 	  $(STEP) $(PY) -m exgp run --kit $(KIT) --corner $$corner --sample --build $(SAMPLE) --allow-missing \
 	    || { kill $$second; exit 1; }; done; \
 	wait $$second; code=$$?; cat $(SAMPLE2)/make.log; exit $$code
-	$(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $(REFERENCE) --sample --build $(SAMPLE)
+	for corner in $(CORNERS); do \
+	  $(STEP) $(PY) -m exgp effort --kit $(KIT) --corner $$corner --sample --build $(SAMPLE) || exit 1; done
 	$(STEP) $(PY) -m exgp check-effort --kit $(KIT) --corner $(REFERENCE) --sample --build $(SAMPLE)
 	$(STEP) $(PY) -m exgp effort --kit $(KIT2) --corner $(REFERENCE) --sample --build $(SAMPLE2)
 	$(STEP) $(PY) -m exgp check-effort --kit $(KIT2) --corner $(REFERENCE) --sample --build $(SAMPLE2)
@@ -94,7 +102,9 @@ test: $(VENV)/ready
 	  $(STEP) $(PY) -m exgp check-pincap --kit $(KIT) --corner $$corner --sample --build $(SAMPLE) || exit 1; done
 	for corner in $(WRITTEN2); do \
 	  $(STEP) $(PY) -m exgp check-pincap --kit $(KIT2) --corner $$corner --sample --build $(SAMPLE2) || exit 1; done
-	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner $(REFERENCE) --build $(SAMPLE) $(SAMPLE_PATHS)
+	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner tt --build $(SAMPLE) $(SAMPLE_PATHS_TT)
+	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner ff --build $(SAMPLE) $(SAMPLE_PATHS_FF)
+	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner ss --build $(SAMPLE) $(SAMPLE_PATHS_SS)
 	$(STEP) $(PY) -m exgp path --kit $(KIT2) --corner $(REFERENCE) --build $(SAMPLE2) $(SAMPLE_PATHS2)
 	@echo "signoff/pending:"; cat signoff/pending
 	# the tests beside signoff, which plants its faults in a copy of the project and its build; both must pass

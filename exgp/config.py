@@ -5,6 +5,7 @@ import tomllib
 
 from .bias import SCORES
 from .fit import BASES, CORRECTIONS, KERNELS, SLEW_AXES
+from .flow import WRITTEN
 from .sampling import FIXED as LOOP_FIXED, SCORES as LOOP_SCORES
 from . import kit
 from .kit import KitError, flavour_of
@@ -326,6 +327,7 @@ def schema(kit_name):
             "slew_ps": number(above=0),
             "load_position": integer(0),
             "first_transition_ps": number(above=0),
+            "written": choice(WRITTEN),
         },
         "plan": {
             "reference": placement,

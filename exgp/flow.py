@@ -67,22 +67,27 @@ def describe(failure, what):
     return f"{what} {failure.edge.key}: {failure.reason} (deck {failure.deck}, log {failure.log})"
 
 
+WRITTEN = ("edge", "threshold")
+
+
 def pin_caps(rise, fall):
-    """Liberty's capacitances of one pin from the runs of its rising and falling input"""
-    caps = {"rise_capacitance": rise["capacitance"], "fall_capacitance": fall["capacitance"]}
+    """the charges of one pin from the runs of its rising and falling input, with the charge up to the delay
+    threshold as its capacitance until the written one is chosen"""
+    caps = {}
+    for name, values in (("rise", rise), ("fall", fall)):
+        caps[f"{name}_threshold_capacitance"] = caps[f"{name}_capacitance"] = values["capacitance"]
+        caps[f"{name}_charge_over_ramp"] = values["charge_over_ramp"]
+        caps[f"{name}_charge_over_swing"] = values["charge_over_swing"]
     caps["capacitance"] = max(caps["rise_capacitance"], caps["fall_capacitance"])
-    caps["rise_charge_over_swing"] = rise["charge_over_swing"]
-    caps["fall_charge_over_swing"] = fall["charge_over_swing"]
     return caps
 
 
-def pin_capacitance(runner, setups, settings):
-    """the charge drawn up to the input's delay threshold over that part of the swing, per input edge; charge
-    over the whole swing is kept beside it, and the output transition of the same runs seeds the arc windows"""
+def charge_runs(runner, setups, settings, slew_of):
+    """the pin-capacitance transients of every input edge at the slew that slew_of gives each cell"""
     jobs = []
     for cell, setup in working(setups).items():
         view = setup.view
-        slew, load = settings["pincap"]["slew_ps"], view.index_2[settings["pincap"]["load_position"]]
+        slew, load = slew_of(cell), view.index_2[settings["pincap"]["load_position"]]
         stop, step = plan.window(view.header, slew, settings["pincap"]["first_transition_ps"], settings["spice"])
         edges = []
         for pin, arc in first_states(setup).items():
@@ -92,23 +97,67 @@ def pin_capacitance(runner, setups, settings):
                 edges.append(Edge(key, pin, arc.side_levels(), input_rise, rise, slew, load, stop, step))
         jobs.append((f"{cell}_pincap", "pincap", setup.circuit, view.header, edges))
     measured, failed, _ = spice.measure(runner, jobs)
+    found = {}
     for cell, setup in working(setups).items():
         missing = [failed[key] for key in sorted(failed) if key.startswith(f"{cell}:")]
         if missing:
             setup.failure = describe(missing[0], "pin capacitance")
             continue
-        for pin in first_states(setup):
-            rise, fall = measured[f"{cell}:{pin}.r"], measured[f"{cell}:{pin}.f"]
+        found[cell] = {pin: (measured[f"{cell}:{pin}.r"], measured[f"{cell}:{pin}.f"]) for pin in first_states(setup)}
+    return found
+
+
+def pin_capacitance(runner, setups, settings):
+    """the charges of every input edge at the pin-capacitance slew; S0 is found with the charge up to the delay
+    threshold, and the output transition of the same runs seeds the arc windows"""
+    slew = settings["pincap"]["slew_ps"]
+    for cell, pins in charge_runs(runner, setups, settings, lambda cell: slew).items():
+        setup = setups[cell]
+        for pin, (rise, fall) in pins.items():
             setup.caps[pin] = pin_caps(rise.values, fall.values)
+            setup.caps[pin]["edge_slew_ps"] = slew
             setup.estimates[pin] = {rise.edge.output_rise: (rise.values["transition"], rise.edge.load),
                                     fall.edge.output_rise: (fall.values["transition"], fall.edge.load)}
+
+
+def edge_slew(index_1, fo4):
+    """the first slew of the grid at or above the FO4 transition"""
+    later = [slew for slew in index_1 if slew >= fo4]
+    if not later:
+        raise FlowError(f"the FO4 transition {fo4:.2f} ps lies above the last slew {index_1[-1]:g} ps of the grid")
+    return later[0]
+
+
+def written_capacitance(runner, setups, effort_slews, settings, grids):
+    """the written capacitance of every pin: with [pincap] written = "edge" the charge drawn over an input edge of
+    the first slew of the reference inverter's grid at or above its FO4 transition, over the swing, and
+    with "threshold" the charge up to the delay threshold; a flavour whose edge is the pin-capacitance slew keeps
+    the runs that it already made"""
+    written, first = settings["pincap"]["written"], settings["pincap"]["slew_ps"]
+    slews = {flavour: edge_slew(grids[flavour], fo4) if written == "edge" else first
+             for flavour, (_, fo4) in effort_slews.items()}
+    again = {cell: setup for cell, setup in working(setups).items()
+             if setup.view.flavour in slews and slews[setup.view.flavour] != first}
+    found = charge_runs(runner, again, settings, lambda cell: slews[setups[cell].view.flavour]) if again else {}
+    for cell, setup in working(setups).items():
+        if setup.view.flavour not in slews:
+            continue
+        for pin, caps in setup.caps.items():
+            if cell in found:
+                for name, item in zip(("rise", "fall"), found[cell][pin]):
+                    caps[f"{name}_charge_over_ramp"] = item.values["charge_over_ramp"]
+            caps["edge_slew_ps"] = slews[setup.view.flavour]
+            for name in ("rise", "fall"):
+                source = "charge_over_ramp" if written == "edge" else "threshold_capacitance"
+                caps[f"{name}_capacitance"] = caps[f"{name}_{source}"]
+            caps["capacitance"] = max(caps["rise_capacitance"], caps["fall_capacitance"])
 
 
 def effort_slew(runner, setup, settings):
     """S0: the index slew nearest the FO4 output transition of the flavour's reference inverter"""
     view = setup.view
     pin, arc = next(iter(first_states(setup).items()))
-    load = 4 * setup.caps[pin]["capacitance"]
+    load = 4 * max(setup.caps[pin]["rise_threshold_capacitance"], setup.caps[pin]["fall_threshold_capacitance"])
     slew = settings["pincap"]["slew_ps"]
     edges = plan.edges_for(arc, [plan.Point(slew, load, "fo4")], view.header, setup.estimates[pin],
                            settings["spice"], f"{view.name}:fo4")

@@ -134,8 +134,10 @@ def load_case(path):
     unknown = sorted(set(data) - set(CASE_FIELDS) - set(OPTIONAL_FIELDS))
     if unknown:
         raise PathError(f"{where}: unknown field {unknown[0]}")
-    if not data["slew_ps"] > 0 or not data["load_ff"] > 0:
-        raise PathError(f"{where}: slew_ps and load_ff must be positive")
+    if not data["slew_ps"] > 0:
+        raise PathError(f"{where}: slew_ps must be positive")
+    if not data["load_ff"] >= 0:
+        raise PathError(f"{where}: load_ff must not be negative")
     for port, level in data["levels"].items():
         if level not in (0, 1) or isinstance(level, bool):
             raise PathError(f"{where}: level of {port} is not 0 or 1")
@@ -322,19 +324,22 @@ def trace(case, libraries):
         stages.append(Stage(item.name, item.cell, flavour_of(item.cell), pin, cell.output, item.pins[cell.output],
                             sides, sense, expected_when(cell, pin, sense, sides), cell.inputs[pin]))
 
-    # loads: the next stage's path pin or the case load on the path, every other pin on the net off it
+    # loads: the next stage's path pin on the path and every other pin on the net off it; the last stage drives
+    # the case load and every pin on the output net as the path's load
     for number, stage in enumerate(stages):
         following = stages[number + 1] if number + 1 < len(stages) else None
         for item in module.instances:
             for pin, capacitance in cells[item.cell].inputs.items():
                 if item.pins[pin] != stage.net:
                     continue
-                if following and item.name == following.instance and pin == following.pin:
+                if following is None or (item.name == following.instance and pin == following.pin):
                     stage.c_on += capacitance
                 else:
                     stage.c_off += capacitance
         if following is None:
             stage.c_on += case.load
+    if not stages[-1].c_on > 0:
+        raise PathError(f"{case.toml}: the output {case.output} has neither a load nor an input on it")
     return stages
 
 
@@ -1072,7 +1077,7 @@ def run(names, kit, corner, build, work, settings, runner):
         except KitError as error:
             raise PathError(str(error)) from error
         stages = trace(case, libraries)
-        result = figures(stages, stage_efforts(stages, report), flavours, case.load)
+        result = figures(stages, stage_efforts(stages, report), flavours, stages[-1].c_on)
         sta_reports, slews, seconds, logs = run_sta(case, stages, paths.values(), os.path.join(work, "sta"),
                                                     time_scale)
 

@@ -135,7 +135,7 @@ def charge_session(setup, edges, name):
     for edge in edges:
         values = spice._edge_values(circuit, header, edge)
         ramp = header.ramp(edge.slew, "rise" if edge.input_rise else "fall")
-        values.update(start=spice._number(spice.TSTART_PS), ramp_end=spice._number(spice.TSTART_PS + ramp))
+        values.update(start=spice._number(spice.TSTART_PS))
         blocks.append(point.substitute(values))
     deck = spice.cell_circuit(circuit, "input charge", spice._control(blocks))
     return spice.Session(name, deck, [edge.key for edge in edges], len(CHARGE_MEASURES), CHARGE_MEASURES)
@@ -143,12 +143,10 @@ def charge_session(setup, edges, name):
 
 def charges(circuit, header, edge, raw):
     charge, onramp, early, low, high, vstop = raw
-    values, reason = spice._derive("pincap", circuit, header, edge, (charge, early, low, high, vstop))
+    values, reason = spice._derive("pincap", circuit, header, edge, (charge, early, onramp, low, high, vstop))
     if values is None:
         return None, reason
-    if onramp is None:
-        return None, "measurement missing"
-    return {"a": values["charge_over_swing"], "b": abs(onramp) / circuit.vdd * 1e15, "c": values["capacitance"]}, ""
+    return {"a": values["charge_over_swing"], "b": values["charge_over_ramp"], "c": values["capacitance"]}, ""
 
 
 def drive_session(driver, receivers, load_position, edges, name):

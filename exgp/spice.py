@@ -696,6 +696,7 @@ def _edge_values(circuit, header, edge):
     ramp = header.ramp(edge.slew, input_edge)
     return {
         "crossing": _number(TSTART_PS + ramp * swing_share(header, edge.input_rise)),
+        "ramp_end": _number(TSTART_PS + ramp),
         "slew": _number(edge.slew), "ramp": _number(header.ramp(edge.slew, input_edge)),
         "load": _number(edge.load), "levels": _levels(circuit, start, end),
         "step": _number(edge.step), "stop": _number(edge.stop), "check": settled_check(edge.stop), "pin": edge.pin.lower(),
@@ -708,7 +709,7 @@ def _edge_values(circuit, header, edge):
     }
 
 
-MEASURES = {"arc": ("tin", "tout", "tlow", "thigh", "vstop"), "pincap": ("charge", "early", "tlow", "thigh", "vstop")}
+MEASURES = {"arc": ("tin", "tout", "tlow", "thigh", "vstop"), "pincap": ("charge", "early", "ramped", "tlow", "thigh", "vstop")}
 
 
 def transient_session(kind, circuit, header, edges, name):
@@ -749,8 +750,8 @@ def _derive(kind, circuit, header, edge, raw):
         tin, tout, tlow, thigh, vstop = raw
         needed = (tin, tout, tlow, thigh, vstop)
     else:
-        charge, early, tlow, thigh, vstop = raw
-        needed = (charge, early, tlow, thigh, vstop)
+        charge, early, ramped, tlow, thigh, vstop = raw
+        needed = (charge, early, ramped, tlow, thigh, vstop)
     if any(value is None for value in needed):
         return None, "measurement missing"
     rail = circuit.vdd if edge.output_rise else 0.0
@@ -760,7 +761,8 @@ def _derive(kind, circuit, header, edge, raw):
     if kind == "arc":
         return {"delay": (tout - tin) * 1e12, "transition": transition}, ""
     return {"capacitance": abs(early) / (circuit.vdd * swing_share(header, edge.input_rise)) * 1e15,
-            "charge_over_swing": abs(charge) / circuit.vdd * 1e15, "transition": transition}, ""
+            "charge_over_swing": abs(charge) / circuit.vdd * 1e15,
+            "charge_over_ramp": abs(ramped) / circuit.vdd * 1e15, "transition": transition}, ""
 
 
 def extended(edge):

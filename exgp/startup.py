@@ -223,6 +223,8 @@ def start(args, config, omit, failures=None, cells=None):
             found = flow.effort_slew(runner, setup, config)
             if found is not None:
                 effort_slews[setup.view.flavour] = found
+    grids = {setups[reference].view.flavour: setups[reference].view.index_1 for reference in references}
+    flow.written_capacitance(runner, setups, effort_slews, config, grids)
     for cell, setup in setups.items():
         if not setup.failure and setup.view.flavour not in effort_slews:
             setup.failure = f"{cell}: no S0, because {view.reference_cell(setup.view.flavour)} failed"

@@ -111,7 +111,7 @@ def test_case_missing_field_fails(tmp_path, field):
     (("slew_ps = 20", "slew_ps = 20\nnetlist = 3"), "field netlist has the wrong type"),
     (("one = 1", "one = 2"), "not 0 or 1"),
     (("one = 1", ""), "exactly the side inputs"),
-    (("load_ff = 4", "load_ff = -4"), "must be positive"),
+    (("load_ff = 4", "load_ff = -4"), "must not be negative"),
 ])
 def test_garbled_case_fails(tmp_path, change, message):
     text = (CHECKS / "chain.toml").read_text().replace(*change)

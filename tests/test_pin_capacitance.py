@@ -58,13 +58,36 @@ def test_pulse_just_outside_the_window_does_not(real_kit, tmp_path):
     assert values["charge_over_swing"] == pytest.approx(0.5 + PULSE_CHARGE / (0.7 * 1e-15), rel=2e-3)
 
 
+def test_pulse_just_inside_the_ramp_counts_in_the_edge_charge(real_kit, tmp_path):
+    # the 25 ps ramp ends at 30 ps, and this pulse 0.1 ps before it
+    values = run_pulsed(real_kit, tmp_path, 29.6)
+    assert values["charge_over_ramp"] == pytest.approx(0.5 + PULSE_CHARGE / (0.7 * 1e-15), rel=2e-3)
+    assert values["capacitance"] == pytest.approx(0.5, rel=2e-3)
+
+
+def test_pulse_just_after_the_ramp_does_not(real_kit, tmp_path):
+    values = run_pulsed(real_kit, tmp_path, 30.1)
+    assert values["charge_over_ramp"] == pytest.approx(0.5, rel=2e-3)
+    assert values["charge_over_swing"] == pytest.approx(0.5 + PULSE_CHARGE / (0.7 * 1e-15), rel=2e-3)
+
+
+def test_edge_slew_is_the_first_grid_slew_at_or_above_the_fo4_transition():
+    grid = [5.0, 10.0, 20.0, 40.0, 80.0]
+    assert flow.edge_slew(grid, 16.7) == 20.0
+    assert flow.edge_slew(grid, 20.0) == 20.0
+    assert flow.edge_slew(grid, 20.01) == 40.0
+    assert flow.edge_slew(grid, 4.0) == 5.0
+    with pytest.raises(flow.FlowError):
+        flow.edge_slew(grid, 80.5)
+
+
 def test_falling_input_counts_its_own_share_of_the_swing(real_kit, tmp_path):
     values = run_pulsed(real_kit, tmp_path, 40.0, input_rise=False)
     assert values["capacitance"] == pytest.approx(0.5, rel=1e-3)
 
 
-def measured(capacitance, swing=1.0):
-    return {"capacitance": capacitance, "charge_over_swing": swing}
+def measured(capacitance, swing=1.0, ramp=0.8):
+    return {"capacitance": capacitance, "charge_over_swing": swing, "charge_over_ramp": ramp}
 
 
 def test_larger_capacitance_in_both_orders():

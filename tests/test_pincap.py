@@ -364,9 +364,11 @@ NAND = Circuit(RECEIVER, "cell.sp", ["VSS", "VDD", "A", "B", "C", "Y"], ["A", "B
 
 def test_capacitance_against_a_hand_calculation():
     edge = Edge("p", "A", {}, True, False, 20.0, 1.44, 100.0, 0.5)
-    values, _ = spice._derive("pincap", NAND, make_header(), edge, (-4.2e-16, -1.75e-16, 20e-12, 32e-12, 0.0))
-    # 0.175 fC over 0.7 V times half the swing, 0.42 fC over 0.7 V, 12 ps
-    assert values == pytest.approx({"capacitance": 0.5, "charge_over_swing": 0.6, "transition": 12.0})
+    values, _ = spice._derive("pincap", NAND, make_header(), edge,
+                              (-4.2e-16, -1.75e-16, -3.15e-16, 20e-12, 32e-12, 0.0))
+    # 0.175 fC over 0.7 V times half the swing, 0.42 fC and 0.315 fC over 0.7 V, 12 ps
+    assert values == pytest.approx({"capacitance": 0.5, "charge_over_swing": 0.6, "charge_over_ramp": 0.45,
+                                    "transition": 12.0})
 
 
 def test_swing_share_at_forty_percent():
@@ -376,9 +378,9 @@ def test_swing_share_at_forty_percent():
     rising = Edge("r", "A", {}, True, False, 20.0, 1.44, 100.0, 0.5)
     falling = Edge("f", "A", {}, False, True, 20.0, 1.44, 100.0, 0.5)
     # 0.112 fC over 0.7 V times 0.4, and 0.168 fC over 0.7 V times 0.6
-    values, _ = spice._derive("pincap", NAND, header, rising, (-4.2e-16, -1.12e-16, 20e-12, 32e-12, 0.0))
+    values, _ = spice._derive("pincap", NAND, header, rising, (-4.2e-16, -1.12e-16, -3e-16, 20e-12, 32e-12, 0.0))
     assert values["capacitance"] == pytest.approx(0.4)
-    values, _ = spice._derive("pincap", NAND, header, falling, (4.2e-16, 1.68e-16, 20e-12, 32e-12, 0.7))
+    values, _ = spice._derive("pincap", NAND, header, falling, (4.2e-16, 1.68e-16, 3e-16, 20e-12, 32e-12, 0.7))
     assert values["capacitance"] == pytest.approx(0.4)
 
 

@@ -5,6 +5,9 @@ exgp chain ${case}
 ${includes}
 .temp ${temp}
 .option ${options}
+* a pass gate held off by its side inputs leaves internal nodes without a DC path, and at FF the operating point
+* of an XOR2xp5 then warns of a singular matrix; the shunt gives them one and moves no delay in its sixth digit
+.option rshunt=1e15
 
 .param vdd=${vdd} ramp=25p tstart=${tstart} v0=0 v1=0
 
