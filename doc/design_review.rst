@@ -126,7 +126,7 @@ This table links each finding of the design review of the architecture to its fi
    * - R2.6 Pin capacitance with Miller charge
      - high
      - INVx2_R into the real inputs NOR2x1_R B and AOI22xp5_R A1 took 16.44 ps in ngspice and 18.69 ps into the sum of their written capacitances, because charge over the whole transient counts the Miller charge that flows after the receiver has switched. OpenSTA timed chains of four and five cells up to 19% slow against ngspice.
-     - The written capacitance is the charge drawn up to the input's delay threshold over that part of the swing, per input edge, and ``capacitance`` is the larger of rise and fall (``pincap.point``, ``_derive`` in ``exgp/spice.py``, ``pin_caps`` in ``exgp/flow.py``). The choice was made by ``exgp study-pincap`` among four definitions (``doc/method.rst``). ``exgp check-pincap`` drives copies of every real input from the flavour's INVx2 at TT, FF and SS and holds the driver to the written INVx2 tables within the arc bound, and signoff takes the definition through ``[models] differs`` in ``signoff/asap7.toml``. A pin whose driver transition misses stands in ``signoff/pending`` with its measured error.
+     - The written ASAP7 capacitance is the charge drawn over an input edge of the first index slew at or above the flavour's FO4 transition, over the swing, per input edge, and ``capacitance`` is the larger of rise and fall (``pincap.point``, ``_derive`` in ``exgp/spice.py``, ``written_capacitance`` in ``exgp/flow.py``, row R5.6). sky130hd writes the charge up to the delay threshold. ``exgp check-pincap`` drives copies of every real input from the flavour's INVx2 at TT, FF and SS and holds the driver to the written INVx2 tables within the arc bound, and signoff compares the value within 1.35 of charge over the swing. A pin whose driver misses stands in ``signoff/pending`` with its measured error.
      - ``tests/test_pin_capacitance.py`` (a synthetic current pulse just inside and just outside the window, the larger capacitance in both orders) and ``tests/test_pincap.py`` (the arc bound just past its 5% and 2 ps branches for delay and transition, the worst edge and catch margin in both orders, the pending listing both ways, a missing or garbled library, report, run record and pending list, and every miss of the build listed at TT, FF and SS). At the arc bound a capacitance off by 1.35 is caught by the delay on 0 of 90 edges at TT and FF and 22 of 84 at SS, which ``test_factor_caught_by_delay`` holds as a listed miss (``reports/pincap_check.md``). In the check-pincap runs of 2026-12-20 the driver's transition into the real pins ran from 43% short to 2% long, a limit of one capacitance per edge, and missed on 29 pins at TT, 25 at FF and 34 at SS. The max analysis of the path cases came within -7.2 to +0.4% of ngspice (``reports/paths.md``), where the first release's libraries gave up to +10.2%.
    * - R2.4 One session per cell and corner
      - medium
@@ -253,3 +253,8 @@ This table links each finding of the design review of the architecture to its fi
      - With CLK = 0 and D = 1 the slave latch of DFFHQNx1 has two DC solutions, so a point can start at the level it is meant to capture.
      - Not built in this step: the preparatory clock cycle, the transient truth table from both stored states and the DC truth table from two opposite starting guesses come with the flip-flop.
      - Not built. ``exgp:sequential:*`` in ``signoff/pending``.
+   * - R5.6 Threshold charge leaves out late Miller charge
+     - high
+     - OpenSTA timed INVx2 chains at fanout four 15 to 24% fast.
+     - ASAP7 writes charge over an FO4-length input edge.
+     - ``fo4_chain_*``, ``fanout_branching*`` at every corner (``reports/paths.md``).

@@ -81,10 +81,13 @@ Flow
      - truth table, function, arc states with sense and side state
    * - Pin capacitance
      - one transient per input pin and edge at 20 ps and the smallest index load, the other inputs at the pin's first side state
-     - ``rise_capacitance`` and ``fall_capacitance`` from the charge drawn up to the input's delay threshold, ``capacitance`` the larger of the two
+     - the charge drawn up to the input's delay threshold, over the input ramp and over the whole transient
    * - Effort slew
-     - the reference inverter of the flavour at four times its input capacitance
+     - the reference inverter of the flavour at four times its charge up to the delay threshold
      - S0, the index slew nearest the FO4 output transition
+   * - Written capacitance
+     - with ``[pincap] written = "edge"`` (ASAP7), the pin-capacitance transients again at the first index slew at or above the FO4 transition, where that slew is not 20 ps
+     - ``rise_capacitance`` and ``fall_capacitance`` from the charge over the input ramp, or with ``"threshold"`` (sky130hd) up to the delay threshold, ``capacitance`` the larger of the two
    * - Arc runs
      - the reference plan (``doc/method.rst``) or the transfer plan of every arc state
      - delay and transition of both output edges
@@ -254,7 +257,7 @@ Every compared value is written to ``build/reports/holdout.<corner>.csv``. Histo
 Effort report
 -------------
 
-``python -m exgp effort --kit asap7 --corner tt`` reads the effort lines that ``exgp run`` leaves in ``build/reports/effort/<cell>.<corner>.csv``, and ``python -m exgp effort --kit sky130hd --corner tt --build build/sky130hd`` those of the sky130hd build. Each line holds the delay of one arc state and output edge at S0 for the loads C_in and 4 C_in, taken through the same prediction as the written tables, for every arc state that has a model, written or left out. The report gives per arc state and edge
+``python -m exgp effort --kit asap7 --corner CORNER`` reads the effort lines that ``exgp run`` leaves in ``build/reports/effort/<cell>.<corner>.csv``, and ``python -m exgp effort --kit sky130hd --corner tt --build build/sky130hd`` those of the sky130hd build. The release build and CI make the ASAP7 report at TT, FF and SS, because the path cases take their estimates from the report of their corner, and check it at TT. Each line holds the delay of one arc state and output edge at S0 for the loads C_in and 4 C_in, taken through the same prediction as the written tables, for every arc state that has a model, written or left out. The report gives per arc state and edge
 
 .. math::
 
@@ -308,7 +311,7 @@ Pin capacitance check
 Paths
 -----
 
-A path case in ``tests/cases/paths/`` is a structural Verilog netlist of written cells and a TOML file with the input port, the output port, ``slew_ps``, ``load_ff`` and the level of every side input under ``[levels]``. Off-path gates hang on the path nets as real loads. A side pin is held by a side input directly or through side gates whose inputs are all held, such as the inverted operands of the carry chain. A case can name the Verilog file of another with ``netlist``, so that one netlist is timed at several input slews.
+A path case in ``tests/cases/paths/`` is a structural Verilog netlist of written cells and a TOML file with the input port, the output port, ``slew_ps``, ``load_ff`` (which may be 0) and the level of every side input under ``[levels]``. Off-path gates hang on the path nets as real loads. Every input on the output net is part of the path's load with ``load_ff``, and a case whose output carries neither is refused. A side pin is held by a side input directly or through side gates whose inputs are all held, such as the inverted operands of the carry chain. A case can name the Verilog file of another with ``netlist``, so that one netlist is timed at several input slews.
 
 .. list-table::
    :header-rows: 1
@@ -323,16 +326,22 @@ A path case in ``tests/cases/paths/`` is a structural Verilog netlist of written
      - a chain of L and R cells
    * - ``carry_20ps``, ``carry_80ps``
      - the carry path of a 4-bit ripple-carry adder (``carry_chain.v``), carry in to carry out through four MAJIxp5 of R on pin A, with the operands of bits 1 and 3 inverted by INVx2 side gates and the sum XOR2xp5 on every inner carry net, at 20 and 80 ps
+   * - ``fo4_chain_R``, ``fo4_chain_L``, ``fo4_chain_SL``
+     - five INVx2 of one flavour in a chain, each output loaded by the next stage and three more INVx2 inputs, the last by four, no port load, at 10 ps
+   * - ``fanout_branching``
+     - INVx2, NAND3xp33 pin A, NOR2x1 pin A, XOR2xp5 pin A, MAJIxp5 pin B and INVx2 of R, with an off-path XOR2xp5, INVx2, NAND3xp33 and NOR2x1 input on the first four inner nets and an INVx2 input beside 1 fF on the output, at 10 ps
+   * - ``fanout_branching_ss``
+     - ``fanout_branching`` with NOR2x1 in place of the MAJIxp5, which the SS library leaves out
    * - ``sky130hd_chain``
      - ``inv_2``, ``nand3_1``, ``nor2_1``, ``xor2_1`` and ``inv_2`` in a chain, all of them cells of the sky130hd CI sample, at 40 ps into 10 fF
    * - ``sky130hd_branching``
      - ``inv_2``, ``a22oi_1``, ``maj3_1``, ``nor2_1`` and ``nand3_1`` with three off-path pins on the first stage's output and two on the third's, branching effort 5.63 and 2.92, at 150 ps into 20 fF
 
-``python -m exgp path --kit KIT [CASE ...]`` runs the cases named, each of whose cells must be of the kit, or else every case whose cells are all of the kit. A case that mixes kits is refused. It computes per stage g, h, b and p from the effort report and the written pin capacitances, and for the path G, B, H, F = GBH, the effort delay D_F, P, the estimate tau (D_F + P), the optimal stage effort F^(1/N) and the optimal stage count ln F / ln rho, where rho solves p_inv + rho (1 - ln rho) = 0 (lecture "Delay", section Logical Effort of Paths). OpenSTA reads the written libraries and the netlist through ``exgp/sta/path.tcl`` in two runs. The plain run sets the input transition, the load and ``set_case_analysis`` on the side inputs and nothing else, as a user runs it. It reports the max and the min analysis of the path for a rising and a falling input, and the delay calculation of every arc into each stage output. It then writes SDF, reads it back and must report the same max path, which needs the ``sdf_cond`` that the writer puts beside each ``when``. The commands and reports are in ps and fF (``set_cmd_units``), while the delay calculations and the SDF keep the libraries' unit of time, so a library in ns prints them with three more digits. The second run also disables every timing edge of a path instance that OpenSTA marks as disabled by a constant or by the conditional default, and reports the max analysis. Both runs fail unless case analysis leaves each stage exactly its sensitised arc. The plain run also fails unless every stage delay is that of the sensitised arc and every stage output slew is the largest (max) or least (min) output slew of the arcs into that pin.
+``python -m exgp path --kit KIT --corner CORNER [CASE ...]`` runs the cases named, each of whose cells must be of the kit, or else every case whose cells are all of the kit, on the libraries and effort report of the corner. The release build times every ASAP7 case at TT and FF, and at SS those without MAJIxp5_R; CI times the carry cases, ``fanout_branching`` and the three FO4 chains at TT, ``fanout_branching`` and the FO4 chains at FF, and ``fanout_branching_ss`` and the FO4 chains at SS (``Makefile``). A case that mixes kits is refused. It computes per stage g, h, b and p from the effort report and the written pin capacitances, and for the path G, B, H, F = GBH, the effort delay D_F, P, the estimate tau (D_F + P), the optimal stage effort F^(1/N) and the optimal stage count ln F / ln rho, where rho solves p_inv + rho (1 - ln rho) = 0 (lecture "Delay", section Logical Effort of Paths). OpenSTA reads the written libraries and the netlist through ``exgp/sta/path.tcl`` in two runs. The plain run sets the input transition, the load and ``set_case_analysis`` on the side inputs and nothing else, as a user runs it. It reports the max and the min analysis of the path for a rising and a falling input, and the delay calculation of every arc into each stage output. It then writes SDF, reads it back and must report the same max path, which needs the ``sdf_cond`` that the writer puts beside each ``when``. The commands and reports are in ps and fF (``set_cmd_units``), while the delay calculations and the SDF keep the libraries' unit of time, so a library in ns prints them with three more digits. The second run also disables every timing edge of a path instance that OpenSTA marks as disabled by a constant or by the conditional default, and reports the max analysis. Both runs fail unless case analysis leaves each stage exactly its sensitised arc. The plain run also fails unless every stage delay is that of the sensitised arc and every stage output slew is the largest (max) or least (min) output slew of the arcs into that pin.
 
 OpenSTA takes the slew at a cell output from every arc into it, including the arcs that case analysis holds, and evaluates a held arc of a side pin at that pin's own slew. That slew is 0 ps on a held port and a few ps behind a side gate. The max analysis keeps the largest of these slews and the min analysis the least, while ngspice sees only the edge of the sensitised arc. On the carry chain the least slew at every carry output comes from a held arc of MAJIxp5 pin C, evaluated at 0 ps (a held port) or at 3.09 and 4.22 ps (behind a side INVx2), where the sensitised arc of pin A sees the carry's own edge of 20 to 80 ps. Every later stage is then timed with a sharper input than ngspice sees, so the min analysis comes out fast, most with a slow input ramp. In the release build of ``reports/paths.md`` (commit 29970dd, 2026-12-22) ``carry_80ps`` came out 10.14% fast in the min analysis on a rising input and 4.21% fast in the max analysis.
 
-ngspice runs the same chain at transistor level from the kit's cell subcircuits (``exgp/decks/chain.sp``), with ideal wires, the same straight ramp and load, one session per case and each input edge from its DC point. A ``.nodeset`` at each cell output's logic level of the start vector avoids a singular first operating point in the AOI22xp5_L of ``two_flavours``. The gate is the specification's: the path delay of the plain run's max analysis within 10% of ngspice for every case and input edge. The min analysis and the run with the held arcs disabled are reported beside it and are not gated (design review R3.4). A miss fails the command, and it never stands in the pending list. The figures go to ``build/reports/paths.tt.csv`` and ``paths.tt.md``, with the arcs and input slews that set every stage output slew in both analyses.
+ngspice runs the same chain at transistor level from the kit's cell subcircuits (``exgp/decks/chain.sp``), with ideal wires, the same straight ramp and load, one session per case and each input edge from its DC point. A ``.nodeset`` at each cell output's logic level of the start vector avoids a singular first operating point in the AOI22xp5_L of ``two_flavours``, and ``rshunt=1e15`` gives the internal nodes of an XOR2xp5 held off by its side inputs a DC path, without which the carry cases warn of a singular matrix at FF. The gate is the specification's: the path delay of the plain run's max analysis within 10% of ngspice for every case and input edge. The min analysis and the run with the held arcs disabled are reported beside it and are not gated (design review R3.4). A miss fails the command, and it never stands in the pending list. The figures go to ``build/reports/paths.CORNER.csv`` and ``paths.CORNER.md``, with the arcs and input slews that set every stage output slew in both analyses.
 
 ``python -m exgp yosys`` maps ``tests/cases/designs/adder4.v`` with each written library (``exgp/yosys/map.tcl``) and proves the mapped netlist equal to its RTL with ``equiv_induct`` and with a SAT miter. Every mapped cell must be a written cell, no pin may be tied to a constant, and any warning in the log fails. ABC's default script maps with ``&nf``, which crashes on these libraries, so the script maps with ABC's ``map`` (``+strash;dc2;strash;dch,-f;map;topo``). The crash is reproduced from the repository root after a run with
 
@@ -363,6 +372,6 @@ CI characterises a fixed sample of cells, and the whole configuration is the rel
 
 ``make lib`` and ``make release-check`` are the release build. ``make lib`` writes its start time and the digest of what the libraries depend on to ``build/release.started`` and ``build/release.digest``. ``make release-check`` refuses a tree whose digest differs from that one, runs the own checks and both release signoff configurations whole, and writes ``reports/release.md`` (``exgp/release_report.py``). The digest (``exgp/digest.py``) is a SHA-256 of every file of the package with the suffixes ``.py``, ``.sp``, ``.point`` and ``.tcl``, of ``pyproject.toml`` and ``configs/``, of the model files of each corner as the decks read them (``Kit.card_digest``), of each flavour's netlist, LEF and Liberty files, and of the ngspice version line. The sky130hd netlists that ``signoff extract`` writes are the extraction's output and are not in it, nor are the versions of the Python packages. ``tests/test_digest.py`` computes the tree's digest and fails, naming each file that differs, when it is not the one in ``reports/release.md``.
 
-``signoff run signoff/asap7.toml`` judges the written libraries by simulating them again. It includes the locked ``signoff/asap7.limits.toml``, reads ``build/lib/<corner>/*.lib`` of TT, FF and SS, holds ``liberty/exgp_asap7sc7p5t_R_tt.lib`` equal to the rebuilt library, and plants three faults. ``tests/faults/s0_s1_swap.patch`` exchanges s0(S) and s1(S) of NAND3xp33 pin A in the written tables and the effort lines. The gate must leave the cell out, and the misses test must then fail naming the arc and its error (``s0_s1_swap``), and the effort check must fail on g of that arc (``s0_s1_swap_effort``). ``tests/faults/effort_output_cap.patch`` takes the report's electrical effort over C_p in place of C_in, and the effort check must fail on g of the same arc. signoff would hold ``capacitance`` within a factor of 1.35 of charge over the whole swing. The written value is the charge up to the input's delay threshold, so ``signoff/asap7.toml`` declares that definition with its reason under ``[models] differs``, signoff prints capacitance as not compared, and ``exgp check-pincap`` stands in on every pin and corner.
+``signoff run signoff/asap7.toml`` judges the written libraries by simulating them again. It includes the locked ``signoff/asap7.limits.toml``, reads ``build/lib/<corner>/*.lib`` of TT, FF and SS, holds ``liberty/exgp_asap7sc7p5t_R_tt.lib`` equal to the rebuilt library, and plants three faults. ``tests/faults/s0_s1_swap.patch`` exchanges s0(S) and s1(S) of NAND3xp33 pin A in the written tables and the effort lines. The gate must leave the cell out, and the misses test must then fail naming the arc and its error (``s0_s1_swap``), and the effort check must fail on g of that arc (``s0_s1_swap_effort``). ``tests/faults/effort_output_cap.patch`` takes the report's electrical effort over C_p in place of C_in, and the effort check must fail on g of the same arc. signoff holds ``capacitance`` within a factor of 1.35 of charge over the whole swing, and ``exgp check-pincap`` holds the written value against the INVx2 tables on every pin and corner.
 
 ``signoff run signoff/sky130hd.toml`` does the same for the second kit. It includes the locked ``signoff/sky130hd.limits.toml``, whose ``parasitics = "c"`` makes signoff simulate the kit's layout extracted with capacitances, the netlist that the run characterises. It reads ``build/sky130hd/lib/tt/*.lib`` and holds ``liberty/exgp_sky130_fd_sc_hd_tt.lib`` equal to the rebuilt library. FF and SS are left out whole (Corners, above) and stand in ``signoff/pending`` with their measured errors, in the release as in the sample. On sky130hd the written capacitance lies within signoff's factor of 1.35 of charge over the whole swing, so it is compared and no definition is declared, and ``exgp check-pincap`` runs at TT.

@@ -559,39 +559,59 @@ The report's effort line and the check's direct run go through the same two effo
 Pin capacitance
 ---------------
 
-The written ``rise_capacitance`` and ``fall_capacitance`` are the charge drawn from the input source from the start of the transient up to the input's delay threshold, divided by VDD times the share of the swing covered by then (half, with 50% thresholds), in the pin-capacitance run of each input edge. ``capacitance`` is the larger of the two. Charge over the whole transient, the first release's definition, also counts the Miller charge that flows after the receiver's own output has switched, which the driver no longer sees at its delay threshold. In a scratch run of the study below on 2026-12-20, INVx2_R at 80 ps into NOR2x1_R pin B and AOI22xp5_R pin A1 took 16.40 ps in ngspice and 18.70 ps into the sum of the two old capacitances (1.502 fF). The path cases of ``tests/cases/paths/``, timed by ``exgp path`` on the libraries of the work tree before the change (the R library equal to the committed sample of commit 3a12723), came out 5.9 to 10.2% slow against ngspice.
+Each input pin is ramped at 20 ps for both edges, with the other inputs at the pin's first side state and the output at the smallest index load, and three charges are taken from the input source: up to the input's delay threshold, over the input ramp, and over the whole transient. Each is divided by the share of VDD that the input has covered by its end. The charge up to the delay threshold sets the FO4 load of the reference inverter, so S0 and the windows of the arc runs come from it. The written ASAP7 ``rise_capacitance`` and ``fall_capacitance`` are the charge over an input edge of the first index slew at or above the flavour's FO4 transition at that corner (``[pincap] written = "edge"``), and ``capacitance`` is the larger of the two. That edge is 20 ps, the slew of the first runs, in every flavour at TT and FF and for SL at SS, and 40 ps for R and L at SS, whose FO4 transitions are 22.8 and 20.6 ps; those two flavours run the pin transients again at 40 ps.
 
-The choice was made by ``python -m exgp study-pincap --kit asap7 --corner tt`` (``exgp/pincap_study.py``), run on 2026-12-20 and committed as ``reports/pincap_study.md``. It measures four definitions on INVx2 A, NAND3xp33 A, B and C, NOR2x1 A and B, AOI22xp5 A1, XOR2xp5 A and MAJIxp5 A in R, L and SL: (a) charge over the whole transient, (b) charge over the input ramp alone, (c) charge up to the input's delay threshold, and (d) the ideal capacitance that gives the flavour's INVx2 at S0 the same 50% delay as the real pin. Each is then placed as an ideal capacitor on that INVx2 and its delay is compared with the delay into the real pin.
+The receivers' Miller charge flows while their own outputs switch. A receiver that drives a light load switches early in its driver's edge, and the driver sees that charge before its own delay threshold. A receiver with a fanout of four switches late, and its Miller charge slows the tail of the driver's edge, which is the part of the waveform that the receiver is still responding to. The charge up to the delay threshold therefore times a driver into light loads correctly, and a chain of INVx2 at fanout four about 20% fast, because every stage's input edge in OpenSTA is sharper than the real one. Charge over the whole transient counts the Miller charge even where it arrives after the edge. Charge over an edge as long as the flavour's FO4 transition counts what a driver of that strength delivers while it is still switching. On the release libraries of commit c25f1b7, with every pin's rise and fall capacitance replaced by each definition in turn and the tables unchanged, the max analysis of the path cases came out as follows (scratch scripts on 2026-12-22, not committed; the carry cases at FF with the chain deck's shunt).
 
-.. list-table:: Error of the INVx2 delay at S0 with each definition as an ideal load, against the real pin
+.. list-table:: Max analysis against ngspice with each capacitance, worst case of each group
    :header-rows: 1
 
-   * - Flavour
-     - a
-     - b
-     - c
-     - d
-   * - R
-     - +4.3 to +16.4%
-     - +1.2 to +11.0%
-     - +0.4 to +1.9%
-     - 0
-   * - L
-     - +4.9 to +20.8%
-     - +2.9 to +15.2%
-     - +0.7 to +2.9%
-     - 0
-   * - SL
-     - +3.2 to +23.1%
-     - +2.3 to +17.5%
-     - +0.5 to +4.7%
-     - 0
+   * - Corner
+     - Cases
+     - up to the delay threshold
+     - whole transient
+     - input edge of 20 ps
+     - input edge of 40 ps
+   * - TT
+     - FO4 chains
+     - -20.9 to -15.2%
+     - +1.5 to +4.0%
+     - -6.2 to +2.0%
+     -
+   * - TT
+     - the other six
+     - -11.9 to +0.4%
+     - +2.6 to +10.9%
+     - -4.8 to +5.4%
+     -
+   * - FF
+     - FO4 chains
+     - -16.9 to -13.4%
+     - +2.4 to +4.5%
+     - +1.0 to +3.2%
+     -
+   * - FF
+     - the other seven
+     - -9.8 to +3.6%
+     - +3.6 to +11.7%
+     - -0.8 to +8.5%
+     -
+   * - SS
+     - FO4 chains
+     - -24.0 to -17.8%
+     - +0.5 to +3.0%
+     - -14.1 to -2.0%
+     - -4.1 to +2.2%
+   * - SS
+     - the other three
+     - -13.0 to -3.9%
+     - +6.0 to +9.0%
+     - -6.5 to +0.5%
+     - +0.1 to +5.8%
 
-Definition (c) was taken. d is exact only for the driver and slew it was found with. A scratch run of the same study at an 80 ps driver slew found d 1.01 to 1.21 times its S0 value, where c stayed within -5.8 to +0.8% of the real delay. The sum of c over two receivers on one net was within +0.7 to +2.2% of their delay in all three flavours, and the sum of a within +8.8 to +18.0%. c costs the one transient per input edge that the run already makes. No single capacitance fits delay and transition together. With c the driver's transition into the real pin is up to 17.5% longer than into the ideal load, because the receivers' Miller charge arrives late in the edge. The ``integ`` measure of c on the deck's own step (a 40th of the ramp) is within 0.2% of a known capacitor, and ``tests/test_pin_capacitance.py`` checks the window on a synthetic current pulse just inside and just outside it.
+Only the edge charge holds every case within 10%; the 40 ps column ran SL at 40 ps as well, where the rule takes 20 ps. These cases chose the definition, so they are not held out. The charge over a 20 ps edge of the pin-capacitance study (``reports/pincap_study.md``), which placed each definition as an ideal load on one INVx2, is the same quantity at TT. A pair of a driver and its receivers timed through the written tables instead put the needed capacitance at 0.8 to 1.2 times the threshold charge for every pin, far from the 1.33 times that the FO4 chain of INVx2_R needs at TT, because one stage does not show the slow tails that every stage of a chain passes on. sky130hd keeps the threshold charge (``"threshold"``): its path cases hold the bound with it, and no sky130hd chain at fanout four has been timed.
 
-c depends on the slew of its own run. At a 10 ps ramp it was 0.91 to 0.99 times the 20 ps value, and at 80 ps 1.02 to 1.19 times, where a moved by less than 0.1%. The pin-capacitance run stays at 20 ps, which is S0 in all three flavours. S0 was 20 ps before the change as well, although the FO4 load of INVx2 fell from 4.70 to 3.46 fF.
-
-signoff holds pin capacitance within a factor of 1.35 of charge over the whole swing. The written value follows another definition, so ``signoff/asap7.toml`` declares it under ``[models] differs`` with its reason, and signoff prints capacitance as not compared. On the build of 2026-12-20, 28 of the 90 written rise and fall values at TT lie below 1/1.35 of charge over swing, down to 0.645 (NOR2x1_R pin A fall), as do 15 of 90 at FF and 33 of 84 at SS. ``build/reports/run.CORNER.json`` keeps both values of every pin as data, and ``exgp check-pincap`` holds the written value in signoff's place.
+The written value depends on its edge. ``tests/test_pin_capacitance.py`` checks the three windows on a synthetic current pulse just inside and just outside each, and the choice of the edge on a grid with the FO4 transition below, at and above an index slew. The ``integ`` measure on the deck's own step (a 40th of the ramp) is within 0.2% of a known capacitor. signoff holds ``capacitance`` within a factor of 1.35 of charge over the whole swing and now compares it. ``build/reports/run.CORNER.json`` keeps the three charges, the edge and the written value of every pin.
 
 ``exgp check-pincap`` checks every input of every written cell in every flavour at the corner it is given, and CI runs it at TT, FF and SS (``reports/pincap_check.md``). The INVx2 of the flavour drives 4 or 5 copies of the real pin at S0, and its delay and transition are compared with the written INVx2 tables at that many times the written capacitance of the edge. The copies keep the lookup inside the INVx2 grid, whose first load is 1.44 fF. Delay and transition are both held to the arc bound, max(5% of ngspice, 2 ps). A pin that misses stands in ``signoff/pending`` as ``exgp:arc:CELL/PIN/capacitance/CORNER`` with its measured errors, and the check fails when a miss is not listed with exactly those errors or a listed pin passes. On the build of 2026-12-20 the delay came within 0.28 ps of ngspice on every edge of the three corners. The transition was short by up to 41% and 9.87 ps at TT and 43% and 16.80 ps at SS, both on NOR2x1_R pin B, because the receivers' Miller charge arrives late in the driver's edge, after the delay threshold at which the written value stops. One capacitance per edge cannot hold delay and transition together, so 29 of 45 pins at TT, 25 of 45 at FF and 34 of 42 at SS miss on transition and are listed.
 

@@ -140,6 +140,36 @@ def test_bad_netlist_fails(tmp_path, change, message):
         path.trace(case, {"R": path.read_library(CHECKS / "exgp_asap7sc7p5t_R_tt.lib")})
 
 
+def test_pins_on_the_output_net_are_the_path_load(tmp_path):
+    verilog = (CHECKS / "chain.v").read_text().replace(
+        "endmodule", "  wire extra;\n  INVx2_ASAP7_75t_R b2 (.A(y), .Y(extra));\nendmodule")
+    library = {"R": path.read_library(CHECKS / "exgp_asap7sc7p5t_R_tt.lib")}
+    inverter = library["R"].cells["INVx2_ASAP7_75t_R"].inputs["A"]
+    for load in (4, 0):
+        text = (CHECKS / "chain.toml").read_text().replace("load_ff = 4", f"load_ff = {load}")
+        last = path.trace(path.load_case(write_case(tmp_path, text, verilog)), library)[-1]
+        assert (last.c_on, last.c_off) == (pytest.approx(load + inverter), 0.0)
+
+
+def test_output_without_load_or_pin_fails(tmp_path):
+    text = (CHECKS / "chain.toml").read_text().replace("load_ff = 4", "load_ff = 0")
+    case = path.load_case(write_case(tmp_path, text))
+    with pytest.raises(PathError, match="has neither a load nor an input on it"):
+        path.trace(case, {"R": path.read_library(CHECKS / "exgp_asap7sc7p5t_R_tt.lib")})
+
+
+def test_fo4_chains_drive_four_inputs_at_every_stage():
+    library = path.read_library(CHECKS / "exgp_asap7sc7p5t_R_tt.lib")
+    inverter = library.cells["INVx2_ASAP7_75t_R"].inputs["A"]
+    stages = path.trace(path.load_case(path.resolve_case("fo4_chain_R")), {"R": library})
+    assert len(stages) == 5
+    assert all(stage.c_on + stage.c_off == pytest.approx(4 * inverter) for stage in stages)
+    for flavour in ("L", "SL"):
+        case = path.load_case(path.resolve_case(f"fo4_chain_{flavour}"))
+        assert {item.cell for item in case.module.instances} == {f"INVx2_ASAP7_75t_{flavour}"}
+        assert len(case.module.instances) == 21 and case.load == 0
+
+
 def test_unsensitised_side_fails(tmp_path):
     text = (CHECKS / "chain.toml").read_text().replace("one = 1", "one = 0")
     case = path.load_case(write_case(tmp_path, text))

@@ -96,3 +96,60 @@ def test_larger_capacitance_in_both_orders():
     caps = flow.pin_caps(measured(0.6, 0.9), measured(0.7, 0.95))
     assert (caps["rise_capacitance"], caps["fall_capacitance"]) == (0.6, 0.7)
     assert (caps["rise_charge_over_swing"], caps["fall_charge_over_swing"]) == (0.9, 0.95)
+
+
+# the written capacitance
+
+class View:
+    def __init__(self, flavour):
+        self.flavour = flavour
+
+
+def setups_of(flavours):
+    setups = {}
+    for flavour in flavours:
+        setup = flow.Setup(View(flavour), None)
+        setup.caps["A"] = flow.pin_caps(measured(0.6, 0.9, 0.75), measured(0.65, 0.95, 0.8))
+        setup.caps["A"]["edge_slew_ps"] = 20.0
+        setups[f"INV_{flavour}"] = setup
+    return setups
+
+
+def settings(written):
+    return {"pincap": {"written": written, "slew_ps": 20.0}}
+
+
+def test_edge_charge_of_the_first_runs_where_the_edge_is_the_pincap_slew(monkeypatch):
+    monkeypatch.setattr(flow, "charge_runs", lambda *args: pytest.fail("no second run is needed"))
+    setups = setups_of(["R"])
+    flow.written_capacitance(None, setups, {"R": (20.0, 16.7)}, settings("edge"), {"R": [10.0, 20.0, 40.0]})
+    caps = setups["INV_R"].caps["A"]
+    assert (caps["rise_capacitance"], caps["fall_capacitance"], caps["capacitance"]) == (0.75, 0.8, 0.8)
+    assert (caps["rise_threshold_capacitance"], caps["fall_threshold_capacitance"]) == (0.6, 0.65)
+
+
+def test_threshold_charge_where_the_kit_writes_it(monkeypatch):
+    monkeypatch.setattr(flow, "charge_runs", lambda *args: pytest.fail("no second run is needed"))
+    setups = setups_of(["R"])
+    flow.written_capacitance(None, setups, {"R": (20.0, 22.8)}, settings("threshold"), {"R": [10.0, 20.0, 40.0]})
+    caps = setups["INV_R"].caps["A"]
+    assert (caps["rise_capacitance"], caps["fall_capacitance"], caps["edge_slew_ps"]) == (0.6, 0.65, 20.0)
+
+
+def test_second_run_at_the_longer_edge_of_one_flavour_alone(monkeypatch):
+    asked = {}
+
+    def charge_runs(runner, setups, settings, slew_of):
+        asked.update({cell: slew_of(cell) for cell in setups})
+        edge = Edge("k", "A", {}, True, False, 40.0, 1.0, 100.0, 0.5)
+        return {cell: {"A": (spice.Measured(edge, measured(0.5, 0.9, 0.85), 0),
+                             spice.Measured(edge, measured(0.5, 0.95, 0.83), 0))} for cell in setups}
+    monkeypatch.setattr(flow, "charge_runs", charge_runs)
+    setups = setups_of(["R", "SL"])
+    flow.written_capacitance(None, setups, {"R": (20.0, 22.8), "SL": (20.0, 19.9)}, settings("edge"),
+                             {"R": [10.0, 20.0, 40.0], "SL": [10.0, 20.0, 40.0]})
+    assert asked == {"INV_R": 40.0}
+    longer, kept = setups["INV_R"].caps["A"], setups["INV_SL"].caps["A"]
+    assert (longer["rise_capacitance"], longer["fall_capacitance"], longer["capacitance"]) == (0.85, 0.83, 0.85)
+    assert (longer["rise_threshold_capacitance"], longer["edge_slew_ps"]) == (0.6, 40.0)
+    assert (kept["rise_capacitance"], kept["fall_capacitance"], kept["edge_slew_ps"]) == (0.75, 0.8, 20.0)
