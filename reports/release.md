@@ -2,7 +2,7 @@
 
 # Release build
 
-The release build of commit 86c44c3: `make lib` on every cell, flavour and corner of the configuration, then `make release-check`, on 8 of the 8 cores of the machine. It started at 2026-12-22 06:11:13 UTC and ended at 2026-12-22 06:47:02 UTC, 35.8 minutes of wall time.
+The release build of commit 062ead7 with uncommitted changes: `make lib` on every cell, flavour and corner of the configuration, then `make release-check`, on 8 of the 8 cores of the machine. It started at 2026-12-22 17:24:40 UTC and ended at 2026-12-22 17:38:10 UTC, 13.5 minutes of wall time.
 
 ## Signoff
 
@@ -11,7 +11,7 @@ The release build of commit 86c44c3: `make lib` on every cell, flavour and corne
 | asap7 | lock | pass | 3 pass |
 | asap7 | logic | pass | 53 pass |
 | asap7 | liberty | open | 19 fail, 171 pass |
-| asap7 | arcs | pass | 2448 pass |
+| asap7 | arcs | pass | 2580 pass |
 | asap7 | reference | pass | 3 pass |
 | asap7 | spec | n/a | none |
 | asap7 | rebuilt | pass | 1 pass |
@@ -34,7 +34,7 @@ The release build of commit 86c44c3: `make lib` on every cell, flavour and corne
 | Kit | Figure | Value (%) |
 |---|---|---|
 | asap7 | kit_median_error_ff_plain_pct | 2.01 |
-| asap7 | kit_median_error_ss_plain_pct | 2.79 |
+| asap7 | kit_median_error_ss_plain_pct | 2.81 |
 | asap7 | kit_median_error_tt_plain_pct | 2.26 |
 | sky130hd | kit_median_error_tt_extracted_pct | 6.11 |
 
@@ -44,17 +44,17 @@ The worst share of the bound among the gate's unseen points of each flavour and 
 
 | Kit | Corner | Flavour | Worst share | Arc state |
 |---|---|---|---|---|
-| asap7 | ff | R | 0.834 | MAJIxp5_ASAP7_75t_R/A/negative/B0_C1/ff |
-| asap7 | ff | L | 0.714 | XOR2xp5_ASAP7_75t_L/B/negative/A1/ff |
-| asap7 | ff | SL | 0.926 | AOI22xp5_ASAP7_75t_SL/B1/negative/A11_A20_B21/ff |
+| asap7 | ff | R | 0.800 | MAJIxp5_ASAP7_75t_R/A/negative/B0_C1/ff |
+| asap7 | ff | L | 0.739 | MAJIxp5_ASAP7_75t_L/B/negative/A0_C1/ff |
+| asap7 | ff | SL | 0.945 | AOI22xp5_ASAP7_75t_SL/B1/negative/A11_A20_B21/ff |
 | asap7 | ff | left out |  | none |
-| asap7 | ss | R | 0.640 | NAND3xp33_ASAP7_75t_R/C/negative/A1_B1/ss |
-| asap7 | ss | L | 0.712 | AOI22xp5_ASAP7_75t_L/B2/negative/A10_A20_B11/ss |
-| asap7 | ss | SL | 0.684 | NOR2x1_ASAP7_75t_SL/B/negative/A0/ss |
+| asap7 | ss | R | 0.622 | NAND3xp33_ASAP7_75t_R/C/negative/A1_B1/ss |
+| asap7 | ss | L | 0.664 | AOI22xp5_ASAP7_75t_L/B2/negative/A10_A20_B11/ss |
+| asap7 | ss | SL | 0.741 | NOR2x1_ASAP7_75t_SL/B/negative/A0/ss |
 | asap7 | ss | left out |  | MAJIxp5_ASAP7_75t_R |
-| asap7 | tt | R | 0.751 | MAJIxp5_ASAP7_75t_R/A/negative/B1_C0/tt |
-| asap7 | tt | L | 0.759 | NOR2x1_ASAP7_75t_L/B/negative/A0/tt |
-| asap7 | tt | SL | 0.670 | MAJIxp5_ASAP7_75t_SL/B/negative/A1_C0/tt |
+| asap7 | tt | R | 0.748 | MAJIxp5_ASAP7_75t_R/A/negative/B1_C0/tt |
+| asap7 | tt | L | 0.823 | NOR2x1_ASAP7_75t_L/B/negative/A0/tt |
+| asap7 | tt | SL | 0.749 | MAJIxp5_ASAP7_75t_SL/B/negative/A1_C0/tt |
 | asap7 | tt | left out |  | none |
 | sky130hd | ff | hd | 2.675 | sky130_fd_sc_hd__xor2_1/B/positive/A0/ff |
 | sky130hd | ff | left out |  | sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__xor2_1 |
@@ -98,7 +98,7 @@ Every item of the release runs that did not pass, with signoff's text, and wheth
 SHA-256 of each file that the written libraries depend on, and the ngspice version line; `python -m exgp digest --check reports/release.md` compares the tree with it.
 
 ```text
-a49f3cf1c24ac2b8f608bdbb429c602b60437e87dbb3430b49d0892c1eb680ca  total
+49941a2cdac8f3ea557d9db0acb572bc588362ed6eaa3d331a3905cd313a43d6  total
 e67875d5e9962de35080924af6601d7efda8f4f87008cb5f4e656b774c87d62d  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_L_1x_220121a.lef
 4eb73f825720d95eba4da455c7b2e7a28e444e88e9d8595d13492cf5eecfc0d1  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef
 ffbbaf0fb519f8e01f7c79c2786b803bc1a3d206ee1cac12991095a705b392ad  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_SL_1x_220121a.lef
@@ -181,30 +181,30 @@ a82f090b40851c19239e54d2e99282e274a710249b1129c5912cdb3e5c010536  $FLOW_HOME/pla
 fb61d91c55a7f85b1989e8149d040b13ba5e7f5478f5bf0c3c16c5da30720139  $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 9b24f0db3967ac67b4cae1f74bb480fd47922d18d0ed577e3c121739b412c361  $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 8e78e14442062dba34d414fca6490b2f6b96038d4510d1438ca44fee31487135  $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-efac90f63cc501443319d6fb5fbd7375da38a85187becd3b685fe7c93a13929c  configs/asap7.toml
+8816be0b45a694607af16eb42561745b292671978d48199cb4d2c15fb9592e93  configs/asap7.toml
 5b06735e26e1ddfb60bdd392f786707239947980f25e54eb19db96a84e9b2653  configs/kits/asap7.toml
 c7068bd665f2c6149361edcf26dda0dab28cc00b0db2e1f8c2c58309b6d9eb39  configs/kits/sky130hd.toml
-e03e9c9a65f2c6be6c09725af2dc343e9a755c0b2e156654b77ab503531e3ec6  configs/sky130hd.toml
+59e7fd020ec278f9658580bea0a6e70ba645b9031aa80ff3a37908e6be8a864d  configs/sky130hd.toml
 4ad2e74b9b8553ccb71d3d26de50dcf5f9d1b7dffecb274e90c110d80fe277fb  exgp/__init__.py
 13a1a5b340cdcfc1902b62be90e508c7c71886000d5bf087e7854aadf09fb35e  exgp/__main__.py
 903e1ecb597cb944d17f97e8098d2c9f258aff907fda9ac3c8ed5ef21bc34a16  exgp/bias.py
 6c975663c50e6f6cc871eef7ed5dfe76e9137c734c91c25f1c136e5740f00eb2  exgp/bias_study.py
 98594109b960e8a9d9603dcca41de5c169af0a5018515757e33bcfc7cb3ee0e6  exgp/characterise.py
 5eaa1365f843453f843cf4ab6f0cff0ae43e4a181b9d5d65becd1c3d0339c894  exgp/cli.py
-39d1c48269549441d52030f226a6a5515edfdde7663594321675191624507f28  exgp/config.py
+73286b8fb177b1ebb16160a65d88470e805e4d51a7aef11c6d99c74255daa80b  exgp/config.py
 263cc29d27bce59747f0fbbb3f8637611c9e27897efee5fbd4123a7d3fce8a67  exgp/corners.py
 e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855  exgp/decks/__init__.py
 0668a99530a26819e634be332ad5fbbed1f24e407db99287060abe2f0c99ff24  exgp/decks/arc.point
 93ffcabb415906ed8ae863c97563513189dc8d7756cf3b626812f795986745dc  exgp/decks/cell.sp
 8f0beb89e08cb522fa0f08d76f87d4b19c707efe19c2765ae43b6feb34ed212b  exgp/decks/chain.point
-743e8e815398d0ffb2f5c84d3705fccc3deca0b9bba057c31a3276486b498867  exgp/decks/chain.sp
+f82bc1fb0fbfa7e68daa62b079d5cbb70499db13beb283d648a0daca839d78e7  exgp/decks/chain.sp
 e90a3fdf4efd114c07d062c280682dac0210270b4f7a0ad3310548603d1f7885  exgp/decks/drain.point
 3a1762cf2838c36022c4f49c10d9f0e4ad2a101f36e0d38add49f693277da37a  exgp/decks/drain.sp
 2ced932d8e57d6f4ce26c4c70b57c39f629ba5176b2d3beffe713924706676fe  exgp/decks/effort.point
 b03994f88ee92de672ebebcf1c720ff5c29166200025ba78283d0c38c25f0e18  exgp/decks/effort.sp
 3eb3f392e1a0c86c7c2104c0c527ab7a06031896d7f03909a07c0bf9211e3532  exgp/decks/outcap.point
 7d06b26c67b33946cbce758a95a56c5c30a828ce1b6340fcaf06aabe9a095fe3  exgp/decks/outcap.sp
-606abe958427366fb1ac893d60a23a0ef35f526b1a99e15da6f952d53e2b7fc5  exgp/decks/pincap.point
+f6da24c4b22b7dfc8eafa6a6c53aed9fe14332aa337dff91e9578b3383820853  exgp/decks/pincap.point
 66ff0669c2e33dd5008df41f7bb9fb3e122eb9a12a03734ae5a17f565cb76ae7  exgp/decks/pincap_check.point
 10b9b4b1540158d1503e34f87341bae5a5eee7bb1bf02efc7d757d2f7816eb92  exgp/decks/pincap_check.sp
 1595b8baefc44e1886ed034574bbb4b24e81c3e4ca825160af3a71dfa9f0890d  exgp/decks/pincap_drive.sp
@@ -214,7 +214,7 @@ b03994f88ee92de672ebebcf1c720ff5c29166200025ba78283d0c38c25f0e18  exgp/decks/eff
 8103d466d3907fad455fd1f42b9e73b33889f023d93f42fca697d17c3bbe1877  exgp/digest.py
 3a80727151f5e2bb6ad7ced9502a9edd90b0670c75d73227b9952ea5428434a4  exgp/effort.py
 039df5832a4e792603a185d4837f8a3f525c1025a68f3d21c39a7b3eddbcb719  exgp/fit.py
-07a230cbe71d3eb4806e202d7ca953c4c8a7d230f51c1b1a73a908fa386d5e28  exgp/flow.py
+139252e1cedfa53d4c6f427554b2306c81d37c7a56ee888c98834abeb85b907a  exgp/flow.py
 95eb15e3a3c0203ce943e297ad4122ddaac5bb3a7a193ed8813e830187d2b51a  exgp/histograms.py
 8bd218df551617eef4118839683a9832e6824701e551b673442115730c01743d  exgp/holdout.py
 a6c31f49717e50d021cbd57ed11331f61031592e1e3c31cab310027f19c49069  exgp/kit.py
@@ -224,21 +224,21 @@ e27626dc4ff983ce8c6dae040633a1de86ea304ee2f742b31bb5e202cf7236f2  exgp/logic.py
 52129a5f0583849fa6ce3f953f682e9b40748ff4d4e6ba8a90cf8fdf94a01e94  exgp/mapping.py
 854f8f53aec69bc32627035311daa0d9de4c37f273b1fa3063003484e7eb05e8  exgp/models_study.py
 5d7a3389661393adb40eb631284b898dfc9b5a602abbccd8aa5e0aac5bd8aa29  exgp/netlist.py
-5520b217ad40315ba555238492fdfd0862be7ded9d4e1427bc121be0d6ec25de  exgp/path.py
+ba29e234b32cec2b27ec2ff5ea18211bf0090f8e60e3d4ead973eec6c72b7850  exgp/path.py
 a75dc50624e3b66aa6a792c99c0a3c49c728ec8d7937b457b7756f4a40503a73  exgp/pincap.py
-8d15e53674cb575ee1fc9d3fe0d0ff651996f57bfed2e939875db82380992f7c  exgp/pincap_study.py
+eb480fb1016c117d8e56428fec058b235c0e5b51ff241202e27fc324a2a75a22  exgp/pincap_study.py
 81f5aef3aa5eb36513d2829c4c01d7e0e530f56e5ce6f48aad4ea8b84c682a2f  exgp/plan.py
 2132c719d213d5454f4f47e3865daef5f91a67bed0f3309e9f967c54f71e26f2  exgp/recall.py
 ef54fe8689b62cf6286e6f86188de980f45423f9c8ab4527e410a20129f1d5a2  exgp/records.py
 04d83d10a78e9aaefaacb9a727c625d982431633412d00eb5bc2cc9a5c0f3d6d  exgp/release_report.py
 9cd9f2b2dca18f86fd24972a4666e47a0faa356d6db3bb51b809038d1771ed28  exgp/sampling.py
 b2970c8880e5e7300c5f4556f1daacd7bf6038cdecd512c464a222e50a27b684  exgp/sampling_study.py
-c503766a09de6fbc0a72c4d1ebaf6fc0905112aa5fe8be1c9d53367c3ff234d9  exgp/spice.py
+de6d1ac1e24023d05221778e69dad5202f06e9e3ed88d0b9c861f463c654fade  exgp/spice.py
 92736b2354f906142ead0d82fdcf4d098a272a6a8a6f31c331130024c9d95ada  exgp/split.py
 e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855  exgp/sta/__init__.py
 c43fe0b10e933735bdfccc126a0cd845f40cb7eb6b616f3f1ee67076f303b7f5  exgp/sta/lookup.tcl
 f006b8c08ffbb45a0f2681efe498b1d614616174aadbafb3cdc96baab424525c  exgp/sta/path.tcl
-35aef4f6b65780b8a648fbad07792243c345eccc43d2029b4b6f0665f0fc5b8b  exgp/startup.py
+484accb18652bf734cb0bd6eae85835fecaac17e5bf389f846f5e5b79ac94362  exgp/startup.py
 9e9f52319b6260eebfd3096674e973c6db9013101c0afc6997370ec7dd84de48  exgp/study.py
 5e5991526bcf5de405085c9fdf5c8523af42bc924ae2f969b2ce1e5bc4d2bc94  exgp/transfer_study.py
 e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855  exgp/yosys/__init__.py
