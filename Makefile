@@ -17,10 +17,11 @@ SAMPLE2 := $(SAMPLE)/$(KIT2)
 # the path cases of each corner whose cells are written; the release check runs every case at TT and FF, and at SS
 # those without MAJIxp5_R, which SS leaves out (signoff/pending)
 FO4_PATHS := fo4_chain_R fo4_chain_L fo4_chain_SL
-PATHS_SS := branching two_flavours fanout_branching_ss $(FO4_PATHS)
-SAMPLE_PATHS_TT := carry_20ps carry_80ps fanout_branching $(FO4_PATHS)
-SAMPLE_PATHS_FF := fanout_branching $(FO4_PATHS)
-SAMPLE_PATHS_SS := fanout_branching_ss $(FO4_PATHS)
+SMALL_LOAD_PATHS := small_load_80ps small_load_320ps
+PATHS_SS := branching two_flavours fanout_branching_ss $(FO4_PATHS) $(SMALL_LOAD_PATHS)
+SAMPLE_PATHS_TT := carry_20ps carry_80ps fanout_branching $(FO4_PATHS) $(SMALL_LOAD_PATHS)
+SAMPLE_PATHS_FF := fanout_branching $(FO4_PATHS) $(SMALL_LOAD_PATHS)
+SAMPLE_PATHS_SS := fanout_branching_ss $(FO4_PATHS) $(SMALL_LOAD_PATHS)
 SAMPLE_PATHS2 := sky130hd_chain
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 # runs a step and prints its wall time, which doc/cost.rst takes from a run under taskset -c 0,1

@@ -276,8 +276,8 @@ def fit_cells(runner, setups, modes, effort_slews, priors, taus, config, omit, c
         setup = result.setup
         functions = [lambda s, c, m=m: predict(m, s, c) for models in result.models_of.values()
                      for m in models.values()]
-        result.index_1, result.index_2, result.notes = liberty.refine(setup.view.index_1, setup.view.index_2,
-                                                                      functions)
+        loads = liberty.extended_loads(setup.view.index_2, setup.view.load_floor)
+        result.index_1, result.index_2, result.notes = liberty.refine(setup.view.index_1, loads, functions)
         result.timings = build_cell(setup, result.models_of, result.index_1, result.index_2)
     return results
 

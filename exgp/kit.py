@@ -368,6 +368,7 @@ class CellView:
     index_2: list
     header: Header
     pins: dict = field(default_factory=dict)
+    load_floor: float = 0.0
 
 
 def _read_text(path):

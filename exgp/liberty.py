@@ -77,6 +77,15 @@ def opensta_lookup(library, cell, inputs, pin, output, slew, load):
 
 # grid refinement
 
+def extended_loads(index_2, floor):
+    """the load axis with its first load halved until it lies at or below the floor; no floor keeps it"""
+    loads = list(index_2)
+    if floor > 0:
+        while loads[0] > floor:
+            loads.insert(0, round(loads[0] / 2, 6))
+    return loads
+
+
 def refine(index_1, index_2, functions, percent=5.0, floor_ps=2.0, limit=MAX_POINTS):
     """add interval midpoints where a table's model and its bilinear lookup differ by a quarter of the bound;
     functions map (slews, loads) arrays to values; returns the grids and notes of axes held at the limit"""

@@ -211,6 +211,12 @@ def start(args, config, omit, failures=None, cells=None):
     os.makedirs(os.path.join(build, "reports"), exist_ok=True)
     runner = view.runner(build, config["run"].get("workers") or None, args.corner)
 
+    # every load axis reaches down to the smallest first load of the configuration's grids, which lies below one
+    # input of every written pin
+    floor = min(view.cell(cell).index_2[0] for cell in cell_names(config))
+    for item in views + references:
+        item.load_floor = floor
+
     wanted = [cell for cell in cells if cell not in omit]
     references = [item.name for item in references]
     setups = flow.prepare(view, sorted(set(wanted) | set(references), key=(wanted + references).index), build)

@@ -248,3 +248,11 @@ def test_written_in_the_headers_units():
     library = parse_liberty(text).get_group("cell", "sky130_fd_sc_hd__inv_2")
     kinds = {str(group.args[0]): str(group.get("pg_type")) for group in library.get_groups("pg_pin")}
     assert kinds == {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+
+
+def test_load_axis_extended_down_to_the_floor():
+    assert liberty.extended_loads([1.44, 2.88, 5.76], 0.36) == [0.36, 0.72, 1.44, 2.88, 5.76]
+    assert liberty.extended_loads([1.44, 2.88], 0.5) == [0.36, 0.72, 1.44, 2.88]
+    assert liberty.extended_loads([0.36, 0.72], 0.36) == [0.36, 0.72]
+    assert liberty.extended_loads([0.5, 1.0], 1.8) == [0.5, 1.0]
+    assert liberty.extended_loads([1.44, 2.88], 0.0) == [1.44, 2.88]
