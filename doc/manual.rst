@@ -152,7 +152,7 @@ While a run goes on, each cell prints a line on standard error as each round end
 Liberty writer
 --------------
 
-The model of every table of a cell is evaluated on its shipped index grid. The midpoint of each interval is then compared with the linear interpolation of its neighbours along both axes, on grid lines and on the lines through cell centres, and each cell centre with its bilinear interpolation. A midpoint whose error exceeds a quarter of the bound (5% or 2 ps, whichever is larger) is added to its index, and the check repeats up to 13 points per axis. An axis held at 13 points with a midpoint still over is noted in ``run.<corner>.json``. All tables of a cell share the refined grid through one ``lu_table_template``.
+The model of every table of a cell is evaluated on its shipped index grid, whose first load is first halved until it lies at or below the smallest first load of the grids of the configuration's cells (``extended_loads`` in ``exgp/liberty.py``). That floor is 0.36 fF for ASAP7, below one input of the smallest written pin (0.38 fF, NAND3xp33 pin A at TT), so a driver of one small input is looked up inside its table and not extrapolated; INVx2 gains 0.36 and 0.72 fF and NOR2x1 0.36 fF. Every sky130hd grid begins at 0.5 fF and gains nothing. Every shipped point is kept, and the added loads are predicted, refined and gated like the shipped ones. The midpoint of each interval is then compared with the linear interpolation of its neighbours along both axes, on grid lines and on the lines through cell centres, and each cell centre with its bilinear interpolation. A midpoint whose error exceeds a quarter of the bound (5% or 2 ps, whichever is larger) is added to its index, and the check repeats up to 13 points per axis. An axis held at 13 points with a midpoint still over is noted in ``run.<corner>.json``. All tables of a cell share the refined grid through one ``lu_table_template``.
 
 Each cell has its area from the LEF, ``pg_pin`` groups for VDD and VSS, its input pins with capacitance, and the output pin with ``function`` and one ``timing`` group per arc state (``related_pin``, ``timing_sense``, ``timing_type : combinational``, ``cell_rise``, ``rise_transition``, ``cell_fall``, ``fall_transition``). A pin with several side states of one sense gets a ``when`` on each and a default group without ``when`` that holds the slowest side state point by point. A pin with a single side state gets one group without ``when``. Numbers are written with four decimals in a fixed order, so equal runs give equal files.
 
@@ -330,6 +330,8 @@ A path case in ``tests/cases/paths/`` is a structural Verilog netlist of written
      - five INVx2 of one flavour in a chain, each output loaded by the next stage and three more INVx2 inputs, the last by four, no port load, at 10 ps
    * - ``fanout_branching``
      - INVx2, NAND3xp33 pin A, NOR2x1 pin A, XOR2xp5 pin A, MAJIxp5 pin B and INVx2 of R, with an off-path XOR2xp5, INVx2, NAND3xp33 and NOR2x1 input on the first four inner nets and an INVx2 input beside 1 fF on the output, at 10 ps
+   * - ``small_load_80ps``, ``small_load_320ps``
+     - INVx2 into NAND3xp33 pin A into one INVx2 input of R, no port load (``small_load.v``), at 80 and 320 ps
    * - ``fanout_branching_ss``
      - ``fanout_branching`` with NOR2x1 in place of the MAJIxp5, which the SS library leaves out
    * - ``sky130hd_chain``

@@ -540,8 +540,18 @@ def plan_of(setup, arc, mode, s0, config, corner, sampling_settings=None, carrie
         return sampling.start(sampling.seed_points(view.index_1, view.index_2, s0, c_in, sampling_settings), carried)
     if mode == "transfer":
         entry = config["transfer"]["choice"][corner][view.flavour]
-        return plan.transfer_points(view.index_1, view.index_2, s0, c_in, config["transfer"]["plans"][entry["plan"]])
-    return plan.reference_points(view.index_1, view.index_2, s0, c_in, config["plan"])
+        points = plan.transfer_points(view.index_1, view.index_2, s0, c_in, config["transfer"]["plans"][entry["plan"]])
+    else:
+        points = plan.reference_points(view.index_1, view.index_2, s0, c_in, config["plan"])
+    return points + extension_points(view, points)
+
+
+def extension_points(view, points):
+    """a fit point at every load that the written axis adds below the shipped one, at each slew that the plan
+    runs at the shipped first load, because the model does not extrapolate to small loads at large slews"""
+    added = liberty.extended_loads(view.index_2, view.load_floor)[:-len(view.index_2)]
+    slews = sorted({point.slew for point in points if point.load == view.index_2[0]})
+    return [plan.Point(slew, load) for slew in slews for load in added]
 
 
 def study_priors(config, corner, setups, build):

@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 from exgp import plan
 
@@ -31,3 +32,13 @@ def test_random_points_off_grid():
         assert min(abs(math.log(point.slew / slew)) for slew in SLEWS) > 0.049
         assert min(abs(math.log(point.load / load)) for load in LOADS) > 0.049
         assert point.role == "acceptance"
+
+
+def test_extension_points_at_the_slews_of_the_first_shipped_load():
+    from exgp.characterise import extension_points
+    view = SimpleNamespace(index_2=[1.44, 2.88, 5.76], load_floor=0.36)
+    points = [plan.Point(20.0, 1.44), plan.Point(20.0, 5.76), plan.Point(80.0, 1.44), plan.Point(40.0, 2.88),
+              plan.Point(80.0, 1.44, "h1")]
+    assert extension_points(view, points) == [plan.Point(20.0, 0.36), plan.Point(20.0, 0.72), plan.Point(80.0, 0.36),
+                                              plan.Point(80.0, 0.72)]
+    assert extension_points(SimpleNamespace(index_2=[0.36, 0.72], load_floor=0.36), points) == []
