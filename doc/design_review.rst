@@ -258,3 +258,8 @@ This table links each finding of the design review of the architecture to its fi
      - OpenSTA timed INVx2 chains at fanout four 15 to 24% fast.
      - ASAP7 writes charge over an FO4-length input edge.
      - ``fo4_chain_*``, ``fanout_branching*`` at every corner (``reports/paths.md``).
+   * - R5.7 Loads below the first index were extrapolated
+     - high
+     - A driver of one small input came out up to 28% slow.
+     - Load axes reach 0.36 fF, with fit points there.
+     - Listed miss: ``small_load_*`` still slow, the capacitance's trade-off.

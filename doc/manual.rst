@@ -331,7 +331,7 @@ A path case in ``tests/cases/paths/`` is a structural Verilog netlist of written
    * - ``fanout_branching``
      - INVx2, NAND3xp33 pin A, NOR2x1 pin A, XOR2xp5 pin A, MAJIxp5 pin B and INVx2 of R, with an off-path XOR2xp5, INVx2, NAND3xp33 and NOR2x1 input on the first four inner nets and an INVx2 input beside 1 fF on the output, at 10 ps
    * - ``small_load_80ps``, ``small_load_320ps``
-     - INVx2 into NAND3xp33 pin A into one INVx2 input of R, no port load (``small_load.v``), at 80 and 320 ps
+     - INVx2 into NAND3xp33 pin A into one INVx2 input of R, no port load (``small_load.v``), at 80 and 320 ps; they miss the bound (``doc/method.rst``, Pin capacitance), so the gate does not time them and ``tests/test_paths.py`` holds them as a listed miss
    * - ``fanout_branching_ss``
      - ``fanout_branching`` with NOR2x1 in place of the MAJIxp5, which the SS library leaves out
    * - ``sky130hd_chain``
@@ -339,7 +339,7 @@ A path case in ``tests/cases/paths/`` is a structural Verilog netlist of written
    * - ``sky130hd_branching``
      - ``inv_2``, ``a22oi_1``, ``maj3_1``, ``nor2_1`` and ``nand3_1`` with three off-path pins on the first stage's output and two on the third's, branching effort 5.63 and 2.92, at 150 ps into 20 fF
 
-``python -m exgp path --kit KIT --corner CORNER [CASE ...]`` runs the cases named, each of whose cells must be of the kit, or else every case whose cells are all of the kit, on the libraries and effort report of the corner. The release build times every ASAP7 case at TT and FF, and at SS those without MAJIxp5_R; CI times the carry cases, ``fanout_branching`` and the three FO4 chains at TT, ``fanout_branching`` and the FO4 chains at FF, and ``fanout_branching_ss`` and the FO4 chains at SS (``Makefile``). A case that mixes kits is refused. It computes per stage g, h, b and p from the effort report and the written pin capacitances, and for the path G, B, H, F = GBH, the effort delay D_F, P, the estimate tau (D_F + P), the optimal stage effort F^(1/N) and the optimal stage count ln F / ln rho, where rho solves p_inv + rho (1 - ln rho) = 0 (lecture "Delay", section Logical Effort of Paths). OpenSTA reads the written libraries and the netlist through ``exgp/sta/path.tcl`` in two runs. The plain run sets the input transition, the load and ``set_case_analysis`` on the side inputs and nothing else, as a user runs it. It reports the max and the min analysis of the path for a rising and a falling input, and the delay calculation of every arc into each stage output. It then writes SDF, reads it back and must report the same max path, which needs the ``sdf_cond`` that the writer puts beside each ``when``. The commands and reports are in ps and fF (``set_cmd_units``), while the delay calculations and the SDF keep the libraries' unit of time, so a library in ns prints them with three more digits. The second run also disables every timing edge of a path instance that OpenSTA marks as disabled by a constant or by the conditional default, and reports the max analysis. Both runs fail unless case analysis leaves each stage exactly its sensitised arc. The plain run also fails unless every stage delay is that of the sensitised arc and every stage output slew is the largest (max) or least (min) output slew of the arcs into that pin.
+``python -m exgp path --kit KIT --corner CORNER [CASE ...]`` runs the cases named, each of whose cells must be of the kit, or else every case whose cells are all of the kit, on the libraries and effort report of the corner. The release build times every ASAP7 case but ``small_load_80ps`` and ``small_load_320ps`` at TT and FF, and at SS those without MAJIxp5_R; CI times the carry cases, ``fanout_branching`` and the three FO4 chains at TT, ``fanout_branching`` and the FO4 chains at FF, and ``fanout_branching_ss`` and the FO4 chains at SS (``Makefile``). A case that mixes kits is refused. It computes per stage g, h, b and p from the effort report and the written pin capacitances, and for the path G, B, H, F = GBH, the effort delay D_F, P, the estimate tau (D_F + P), the optimal stage effort F^(1/N) and the optimal stage count ln F / ln rho, where rho solves p_inv + rho (1 - ln rho) = 0 (lecture "Delay", section Logical Effort of Paths). OpenSTA reads the written libraries and the netlist through ``exgp/sta/path.tcl`` in two runs. The plain run sets the input transition, the load and ``set_case_analysis`` on the side inputs and nothing else, as a user runs it. It reports the max and the min analysis of the path for a rising and a falling input, and the delay calculation of every arc into each stage output. It then writes SDF, reads it back and must report the same max path, which needs the ``sdf_cond`` that the writer puts beside each ``when``. The commands and reports are in ps and fF (``set_cmd_units``), while the delay calculations and the SDF keep the libraries' unit of time, so a library in ns prints them with three more digits. The second run also disables every timing edge of a path instance that OpenSTA marks as disabled by a constant or by the conditional default, and reports the max analysis. Both runs fail unless case analysis leaves each stage exactly its sensitised arc. The plain run also fails unless every stage delay is that of the sensitised arc and every stage output slew is the largest (max) or least (min) output slew of the arcs into that pin.
 
 OpenSTA takes the slew at a cell output from every arc into it, including the arcs that case analysis holds, and evaluates a held arc of a side pin at that pin's own slew. That slew is 0 ps on a held port and a few ps behind a side gate. The max analysis keeps the largest of these slews and the min analysis the least, while ngspice sees only the edge of the sensitised arc. On the carry chain the least slew at every carry output comes from a held arc of MAJIxp5 pin C, evaluated at 0 ps (a held port) or at 3.09 and 4.22 ps (behind a side INVx2), where the sensitised arc of pin A sees the carry's own edge of 20 to 80 ps. Every later stage is then timed with a sharper input than ngspice sees, so the min analysis comes out fast, most with a slow input ramp. In the release build of ``reports/paths.md`` (commit 29970dd, 2026-12-22) ``carry_80ps`` came out 10.14% fast in the min analysis on a rising input and 4.21% fast in the max analysis.
 

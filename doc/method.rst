@@ -57,6 +57,8 @@ An arc state is measured at 23 points, each with a rising and a falling input tr
    * - 320 ps (index 6)
      - index loads 0, 1, 2, 3, 4, 6
 
+A cell whose written load axis starts below its shipped one (manual, Liberty writer) is also measured at every added load at each slew that runs index load 0: INVx2 at 0.36 and 0.72 fF and NOR2x1 at 0.36 fF, 10 and 5 more points per arc state, in transfer mode as well. Predicted from the shipped plan alone, the added loads left INVx2_R, INVx2_L and NOR2x1_R out at TT, INVx2_R by 7.83 ps in ``rise_transition`` at 280 ps and 0.45 fF (32.88 ps in ngspice), where the output follows the input ramp.
+
 Choice of plan, basis and kernel
 --------------------------------
 
@@ -613,6 +615,8 @@ Only the edge charge holds every case within 10%; the 40 ps column ran SL at 40 
 
 The written value depends on its edge. ``tests/test_pin_capacitance.py`` checks the three windows on a synthetic current pulse just inside and just outside each, and the choice of the edge on a grid with the FO4 transition below, at and above an index slew. The ``integ`` measure on the deck's own step (a 40th of the ramp) is within 0.2% of a known capacitor. signoff holds ``capacitance`` within a factor of 1.35 of charge over the whole swing and now compares it. ``build/reports/run.CORNER.json`` keeps the three charges, the edge and the written value of every pin.
 
-``exgp check-pincap`` checks every input of every written cell in every flavour at the corner it is given, and CI runs it at TT, FF and SS (``reports/pincap_check.md``). The INVx2 of the flavour drives 4 or 5 copies of the real pin at S0, and its delay and transition are compared with the written INVx2 tables at that many times the written capacitance of the edge. The copies keep the lookup inside the INVx2 grid, whose first load is 1.44 fF. Delay and transition are both held to the arc bound, max(5% of ngspice, 2 ps). A pin that misses stands in ``signoff/pending`` as ``exgp:arc:CELL/PIN/capacitance/CORNER`` with its measured errors, and the check fails when a miss is not listed with exactly those errors or a listed pin passes. On the build of 2026-12-20 the delay came within 0.28 ps of ngspice on every edge of the three corners. The transition was short by up to 41% and 9.87 ps at TT and 43% and 16.80 ps at SS, both on NOR2x1_R pin B, because the receivers' Miller charge arrives late in the driver's edge, after the delay threshold at which the written value stops. One capacitance per edge cannot hold delay and transition together, so 29 of 45 pins at TT, 25 of 45 at FF and 34 of 42 at SS miss on transition and are listed.
+One capacitance per edge cannot serve receivers of every load. A receiver that drives nothing switches fast, and its driver sees about the charge up to its own threshold, while the edge charge counts all of it. On the release libraries of commit 5b21cdd, with the pin capacitances alone replaced, ``small_load_80ps`` and ``small_load_320ps`` (NAND3xp33_R driving one INVx2_R input and no other load) came out +2.6 to +5.7% with the threshold charge and +9.5 to +14.0% with the edge charge at TT, where the FO4 chains came out -22.3 to -16.1% and -7.5 to +1.2%; halfway between the two, the FO4 chain of R came out -14.9% and ``small_load_320ps`` +9.8% (scratch scripts on 2026-12-22, not committed). With the written edge charge the release build puts the two cases at up to +14.0% at TT, +19.7% at FF and +14.8% at SS, most of it in the NAND3xp33 stage. They are not timed by the gate, and ``tests/test_paths.py`` holds them at TT as a listed miss. Both loads need the receiver capacitance of both halves of the input edge, indexed by the receiver's own load (design review R4.2).
 
-The 2 ps floor of the bound is loose for an INVx2 delay of 5 to 20 ps. A capacitance off by a factor of 1.35 either way moves the table's delay by 0.65 to 3.8 ps, so the delay comparison catches such a factor in both directions on none of the 90 edges at TT and FF and on 22 of 84 at SS. The transition comparison catches it on 20, 14 and 38 edges, nearly all of which already miss. In libraries with every capacitance times 1.35, 27 of the 90 delays at TT left the bound, and with every capacitance divided by 1.35 none did. The check failed both, because the listed errors changed, but that catch rests on the listing and not on the bound. ``tests/test_pincap.py`` holds the delay catch as a listed miss.
+``exgp check-pincap`` checks every input of every written cell in every flavour at the corner it is given, and CI runs it at TT, FF and SS (``reports/pincap_check.md``). The INVx2 of the flavour drives 4 copies of the real pin at S0, and its delay and transition are compared with the written INVx2 tables at 4 times the written capacitance of the edge, a load inside the INVx2 grid now that it starts at 0.36 fF. Delay and transition are both held to the arc bound, max(5% of ngspice, 2 ps). A pin that misses stands in ``signoff/pending`` as ``exgp:arc:CELL/PIN/capacitance/CORNER`` with its measured errors, and the check fails when a miss is not listed with exactly those errors or a listed pin passes. On the release build of commit 5b21cdd the delay came out +0.01 to +1.98 ps against ngspice at TT, -0.17 to +1.74 ps at FF and +0.06 to +3.71 ps at SS, up to 22.6% long, because the written value holds charge that a driver of one fanout sees after its own threshold, and 13 SS edges miss on delay. The transition came out -32.6 to +3.9% at TT, -29.0 to +4.4% at FF and -28.8 to +9.0% at SS (down to -11.12 ps, NOR2x1_R pin B). 15 of 45 pins at TT, 15 of 45 at FF and 20 of 42 at SS miss and are listed.
+
+The 2 ps floor of the bound is loose for an INVx2 delay of 5 to 20 ps. A capacitance off by a factor of 1.35 either way is caught by the delay comparison on none of the 90, 90 and 84 edges at TT, FF and SS, and by the transition comparison on 24, 16 and 37. ``tests/test_pincap.py`` holds the delay catch as a listed miss.

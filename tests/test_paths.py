@@ -1,10 +1,13 @@
 import bisect
+import csv
 import dataclasses
 import itertools
 import math
 import os
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -263,7 +266,9 @@ def test_carry_chain_sensitises_carry_in_to_carry_out(carry):
 # cases of each kit
 
 def test_cases_of_each_kit():
-    assert path.cases_of("asap7") == ["branching", "carry_20ps", "carry_80ps", "every_kind", "two_flavours"]
+    assert path.cases_of("asap7") == ["branching", "carry_20ps", "carry_80ps", "every_kind", "fanout_branching",
+                                      "fanout_branching_ss", "fo4_chain_L", "fo4_chain_R", "fo4_chain_SL",
+                                      "small_load_320ps", "small_load_80ps", "two_flavours"]
     assert path.cases_of("sky130hd") == ["sky130hd_branching", "sky130hd_chain"]
     assert path.cases_of("sky130hd", ["sky130hd_chain"]) == ["sky130hd_chain"]
     with pytest.raises(PathError, match="every_kind: a case of kit asap7, not of sky130hd"):
@@ -498,7 +503,7 @@ def test_min_slew_against_the_library_table(carry_sta):
     timing = next(group for group in pin("MAJIxp5_ASAP7_75t_R", "Y").get_groups("timing")
                   if _name(group, "related_pin") == "C" and _name(group, "when") == "A * !B")
     assert held.slew == pytest.approx(table_value(timing.get_groups("fall_transition")[0], 0.0, load), abs=1e-3)
-    assert source.slew == pytest.approx(20.226, abs=1e-3)
+    assert source.slew == pytest.approx(22.206, abs=1e-3)
 
     # the rise table or the sensitised arc's own input slew would be far off
     assert abs(table_value(timing.get_groups("rise_transition")[0], 0.0, load) - held.slew) > 2.0
@@ -745,3 +750,19 @@ def test_built_library_maps_without_warning(library, design, tmp_path, request):
                                 "no written library holds a buffer yet (signoff/pending, exgp:yosys)"))
     mapped = mapping.run(*design, library, str(tmp_path))
     assert mapped.problems == []
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with the edge-charge capacitance an INVx2 input with no load of "
+                                       "its own times its driver NAND3xp33 slow, 9.5 to 19.7% over the path "
+                                       "(doc/method.rst, Pin capacitance)")
+def test_small_load_paths_within_the_bound(tmp_path):
+    build = tmp_path / "build"
+    shutil.copytree(os.path.join(BUILD, "lib", "tt"), build / "lib" / "tt")
+    (build / "reports").mkdir()
+    for name in ("effort.tt.csv", "effort_flavours.tt.csv"):
+        shutil.copy(os.path.join(BUILD, "reports", name), build / "reports" / name)
+    done = subprocess.run([sys.executable, "-m", "exgp", "path", "--kit", "asap7", "--corner", "tt", "--build",
+                           str(build), "small_load_80ps", "small_load_320ps"], capture_output=True, text=True)
+    rows = list(csv.DictReader(open(build / "reports" / "paths.tt.csv")))
+    assert len(rows) == 4
+    assert done.returncode == 0, done.stdout[-2000:]

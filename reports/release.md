@@ -2,7 +2,7 @@
 
 # Release build
 
-The release build of commit 062ead7 with uncommitted changes: `make lib` on every cell, flavour and corner of the configuration, then `make release-check`, on 8 of the 8 cores of the machine. It started at 2026-12-22 17:24:40 UTC and ended at 2026-12-22 17:38:10 UTC, 13.5 minutes of wall time.
+The release build of commit 5b21cdd with uncommitted changes: `make lib` on every cell, flavour and corner of the configuration, then `make release-check`, on 8 of the 8 cores of the machine. It started at 2026-12-22 18:05:44 UTC and ended at 2026-12-22 18:32:43 UTC, 27.0 minutes of wall time.
 
 ## Signoff
 
@@ -33,9 +33,9 @@ The release build of commit 062ead7 with uncommitted changes: `make lib` on ever
 
 | Kit | Figure | Value (%) |
 |---|---|---|
-| asap7 | kit_median_error_ff_plain_pct | 2.01 |
-| asap7 | kit_median_error_ss_plain_pct | 2.81 |
-| asap7 | kit_median_error_tt_plain_pct | 2.26 |
+| asap7 | kit_median_error_ff_plain_pct | 2.00 |
+| asap7 | kit_median_error_ss_plain_pct | 2.80 |
+| asap7 | kit_median_error_tt_plain_pct | 2.25 |
 | sky130hd | kit_median_error_tt_extracted_pct | 6.11 |
 
 ## Holdout
@@ -45,15 +45,15 @@ The worst share of the bound among the gate's unseen points of each flavour and 
 | Kit | Corner | Flavour | Worst share | Arc state |
 |---|---|---|---|---|
 | asap7 | ff | R | 0.800 | MAJIxp5_ASAP7_75t_R/A/negative/B0_C1/ff |
-| asap7 | ff | L | 0.739 | MAJIxp5_ASAP7_75t_L/B/negative/A0_C1/ff |
+| asap7 | ff | L | 0.864 | INVx2_ASAP7_75t_L/A/negative/only/ff |
 | asap7 | ff | SL | 0.945 | AOI22xp5_ASAP7_75t_SL/B1/negative/A11_A20_B21/ff |
 | asap7 | ff | left out |  | none |
 | asap7 | ss | R | 0.622 | NAND3xp33_ASAP7_75t_R/C/negative/A1_B1/ss |
 | asap7 | ss | L | 0.664 | AOI22xp5_ASAP7_75t_L/B2/negative/A10_A20_B11/ss |
-| asap7 | ss | SL | 0.741 | NOR2x1_ASAP7_75t_SL/B/negative/A0/ss |
+| asap7 | ss | SL | 0.642 | NAND3xp33_ASAP7_75t_SL/A/negative/B1_C1/ss |
 | asap7 | ss | left out |  | MAJIxp5_ASAP7_75t_R |
 | asap7 | tt | R | 0.748 | MAJIxp5_ASAP7_75t_R/A/negative/B1_C0/tt |
-| asap7 | tt | L | 0.823 | NOR2x1_ASAP7_75t_L/B/negative/A0/tt |
+| asap7 | tt | L | 0.789 | XOR2xp5_ASAP7_75t_L/B/negative/A1/tt |
 | asap7 | tt | SL | 0.749 | MAJIxp5_ASAP7_75t_SL/B/negative/A1_C0/tt |
 | asap7 | tt | left out |  | none |
 | sky130hd | ff | hd | 2.675 | sky130_fd_sc_hd__xor2_1/B/positive/A0/ff |
@@ -98,7 +98,7 @@ Every item of the release runs that did not pass, with signoff's text, and wheth
 SHA-256 of each file that the written libraries depend on, and the ngspice version line; `python -m exgp digest --check reports/release.md` compares the tree with it.
 
 ```text
-49941a2cdac8f3ea557d9db0acb572bc588362ed6eaa3d331a3905cd313a43d6  total
+cb383bb8ef47cdad35c8e5b0e2165669012a720c1371673bb2ec74d6d7a55b5d  total
 e67875d5e9962de35080924af6601d7efda8f4f87008cb5f4e656b774c87d62d  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_L_1x_220121a.lef
 4eb73f825720d95eba4da455c7b2e7a28e444e88e9d8595d13492cf5eecfc0d1  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef
 ffbbaf0fb519f8e01f7c79c2786b803bc1a3d206ee1cac12991095a705b392ad  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_SL_1x_220121a.lef
@@ -189,7 +189,7 @@ c7068bd665f2c6149361edcf26dda0dab28cc00b0db2e1f8c2c58309b6d9eb39  configs/kits/s
 13a1a5b340cdcfc1902b62be90e508c7c71886000d5bf087e7854aadf09fb35e  exgp/__main__.py
 903e1ecb597cb944d17f97e8098d2c9f258aff907fda9ac3c8ed5ef21bc34a16  exgp/bias.py
 6c975663c50e6f6cc871eef7ed5dfe76e9137c734c91c25f1c136e5740f00eb2  exgp/bias_study.py
-98594109b960e8a9d9603dcca41de5c169af0a5018515757e33bcfc7cb3ee0e6  exgp/characterise.py
+1ad4ca0283cd58c32bf6c683091b02bf4e6b181b79528bca1bd358771919ccfe  exgp/characterise.py
 5eaa1365f843453f843cf4ab6f0cff0ae43e4a181b9d5d65becd1c3d0339c894  exgp/cli.py
 73286b8fb177b1ebb16160a65d88470e805e4d51a7aef11c6d99c74255daa80b  exgp/config.py
 263cc29d27bce59747f0fbbb3f8637611c9e27897efee5fbd4123a7d3fce8a67  exgp/corners.py
@@ -217,9 +217,9 @@ f6da24c4b22b7dfc8eafa6a6c53aed9fe14332aa337dff91e9578b3383820853  exgp/decks/pin
 139252e1cedfa53d4c6f427554b2306c81d37c7a56ee888c98834abeb85b907a  exgp/flow.py
 95eb15e3a3c0203ce943e297ad4122ddaac5bb3a7a193ed8813e830187d2b51a  exgp/histograms.py
 8bd218df551617eef4118839683a9832e6824701e551b673442115730c01743d  exgp/holdout.py
-a6c31f49717e50d021cbd57ed11331f61031592e1e3c31cab310027f19c49069  exgp/kit.py
+9f241f030415e7637f334ee61fe4517f04729b78c4aba6d6e3ef744731a2db62  exgp/kit.py
 0ad10475bf8947981b439b62095353133a87d04881da1fcbdf79891cc8152d31  exgp/kit_median.py
-23bcf9ae7eb1078b61bef4385486603031f061cce44cd0bce39106a6e98d422c  exgp/liberty.py
+d86fcbbdbe8ddbe1fd35e11f446d0085bdb6bb6706ce5c00e7b87b894509f8f5  exgp/liberty.py
 e27626dc4ff983ce8c6dae040633a1de86ea304ee2f742b31bb5e202cf7236f2  exgp/logic.py
 52129a5f0583849fa6ce3f953f682e9b40748ff4d4e6ba8a90cf8fdf94a01e94  exgp/mapping.py
 854f8f53aec69bc32627035311daa0d9de4c37f273b1fa3063003484e7eb05e8  exgp/models_study.py
@@ -238,7 +238,7 @@ de6d1ac1e24023d05221778e69dad5202f06e9e3ed88d0b9c861f463c654fade  exgp/spice.py
 e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855  exgp/sta/__init__.py
 c43fe0b10e933735bdfccc126a0cd845f40cb7eb6b616f3f1ee67076f303b7f5  exgp/sta/lookup.tcl
 f006b8c08ffbb45a0f2681efe498b1d614616174aadbafb3cdc96baab424525c  exgp/sta/path.tcl
-484accb18652bf734cb0bd6eae85835fecaac17e5bf389f846f5e5b79ac94362  exgp/startup.py
+7377bd80d34ff7b4d848b8607786c3be98d98bc5c24d315b5f38941e116ecae6  exgp/startup.py
 9e9f52319b6260eebfd3096674e973c6db9013101c0afc6997370ec7dd84de48  exgp/study.py
 5e5991526bcf5de405085c9fdf5c8523af42bc924ae2f969b2ce1e5bc4d2bc94  exgp/transfer_study.py
 e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855  exgp/yosys/__init__.py
