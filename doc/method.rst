@@ -28,7 +28,7 @@ with the following stages.
      - r in ps divided by w(h), h_w = 32, on (ln S, ln h)
      - ``GaussianProcessRegressor``, constant times anisotropic Matern 5/2 plus white noise, ``random_state`` 7, 4 restarts
 
-S0 is the index slew nearest the FO4 output transition of the flavour's INVx2. For the R flavour at TT the FO4 transition is 21.14 ps, so S0 is 20 ps.
+S0 is the index slew nearest the FO4 output transition of the flavour's INVx2. For the R flavour at TT the FO4 transition is 16.675 ps, so S0 is 20 ps.
 
 The weight w(h) is the reason the fit holds at large loads. The effort line through h = 1 and h = 4 does not extend straight to the largest index load, because delay at S0 bends across the range. On INVx2_R the fall delay at 20 ps rises 1.95 ps/fF between h = 1 and h = 4 and 1.71 ps/fF between 46 and 92 fF, so the residual grows roughly in proportion to h. A stationary kernel on ln h cannot follow such a residual with few points, and the weight divides the growth out. The weight multiplies the kernel by w(h) w(h'), so the residual stays additive in ps and a negative delay is still allowed.
 
