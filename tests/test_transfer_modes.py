@@ -25,7 +25,7 @@ def project():
 def setup(name, flavour="L"):
     cell = name.split("/")[0]
     arc = SimpleNamespace(name=name, pin="A")
-    return cell, SimpleNamespace(view=SimpleNamespace(flavour=flavour, index_1=SLEWS, index_2=LOADS),
+    return cell, SimpleNamespace(view=SimpleNamespace(flavour=flavour, index_1=SLEWS, index_2=LOADS, load_floor=0.0),
                                  logic=SimpleNamespace(arcs=[arc]), caps={"A": {"capacitance": C_IN}})
 
 
@@ -170,7 +170,7 @@ def gated_result(shares, modes):
     arcs = [SimpleNamespace(name=f"AOI_ASAP7_75t_L/A/negative/{side}", pin="A", sense="negative_unate")
             for side in ("B0", "B1")]
     arcs.append(SimpleNamespace(name="AOI_ASAP7_75t_L/B/negative/A0", pin="B", sense="negative_unate"))
-    item = SimpleNamespace(view=SimpleNamespace(flavour="L", index_1=SLEWS, index_2=LOADS),
+    item = SimpleNamespace(view=SimpleNamespace(flavour="L", index_1=SLEWS, index_2=LOADS, load_floor=0.0),
                            logic=SimpleNamespace(arcs=arcs), caps={"A": {"capacitance": C_IN}, "B": {"capacitance": C_IN}})
     result = characterise.CellResult(item, {arc.name: modes.get(arc.name, "transfer") for arc in arcs},
                                      {arc.name: [plan.Point(S0, C_IN, "h1")] for arc in arcs})
