@@ -4,6 +4,49 @@ Cost
 Release 3
 ---------
 
+Edge-charge capacitance and loads down to 0.36 fF
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit a71c6ef writes the ASAP7 capacitance from the charge over an FO4-length input edge, which runs the pin transients of R and L again at SS, adds 0.36 and 0.72 fF to the INVx2 load axis and 0.36 fF to NOR2x1's with fit points there (10 and 5 more per arc state), makes the effort report at FF and SS, and times the path cases at all three corners. Its clean-clone ``.ci/run`` was green in 1,603 s (26 min 43 s) under ``taskset -c 0,1`` and in 1,015 s (16 min 55 s) under ``taskset -c 2-7``, the two started together on 2026-12-22 with an empty HOME beside a copy of ``shared/``: 1,056 passed and 12 xfailed, asap7-ci OPEN with faults 3 of 3, sky130hd-ci OPEN, both on pending rows only.
+
+.. list-table:: Steps of ``make test`` of commit a71c6ef, wall seconds
+   :header-rows: 1
+
+   * - Step
+     - 6 cores (``taskset -c 2-7``)
+     - 2 cores (``taskset -c 0,1``)
+   * - ``exgp run --sample`` ASAP7 TT
+     - 165
+     - 297
+   * - ASAP7 FF and SS, beside the extraction and sky130hd TT, FF and SS
+     - 148 and 119
+     - 304 and 335
+   * - sky130hd TT, FF and SS
+     - 114, 127 and 232
+     - 242, 188 and 388
+   * - ``exgp effort`` ASAP7 TT, FF and SS, ``exgp check-effort`` ASAP7, and both for sky130hd
+     - 12, 12, 13 and 12, 4 and 4
+     - 14, 14, 14 and 13, 5 and 4
+   * - ``exgp check-pincap``, ASAP7 TT, FF and SS, sky130hd TT
+     - 12, 12, 12 and 4
+     - 14, 15, 13 and 5
+   * - ``exgp path``, ASAP7 TT (carry cases, ``fanout_branching``, FO4 chains), FF and SS, and sky130hd
+     - 11, 8, 7 and 4
+     - 19, 12, 11 and 4
+   * - ``signoff run signoff/asap7-ci.toml`` beside pytest
+     - 70 beside 192
+     - 115 beside 271
+   * - ``signoff run signoff/sky130hd-ci.toml``
+     - 4
+     - 5
+   * - whole ``.ci/run``, with the virtual environment and the reports
+     - 1,015
+     - 1,603
+
+On two cores ngspice took 464, 284 and 301 CPU seconds for the ASAP7 sample at TT, FF and SS and 177, 194 and 433 for the sky130hd sample; on six cores 471, 316, 303, 191, 202 and 405. The new steps (effort at FF and SS, paths at FF and SS) add 51 s on two cores. The two-core run is 192 s longer than that of a7b3d81, within the hour of the budget.
+
+The release build of commit 5b21cdd, whose package and configuration are those of a71c6ef, ran on all 8 cores on 2026-12-22 with the ngspice cache of earlier release builds copied into its empty build folder, so its 27 minutes (``reports/release.md``, with a release check run twice) are not a cost figure. Its 8-core steps from that cache were ASAP7 TT 43 s, FF 48 and SS 44, sky130hd TT 16, FF 23 and SS 16, effort 15, 14, 18 and 6, check-effort 15 and 6, check-pincap 15, 15, 15 and 6, path 13, 11 and 8 for ASAP7 and 4 for sky130hd, signoff 140 for ASAP7 and 5 for sky130hd. A two-core release build from an empty build folder was started after the CI runs; its time is given below when it has ended.
+
 Second kit at FF and SS
 ~~~~~~~~~~~~~~~~~~~~~~~
 
