@@ -45,7 +45,7 @@ Commit a71c6ef writes the ASAP7 capacitance from the charge over an FO4-length i
 
 On two cores ngspice took 464, 284 and 301 CPU seconds for the ASAP7 sample at TT, FF and SS and 177, 194 and 433 for the sky130hd sample; on six cores 471, 316, 303, 191, 202 and 405. The new steps (effort at FF and SS, paths at FF and SS) add 51 s on two cores. The two-core run is 192 s longer than that of a7b3d81, within the hour of the budget.
 
-The release build of commit 5b21cdd, whose package and configuration are those of a71c6ef, ran on all 8 cores on 2026-12-22 with the ngspice cache of earlier release builds copied into its empty build folder, so its 27 minutes (``reports/release.md``, with a release check run twice) are not a cost figure. Its 8-core steps from that cache were ASAP7 TT 43 s, FF 48 and SS 44, sky130hd TT 16, FF 23 and SS 16, effort 15, 14, 18 and 6, check-effort 15 and 6, check-pincap 15, 15, 15 and 6, path 13, 11 and 8 for ASAP7 and 4 for sky130hd, signoff 140 for ASAP7 and 5 for sky130hd. A two-core release build from an empty build folder was started after the CI runs; its time is given below when it has ended.
+The release build of commit 5b21cdd, whose package and configuration are those of a71c6ef, ran on all 8 cores on 2026-12-22 with the ngspice cache of earlier release builds copied into its empty build folder, so its 27 minutes (``reports/release.md``, with a release check run twice) are not a cost figure. Its 8-core steps from that cache were ASAP7 TT 43 s, FF 48 and SS 44, sky130hd TT 16, FF 23 and SS 16, effort 15, 14, 18 and 6, check-effort 15 and 6, check-pincap 15, 15, 15 and 6, path 13, 11 and 8 for ASAP7 and 4 for sky130hd, signoff 140 for ASAP7 and 5 for sky130hd. On two cores (``taskset -c 2,3``, beside the two-core CI run of a71c6ef and the CI run of 681bbde on the other cores for 23 of its first 36 minutes) the release build of commit a71c6ef took 4,172 s (69.5 minutes) from an empty build folder on 2026-12-22, against 70.0 minutes for a7b3d81: ASAP7 TT 837 s, FF 1,025 and SS 1,199 beside the extraction (3 s) and sky130hd TT 816, FF 813 and SS 1,290, effort 16, 17, 17 and 7, then check-effort 15 and 4, check-pincap 19, 19, 18 and 7, path 26, 24 and 13 for ASAP7 and 15 for sky130hd, signoff 127 for ASAP7 and 6 for sky130hd. Its nine ASAP7 release libraries and its sky130hd TT library were byte-equal to those of the eight-core build of 5b21cdd.
 
 Second kit at FF and SS
 ~~~~~~~~~~~~~~~~~~~~~~~
