@@ -15,15 +15,19 @@ BUILD2 := build/$(KIT2)
 SAMPLE := build/sample
 SAMPLE2 := $(SAMPLE)/$(KIT2)
 # the path cases of each corner whose cells are written; the release check runs every case at TT and FF, and at SS
-# those without MAJIxp5_R, which SS leaves out (signoff/pending). small_load_80ps and small_load_320ps miss the bound
-# with the edge-charge capacitance and are held by tests/test_paths.py as a listed miss (doc/method.rst)
+# those without MAJIxp5_R, which SS leaves out (signoff/pending)
 FO4_PATHS := fo4_chain_R fo4_chain_L fo4_chain_SL
-PATHS := branching carry_20ps carry_80ps every_kind fanout_branching fanout_branching_ss two_flavours $(FO4_PATHS)
-PATHS_SS := branching two_flavours fanout_branching_ss $(FO4_PATHS)
-SAMPLE_PATHS_TT := carry_20ps carry_80ps fanout_branching $(FO4_PATHS)
-SAMPLE_PATHS_FF := fanout_branching $(FO4_PATHS)
-SAMPLE_PATHS_SS := fanout_branching_ss $(FO4_PATHS)
-SAMPLE_PATHS2 := sky130hd_chain
+FANOUT_ONE_PATHS := $(foreach flavour,R L SL,fanout_one_chain_$(flavour)_10ps fanout_one_chain_$(flavour)_80ps \
+	fanout_one_pair_$(flavour)) small_load_80ps small_load_320ps
+PATHS := branching carry_20ps carry_80ps every_kind fanout_branching fanout_branching_ss two_flavours $(FO4_PATHS) \
+	$(FANOUT_ONE_PATHS)
+PATHS_SS := branching two_flavours fanout_branching_ss $(FO4_PATHS) $(FANOUT_ONE_PATHS)
+SAMPLE_PATHS_TT := carry_20ps carry_80ps fanout_branching $(FO4_PATHS) $(FANOUT_ONE_PATHS)
+SAMPLE_PATHS_FF := fanout_branching $(FO4_PATHS) $(FANOUT_ONE_PATHS)
+SAMPLE_PATHS_SS := fanout_branching_ss $(FO4_PATHS) $(FANOUT_ONE_PATHS)
+SAMPLE_PATHS2 := sky130hd_chain sky130hd_fo4_chain_20ps sky130hd_fo4_chain_80ps sky130hd_fanout_one_chain_20ps \
+	sky130hd_fanout_one_chain_80ps sky130hd_fanout_one_pair_20ps sky130hd_fanout_one_pair_80ps \
+	sky130hd_fanout_one_pair_320ps sky130hd_small_load_80ps sky130hd_small_load_320ps
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 # runs a step and prints its wall time, which doc/cost.rst takes from a run under taskset -c 0,1
 STEP := bash -c 'start=$$(date +%s); "$$@"; code=$$?; echo "step $$(( $$(date +%s) - start )) s: $$*"; exit $$code' step
@@ -104,10 +108,16 @@ test: $(VENV)/ready
 	  $(STEP) $(PY) -m exgp check-pincap --kit $(KIT) --corner $$corner --sample --build $(SAMPLE) || exit 1; done
 	for corner in $(WRITTEN2); do \
 	  $(STEP) $(PY) -m exgp check-pincap --kit $(KIT2) --corner $$corner --sample --build $(SAMPLE2) || exit 1; done
-	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner tt --build $(SAMPLE) $(SAMPLE_PATHS_TT)
-	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner ff --build $(SAMPLE) $(SAMPLE_PATHS_FF)
-	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner ss --build $(SAMPLE) $(SAMPLE_PATHS_SS)
-	$(STEP) $(PY) -m exgp path --kit $(KIT2) --corner $(REFERENCE) --build $(SAMPLE2) $(SAMPLE_PATHS2)
+	# the path gate: a corner that misses, or whose run fails, is noted and fails the target after the other checks
+	rm -f $(SAMPLE)/paths.failed
+	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner tt --build $(SAMPLE) $(SAMPLE_PATHS_TT) \
+	  || echo "$(KIT) tt" >> $(SAMPLE)/paths.failed
+	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner ff --build $(SAMPLE) $(SAMPLE_PATHS_FF) \
+	  || echo "$(KIT) ff" >> $(SAMPLE)/paths.failed
+	$(STEP) $(PY) -m exgp path --kit $(KIT) --corner ss --build $(SAMPLE) $(SAMPLE_PATHS_SS) \
+	  || echo "$(KIT) ss" >> $(SAMPLE)/paths.failed
+	$(STEP) $(PY) -m exgp path --kit $(KIT2) --corner $(REFERENCE) --build $(SAMPLE2) $(SAMPLE_PATHS2) \
+	  || echo "$(KIT2) $(REFERENCE)" >> $(SAMPLE)/paths.failed
 	@echo "signoff/pending:"; cat signoff/pending
 	# the tests beside signoff, which plants its faults in a copy of the project and its build; both must pass
 	$(STEP) env EXGP_BUILD=$(SAMPLE) $(PY) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
@@ -121,6 +131,7 @@ test: $(VENV)/ready
 	$(PY) -m exgp corners --kit $(KIT) --corners $(CORNERS) --build $(SAMPLE) --report build/signoff/$(KIT)-ci/report.json
 	$(PY) -m exgp corners --kit $(KIT2) --corners $(CORNERS2) --build $(SAMPLE2) \
 	  --report build/signoff/$(KIT2)-ci/report.json
+	@if [ -e $(SAMPLE)/paths.failed ]; then echo "path gate failed at:"; cat $(SAMPLE)/paths.failed; exit 1; fi
 
 # reports/sampling.md: the reports that `exgp study --sampling` wrote at each corner studied, in one file; each study
 # writes its report into the reports folder of the build folder that it ran in

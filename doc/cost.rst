@@ -4,6 +4,63 @@ Cost
 Release 3
 ---------
 
+sky130hd edge charge and its path cases
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit 4410bea writes the sky130hd capacitance from the edge charge, which runs the pin transients of every sky130hd cell again at 122.5 ps (TT, FF) or 223.6 ps (SS), and adds ten sky130hd path cases to CI. The clean-clone ``.ci/run`` of commit b42b7bf took 2,582 s (43 min 2 s) under ``taskset -c 0,1`` and 1,758 s (29 min 18 s) under ``taskset -c 2-7``, the two started together on 2026-12-23 with an empty HOME beside a copy of ``shared/``. Both failed in pytest on ``test_factor_caught_by_delay_on_sky130hd`` (a listed miss since commit 31396ff) and on the ASAP7 path gate at TT, FF and SS, with 1,057 passed and 11 xfailed and asap7-ci OPEN with faults 3 of 3. The pytest failure stopped ``make test`` before ``signoff run signoff/sky130hd-ci.toml``, the histograms and the corners reports, which took 5 s or less each in earlier runs. The machine was slower that day: the ASAP7 sample at TT, whose code and configuration are those of a71c6ef, took 839 CPU s of ngspice on two cores against 464, and its step 540 s against 297. So the step times below do not compare with those of a71c6ef, and the sky130hd sample's ngspice CPU (306, 335 and 658 s on two cores at TT, FF and SS, against 177, 194 and 433) grew by the same factor or less.
+
+.. list-table:: Steps of ``make test`` of commit b42b7bf, wall seconds
+   :header-rows: 1
+
+   * - Step
+     - 6 cores (``taskset -c 2-7``)
+     - 2 cores (``taskset -c 0,1``)
+   * - ``exgp run --sample`` ASAP7 TT
+     - 316
+     - 540
+   * - ASAP7 FF and SS, beside the extraction and sky130hd TT, FF and SS
+     - 265 and 213
+     - 539 and 523
+   * - sky130hd TT, FF and SS
+     - 215, 224 and 414
+     - 369, 439 and 549
+   * - ``exgp effort`` ASAP7 TT, FF and SS, ``exgp check-effort`` ASAP7, and both for sky130hd
+     - 24, 18, 19 and 18, 6 and 5
+     - 20, 21, 19 and 20, 8 and 6
+   * - ``exgp check-pincap``, ASAP7 TT, FF and SS, sky130hd TT
+     - 19, 18, 17 and 5
+     - 22, 21, 20 and 8
+   * - ``exgp path``, ASAP7 TT, FF and SS, and sky130hd (11 cases)
+     - 25, 21, 20 and 20
+     - 39, 27, 27 and 23
+   * - ``signoff run signoff/asap7-ci.toml`` beside pytest
+     - 122 beside 302
+     - 141 beside 352
+   * - whole ``.ci/run`` up to the pytest failure, with the virtual environment
+     - 1,758
+     - 2,582
+
+The sky130hd path step alone, on a sample build whose path folder was removed first, took 30 s under ``taskset -c 0,1`` on 2026-12-23, against 5 s for ``sky130hd_chain`` alone. The release build of commit d8af360 ran on all 8 cores with the ngspice cache of the release build of 5546db7 copied into its build folder, so its 12.4 minutes (``reports/release.md``) are not a cost figure; its two-core time was not measured.
+
+Path cases at fanout one
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit e692dc6 adds nine path cases at fanout one and times them with the two ``small_load`` cases at every corner, in the release check and in CI. ``make test`` now runs every check after a path corner that misses and fails at its end. Its characterisation and its other checks are those of a71c6ef. The clean-clone ``.ci/run`` of commit 5546db7 under ``taskset -c 0,1`` took 2,559 s (42 min 39 s) on 2026-12-22 with an empty HOME beside a copy of ``shared/``, and that of commit e62246a under ``taskset -c 2-7`` took 1,657 s (27 min 37 s), started 23 minutes after it. Both failed on the path gate at TT, FF and SS alone, with 1,057 passed and 11 xfailed, asap7-ci OPEN with faults 3 of 3 and sky130hd-ci OPEN on pending rows only. The two-core run shared the machine with the release build and release check of 5546db7 for its first 15 minutes and with the six-core run for the rest. Its characterisation steps came out up to 1.9 times those of a71c6ef, so they are not a cost figure for the code. The path steps ran while the six-core run characterised ASAP7 at FF on the other cores.
+
+.. list-table:: Steps of ``make test`` that changed, wall seconds
+   :header-rows: 1
+
+   * - Step
+     - 6 cores (``taskset -c 2-7``), e62246a
+     - 2 cores (``taskset -c 0,1``), 5546db7
+     - 2 cores, a71c6ef
+   * - ``exgp path``, ASAP7 TT, FF and SS, and sky130hd
+     - 25, 19, 17 and 6
+     - 61, 38, 34 and 5
+     - 19, 12, 11 and 4
+
+The release build of commit 5546db7 ran on all 8 cores from an empty build folder on 2026-12-22 in 66.4 minutes (``reports/release.md``), beside the ASAP7 CI sample of cdde168 for its first 19 minutes and the two-core CI run for its last 15: ASAP7 TT 651 s, FF 558 and SS 404 beside the extraction (3 s) and sky130hd TT 748, FF 516 and SS 1,168, effort 24, 21, 24 and 9, then check-effort 21 and 5, check-pincap 24, 24, 23 and 7, path 36, 35 and 22 for ASAP7 and 20 for sky130hd, signoff 194 for ASAP7 and 7 for sky130hd. Its release libraries were byte-equal to the committed ones. The two-core time of the release build was not measured again.
+
 Edge-charge capacitance and loads down to 0.36 fF
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

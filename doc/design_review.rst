@@ -2,7 +2,7 @@
 Design review
 =============
 
-This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. It also holds the findings of the release-2 reviews (rows R2.1 to R2.7, R3.1 to R3.7 and R4.1 to R4.7) and of the review of the CI sample and release 3 (rows R5.1 to R5.5), with what is not built yet. The code characterises the six ASAP7 cells in R, L and SL at TT, FF and SS and the six sky130hd cells at TT, and gates every written arc state at unseen points. Each ASAP7 flavour and corner runs in the mode that the transfer study chose on the choosing half of its cells where the held-out verdict kept it (SL at FF by transfer, the rest in reference mode). The effort report, the path cases and the pin-capacitance check at every corner are built for ASAP7. The surrogate-chosen plan is built and studied, and every corner keeps the fixed plan because no score and threshold of the loop stood in the study. CI characterises the locked sample of each kit, and the whole configuration is the release build, whose report and digest ``reports/release.md`` holds. sky130hd at FF and SS, the buffer and the flip-flop are not built.
+This table links each finding of the design review of the architecture to its fix in the code and to what covers it. It also holds the four cases of a second review of the plan (rows 8.1 to 8.4), in which nothing was simulated. It also holds the findings of the release-2 reviews (rows R2.1 to R2.7, R3.1 to R3.7 and R4.1 to R4.7) and of the review of the CI sample and release 3 (rows R5.1 to R5.8), with what is not built yet. The code characterises the six ASAP7 cells in R, L and SL at TT, FF and SS and the six sky130hd cells at TT, and gates every written arc state at unseen points. Each ASAP7 flavour and corner runs in the mode that the transfer study chose on the choosing half of its cells where the held-out verdict kept it (SL at FF by transfer, the rest in reference mode). The effort report, the path cases and the pin-capacitance check at every corner are built for ASAP7. The surrogate-chosen plan is built and studied, and every corner keeps the fixed plan because no score and threshold of the loop stood in the study. CI characterises the locked sample of each kit, and the whole configuration is the release build, whose report and digest ``reports/release.md`` holds. sky130hd at FF and SS, the buffer and the flip-flop are not built.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ This table links each finding of the design review of the architecture to its fi
    * - R2.6 Pin capacitance with Miller charge
      - high
      - INVx2_R into the real inputs NOR2x1_R B and AOI22xp5_R A1 took 16.44 ps in ngspice and 18.69 ps into the sum of their written capacitances, because charge over the whole transient counts the Miller charge that flows after the receiver has switched. OpenSTA timed chains of four and five cells up to 19% slow against ngspice.
-     - The written ASAP7 capacitance is the charge drawn over an input edge of the first index slew at or above the flavour's FO4 transition, over the swing, per input edge, and ``capacitance`` is the larger of rise and fall (``pincap.point``, ``_derive`` in ``exgp/spice.py``, ``written_capacitance`` in ``exgp/flow.py``, row R5.6). sky130hd writes the charge up to the delay threshold. ``exgp check-pincap`` drives copies of every real input from the flavour's INVx2 at TT, FF and SS and holds the driver to the written INVx2 tables within the arc bound, and signoff compares the value within 1.35 of charge over the swing. A pin whose driver misses stands in ``signoff/pending`` with its measured error.
+     - The written ASAP7 capacitance is the charge drawn over an input edge of the first index slew at or above the flavour's FO4 transition, over the swing, per input edge, and ``capacitance`` is the larger of rise and fall (``pincap.point``, ``_derive`` in ``exgp/spice.py``, ``written_capacitance`` in ``exgp/flow.py``, row R5.6). sky130hd writes the same edge charge. ``exgp check-pincap`` drives copies of every real input from the flavour's INVx2 at TT, FF and SS and holds the driver to the written INVx2 tables within the arc bound, and signoff compares the value within 1.35 of charge over the swing. A pin whose driver misses stands in ``signoff/pending`` with its measured error.
      - ``tests/test_pin_capacitance.py`` (a synthetic current pulse just inside and just outside the window, the larger capacitance in both orders) and ``tests/test_pincap.py`` (the arc bound just past its 5% and 2 ps branches for delay and transition, the worst edge and catch margin in both orders, the pending listing both ways, a missing or garbled library, report, run record and pending list, and every miss of the build listed at TT, FF and SS). At the arc bound a capacitance off by 1.35 is caught by the delay on 0 of 90 edges at TT and FF and 22 of 84 at SS, which ``test_factor_caught_by_delay`` holds as a listed miss (``reports/pincap_check.md``). In the check-pincap runs of 2026-12-20 the driver's transition into the real pins ran from 43% short to 2% long, a limit of one capacitance per edge, and missed on 29 pins at TT, 25 at FF and 34 at SS. The max analysis of the path cases came within -7.2 to +0.4% of ngspice (``reports/paths.md``), where the first release's libraries gave up to +10.2%.
    * - R2.4 One session per cell and corner
      - medium
@@ -172,7 +172,7 @@ This table links each finding of the design review of the architecture to its fi
      - medium
      - The load axis of ``inv_2`` ends at 0.331 pF at TT, 0.434 pF at FF and 0.705 pF at SS, and only 42 of 49 grid points at FF and 30 of 49 at SS lie inside the TT range.
      - sky130hd runs FF and SS in reference mode: ``[transfer.choice]`` of ``configs/sky130hd.toml`` sends every corner there, and the kit has one flavour, so it makes no transfer attempt.
-     - Every corner is run in reference mode by ``make lib`` and ``make test``, and the misses test holds their leave-outs at FF and SS (``tests/test_misses.py``). In the release build of issue 31 FF wrote 4 of 6 cells and was 20.07% from the kit's tables, over the 20% of ``exgp kit-median`` (``tests/test_kit_median.py``, a bound just past the median in both directions); SS wrote none. Both stand in ``signoff/pending`` as ``sky130hd:liberty:ff/present`` and ``sky130hd:liberty:ss/present`` with their measured errors, and ``exgp study-models`` puts the cause of the kit distance in the model set (``reports/sky130hd.md``).
+     - Every corner is run in reference mode by ``make lib`` and ``make test``, and the misses test holds their leave-outs at FF and SS (``tests/test_misses.py``). In the release build of ``reports/release.md`` FF wrote 4 of 6 cells and was 19.96% from the kit's tables, within the 20% of ``exgp kit-median`` (``tests/test_kit_median.py``, a bound just past the median in both directions) but over signoff's 10%, with ``inv_2`` and ``xor2_1`` left out by the gate; SS wrote none. Both stand in ``signoff/pending`` as ``sky130hd:liberty:ff/present`` and ``sky130hd:liberty:ss/present`` with their measured errors, and ``exgp study-models`` puts the cause of the kit distance in the model set (``reports/sky130hd.md``).
    * - R3.4 A min-analysis path gate fails on the plan's own figure
      - high
      - On an outside 4-bit adder carry path (R, TT, falling input, 20 ps) ngspice gave 100.3 ps, OpenSTA's max analysis 92.2 ps (-8.1%) and its min analysis 89.8 ps (-10.5%). OpenSTA takes the slew at a cell output from every arc into it, held arcs included, and the min analysis keeps the least.
@@ -192,7 +192,7 @@ This table links each finding of the design review of the architecture to its fi
      - medium
      - On ``inv_2`` at TT ``cell_fall`` came out -9.8%, -1.7% and -22% from the kit's table at three grid points on the plain netlist, and -2.2%, -0.3% and -5.0% on the C-extracted one.
      - sky130hd is characterised on the netlists that ``signoff extract signoff/sky130hd.toml`` writes to ``build/extracted`` (``[netlist]`` of ``configs/kits/sky130hd.toml``), with the combined models of the corner's section, under the 10% bound for extracted netlists. ``make lib`` and ``make test`` run the extraction first, and a missing netlist stops the run before any ngspice run, naming the command. Every kit fact is in ``configs/kits/<kit>.toml``, which only ``exgp/kit.py`` and ``exgp/netlist.py`` read.
-     - ``tests/test_netlist.py`` (an extracted netlist taken as it is, a missing one naming the command), ``tests/test_build_folder.py`` (a missing extraction stops the run before any ngspice run), ``tests/test_kit.py`` (a description with a missing key, the unknown kit ``nokit``, the kit's grid in ps and fF), ``tests/test_liberty.py`` (a delay in ns and a capacitance in pF against the ps and fF of the model, by hand), ``tests/test_sta_lookup.py`` (the committed sky130hd sample against OpenSTA off the grid in both axes and in the last interval). signoff's kit median at TT was 6.11% on 2026-12-21 (``reports/sky130hd.md``).
+     - ``tests/test_netlist.py`` (an extracted netlist taken as it is, a missing one naming the command), ``tests/test_build_folder.py`` (a missing extraction stops the run before any ngspice run), ``tests/test_kit.py`` (a description with a missing key, the unknown kit ``nokit``, the kit's grid in ps and fF), ``tests/test_liberty.py`` (a delay in ns and a capacitance in pF against the ps and fF of the model, by hand), ``tests/test_sta_lookup.py`` (the committed sky130hd sample against OpenSTA off the grid in both axes and in the last interval). signoff's kit median at TT was 6.09% in the release build of commit d8af360 (``reports/sky130hd.md``).
    * - R4.1 The gate sees few of the misses that a transfer model makes
      - high
      - The bias study's development sets (about 190 points per arc state) found 8 L transfer arc states over the bound at TT and 1 SL transfer arc state at FF, of which the gate of six points flagged 3 and the acceptance set none.
@@ -201,7 +201,7 @@ This table links each finding of the design review of the architecture to its fi
    * - R4.2 One capacitance per edge cannot hold delay and transition together
      - medium
      - With the written capacitance set for delay, ``exgp check-pincap`` finds the transition into real receivers 10 to 43% short on 88 of 132 pin-corners.
-     - The pins that miss stand in ``signoff/pending`` with their measured errors until release 3 writes both halves of the receiver capacitance.
+     - The pins that miss stand in ``signoff/pending`` with their measured errors until release 3 writes both halves of the receiver capacitance. OpenSTA 3.1.0 timed a path the same with such a group under ``dmp_ceff_elmore``, ``ccs_ceff`` and ``prima`` (``doc/method.rst``, Pin capacitance).
      - Not built. ``exgp check-pincap`` at the three ASAP7 corners lists them.
    * - R4.3 The held-out half is empty of misses
      - high
@@ -255,11 +255,16 @@ This table links each finding of the design review of the architecture to its fi
      - Not built. ``exgp:sequential:*`` in ``signoff/pending``.
    * - R5.6 Threshold charge leaves out late Miller charge
      - high
-     - OpenSTA timed INVx2 chains at fanout four 15 to 24% fast.
-     - ASAP7 writes charge over an FO4-length input edge.
-     - ``fo4_chain_*``, ``fanout_branching*`` at every corner (``reports/paths.md``).
+     - OpenSTA timed INVx2 chains at fanout four 15 to 24% fast, and sky130hd ``inv_2`` chains 16 to 18% fast.
+     - Both kits write charge over an FO4-length input edge.
+     - ``fo4_chain_*``, ``fanout_branching*`` at every corner (``reports/paths.md``); ``sky130hd_fo4_chain_*`` and the sky130hd cases at fanout one at TT (``reports/sky130hd.md``).
    * - R5.7 Loads below the first index were extrapolated
      - high
      - A driver of one small input came out up to 28% slow.
      - Load axes reach 0.36 fF, with fit points there.
-     - Listed miss: ``small_load_*`` still slow, the capacitance's trade-off.
+     - ``small_load_*`` in the gate at every corner, still failing (R5.8).
+   * - R5.8 Edge charge times fanout-one paths slow
+     - high
+     - Fanout-one chains and drivers of one INVx2 input came out up to 19.7% slow.
+     - None lands: threshold charge fails FO4 chains, and OpenSTA 3.1.0 times without ``receiver_capacitance``.
+     - Gate fails on ``fanout_one_*``, ``small_load_*``.

@@ -86,8 +86,8 @@ Flow
      - the reference inverter of the flavour at four times its charge up to the delay threshold
      - S0, the index slew nearest the FO4 output transition
    * - Written capacitance
-     - with ``[pincap] written = "edge"`` (ASAP7), the pin-capacitance transients again at the first index slew at or above the FO4 transition, where that slew is not 20 ps
-     - ``rise_capacitance`` and ``fall_capacitance`` from the charge over the input ramp, or with ``"threshold"`` (sky130hd) up to the delay threshold, ``capacitance`` the larger of the two
+     - with ``[pincap] written = "edge"`` (both kits), the pin-capacitance transients again at the first index slew at or above the FO4 transition, where that slew is not 20 ps
+     - ``rise_capacitance`` and ``fall_capacitance`` from the charge over the input ramp, or with ``"threshold"`` up to the delay threshold, ``capacitance`` the larger of the two
    * - Arc runs
      - the reference plan (``doc/method.rst``) or the transfer plan of every arc state
      - delay and transition of both output edges
@@ -185,7 +185,7 @@ Corners
 
 sky130hd runs TT, FF and SS in that order into ``build/sky130hd``, every corner in reference mode on the cell's own grid of that corner (the slew axis ends at 1.5 ns at TT and FF and at 5.0 ns at SS). Its kit's FF and SS tables were not made with ``libs.tech/combined``, the model set that signoff fixes for sky130. ``python -m exgp study-models --kit sky130hd --corner CORNER --reference build/signoff/sky130hd/models/reference.CORNER.csv`` measures that. It draws ``[study.models] positions`` grid positions of the written cells from signoff's comparison with the kit, with ``[study.models] seed`` and without default arcs over several side states, runs each position's four tables directly on the kit's model set and on the other one of ``[models] others``, and writes the medians against the kit's tables overall and per table to ``build/sky130hd/reports/models_study.CORNER.md``. A corner whose cause is the model set is named in ``[kit_comparison] unlike_kit`` with its measured reason, and ``python -m exgp kit-median`` then holds the median of signoff's ``models/reference.CORNER.csv`` to ``[kit_comparison] bound_pct``, 20%, twice the specification's 10% for extracted netlists. signoff itself refuses ``unlike_kit`` on a corner that the locked limits define, so its ``reference`` check at such a corner would need a pending row starting with ``tool:``.
 
-In the release build of issue 31 (``reports/sky130hd.md``) FF was 20.07% from the kit over its written cells, over that bound, and SS wrote no cell, so both corners are left out whole and stand in ``signoff/pending``. The runs still write their libraries and reports into the build folder, and the misses test holds their leave-outs.
+In the release build of ``reports/release.md`` (``reports/sky130hd.md``) FF was 19.96% from the kit over its written cells, within that bound by 0.04 points but over the 10% of signoff's ``reference`` check, and the gate left out ``inv_2``, the reference inverter, and ``xor2_1``. SS wrote no cell. Both corners are left out whole and stand in ``signoff/pending``. The runs still write their libraries and reports into the build folder, and the misses test holds their leave-outs.
 
 Transfer mode
 -------------
@@ -331,15 +331,27 @@ A path case in ``tests/cases/paths/`` is a structural Verilog netlist of written
    * - ``fanout_branching``
      - INVx2, NAND3xp33 pin A, NOR2x1 pin A, XOR2xp5 pin A, MAJIxp5 pin B and INVx2 of R, with an off-path XOR2xp5, INVx2, NAND3xp33 and NOR2x1 input on the first four inner nets and an INVx2 input beside 1 fF on the output, at 10 ps
    * - ``small_load_80ps``, ``small_load_320ps``
-     - INVx2 into NAND3xp33 pin A into one INVx2 input of R, no port load (``small_load.v``), at 80 and 320 ps; they miss the bound (``doc/method.rst``, Pin capacitance), so the gate does not time them and ``tests/test_paths.py`` holds them as a listed miss
+     - INVx2 into NAND3xp33 pin A into one INVx2 input of R, no port load (``small_load.v``), at 80 and 320 ps
+   * - ``fanout_one_chain_R_10ps``, ``fanout_one_chain_R_80ps`` and the same for L and SL
+     - INVx2, INVx2, XOR2xp5 pin B (A = 0), INVx2, XOR2xp5 pin B and INVx2 of one flavour, each output driving only the next stage and the last one INVx2 input, no port load, at 10 and 80 ps
+   * - ``fanout_one_pair_R``, ``fanout_one_pair_L``, ``fanout_one_pair_SL``
+     - INVx2 into INVx2 into one INVx2 input of one flavour, no port load, at 80 ps
    * - ``fanout_branching_ss``
      - ``fanout_branching`` with NOR2x1 in place of the MAJIxp5, which the SS library leaves out
    * - ``sky130hd_chain``
      - ``inv_2``, ``nand3_1``, ``nor2_1``, ``xor2_1`` and ``inv_2`` in a chain, all of them cells of the sky130hd CI sample, at 40 ps into 10 fF
    * - ``sky130hd_branching``
      - ``inv_2``, ``a22oi_1``, ``maj3_1``, ``nor2_1`` and ``nand3_1`` with three off-path pins on the first stage's output and two on the third's, branching effort 5.63 and 2.92, at 150 ps into 20 fF
+   * - ``sky130hd_fo4_chain_20ps``, ``sky130hd_fo4_chain_80ps``
+     - five ``inv_2`` in a chain, each output loaded by the next stage and three more ``inv_2`` inputs, the last by four, no port load, at 20 and 80 ps
+   * - ``sky130hd_fanout_one_chain_20ps``, ``sky130hd_fanout_one_chain_80ps``
+     - ``inv_2``, ``inv_2``, ``xor2_1`` pin B (A = 0), ``inv_2``, ``xor2_1`` pin B and ``inv_2``, each output driving only the next stage and the last one ``inv_2`` input, no port load, at 20 and 80 ps
+   * - ``sky130hd_fanout_one_pair_20ps``, ``_80ps``, ``_320ps``
+     - ``inv_2`` into ``inv_2`` into one ``inv_2`` input, no port load, at 20, 80 and 320 ps
+   * - ``sky130hd_small_load_80ps``, ``sky130hd_small_load_320ps``
+     - ``inv_2`` into ``nand3_1`` pin A into one ``inv_2`` input, no port load, at 80 and 320 ps
 
-``python -m exgp path --kit KIT --corner CORNER [CASE ...]`` runs the cases named, each of whose cells must be of the kit, or else every case whose cells are all of the kit, on the libraries and effort report of the corner. The release build times every ASAP7 case but ``small_load_80ps`` and ``small_load_320ps`` at TT and FF, and at SS those without MAJIxp5_R; CI times the carry cases, ``fanout_branching`` and the three FO4 chains at TT, ``fanout_branching`` and the FO4 chains at FF, and ``fanout_branching_ss`` and the FO4 chains at SS (``Makefile``). A case that mixes kits is refused. It computes per stage g, h, b and p from the effort report and the written pin capacitances, and for the path G, B, H, F = GBH, the effort delay D_F, P, the estimate tau (D_F + P), the optimal stage effort F^(1/N) and the optimal stage count ln F / ln rho, where rho solves p_inv + rho (1 - ln rho) = 0 (lecture "Delay", section Logical Effort of Paths). OpenSTA reads the written libraries and the netlist through ``exgp/sta/path.tcl`` in two runs. The plain run sets the input transition, the load and ``set_case_analysis`` on the side inputs and nothing else, as a user runs it. It reports the max and the min analysis of the path for a rising and a falling input, and the delay calculation of every arc into each stage output. It then writes SDF, reads it back and must report the same max path, which needs the ``sdf_cond`` that the writer puts beside each ``when``. The commands and reports are in ps and fF (``set_cmd_units``), while the delay calculations and the SDF keep the libraries' unit of time, so a library in ns prints them with three more digits. The second run also disables every timing edge of a path instance that OpenSTA marks as disabled by a constant or by the conditional default, and reports the max analysis. Both runs fail unless case analysis leaves each stage exactly its sensitised arc. The plain run also fails unless every stage delay is that of the sensitised arc and every stage output slew is the largest (max) or least (min) output slew of the arcs into that pin.
+``python -m exgp path --kit KIT --corner CORNER [CASE ...]`` runs the cases named, each of whose cells must be of the kit, or else every case whose cells are all of the kit, on the libraries and effort report of the corner. The release build times every ASAP7 case at TT and FF, and at SS those without MAJIxp5_R. CI times the FO4 chains, the ``fanout_one_*`` cases and the ``small_load_*`` cases at every corner, with the carry cases and ``fanout_branching`` at TT, ``fanout_branching`` at FF and ``fanout_branching_ss`` at SS, and every sky130hd case but ``sky130hd_branching`` at TT (``Makefile``); the release build times every sky130hd case at TT. The ASAP7 cases at fanout one miss the bound at every corner (``doc/method.rst``, Pin capacitance), so the release check and CI fail. CI runs its other checks first and then fails, naming the corners that missed. A case that mixes kits is refused. It computes per stage g, h, b and p from the effort report and the written pin capacitances, and for the path G, B, H, F = GBH, the effort delay D_F, P, the estimate tau (D_F + P), the optimal stage effort F^(1/N) and the optimal stage count ln F / ln rho, where rho solves p_inv + rho (1 - ln rho) = 0 (lecture "Delay", section Logical Effort of Paths). OpenSTA reads the written libraries and the netlist through ``exgp/sta/path.tcl`` in two runs. The plain run sets the input transition, the load and ``set_case_analysis`` on the side inputs and nothing else, as a user runs it. It reports the max and the min analysis of the path for a rising and a falling input, and the delay calculation of every arc into each stage output. It then writes SDF, reads it back and must report the same max path, which needs the ``sdf_cond`` that the writer puts beside each ``when``. The commands and reports are in ps and fF (``set_cmd_units``), while the delay calculations and the SDF keep the libraries' unit of time, so a library in ns prints them with three more digits. The second run also disables every timing edge of a path instance that OpenSTA marks as disabled by a constant or by the conditional default, and reports the max analysis. Both runs fail unless case analysis leaves each stage exactly its sensitised arc. The plain run also fails unless every stage delay is that of the sensitised arc and every stage output slew is the largest (max) or least (min) output slew of the arcs into that pin.
 
 OpenSTA takes the slew at a cell output from every arc into it, including the arcs that case analysis holds, and evaluates a held arc of a side pin at that pin's own slew. That slew is 0 ps on a held port and a few ps behind a side gate. The max analysis keeps the largest of these slews and the min analysis the least, while ngspice sees only the edge of the sensitised arc. On the carry chain the least slew at every carry output comes from a held arc of MAJIxp5 pin C, evaluated at 0 ps (a held port) or at 3.09 and 4.22 ps (behind a side INVx2), where the sensitised arc of pin A sees the carry's own edge of 20 to 80 ps. Every later stage is then timed with a sharper input than ngspice sees, so the min analysis comes out fast, most with a slow input ramp. In the release build of ``reports/paths.md`` (commit 29970dd, 2026-12-22) ``carry_80ps`` came out 10.14% fast in the min analysis on a rising input and 4.21% fast in the max analysis.
 

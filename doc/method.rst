@@ -556,14 +556,14 @@ The method was compared with a second simulation. An ideal 1 fF capacitor added 
 Effort check tolerance
 ----------------------
 
-The report's effort line and the check's direct run go through the same two efforts, so they differ only by the model's residual at its own fit points and by the step of two different decks. ``python -m exgp check-effort --all`` on the build of 2026-12-20 that made ``reports/effort.md`` compared g and p of both edges of all 84 arc states. The largest difference was 0.224% (AOI22xp5_R pin B1, side state A1 = 0, A2 = 1, B2 = 1), and every other arc state was within 0.21%. The tolerance is 0.5%, about twice that. On the same build the rise and fall g or p of every arc state differ by at least 2.1%, so no arc state is too close to reveal a swapped edge at twice the tolerance, and the sample takes the arc state of each cell and flavour with the largest difference. Both planted faults were run on a copy of that build. The exchange of s0 and s1 moved g of NAND3xp33_R pin A by 212 to 320%, and C_p in place of C_in moved g of that arc by 159% and p of INVx2_R by 142%.
+The report's effort line and the check's direct run go through the same two efforts, so they differ only by the model's residual at its own fit points and by the step of two different decks. ``python -m exgp check-effort --all`` on a build of 2026-12-20 compared g and p of both edges of all 84 arc states. The largest difference was 0.224% (AOI22xp5_R pin B1, side state A1 = 0, A2 = 1, B2 = 1), and every other arc state was within 0.21%. The tolerance is 0.5%, about twice that. On the release build of commit 5546db7, whose libraries are byte-equal to the committed ones and whose effort report is that of ``reports/effort.md``, the same command on 2026-12-23 found at most 0.216% (MAJIxp5_R pin B, side state A = 1, C = 0), and the rise and fall g or p of every arc state differ by at least 1.98% (AOI22xp5_R pin B2, side state A1 = 0, A2 = 0, B1 = 1). So no arc state is too close to reveal a swapped edge at twice the tolerance, and the sample takes the arc state of each cell and flavour with the largest difference. Both planted faults were run on a copy of the build of 2026-12-20. The exchange of s0 and s1 moved g of NAND3xp33_R pin A by 212 to 320%, and C_p in place of C_in moved g of that arc by 159% and p of INVx2_R by 142%.
 
 Pin capacitance
 ---------------
 
 Each input pin is ramped at 20 ps for both edges, with the other inputs at the pin's first side state and the output at the smallest index load, and three charges are taken from the input source: up to the input's delay threshold, over the input ramp, and over the whole transient. Each is divided by the share of VDD that the input has covered by its end. The charge up to the delay threshold sets the FO4 load of the reference inverter, so S0 and the windows of the arc runs come from it. The written ASAP7 ``rise_capacitance`` and ``fall_capacitance`` are the charge over an input edge of the first index slew at or above the flavour's FO4 transition at that corner (``[pincap] written = "edge"``), and ``capacitance`` is the larger of the two. That edge is 20 ps, the slew of the first runs, in every flavour at TT and FF and for SL at SS, and 40 ps for R and L at SS, whose FO4 transitions are 22.8 and 20.6 ps; those two flavours run the pin transients again at 40 ps.
 
-The receivers' Miller charge flows while their own outputs switch. A receiver that drives a light load switches early in its driver's edge, and the driver sees that charge before its own delay threshold. A receiver with a fanout of four switches late, and its Miller charge slows the tail of the driver's edge, which is the part of the waveform that the receiver is still responding to. The charge up to the delay threshold therefore times a driver into light loads correctly, and a chain of INVx2 at fanout four about 20% fast, because every stage's input edge in OpenSTA is sharper than the real one. Charge over the whole transient counts the Miller charge even where it arrives after the edge. Charge over an edge as long as the flavour's FO4 transition counts what a driver of that strength delivers while it is still switching. On the release libraries of commit c25f1b7, with every pin's rise and fall capacitance replaced by each definition in turn and the tables unchanged, the max analysis of the path cases came out as follows (scratch scripts on 2026-12-22, not committed; the carry cases at FF with the chain deck's shunt).
+The receivers' Miller charge flows while their own outputs switch. The path figures of this section fit the view that most of it flows after the driver has crossed its delay threshold, whatever the receiver drives, and slows the tail of the driver's edge. A next stage at fanout four is slow enough to respond to that tail, while OpenSTA passes on the sharper edge of the table. The charge up to the delay threshold therefore times a chain of INVx2 at fanout four about 20% fast. Charge over the whole transient counts the Miller charge even where it arrives after the edge. Charge over an edge as long as the flavour's FO4 transition counts what a driver of that strength delivers while it is still switching. In the FO4 chain of R at TT it times the first stage 11 to 15% slow and the later stages 7 to 14% fast (``reports/paths.md``), so the chain holds on balance. A probe of the waveforms bears this view out (scratch script on 2026-12-23, not committed). INVx2_R at TT was driven by a straight ramp of 10 or 80 ps into one INVx2 input that drives one more, or into four that each drive four. The ideal capacitor per input that gives the driver the same 50% delay as the real inputs came out 0.81 to 0.87 fF, and the one that gives it the same 10 to 90% transition 1.03 to 1.40 fF, where the committed R library at TT writes 1.045 fF (fall) and 1.090 fF (rise). The shape of the edge moves the next stage too. A straight ramp of the same 10 to 90% transition as the real edge timed the receiving INVx2 -6.5 to +4.6% against the real edge where the driver's input was 10 ps, and +9.2 to +13.9% where it was 80 ps, whose edge starts slowly and ends fast. On the release libraries of commit c25f1b7, with every pin's rise and fall capacitance replaced by each definition in turn and the tables unchanged, the max analysis of the path cases came out as follows (scratch scripts on 2026-12-22, not committed; the carry cases at FF with the chain deck's shunt).
 
 .. list-table:: Max analysis against ngspice with each capacitance, worst case of each group
    :header-rows: 1
@@ -611,11 +611,67 @@ The receivers' Miller charge flows while their own outputs switch. A receiver th
      - -6.5 to +0.5%
      - +0.1 to +5.8%
 
-Only the edge charge holds every case within 10%; the 40 ps column ran SL at 40 ps as well, where the rule takes 20 ps. These cases chose the definition, so they are not held out. The charge over a 20 ps edge of the pin-capacitance study (``reports/pincap_study.md``), which placed each definition as an ideal load on one INVx2, is the same quantity at TT. A pair of a driver and its receivers timed through the written tables instead put the needed capacitance at 0.8 to 1.2 times the threshold charge for every pin, far from the 1.33 times that the FO4 chain of INVx2_R needs at TT, because one stage does not show the slow tails that every stage of a chain passes on. sky130hd keeps the threshold charge (``"threshold"``): its path cases hold the bound with it, and no sky130hd chain at fanout four has been timed.
+Only the edge charge holds every case within 10%; the 40 ps column ran SL at 40 ps as well, where the rule takes 20 ps. These cases chose the definition, so they are not held out. The charge over a 20 ps edge of the pin-capacitance study (``reports/pincap_study.md``), which placed each definition as an ideal load on one INVx2, is the same quantity at TT. A pair of a driver and its receivers timed through the written tables instead put the needed capacitance at 0.8 to 1.2 times the threshold charge for every pin, far from the 1.33 times that the FO4 chain of INVx2_R needs at TT, because one stage does not show the slow tails that every stage of a chain passes on. sky130hd writes the same edge charge. Its path cases did not choose the definition: the FO4 chains, the chains and pairs at fanout one and the ``small_load`` cases of sky130hd were written for this check and timed on both definitions (``reports/sky130hd.md``). With the threshold charge (the release libraries of commit 5546db7), the FO4 chains came out -16.3 to -18.3% and every other sky130hd case -0.6 to -5.5%. The kit's own TT library timed the FO4 chains -13.9 to -16.5% (OpenSTA 3.1.0, scratch script on 2026-12-23, not committed). With the edge charge every sky130hd case holds, from -2.68% (``sky130hd_fo4_chain_20ps``) to +8.53% (``sky130hd_fanout_one_pair_80ps``). The edge is 122.5 ps at TT and FF and 223.6 ps at SS, the first slew of the kit's grid of ``inv_2`` at or above its FO4 transition of 64.3, 56.4 and 88.1 ps; the written tables add 87.8 ps between the kit's 53.1 and 122.5 ps, which the rule does not take. For ``inv_2`` pin A at TT the written 4.695 fF (rise) and 4.650 fF (fall) lie within 1.1% of the charge over the whole swing, against 3.868 and 3.634 fF up to the delay threshold. Over every pin, edge and corner the written value is -20.2% (``maj3_1`` pin B, fall, FF) to +7.9% (``xor2_1`` pin B, rise, TT) from the charge over the whole swing (``build/sky130hd/reports/run.CORNER.json`` of the release build).
 
 The written value depends on its edge. ``tests/test_pin_capacitance.py`` checks the three windows on a synthetic current pulse just inside and just outside each, and the choice of the edge on a grid with the FO4 transition below, at and above an index slew. The ``integ`` measure on the deck's own step (a 40th of the ramp) is within 0.2% of a known capacitor. signoff holds ``capacitance`` within a factor of 1.35 of charge over the whole swing and now compares it. ``build/reports/run.CORNER.json`` keeps the three charges, the edge and the written value of every pin.
 
-One capacitance per edge cannot serve receivers of every load. A receiver that drives nothing switches fast, and its driver sees about the charge up to its own threshold, while the edge charge counts all of it. On the release libraries of commit 5b21cdd, with the pin capacitances alone replaced, ``small_load_80ps`` and ``small_load_320ps`` (NAND3xp33_R driving one INVx2_R input and no other load) came out +2.6 to +5.7% with the threshold charge and +9.5 to +14.0% with the edge charge at TT, where the FO4 chains came out -22.3 to -16.1% and -7.5 to +1.2%; halfway between the two, the FO4 chain of R came out -14.9% and ``small_load_320ps`` +9.8% (scratch scripts on 2026-12-22, not committed). With the written edge charge the release build puts the two cases at up to +14.0% at TT, +19.7% at FF and +14.8% at SS, most of it in the NAND3xp33 stage. They are not timed by the gate, and ``tests/test_paths.py`` holds them at TT as a listed miss. Both loads need the receiver capacitance of both halves of the input edge, indexed by the receiver's own load (design review R4.2).
+One capacitance per edge cannot serve receivers of every load. Paths at fanout one come out slow, beyond the 10% path bound: chains whose stages each drive one input fail at TT, FF and SS, and a cell driving one INVx2 input fails at TT, FF and SS, whatever that INVx2 drives. Chains at fanout four and the branched cases hold. On the CI-sample libraries of commit cdde168 the max analysis came out as follows. The release build of commit 5546db7 gives the same figures for the written edge charge (``reports/paths.md``), because its libraries hold the same cells. The threshold and halfway columns replace every pin's rise and fall capacitance in the written libraries and leave the tables as they are (scratch scripts on 2026-12-22, not committed).
+
+.. list-table:: Max analysis against ngspice, range over the cases and edges of each group, with the count outside 10%
+   :header-rows: 1
+
+   * - Corner
+     - Cases
+     - written edge charge
+     - threshold charge
+     - halfway between the two
+   * - TT
+     - FO4 chains
+     - -7.5 to +1.2% (0 of 6)
+     - -22.3 to -16.1% (6 of 6)
+     - -14.9 to -7.5% (4 of 6)
+   * - TT
+     - chains at fanout one
+     - +7.5 to +11.5% (3 of 12)
+     - -0.7 to +2.3% (0 of 12)
+     - +3.4 to +6.9% (0 of 12)
+   * - TT
+     - one INVx2 input on the output
+     - +9.3 to +17.7% (7 of 10)
+     - -0.3 to +5.7% (0 of 10)
+     - +4.5 to +10.7% (1 of 10)
+   * - FF
+     - FO4 chains
+     - -0.9 to +2.2% (0 of 6)
+     - -18.9 to -14.1% (6 of 6)
+     - -9.9 to -6.1% (0 of 6)
+   * - FF
+     - chains at fanout one
+     - +7.8 to +11.7% (7 of 12)
+     - +0.3 to +2.5% (0 of 12)
+     - +4.0 to +6.8% (0 of 12)
+   * - FF
+     - one INVx2 input on the output
+     - +7.7 to +19.7% (9 of 10)
+     - -1.2 to +7.4% (0 of 10)
+     - +3.3 to +13.7% (4 of 10)
+   * - SS
+     - FO4 chains
+     - -3.8 to +0.6% (0 of 6)
+     - -24.2 to -18.6% (6 of 6)
+     - -14.1 to -10.6% (6 of 6)
+   * - SS
+     - chains at fanout one
+     - +7.8 to +11.2% (4 of 12)
+     - -1.9 to +1.4% (0 of 12)
+     - +3.4 to +5.8% (0 of 12)
+   * - SS
+     - one INVx2 input on the output
+     - +8.9 to +16.6% (9 of 10)
+     - -0.5 to +4.8% (0 of 10)
+     - +4.2 to +10.0% (1 of 10)
+
+The chains at fanout one are ``fanout_one_chain_*``, and the cases with one INVx2 input on the output are ``fanout_one_pair_*`` and ``small_load_*``. ``fanout_branching`` (``fanout_branching_ss`` at SS) came out -1.4 to +3.9% with the edge charge and down to -12.7% with the threshold charge. No single value per pin and edge holds the FO4 chains and the cases at fanout one together, so the libraries keep the edge charge and the path gate fails on the cases at fanout one at every corner. A copy of ``small_load.v`` whose receiving INVx2 drives four INVx2 inputs came out +13.8% at TT (320 ps, rising input), against +14.0% for ``small_load_320ps``. Liberty's receiver capacitance of both halves of the input edge (``receiver_capacitance1`` and ``receiver_capacitance2``, design review R4.2, release 3) gives the charge before and after the delay threshold separately, but OpenSTA 3.1.0 does not time with it. A copy of the CI-sample R library at TT with such a group of 9 fF on INVx2 pin A timed ``fanout_one_pair_R`` at 27.099 ps for a falling input, as without it, under ``dmp_ceff_elmore``, ``ccs_ceff`` and ``prima`` (scratch probe on 2026-12-23, not committed). The last two fall back to the table calculator without parasitics and output current tables (``dcalc/CcsCeffDelayCalc.cc`` and ``dcalc/PrimaDelayCalc.cc`` of OpenSTA, read on 2026-12-23), ``ccs_ceff`` takes a receiver's capacitance as constant even with them, and OpenSTA pull request 384 describes the receiver tables as parsed and never used. No library that OpenSTA 3.1.0 reads with these tables is known to hold both kinds of path. The kit's own library (``asap7sc7p5t_INVBUF_RVT_TT_nldm_220122``) timed ``fanout_one_pair_R`` 12.3% slow for a rising input and 14.4% slow for a falling one, against 11.0% and 10.4% for the written library.
 
 ``exgp check-pincap`` checks every input of every written cell in every flavour at the corner it is given, and CI runs it at TT, FF and SS (``reports/pincap_check.md``). The INVx2 of the flavour drives 4 copies of the real pin at S0, and its delay and transition are compared with the written INVx2 tables at 4 times the written capacitance of the edge, a load inside the INVx2 grid now that it starts at 0.36 fF. Delay and transition are both held to the arc bound, max(5% of ngspice, 2 ps). A pin that misses stands in ``signoff/pending`` as ``exgp:arc:CELL/PIN/capacitance/CORNER`` with its measured errors, and the check fails when a miss is not listed with exactly those errors or a listed pin passes. On the release build of commit 5b21cdd the delay came out +0.01 to +1.98 ps against ngspice at TT, -0.17 to +1.74 ps at FF and +0.06 to +3.71 ps at SS, up to 22.6% long, because the written value holds charge that a driver of one fanout sees after its own threshold, and 13 SS edges miss on delay. The transition came out -32.6 to +3.9% at TT, -29.0 to +4.4% at FF and -28.8 to +9.0% at SS (down to -11.12 ps, NOR2x1_R pin B). 15 of 45 pins at TT, 15 of 45 at FF and 20 of 42 at SS miss and are listed.
 

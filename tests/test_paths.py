@@ -1,13 +1,10 @@
 import bisect
-import csv
 import dataclasses
 import itertools
 import math
 import os
 import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -173,6 +170,33 @@ def test_fo4_chains_drive_four_inputs_at_every_stage():
         assert len(case.module.instances) == 21 and case.load == 0
 
 
+def fanout_one_stages(name, slew, flavour, library, inverter):
+    """the stages of a case whose every stage drives only the next one's input and whose output drives one
+    inverter input, with no port load"""
+    case = path.load_case(path.resolve_case(name))
+    assert case.slew == slew and case.load == 0
+    stages = path.trace(case, {flavour: library})
+    assert [stage.c_off for stage in stages] == [0.0] * len(stages)
+    receivers = [library.cells[stage.cell].inputs[stage.pin] for stage in stages[1:]]
+    assert [stage.c_on for stage in stages] == receivers + [inverter]
+    return case, stages
+
+
+def test_fanout_one_cases_drive_one_input_at_every_stage():
+    for flavour in ("R", "L", "SL"):
+        library = path.read_library(f"liberty/sample/exgp_asap7sc7p5t_{flavour}_tt.lib")
+        inverter = library.cells[f"INVx2_ASAP7_75t_{flavour}"].inputs["A"]
+        cases = ((f"fanout_one_chain_{flavour}_10ps", 6, 10), (f"fanout_one_chain_{flavour}_80ps", 6, 80),
+                 (f"fanout_one_pair_{flavour}", 2, 80))
+        for name, cells, slew in cases:
+            case, stages = fanout_one_stages(name, slew, flavour, library, inverter)
+            assert {item.cell.rsplit("_", 1)[1] for item in case.module.instances} == {flavour}
+            assert len(stages) == cells
+            if cells == 6:
+                assert [stage.cell.split("_")[0] + "/" + stage.pin for stage in stages] == [
+                    "INVx2/A", "INVx2/A", "XOR2xp5/B", "INVx2/A", "XOR2xp5/B", "INVx2/A"]
+
+
 def test_unsensitised_side_fails(tmp_path):
     text = (CHECKS / "chain.toml").read_text().replace("one = 1", "one = 0")
     case = path.load_case(write_case(tmp_path, text))
@@ -267,9 +291,16 @@ def test_carry_chain_sensitises_carry_in_to_carry_out(carry):
 
 def test_cases_of_each_kit():
     assert path.cases_of("asap7") == ["branching", "carry_20ps", "carry_80ps", "every_kind", "fanout_branching",
-                                      "fanout_branching_ss", "fo4_chain_L", "fo4_chain_R", "fo4_chain_SL",
+                                      "fanout_branching_ss", "fanout_one_chain_L_10ps", "fanout_one_chain_L_80ps",
+                                      "fanout_one_chain_R_10ps", "fanout_one_chain_R_80ps", "fanout_one_chain_SL_10ps",
+                                      "fanout_one_chain_SL_80ps", "fanout_one_pair_L", "fanout_one_pair_R",
+                                      "fanout_one_pair_SL", "fo4_chain_L", "fo4_chain_R", "fo4_chain_SL",
                                       "small_load_320ps", "small_load_80ps", "two_flavours"]
-    assert path.cases_of("sky130hd") == ["sky130hd_branching", "sky130hd_chain"]
+    assert path.cases_of("sky130hd") == ["sky130hd_branching", "sky130hd_chain", "sky130hd_fanout_one_chain_20ps",
+                                         "sky130hd_fanout_one_chain_80ps", "sky130hd_fanout_one_pair_20ps",
+                                         "sky130hd_fanout_one_pair_320ps", "sky130hd_fanout_one_pair_80ps",
+                                         "sky130hd_fo4_chain_20ps", "sky130hd_fo4_chain_80ps",
+                                         "sky130hd_small_load_320ps", "sky130hd_small_load_80ps"]
     assert path.cases_of("sky130hd", ["sky130hd_chain"]) == ["sky130hd_chain"]
     with pytest.raises(PathError, match="every_kind: a case of kit asap7, not of sky130hd"):
         path.cases_of("sky130hd", ["sky130hd_chain", "every_kind"])
@@ -299,6 +330,24 @@ def test_sky130hd_cases_trace_on_their_cells():
     branching = path.trace(path.load_case(path.resolve_case("sky130hd_branching")), {"hd": library})
     assert {stage.cell.split("__")[1] for stage in branching} >= {"a22oi_1", "maj3_1"}
     assert [stage.c_off > 0 for stage in branching] == [True, False, True, False, False]
+
+
+def test_sky130hd_cases_at_fanout_four_and_one():
+    library = path.read_library(SKY130_LIBRARY)
+    inverter = library.cells["sky130_fd_sc_hd__inv_2"].inputs["A"]
+    for slew in (20, 80):
+        case = path.load_case(path.resolve_case(f"sky130hd_fo4_chain_{slew}ps"))
+        assert case.slew == slew and case.load == 0 and len(case.module.instances) == 21
+        stages = path.trace(case, {"hd": library})
+        assert len(stages) == 5
+        assert all(stage.c_on + stage.c_off == pytest.approx(4 * inverter) for stage in stages)
+    cases = [(f"sky130hd_fanout_one_chain_{slew}ps", slew, ["inv_2/A", "inv_2/A", "xor2_1/B", "inv_2/A", "xor2_1/B",
+                                                            "inv_2/A"]) for slew in (20, 80)]
+    cases += [(f"sky130hd_fanout_one_pair_{slew}ps", slew, ["inv_2/A", "inv_2/A"]) for slew in (20, 80, 320)]
+    cases += [(f"sky130hd_small_load_{slew}ps", slew, ["inv_2/A", "nand3_1/A"]) for slew in (80, 320)]
+    for name, slew, pins in cases:
+        _, stages = fanout_one_stages(name, slew, "hd", library, inverter)
+        assert [stage.cell.split("__")[1] + "/" + stage.pin for stage in stages] == pins
 
 
 # library units
@@ -750,19 +799,3 @@ def test_built_library_maps_without_warning(library, design, tmp_path, request):
                                 "no written library holds a buffer yet (signoff/pending, exgp:yosys)"))
     mapped = mapping.run(*design, library, str(tmp_path))
     assert mapped.problems == []
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: with the edge-charge capacitance an INVx2 input with no load of "
-                                       "its own times its driver NAND3xp33 slow, 9.5 to 19.7% over the path "
-                                       "(doc/method.rst, Pin capacitance)")
-def test_small_load_paths_within_the_bound(tmp_path):
-    build = tmp_path / "build"
-    shutil.copytree(os.path.join(BUILD, "lib", "tt"), build / "lib" / "tt")
-    (build / "reports").mkdir()
-    for name in ("effort.tt.csv", "effort_flavours.tt.csv"):
-        shutil.copy(os.path.join(BUILD, "reports", name), build / "reports" / name)
-    done = subprocess.run([sys.executable, "-m", "exgp", "path", "--kit", "asap7", "--corner", "tt", "--build",
-                           str(build), "small_load_80ps", "small_load_320ps"], capture_output=True, text=True)
-    rows = list(csv.DictReader(open(build / "reports" / "paths.tt.csv")))
-    assert len(rows) == 4
-    assert done.returncode == 0, done.stdout[-2000:]

@@ -9,7 +9,7 @@ Both commands set up what they need on a fresh machine and run from the reposito
 | Command | What it does |
 |---|---|
 | `make lib` | the release build: characterises every configured ASAP7 cell at TT, FF and SS into `build/lib/<corner>/exgp_asap7sc7p5t_<flavour>_<corner>.lib` with the effort report `build/reports/effort.tt.md`, extracts the sky130hd cells with `signoff extract` and characterises them at TT, FF and SS into `build/sky130hd/lib/<corner>/exgp_sky130_fd_sc_hd_<corner>.lib` with the effort report `build/sky130hd/reports/effort.tt.md`, records its start and the digest of what the libraries depend on in `build/`, and fails when a configured cell is left out that `signoff/pending` does not list with its measured error |
-| `make test` | characterises the fixed CI sample of each kit (`[sample]` of `configs/<kit>.toml`, the cells of the locked `signoff/<kit>-ci.limits.toml`) at every built corner into `build/sample` and `build/sample/sky130hd`, runs the effort report and its own check of each kit, the pin-capacitance check at the three ASAP7 corners and at sky130hd's TT, the two carry-chain path cases and `sky130hd_chain` on it, prints `signoff/pending`, runs pytest (which also maps the Yosys designs with every sample library and holds the tree's digest against `reports/release.md`) beside `signoff run signoff/asap7-ci.toml`, then `signoff run signoff/sky130hd-ci.toml`, and writes the histograms of signoff's comparison with each kit; each step prints its wall time |
+| `make test` | characterises the fixed CI sample of each kit (`[sample]` of `configs/<kit>.toml`, the cells of the locked `signoff/<kit>-ci.limits.toml`) at every built corner into `build/sample` and `build/sample/sky130hd`, runs the effort report and its own check of each kit, the pin-capacitance check at the three ASAP7 corners and at sky130hd's TT, the path cases of the Makefile's sample lists on it (ASAP7 at every corner, sky130hd at TT), prints `signoff/pending`, runs pytest (which also maps the Yosys designs with every sample library and holds the tree's digest against `reports/release.md`) beside `signoff run signoff/asap7-ci.toml`, then `signoff run signoff/sky130hd-ci.toml`, and writes the histograms of signoff's comparison with each kit; a path corner that misses fails the target after these steps, and each step prints its wall time |
 
 `make release-check` follows `make lib`. It refuses a tree that differs from the one `make lib` ran on, runs the effort check of each kit, the pin-capacitance check at the three ASAP7 corners and at sky130hd's TT, every path case of each kit at TT and the ASAP7 cases at FF and SS on the release build, `signoff run signoff/asap7.toml` and `signoff run signoff/sky130hd.toml` whole, the histograms and the corners reports, and writes `reports/release.md` with the signoff verdicts and item counts, the kit medians, the worst holdout share per flavour and corner, the open items and the digest. Every change to what the written libraries depend on (the package, `pyproject.toml`, `configs/`, the kit files read, the ngspice version) needs a new release build with its report and release libraries committed, because a test of `make test` compares the tree's digest with the one in `reports/release.md` and names each file that differs. `doc/cost.rst` gives the time of each step on two cores and on all cores.
 
@@ -17,7 +17,7 @@ Both commands set up what they need on a fresh machine and run from the reposito
 
 `python -m exgp effort` gives g, p and tau per arc state and flavour with Vt, kappa and the estimates of the logical-effort chapter, and `python -m exgp check-effort` compares g and p of a fixed sample with a direct two-load run (`doc/manual.rst`).
 
-`python -m exgp path --kit KIT --corner CORNER` times the path cases of `tests/cases/paths/` whose cells are of the kit, after a run and `python -m exgp effort`. Each case is a structural Verilog chain of written cells with real off-path gates and a TOML file with the input slew, the output load and the levels of the side inputs. The command reports the logical-effort estimate of the path from the effort report and the written pin capacitances, runs OpenSTA on the written libraries through `exgp/sta/path.tcl` and the same chain at transistor level in one ngspice session per case. The gated OpenSTA run holds the side inputs by `set_case_analysis` alone, as a user runs it, and writes an SDF and reads it back. The command fails when the max analysis of that run is more than 10% from ngspice for any case and input edge, or when the SDF read back changes the path. The min analysis of the same run and a run with the arcs held by case analysis disabled are reported beside it and are not gated. The figures go to `build/reports/paths.CORNER.csv` and `paths.CORNER.md`. `python -m exgp yosys` maps `tests/cases/designs/adder4.v` with the library of each flavour through `exgp/yosys/map.tcl` and proves the mapped netlist equal to its RTL. Any warning in the Yosys log fails it. ABC derives no genlib from a library without a two-input AND, NAND, OR or NOR gate, so a library of an inverter and an XOR (L and SL of the CI sample) has Yosys's simple gates put in place one to one, and maps the parity tree `tests/cases/designs/parity8.v`.
+`python -m exgp path --kit KIT --corner CORNER` times the path cases of `tests/cases/paths/` whose cells are of the kit, after a run and `python -m exgp effort`. Each case is a structural Verilog chain of written cells with real off-path gates and a TOML file with the input slew, the output load and the levels of the side inputs. The command reports the logical-effort estimate of the path from the effort report and the written pin capacitances, runs OpenSTA on the written libraries through `exgp/sta/path.tcl` and the same chain at transistor level in one ngspice session per case. The gated OpenSTA run holds the side inputs by `set_case_analysis` alone, as a user runs it, and writes an SDF and reads it back. The command fails when the max analysis of that run is more than 10% from ngspice for any case and input edge, or when the SDF read back changes the path. Paths at fanout one miss the 10% bound (doc/method.rst, Pin capacitance), so the path gate, the release check and CI fail on them. The min analysis of the same run and a run with the arcs held by case analysis disabled are reported beside it and are not gated. The figures go to `build/reports/paths.CORNER.csv` and `paths.CORNER.md`. `python -m exgp yosys` maps `tests/cases/designs/adder4.v` with the library of each flavour through `exgp/yosys/map.tcl` and proves the mapped netlist equal to its RTL. Any warning in the Yosys log fails it. ABC derives no genlib from a library without a two-input AND, NAND, OR or NOR gate, so a library of an inverter and an XOR (L and SL of the CI sample) has Yosys's simple gates put in place one to one, and maps the parity tree `tests/cases/designs/parity8.v`.
 
 ## Sign-off
 

@@ -1,10 +1,10 @@
 # Paths
 
-Copied from `build/reports/paths.tt.md`, `paths.ff.md` and `paths.ss.md` of the release build of commit 5b21cdd on 2026-12-22 (`make lib`, then `make release-check`, which ran `python -m exgp path` on the libraries of the whole configuration; `reports/release.md`). The sky130hd cases are in `reports/sky130hd.md`. CI times the carry cases, `fanout_branching` and the FO4 chains at TT, `fanout_branching` and the FO4 chains at FF, and `fanout_branching_ss` and the FO4 chains at SS, on the sample's libraries (`make test`). `small_load_80ps` and `small_load_320ps` miss the bound and are not timed here (`doc/method.rst`, Pin capacitance).
+Copied from `build/reports/paths.tt.md`, `paths.ff.md` and `paths.ss.md` of the release build of commit 5546db7 on 2026-12-22 (`make lib`, then `make release-check`, which ran `python -m exgp path` on the libraries of the whole configuration; `reports/release.md`). The sky130hd cases are in `reports/sky130hd.md`. CI times the FO4 chains, the `fanout_one_*` cases and the `small_load_*` cases at every corner, with the carry cases and `fanout_branching` at TT, `fanout_branching` at FF and `fanout_branching_ss` at SS, on the sample's libraries (`make test`), whose cells are the same as in the release libraries. The cases at fanout one miss the bound at every corner (`doc/method.rst`, Pin capacitance), so the release check fails on them.
 
 ## TT
 
-Written by `python -m exgp path --kit asap7 --corner tt` for branching, carry_20ps, carry_80ps, every_kind, fanout_branching, fanout_branching_ss, two_flavours, fo4_chain_R, fo4_chain_L, fo4_chain_SL.
+Written by `python -m exgp path --kit asap7 --corner tt` for branching, carry_20ps, carry_80ps, every_kind, fanout_branching, fanout_branching_ss, two_flavours, fo4_chain_R, fo4_chain_L, fo4_chain_SL, fanout_one_chain_R_10ps, fanout_one_chain_R_80ps, fanout_one_pair_R, fanout_one_chain_L_10ps, fanout_one_chain_L_80ps, fanout_one_pair_L, fanout_one_chain_SL_10ps, fanout_one_chain_SL_80ps, fanout_one_pair_SL, small_load_80ps, small_load_320ps.
 
 The gated figure is the whole-path delay of OpenSTA's max analysis with the side inputs held by `set_case_analysis` alone, as a user runs it, and it must lie within 10% of ngspice for every case and input edge. The min analysis of the same run and the max analysis of a run with every arc held by case analysis disabled are given beside it and are not gated. The estimate is tau (D_F + P) with the g and p of each stage's own output edge, while the tables of the cases below give the mean of both edges. Stage delays run from the 50% point of the stage input to that of its output.
 
@@ -30,6 +30,28 @@ The gated figure is the whole-path delay of OpenSTA's max analysis with the side
 | fo4_chain_L | fall | rise | 67.25 | 66.48 | -1.14 | yes | 66.48 | -1.14 | 66.48 | -1.14 | 71.37 |
 | fo4_chain_SL | rise | fall | 56.24 | 56.93 | +1.22 | yes | 56.93 | +1.22 | 56.93 | +1.22 | 61.25 |
 | fo4_chain_SL | fall | rise | 58.13 | 58.54 | +0.70 | yes | 58.54 | +0.70 | 58.54 | +0.70 | 62.86 |
+| fanout_one_chain_R_10ps | rise | rise | 72.79 | 78.22 | +7.46 | yes | 75.96 | +4.36 | 76.33 | +4.86 | 90.26 |
+| fanout_one_chain_R_10ps | fall | fall | 73.04 | 78.95 | +8.10 | yes | 76.19 | +4.32 | 76.56 | +4.82 | 90.26 |
+| fanout_one_chain_R_80ps | rise | rise | 84.36 | 91.83 | +8.86 | yes | 89.54 | +6.14 | 89.94 | +6.61 | 90.26 |
+| fanout_one_chain_R_80ps | fall | fall | 86.04 | 93.87 | +9.10 | yes | 91.10 | +5.88 | 91.48 | +6.32 | 90.26 |
+| fanout_one_pair_R | rise | rise | 22.57 | 25.07 | +11.04 | no | 25.07 | +11.04 | 25.07 | +11.04 | 18.65 |
+| fanout_one_pair_R | fall | fall | 24.54 | 27.10 | +10.44 | no | 27.10 | +10.44 | 27.10 | +10.44 | 18.65 |
+| fanout_one_chain_L_10ps | rise | rise | 56.87 | 62.11 | +9.20 | yes | 60.56 | +6.49 | 60.78 | +6.88 | 72.07 |
+| fanout_one_chain_L_10ps | fall | fall | 57.17 | 62.50 | +9.33 | yes | 60.76 | +6.29 | 60.95 | +6.61 | 72.07 |
+| fanout_one_chain_L_80ps | rise | rise | 62.96 | 69.87 | +10.97 | no | 68.32 | +8.50 | 68.55 | +8.87 | 72.07 |
+| fanout_one_chain_L_80ps | fall | fall | 66.32 | 73.02 | +10.10 | no | 71.21 | +7.37 | 71.40 | +7.65 | 72.07 |
+| fanout_one_pair_L | rise | rise | 15.14 | 17.44 | +15.17 | no | 17.44 | +15.17 | 17.44 | +15.17 | 14.69 |
+| fanout_one_pair_L | fall | fall | 18.65 | 20.72 | +11.09 | no | 20.72 | +11.09 | 20.72 | +11.09 | 14.69 |
+| fanout_one_chain_SL_10ps | rise | rise | 47.70 | 52.18 | +9.40 | yes | 50.95 | +6.81 | 51.15 | +7.25 | 59.85 |
+| fanout_one_chain_SL_10ps | fall | fall | 47.95 | 52.30 | +9.08 | yes | 50.99 | +6.33 | 51.12 | +6.60 | 59.85 |
+| fanout_one_chain_SL_80ps | rise | rise | 51.26 | 57.18 | +11.54 | no | 55.94 | +9.13 | 56.15 | +9.53 | 59.85 |
+| fanout_one_chain_SL_80ps | fall | fall | 55.88 | 61.26 | +9.63 | yes | 59.86 | +7.12 | 60.01 | +7.40 | 59.85 |
+| fanout_one_pair_SL | rise | rise | 11.37 | 13.38 | +17.68 | no | 13.38 | +17.68 | 13.38 | +17.68 | 12.02 |
+| fanout_one_pair_SL | fall | fall | 16.11 | 17.61 | +9.32 | yes | 17.61 | +9.32 | 17.61 | +9.32 | 12.02 |
+| small_load_80ps | rise | rise | 24.07 | 27.27 | +13.31 | no | 27.27 | +13.31 | 27.27 | +13.31 | 24.40 |
+| small_load_80ps | fall | fall | 28.93 | 31.67 | +9.47 | yes | 31.67 | +9.47 | 31.67 | +9.47 | 28.33 |
+| small_load_320ps | rise | rise | 36.28 | 41.34 | +13.95 | no | 41.34 | +13.95 | 41.34 | +13.95 | 24.40 |
+| small_load_320ps | fall | fall | 42.48 | 46.67 | +9.87 | yes | 46.67 | +9.87 | 46.67 | +9.87 | 28.33 |
 
 ### branching
 
@@ -344,9 +366,323 @@ Each analysis takes at a stage output the largest (max) or least (min) output sl
 | u4 | fall | fall | 17.13 | 17.13 | A at 19.85 ps | 17.13 | A at 19.85 ps |
 | u5 | fall | rise | 19.90 | 19.90 | A at 17.13 ps | 19.90 | A at 17.13 ps |
 
+### fanout_one_chain_R_10ps
+
+Input a at 10 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the R flavour's tau of 2.310 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 3.036 | 1.000 | 6.37 | 5.98 | 7.11 | 6.48 |
+| u2 | INVx2_ASAP7_75t_R | A | 1.000 | 0.833 | 1.000 | 3.036 | 0.833 | 5.46 | 5.05 | 5.10 | 4.76 |
+| u3 | XOR2xp5_ASAP7_75t_R | B | 2.292 | 1.201 | 1.000 | 8.881 | 2.752 | 25.37 | 24.35 | 20.82 | 20.48 |
+| u4 | INVx2_ASAP7_75t_R | A | 1.000 | 0.833 | 1.000 | 3.036 | 0.833 | 9.32 | 8.86 | 9.31 | 7.08 |
+| u5 | XOR2xp5_ASAP7_75t_R | B | 2.292 | 1.201 | 1.000 | 8.881 | 2.752 | 21.90 | 21.31 | 26.43 | 24.63 |
+| u6 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 3.036 | 1.000 | 9.79 | 7.23 | 10.19 | 9.59 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 5.2549 | 1.0000 | 1.0000 | 5.2549 | 9.1704 | 29.9051 | 90.26 | 1.3185 | 4.9930 | 1.032 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 5.94 | 5.94 | A at 10.00 ps | 5.94 | A at 10.00 ps |
+| u2 | rise | rise | 5.90 | 5.90 | A at 5.94 ps | 5.90 | A at 5.94 ps |
+| u3 | rise | rise | 28.89 | 28.89 | B when !A at 5.90 ps | 27.17 | B when A, held at 4.56 ps |
+| u4 | rise | fall | 8.80 | 8.80 | A at 28.89 ps | 8.50 | A at 27.17 ps |
+| u5 | rise | fall | 13.00 | 20.27 | A when B, held at 0.00 ps | 12.85 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 9.55 | 9.55 | A at 20.27 ps | 7.95 | A at 12.85 ps |
+| u1 | fall | rise | 7.34 | 7.34 | A at 10.00 ps | 7.34 | A at 10.00 ps |
+| u2 | fall | fall | 4.56 | 4.56 | A at 7.34 ps | 4.56 | A at 7.34 ps |
+| u3 | fall | fall | 12.97 | 20.27 | A when B, held at 0.00 ps | 12.85 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 8.92 | 8.92 | A at 20.27 ps | 7.28 | A at 12.85 ps |
+| u5 | fall | rise | 28.91 | 28.91 | B when !A at 8.92 ps | 26.92 | B when A, held at 8.50 ps |
+| u6 | fall | fall | 9.63 | 9.63 | A at 28.91 ps | 9.26 | A at 26.92 ps |
+
+### fanout_one_chain_R_80ps
+
+Input a at 80 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the R flavour's tau of 2.310 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 3.036 | 1.000 | 16.04 | 15.05 | 18.30 | 16.86 |
+| u2 | INVx2_ASAP7_75t_R | A | 1.000 | 0.833 | 1.000 | 3.036 | 0.833 | 8.57 | 7.39 | 8.11 | 7.15 |
+| u3 | XOR2xp5_ASAP7_75t_R | B | 2.292 | 1.201 | 1.000 | 8.881 | 2.752 | 26.20 | 24.51 | 21.53 | 20.72 |
+| u4 | INVx2_ASAP7_75t_R | A | 1.000 | 0.833 | 1.000 | 3.036 | 0.833 | 9.32 | 8.86 | 9.31 | 7.09 |
+| u5 | XOR2xp5_ASAP7_75t_R | B | 2.292 | 1.201 | 1.000 | 8.881 | 2.752 | 21.90 | 21.31 | 26.43 | 24.63 |
+| u6 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 3.036 | 1.000 | 9.79 | 7.23 | 10.19 | 9.60 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 5.2549 | 1.0000 | 1.0000 | 5.2549 | 9.1704 | 29.9051 | 90.26 | 1.3185 | 4.9930 | 1.032 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 17.27 | 17.27 | A at 80.00 ps | 17.27 | A at 80.00 ps |
+| u2 | rise | rise | 8.26 | 8.26 | A at 17.27 ps | 8.26 | A at 17.27 ps |
+| u3 | rise | rise | 28.90 | 28.90 | B when !A at 8.26 ps | 27.00 | B when A, held at 7.36 ps |
+| u4 | rise | fall | 8.80 | 8.80 | A at 28.90 ps | 8.47 | A at 27.00 ps |
+| u5 | rise | fall | 13.00 | 20.27 | A when B, held at 0.00 ps | 12.85 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 9.55 | 9.55 | A at 20.27 ps | 7.95 | A at 12.85 ps |
+| u1 | fall | rise | 20.55 | 20.55 | A at 80.00 ps | 20.55 | A at 80.00 ps |
+| u2 | fall | fall | 7.36 | 7.36 | A at 20.55 ps | 7.36 | A at 20.55 ps |
+| u3 | fall | fall | 12.99 | 20.27 | A when B, held at 0.00 ps | 12.85 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 8.92 | 8.92 | A at 20.27 ps | 7.28 | A at 12.85 ps |
+| u5 | fall | rise | 28.91 | 28.91 | B when !A at 8.92 ps | 26.93 | B when A, held at 8.47 ps |
+| u6 | fall | fall | 9.63 | 9.63 | A at 28.91 ps | 9.26 | A at 26.93 ps |
+
+### fanout_one_pair_R
+
+Input a at 80 ps, output y into 0 fF, side inputs . g and p are in units of the R flavour's tau of 2.310 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 3.036 | 1.000 | 16.04 | 15.06 | 18.30 | 16.86 |
+| u2 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 3.036 | 1.000 | 9.02 | 7.52 | 8.80 | 7.67 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.0000 | 1.0000 | 1.0000 | 1.0000 | 2.0000 | 6.0720 | 18.65 | 1.0000 | 4.9930 | 0.000 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 17.27 | 17.27 | A at 80.00 ps | 17.27 | A at 80.00 ps |
+| u2 | rise | rise | 8.90 | 8.90 | A at 17.27 ps | 8.90 | A at 17.27 ps |
+| u1 | fall | rise | 20.55 | 20.55 | A at 80.00 ps | 20.55 | A at 80.00 ps |
+| u2 | fall | fall | 8.09 | 8.09 | A at 20.55 ps | 8.09 | A at 20.55 ps |
+
+### fanout_one_chain_L_10ps
+
+Input a at 10 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the L flavour's tau of 2.254 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 2.258 | 1.000 | 5.23 | 4.78 | 5.99 | 5.41 |
+| u2 | INVx2_ASAP7_75t_L | A | 1.000 | 0.804 | 1.000 | 2.258 | 0.804 | 4.62 | 4.17 | 4.16 | 3.75 |
+| u3 | XOR2xp5_ASAP7_75t_L | B | 1.998 | 1.244 | 1.000 | 7.180 | 2.485 | 20.86 | 19.76 | 16.56 | 16.03 |
+| u4 | INVx2_ASAP7_75t_L | A | 1.000 | 0.804 | 1.000 | 2.258 | 0.804 | 6.24 | 5.95 | 7.03 | 5.40 |
+| u5 | XOR2xp5_ASAP7_75t_L | B | 1.998 | 1.244 | 1.000 | 7.180 | 2.485 | 17.52 | 16.55 | 21.61 | 19.89 |
+| u6 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 2.258 | 1.000 | 7.64 | 5.65 | 7.16 | 6.69 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 3.9920 | 1.0000 | 1.0000 | 3.9920 | 8.5784 | 23.3929 | 72.07 | 1.2595 | 4.4932 | 0.921 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 6.01 | 6.01 | A at 10.00 ps | 6.01 | A at 10.00 ps |
+| u2 | rise | rise | 5.56 | 5.56 | A at 6.01 ps | 5.56 | A at 6.01 ps |
+| u3 | rise | rise | 25.93 | 25.93 | B when !A at 5.56 ps | 24.09 | B when A, held at 4.51 ps |
+| u4 | rise | fall | 8.37 | 8.37 | A at 25.93 ps | 8.07 | A at 24.09 ps |
+| u5 | rise | fall | 11.72 | 18.64 | B when A, held at 8.53 ps | 11.59 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 9.31 | 9.31 | A at 18.64 ps | 7.71 | A at 11.59 ps |
+| u1 | fall | rise | 7.35 | 7.35 | A at 10.00 ps | 7.35 | A at 10.00 ps |
+| u2 | fall | fall | 4.51 | 4.51 | A at 7.35 ps | 4.51 | A at 7.35 ps |
+| u3 | fall | fall | 11.70 | 18.33 | B when A, held at 5.56 ps | 11.59 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 8.53 | 8.53 | A at 18.33 ps | 7.01 | A at 11.59 ps |
+| u5 | fall | rise | 26.04 | 26.04 | B when !A at 8.53 ps | 24.13 | B when A, held at 8.07 ps |
+| u6 | fall | fall | 9.30 | 9.30 | A at 26.04 ps | 8.95 | A at 24.13 ps |
+
+### fanout_one_chain_L_80ps
+
+Input a at 80 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the L flavour's tau of 2.254 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 2.258 | 1.000 | 10.00 | 9.04 | 14.21 | 13.06 |
+| u2 | INVx2_ASAP7_75t_L | A | 1.000 | 0.804 | 1.000 | 2.258 | 0.804 | 6.89 | 5.86 | 5.73 | 5.06 |
+| u3 | XOR2xp5_ASAP7_75t_L | B | 1.998 | 1.244 | 1.000 | 7.180 | 2.485 | 21.57 | 19.91 | 17.23 | 16.22 |
+| u4 | INVx2_ASAP7_75t_L | A | 1.000 | 0.804 | 1.000 | 2.258 | 0.804 | 6.25 | 5.95 | 7.08 | 5.40 |
+| u5 | XOR2xp5_ASAP7_75t_L | B | 1.998 | 1.244 | 1.000 | 7.180 | 2.485 | 17.52 | 16.55 | 21.62 | 19.89 |
+| u6 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 2.258 | 1.000 | 7.64 | 5.65 | 7.16 | 6.69 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 3.9920 | 1.0000 | 1.0000 | 3.9920 | 8.5784 | 23.3929 | 72.07 | 1.2595 | 4.4932 | 0.921 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 17.59 | 17.59 | A at 80.00 ps | 17.59 | A at 80.00 ps |
+| u2 | rise | rise | 8.36 | 8.36 | A at 17.59 ps | 8.36 | A at 17.59 ps |
+| u3 | rise | rise | 26.04 | 26.04 | B when !A at 8.36 ps | 24.12 | B when A, held at 7.20 ps |
+| u4 | rise | fall | 8.39 | 8.39 | A at 26.04 ps | 8.07 | A at 24.12 ps |
+| u5 | rise | fall | 11.72 | 18.65 | B when A, held at 8.60 ps | 11.59 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 9.31 | 9.31 | A at 18.65 ps | 7.71 | A at 11.59 ps |
+| u1 | fall | rise | 19.11 | 19.11 | A at 80.00 ps | 19.11 | A at 80.00 ps |
+| u2 | fall | fall | 7.20 | 7.20 | A at 19.11 ps | 7.20 | A at 19.11 ps |
+| u3 | fall | fall | 11.71 | 18.62 | B when A, held at 8.36 ps | 11.59 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 8.60 | 8.60 | A at 18.62 ps | 7.01 | A at 11.59 ps |
+| u5 | fall | rise | 26.04 | 26.04 | B when !A at 8.60 ps | 24.13 | B when A, held at 8.07 ps |
+| u6 | fall | fall | 9.30 | 9.30 | A at 26.04 ps | 8.95 | A at 24.13 ps |
+
+### fanout_one_pair_L
+
+Input a at 80 ps, output y into 0 fF, side inputs . g and p are in units of the L flavour's tau of 2.254 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 2.258 | 1.000 | 10.00 | 9.04 | 14.21 | 13.03 |
+| u2 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 2.258 | 1.000 | 7.44 | 6.10 | 6.51 | 5.62 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.0000 | 1.0000 | 1.0000 | 1.0000 | 2.0000 | 4.5164 | 14.69 | 1.0000 | 4.4932 | 0.000 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 17.59 | 17.59 | A at 80.00 ps | 17.59 | A at 80.00 ps |
+| u2 | rise | rise | 9.07 | 9.07 | A at 17.59 ps | 9.07 | A at 17.59 ps |
+| u1 | fall | rise | 19.11 | 19.11 | A at 80.00 ps | 19.11 | A at 80.00 ps |
+| u2 | fall | fall | 8.01 | 8.01 | A at 19.11 ps | 8.01 | A at 19.11 ps |
+
+### fanout_one_chain_SL_10ps
+
+Input a at 10 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the SL flavour's tau of 2.133 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.818 | 1.000 | 4.43 | 3.97 | 5.14 | 4.64 |
+| u2 | INVx2_ASAP7_75t_SL | A | 1.000 | 0.774 | 1.000 | 1.818 | 0.774 | 3.99 | 3.62 | 3.51 | 3.18 |
+| u3 | XOR2xp5_ASAP7_75t_SL | B | 1.821 | 1.293 | 1.000 | 6.264 | 2.354 | 17.92 | 17.10 | 14.06 | 13.43 |
+| u4 | INVx2_ASAP7_75t_SL | A | 1.000 | 0.774 | 1.000 | 1.818 | 0.774 | 4.56 | 4.40 | 5.71 | 4.46 |
+| u5 | XOR2xp5_ASAP7_75t_SL | B | 1.821 | 1.293 | 1.000 | 6.264 | 2.354 | 14.93 | 13.84 | 18.44 | 17.12 |
+| u6 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.818 | 1.000 | 6.35 | 4.78 | 5.45 | 5.12 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 3.3155 | 1.0000 | 1.0000 | 3.3155 | 8.2548 | 19.7996 | 59.85 | 1.2211 | 4.1933 | 0.836 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 6.11 | 6.11 | A at 10.00 ps | 6.11 | A at 10.00 ps |
+| u2 | rise | rise | 5.31 | 5.31 | A at 6.11 ps | 5.31 | A at 6.11 ps |
+| u3 | rise | rise | 23.73 | 23.73 | B when !A at 5.31 ps | 21.79 | B when A, held at 4.47 ps |
+| u4 | rise | fall | 8.38 | 8.38 | A at 23.73 ps | 7.98 | A at 21.79 ps |
+| u5 | rise | fall | 11.20 | 17.97 | B when A, held at 8.23 ps | 10.81 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 9.11 | 9.11 | A at 17.97 ps | 7.39 | A at 10.81 ps |
+| u1 | fall | rise | 7.20 | 7.20 | A at 10.00 ps | 7.20 | A at 10.00 ps |
+| u2 | fall | fall | 4.47 | 4.47 | A at 7.20 ps | 4.47 | A at 7.20 ps |
+| u3 | fall | fall | 11.06 | 17.60 | B when A, held at 5.31 ps | 10.81 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 8.23 | 8.23 | A at 17.60 ps | 6.62 | A at 10.81 ps |
+| u5 | fall | rise | 23.79 | 23.79 | B when !A at 8.23 ps | 21.90 | B when A, held at 7.98 ps |
+| u6 | fall | fall | 9.37 | 9.37 | A at 23.79 ps | 8.96 | A at 21.90 ps |
+
+### fanout_one_chain_SL_80ps
+
+Input a at 80 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the SL flavour's tau of 2.133 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.818 | 1.000 | 6.66 | 5.97 | 12.28 | 11.65 |
+| u2 | INVx2_ASAP7_75t_SL | A | 1.000 | 0.774 | 1.000 | 1.818 | 0.774 | 6.11 | 5.08 | 4.49 | 3.92 |
+| u3 | XOR2xp5_ASAP7_75t_SL | B | 1.821 | 1.293 | 1.000 | 6.264 | 2.354 | 18.56 | 17.19 | 14.82 | 13.60 |
+| u4 | INVx2_ASAP7_75t_SL | A | 1.000 | 0.774 | 1.000 | 1.818 | 0.774 | 4.57 | 4.40 | 5.77 | 4.46 |
+| u5 | XOR2xp5_ASAP7_75t_SL | B | 1.821 | 1.293 | 1.000 | 6.264 | 2.354 | 14.93 | 13.84 | 18.46 | 17.12 |
+| u6 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.818 | 1.000 | 6.35 | 4.78 | 5.45 | 5.12 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 3.3155 | 1.0000 | 1.0000 | 3.3155 | 8.2548 | 19.7996 | 59.85 | 1.2211 | 4.1933 | 0.836 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 20.60 | 20.60 | A at 80.00 ps | 20.60 | A at 80.00 ps |
+| u2 | rise | rise | 8.92 | 8.92 | A at 20.60 ps | 8.92 | A at 20.60 ps |
+| u3 | rise | rise | 23.81 | 23.81 | B when !A at 8.92 ps | 21.90 | B when A, held at 7.87 ps |
+| u4 | rise | fall | 8.40 | 8.40 | A at 23.81 ps | 8.01 | A at 21.90 ps |
+| u5 | rise | fall | 11.20 | 17.98 | B when A, held at 8.34 ps | 10.81 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 9.12 | 9.12 | A at 17.98 ps | 7.39 | A at 10.81 ps |
+| u1 | fall | rise | 21.21 | 21.21 | A at 80.00 ps | 21.21 | A at 80.00 ps |
+| u2 | fall | fall | 7.87 | 7.87 | A at 21.21 ps | 7.87 | A at 21.21 ps |
+| u3 | fall | fall | 11.18 | 18.06 | B when A, held at 8.92 ps | 10.81 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 8.34 | 8.34 | A at 18.06 ps | 6.62 | A at 10.81 ps |
+| u5 | fall | rise | 23.79 | 23.79 | B when !A at 8.34 ps | 21.90 | B when A, held at 8.01 ps |
+| u6 | fall | fall | 9.37 | 9.37 | A at 23.79 ps | 8.96 | A at 21.90 ps |
+
+### fanout_one_pair_SL
+
+Input a at 80 ps, output y into 0 fF, side inputs . g and p are in units of the SL flavour's tau of 2.133 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.818 | 1.000 | 6.66 | 5.96 | 12.28 | 11.60 |
+| u2 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.818 | 1.000 | 6.72 | 5.41 | 5.33 | 4.51 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.0000 | 1.0000 | 1.0000 | 1.0000 | 2.0000 | 3.6355 | 12.02 | 1.0000 | 4.1933 | 0.000 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 20.60 | 20.60 | A at 80.00 ps | 20.60 | A at 80.00 ps |
+| u2 | rise | rise | 9.73 | 9.73 | A at 20.60 ps | 9.73 | A at 20.60 ps |
+| u1 | fall | rise | 21.21 | 21.21 | A at 80.00 ps | 21.21 | A at 80.00 ps |
+| u2 | fall | fall | 8.81 | 8.81 | A at 21.21 ps | 8.81 | A at 21.21 ps |
+
+### small_load_80ps
+
+Input a at 80 ps, output y into 0 fF, side inputs one=1. g and p are in units of the R flavour's tau of 2.310 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | 1.000 | 0.398 | 1.000 | 3.036 | 0.398 | 11.95 | 11.45 | 13.00 | 12.65 |
+| u2 | NAND3xp33_ASAP7_75t_R | A | 1.432 | 2.516 | 1.000 | 4.378 | 3.604 | 15.32 | 12.61 | 18.67 | 16.29 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.4325 | 1.0000 | 1.0000 | 1.4325 | 4.0011 | 7.4138 | 26.37 | 1.1969 | 4.9930 | 0.223 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 13.61 | 13.61 | A at 80.00 ps | 13.61 | A at 80.00 ps |
+| u2 | rise | rise | 19.49 | 22.11 | C, held at 0.00 ps | 19.49 | A at 13.61 ps |
+| u1 | fall | rise | 15.26 | 15.26 | A at 80.00 ps | 15.26 | A at 80.00 ps |
+| u2 | fall | fall | 27.07 | 27.22 | C, held at 0.00 ps | 26.89 | B, held at 0.00 ps |
+
+### small_load_320ps
+
+Input a at 320 ps, output y into 0 fF, side inputs one=1. g and p are in units of the R flavour's tau of 2.310 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | 1.000 | 0.398 | 1.000 | 3.036 | 0.398 | 20.36 | 19.55 | 23.16 | 22.58 |
+| u2 | NAND3xp33_ASAP7_75t_R | A | 1.432 | 2.516 | 1.000 | 4.378 | 3.604 | 20.98 | 16.73 | 23.51 | 19.89 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.4325 | 1.0000 | 1.0000 | 1.4325 | 4.0011 | 7.4138 | 26.37 | 1.1969 | 4.9930 | 0.223 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 33.20 | 33.20 | A at 320.00 ps | 33.20 | A at 320.00 ps |
+| u2 | rise | rise | 22.87 | 22.87 | A at 33.20 ps | 20.57 | B, held at 0.00 ps |
+| u1 | fall | rise | 34.27 | 34.27 | A at 320.00 ps | 34.27 | A at 320.00 ps |
+| u2 | fall | fall | 30.02 | 30.02 | A at 34.27 ps | 26.89 | B, held at 0.00 ps |
+
 ## FF
 
-Written by `python -m exgp path --kit asap7 --corner ff` for branching, carry_20ps, carry_80ps, every_kind, fanout_branching, fanout_branching_ss, two_flavours, fo4_chain_R, fo4_chain_L, fo4_chain_SL.
+Written by `python -m exgp path --kit asap7 --corner ff` for branching, carry_20ps, carry_80ps, every_kind, fanout_branching, fanout_branching_ss, two_flavours, fo4_chain_R, fo4_chain_L, fo4_chain_SL, fanout_one_chain_R_10ps, fanout_one_chain_R_80ps, fanout_one_pair_R, fanout_one_chain_L_10ps, fanout_one_chain_L_80ps, fanout_one_pair_L, fanout_one_chain_SL_10ps, fanout_one_chain_SL_80ps, fanout_one_pair_SL, small_load_80ps, small_load_320ps.
 
 The gated figure is the whole-path delay of OpenSTA's max analysis with the side inputs held by `set_case_analysis` alone, as a user runs it, and it must lie within 10% of ngspice for every case and input edge. The min analysis of the same run and the max analysis of a run with every arc held by case analysis disabled are given beside it and are not gated. The estimate is tau (D_F + P) with the g and p of each stage's own output edge, while the tables of the cases below give the mean of both edges. Stage delays run from the 50% point of the stage input to that of its output.
 
@@ -372,6 +708,28 @@ The gated figure is the whole-path delay of OpenSTA's max analysis with the side
 | fo4_chain_L | fall | rise | 52.10 | 53.09 | +1.90 | yes | 53.09 | +1.90 | 53.09 | +1.90 | 59.58 |
 | fo4_chain_SL | rise | fall | 45.42 | 46.32 | +1.99 | yes | 46.32 | +1.99 | 46.32 | +1.99 | 51.49 |
 | fo4_chain_SL | fall | rise | 46.75 | 47.37 | +1.32 | yes | 47.37 | +1.32 | 47.37 | +1.32 | 52.79 |
+| fanout_one_chain_R_10ps | rise | rise | 51.99 | 57.26 | +10.14 | no | 55.69 | +7.12 | 55.92 | +7.56 | 69.79 |
+| fanout_one_chain_R_10ps | fall | fall | 52.27 | 57.67 | +10.33 | no | 55.88 | +6.90 | 56.08 | +7.27 | 69.79 |
+| fanout_one_chain_R_80ps | rise | rise | 59.54 | 66.53 | +11.73 | no | 64.95 | +9.09 | 65.19 | +9.48 | 69.79 |
+| fanout_one_chain_R_80ps | fall | fall | 62.00 | 68.91 | +11.15 | no | 67.07 | +8.17 | 67.27 | +8.49 | 69.79 |
+| fanout_one_pair_R | rise | rise | 16.11 | 18.46 | +14.58 | no | 18.46 | +14.58 | 18.46 | +14.58 | 14.85 |
+| fanout_one_pair_R | fall | fall | 18.68 | 20.93 | +12.01 | no | 20.93 | +12.01 | 20.93 | +12.01 | 14.85 |
+| fanout_one_chain_L_10ps | rise | rise | 42.89 | 47.18 | +9.99 | yes | 45.97 | +7.17 | 46.20 | +7.71 | 56.37 |
+| fanout_one_chain_L_10ps | fall | fall | 43.23 | 47.36 | +9.56 | yes | 46.10 | +6.64 | 46.27 | +7.03 | 56.37 |
+| fanout_one_chain_L_80ps | rise | rise | 46.76 | 52.22 | +11.70 | no | 51.02 | +9.13 | 51.25 | +9.60 | 56.37 |
+| fanout_one_chain_L_80ps | fall | fall | 50.87 | 55.97 | +10.03 | no | 54.65 | +7.44 | 54.83 | +7.80 | 56.37 |
+| fanout_one_pair_L | rise | rise | 11.09 | 13.02 | +17.37 | no | 13.02 | +17.37 | 13.02 | +17.37 | 11.68 |
+| fanout_one_pair_L | fall | fall | 15.26 | 16.86 | +10.47 | no | 16.86 | +10.47 | 16.86 | +10.47 | 11.68 |
+| fanout_one_chain_SL_10ps | rise | rise | 37.56 | 40.74 | +8.49 | yes | 39.69 | +5.68 | 39.93 | +6.31 | 48.13 |
+| fanout_one_chain_SL_10ps | fall | fall | 37.87 | 40.83 | +7.82 | yes | 39.78 | +5.05 | 39.92 | +5.44 | 48.13 |
+| fanout_one_chain_SL_80ps | rise | rise | 39.96 | 44.36 | +11.01 | no | 43.33 | +8.43 | 43.54 | +8.95 | 48.13 |
+| fanout_one_chain_SL_80ps | fall | fall | 44.82 | 48.67 | +8.59 | yes | 47.52 | +6.01 | 47.68 | +6.39 | 48.13 |
+| fanout_one_pair_SL | rise | rise | 8.80 | 10.40 | +18.23 | no | 10.40 | +18.23 | 10.40 | +18.23 | 9.84 |
+| fanout_one_pair_SL | fall | fall | 13.69 | 14.74 | +7.66 | yes | 14.74 | +7.66 | 14.74 | +7.66 | 9.84 |
+| small_load_80ps | rise | rise | 16.84 | 19.92 | +18.30 | no | 19.92 | +18.30 | 19.92 | +18.30 | 19.38 |
+| small_load_80ps | fall | fall | 21.82 | 25.02 | +14.65 | no | 25.02 | +14.65 | 25.02 | +14.65 | 22.76 |
+| small_load_320ps | rise | rise | 22.54 | 26.98 | +19.71 | no | 26.98 | +19.71 | 26.98 | +19.71 | 19.38 |
+| small_load_320ps | fall | fall | 34.00 | 38.34 | +12.78 | no | 38.34 | +12.78 | 38.34 | +12.78 | 22.76 |
 
 ### branching
 
@@ -686,9 +1044,323 @@ Each analysis takes at a stage output the largest (max) or least (min) output sl
 | u4 | fall | fall | 14.84 | 14.84 | A at 16.26 ps | 14.84 | A at 16.26 ps |
 | u5 | fall | rise | 16.32 | 16.32 | A at 14.84 ps | 16.32 | A at 14.84 ps |
 
+### fanout_one_chain_R_10ps
+
+Input a at 10 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the R flavour's tau of 2.049 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 2.623 | 1.000 | 5.23 | 4.79 | 5.74 | 5.19 |
+| u2 | INVx2_ASAP7_75t_R | A | 1.000 | 0.800 | 1.000 | 2.623 | 0.800 | 4.18 | 3.77 | 3.91 | 3.46 |
+| u3 | XOR2xp5_ASAP7_75t_R | B | 1.935 | 1.250 | 1.000 | 7.568 | 2.418 | 18.60 | 17.59 | 14.92 | 14.49 |
+| u4 | INVx2_ASAP7_75t_R | A | 1.000 | 0.800 | 1.000 | 2.623 | 0.800 | 6.29 | 5.77 | 6.58 | 4.93 |
+| u5 | XOR2xp5_ASAP7_75t_R | B | 1.935 | 1.250 | 1.000 | 7.568 | 2.418 | 15.82 | 14.99 | 19.37 | 17.74 |
+| u6 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 2.623 | 1.000 | 7.14 | 5.09 | 7.16 | 6.45 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 3.7436 | 1.0000 | 1.0000 | 3.7436 | 8.4359 | 25.6279 | 69.79 | 1.2461 | 4.7319 | 0.849 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 5.43 | 5.43 | A at 10.00 ps | 5.43 | A at 10.00 ps |
+| u2 | rise | rise | 4.61 | 4.61 | A at 5.43 ps | 4.61 | A at 5.43 ps |
+| u3 | rise | rise | 22.11 | 22.11 | B when !A at 4.61 ps | 20.53 | B when A, held at 3.81 ps |
+| u4 | rise | fall | 6.93 | 6.93 | A at 22.11 ps | 6.71 | A at 20.53 ps |
+| u5 | rise | fall | 10.28 | 16.72 | B when A, held at 7.21 ps | 10.18 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 7.85 | 7.85 | A at 16.72 ps | 6.42 | A at 10.18 ps |
+| u1 | fall | rise | 6.38 | 6.38 | A at 10.00 ps | 6.38 | A at 10.00 ps |
+| u2 | fall | fall | 3.81 | 3.81 | A at 6.38 ps | 3.81 | A at 6.38 ps |
+| u3 | fall | fall | 10.26 | 16.49 | A when B, held at 0.00 ps | 10.18 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 7.21 | 7.21 | A at 16.49 ps | 5.84 | A at 10.18 ps |
+| u5 | fall | rise | 22.18 | 22.18 | B when !A at 7.21 ps | 20.57 | B when A, held at 6.71 ps |
+| u6 | fall | fall | 7.78 | 7.78 | A at 22.18 ps | 7.52 | A at 20.57 ps |
+
+### fanout_one_chain_R_80ps
+
+Input a at 80 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the R flavour's tau of 2.049 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 2.623 | 1.000 | 11.58 | 10.45 | 14.47 | 13.12 |
+| u2 | INVx2_ASAP7_75t_R | A | 1.000 | 0.800 | 1.000 | 2.623 | 0.800 | 6.39 | 5.51 | 5.71 | 5.03 |
+| u3 | XOR2xp5_ASAP7_75t_R | B | 1.935 | 1.250 | 1.000 | 7.568 | 2.418 | 19.30 | 17.74 | 15.58 | 14.72 |
+| u4 | INVx2_ASAP7_75t_R | A | 1.000 | 0.800 | 1.000 | 2.623 | 0.800 | 6.29 | 5.77 | 6.62 | 4.93 |
+| u5 | XOR2xp5_ASAP7_75t_R | B | 1.935 | 1.250 | 1.000 | 7.568 | 2.418 | 15.83 | 14.99 | 19.38 | 17.74 |
+| u6 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 2.623 | 1.000 | 7.14 | 5.09 | 7.16 | 6.45 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 3.7436 | 1.0000 | 1.0000 | 3.7436 | 8.4359 | 25.6279 | 69.79 | 1.2461 | 4.7319 | 0.849 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 15.49 | 15.49 | A at 80.00 ps | 15.49 | A at 80.00 ps |
+| u2 | rise | rise | 6.99 | 6.99 | A at 15.49 ps | 6.99 | A at 15.49 ps |
+| u3 | rise | rise | 22.18 | 22.18 | B when !A at 6.99 ps | 20.57 | B when A, held at 6.10 ps |
+| u4 | rise | fall | 6.94 | 6.94 | A at 22.18 ps | 6.71 | A at 20.57 ps |
+| u5 | rise | fall | 10.28 | 16.72 | B when A, held at 7.25 ps | 10.18 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 7.85 | 7.85 | A at 16.72 ps | 6.42 | A at 10.18 ps |
+| u1 | fall | rise | 17.28 | 17.28 | A at 80.00 ps | 17.28 | A at 80.00 ps |
+| u2 | fall | fall | 6.10 | 6.10 | A at 17.28 ps | 6.10 | A at 17.28 ps |
+| u3 | fall | fall | 10.27 | 16.69 | B when A, held at 6.99 ps | 10.18 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 7.25 | 7.25 | A at 16.69 ps | 5.84 | A at 10.18 ps |
+| u5 | fall | rise | 22.18 | 22.18 | B when !A at 7.25 ps | 20.57 | B when A, held at 6.71 ps |
+| u6 | fall | fall | 7.78 | 7.78 | A at 22.18 ps | 7.52 | A at 20.57 ps |
+
+### fanout_one_pair_R
+
+Input a at 80 ps, output y into 0 fF, side inputs . g and p are in units of the R flavour's tau of 2.049 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 2.623 | 1.000 | 11.58 | 10.45 | 14.47 | 13.12 |
+| u2 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 2.623 | 1.000 | 6.88 | 5.66 | 6.46 | 5.57 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.0000 | 1.0000 | 1.0000 | 1.0000 | 2.0000 | 5.2461 | 14.85 | 1.0000 | 4.7319 | 0.000 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 15.49 | 15.49 | A at 80.00 ps | 15.49 | A at 80.00 ps |
+| u2 | rise | rise | 7.58 | 7.58 | A at 15.49 ps | 7.58 | A at 15.49 ps |
+| u1 | fall | rise | 17.28 | 17.28 | A at 80.00 ps | 17.28 | A at 80.00 ps |
+| u2 | fall | fall | 6.88 | 6.88 | A at 17.28 ps | 6.88 | A at 17.28 ps |
+
+### fanout_one_chain_L_10ps
+
+Input a at 10 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the L flavour's tau of 1.983 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 1.945 | 1.000 | 4.30 | 3.83 | 4.86 | 4.36 |
+| u2 | INVx2_ASAP7_75t_L | A | 1.000 | 0.755 | 1.000 | 1.945 | 0.755 | 3.57 | 3.25 | 3.22 | 2.90 |
+| u3 | XOR2xp5_ASAP7_75t_L | B | 1.690 | 1.325 | 1.000 | 6.327 | 2.239 | 15.90 | 15.12 | 12.52 | 12.02 |
+| u4 | INVx2_ASAP7_75t_L | A | 1.000 | 0.755 | 1.000 | 1.945 | 0.755 | 4.40 | 4.11 | 5.14 | 3.98 |
+| u5 | XOR2xp5_ASAP7_75t_L | B | 1.690 | 1.325 | 1.000 | 6.327 | 2.239 | 13.24 | 12.36 | 16.35 | 15.16 |
+| u6 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 1.945 | 1.000 | 5.76 | 4.22 | 5.26 | 4.79 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 2.8571 | 1.0000 | 1.0000 | 2.8571 | 7.9882 | 20.4331 | 56.37 | 1.1912 | 4.2813 | 0.722 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 5.45 | 5.45 | A at 10.00 ps | 5.45 | A at 10.00 ps |
+| u2 | rise | rise | 4.36 | 4.36 | A at 5.45 ps | 4.36 | A at 5.45 ps |
+| u3 | rise | rise | 20.25 | 20.25 | B when !A at 4.36 ps | 18.61 | B when A, held at 3.75 ps |
+| u4 | rise | fall | 6.58 | 6.58 | A at 20.25 ps | 6.28 | A at 18.61 ps |
+| u5 | rise | fall | 9.62 | 15.93 | B when A, held at 6.61 ps | 9.39 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 7.47 | 7.47 | A at 15.93 ps | 6.10 | A at 9.39 ps |
+| u1 | fall | rise | 6.25 | 6.25 | A at 10.00 ps | 6.25 | A at 10.00 ps |
+| u2 | fall | fall | 3.75 | 3.75 | A at 6.25 ps | 3.75 | A at 6.25 ps |
+| u3 | fall | fall | 9.53 | 15.61 | B when A, held at 4.36 ps | 9.39 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 6.61 | 6.61 | A at 15.61 ps | 5.35 | A at 9.39 ps |
+| u5 | fall | rise | 20.28 | 20.28 | B when !A at 6.61 ps | 18.75 | B when A, held at 6.28 ps |
+| u6 | fall | fall | 7.54 | 7.54 | A at 20.28 ps | 7.24 | A at 18.75 ps |
+
+### fanout_one_chain_L_80ps
+
+Input a at 80 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the L flavour's tau of 1.983 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 1.945 | 1.000 | 7.16 | 6.30 | 11.89 | 11.07 |
+| u2 | INVx2_ASAP7_75t_L | A | 1.000 | 0.755 | 1.000 | 1.945 | 0.755 | 5.27 | 4.55 | 4.18 | 3.67 |
+| u3 | XOR2xp5_ASAP7_75t_L | B | 1.690 | 1.325 | 1.000 | 6.327 | 2.239 | 16.39 | 15.22 | 13.09 | 12.18 |
+| u4 | INVx2_ASAP7_75t_L | A | 1.000 | 0.755 | 1.000 | 1.945 | 0.755 | 4.40 | 4.11 | 5.19 | 3.98 |
+| u5 | XOR2xp5_ASAP7_75t_L | B | 1.690 | 1.325 | 1.000 | 6.327 | 2.239 | 13.24 | 12.36 | 16.36 | 15.16 |
+| u6 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 1.945 | 1.000 | 5.76 | 4.22 | 5.26 | 4.79 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 2.8571 | 1.0000 | 1.0000 | 2.8571 | 7.9882 | 20.4331 | 56.37 | 1.1912 | 4.2813 | 0.722 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 16.57 | 16.57 | A at 80.00 ps | 16.57 | A at 80.00 ps |
+| u2 | rise | rise | 6.80 | 6.80 | A at 16.57 ps | 6.80 | A at 16.57 ps |
+| u3 | rise | rise | 20.29 | 20.29 | B when !A at 6.80 ps | 18.73 | B when A, held at 5.99 ps |
+| u4 | rise | fall | 6.59 | 6.59 | A at 20.29 ps | 6.30 | A at 18.73 ps |
+| u5 | rise | fall | 9.62 | 15.93 | B when A, held at 6.68 ps | 9.39 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 7.47 | 7.47 | A at 15.93 ps | 6.10 | A at 9.39 ps |
+| u1 | fall | rise | 17.09 | 17.09 | A at 80.00 ps | 17.09 | A at 80.00 ps |
+| u2 | fall | fall | 5.99 | 5.99 | A at 17.09 ps | 5.99 | A at 17.09 ps |
+| u3 | fall | fall | 9.60 | 15.95 | B when A, held at 6.80 ps | 9.39 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 6.68 | 6.68 | A at 15.95 ps | 5.35 | A at 9.39 ps |
+| u5 | fall | rise | 20.29 | 20.29 | B when !A at 6.68 ps | 18.75 | B when A, held at 6.30 ps |
+| u6 | fall | fall | 7.54 | 7.54 | A at 20.29 ps | 7.24 | A at 18.75 ps |
+
+### fanout_one_pair_L
+
+Input a at 80 ps, output y into 0 fF, side inputs . g and p are in units of the L flavour's tau of 1.983 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 1.945 | 1.000 | 7.16 | 6.29 | 11.89 | 11.03 |
+| u2 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 1.945 | 1.000 | 5.86 | 4.80 | 4.97 | 4.23 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.0000 | 1.0000 | 1.0000 | 1.0000 | 2.0000 | 3.8895 | 11.68 | 1.0000 | 4.2813 | 0.000 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 16.57 | 16.57 | A at 80.00 ps | 16.57 | A at 80.00 ps |
+| u2 | rise | rise | 7.60 | 7.60 | A at 16.57 ps | 7.60 | A at 16.57 ps |
+| u1 | fall | rise | 17.09 | 17.09 | A at 80.00 ps | 17.09 | A at 80.00 ps |
+| u2 | fall | fall | 6.90 | 6.90 | A at 17.09 ps | 6.90 | A at 17.09 ps |
+
+### fanout_one_chain_SL_10ps
+
+Input a at 10 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the SL flavour's tau of 1.835 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.681 | 1.000 | 3.62 | 3.26 | 4.25 | 3.86 |
+| u2 | INVx2_ASAP7_75t_SL | A | 1.000 | 0.721 | 1.000 | 1.681 | 0.721 | 3.08 | 2.86 | 2.66 | 2.49 |
+| u3 | XOR2xp5_ASAP7_75t_SL | B | 1.614 | 1.386 | 1.000 | 5.789 | 2.238 | 13.98 | 13.64 | 11.03 | 10.55 |
+| u4 | INVx2_ASAP7_75t_SL | A | 1.000 | 0.721 | 1.000 | 1.681 | 0.721 | 3.37 | 3.25 | 4.32 | 3.44 |
+| u5 | XOR2xp5_ASAP7_75t_SL | B | 1.614 | 1.386 | 1.000 | 5.789 | 2.238 | 11.72 | 10.82 | 14.37 | 13.59 |
+| u6 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.681 | 1.000 | 4.97 | 3.73 | 4.20 | 3.92 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 2.6045 | 1.0000 | 1.0000 | 2.6045 | 7.9177 | 18.3029 | 48.13 | 1.1730 | 4.0974 | 0.679 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 5.38 | 5.38 | A at 10.00 ps | 5.38 | A at 10.00 ps |
+| u2 | rise | rise | 3.71 | 3.71 | A at 5.38 ps | 3.71 | A at 5.38 ps |
+| u3 | rise | rise | 18.95 | 18.95 | B when !A at 3.71 ps | 16.85 | B when A, held at 3.20 ps |
+| u4 | rise | fall | 6.67 | 6.67 | A at 18.95 ps | 6.14 | A at 16.85 ps |
+| u5 | rise | fall | 9.35 | 15.51 | B when A, held at 6.44 ps | 9.08 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 7.43 | 7.43 | A at 15.51 ps | 5.73 | A at 9.08 ps |
+| u1 | fall | rise | 6.01 | 6.01 | A at 10.00 ps | 6.01 | A at 10.00 ps |
+| u2 | fall | fall | 3.20 | 3.20 | A at 6.01 ps | 3.20 | A at 6.01 ps |
+| u3 | fall | fall | 9.25 | 15.03 | B when A, held at 3.71 ps | 9.08 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 6.44 | 6.44 | A at 15.03 ps | 4.88 | A at 9.08 ps |
+| u5 | fall | rise | 19.02 | 19.02 | B when !A at 6.44 ps | 17.17 | B when A, held at 6.14 ps |
+| u6 | fall | fall | 7.74 | 7.74 | A at 19.02 ps | 7.26 | A at 17.17 ps |
+
+### fanout_one_chain_SL_80ps
+
+Input a at 80 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the SL flavour's tau of 1.835 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.681 | 1.000 | 4.84 | 4.34 | 10.46 | 10.15 |
+| u2 | INVx2_ASAP7_75t_SL | A | 1.000 | 0.721 | 1.000 | 1.681 | 0.721 | 4.91 | 4.16 | 3.43 | 3.01 |
+| u3 | XOR2xp5_ASAP7_75t_SL | B | 1.614 | 1.386 | 1.000 | 5.789 | 2.238 | 14.55 | 13.65 | 11.79 | 10.69 |
+| u4 | INVx2_ASAP7_75t_SL | A | 1.000 | 0.721 | 1.000 | 1.681 | 0.721 | 3.38 | 3.25 | 4.40 | 3.45 |
+| u5 | XOR2xp5_ASAP7_75t_SL | B | 1.614 | 1.386 | 1.000 | 5.789 | 2.238 | 11.72 | 10.82 | 14.39 | 13.59 |
+| u6 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.681 | 1.000 | 4.97 | 3.73 | 4.20 | 3.92 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 2.6045 | 1.0000 | 1.0000 | 2.6045 | 7.9177 | 18.3029 | 48.13 | 1.1730 | 4.0974 | 0.679 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 20.10 | 20.10 | A at 80.00 ps | 20.10 | A at 80.00 ps |
+| u2 | rise | rise | 7.71 | 7.71 | A at 20.10 ps | 7.71 | A at 20.10 ps |
+| u3 | rise | rise | 19.05 | 19.05 | B when !A at 7.71 ps | 17.27 | B when A, held at 7.03 ps |
+| u4 | rise | fall | 6.69 | 6.69 | A at 19.05 ps | 6.25 | A at 17.27 ps |
+| u5 | rise | fall | 9.35 | 15.54 | B when A, held at 6.61 ps | 9.08 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 7.44 | 7.44 | A at 15.54 ps | 5.73 | A at 9.08 ps |
+| u1 | fall | rise | 20.49 | 20.49 | A at 80.00 ps | 20.49 | A at 80.00 ps |
+| u2 | fall | fall | 7.03 | 7.03 | A at 20.49 ps | 7.03 | A at 20.49 ps |
+| u3 | fall | fall | 9.36 | 15.73 | B when A, held at 7.71 ps | 9.08 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 6.61 | 6.61 | A at 15.73 ps | 4.88 | A at 9.08 ps |
+| u5 | fall | rise | 19.02 | 19.02 | B when !A at 6.61 ps | 17.19 | B when A, held at 6.25 ps |
+| u6 | fall | fall | 7.75 | 7.75 | A at 19.02 ps | 7.26 | A at 17.19 ps |
+
+### fanout_one_pair_SL
+
+Input a at 80 ps, output y into 0 fF, side inputs . g and p are in units of the SL flavour's tau of 1.835 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.681 | 1.000 | 4.84 | 4.34 | 10.46 | 10.10 |
+| u2 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.681 | 1.000 | 5.57 | 4.46 | 4.28 | 3.59 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.0000 | 1.0000 | 1.0000 | 1.0000 | 2.0000 | 3.3629 | 9.84 | 1.0000 | 4.0974 | 0.000 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 20.10 | 20.10 | A at 80.00 ps | 20.10 | A at 80.00 ps |
+| u2 | rise | rise | 8.60 | 8.60 | A at 20.10 ps | 8.60 | A at 20.10 ps |
+| u1 | fall | rise | 20.49 | 20.49 | A at 80.00 ps | 20.49 | A at 80.00 ps |
+| u2 | fall | fall | 8.11 | 8.11 | A at 20.49 ps | 8.11 | A at 20.49 ps |
+
+### small_load_80ps
+
+Input a at 80 ps, output y into 0 fF, side inputs one=1. g and p are in units of the R flavour's tau of 2.049 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | 1.000 | 0.410 | 1.000 | 2.623 | 0.410 | 8.02 | 7.44 | 10.22 | 9.74 |
+| u2 | NAND3xp33_ASAP7_75t_R | A | 1.341 | 2.437 | 1.000 | 3.982 | 3.269 | 11.90 | 9.40 | 14.80 | 12.08 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.3414 | 1.0000 | 1.0000 | 1.3414 | 3.6795 | 6.6048 | 21.07 | 1.1582 | 4.7319 | 0.189 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 12.04 | 12.04 | A at 80.00 ps | 12.04 | A at 80.00 ps |
+| u2 | rise | rise | 15.21 | 16.58 | C, held at 0.00 ps | 15.21 | A at 12.04 ps |
+| u1 | fall | rise | 12.61 | 12.61 | A at 80.00 ps | 12.61 | A at 80.00 ps |
+| u2 | fall | fall | 22.72 | 22.72 | A at 12.61 ps | 21.95 | B, held at 0.00 ps |
+
+### small_load_320ps
+
+Input a at 320 ps, output y into 0 fF, side inputs one=1. g and p are in units of the R flavour's tau of 2.049 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | 1.000 | 0.410 | 1.000 | 2.623 | 0.410 | 10.77 | 9.86 | 19.91 | 19.11 |
+| u2 | NAND3xp33_ASAP7_75t_R | A | 1.341 | 2.437 | 1.000 | 3.982 | 3.269 | 16.21 | 12.68 | 18.43 | 14.89 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.3414 | 1.0000 | 1.0000 | 1.3414 | 3.6795 | 6.6048 | 21.07 | 1.1582 | 4.7319 | 0.189 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 29.78 | 29.78 | A at 320.00 ps | 29.78 | A at 320.00 ps |
+| u2 | rise | rise | 18.45 | 18.45 | A at 29.78 ps | 15.25 | B, held at 0.00 ps |
+| u1 | fall | rise | 29.47 | 29.47 | A at 320.00 ps | 29.47 | A at 320.00 ps |
+| u2 | fall | fall | 25.83 | 25.83 | A at 29.47 ps | 21.95 | B, held at 0.00 ps |
+
 ## SS
 
-Written by `python -m exgp path --kit asap7 --corner ss` for branching, two_flavours, fanout_branching_ss, fo4_chain_R, fo4_chain_L, fo4_chain_SL.
+Written by `python -m exgp path --kit asap7 --corner ss` for branching, two_flavours, fanout_branching_ss, fo4_chain_R, fo4_chain_L, fo4_chain_SL, fanout_one_chain_R_10ps, fanout_one_chain_R_80ps, fanout_one_pair_R, fanout_one_chain_L_10ps, fanout_one_chain_L_80ps, fanout_one_pair_L, fanout_one_chain_SL_10ps, fanout_one_chain_SL_80ps, fanout_one_pair_SL, small_load_80ps, small_load_320ps.
 
 The gated figure is the whole-path delay of OpenSTA's max analysis with the side inputs held by `set_case_analysis` alone, as a user runs it, and it must lie within 10% of ngspice for every case and input edge. The min analysis of the same run and the max analysis of a run with every arc held by case analysis disabled are given beside it and are not gated. The estimate is tau (D_F + P) with the g and p of each stage's own output edge, while the tables of the cases below give the mean of both edges. Stage delays run from the 50% point of the stage input to that of its output.
 
@@ -706,6 +1378,28 @@ The gated figure is the whole-path delay of OpenSTA's max analysis with the side
 | fo4_chain_L | fall | rise | 94.88 | 95.49 | +0.64 | yes | 95.49 | +0.64 | 95.49 | +0.64 | 91.46 |
 | fo4_chain_SL | rise | fall | 75.87 | 73.46 | -3.18 | yes | 73.46 | -3.18 | 73.46 | -3.18 | 74.55 |
 | fo4_chain_SL | fall | rise | 78.90 | 76.59 | -2.93 | yes | 76.59 | -2.93 | 76.59 | -2.93 | 76.90 |
+| fanout_one_chain_R_10ps | rise | rise | 110.78 | 120.43 | +8.72 | yes | 117.32 | +5.91 | 117.85 | +6.39 | 124.31 |
+| fanout_one_chain_R_10ps | fall | fall | 111.29 | 121.78 | +9.43 | yes | 118.14 | +6.15 | 118.63 | +6.59 | 124.31 |
+| fanout_one_chain_R_80ps | rise | rise | 126.39 | 138.81 | +9.83 | yes | 135.64 | +7.33 | 136.23 | +7.79 | 124.31 |
+| fanout_one_chain_R_80ps | fall | fall | 126.31 | 139.39 | +10.35 | no | 135.74 | +7.47 | 136.25 | +7.87 | 124.31 |
+| fanout_one_pair_R | rise | rise | 30.69 | 34.71 | +13.09 | no | 34.71 | +13.09 | 34.71 | +13.09 | 23.90 |
+| fanout_one_pair_R | fall | fall | 31.16 | 35.27 | +13.19 | no | 35.27 | +13.19 | 35.27 | +13.19 | 23.90 |
+| fanout_one_chain_L_10ps | rise | rise | 82.06 | 89.95 | +9.62 | yes | 87.92 | +7.15 | 88.35 | +7.66 | 96.50 |
+| fanout_one_chain_L_10ps | fall | fall | 82.44 | 90.90 | +10.26 | no | 88.69 | +7.58 | 89.05 | +8.02 | 96.50 |
+| fanout_one_chain_L_80ps | rise | rise | 91.20 | 101.45 | +11.24 | no | 99.41 | +9.00 | 99.85 | +9.48 | 96.50 |
+| fanout_one_chain_L_80ps | fall | fall | 92.91 | 102.96 | +10.82 | no | 100.73 | +8.41 | 101.09 | +8.80 | 96.50 |
+| fanout_one_pair_L | rise | rise | 21.08 | 24.57 | +16.58 | no | 24.57 | +16.58 | 24.57 | +16.58 | 18.88 |
+| fanout_one_pair_L | fall | fall | 23.10 | 26.24 | +13.56 | no | 26.24 | +13.56 | 26.24 | +13.56 | 18.88 |
+| fanout_one_chain_SL_10ps | rise | rise | 66.25 | 71.40 | +7.77 | yes | 69.87 | +5.46 | 70.16 | +5.90 | 77.98 |
+| fanout_one_chain_SL_10ps | fall | fall | 66.44 | 71.80 | +8.06 | yes | 70.12 | +5.53 | 70.34 | +5.86 | 77.98 |
+| fanout_one_chain_SL_80ps | rise | rise | 71.78 | 78.70 | +9.64 | yes | 77.15 | +7.48 | 77.45 | +7.91 | 77.98 |
+| fanout_one_chain_SL_80ps | fall | fall | 75.34 | 81.87 | +8.67 | yes | 80.11 | +6.33 | 80.35 | +6.65 | 77.98 |
+| fanout_one_pair_SL | rise | rise | 15.64 | 17.83 | +14.03 | no | 17.83 | +14.03 | 17.83 | +14.03 | 15.06 |
+| fanout_one_pair_SL | fall | fall | 19.47 | 21.20 | +8.90 | yes | 21.20 | +8.90 | 21.20 | +8.90 | 15.06 |
+| small_load_80ps | rise | rise | 34.59 | 39.24 | +13.44 | no | 39.24 | +13.44 | 39.24 | +13.44 | 32.69 |
+| small_load_80ps | fall | fall | 39.24 | 43.56 | +11.01 | no | 43.56 | +11.01 | 43.56 | +11.01 | 38.57 |
+| small_load_320ps | rise | rise | 55.10 | 63.25 | +14.79 | no | 63.25 | +14.79 | 63.25 | +14.79 | 32.69 |
+| small_load_320ps | fall | fall | 51.85 | 59.10 | +13.97 | no | 59.10 | +13.97 | 59.10 | +13.97 | 38.57 |
 
 ### branching
 
@@ -895,6 +1589,320 @@ Each analysis takes at a stage output the largest (max) or least (min) output sl
 | u3 | fall | rise | 26.90 | 26.90 | A at 21.17 ps | 26.90 | A at 21.17 ps |
 | u4 | fall | fall | 21.74 | 21.74 | A at 26.90 ps | 21.74 | A at 26.90 ps |
 | u5 | fall | rise | 27.04 | 27.04 | A at 21.74 ps | 27.04 | A at 21.74 ps |
+
+### fanout_one_chain_R_10ps
+
+Input a at 10 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the R flavour's tau of 3.262 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 2.664 | 1.000 | 8.34 | 7.46 | 9.51 | 8.21 |
+| u2 | INVx2_ASAP7_75t_R | A | 1.000 | 0.818 | 1.000 | 2.664 | 0.818 | 8.06 | 7.62 | 7.81 | 7.50 |
+| u3 | XOR2xp5_ASAP7_75t_R | B | 2.497 | 1.223 | 1.000 | 8.856 | 3.053 | 39.30 | 36.97 | 32.64 | 31.81 |
+| u4 | INVx2_ASAP7_75t_R | A | 1.000 | 0.818 | 1.000 | 2.664 | 0.818 | 15.72 | 14.60 | 14.03 | 10.73 |
+| u5 | XOR2xp5_ASAP7_75t_R | B | 2.497 | 1.223 | 1.000 | 8.856 | 3.053 | 34.10 | 33.18 | 40.74 | 37.46 |
+| u6 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 2.664 | 1.000 | 14.91 | 10.95 | 17.07 | 15.57 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 6.2340 | 1.0000 | 1.0000 | 6.2340 | 9.7410 | 28.3699 | 124.31 | 1.3566 | 4.7585 | 1.173 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 7.56 | 7.56 | A at 10.00 ps | 7.56 | A at 10.00 ps |
+| u2 | rise | rise | 9.07 | 9.07 | A at 7.56 ps | 9.07 | A at 7.56 ps |
+| u3 | rise | rise | 45.89 | 46.47 | A when B, held at 0.00 ps | 43.62 | B when A, held at 6.37 ps |
+| u4 | rise | fall | 13.81 | 13.81 | A at 46.47 ps | 13.29 | A at 43.62 ps |
+| u5 | rise | fall | 20.12 | 30.91 | A when B, held at 0.00 ps | 19.74 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 15.53 | 15.53 | A at 30.91 ps | 12.49 | A at 19.74 ps |
+| u1 | fall | rise | 10.54 | 10.54 | A at 10.00 ps | 10.54 | A at 10.00 ps |
+| u2 | fall | fall | 6.37 | 6.37 | A at 10.54 ps | 6.37 | A at 10.54 ps |
+| u3 | fall | fall | 19.97 | 30.91 | A when B, held at 0.00 ps | 19.74 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 14.36 | 14.36 | A at 30.91 ps | 11.31 | A at 19.74 ps |
+| u5 | fall | rise | 45.93 | 46.47 | A when B, held at 0.00 ps | 43.44 | B when A, held at 13.29 ps |
+| u6 | fall | fall | 15.09 | 15.09 | A at 46.47 ps | 14.50 | A at 43.44 ps |
+
+### fanout_one_chain_R_80ps
+
+Input a at 80 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the R flavour's tau of 3.262 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 2.664 | 1.000 | 22.05 | 20.44 | 22.41 | 20.13 |
+| u2 | INVx2_ASAP7_75t_R | A | 1.000 | 0.818 | 1.000 | 2.664 | 0.818 | 11.94 | 10.09 | 11.93 | 10.41 |
+| u3 | XOR2xp5_ASAP7_75t_R | B | 2.497 | 1.223 | 1.000 | 8.856 | 3.053 | 40.08 | 37.13 | 33.21 | 32.00 |
+| u4 | INVx2_ASAP7_75t_R | A | 1.000 | 0.818 | 1.000 | 2.664 | 0.818 | 15.72 | 14.60 | 14.03 | 10.73 |
+| u5 | XOR2xp5_ASAP7_75t_R | B | 2.497 | 1.223 | 1.000 | 8.856 | 3.053 | 34.10 | 33.18 | 40.74 | 37.46 |
+| u6 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 2.664 | 1.000 | 14.91 | 10.95 | 17.07 | 15.57 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 6.2340 | 1.0000 | 1.0000 | 6.2340 | 9.7410 | 28.3699 | 124.31 | 1.3566 | 4.7585 | 1.173 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 21.11 | 21.11 | A at 80.00 ps | 21.11 | A at 80.00 ps |
+| u2 | rise | rise | 11.67 | 11.67 | A at 21.11 ps | 11.67 | A at 21.11 ps |
+| u3 | rise | rise | 45.90 | 46.47 | A when B, held at 0.00 ps | 43.33 | B when A, held at 9.66 ps |
+| u4 | rise | fall | 13.81 | 13.81 | A at 46.47 ps | 13.24 | A at 43.33 ps |
+| u5 | rise | fall | 20.12 | 30.91 | A when B, held at 0.00 ps | 19.74 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 15.53 | 15.53 | A at 30.91 ps | 12.49 | A at 19.74 ps |
+| u1 | fall | rise | 26.64 | 26.64 | A at 80.00 ps | 26.64 | A at 80.00 ps |
+| u2 | fall | fall | 9.66 | 9.66 | A at 26.64 ps | 9.66 | A at 26.64 ps |
+| u3 | fall | fall | 20.04 | 30.91 | A when B, held at 0.00 ps | 19.74 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 14.36 | 14.36 | A at 30.91 ps | 11.31 | A at 19.74 ps |
+| u5 | fall | rise | 45.93 | 46.47 | A when B, held at 0.00 ps | 43.44 | B when A, held at 13.24 ps |
+| u6 | fall | fall | 15.09 | 15.09 | A at 46.47 ps | 14.50 | A at 43.44 ps |
+
+### fanout_one_pair_R
+
+Input a at 80 ps, output y into 0 fF, side inputs . g and p are in units of the R flavour's tau of 3.262 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 2.664 | 1.000 | 22.05 | 20.44 | 22.41 | 20.15 |
+| u2 | INVx2_ASAP7_75t_R | A | 1.000 | 1.000 | 1.000 | 2.664 | 1.000 | 12.66 | 10.25 | 12.86 | 11.01 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.0000 | 1.0000 | 1.0000 | 1.0000 | 2.0000 | 5.3290 | 23.90 | 1.0000 | 4.7585 | 0.000 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 21.11 | 21.11 | A at 80.00 ps | 21.11 | A at 80.00 ps |
+| u2 | rise | rise | 12.84 | 12.84 | A at 21.11 ps | 12.84 | A at 21.11 ps |
+| u1 | fall | rise | 26.64 | 26.64 | A at 80.00 ps | 26.64 | A at 80.00 ps |
+| u2 | fall | fall | 10.83 | 10.83 | A at 26.64 ps | 10.83 | A at 26.64 ps |
+
+### fanout_one_chain_L_10ps
+
+Input a at 10 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the L flavour's tau of 2.858 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 2.303 | 1.000 | 6.75 | 6.08 | 7.80 | 6.78 |
+| u2 | INVx2_ASAP7_75t_L | A | 1.000 | 0.769 | 1.000 | 2.303 | 0.769 | 6.36 | 5.74 | 5.95 | 5.41 |
+| u3 | XOR2xp5_ASAP7_75t_L | B | 2.197 | 1.301 | 1.000 | 7.651 | 2.858 | 30.31 | 28.43 | 24.59 | 23.53 |
+| u4 | INVx2_ASAP7_75t_L | A | 1.000 | 0.769 | 1.000 | 2.303 | 0.769 | 9.89 | 9.33 | 9.95 | 7.76 |
+| u5 | XOR2xp5_ASAP7_75t_L | B | 2.197 | 1.301 | 1.000 | 7.651 | 2.858 | 25.73 | 24.38 | 31.38 | 28.68 |
+| u6 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 2.303 | 1.000 | 10.91 | 8.10 | 11.23 | 10.27 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 4.8288 | 1.0000 | 1.0000 | 4.8288 | 9.2542 | 24.5137 | 96.50 | 1.3001 | 4.5229 | 1.043 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 7.29 | 7.29 | A at 10.00 ps | 7.29 | A at 10.00 ps |
+| u2 | rise | rise | 7.72 | 7.72 | A at 7.29 ps | 7.72 | A at 7.29 ps |
+| u3 | rise | rise | 38.79 | 38.79 | B when !A at 7.72 ps | 36.26 | B when A, held at 6.04 ps |
+| u4 | rise | fall | 12.48 | 12.48 | A at 38.79 ps | 11.95 | A at 36.26 ps |
+| u5 | rise | fall | 16.88 | 25.94 | B when A, held at 12.10 ps | 16.69 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 13.52 | 13.52 | A at 25.94 ps | 11.26 | A at 16.69 ps |
+| u1 | fall | rise | 9.67 | 9.67 | A at 10.00 ps | 9.67 | A at 10.00 ps |
+| u2 | fall | fall | 6.04 | 6.04 | A at 9.67 ps | 6.04 | A at 9.67 ps |
+| u3 | fall | fall | 16.81 | 25.70 | A when B, held at 0.00 ps | 16.69 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 12.10 | 12.10 | A at 25.70 ps | 9.93 | A at 16.69 ps |
+| u5 | fall | rise | 38.81 | 38.81 | B when !A at 12.10 ps | 36.34 | B when A, held at 11.95 ps |
+| u6 | fall | fall | 13.79 | 13.79 | A at 38.81 ps | 13.24 | A at 36.34 ps |
+
+### fanout_one_chain_L_80ps
+
+Input a at 80 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the L flavour's tau of 2.858 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 2.303 | 1.000 | 14.37 | 12.95 | 16.89 | 15.15 |
+| u2 | INVx2_ASAP7_75t_L | A | 1.000 | 0.769 | 1.000 | 2.303 | 0.769 | 9.36 | 7.83 | 8.33 | 7.33 |
+| u3 | XOR2xp5_ASAP7_75t_L | B | 2.197 | 1.301 | 1.000 | 7.651 | 2.858 | 31.18 | 28.61 | 25.16 | 23.72 |
+| u4 | INVx2_ASAP7_75t_L | A | 1.000 | 0.769 | 1.000 | 2.303 | 0.769 | 9.89 | 9.33 | 9.96 | 7.77 |
+| u5 | XOR2xp5_ASAP7_75t_L | B | 2.197 | 1.301 | 1.000 | 7.651 | 2.858 | 25.73 | 24.38 | 31.39 | 28.68 |
+| u6 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 2.303 | 1.000 | 10.91 | 8.10 | 11.23 | 10.27 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 4.8288 | 1.0000 | 1.0000 | 4.8288 | 9.2542 | 24.5137 | 96.50 | 1.3001 | 4.5229 | 1.043 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 21.35 | 21.35 | A at 80.00 ps | 21.35 | A at 80.00 ps |
+| u2 | rise | rise | 11.06 | 11.06 | A at 21.35 ps | 11.06 | A at 21.35 ps |
+| u3 | rise | rise | 38.80 | 38.80 | B when !A at 11.06 ps | 36.18 | B when A, held at 9.48 ps |
+| u4 | rise | fall | 12.48 | 12.48 | A at 38.80 ps | 11.93 | A at 36.18 ps |
+| u5 | rise | fall | 16.88 | 25.95 | B when A, held at 12.13 ps | 16.69 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 13.52 | 13.52 | A at 25.95 ps | 11.26 | A at 16.69 ps |
+| u1 | fall | rise | 24.58 | 24.58 | A at 80.00 ps | 24.58 | A at 80.00 ps |
+| u2 | fall | fall | 9.48 | 9.48 | A at 24.58 ps | 9.48 | A at 24.58 ps |
+| u3 | fall | fall | 16.81 | 25.83 | B when A, held at 11.06 ps | 16.69 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 12.13 | 12.13 | A at 25.83 ps | 9.93 | A at 16.69 ps |
+| u5 | fall | rise | 38.81 | 38.81 | B when !A at 12.13 ps | 36.33 | B when A, held at 11.93 ps |
+| u6 | fall | fall | 13.79 | 13.79 | A at 38.81 ps | 13.24 | A at 36.33 ps |
+
+### fanout_one_pair_L
+
+Input a at 80 ps, output y into 0 fF, side inputs . g and p are in units of the L flavour's tau of 2.858 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 2.303 | 1.000 | 14.37 | 12.95 | 16.89 | 15.13 |
+| u2 | INVx2_ASAP7_75t_L | A | 1.000 | 1.000 | 1.000 | 2.303 | 1.000 | 10.20 | 8.13 | 9.35 | 7.98 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.0000 | 1.0000 | 1.0000 | 1.0000 | 2.0000 | 4.6055 | 18.88 | 1.0000 | 4.5229 | 0.000 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 21.35 | 21.35 | A at 80.00 ps | 21.35 | A at 80.00 ps |
+| u2 | rise | rise | 12.38 | 12.38 | A at 21.35 ps | 12.38 | A at 21.35 ps |
+| u1 | fall | rise | 24.58 | 24.58 | A at 80.00 ps | 24.58 | A at 80.00 ps |
+| u2 | fall | fall | 10.62 | 10.62 | A at 24.58 ps | 10.62 | A at 24.58 ps |
+
+### fanout_one_chain_SL_10ps
+
+Input a at 10 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the SL flavour's tau of 2.539 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.965 | 1.000 | 5.46 | 5.05 | 6.44 | 5.86 |
+| u2 | INVx2_ASAP7_75t_SL | A | 1.000 | 0.813 | 1.000 | 1.965 | 0.813 | 5.34 | 4.81 | 4.69 | 4.28 |
+| u3 | XOR2xp5_ASAP7_75t_SL | B | 2.149 | 1.231 | 1.000 | 6.968 | 2.645 | 24.74 | 23.68 | 19.62 | 18.90 |
+| u4 | INVx2_ASAP7_75t_SL | A | 1.000 | 0.813 | 1.000 | 1.965 | 0.813 | 6.64 | 6.52 | 7.83 | 6.20 |
+| u5 | XOR2xp5_ASAP7_75t_SL | B | 2.149 | 1.231 | 1.000 | 6.968 | 2.645 | 20.73 | 19.57 | 25.57 | 23.78 |
+| u6 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.965 | 1.000 | 8.50 | 6.62 | 7.64 | 7.43 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 4.6182 | 1.0000 | 1.0000 | 4.6182 | 8.9147 | 21.7962 | 77.98 | 1.2905 | 4.2951 | 1.050 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 7.04 | 7.04 | A at 10.00 ps | 7.04 | A at 10.00 ps |
+| u2 | rise | rise | 7.30 | 7.30 | A at 7.04 ps | 7.30 | A at 7.04 ps |
+| u3 | rise | rise | 33.37 | 33.37 | B when !A at 7.30 ps | 30.90 | B when A, held at 5.84 ps |
+| u4 | rise | fall | 12.09 | 12.09 | A at 33.37 ps | 11.50 | A at 30.90 ps |
+| u5 | rise | fall | 14.76 | 22.65 | B when A, held at 11.29 ps | 14.41 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 12.33 | 12.33 | A at 22.65 ps | 10.20 | A at 14.41 ps |
+| u1 | fall | rise | 9.04 | 9.04 | A at 10.00 ps | 9.04 | A at 10.00 ps |
+| u2 | fall | fall | 5.84 | 5.84 | A at 9.04 ps | 5.84 | A at 9.04 ps |
+| u3 | fall | fall | 14.63 | 22.21 | B when A, held at 7.30 ps | 14.41 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 11.29 | 11.29 | A at 22.21 ps | 9.28 | A at 14.41 ps |
+| u5 | fall | rise | 33.48 | 33.48 | B when !A at 11.29 ps | 31.00 | B when A, held at 11.50 ps |
+| u6 | fall | fall | 13.15 | 13.15 | A at 33.48 ps | 12.53 | A at 31.00 ps |
+
+### fanout_one_chain_SL_80ps
+
+Input a at 80 ps, output y into 0 fF, side inputs zero=0. g and p are in units of the SL flavour's tau of 2.539 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.965 | 1.000 | 9.20 | 8.58 | 14.12 | 13.34 |
+| u2 | INVx2_ASAP7_75t_SL | A | 1.000 | 0.813 | 1.000 | 1.965 | 0.813 | 8.00 | 6.64 | 6.21 | 5.51 |
+| u3 | XOR2xp5_ASAP7_75t_SL | B | 2.149 | 1.231 | 1.000 | 6.968 | 2.645 | 25.61 | 23.84 | 20.42 | 19.08 |
+| u4 | INVx2_ASAP7_75t_SL | A | 1.000 | 0.813 | 1.000 | 1.965 | 0.813 | 6.64 | 6.52 | 7.89 | 6.20 |
+| u5 | XOR2xp5_ASAP7_75t_SL | B | 2.149 | 1.231 | 1.000 | 6.968 | 2.645 | 20.73 | 19.57 | 25.58 | 23.78 |
+| u6 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.965 | 1.000 | 8.51 | 6.62 | 7.64 | 7.43 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 4.6182 | 1.0000 | 1.0000 | 4.6182 | 8.9147 | 21.7962 | 77.98 | 1.2905 | 4.2951 | 1.050 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 23.64 | 23.64 | A at 80.00 ps | 23.64 | A at 80.00 ps |
+| u2 | rise | rise | 11.64 | 11.64 | A at 23.64 ps | 11.64 | A at 23.64 ps |
+| u3 | rise | rise | 33.48 | 33.48 | B when !A at 11.64 ps | 30.84 | B when A, held at 10.21 ps |
+| u4 | rise | fall | 12.11 | 12.11 | A at 33.48 ps | 11.48 | A at 30.84 ps |
+| u5 | rise | fall | 14.76 | 22.68 | B when A, held at 11.41 ps | 14.41 | A when !B, held at 0.00 ps |
+| u6 | rise | rise | 12.33 | 12.33 | A at 22.68 ps | 10.20 | A at 14.41 ps |
+| u1 | fall | rise | 25.49 | 25.49 | A at 80.00 ps | 25.49 | A at 80.00 ps |
+| u2 | fall | fall | 10.21 | 10.21 | A at 25.49 ps | 10.21 | A at 25.49 ps |
+| u3 | fall | fall | 14.70 | 22.72 | B when A, held at 11.64 ps | 14.41 | A when !B, held at 0.00 ps |
+| u4 | fall | rise | 11.41 | 11.41 | A at 22.72 ps | 9.28 | A at 14.41 ps |
+| u5 | fall | rise | 33.48 | 33.48 | B when !A at 11.41 ps | 31.00 | B when A, held at 11.48 ps |
+| u6 | fall | fall | 13.15 | 13.15 | A at 33.48 ps | 12.53 | A at 31.00 ps |
+
+### fanout_one_pair_SL
+
+Input a at 80 ps, output y into 0 fF, side inputs . g and p are in units of the SL flavour's tau of 2.539 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.965 | 1.000 | 9.20 | 8.57 | 14.12 | 13.28 |
+| u2 | INVx2_ASAP7_75t_SL | A | 1.000 | 1.000 | 1.000 | 1.965 | 1.000 | 8.63 | 7.06 | 7.08 | 6.18 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.0000 | 1.0000 | 1.0000 | 1.0000 | 2.0000 | 3.9298 | 15.06 | 1.0000 | 4.2951 | 0.000 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 23.64 | 23.64 | A at 80.00 ps | 23.64 | A at 80.00 ps |
+| u2 | rise | rise | 12.57 | 12.57 | A at 23.64 ps | 12.57 | A at 23.64 ps |
+| u1 | fall | rise | 25.49 | 25.49 | A at 80.00 ps | 25.49 | A at 80.00 ps |
+| u2 | fall | fall | 11.16 | 11.16 | A at 25.49 ps | 11.16 | A at 25.49 ps |
+
+### small_load_80ps
+
+Input a at 80 ps, output y into 0 fF, side inputs one=1. g and p are in units of the R flavour's tau of 3.262 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | 1.000 | 0.400 | 1.000 | 2.664 | 0.400 | 17.05 | 16.17 | 15.74 | 14.97 |
+| u2 | NAND3xp33_ASAP7_75t_R | A | 1.594 | 2.498 | 1.000 | 3.877 | 3.982 | 22.19 | 18.42 | 27.82 | 24.27 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.5939 | 1.0000 | 1.0000 | 1.5939 | 4.3819 | 6.5419 | 35.63 | 1.2625 | 4.7585 | 0.299 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 16.82 | 16.82 | A at 80.00 ps | 16.82 | A at 80.00 ps |
+| u2 | rise | rise | 30.90 | 34.96 | C, held at 0.00 ps | 30.90 | A at 16.82 ps |
+| u1 | fall | rise | 20.05 | 20.05 | A at 80.00 ps | 20.05 | A at 80.00 ps |
+| u2 | fall | fall | 40.74 | 42.67 | C, held at 0.00 ps | 40.74 | A at 20.05 ps |
+
+### small_load_320ps
+
+Input a at 320 ps, output y into 0 fF, side inputs one=1. g and p are in units of the R flavour's tau of 3.262 ps.
+
+| stage | cell | pin | g | h | b | p | f | a rising, max ps | ngspice ps | a falling, max ps | ngspice ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| u1 | INVx2_ASAP7_75t_R | A | 1.000 | 0.400 | 1.000 | 2.664 | 0.400 | 33.15 | 31.57 | 24.21 | 22.86 |
+| u2 | NAND3xp33_ASAP7_75t_R | A | 1.594 | 2.498 | 1.000 | 3.877 | 3.982 | 30.10 | 23.52 | 34.89 | 29.00 |
+
+| G | B | H | F = GBH | D_F | P | tau (D_F + P) ps | F^(1/N) | rho | ln F / ln rho |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.5939 | 1.0000 | 1.0000 | 1.5939 | 4.3819 | 6.5419 | 35.63 | 1.2625 | 4.7585 | 0.299 |
+
+Each analysis takes at a stage output the largest (max) or least (min) output slew of every arc into it, held ones included. The sensitised arc's own slew is given beside them.
+
+| stage | input | output | sensitised slew ps | max slew ps | set by | min slew ps | set by |
+|---|---|---|---|---|---|---|---|
+| u1 | rise | fall | 42.73 | 42.73 | A at 320.00 ps | 42.73 | A at 320.00 ps |
+| u2 | rise | rise | 35.11 | 35.11 | A at 42.73 ps | 32.84 | B, held at 0.00 ps |
+| u1 | fall | rise | 45.28 | 45.28 | A at 320.00 ps | 45.28 | A at 320.00 ps |
+| u2 | fall | fall | 44.08 | 44.08 | A at 45.28 ps | 41.88 | B, held at 0.00 ps |
 
 ## The min analysis of the carry chain
 

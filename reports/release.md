@@ -2,7 +2,7 @@
 
 # Release build
 
-The release build of commit 5b21cdd with uncommitted changes: `make lib` on every cell, flavour and corner of the configuration, then `make release-check`, on 8 of the 8 cores of the machine. It started at 2026-12-22 18:05:44 UTC and ended at 2026-12-22 18:32:43 UTC, 27.0 minutes of wall time.
+The release build of commit d8af360: `make lib` on every cell, flavour and corner of the configuration, then `make release-check`, on 8 of the 8 cores of the machine. It started at 2026-12-23 04:02:42 UTC and ended at 2026-12-23 04:15:07 UTC, 12.4 minutes of wall time.
 
 ## Signoff
 
@@ -36,7 +36,7 @@ The release build of commit 5b21cdd with uncommitted changes: `make lib` on ever
 | asap7 | kit_median_error_ff_plain_pct | 2.00 |
 | asap7 | kit_median_error_ss_plain_pct | 2.80 |
 | asap7 | kit_median_error_tt_plain_pct | 2.25 |
-| sky130hd | kit_median_error_tt_extracted_pct | 6.11 |
+| sky130hd | kit_median_error_tt_extracted_pct | 6.09 |
 
 ## Holdout
 
@@ -56,11 +56,11 @@ The worst share of the bound among the gate's unseen points of each flavour and 
 | asap7 | tt | L | 0.789 | XOR2xp5_ASAP7_75t_L/B/negative/A1/tt |
 | asap7 | tt | SL | 0.749 | MAJIxp5_ASAP7_75t_SL/B/negative/A1_C0/tt |
 | asap7 | tt | left out |  | none |
-| sky130hd | ff | hd | 2.675 | sky130_fd_sc_hd__xor2_1/B/positive/A0/ff |
+| sky130hd | ff | hd | 2.670 | sky130_fd_sc_hd__xor2_1/B/positive/A0/ff |
 | sky130hd | ff | left out |  | sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__xor2_1 |
-| sky130hd | ss | hd | 2.754 | sky130_fd_sc_hd__inv_2/A/negative/only/ss |
+| sky130hd | ss | hd | 1.938 | sky130_fd_sc_hd__inv_2/A/negative/only/ss |
 | sky130hd | ss | left out |  | sky130_fd_sc_hd__a22oi_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__maj3_1, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__xor2_1 |
-| sky130hd | tt | hd | 0.996 | sky130_fd_sc_hd__inv_2/A/negative/only/tt |
+| sky130hd | tt | hd | 0.980 | sky130_fd_sc_hd__inv_2/A/negative/only/tt |
 | sky130hd | tt | left out |  | none |
 
 ## Open items
@@ -98,7 +98,7 @@ Every item of the release runs that did not pass, with signoff's text, and wheth
 SHA-256 of each file that the written libraries depend on, and the ngspice version line; `python -m exgp digest --check reports/release.md` compares the tree with it.
 
 ```text
-cb383bb8ef47cdad35c8e5b0e2165669012a720c1371673bb2ec74d6d7a55b5d  total
+c5cfd9684c31257b0a99dc9898554c7e635e2389eebc32e78d03b100e75a86f7  total
 e67875d5e9962de35080924af6601d7efda8f4f87008cb5f4e656b774c87d62d  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_L_1x_220121a.lef
 4eb73f825720d95eba4da455c7b2e7a28e444e88e9d8595d13492cf5eecfc0d1  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef
 ffbbaf0fb519f8e01f7c79c2786b803bc1a3d206ee1cac12991095a705b392ad  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_SL_1x_220121a.lef
@@ -184,7 +184,7 @@ fb61d91c55a7f85b1989e8149d040b13ba5e7f5478f5bf0c3c16c5da30720139  $PDK_ROOT/sky1
 8816be0b45a694607af16eb42561745b292671978d48199cb4d2c15fb9592e93  configs/asap7.toml
 5b06735e26e1ddfb60bdd392f786707239947980f25e54eb19db96a84e9b2653  configs/kits/asap7.toml
 c7068bd665f2c6149361edcf26dda0dab28cc00b0db2e1f8c2c58309b6d9eb39  configs/kits/sky130hd.toml
-59e7fd020ec278f9658580bea0a6e70ba645b9031aa80ff3a37908e6be8a864d  configs/sky130hd.toml
+d2133bc80cf4f543e26840202a992e9ffd57d2d1104f1fbf704ad99282d61d4e  configs/sky130hd.toml
 4ad2e74b9b8553ccb71d3d26de50dcf5f9d1b7dffecb274e90c110d80fe277fb  exgp/__init__.py
 13a1a5b340cdcfc1902b62be90e508c7c71886000d5bf087e7854aadf09fb35e  exgp/__main__.py
 903e1ecb597cb944d17f97e8098d2c9f258aff907fda9ac3c8ed5ef21bc34a16  exgp/bias.py
