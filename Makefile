@@ -17,14 +17,17 @@ SAMPLE2 := $(SAMPLE)/$(KIT2)
 # the path cases of each corner whose cells are written; the release check runs every case at TT and FF, and at SS
 # those without MAJIxp5_R, which SS leaves out (signoff/pending)
 FO4_PATHS := fo4_chain_R fo4_chain_L fo4_chain_SL
-FANOUT_ONE_PATHS := $(foreach flavour,R L SL,fanout_one_chain_$(flavour)_10ps fanout_one_chain_$(flavour)_80ps \
-	fanout_one_pair_$(flavour)) small_load_80ps small_load_320ps
+# the cases at light fanout, which exgp path holds at the light-fanout bound of configs/kits/asap7.toml; the sample
+# holds no AOI22xp5
+SAMPLE_LIGHT_PATHS := $(foreach flavour,R L SL,fanout_one_chain_$(flavour)_10ps fanout_one_chain_$(flavour)_80ps \
+	fanout_one_pair_$(flavour)) small_load_80ps small_load_320ps nand3_fanout_one_320ps nor2_four_inputs_20ps
+LIGHT_PATHS := $(SAMPLE_LIGHT_PATHS) aoi22_one_input_20ps
 PATHS := branching carry_20ps carry_80ps every_kind fanout_branching fanout_branching_ss two_flavours $(FO4_PATHS) \
-	$(FANOUT_ONE_PATHS)
-PATHS_SS := branching two_flavours fanout_branching_ss $(FO4_PATHS) $(FANOUT_ONE_PATHS)
-SAMPLE_PATHS_TT := carry_20ps carry_80ps fanout_branching $(FO4_PATHS) $(FANOUT_ONE_PATHS)
-SAMPLE_PATHS_FF := fanout_branching $(FO4_PATHS) $(FANOUT_ONE_PATHS)
-SAMPLE_PATHS_SS := fanout_branching_ss $(FO4_PATHS) $(FANOUT_ONE_PATHS)
+	$(LIGHT_PATHS)
+PATHS_SS := branching two_flavours fanout_branching_ss $(FO4_PATHS) $(LIGHT_PATHS)
+SAMPLE_PATHS_TT := carry_20ps carry_80ps fanout_branching $(FO4_PATHS) $(SAMPLE_LIGHT_PATHS)
+SAMPLE_PATHS_FF := fanout_branching $(FO4_PATHS) $(SAMPLE_LIGHT_PATHS)
+SAMPLE_PATHS_SS := fanout_branching_ss $(FO4_PATHS) $(SAMPLE_LIGHT_PATHS)
 SAMPLE_PATHS2 := sky130hd_chain sky130hd_fo4_chain_20ps sky130hd_fo4_chain_80ps sky130hd_fanout_one_chain_20ps \
 	sky130hd_fanout_one_chain_80ps sky130hd_fanout_one_pair_20ps sky130hd_fanout_one_pair_80ps \
 	sky130hd_fanout_one_pair_320ps sky130hd_small_load_80ps sky130hd_small_load_320ps

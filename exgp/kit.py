@@ -65,6 +65,12 @@ def _checked(path, text):
     devices = found.get("devices")
     if devices is not None:
         _check_devices(path, devices)
+    paths = found.get("paths")
+    if paths is not None:
+        bound = paths.get("light_fanout_bound_pct") if isinstance(paths, dict) else None
+        if not isinstance(paths, dict) or set(paths) != {"light_fanout_bound_pct"} or \
+                not isinstance(bound, (int, float)) or isinstance(bound, bool) or not math.isfinite(bound):
+            raise KitError(f"{path}: [paths] must give light_fanout_bound_pct, a number")
     try:
         kinds = re.compile(found["chapter_kinds"])
     except re.error as error:
@@ -685,6 +691,30 @@ class Kit:
 
     def reference_cell(self, flavour):
         return reference_cell(self.name, flavour)
+
+    def shipped_cells(self, cells, folder):
+        """the kit's own library of the corner cut down to the cells named, one file in the folder per shipped file
+        that holds one of them, each with that file's header; the paths written"""
+        chosen = {}
+        for cell in cells:
+            path = self._files_of(cell, flavour_of(cell))[0]
+            chosen.setdefault(path, []).append(cell)
+        os.makedirs(folder, exist_ok=True)
+        written = []
+        for path, names in sorted(chosen.items()):
+            text = self._text(path)
+            start = re.search(r"^\s*cell\s*\(", text, re.M)
+            opening = re.search(r"^\s*library\s*\(", text[:start.start()], re.M)
+            if not opening:
+                raise KitError(f"{path}: no library group before its first cell")
+            # each group closes: _files_of found it
+            blocks = [_group_block(text, "cell", name) for name in sorted(names)]
+            name = re.sub(r"\.gz$", "", os.path.basename(path))
+            target = os.path.join(folder, name)
+            with open(target, "w") as handle:
+                handle.write(text[opening.start():start.start()] + "\n".join(blocks) + "\n}\n")
+            written.append(target)
+        return written
 
     # cells
     def _files_of(self, cell, flavour):

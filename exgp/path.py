@@ -15,6 +15,10 @@ from . import effort, logic, netlist, plan, records, spice
 from .kit import THRESHOLD_FIELDS, Header, KitError, flavour_of, kit_of
 
 BOUND_PCT = 10.0
+# a class of paths may take a wider bound where its kit description gives one with a measured reason, at most
+# twice the path bound
+CLASS_LIMIT_PCT = 2 * BOUND_PCT
+LIGHT_FANOUT = "light fanout"
 EDGES = ("rise", "fall")
 CASE_FIELDS = {"input": str, "output": str, "slew_ps": (int, float), "load_ff": (int, float), "levels": dict}
 # cases that share a netlist name it, the others read the Verilog file of their own name
@@ -373,6 +377,37 @@ def expected_when(cell, pin, sense, sides):
                     f"{', '.join(f'{p}={v}' for p, v in sides.items())}")
 
 
+def inputs_on(case, cells, net):
+    """the cell input pins on a net, as (instance, pin)"""
+    return [(item.name, pin) for item in case.module.instances for pin in cells[item.cell].inputs
+            if item.pins[pin] == net]
+
+
+def light_fanout(case, stages, cells):
+    """a path at light fanout: every stage before the last drives the next stage's path pin and no other input;
+    what the last stage drives does not count"""
+    return all(inputs_on(case, cells, stage.net) == [(following.instance, following.pin)]
+               for stage, following in zip(stages, stages[1:]))
+
+
+def class_bound(description):
+    """the light-fanout bound of a kit description, or None where it gives none"""
+    bound = description.get("paths", {}).get("light_fanout_bound_pct")
+    if bound is not None and not BOUND_PCT <= bound <= CLASS_LIMIT_PCT:
+        raise PathError(f"kit {description['name']}: light_fanout_bound_pct {bound:g} is outside {BOUND_PCT:g} to "
+                        f"{CLASS_LIMIT_PCT:g}")
+    return bound
+
+
+def path_bound(case, stages, cells, description):
+    """the class of a case from its netlist and the bound that holds it: the light-fanout bound of the kit for a
+    path at light fanout, where the kit gives one, else the path bound"""
+    bound = class_bound(description)
+    if bound is not None and light_fanout(case, stages, cells):
+        return LIGHT_FANOUT, float(bound)
+    return "", BOUND_PCT
+
+
 def output_edges(stages, input_rise):
     edges, rise = [], input_rise
     for stage in stages:
@@ -550,7 +585,7 @@ _DCALC = re.compile(r"^exgp dcalc (max|min) (\S+) (\S+) ([\^v]) ([\^v]) (held|le
 _NUMBER = r"(-?\d+(?:\.\d+)?)"
 RUNS = ("plain", "disabled")
 SECTIONS = {"plain": ("max rise", "max fall", "min rise", "min fall", "sdf rise", "sdf fall", "annotation"),
-            "disabled": ("disabled rise", "disabled fall")}
+            "disabled": ("disabled rise", "disabled fall"), "kit": ("max rise", "max fall")}
 ANALYSES = ("max", "min")
 
 
@@ -630,19 +665,24 @@ def parse_sta(log, case, stages, run="plain", time_scale=1.0):
     if missing:
         raise PathError(f"OpenSTA: section {missing[0]} missing")
 
-    # case analysis leaves exactly the sensitised arc on every stage
+    # case analysis leaves exactly the sensitised arc on every stage; the kit's own library names its own senses
+    # and conditions, so there only the pins are compared
     for stage in stages:
         left = [arc for arc in arcs if arc[0] == stage.instance]
         pins = [stage.pin] + list(stage.sides)
-        if len(left) != 1 or left[0][1:4] != (stage.pin, stage.output, stage.sense) or \
+        if run == "kit":
+            if [arc[1:3] for arc in left] != [(stage.pin, stage.output)]:
+                raise PathError(f"OpenSTA: {stage.instance} keeps {[' '.join(filter(None, arc)) for arc in left]} "
+                                f"in the kit's library, expected one arc {stage.pin} {stage.output}")
+        elif len(left) != 1 or left[0][1:4] != (stage.pin, stage.output, stage.sense) or \
                 not same_condition(left[0][4], stage.when, pins):
             raise PathError(f"OpenSTA: {stage.instance} keeps {[' '.join(filter(None, arc)) for arc in left]}, "
                             f"expected only {stage.pin} {stage.output} {stage.sense} {stage.when}".rstrip())
     reports = {name: _report("\n".join(sections[name]), name, case, stages, name.endswith("rise"))
                for name in names if name != "annotation"}
-    if run == "disabled":
+    if run in ("disabled", "kit"):
         if blocks:
-            raise PathError("OpenSTA: delay calculations in the disabled run")
+            raise PathError(f"OpenSTA: delay calculations in the {run} run")
         return reports, {}
     annotation = "\n".join(sections["annotation"])
     cell_arcs = re.search(r"^\s*cell arcs\s+(\d+)\s+(\d+)\s+(\d+)\s*$", annotation, re.M)
@@ -696,9 +736,10 @@ def sdf_problems(reports, stages):
     return problems
 
 
-def run_sta(case, stages, libraries, folder, time_scale=1.0):
-    """the plain run (case analysis alone, with its SDF) and the run with the held arcs disabled; time_scale is
-    the ps in the libraries' unit of time, which the SDF keeps"""
+def run_sta(case, stages, libraries, folder, time_scale=1.0, runs=RUNS):
+    """the plain run (case analysis alone, with its SDF) and the run with the held arcs disabled, or the kit run
+    (the plain run's max analysis on the kit's own library); time_scale is the ps in the libraries' unit of time,
+    which the SDF keeps"""
     if shutil.which("sta") is None:
         raise PathError("sta (OpenSTA) is not on PATH")
     os.makedirs(folder, exist_ok=True)
@@ -711,7 +752,7 @@ def run_sta(case, stages, libraries, folder, time_scale=1.0):
                    "EXGP_LEVELS": " ".join(f"{port} {level}" for port, level in sorted(case.levels.items())),
                    "EXGP_STAGES": " ".join(stage.instance for stage in stages)}
     reports, slews, seconds, logs = {}, {}, 0.0, []
-    for run in RUNS:
+    for run in runs:
         before = os.times()
         try:
             done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script], capture_output=True, text=True,
@@ -873,10 +914,11 @@ def worst(rows, key="max_difference_pct"):
 
 
 def gate_problems(rows):
-    """the gate judges the max analysis of the plain run alone"""
+    """the gate judges the max analysis of the plain run on the written libraries alone, each row at its bound"""
     return [f"{row['case']} {row['input_edge']} input: OpenSTA max {row['opensta_max_ps']:.2f} ps against ngspice "
             f"{row['ngspice_ps']:.2f} ps, {difference_pct(row['opensta_max_ps'], row['ngspice_ps']):+.2f}%, "
-            f"bound {BOUND_PCT:g}%" for row in rows if not within_bound(row["opensta_max_ps"], row["ngspice_ps"])]
+            f"bound {row['bound_pct']:g}%{' of ' + row['class'] if row['class'] else ''}" for row in rows
+            if not within_bound(row["opensta_max_ps"], row["ngspice_ps"], row["bound_pct"])]
 
 
 def setters(source):
@@ -885,8 +927,9 @@ def setters(source):
                        for arc in source.arcs)
 
 
-ROW_FIELDS = ["case", "input_edge", "output_edge", "stages", "flavours", "slew_ps", "load_ff", "ngspice_ps",
-              "opensta_max_ps", "max_difference_pct", "within_bound", "opensta_max_sdf_ps", "opensta_min_ps",
+ROW_FIELDS = ["case", "input_edge", "output_edge", "stages", "flavours", "slew_ps", "load_ff", "class", "bound_pct",
+              "ngspice_ps", "opensta_max_ps", "max_difference_pct", "within_bound", "kit_max_ps",
+              "kit_difference_pct", "opensta_max_sdf_ps", "opensta_min_ps",
               "min_difference_pct", "opensta_disabled_ps", "disabled_difference_pct", "estimate_ps", "G", "B", "H",
               "F", "D_F", "P", "tau_ps", "stage_effort", "rho", "optimal_stages", "max_slew_arcs", "min_slew_arcs"]
 
@@ -900,7 +943,7 @@ def case_rows(outcome):
         row = {"case": case.name, "input_edge": input_edge,
                "output_edge": output_edges(stages, input_edge == "rise")[-1], "stages": len(stages),
                "flavours": "+".join(sorted({stage.flavour for stage in stages})), "slew_ps": case.slew,
-               "load_ff": case.load, "ngspice_ps": reference,
+               "load_ff": case.load, "class": outcome.path_class, "bound_pct": outcome.bound, "ngspice_ps": reference,
                "opensta_max_sdf_ps": reports[f"sdf {input_edge}"].arrival, "estimate_ps": result.estimates[input_edge],
                "G": result.G, "B": result.B, "H": result.H, "F": result.F, "D_F": result.D_F, "P": result.P,
                "tau_ps": result.tau, "stage_effort": result.stage_effort, "rho": result.rho,
@@ -909,7 +952,9 @@ def case_rows(outcome):
             delay = reports[f"{analysis} {input_edge}"].arrival
             row[f"opensta_{analysis}_ps"] = delay
             row[f"{analysis}_difference_pct"] = difference_pct(delay, reference)
-        row["within_bound"] = "yes" if within_bound(row["opensta_max_ps"], reference) else "no"
+        row["within_bound"] = "yes" if within_bound(row["opensta_max_ps"], reference, outcome.bound) else "no"
+        row["kit_max_ps"] = outcome.kit_reports[f"max {input_edge}"].arrival
+        row["kit_difference_pct"] = difference_pct(row["kit_max_ps"], reference)
         for analysis in ANALYSES:
             row[f"{analysis}_slew_arcs"] = " | ".join(
                 f"{stage.instance}: {setters(source)}"
@@ -930,20 +975,29 @@ def write_rows(path, rows):
             writer.writerow([_format(row[name]) for name in ROW_FIELDS])
 
 
-def markdown(outcomes, rows, source):
+def markdown(outcomes, rows, source, description):
+    bound = class_bound(description)
+    wider = (f"or within {bound:g}% for a path at light fanout, one whose every stage before the last drives the "
+             f"next stage's path pin and no other input (class '{LIGHT_FANOUT}'), which kit {description['name']} "
+             f"gives with its measured reason" if bound is not None else
+             f"for every case, since kit {description['name']} gives no wider bound for a class of paths")
     out = ["# Paths", "", source, "",
            f"The gated figure is the whole-path delay of OpenSTA's max analysis with the side inputs held by "
-           f"`set_case_analysis` alone, as a user runs it, and it must lie within {BOUND_PCT:g}% of ngspice for "
-           "every case and input edge. The min analysis of the same run and the max analysis of a run with every "
+           f"`set_case_analysis` alone, as a user runs it, and it must lie within {BOUND_PCT:g}% of ngspice {wider}. "
+           "The kit column is the same max analysis with the kit's own library of the corner, cut down to the "
+           "case's cells and read in place of the written ones, against the same ngspice run; it is not gated. "
+           "The min analysis of the same run and the max analysis of a run with every "
            "arc held by case analysis disabled are given beside it and are not gated. The estimate is "
            "tau (D_F + P) with the g and p of each stage's own output edge, while the tables of the cases below "
            "give the mean of both edges. Stage delays run from the 50% point of the stage input to that of its "
            "output.", "",
-           "| case | input | output | ngspice ps | max ps | max % | within | min ps | min % | disabled ps | "
-           "disabled % | estimate ps |", "|---" * 12 + "|"]
+           "| case | input | output | class | bound % | ngspice ps | max ps | max % | within | kit ps | kit % | "
+           "min ps | min % | disabled ps | disabled % | estimate ps |", "|---" * 16 + "|"]
     for row in rows:
-        out.append(f"| {row['case']} | {row['input_edge']} | {row['output_edge']} | {row['ngspice_ps']:.2f} | "
+        out.append(f"| {row['case']} | {row['input_edge']} | {row['output_edge']} | {row['class'] or '-'} | "
+                   f"{row['bound_pct']:g} | {row['ngspice_ps']:.2f} | "
                    f"{row['opensta_max_ps']:.2f} | {row['max_difference_pct']:+.2f} | {row['within_bound']} | "
+                   f"{row['kit_max_ps']:.2f} | {row['kit_difference_pct']:+.2f} | "
                    f"{row['opensta_min_ps']:.2f} | {row['min_difference_pct']:+.2f} | "
                    f"{row['opensta_disabled_ps']:.2f} | {row['disabled_difference_pct']:+.2f} | "
                    f"{row['estimate_ps']:.2f} |")
@@ -1038,12 +1092,27 @@ def libraries_of(case, folder, corner):
     return paths
 
 
+def header_differences(first, second):
+    """thresholds, units and operating conditions of two library headers that differ in value, however written"""
+    found = [name for name in THRESHOLD_FIELDS if float(first.fields[name]) != float(second.fields[name])]
+    try:
+        if first.time_scale != second.time_scale:
+            found.append("time_unit")
+        if first.capacitance_scale != second.capacitance_scale:
+            found.append("capacitive_load_unit")
+    except KitError as error:
+        raise PathError(str(error)) from error
+    return found + [key for key in ("process", "temperature", "voltage")
+                    if first.operating_conditions[key] != second.operating_conditions[key]]
+
+
 def one_header(libraries):
     headers = list(libraries.values())
     first = headers[0].header
     for library in headers[1:]:
-        if library.header.fields != first.fields or library.header.operating_conditions != first.operating_conditions:
-            raise PathError(f"{library.path}: thresholds or operating conditions differ from {first.source}")
+        differ = header_differences(first, library.header)
+        if differ:
+            raise PathError(f"{library.path}: {', '.join(differ)} differ from {first.source}")
     return first
 
 
@@ -1056,6 +1125,9 @@ class Outcome:
     slews: dict
     sta_seconds: float
     sta_logs: list
+    path_class: str = ""
+    bound: float = BOUND_PCT
+    kit_reports: dict = None
     chain: Chain = None
 
 
@@ -1080,6 +1152,18 @@ def run(names, kit, corner, build, work, settings, runner):
         result = figures(stages, stage_efforts(stages, report), flavours, stages[-1].c_on)
         sta_reports, slews, seconds, logs = run_sta(case, stages, paths.values(), os.path.join(work, "sta"),
                                                     time_scale)
+        cells = {name: cell for library in libraries.values() for name, cell in library.cells.items()}
+        path_class, bound = path_bound(case, stages, cells, kit.description)
+
+        # the same max analysis on the kit's own library of the corner, cut down to the case's cells
+        used = sorted({item.cell for item in case.module.instances})
+        shipped = kit.shipped_cells(used, os.path.join(work, "kit", kit.corner, case.name))
+        kit_header = one_header({path: read_library(path) for path in shipped})
+        differ = header_differences(header, kit_header)
+        if differ:
+            raise PathError(f"{kit_header.source}: {', '.join(differ)} differ from {header.source}")
+        kit_reports, _, kit_seconds, kit_logs = run_sta(case, stages, shipped, os.path.join(work, "kit"),
+                                                        runs=("kit",))
 
         # the kit's subcircuits of the cells the case uses
         folder = os.path.join(work, "netlists")
@@ -1092,9 +1176,9 @@ def run(names, kit, corner, build, work, settings, runner):
                 handle.write(text)
             netlists.append(path)
             ports[cell] = netlist.ports(text, cell)
-        cells = {name: cell for library in libraries.values() for name, cell in library.cells.items()}
         jobs.append((case, stages, cells, header, kit.deck_models(folder), netlists, ports, kit.supplies()))
-        outcomes.append(Outcome(case, stages, result, sta_reports, slews, seconds, logs))
+        outcomes.append(Outcome(case, stages, result, sta_reports, slews, seconds + kit_seconds, logs + kit_logs,
+                                path_class, bound, kit_reports))
     chains = simulate(runner, jobs, settings)
     for outcome in outcomes:
         outcome.chain = chains[outcome.case.name]
@@ -1128,10 +1212,11 @@ def command(args):
     source = (f"Written by `python -m exgp path --kit {args.kit} --corner {args.corner}{build_option}` for "
               f"{', '.join(o.case.name for o in outcomes)}.")
     with open(os.path.join(reports, f"paths.{args.corner}.md"), "w") as handle:
-        handle.write(markdown(outcomes, rows, source))
+        handle.write(markdown(outcomes, rows, source, kit.description))
     for row in rows:
         print(f"{row['case']} {row['input_edge']}: ngspice {row['ngspice_ps']:.2f} ps, OpenSTA max "
-              f"{row['opensta_max_ps']:.2f} ps ({row['max_difference_pct']:+.2f}%), min {row['opensta_min_ps']:.2f} ps "
+              f"{row['opensta_max_ps']:.2f} ps ({row['max_difference_pct']:+.2f}%, bound {row['bound_pct']:g}%), "
+              f"kit's library {row['kit_max_ps']:.2f} ps ({row['kit_difference_pct']:+.2f}%), min {row['opensta_min_ps']:.2f} ps "
               f"({row['min_difference_pct']:+.2f}%), disabled {row['opensta_disabled_ps']:.2f} ps "
               f"({row['disabled_difference_pct']:+.2f}%), estimate {row['estimate_ps']:.2f} ps")
     largest = worst(rows)

@@ -311,6 +311,22 @@ def test_garbled_devices_and_kinds_are_refused(tmp_path, monkeypatch, old, new, 
         described(tmp_path, monkeypatch, (old, new))
 
 
+PATHS_REFUSAL = r"\[paths\] must give light_fanout_bound_pct, a number"
+
+
+@pytest.mark.parametrize("table", [
+    '[paths]\nlight_fanout_bound_pct = "20"\n', "[paths]\nlight_fanout_bound_pct = true\n",
+    "[paths]\nlight_fanout_bound_pct = nan\n", "[paths]\n", "[paths]\nlight_fanout_bound_pct = 20\nstages = 4\n"])
+def test_garbled_paths_table_is_refused(tmp_path, monkeypatch, table):
+    with pytest.raises(KitError, match=PATHS_REFUSAL):
+        described(tmp_path, monkeypatch, ("[lef]", table + "\n[lef]"))
+
+
+def test_paths_table_is_read(tmp_path, monkeypatch):
+    found = described(tmp_path, monkeypatch, ("[lef]", "[paths]\nlight_fanout_bound_pct = 15.5\n\n[lef]"))
+    assert found["paths"] == {"light_fanout_bound_pct": 15.5}
+
+
 def test_width_just_above_zero_is_taken(tmp_path, monkeypatch):
     described(tmp_path, monkeypatch, ('"w=1 l=0.15"]', '"w=1e-9 l=0.15"]'))
     assert Kit("sky130hd", "tt").device_size().amounts == {"nmos": 0.65, "pmos": 1e-9}

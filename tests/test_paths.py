@@ -13,6 +13,7 @@ from liberty.parser import parse_liberty
 
 from conftest import CASES
 from exgp import cli, effort, mapping, path, records
+from exgp.kit import Kit, KitError, description
 from exgp.path import PathError
 
 CHECKS = CASES / "path_checks"
@@ -197,6 +198,23 @@ def test_fanout_one_cases_drive_one_input_at_every_stage():
                     "INVx2/A", "INVx2/A", "XOR2xp5/B", "INVx2/A", "XOR2xp5/B", "INVx2/A"]
 
 
+def test_light_fanout_cases_of_one_cell():
+    library = path.read_library(LIBRARY)
+    inverter = library.cells["INVx2_ASAP7_75t_R"].inputs["A"]
+    for name, slew, pins, loads in (("nand3_fanout_one_320ps", 320, ["INVx2/A", "NAND3xp33/A", "INVx2/A"], 1),
+                                    ("aoi22_one_input_20ps", 20, ["INVx2/A", "AOI22xp5/B2"], 1),
+                                    ("nor2_four_inputs_20ps", 20, ["INVx2/A", "NOR2x1/A"], 4)):
+        case = path.load_case(path.resolve_case(name))
+        assert case.slew == slew and case.load == 0
+        stages = path.trace(case, {"R": library})
+        assert [stage.cell.split("_")[0] + "/" + stage.pin for stage in stages] == pins
+        assert [stage.c_off for stage in stages] == [0.0] * len(stages)
+        assert stages[-1].c_on == pytest.approx(loads * inverter)
+    sides = {stage.instance: stage.sides for stage in path.trace(
+        path.load_case(path.resolve_case("aoi22_one_input_20ps")), {"R": library})}
+    assert sides["u2"] == {"A1": 0, "A2": 0, "B1": 1}
+
+
 def test_unsensitised_side_fails(tmp_path):
     text = (CHECKS / "chain.toml").read_text().replace("one = 1", "one = 0")
     case = path.load_case(write_case(tmp_path, text))
@@ -290,12 +308,14 @@ def test_carry_chain_sensitises_carry_in_to_carry_out(carry):
 # cases of each kit
 
 def test_cases_of_each_kit():
-    assert path.cases_of("asap7") == ["branching", "carry_20ps", "carry_80ps", "every_kind", "fanout_branching",
+    assert path.cases_of("asap7") == ["aoi22_one_input_20ps", "branching", "carry_20ps", "carry_80ps", "every_kind",
+                                      "fanout_branching",
                                       "fanout_branching_ss", "fanout_one_chain_L_10ps", "fanout_one_chain_L_80ps",
                                       "fanout_one_chain_R_10ps", "fanout_one_chain_R_80ps", "fanout_one_chain_SL_10ps",
                                       "fanout_one_chain_SL_80ps", "fanout_one_pair_L", "fanout_one_pair_R",
                                       "fanout_one_pair_SL", "fo4_chain_L", "fo4_chain_R", "fo4_chain_SL",
-                                      "small_load_320ps", "small_load_80ps", "two_flavours"]
+                                      "nand3_fanout_one_320ps", "nor2_four_inputs_20ps", "small_load_320ps",
+                                      "small_load_80ps", "two_flavours"]
     assert path.cases_of("sky130hd") == ["sky130hd_branching", "sky130hd_chain", "sky130hd_fanout_one_chain_20ps",
                                          "sky130hd_fanout_one_chain_80ps", "sky130hd_fanout_one_pair_20ps",
                                          "sky130hd_fanout_one_pair_320ps", "sky130hd_fanout_one_pair_80ps",
@@ -412,7 +432,7 @@ def test_worst_in_both_orders():
 
 def gate_row(case, max_ps, min_ps, disabled_ps):
     return {"case": case, "input_edge": "rise", "ngspice_ps": 100.0, "opensta_max_ps": max_ps,
-            "opensta_min_ps": min_ps, "opensta_disabled_ps": disabled_ps}
+            "opensta_min_ps": min_ps, "opensta_disabled_ps": disabled_ps, "class": "", "bound_pct": path.BOUND_PCT}
 
 
 @pytest.mark.parametrize("max_ps, fails", [(110.01, True), (109.99, False), (89.99, True), (90.01, False)])
@@ -431,6 +451,94 @@ def test_gate_reports_every_miss_in_both_orders():
     for order in (rows, rows[::-1]):
         problems = path.gate_problems(order)
         assert sorted(problem.split()[0] for problem in problems) == ["low", "outside"]
+
+
+# the class of paths at light fanout
+
+def case_class(name_or_path, libraries, kit="asap7"):
+    case = path.load_case(path.resolve_case(str(name_or_path)))
+    stages = path.trace(case, libraries)
+    cells = {name: cell for library in libraries.values() for name, cell in library.cells.items()}
+    return path.path_bound(case, stages, cells, description(kit))
+
+
+LIGHT = ("light fanout", 20.0)
+PATH = ("", 10.0)
+
+
+@pytest.mark.parametrize("name, found", [
+    ("fanout_one_chain_R_80ps", LIGHT), ("fanout_one_pair_R", LIGHT), ("small_load_80ps", LIGHT),
+    ("nand3_fanout_one_320ps", LIGHT), ("aoi22_one_input_20ps", LIGHT), ("nor2_four_inputs_20ps", LIGHT),
+    ("fo4_chain_R", PATH), ("fanout_branching", PATH), ("branching", PATH), ("every_kind", PATH),
+    ("carry_80ps", PATH)])
+def test_class_of_each_case_from_its_netlist(name, found):
+    assert case_class(name, {"R": path.read_library(LIBRARY)}) == found
+
+
+def pair_with(tmp_path, net, name="renamed"):
+    """fanout_one_pair_R with one more INVx2 input on a net, under a name that says nothing of its class"""
+    verilog = (CASES / "paths" / "fanout_one_pair_R.v").read_text().replace("wire n1, y_load;",
+                                                                            "wire n1, y_load, extra;")
+    verilog = verilog.replace("endmodule", f"  INVx2_ASAP7_75t_R e1 (.A({net}), .Y(extra));\nendmodule")
+    folder = tmp_path / net
+    folder.mkdir()
+    (folder / f"{name}.v").write_text(verilog.replace("module fanout_one_pair_R", f"module {name}"))
+    (folder / f"{name}.toml").write_text((CASES / "paths" / "fanout_one_pair_R.toml").read_text())
+    return folder / f"{name}.toml"
+
+
+def test_class_counts_every_input_before_the_last_stage(tmp_path):
+    libraries = {"R": path.read_library(LIBRARY)}
+    # a second input on the inner net takes the path out of the class; on the output net it does not count
+    assert case_class(pair_with(tmp_path, "n1"), libraries) == PATH
+    assert case_class(pair_with(tmp_path, "y"), libraries) == LIGHT
+    # the last inner net of a six-stage chain
+    verilog = (CASES / "paths" / "fanout_one_chain_R.v").read_text()
+    changed = verilog.replace("wire n1,", "wire extra, n1,").replace(
+        "endmodule", "  INVx2_ASAP7_75t_R e1 (.A(n5), .Y(extra));\nendmodule").replace(
+        "module fanout_one_chain_R", "module chain6")
+    (tmp_path / "chain6.v").write_text(changed)
+    text = (CASES / "paths" / "fanout_one_chain_R_80ps.toml").read_text()
+    assert 'netlist = "fanout_one_chain_R.v"' in text
+    (tmp_path / "chain6.toml").write_text(text.replace("fanout_one_chain_R.v", "chain6.v"))
+    assert case_class(tmp_path / "chain6.toml", libraries) == PATH
+
+
+def test_class_bound_of_each_kit():
+    # sky130hd gives no wider bound, so its paths at light fanout keep the path bound
+    assert path.class_bound(description("asap7")) == 20
+    assert path.class_bound(description("sky130hd")) is None
+    assert case_class("sky130hd_fanout_one_chain_80ps", {"hd": path.read_library(SKY130_LIBRARY)},
+                      "sky130hd") == PATH
+
+
+@pytest.mark.parametrize("bound, fails", [(20.01, True), (20, False), (10, False), (9.99, True)])
+def test_class_bound_past_its_limits_fails(bound, fails):
+    made = {"name": "nokit", "paths": {"light_fanout_bound_pct": bound}}
+    if fails:
+        with pytest.raises(PathError, match="kit nokit: light_fanout_bound_pct .* is outside 10 to 20"):
+            path.class_bound(made)
+    else:
+        assert path.class_bound(made) == bound
+
+
+def class_row(case, max_ps):
+    return dict(gate_row(case, max_ps, 100.0, 100.0), **{"class": "light fanout", "bound_pct": 20.0})
+
+
+@pytest.mark.parametrize("max_ps, fails", [(120.01, True), (119.99, False), (79.99, True), (80.01, False)])
+def test_gate_holds_a_class_row_at_its_bound(max_ps, fails):
+    problems = path.gate_problems([class_row("light", max_ps)])
+    assert len(problems) == fails
+    if fails:
+        assert problems[0].endswith("bound 20% of light fanout")
+
+
+def test_gate_holds_each_row_at_its_own_bound_in_both_orders():
+    rows = [class_row("light", 115.0), gate_row("heavy", 115.0, 100.0, 100.0), class_row("lighter", 85.0),
+            gate_row("low", 89.0, 100.0, 100.0)]
+    for order in (rows, rows[::-1]):
+        assert sorted(problem.split()[0] for problem in path.gate_problems(order)) == ["heavy", "low"]
 
 
 def test_unsettled_or_missing_chain_edge_is_retried(chain):
@@ -609,6 +717,56 @@ def test_slew_source_without_its_sensitised_arc_fails():
         path.slew_sources(reports, [arc for arc in dcalc if arc.pin != "A" or arc.analysis != "min"], [stage])
 
 
+# the kit's own library
+
+def test_kit_library_cut_down_to_the_cells(real_kit, tmp_path):
+    cells = ["INVx2_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_L"]
+    written = real_kit.shipped_cells(cells, str(tmp_path))
+    found = {}
+    for file in written:
+        found.update(path.read_library(file).cells)
+    assert sorted(found) == sorted(cells) and len(written) == 3
+    with pytest.raises(KitError, match="INVx9_ASAP7_75t_R: not in any Liberty file of flavour R"):
+        real_kit.shipped_cells(["INVx9_ASAP7_75t_R"], str(tmp_path))
+
+
+def test_kit_library_with_a_cell_group_that_does_not_close_fails(fake_kit, tmp_path):
+    kit = fake_kit(lambda text: text.rstrip().rstrip("}").rstrip().rstrip("}"))
+    with pytest.raises(KitError, match="INVx2_ASAP7_75t_R: not in any Liberty file of flavour R at corner tt"):
+        kit.shipped_cells(["INVx2_ASAP7_75t_R"], str(tmp_path / "cut"))
+
+
+def test_kit_library_path_against_its_tables(real_kit, tmp_path):
+    """the kit's figure of fanout_one_pair_R, worked out by hand from the kit's INVx2 tables: each stage's delay
+    and output slew at its input slew and the receiving pin's capacitance of the edge it drives"""
+    case = path.load_case(path.resolve_case("fanout_one_pair_R"))
+    stages = path.trace(case, {"R": path.read_library(LIBRARY)})
+    shipped = real_kit.shipped_cells(["INVx2_ASAP7_75t_R"], str(tmp_path / "kit"))
+    reports = path.run_sta(case, stages, shipped, str(tmp_path), runs=("kit",))[0]
+    with open(shipped[0]) as handle:
+        cell = next(group for group in parse_liberty(handle.read()).get_groups("cell")
+                    if _name(group) == "INVx2_ASAP7_75t_R")
+    pin_a = next(group for group in cell.get_groups("pin") if _name(group) == "A")
+    timing = next(group for group in cell.get_groups("pin") if _name(group) == "Y").get_groups("timing")[0]
+
+    def table(name):
+        return timing.get_groups(name)[0]
+
+    def hand(input_rise):
+        slew, total, rise = case.slew, 0.0, not input_rise
+        for _ in stages:
+            edge = "rise" if rise else "fall"
+            load = float(pin_a.get(f"{edge}_capacitance"))
+            total += table_value(table(f"cell_{edge}"), slew, load)
+            slew = table_value(table(f"{edge}_transition"), slew, load)
+            rise = not rise
+        return total
+    assert reports["max rise"].arrival == pytest.approx(hand(True), abs=0.01)
+    assert reports["max fall"].arrival == pytest.approx(hand(False), abs=0.01)
+    # the other input edge is far off
+    assert abs(reports["max rise"].arrival - hand(False)) > 0.5
+
+
 def test_sta_missing_fails(monkeypatch, tmp_path):
     case = path.load_case(path.resolve_case("carry_20ps"))
     stages = path.trace(case, {"R": path.read_library(LIBRARY)})
@@ -683,7 +841,8 @@ def test_rows_and_report_of_the_carry_chain(carry_sta):
                              rows=[{"g": 1.0, "h": 1.0, "b": 1.0, "p": 1.0, "f": 1.0} for stage in stages],
                              estimate=1.0)
     chain = path.Chain(ngspice, {edge: [1.0] * len(stages) for edge in path.EDGES}, 0.0, 1, "", "")
-    outcome = path.Outcome(case, stages, result, reports, slews, 0.0, [], chain)
+    kit_reports = {"max rise": path.Report(ngspice["rise"] * 1.15, {}), "max fall": path.Report(ngspice["fall"] * 0.8, {})}
+    outcome = path.Outcome(case, stages, result, reports, slews, 0.0, [], kit_reports=kit_reports, chain=chain)
     rows = path.case_rows(outcome)
     assert [row["within_bound"] for row in rows] == ["yes", "no"]
     assert rows[0]["max_difference_pct"] == pytest.approx(9.0)
@@ -691,8 +850,14 @@ def test_rows_and_report_of_the_carry_chain(carry_sta):
     assert rows[0]["min_difference_pct"] < rows[0]["disabled_difference_pct"] < rows[0]["max_difference_pct"]
     assert rows[0]["min_slew_arcs"].startswith("majority0: C when A*!B, held at 0.00 ps | majority1: C when")
     assert [problem.split()[:2] for problem in path.gate_problems(rows)] == [["carry_80ps", "fall"]]
-    text = path.markdown([outcome], rows, "made here")
+    # the kit's figures are reported beside the written ones and not gated
+    assert rows[0]["kit_difference_pct"] == pytest.approx(15.0) and rows[1]["kit_difference_pct"] == pytest.approx(-20.0)
+    assert [(row["class"], row["bound_pct"]) for row in rows] == [("", 10.0), ("", 10.0)]
+    text = path.markdown([outcome], rows, "made here", description("asap7"))
     assert "| majority0 | rise | fall |" in text and "C when A*!B, held at 0.00 ps" in text
+    assert f"| carry_80ps | rise | {rows[0]['output_edge']} | - | 10 |" in text and " | +15.00 | " in text
+    assert "within 20% for a path at light fanout" in text
+    assert "gives no wider bound" in path.markdown([outcome], rows, "made here", description("sky130hd"))
 
 
 # Yosys

@@ -42,6 +42,12 @@ if {$::env(EXGP_RUN) eq "disabled"} {
     puts "exgp section disabled $edge"
     report_path max $edge
   }
+} elseif {$::env(EXGP_RUN) eq "kit"} {
+  # the plain run's max analysis, on the kit's own library read in place of the written one
+  foreach edge {rise fall} {
+    puts "exgp section max $edge"
+    report_path max $edge
+  }
 } elseif {$::env(EXGP_RUN) eq "plain"} {
   foreach delay {max min} {
     foreach edge {rise fall} {
@@ -77,6 +83,6 @@ if {$::env(EXGP_RUN) eq "disabled"} {
   puts "exgp section annotation"
   report_annotated_delay
 } else {
-  puts "exgp error: EXGP_RUN is $::env(EXGP_RUN), not plain or disabled"
+  puts "exgp error: EXGP_RUN is $::env(EXGP_RUN), not plain, disabled or kit"
   exit 1
 }
