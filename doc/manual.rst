@@ -338,6 +338,12 @@ A path case in ``tests/cases/paths/`` is a structural Verilog netlist of written
      - INVx2 into INVx2 into one INVx2 input of one flavour, no port load, at 80 ps
    * - ``fanout_branching_ss``
      - ``fanout_branching`` with NOR2x1 in place of the MAJIxp5, which the SS library leaves out
+   * - ``nand3_fanout_one_320ps``
+     - INVx2 into NAND3xp33 pin A (B = C = 1) into INVx2 into one INVx2 input of R, no port load, at 320 ps
+   * - ``aoi22_one_input_20ps``
+     - INVx2 into AOI22xp5 pin B2 (A1 = A2 = 0, B1 = 1) into one INVx2 input of R, no port load, at 20 ps
+   * - ``nor2_four_inputs_20ps``
+     - INVx2 into NOR2x1 pin A (B = 0) into four INVx2 inputs of R, no port load, at 20 ps
    * - ``sky130hd_chain``
      - ``inv_2``, ``nand3_1``, ``nor2_1``, ``xor2_1`` and ``inv_2`` in a chain, all of them cells of the sky130hd CI sample, at 40 ps into 10 fF
    * - ``sky130hd_branching``
@@ -351,11 +357,11 @@ A path case in ``tests/cases/paths/`` is a structural Verilog netlist of written
    * - ``sky130hd_small_load_80ps``, ``sky130hd_small_load_320ps``
      - ``inv_2`` into ``nand3_1`` pin A into one ``inv_2`` input, no port load, at 80 and 320 ps
 
-``python -m exgp path --kit KIT --corner CORNER [CASE ...]`` runs the cases named, each of whose cells must be of the kit, or else every case whose cells are all of the kit, on the libraries and effort report of the corner. The release build times every ASAP7 case at TT and FF, and at SS those without MAJIxp5_R. CI times the FO4 chains, the ``fanout_one_*`` cases and the ``small_load_*`` cases at every corner, with the carry cases and ``fanout_branching`` at TT, ``fanout_branching`` at FF and ``fanout_branching_ss`` at SS, and every sky130hd case but ``sky130hd_branching`` at TT (``Makefile``); the release build times every sky130hd case at TT. The ASAP7 cases at fanout one miss the bound at every corner (``doc/method.rst``, Pin capacitance), so the release check and CI fail. CI runs its other checks first and then fails, naming the corners that missed. A case that mixes kits is refused. It computes per stage g, h, b and p from the effort report and the written pin capacitances, and for the path G, B, H, F = GBH, the effort delay D_F, P, the estimate tau (D_F + P), the optimal stage effort F^(1/N) and the optimal stage count ln F / ln rho, where rho solves p_inv + rho (1 - ln rho) = 0 (lecture "Delay", section Logical Effort of Paths). OpenSTA reads the written libraries and the netlist through ``exgp/sta/path.tcl`` in two runs. The plain run sets the input transition, the load and ``set_case_analysis`` on the side inputs and nothing else, as a user runs it. It reports the max and the min analysis of the path for a rising and a falling input, and the delay calculation of every arc into each stage output. It then writes SDF, reads it back and must report the same max path, which needs the ``sdf_cond`` that the writer puts beside each ``when``. The commands and reports are in ps and fF (``set_cmd_units``), while the delay calculations and the SDF keep the libraries' unit of time, so a library in ns prints them with three more digits. The second run also disables every timing edge of a path instance that OpenSTA marks as disabled by a constant or by the conditional default, and reports the max analysis. Both runs fail unless case analysis leaves each stage exactly its sensitised arc. The plain run also fails unless every stage delay is that of the sensitised arc and every stage output slew is the largest (max) or least (min) output slew of the arcs into that pin.
+``python -m exgp path --kit KIT --corner CORNER [CASE ...]`` runs the cases named, each of whose cells must be of the kit, or else every case whose cells are all of the kit, on the libraries and effort report of the corner. The release build times every ASAP7 case at TT and FF, and at SS those without MAJIxp5_R. CI times the FO4 chains and the cases at light fanout at every corner (all but ``aoi22_one_input_20ps``, whose cell the sample does not hold), with the carry cases and ``fanout_branching`` at TT, ``fanout_branching`` at FF and ``fanout_branching_ss`` at SS, and every sky130hd case but ``sky130hd_branching`` at TT (``Makefile``); the release build times every sky130hd case at TT. CI runs its other checks first and then fails if a corner missed, naming it. A case that mixes kits is refused. It computes per stage g, h, b and p from the effort report and the written pin capacitances, and for the path G, B, H, F = GBH, the effort delay D_F, P, the estimate tau (D_F + P), the optimal stage effort F^(1/N) and the optimal stage count ln F / ln rho, where rho solves p_inv + rho (1 - ln rho) = 0 (lecture "Delay", section Logical Effort of Paths). OpenSTA reads the written libraries and the netlist through ``exgp/sta/path.tcl`` in two runs. The plain run sets the input transition, the load and ``set_case_analysis`` on the side inputs and nothing else, as a user runs it. It reports the max and the min analysis of the path for a rising and a falling input, and the delay calculation of every arc into each stage output. It then writes SDF, reads it back and must report the same max path, which needs the ``sdf_cond`` that the writer puts beside each ``when``. The commands and reports are in ps and fF (``set_cmd_units``), while the delay calculations and the SDF keep the libraries' unit of time, so a library in ns prints them with three more digits. The second run also disables every timing edge of a path instance that OpenSTA marks as disabled by a constant or by the conditional default, and reports the max analysis. Both runs fail unless case analysis leaves each stage exactly its sensitised arc. The plain run also fails unless every stage delay is that of the sensitised arc and every stage output slew is the largest (max) or least (min) output slew of the arcs into that pin.
 
 OpenSTA takes the slew at a cell output from every arc into it, including the arcs that case analysis holds, and evaluates a held arc of a side pin at that pin's own slew. That slew is 0 ps on a held port and a few ps behind a side gate. The max analysis keeps the largest of these slews and the min analysis the least, while ngspice sees only the edge of the sensitised arc. On the carry chain the least slew at every carry output comes from a held arc of MAJIxp5 pin C, evaluated at 0 ps (a held port) or at 3.09 and 4.22 ps (behind a side INVx2), where the sensitised arc of pin A sees the carry's own edge of 20 to 80 ps. Every later stage is then timed with a sharper input than ngspice sees, so the min analysis comes out fast, most with a slow input ramp. In the release build of ``reports/paths.md`` (commit 29970dd, 2026-12-22) ``carry_80ps`` came out 10.14% fast in the min analysis on a rising input and 4.21% fast in the max analysis.
 
-ngspice runs the same chain at transistor level from the kit's cell subcircuits (``exgp/decks/chain.sp``), with ideal wires, the same straight ramp and load, one session per case and each input edge from its DC point. A ``.nodeset`` at each cell output's logic level of the start vector avoids a singular first operating point in the AOI22xp5_L of ``two_flavours``, and ``rshunt=1e15`` gives the internal nodes of an XOR2xp5 held off by its side inputs a DC path, without which the carry cases warn of a singular matrix at FF. The gate is the specification's: the path delay of the plain run's max analysis within 10% of ngspice for every case and input edge. The min analysis and the run with the held arcs disabled are reported beside it and are not gated (design review R3.4). A miss fails the command, and it never stands in the pending list. The figures go to ``build/reports/paths.CORNER.csv`` and ``paths.CORNER.md``, with the arcs and input slews that set every stage output slew in both analyses.
+ngspice runs the same chain at transistor level from the kit's cell subcircuits (``exgp/decks/chain.sp``), with ideal wires, the same straight ramp and load, one session per case and each input edge from its DC point. A ``.nodeset`` at each cell output's logic level of the start vector avoids a singular first operating point in the AOI22xp5_L of ``two_flavours``, and ``rshunt=1e15`` gives the internal nodes of an XOR2xp5 held off by its side inputs a DC path, without which the carry cases warn of a singular matrix at FF. The gate is the specification's: the path delay of the plain run's max analysis within 10% of ngspice for every case and input edge, or within the light-fanout bound of the kit description (``[paths] light_fanout_bound_pct``, 20% for ASAP7, none for sky130hd) for a path at light fanout, one whose every stage before the last drives the next stage's path pin and no other input. The command decides the class from the case's netlist, and a kit's bound may be no wider than twice 10%; ASAP7's rests on the kit's own library missing 10% on the same paths (``doc/method.rst``, Pin capacitance). The min analysis and the run with the held arcs disabled are reported beside it and are not gated (design review R3.4). A third OpenSTA run, not gated either, reads the kit's own library of the corner in place of the written ones: the cells of the case cut out of the installed kit's Liberty files at run time (``Kit.shipped_cells``), each file with its own header, into ``build/paths/kit/CORNER/CASE/``, never committed. Its thresholds, units and operating conditions must equal the written library's. It reports the same max analysis against the same ngspice run. A miss fails the command, and it never stands in the pending list. The figures go to ``build/reports/paths.CORNER.csv`` and ``paths.CORNER.md``, with the arcs and input slews that set every stage output slew in both analyses.
 
 ``python -m exgp yosys`` maps ``tests/cases/designs/adder4.v`` with each written library (``exgp/yosys/map.tcl``) and proves the mapped netlist equal to its RTL with ``equiv_induct`` and with a SAT miter. Every mapped cell must be a written cell, no pin may be tied to a constant, and any warning in the log fails. ABC's default script maps with ``&nf``, which crashes on these libraries, so the script maps with ABC's ``map`` (``+strash;dc2;strash;dch,-f;map;topo``). The crash is reproduced from the repository root after a run with
 

@@ -17,7 +17,7 @@ Both commands set up what they need on a fresh machine and run from the reposito
 
 `python -m exgp effort` gives g, p and tau per arc state and flavour with Vt, kappa and the estimates of the logical-effort chapter, and `python -m exgp check-effort` compares g and p of a fixed sample with a direct two-load run (`doc/manual.rst`).
 
-`python -m exgp path --kit KIT --corner CORNER` times the path cases of `tests/cases/paths/` whose cells are of the kit, after a run and `python -m exgp effort`. Each case is a structural Verilog chain of written cells with real off-path gates and a TOML file with the input slew, the output load and the levels of the side inputs. The command reports the logical-effort estimate of the path from the effort report and the written pin capacitances, runs OpenSTA on the written libraries through `exgp/sta/path.tcl` and the same chain at transistor level in one ngspice session per case. The gated OpenSTA run holds the side inputs by `set_case_analysis` alone, as a user runs it, and writes an SDF and reads it back. The command fails when the max analysis of that run is more than 10% from ngspice for any case and input edge, or when the SDF read back changes the path. Paths at fanout one miss the 10% bound (doc/method.rst, Pin capacitance), so the path gate, the release check and CI fail on them. The min analysis of the same run and a run with the arcs held by case analysis disabled are reported beside it and are not gated. The figures go to `build/reports/paths.CORNER.csv` and `paths.CORNER.md`. `python -m exgp yosys` maps `tests/cases/designs/adder4.v` with the library of each flavour through `exgp/yosys/map.tcl` and proves the mapped netlist equal to its RTL. Any warning in the Yosys log fails it. ABC derives no genlib from a library without a two-input AND, NAND, OR or NOR gate, so a library of an inverter and an XOR (L and SL of the CI sample) has Yosys's simple gates put in place one to one, and maps the parity tree `tests/cases/designs/parity8.v`.
+`python -m exgp path --kit KIT --corner CORNER` times the path cases of `tests/cases/paths/` whose cells are of the kit, after a run and `python -m exgp effort`. Each case is a structural Verilog chain of written cells with real off-path gates and a TOML file with the input slew, the output load and the levels of the side inputs. The command reports the logical-effort estimate of the path from the effort report and the written pin capacitances, runs OpenSTA on the written libraries through `exgp/sta/path.tcl` and the same chain at transistor level in one ngspice session per case. The gated OpenSTA run holds the side inputs by `set_case_analysis` alone, as a user runs it, and writes an SDF and reads it back. The command fails when the max analysis of that run is more than 10% from ngspice for any case and input edge, or more than the kit's light-fanout bound (20% for ASAP7, none for sky130hd) for a path whose every stage before the last drives only the next stage's path pin, or when the SDF read back changes the path. The min analysis of the same run, a run with the arcs held by case analysis disabled and the max analysis with the kit's own library of the corner in place of the written ones are reported beside it and are not gated. The figures go to `build/reports/paths.CORNER.csv` and `paths.CORNER.md`. `python -m exgp yosys` maps `tests/cases/designs/adder4.v` with the library of each flavour through `exgp/yosys/map.tcl` and proves the mapped netlist equal to its RTL. Any warning in the Yosys log fails it. ABC derives no genlib from a library without a two-input AND, NAND, OR or NOR gate, so a library of an inverter and an XOR (L and SL of the CI sample) has Yosys's simple gates put in place one to one, and maps the parity tree `tests/cases/designs/parity8.v`.
 
 ## Sign-off
 

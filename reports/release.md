@@ -2,7 +2,7 @@
 
 # Release build
 
-The release build of commit d8af360: `make lib` on every cell, flavour and corner of the configuration, then `make release-check`, on 8 of the 8 cores of the machine. It started at 2026-12-23 04:02:42 UTC and ended at 2026-12-23 04:15:07 UTC, 12.4 minutes of wall time.
+The release build of commit d550df8: `make lib` on every cell, flavour and corner of the configuration, then `make release-check`, on 8 of the 8 cores of the machine. It started at 2026-12-23 13:00:49 UTC and ended at 2026-12-23 13:09:52 UTC, 9.1 minutes of wall time.
 
 ## Signoff
 
@@ -98,7 +98,7 @@ Every item of the release runs that did not pass, with signoff's text, and wheth
 SHA-256 of each file that the written libraries depend on, and the ngspice version line; `python -m exgp digest --check reports/release.md` compares the tree with it.
 
 ```text
-c5cfd9684c31257b0a99dc9898554c7e635e2389eebc32e78d03b100e75a86f7  total
+a7e7e97461ce30e63ad0e6eac3d478bc1061ca520a655b2e37c307ad423b185d  total
 e67875d5e9962de35080924af6601d7efda8f4f87008cb5f4e656b774c87d62d  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_L_1x_220121a.lef
 4eb73f825720d95eba4da455c7b2e7a28e444e88e9d8595d13492cf5eecfc0d1  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef
 ffbbaf0fb519f8e01f7c79c2786b803bc1a3d206ee1cac12991095a705b392ad  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_SL_1x_220121a.lef
@@ -182,7 +182,7 @@ fb61d91c55a7f85b1989e8149d040b13ba5e7f5478f5bf0c3c16c5da30720139  $PDK_ROOT/sky1
 9b24f0db3967ac67b4cae1f74bb480fd47922d18d0ed577e3c121739b412c361  $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 8e78e14442062dba34d414fca6490b2f6b96038d4510d1438ca44fee31487135  $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 8816be0b45a694607af16eb42561745b292671978d48199cb4d2c15fb9592e93  configs/asap7.toml
-5b06735e26e1ddfb60bdd392f786707239947980f25e54eb19db96a84e9b2653  configs/kits/asap7.toml
+66e8504619b581a04388fce83e3a9e7257a1ae9a118831d736774e979920d6d8  configs/kits/asap7.toml
 c7068bd665f2c6149361edcf26dda0dab28cc00b0db2e1f8c2c58309b6d9eb39  configs/kits/sky130hd.toml
 d2133bc80cf4f543e26840202a992e9ffd57d2d1104f1fbf704ad99282d61d4e  configs/sky130hd.toml
 4ad2e74b9b8553ccb71d3d26de50dcf5f9d1b7dffecb274e90c110d80fe277fb  exgp/__init__.py
@@ -217,14 +217,14 @@ f6da24c4b22b7dfc8eafa6a6c53aed9fe14332aa337dff91e9578b3383820853  exgp/decks/pin
 139252e1cedfa53d4c6f427554b2306c81d37c7a56ee888c98834abeb85b907a  exgp/flow.py
 95eb15e3a3c0203ce943e297ad4122ddaac5bb3a7a193ed8813e830187d2b51a  exgp/histograms.py
 8bd218df551617eef4118839683a9832e6824701e551b673442115730c01743d  exgp/holdout.py
-9f241f030415e7637f334ee61fe4517f04729b78c4aba6d6e3ef744731a2db62  exgp/kit.py
+0ea9eb37307e228732b2e64049988ce8e72853df5d70698f745a22b24a1fcb6b  exgp/kit.py
 0ad10475bf8947981b439b62095353133a87d04881da1fcbdf79891cc8152d31  exgp/kit_median.py
 d86fcbbdbe8ddbe1fd35e11f446d0085bdb6bb6706ce5c00e7b87b894509f8f5  exgp/liberty.py
 e27626dc4ff983ce8c6dae040633a1de86ea304ee2f742b31bb5e202cf7236f2  exgp/logic.py
 52129a5f0583849fa6ce3f953f682e9b40748ff4d4e6ba8a90cf8fdf94a01e94  exgp/mapping.py
 854f8f53aec69bc32627035311daa0d9de4c37f273b1fa3063003484e7eb05e8  exgp/models_study.py
 5d7a3389661393adb40eb631284b898dfc9b5a602abbccd8aa5e0aac5bd8aa29  exgp/netlist.py
-ba29e234b32cec2b27ec2ff5ea18211bf0090f8e60e3d4ead973eec6c72b7850  exgp/path.py
+473475e04f9d33a0834d58e414d9707ee5b525899a875d65ce109863f3140f3c  exgp/path.py
 a75dc50624e3b66aa6a792c99c0a3c49c728ec8d7937b457b7756f4a40503a73  exgp/pincap.py
 eb480fb1016c117d8e56428fec058b235c0e5b51ff241202e27fc324a2a75a22  exgp/pincap_study.py
 81f5aef3aa5eb36513d2829c4c01d7e0e530f56e5ce6f48aad4ea8b84c682a2f  exgp/plan.py
@@ -237,7 +237,7 @@ de6d1ac1e24023d05221778e69dad5202f06e9e3ed88d0b9c861f463c654fade  exgp/spice.py
 92736b2354f906142ead0d82fdcf4d098a272a6a8a6f31c331130024c9d95ada  exgp/split.py
 e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855  exgp/sta/__init__.py
 c43fe0b10e933735bdfccc126a0cd845f40cb7eb6b616f3f1ee67076f303b7f5  exgp/sta/lookup.tcl
-f006b8c08ffbb45a0f2681efe498b1d614616174aadbafb3cdc96baab424525c  exgp/sta/path.tcl
+89bd8942a7af166d69991520b78cadc7fc5dcc368012c0b942c2a9e04fef0a43  exgp/sta/path.tcl
 7377bd80d34ff7b4d848b8607786c3be98d98bc5c24d315b5f38941e116ecae6  exgp/startup.py
 9e9f52319b6260eebfd3096674e973c6db9013101c0afc6997370ec7dd84de48  exgp/study.py
 5e5991526bcf5de405085c9fdf5c8523af42bc924ae2f969b2ce1e5bc4d2bc94  exgp/transfer_study.py

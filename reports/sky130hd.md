@@ -64,33 +64,33 @@ From `build/sky130hd/reports/effort_summary.tt.md` of the release build (`python
 
 ## Paths at TT
 
-From `build/sky130hd/reports/paths.tt.md` of the release build (`python -m exgp path --kit sky130hd --corner tt --build build/sky130hd`). OpenSTA's max analysis with the side inputs held by `set_case_analysis` is gated at 10% of a transistor-level ngspice run of the same chain on the extracted netlists, and the SDF that OpenSTA writes is read back. The last column is the max analysis on the TT library of the release build of commit 5546db7, which wrote the charge up to the delay threshold (`python -m exgp path` on a copy of that build, 2026-12-23).
+From `build/sky130hd/reports/paths.tt.md` of the release build (`python -m exgp path --kit sky130hd --corner tt --build build/sky130hd`). OpenSTA's max analysis with the side inputs held by `set_case_analysis` is gated at 10% of a transistor-level ngspice run of the same chain on the extracted netlists, and the SDF that OpenSTA writes is read back. The threshold-charge column is the max analysis on the TT library of the release build of commit 5546db7, which wrote the charge up to the delay threshold (`python -m exgp path` on a copy of that build, 2026-12-23). The last column is the same max analysis with the kit's own `sky130_fd_sc_hd__tt_025C_1v80` library, cut down to the case's cells, against the same ngspice run, from the release build of commit d550df8; it is not gated. sky130hd gives no wider bound for a class of paths, so every case is held to 10%.
 
-| Case | Input edge | ngspice ps | OpenSTA max ps | Difference | Min ps | Estimate ps | Threshold charge |
-|---|---|---|---|---|---|---|---|
-| `sky130hd_chain` (40 ps into 10 fF) | rise | 364.60 | 381.09 | +4.52% | 364.66 | 395.99 | +0.20% |
-| `sky130hd_chain` | fall | 499.20 | 497.62 | -0.32% | 494.01 | 463.73 | -5.50% |
-| `sky130hd_branching` (150 ps into 20 fF) | rise | 662.39 | 682.13 | +2.98% | 655.82 | 618.34 | -0.71% |
-| `sky130hd_branching` | fall | 968.59 | 972.90 | +0.44% | 962.49 | 884.63 | -2.27% |
-| `sky130hd_fo4_chain_20ps` | rise | 421.07 | 409.81 | -2.68% | 409.81 | 388.54 | -18.27% |
-| `sky130hd_fo4_chain_20ps` | fall | 478.33 | 466.95 | -2.38% | 466.95 | 438.77 | -17.61% |
-| `sky130hd_fo4_chain_80ps` | rise | 443.37 | 437.59 | -1.30% | 437.59 | 388.54 | -16.26% |
-| `sky130hd_fo4_chain_80ps` | fall | 504.94 | 491.97 | -2.57% | 491.97 | 438.77 | -16.87% |
-| `sky130hd_fanout_one_chain_20ps` | rise | 481.65 | 495.99 | +2.98% | 488.58 | 515.08 | -4.07% |
-| `sky130hd_fanout_one_chain_20ps` | fall | 483.70 | 500.84 | +3.54% | 493.48 | 515.08 | -3.95% |
-| `sky130hd_fanout_one_chain_80ps` | rise | 499.91 | 517.21 | +3.46% | 509.80 | 515.08 | -3.74% |
-| `sky130hd_fanout_one_chain_80ps` | fall | 510.60 | 527.15 | +3.24% | 519.80 | 515.08 | -3.79% |
-| `sky130hd_fanout_one_pair_20ps` | rise | 57.33 | 60.89 | +6.20% | 60.89 | 87.48 | -3.12% |
-| `sky130hd_fanout_one_pair_20ps` | fall | 64.79 | 68.43 | +5.63% | 68.43 | 87.48 | -4.03% |
-| `sky130hd_fanout_one_pair_80ps` | rise | 75.70 | 82.16 | +8.53% | 82.16 | 87.48 | -1.25% |
-| `sky130hd_fanout_one_pair_80ps` | fall | 91.72 | 94.56 | +3.09% | 94.56 | 87.48 | -3.63% |
-| `sky130hd_fanout_one_pair_320ps` | rise | 105.88 | 114.56 | +8.19% | 114.56 | 87.48 | -2.87% |
-| `sky130hd_fanout_one_pair_320ps` | fall | 175.80 | 182.59 | +3.86% | 182.59 | 87.48 | -2.62% |
-| `sky130hd_small_load_80ps` | rise | 99.54 | 105.04 | +5.53% | 105.04 | 115.03 | -3.40% |
-| `sky130hd_small_load_80ps` | fall | 124.27 | 130.63 | +5.12% | 130.63 | 127.52 | -2.64% |
-| `sky130hd_small_load_320ps` | rise | 119.65 | 124.57 | +4.11% | 124.57 | 115.03 | -5.25% |
-| `sky130hd_small_load_320ps` | fall | 197.86 | 208.68 | +5.47% | 208.68 | 127.52 | -0.55% |
+| Case | Input edge | ngspice ps | OpenSTA max ps | Difference | Min ps | Estimate ps | Threshold charge | Kit's library |
+|---|---|---|---|---|---|---|---|---|
+| `sky130hd_chain` (40 ps into 10 fF) | rise | 364.60 | 381.09 | +4.52% | 364.66 | 395.99 | +0.20% | -6.01% |
+| `sky130hd_chain` | fall | 499.20 | 497.62 | -0.32% | 494.01 | 463.73 | -5.50% | -12.73% |
+| `sky130hd_branching` (150 ps into 20 fF) | rise | 662.39 | 682.13 | +2.98% | 655.82 | 618.34 | -0.71% | +4.07% |
+| `sky130hd_branching` | fall | 968.59 | 972.90 | +0.44% | 962.49 | 884.63 | -2.27% | -8.64% |
+| `sky130hd_fo4_chain_20ps` | rise | 421.07 | 409.81 | -2.68% | 409.81 | 388.54 | -18.27% | -14.93% |
+| `sky130hd_fo4_chain_20ps` | fall | 478.33 | 466.95 | -2.38% | 466.95 | 438.77 | -17.61% | -16.54% |
+| `sky130hd_fo4_chain_80ps` | rise | 443.37 | 437.59 | -1.30% | 437.59 | 388.54 | -16.26% | -13.86% |
+| `sky130hd_fo4_chain_80ps` | fall | 504.94 | 491.97 | -2.57% | 491.97 | 438.77 | -16.87% | -15.66% |
+| `sky130hd_fanout_one_chain_20ps` | rise | 481.65 | 495.99 | +2.98% | 488.58 | 515.08 | -4.07% | -7.62% |
+| `sky130hd_fanout_one_chain_20ps` | fall | 483.70 | 500.84 | +3.54% | 493.48 | 515.08 | -3.95% | -7.92% |
+| `sky130hd_fanout_one_chain_80ps` | rise | 499.91 | 517.21 | +3.46% | 509.80 | 515.08 | -3.74% | -7.23% |
+| `sky130hd_fanout_one_chain_80ps` | fall | 510.60 | 527.15 | +3.24% | 519.80 | 515.08 | -3.79% | -7.44% |
+| `sky130hd_fanout_one_pair_20ps` | rise | 57.33 | 60.89 | +6.20% | 60.89 | 87.48 | -3.12% | -3.43% |
+| `sky130hd_fanout_one_pair_20ps` | fall | 64.79 | 68.43 | +5.63% | 68.43 | 87.48 | -4.03% | -6.32% |
+| `sky130hd_fanout_one_pair_80ps` | rise | 75.70 | 82.16 | +8.53% | 82.16 | 87.48 | -1.25% | -2.01% |
+| `sky130hd_fanout_one_pair_80ps` | fall | 91.72 | 94.56 | +3.09% | 94.56 | 87.48 | -3.63% | -4.50% |
+| `sky130hd_fanout_one_pair_320ps` | rise | 105.88 | 114.56 | +8.19% | 114.56 | 87.48 | -2.87% | +2.02% |
+| `sky130hd_fanout_one_pair_320ps` | fall | 175.80 | 182.59 | +3.86% | 182.59 | 87.48 | -2.62% | -9.38% |
+| `sky130hd_small_load_80ps` | rise | 99.54 | 105.04 | +5.53% | 105.04 | 115.03 | -3.40% | -6.21% |
+| `sky130hd_small_load_80ps` | fall | 124.27 | 130.63 | +5.12% | 130.63 | 127.52 | -2.64% | -8.05% |
+| `sky130hd_small_load_320ps` | rise | 119.65 | 124.57 | +4.11% | 124.57 | 115.03 | -5.25% | -2.33% |
+| `sky130hd_small_load_320ps` | fall | 197.86 | 208.68 | +5.47% | 208.68 | 127.52 | -0.55% | -11.05% |
 
-The kit's own `sky130_fd_sc_hd__tt_025C_1v80` library, read by OpenSTA 3.1.0 in the same way (scratch script, 2026-12-23, not committed), timed `sky130hd_fo4_chain_20ps` 14.9% and 16.5% fast, `sky130hd_fo4_chain_80ps` 13.9% and 15.7% fast, `sky130hd_fanout_one_chain_80ps` 7.2% and 7.4% fast and `sky130hd_fanout_one_pair_80ps` 2.0% and 4.5% fast, for a rising and a falling input.
+The kit's library times the FO4 chains 13.86 to 16.54% fast, over 10%, where the written library holds them within 2.68%, and every other case -12.73 to +4.07%.
 
 Every case but `sky130hd_branching` holds only cells of the CI sample and runs in CI on the sample's libraries. `sky130hd_branching` (`inv_2`, `a22oi_1`, `maj3_1`, `nor2_1` and `nand3_1`, with fanout off the path at the first and third stage) runs in the release build: G 6.656, B 17.919, H 4.260, F 508.1, D_F 22.67, P 35.16 and tau (D_F + P) 751.5 ps, with a best stage count of 4.10 for its five stages.
