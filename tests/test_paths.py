@@ -742,7 +742,7 @@ def test_kit_library_path_against_its_tables(real_kit, tmp_path):
     case = path.load_case(path.resolve_case("fanout_one_pair_R"))
     stages = path.trace(case, {"R": path.read_library(LIBRARY)})
     shipped = real_kit.shipped_cells(["INVx2_ASAP7_75t_R"], str(tmp_path / "kit"))
-    reports = path.run_sta(case, stages, shipped, str(tmp_path), runs=("kit",))[0]
+    reports, _, _, logs = path.run_sta(case, stages, shipped, str(tmp_path), runs=("kit",))
     with open(shipped[0]) as handle:
         cell = next(group for group in parse_liberty(handle.read()).get_groups("cell")
                     if _name(group) == "INVx2_ASAP7_75t_R")
@@ -765,6 +765,33 @@ def test_kit_library_path_against_its_tables(real_kit, tmp_path):
     assert reports["max fall"].arrival == pytest.approx(hand(False), abs=0.01)
     # the other input edge is far off
     assert abs(reports["max rise"].arrival - hand(False)) > 0.5
+
+    # a stage that keeps a second arc, or none, in the kit's library fails
+    log = Path(logs[0]).read_text()
+    line = next(text for text in log.splitlines() if text.startswith("exgp arc u1 "))
+    for changed in (log.replace(line, line + "\n" + line), log.replace(line + "\n", "")):
+        with pytest.raises(PathError, match="u1 keeps .* in the kit's library, expected one arc A Y"):
+            path.parse_sta(changed, case, stages, "kit")
+
+
+@pytest.mark.parametrize("changes, found", [
+    ({}, []), ({"slew_lower_threshold_pct_rise": "10.0", "input_threshold_pct_fall": "50.00"}, []),
+    ({"slew_lower_threshold_pct_rise": "20"}, ["slew_lower_threshold_pct_rise"]),
+    ({"slew_upper_threshold_pct_fall": "80"}, ["slew_upper_threshold_pct_fall"]),
+    ({"time_unit": "1ns"}, ["time_unit"]), ({"capacitive_load_unit": "1,pf"}, ["capacitive_load_unit"])])
+def test_header_differences_by_value_in_both_orders(changes, found):
+    from conftest import make_header
+    first, second = make_header(), make_header(**changes)
+    assert path.header_differences(first, second) == found
+    assert path.header_differences(second, first) == found
+
+
+def test_header_differences_of_operating_conditions():
+    from conftest import make_header
+    first, second = make_header(), make_header()
+    second.operating_conditions = dict(second.operating_conditions, voltage=0.77)
+    assert path.header_differences(first, second) == ["voltage"]
+    assert path.header_differences(second, first) == ["voltage"]
 
 
 def test_sta_missing_fails(monkeypatch, tmp_path):
