@@ -4,6 +4,47 @@ Cost
 Release 3
 ---------
 
+Paths at light fanout and the kit's own library
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit d550df8 holds the paths at light fanout to ASAP7's class bound, adds ``nand3_fanout_one_320ps`` and ``nor2_four_inputs_20ps`` to CI at every corner (``aoi22_one_input_20ps`` to the release check), and times every case a second time in OpenSTA with the kit's own library; its characterisation is that of 2e8745c. The clean-clone ``.ci/run`` of commit aacc0d6, whose code is that of d550df8, was green in 1,467 s (24 min 27 s) under ``taskset -c 0,1`` and in 963 s (16 min 3 s) under ``taskset -c 2-7``, the two started together on 2026-12-23 at 14:35 UTC with an empty HOME beside a copy of ``shared/``: 1,089 passed and 12 xfailed, asap7-ci OPEN with faults 3 of 3 and sky130hd-ci OPEN, both on pending rows only. The machine ran faster than on the day of b42b7bf: the ASAP7 sample at TT took 257 s on two cores against 540. The kit run adds one OpenSTA run per case, 0.1 CPU s or less.
+
+.. list-table:: Steps of ``make test`` of commit aacc0d6, wall seconds
+   :header-rows: 1
+
+   * - Step
+     - 6 cores (``taskset -c 2-7``)
+     - 2 cores (``taskset -c 0,1``)
+   * - ``exgp run --sample`` ASAP7 TT
+     - 140
+     - 257
+   * - ASAP7 FF and SS, beside the extraction and sky130hd TT, FF and SS
+     - 125 and 108
+     - 294 and 311
+   * - sky130hd TT, FF and SS
+     - 98, 113 and 224
+     - 173, 240 and 340
+   * - ``exgp effort`` ASAP7 TT, FF and SS, ``exgp check-effort`` ASAP7, and both for sky130hd
+     - 11, 11, 11 and 11, 4 and 4
+     - 13, 12, 11 and 12, 4 and 4
+   * - ``exgp check-pincap``, ASAP7 TT, FF and SS, sky130hd TT
+     - 11, 11, 11 and 3
+     - 12, 13, 11 and 5
+   * - ``exgp path``, ASAP7 TT, FF and SS (19, 17 and 17 cases), and sky130hd (10 cases)
+     - 21, 17, 17 and 13
+     - 30, 24, 23 and 18
+   * - ``signoff run signoff/asap7-ci.toml`` beside pytest
+     - 63 beside 184
+     - 87 beside 217
+   * - ``signoff run signoff/sky130hd-ci.toml``
+     - 3
+     - 3
+   * - whole ``.ci/run``, with the virtual environment
+     - 963
+     - 1,467
+
+The release build of commit d550df8 ran on all 8 cores with the ngspice cache of the release build of 2e8745c in its build folder, so its 9.1 minutes (``reports/release.md``) are not a cost figure: ASAP7 TT 39 s, FF 46 and SS 41, sky130hd TT 15, FF 17 and SS 13, then path 28, 51 and 22 for ASAP7 and 27 for sky130hd and signoff 124 for ASAP7 and 5 for sky130hd. ``make lib`` of commit 2e8745c before it, whose characterisation is the same, ran from an empty build folder on the same 8 cores with a few short ``exgp effort`` and ``exgp path`` runs beside it: ASAP7 TT 255 s, then ASAP7 FF 247 and SS 223 beside the extraction (2 s) and sky130hd TT 345, FF 291 and SS 709, so sky130hd's corners set its length. Its release check was not run, and the two-core time of the release build was not measured again.
+
 sky130hd edge charge and its path cases
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
