@@ -1158,10 +1158,8 @@ def run(names, kit, corner, build, work, settings, runner):
         # the same max analysis on the kit's own library of the corner, cut down to the case's cells
         used = sorted({item.cell for item in case.module.instances})
         shipped = kit.shipped_cells(used, os.path.join(work, "kit", kit.corner, case.name))
-        kit_header = one_header({path: read_library(path) for path in shipped})
-        differ = header_differences(header, kit_header)
-        if differ:
-            raise PathError(f"{kit_header.source}: {', '.join(differ)} differ from {header.source}")
+        # each of the kit's files with the thresholds, units and operating conditions of the written libraries
+        one_header({**libraries, **{path: read_library(path) for path in shipped}})
         kit_reports, _, kit_seconds, kit_logs = run_sta(case, stages, shipped, os.path.join(work, "kit"),
                                                         runs=("kit",))
 

@@ -736,6 +736,12 @@ def test_kit_library_with_a_cell_group_that_does_not_close_fails(fake_kit, tmp_p
         kit.shipped_cells(["INVx2_ASAP7_75t_R"], str(tmp_path / "cut"))
 
 
+def test_kit_library_without_a_library_group_fails(fake_kit, tmp_path):
+    kit = fake_kit(lambda text: text.replace("library (", "librar (", 1))
+    with pytest.raises(KitError, match="no library group before its first cell"):
+        kit.shipped_cells(["INVx2_ASAP7_75t_R"], str(tmp_path / "cut"))
+
+
 def test_kit_library_path_against_its_tables(real_kit, tmp_path):
     """the kit's figure of fanout_one_pair_R, worked out by hand from the kit's INVx2 tables: each stage's delay
     and output slew at its input slew and the receiving pin's capacitance of the edge it drives"""
