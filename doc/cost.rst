@@ -7,7 +7,7 @@ Release 3
 Paths at light fanout and the kit's own library
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Commit d550df8 holds the paths at light fanout to ASAP7's class bound, adds ``nand3_fanout_one_320ps`` and ``nor2_four_inputs_20ps`` to CI at every corner (``aoi22_one_input_20ps`` to the release check), and times every case a second time in OpenSTA with the kit's own library; its characterisation is that of 2e8745c. The clean-clone ``.ci/run`` of commit aacc0d6, whose code is that of d550df8, was green in 1,467 s (24 min 27 s) under ``taskset -c 0,1`` and in 963 s (16 min 3 s) under ``taskset -c 2-7``, the two started together on 2026-12-23 at 14:35 UTC with an empty HOME beside a copy of ``shared/``: 1,089 passed and 12 xfailed, asap7-ci OPEN with faults 3 of 3 and sky130hd-ci OPEN, both on pending rows only. The machine ran faster than on the day of b42b7bf: the ASAP7 sample at TT took 257 s on two cores against 540. The kit run adds one OpenSTA run per case, 0.1 CPU s or less.
+Commit d550df8 holds the paths at light fanout to ASAP7's class bound, adds ``nand3_fanout_one_320ps`` and ``nor2_four_inputs_20ps`` to CI at every corner (``aoi22_one_input_20ps`` to the release check), and times every case a second time in OpenSTA with the kit's own library; its characterisation is that of 2e8745c. The clean-clone ``.ci/run`` of commit aacc0d6, whose code is that of d550df8, was green in 1,467 s (24 min 27 s) under ``taskset -c 0,1`` and in 963 s (16 min 3 s) under ``taskset -c 2-7``, the two started together on 2026-12-23 at 14:35 UTC with an empty HOME beside a copy of ``shared/``: 1,089 passed and 12 xfailed, asap7-ci OPEN with faults 3 of 3 and sky130hd-ci OPEN, both on pending rows only. The machine ran faster than on the day of b42b7bf: the ASAP7 sample at TT took 257 s on two cores against 540. The kit run adds a third OpenSTA run to each case; in the two-core run OpenSTA took 2.36 CPU s for all three runs of the 19 ASAP7 cases at TT together.
 
 .. list-table:: Steps of ``make test`` of commit aacc0d6, wall seconds
    :header-rows: 1
@@ -43,7 +43,7 @@ Commit d550df8 holds the paths at light fanout to ASAP7's class bound, adds ``na
      - 963
      - 1,467
 
-The release build of commit d550df8 ran on all 8 cores with the ngspice cache of the release build of 2e8745c in its build folder, so its 9.1 minutes (``reports/release.md``) are not a cost figure: ASAP7 TT 39 s, FF 46 and SS 41, sky130hd TT 15, FF 17 and SS 13, then path 28, 51 and 22 for ASAP7 and 27 for sky130hd and signoff 124 for ASAP7 and 5 for sky130hd. ``make lib`` of commit 2e8745c before it, whose characterisation is the same, ran from an empty build folder on the same 8 cores with a few short ``exgp effort`` and ``exgp path`` runs beside it: ASAP7 TT 255 s, then ASAP7 FF 247 and SS 223 beside the extraction (2 s) and sky130hd TT 345, FF 291 and SS 709, so sky130hd's corners set its length. Its release check was not run, and the two-core time of the release build was not measured again.
+The release build of commit d550df8 ran on all 8 cores with the ngspice cache of the release build of 2e8745c in its build folder, so its 9.1 minutes (``reports/release.md``) are not a cost figure: ASAP7 TT 39 s, FF 46 and SS 41, sky130hd TT 15, FF 17 and SS 13, then path 28, 51 and 22 for ASAP7 and 27 for sky130hd and signoff 124 for ASAP7 and 5 for sky130hd. The release build of commit 465fcc7, which changes only how ``exgp path`` compares the kit's headers, ran the same way in 7.6 minutes, with the same path figures and byte-equal release libraries. ``make lib`` of commit 2e8745c before it, whose characterisation is the same, ran from an empty build folder on the same 8 cores with a few short ``exgp effort`` and ``exgp path`` runs beside it: ASAP7 TT 255 s, then ASAP7 FF 247 and SS 223 beside the extraction (2 s) and sky130hd TT 345, FF 291 and SS 709, so sky130hd's corners set its length. Its release check was not run, and the two-core time of the release build was not measured again.
 
 sky130hd edge charge and its path cases
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

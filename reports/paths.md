@@ -1,6 +1,6 @@
 # Paths
 
-Copied from `build/reports/paths.tt.md`, `paths.ff.md` and `paths.ss.md` of the release build of commit d550df8 on 2026-12-23 (`make lib`, then `make release-check`, which ran `python -m exgp path` on the libraries of the whole configuration; `reports/release.md`), with each heading one level down. The sky130hd cases are in `reports/sky130hd.md`. CI times the FO4 chains and the cases at light fanout (all but `aoi22_one_input_20ps`, whose cell the sample does not hold) at every corner, with the carry cases and `fanout_branching` at TT, `fanout_branching` at FF and `fanout_branching_ss` at SS, on the sample's libraries (`make test`), whose cells are the same as in the release libraries. Every case holds its bound at every corner.
+Copied from `build/reports/paths.tt.md`, `paths.ff.md` and `paths.ss.md` of the release build of commit 465fcc7 on 2026-12-23 (`make lib`, then `make release-check`, which ran `python -m exgp path` on the libraries of the whole configuration; `reports/release.md`), with each heading one level down. The sky130hd cases are in `reports/sky130hd.md`. CI times the FO4 chains and the cases at light fanout (all but `aoi22_one_input_20ps`, whose cell the sample does not hold) at every corner, with the carry cases and `fanout_branching` at TT, `fanout_branching` at FF and `fanout_branching_ss` at SS, on the sample's libraries (`make test`), whose cells are the same as in the release libraries. Every case holds its bound at every corner.
 
 ## TT
 

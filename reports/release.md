@@ -2,7 +2,7 @@
 
 # Release build
 
-The release build of commit d550df8: `make lib` on every cell, flavour and corner of the configuration, then `make release-check`, on 8 of the 8 cores of the machine. It started at 2026-12-23 13:00:49 UTC and ended at 2026-12-23 13:09:52 UTC, 9.1 minutes of wall time.
+The release build of commit 465fcc7: `make lib` on every cell, flavour and corner of the configuration, then `make release-check`, on 8 of the 8 cores of the machine. It started at 2026-12-23 15:33:53 UTC and ended at 2026-12-23 15:41:28 UTC, 7.6 minutes of wall time.
 
 ## Signoff
 
@@ -98,7 +98,7 @@ Every item of the release runs that did not pass, with signoff's text, and wheth
 SHA-256 of each file that the written libraries depend on, and the ngspice version line; `python -m exgp digest --check reports/release.md` compares the tree with it.
 
 ```text
-a7e7e97461ce30e63ad0e6eac3d478bc1061ca520a655b2e37c307ad423b185d  total
+7da205329257c85d902eb18dd8deb2153299af788c9e6611229fefb46867029b  total
 e67875d5e9962de35080924af6601d7efda8f4f87008cb5f4e656b774c87d62d  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_L_1x_220121a.lef
 4eb73f825720d95eba4da455c7b2e7a28e444e88e9d8595d13492cf5eecfc0d1  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef
 ffbbaf0fb519f8e01f7c79c2786b803bc1a3d206ee1cac12991095a705b392ad  $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_SL_1x_220121a.lef
@@ -224,7 +224,7 @@ e27626dc4ff983ce8c6dae040633a1de86ea304ee2f742b31bb5e202cf7236f2  exgp/logic.py
 52129a5f0583849fa6ce3f953f682e9b40748ff4d4e6ba8a90cf8fdf94a01e94  exgp/mapping.py
 854f8f53aec69bc32627035311daa0d9de4c37f273b1fa3063003484e7eb05e8  exgp/models_study.py
 5d7a3389661393adb40eb631284b898dfc9b5a602abbccd8aa5e0aac5bd8aa29  exgp/netlist.py
-473475e04f9d33a0834d58e414d9707ee5b525899a875d65ce109863f3140f3c  exgp/path.py
+431b5c56052e345cea5d29d343e4649454d7b1a245ebd203240911f8c9e220ef  exgp/path.py
 a75dc50624e3b66aa6a792c99c0a3c49c728ec8d7937b457b7756f4a40503a73  exgp/pincap.py
 eb480fb1016c117d8e56428fec058b235c0e5b51ff241202e27fc324a2a75a22  exgp/pincap_study.py
 81f5aef3aa5eb36513d2829c4c01d7e0e530f56e5ce6f48aad4ea8b84c682a2f  exgp/plan.py

@@ -64,7 +64,7 @@ From `build/sky130hd/reports/effort_summary.tt.md` of the release build (`python
 
 ## Paths at TT
 
-From `build/sky130hd/reports/paths.tt.md` of the release build (`python -m exgp path --kit sky130hd --corner tt --build build/sky130hd`). OpenSTA's max analysis with the side inputs held by `set_case_analysis` is gated at 10% of a transistor-level ngspice run of the same chain on the extracted netlists, and the SDF that OpenSTA writes is read back. The threshold-charge column is the max analysis on the TT library of the release build of commit 5546db7, which wrote the charge up to the delay threshold (`python -m exgp path` on a copy of that build, 2026-12-23). The last column is the same max analysis with the kit's own `sky130_fd_sc_hd__tt_025C_1v80` library, cut down to the case's cells, against the same ngspice run, from the release build of commit d550df8; it is not gated. sky130hd gives no wider bound for a class of paths, so every case is held to 10%.
+From `build/sky130hd/reports/paths.tt.md` of the release build (`python -m exgp path --kit sky130hd --corner tt --build build/sky130hd`). OpenSTA's max analysis with the side inputs held by `set_case_analysis` is gated at 10% of a transistor-level ngspice run of the same chain on the extracted netlists, and the SDF that OpenSTA writes is read back. The threshold-charge column is the max analysis on the TT library of the release build of commit 5546db7, which wrote the charge up to the delay threshold (`python -m exgp path` on a copy of that build, 2026-12-23). The last column is the same max analysis with the kit's own `sky130_fd_sc_hd__tt_025C_1v80` library, cut down to the case's cells, against the same ngspice run, from the release build of commit 465fcc7; it is not gated. sky130hd gives no wider bound for a class of paths, so every case is held to 10%.
 
 | Case | Input edge | ngspice ps | OpenSTA max ps | Difference | Min ps | Estimate ps | Threshold charge | Kit's library |
 |---|---|---|---|---|---|---|---|---|
